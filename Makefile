@@ -1,0 +1,36 @@
+CORNER ?= typ
+MODE ?= cancel
+TONES ?=
+PYTHON ?= python3
+
+SCHEMATICS := $(wildcard xschem/clorail_*.sch)
+NETLISTS := $(SCHEMATICS:xschem/%.sch=build/netlist/%.spice)
+
+.PHONY: all netlist test check loop vco psr signoff plots clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: xschem/%.sch xschem/xschemrc tools/netlist
+	tools/netlist $< $@
+
+test: netlist
+	$(PYTHON) -m pytest -q tests
+
+loop: netlist
+	signoff sim signoff/clorail.toml loop --corner $(CORNER)
+
+vco: netlist
+	signoff sim signoff/clorail.toml vco --corner $(CORNER)
+
+psr: netlist
+	CLORAIL_TONES="$(TONES)" signoff sim signoff/clorail.toml psr_$(MODE) --corner $(CORNER)
+
+signoff: netlist
+	signoff run signoff/clorail.toml
+
+check: test signoff
+
+clean:
+	rm -rf build

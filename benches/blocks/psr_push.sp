@@ -1,0 +1,75 @@
+clorail supply pushing of the regulated ring, dc and one supply tone
+.param ff_level=1 tone_hz=0 tone_v=10m vc_set=0.65 b0=1 b1=0 b2=0
+.param tone_on={tone_hz > 0 ? 1 : 0}
+.csparam tone_on={tone_on}
+.csparam tone_hz={tone_hz}
+.csparam vsupply={vdd}
+
+* supply with its tone, through a real source impedance
+vsup vdd_dc 0 {vdd}
+vtone vdd_src vdd_dc dc 0 sin(0 {tone_v*tone_on} {tone_hz + 1 - tone_on} 0)
+rsup vdd_src vdd_l 2
+lsup vdd_l vdd 1n
+
+* bias current from a pmos mirror
+iref ref 0 10u
+xref ref ref vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
+xmir ib ref vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
+
+* quiet control voltage through the loop filter's impedance
+vctl vc_src 0 {vc_set}
+rctl vc_src vc 1k
+cctl vc 0 80p
+
+ven en 0 {vdd}
+vff ff_en 0 {ff_level*vdd}
+vb0 band0 0 {b0*vdd}
+vb1 band1 0 {b1*vdd}
+vb2 band2 0 {b2*vdd}
+
+xreg vdd 0 vc vreg gate ff_en en ib clorail_regamp
+xosc vdd 0 gate vreg band0 band1 band2 osc oscb clorail_osc
+
+* level buffer input load
+xlp1 0 osc vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+xln1 0 osc 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+xlp2 0 oscb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
+xln2 0 oscb 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
+
+.ic v(xosc.ring1)=0
+.option method=trap
+.control
+if tone_on = 0
+  * dc pushing from 1.14 and 1.26 V, frequency over 120 cycles
+  let supplies = vector(2)*0.12 + 1.14
+  let freq = vector(2)
+  let vregs = vector(2)
+  let run = 0
+  while run < 2
+    let level = supplies[run]
+    alter vsup dc=$&level
+    tran 20p 300n 0 20p
+    let split = v(osc) - v(oscb)
+    meas tran t1 when split=0 rise=1 td=80n
+    meas tran t2 when split=0 rise=121 td=80n
+    let freq[run] = 120/(t2 - t1)
+    meas tran vravg avg v(vreg) from=t1 to=t2
+    let vregs[run] = vravg
+    let fmhz = freq[run]/1e6
+    echo f_{$&run}_mhz = $&fmhz
+    destroy all
+    let run = run + 1
+  end
+  let pushing = (freq[1] - freq[0])/0.12e6
+  let gain = (vregs[1] - vregs[0])/0.12
+  echo pushing_dc_mhz_per_v = $&pushing
+  echo vreg_gain_dc = $&gain
+else
+  * tone run, edges processed by psr_push.py
+  let stop = 100e-9 + 2.2/tone_hz
+  tran 25p $&stop 0 25p
+  wrdata psr_push_tone.txt v(osc) v(oscb) v(vdd)
+end
+quit
+.endc
+.end

@@ -1,0 +1,95 @@
+clorail regulator loop gain, closed-loop response, supply gain and output noise
+* The ring is replaced by its average load at 600 MHz, typ (band 1, vc 0.646):
+* 116 ohm incremental against 0.577 V. The pass device and decoupling repeat
+* those of clorail_osc, because an ac analysis of the running ring is meaningless.
+.param rinc=116 vzero=0.577 ff_level=1
+.csparam ff_level={ff_level}
+
+vdd vdd 0 {vdd} ac 0
+iref ref 0 10u
+xref ref ref vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
+xmir ib ref vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
+vc vc 0 0.646 ac 0
+ven en 0 {vdd}
+vff ff_en 0 {ff_level*vdd}
+
+xreg vdd 0 vc vreg gate ff_en en ib clorail_regamp
+
+* loop broken at the gate for ac only
+lbreak gate gate_pass 1e9
+cinject gate_pass inject 1e3
+vinject inject 0 0 ac 0
+
+xpass vreg gate_pass vdd vdd sg13_lv_pmos w=320u l=0.13u ng=64 m=1
+xdec1 vreg 0 cap_cmim w=130u l=130u m=1
+xdec2 vreg 0 cap_cmim w=130u l=130u m=1
+xdec3 vreg 0 cap_cmim w=130u l=130u m=1
+xdec4 vreg 0 cap_cmim w=130u l=130u m=1
+xdec5 vreg 0 cap_cmim w=130u l=130u m=1
+xdec6 vreg 0 cap_cmim w=130u l=130u m=1
+xdec7 vreg 0 cap_cmim w=130u l=130u m=1
+xdec8 vreg 0 cap_cmim w=130u l=130u m=1
+rload vreg load {rinc}
+vload load 0 {vzero}
+
+.option method=trap
+.control
+op
+let vreg_op = v(vreg)
+let gate_op = v(gate)
+echo vreg_op = $&vreg_op
+echo gate_op = $&gate_op
+
+* loop gain
+alter vinject ac=1
+ac dec 40 10k 2g
+let loop = -v(gate)/v(gate_pass)
+let loop_db = db(loop)
+let loop_deg = 180*cph(loop)/pi
+meas ac unity_hz when loop_db=0
+meas ac phase_unity find loop_deg at=unity_hz
+let pm_deg = 180 + phase_unity
+echo pm_deg = $&pm_deg
+meas ac loop_dc_db find loop_db at=10k
+meas ac loop_4mhz_db find loop_db at=4meg
+alter vinject ac=0
+
+* closed-loop vreg/vc with the break shorted
+alter lbreak = 1e-12
+alter cinject = 1e-18
+alter vc ac=1
+ac dec 40 10k 2g
+let closed_db = db(0.75*v(vreg))
+meas ac closed_dc_db find closed_db at=10k
+let corner_db = closed_dc_db - 3
+meas ac closed_bw_hz when closed_db=corner_db fall=last
+meas ac closed_max_db max closed_db
+let peaking_db = closed_max_db - closed_dc_db
+echo peaking_db = $&peaking_db
+alter vc ac=0
+
+* supply to vreg
+alter vdd ac=1
+ac dec 40 10k 2g
+let supply_gain = vm(vreg)
+meas ac supply_gain_dc find supply_gain at=10k
+meas ac supply_gain_1mhz find supply_gain at=1meg
+meas ac supply_gain_4mhz find supply_gain at=4meg
+alter vdd ac=0
+
+* output noise
+alter vc ac=1
+noise v(vreg) vc dec 10 100k 1g
+setplot previous
+let density = onoise_spectrum*1e9
+let noise_1mhz_nv = density[10]
+let noise_10mhz_nv = density[20]
+let noise_100mhz_nv = density[30]
+let noise_max_above_1mhz_nv = vecmax(density[10,40])
+echo noise_1mhz_nv = $&noise_1mhz_nv
+echo noise_10mhz_nv = $&noise_10mhz_nv
+echo noise_100mhz_nv = $&noise_100mhz_nv
+echo noise_max_above_1mhz_nv = $&noise_max_above_1mhz_nv
+quit
+.endc
+.end

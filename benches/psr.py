@@ -1,0 +1,88 @@
+"""Supply pushing of the regulated ring at 600 MHz, from DC to 4 MHz, read from edge times."""
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from clorail import edges, ring, spice
+
+TARGET = 600e6
+TONES_MHZ = (1.0, 2.0, 4.0)
+TONE_V = 0.01
+DC_STEP = 0.02
+SETTLE = 100e-9
+TONE_PERIODS = 2
+
+
+def tone_run(setting, mode, band, vc, supply, stop, name):
+    deck = f"""{name}: ring under a supply tone
+{ring.ring_bench(setting, ff_en=int(mode == "cancel"), supply=supply, band=band, vc=vc)}
+.ic v(vc)={vc}
+.option method=trap reltol=1e-4
+.save v(clk_pll) v(vdd)
+.control
+tran 20p {stop:.6g} 0 20p
+wrdata {name}.txt v(clk_pll) v(vdd)
+.endc
+.end
+"""
+    spice.run(deck, setting.folder, name)
+    time, (clock, vdd) = edges.read_waves(setting.folder / f"{name}.txt", 2)
+    keep = time >= SETTLE
+    return time[keep], clock[keep], vdd[keep]
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("mode", choices=("cancel", "fallback"))
+    parser.add_argument("--corner", help="run outside signoff at this corner")
+    args = parser.parse_args()
+    tag = f"psr_{args.mode}-{args.corner}"
+    setting = spice.Setting(args.corner, spice.ROOT / "build" / "runs" / tag if args.corner else None)
+    tones = [float(value) for value in os.environ.get("CLORAIL_TONES", "").split()] or TONES_MHZ
+    ff_en = int(args.mode == "cancel")
+    level = setting.vdd / 2
+
+    band, vc, gain = ring.search_band(setting, TARGET, ff_en)
+
+    # DC pushing from two supplies
+    frequencies = []
+    for sign, name in ((-1, "dc_low"), (1, "dc_high")):
+        supply = setting.vdd + sign * DC_STEP
+        time, clock, vdd = tone_run(setting, args.mode, band, vc, f"{supply}", SETTLE + 200 / TARGET, name)
+        frequencies.append((ring.average(time, vdd), edges.mean_frequency(edges.crossings(time, clock, level))))
+    (v_low, f_low), (v_high, f_high) = frequencies
+    dc = edges.dc_pushing(f_low, f_high, v_low, v_high)
+    print(f"band = {band}")
+    print(f"vc = {vc:.4f}")
+    print(f"f0_mhz = {0.5 * (f_low + f_high) / 1e6:.2f}")
+    print(f"dc_mhz_per_v = {dc / 1e6:.2f}")
+
+    # tones
+    worst = abs(dc)
+    tone_table = []
+    for tone in tones:
+        tone_hz = tone * 1e6
+        name = f"tone_{tone * 1e3:.0f}k"
+        supply = f"dc {setting.vdd} sin({setting.vdd} {TONE_V} {tone_hz:.6g})"
+        stop = SETTLE + TONE_PERIODS / tone_hz + 2 / TARGET
+        time, clock, vdd = tone_run(setting, args.mode, band, vc, supply, stop, name)
+        response = edges.tone_response(edges.crossings(time, clock, level), tone_hz, time, vdd)
+        worst = max(worst, response["pushing_hz_per_v"])
+        tone_table.append((tone_hz, response["phase_cycles_per_v"]))
+        label = f"{tone * 1e3:.0f}k"
+        print(f"push_{label}_mhz_per_v = {response['pushing_hz_per_v'] / 1e6:.2f}")
+        print(f"push_{label}_phase_deg = {response['phase_deg']:.1f}")
+        print(f"phase_{label}_cycles_per_v = {response['phase_cycles_per_v']:.5g}")
+
+    if len(tone_table) >= 2:
+        freqs, phases = np.array(tone_table).T
+        slope = np.polyfit(np.log10(freqs), 20 * np.log10(phases), 1)[0]
+        print(f"phase_rolloff_db_per_dec = {slope:.1f}")
+    print(f"pushing_mhz_per_v = {worst / 1e6:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,130 @@
+"""Tuning runs of the regulated ring: bias, regulator, ring and level buffer."""
+import numpy as np
+
+from clorail import edges, spice
+
+SETTLE = 40e-9
+CYCLES = 32
+
+
+def average(time, wave):
+    """Time average of a wave sampled at ngspice's uneven steps."""
+    return float(np.trapezoid(wave, time) / (time[-1] - time[0]))
+
+
+def bits(value, count):
+    return [(value >> index) & 1 for index in range(count)]
+
+
+def ring_bench(setting, ff_en=1, supply=None, band=0, vc=0.65, vc_cap="80p"):
+    """Netlist of the regulated ring, with band, vc and ff_en as bench sources.
+
+    The supply enters through 0.5 ohm and 1 nH, a tile's grid and package. vc comes through
+    1 kOhm and vc_cap, which stands for the filter's capacitance."""
+    vdd = setting.vdd
+    b0, b1, b2 = (bit * vdd for bit in bits(band, 3))
+    return f"""{setting.includes()}
+vsup vdd_src 0 {supply or vdd}
+rsup vdd_src vdd_l 0.5
+lsup vdd_l vdd 1n
+ven en_src 0 {vdd}
+ren en_src en 1k
+vff ff_src 0 {vdd * ff_en}
+rff ff_src ff_en 1k
+vb0 b0_src 0 {b0}
+rb0 b0_src band0 1k
+vb1 b1_src 0 {b1}
+rb1 b1_src band1 1k
+vb2 b2_src 0 {b2}
+rb2 b2_src band2 1k
+vctl vc_src 0 {vc}
+rctl vc_src vc 1k
+cctl vc 0 {vc_cap}
+xbias vdd 0 en ib_cp ib_reg ib_buf clorail_bias
+xreg vdd 0 vc vreg gate ff_en en ib_reg clorail_regamp
+xosc vdd 0 gate vreg band0 band1 band2 osc oscb clorail_osc
+xbuf vdd 0 vreg osc oscb ib_buf clk_pll clorail_lvlbuf
+xload clk_pll nc_load vdd 0 sg13g2_buf_2
+cload clk_pll 0 15f
+xcp_load ib_cp ib_cp 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1
+"""
+
+
+def sweep(setting, points, name="tune", ff_en=1, span=None, duty=False):
+    """Frequency, vreg and supply current at each (band, vc) point."""
+    span = span or SETTLE + CYCLES / 200e6
+    runs = []
+    for index, (band, vc) in enumerate(points):
+        b0, b1, b2 = bits(band, 3)
+        runs.append("\n".join([
+            f"alter vb0 dc={b0 * setting.vdd}",
+            f"alter vb1 dc={b1 * setting.vdd}",
+            f"alter vb2 dc={b2 * setting.vdd}",
+            f"alter vctl dc={vc}",
+            f"tran 20p {span:.4g} 0 20p",
+            f"wrdata {name}_{index}.txt v(clk_pll) v(vreg) i(vsup)",
+        ]))
+    deck = f"""{name}: regulated ring tuning
+{ring_bench(setting, ff_en, vc_cap="1p")}
+.option method=trap reltol=1e-4
+.control
+{chr(10).join(runs)}
+.endc
+.end
+"""
+    spice.run(deck, setting.folder, name)
+    results = []
+    level = setting.vdd / 2
+    for index, (band, vc) in enumerate(points):
+        time, (clock, vreg, current) = edges.read_waves(setting.folder / f"{name}_{index}.txt", 3)
+        keep = time >= SETTLE
+        rising = edges.crossings(time[keep], clock[keep], level)
+        if duty:
+            high, low = edges.duty_cycle(time[keep], clock[keep], level)
+            results.append({"duty_min": float(min(high.min(), low.min()))})
+        else:
+            results.append({})
+        results[-1].update({
+            "band": band,
+            "vc": vc,
+            "f_hz": edges.mean_frequency(rising),
+            "vreg": average(time[keep], vreg[keep]),
+            "supply_a": -average(time[keep], current[keep]),
+        })
+    return results
+
+
+def search_band(setting, target, ff_en=1, name="search"):
+    """Band for target by binary search at mid window, as the control logic does, then vc for it."""
+    low, high = 0, 7
+    while low < high:
+        middle = (low + high) // 2
+        [row] = sweep(setting, [(middle, 0.65)], f"{name}_b{middle}", ff_en)
+        # band 0 is the fastest
+        if row["f_hz"] >= target:
+            low = middle + 1
+        else:
+            high = middle
+    rows = []
+    for band in sorted({max(low - 1, 0), low}):
+        rows += sweep(setting, [(band, 0.60), (band, 0.70)], f"{name}_{band}", ff_en)
+    return pick_band(rows, target)
+
+
+def pick_band(results, target):
+    """Band whose curve reaches target nearest the middle of the control window, and vc there."""
+    best = None
+    for band in sorted({row["band"] for row in results}):
+        curve = sorted((row["vc"], row["f_hz"]) for row in results if row["band"] == band)
+        vcs = np.array([point[0] for point in curve])
+        freqs = np.array([point[1] for point in curve])
+        if not freqs[0] <= target <= freqs[-1]:
+            continue
+        vc = float(np.interp(target, freqs, vcs))
+        gain = float(np.polyfit(vcs, freqs, 1)[0])
+        score = abs(vc - 0.5 * (vcs[0] + vcs[-1]))
+        if best is None or score < best[0]:
+            best = (score, band, vc, gain)
+    if best is None:
+        raise edges.MeasurementError(f"no band reaches {target / 1e6:.0f} MHz")
+    return best[1:]

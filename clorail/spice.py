@@ -1,0 +1,149 @@
+import os
+import re
+import subprocess
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+MODELS = PDK / "libs.tech" / "ngspice" / "models"
+STDCELLS = PDK / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+LIMITS = ROOT / "signoff" / "clorail.limits.toml"
+NETLISTS = ROOT / "build" / "netlist"
+LOOP_TOP = ROOT / "spice" / "clorail_pll.spice"
+
+PROCESS_LIB = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
+DIODE_LIB = {"tt": "dio_tt", "ss": "dio_ss", "ff": "dio_ff", "sf": "dio_tt", "fs": "dio_tt"}
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corners():
+    with open(LIMITS, "rb") as handle:
+        table = tomllib.load(handle)
+    return {entry["name"]: entry for entry in table["corner"]}
+
+
+def corner_header(name, vdd=None, temp=None):
+    """Model lines of a corner, as signoff writes them, for runs outside signoff."""
+    corner = corners()[name]
+    process = corner["process"]
+    lines = [
+        f"* {name}",
+        f".lib {MODELS}/cornerMOSlv.lib {PROCESS_LIB[process]}",
+        f".lib {MODELS}/cornerMOShv.lib {PROCESS_LIB[process]}",
+        f".lib {MODELS}/cornerRES.lib res_{corner.get('res', 'typ')}",
+        f".lib {MODELS}/cornerCAP.lib cap_{corner.get('cap', 'typ')}",
+        f".lib {MODELS}/cornerHBT.lib hbt_{corner.get('hbt', 'typ')}",
+        f".lib {MODELS}/cornerDIO.lib {DIODE_LIB[process]}",
+        f".temp {corner['temp'] if temp is None else temp}",
+        f".param vdd={corner['vdd'] if vdd is None else vdd}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+class Setting:
+    """Where a bench takes its models and cells from: signoff's files, or the build."""
+
+    def __init__(self, corner=None, folder=None, vdd=None, temp=None):
+        env = os.environ
+        if "SIGNOFF_HEADER" in env and corner is None:
+            self.corner = env["SIGNOFF_CORNER"]
+            self.vdd = float(env["SIGNOFF_VDD"])
+            self.temp = float(env["SIGNOFF_TEMP"])
+            self.folder = Path(env["SIGNOFF_DIR"])
+            self.header = Path(env["SIGNOFF_HEADER"]).read_text()
+            self.cells = Path(env["SIGNOFF_NETLIST"]).read_text()
+            self.seed = env.get("SIGNOFF_SEED") or ""
+        else:
+            self.corner = corner or "typ"
+            table = corners()[self.corner]
+            self.vdd = float(table["vdd"] if vdd is None else vdd)
+            self.temp = float(table["temp"] if temp is None else temp)
+            self.folder = Path(folder or ROOT / "build" / "runs" / self.corner)
+            self.header = corner_header(self.corner, self.vdd, self.temp)
+            self.cells = "".join(path.read_text() for path in sorted(NETLISTS.glob("clorail_*.spice")))
+            self.seed = ""
+        self.folder.mkdir(parents=True, exist_ok=True)
+        write_spiceinit(self.folder)
+        (self.folder / "header.spice").write_text(self.header)
+        (self.folder / "cells.spice").write_text(self.cells)
+
+    def stand_in(self, names):
+        """Swap the named cells for their behavioural stand-ins (closing the loop step by step)."""
+        text = (ROOT / "spice" / "behavioural" / "clorail_blocks.spice").read_text()
+        subckt = re.compile(r"(?ms)^\.subckt (\w+).*?^\.ends\b.*?\n")
+        blocks = {match.group(1): match.group(0) for match in subckt.finditer(text)}
+        kept = [match.group(0) for match in subckt.finditer(self.cells) if match.group(1) not in names]
+        self.cells = "".join(kept) + "".join(blocks[name] for name in names)
+        (self.folder / "cells.spice").write_text(self.cells)
+
+    def includes(self, top=False):
+        lines = [
+            f".include {self.folder / 'header.spice'}",
+            f".include {STDCELLS}",
+            f".include {self.folder / 'cells.spice'}",
+        ]
+        if top:
+            lines.append(f".include {LOOP_TOP}")
+        return "\n".join(lines) + "\n"
+
+
+def write_spiceinit(folder):
+    osdi = PDK / "libs.tech" / "ngspice" / "osdi"
+    text = "\n".join([
+        "set num_threads=1",
+        "set ng_nomodcheck",
+        "set numdgt=10",
+        f"osdi {osdi / 'psp103.osdi'}",
+        f"osdi {osdi / 'psp103_nqs.osdi'}",
+        f"osdi {osdi / 'r3_cmc.osdi'}",
+        f"osdi {osdi / 'mosvar.osdi'}",
+        "",
+    ])
+    (Path(folder) / ".spiceinit").write_text(text)
+
+
+ERROR_LINE = re.compile(r"^(error|.*\berror:|.*simulation\(s\) aborted|.*timestep too small)", re.I)
+
+
+def run(deck, folder, name):
+    """Run one ngspice deck in batch mode; any error in its log fails the run."""
+    folder = Path(folder)
+    deck_path = folder / f"{name}.sp"
+    log_path = folder / f"{name}.log"
+    deck_path.write_text(deck)
+    result = subprocess.run(
+        ["ngspice", "-b", deck_path.name],
+        cwd=folder, capture_output=True, text=True,
+    )
+    log = result.stdout + result.stderr
+    log_path.write_text(log)
+    bad = [line for line in log.splitlines() if ERROR_LINE.match(line.strip())]
+    if result.returncode != 0 or bad:
+        raise SimulationError(f"{deck_path}: {bad[:3] or 'exit ' + str(result.returncode)}")
+    return log
+
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?[0-9][-+0-9.eE]*)(\s|$)")
+
+
+def figures(log):
+    found = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found[match.group(1).lower()] = float(match.group(2))
+    return found
+
+
+def read_wrdata(path, columns):
+    """Columns of an ngspice wrdata file: time, then one value per vector."""
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 2 * columns:
+        raise SimulationError(f"{path}: expected {2 * columns} columns, found {data.shape}")
+    return data[:, 0], [data[:, 2 * index + 1] for index in range(columns)]

@@ -1,0 +1,35 @@
+* clorail_pll: the loop, every block as its leaf cell
+
+.subckt clorail_pll vdd vss ref_in en ff_en band0 band1 band2 trim0 trim1 trim2 trim3 hold
++ n0 n1 n2 n3 rstb preset psel0 psel1 clk_pll fb vc vreg
+
+* reference input
+xrefbuf ref ref_in vdd vss sg13g2_buf_2
+
+* bias
+xbias vdd vss en ib_cp ib_reg ib_buf clorail_bias
+
+* phase detector, pump and filter
+xpfd vdd vss ref fb up upb dn dnb clorail_pfd
+xcp vdd vss up upb dn dnb hold trim0 trim1 trim2 trim3 ib_cp vc clorail_cp
+xlf vdd vss vc preset psel0 psel1 clorail_lf
+
+* regulated ring
+xreg vdd vss vc vreg gate ff_en en ib_reg clorail_regamp
+xosc vdd vss gate vreg band0 band1 band2 osc oscb clorail_osc
+xbuf vdd vss vreg osc oscb ib_buf clk_pll clorail_lvlbuf
+
+* feedback divider
+xdiv vdd vss clk_pll n0 n1 n2 n3 rstb fb clorail_div
+
+* routing between blocks, estimated before layout
+xwref ref vss cparasitic c=5f
+xwfb fb vss cparasitic c=10f
+xwup up vss cparasitic c=3f
+xwupb upb vss cparasitic c=3f
+xwdn dn vss cparasitic c=3f
+xwdnb dnb vss cparasitic c=3f
+xwvc vc vss cparasitic c=10f
+xwgate gate vss cparasitic c=10f
+xwclk clk_pll vss cparasitic c=15f
+.ends clorail_pll

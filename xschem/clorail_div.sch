@@ -1,0 +1,180 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -600 -600 0 0 {name=p_vdd lab=vdd}
+C {iopin.sym} -600 -560 0 0 {name=p_vss lab=vss}
+C {ipin.sym} -600 -520 0 0 {name=p_clk lab=clk}
+C {ipin.sym} -600 -480 0 0 {name=p_n0 lab=n0}
+C {ipin.sym} -600 -440 0 0 {name=p_n1 lab=n1}
+C {ipin.sym} -600 -400 0 0 {name=p_n2 lab=n2}
+C {ipin.sym} -600 -360 0 0 {name=p_n3 lab=n3}
+C {ipin.sym} -600 -320 0 0 {name=p_rstb lab=rstb}
+C {opin.sym} -600 -280 0 0 {name=p_fb lab=fb}
+C {sg13g2_stdcells/sg13g2_nor2b_1.sym} 0 -400 0 0 {name=xseed0 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -60 -420 0 0 {name=l1 lab=n0}
+C {lab_pin.sym} -60 -380 0 0 {name=l2 lab=n1}
+C {lab_pin.sym} 60 -400 0 0 {name=l3 lab=seed0_term}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 200 -400 0 0 {name=xseed1 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 140 -420 0 0 {name=l4 lab=n2}
+C {lab_pin.sym} 140 -380 0 0 {name=l5 lab=seed0_term}
+C {lab_pin.sym} 260 -400 0 0 {name=l6 lab=seed0_n}
+C {sg13g2_stdcells/sg13g2_xnor2_1.sym} 400 -400 0 0 {name=xseed2 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 340 -420 0 0 {name=l7 lab=n0}
+C {lab_pin.sym} 340 -380 0 0 {name=l8 lab=n3}
+C {lab_pin.sym} 460 -400 0 0 {name=l9 lab=seed1}
+C {sg13g2_stdcells/sg13g2_or2_1.sym} 600 -400 0 0 {name=xseed3 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 540 -420 0 0 {name=l10 lab=n0}
+C {lab_pin.sym} 540 -380 0 0 {name=l11 lab=n2}
+C {lab_pin.sym} 660 -400 0 0 {name=l12 lab=seed2_n}
+C {sg13g2_stdcells/sg13g2_nand2b_1.sym} 800 -400 0 0 {name=xseed4 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 740 -420 0 0 {name=l13 lab=n2}
+C {lab_pin.sym} 740 -380 0 0 {name=l14 lab=n1}
+C {lab_pin.sym} 860 -400 0 0 {name=l15 lab=seed3_term}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1000 -400 0 0 {name=xseed5 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 940 -420 0 0 {name=l16 lab=n0}
+C {lab_pin.sym} 940 -380 0 0 {name=l17 lab=seed3_term}
+C {lab_pin.sym} 1060 -400 0 0 {name=l18 lab=seed3_n}
+T {q1 is held inverted so that every shift is one aoi gate} 0 -120 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 0 0 0 {name=xstate0 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -90 -20 0 0 {name=l19 lab=clk}
+C {lab_pin.sym} -90 0 0 0 {name=l20 lab=d0}
+C {lab_pin.sym} -90 20 0 0 {name=l21 lab=rstb}
+C {lab_pin.sym} 90 -20 0 0 {name=l22 lab=q0}
+C {lab_pin.sym} 90 0 0 0 {name=l23 lab=q0_n}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 300 0 0 0 {name=xstate1 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 210 -20 0 0 {name=l24 lab=clk}
+C {lab_pin.sym} 210 0 0 0 {name=l25 lab=d1}
+C {lab_pin.sym} 210 20 0 0 {name=l26 lab=rstb}
+C {lab_pin.sym} 390 -20 0 0 {name=l27 lab=q1_n}
+C {lab_pin.sym} 390 0 0 0 {name=l28 lab=q1}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 600 0 0 0 {name=xstate2 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 510 -20 0 0 {name=l29 lab=clk}
+C {lab_pin.sym} 510 0 0 0 {name=l30 lab=d2}
+C {lab_pin.sym} 510 20 0 0 {name=l31 lab=rstb}
+C {lab_pin.sym} 690 -20 0 0 {name=l32 lab=q2}
+C {lab_pin.sym} 690 0 0 0 {name=l33 lab=q2_n}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 900 0 0 0 {name=xstate3 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 810 -20 0 0 {name=l34 lab=clk}
+C {lab_pin.sym} 810 0 0 0 {name=l35 lab=d3}
+C {lab_pin.sym} 810 20 0 0 {name=l36 lab=rstb}
+C {lab_pin.sym} 990 -20 0 0 {name=l37 lab=q3}
+C {lab_pin.sym} 990 0 0 0 {name=l38 lab=q3_n}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1200 0 0 0 {name=xload VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 1110 -20 0 0 {name=l39 lab=clk}
+C {lab_pin.sym} 1110 0 0 0 {name=l40 lab=terminal}
+C {lab_pin.sym} 1110 20 0 0 {name=l41 lab=rstb}
+C {lab_pin.sym} 1290 -20 0 0 {name=l42 lab=load}
+C {lab_pin.sym} 1290 0 0 0 {name=l43 lab=load_n}
+T {own copy of the terminal flop keeps fb off the load net} 1240 -60 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1500 0 0 0 {name=xout VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 1410 -20 0 0 {name=l44 lab=clk}
+C {lab_pin.sym} 1410 0 0 0 {name=l45 lab=terminal}
+C {lab_pin.sym} 1410 20 0 0 {name=l46 lab=rstb}
+C {lab_pin.sym} 1590 -20 0 0 {name=l47 lab=fb}
+C {lab_pin.sym} 1590 0 0 0 {name=l48 lab=fb_n}
+C {sg13g2_stdcells/sg13g2_xor2_1.sym} 0 300 0 0 {name=xtap VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -60 280 0 0 {name=l49 lab=q3}
+C {lab_pin.sym} -60 320 0 0 {name=l50 lab=q0}
+C {lab_pin.sym} 60 300 0 0 {name=l51 lab=feedback}
+C {sg13g2_stdcells/sg13g2_o21ai_1.sym} 300 300 0 0 {name=xnext0 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 220 260 0 0 {name=l52 lab=load_n}
+C {lab_pin.sym} 220 300 0 0 {name=l53 lab=seed0_n}
+C {lab_pin.sym} 220 340 0 0 {name=l54 lab=feedback}
+C {lab_pin.sym} 380 300 0 0 {name=l55 lab=d0}
+C {sg13g2_stdcells/sg13g2_a21oi_1.sym} 600 300 0 0 {name=xnext1 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 520 260 0 0 {name=l56 lab=load}
+C {lab_pin.sym} 520 300 0 0 {name=l57 lab=seed1}
+C {lab_pin.sym} 520 340 0 0 {name=l58 lab=q0}
+C {lab_pin.sym} 680 300 0 0 {name=l59 lab=d1}
+C {sg13g2_stdcells/sg13g2_a21oi_1.sym} 900 300 0 0 {name=xnext2 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 820 260 0 0 {name=l60 lab=load}
+C {lab_pin.sym} 820 300 0 0 {name=l61 lab=seed2_n}
+C {lab_pin.sym} 820 340 0 0 {name=l62 lab=q1_n}
+C {lab_pin.sym} 980 300 0 0 {name=l63 lab=d2}
+C {sg13g2_stdcells/sg13g2_a21oi_1.sym} 1200 300 0 0 {name=xnext3 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 1120 260 0 0 {name=l64 lab=load}
+C {lab_pin.sym} 1120 300 0 0 {name=l65 lab=seed3_n}
+C {lab_pin.sym} 1120 340 0 0 {name=l66 lab=q2_n}
+C {lab_pin.sym} 1280 300 0 0 {name=l67 lab=d3}
+C {sg13g2_stdcells/sg13g2_and4_1.sym} 1500 300 0 0 {name=xterminal VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 1440 240 0 0 {name=l68 lab=q3_n}
+C {lab_pin.sym} 1440 280 0 0 {name=l69 lab=q2}
+C {lab_pin.sym} 1440 320 0 0 {name=l70 lab=q1}
+C {lab_pin.sym} 1440 360 0 0 {name=l71 lab=q0}
+C {lab_pin.sym} 1560 300 0 0 {name=l72 lab=terminal}
+T {state 0111, one clock before the load} 1540 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -200 700 0 0 {name=CW1 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} -200 670 0 0 {name=l73 lab=clk}
+C {lab_pin.sym} -200 730 0 0 {name=l74 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} -100 700 0 0 {name=CW2 model=cparasitic C=1.5f spiceprefix=X}
+C {lab_pin.sym} -100 670 0 0 {name=l75 lab=q0}
+C {lab_pin.sym} -100 730 0 0 {name=l76 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 700 0 0 {name=CW3 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 0 670 0 0 {name=l77 lab=q0_n}
+C {lab_pin.sym} 0 730 0 0 {name=l78 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 100 700 0 0 {name=CW4 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 100 670 0 0 {name=l79 lab=q1}
+C {lab_pin.sym} 100 730 0 0 {name=l80 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 200 700 0 0 {name=CW5 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 200 670 0 0 {name=l81 lab=q1_n}
+C {lab_pin.sym} 200 730 0 0 {name=l82 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 300 700 0 0 {name=CW6 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 300 670 0 0 {name=l83 lab=q2}
+C {lab_pin.sym} 300 730 0 0 {name=l84 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 400 700 0 0 {name=CW7 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 400 670 0 0 {name=l85 lab=q2_n}
+C {lab_pin.sym} 400 730 0 0 {name=l86 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 500 700 0 0 {name=CW8 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 500 670 0 0 {name=l87 lab=q3}
+C {lab_pin.sym} 500 730 0 0 {name=l88 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 600 700 0 0 {name=CW9 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 600 670 0 0 {name=l89 lab=q3_n}
+C {lab_pin.sym} 600 730 0 0 {name=l90 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 700 700 0 0 {name=CW10 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 700 670 0 0 {name=l91 lab=load}
+C {lab_pin.sym} 700 730 0 0 {name=l92 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 800 700 0 0 {name=CW11 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 800 670 0 0 {name=l93 lab=load_n}
+C {lab_pin.sym} 800 730 0 0 {name=l94 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 900 700 0 0 {name=CW12 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 900 670 0 0 {name=l95 lab=terminal}
+C {lab_pin.sym} 900 730 0 0 {name=l96 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1000 700 0 0 {name=CW13 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1000 670 0 0 {name=l97 lab=feedback}
+C {lab_pin.sym} 1000 730 0 0 {name=l98 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1100 700 0 0 {name=CW14 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 1100 670 0 0 {name=l99 lab=d0}
+C {lab_pin.sym} 1100 730 0 0 {name=l100 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1200 700 0 0 {name=CW15 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 1200 670 0 0 {name=l101 lab=d1}
+C {lab_pin.sym} 1200 730 0 0 {name=l102 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1300 700 0 0 {name=CW16 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 1300 670 0 0 {name=l103 lab=d2}
+C {lab_pin.sym} 1300 730 0 0 {name=l104 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1400 700 0 0 {name=CW17 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 1400 670 0 0 {name=l105 lab=d3}
+C {lab_pin.sym} 1400 730 0 0 {name=l106 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1500 700 0 0 {name=CW18 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 1500 670 0 0 {name=l107 lab=fb_n}
+C {lab_pin.sym} 1500 730 0 0 {name=l108 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1600 700 0 0 {name=CW19 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 1600 670 0 0 {name=l109 lab=seed0_term}
+C {lab_pin.sym} 1600 730 0 0 {name=l110 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1700 700 0 0 {name=CW20 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1700 670 0 0 {name=l111 lab=seed0_n}
+C {lab_pin.sym} 1700 730 0 0 {name=l112 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1800 700 0 0 {name=CW21 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1800 670 0 0 {name=l113 lab=seed1}
+C {lab_pin.sym} 1800 730 0 0 {name=l114 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1900 700 0 0 {name=CW22 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1900 670 0 0 {name=l115 lab=seed2_n}
+C {lab_pin.sym} 1900 730 0 0 {name=l116 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2000 700 0 0 {name=CW23 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 2000 670 0 0 {name=l117 lab=seed3_term}
+C {lab_pin.sym} 2000 730 0 0 {name=l118 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2100 700 0 0 {name=CW24 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2100 670 0 0 {name=l119 lab=seed3_n}
+C {lab_pin.sym} 2100 730 0 0 {name=l120 lab=vss}

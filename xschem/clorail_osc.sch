@@ -1,0 +1,353 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -400 -600 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -400 -560 0 0 {name=p2 lab=vss}
+C {ipin.sym} -400 -520 0 0 {name=p3 lab=gate}
+C {iopin.sym} -400 -480 0 0 {name=p4 lab=vreg}
+C {ipin.sym} -400 -440 0 0 {name=p5 lab=band0}
+C {ipin.sym} -400 -400 0 0 {name=p6 lab=band1}
+C {ipin.sym} -400 -360 0 0 {name=p7 lab=band2}
+C {opin.sym} -400 -320 0 0 {name=p8 lab=osc}
+C {opin.sym} -400 -280 0 0 {name=p9 lab=oscb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPASS w=320u l=0.13u ng=64 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {140 mV dropout at 1.14 V, slow} 40 -70 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 30 0 0 {name=l10 lab=vreg}
+C {lab_pin.sym} -20 0 0 0 {name=l11 lab=gate}
+C {lab_pin.sym} 20 -30 0 0 {name=l12 lab=vdd}
+C {lab_pin.sym} 20 0 0 0 {name=l13 lab=vdd}
+C {sg13g2_pr/cap_cmim.sym} 260 0 0 0 {name=CDEC1 model=cap_cmim w=130u l=130u m=1 spiceprefix=X}
+T {200 pF in all, dominant pole of the regulator} 300 -70 0 0 0.2 0.2 {}
+C {lab_pin.sym} 260 -30 0 0 {name=l14 lab=vreg}
+C {lab_pin.sym} 260 30 0 0 {name=l15 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 520 0 0 0 {name=CDEC2 model=cap_cmim w=130u l=130u m=1 spiceprefix=X}
+C {lab_pin.sym} 520 -30 0 0 {name=l16 lab=vreg}
+C {lab_pin.sym} 520 30 0 0 {name=l17 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 780 0 0 0 {name=CDEC3 model=cap_cmim w=130u l=130u m=1 spiceprefix=X}
+C {lab_pin.sym} 780 -30 0 0 {name=l18 lab=vreg}
+C {lab_pin.sym} 780 30 0 0 {name=l19 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1040 0 0 0 {name=CDEC4 model=cap_cmim w=130u l=130u m=1 spiceprefix=X}
+C {lab_pin.sym} 1040 -30 0 0 {name=l20 lab=vreg}
+C {lab_pin.sym} 1040 30 0 0 {name=l21 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1300 0 0 0 {name=CDEC5 model=cap_cmim w=130u l=130u m=1 spiceprefix=X}
+C {lab_pin.sym} 1300 -30 0 0 {name=l22 lab=vreg}
+C {lab_pin.sym} 1300 30 0 0 {name=l23 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1560 0 0 0 {name=CDEC6 model=cap_cmim w=130u l=130u m=1 spiceprefix=X}
+C {lab_pin.sym} 1560 -30 0 0 {name=l24 lab=vreg}
+C {lab_pin.sym} 1560 30 0 0 {name=l25 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1820 0 0 0 {name=CDEC7 model=cap_cmim w=130u l=130u m=1 spiceprefix=X}
+C {lab_pin.sym} 1820 -30 0 0 {name=l26 lab=vreg}
+C {lab_pin.sym} 1820 30 0 0 {name=l27 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 0 260 0 0 {name=CDEC8 model=cap_cmim w=130u l=130u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 230 0 0 {name=l28 lab=vreg}
+C {lab_pin.sym} 0 290 0 0 {name=l29 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 260 0 0 {name=MPR1 w=80u l=0.26u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {2x min L against flicker, 2 to 4 mA} 300 190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 280 290 0 0 {name=l30 lab=ring2}
+C {lab_pin.sym} 240 260 0 0 {name=l31 lab=ring1}
+C {lab_pin.sym} 280 230 0 0 {name=l32 lab=vreg}
+C {lab_pin.sym} 280 260 0 0 {name=l33 lab=vreg}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 260 0 0 {name=MNR1 w=40u l=0.26u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {half the pmos width for equal edges} 560 190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 540 230 0 0 {name=l34 lab=ring2}
+C {lab_pin.sym} 500 260 0 0 {name=l35 lab=ring1}
+C {lab_pin.sym} 540 290 0 0 {name=l36 lab=vss}
+C {lab_pin.sym} 540 260 0 0 {name=l37 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 260 0 0 {name=MPR2 w=80u l=0.26u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 800 290 0 0 {name=l38 lab=ring3}
+C {lab_pin.sym} 760 260 0 0 {name=l39 lab=ring2}
+C {lab_pin.sym} 800 230 0 0 {name=l40 lab=vreg}
+C {lab_pin.sym} 800 260 0 0 {name=l41 lab=vreg}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 260 0 0 {name=MNR2 w=40u l=0.26u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 230 0 0 {name=l42 lab=ring3}
+C {lab_pin.sym} 1020 260 0 0 {name=l43 lab=ring2}
+C {lab_pin.sym} 1060 290 0 0 {name=l44 lab=vss}
+C {lab_pin.sym} 1060 260 0 0 {name=l45 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 260 0 0 {name=MPR3 w=80u l=0.26u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 290 0 0 {name=l46 lab=ring1}
+C {lab_pin.sym} 1280 260 0 0 {name=l47 lab=ring3}
+C {lab_pin.sym} 1320 230 0 0 {name=l48 lab=vreg}
+C {lab_pin.sym} 1320 260 0 0 {name=l49 lab=vreg}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 260 0 0 {name=MNR3 w=40u l=0.26u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 230 0 0 {name=l50 lab=ring1}
+C {lab_pin.sym} 1540 260 0 0 {name=l51 lab=ring3}
+C {lab_pin.sym} 1580 290 0 0 {name=l52 lab=vss}
+C {lab_pin.sym} 1580 260 0 0 {name=l53 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1820 260 0 0 {name=CFIX1 model=cap_cmim w=12.6u l=12.6u m=1 spiceprefix=X}
+T {sets the top of band 0, 240 fF} 1860 190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1820 230 0 0 {name=l54 lab=ring1}
+C {lab_pin.sym} 1820 290 0 0 {name=l55 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 0 520 0 0 {name=CB11 model=cap_cmim w=12.2u l=12.2u m=1 spiceprefix=X}
+T {band unit, 225 fF} 40 450 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 490 0 0 {name=l56 lab=ring1}
+C {lab_pin.sym} 0 550 0 0 {name=l57 lab=sw10}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 520 0 0 {name=MSW10 w=6u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {ron c under 20 ps, width doubles with each bit} 300 450 0 0 0.2 0.2 {}
+C {lab_pin.sym} 280 490 0 0 {name=l58 lab=sw10}
+C {lab_pin.sym} 240 520 0 0 {name=l59 lab=band0}
+C {lab_pin.sym} 280 550 0 0 {name=l60 lab=vss}
+C {lab_pin.sym} 280 520 0 0 {name=l61 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 520 520 0 0 {name=CWS10 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 520 490 0 0 {name=l62 lab=sw10}
+C {lab_pin.sym} 520 550 0 0 {name=l63 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 780 520 0 0 {name=CB12 model=cap_cmim w=12.2u l=12.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 780 490 0 0 {name=l64 lab=ring1}
+C {lab_pin.sym} 780 550 0 0 {name=l65 lab=sw11}
+C {sg13g2_pr/cap_cmim.sym} 1040 520 0 0 {name=CB13 model=cap_cmim w=12.2u l=12.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 1040 490 0 0 {name=l66 lab=ring1}
+C {lab_pin.sym} 1040 550 0 0 {name=l67 lab=sw11}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 520 0 0 {name=MSW11 w=12u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 490 0 0 {name=l68 lab=sw11}
+C {lab_pin.sym} 1280 520 0 0 {name=l69 lab=band1}
+C {lab_pin.sym} 1320 550 0 0 {name=l70 lab=vss}
+C {lab_pin.sym} 1320 520 0 0 {name=l71 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1560 520 0 0 {name=CWS11 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1560 490 0 0 {name=l72 lab=sw11}
+C {lab_pin.sym} 1560 550 0 0 {name=l73 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1820 520 0 0 {name=CB14 model=cap_cmim w=12.2u l=12.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 1820 490 0 0 {name=l74 lab=ring1}
+C {lab_pin.sym} 1820 550 0 0 {name=l75 lab=sw12}
+C {sg13g2_pr/cap_cmim.sym} 0 780 0 0 {name=CB15 model=cap_cmim w=12.2u l=12.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 750 0 0 {name=l76 lab=ring1}
+C {lab_pin.sym} 0 810 0 0 {name=l77 lab=sw12}
+C {sg13g2_pr/cap_cmim.sym} 260 780 0 0 {name=CB16 model=cap_cmim w=12.2u l=12.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 260 750 0 0 {name=l78 lab=ring1}
+C {lab_pin.sym} 260 810 0 0 {name=l79 lab=sw12}
+C {sg13g2_pr/cap_cmim.sym} 520 780 0 0 {name=CB17 model=cap_cmim w=12.2u l=12.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 520 750 0 0 {name=l80 lab=ring1}
+C {lab_pin.sym} 520 810 0 0 {name=l81 lab=sw12}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 780 0 0 {name=MSW12 w=24u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 750 0 0 {name=l82 lab=sw12}
+C {lab_pin.sym} 760 780 0 0 {name=l83 lab=band2}
+C {lab_pin.sym} 800 810 0 0 {name=l84 lab=vss}
+C {lab_pin.sym} 800 780 0 0 {name=l85 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1040 780 0 0 {name=CWS12 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1040 750 0 0 {name=l86 lab=sw12}
+C {lab_pin.sym} 1040 810 0 0 {name=l87 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1300 780 0 0 {name=CWR1 model=cparasitic C=388f spiceprefix=X}
+T {brings the schematic to 0.65 of the bare ring} 1340 710 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1300 750 0 0 {name=l88 lab=ring1}
+C {lab_pin.sym} 1300 810 0 0 {name=l89 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1560 780 0 0 {name=CFIX2 model=cap_cmim w=12.6u l=12.6u m=1 spiceprefix=X}
+C {lab_pin.sym} 1560 750 0 0 {name=l90 lab=ring2}
+C {lab_pin.sym} 1560 810 0 0 {name=l91 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1820 780 0 0 {name=CB21 model=cap_cmim w=12.2u l=12.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 1820 750 0 0 {name=l92 lab=ring2}
+C {lab_pin.sym} 1820 810 0 0 {name=l93 lab=sw20}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1040 0 0 {name=MSW20 w=6u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1010 0 0 {name=l94 lab=sw20}
+C {lab_pin.sym} -20 1040 0 0 {name=l95 lab=band0}
+C {lab_pin.sym} 20 1070 0 0 {name=l96 lab=vss}
+C {lab_pin.sym} 20 1040 0 0 {name=l97 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 260 1040 0 0 {name=CWS20 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 260 1010 0 0 {name=l98 lab=sw20}
+C {lab_pin.sym} 260 1070 0 0 {name=l99 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 520 1040 0 0 {name=CB22 model=cap_cmim w=12.2u l=12.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 520 1010 0 0 {name=l100 lab=ring2}
+C {lab_pin.sym} 520 1070 0 0 {name=l101 lab=sw21}
+C {sg13g2_pr/cap_cmim.sym} 780 1040 0 0 {name=CB23 model=cap_cmim w=12.2u l=12.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 780 1010 0 0 {name=l102 lab=ring2}
+C {lab_pin.sym} 780 1070 0 0 {name=l103 lab=sw21}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1040 0 0 {name=MSW21 w=12u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 1010 0 0 {name=l104 lab=sw21}
+C {lab_pin.sym} 1020 1040 0 0 {name=l105 lab=band1}
+C {lab_pin.sym} 1060 1070 0 0 {name=l106 lab=vss}
+C {lab_pin.sym} 1060 1040 0 0 {name=l107 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1300 1040 0 0 {name=CWS21 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1300 1010 0 0 {name=l108 lab=sw21}
+C {lab_pin.sym} 1300 1070 0 0 {name=l109 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1560 1040 0 0 {name=CB24 model=cap_cmim w=12.2u l=12.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 1560 1010 0 0 {name=l110 lab=ring2}
+C {lab_pin.sym} 1560 1070 0 0 {name=l111 lab=sw22}
+C {sg13g2_pr/cap_cmim.sym} 1820 1040 0 0 {name=CB25 model=cap_cmim w=12.2u l=12.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 1820 1010 0 0 {name=l112 lab=ring2}
+C {lab_pin.sym} 1820 1070 0 0 {name=l113 lab=sw22}
+C {sg13g2_pr/cap_cmim.sym} 0 1300 0 0 {name=CB26 model=cap_cmim w=12.2u l=12.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1270 0 0 {name=l114 lab=ring2}
+C {lab_pin.sym} 0 1330 0 0 {name=l115 lab=sw22}
+C {sg13g2_pr/cap_cmim.sym} 260 1300 0 0 {name=CB27 model=cap_cmim w=12.2u l=12.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 260 1270 0 0 {name=l116 lab=ring2}
+C {lab_pin.sym} 260 1330 0 0 {name=l117 lab=sw22}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1300 0 0 {name=MSW22 w=24u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 1270 0 0 {name=l118 lab=sw22}
+C {lab_pin.sym} 500 1300 0 0 {name=l119 lab=band2}
+C {lab_pin.sym} 540 1330 0 0 {name=l120 lab=vss}
+C {lab_pin.sym} 540 1300 0 0 {name=l121 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 780 1300 0 0 {name=CWS22 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 780 1270 0 0 {name=l122 lab=sw22}
+C {lab_pin.sym} 780 1330 0 0 {name=l123 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1040 1300 0 0 {name=CWR2 model=cparasitic C=388f spiceprefix=X}
+C {lab_pin.sym} 1040 1270 0 0 {name=l124 lab=ring2}
+C {lab_pin.sym} 1040 1330 0 0 {name=l125 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1300 1300 0 0 {name=CFIX3 model=cap_cmim w=12.6u l=12.6u m=1 spiceprefix=X}
+C {lab_pin.sym} 1300 1270 0 0 {name=l126 lab=ring3}
+C {lab_pin.sym} 1300 1330 0 0 {name=l127 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1560 1300 0 0 {name=CB31 model=cap_cmim w=12.2u l=12.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 1560 1270 0 0 {name=l128 lab=ring3}
+C {lab_pin.sym} 1560 1330 0 0 {name=l129 lab=sw30}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 1300 0 0 {name=MSW30 w=6u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1840 1270 0 0 {name=l130 lab=sw30}
+C {lab_pin.sym} 1800 1300 0 0 {name=l131 lab=band0}
+C {lab_pin.sym} 1840 1330 0 0 {name=l132 lab=vss}
+C {lab_pin.sym} 1840 1300 0 0 {name=l133 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 1560 0 0 {name=CWS30 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 0 1530 0 0 {name=l134 lab=sw30}
+C {lab_pin.sym} 0 1590 0 0 {name=l135 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 260 1560 0 0 {name=CB32 model=cap_cmim w=12.2u l=12.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 260 1530 0 0 {name=l136 lab=ring3}
+C {lab_pin.sym} 260 1590 0 0 {name=l137 lab=sw31}
+C {sg13g2_pr/cap_cmim.sym} 520 1560 0 0 {name=CB33 model=cap_cmim w=12.2u l=12.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 520 1530 0 0 {name=l138 lab=ring3}
+C {lab_pin.sym} 520 1590 0 0 {name=l139 lab=sw31}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 1560 0 0 {name=MSW31 w=12u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 1530 0 0 {name=l140 lab=sw31}
+C {lab_pin.sym} 760 1560 0 0 {name=l141 lab=band1}
+C {lab_pin.sym} 800 1590 0 0 {name=l142 lab=vss}
+C {lab_pin.sym} 800 1560 0 0 {name=l143 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1040 1560 0 0 {name=CWS31 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1040 1530 0 0 {name=l144 lab=sw31}
+C {lab_pin.sym} 1040 1590 0 0 {name=l145 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1300 1560 0 0 {name=CB34 model=cap_cmim w=12.2u l=12.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 1300 1530 0 0 {name=l146 lab=ring3}
+C {lab_pin.sym} 1300 1590 0 0 {name=l147 lab=sw32}
+C {sg13g2_pr/cap_cmim.sym} 1560 1560 0 0 {name=CB35 model=cap_cmim w=12.2u l=12.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 1560 1530 0 0 {name=l148 lab=ring3}
+C {lab_pin.sym} 1560 1590 0 0 {name=l149 lab=sw32}
+C {sg13g2_pr/cap_cmim.sym} 1820 1560 0 0 {name=CB36 model=cap_cmim w=12.2u l=12.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 1820 1530 0 0 {name=l150 lab=ring3}
+C {lab_pin.sym} 1820 1590 0 0 {name=l151 lab=sw32}
+C {sg13g2_pr/cap_cmim.sym} 0 1820 0 0 {name=CB37 model=cap_cmim w=12.2u l=12.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1790 0 0 {name=l152 lab=ring3}
+C {lab_pin.sym} 0 1850 0 0 {name=l153 lab=sw32}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1820 0 0 {name=MSW32 w=24u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 280 1790 0 0 {name=l154 lab=sw32}
+C {lab_pin.sym} 240 1820 0 0 {name=l155 lab=band2}
+C {lab_pin.sym} 280 1850 0 0 {name=l156 lab=vss}
+C {lab_pin.sym} 280 1820 0 0 {name=l157 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 520 1820 0 0 {name=CWS32 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 520 1790 0 0 {name=l158 lab=sw32}
+C {lab_pin.sym} 520 1850 0 0 {name=l159 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 780 1820 0 0 {name=CWR3 model=cparasitic C=388f spiceprefix=X}
+C {lab_pin.sym} 780 1790 0 0 {name=l160 lab=ring3}
+C {lab_pin.sym} 780 1850 0 0 {name=l161 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1820 0 0 {name=MPT1 w=1.65u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {weak pmos centres the duty cycle} 1080 1750 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1060 1850 0 0 {name=l162 lab=tap}
+C {lab_pin.sym} 1020 1820 0 0 {name=l163 lab=ring1}
+C {lab_pin.sym} 1060 1790 0 0 {name=l164 lab=vreg}
+C {lab_pin.sym} 1060 1820 0 0 {name=l165 lab=vreg}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1820 0 0 {name=MNT1 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 1790 0 0 {name=l166 lab=tap}
+C {lab_pin.sym} 1280 1820 0 0 {name=l167 lab=ring1}
+C {lab_pin.sym} 1320 1850 0 0 {name=l168 lab=vss}
+C {lab_pin.sym} 1320 1820 0 0 {name=l169 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 1820 0 0 {name=MPT2 w=1.65u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {equal loading of every ring node} 1600 1750 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1580 1850 0 0 {name=l170 lab=dummy2}
+C {lab_pin.sym} 1540 1820 0 0 {name=l171 lab=ring2}
+C {lab_pin.sym} 1580 1790 0 0 {name=l172 lab=vreg}
+C {lab_pin.sym} 1580 1820 0 0 {name=l173 lab=vreg}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 1820 0 0 {name=MNT2 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1840 1790 0 0 {name=l174 lab=dummy2}
+C {lab_pin.sym} 1800 1820 0 0 {name=l175 lab=ring2}
+C {lab_pin.sym} 1840 1850 0 0 {name=l176 lab=vss}
+C {lab_pin.sym} 1840 1820 0 0 {name=l177 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 2080 0 0 {name=CWD2 model=cparasitic C=12f spiceprefix=X}
+C {lab_pin.sym} 0 2050 0 0 {name=l178 lab=dummy2}
+C {lab_pin.sym} 0 2110 0 0 {name=l179 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 2080 0 0 {name=MPT3 w=1.65u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 2110 0 0 {name=l180 lab=dummy3}
+C {lab_pin.sym} 240 2080 0 0 {name=l181 lab=ring3}
+C {lab_pin.sym} 280 2050 0 0 {name=l182 lab=vreg}
+C {lab_pin.sym} 280 2080 0 0 {name=l183 lab=vreg}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 2080 0 0 {name=MNT3 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 2050 0 0 {name=l184 lab=dummy3}
+C {lab_pin.sym} 500 2080 0 0 {name=l185 lab=ring3}
+C {lab_pin.sym} 540 2110 0 0 {name=l186 lab=vss}
+C {lab_pin.sym} 540 2080 0 0 {name=l187 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 780 2080 0 0 {name=CWD3 model=cparasitic C=12f spiceprefix=X}
+C {lab_pin.sym} 780 2050 0 0 {name=l188 lab=dummy3}
+C {lab_pin.sym} 780 2110 0 0 {name=l189 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 2080 0 0 {name=MPA1 w=1.65u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1060 2110 0 0 {name=l190 lab=split}
+C {lab_pin.sym} 1020 2080 0 0 {name=l191 lab=tap}
+C {lab_pin.sym} 1060 2050 0 0 {name=l192 lab=vreg}
+C {lab_pin.sym} 1060 2080 0 0 {name=l193 lab=vreg}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 2080 0 0 {name=MNA1 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 2050 0 0 {name=l194 lab=split}
+C {lab_pin.sym} 1280 2080 0 0 {name=l195 lab=tap}
+C {lab_pin.sym} 1320 2110 0 0 {name=l196 lab=vss}
+C {lab_pin.sym} 1320 2080 0 0 {name=l197 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 2080 0 0 {name=MPA2 w=1.65u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 2110 0 0 {name=l198 lab=osc}
+C {lab_pin.sym} 1540 2080 0 0 {name=l199 lab=split}
+C {lab_pin.sym} 1580 2050 0 0 {name=l200 lab=vreg}
+C {lab_pin.sym} 1580 2080 0 0 {name=l201 lab=vreg}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 2080 0 0 {name=MNA2 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1840 2050 0 0 {name=l202 lab=osc}
+C {lab_pin.sym} 1800 2080 0 0 {name=l203 lab=split}
+C {lab_pin.sym} 1840 2110 0 0 {name=l204 lab=vss}
+C {lab_pin.sym} 1840 2080 0 0 {name=l205 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2340 0 0 {name=MNG w=1.2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {always on, matches one inverter delay} 40 2270 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 2310 0 0 {name=l206 lab=pass}
+C {lab_pin.sym} -20 2340 0 0 {name=l207 lab=vreg}
+C {lab_pin.sym} 20 2370 0 0 {name=l208 lab=tap}
+C {lab_pin.sym} 20 2340 0 0 {name=l209 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 2340 0 0 {name=MPG w=2.4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 2370 0 0 {name=l210 lab=pass}
+C {lab_pin.sym} 240 2340 0 0 {name=l211 lab=vss}
+C {lab_pin.sym} 280 2310 0 0 {name=l212 lab=tap}
+C {lab_pin.sym} 280 2340 0 0 {name=l213 lab=vreg}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 2340 0 0 {name=MPB2 w=1.65u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 540 2370 0 0 {name=l214 lab=oscb}
+C {lab_pin.sym} 500 2340 0 0 {name=l215 lab=pass}
+C {lab_pin.sym} 540 2310 0 0 {name=l216 lab=vreg}
+C {lab_pin.sym} 540 2340 0 0 {name=l217 lab=vreg}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 2340 0 0 {name=MNB2 w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 2310 0 0 {name=l218 lab=oscb}
+C {lab_pin.sym} 760 2340 0 0 {name=l219 lab=pass}
+C {lab_pin.sym} 800 2370 0 0 {name=l220 lab=vss}
+C {lab_pin.sym} 800 2340 0 0 {name=l221 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 2340 0 0 {name=MPX1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {weak latch aligns osc and oscb} 1080 2270 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1060 2370 0 0 {name=l222 lab=oscb}
+C {lab_pin.sym} 1020 2340 0 0 {name=l223 lab=osc}
+C {lab_pin.sym} 1060 2310 0 0 {name=l224 lab=vreg}
+C {lab_pin.sym} 1060 2340 0 0 {name=l225 lab=vreg}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 2340 0 0 {name=MNX1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 2310 0 0 {name=l226 lab=oscb}
+C {lab_pin.sym} 1280 2340 0 0 {name=l227 lab=osc}
+C {lab_pin.sym} 1320 2370 0 0 {name=l228 lab=vss}
+C {lab_pin.sym} 1320 2340 0 0 {name=l229 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 2340 0 0 {name=MPX2 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 2370 0 0 {name=l230 lab=osc}
+C {lab_pin.sym} 1540 2340 0 0 {name=l231 lab=oscb}
+C {lab_pin.sym} 1580 2310 0 0 {name=l232 lab=vreg}
+C {lab_pin.sym} 1580 2340 0 0 {name=l233 lab=vreg}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 2340 0 0 {name=MNX2 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1840 2310 0 0 {name=l234 lab=osc}
+C {lab_pin.sym} 1800 2340 0 0 {name=l235 lab=oscb}
+C {lab_pin.sym} 1840 2370 0 0 {name=l236 lab=vss}
+C {lab_pin.sym} 1840 2340 0 0 {name=l237 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 2600 0 0 {name=CW_tap model=cparasitic C=6f spiceprefix=X}
+C {lab_pin.sym} 0 2570 0 0 {name=l238 lab=tap}
+C {lab_pin.sym} 0 2630 0 0 {name=l239 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 260 2600 0 0 {name=CW_split model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 260 2570 0 0 {name=l240 lab=split}
+C {lab_pin.sym} 260 2630 0 0 {name=l241 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 520 2600 0 0 {name=CW_pass model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 520 2570 0 0 {name=l242 lab=pass}
+C {lab_pin.sym} 520 2630 0 0 {name=l243 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 780 2600 0 0 {name=CW_osc model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 780 2570 0 0 {name=l244 lab=osc}
+C {lab_pin.sym} 780 2630 0 0 {name=l245 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1040 2600 0 0 {name=CW_oscb model=cparasitic C=4f spiceprefix=X}
+C {lab_pin.sym} 1040 2570 0 0 {name=l246 lab=oscb}
+C {lab_pin.sym} 1040 2630 0 0 {name=l247 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1300 2600 0 0 {name=CW_gate model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 1300 2570 0 0 {name=l248 lab=gate}
+C {lab_pin.sym} 1300 2630 0 0 {name=l249 lab=vss}
