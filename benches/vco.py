@@ -58,6 +58,17 @@ def band_edges(rows, low, high):
     return table
 
 
+def range_figures(table):
+    """Lowest and highest frequency of the band set, and the least overlap of adjacent bands in %."""
+    bands = sorted(table, key=lambda band: table[band][0])
+    overlaps = [100 * (table[slower][1] - table[faster][0]) / table[faster][0]
+                for slower, faster in zip(bands, bands[1:])]
+    if not overlaps:
+        raise edges.MeasurementError("fewer than two bands measured")
+    return (min(entry[0] for entry in table.values()), max(entry[1] for entry in table.values()),
+            min(overlaps))
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", help="run outside signoff at this corner")
@@ -69,10 +80,7 @@ def main():
     rows = ring.sweep(setting, [(band, vc) for band in range(8) for vc in POINTS], "tune", duty=True)
     table = band_edges(rows, low, high)
 
-    bands = sorted(table, key=lambda band: table[band][0])
-    overlaps = []
-    for slower, faster in zip(bands, bands[1:]):
-        overlaps.append(100 * (table[slower][1] - table[faster][0]) / table[faster][0])
+    range_low, range_high, overlap = range_figures(table)
 
     nearest = min(rows, key=lambda row: abs(row["f_hz"] - TARGET))
     np.savetxt(setting.folder / "tuning.txt",
@@ -83,9 +91,9 @@ def main():
     print(f"window_high_v = {high:.4f}")
     for code, level in enumerate(presets):
         print(f"preset_{code}_v = {level:.4f}")
-    print(f"range_low_mhz = {min(entry[0] for entry in table.values()) / 1e6:.2f}")
-    print(f"range_high_mhz = {max(entry[1] for entry in table.values()) / 1e6:.2f}")
-    print(f"overlap_min_pct = {min(overlaps):.2f}")
+    print(f"range_low_mhz = {range_low / 1e6:.2f}")
+    print(f"range_high_mhz = {range_high / 1e6:.2f}")
+    print(f"overlap_min_pct = {overlap:.2f}")
     for band, (f_low, f_high, gain) in table.items():
         print(f"band{band}_low_mhz = {f_low / 1e6:.2f}")
         print(f"band{band}_high_mhz = {f_high / 1e6:.2f}")

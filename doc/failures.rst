@@ -65,3 +65,57 @@ PFD reset pulse longer than planned
    before any added delay. A two-inverter delay is kept for reset margin. The minimum up and down
    pulses (457 ps at typ) stay equal within 1 ps, so the pump sees no net charge at zero phase
    error.
+
+Ring and regulator
+------------------
+
+DC pushing read zero
+   An ``alter`` of a supply's DC value has no effect on a source that also carries a SIN term, so
+   the first DC pushing runs measured the same frequency twice. The DC supply and the tone are now
+   separate sources in the block decks, and the sign-off bench writes a deck for each supply.
+
+A tuning sweep repeated its first results
+   ``reset`` in a control block undoes earlier ``alter`` commands, and a failed ``.meas`` keeps its
+   old value. The block deck now resets first, then alters, and clears its measures at every point.
+
+Too few cycles at the slow corner's lowest band
+   Band 7 runs at about 145 MHz at slow, which gave fewer than 15 cycles in the 100 ns window. The
+   block deck measures 10 cycles, and the sign-off sweep measures 32 cycles after 40 ns.
+
+Thin range margin at fast
+   The lowest frequency at fast was 292 MHz against 300 MHz. The fixed and band unit capacitors are
+   10% larger, which gives 285.6 MHz.
+
+The ring's own load made the regulator ring
+   With the ring replaced by its average load the regulator showed 74 degrees of margin, but the
+   real ring gave 14% overshoot on a vc step at fast, from the ring's delayed current response.
+   The lag resistor from gate to vdd went from 4 to 2 kOhm. The fast corner still overshoots by
+   14%, which is worse than a 60 degree margin (listed as open).
+
+Regulator noise above the budget at slow
+   The output noise was 16.1 nV/rtHz at 1 MHz, from the amplifier's PMOS load and input-pair
+   flicker. Loads of 1 um length instead of 0.5 um give 14.7 nV/rtHz.
+
+Feedforward over-cancelled at DC
+   With longer loads the plain regulator tracked the supply better on its own, and the resistive
+   feedforward then made DC pushing worse with the path on (18.5 MHz/V) than off (2.8 MHz/V). The
+   feedforward is now a 0.75 pF capacitor from a node that ff_en drives to vdd into the
+   divider's lower tap, which acts only where the regulator's own gain falls.
+
+osc duty cycle of 57.6%
+   The tap inverter's threshold sat below the middle of the ring's slow edge. A weaker tap PMOS
+   and a matched transmission gate on the osc side give 50.5% and 1.5 ps of skew.
+
+Level buffer and divider
+------------------------
+
+Figures lost inside control blocks
+   Braced expressions such as ``{per}`` are not substituted inside ``.control``, and ``$var""_x``
+   left quotes in figure names. The decks use ``let`` vectors and ``{$var}_x``.
+
+A miscount aborted the divider's frequency search
+   A ``.meas`` that finds no edge prints an error, which fails the whole run. The deck counts fb
+   edges with vector operations first and measures only when there are at least four.
+
+Duty cycle of 48.4% at slow
+   The output driver had a 2:1 PMOS to NMOS ratio. A 10 um PMOS gives 49% or better at every corner.

@@ -1,0 +1,129 @@
+import numpy as np
+import pytest
+
+from benches import loop, vco
+from clorail import edges, ring, spice
+
+
+def linear_rows(curves):
+    """Tuning rows of straight curves {band: (f at 0.55 V, f at 0.75 V)}."""
+    rows = []
+    for band, (low, high) in curves.items():
+        for vc in (0.55, 0.65, 0.75):
+            rows.append({"band": band, "vc": vc, "f_hz": low + (high - low) * (vc - 0.55) / 0.2})
+    return rows
+
+
+def test_band_edges_interpolate_inside_the_window():
+    table = vco.band_edges(linear_rows({0: (500e6, 900e6)}), 0.60, 0.70)
+    f_low, f_high, gain = table[0]
+    assert f_low == pytest.approx(600e6)
+    assert f_high == pytest.approx(800e6)
+    assert gain == pytest.approx(2e9)
+
+
+def test_band_edges_refuse_a_falling_curve():
+    with pytest.raises(edges.MeasurementError):
+        vco.band_edges(linear_rows({0: (900e6, 500e6)}), 0.55, 0.75)
+
+
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)])
+def test_range_figures_take_the_worst_overlap_in_either_order(order):
+    # overlaps: bands 1-0 are 10%, bands 2-1 are 25%
+    curves = {0: (500e6, 800e6), 1: (400e6, 550e6), 2: (300e6, 500e6)}
+    table = vco.band_edges(linear_rows({band: curves[band] for band in order}), 0.55, 0.75)
+    low, high, overlap = vco.range_figures(table)
+    assert low == pytest.approx(300e6)
+    assert high == pytest.approx(800e6)
+    assert overlap == pytest.approx(10.0)
+
+
+def test_range_figures_see_a_gap_as_negative_overlap():
+    table = vco.band_edges(linear_rows({0: (500e6, 800e6), 1: (300e6, 450e6)}), 0.55, 0.75)
+    assert vco.range_figures(table)[2] == pytest.approx(-10.0)
+
+
+def test_range_figures_need_two_bands():
+    table = vco.band_edges(linear_rows({0: (500e6, 800e6)}), 0.55, 0.75)
+    with pytest.raises(edges.MeasurementError):
+        vco.range_figures(table)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_pick_band_prefers_the_band_nearest_mid_window(order):
+    # band 0 reaches 600 MHz at 0.70 V, band 1 at 0.64 V
+    curves = {0: (400e6, 700e6), 1: (480e6, 780e6)}
+    rows = linear_rows({band: curves[band] for band in order})
+    band, vc, gain = ring.pick_band(rows, 600e6)
+    assert band == 1
+    assert vc == pytest.approx(0.63)
+    assert gain == pytest.approx(1.5e9)
+
+
+def test_pick_band_refuses_an_unreachable_target():
+    with pytest.raises(edges.MeasurementError):
+        ring.pick_band(linear_rows({0: (300e6, 500e6)}), 600e6)
+
+
+def test_trim_follows_the_measured_gain():
+    assert loop.trim_for(loop.KVCO_PLAN) == 8
+    assert loop.trim_for(2 * loop.KVCO_PLAN) < 8
+    assert loop.trim_for(loop.KVCO_PLAN / 1.4) > 8
+
+
+def square(time, edges_at, width, ramp=20e-12):
+    """Pulses with linear 20 ps edges, crossing 0.6 V exactly at each edge time."""
+    wave = np.zeros_like(time)
+    for edge in edges_at:
+        wave += np.clip((time - edge) / ramp + 0.5, 0, 1) - np.clip((time - edge - width) / ramp + 0.5, 0, 1)
+    return 1.2 * wave
+
+
+def write_loop_trace(path, errors, current=-3e-3):
+    period = 20e-9
+    ref_edges = 10e-9 + period * np.arange(len(errors))
+    fb_edges = ref_edges + np.asarray(errors)
+    time = np.arange(0, ref_edges[-1] + period, 5e-12)
+    ref = square(time, ref_edges, 5e-9)
+    fb = square(time, fb_edges, 5e-9)
+    vc = np.full_like(time, 0.65)
+    supply = np.full_like(time, current)
+    columns = [time]
+    for wave in (ref, fb, vc, supply):
+        columns += [time, wave]
+    np.savetxt(path, np.column_stack(columns[1:]))
+
+
+@pytest.mark.parametrize("tail", [(30e-12, -70e-12), (-70e-12, 30e-12)])
+def test_loop_measure_reads_start_and_worst_error(tmp_path, tail):
+    errors = [2e-9] + [0.0] * (loop.CYCLES - 3) + list(tail)
+    write_loop_trace(tmp_path / "loop.txt", errors)
+    setting = type("Setting", (), {"vdd": 1.2})()
+    result = loop.measure(setting, tmp_path / "loop.txt")
+    assert result["start_error_ps"] == pytest.approx(2000, abs=1)
+    assert result["phase_error_ps"] == pytest.approx(70, abs=1)
+    assert result["power_mw"] == pytest.approx(3.6, rel=1e-3)
+
+
+def test_loop_measure_refuses_a_short_run(tmp_path):
+    write_loop_trace(tmp_path / "loop.txt", [1e-9] + [0.0] * 20)
+    setting = type("Setting", (), {"vdd": 1.2})()
+    with pytest.raises(edges.MeasurementError):
+        loop.measure(setting, tmp_path / "loop.txt")
+
+
+def test_loop_measure_refuses_a_missing_file(tmp_path):
+    setting = type("Setting", (), {"vdd": 1.2})()
+    with pytest.raises(edges.MeasurementError):
+        loop.measure(setting, tmp_path / "none.txt")
+
+
+def test_figures_parse_names_and_skip_other_lines():
+    log = "band = 3\nvc = 0.6433 extra\nNode   Voltage\nxosc.ring1   0.5\nbad = none\n"
+    assert spice.figures(log) == {"band": 3.0, "vc": 0.6433}
+
+
+def test_a_deck_with_an_error_fails(tmp_path):
+    spice.write_spiceinit(tmp_path)
+    with pytest.raises(spice.SimulationError):
+        spice.run("broken deck\nr1 a 0 1k\n.tran 1n 10n\nxnone a b nosuchcell\n.end\n", tmp_path, "broken")
