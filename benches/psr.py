@@ -70,16 +70,19 @@ def main():
         time, clock, vdd = tone_run(setting, args.mode, band, vc, supply, stop, name)
         response = edges.tone_response(edges.crossings(time, clock, level), tone_hz, time, vdd)
         worst = max(worst, response["pushing_hz_per_v"])
-        tone_table.append((tone_hz, response["phase_cycles_per_v"]))
+        tone_table.append((tone_hz, response["phase_cycles_per_v"], response["pushing_hz_per_v"]))
         label = f"{tone * 1e3:.0f}k"
         print(f"push_{label}_mhz_per_v = {response['pushing_hz_per_v'] / 1e6:.2f}")
         print(f"push_{label}_phase_deg = {response['phase_deg']:.1f}")
         print(f"phase_{label}_cycles_per_v = {response['phase_cycles_per_v']:.5g}")
 
     if len(tone_table) >= 2:
-        freqs, phases = np.array(tone_table).T
-        slope = np.polyfit(np.log10(freqs), 20 * np.log10(phases), 1)[0]
-        print(f"phase_rolloff_db_per_dec = {slope:.1f}")
+        freqs, phases, pushes = np.array(tone_table).T
+        phase_slope = np.polyfit(np.log10(freqs), 20 * np.log10(phases), 1)[0]
+        push_slope = np.polyfit(np.log10(freqs), 20 * np.log10(pushes), 1)[0]
+        print(f"phase_rolloff_db_per_dec = {phase_slope:.1f}")
+        # a free-running ring integrates frequency into phase: -20 dB/decade beyond the pushing's own slope
+        print(f"integration_db_per_dec = {phase_slope - push_slope:.1f}")
     print(f"pushing_mhz_per_v = {worst / 1e6:.2f}")
     return 0
 

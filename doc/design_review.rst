@@ -80,22 +80,35 @@ Cases of the second review
    * - The preset ladder divides vdd, so at 1.26 V the lowest preset sits above 0.55 V. A ring
        that passes range_low at 0.55 V can be refused by calibration, which only sees the presets.
      - serious
-     - The vco bench measures the four preset levels at each corner and judges range and overlap
-       over the part of the control window between the lowest and highest preset.
+     - The case held: with presets at 0.550 to 0.750 V at typ the fast corner's lowest preset was
+       0.577 V and the band set's lowest frequency there 326.7 MHz (vco bench, fast, schematic).
+       The vco bench now measures the four preset levels at each corner and judges range and
+       overlap only between the lowest and highest preset, and the ladder's taps are 0.432 to
+       0.670 of vdd, so the presets bracket 0.55 to 0.75 V at both 1.14 and 1.26 V (0.496 to
+       0.756 V at slow, 0.545 to 0.854 V at fast, from the filter alone at each corner).
      - Rows range_low, range_high and band_overlap (vco bench, figures window_low_v and
        window_high_v).
    * - The lock detector never sees a lasting frequency error below 1/32.
      - serious
-     - The count difference is accumulated across windows without clearing, and loss of lock is
-       flagged when the running total reaches 2. The same check gates the lock flag.
+     - The count difference is to be accumulated across windows without clearing, with loss of
+       lock flagged when the running total reaches 2, and the same check gating the lock flag.
      - Pending with the logic (``clorail_ctrl``).
    * - Supply cancellation is signed off without device mismatch.
      - serious
-     - See ``signoff/pending`` (``psr_mismatch``).
-     - Pending.
+     - The case's arithmetic does not hold for this regulator: the plain regulated ring gives
+       26.5 MHz/V at typ and 48.2 MHz/V at slow, and the feedforward takes these to 9.7 and
+       39.0 MHz/V (psr benches, schematic). Scaling the feedforward capacitor by 20% either way
+       moved the block deck's figure by at most 2.5 MHz/V at typ and 0.2 MHz/V at slow
+       (``benches/blocks/psr_push.sp``). At slow the worst figure is the DC term (-38.7 MHz/V),
+       which is the same with the path on and off, so a mismatch run must cover the regulator's
+       own DC rejection too. No fixed-seed mismatch run has been made.
+     - Pending (``psr_mismatch``).
    * - The mux row sees bench clocks with a 50% duty cycle, not the PLL's own clock.
      - serious
-     - The level buffer takes the ring's complementary pair, and the vco bench measures both
-       pulses of clk_pll at the point nearest 600 MHz. The mux bench will take its PLL clock from
-       the ring, regulator and level buffer.
+     - The ring gives a complementary pair (osc and oscb 179.7 degrees apart at typ), and the level
+       buffer restores full swing from both. The vco bench measures both pulses of clk_pll at the
+       tuning point nearest 600 MHz at each corner. With oscb taken from the wrong ring node on
+       purpose, one tuning point at typ still gave 49.9%, so the buffer does not depend on an exact
+       antiphase pair. The mux bench will take its PLL clock from the ring, regulator and level
+       buffer.
      - Project row clk_duty (vco bench, duty_min_pct). The mux is pending (``clorail_mux``).

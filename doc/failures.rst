@@ -66,6 +66,13 @@ PFD reset pulse longer than planned
    pulses (457 ps at typ) stay equal within 1 ps, so the pump sees no net charge at zero phase
    error.
 
+Presets did not bracket the control window at fast and slow
+   The ladder's taps were fractions of vdd that gave 0.55 to 0.75 V at 1.2 V, so at fast
+   (1.26 V) the lowest preset was 0.577 V and at slow (1.14 V) the highest was 0.706 V. Judged
+   between its presets, the band set's lowest frequency at fast was 326.7 MHz, above the 300 MHz
+   that range_low needs (vco bench, fast, schematic). The taps are now 0.432 to 0.670 of vdd,
+   which gives 0.496 to 0.756 V at slow and 0.545 to 0.854 V at fast.
+
 Ring and regulator
 ------------------
 

@@ -82,20 +82,20 @@ C {lab_pin.sym} 20 490 0 0 {name=l43 lab=vdd}
 C {lab_pin.sym} -20 520 0 0 {name=l44 lab=presetb}
 C {lab_pin.sym} 20 550 0 0 {name=l45 lab=ltop}
 C {lab_pin.sym} 20 520 0 0 {name=l46 lab=vdd}
-C {sg13g2_pr/rppd.sym} 160 520 0 0 {name=RL4 w=4e-6 l=5.95e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {taps at 0.458 0.517 0.567 0.625 of vdd} 190 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 160 520 0 0 {name=RL4 w=4e-6 l=4.85e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {taps at 0.432 0.512 0.591 0.670 of vdd, so the presets bracket 0.55 to 0.75 v at 1.14 and 1.26 v} 190 460 0 0 0.2 0.2 {}
 C {lab_pin.sym} 160 490 0 0 {name=l47 lab=ltop}
 C {lab_pin.sym} 160 550 0 0 {name=l48 lab=tap3}
-C {sg13g2_pr/rppd.sym} 260 520 0 0 {name=RL3 w=4e-6 l=0.822e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 260 520 0 0 {name=RL3 w=4e-6 l=1.15e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 260 490 0 0 {name=l49 lab=tap3}
 C {lab_pin.sym} 260 550 0 0 {name=l50 lab=tap2}
-C {sg13g2_pr/rppd.sym} 360 520 0 0 {name=RL2 w=4e-6 l=0.666e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 360 520 0 0 {name=RL2 w=4e-6 l=1.15e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 360 490 0 0 {name=l51 lab=tap2}
 C {lab_pin.sym} 360 550 0 0 {name=l52 lab=tap1}
-C {sg13g2_pr/rppd.sym} 460 520 0 0 {name=RL1 w=4e-6 l=0.822e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 460 520 0 0 {name=RL1 w=4e-6 l=1.15e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 460 490 0 0 {name=l53 lab=tap1}
 C {lab_pin.sym} 460 550 0 0 {name=l54 lab=tap0}
-C {sg13g2_pr/rppd.sym} 560 520 0 0 {name=RL0 w=4e-6 l=7.82e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 560 520 0 0 {name=RL0 w=4e-6 l=7.0e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 560 490 0 0 {name=l55 lab=tap0}
 C {lab_pin.sym} 560 550 0 0 {name=l56 lab=lbot}
 C {sg13g2_pr/sg13_lv_nmos.sym} 660 520 0 0 {name=MNEN w=20u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
