@@ -32,5 +32,8 @@ signoff: netlist
 
 check: test signoff
 
+plots:
+	$(PYTHON) tools/plots.py
+
 clean:
 	rm -rf build

@@ -15,6 +15,14 @@ Behavioural ring would not start from a DC operating point
    A current integrator for the ring's phase has no DC solution. The stand-in now uses an XSPICE
    controlled oscillator driven by the frequency that the regulator's output sets.
 
+The loop with a behavioural ring was too slow to finish
+   The loop closed first with every block behavioural (``spice/behavioural``): 11.5 ps of largest
+   phase error over the last 50 cycles at typ. With the pump side and divider swapped for
+   transistors and the ring still behavioural, the XSPICE oscillator's output bridge forced
+   steps of about 2 ps, and the run was stopped after 15 minutes in its band selection. The whole
+   transistor loop was then closed in one step once the ring, regulator and level buffer were
+   ready.
+
 Tuning points read the previous point's frequency
    The tuning sweep held vc through 1 kOhm and 80 pF with one initial condition for every point, so
    each point started 80 ns away from its vc and was measured before it had settled. The sweep now

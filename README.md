@@ -16,6 +16,21 @@ The leaf cells are xschem schematics in `xschem/`, netlisted by the build. The l
 
 RESULTS_TABLE
 
+## Blocks
+
+| Cell | What it is |
+|---|---|
+| clorail_bias | constant-gm reference in rppd with a start-up injector, three 10 uA outputs |
+| clorail_pfd | tristate phase detector of kit flip-flops with a two-inverter reset delay (reset pulse 0.39 ns at typ) |
+| clorail_cp | current-steering pump, 17 uA at trim code 8, 0.5 to 1.43 times over 16 codes; its reference is vdd/4 across rppd units matched to the filter resistor, so Icp times R tracks vdd alone |
+| clorail_lf | R 6.5 kOhm (rppd), C1 80 pF and C2 1.5 pF (cap_cmim), and a preset ladder at 0.432 to 0.670 of vdd that drives C1 and vc through about 1.2 kOhm while a preset is on |
+| clorail_regamp | NMOS-input error amplifier with vreg = vc/0.75 from a 7.9 kOhm rppd divider, and the feedforward path: a 0.75 pF cap_cmim from a node that ff_en drives to vdd into the divider's lower tap |
+| clorail_osc | 320 um PMOS pass device, 203 pF of vreg decoupling, three-stage ring at 0.26 um length with a binary 3-bit band bank of cap_cmim on every ring node, complementary osc and oscb taps |
+| clorail_lvlbuf | AC-coupled self-biased inverters on osc and oscb, cross-coupled alignment stages, full-rail clk_pll |
+| clorail_div | 4-bit LFSR counter of kit cells with parallel load, N = 6 to 12, fb from its own flip-flop |
+
+The ring's gain came out at about 3.6 times its frequency per volt of vc (2.2 GHz/V at 600 MHz at typ), above the 2.3 that the plan assumed. The loop bench therefore sets the pump trim from the gain it measures, as gain calibration will: codes 2 to 4 (0.61 to 0.74 of nominal) at the three corners.
+
 ## Use
 
 The project needs ngspice 45, xschem, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with the packages of `requirements.txt`, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
