@@ -1,4 +1,4 @@
-"""Closed loop on transistors at N = 12: acquisition from a preset vc and a phase error, then lock."""
+"""Closed loop on transistors at N = 12: acquisition from vc near its lock value and a phase error, then lock."""
 import argparse
 import sys
 
@@ -74,10 +74,10 @@ wrdata start.txt v(fb)
     return float(edges.crossings(time[keep], fb[keep], setting.vdd / 2)[0])
 
 
-def loop_deck(setting, band, trim, vc, ref_start, cycles=CYCLES):
+def loop_deck(setting, band, trim, vc, ref_start):
     vdd = setting.vdd
     period = 1 / F_REF
-    stop = ref_start + cycles * period
+    stop = ref_start + CYCLES * period
     return f"""clorail loop at N = {N}
 {setting.includes(top=True)}
 vsup vdd_src 0 {vdd}

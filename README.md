@@ -14,7 +14,27 @@ The leaf cells are xschem schematics in `xschem/`, netlisted by the build. The l
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one `signoff run signoff/clorail.toml` in CI on a clean clone, and from the schematic netlists with estimated wire loads: no block is drawn yet, and nothing here is from an extracted layout or from the model. The bench that made each figure is named in the first column. The run's verdict is SIGNOFF OPEN: every row that fails is one whose bench or part is not built yet, each listed in `signoff/pending`.
+
+| Row (bench) | Limit | typ | slow | fast |
+|---|---|---|---|---|
+| range_low, MHz (vco) | at most 300 | 194.8 | 147.4 | 283.5 |
+| range_high, MHz (vco) | at least 600 | 991.1 | 732.7 | 1358.2 |
+| band_overlap, % (vco) | at least 3 | 76.1 | 66.6 | 75.3 |
+| pushing_cancel, MHz/V, DC to 4 MHz at 600 MHz (psr_cancel) | at most 40 | 9.7 | 39.0 | 11.1 |
+| pushing_fallback, MHz/V (psr_fallback) | at most 120 | 26.5 | 48.2 | 20.5 |
+| lock_typ and lock, largest phase error over the last 50 reference cycles, ps (loop) | at most 100 | 34.7 | 49.1 | 24.0 |
+| lock_start, phase error at the first reference edge, ps (loop) | at least 1000 | 4021 | 3011 | 2527 |
+| power at 600 MHz, mW (loop) | at most 14 | 3.95 | | |
+| clk_duty, shorter pulse of clk_pll near 600 MHz, % (vco, the project's own row) | at least 45 | 49.2 | 49.6 | 47.1 |
+
+The vco bench judges range and overlap between the lowest and highest preset that the filter's ladder gives at each corner, clipped to the control window of 0.55 to 0.75 V (the ladder gives 0.519 to 0.804 V at typ, 0.496 to 0.756 V at slow and 0.545 to 0.854 V at fast). The loop runs at N = 12 with every block as transistors, from vc set near its lock value and a reference edge about 2.5 ns after the divider's first edge. It chose band 1, 0 and 4 and trim codes 2, 4 and 3 at typ, slow and fast, and ran 110 reference cycles. The pushing benches read frequency and phase from edge times of clk_pll under a 10 mV supply tone at 1, 2 and 4 MHz behind 0.5 ohm and 1 nH, and from two supplies 40 mV apart at DC. The phase transfer falls 19.8 to 22.5 dB per decade faster than the pushing itself at every corner and in both modes, the integration of a free-running ring. At slow the cancel-mode figure is set by the regulator's DC rejection (-38.7 MHz/V, the same with the feedforward off), so its margin is 1 MHz/V.
+
+![tuning curves](doc/plots/tuning.png)
+
+![lock transient](doc/plots/lock.png)
+
+The plots are made by `tools/plots.py` (`make plots`) from the same run's bench folders.
 
 ## Blocks
 
@@ -58,4 +78,4 @@ Set up and run the closed loop at one corner, or one of the block benches:
 | `clorail/` | edge-time measurement, ngspice runs, the loop's open-loop gain |
 | `tests/` | tests of the measurement code; `tests/cases/` holds their inputs |
 | `signoff/` | the configuration, the specification's limits and the pending list |
-| `doc/` | datasheet, design review, failures |
+| `doc/` | design review, failure notes, plots |
