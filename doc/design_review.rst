@@ -20,7 +20,9 @@ Findings of the first review
        formulas but 5.8 MHz and 57 degrees with C2, the sampling delay and the regulator.
      - fatal
      - Icp 17 uA at mid trim, R 6.5 kOhm, C1 80 pF, C2 1.5 pF, sized with the full G(s) of
-       ``clorail/loopgain.py`` from the measured Kvco. Bandwidth and peaking are read from G/(1+G).
+       ``clorail/loopgain.py`` (3.3 MHz, 65 degrees, 1.0 dB at the plan's 1.4 GHz/V). The ring's
+       measured gain is higher (2.2 GHz/V at 600 MHz, typ), and the pump trim takes it up: the loop
+       bench sets the trim from the gain it measures. Bandwidth and peaking are read from G/(1+G).
      - Rows bandwidth_low, bandwidth_high and peaking (model bench, pending as
        ``clorail:spec:bandwidth_low`` and its neighbours).
    * - The trim corrected Kvco alone, while a constant-gm Icp times R moves by 1.7 to 2.9 times
