@@ -47,10 +47,7 @@ xlf vdd 0 vc preset psel0 psel1 clorail_lf
 def band_edges(rows, low, high):
     """Each band's frequency at the two ends of the usable window, by interpolation."""
     table = {}
-    for band in sorted({row["band"] for row in rows}):
-        curve = sorted((row["vc"], row["f_hz"]) for row in rows if row["band"] == band)
-        vcs = np.array([point[0] for point in curve])
-        freqs = np.array([point[1] for point in curve])
+    for band, vcs, freqs in ring.curves(rows):
         if np.any(np.diff(freqs) <= 0):
             raise edges.MeasurementError(f"band {band}: frequency does not rise with vc")
         table[band] = (float(np.interp(low, vcs, freqs)), float(np.interp(high, vcs, freqs)),

@@ -111,13 +111,17 @@ def search_band(setting, target, ff_en=1, name="search"):
     return pick_band(rows, target)
 
 
+def curves(rows):
+    """(band, vc points, frequencies) of each band's tuning curve, in rising vc."""
+    for band in sorted({row["band"] for row in rows}):
+        curve = sorted((row["vc"], row["f_hz"]) for row in rows if row["band"] == band)
+        yield band, np.array([point[0] for point in curve]), np.array([point[1] for point in curve])
+
+
 def pick_band(results, target):
     """Band whose curve reaches target nearest the middle of the control window, and vc there."""
     best = None
-    for band in sorted({row["band"] for row in results}):
-        curve = sorted((row["vc"], row["f_hz"]) for row in results if row["band"] == band)
-        vcs = np.array([point[0] for point in curve])
-        freqs = np.array([point[1] for point in curve])
+    for band, vcs, freqs in curves(results):
         if not freqs[0] <= target <= freqs[-1]:
             continue
         vc = float(np.interp(target, freqs, vcs))
