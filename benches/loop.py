@@ -1,10 +1,13 @@
 """Closed loop on transistors at N = 12: acquisition from vc near its lock value and a phase error, then lock."""
 import argparse
+import importlib
 import sys
+from time import monotonic
 
 import numpy as np
 
-from clorail import edges, ring, spice
+from benches import model as blocks
+from clorail import edges, model, ring, spice
 
 N = 12
 F_REF = 50e6
@@ -13,17 +16,11 @@ START_OFFSET = 2.5e-9
 RELEASE = 20e-9
 CYCLES = 110
 JUDGED = 50
-ICP_MID = 17e-6
-KVCO_PLAN = 1.4e9
 
 
-def trim_for(gain):
-    """Pump trim that puts Icp Kvco on the plan's product, as gain calibration will.
-
-    The pump's current goes as 15 + 2 code, with code 8 the nominal 17 uA."""
-    codes = np.arange(16)
-    current = ICP_MID * (15 + 2 * codes) / 31
-    return int(codes[np.argmin(np.abs(current * gain - ICP_MID * KVCO_PLAN))])
+def trim_for(icp, gain):
+    """Pump trim whose measured current puts Icp Kvco/N on the plan's product, as gain calibration will."""
+    return blocks.trim_by_product(icp, gain, N)
 
 
 PLL_PORTS = ("vdd 0 ref_in en ff_en band0 band1 band2 trim0 trim1 trim2 trim3 hold "
@@ -125,7 +122,50 @@ def measure(setting, path):
     }
 
 
+def step_start(setting, path):
+    """First fb edge after the divider's release and first reference edge of the loop run."""
+    time, (ref, fb, _, _) = edges.read_waves(path, 4)
+    level = setting.vdd / 2
+    fb_edges = edges.crossings(time, fb, level)
+    fb_edges = fb_edges[fb_edges > RELEASE]
+    ref_edges = edges.crossings(time, ref, level)
+    if fb_edges.size == 0 or ref_edges.size == 0:
+        raise edges.MeasurementError("loop run: no fb or reference edge")
+    return float(fb_edges[0]), float(ref_edges[0])
+
+
+def plant_params(setting, band, vc, icp, leak, stand_ins):
+    """Plant parameters for the phase step: the locked band's curve, the filter, the pump and the regulator.
+
+    Only the locked band is measured, so the other bands' rows are NaN."""
+    rows = blocks.band_runs(setting, [band], "step_band")[band]
+    filt = blocks.measure_filter(setting)
+    reset = blocks.measure_pfd(setting)
+    if "clorail_regamp" in stand_ins or "clorail_osc" in stand_ins:
+        poles = []
+        print("note: regulator stood in, so the model has no regulator poles")
+    else:
+        poles = blocks.measure_regulator(setting, rows, vc)["poles"]
+    curves = [[float("nan")] * len(blocks.VC_POINTS) for _ in range(8)]
+    curves[band] = [point[0] for point in rows]
+    path = setting.folder / "step_plant.toml"
+    model.write_params(path, blocks.params_table(setting, curves, icp, leak, filt, reset, poles),
+                       f"plant parameters written by benches/loop.py at {setting.corner}; only band {band} is measured")
+    return path, filt, poles, rows
+
+
+def compare(setting, params_path, band, trim, vc, lock_trace):
+    """Phase step of the model from the transistor run's start, and its largest departure in % of the first error."""
+    plant = importlib.import_module("clorail.plant")
+    params = plant.load_params(params_path)
+    fb_first, ref_first = step_start(setting, setting.folder / "loop.txt")
+    times, errors = plant.phase_step(params, N, band, trim, vc, fb_first, ref_first, CYCLES)
+    np.savetxt(setting.folder / "step_model.txt", np.column_stack([times, errors]), header="t_ref_s error_s")
+    return model.step_error(times, errors, lock_trace[:, 0], lock_trace[:, 1])
+
+
 def main():
+    began = monotonic()
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", help="run outside signoff at this corner")
     parser.add_argument("--stand-in", default="", help="comma-separated cells to take from spice/behavioural")
@@ -134,12 +174,16 @@ def main():
     if args.stand_in:
         setting.stand_in(args.stand_in.split(","))
 
+    stand_ins = args.stand_in.split(",") if args.stand_in else []
     band, vc, gain = ring.search_band(setting, TARGET)
-    trim = trim_for(gain)
+    icp, leak = blocks.measure_pump(setting, vc)
+    trim = trim_for(icp, gain)
     ref_start = first_feedback_edge(setting, band, vc) + START_OFFSET
     spice.run(loop_deck(setting, band, trim, vc, ref_start), setting.folder, "loop")
     result = measure(setting, setting.folder / "loop.txt")
-    np.savetxt(setting.folder / "lock.txt", result.pop("trace"), header="t_ref_s error_s vc_v")
+    trace = result.pop("trace")
+    np.savetxt(setting.folder / "lock.txt", trace, header="t_ref_s error_s vc_v")
+    params_path, filt, poles, rows = plant_params(setting, band, vc, icp, leak, stand_ins)
 
     print(f"band = {band}")
     print(f"trim = {trim}")
@@ -149,6 +193,24 @@ def main():
         print(f"{name} = {result[name]:.4g}")
     for name in ("mean_error_ps", "vc_end", "f_out_mhz"):
         print(f"{name} = {result[name]:.5g}")
+
+    # model against transistors
+    print(f"icp_ua = {icp[trim] * 1e6:.3f}")
+    print(f"filter_r_kohm = {filt['r'] / 1e3:.3f}")
+    print(f"filter_c1_pf = {filt['c1'] * 1e12:.2f}")
+    for index, pole in enumerate(poles):
+        print(f"regulator_pole{index}_mhz = {pole / 1e6:.2f}")
+    step_kvco = model.Tuning(blocks.VC_POINTS, [[point[0] for point in rows]]).gain(0, vc)
+    print(f"step_kvco_mhz_per_v = {step_kvco / 1e6:.1f}")
+    try:
+        error = compare(setting, params_path, band, trim, vc, trace)
+    except ModuleNotFoundError as missing:
+        if missing.name != "clorail.plant":
+            raise
+        print("note: clorail.plant is not built, so step_error_pct is not given")
+    else:
+        print(f"step_error_pct = {error:.2f}")
+    print(f"bench_s = {monotonic() - began:.0f}")
     return 0
 
 

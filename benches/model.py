@@ -1,0 +1,554 @@
+"""Block runs at one corner, the plant parameter file they give, and the phase-domain model's figures."""
+import argparse
+import importlib
+import re
+import sys
+from time import monotonic
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from clorail import edges, model, ring, spice
+
+F_REF = 50e6
+PRESCALE = 4
+RATIOS = range(6, 13)
+TARGET = 600e6
+VC_POINTS = (0.50, 0.60, 0.70, 0.80)
+FIRST_SETTLE = 70e-9
+STEP_SETTLE = 25e-9
+WINDOW = 25e-9
+SUPPLY_STEP = 0.02
+TONE_V = 1e-3
+TONES = np.logspace(5, np.log10(20e6), 200)
+ICP_PLAN = 17e-6
+KVCO_PLAN = 1.4e9
+PLAN_RATIO = 12
+
+RUN_SECONDS = []
+
+
+def simulate(deck, folder, name):
+    start = monotonic()
+    try:
+        return spice.run(deck, folder, name)
+    finally:
+        RUN_SECONDS.append(monotonic() - start)
+
+
+def windows(count, first=FIRST_SETTLE, settle=STEP_SETTLE, width=WINDOW):
+    """Start and stop of each measurement window of a staircase."""
+    spans = []
+    start = first
+    for _ in range(count):
+        spans.append((start, start + width))
+        start += width + settle
+    return spans
+
+
+def staircase(levels, first=FIRST_SETTLE, settle=STEP_SETTLE, width=WINDOW):
+    """PWL of a staircase whose steps fall one settling time before each window."""
+    points = [(0.0, levels[0])]
+    for (start, _), before, after in zip(windows(len(levels), first, settle, width)[1:], levels, levels[1:]):
+        step = start - settle
+        points += [(step, before), (step + 10e-12, after)]
+    return "pwl(" + " ".join(f"{t:.6g} {v:.6g}" for t, v in points) + ")"
+
+
+def metered_ring(setting, **options):
+    """The regulated ring of clorail.ring with a 0 V source in the oscillator's supply pin.
+
+    The source reads the pass device's current, which feeds every load on vreg."""
+    text = ring.ring_bench(setting, **options)
+    text, count = re.subn(r"^xosc vdd 0 ", "vpass vdd vdd_osc 0\nxosc vdd_osc 0 ", text, flags=re.M)
+    if count != 1:
+        raise spice.SimulationError("oscillator instance not found in the ring bench")
+    return text
+
+
+def window_figures(setting, path, spans):
+    t, (clock, vreg, current) = edges.read_waves(path, 3)
+    rising = edges.crossings(t, clock, setting.vdd / 2)
+    rows = []
+    for start, stop in spans:
+        inside = (rising >= start) & (rising <= stop)
+        keep = (t >= start) & (t <= stop)
+        rows.append((edges.mean_frequency(rising[inside]), ring.average(t[keep], vreg[keep]),
+                     ring.average(t[keep], current[keep])))
+    return rows
+
+
+def band_runs(setting, bands, name):
+    """Each band's points from one transient, from the top of vc down, because the ring starts fastest there."""
+    spans = windows(len(VC_POINTS))
+    runs = []
+    for band in bands:
+        b0, b1, b2 = ring.bits(band, 3)
+        runs.append("\n".join([
+            f"alter vb0 dc={b0 * setting.vdd}",
+            f"alter vb1 dc={b1 * setting.vdd}",
+            f"alter vb2 dc={b2 * setting.vdd}",
+            f"tran 20p {spans[-1][1]:.6g} 0 20p",
+            f"wrdata {name}_{band}.txt v(clk_pll) v(vreg) i(vpass)",
+        ]))
+    deck = f"""{name}: tuning staircase of bands {list(bands)}
+{metered_ring(setting, vc=staircase(VC_POINTS[::-1]), vc_cap="1p")}
+.option method=trap reltol=1e-4
+.control
+{chr(10).join(runs)}
+.endc
+.end
+"""
+    simulate(deck, setting.folder, name)
+    return {band: window_figures(setting, setting.folder / f"{name}_{band}.txt", spans)[::-1] for band in bands}
+
+
+def measure_bands(setting, bands=range(8)):
+    """Frequency, vreg and pass current of each band at each vc point, two decks at once."""
+    bands = list(bands)
+    halves = [bands[: (len(bands) + 1) // 2], bands[(len(bands) + 1) // 2:]]
+    with ThreadPoolExecutor(2) as pool:
+        jobs = [pool.submit(band_runs, setting, half, f"bands{index}") for index, half in enumerate(halves) if half]
+        table = {}
+        for job in jobs:
+            table.update(job.result())
+    return table
+
+
+def pump_deck(setting, vc):
+    """Every trim code with up alone and dn alone, and the held pump with dn on, each with its own bias."""
+    lines = [f"vhigh high 0 {setting.vdd}", "vlow low 0 0"]
+    cases = []
+    for code in range(16):
+        bits = ["high" if bit else "low" for bit in ring.bits(code, 4)]
+        for side, (up, dn) in (("up", ("high", "low")), ("dn", ("low", "high"))):
+            cases.append((f"{side}{code}", up, dn, "low", bits))
+    cases.append(("hold", "low", "high", "high", ["low", "low", "low", "high"]))
+    for name, up, dn, hold, bits in cases:
+        lines += [f"v{name} o{name} 0 {vc}",
+                  f"x{name} o{name} {up} {dn} {hold} {' '.join(bits)} vdd pumpcase"]
+    prints = [f"let {name} = i(v{name})\nprint {name}" for name, *_ in cases]
+    return f"""pump current by trim code
+{setting.includes()}
+vsupply vdd 0 {setting.vdd}
+.subckt pumpcase out up dn hold t0 t1 t2 t3 vdd
+xbias vdd 0 vdd ib spare1 spare2 clorail_bias
+xspare1 spare1 spare1 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
+xspare2 spare2 spare2 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
+xupb upb up vdd 0 sg13g2_inv_1
+xdnb dnb dn vdd 0 sg13g2_inv_1
+xcp vdd 0 up upb dn dnb hold t0 t1 t2 t3 ib out clorail_cp
+.ends
+{chr(10).join(lines)}
+* a 1e15 ohm shunt on every node: the first newton step can otherwise meet a singular matrix at an rppd inner node
+.option rshunt=1e15
+.control
+op
+{chr(10).join(prints)}
+.endc
+.end
+"""
+
+
+def measure_pump(setting, vc=0.65):
+    """Icp of each trim code (mean of up and dn) and the current drawn from vc while held."""
+    found = spice.figures(simulate(pump_deck(setting, vc), setting.folder, "pump"))
+    try:
+        up = np.array([found[f"up{code}"] for code in range(16)])
+        dn = -np.array([found[f"dn{code}"] for code in range(16)])
+        leak = -found["hold"]
+    except KeyError as missing:
+        raise edges.MeasurementError(f"pump run: {missing} not printed") from None
+    return pump_currents(up, dn), leak
+
+
+def pump_currents(up, dn):
+    up, dn = np.asarray(up, dtype=float), np.asarray(dn, dtype=float)
+    if up.shape != (16,) or dn.shape != (16,) or not np.all(np.isfinite(up) & np.isfinite(dn)):
+        raise edges.MeasurementError("pump run: 16 up and 16 dn currents expected")
+    if np.any(up <= 0) or np.any(dn <= 0):
+        raise edges.MeasurementError("pump run: a code gives no current or the wrong sign")
+    return 0.5 * (up + dn)
+
+
+def filter_deck(setting):
+    vdd = setting.vdd
+    levels = []
+    for code in range(4):
+        s0, s1 = ("high" if code & 1 else "low"), ("high" if code >> 1 else "low")
+        levels.append(f"xlevel{code} {s0} {s1} level{code} vdd level")
+    return f"""filter impedance, preset levels and preset settling
+{setting.includes()}
+vsupply vdd 0 {vdd}
+vhigh high 0 {vdd}
+vlow low 0 0
+.subckt level sel0 sel1 vc vdd
+rsel0 sel0 psel0 1k
+rsel1 sel1 psel1 1k
+rpreset vdd preset 1k
+xlf vdd 0 vc preset psel0 psel1 clorail_lf
+.ends
+{chr(10).join(levels)}
+vac zin 0 dc 0.65 ac 1
+xz vdd 0 zin low low low clorail_lf
+vsel sel 0 pwl(0 0 10n 0 10.01n {vdd})
+rsel0 sel psel0 1k
+rsel1 sel psel1 1k
+rpreset vdd preset 1k
+xmove vdd 0 vmove preset psel0 psel1 clorail_lf
+.option method=trap rshunt=1e15
+.control
+op
+{chr(10).join(f"let preset{code} = v(level{code})" + chr(10) + f"print preset{code}" for code in range(4))}
+ac dec 10 10k 10g
+let zreal = real(1/(-i(vac)))
+let zimag = imag(1/(-i(vac)))
+wrdata filter_z.txt zreal zimag
+tran 0.5n 300n
+wrdata filter_move.txt v(xmove.mid)
+.endc
+.end
+"""
+
+
+def measure_filter(setting):
+    """R, C1, C2 from the impedance at vc, the four preset levels, and the ladder's resistance."""
+    found = spice.figures(simulate(filter_deck(setting), setting.folder, "filter"))
+    try:
+        levels = [found[f"preset{code}"] for code in range(4)]
+    except KeyError as missing:
+        raise edges.MeasurementError(f"filter run: {missing} not printed") from None
+    data = np.loadtxt(setting.folder / "filter_z.txt")
+    if data.ndim != 2 or data.shape[1] != 4:
+        raise edges.MeasurementError("filter run: impedance file garbled")
+    r, c1, c2 = model.fit_filter(data[:, 0], data[:, 1] + 1j * data[:, 3])
+    t, (mid,) = edges.read_waves(setting.folder / "filter_move.txt", 1)
+    tau = settling_time(t, mid, 10e-9)
+    return {"r": r, "c1": c1, "c2": c2, "presets": levels, "preset_r": tau / (c1 + c2)}
+
+
+def settling_time(t, wave, start):
+    """Time constant of a step that starts at start, from its 63% point."""
+    t, wave = np.asarray(t, dtype=float), np.asarray(wave, dtype=float)
+    before = wave[np.searchsorted(t, start) - 1]
+    final = wave[-1]
+    if abs(final - before) < 1e-3:
+        raise edges.MeasurementError("preset move: no step")
+    share = (wave - before) / (final - before)
+    after = t > start
+    reached = np.flatnonzero(after & (share >= 1 - np.exp(-1)))
+    if reached.size == 0 or share[-1] < 0.99 or np.any(np.abs(share[t > t[-1] * 0.9] - 1) > 0.01):
+        raise edges.MeasurementError("preset move: not settled inside the run")
+    k = reached[0]
+    target = 1 - np.exp(-1)
+    crossing = np.interp(target, [share[k - 1], share[k]], [t[k - 1], t[k]])
+    return float(crossing - start)
+
+
+def pfd_deck(setting):
+    vdd = setting.vdd
+    return f"""phase detector reset delay at equal phase
+{setting.includes()}
+vsupply vdd 0 {vdd}
+vref r 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
+vfb f 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
+rref r rb 100
+rfb f fbb 100
+xbufref ref rb vdd 0 sg13g2_buf_1
+xbuffb fb fbb vdd 0 sg13g2_buf_1
+xpfd vdd 0 ref fb up upb dn dnb clorail_pfd
+xbias vdd 0 vdd ib spare1 spare2 clorail_bias
+xspare1 spare1 spare1 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
+xspare2 spare2 spare2 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
+vout out 0 0.65
+xcp vdd 0 up upb dn dnb 0 0 0 0 vdd ib out clorail_cp
+.option method=trap
+.tran 4p 30n
+.meas tran reset_up trig v(up) val={vdd / 2} rise=2 targ v(up) val={vdd / 2} fall=2
+.meas tran reset_dn trig v(dn) val={vdd / 2} rise=2 targ v(dn) val={vdd / 2} fall=2
+.end
+"""
+
+
+def measure_pfd(setting):
+    found = spice.figures(simulate(pfd_deck(setting), setting.folder, "pfd"))
+    if "reset_up" not in found or "reset_dn" not in found:
+        raise edges.MeasurementError("pfd run: reset pulse not measured")
+    return 0.5 * (found["reset_up"] + found["reset_dn"])
+
+
+def pass_lines(cells):
+    """Device lines of clorail_osc that touch only vdd, vss, gate and vreg: the pass device and decoupling."""
+    match = re.search(r"(?ms)^\.subckt clorail_osc\b.*?^\.ends", cells)
+    if not match:
+        raise spice.SimulationError("clorail_osc not found in the cells")
+    allowed = {"vdd", "vss", "gate", "vreg"}
+    kept = []
+    for line in match.group(0).splitlines()[1:-1]:
+        words = line.split()
+        if not words or words[0][0] in "*.+":
+            continue
+        nodes = [word for word in words[1:] if "=" not in word][:-1]
+        if nodes and set(node.lower() for node in nodes) <= allowed:
+            kept.append(line)
+    return kept
+
+
+def regulator_deck(setting, load_ohm, load_v, vc):
+    vdd = setting.vdd
+    devices = "\n".join(pass_lines(setting.cells))
+    return f"""regulator from vc and from the supply to vreg, with the ring's measured load
+{setting.includes()}
+.subckt ring_supply vdd vss gate vreg
+{devices}
+.ends
+vsup vdd 0 {vdd} ac 0
+ven en 0 {vdd}
+vff ff_en 0 {vdd}
+vc vc 0 {vc} ac 0
+xbias vdd 0 en ib_cp ib_reg ib_buf clorail_bias
+xcp_load ib_cp ib_cp 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1
+xbuf_load ib_buf ib_buf 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1
+xreg vdd 0 vc vreg gate ff_en en ib_reg clorail_regamp
+xpass vdd 0 gate vreg ring_supply
+rload vreg load {load_ohm:.6g}
+vload load 0 {load_v:.6g}
+.option method=trap
+.control
+op
+let vreg_op = v(vreg)
+print vreg_op
+alter vc ac=1
+ac dec 20 100k 1g
+wrdata regulator_vc.txt v(vreg)
+alter vc ac=0
+alter vsup ac=1
+ac dec 20 100k 1g
+wrdata regulator_supply.txt v(vreg)
+.endc
+.end
+"""
+
+
+def read_ac(path):
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[1] != 3 or not np.all(np.isfinite(data)):
+        raise edges.MeasurementError(f"{path}: ac file garbled")
+    return data[:, 0], data[:, 1] + 1j * data[:, 2]
+
+
+def load_line(vreg, current, vc_points, vc):
+    """Incremental resistance and open-circuit voltage of the ring's load at vc."""
+    k = int(np.clip(np.searchsorted(vc_points, vc) - 1, 0, len(vc_points) - 2))
+    slope = (current[k + 1] - current[k]) / (vreg[k + 1] - vreg[k])
+    if slope <= 0:
+        raise edges.MeasurementError("ring current does not rise with vreg")
+    at = np.interp(vc, vc_points, vreg)
+    drawn = np.interp(vc, vc_points, current)
+    return 1 / slope, at - drawn / slope
+
+
+def measure_regulator(setting, rows, vc, pole_count=2, fit_to=50e6):
+    """Poles of vreg/vc, vreg/VDD, and the ring's gain against vreg, at one band and vc."""
+    frequency, vreg, current = (np.array(column) for column in zip(*rows))
+    load_ohm, load_v = load_line(vreg, current, VC_POINTS, vc)
+    simulate(regulator_deck(setting, load_ohm, load_v, vc), setting.folder, "regulator")
+    f, from_vc = read_ac(setting.folder / "regulator_vc.txt")
+    _, from_supply = read_ac(setting.folder / "regulator_supply.txt")
+    fitted = f <= fit_to
+    poles = model.fit_poles(f[fitted], from_vc[fitted], pole_count)
+    k = int(np.clip(np.searchsorted(VC_POINTS, vc) - 1, 0, len(VC_POINTS) - 2))
+    vreg_gain = (frequency[k + 1] - frequency[k]) / (vreg[k + 1] - vreg[k])
+    magnitude = np.abs(from_vc / from_vc[0])
+    return {
+        "poles": poles,
+        "f": f,
+        "from_vc": from_vc,
+        "from_supply": from_supply,
+        "vreg_gain": float(vreg_gain),
+        "bw_hz": float(f[np.flatnonzero(magnitude >= 10**(-3 / 20))[-1]]),
+        "peaking_db": float(20 * np.log10(magnitude.max())),
+        "load_ohm": load_ohm,
+    }
+
+
+def supply_check(setting, band, vc):
+    """DC pushing at one band and vc from two supplies, for the check of Kpsr at DC.
+
+    Both runs share the same start-up, so the regulator's slow settling drops out of the difference."""
+    span = (60e-9, 100e-9)
+    runs = []
+    for name, supply in (("low", setting.vdd - SUPPLY_STEP), ("high", setting.vdd + SUPPLY_STEP)):
+        runs.append(f"alter vsup dc={supply}\ntran 20p {span[1]:.6g} 0 20p\n"
+                    f"wrdata supply_{name}.txt v(clk_pll) v(vdd) i(vpass)")
+    deck = f"""ring at two supplies, band {band}
+{metered_ring(setting, band=band, vc=vc, vc_cap="1p")}
+.option method=trap reltol=1e-4
+.control
+{chr(10).join(runs)}
+.endc
+.end
+"""
+    simulate(deck, setting.folder, "supply")
+    [(f_low, v_low, _)] = window_figures(setting, setting.folder / "supply_low.txt", [span])
+    [(f_high, v_high, _)] = window_figures(setting, setting.folder / "supply_high.txt", [span])
+    return edges.dc_pushing(f_low, f_high, v_low, v_high)
+
+
+def trim_by_product(icp, gain, n):
+    """Trim whose measured current puts Icp Kvco/N on the plan's product (17 uA, 1.4 GHz/V at N = 12)."""
+    icp = np.asarray(icp, dtype=float)
+    if icp.shape != (16,):
+        raise edges.MeasurementError("16 pump currents expected")
+    return int(np.argmin(np.abs(icp * gain / n - ICP_PLAN * KVCO_PLAN / PLAN_RATIO)))
+
+
+def params_table(setting, rows, pump, leak, filt, reset, poles):
+    return {
+        "f_ref_hz": F_REF,
+        "vdd": setting.vdd,
+        "prescale": PRESCALE,
+        "pfd_reset_s": reset,
+        "filter": {"r_ohm": filt["r"], "c1_f": filt["c1"], "c2_f": filt["c2"]},
+        "preset": {"v": filt["presets"], "r_ohm": filt["preset_r"]},
+        "pump": {"icp_a": list(pump), "hold_leak_a": leak},
+        "regulator": {"poles_hz": poles},
+        "bands": {"vc_v": list(VC_POINTS), "f_hz": rows},
+    }
+
+
+def optional(module, name):
+    """A function of another module that may not be built yet, or None."""
+    try:
+        return getattr(importlib.import_module(module), name)
+    except (ImportError, AttributeError):
+        return None
+
+
+def lock_point(tuning, target):
+    """Band whose curve crosses target nearest mid window, as the band search would settle."""
+    best = None
+    for band in range(8):
+        vc = tuning.control(band, target)
+        if VC_POINTS[0] <= vc <= VC_POINTS[-1]:
+            score = abs(vc - 0.65)
+            if best is None or score < best[0]:
+                best = (score, band, vc)
+    if best is None:
+        raise edges.MeasurementError(f"no band reaches {target / 1e6:.0f} MHz inside the measured vc points")
+    return best[1], best[2]
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", help="run outside signoff at this corner")
+    args = parser.parse_args()
+    began = monotonic()
+    setting = spice.Setting(args.corner, spice.ROOT / "build" / "runs" / f"model-{args.corner}" if args.corner else None)
+    print(f"model bench at {setting.corner}: every figure below comes from this corner's block runs on the schematic")
+
+    # block runs
+    bands = measure_bands(setting)
+    tuning = model.Tuning(VC_POINTS, [[row[0] for row in bands[band]] for band in range(8)])
+    band, vc = lock_point(tuning, TARGET)
+    pump, leak = measure_pump(setting, vc)
+    filt = measure_filter(setting)
+    reset = measure_pfd(setting)
+    reg = measure_regulator(setting, bands[band], vc)
+    dc_check = supply_check(setting, band, vc)
+
+    params_path = setting.folder / "plant.toml"
+    rows = [[point[0] for point in bands[index]] for index in range(8)]
+    model.write_params(params_path, params_table(setting, rows, pump, leak, filt, reset, reg["poles"]),
+                       f"plant parameters written by benches/model.py from block runs at {setting.corner}")
+
+    for index in range(8):
+        print(f"f0_band{index}_mhz = {tuning.frequency(index, 0.65) / 1e6:.2f}")
+        print(f"kvco_band{index}_mhz_per_v = {tuning.gain(index, 0.65) / 1e6:.1f}")
+    for code in (0, 8, 15):
+        print(f"icp_code{code}_ua = {pump[code] * 1e6:.3f}")
+    print(f"hold_leak_na = {leak * 1e9:.3f}")
+    print(f"filter_r_kohm = {filt['r'] / 1e3:.3f}")
+    print(f"filter_c1_pf = {filt['c1'] * 1e12:.2f}")
+    print(f"filter_c2_pf = {filt['c2'] * 1e12:.3f}")
+    print(f"preset_r_ohm = {filt['preset_r']:.0f}")
+    print(f"pfd_reset_ps = {reset * 1e12:.1f}")
+    for index, pole in enumerate(reg["poles"]):
+        print(f"regulator_pole{index}_mhz = {pole / 1e6:.2f}")
+    print(f"regulator_bw_mhz = {reg['bw_hz'] / 1e6:.2f}")
+    print(f"regulator_peaking_db = {reg['peaking_db']:.2f}")
+
+    # pushing against frequency
+    kpsr = reg["vreg_gain"] * reg["from_supply"]
+    print(f"lock_band = {band}")
+    print(f"lock_vc = {vc:.4f}")
+    print(f"kpsr_dc_mhz_per_v = {abs(kpsr[0]) / 1e6:.2f}")
+    for tone in (1e6, 2e6, 4e6):
+        print(f"kpsr_{tone / 1e6:.0f}mhz_mhz_per_v = {np.interp(tone, reg['f'], np.abs(kpsr)) / 1e6:.2f}")
+    print(f"kpsr_worst_to_4mhz_mhz_per_v = {np.abs(kpsr[reg['f'] <= 4e6]).max() / 1e6:.2f}")
+    print(f"dc_pushing_check_mhz_per_v = {abs(dc_check) / 1e6:.2f}")
+
+    # loop in every band and ratio that calibration picks
+    calibrate = optional("benches.logic", "calibrate")
+    loops = {}
+    if calibrate is None:
+        print("note: benches.logic.calibrate is not built, so bw_min_mhz, bw_max_mhz and peaking_db are not given")
+    else:
+        for n in RATIOS:
+            chosen_band, trim = calibrate(params_path, setting.folder, n)
+            lock_vc = tuning.control(chosen_band, n * F_REF)
+            loops[n] = model.Loop(icp=pump[trim], r=filt["r"], c1=filt["c1"], c2=filt["c2"],
+                                  kvco=tuning.gain(chosen_band, lock_vc), n=n, f_ref=F_REF,
+                                  reg_poles=tuple(reg["poles"]))
+            found = loops[n].figures()
+            print(f"n{n}_band = {chosen_band}")
+            print(f"n{n}_trim = {trim}")
+            print(f"n{n}_bw_mhz = {found['bw_mhz']:.3f}")
+            print(f"n{n}_peaking_db = {found['peaking_db']:.3f}")
+            print(f"n{n}_margin_deg = {found['margin_deg']:.1f}")
+        figures = [loop.figures() for loop in loops.values()]
+        print(f"bw_min_mhz = {min(item['bw_mhz'] for item in figures):.3f}")
+        print(f"bw_max_mhz = {max(item['bw_mhz'] for item in figures):.3f}")
+        print(f"peaking_db = {max(item['peaking_db'] for item in figures):.3f}")
+
+    # supply tone at 600 MHz
+    top = loops.get(PLAN_RATIO)
+    if top is None:
+        gain = tuning.gain(band, vc)
+        trim = trim_by_product(pump, gain, PLAN_RATIO)
+        print(f"note: supply-tone jitter taken at trim {trim}, the code that puts Icp Kvco/N on the plan's product, "
+              "because calibration is not built")
+        top = model.Loop(icp=pump[trim], r=filt["r"], c1=filt["c1"], c2=filt["c2"], kvco=gain, n=PLAN_RATIO,
+                         f_ref=F_REF, reg_poles=tuple(reg["poles"]))
+    kpsr_tones = (np.interp(TONES, reg["f"], kpsr.real) + 1j * np.interp(TONES, reg["f"], kpsr.imag))
+    jitter = model.tone_jitter(top, kpsr_tones, TONES, TONE_V, TARGET)
+    print(f"dj_at_mhz = {TONES[np.argmax(jitter)] / 1e6:.2f}")
+    print(f"dj_pp_ps = {jitter.max() * 1e12:.3f}")
+
+    # relock
+    relock = optional("benches.logic", "relock")
+    if relock is None:
+        print("note: benches.logic.relock is not built, so relock_us is not given")
+    else:
+        print(f"relock_us = {relock(params_path, setting.folder) * 1e6:.3f}")
+
+    # noise
+    measure_noise = optional("benches.noise", "measure")
+    integrate = optional("clorail.noise", "jitter")
+    if measure_noise is None or integrate is None:
+        print("note: benches.noise.measure and clorail.noise.jitter are not built, so jitter_ps is not given")
+    else:
+        sources = measure_noise(setting, band, vc)
+        result = integrate(top, sources)
+        for name, share in result["shares"].items():
+            print(f"jitter_{name}_ps = {share * 1e12:.3f} (estimate)")
+        print(f"jitter_ps = {result['total'] * 1e12:.3f} (estimate)")
+
+    print(f"params = {params_path}")
+    print(f"ngspice_s = {sum(RUN_SECONDS):.0f}")
+    print(f"bench_s = {monotonic() - began:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
