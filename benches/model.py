@@ -488,38 +488,43 @@ def main():
     print(f"kpsr_worst_to_4mhz_mhz_per_v = {np.abs(kpsr[reg['f'] <= 4e6]).max() / 1e6:.2f}")
     print(f"dc_pushing_check_mhz_per_v = {abs(dc_check) / 1e6:.2f}")
 
-    # loop in every band and ratio that calibration picks
+    # loop in every band and ratio
+    def loop_at(n, chosen_band, trim):
+        lock_vc = tuning.control(chosen_band, n * F_REF)
+        return model.Loop(icp=pump[trim], r=filt["r"], c1=filt["c1"], c2=filt["c2"],
+                          kvco=tuning.gain(chosen_band, lock_vc), n=n, f_ref=F_REF, reg_poles=tuple(reg["poles"]))
+
     calibrate = optional("benches.logic", "calibrate")
-    loops = {}
     if calibrate is None:
-        print("note: benches.logic.calibrate is not built, so bw_min_mhz, bw_max_mhz and peaking_db are not given")
+        print("note: benches.logic.calibrate is not built, so bw_min_mhz, bw_max_mhz and peaking_db are not given; "
+              "the plan_trim figures take the band nearest mid window and the trim that puts Icp Kvco/N on the "
+              "plan's product, and are no sign-off figures")
+        prefix = "plan_trim_"
     else:
-        for n in RATIOS:
+        prefix = ""
+    loops = {}
+    for n in RATIOS:
+        if calibrate is None:
+            chosen_band, _ = lock_point(tuning, n * F_REF)
+            trim = trim_by_product(pump, tuning.gain(chosen_band, tuning.control(chosen_band, n * F_REF)), n)
+        else:
             chosen_band, trim = calibrate(params_path, setting.folder, n)
-            lock_vc = tuning.control(chosen_band, n * F_REF)
-            loops[n] = model.Loop(icp=pump[trim], r=filt["r"], c1=filt["c1"], c2=filt["c2"],
-                                  kvco=tuning.gain(chosen_band, lock_vc), n=n, f_ref=F_REF,
-                                  reg_poles=tuple(reg["poles"]))
-            found = loops[n].figures()
-            print(f"n{n}_band = {chosen_band}")
-            print(f"n{n}_trim = {trim}")
-            print(f"n{n}_bw_mhz = {found['bw_mhz']:.3f}")
-            print(f"n{n}_peaking_db = {found['peaking_db']:.3f}")
-            print(f"n{n}_margin_deg = {found['margin_deg']:.1f}")
-        figures = [loop.figures() for loop in loops.values()]
-        print(f"bw_min_mhz = {min(item['bw_mhz'] for item in figures):.3f}")
-        print(f"bw_max_mhz = {max(item['bw_mhz'] for item in figures):.3f}")
-        print(f"peaking_db = {max(item['peaking_db'] for item in figures):.3f}")
+        loops[n] = loop_at(n, chosen_band, trim)
+        found = loops[n].figures()
+        print(f"{prefix}n{n}_band = {chosen_band}")
+        print(f"{prefix}n{n}_trim = {trim}")
+        print(f"{prefix}n{n}_bw_mhz = {found['bw_mhz']:.3f}")
+        print(f"{prefix}n{n}_peaking_db = {found['peaking_db']:.3f}")
+        print(f"{prefix}n{n}_margin_deg = {found['margin_deg']:.1f}")
+    figures = [loop.figures() for loop in loops.values()]
+    print(f"{prefix}bw_min_mhz = {min(item['bw_mhz'] for item in figures):.3f}")
+    print(f"{prefix}bw_max_mhz = {max(item['bw_mhz'] for item in figures):.3f}")
+    print(f"{prefix}peaking_db = {max(item['peaking_db'] for item in figures):.3f}")
 
     # supply tone at 600 MHz
-    top = loops.get(PLAN_RATIO)
-    if top is None:
-        gain = tuning.gain(band, vc)
-        trim = trim_by_product(pump, gain, PLAN_RATIO)
-        print(f"note: supply-tone jitter taken at trim {trim}, the code that puts Icp Kvco/N on the plan's product, "
-              "because calibration is not built")
-        top = model.Loop(icp=pump[trim], r=filt["r"], c1=filt["c1"], c2=filt["c2"], kvco=gain, n=PLAN_RATIO,
-                         f_ref=F_REF, reg_poles=tuple(reg["poles"]))
+    top = loops[PLAN_RATIO]
+    if calibrate is None:
+        print("note: dj_pp_ps is taken at the plan_trim loop of N = 12, because calibration is not built")
     kpsr_tones = (np.interp(TONES, reg["f"], kpsr.real) + 1j * np.interp(TONES, reg["f"], kpsr.imag))
     jitter = model.tone_jitter(top, kpsr_tones, TONES, TONE_V, TARGET)
     print(f"dj_at_mhz = {TONES[np.argmax(jitter)] / 1e6:.2f}")
