@@ -140,6 +140,7 @@ class Plant:
         self.pre = 0
         self._matrices = {}
         self._mode_sets = {}
+        self._steps = {}
 
     @property
     def vc(self):
@@ -188,14 +189,23 @@ class Plant:
             force[1] += level / p.c2_f
         return force
 
-    def _step_state(self, step):
-        values, vectors, inverse = self._modes(bool(self.preset))
+    def _transition(self, preset, step):
+        """State and input matrices over one step, kept for the full step."""
+        key = (preset, step)
+        if key in self._steps:
+            return self._steps[key]
+        values, vectors, inverse = self._modes(preset)
         scaled = values * step
-        growth = np.exp(scaled)
         small = np.abs(scaled) < 1e-9
         gain = np.where(small, step * (1 + 0.5 * scaled), np.expm1(scaled) / np.where(small, 1, values))
-        modes = growth * (inverse @ self.state) + gain * (inverse @ self._forcing())
-        return (vectors @ modes).real
+        matrices = ((vectors * np.exp(scaled)) @ inverse).real, ((vectors * gain) @ inverse).real
+        if step == MAX_STEP:
+            self._steps[key] = matrices
+        return matrices
+
+    def _step_state(self, step):
+        transition, integral = self._transition(bool(self.preset), step)
+        return transition @ self.state + integral @ self._forcing()
 
     # events
 
