@@ -503,12 +503,16 @@ def main():
     else:
         prefix = ""
     loops = {}
+    failed = []
     for n in RATIOS:
         if calibrate is None:
             chosen_band, _ = lock_point(tuning, n * F_REF)
             trim = trim_by_product(pump, tuning.gain(chosen_band, tuning.control(chosen_band, n * F_REF)), n)
         else:
-            chosen_band, trim = calibrate(params_path, setting.folder, n)
+            chosen = calibrate(params_path, setting.folder / "logic", n)
+            chosen_band, trim = int(chosen["band"]), int(chosen["trim"])
+            if chosen["error"]:
+                failed.append(n)
         loops[n] = loop_at(n, chosen_band, trim)
         found = loops[n].figures()
         print(f"{prefix}n{n}_band = {chosen_band}")
@@ -517,6 +521,10 @@ def main():
         print(f"{prefix}n{n}_peaking_db = {found['peaking_db']:.3f}")
         print(f"{prefix}n{n}_margin_deg = {found['margin_deg']:.1f}")
     figures = [loop.figures() for loop in loops.values()]
+    if failed:
+        print(f"note: calibration flagged an error at N = {failed}, so bw_min_mhz, bw_max_mhz and peaking_db "
+              "are not given")
+        prefix = "flagged_"
     print(f"{prefix}bw_min_mhz = {min(item['bw_mhz'] for item in figures):.3f}")
     print(f"{prefix}bw_max_mhz = {max(item['bw_mhz'] for item in figures):.3f}")
     print(f"{prefix}peaking_db = {max(item['peaking_db'] for item in figures):.3f}")
@@ -535,7 +543,10 @@ def main():
     if relock is None:
         print("note: benches.logic.relock is not built, so relock_us is not given")
     else:
-        print(f"relock_us = {relock(params_path, setting.folder) * 1e6:.3f}")
+        result = relock(params_path, setting.folder / "logic")
+        print(f"relock_band = {result['band']}")
+        print(f"relock_trim = {result['trim']}")
+        print(f"relock_us = {result['relock_us']:.3f}")
 
     # noise
     measure_noise = optional("benches.noise", "measure")
