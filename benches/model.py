@@ -3,8 +3,8 @@ import argparse
 import importlib
 import re
 import sys
-from time import monotonic
 from concurrent.futures import ThreadPoolExecutor
+from time import monotonic
 
 import numpy as np
 
