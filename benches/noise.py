@@ -1,6 +1,7 @@
 """Noise sources of the loop near 600 MHz, as estimates from ngspice at one corner."""
 import argparse
 import sys
+import time
 
 import numpy as np
 
@@ -338,7 +339,7 @@ def loop_for(result):
                          n=12, f_ref=F_REF, reg_poles=(REGULATOR_POLE,))
 
 
-def write(result, estimate, path, run):
+def write(result, estimate, loop, path, run):
     """Sources and their contributions at the output, one row an offset, for the plot."""
     grid = estimate["offset_hz"]
     columns = [grid]
@@ -348,8 +349,10 @@ def write(result, estimate, path, run):
     columns.append(np.sum([estimate["output"][name] for name in noise.SOURCES], axis=0))
     header = "\n".join([
         f"{run}, {noise.ESTIMATE}",
-        f"corner {result['corner']} band {result['band']} vc {result['vc']:.4f} V ff_en {result['ff_en']} "
-        f"f {result['f_hz'] / 1e6:.2f} MHz jitter {estimate['jitter_ps']:.3f} ps",
+        f"Corner {result['corner']}, band {result['band']}, vc {result['vc']:.4f} V, ff_en {result['ff_en']}, "
+        f"{result['f_hz'] / 1e6:.1f} MHz, jitter {estimate['jitter_ps']:.2f} ps rms from 10 kHz to 25 MHz; "
+        f"loop N {loop.n}, Icp {loop.icp * 1e6:.1f} uA, Kvco {loop.kvco / 1e6:.0f} MHz/V, R {loop.r / 1e3:.1f} kOhm, "
+        f"C1 {loop.c1 * 1e12:.0f} pF, C2 {loop.c2 * 1e12:.1f} pF, regulator pole {loop.reg_poles[0] / 1e6:.0f} MHz",
         "offset_hz ring_rad2 regulator_v2 pump_a2 resistor_v2 "
         "out_ring_rad2 out_regulator_rad2 out_pump_rad2 out_resistor_rad2 out_total_rad2",
     ])
@@ -399,11 +402,15 @@ def main():
         band, vc, _ = ring.search_band(setting, TARGET, ff_en)
     else:
         band, vc = args.band, args.vc
+    started = time.monotonic()
     result = measure(setting, band, vc, ff_en)
-    estimate = noise.jitter(loop_for(result), result)
-    run = f"benches/noise.py at {setting.corner}, schematic netlists with wire loads"
-    write(result, estimate, setting.folder / "phase_noise.txt", run)
+    seconds = time.monotonic() - started
+    loop = loop_for(result)
+    estimate = noise.jitter(loop, result)
+    run = f"benches/noise.py --corner {setting.corner}, schematic netlists with wire loads"
+    write(result, estimate, loop, setting.folder / "phase_noise.txt", run)
     report(result, estimate)
+    print(f"measure_s = {seconds:.0f}")
     return 0
 
 

@@ -174,6 +174,13 @@ def test_jitter_of_regulator_noise_goes_as_kvreg_over_f():
         np.sqrt(variance) / (2 * np.pi * 600e6) * 1e12, rel=1e-3)
 
 
+def test_jitter_of_resistor_noise_goes_as_kvco_over_f_with_the_loop_open():
+    result = noise.jitter(FlatLoop(), white_sources(resistor=1e-16))
+    variance = FlatLoop.kvco**2 * 1e-16 * (1 / 1e4 - 1 / 25e6)
+    assert result["sources"]["resistor"]["jitter_ps"] == pytest.approx(
+        np.sqrt(variance) / (2 * np.pi * 600e6) * 1e12, rel=1e-3)
+
+
 def test_jitter_through_the_closed_loop_rejects_ring_noise_in_band():
     # a free-running ring at -100 dBc/Hz at 1 MHz, falling 20 dB a decade
     sources = white_sources()
