@@ -18,7 +18,7 @@ CYCLES = 110
 JUDGED = 50
 
 
-def trim_for(icp, gain):
+def trim_for(gain, icp):
     """Pump trim whose measured current puts Icp Kvco/N on the plan's product, as gain calibration will."""
     return blocks.trim_by_product(icp, gain, N)
 
@@ -177,7 +177,7 @@ def main():
     stand_ins = args.stand_in.split(",") if args.stand_in else []
     band, vc, gain = ring.search_band(setting, TARGET)
     icp, leak = blocks.measure_pump(setting, vc)
-    trim = trim_for(icp, gain)
+    trim = trim_for(gain, icp)
     ref_start = first_feedback_edge(setting, band, vc) + START_OFFSET
     spice.run(loop_deck(setting, band, trim, vc, ref_start), setting.folder, "loop")
     result = measure(setting, setting.folder / "loop.txt")

@@ -1,6 +1,7 @@
 """Block runs at one corner, the plant parameter file they give, and the phase-domain model's figures."""
 import argparse
 import importlib
+import importlib.util
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -294,7 +295,7 @@ def pass_lines(cells):
     return kept
 
 
-def regulator_deck(setting, load_ohm, load_v, vc):
+def regulator_deck(setting, load_ohm, load_v, vc, name):
     vdd = setting.vdd
     devices = "\n".join(pass_lines(setting.cells))
     return f"""regulator from vc and from the supply to vreg, with the ring's measured load
@@ -320,11 +321,11 @@ let vreg_op = v(vreg)
 print vreg_op
 alter vc ac=1
 ac dec 20 100k 1g
-wrdata regulator_vc.txt v(vreg)
+wrdata {name}_vc.txt v(vreg)
 alter vc ac=0
 alter vsup ac=1
 ac dec 20 100k 1g
-wrdata regulator_supply.txt v(vreg)
+wrdata {name}_supply.txt v(vreg)
 .endc
 .end
 """
@@ -348,13 +349,13 @@ def load_line(vreg, current, vc_points, vc):
     return 1 / slope, at - drawn / slope
 
 
-def measure_regulator(setting, rows, vc, pole_count=2, fit_to=50e6):
+def measure_regulator(setting, rows, vc, pole_count=2, fit_to=50e6, name="regulator"):
     """Poles of vreg/vc, vreg/VDD, and the ring's gain against vreg, at one band and vc."""
     frequency, vreg, current = (np.array(column) for column in zip(*rows))
     load_ohm, load_v = load_line(vreg, current, VC_POINTS, vc)
-    simulate(regulator_deck(setting, load_ohm, load_v, vc), setting.folder, "regulator")
-    f, from_vc = read_ac(setting.folder / "regulator_vc.txt")
-    _, from_supply = read_ac(setting.folder / "regulator_supply.txt")
+    simulate(regulator_deck(setting, load_ohm, load_v, vc, name), setting.folder, name)
+    f, from_vc = read_ac(setting.folder / f"{name}_vc.txt")
+    _, from_supply = read_ac(setting.folder / f"{name}_supply.txt")
     fitted = f <= fit_to
     poles = model.fit_poles(f[fitted], from_vc[fitted], pole_count)
     k = int(np.clip(np.searchsorted(VC_POINTS, vc) - 1, 0, len(VC_POINTS) - 2))
@@ -418,11 +419,12 @@ def params_table(setting, rows, pump, leak, filt, reset, poles):
 
 
 def optional(module, name):
-    """A function of another module that may not be built yet, or None."""
-    try:
-        return getattr(importlib.import_module(module), name)
-    except (ImportError, AttributeError):
+    """A function of another module that may not be built yet, or None.
+
+    A module that exists is imported for real, so that a broken one fails the bench."""
+    if importlib.util.find_spec(module) is None:
         return None
+    return getattr(importlib.import_module(module), name, None)
 
 
 def lock_point(tuning, target):
@@ -445,7 +447,8 @@ def main():
     args = parser.parse_args()
     began = monotonic()
     setting = spice.Setting(args.corner, spice.ROOT / "build" / "runs" / f"model-{args.corner}" if args.corner else None)
-    print(f"model bench at {setting.corner}: every figure below comes from this corner's block runs on the schematic")
+    print(f"model bench at {setting.corner}: every figure below comes from the model on this corner's block runs "
+          "on the schematic")
 
     # block runs
     bands = measure_bands(setting)
@@ -455,7 +458,6 @@ def main():
     filt = measure_filter(setting)
     reset = measure_pfd(setting)
     reg = measure_regulator(setting, bands[band], vc)
-    dc_check = supply_check(setting, band, vc)
 
     params_path = setting.folder / "plant.toml"
     rows = [[point[0] for point in bands[index]] for index in range(8)]
@@ -478,62 +480,59 @@ def main():
     print(f"regulator_bw_mhz = {reg['bw_hz'] / 1e6:.2f}")
     print(f"regulator_peaking_db = {reg['peaking_db']:.2f}")
 
-    # pushing against frequency
-    kpsr = reg["vreg_gain"] * reg["from_supply"]
-    print(f"lock_band = {band}")
-    print(f"lock_vc = {vc:.4f}")
-    print(f"kpsr_dc_mhz_per_v = {abs(kpsr[0]) / 1e6:.2f}")
-    for tone in (1e6, 2e6, 4e6):
-        print(f"kpsr_{tone / 1e6:.0f}mhz_mhz_per_v = {np.interp(tone, reg['f'], np.abs(kpsr)) / 1e6:.2f}")
-    print(f"kpsr_worst_to_4mhz_mhz_per_v = {np.abs(kpsr[reg['f'] <= 4e6]).max() / 1e6:.2f}")
-    print(f"dc_pushing_check_mhz_per_v = {abs(dc_check) / 1e6:.2f}")
-
     # loop in every band and ratio
-    def loop_at(n, chosen_band, trim):
-        lock_vc = tuning.control(chosen_band, n * F_REF)
-        return model.Loop(icp=pump[trim], r=filt["r"], c1=filt["c1"], c2=filt["c2"],
-                          kvco=tuning.gain(chosen_band, lock_vc), n=n, f_ref=F_REF, reg_poles=tuple(reg["poles"]))
-
     calibrate = optional("benches.logic", "calibrate")
     if calibrate is None:
         print("note: benches.logic.calibrate is not built, so bw_min_mhz, bw_max_mhz and peaking_db are not given; "
               "the plan_trim figures take the band nearest mid window and the trim that puts Icp Kvco/N on the "
               "plan's product, and are no sign-off figures")
-        prefix = "plan_trim_"
-    else:
-        prefix = ""
-    loops = {}
-    failed = []
+    prefix = "plan_trim_" if calibrate is None else ""
+    loops, chosen, failed = {}, {}, []
     for n in RATIOS:
         if calibrate is None:
-            chosen_band, _ = lock_point(tuning, n * F_REF)
-            trim = trim_by_product(pump, tuning.gain(chosen_band, tuning.control(chosen_band, n * F_REF)), n)
+            picked, _ = lock_point(tuning, n * F_REF)
+            trim = trim_by_product(pump, tuning.gain(picked, tuning.control(picked, n * F_REF)), n)
         else:
-            chosen = calibrate(params_path, setting.folder / "logic", n)
-            chosen_band, trim = int(chosen["band"]), int(chosen["trim"])
-            if chosen["error"]:
+            result = calibrate(params_path, setting.folder / "logic", n)
+            picked, trim = int(result["band"]), int(result["trim"])
+            if result["error"]:
                 failed.append(n)
-        loops[n] = loop_at(n, chosen_band, trim)
+        chosen[n] = (picked, trim)
+        loops[n] = model.Loop(icp=pump[trim], r=filt["r"], c1=filt["c1"], c2=filt["c2"],
+                              kvco=tuning.gain(picked, tuning.control(picked, n * F_REF)), n=n, f_ref=F_REF,
+                              reg_poles=tuple(reg["poles"]))
         found = loops[n].figures()
-        print(f"{prefix}n{n}_band = {chosen_band}")
+        print(f"{prefix}n{n}_band = {picked}")
         print(f"{prefix}n{n}_trim = {trim}")
+        print(f"{prefix}n{n}_kvco_mhz_per_v = {loops[n].kvco / 1e6:.1f}")
         print(f"{prefix}n{n}_bw_mhz = {found['bw_mhz']:.3f}")
         print(f"{prefix}n{n}_peaking_db = {found['peaking_db']:.3f}")
         print(f"{prefix}n{n}_margin_deg = {found['margin_deg']:.1f}")
-    figures = [loop.figures() for loop in loops.values()]
     if failed:
         print(f"note: calibration flagged an error at N = {failed}, so bw_min_mhz, bw_max_mhz and peaking_db "
               "are not given")
         prefix = "flagged_"
+    figures = [loop.figures() for loop in loops.values()]
     print(f"{prefix}bw_min_mhz = {min(item['bw_mhz'] for item in figures):.3f}")
     print(f"{prefix}bw_max_mhz = {max(item['bw_mhz'] for item in figures):.3f}")
     print(f"{prefix}peaking_db = {max(item['peaking_db'] for item in figures):.3f}")
 
-    # supply tone at 600 MHz
+    # pushing against frequency at 600 MHz, in the band and trim of N = 12
     top = loops[PLAN_RATIO]
-    if calibrate is None:
-        print("note: dj_pp_ps is taken at the plan_trim loop of N = 12, because calibration is not built")
-    kpsr_tones = (np.interp(TONES, reg["f"], kpsr.real) + 1j * np.interp(TONES, reg["f"], kpsr.imag))
+    band, trim = chosen[PLAN_RATIO]
+    vc = tuning.control(band, TARGET)
+    supply = measure_regulator(setting, bands[band], vc, name="regulator_top")
+    kpsr = supply["vreg_gain"] * supply["from_supply"]
+    print(f"top_band = {band}")
+    print(f"top_vc = {vc:.4f}")
+    print(f"kpsr_dc_mhz_per_v = {abs(kpsr[0]) / 1e6:.2f}")
+    for tone in (1e6, 2e6, 4e6):
+        print(f"kpsr_{tone / 1e6:.0f}mhz_mhz_per_v = {np.interp(tone, supply['f'], np.abs(kpsr)) / 1e6:.2f}")
+    print(f"kpsr_worst_to_4mhz_mhz_per_v = {np.abs(kpsr[supply['f'] <= 4e6]).max() / 1e6:.2f}")
+    print(f"dc_pushing_check_mhz_per_v = {abs(supply_check(setting, band, vc)) / 1e6:.2f}")
+
+    # supply tone
+    kpsr_tones = np.interp(TONES, supply["f"], kpsr.real) + 1j * np.interp(TONES, supply["f"], kpsr.imag)
     jitter = model.tone_jitter(top, kpsr_tones, TONES, TONE_V, TARGET)
     print(f"dj_at_mhz = {TONES[np.argmax(jitter)] / 1e6:.2f}")
     print(f"dj_pp_ps = {jitter.max() * 1e12:.3f}")
@@ -554,14 +553,19 @@ def main():
     if measure_noise is None or integrate is None:
         print("note: benches.noise.measure and clorail.noise.jitter are not built, so jitter_ps is not given")
     else:
-        sources = measure_noise(setting, band, vc)
+        noise_began = monotonic()
+        sources = measure_noise(setting, band, vc, trim=trim)
         result = integrate(top, sources)
-        for name, share in result["shares"].items():
-            print(f"jitter_{name}_ps = {share * 1e12:.3f} (estimate)")
-        print(f"jitter_ps = {result['total'] * 1e12:.3f} (estimate)")
+        print("note: every jitter figure is an estimate from simulated sensitivities and device noise, "
+              "through the model's loop")
+        for name, share in result["sources"].items():
+            print(f"jitter_{name}_ps = {share['jitter_ps']:.3f}")
+            print(f"jitter_{name}_share_pct = {100 * share['share']:.1f}")
+        print(f"jitter_ps = {result['jitter_ps']:.3f}")
+        print(f"noise_s = {monotonic() - noise_began:.0f}")
 
     print(f"params = {params_path}")
-    print(f"ngspice_s = {sum(RUN_SECONDS):.0f}")
+    print(f"ngspice_s = {sum(RUN_SECONDS):.0f} (block runs of this file; the noise runs are in noise_s)")
     print(f"bench_s = {monotonic() - began:.0f}")
     return 0
 

@@ -67,14 +67,14 @@ def test_pick_band_refuses_an_unreachable_target():
 
 def test_trim_follows_the_measured_gain():
     currents = 17e-6 * (15 + 2 * np.arange(16)) / 31
-    assert loop.trim_for(currents, 1.4e9) == 8
-    assert loop.trim_for(currents, 2 * 1.4e9) < 8
-    assert loop.trim_for(currents, 1.4e9 / 1.4) > 8
+    assert loop.trim_for(1.4e9, currents) == 8
+    assert loop.trim_for(2 * 1.4e9, currents) < 8
+    assert loop.trim_for(1.4e9 / 1.4, currents) > 8
 
 
 def test_trim_follows_the_measured_current():
     nominal = 17e-6 * (15 + 2 * np.arange(16)) / 31
-    assert loop.trim_for(0.65 * nominal, 1.4e9) > loop.trim_for(nominal, 1.4e9)
+    assert loop.trim_for(1.4e9, 0.65 * nominal) > loop.trim_for(1.4e9, nominal)
 
 
 def square(time, edges_at, width, ramp=20e-12):
