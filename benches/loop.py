@@ -1,13 +1,13 @@
 """Closed loop on transistors at N = 12: acquisition from vc near its lock value and a phase error, then lock."""
 import argparse
-import importlib
+import json
 import sys
 from time import monotonic
 
 import numpy as np
 
 from benches import model as blocks
-from clorail import edges, model, ring, spice
+from clorail import edges, model, plant, ring, spice
 
 N = 12
 F_REF = 50e6
@@ -155,11 +155,16 @@ def plant_params(setting, band, vc, icp, leak, stand_ins):
 
 
 def compare(setting, params_path, band, trim, vc, lock_trace):
-    """Phase step of the model from the transistor run's start, and its largest departure in % of the first error."""
-    plant = importlib.import_module("clorail.plant")
+    """Phase step of the model from the transistor run's start, and its largest departure in % of the first error.
+
+    The divider is held in reset until RELEASE, so nothing moves before its first edge. The model's
+    time is shifted to put that edge half a divider cycle after its start, because the plant's
+    divider runs from time zero and would give early fb edges."""
     params = plant.load_params(params_path)
     fb_first, ref_first = step_start(setting, setting.folder / "loop.txt")
-    times, errors = plant.phase_step(params, N, band, trim, vc, fb_first, ref_first, CYCLES)
+    shift = fb_first - 0.5 * N / params.frequency(band, vc)
+    times, errors = plant.phase_step(params, N, band, trim, vc, fb_first - shift, ref_first - shift, CYCLES)
+    times = times + shift
     np.savetxt(setting.folder / "step_model.txt", np.column_stack([times, errors]), header="t_ref_s error_s")
     return model.step_error(times, errors, lock_trace[:, 0], lock_trace[:, 1])
 
@@ -169,17 +174,26 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", help="run outside signoff at this corner")
     parser.add_argument("--stand-in", default="", help="comma-separated cells to take from spice/behavioural")
+    parser.add_argument("--saved", action="store_true", help="compare the model with the loop run already in the folder")
     args = parser.parse_args()
     setting = spice.Setting(args.corner, spice.ROOT / "build" / "runs" / f"loop-{args.corner}" if args.corner else None)
     if args.stand_in:
         setting.stand_in(args.stand_in.split(","))
 
     stand_ins = args.stand_in.split(",") if args.stand_in else []
-    band, vc, gain = ring.search_band(setting, TARGET)
-    icp, leak = blocks.measure_pump(setting, vc)
-    trim = trim_for(gain, icp)
-    ref_start = first_feedback_edge(setting, band, vc) + START_OFFSET
-    spice.run(loop_deck(setting, band, trim, vc, ref_start), setting.folder, "loop")
+    start_path = setting.folder / "loop_start.json"
+    if args.saved:
+        start = json.loads(start_path.read_text())
+        band, vc, gain, trim, leak = (start[key] for key in ("band", "vc", "gain", "trim", "leak"))
+        icp = np.array(start["icp"])
+    else:
+        band, vc, gain = ring.search_band(setting, TARGET)
+        icp, leak = blocks.measure_pump(setting, vc)
+        trim = trim_for(gain, icp)
+        start_path.write_text(json.dumps({"band": band, "vc": vc, "gain": gain, "trim": trim, "leak": leak,
+                                          "icp": list(icp)}))
+        ref_start = first_feedback_edge(setting, band, vc) + START_OFFSET
+        spice.run(loop_deck(setting, band, trim, vc, ref_start), setting.folder, "loop")
     result = measure(setting, setting.folder / "loop.txt")
     trace = result.pop("trace")
     np.savetxt(setting.folder / "lock.txt", trace, header="t_ref_s error_s vc_v")
@@ -202,14 +216,7 @@ def main():
         print(f"regulator_pole{index}_mhz = {pole / 1e6:.2f}")
     step_kvco = model.Tuning(blocks.VC_POINTS, [[point[0] for point in rows]]).gain(0, vc)
     print(f"step_kvco_mhz_per_v = {step_kvco / 1e6:.1f}")
-    try:
-        error = compare(setting, params_path, band, trim, vc, trace)
-    except ModuleNotFoundError as missing:
-        if missing.name != "clorail.plant":
-            raise
-        print("note: clorail.plant is not built, so step_error_pct is not given")
-    else:
-        print(f"step_error_pct = {error:.2f}")
+    print(f"step_error_pct = {compare(setting, params_path, band, trim, vc, trace):.2f}")
     print(f"bench_s = {monotonic() - began:.0f}")
     return 0
 
