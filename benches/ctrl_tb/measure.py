@@ -1,0 +1,47 @@
+import math
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def _rises(rises):
+    """(time, n) pairs of fb rising edges, checked for order and values."""
+    checked = []
+    for item in rises:
+        try:
+            time, n = item
+            time, n = float(time), int(n)
+        except (TypeError, ValueError):
+            raise MeasurementError(f"not a (time, n) pair: {item!r}") from None
+        if not math.isfinite(time) or n < 1:
+            raise MeasurementError(f"bad edge {item!r}")
+        if checked and time <= checked[-1][0]:
+            raise MeasurementError(f"fb edges out of order at {time}")
+        checked.append((time, n))
+    return checked
+
+
+def settle_time(rises, target_hz, after, tolerance, cycles=10):
+    """End of the last fb cycle after `after` whose clk_pll frequency (n over the cycle) is off target by
+    more than tolerance, or `after` if none is; None unless at least `cycles` good cycles follow it."""
+    if not target_hz > 0 or not tolerance > 0:
+        raise MeasurementError("target and tolerance must be positive")
+    edges = [(time, n) for time, n in _rises(rises) if time >= after]
+    last_bad = after
+    good = 0
+    for (start, _), (stop, n) in zip(edges, edges[1:]):
+        if abs(n / (stop - start) / target_hz - 1) > tolerance:
+            last_bad = stop
+            good = 0
+        else:
+            good += 1
+    return last_bad if good >= cycles else None
+
+
+def mean_frequency(rises, start, stop):
+    """clk_pll frequency from the fb edges between start and stop, with the divide ratio of the last edge."""
+    edges = [(time, n) for time, n in _rises(rises) if start <= time <= stop]
+    if len(edges) < 3:
+        raise MeasurementError(f"{len(edges)} fb edges between {start} and {stop}, 3 at least needed")
+    return edges[-1][1] * (len(edges) - 1) / (edges[-1][0] - edges[0][0])

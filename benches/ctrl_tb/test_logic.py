@@ -1,0 +1,61 @@
+import json
+import os
+from pathlib import Path
+
+import cocotb
+
+from benches.ctrl_tb.cases import CASES
+from benches.ctrl_tb.loop import OUTPUTS, unknown
+from clorail.plant import load_params
+from cocotb.triggers import Timer
+
+
+@cocotb.test()
+async def run_case(dut):
+    name = os.environ["CLORAIL_CASE"]
+    options = json.loads(os.environ.get("CLORAIL_OPTIONS", "{}"))
+    params = load_params(os.environ["CLORAIL_PARAMS"])
+    function, defaults = CASES[name]
+    record = await function(dut, params, {**defaults, **options})
+    result = {"case": name, "checks": record.checks, "figures": record.figures, "finished": True}
+    Path("case.json").write_text(json.dumps(result, indent=1))
+
+
+async def clock(signal, half_ps, cycles):
+    for _ in range(cycles):
+        signal.value = 1
+        await Timer(half_ps, unit="ps")
+        signal.value = 0
+        await Timer(half_ps, unit="ps")
+
+
+def unknown_outputs(dut):
+    names = OUTPUTS + ("rdata", "ff_en")
+    return sorted(name for name in names if unknown(getattr(dut, name).value))
+
+
+@cocotb.test()
+async def reset_test(dut):
+    """Every output known after reset, with and without fb and clk_pre running."""
+    dut.rstb.value = 0
+    dut.clk_ref.value = 0
+    dut.fb.value = 0
+    dut.clk_pre.value = 0
+    dut.wr_en.value = 0
+    dut.addr.value = 0
+    dut.wdata.value = 0
+    await Timer(1, unit="ns")
+    seen = set(unknown_outputs(dut))
+    await clock(dut.clk_ref, 10_000, 3)
+    seen |= set(unknown_outputs(dut))
+    dut.rstb.value = 1
+    for _ in range(8):
+        await clock(dut.clk_ref, 10_000, 1)
+        seen |= set(unknown_outputs(dut))
+    cocotb.start_soon(clock(dut.fb, 10_000, 200))
+    cocotb.start_soon(clock(dut.clk_pre, 3_333, 600))
+    for address in range(32):
+        dut.addr.value = address
+        await clock(dut.clk_ref, 10_000, 1)
+        seen |= set(unknown_outputs(dut))
+    Path("reset.json").write_text(json.dumps({"unknown": sorted(seen), "finished": True}))

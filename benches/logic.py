@@ -1,0 +1,196 @@
+"""Self-checking bench of clorail_ctrl: cocotb on Icarus, with the plant of clorail.plant closing the loops."""
+import argparse
+import json
+import os
+import shutil
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+SOURCES = [ROOT / "rtl" / name for name in (
+    "clorail_ctrl_pkg.sv", "clorail_sync.sv", "clorail_reset_sync.sv", "clorail_gray_counter.sv", "clorail_ctrl.sv",
+)]
+TOP = "clorail_ctrl"
+TESTS = "benches.ctrl_tb.test_logic"
+CASES = ROOT / "tests" / "cases"
+
+SUITE = [
+    ("cold_n12", "plant_nominal.toml", {"n": 12}),
+    ("cold_n6", "plant_nominal.toml", {"n": 6}),
+    ("retarget", "plant_nominal.toml", {}),
+    ("release_low", "plant_nominal.toml", {}),
+    ("release_high", "plant_nominal.toml", {}),
+    ("slow_n12", "plant_slow.toml", {}),
+    ("slow_n6", "plant_slow.toml", {"n": 6}),
+    ("fast_n12", "plant_fast.toml", {"n": 12}),
+    ("fast_n6", "plant_fast.toml", {}),
+    ("miss", "plant_miss.toml", {}),
+    ("gain", "plant_gain.toml", {}),
+    ("reference_loss", "plant_nominal.toml", {}),
+    ("feedback_stop", "plant_nominal.toml", {}),
+    ("small_error", "plant_topout.toml", {}),
+]
+ALIASES = {"slow_n12": "cold_n12", "slow_n6": "cold_n6", "fast_n12": "cold_n12"}
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def work_folder():
+    base = os.environ.get("SIGNOFF_DIR")
+    return Path(base) / "logic" if base else ROOT / "build" / "logic"
+
+
+def _runner():
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        raise BenchError("iverilog is missing: the logic bench needs Icarus Verilog on the PATH")
+    try:
+        from cocotb_tools.runner import get_runner
+    except ImportError as error:
+        raise BenchError(f"cocotb is missing ({error}): pip install -r requirements.txt") from None
+    return get_runner("icarus")
+
+
+def _build(runner, build_dir, always):
+    runner.build(
+        sources=SOURCES, hdl_toplevel=TOP, build_dir=build_dir, build_args=["-g2012"],
+        timescale=("1ns", "1ps"), always=always, log_file=Path(build_dir).parent / "build.log",
+    )
+
+
+def build(folder):
+    build_dir = Path(folder) / "sim_build"
+    try:
+        _build(_runner(), build_dir, True)
+    except BenchError:
+        raise
+    except Exception as error:
+        raise BenchError(f"Icarus could not build {TOP}: {error}") from None
+    if not (build_dir / "sim.vvp").exists():
+        raise BenchError(f"Icarus left no sim.vvp in {build_dir}")
+    return build_dir
+
+
+def _simulate(build_dir, folder, testcase, env):
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    runner = _runner()
+    # each run has its own runner, told of the finished build, so that runs can go in parallel
+    _build(runner, build_dir, False)
+    environment = {"PYTHONPATH": os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")])), **env}
+    try:
+        runner.test(
+            test_module=TESTS, hdl_toplevel=TOP, build_dir=build_dir, test_dir=folder, testcase=testcase,
+            extra_env=environment, results_xml=str(folder / "results.xml"), log_file=folder / "sim.log",
+            timescale=("1ns", "1ps"),
+        )
+    except Exception as error:
+        return {"finished": False, "error": str(error)}
+    for name in ("case.json", "reset.json"):
+        path = folder / name
+        if path.exists():
+            return json.loads(path.read_text())
+    return {"finished": False, "error": f"no result in {folder} (see sim.log)"}
+
+
+def run_case(build_dir, folder, case, params_path, options=None):
+    env = {
+        "CLORAIL_CASE": ALIASES.get(case, case),
+        "CLORAIL_PARAMS": str(Path(params_path).resolve()),
+        "CLORAIL_OPTIONS": json.dumps(options or {}),
+    }
+    return _simulate(build_dir, folder, "run_case", env)
+
+
+def relock(params_path, folder):
+    """Relock from 300 to 600 MHz on the RTL with this plant: relock_us, band and trim."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    result = run_case(build(folder), folder / "relock", "relock", params_path)
+    if not result.get("finished"):
+        raise BenchError(f"relock run did not finish: {result.get('error')}")
+    figures = result["figures"]
+    if figures.get("relock_us") is None:
+        raise BenchError("the plant's frequency never stayed within 0.1% of 600 MHz")
+    return {"relock_us": figures["relock_us"], "band": figures["band"], "trim": figures["trim"],
+            "checks": result["checks"]}
+
+
+def calibrate(params_path, folder, n):
+    """Band, trim and error flags that a cold start at N picks on the RTL with this plant."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    result = run_case(build(folder), folder / f"calibrate_n{n}", "calibrate", params_path, {"n": n})
+    if not result.get("finished"):
+        raise BenchError(f"calibration run did not finish: {result.get('error')}")
+    figures = result["figures"]
+    if not all(check["ok"] for check in result["checks"]):
+        raise BenchError(f"calibration at N = {n} did not end: state {figures.get('state')}")
+    return {"band": figures["band"], "trim": figures["trim"], "error": figures["errors"] != 0,
+            "errors": figures["errors"]}
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("cases", nargs="*", help="cases to run (all by default)")
+    parser.add_argument("--jobs", type=int, default=int(os.environ.get("CLORAIL_LOGIC_JOBS", "3")))
+    arguments = parser.parse_args()
+    known = {case for case, _, _ in SUITE}
+    unknown = set(arguments.cases) - known
+    if unknown:
+        parser.error(f"unknown cases: {' '.join(sorted(unknown))}")
+    suite = [entry for entry in SUITE if not arguments.cases or entry[0] in arguments.cases]
+
+    folder = work_folder()
+    folder.mkdir(parents=True, exist_ok=True)
+    began = time.time()
+    try:
+        build_dir = build(folder)
+    except BenchError as error:
+        print(f"logic bench cannot run: {error}", file=sys.stderr)
+        return 1
+
+    reset = _simulate(build_dir, folder / "reset", "reset_test", {})
+    if not reset.get("finished"):
+        print(f"logic bench cannot run: reset test did not finish: {reset.get('error')}", file=sys.stderr)
+        return 1
+
+    def one(entry):
+        case, params, options = entry
+        return case, run_case(build_dir, folder / case, case, CASES / params, options)
+
+    with ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
+        results = list(pool.map(one, suite))
+
+    failures = 0
+    finished = 0
+    for case, result in results:
+        if not result.get("finished"):
+            failures += 1
+            print(f"miss {case}: did not run to the end: {result.get('error')}")
+            continue
+        finished += 1
+        missed = [check for check in result["checks"] if not check["ok"]]
+        failures += len(missed)
+        figures = ", ".join(f"{name} {value}" for name, value in result["figures"].items())
+        status = "passed" if not missed else f"{len(missed)} missed"
+        print(f"case {case}: {status} of {len(result['checks'])} checks ({figures})")
+        for check in missed:
+            print(f"miss {case}: {check['name']}: {check['value']} (limit {check['limit']})")
+    print(f"reset test: unknown outputs after reset: {' '.join(reset['unknown']) or 'none'}")
+    print(f"bench time: {time.time() - began:.0f} s")
+    print(f"failures = {failures}")
+    print(f"cases = {finished}")
+    print(f"reset_unknowns = {len(reset['unknown'])}")
+    if finished == 0:
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,531 @@
+`timescale 1ns / 1ps
+
+module clorail_ctrl
+  import clorail_ctrl_pkg::*;
+(
+  input  logic                  clk_ref,
+  input  logic                  rstb,
+  input  logic                  fb,
+  input  logic                  clk_pre,
+
+  input  logic                  wr_en,
+  input  logic [4:0]            addr,
+  input  logic [15:0]           wdata,
+  output logic [15:0]           rdata,
+
+  output logic                  en,
+  output logic                  ff_en,
+  output logic                  hold,
+  output logic                  preset,
+  output logic [1:0]            psel,
+  output logic [2:0]            band,
+  output logic [3:0]            trim,
+  output logic [3:0]            n,
+  output logic                  div_rstb,
+  output logic                  pfd_rst,
+  output logic                  sel,
+  output logic                  lock,
+  output logic [ERROR_BITS-1:0] errors
+);
+
+  // resets, one synchroniser a domain
+
+  logic ref_rstb;
+  logic fb_rstb;
+  logic pre_rstb;
+
+  clorail_reset_sync ref_reset (.clk(clk_ref), .rstb(rstb), .rstb_out(ref_rstb));
+  clorail_reset_sync fb_reset (.clk(fb), .rstb(rstb), .rstb_out(fb_rstb));
+  clorail_reset_sync pre_reset (.clk(clk_pre), .rstb(rstb), .rstb_out(pre_rstb));
+
+  // clk_pre and fb counts, Gray coded into the reference domain
+
+  logic [COUNT_BITS-1:0] pre_gray;
+  logic [COUNT_BITS-1:0] pre_gray_sync;
+  logic [FB_COUNT_BITS-1:0] fb_gray;
+  logic [FB_COUNT_BITS-1:0] fb_gray_sync;
+
+  clorail_gray_counter #(.BITS(COUNT_BITS)) pre_counter (.clk(clk_pre), .rstb(pre_rstb), .gray(pre_gray));
+  clorail_sync #(.BITS(COUNT_BITS)) pre_sync (.clk(clk_ref), .rstb(ref_rstb), .d(pre_gray), .q(pre_gray_sync));
+  clorail_gray_counter #(.BITS(FB_COUNT_BITS)) fb_counter (.clk(fb), .rstb(fb_rstb), .gray(fb_gray));
+  clorail_sync #(.BITS(FB_COUNT_BITS)) fb_sync (.clk(clk_ref), .rstb(ref_rstb), .d(fb_gray), .q(fb_gray_sync));
+
+  logic [COUNT_BITS-1:0] pre_count;
+  logic [FB_COUNT_BITS-1:0] fb_count;
+
+  assign pre_count = gray_to_binary(pre_gray_sync);
+  assign fb_count = FB_COUNT_BITS'(gray_to_binary(COUNT_BITS'(fb_gray_sync)));
+
+  // loss of reference, in the fb domain
+  // The flag drives hold without a crossing, because the reference domain has no clock then.
+  // The reference domain clears it through ack, which stays high outside acquire and run.
+
+  logic ref_toggle;
+  logic ref_toggle_fb;
+  logic ref_toggle_last;
+  logic ack;
+  logic ack_fb;
+  logic [2:0] fb_quiet;
+  logic ref_lost;
+  logic ref_lost_sync;
+
+  always_ff @(posedge clk_ref or negedge ref_rstb) begin
+    if (!ref_rstb) ref_toggle <= 1'b0;
+    else ref_toggle <= ~ref_toggle;
+  end
+
+  clorail_sync toggle_sync (.clk(fb), .rstb(fb_rstb), .d(ref_toggle), .q(ref_toggle_fb));
+  clorail_sync ack_sync (.clk(fb), .rstb(fb_rstb), .d(ack), .q(ack_fb));
+
+  always_ff @(posedge fb or negedge fb_rstb) begin
+    if (!fb_rstb) begin
+      ref_toggle_last <= 1'b0;
+      fb_quiet <= '0;
+      ref_lost <= 1'b0;
+    end else begin
+      ref_toggle_last <= ref_toggle_fb;
+      if (ack_fb) begin
+        fb_quiet <= '0;
+        ref_lost <= 1'b0;
+      end else if (ref_toggle_fb != ref_toggle_last) begin
+        fb_quiet <= '0;
+      end else if (fb_quiet == 3'(FB_QUIET_CYCLES - 1)) begin
+        ref_lost <= 1'b1;
+      end else begin
+        fb_quiet <= fb_quiet + 1'b1;
+      end
+    end
+  end
+
+  clorail_sync lost_sync (.clk(clk_ref), .rstb(ref_rstb), .d(ref_lost), .q(ref_lost_sync));
+
+  // register block
+
+  logic [3:0] n_reg;
+  logic [3:0] mode;
+  logic [2:0] band_override;
+  logic [3:0] trim_override;
+  logic [1:0] tap_override;
+  logic [7:0] trim_table [16];
+  logic n_write;
+
+  logic ff_enable;
+  logic band_override_on;
+  logic trim_override_on;
+  logic tap_override_on;
+
+  assign ff_enable = mode[0];
+  assign band_override_on = mode[1];
+  assign trim_override_on = mode[2];
+  assign tap_override_on = mode[3];
+  assign n_write = wr_en && addr == REG_N;
+
+  always_ff @(posedge clk_ref or negedge ref_rstb) begin
+    if (!ref_rstb) begin
+      n_reg <= N_RESET;
+      mode <= 4'b0001;
+      band_override <= '0;
+      trim_override <= TRIM_RESET;
+      tap_override <= MIDDLE_TAP;
+      for (int code = 0; code < 16; code++) trim_table[code] <= TRIM_TABLE_RESET[code*8 +: 8];
+    end else if (wr_en) begin
+      case (addr)
+        REG_N: n_reg <= wdata[3:0];
+        REG_MODE: mode <= wdata[3:0];
+        REG_OVERRIDE: begin
+          band_override <= wdata[2:0];
+          trim_override <= wdata[7:4];
+          tap_override <= wdata[9:8];
+        end
+        default: if (addr[4]) trim_table[addr[3:0]] <= wdata[7:0];
+      endcase
+    end
+  end
+
+  // sequencer
+
+  state_t state;
+  logic [TIMER_BITS-1:0] timer;
+  logic [2:0] band_reg;
+  logic [2:0] search_band;
+  logic [1:0] search_bit;
+  logic [3:0] trim_reg;
+  logic [1:0] psel_reg;
+  logic preset_reg;
+  logic hold_reg;
+  logic en_reg;
+  logic div_rstb_reg;
+  logic pfd_rst_reg;
+  logic sel_reg;
+  logic lock_reg;
+  logic [COUNT_BITS-1:0] window_start;
+  logic [FB_COUNT_BITS-1:0] fb_start;
+  logic [COUNT_BITS-1:0] count_low;
+  logic [COUNT_BITS-1:0] count_high;
+  logic signed [TOTAL_BITS-1:0] total;
+  logic cleared;
+  logic [2:0] lock_windows;
+  logic [4:0] acquire_windows;
+  logic [4:0] trim_index;
+  logic [3:0] best_trim;
+  logic [17:0] best_error;
+  logic [2:0] last_good_band;
+  logic [3:0] last_good_trim;
+  logic [ERROR_BITS-1:0] error_reg;
+
+  // window arithmetic
+
+  logic [COUNT_BITS-1:0] window_count;
+  logic [COUNT_BITS-1:0] target_count;
+  logic [FB_COUNT_BITS-1:0] fb_window;
+  logic signed [FB_COUNT_BITS:0] fb_difference;
+  logic signed [FB_COUNT_BITS+1:0] new_total;
+  logic total_out;
+  logic fb_stopped;
+
+  assign window_count = pre_count - window_start;
+  assign target_count = COUNT_BITS'(TARGET_PER_N * n_reg);
+  assign fb_window = fb_count - fb_start;
+  assign fb_difference = $signed({1'b0, fb_window}) - (FB_COUNT_BITS + 1)'(WINDOW_CYCLES);
+  assign new_total = fb_difference + total;
+  assign total_out = new_total >= LOCK_TOTAL || new_total <= -LOCK_TOTAL;
+  assign fb_stopped = fb_window == '0;
+
+  // lock voltage predicted from the two counts, in sixths of the span between the end taps
+
+  logic signed [COUNT_BITS+1:0] span_now;
+  logic signed [COUNT_BITS+1:0] offset_now;
+  logic signed [COUNT_BITS+4:0] offset_six;
+  logic [1:0] tap_predicted;
+  logic bracketed;
+
+  assign span_now = $signed({2'b00, window_count}) - $signed({2'b00, count_low});
+  assign offset_now = $signed({2'b00, target_count}) - $signed({2'b00, count_low});
+  assign offset_six = offset_now * 6;
+  assign tap_predicted = 2'(offset_six > span_now) + 2'(offset_six > 3 * span_now) + 2'(offset_six > 5 * span_now);
+  assign bracketed = span_now > 0 && offset_now >= 0 && offset_now <= span_now;
+
+  // gain: trim table times the clk_pre span against GAIN_TARGET times N
+
+  logic [COUNT_BITS-1:0] span;
+  logic [17:0] product;
+  logic [17:0] target_gain;
+  logic [17:0] gain_error;
+  logic gain_fails;
+
+  assign span = count_high - count_low;
+  assign product = trim_table[trim_index[3:0]] * span;
+  assign target_gain = 18'(GAIN_TARGET * n_reg);
+  assign gain_error = product > target_gain ? product - target_gain : target_gain - product;
+  assign gain_fails = 23'(best_error) * GAIN_TOLERANCE_DEN > 23'(target_gain) * GAIN_TOLERANCE_NUM;
+
+  logic [ERROR_BITS-1:0] error_clear;
+
+  assign error_clear = wr_en && addr == REG_ERROR ? wdata[ERROR_BITS-1:0] : '0;
+
+  always_ff @(posedge clk_ref or negedge ref_rstb) begin : sequencer
+    logic relock;
+    logic [2:0] kept;
+    if (!ref_rstb) begin
+      state <= STATE_START;
+      timer <= TIMER_BITS'(START_CYCLES - 1);
+      band_reg <= BAND_RESET;
+      search_band <= '0;
+      search_bit <= '0;
+      trim_reg <= TRIM_RESET;
+      psel_reg <= MIDDLE_TAP;
+      preset_reg <= 1'b0;
+      hold_reg <= 1'b1;
+      en_reg <= 1'b0;
+      div_rstb_reg <= 1'b0;
+      pfd_rst_reg <= 1'b1;
+      sel_reg <= 1'b0;
+      lock_reg <= 1'b0;
+      window_start <= '0;
+      fb_start <= '0;
+      count_low <= '0;
+      count_high <= '0;
+      total <= '0;
+      cleared <= 1'b0;
+      lock_windows <= '0;
+      acquire_windows <= '0;
+      trim_index <= '0;
+      best_trim <= TRIM_RESET;
+      best_error <= '1;
+      last_good_band <= BAND_RESET;
+      last_good_trim <= TRIM_RESET;
+      error_reg <= '0;
+      ack <= 1'b1;
+    end else begin
+      error_reg <= error_reg & ~error_clear;
+      ack <= !(state == STATE_ACQUIRE || state == STATE_RUN);
+      if (timer != '0) timer <= timer - 1'b1;
+
+      // a write of N during start-up is taken when band search begins
+      relock = n_write && state != STATE_START;
+      if (!relock) begin
+        case (state)
+          STATE_START: begin
+            en_reg <= 1'b1;
+            preset_reg <= 1'b1;
+            psel_reg <= MIDDLE_TAP;
+            hold_reg <= 1'b1;
+            pfd_rst_reg <= 1'b1;
+            sel_reg <= 1'b0;
+            lock_reg <= 1'b0;
+            div_rstb_reg <= timer < TIMER_BITS'(START_CYCLES - DIVIDER_RESET_CYCLES);
+            relock = timer == '0;
+          end
+
+          // band search: the slowest band that reaches the target at the middle tap
+          STATE_SEARCH_MOVE: if (timer == '0) begin
+            state <= STATE_SEARCH_COUNT;
+            timer <= TIMER_BITS'(WINDOW_CYCLES - 1);
+            window_start <= pre_count;
+          end
+
+          STATE_SEARCH_COUNT: if (timer == '0) begin
+            kept = window_count >= target_count ? band_reg : search_band;
+            search_band <= kept;
+            timer <= TIMER_BITS'(SETTLE_CYCLES - 1);
+            if (search_bit != '0) begin
+              state <= STATE_SEARCH_MOVE;
+              band_reg <= kept | (3'b001 << (search_bit - 1'b1));
+              search_bit <= search_bit - 1'b1;
+            end else begin
+              state <= STATE_LOW_MOVE;
+              band_reg <= kept;
+              psel_reg <= LOW_TAP;
+            end
+          end
+
+          // gain calibration at the end taps
+          STATE_LOW_MOVE: if (timer == '0) begin
+            state <= STATE_LOW_COUNT;
+            timer <= TIMER_BITS'(WINDOW_CYCLES - 1);
+            window_start <= pre_count;
+          end
+
+          STATE_LOW_COUNT: if (timer == '0) begin
+            state <= STATE_HIGH_MOVE;
+            timer <= TIMER_BITS'(SETTLE_CYCLES - 1);
+            count_low <= window_count;
+            psel_reg <= HIGH_TAP;
+          end
+
+          STATE_HIGH_MOVE: if (timer == '0) begin
+            state <= STATE_HIGH_COUNT;
+            timer <= TIMER_BITS'(WINDOW_CYCLES - 1);
+            window_start <= pre_count;
+          end
+
+          STATE_HIGH_COUNT: if (timer == '0) begin
+            count_high <= window_count;
+            if (!bracketed && !band_override_on) begin
+              state <= STATE_FAIL;
+              error_reg[ERROR_BAND] <= 1'b1;
+            end else begin
+              state <= STATE_TAP_MOVE;
+              timer <= TIMER_BITS'(SETTLE_CYCLES - 1);
+              psel_reg <= tap_override_on ? tap_override : tap_predicted;
+              trim_index <= '0;
+              best_error <= '1;
+            end
+          end
+
+          // acquire: the trim is chosen while the preset moves to the predicted tap
+          STATE_TAP_MOVE: begin
+            if (!trim_index[4]) begin
+              trim_index <= trim_index + 1'b1;
+              if (gain_error < best_error) begin
+                best_error <= gain_error;
+                best_trim <= trim_index[3:0];
+              end
+            end
+            if (timer == '0 && trim_index[4] && !ref_lost_sync) begin
+              if (!trim_override_on && gain_fails) begin
+                state <= STATE_FAIL;
+                error_reg[ERROR_GAIN] <= 1'b1;
+              end else begin
+                state <= STATE_ACQUIRE;
+                timer <= TIMER_BITS'(WINDOW_CYCLES - 1);
+                trim_reg <= trim_override_on ? trim_override : best_trim;
+                last_good_band <= band_reg;
+                last_good_trim <= trim_override_on ? trim_override : best_trim;
+                preset_reg <= 1'b0;
+                hold_reg <= 1'b0;
+                pfd_rst_reg <= 1'b0;
+                fb_start <= fb_count;
+                total <= '0;
+                cleared <= 1'b0;
+                lock_windows <= '0;
+                acquire_windows <= '0;
+              end
+            end
+          end
+
+          // lock: the running total is cleared once, at the first window with no difference
+          STATE_ACQUIRE: begin
+            if (ref_lost_sync) begin
+              state <= STATE_RETURN;
+              timer <= TIMER_BITS'(RETURN_CYCLES - 1);
+              error_reg[ERROR_REFERENCE] <= 1'b1;
+              hold_reg <= 1'b1;
+              pfd_rst_reg <= 1'b1;
+              sel_reg <= 1'b0;
+              lock_reg <= 1'b0;
+              fb_start <= fb_count;
+            end else if (timer == '0) begin
+              timer <= TIMER_BITS'(WINDOW_CYCLES - 1);
+              fb_start <= fb_count;
+              if (fb_stopped) begin
+                state <= STATE_START;
+                timer <= TIMER_BITS'(START_CYCLES - 1);
+                error_reg[ERROR_FEEDBACK] <= 1'b1;
+                lock_reg <= 1'b0;
+              end else if (!cleared) begin
+                if (fb_difference == 0) begin
+                  cleared <= 1'b1;
+                  total <= '0;
+                end else if (acquire_windows == 5'(ACQUIRE_WINDOWS - 1)) begin
+                  relock = 1'b1;
+                  error_reg[ERROR_LOCK] <= 1'b1;
+                end else begin
+                  acquire_windows <= acquire_windows + 1'b1;
+                end
+              end else if (total_out) begin
+                relock = 1'b1;
+                error_reg[ERROR_LOCK] <= 1'b1;
+              end else begin
+                total <= TOTAL_BITS'(new_total);
+                lock_reg <= 1'b1;
+                lock_windows <= lock_windows + 1'b1;
+                if (lock_windows == 3'(LOCK_HOLD_WINDOWS)) begin
+                  state <= STATE_RUN;
+                  sel_reg <= 1'b1;
+                end
+              end
+            end
+          end
+
+          STATE_RUN: begin
+            if (ref_lost_sync) begin
+              state <= STATE_RETURN;
+              timer <= TIMER_BITS'(RETURN_CYCLES - 1);
+              error_reg[ERROR_REFERENCE] <= 1'b1;
+              hold_reg <= 1'b1;
+              pfd_rst_reg <= 1'b1;
+              sel_reg <= 1'b0;
+              lock_reg <= 1'b0;
+              fb_start <= fb_count;
+            end else if (timer == '0) begin
+              timer <= TIMER_BITS'(WINDOW_CYCLES - 1);
+              fb_start <= fb_count;
+              if (fb_stopped) begin
+                state <= STATE_START;
+                timer <= TIMER_BITS'(START_CYCLES - 1);
+                error_reg[ERROR_FEEDBACK] <= 1'b1;
+                sel_reg <= 1'b0;
+                lock_reg <= 1'b0;
+              end else if (total_out) begin
+                relock = 1'b1;
+                error_reg[ERROR_LOCK] <= 1'b1;
+              end else begin
+                total <= TOTAL_BITS'(new_total);
+              end
+            end
+          end
+
+          // reference back after a loss: relock in the kept band, or start again if fb is dead
+          STATE_RETURN: if (timer == '0) begin
+            if (fb_window < 2) begin
+              state <= STATE_START;
+              timer <= TIMER_BITS'(START_CYCLES - 1);
+              error_reg[ERROR_FEEDBACK] <= 1'b1;
+            end else if (!ref_lost_sync) begin
+              state <= STATE_ACQUIRE;
+              timer <= TIMER_BITS'(WINDOW_CYCLES - 1);
+              hold_reg <= 1'b0;
+              pfd_rst_reg <= 1'b0;
+              fb_start <= fb_count;
+              total <= '0;
+              cleared <= 1'b0;
+              lock_windows <= '0;
+              acquire_windows <= '0;
+            end
+          end
+
+          // calibration failed: last good band and trim, vc parked at the middle tap
+          STATE_FAIL: begin
+            band_reg <= last_good_band;
+            trim_reg <= last_good_trim;
+            preset_reg <= 1'b1;
+            psel_reg <= MIDDLE_TAP;
+            hold_reg <= 1'b1;
+            sel_reg <= 1'b0;
+            lock_reg <= 1'b0;
+          end
+
+          default: begin
+            state <= STATE_START;
+            timer <= TIMER_BITS'(START_CYCLES - 1);
+          end
+        endcase
+      end
+
+      // relock: band search, calibration and acquire, with the tile on the reference
+      if (relock) begin
+        if (band_override_on) state <= STATE_LOW_MOVE;
+        else state <= STATE_SEARCH_MOVE;
+        timer <= TIMER_BITS'(SETTLE_CYCLES - 1);
+        band_reg <= band_override_on ? band_override : 3'b100;
+        search_band <= '0;
+        search_bit <= 2'd2;
+        psel_reg <= band_override_on ? LOW_TAP : MIDDLE_TAP;
+        preset_reg <= 1'b1;
+        hold_reg <= 1'b1;
+        pfd_rst_reg <= 1'b1;
+        sel_reg <= 1'b0;
+        lock_reg <= 1'b0;
+        error_reg[ERROR_BAND] <= 1'b0;
+        error_reg[ERROR_GAIN] <= 1'b0;
+      end
+    end
+  end
+
+  // outputs
+
+  assign en = en_reg;
+  assign ff_en = ff_enable;
+  assign hold = hold_reg | ref_lost;
+  assign preset = preset_reg;
+  assign psel = psel_reg;
+  assign band = band_reg;
+  assign trim = trim_reg;
+  assign n = n_reg;
+  assign div_rstb = div_rstb_reg;
+  assign pfd_rst = pfd_rst_reg;
+  assign sel = sel_reg;
+  assign lock = lock_reg;
+  assign errors = error_reg;
+
+  logic [7:0] table_read;
+
+  assign table_read = trim_table[addr[3:0]];
+
+  always_comb begin
+    rdata = '0;
+    case (addr)
+      REG_N: rdata[3:0] = n_reg;
+      REG_MODE: rdata[3:0] = mode;
+      REG_OVERRIDE: rdata[9:0] = {tap_override, trim_override, 1'b0, band_override};
+      REG_STATUS: rdata = {trim_reg, 1'b0, band_reg, state, 1'b0, hold, sel_reg, lock_reg};
+      REG_ERROR: rdata[ERROR_BITS-1:0] = error_reg;
+      REG_COUNT_LOW: rdata[COUNT_BITS-1:0] = count_low;
+      REG_COUNT_HIGH: rdata[COUNT_BITS-1:0] = count_high;
+      REG_LAST_GOOD: rdata[7:0] = {last_good_trim, 1'b0, last_good_band};
+      default: if (addr >= REG_TRIM_TABLE) rdata[7:0] = table_read;
+    endcase
+  end
+
+endmodule

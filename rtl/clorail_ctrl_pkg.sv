@@ -1,0 +1,89 @@
+`timescale 1ns / 1ps
+
+package clorail_ctrl_pkg;
+
+  // sequencer timing, in reference cycles of 20 ns
+  localparam int START_CYCLES = 48;
+  localparam int DIVIDER_RESET_CYCLES = 4;
+  localparam int SETTLE_CYCLES = 18;
+  localparam int WINDOW_CYCLES = 32;
+  localparam int RETURN_CYCLES = 8;
+  localparam int TIMER_BITS = 6;
+
+  // counters
+  localparam int PRESCALE = 4;
+  localparam int COUNT_BITS = 10;
+  localparam int FB_COUNT_BITS = 8;
+  localparam int TOTAL_BITS = 2;
+  localparam int TARGET_PER_N = WINDOW_CYCLES / PRESCALE;
+
+  // preset taps, evenly spaced, so the lock voltage is placed in sixths of the span
+  localparam logic [1:0] LOW_TAP = 2'd0;
+  localparam logic [1:0] MIDDLE_TAP = 2'd1;
+  localparam logic [1:0] HIGH_TAP = 2'd3;
+
+  // lock detection
+  localparam int LOCK_TOTAL = 2;
+  localparam int LOCK_HOLD_WINDOWS = 4;
+  localparam int ACQUIRE_WINDOWS = 16;
+  localparam int FB_QUIET_CYCLES = 4;
+
+  // Icp Kvco/N target: 17 uA times 1.4 GHz/V over N = 12, with the trim in 1/64 of the 11 uA
+  // mid-code current and Kvco as clk_pre counts between the end taps (0.238 vdd) in one window
+  localparam int GAIN_TARGET = 528;
+  localparam int GAIN_TOLERANCE_NUM = 3;
+  localparam int GAIN_TOLERANCE_DEN = 20;
+
+  // relative pump current of each trim code, in 1/64 of 11 uA, code 15 first
+  localparam logic [127:0] TRIM_TABLE_RESET = {
+    8'd93, 8'd89, 8'd85, 8'd81, 8'd76, 8'd72, 8'd68, 8'd64,
+    8'd60, 8'd56, 8'd52, 8'd47, 8'd43, 8'd39, 8'd35, 8'd31
+  };
+
+  localparam logic [3:0] N_RESET = 4'd12;
+  localparam logic [2:0] BAND_RESET = 3'd3;
+  localparam logic [3:0] TRIM_RESET = 4'd8;
+
+  // register map
+  localparam logic [4:0] REG_N = 5'h00;
+  localparam logic [4:0] REG_MODE = 5'h01;
+  localparam logic [4:0] REG_OVERRIDE = 5'h02;
+  localparam logic [4:0] REG_STATUS = 5'h03;
+  localparam logic [4:0] REG_ERROR = 5'h04;
+  localparam logic [4:0] REG_COUNT_LOW = 5'h05;
+  localparam logic [4:0] REG_COUNT_HIGH = 5'h06;
+  localparam logic [4:0] REG_LAST_GOOD = 5'h07;
+  localparam logic [4:0] REG_TRIM_TABLE = 5'h10;
+
+  // error flags
+  localparam int ERROR_BAND = 0;
+  localparam int ERROR_GAIN = 1;
+  localparam int ERROR_LOCK = 2;
+  localparam int ERROR_REFERENCE = 3;
+  localparam int ERROR_FEEDBACK = 4;
+  localparam int ERROR_BITS = 5;
+
+  function automatic logic [COUNT_BITS-1:0] gray_to_binary(input logic [COUNT_BITS-1:0] gray);
+    logic [COUNT_BITS-1:0] binary;
+    binary[COUNT_BITS-1] = gray[COUNT_BITS-1];
+    for (int i = COUNT_BITS - 2; i >= 0; i--) binary[i] = binary[i+1] ^ gray[i];
+    return binary;
+  endfunction
+
+  typedef enum logic [3:0] {
+    STATE_IDLE = 4'd0,
+    STATE_START = 4'd1,
+    STATE_SEARCH_MOVE = 4'd2,
+    STATE_SEARCH_COUNT = 4'd3,
+    STATE_LOW_MOVE = 4'd4,
+    STATE_LOW_COUNT = 4'd5,
+    STATE_HIGH_MOVE = 4'd6,
+    STATE_HIGH_COUNT = 4'd7,
+    STATE_TAP_MOVE = 4'd8,
+    STATE_ACQUIRE = 4'd9,
+    STATE_RUN = 4'd10,
+    STATE_RETURN = 4'd11,
+    STATE_FAIL = 4'd12
+  } state_t;
+
+endpackage
