@@ -82,11 +82,13 @@ def _simulate(build_dir, folder, testcase, env):
     runner = _runner()
     # each run has its own runner, told of the finished build, so that runs can go in parallel
     _build(runner, build_dir, False)
-    environment = {"PYTHONPATH": os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")])), **env}
+    # the runner hands its own sys.path to the simulator as PYTHONPATH
+    if str(ROOT) not in sys.path:
+        sys.path.insert(0, str(ROOT))
     try:
         runner.test(
             test_module=TESTS, hdl_toplevel=TOP, build_dir=build_dir, test_dir=folder, testcase=testcase,
-            extra_env=environment, results_xml=str(folder / "results.xml"), log_file=folder / "sim.log",
+            extra_env=env, results_xml=str(folder / "results.xml"), log_file=folder / "sim.log",
             timescale=("1ns", "1ps"),
         )
     except Exception as error:

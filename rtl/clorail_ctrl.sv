@@ -226,6 +226,8 @@ module clorail_ctrl
   always_ff @(posedge clk_ref or negedge ref_rstb) begin : sequencer
     logic relock;
     logic [2:0] kept;
+    relock = 1'b0;
+    kept = '0;
     if (!ref_rstb) begin
       state <= STATE_START;
       timer <= TIMER_BITS'(START_CYCLES - 1);

@@ -359,6 +359,10 @@ async def case_small_error(dut, params, options):
     error = 1 - frequency / (12 * params.f_ref_hz)
     record.figures["frequency_error"] = round(error, 5)
     record.check("error below 1/32", 0 < error < 1 / 32, round(error, 5))
+    windows = [difference for time, difference in loop.window_differences if flagged is None or time <= flagged]
+    largest = max((abs(difference) for difference in windows), default=None)
+    record.figures["largest_window_difference"] = largest
+    record.check("no single window differs by 2", largest is not None and largest < 2, largest)
     record.check("tile kept on the reference", loop.first_change("sel", 1) is None)
     return record
 

@@ -30,6 +30,7 @@ OUTPUTS = ("band", "trim", "n", "hold", "preset", "psel", "sel", "lock", "errors
 
 # the plant is advanced at least this often when it gives no edge (a stopped ring)
 IDLE_PS = 20_000
+VC_SAMPLE_S = 10e-9
 
 
 def unknown(value):
@@ -53,6 +54,7 @@ class Loop:
         self.outputs = {}
         self.changes = []
         self.fb_rises = []
+        self.window_differences = []
         self.vc_samples = []
         self.writes = []
         self.reads = []
@@ -130,7 +132,10 @@ class Loop:
             else:
                 edges = self.plant.advance(self.time)
             await self._drive(edges)
+            if not self.vc_samples or self.time - self.vc_samples[-1][0] > VC_SAMPLE_S:
+                self.vc_samples.append((self.time, self.plant.vc))
             if rising:
+                self._window_end()
                 dut.clk_ref.value = 1
                 self.vc_samples.append((self.time, self.plant.vc))
             if falling:
@@ -144,6 +149,12 @@ class Loop:
         # leave the read-only phase, so that the caller can drive the DUT
         await Timer(1, unit="ps")
         self.now += 1
+
+    def _window_end(self):
+        """fb count difference of a lock window that ends at this reference edge."""
+        dut = self.dut
+        if self.outputs.get("state") in (9, 10) and not unknown(dut.timer.value) and int(dut.timer.value) == 0:
+            self.window_differences.append((self.time, int(dut.fb_difference.value.to_signed())))
 
     def _bus(self):
         dut = self.dut
