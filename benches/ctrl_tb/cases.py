@@ -104,9 +104,14 @@ def step_times(loop, record, label, start, settled_at):
     if not (search and calibrate and acquire and settled_at):
         record.check(f"{label}: every step seen", False)
         return
-    record.at_most(f"{label}: search us", round((calibrate[0] - search[0]) * 1e6, 3), SEARCH_US)
-    record.at_most(f"{label}: calibration us", round((acquire[0] - calibrate[0]) * 1e6, 3), CALIBRATE_US)
-    record.at_most(f"{label}: acquire us", round((settled_at - acquire[0]) * 1e6, 3), ACQUIRE_US)
+    times = {
+        "search": (round((calibrate[0] - search[0]) * 1e6, 3), SEARCH_US),
+        "calibration": (round((acquire[0] - calibrate[0]) * 1e6, 3), CALIBRATE_US),
+        "acquire": (round((settled_at - acquire[0]) * 1e6, 3), ACQUIRE_US),
+    }
+    for step, (value, limit) in times.items():
+        record.figures[f"{label}_{step}_us"] = value
+        record.at_most(f"{label}: {step} us", value, limit)
 
 
 async def cold_start(loop, record, n, label="cold", judge_times=True):
@@ -332,6 +337,8 @@ async def case_feedback_stop(dut, params, options):
     loop.start_reference()
     returned = loop.time
     sel = await wait_for(loop, "sel", 1, 20e-6, returned)
+    if sel is not None:
+        record.figures["return_us"] = round((sel - returned) * 1e6, 3)
     record.check("return: sequencer started again", bool(loop.state_entries("start", returned)))
     record.check("return: divider reset", loop.first_change("div_rstb", 0, returned) is not None)
     record.check("return: band search", bool(loop.state_entries("search_move", returned)))

@@ -1,0 +1,322 @@
+Control logic
+=============
+
+``clorail_ctrl`` is the loop's controller, in synthesisable SystemVerilog (``rtl/``). It runs on the
+reference clock, counts the prescaled ring clock ``clk_pre`` (clk_pll/4) and the divider output
+``fb``, and drives the codes of the pump, filter, oscillator and divider and the select of the clock
+mux. A loss-of-reference detector runs on ``fb`` and holds the pump by itself. Every constant of the
+algorithm is in the package ``clorail_ctrl_pkg``, which the model bench reads as well.
+
+Every flip-flop has an asynchronous active-low reset, released through a two-flop synchroniser in
+each of the three clock domains. The ``clk_pre`` and ``fb`` counters are Gray coded and cross into
+the reference domain through two flip-flops, and a window's count is the difference of two such
+samples. No latch is inferred (Yosys ``synth`` with ``check -assert`` on the slang front end).
+
+Sequence
+--------
+
+Two cycles after reset is released, the sequencer enables the bias and regulator, holds the pump, resets the divider for 4
+cycles and presets vc to tap 1, the tap nearest the middle of the control window (0.614 V at
+1.2 V). Writing N at any later time starts a relock with the tile on the reference. A relock is band
+search, gain calibration and acquire, without the start step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 15 15
+
+   * - Step
+     - Action
+     - Reference cycles
+     - Time
+   * - start
+     - ``en`` high, ``hold`` high, preset on at tap 1, ``div_rstb`` low for the first 4 cycles
+     - 2 + 48
+     - 1.0 us
+   * - band search
+     - three binary steps from band 4, each a settle at tap 1 and a count window; a band is kept
+       when its count reaches 8N, so the search ends on the slowest band that reaches the target
+     - 3 × (18 + 32)
+     - 3.0 us
+   * - gain calibration
+     - settle and count at tap 0, then at tap 3; the target count 8N must lie between the two
+     - 2 × (18 + 32)
+     - 2.0 us
+   * - acquire
+     - settle at the tap nearest the predicted lock voltage while the trim is chosen, then release
+       the preset and the pump and count lock windows
+     - 18, then windows of 32
+     - 2.0 us to 0.1%
+   * - run
+     - ``sel`` moves the mux to clk_pll after lock has held for 4 windows
+     -
+     -
+
+A settle is 18 cycles (0.36 us, five time constants of the preset ladder) and a count window is 32
+cycles (0.64 us). In one window the target is exactly 8N counts of ``clk_pre``.
+
+Gain calibration
+~~~~~~~~~~~~~~~~
+
+The two counts give Kvco as the count span between tap 0 and tap 3, about 100 counts at 600 MHz, so
+one count is about 1% of Kvco. The trim is the code whose entry in the trim table, times the span,
+is nearest to ``GAIN_TARGET`` times N. ``GAIN_TARGET`` is 528. It puts Icp Kvco/N on the plan's
+17 uA × 1.4 GHz/V over 12, with the table in 1/64 of the 11 uA mid-code current and a tap span of
+0.238 vdd. The search runs over the 16 codes one a cycle during the move to the acquire tap, so the
+closest end code is taken when the product is out of range. Calibration fails only when that
+product is still more than 15% off the target.
+
+The predicted lock voltage is placed in sixths of the span between tap 0 and tap 3, because the
+taps are evenly spaced. The acquire tap is the nearest of the four.
+
+Lock detection
+~~~~~~~~~~~~~~
+
+At the end of each 32-cycle window the fb count less 32 is added to a running total that is not
+cleared between windows. After a release the total is cleared once, at the first window with no
+difference, and from then on lock holds while the total stays within ±1. A total of 2 or more is a
+loss of lock and starts a relock. A lasting error below 1/32 never moves one window's count by 2,
+but it still moves the total. ``lock`` is asserted at the first window that passes after the
+clear, and ``sel`` four windows later. A window in which fb does not count at all means that fb has
+stopped, and the sequencer starts again from the start step. If no window shows a zero difference
+within 16 windows after a release, lock is flagged as lost and a relock starts.
+
+Loss of reference
+~~~~~~~~~~~~~~~~~
+
+A toggle of the reference is synchronised into the fb domain. When 4 fb cycles pass without a
+change, the fb-domain flag ``ref_lost`` is set. It is ORed into ``hold`` directly, because the
+reference domain has no clock at that time, so the pump stops and the band is kept. The flag is
+cleared by an acknowledge from the reference domain, which is high in every state except acquire
+and run. As a result the detector only acts on a loop that has been released.
+
+When reference edges return, the reference domain sees the flag and treats it as a relock in the
+kept band: the mux goes to the reference, the PFD is reset, and after 8 cycles the hold is released
+and the lock count starts again. ``clk_pll`` returns to the tile only after that count. If fb did
+not count during those 8 cycles, fb has stopped as well, and the sequencer starts again from the
+start step. The start step resets the divider and presets vc.
+
+Calibration failure
+~~~~~~~~~~~~~~~~~~~
+
+Calibration fails when the target count is not between the two counts (``error[0]``, no band
+reaches the target) or when the gain check fails (``error[1]``). The logic then restores the last
+good band and trim, parks vc at tap 1 with the pump held, and leaves the mux on the reference until
+N is written again. The band and trim are recorded as good at each release.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 74
+
+   * - Port
+     - Direction
+     - Function
+   * - clk_ref
+     - in
+     - reference clock, 50 MHz
+   * - rstb
+     - in
+     - asynchronous reset, active low
+   * - fb
+     - in
+     - divider output, clock of the loss-of-reference detector
+   * - clk_pre
+     - in
+     - clk_pll divided by 4, counted for band search and calibration
+   * - wr_en, addr[4:0], wdata[15:0]
+     - in
+     - register write, taken at the rising edge of clk_ref
+   * - rdata[15:0]
+     - out
+     - register read, combinational from addr
+   * - en
+     - out
+     - bias and regulator enable
+   * - ff_en
+     - out
+     - feedforward enable of the regulator (MODE bit 0)
+   * - hold
+     - out
+     - pump hold, from the sequencer or from the fb-domain detector
+   * - preset, psel[1:0]
+     - out
+     - preset ladder on and its tap
+   * - band[2:0]
+     - out
+     - oscillator band, 0 the fastest
+   * - trim[3:0]
+     - out
+     - pump current trim
+   * - n[3:0]
+     - out
+     - divide ratio, 6 to 12
+   * - div_rstb
+     - out
+     - divider reset, active low
+   * - pfd_rst
+     - out
+     - PFD reset, high while the pump is held by the sequencer
+   * - sel
+     - out
+     - clock mux select, 1 for clk_pll, 0 for the reference
+   * - lock
+     - out
+     - lock detected
+   * - errors[4:0]
+     - out
+     - the ERROR register
+
+Registers
+---------
+
+Registers are 16 bits wide. Bits not listed read as zero.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 18 10 62
+
+   * - Address
+     - Name
+     - Reset
+     - Contents
+   * - 0x00
+     - N
+     - 12
+     - [3:0] divide ratio, 6 to 12. A write starts a relock (during the start step it is taken when
+       band search begins).
+   * - 0x01
+     - MODE
+     - 0x1
+     - [0] ff_en, [1] band override, [2] trim override, [3] acquire tap override
+   * - 0x02
+     - OVERRIDE
+     - 0x180
+     - [2:0] band, [7:4] trim, [9:8] acquire tap. A band override skips band search and the
+       bracket check, a trim override skips the trim choice and the gain check.
+   * - 0x03
+     - STATUS
+     -
+     - read only: [0] lock, [1] sel, [2] hold, [7:4] sequencer state, [10:8] band, [15:12] trim
+   * - 0x04
+     - ERROR
+     - 0
+     - [0] no band reaches the target, [1] gain off by more than 15%, [2] lock lost,
+       [3] reference lost, [4] fb stopped. Write 1 to clear. Bits 0 and 1 also clear when a new
+       calibration starts.
+   * - 0x05
+     - COUNT_LOW
+     -
+     - read only: [9:0] clk_pre count at tap 0 in the last calibration
+   * - 0x06
+     - COUNT_HIGH
+     -
+     - read only: [9:0] clk_pre count at tap 3 in the last calibration
+   * - 0x07
+     - LAST_GOOD
+     - 0x83
+     - read only: [2:0] band, [7:4] trim of the last release
+   * - 0x10 to 0x1F
+     - TRIM_TABLE
+     - see below
+     - [7:0] relative pump current of trim code 0 to 15, in 1/64 of the mid-code current
+
+The trim table resets to 31, 35, 39, 43, 47, 52, 56, 60, 64, 68, 72, 76, 81, 85, 89 and 93, the
+currents of ``tests/cases/plant_nominal.toml`` over 11 uA.
+
+The sequencer states in STATUS are 1 start, 2 and 3 band search, 4 to 7 calibration, 8 the move
+to the acquire tap, 9 acquire, 10 run, 11 return of the reference and 12 calibration failed.
+
+Testbench
+---------
+
+``benches/logic.py`` (``make logic``, and the command bench ``logic`` of ``signoff/clorail.toml``)
+runs the RTL in Icarus under cocotb with ``clorail.plant`` as the plant. The plant runs on its own
+time and gives ``fb`` and ``clk_pre`` from its phase, and the reference is a bench clock that a case
+can stop. The RTL's outputs are applied to the plant at every edge. The plant has no divider reset,
+so the case with a stopped divider withholds fb until ``div_rstb`` goes low. ``pfd_rst`` is checked
+but not applied. Each case checks its own results, and a failed check is printed as a miss. The
+figures are ``failures`` (failed checks, plus cases that did not run to the end), ``cases`` (cases
+that ran to the end) and ``reset_unknowns``, the outputs that a separate reset test finds unknown
+after reset. The plant cases other than the nominal one are written by
+``python3 -m benches.ctrl_tb.plants``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 18 64
+
+   * - Case
+     - Plant
+     - Checks
+   * - cold_n12, cold_n6
+     - nominal
+     - lock, mux on clk_pll, no error, frequency within 0.1%, band brackets the target, Kvco from
+       the counts within 5% of the plant's, trim within a code of the best, each step in its time
+   * - slow_n12, slow_n6, fast_n12
+     - slow-like, fast-like
+     - as the cold starts
+   * - retarget
+     - nominal
+     - 300 to 600 MHz and back, relock within 7.4 us, then as the cold starts
+   * - release_low, release_high
+     - nominal
+     - release forced from tap 0 and from tap 3, lock found after one release
+   * - fast_n6
+     - fast-like
+     - trim clamped at code 0 with the product 9.3% off, so it locks
+   * - miss
+     - bands at half speed
+     - lock at N = 6, then N = 12 fails with error[0], last good band and trim kept, tile on the
+       reference
+   * - gain
+     - 1.9 times the gain
+     - lock at N = 12, then N = 6 fails with error[1] with the product 22% off at code 0
+   * - reference_loss
+     - nominal
+     - reference stopped for 2 us in lock: hold within 200 ns, vc droop under 50 mV, band kept.
+       On the return the mux is on the reference, the PFD is reset, no band search, lock again
+       within 7.4 us, error[3]
+   * - feedback_stop
+     - nominal
+     - the reference stops, then the divider sticks: on the return the sequencer starts again,
+       resets the divider, searches and locks, with error[3] and error[4]
+   * - small_error
+     - band 1 flat at 588 MHz
+     - band and trim overridden, 2% slow: no window differs by 2, the running total flags the loss
+       of lock, the mux stays on the reference
+
+Results
+-------
+
+These figures come from the logic bench (``signoff sim signoff/clorail.toml logic --corner typ``),
+with the RTL in Icarus and the plant model of ``clorail.plant``. No transistor run is involved.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Value
+     - Budget
+   * - failures, cases, reset_unknowns
+     - 0, 14, 0
+     - 0, at least 6, 0
+   * - relock 300 to 600 MHz to 0.1% (nominal plant)
+     - 6.56 us
+     - 7.4 us
+   * - relock 600 to 300 MHz to 0.1% (nominal plant)
+     - 6.46 us
+     - 7.4 us
+   * - acquire, from the move to the acquire tap to 0.1%, cold start at N = 12
+     - 1.22 us
+     - 2.0 us
+   * - settling from tap 0 and tap 3 (forced), N = 12
+     - 2.34 and 3.08 us
+     -
+   * - vc droop over a 2 us loss of reference, and the dip before hold
+     - 17 mV, 81 mV
+     - 50 mV
+   * - return of the reference to clk_pll on the tile
+     - 4.06 us
+     - 7.4 us
