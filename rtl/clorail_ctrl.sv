@@ -65,7 +65,7 @@ module clorail_ctrl
   logic ref_toggle_last;
   logic ack;
   logic ack_fb;
-  logic [2:0] fb_quiet;
+  logic [1:0] fb_quiet;
   logic ref_lost;
   logic ref_lost_sync;
 
@@ -89,7 +89,7 @@ module clorail_ctrl
         ref_lost <= 1'b0;
       end else if (ref_toggle_fb != ref_toggle_last) begin
         fb_quiet <= '0;
-      end else if (fb_quiet == 3'(FB_QUIET_CYCLES - 1)) begin
+      end else if (fb_quiet == 2'(FB_QUIET_CYCLES - 1)) begin
         ref_lost <= 1'b1;
       end else begin
         fb_quiet <= fb_quiet + 1'b1;
@@ -165,7 +165,7 @@ module clorail_ctrl
   logic signed [TOTAL_BITS-1:0] total;
   logic cleared;
   logic [2:0] lock_windows;
-  logic [4:0] acquire_windows;
+  logic [3:0] acquire_windows;
   logic [4:0] trim_index;
   logic [3:0] best_trim;
   logic [17:0] best_error;
@@ -187,8 +187,8 @@ module clorail_ctrl
   assign target_count = COUNT_BITS'(TARGET_PER_N * n_reg);
   assign fb_window = fb_count - fb_start;
   assign fb_difference = $signed({1'b0, fb_window}) - (FB_COUNT_BITS + 1)'(WINDOW_CYCLES);
-  assign new_total = fb_difference + total;
-  assign total_out = new_total >= LOCK_TOTAL || new_total <= -LOCK_TOTAL;
+  assign new_total = fb_difference + (FB_COUNT_BITS + 2)'(total);
+  assign total_out = new_total >= (FB_COUNT_BITS + 2)'(LOCK_TOTAL) || new_total <= -(FB_COUNT_BITS + 2)'(LOCK_TOTAL);
   assign fb_stopped = fb_window == '0;
 
   // lock voltage predicted from the two counts, in sixths of the span between the end taps
@@ -389,7 +389,7 @@ module clorail_ctrl
                 if (fb_difference == 0) begin
                   cleared <= 1'b1;
                   total <= '0;
-                end else if (acquire_windows == 5'(ACQUIRE_WINDOWS - 1)) begin
+                end else if (acquire_windows == 4'(ACQUIRE_WINDOWS - 1)) begin
                   relock = 1'b1;
                   error_reg[ERROR_LOCK] <= 1'b1;
                 end else begin

@@ -254,6 +254,9 @@ async def expect_failure(loop, record, flag, good_band, good_trim):
     record.check("failure: no lock", loop.outputs["lock"] == 0, loop.outputs["lock"])
     last_good = await loop.read(REG_LAST_GOOD)
     record.check("failure: last good register", last_good == good_band | good_trim << 4, last_good)
+    record.check("failure: error register", await loop.read(REG_ERROR) == flag)
+    status = await loop.read(REG_STATUS)
+    record.check("failure: status register", status == (12 << 4 | 1 << 2 | good_band << 8 | good_trim << 12), status)
 
 
 async def case_trim_end(dut, params, options):
@@ -307,6 +310,8 @@ async def case_reference_loss(dut, params, options):
         relock = round((sel - returned) * 1e6, 3)
         record.figures["return_us"] = relock
         record.at_most("return: clk_pll back on the tile, us", relock, RELOCK_US)
+    await loop.write(REG_ERROR, ERROR_REFERENCE)
+    record.check("return: flag cleared by a write", await loop.read(REG_ERROR) == 0)
     return record
 
 

@@ -60,7 +60,6 @@ class Loop:
         self.reads = []
         self.read_values = []
         self.bus_busy = False
-        self.problems = []
 
     @property
     def time(self):
@@ -75,7 +74,6 @@ class Loop:
         dut.wr_en.value = 0
         dut.addr.value = 0
         dut.wdata.value = 0
-        self.release_at = round(length_s * 1e12)
         await self.run_until(length_s)
         dut.rstb.value = 1
         self.reset_released = self.time
@@ -243,7 +241,3 @@ class Loop:
             return mean_frequency(self.fb_rises, end - span_s, end)
         except MeasurementError:
             return 0.0
-
-    def vc_range(self, start, stop):
-        values = [vc for time, vc in self.vc_samples if start <= time <= stop]
-        return (min(values), max(values)) if values else (math.nan, math.nan)
