@@ -57,8 +57,8 @@ module clorail_ctrl
   assign fb_count = FB_COUNT_BITS'(gray_to_binary(COUNT_BITS'(fb_gray_sync)));
 
   // loss of reference, in the fb domain
-  // The flag drives hold without a crossing, because the reference domain has no clock then.
-  // The reference domain clears it through ack, which stays high outside acquire and run.
+  // the flag drives hold with no crossing, because the reference domain has no clock then.
+  // ack from the reference domain clears it, and stays high outside acquire and run.
 
   logic ref_toggle;
   logic ref_toggle_fb;
@@ -205,7 +205,7 @@ module clorail_ctrl
   assign tap_predicted = 2'(offset_six > span_now) + 2'(offset_six > 3 * span_now) + 2'(offset_six > 5 * span_now);
   assign bracketed = span_now > 0 && offset_now >= 0 && offset_now <= span_now;
 
-  // gain: trim table times the clk_pre span against GAIN_TARGET times N
+  // gain check, trim table times the clk_pre span against GAIN_TARGET times N
 
   logic [COUNT_BITS-1:0] span;
   logic [17:0] product;
@@ -279,7 +279,7 @@ module clorail_ctrl
             relock = timer == '0;
           end
 
-          // band search: the slowest band that reaches the target at the middle tap
+          // band search for the slowest band that reaches the target at the middle tap
           STATE_SEARCH_MOVE: if (timer == '0) begin
             state <= STATE_SEARCH_COUNT;
             timer <= TIMER_BITS'(WINDOW_CYCLES - 1);
@@ -335,7 +335,7 @@ module clorail_ctrl
             end
           end
 
-          // acquire: the trim is chosen while the preset moves to the predicted tap
+          // acquire, with the trim chosen while the preset moves to the predicted tap
           STATE_TAP_MOVE: begin
             if (!trim_index[4]) begin
               trim_index <= trim_index + 1'b1;
@@ -366,7 +366,7 @@ module clorail_ctrl
             end
           end
 
-          // lock: the running total is cleared once, at the first window with no difference
+          // lock, with the running total cleared once at the first window with no difference
           STATE_ACQUIRE: begin
             if (ref_lost_sync) begin
               state <= STATE_RETURN;
@@ -438,7 +438,7 @@ module clorail_ctrl
             end
           end
 
-          // reference back after a loss: relock in the kept band, or start again if fb is dead
+          // reference back after a loss, relock in the kept band or start again if fb is dead
           STATE_RETURN: if (timer == '0) begin
             if (fb_window < 2) begin
               state <= STATE_START;
@@ -457,7 +457,7 @@ module clorail_ctrl
             end
           end
 
-          // calibration failed: last good band and trim, vc parked at the middle tap
+          // calibration failed, last good band and trim with vc parked at the middle tap
           STATE_FAIL: begin
             band_reg <= last_good_band;
             trim_reg <= last_good_trim;
@@ -475,7 +475,7 @@ module clorail_ctrl
         endcase
       end
 
-      // relock: band search, calibration and acquire, with the tile on the reference
+      // relock with the tile on the reference
       if (relock) begin
         if (band_override_on) state <= STATE_LOW_MOVE;
         else state <= STATE_SEARCH_MOVE;

@@ -28,8 +28,8 @@ package clorail_ctrl_pkg;
   localparam int ACQUIRE_WINDOWS = 16;
   localparam int FB_QUIET_CYCLES = 4;
 
-  // Icp Kvco/N target: 17 uA times 1.4 GHz/V over N = 12, with the trim in 1/64 of the 11 uA
-  // mid-code current and Kvco as clk_pre counts between the end taps (0.238 vdd) in one window
+  // puts Icp Kvco/N on 17 uA times 1.4 GHz/V over 12, with the trim in 1/64 of the 11 uA
+  // mid-code current and Kvco in clk_pre counts between the end taps (0.238 vdd) in one window
   localparam int GAIN_TARGET = 528;
   localparam int GAIN_TOLERANCE_NUM = 3;
   localparam int GAIN_TOLERANCE_DEN = 20;
