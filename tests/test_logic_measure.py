@@ -73,3 +73,36 @@ def test_too_few_edges_fail():
         mean_frequency(train([20e-9]), 0, 1)
     with pytest.raises(MeasurementError):
         mean_frequency([], 0, 1)
+
+
+def linear_plant(slope_hz_per_v):
+    from clorail.plant import Params
+
+    rows = [[600e6 * 0.93 ** band + slope_hz_per_v * (vc - 0.65) for vc in (0.45, 0.85)] for band in range(8)]
+    return Params(
+        f_ref_hz=50e6, vdd=1.2, prescale=4, pfd_reset_s=0.4e-9, r_ohm=6500, c1_f=80e-12, c2_f=1.5e-12,
+        preset_v=[0.5, 0.6, 0.7, 0.8], preset_r_ohm=1200, icp_a=[11e-6] * 16, hold_leak_a=0.0,
+        reg_poles_hz=[80e6], band_vc_v=[0.45, 0.85], band_f_hz=rows,
+    )
+
+
+def test_expected_calibration_of_a_linear_band():
+    from benches.ctrl_tb.cases import expected_calibration
+
+    # 2 GHz/V over 0.3 V in a 0.64 us window of clk_pll/4 is 96 counts, so 528 x 12 / 96 = 66 -> code 8 (64)
+    expected = expected_calibration(linear_plant(2e9), 0, 12)
+    assert expected["span"] == pytest.approx(96.0)
+    assert expected["trim"] == 8
+    assert expected["off"] == pytest.approx(abs(64 * 96 - 528 * 12) / (528 * 12))
+    # twice the gain needs half the current, code 0 (31) is the nearest
+    assert expected_calibration(linear_plant(4e9), 0, 12)["trim"] == 0
+    assert expected_calibration(linear_plant(1e9), 0, 12)["trim"] == 15
+
+
+def test_brackets_both_ways():
+    from benches.ctrl_tb.cases import brackets
+
+    # band 0 spans 450 to 750 MHz over the end taps, band 7 about 211 to 511 MHz
+    params = linear_plant(1e9)
+    assert brackets(params, 0, 12) and not brackets(params, 0, 6)
+    assert brackets(params, 7, 6) and not brackets(params, 7, 12)
