@@ -26,13 +26,17 @@ SUITE = [
     ("slow_n6", "plant_slow.toml", {"n": 6}),
     ("fast_n12", "plant_fast.toml", {"n": 12}),
     ("fast_n6", "plant_fast.toml", {}),
+    ("slow_relock", "plant_slow.toml", {}),
+    ("fast_relock", "plant_fast.toml", {}),
     ("miss", "plant_miss.toml", {}),
     ("gain", "plant_gain.toml", {}),
     ("reference_loss", "plant_nominal.toml", {}),
     ("feedback_stop", "plant_nominal.toml", {}),
     ("small_error", "plant_topout.toml", {}),
 ]
-ALIASES = {"slow_n12": "cold_n12", "slow_n6": "cold_n6", "fast_n12": "cold_n12"}
+ALIASES = {
+    "slow_n12": "cold_n12", "slow_n6": "cold_n6", "fast_n12": "cold_n12", "slow_relock": "relock", "fast_relock": "relock",
+}
 
 
 class BenchError(RuntimeError):

@@ -259,6 +259,9 @@ after reset. The plant cases other than the nominal one are written by
    * - retarget
      - nominal
      - 300 to 600 MHz and back, relock within 7.4 us, then as the cold starts
+   * - slow_relock, fast_relock
+     - slow-like, fast-like
+     - 300 to 600 MHz, relock within 7.4 us, then as the cold starts
    * - release_low, release_high
      - nominal
      - release forced from tap 0 and from tap 3, lock found after one release
@@ -300,16 +303,16 @@ with the RTL in Icarus and the plant model of ``clorail.plant``. No transistor r
      - Value
      - Budget
    * - failures, cases, reset_unknowns
-     - 0, 14, 0
+     - 0, 16, 0
      - 0, at least 6, 0
-   * - relock 300 to 600 MHz to 0.1% (nominal plant)
-     - 6.56 us
+   * - relock 300 to 600 MHz to 0.1%, nominal, slow-like and fast-like plants
+     - 6.56, 6.90 and 6.36 us
      - 7.4 us
    * - relock 600 to 300 MHz to 0.1% (nominal plant)
      - 6.46 us
      - 7.4 us
-   * - acquire, from the move to the acquire tap to 0.1%, cold start at N = 12
-     - 1.22 us
+   * - acquire, from the move to the acquire tap to 0.1%, over every cold start and relock
+     - 1.14 to 1.90 us
      - 2.0 us
    * - settling from tap 0 and tap 3 (forced), N = 12
      - 2.34 and 3.08 us
