@@ -33,8 +33,8 @@ search, gain calibration and acquire, without the start step.
      - 2 + 48
      - 1.0 us
    * - band search
-     - three binary steps from band 4, each a settle at tap 1 and a count window; a band is kept
-       when its count reaches 8N, so the search ends on the slowest band that reaches the target
+     - three binary steps, each a settle at tap 1 and a count window, that find the fastest band
+       whose count at tap 1 falls short of 8N
      - 3 × (18 + 32)
      - 3.0 us
    * - gain calibration
@@ -53,6 +53,11 @@ search, gain calibration and acquire, without the start step.
 
 A settle is 18 cycles (0.36 us, five time constants of the preset ladder) and a count window is 32
 cycles (0.64 us). In one window the target is exactly 8N counts of ``clk_pre``.
+
+Band search finds the number of bands whose frequency at tap 1 reaches the target, one bit a step
+from the most significant, by counting the band just faster than each trial. The result is the
+fastest band that falls short at tap 1, so vc locks a little above tap 1, nearer the middle of the
+window. It is band 0 when no band reaches the target at tap 1 and band 7 when band 6 does.
 
 Gain calibration
 ~~~~~~~~~~~~~~~~
@@ -273,8 +278,8 @@ after reset. The plant cases other than the nominal one are written by
      - lock at N = 6, then N = 12 fails with error[0], last good band and trim kept, tile on the
        reference
    * - gain
-     - 1.9 times the gain
-     - lock at N = 12, then N = 6 fails with error[1] with the product 22% off at code 0
+     - twice the gain
+     - lock at N = 12, then N = 6 fails with error[1] with the product 19% off at code 0
    * - reference_loss
      - nominal
      - reference stopped for 2 us in lock: hold within 200 ns, vc droop under 50 mV, band kept.
@@ -306,16 +311,16 @@ with the RTL in Icarus and the plant model of ``clorail.plant``. No transistor r
      - 0, 16, 0
      - 0, at least 6, 0
    * - relock 300 to 600 MHz to 0.1%, nominal, slow-like and fast-like plants
-     - 6.56, 6.90 and 6.36 us
+     - 6.38, 6.88 and 6.42 us
      - 7.4 us
    * - relock 600 to 300 MHz to 0.1% (nominal plant)
-     - 6.46 us
+     - 6.56 us
      - 7.4 us
    * - acquire, from the move to the acquire tap to 0.1%, over every cold start and relock
-     - 1.14 to 1.90 us
+     - 0.66 to 1.90 us
      - 2.0 us
    * - settling from tap 0 and tap 3 (forced), N = 12
-     - 2.34 and 3.08 us
+     - 2.32 and 3.06 us
      -
    * - vc droop over a 2 us loss of reference, and the dip before hold
      - 17 mV, 81 mV

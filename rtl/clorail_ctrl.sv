@@ -279,7 +279,8 @@ module clorail_ctrl
             relock = timer == '0;
           end
 
-          // band search for the slowest band that reaches the target at the middle tap
+          // band search for the fastest band that falls short of the target at the middle tap,
+          // so that vc locks just above it; each step counts the band below its trial
           STATE_SEARCH_MOVE: if (timer == '0) begin
             state <= STATE_SEARCH_COUNT;
             timer <= TIMER_BITS'(WINDOW_CYCLES - 1);
@@ -287,12 +288,12 @@ module clorail_ctrl
           end
 
           STATE_SEARCH_COUNT: if (timer == '0) begin
-            kept = window_count >= target_count ? band_reg : search_band;
+            kept = window_count >= target_count ? band_reg + 3'd1 : search_band;
             search_band <= kept;
             timer <= TIMER_BITS'(SETTLE_CYCLES - 1);
             if (search_bit != '0) begin
               state <= STATE_SEARCH_MOVE;
-              band_reg <= kept | (3'b001 << (search_bit - 1'b1));
+              band_reg <= (kept | (3'b001 << (search_bit - 1'b1))) - 3'd1;
               search_bit <= search_bit - 1'b1;
             end else begin
               state <= STATE_LOW_MOVE;
@@ -480,7 +481,7 @@ module clorail_ctrl
         if (band_override_on) state <= STATE_LOW_MOVE;
         else state <= STATE_SEARCH_MOVE;
         timer <= TIMER_BITS'(SETTLE_CYCLES - 1);
-        band_reg <= band_override_on ? band_override : 3'b100;
+        band_reg <= band_override_on ? band_override : 3'b011;
         search_band <= '0;
         search_bit <= 2'd2;
         psel_reg <= band_override_on ? LOW_TAP : MIDDLE_TAP;

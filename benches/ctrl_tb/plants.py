@@ -40,8 +40,8 @@ def plants():
             "bands at half speed, so no band reaches 600 MHz at the highest preset",
         ),
         "plant_gain.toml": (
-            scaled(nominal, 1.0, 1.9, 1.2, 1.0, 6500, 80e-12, 1.5e-12),
-            "1.9 times the relative gain, so N = 6 needs a trim more than 15% below code 0",
+            scaled(nominal, 1.0, 2.0, 1.2, 1.0, 6500, 80e-12, 1.5e-12),
+            "twice the relative gain, so N = 6 needs a trim more than 15% below code 0",
         ),
         "plant_topout.toml": (topout, "band 1 flat at 588 MHz above 0.75 V, 2% under 600 MHz"),
     }

@@ -1,4 +1,4 @@
-# made by benches/ctrl_tb/plants.py from plant_nominal.toml: 1.9 times the relative gain, so N = 6 needs a trim more than 15% below code 0
+# made by benches/ctrl_tb/plants.py from plant_nominal.toml: twice the relative gain, so N = 6 needs a trim more than 15% below code 0
 f_ref_hz = 5e+07
 vdd = 1.2
 prescale = 4
@@ -23,12 +23,12 @@ poles_hz = [8e+07]
 [bands]
 vc_v = [0.45, 0.55, 0.65, 0.75, 0.85]
 f_hz = [
-    [-2.3552e+08, 2.0224e+08, 6.4e+08, 1.07776e+09, 1.51552e+09],
-    [-2.1762e+08, 1.8689e+08, 5.914e+08, 9.9572e+08, 1.40023e+09],
-    [-2.0106e+08, 1.7267e+08, 5.464e+08, 9.2013e+08, 1.29386e+09],
-    [-1.8575e+08, 1.5948e+08, 5.049e+08, 8.5013e+08, 1.19555e+09],
-    [-1.7171e+08, 1.4749e+08, 4.665e+08, 7.857e+08, 1.10471e+09],
-    [-1.5866e+08, 1.3622e+08, 4.311e+08, 7.2579e+08, 1.02067e+09],
-    [-1.4662e+08, 1.2584e+08, 3.983e+08, 6.7076e+08, 9.4322e+08],
-    [-1.355e+08, 1.1625e+08, 3.68e+08, 6.1975e+08, 8.715e+08],
+    [-2.816e+08, 1.792e+08, 6.4e+08, 1.1008e+09, 1.5616e+09],
+    [-2.602e+08, 1.656e+08, 5.914e+08, 1.017e+09, 1.4428e+09],
+    [-2.404e+08, 1.53e+08, 5.464e+08, 9.398e+08, 1.3332e+09],
+    [-2.221e+08, 1.413e+08, 5.049e+08, 8.683e+08, 1.2319e+09],
+    [-2.053e+08, 1.307e+08, 4.665e+08, 8.025e+08, 1.1383e+09],
+    [-1.897e+08, 1.207e+08, 4.311e+08, 7.413e+08, 1.0517e+09],
+    [-1.753e+08, 1.115e+08, 3.983e+08, 6.851e+08, 9.719e+08],
+    [-1.62e+08, 1.03e+08, 3.68e+08, 6.33e+08, 8.98e+08],
 ]
