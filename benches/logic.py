@@ -33,6 +33,7 @@ SUITE = [
     ("reference_loss", "plant_nominal.toml", {}),
     ("feedback_stop", "plant_nominal.toml", {}),
     ("small_error", "plant_topout.toml", {}),
+    ("drift", "plant_nominal.toml", {}),
 ]
 ALIASES = {
     "slow_n12": "cold_n12", "slow_n6": "cold_n6", "fast_n12": "cold_n12", "slow_relock": "relock", "fast_relock": "relock",

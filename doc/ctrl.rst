@@ -289,6 +289,11 @@ after reset. The plant cases other than the nominal one are written by
      - nominal
      - the reference stops, then the divider sticks: on the return the sequencer starts again,
        resets the divider, searches and locks, with error[3] and error[4]
+   * - drift
+     - nominal, then changed
+     - locked at N = 11, the locked band is then made flat 2% under 550 MHz above the lock
+       voltage: in run the running total flags the loss of lock with no window differing by 2,
+       and the mux moves to the reference
    * - small_error
      - band 1 flat at 588 MHz
      - band and trim overridden, 2% slow: no window differs by 2, the running total flags the loss
@@ -308,7 +313,7 @@ with the RTL in Icarus and the plant model of ``clorail.plant``. No transistor r
      - Value
      - Budget
    * - failures, cases, reset_unknowns
-     - 0, 16, 0
+     - 0, 17, 0
      - 0, at least 6, 0
    * - relock 300 to 600 MHz to 0.1%, nominal, slow-like and fast-like plants
      - 6.38, 6.88 and 6.42 us

@@ -2,7 +2,7 @@ import math
 
 from benches.ctrl_tb.loop import (
     ERROR_BAND, ERROR_FEEDBACK, ERROR_GAIN, ERROR_LOCK, ERROR_REFERENCE, REG_COUNT_HIGH, REG_COUNT_LOW,
-    REG_ERROR, REG_LAST_GOOD, REG_MODE, REG_N, REG_OVERRIDE, REG_STATUS, Loop,
+    REG_ERROR, REG_LAST_GOOD, REG_MODE, REG_N, REG_OVERRIDE, REG_STATUS, STATES, Loop,
 )
 from benches.ctrl_tb.package import constants
 
@@ -20,6 +20,7 @@ MODE_FF = 1
 MODE_BAND = 2
 MODE_TRIM = 4
 MODE_TAP = 8
+STATES_BY_NAME = {name: code for code, name in STATES.items()}
 
 
 class Record:
@@ -379,6 +380,40 @@ async def case_small_error(dut, params, options):
     return record
 
 
+async def case_drift(dut, params, options):
+    """In run, the locked band flattens 2% under the target above the lock voltage: the running total,
+    which is not cleared in run, must flag it although no window differs by 2."""
+    record = Record()
+    loop = Loop(dut, params)
+    n = options["n"]
+    if not await cold_start(loop, record, n, "locked", judge_times=False):
+        return record
+    band = loop.outputs["band"]
+    target = n * params.f_ref_hz
+    await loop.run_for(0.5e-6)
+    vc = round(loop.plant.vc, 4)
+    points = sorted(set(params.band_vc_v) | {vc})
+    rows = [[params.frequency(row, point) for point in points] for row in range(8)]
+    rows[band] = [min(value, 0.98 * target) if point >= vc else value for point, value in zip(points, rows[band])]
+    params.band_vc_v, params.band_f_hz = points, rows
+    drifted = loop.time
+    flagged = await wait_for(loop, "errors", ERROR_LOCK, 15e-6, drifted)
+    record.check("drift: loss of lock flagged", flagged is not None, flagged)
+    record.check("drift: flagged in run", flagged is not None and loop.state_at(flagged - 1e-9) == STATES_BY_NAME["run"])
+    if flagged is not None:
+        record.figures["flag_us"] = round((flagged - drifted) * 1e6, 3)
+        error = 1 - loop.frequency(1.0e-6, flagged) / target
+        record.figures["frequency_error"] = round(error, 5)
+        record.check("drift: error below 1/32", 0 < error < 1 / 32, round(error, 5))
+    windows = [difference for time, difference in loop.window_differences if drifted <= time <= (flagged or loop.time)]
+    largest = max((abs(difference) for difference in windows), default=None)
+    record.figures["largest_window_difference"] = largest
+    record.check("drift: no single window differs by 2", largest is not None and largest < 2, largest)
+    await loop.run_for(0.2e-6)
+    record.check("drift: tile moved to the reference", loop.outputs["sel"] == 0, loop.outputs["sel"])
+    return record
+
+
 CASES = {
     "cold_n12": (case_cold, {"n": 12}),
     "cold_n6": (case_cold, {"n": 6}),
@@ -391,6 +426,7 @@ CASES = {
     "gain": (case_gain, {}),
     "reference_loss": (case_reference_loss, {}),
     "small_error": (case_small_error, {"band": 1, "trim": 8}),
+    "drift": (case_drift, {"n": 11}),
     "feedback_stop": (case_feedback_stop, {}),
     "relock": (case_retarget, {"back": False}),
     "calibrate": (case_calibrate, {}),

@@ -227,6 +227,15 @@ class Loop:
                 return time
         return None
 
+    def state_at(self, when):
+        state = None
+        for time, changed, new in self.changes:
+            if time > when:
+                break
+            if changed == "state":
+                state = new
+        return state
+
     def state_entries(self, name, after=0.0):
         code = {text: code for code, text in STATES.items()}[name]
         return [time for time, changed, new in self.changes if changed == "state" and new == code and time >= after]
