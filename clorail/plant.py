@@ -17,6 +17,7 @@ import numpy as np
 from clorail import edges
 
 MAX_STEP = 0.1e-9
+COMPLIANCE = 0.1
 
 
 @dataclass
@@ -127,6 +128,9 @@ class Plant:
         self.band, self.trim, self.n = band, trim, n
         self.hold = False
         self.preset = False
+        self.enabled = True
+        self.pfd_reset = False
+        self.divider_reset = False
         self.psel = 0
         self.time = float(time)
         self.up = self.dn = False
@@ -148,7 +152,12 @@ class Plant:
 
     @property
     def frequency(self):
-        return self.params.frequency(self.band, float(self.state[-1]))
+        return self._frequency(self.state)
+
+    def _frequency(self, state):
+        if not self.enabled:
+            return 0.0
+        return self.params.frequency(self.band, float(state[-1]))
 
     # linear part
 
@@ -181,7 +190,11 @@ class Plant:
         if self.hold:
             current = -p.hold_leak_a
         else:
-            current = p.icp_a[self.trim] * (int(self.up) - int(self.dn))
+            # each source fades out over its last 0.1 V of compliance
+            vc = self.state[1]
+            up = min(max((p.vdd - vc - COMPLIANCE) / COMPLIANCE, 0.0), 1.0) * self.up
+            down = min(max((vc - COMPLIANCE) / COMPLIANCE, 0.0), 1.0) * self.dn
+            current = p.icp_a[self.trim] * (up - down)
         force[1] = current / p.c2_f
         if self.preset:
             level = p.preset_v[self.psel] / p.preset_r_ohm
@@ -215,6 +228,8 @@ class Plant:
         if self.count % (self.params.prescale // 2) == 0:
             self.pre ^= 1
             out.append((when, "pre", self.pre))
+        if self.divider_reset:
+            return False
         divide = max(int(self.n), 2)
         self.divider = (self.divider + 1) % divide
         if self.divider == 0:
@@ -233,6 +248,14 @@ class Plant:
     def advance(self, until):
         out = []
         until = float(until)
+        if self.pfd_reset:
+            self.up = self.dn = False
+            self.reset_at = None
+        if self.divider_reset:
+            self.divider = 0
+            if self.fb:
+                self.fb = 0
+                out.append((self.time, "fb", 0))
         while self.time < until - 1e-18:
             step = min(until - self.time, MAX_STEP)
             if self.reset_at is not None:
@@ -243,7 +266,7 @@ class Plant:
                 continue
             f_start = self.frequency
             new_state = self._step_state(step)
-            f_end = self.params.frequency(self.band, float(new_state[-1]))
+            f_end = self._frequency(new_state)
             new_phase = self.phase + 0.5 * (f_start + f_end) * step
             if math.floor(new_phase) > math.floor(self.phase):
                 share = (math.floor(self.phase) + 1 - self.phase) / (new_phase - self.phase)
@@ -252,7 +275,7 @@ class Plant:
                     self.state = self._step_state(partial)
                 self.time += partial
                 self.phase = float(math.floor(self.phase) + 1)
-                if self._clock_edge(self.time, out):
+                if self._clock_edge(self.time, out) and not self.pfd_reset:
                     self.dn = True
                     self._arm_reset()
                 continue
@@ -265,7 +288,7 @@ class Plant:
 
     def ref_edge(self, when):
         out = self.advance(when)
-        if self.reset_at is None:
+        if self.reset_at is None and not self.pfd_reset:
             self.up = True
             self._arm_reset()
         return out
@@ -279,6 +302,8 @@ class Plant:
         divide = max(int(self.n), 2)
         to_pre = half - self.count % half
         to_fb = min(((target - self.divider - 1) % divide) + 1 for target in (0, divide // 2))
+        if self.divider_reset:
+            to_fb = math.inf
         cycles = min(to_pre, to_fb) - 1 + (math.floor(self.phase) + 1 - self.phase)
         return self.time + cycles / frequency
 

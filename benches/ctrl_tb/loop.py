@@ -214,6 +214,9 @@ class Loop:
             plant.n = values["n"]
         plant.hold = bool(values["hold"])
         plant.preset = bool(values["preset"])
+        plant.enabled = values["en"] != 0
+        plant.pfd_reset = bool(values["pfd_rst"])
+        plant.divider_reset = values["div_rstb"] == 0
         if values["psel"] is not None:
             plant.psel = values["psel"]
         if self.fb_stuck and values["div_rstb"] == 0:
