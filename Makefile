@@ -6,7 +6,7 @@ PYTHON ?= python3
 SCHEMATICS := $(wildcard xschem/clorail_*.sch)
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/netlist/%.spice)
 
-.PHONY: all netlist test check loop vco psr model signoff plots clean
+.PHONY: all netlist test check loop vco psr model logic signoff plots clean
 
 all: netlist
 
@@ -29,6 +29,9 @@ psr: netlist
 
 model: netlist
 	signoff sim signoff/clorail.toml model --corner $(CORNER)
+
+logic:
+	$(PYTHON) -m benches.logic
 
 signoff: netlist
 	signoff run signoff/clorail.toml

@@ -1,0 +1,108 @@
+import numpy as np
+import pytest
+
+from benches.ctrl_tb.measure import MeasurementError, mean_frequency, settle_time
+
+N = 12
+TARGET = 600e6
+
+
+def train(periods, n=N, start=0.0):
+    times = start + np.concatenate([[0.0], np.cumsum(periods)])
+    return [(time, n) for time in times]
+
+
+def test_mean_frequency_of_a_steady_train():
+    rises = train(np.full(40, 20e-9))
+    assert mean_frequency(rises, 0, 1) == pytest.approx(600e6, rel=1e-12)
+
+
+def test_mean_frequency_uses_the_divide_ratio():
+    rises = train(np.full(40, 20e-9), n=6)
+    assert mean_frequency(rises, 0, 1) == pytest.approx(300e6, rel=1e-12)
+
+
+def test_mean_frequency_reads_only_its_span():
+    rises = train(np.concatenate([np.full(20, 10e-9), np.full(20, 20e-9)]))
+    assert mean_frequency(rises, 0.25e-6, 1) == pytest.approx(600e6, rel=1e-12)
+    assert mean_frequency(rises, 0, 0.2e-6) == pytest.approx(1200e6, rel=1e-12)
+
+
+def test_settle_time_finds_the_last_bad_cycle():
+    # 2% fast, then 0.5% slow, then on target: the last bad cycle ends at the 20th edge
+    periods = np.concatenate([np.full(10, 20e-9 / 1.02), np.full(10, 20e-9 / 0.995), np.full(30, 20e-9)])
+    rises = train(periods)
+    assert settle_time(rises, TARGET, 0, 1e-3) == pytest.approx(rises[20][0])
+    reversed_order = train(np.concatenate([np.full(10, 20e-9 / 0.995), np.full(10, 20e-9 / 1.02), np.full(30, 20e-9)]))
+    assert settle_time(reversed_order, TARGET, 0, 1e-3) == pytest.approx(reversed_order[20][0])
+
+
+def test_settle_time_tolerance_is_one_sided_neither_way():
+    rises = train(np.concatenate([np.full(5, 20e-9 * 1.0015), np.full(20, 20e-9)]))
+    assert settle_time(rises, TARGET, 0, 1e-3) == pytest.approx(rises[5][0])
+    rises = train(np.concatenate([np.full(5, 20e-9 * 0.9985), np.full(20, 20e-9)]))
+    assert settle_time(rises, TARGET, 0, 1e-3) == pytest.approx(rises[5][0])
+
+
+def test_settle_time_needs_good_cycles_after():
+    rises = train(np.concatenate([np.full(20, 20e-9), np.full(5, 20e-9 * 1.01)]))
+    assert settle_time(rises, TARGET, 0, 1e-3) is None
+
+
+def test_settle_time_of_a_settled_train_is_its_start():
+    rises = train(np.full(30, 20e-9), start=1e-6)
+    assert settle_time(rises, TARGET, 0.5e-6, 1e-3) == 0.5e-6
+
+
+@pytest.mark.parametrize("rises", [
+    [(0.0, 12), (1e-9, 12), (0.5e-9, 12), (2e-9, 12)],
+    [(0.0, 12), ("x", 12), (2e-9, 12)],
+    [(0.0, 12), (float("nan"), 12), (2e-9, 12)],
+    [(0.0, 12), (1e-9, 0), (2e-9, 12)],
+    [0.0, 1e-9, 2e-9],
+])
+def test_garbled_edges_fail(rises):
+    with pytest.raises(MeasurementError):
+        settle_time(rises, TARGET, 0, 1e-3)
+    with pytest.raises(MeasurementError):
+        mean_frequency(rises, 0, 1)
+
+
+def test_too_few_edges_fail():
+    with pytest.raises(MeasurementError):
+        mean_frequency(train([20e-9]), 0, 1)
+    with pytest.raises(MeasurementError):
+        mean_frequency([], 0, 1)
+
+
+def linear_plant(slope_hz_per_v):
+    from clorail.plant import Params
+
+    rows = [[600e6 * 0.93 ** band + slope_hz_per_v * (vc - 0.65) for vc in (0.45, 0.85)] for band in range(8)]
+    return Params(
+        f_ref_hz=50e6, vdd=1.2, prescale=4, pfd_reset_s=0.4e-9, r_ohm=6500, c1_f=80e-12, c2_f=1.5e-12,
+        preset_v=[0.5, 0.6, 0.7, 0.8], preset_r_ohm=1200, icp_a=[11e-6] * 16, hold_leak_a=0.0,
+        reg_poles_hz=[80e6], band_vc_v=[0.45, 0.85], band_f_hz=rows,
+    )
+
+
+def test_expected_calibration_of_a_linear_band():
+    from benches.ctrl_tb.cases import expected_calibration
+
+    # 2 GHz/V over 0.3 V in a 0.64 us window of clk_pll/4 is 96 counts, so 528 x 12 / 96 = 66 -> code 8 (64)
+    expected = expected_calibration(linear_plant(2e9), 0, 12)
+    assert expected["span"] == pytest.approx(96.0)
+    assert expected["trim"] == 8
+    assert expected["off"] == pytest.approx(abs(64 * 96 - 528 * 12) / (528 * 12))
+    # twice the gain needs half the current, code 0 (31) is the nearest
+    assert expected_calibration(linear_plant(4e9), 0, 12)["trim"] == 0
+    assert expected_calibration(linear_plant(1e9), 0, 12)["trim"] == 15
+
+
+def test_brackets_both_ways():
+    from benches.ctrl_tb.cases import brackets
+
+    # band 0 spans 450 to 750 MHz over the end taps, band 7 about 211 to 511 MHz
+    params = linear_plant(1e9)
+    assert brackets(params, 0, 12) and not brackets(params, 0, 6)
+    assert brackets(params, 7, 6) and not brackets(params, 7, 12)
