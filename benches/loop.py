@@ -134,24 +134,27 @@ def step_start(setting, path):
     return float(fb_edges[0]), float(ref_edges[0])
 
 
-def plant_params(setting, band, vc, icp, leak, stand_ins):
-    """Plant parameters for the phase step: the locked band's curve, the filter, the pump and the regulator.
+def plant_params(setting, band, vc, gain, icp, leak, stand_ins):
+    """Plant parameters for the phase step: the locked band's line, the filter, the pump and the regulator.
 
-    Only the locked band is measured, so the other bands' rows are NaN."""
-    rows = blocks.band_runs(setting, [band], "step_band")[band]
+    The locked band's line is the one through the band search's two tuning runs, which puts the
+    target at vc, so the model starts at the transistors' frequency. The staircase of that band
+    gives the ring's load for the regulator. Only the locked band is measured, so the other bands'
+    rows are NaN."""
     filt = blocks.measure_filter(setting)
     reset = blocks.measure_pfd(setting)
     if "clorail_regamp" in stand_ins or "clorail_osc" in stand_ins:
         poles = []
         print("note: regulator stood in, so the model has no regulator poles")
     else:
+        rows = blocks.band_runs(setting, [band], "step_band")[band]
         poles = blocks.measure_regulator(setting, rows, vc)["poles"]
     curves = [[float("nan")] * len(blocks.VC_POINTS) for _ in range(8)]
-    curves[band] = [point[0] for point in rows]
+    curves[band] = [TARGET + gain * (point - vc) for point in blocks.VC_POINTS]
     path = setting.folder / "step_plant.toml"
     model.write_params(path, blocks.params_table(setting, curves, icp, leak, filt, reset, poles),
                        f"plant parameters written by benches/loop.py at {setting.corner}; only band {band} is measured")
-    return path, filt, poles, rows
+    return path, filt, poles
 
 
 def compare(setting, params_path, band, trim, vc, lock_trace):
@@ -197,7 +200,7 @@ def main():
     result = measure(setting, setting.folder / "loop.txt")
     trace = result.pop("trace")
     np.savetxt(setting.folder / "lock.txt", trace, header="t_ref_s error_s vc_v")
-    params_path, filt, poles, rows = plant_params(setting, band, vc, icp, leak, stand_ins)
+    params_path, filt, poles = plant_params(setting, band, vc, gain, icp, leak, stand_ins)
 
     print(f"band = {band}")
     print(f"trim = {trim}")
@@ -214,8 +217,6 @@ def main():
     print(f"filter_c1_pf = {filt['c1'] * 1e12:.2f}")
     for index, pole in enumerate(poles):
         print(f"regulator_pole{index}_mhz = {pole / 1e6:.2f}")
-    step_kvco = model.Tuning(blocks.VC_POINTS, [[point[0] for point in rows]]).gain(0, vc)
-    print(f"step_kvco_mhz_per_v = {step_kvco / 1e6:.1f}")
     print(f"step_error_pct = {compare(setting, params_path, band, trim, vc, trace):.2f}")
     print(f"bench_s = {monotonic() - began:.0f}")
     return 0

@@ -16,7 +16,9 @@ PRESCALE = 4
 RATIOS = range(6, 13)
 TARGET = 600e6
 VC_POINTS = (0.50, 0.60, 0.70, 0.80)
-FIRST_SETTLE = 70e-9
+FIRST_SETTLE = 90e-9
+START_LEVEL = 0.75
+START_TIME = 25e-9
 STEP_SETTLE = 25e-9
 WINDOW = 25e-9
 SUPPLY_STEP = 0.02
@@ -47,9 +49,13 @@ def windows(count, first=FIRST_SETTLE, settle=STEP_SETTLE, width=WINDOW):
     return spans
 
 
-def staircase(levels, first=FIRST_SETTLE, settle=STEP_SETTLE, width=WINDOW):
-    """PWL of a staircase whose steps fall one settling time before each window."""
+def staircase(levels, first=FIRST_SETTLE, settle=STEP_SETTLE, width=WINDOW, start=None):
+    """PWL of a staircase whose steps fall one settling time before each window.
+
+    start is an optional (level, time) that the staircase holds before its first level."""
     points = [(0.0, levels[0])]
+    if start is not None:
+        points = [(0.0, start[0]), (start[1], start[0]), (start[1] + 10e-12, levels[0])]
     for (start, _), before, after in zip(windows(len(levels), first, settle, width)[1:], levels, levels[1:]):
         step = start - settle
         points += [(step, before), (step + 10e-12, after)]
@@ -80,7 +86,10 @@ def window_figures(setting, path, spans):
 
 
 def band_runs(setting, bands, name):
-    """Each band's points from one transient, from the top of vc down, because the ring starts fastest there."""
+    """Each band's points from one transient, rising from the lowest vc.
+
+    The ring starts at START_LEVEL, where it starts fastest, and the points rise from there on,
+    because the pass device pulls vreg up quickly while only the ring's load pulls it down."""
     spans = windows(len(VC_POINTS))
     runs = []
     for band in bands:
@@ -93,7 +102,7 @@ def band_runs(setting, bands, name):
             f"wrdata {name}_{band}.txt v(clk_pll) v(vreg) i(vpass)",
         ]))
     deck = f"""{name}: tuning staircase of bands {list(bands)}
-{metered_ring(setting, vc=staircase(VC_POINTS[::-1]), vc_cap="1p")}
+{metered_ring(setting, vc=staircase(VC_POINTS, start=(START_LEVEL, START_TIME)), vc_cap="1p")}
 .option method=trap reltol=1e-4
 .control
 {chr(10).join(runs)}
@@ -101,7 +110,7 @@ def band_runs(setting, bands, name):
 .end
 """
     simulate(deck, setting.folder, name)
-    return {band: window_figures(setting, setting.folder / f"{name}_{band}.txt", spans)[::-1] for band in bands}
+    return {band: window_figures(setting, setting.folder / f"{name}_{band}.txt", spans) for band in bands}
 
 
 def measure_bands(setting, bands=range(8)):

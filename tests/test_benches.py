@@ -133,3 +133,20 @@ def test_a_deck_with_an_error_fails(tmp_path):
     spice.write_spiceinit(tmp_path)
     with pytest.raises(spice.SimulationError):
         spice.run("broken deck\nr1 a 0 1k\n.tran 1n 10n\nxnone a b nosuchcell\n.end\n", tmp_path, "broken")
+
+
+def test_step_start_skips_fb_edges_before_release(tmp_path):
+    # reference edges at 10, 30 and 50 ns; the fb edge at 8 ns comes before the divider's release
+    errors = [-2e-9, -1e-9, 0.5e-9] + [0.0] * 5
+    write_loop_trace(tmp_path / "loop.txt", errors)
+    setting = type("Setting", (), {"vdd": 1.2})()
+    fb_first, ref_first = loop.step_start(setting, tmp_path / "loop.txt")
+    assert loop.RELEASE == pytest.approx(20e-9)
+    assert ref_first == pytest.approx(10e-9, abs=1e-12)
+    assert fb_first == pytest.approx(29e-9, abs=1e-12)
+
+
+def test_step_start_refuses_a_missing_file(tmp_path):
+    setting = type("Setting", (), {"vdd": 1.2})()
+    with pytest.raises(edges.MeasurementError):
+        loop.step_start(setting, tmp_path / "none.txt")
