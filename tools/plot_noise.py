@@ -47,7 +47,7 @@ def main():
     axis.set_ylabel("L(f) at the output (dBc/Hz)")
     axis.set_title("Phase noise at the output by source (estimate, schematic)", fontsize=9)
     caption = header[0] + ". " + header[1].replace("; ", ". ")
-    figure.text(0.01, 0.01, textwrap.fill(caption, 150), fontsize=5.5, va="bottom")
+    figure.text(0.01, 0.01, textwrap.fill(caption, 135), fontsize=5.5, va="bottom")
     axis.legend(fontsize=7, loc="upper right")
     axis.grid(alpha=0.3, which="both")
     figure.tight_layout(rect=(0, 0.1, 1, 1))
