@@ -154,13 +154,14 @@ def bias_alters(bias):
 
 
 def ring_devices(setting, band, vc, ff_en, cycle):
-    """Current noise into the ring's first node from each device, at every bias point of the cycle."""
+    """Current noise into the ring's first node from each device of the ring's cell, at every bias point."""
     body = forced_ring(setting, band, vc, ff_en, cycle["bias_v"], cycle["vreg"]) + "\nhsense sense 0 vnode1 1"
     runs = noise_deck(setting, "noise_ring", "device noise into the ring's first node", body,
                       "v(sense)", "vnode1", bias_alters(cycle["bias_v"]))
-    names = sorted(runs[0][1])
-    if any(sorted(devices) != names for _, devices, _ in runs):
-        raise edges.MeasurementError("noise_ring: the device list changes between bias points")
+    names = sorted(name for name in runs[0][1] if noise.inside(name, ("xosc.",)))
+    if not names or any(sorted(name for name in devices if noise.inside(name, ("xosc.",))) != names
+                        for _, devices, _ in runs):
+        raise edges.MeasurementError("noise_ring: no ring devices, or a device list that changes between bias points")
     return runs[0][0], np.array([[devices[name] for _, devices, _ in runs] for name in names])
 
 

@@ -266,10 +266,14 @@ def read_noise(path):
     return frequency, devices, total
 
 
+def inside(name, prefixes):
+    """Whether a device of a noise file lies inside one of the named instances (paths like xreg.)."""
+    return name.partition(".")[2].startswith(tuple(prefixes))
+
+
 def select(devices, prefixes):
     """Sum of the contributions of devices inside the named instances (paths like xreg. or xosc.xmpass)."""
-    chosen = [noise for name, noise in devices.items()
-              if name.partition(".")[2].startswith(tuple(prefixes))]
+    chosen = [noise for name, noise in devices.items() if inside(name, prefixes)]
     if not chosen:
         raise MeasurementError(f"no device inside {', '.join(prefixes)}")
     return np.sum(chosen, axis=0)

@@ -275,6 +275,9 @@ def test_read_noise_takes_device_totals_squared(tmp_path):
     np.testing.assert_allclose(noise.select(devices, ("xreg.", "xlf.")), mos**2 + res**2)
     with pytest.raises(MeasurementError):
         noise.select(devices, ("xcp.",))
+    assert noise.inside("n.xosc.xmpr3.nsg13_lv_pmos", ("xosc.",))
+    assert not noise.inside("rb2", ("xosc.",))
+    assert not noise.inside("n.xoscx.xm1.nsg13_lv_nmos", ("xosc.",))
 
 
 def test_read_noise_refuses_missing_or_garbled_files(tmp_path):
