@@ -8,23 +8,27 @@ F0 = 600e6
 CHARGE = 20e-15
 
 
-def kicked_edges(isf, kicks=24, spacing=9.618, delay=0.3e-9, count=None):
-    """Clock and ring-node edges of a clean clock that jumps by isf(phase) * CHARGE at each kick."""
+def kicked_edges(isf, kicks=24, spacing=9.618, delay=0.3e-9, drift=0.0):
+    """Clock and ring-node edges of a clock that jumps by isf(phase) * CHARGE at each kick.
+
+    drift stretches the period by that fraction over the whole train."""
     period = 1 / F0
     kick_times = 40e-9 + period * spacing * np.arange(1, kicks + 1)
-    total = count or int((kick_times[-1] + spacing * period) / period)
+    total = int((kick_times[-1] + spacing * period) / period)
     ring, steps = [], []
     shift = 0.0
     index = 0
     for k in range(total):
-        t = k * period - shift * period
+        cycles = k + 0.5 * drift * k**2 / total
+        t = (cycles - shift) * period
         while index < kicks and kick_times[index] < t:
-            phase = ((kick_times[index] - (ring[-1] if ring else 0.0)) / period) % 1.0
+            local = period * (1 + drift * k / total)
+            phase = ((kick_times[index] - (ring[-1] if ring else 0.0)) / local) % 1.0
             step = isf(phase) * CHARGE / (2 * np.pi)
             steps.append((phase, step))
             shift += step
             index += 1
-            t = k * period - shift * period
+            t = (cycles - shift) * period
         ring.append(t)
     ring = np.array(ring)
     return ring + delay, ring, kick_times, np.array(steps)
@@ -35,11 +39,21 @@ def test_impulse_sensitivity_recovers_a_known_shape(sign):
     def shape(x):
         return sign * (2e12 * np.sin(2 * np.pi * x) + 0.5e12)
 
-    clock, ring, kicks, truth = kicked_edges(shape)
+    clock, ring, kicks, _ = kicked_edges(shape)
     phases, values = noise.impulse_sensitivity(clock, ring, kicks, CHARGE)
     assert phases.size == kicks.size
     assert np.all(np.diff(phases) >= 0)
     np.testing.assert_allclose(values, shape(phases), atol=1e9)
+
+
+def test_impulse_sensitivity_follows_a_drifting_period():
+    def shape(x):
+        return 2e12 * np.sin(2 * np.pi * x) + 0.5e12
+
+    clock, ring, kicks, truth = kicked_edges(shape, drift=0.01)
+    phases, values = noise.impulse_sensitivity(clock, ring, kicks, CHARGE)
+    np.testing.assert_allclose(phases, np.sort(truth[:, 0]), atol=0.01)
+    np.testing.assert_allclose(values, shape(phases), atol=5e10)
 
 
 def test_impulse_sensitivity_sign_follows_the_charge():
