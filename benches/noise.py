@@ -395,9 +395,9 @@ def main():
     parser.add_argument("--vc", type=float)
     parser.add_argument("--fallback", action="store_true", help="feedforward off")
     args = parser.parse_args()
-    tag = f"noise-{args.corner}"
-    setting = spice.Setting(args.corner, spice.ROOT / "build" / "runs" / tag if args.corner else None)
     ff_en = 0 if args.fallback else 1
+    tag = f"noise-{args.corner}" + ("-fallback" if args.fallback else "")
+    setting = spice.Setting(args.corner, spice.ROOT / "build" / "runs" / tag if args.corner else None)
 
     if args.band is None:
         band, vc, _ = ring.search_band(setting, TARGET, ff_en)
