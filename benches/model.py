@@ -113,11 +113,11 @@ def band_runs(setting, bands, name):
     return {band: window_figures(setting, setting.folder / f"{name}_{band}.txt", spans) for band in bands}
 
 
-def measure_bands(setting, bands=range(8)):
-    """Frequency, vreg and pass current of each band at each vc point, two decks at once."""
+def measure_bands(setting, bands=range(8), jobs=2):
+    """Frequency, vreg and pass current of each band at each vc point, in two decks run jobs at a time."""
     bands = list(bands)
     halves = [bands[: (len(bands) + 1) // 2], bands[(len(bands) + 1) // 2:]]
-    with ThreadPoolExecutor(2) as pool:
+    with ThreadPoolExecutor(jobs) as pool:
         jobs = [pool.submit(band_runs, setting, half, f"bands{index}") for index, half in enumerate(halves) if half]
         table = {}
         for job in jobs:
@@ -453,6 +453,7 @@ def lock_point(tuning, target):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", help="run outside signoff at this corner")
+    parser.add_argument("--jobs", type=int, choices=(1, 2), default=2, help="ngspice runs at once")
     args = parser.parse_args()
     began = monotonic()
     setting = spice.Setting(args.corner, spice.ROOT / "build" / "runs" / f"model-{args.corner}" if args.corner else None)
@@ -460,7 +461,7 @@ def main():
           "on the schematic")
 
     # block runs
-    bands = measure_bands(setting)
+    bands = measure_bands(setting, jobs=args.jobs)
     tuning = model.Tuning(VC_POINTS, [[row[0] for row in bands[band]] for band in range(8)])
     band, vc = lock_point(tuning, TARGET)
     pump, leak = measure_pump(setting, vc)
