@@ -314,11 +314,11 @@ def phase_step(params, n, band, trim, vc, fb_first_s, ref_first_s, cycles):
     frequency = plant.frequency
     if frequency <= 0:
         raise ValueError(f"the ring does not run in band {band} at {vc} V")
-    ahead = fb_first_s * frequency
-    plant.phase = 1.0 - ahead
-    crossings = math.floor(1.0) - math.floor(plant.phase)
-    plant.divider = (-crossings) % n
-    plant.fb = 1 if plant.divider >= n // 2 else 0
+    # start half a cycle before the divider's first edge, with the divider one count short
+    plant.time = fb_first_s - 0.5 / frequency
+    plant.phase = 0.5
+    plant.divider = n - 1
+    plant.fb = 0
 
     references = ref_first_s + np.arange(cycles) / params.f_ref_hz
     feedback = []

@@ -62,8 +62,8 @@ def test_tuning_extrapolates_and_stops(params):
 
 def test_phase_step_settles_from_both_sides(params):
     vc = 0.65 + (600e6 / params.frequency(1, 0.65) - 1) / 3.6
-    for lead in (2.5e-9, -1.5e-9):
-        references, errors = plant.phase_step(params, 12, 1, 8, vc, 10e-9, 10e-9 + lead, 100)
+    for first, lead in ((10e-9, 2.5e-9), (10e-9, -1.5e-9), (95e-9, 2.5e-9)):
+        references, errors = plant.phase_step(params, 12, 1, 8, vc, first, first + lead, 100)
         # a reference edge ahead of fb speeds the ring before fb's first edge
         assert errors[0] == pytest.approx(-lead, abs=10e-12)
         assert abs(errors[-1]) < 0.05 * abs(lead)
