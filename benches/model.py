@@ -1,7 +1,5 @@
 """Block runs at one corner, the plant parameter file they give, and the phase-domain model's figures."""
 import argparse
-import importlib
-import importlib.util
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -9,7 +7,9 @@ from time import monotonic
 
 import numpy as np
 
-from clorail import edges, model, ring, spice
+from benches import logic
+from benches import noise as noise_bench
+from clorail import edges, model, noise, ring, spice
 
 F_REF = 50e6
 PRESCALE = 4
@@ -427,15 +427,6 @@ def params_table(setting, rows, pump, leak, filt, reset, poles):
     }
 
 
-def optional(module, name):
-    """A function of another module that may not be built yet, or None.
-
-    A module that exists is imported for real, so that a broken one fails the bench."""
-    if importlib.util.find_spec(module) is None:
-        return None
-    return getattr(importlib.import_module(module), name, None)
-
-
 def lock_point(tuning, target):
     """Band whose curve crosses target nearest mid window, as the band search would settle."""
     best = None
@@ -491,37 +482,29 @@ def main():
     print(f"regulator_peaking_db = {reg['peaking_db']:.2f}")
 
     # loop in every band and ratio
-    calibrate = optional("benches.logic", "calibrate")
-    if calibrate is None:
-        print("note: benches.logic.calibrate is not built, so bw_min_mhz, bw_max_mhz and peaking_db are not given; "
-              "the plan_trim figures take the band nearest mid window and the trim that puts Icp Kvco/N on the "
-              "plan's product, and are no sign-off figures")
-    prefix = "plan_trim_" if calibrate is None else ""
     loops, chosen, failed = {}, {}, []
     for n in RATIOS:
-        if calibrate is None:
-            picked, _ = lock_point(tuning, n * F_REF)
-            trim = trim_by_product(pump, tuning.gain(picked, tuning.control(picked, n * F_REF)), n)
-        else:
-            result = calibrate(params_path, setting.folder / "logic", n)
-            picked, trim = int(result["band"]), int(result["trim"])
-            if result["error"]:
-                failed.append(n)
+        result = logic.calibrate(params_path, setting.folder / "logic", n)
+        picked, trim = int(result["band"]), int(result["trim"])
+        if result["error"]:
+            failed.append(n)
         chosen[n] = (picked, trim)
         loops[n] = model.Loop(icp=pump[trim], r=filt["r"], c1=filt["c1"], c2=filt["c2"],
                               kvco=tuning.gain(picked, tuning.control(picked, n * F_REF)), n=n, f_ref=F_REF,
                               reg_poles=tuple(reg["poles"]))
         found = loops[n].figures()
-        print(f"{prefix}n{n}_band = {picked}")
-        print(f"{prefix}n{n}_trim = {trim}")
-        print(f"{prefix}n{n}_kvco_mhz_per_v = {loops[n].kvco / 1e6:.1f}")
-        print(f"{prefix}n{n}_bw_mhz = {found['bw_mhz']:.3f}")
-        print(f"{prefix}n{n}_peaking_db = {found['peaking_db']:.3f}")
-        print(f"{prefix}n{n}_margin_deg = {found['margin_deg']:.1f}")
+        print(f"n{n}_band = {picked}")
+        print(f"n{n}_trim = {trim}")
+        print(f"n{n}_kvco_mhz_per_v = {loops[n].kvco / 1e6:.1f}")
+        print(f"n{n}_bw_mhz = {found['bw_mhz']:.3f}")
+        print(f"n{n}_peaking_db = {found['peaking_db']:.3f}")
+        print(f"n{n}_margin_deg = {found['margin_deg']:.1f}")
     if failed:
         print(f"note: calibration flagged an error at N = {failed}, so bw_min_mhz, bw_max_mhz and peaking_db "
               "are not given")
         prefix = "flagged_"
+    else:
+        prefix = ""
     figures = [loop.figures() for loop in loops.values()]
     print(f"{prefix}bw_min_mhz = {min(item['bw_mhz'] for item in figures):.3f}")
     print(f"{prefix}bw_max_mhz = {max(item['bw_mhz'] for item in figures):.3f}")
@@ -548,31 +531,22 @@ def main():
     print(f"dj_pp_ps = {jitter.max() * 1e12:.3f}")
 
     # relock
-    relock = optional("benches.logic", "relock")
-    if relock is None:
-        print("note: benches.logic.relock is not built, so relock_us is not given")
-    else:
-        result = relock(params_path, setting.folder / "logic")
-        print(f"relock_band = {result['band']}")
-        print(f"relock_trim = {result['trim']}")
-        print(f"relock_us = {result['relock_us']:.3f}")
+    result = logic.relock(params_path, setting.folder / "logic")
+    print(f"relock_band = {result['band']}")
+    print(f"relock_trim = {result['trim']}")
+    print(f"relock_us = {result['relock_us']:.3f}")
 
     # noise
-    measure_noise = optional("benches.noise", "measure")
-    integrate = optional("clorail.noise", "jitter")
-    if measure_noise is None or integrate is None:
-        print("note: benches.noise.measure and clorail.noise.jitter are not built, so jitter_ps is not given")
-    else:
-        noise_began = monotonic()
-        sources = measure_noise(setting, band, vc, trim=trim)
-        result = integrate(top, sources)
-        print("note: every jitter figure is an estimate from simulated sensitivities and device noise, "
-              "through the model's loop")
-        for name, share in result["sources"].items():
-            print(f"jitter_{name}_ps = {share['jitter_ps']:.3f}")
-            print(f"jitter_{name}_share_pct = {100 * share['share']:.1f}")
-        print(f"jitter_ps = {result['jitter_ps']:.3f}")
-        print(f"noise_s = {monotonic() - noise_began:.0f}")
+    noise_began = monotonic()
+    sources = noise_bench.measure(setting, band, vc, trim=trim)
+    result = noise.jitter(top, sources)
+    print("note: every jitter figure is an estimate from simulated sensitivities and device noise, "
+          "through the model's loop")
+    for name, share in result["sources"].items():
+        print(f"jitter_{name}_ps = {share['jitter_ps']:.3f}")
+        print(f"jitter_{name}_share_pct = {100 * share['share']:.1f}")
+    print(f"jitter_ps = {result['jitter_ps']:.3f}")
+    print(f"noise_s = {monotonic() - noise_began:.0f}")
 
     print(f"params = {params_path}")
     print(f"ngspice_s = {sum(RUN_SECONDS):.0f} (block runs of this file; the noise runs are in noise_s)")

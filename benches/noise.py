@@ -285,7 +285,8 @@ def measure(setting, band, vc, ff_en=1, trim=None):
     device noise: ngspice has no periodic noise analysis and its devices are silent in transient."""
     found = gains(setting, band, vc, ff_en)
     if trim is None:
-        trim = loop_bench.trim_for(found["kvco_hz_per_v"])
+        icp, _ = loop_bench.blocks.measure_pump(setting, vc)
+        trim = loop_bench.trim_for(found["kvco_hz_per_v"], icp)
     cycle = isf(setting, band, vc, ff_en, found["f_hz"])
 
     frequency, current = ring_devices(setting, band, vc, ff_en, cycle)
