@@ -6,6 +6,13 @@ from clorail import edges, spice
 SETTLE = 40e-9
 CYCLES = 32
 
+# band and vc for 600 MHz at each corner, from search_band on the schematic
+OPERATING_POINTS = {
+    "typ": (1, 0.647),
+    "slow": (0, 0.687),
+    "fast": (4, 0.658),
+}
+
 
 def average(time, wave):
     """Time average of a wave sampled at ngspice's uneven steps."""
@@ -109,6 +116,13 @@ def search_band(setting, target, ff_en=1, name="search"):
     for band in sorted({max(low - 1, 0), low}):
         rows += sweep(setting, [(band, 0.60), (band, 0.70)], f"{name}_{band}", ff_en)
     return pick_band(rows, target)
+
+
+def operating_point(corner):
+    """Band and vc that give 600 MHz at a corner, for benches that skip the band search."""
+    if corner not in OPERATING_POINTS:
+        raise edges.MeasurementError(f"no operating point for corner {corner!r}")
+    return OPERATING_POINTS[corner]
 
 
 def curves(rows):

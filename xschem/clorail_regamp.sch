@@ -19,115 +19,209 @@ C {lab_pin.sym} -20 0 0 0 {name=l10 lab=ib}
 C {lab_pin.sym} 20 30 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l12 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 0 {name=MTAIL w=80u l=1u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {40x, 400 uA for 2.6 mS a side} 300 -70 0 0 0.2 0.2 {}
+T {40x, 400 uA for the input pair} 300 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 280 -30 0 0 {name=l13 lab=tail}
 C {lab_pin.sym} 240 0 0 0 {name=l14 lab=ib}
 C {lab_pin.sym} 280 30 0 0 {name=l15 lab=off}
 C {lab_pin.sym} 280 0 0 0 {name=l16 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MEN w=20u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {tail off while en is low} 560 -70 0 0 0.2 0.2 {}
+T {every bias off while en is low} 560 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 540 -30 0 0 {name=l17 lab=off}
 C {lab_pin.sym} 500 0 0 0 {name=l18 lab=en}
 C {lab_pin.sym} 540 30 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 540 0 0 0 {name=l20 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=MIN1 w=40u l=0.5u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {0.5 um against flicker} 820 -70 0 0 0.2 0.2 {}
-C {lab_pin.sym} 800 -30 0 0 {name=l21 lab=mirror}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=MIN1 w=80u l=0.5u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {weak inversion, area against flicker} 820 -70 0 0 0.2 0.2 {}
+C {lab_pin.sym} 800 -30 0 0 {name=l21 lab=f1}
 C {lab_pin.sym} 760 0 0 0 {name=l22 lab=vfb}
 C {lab_pin.sym} 800 30 0 0 {name=l23 lab=tail}
 C {lab_pin.sym} 800 0 0 0 {name=l24 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=MIN2 w=40u l=0.5u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1060 -30 0 0 {name=l25 lab=gate}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=MIN2 w=80u l=0.5u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 -30 0 0 {name=l25 lab=f2}
 C {lab_pin.sym} 1020 0 0 0 {name=l26 lab=vc}
 C {lab_pin.sym} 1060 30 0 0 {name=l27 lab=tail}
 C {lab_pin.sym} 1060 0 0 0 {name=l28 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=MLD1 w=60u l=1u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {long L, low gm, for noise} 1340 -70 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1320 30 0 0 {name=l29 lab=mirror}
-C {lab_pin.sym} 1280 0 0 0 {name=l30 lab=mirror}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=MPS1 w=160u l=1u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {folding source, 245 uA at 0.25 V} 1340 -70 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1320 30 0 0 {name=l29 lab=f1}
+C {lab_pin.sym} 1280 0 0 0 {name=l30 lab=pb1}
 C {lab_pin.sym} 1320 -30 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 1320 0 0 0 {name=l32 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 0 0 0 {name=MLD2 w=60u l=1u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 30 0 0 {name=l33 lab=gate}
-C {lab_pin.sym} 1540 0 0 0 {name=l34 lab=mirror}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 0 0 0 {name=MPS2 w=160u l=1u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1580 30 0 0 {name=l33 lab=f2}
+C {lab_pin.sym} 1540 0 0 0 {name=l34 lab=pb1}
 C {lab_pin.sym} 1580 -30 0 0 {name=l35 lab=vdd}
 C {lab_pin.sym} 1580 0 0 0 {name=l36 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1820 0 0 0 {name=MOFF w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {pass device off while en is low} 1860 -70 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1840 30 0 0 {name=l37 lab=gate}
-C {lab_pin.sym} 1800 0 0 0 {name=l38 lab=en}
-C {lab_pin.sym} 1840 -30 0 0 {name=l39 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 0 0 0 {name=MPC1 w=40u l=0.5u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {cascode keeps the input pair's poor ro off the output} 1860 -70 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1840 30 0 0 {name=l37 lab=left}
+C {lab_pin.sym} 1800 0 0 0 {name=l38 lab=pb2}
+C {lab_pin.sym} 1840 -30 0 0 {name=l39 lab=f1}
 C {lab_pin.sym} 1840 0 0 0 {name=l40 lab=vdd}
-C {sg13g2_pr/rppd.sym} 0 260 0 0 {name=RFB1 w=2u l=15u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {vfb = 0.75 vreg} 40 190 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 230 0 0 {name=l41 lab=vreg}
-C {lab_pin.sym} 0 290 0 0 {name=l42 lab=vfb}
-C {sg13g2_pr/rppd.sym} 260 260 0 0 {name=RFB2 w=2u l=15u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 260 230 0 0 {name=l43 lab=vfb}
-C {lab_pin.sym} 260 290 0 0 {name=l44 lab=div1}
-C {sg13g2_pr/rppd.sym} 520 260 0 0 {name=RFB3 w=2u l=15u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 520 230 0 0 {name=l45 lab=div1}
-C {lab_pin.sym} 520 290 0 0 {name=l46 lab=div2}
-C {sg13g2_pr/rppd.sym} 780 260 0 0 {name=RFB4 w=2u l=15u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 780 230 0 0 {name=l47 lab=div2}
-C {lab_pin.sym} 780 290 0 0 {name=l48 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1040 260 0 0 {name=CLAG1 model=cap_cmim w=73u l=73u m=1 spiceprefix=X}
-T {lag zero near 10 MHz} 1080 190 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1040 230 0 0 {name=l49 lab=lag}
-C {lab_pin.sym} 1040 290 0 0 {name=l50 lab=gate}
-C {sg13g2_pr/rppd.sym} 1300 260 0 0 {name=RLAG w=2u l=15u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {sets the mid-band gain} 1340 190 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1300 230 0 0 {name=l51 lab=vdd}
-C {lab_pin.sym} 1300 290 0 0 {name=l52 lab=lag}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 260 0 0 {name=MFFP1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 290 0 0 {name=l53 lab=ffb}
-C {lab_pin.sym} 1540 260 0 0 {name=l54 lab=ff_en}
-C {lab_pin.sym} 1580 230 0 0 {name=l55 lab=vdd}
-C {lab_pin.sym} 1580 260 0 0 {name=l56 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1820 260 0 0 {name=MFFN1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1840 230 0 0 {name=l57 lab=ffb}
-C {lab_pin.sym} 1800 260 0 0 {name=l58 lab=ff_en}
-C {lab_pin.sym} 1840 290 0 0 {name=l59 lab=vss}
-C {lab_pin.sym} 1840 260 0 0 {name=l60 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=MFFP2 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {ties cff to vdd while ff_en is high} 40 450 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 550 0 0 {name=l61 lab=ffdrive}
-C {lab_pin.sym} -20 520 0 0 {name=l62 lab=ffb}
-C {lab_pin.sym} 20 490 0 0 {name=l63 lab=vdd}
-C {lab_pin.sym} 20 520 0 0 {name=l64 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 520 0 0 {name=MFFN2 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 280 490 0 0 {name=l65 lab=ffdrive}
-C {lab_pin.sym} 240 520 0 0 {name=l66 lab=ffb}
-C {lab_pin.sym} 280 550 0 0 {name=l67 lab=vss}
-C {lab_pin.sym} 280 520 0 0 {name=l68 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 520 520 0 0 {name=CFF1 model=cap_cmim w=22.4u l=22.4u m=1 spiceprefix=X}
-T {0.75 pF leads vreg against the loop's lag} 560 450 0 0 0.2 0.2 {}
-C {lab_pin.sym} 520 490 0 0 {name=l69 lab=ffdrive}
-C {lab_pin.sym} 520 550 0 0 {name=l70 lab=div2}
-C {sg13g2_pr/cap_cpara.sym} 780 520 0 0 {name=CW_tail model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 780 490 0 0 {name=l71 lab=tail}
-C {lab_pin.sym} 780 550 0 0 {name=l72 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1040 520 0 0 {name=CW_off model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1040 490 0 0 {name=l73 lab=off}
-C {lab_pin.sym} 1040 550 0 0 {name=l74 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1300 520 0 0 {name=CW_mirror model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1300 490 0 0 {name=l75 lab=mirror}
-C {lab_pin.sym} 1300 550 0 0 {name=l76 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1560 520 0 0 {name=CW_vfb model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1560 490 0 0 {name=l77 lab=vfb}
-C {lab_pin.sym} 1560 550 0 0 {name=l78 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1820 520 0 0 {name=CW_div1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1820 490 0 0 {name=l79 lab=div1}
-C {lab_pin.sym} 1820 550 0 0 {name=l80 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 780 0 0 {name=CW_div2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 750 0 0 {name=l81 lab=div2}
-C {lab_pin.sym} 0 810 0 0 {name=l82 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 260 780 0 0 {name=CW_lag model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 260 750 0 0 {name=l83 lab=lag}
-C {lab_pin.sym} 260 810 0 0 {name=l84 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 520 780 0 0 {name=CW_ffb model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 520 750 0 0 {name=l85 lab=ffb}
-C {lab_pin.sym} 520 810 0 0 {name=l86 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 780 780 0 0 {name=CW_ffdrive model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 780 750 0 0 {name=l87 lab=ffdrive}
-C {lab_pin.sym} 780 810 0 0 {name=l88 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=MPC2 w=40u l=0.5u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 290 0 0 {name=l41 lab=gate}
+C {lab_pin.sym} -20 260 0 0 {name=l42 lab=pb2}
+C {lab_pin.sym} 20 230 0 0 {name=l43 lab=f2}
+C {lab_pin.sym} 20 260 0 0 {name=l44 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 260 0 0 {name=MNC1 w=20u l=0.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {cascode of the output mirror} 300 190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 280 230 0 0 {name=l45 lab=left}
+C {lab_pin.sym} 240 260 0 0 {name=l46 lab=nb}
+C {lab_pin.sym} 280 290 0 0 {name=l47 lab=n1}
+C {lab_pin.sym} 280 260 0 0 {name=l48 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 260 0 0 {name=MNB1 w=20u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {wide-swing mirror, gate at 0.53 V at slow} 560 190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 540 230 0 0 {name=l49 lab=n1}
+C {lab_pin.sym} 500 260 0 0 {name=l50 lab=left}
+C {lab_pin.sym} 540 290 0 0 {name=l51 lab=vss}
+C {lab_pin.sym} 540 260 0 0 {name=l52 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 260 0 0 {name=MNC2 w=20u l=0.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 230 0 0 {name=l53 lab=gate}
+C {lab_pin.sym} 760 260 0 0 {name=l54 lab=nb}
+C {lab_pin.sym} 800 290 0 0 {name=l55 lab=n2}
+C {lab_pin.sym} 800 260 0 0 {name=l56 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 260 0 0 {name=MNB2 w=20u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 230 0 0 {name=l57 lab=n2}
+C {lab_pin.sym} 1020 260 0 0 {name=l58 lab=left}
+C {lab_pin.sym} 1060 290 0 0 {name=l59 lab=vss}
+C {lab_pin.sym} 1060 260 0 0 {name=l60 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 260 0 0 {name=MBN1 w=4u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {20 uA bias legs} 1340 190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1320 230 0 0 {name=l61 lab=pb1}
+C {lab_pin.sym} 1280 260 0 0 {name=l62 lab=ib}
+C {lab_pin.sym} 1320 290 0 0 {name=l63 lab=off}
+C {lab_pin.sym} 1320 260 0 0 {name=l64 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 260 0 0 {name=MBP1 w=11.4u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1/14 of a folding source} 1600 190 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1580 290 0 0 {name=l65 lab=pb1}
+C {lab_pin.sym} 1540 260 0 0 {name=l66 lab=pb1}
+C {lab_pin.sym} 1580 230 0 0 {name=l67 lab=vdd}
+C {lab_pin.sym} 1580 260 0 0 {name=l68 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 260 0 0 {name=MBN2 w=4u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1840 230 0 0 {name=l69 lab=pb2}
+C {lab_pin.sym} 1800 260 0 0 {name=l70 lab=ib}
+C {lab_pin.sym} 1840 290 0 0 {name=l71 lab=off}
+C {lab_pin.sym} 1840 260 0 0 {name=l72 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=MBP2 w=2u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {narrow, leaves 0.3 V on the sources} 40 450 0 0 0.2 0.2 {}
+C {lab_pin.sym} 20 550 0 0 {name=l73 lab=pb2}
+C {lab_pin.sym} -20 520 0 0 {name=l74 lab=pb2}
+C {lab_pin.sym} 20 490 0 0 {name=l75 lab=vdd}
+C {lab_pin.sym} 20 520 0 0 {name=l76 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 520 0 0 {name=MBP3 w=11.4u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 280 550 0 0 {name=l77 lab=nb}
+C {lab_pin.sym} 240 520 0 0 {name=l78 lab=pb1}
+C {lab_pin.sym} 280 490 0 0 {name=l79 lab=vdd}
+C {lab_pin.sym} 280 520 0 0 {name=l80 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 520 0 0 {name=MBN3 w=1u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {narrow, leaves 0.25 V on the mirror} 560 450 0 0 0.2 0.2 {}
+C {lab_pin.sym} 540 490 0 0 {name=l81 lab=nb}
+C {lab_pin.sym} 500 520 0 0 {name=l82 lab=nb}
+C {lab_pin.sym} 540 550 0 0 {name=l83 lab=vss}
+C {lab_pin.sym} 540 520 0 0 {name=l84 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 780 520 0 0 {name=MOFF w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pass device off while en is low} 820 450 0 0 0.2 0.2 {}
+C {lab_pin.sym} 800 550 0 0 {name=l85 lab=gate}
+C {lab_pin.sym} 760 520 0 0 {name=l86 lab=en}
+C {lab_pin.sym} 800 490 0 0 {name=l87 lab=vdd}
+C {lab_pin.sym} 800 520 0 0 {name=l88 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 520 0 0 {name=MLAG w=20u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {triode lag resistor, falls where the pass device's gain rises} 1080 450 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1060 550 0 0 {name=l89 lab=lag}
+C {lab_pin.sym} 1020 520 0 0 {name=l90 lab=ib}
+C {lab_pin.sym} 1060 490 0 0 {name=l91 lab=vdd}
+C {lab_pin.sym} 1060 520 0 0 {name=l92 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 520 0 0 {name=MFFP1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 550 0 0 {name=l93 lab=ffb}
+C {lab_pin.sym} 1280 520 0 0 {name=l94 lab=ff_en}
+C {lab_pin.sym} 1320 490 0 0 {name=l95 lab=vdd}
+C {lab_pin.sym} 1320 520 0 0 {name=l96 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 520 0 0 {name=MFFN1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 490 0 0 {name=l97 lab=ffb}
+C {lab_pin.sym} 1540 520 0 0 {name=l98 lab=ff_en}
+C {lab_pin.sym} 1580 550 0 0 {name=l99 lab=vss}
+C {lab_pin.sym} 1580 520 0 0 {name=l100 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1820 520 0 0 {name=MFFP2 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {ties cff to vdd while ff_en is high} 1860 450 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1840 550 0 0 {name=l101 lab=ffdrive}
+C {lab_pin.sym} 1800 520 0 0 {name=l102 lab=ffb}
+C {lab_pin.sym} 1840 490 0 0 {name=l103 lab=vdd}
+C {lab_pin.sym} 1840 520 0 0 {name=l104 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=MFFN2 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 750 0 0 {name=l105 lab=ffdrive}
+C {lab_pin.sym} -20 780 0 0 {name=l106 lab=ffb}
+C {lab_pin.sym} 20 810 0 0 {name=l107 lab=vss}
+C {lab_pin.sym} 20 780 0 0 {name=l108 lab=vss}
+C {sg13g2_pr/rppd.sym} 260 780 0 0 {name=RFB1 w=2u l=15u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {vfb = 0.75 vreg} 300 710 0 0 0.2 0.2 {}
+C {lab_pin.sym} 260 750 0 0 {name=l109 lab=vreg}
+C {lab_pin.sym} 260 810 0 0 {name=l110 lab=vfb}
+C {sg13g2_pr/rppd.sym} 520 780 0 0 {name=RFB2 w=2u l=15u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 520 750 0 0 {name=l111 lab=vfb}
+C {lab_pin.sym} 520 810 0 0 {name=l112 lab=div1}
+C {sg13g2_pr/rppd.sym} 780 780 0 0 {name=RFB3 w=2u l=15u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 780 750 0 0 {name=l113 lab=div1}
+C {lab_pin.sym} 780 810 0 0 {name=l114 lab=div2}
+C {sg13g2_pr/rppd.sym} 1040 780 0 0 {name=RFB4 w=2u l=15u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1040 750 0 0 {name=l115 lab=div2}
+C {lab_pin.sym} 1040 810 0 0 {name=l116 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1300 780 0 0 {name=CLEAD model=cap_cmim w=32u l=32u m=1 spiceprefix=X}
+T {1.5 pF lead, 8 degrees near the crossover} 1340 710 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1300 750 0 0 {name=l117 lab=vreg}
+C {lab_pin.sym} 1300 810 0 0 {name=l118 lab=vfb}
+C {sg13g2_pr/cap_cmim.sym} 1560 780 0 0 {name=CLAG1 model=cap_cmim w=80u l=80u m=1 spiceprefix=X}
+T {lag zero near 10 MHz} 1600 710 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1560 750 0 0 {name=l119 lab=lag}
+C {lab_pin.sym} 1560 810 0 0 {name=l120 lab=gate}
+C {sg13g2_pr/cap_cmim.sym} 1820 780 0 0 {name=CFF1 model=cap_cmim w=22.4u l=22.4u m=1 spiceprefix=X}
+T {0.75 pF leads vreg against the loop's lag} 1860 710 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1820 750 0 0 {name=l121 lab=ffdrive}
+C {lab_pin.sym} 1820 810 0 0 {name=l122 lab=div2}
+C {sg13g2_pr/cap_cpara.sym} 0 1040 0 0 {name=CW_tail model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 0 1010 0 0 {name=l123 lab=tail}
+C {lab_pin.sym} 0 1070 0 0 {name=l124 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 260 1040 0 0 {name=CW_off model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 260 1010 0 0 {name=l125 lab=off}
+C {lab_pin.sym} 260 1070 0 0 {name=l126 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 520 1040 0 0 {name=CW_pb1 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 520 1010 0 0 {name=l127 lab=pb1}
+C {lab_pin.sym} 520 1070 0 0 {name=l128 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 780 1040 0 0 {name=CW_pb2 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 780 1010 0 0 {name=l129 lab=pb2}
+C {lab_pin.sym} 780 1070 0 0 {name=l130 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1040 1040 0 0 {name=CW_nb model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1040 1010 0 0 {name=l131 lab=nb}
+C {lab_pin.sym} 1040 1070 0 0 {name=l132 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1300 1040 0 0 {name=CW_f1 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1300 1010 0 0 {name=l133 lab=f1}
+C {lab_pin.sym} 1300 1070 0 0 {name=l134 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1560 1040 0 0 {name=CW_f2 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1560 1010 0 0 {name=l135 lab=f2}
+C {lab_pin.sym} 1560 1070 0 0 {name=l136 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1820 1040 0 0 {name=CW_left model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1820 1010 0 0 {name=l137 lab=left}
+C {lab_pin.sym} 1820 1070 0 0 {name=l138 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 1300 0 0 {name=CW_n1 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 0 1270 0 0 {name=l139 lab=n1}
+C {lab_pin.sym} 0 1330 0 0 {name=l140 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 260 1300 0 0 {name=CW_n2 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 260 1270 0 0 {name=l141 lab=n2}
+C {lab_pin.sym} 260 1330 0 0 {name=l142 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 520 1300 0 0 {name=CW_vfb model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 520 1270 0 0 {name=l143 lab=vfb}
+C {lab_pin.sym} 520 1330 0 0 {name=l144 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 780 1300 0 0 {name=CW_div1 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 780 1270 0 0 {name=l145 lab=div1}
+C {lab_pin.sym} 780 1330 0 0 {name=l146 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1040 1300 0 0 {name=CW_div2 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1040 1270 0 0 {name=l147 lab=div2}
+C {lab_pin.sym} 1040 1330 0 0 {name=l148 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1300 1300 0 0 {name=CW_lag model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1300 1270 0 0 {name=l149 lab=lag}
+C {lab_pin.sym} 1300 1330 0 0 {name=l150 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1560 1300 0 0 {name=CW_ffb model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1560 1270 0 0 {name=l151 lab=ffb}
+C {lab_pin.sym} 1560 1330 0 0 {name=l152 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1820 1300 0 0 {name=CW_ffdrive model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 1820 1270 0 0 {name=l153 lab=ffdrive}
+C {lab_pin.sym} 1820 1330 0 0 {name=l154 lab=vss}

@@ -1,15 +1,22 @@
 clorail regulator loop gain, closed-loop response, supply gain and output noise
-* The ring is replaced by its average load at 600 MHz, typ (band 1, vc 0.646):
-* 116 ohm incremental against 0.577 V. The pass device and decoupling repeat
-* those of clorail_osc, because an ac analysis of the running ring is meaningless.
-.param rinc=116 vzero=0.577 ff_level=1
+* The ring is replaced by its average load at 600 MHz, read from the pass device's
+* current at vc 10 mV either side of the operating point: typ band 1 at vc 0.647,
+* 117 ohm against 0.608 V; slow band 0 at 0.687, 145 ohm against 0.618 V; fast band 4
+* at 0.658, 87 ohm against 0.613 V. The corner is told apart by its supply. The pass
+* device and decoupling repeat those of clorail_osc, because an ac analysis of the
+* running ring is meaningless.
+.param slow={vdd < 1.17} fast={vdd > 1.23}
+.param rinc={slow ? 145 : fast ? 87 : 117}
+.param vzero={slow ? 0.618 : fast ? 0.613 : 0.608}
+.param vc_set={slow ? 0.687 : fast ? 0.658 : 0.647}
+.param ff_level=1
 .csparam ff_level={ff_level}
 
 vdd vdd 0 {vdd} ac 0
 iref ref 0 10u
 xref ref ref vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
 xmir ib ref vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
-vc vc 0 0.646 ac 0
+vc vc 0 {vc_set} ac 0
 ven en 0 {vdd}
 vff ff_en 0 {ff_level*vdd}
 

@@ -1,0 +1,125 @@
+import numpy as np
+import pytest
+
+from benches import psr_mismatch, regstep
+from clorail import edges
+
+
+def second_order(time, overshoot):
+    """Unit step response of a second-order system with the given fractional overshoot."""
+    log = -np.log(overshoot)
+    zeta = log / np.sqrt(np.pi ** 2 + log ** 2)
+    omega = 2 * np.pi * 50e6
+    damped = omega * np.sqrt(1 - zeta ** 2)
+    time = np.maximum(time, 0.0)
+    decay = np.exp(-zeta * omega * time)
+    return 1 - decay * (np.cos(damped * time) + zeta / np.sqrt(1 - zeta ** 2) * np.sin(damped * time))
+
+
+def step_wave(up_overshoot, down_overshoot, size=0.02, base=0.9):
+    time = np.linspace(0, 500e-9, 20001)
+    wave = base + size * second_order(time - 200e-9, up_overshoot) * (time >= 200e-9)
+    wave -= size * second_order(time - 350e-9, down_overshoot) * (time >= 350e-9)
+    return time, wave
+
+
+@pytest.mark.parametrize("up, down", [(0.12, 0.05), (0.05, 0.12)])
+def test_step_overshoots_read_each_step_in_either_order(up, down):
+    time, wave = step_wave(up, down)
+    over_up, over_down, rise, fall = regstep.step_overshoots(time, wave, 200e-9, 350e-9, 500e-9)
+    assert over_up == pytest.approx(100 * up, abs=0.2)
+    assert over_down == pytest.approx(100 * down, abs=0.2)
+    assert rise == pytest.approx(0.02, rel=1e-3)
+    assert fall == pytest.approx(-0.02, rel=1e-3)
+    assert max(over_up, over_down) == pytest.approx(12, abs=0.2)
+
+
+def test_step_overshoots_hold_for_a_falling_first_step():
+    time, wave = step_wave(0.08, 0.03, size=-0.02)
+    over_up, over_down, rise, fall = regstep.step_overshoots(time, wave, 200e-9, 350e-9, 500e-9)
+    assert over_up == pytest.approx(8, abs=0.2)
+    assert over_down == pytest.approx(3, abs=0.2)
+    assert rise < 0 < fall
+
+
+def test_overshoot_is_zero_for_a_first_order_step():
+    time = np.linspace(0, 300e-9, 5001)
+    wave = 0.9 + 0.02 * (1 - np.exp(-np.maximum(time - 100e-9, 0) / 5e-9))
+    over, step = regstep.overshoot_pct(time, wave, 100e-9, 300e-9, 0.9)
+    assert over == 0.0
+    assert step == pytest.approx(0.02, rel=1e-3)
+
+
+def test_overshoot_refuses_a_flat_wave():
+    time = np.linspace(0, 300e-9, 5001)
+    with pytest.raises(edges.MeasurementError):
+        regstep.overshoot_pct(time, np.full_like(time, 0.9), 100e-9, 300e-9, 0.9)
+
+
+def test_overshoot_refuses_a_wave_that_ends_early():
+    time = np.linspace(0, 150e-9, 3001)
+    with pytest.raises(edges.MeasurementError):
+        regstep.overshoot_pct(time, 0.9 + 0.02 * (time > 100e-9), 100e-9, 300e-9, 0.9)
+
+
+def test_cycle_average_removes_ripple_at_the_clock():
+    period = 1 / 600e6
+    time = np.linspace(0, 100 * period, 40001)
+    wave = 0.9 + 1e-4 * time / period + 0.01 * np.sin(2 * np.pi * time / period)
+    clock_edges = np.arange(1, 99) * period
+    middles, averaged = regstep.cycle_average(time, wave, clock_edges)
+    assert np.allclose(averaged, 0.9 + 1e-4 * middles / period, atol=2e-6)
+
+
+def test_cycle_average_refuses_edges_outside_the_wave():
+    time = np.linspace(0, 10e-9, 1001)
+    with pytest.raises(edges.MeasurementError):
+        regstep.cycle_average(time, np.ones_like(time), np.array([1e-9, 5e-9, 12e-9]))
+
+
+def test_cycle_average_refuses_a_garbled_wave():
+    time = np.linspace(0, 10e-9, 1001)
+    wave = np.ones_like(time)
+    wave[500] = np.nan
+    with pytest.raises(edges.MeasurementError):
+        regstep.cycle_average(time, wave, np.array([1e-9, 5e-9, 9e-9]))
+
+
+def clock_and_supply(f_low, f_high, v_low, v_high, step_at=250e-9, stop=500e-9):
+    """A square clock that changes frequency at the supply step, sampled finely."""
+    time = np.linspace(0, stop, 400001)
+    phase = np.where(time < step_at, f_low * time, f_low * step_at + f_high * (time - step_at))
+    clock = np.where((phase % 1) < 0.5, 1.2, 0.0)
+    vdd = np.where(time < step_at, v_low, v_high)
+    return time, clock, vdd
+
+
+@pytest.mark.parametrize("f_low, f_high", [(600e6, 600.8e6), (600.8e6, 600e6)])
+def test_step_pushing_has_the_sign_of_the_frequency_change(f_low, f_high):
+    time, clock, vdd = clock_and_supply(f_low, f_high, 1.18, 1.22)
+    low, high, pushing = psr_mismatch.step_pushing(time, clock, vdd, 0.6)
+    assert low == pytest.approx(f_low, rel=1e-5)
+    assert high == pytest.approx(f_high, rel=1e-5)
+    assert pushing == pytest.approx((f_high - f_low) / 0.04, rel=0.02)
+
+
+def test_step_pushing_refuses_too_few_edges_after_the_step():
+    time, clock, vdd = clock_and_supply(600e6, 601e6, 1.18, 1.22, step_at=480e-9)
+    with pytest.raises(edges.MeasurementError):
+        psr_mismatch.step_pushing(time, clock, vdd, 0.6, step_at=480e-9)
+
+
+def test_step_pushing_refuses_a_supply_that_did_not_move():
+    time, clock, vdd = clock_and_supply(600e6, 601e6, 1.2, 1.2)
+    with pytest.raises(edges.MeasurementError):
+        psr_mismatch.step_pushing(time, clock, vdd, 0.6)
+
+
+@pytest.mark.parametrize("f_hz, good", [(600e6, True), (545e6, True), (655e6, True),
+                                        (535e6, False), (665e6, False), (float("nan"), False)])
+def test_check_frequency_allows_ten_percent(f_hz, good):
+    if good:
+        psr_mismatch.check_frequency(f_hz)
+    else:
+        with pytest.raises(edges.MeasurementError):
+            psr_mismatch.check_frequency(f_hz)
