@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from benches import psr_mismatch, regstep
-from clorail import edges
+from clorail import edges, ring
 
 
 def second_order(time, overshoot):
@@ -123,3 +123,9 @@ def test_check_frequency_allows_ten_percent(f_hz, good):
     else:
         with pytest.raises(edges.MeasurementError):
             psr_mismatch.check_frequency(f_hz)
+
+
+def test_operating_point_refuses_an_unknown_corner():
+    assert ring.operating_point("slow") == ring.OPERATING_POINTS["slow"]
+    with pytest.raises(edges.MeasurementError):
+        ring.operating_point("cold")
