@@ -52,6 +52,7 @@ def main():
     level = setting.vdd / 2
 
     # dc pushing from one supply step
+    # the amplifier's lag has not settled 100 ns after the step, so this reads above two separate dc runs
     low, high = setting.vdd - STEP_V / 2, setting.vdd + STEP_V / 2
     supply = f"pwl(0 {low} {STEP_AT} {low} {STEP_AT + STEP_EDGE} {high})"
     time, clock, vdd = psr.tone_run(setting, "cancel", band, vc, supply, STOP, "dc_step")
