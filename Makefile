@@ -6,7 +6,7 @@ PYTHON ?= python3
 SCHEMATICS := $(wildcard xschem/clorail_*.sch)
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/netlist/%.spice)
 
-.PHONY: all netlist test check loop vco psr signoff plots clean
+.PHONY: all netlist test check loop vco psr crossings signoff plots clean
 
 all: netlist
 
@@ -26,6 +26,9 @@ vco: netlist
 
 psr: netlist
 	CLORAIL_TONES="$(TONES)" signoff sim signoff/clorail.toml psr_$(MODE) --corner $(CORNER)
+
+crossings: netlist
+	$(PYTHON) tools/crossings.py
 
 signoff: netlist
 	signoff run signoff/clorail.toml

@@ -12,6 +12,8 @@ def main():
     parser.add_argument("--corner", default="typ")
     parser.add_argument("--vdd", type=float)
     parser.add_argument("--temp", type=float)
+    parser.add_argument("--passives", choices=("typ", "wcs", "bcs"),
+                        help="resistor and capacitor corner in place of the corner's own")
     parser.add_argument("--top", action="store_true", help="include the loop top too")
     args = parser.parse_args()
 
@@ -21,7 +23,10 @@ def main():
         tag += f"-v{args.vdd:g}"
     if args.temp is not None:
         tag += f"-t{args.temp:g}"
-    setting = spice.Setting(args.corner, spice.ROOT / "build" / "runs" / tag, args.vdd, args.temp)
+    if args.passives is not None:
+        tag += f"-{args.passives}"
+    setting = spice.Setting(args.corner, spice.ROOT / "build" / "runs" / tag, args.vdd, args.temp,
+                            args.passives)
     title, _, body = deck.read_text().partition("\n")
     text = title + "\n" + setting.includes(args.top) + body
     try:

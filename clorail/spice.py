@@ -28,10 +28,17 @@ def corners():
     return {entry["name"]: entry for entry in table["corner"]}
 
 
-def corner_header(name, vdd=None, temp=None):
-    """Model lines of a corner, as signoff writes them, for runs outside signoff."""
-    corner = corners()[name]
+def corner_header(name, vdd=None, temp=None, passives=None):
+    """Model lines of a corner, as signoff writes them, for runs outside signoff.
+
+    passives (typ, wcs or bcs) replaces the corner's resistor, capacitor and HBT corners, for the
+    crossings of passives against transistors."""
+    corner = dict(corners()[name])
     process = corner["process"]
+    if passives is not None:
+        if passives not in ("typ", "wcs", "bcs"):
+            raise ValueError(f"unknown passive corner {passives!r}")
+        corner.update(res=passives, cap=passives, hbt=passives)
     lines = [
         f"* {name}",
         f".lib {MODELS}/cornerMOSlv.lib {PROCESS_LIB[process]}",
@@ -49,7 +56,7 @@ def corner_header(name, vdd=None, temp=None):
 class Setting:
     """Where a bench takes its models and cells from: signoff's files, or the build."""
 
-    def __init__(self, corner=None, folder=None, vdd=None, temp=None):
+    def __init__(self, corner=None, folder=None, vdd=None, temp=None, passives=None):
         env = os.environ
         if "SIGNOFF_HEADER" in env and corner is None:
             self.corner = env["SIGNOFF_CORNER"]
@@ -65,7 +72,7 @@ class Setting:
             self.vdd = float(table["vdd"] if vdd is None else vdd)
             self.temp = float(table["temp"] if temp is None else temp)
             self.folder = Path(folder or ROOT / "build" / "runs" / self.corner)
-            self.header = corner_header(self.corner, self.vdd, self.temp)
+            self.header = corner_header(self.corner, self.vdd, self.temp, passives)
             self.cells = "".join(path.read_text() for path in sorted(NETLISTS.glob("clorail_*.spice")))
             self.seed = ""
         self.folder.mkdir(parents=True, exist_ok=True)
