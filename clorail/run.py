@@ -14,6 +14,7 @@ def main():
     parser.add_argument("--temp", type=float)
     parser.add_argument("--passives", choices=("typ", "wcs", "bcs"),
                         help="resistor and capacitor corner in place of the corner's own")
+    parser.add_argument("--mismatch", action="store_true", help="MOS models that sample mismatch")
     parser.add_argument("--top", action="store_true", help="include the loop top too")
     args = parser.parse_args()
 
@@ -25,8 +26,10 @@ def main():
         tag += f"-t{args.temp:g}"
     if args.passives is not None:
         tag += f"-{args.passives}"
+    if args.mismatch:
+        tag += "-mismatch"
     setting = spice.Setting(args.corner, spice.ROOT / "build" / "runs" / tag, args.vdd, args.temp,
-                            args.passives)
+                            args.passives, args.mismatch)
     title, _, body = deck.read_text().partition("\n")
     text = title + "\n" + setting.includes(args.top) + body
     try:

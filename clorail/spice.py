@@ -28,21 +28,23 @@ def corners():
     return {entry["name"]: entry for entry in table["corner"]}
 
 
-def corner_header(name, vdd=None, temp=None, passives=None):
+def corner_header(name, vdd=None, temp=None, passives=None, mismatch=False):
     """Model lines of a corner, as signoff writes them, for runs outside signoff.
 
     passives (typ, wcs or bcs) replaces the corner's resistor, capacitor and HBT corners, for the
-    crossings of passives against transistors."""
+    crossings of passives against transistors. mismatch takes the kit's MOS libraries that draw
+    each device's mismatch, for decks that sample it."""
     corner = dict(corners()[name])
     process = corner["process"]
     if passives is not None:
         if passives not in ("typ", "wcs", "bcs"):
             raise ValueError(f"unknown passive corner {passives!r}")
         corner.update(res=passives, cap=passives, hbt=passives)
+    mos = PROCESS_LIB[process] + ("_mismatch" if mismatch else "")
     lines = [
         f"* {name}",
-        f".lib {MODELS}/cornerMOSlv.lib {PROCESS_LIB[process]}",
-        f".lib {MODELS}/cornerMOShv.lib {PROCESS_LIB[process]}",
+        f".lib {MODELS}/cornerMOSlv.lib {mos}",
+        f".lib {MODELS}/cornerMOShv.lib {mos}",
         f".lib {MODELS}/cornerRES.lib res_{corner.get('res', 'typ')}",
         f".lib {MODELS}/cornerCAP.lib cap_{corner.get('cap', 'typ')}",
         f".lib {MODELS}/cornerHBT.lib hbt_{corner.get('hbt', 'typ')}",
@@ -56,7 +58,7 @@ def corner_header(name, vdd=None, temp=None, passives=None):
 class Setting:
     """Where a bench takes its models and cells from: signoff's files, or the build."""
 
-    def __init__(self, corner=None, folder=None, vdd=None, temp=None, passives=None):
+    def __init__(self, corner=None, folder=None, vdd=None, temp=None, passives=None, mismatch=False):
         env = os.environ
         if "SIGNOFF_HEADER" in env and corner is None:
             self.corner = env["SIGNOFF_CORNER"]
@@ -72,7 +74,7 @@ class Setting:
             self.vdd = float(table["vdd"] if vdd is None else vdd)
             self.temp = float(table["temp"] if temp is None else temp)
             self.folder = Path(folder or ROOT / "build" / "runs" / self.corner)
-            self.header = corner_header(self.corner, self.vdd, self.temp, passives)
+            self.header = corner_header(self.corner, self.vdd, self.temp, passives, mismatch)
             self.cells = "".join(path.read_text() for path in sorted(NETLISTS.glob("clorail_*.spice")))
             self.seed = ""
         self.folder.mkdir(parents=True, exist_ok=True)

@@ -110,3 +110,20 @@ def test_bias_must_start_within_a_microsecond():
 def test_an_empty_log_fails(judge):
     with pytest.raises(crossings.Missing):
         judge({})
+
+
+def test_passives_header_crosses_the_corner():
+    header = crossings.spice.corner_header("slow", temp=-40, passives="bcs")
+    assert "cornerMOSlv.lib mos_ss\n" in header
+    assert "res_bcs" in header and "cap_bcs" in header and "res_wcs" not in header
+    assert ".temp -40" in header and ".param vdd=1.14" in header
+
+
+def test_plain_header_keeps_the_corner_passives():
+    header = crossings.spice.corner_header("fast")
+    assert "res_bcs" in header and "mos_ff\n" in header and "mismatch" not in header
+
+
+def test_unknown_passive_corner_fails():
+    with pytest.raises(ValueError):
+        crossings.spice.corner_header("typ", passives="nokit")

@@ -51,7 +51,7 @@ def matching(figures, prefix):
 
 def judge_bias(figures):
     start, restart, current = need(figures, "start_us", "restart_us", "ib_cp_ua")
-    text = f"start {start - 1:.2f} us after the ramp, restart {restart:.2f} us, ib_cp {current:.2f} uA"
+    text = f"5 uA at {start:.2f} us of a 1 us ramp, restart {restart:.2f} us, ib_cp {current:.2f} uA"
     return text, start - 1 <= 1 and restart <= 1 and current > 5
 
 
@@ -118,6 +118,9 @@ def judge_div(figures):
     return "every N counts at 600 to 1200 MHz", True
 
 
+CELLS = {"bias": "clorail_bias", "pfd": "clorail_pfd", "pump": "clorail_cp", "filter": "clorail_lf",
+         "regulator": "clorail_regamp", "ring": "clorail_osc", "lvlbuf": "clorail_lvlbuf", "div": "clorail_div"}
+
 BLOCKS = {
     "bias": ("bias_startup", judge_bias),
     "pfd": ("pfd_timing", judge_pfd),
@@ -165,15 +168,17 @@ def table(results):
         "     - Crossing",
         "     - Figure",
         "     - Target",
+        "     - Seconds",
         "     - Run",
     ]
     for result in results:
         lines += [
-            f"   * - {result['block']}",
+            f"   * - {CELLS[result['block']]}",
             f"     - ``{result['deck']}``",
             f"     - {result['crossing']}",
             f"     - {result['figure']}",
             f"     - {'pass' if result['pass'] else 'FAIL'}",
+            f"     - {result['seconds']}",
             f"     - ``{result['folder']}`` at {result['commit']}",
         ]
     return "\n".join(lines) + "\n"
