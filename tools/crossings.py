@@ -163,7 +163,7 @@ def table(results):
         ".. list-table::",
         "   :header-rows: 1",
         "",
-        "   * - Block",
+        "   * - Cell",
         "     - Bench",
         "     - Crossing",
         "     - Figure",
