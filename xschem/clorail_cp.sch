@@ -129,7 +129,7 @@ C {sg13g2_pr/rppd.sym} 1100 520 0 0 {name=RREF12 w=1e-6 l=6.06e-6 model=rppd bod
 C {lab_pin.sym} 1100 490 0 0 {name=l73 lab=rref11}
 C {lab_pin.sym} 1100 550 0 0 {name=l74 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=MPR w=70u l=4u ng=35 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {35 unit fingers put code 8 at 12.8 ua} 30 720 0 0 0.2 0.2 {}
+T {35 unit fingers put code 8 at 12.7 ua} 30 720 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 750 0 0 {name=l75 lab=vdd}
 C {lab_pin.sym} -20 780 0 0 {name=l76 lab=pref}
 C {lab_pin.sym} 20 810 0 0 {name=l77 lab=pref}
@@ -234,7 +234,7 @@ C {lab_pin.sym} 300 1300 0 0 {name=l152 lab=trim3}
 C {lab_pin.sym} 340 1330 0 0 {name=l153 lab=gbit3}
 C {lab_pin.sym} 340 1300 0 0 {name=l154 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1560 0 0 {name=MNS w=6u l=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {12 um length keeps up and down within 4% at 5 ua} 30 1500 0 0 0.2 0.2 {}
+T {12 um length keeps up and down within 5% at 5 ua} 30 1500 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1530 0 0 {name=l155 lab=tsum}
 C {lab_pin.sym} -20 1560 0 0 {name=l156 lab=tsum}
 C {lab_pin.sym} 20 1590 0 0 {name=l157 lab=vss}
