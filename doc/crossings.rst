@@ -95,7 +95,9 @@ Results
 
 Every block met its own target at every crossing. The table is the one that
 ``tools/crossings.py`` writes, and each line names its run folder and the commit of the cells it
-ran. The seconds are wall time with two decks at once on a shared machine.
+ran. The ring and regulator lines are from the folded-cascode regulator (commit 8393b6d), and the
+others from 1e67a1f, whose cells are the same apart from the regulator. The seconds are wall time
+with two decks at once on a shared machine.
 
 .. list-table::
    :header-rows: 1
@@ -222,59 +224,59 @@ ran. The seconds are wall time with two decks at once on a shared machine.
    * - clorail_regamp
      - ``regamp_loop``
      - slow_cold
-     - 74.2 degrees, closed loop 113.5 MHz, noise 10.0 nV/rtHz above 1 MHz
+     - 65.3 degrees, closed loop 127.0 MHz, noise 9.3 nV/rtHz above 1 MHz
      - pass
-     - 0
-     - ``build/crossings/slow_cold/regamp_loop`` at 1e67a1f
+     - 1
+     - ``build/crossings/slow_cold/regamp_loop`` at 8393b6d
    * - clorail_regamp
      - ``regamp_loop``
      - fast_hot
-     - 77.8 degrees, closed loop 64.2 MHz, noise 14.0 nV/rtHz above 1 MHz
+     - 72.2 degrees, closed loop 51.9 MHz, noise 13.0 nV/rtHz above 1 MHz
      - pass
-     - 0
-     - ``build/crossings/fast_hot/regamp_loop`` at 1e67a1f
+     - 1
+     - ``build/crossings/fast_hot/regamp_loop`` at 8393b6d
    * - clorail_regamp
      - ``regamp_loop``
      - slow_bcs
-     - 78.5 degrees, closed loop 57.8 MHz, noise 14.3 nV/rtHz above 1 MHz
+     - 70.8 degrees, closed loop 80.5 MHz, noise 13.4 nV/rtHz above 1 MHz
      - pass
      - 0
-     - ``build/crossings/slow_bcs/regamp_loop`` at 1e67a1f
+     - ``build/crossings/slow_bcs/regamp_loop`` at 8393b6d
    * - clorail_regamp
      - ``regamp_loop``
      - fast_wcs
-     - 71.1 degrees, closed loop 127.9 MHz, noise 9.7 nV/rtHz above 1 MHz
+     - 74.5 degrees, closed loop 71.2 MHz, noise 9.1 nV/rtHz above 1 MHz
      - pass
      - 0
-     - ``build/crossings/fast_wcs/regamp_loop`` at 1e67a1f
+     - ``build/crossings/fast_wcs/regamp_loop`` at 8393b6d
    * - clorail_osc
      - ``osc_outputs``
      - slow_cold
-     - 469.6 MHz in band 1 at vc 0.646 V, duty 49.4% and 50.2%
+     - 467.1 MHz in band 1 at vc 0.646 V, duty 49.4% and 50.2%
      - pass
-     - 14
-     - ``build/crossings/slow_cold/osc_outputs`` at 1e67a1f
+     - 18
+     - ``build/crossings/slow_cold/osc_outputs`` at 8393b6d
    * - clorail_osc
      - ``osc_outputs``
      - fast_hot
-     - 765.2 MHz in band 1 at vc 0.646 V, duty 50.3% and 48.7%
+     - 753.8 MHz in band 1 at vc 0.646 V, duty 50.4% and 48.6%
      - pass
-     - 14
-     - ``build/crossings/fast_hot/osc_outputs`` at 1e67a1f
+     - 19
+     - ``build/crossings/fast_hot/osc_outputs`` at 8393b6d
    * - clorail_osc
      - ``osc_outputs``
      - slow_bcs
-     - 512.1 MHz in band 1 at vc 0.646 V, duty 48.9% and 50.0%
+     - 500.8 MHz in band 1 at vc 0.646 V, duty 48.9% and 50.0%
      - pass
-     - 14
-     - ``build/crossings/slow_bcs/osc_outputs`` at 1e67a1f
+     - 17
+     - ``build/crossings/slow_bcs/osc_outputs`` at 8393b6d
    * - clorail_osc
      - ``osc_outputs``
      - fast_wcs
-     - 746.4 MHz in band 1 at vc 0.646 V, duty 51.6% and 47.5%
+     - 742.7 MHz in band 1 at vc 0.646 V, duty 51.7% and 47.5%
      - pass
-     - 16
-     - ``build/crossings/fast_wcs/osc_outputs`` at 1e67a1f
+     - 17
+     - ``build/crossings/fast_wcs/osc_outputs`` at 8393b6d
    * - clorail_lvlbuf
      - ``lvlbuf_duty``
      - slow_cold
@@ -344,18 +346,21 @@ divides vdd, and its ratio moves with the resistor corner against the switches' 
 preset above 0.55 V narrows the window that calibration sees, which is the failure that set the
 present taps.
 
-The regulator's deck gives 14.0 and 14.3 nV/rtHz above 1 MHz at fast_hot and slow_bcs against
-15 nV/rtHz, and a closed-loop bandwidth of 57.8 MHz at slow_bcs against 50 MHz. Its deck is fed
-10 uA, while the bias cell gives 6.5 uA at slow_cold and 7.2 uA at fast_wcs, so the regulator at
-its lowest bias has not been run at a crossing.
+The regulator's closed-loop bandwidth is 51.9 MHz at fast_hot against 50 MHz, and its DC loop
+gain there is 38 dB, against 52 to 62 dB at the other crossings and 57 dB at typ. Its deck chooses
+the ring's load by the supply alone, so at fast_hot (1.14 V) it takes the slow corner's load. The
+deck is also fed 10 uA, while the bias cell gives 6.5 uA at slow_cold and 7.2 uA at fast_wcs, so
+the regulator at its lowest bias has not been run at a crossing.
 
 The bias cell's outputs span 6.5 to 16.9 uA over the crossings, 2.6 to 1, which is the constant-gm
 reference's 1/(mu Cox R^2) with the resistor corner set against the transistors.
 
 The pump's Icp R/vdd stays within 0.0672 to 0.0701 at the crossings, against 0.0687 at typ, and
-its worst up and down mismatch on nominal devices is 4.2% (fast_wcs, code 0, vc 0.55 V).
+its worst up and down mismatch on nominal devices is 4.2% (fast_wcs, code 0, vc 0.55 V). At the
+sign-off corners, ten fixed-seed mismatch samples of ``cp_mismatch.sp`` give at most 3.4% at typ,
+2.5% at slow and 4.9% at fast, against the 10% of the pump_match row.
 
-The ring's deck runs band 1 at vc 0.646 V only (469.6 to 765.2 MHz), so the range and overlap at
+The ring's deck runs band 1 at vc 0.646 V only (467.1 to 753.8 MHz), so the range and overlap at
 the crossings are not measured. The divider's deck stops at 1200 MHz, below 1.2 times the band
 set's top at fast (1358 MHz), so counting at band search's highest frequency is not shown at
 fast_hot or fast_wcs.
