@@ -127,3 +127,14 @@ def test_plain_header_keeps_the_corner_passives():
 def test_unknown_passive_corner_fails():
     with pytest.raises(ValueError):
         crossings.spice.corner_header("typ", passives="nokit")
+
+
+def test_range_needs_both_ends_and_overlap():
+    figures = {"range_low_mhz": 283.5, "range_high_mhz": 1358.2, "overlap_min_pct": 75.3,
+               "window_low_v": 0.55, "window_high_v": 0.75}
+    assert crossings.judge_range(figures)[1]
+    assert not crossings.judge_range({**figures, "range_low_mhz": 326.7})[1]
+    assert not crossings.judge_range({**figures, "range_high_mhz": 564.0})[1]
+    assert not crossings.judge_range({**figures, "overlap_min_pct": -2.0})[1]
+    with pytest.raises(crossings.Missing):
+        crossings.judge_range({})

@@ -16,7 +16,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from clorail import spice  # noqa: E402
+from benches import vco  # noqa: E402
+from clorail import edges, ring, spice  # noqa: E402
 
 ROOT = spice.ROOT
 OUT = ROOT / "build" / "crossings"
@@ -118,8 +119,26 @@ def judge_div(figures):
     return "every N counts at 600 to 1200 MHz", True
 
 
-CELLS = {"bias": "clorail_bias", "pfd": "clorail_pfd", "pump": "clorail_cp", "filter": "clorail_lf",
+CELLS = {"range": "clorail_osc", "bias": "clorail_bias", "pfd": "clorail_pfd", "pump": "clorail_cp", "filter": "clorail_lf",
          "regulator": "clorail_regamp", "ring": "clorail_osc", "lvlbuf": "clorail_lvlbuf", "div": "clorail_div"}
+
+def judge_range(figures):
+    low, high, overlap, window_low, window_high = need(
+        figures, "range_low_mhz", "range_high_mhz", "overlap_min_pct", "window_low_v", "window_high_v")
+    text = (f"{low:.1f} to {high:.1f} MHz, least overlap {overlap:.1f}%, "
+            f"over vc {window_low:.3f} to {window_high:.3f} V")
+    return text, low <= 300 and high >= 600 and overlap >= 3
+
+
+def tuning_figures(setting):
+    """Range and overlap of the band set between the presets, as the vco bench judges them."""
+    presets = vco.preset_levels(setting)
+    low, high = max(vco.WINDOW[0], min(presets)), min(vco.WINDOW[1], max(presets))
+    rows = ring.sweep(setting, [(band, vc) for band in range(8) for vc in vco.POINTS], "tune")
+    range_low, range_high, overlap = vco.range_figures(vco.band_edges(rows, low, high))
+    return {"range_low_mhz": range_low / 1e6, "range_high_mhz": range_high / 1e6,
+            "overlap_min_pct": overlap, "window_low_v": low, "window_high_v": high}
+
 
 BLOCKS = {
     "bias": ("bias_startup", judge_bias),
@@ -130,6 +149,7 @@ BLOCKS = {
     "ring": ("osc_outputs", judge_ring),
     "lvlbuf": ("lvlbuf_duty", judge_lvlbuf),
     "div": ("div_count", judge_div),
+    "range": ("vco", judge_range),
 }
 
 
@@ -146,12 +166,15 @@ def run_one(block, crossing, stamp):
     result = {"block": block, "deck": deck_name, "crossing": crossing, "commit": stamp,
               "folder": str(folder.relative_to(ROOT))}
     setting = spice.Setting(folder=folder, **CROSSINGS[crossing][1])
-    title, _, body = (DECKS / f"{deck_name}.sp").read_text().partition("\n")
     start = time.monotonic()
     try:
-        log = spice.run(title + "\n" + setting.includes() + body, folder, deck_name)
-        result["figure"], result["pass"] = judge(spice.figures(log))
-    except (spice.SimulationError, Missing) as error:
+        if deck_name == "vco":
+            figures = tuning_figures(setting)
+        else:
+            title, _, body = (DECKS / f"{deck_name}.sp").read_text().partition("\n")
+            figures = spice.figures(spice.run(title + "\n" + setting.includes() + body, folder, deck_name))
+        result["figure"], result["pass"] = judge(figures)
+    except (spice.SimulationError, edges.MeasurementError, Missing) as error:
         result["figure"], result["pass"] = f"did not run: {error}", False
     result["seconds"] = round(time.monotonic() - start)
     (folder / "result.json").write_text(json.dumps(result, indent=1) + "\n")
@@ -174,7 +197,7 @@ def table(results):
     for result in results:
         lines += [
             f"   * - {CELLS[result['block']]}",
-            f"     - ``{result['deck']}``",
+            f"     - ``{result['deck']}``" if result["deck"] != "vco" else "     - vco sweep",
             f"     - {result['crossing']}",
             f"     - {result['figure']}",
             f"     - {'pass' if result['pass'] else 'FAIL'}",
