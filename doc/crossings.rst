@@ -79,6 +79,12 @@ row that the block serves.
    * - clorail_osc
      - ``osc_outputs``
      - osc and oscb run, each with a duty cycle of 45 to 55%
+   * - clorail_osc
+     - vco sweep
+     - the vco bench's rows: lowest frequency at most 300 MHz, highest at least 600 MHz and
+       adjacent bands overlapping by 3%, between the presets clipped to 0.55 to 0.75 V, from the
+       8 bands at vc 0.55, 0.65 and 0.75 V (``clorail.ring.sweep`` with the regulator, bias and
+       level buffer)
    * - clorail_lvlbuf
      - ``lvlbuf_duty``
      - both pulses of clk_pll at least 45% of the period at vreg 0.73 to 1.0 V and 300 to 820 MHz
@@ -93,10 +99,12 @@ leave out the bias cell's own spread, which is 6.5 to 16.9 uA over the crossings
 Results
 -------
 
-Every block met its own target at every crossing. The table is the one that
+Every block met its own target at every crossing except the ring's band set at slow_cold, where
+the ring does not start at vc 0.55 V (below). The table is the one that
 ``tools/crossings.py`` writes, and each line names its run folder and the commit of the cells it
-ran. The ring and regulator lines are from the folded-cascode regulator (commit 8393b6d), and the
-others from 1e67a1f, whose cells are the same apart from the regulator. The seconds are wall time
+ran. The ring and regulator lines are from the folded-cascode regulator (commits 8393b6d and
+b573c80, with the same cells), and the others from 1e67a1f, whose cells are the same apart from the
+regulator. The seconds are wall time
 with two decks at once on a shared machine.
 
 .. list-table::
@@ -333,12 +341,50 @@ with two decks at once on a shared machine.
      - pass
      - 307
      - ``build/crossings/fast_wcs/div_count`` at 1e67a1f
+   * - clorail_osc
+     - vco sweep
+     - slow_cold
+     - did not run: edges: 0 values, at least 2 needed
+     - FAIL
+     - 397
+     - ``build/crossings/slow_cold/vco`` at b573c80
+   * - clorail_osc
+     - vco sweep
+     - fast_hot
+     - 292.5 to 1118.6 MHz, least overlap 44.1%, over vc 0.550 to 0.750 V
+     - pass
+     - 587
+     - ``build/crossings/fast_hot/vco`` at b573c80
+   * - clorail_osc
+     - vco sweep
+     - slow_bcs
+     - 168.2 to 804.7 MHz, least overlap 70.4%, over vc 0.550 to 0.750 V
+     - pass
+     - 476
+     - ``build/crossings/slow_bcs/vco`` at b573c80
+   * - clorail_osc
+     - vco sweep
+     - fast_wcs
+     - 235.3 to 1220.2 MHz, least overlap 76.8%, over vc 0.550 to 0.750 V
+     - pass
+     - 610
+     - ``build/crossings/fast_wcs/vco`` at b573c80
 
 Findings
 --------
 
-The crossings leave some margins thin, and these are recorded here because the sign-off
-corners do not show them.
+At slow_cold the ring does not start from its DC point at vc 0.55 V (vreg 0.734 V) in any band,
+so clk_pll stays at a rail and the sweep has no edges to time. ``osc_outputs.sp`` with its vc_set
+at 0.55 V and band 0 runs with a full swing below 400 MHz when its ``.ic`` on ring1 is kept, and
+stays still without it. Without the ``.ic`` the ring starts at vc 0.58 and 0.60 V. At ss and -40 C
+the ring's DC point is therefore stable up to a vreg between 0.734 and 0.774 V, while a running
+ring keeps going there. The lowest preset at slow_cold is 0.491 V. Whether a running ring stops
+when band search moves vc there was not run, but a ring that has stopped does not restart below
+vc 0.58 V. The ring is listed for this case and has not been changed here.
+
+The other crossings leave some margins thin, and these are recorded here because the sign-off
+corners do not show them. The band set's lowest frequency at fast_hot is 292.5 MHz against
+300 MHz.
 
 The filter's presets bracket the control window with almost nothing to spare. The lowest preset is
 549.99 mV at fast_wcs and the highest is 751.9 mV at slow_bcs, against 0.55 and 0.75 V. The ladder
@@ -360,7 +406,6 @@ its worst up and down mismatch on nominal devices is 4.2% (fast_wcs, code 0, vc 
 sign-off corners, ten fixed-seed mismatch samples of ``cp_mismatch.sp`` give at most 3.4% at typ,
 2.5% at slow and 4.9% at fast, against the 10% of the pump_match row.
 
-The ring's deck runs band 1 at vc 0.646 V only (467.1 to 753.8 MHz), so the range and overlap at
-the crossings are not measured. The divider's deck stops at 1200 MHz, below 1.2 times the band
+The divider's deck stops at 1200 MHz, below 1.2 times the band
 set's top at fast (1358 MHz), so counting at band search's highest frequency is not shown at
 fast_hot or fast_wcs.
