@@ -100,12 +100,11 @@ Results
 -------
 
 Every block met its own target at every crossing except the ring's band set at slow_cold, where
-the ring does not start at vc 0.55 V (below). The table is the one that
-``tools/crossings.py`` writes, and each line names its run folder and the commit of the cells it
-ran. The ring and regulator lines are from the folded-cascode regulator (commits 8393b6d and
-b573c80, with the same cells), and the others from 1e67a1f, whose cells are the same apart from the
-regulator. The seconds are wall time
-with two decks at once on a shared machine.
+the ring does not start at vc 0.55 V (see below). The table is the one that ``tools/crossings.py``
+writes, and each line names its run folder and the commit of the cells it ran. The ring and
+regulator lines are from the folded-cascode regulator (commits 8393b6d and b573c80, with the same
+cells), and the others from 1e67a1f, whose cells are the same apart from the regulator. The
+seconds are wall time with two decks at once on a shared machine.
 
 .. list-table::
    :header-rows: 1
