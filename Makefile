@@ -6,7 +6,7 @@ PYTHON ?= python3
 SCHEMATICS := $(wildcard xschem/clorail_*.sch)
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/netlist/%.spice)
 
-.PHONY: all netlist test check loop vco psr model logic signoff plots clean
+.PHONY: all netlist test check loop vco psr model logic crossings signoff plots clean
 
 all: netlist
 
@@ -32,6 +32,9 @@ model: netlist
 
 logic:
 	$(PYTHON) -m benches.logic
+
+crossings: netlist
+	$(PYTHON) tools/crossings.py
 
 signoff: netlist
 	signoff run signoff/clorail.toml
