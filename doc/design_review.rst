@@ -34,8 +34,11 @@ Findings of the first review
        slow and fast are pending with the model bench.
    * - Gain calibration could not resolve Kvco: one count of fb in a 0.9 us window is 9.5%.
      - serious
-     - Calibration counts clk_pll after a short prescaler, with windows sized for 5%.
-     - Pending with the logic (``clorail:spec:logic_bench``).
+     - Calibration counts clk_pll after a prescaler of 4 in 0.64 us windows, about 100 counts
+       between the end presets at 600 MHz, so one count is about 1% of Kvco.
+     - Logic bench: every cold start and relock case checks the Kvco that calibration reads
+       against the plant's within 5%. Rows bandwidth_low and bandwidth_high include the count
+       quantisation, since the model bench takes its trims from the RTL.
    * - Preset moves settled with tau = R C1 of 390 to 480 ns, so counts read Kvco low and relock
        took over 10 us.
      - serious
@@ -57,11 +60,13 @@ Findings of the first review
    * - Loss of reference hung the loop, because its flag crossed into a domain with no clock.
      - fatal
      - The fb-domain detector drives the pump's hold directly, and the return is a relock.
-     - Pending with the logic (``clorail_ctrl``).
+     - Logic bench cases ``reference_loss`` and ``feedback_stop``, and the planted fault
+       ``tests/faults/hold_through_reference_domain.patch``, which the logic bench catches.
    * - The reference's return over-clocked the tile.
      - serious
      - The return is a relock with the mux on the reference.
-     - Pending with the logic and the mux (``clorail_ctrl``, ``clorail_mux``).
+     - Logic bench case ``reference_loss`` checks that sel stays on the reference until the lock
+       count. The mux itself is pending (``clorail_mux``).
    * - The loop bench repeated every block run.
      - minor
      - The loop bench measures only what it needs before the transistor deck: the band and the
@@ -92,9 +97,10 @@ Cases of the second review
        window_high_v).
    * - The lock detector never sees a lasting frequency error below 1/32.
      - serious
-     - The count difference is to be accumulated across windows without clearing, with loss of
-       lock flagged when the running total reaches 2, and the same check gating the lock flag.
-     - Pending with the logic (``clorail_ctrl``).
+     - The count difference is accumulated across windows without clearing, with loss of lock
+       flagged when the running total reaches 2, and the same check gating the lock flag.
+     - Logic bench cases ``small_error`` (a band that tops out 2% under the target) and ``drift``
+       (a lasting 2% error in run).
    * - Supply cancellation is signed off without device mismatch.
      - serious
      - The case's arithmetic does not hold for this regulator: the plain regulated ring gives
@@ -104,7 +110,8 @@ Cases of the second review
        (``benches/blocks/psr_push.sp``). At slow the worst figure is the DC term (-38.7 MHz/V),
        which is the same with the path on and off, so a mismatch run must cover the regulator's
        own DC rejection too. No fixed-seed mismatch run has been made.
-     - Pending (``psr_mismatch``).
+     - Row pushing_cancel_mismatch (``psr_mismatch`` bench, ten fixed-seed samples at typ and
+       slow).
    * - The mux row sees bench clocks with a 50% duty cycle, not the PLL's own clock.
      - serious
      - The ring gives a complementary pair (osc and oscb 179.7 degrees apart at typ), and the level
@@ -114,3 +121,89 @@ Cases of the second review
        antiphase pair. The mux bench will take its PLL clock from the ring, regulator and level
        buffer.
      - Project row clk_duty (vco bench, duty_min_pct). The mux is pending (``clorail_mux``).
+
+Findings of the review after the first loop
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 35 35
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Acquisition from a calibration preset defeats the lock detector: a release from the high
+       preset at typ slips about 14 cycles, so a running total that starts at the release never
+       declares lock.
+     - fatal
+     - After calibration the logic settles at the preset nearest the lock voltage it predicts from
+       its two counts, holds the divider through the move and releases the divider, the PFD and the
+       pump together at a reference edge. The running total is cleared once a window shows no
+       difference, and lock is judged from then on.
+     - Logic bench cases ``release_low`` and ``release_high`` (forced releases from each end
+       preset), the acquire time of every cold start and relock case, and row relock (model bench).
+   * - The trim runs out at its bottom code: at fast, N = 6 needs about 7.7 uA while code 0 gave
+       8.2 uA, and codes 10 to 15 were never used.
+     - serious
+     - The pump is re-centred to 12.7 uA at code 8, 0.46 to 1.46 of it over 16 codes, which
+       covers 7.3 to 15.9 uA needed over every band, N and corner with 14 to 17% to spare at the
+       ends. Calibration clamps at the end codes and fails only when the clamped product is more
+       than 15% off.
+     - Rows bandwidth_low, bandwidth_high and peaking (model bench, every N after the trim that the
+       RTL chooses); logic bench cases ``fast_n6`` (a trim at its end code) and ``gain`` (more than
+       15% beyond it, calibration fails).
+   * - The band set cannot absorb the spread of extraction: the drawn ring can land at 0.69 to 1.23
+       times the schematic's speed.
+     - fatal
+     - Not done yet. The band set is to be re-centred on the extracted ring with the capacitor
+       units as parameters of the drawing script.
+     - Pending (``layout``). The pump's trim already covers the needed current at 0.69 to 1.23
+       times the schematic's speed (``tools/trim_range.py``).
+   * - The logic bench's plant could not lose its reference, because it stepped at each reference
+       edge.
+     - serious
+     - The plant (``clorail/plant.py``) runs on its own time, integrating the pump continuously and
+       giving fb and clk_pre from its phase, and the reference is a bench clock that a case stops.
+     - Logic bench cases ``reference_loss`` (vc droop with the pump held, return as a relock) and
+       ``feedback_stop``.
+   * - The mismatch row would push CI past its time, with each sample repeating the band search,
+       two DC runs and a long tone.
+     - serious
+     - Each ``psr_mismatch`` sample runs from a band and vc that the bench sets for 600 MHz at its
+       corner, checks the frequency it gets, and takes one supply step and a short 4 MHz tone.
+     - The time of every bench, printed by ``.ci/run``; row pushing_cancel_mismatch.
+
+Repairs after the first loop
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 35 35
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DC supply pushing at slow was -38.7 MHz/V against 40, the same with the feedforward on and
+       off. The input pair's drains sat on the pass gate, about 0.25 V above the tail, so the
+       amplifier gained only 13 to 17, while the gate had to follow the supply and the bias
+       current rose 39%/V.
+     - serious
+     - A folded-cascode amplifier puts the input drains at about 0.84 V. DC loop gain is 52.5 dB at
+       slow, and the DC term is 7.1 MHz/V at slow in both modes.
+     - Rows pushing_cancel and pushing_fallback (psr benches at every corner), and the dc figures
+       that they print.
+   * - The regulator overshot 14% on a vc step at fast with the real ring.
+     - serious
+     - The lag resistor is a PMOS biased from ``ib``, whose resistance falls where the pass device's
+       gain rises, and a 1.5 pF capacitor across the upper divider resistor adds phase lead.
+     - Project row regulator_step (``regstep`` bench, every corner).
+   * - Supply cancellation had no mismatch run.
+     - serious
+     - Bench ``psr_mismatch``, ten fixed-seed samples at typ and slow.
+     - Row pushing_cancel_mismatch.
+   * - The pump trim missed its bottom code at fast (finding 11).
+     - serious
+     - Re-centred as above.
+     - Rows bandwidth_low, bandwidth_high and peaking.

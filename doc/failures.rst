@@ -68,6 +68,20 @@ Slow preset fall at slow and cold
    about 1.2 kOhm, which gives 330 ns within the 350 ns budget. The ladder draws about 1 mA while a
    preset is on and nothing otherwise.
 
+Trim centred on 11 uA ran out at the slow corner's top code
+   Slow needs relatively more current, because R is 11% higher, vdd 5% lower and the ring's gain
+   falls to 2.6/V at the window's top. The pump now has 13 always-on units and 35 reference
+   fingers, which put code 8 at 12.7 uA and leave 14 to 17% of margin at both ends.
+
+Up and down mismatch grew at the lower current
+   The mirror diodes' Vgs fell while the drains stayed where they were, which gave 5.0% at fast
+   and code 0. The NMOS mirrors are 12 um long and the PMOS 4 um, for 3.7% worst on nominal
+   devices.
+
+Pump deck lost its figures between operating points
+   Each ``op`` makes a new plot, so vectors of an earlier point are gone. Values carried between
+   points are control variables (``set``).
+
 PFD reset pulse longer than planned
    The kit flip-flop takes about 300 ps from RESET_B to Q at typ, so the reset pulse is 0.39 ns
    before any added delay. A two-inverter delay is kept for reset margin. The minimum up and down
@@ -104,8 +118,26 @@ Thin range margin at fast
 The ring's own load made the regulator ring
    With the ring replaced by its average load the regulator showed 74 degrees of margin, but the
    real ring gave 14% overshoot on a vc step at fast, from the ring's delayed current response.
-   The lag resistor from gate to vdd went from 4 to 2 kOhm. The fast corner still overshoots by
-   14%, which is worse than a 60 degree margin (listed as open).
+   The lag resistor from gate to vdd went from 4 to 2 kOhm, which was not enough (next entries).
+
+DC pushing of -38.7 MHz/V at slow in both modes
+   The input pair's drains sat on the pass gate, about 0.25 V above the tail and at the edge of
+   saturation, so the amplifier gained only 13 to 17. The gate has to follow the supply one for
+   one and the bias current rises 39%/V, and both were divided by that small gain. With an ideal
+   bias the same run gave -16.5 MHz/V, so the bias set more than half of it. The amplifier is now
+   a folded cascode with the input drains at about 0.84 V and 52.5 dB of DC loop gain at slow,
+   and the DC term is 7.1 MHz/V. A longer input pair (triode), a symmetric amplifier (46 to 58
+   degrees of margin, 16 to 19 nV/rtHz), a level-shifted input (-46 MHz/V), a slow offset loop
+   (no help at 1 to 4 MHz) and a wide-band auxiliary amplifier (no headroom at slow) were tried
+   first and dropped.
+
+Regulator overshoot of 15% at fast
+   The loop's crossover moved by about 3.5 times over the corners with a fixed rppd lag resistor,
+   and the block deck with a resistive load read the margin optimistically. The lag resistor is
+   now a PMOS biased from ``ib``, whose resistance falls where the pass device's gain rises, and a
+   1.5 pF capacitor across the upper divider resistor adds lead. Overshoot on the ``regstep`` bench
+   at fast went through 20.0, 16.7, 13.3, 11.6 and 9.3% before the final 8.1%. A 5.2% design was
+   dropped because its bandwidth at slow was 38 MHz.
 
 Regulator noise above the budget at slow
    The output noise was 16.1 nV/rtHz at 1 MHz, from the amplifier's PMOS load and input-pair
@@ -134,3 +166,40 @@ A miscount aborted the divider's frequency search
 
 Duty cycle of 48.4% at slow
    The output driver had a 2:1 PMOS to NMOS ratio. A 10 um PMOS gives 49% or better at every corner.
+
+Model and noise
+---------------
+
+Model's phase step 12.8% off the transistor loop at typ
+   The model's tuning points stepped vc downward, and vreg falls only through the ring's load, so
+   the regulator's slow tail (about 17 ns) was not over and the model started 0.75% slow. The
+   tuning staircase now rises from the lowest vc after a start at 0.75 V, and the loop bench takes
+   the locked band's line from its own band search, which gives 5.0%.
+
+Supply-step check read 126 MHz/V
+   A DC check after a single start-up read the regulator's start-up tail, then 14 MHz/V, against
+   8.5 from the ``.ac``. The check now makes two runs with the same start-up, which agree within 3%.
+
+Impulse-sensitivity kicks bunched at thirds of the cycle
+   A spacing of 9.618 cycles with a 0.3% period error stepped the phase by nearly 2/3 a kick. The
+   kicks now move by 1/40 of a cycle at each step (8.025 cycles apart), so a period error only
+   changes the pitch of the walk. The first kick also read 0.19 cycles because the ring's period
+   still drifted 1% at 40 ns, so the first kick is at 80 ns and the phase fit has a curvature term.
+
+Noise vectors misnamed in ``wrdata``
+   PSP devices list their flicker generator twice, so ``wrdata`` wrote 1882 names over 1762
+   columns. Each noise plot is written as an ASCII raw file whose variable and point counts are
+   checked, and ``destroy all`` runs before each ``.noise`` because ``setplot noise1`` moved after an
+   ``.op``.
+
+Control logic
+-------------
+
+Register writes lost after reset
+   The register block leaves reset two reference cycles after ``rstb``, so the bench's first writes
+   were dropped. The bench waits three cycles.
+
+vc droop read as 81 mV in the loss-of-reference case
+   That was the pump's current times R at the vc node before hold took over. The bench judges the
+   droop that C1 keeps once hold is on (17 mV) and prints the dip apart.
+
