@@ -164,6 +164,7 @@ module clorail_ctrl
   logic [COUNT_BITS-1:0] count_high;
   logic signed [TOTAL_BITS-1:0] total;
   logic cleared;
+  logic counting;
   logic [2:0] lock_windows;
   logic [3:0] acquire_windows;
   logic [4:0] trim_index;
@@ -205,15 +206,53 @@ module clorail_ctrl
   assign tap_predicted = 2'(offset_six > span_now) + 2'(offset_six > 3 * span_now) + 2'(offset_six > 5 * span_now);
   assign bracketed = span_now > 0 && offset_now >= 0 && offset_now <= span_now;
 
-  // gain check, trim table times the clk_pre span against GAIN_TARGET times N
+  // preset dither between the two taps around the predicted lock voltage
+  // a first-order sigma-delta sets the duty to the exact fraction of counts, so C1 settles
+  // between the taps. its accumulator is mirrored halfway through the move, so that it ends at
+  // the middle of its range and the last cycles leave no ripple on C1 at the release.
 
   logic [COUNT_BITS-1:0] span;
+  logic [COUNT_BITS+1:0] offset_three;
+  logic [1:0] tap_base;
+  logic [COUNT_BITS+1:0] tap_fraction;
+  logic [COUNT_BITS-1:0] dither;
+  logic [COUNT_BITS-1:0] dither_from;
+  logic [COUNT_BITS+2:0] dither_sum;
+  logic dither_up;
+
+  assign span = count_high - count_low;
+  assign offset_three = (COUNT_BITS + 2)'(offset_now * 3);
+
+  always_comb begin
+    if (offset_now <= 0) begin
+      tap_base = 2'd0;
+      tap_fraction = '0;
+    end else if (offset_now >= $signed({2'b00, span})) begin
+      tap_base = 2'd3;
+      tap_fraction = '0;
+    end else if (offset_three >= 2 * span) begin
+      tap_base = 2'd2;
+      tap_fraction = offset_three - 2 * span;
+    end else if (offset_three >= span) begin
+      tap_base = 2'd1;
+      tap_fraction = offset_three - span;
+    end else begin
+      tap_base = 2'd0;
+      tap_fraction = offset_three;
+    end
+  end
+
+  assign dither_from = timer == TIMER_BITS'(DITHER_CYCLES) && dither != '0 ? span - dither : dither;
+  assign dither_sum = dither_from + tap_fraction;
+  assign dither_up = tap_fraction != '0 && dither_sum >= span;
+
+  // gain check, trim table times the clk_pre span against GAIN_TARGET times N
+
   logic [17:0] product;
   logic [17:0] target_gain;
   logic [17:0] gain_error;
   logic gain_fails;
 
-  assign span = count_high - count_low;
   assign product = trim_table[trim_index[3:0]] * span;
   assign target_gain = 18'(GAIN_TARGET * n_reg);
   assign gain_error = product > target_gain ? product - target_gain : target_gain - product;
@@ -249,9 +288,11 @@ module clorail_ctrl
       count_high <= '0;
       total <= '0;
       cleared <= 1'b0;
+      counting <= 1'b0;
       lock_windows <= '0;
       acquire_windows <= '0;
       trim_index <= '0;
+      dither <= '0;
       best_trim <= TRIM_RESET;
       best_error <= '1;
       last_good_band <= BAND_RESET;
@@ -329,15 +370,23 @@ module clorail_ctrl
               error_reg[ERROR_BAND] <= 1'b1;
             end else begin
               state <= STATE_TAP_MOVE;
-              timer <= TIMER_BITS'(SETTLE_CYCLES - 1);
+              timer <= TIMER_BITS'(2 * DITHER_CYCLES);
               psel_reg <= tap_override_on ? tap_override : tap_predicted;
+              div_rstb_reg <= 1'b0;
+              dither <= span_now[COUNT_BITS:1];
               trim_index <= '0;
               best_error <= '1;
             end
           end
 
-          // acquire, with the trim chosen while the preset moves to the predicted tap
+          // acquire, with the trim chosen while the preset moves to the predicted lock voltage
+          // the divider is held through the move and released with the PFD at a reference edge,
+          // so that its first fb edge lands about a reference period later, near the next one.
           STATE_TAP_MOVE: begin
+            if (timer != '0 && !tap_override_on) begin
+              psel_reg <= tap_base + 2'(dither_up);
+              dither <= dither_up ? COUNT_BITS'(dither_sum - span) : COUNT_BITS'(dither_sum);
+            end
             if (!trim_index[4]) begin
               trim_index <= trim_index + 1'b1;
               if (gain_error < best_error) begin
@@ -351,14 +400,15 @@ module clorail_ctrl
                 error_reg[ERROR_GAIN] <= 1'b1;
               end else begin
                 state <= STATE_ACQUIRE;
-                timer <= TIMER_BITS'(WINDOW_CYCLES - 1);
+                timer <= TIMER_BITS'(FB_FILL_CYCLES - 1);
+                counting <= 1'b0;
                 trim_reg <= trim_override_on ? trim_override : best_trim;
                 last_good_band <= band_reg;
                 last_good_trim <= trim_override_on ? trim_override : best_trim;
                 preset_reg <= 1'b0;
                 hold_reg <= 1'b0;
                 pfd_rst_reg <= 1'b0;
-                fb_start <= fb_count;
+                div_rstb_reg <= 1'b1;
                 total <= '0;
                 cleared <= 1'b0;
                 lock_windows <= '0;
@@ -368,6 +418,8 @@ module clorail_ctrl
           end
 
           // lock, with the running total cleared once at the first window with no difference
+          // the first window opens a few cycles after the release, once the released divider's
+          // edges have reached the synchronised fb count.
           STATE_ACQUIRE: begin
             if (ref_lost_sync) begin
               state <= STATE_RETURN;
@@ -378,6 +430,10 @@ module clorail_ctrl
               sel_reg <= 1'b0;
               lock_reg <= 1'b0;
               fb_start <= fb_count;
+            end else if (timer == '0 && !counting) begin
+              timer <= TIMER_BITS'(WINDOW_CYCLES - 1);
+              fb_start <= fb_count;
+              counting <= 1'b1;
             end else if (timer == '0) begin
               timer <= TIMER_BITS'(WINDOW_CYCLES - 1);
               fb_start <= fb_count;
@@ -451,6 +507,7 @@ module clorail_ctrl
               hold_reg <= 1'b0;
               pfd_rst_reg <= 1'b0;
               fb_start <= fb_count;
+              counting <= 1'b1;
               total <= '0;
               cleared <= 1'b0;
               lock_windows <= '0;
@@ -460,6 +517,7 @@ module clorail_ctrl
 
           // calibration failed, last good band and trim with vc parked at the middle tap
           STATE_FAIL: begin
+            div_rstb_reg <= 1'b1;
             band_reg <= last_good_band;
             trim_reg <= last_good_trim;
             preset_reg <= 1'b1;
@@ -488,6 +546,7 @@ module clorail_ctrl
         preset_reg <= 1'b1;
         hold_reg <= 1'b1;
         pfd_rst_reg <= 1'b1;
+        div_rstb_reg <= 1'b1;
         sel_reg <= 1'b0;
         lock_reg <= 1'b0;
         error_reg[ERROR_BAND] <= 1'b0;

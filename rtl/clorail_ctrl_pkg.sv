@@ -6,6 +6,7 @@ package clorail_ctrl_pkg;
   localparam int START_CYCLES = 48;
   localparam int DIVIDER_RESET_CYCLES = 4;
   localparam int SETTLE_CYCLES = 18;
+  localparam int DITHER_CYCLES = 10;
   localparam int WINDOW_CYCLES = 32;
   localparam int RETURN_CYCLES = 8;
   localparam int TIMER_BITS = 6;
@@ -27,6 +28,7 @@ package clorail_ctrl_pkg;
   localparam int LOCK_HOLD_WINDOWS = 4;
   localparam int ACQUIRE_WINDOWS = 16;
   localparam int FB_QUIET_CYCLES = 4;
+  localparam int FB_FILL_CYCLES = 4;
 
   // puts Icp Kvco/N on 17 uA times 1.4 GHz/V over 12, with the trim in 1/64 of the 11 uA
   // mid-code current and Kvco in clk_pre counts between the end taps (0.238 vdd) in one window

@@ -151,8 +151,12 @@ class Loop:
     def _window_end(self):
         """fb count difference of a lock window that ends at this reference edge."""
         dut = self.dut
-        if self.outputs.get("state") in (9, 10) and not unknown(dut.timer.value) and int(dut.timer.value) == 0:
-            self.window_differences.append((self.time, int(dut.fb_difference.value.to_signed())))
+        if self.outputs.get("state") not in (9, 10) or unknown(dut.timer.value) or int(dut.timer.value) != 0:
+            return
+        # the few cycles before the first window after a release are no window
+        if self.outputs.get("state") == 9 and str(dut.counting.value) != "1":
+            return
+        self.window_differences.append((self.time, int(dut.fb_difference.value.to_signed())))
 
     def _bus(self):
         dut = self.dut
