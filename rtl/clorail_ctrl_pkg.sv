@@ -30,16 +30,18 @@ package clorail_ctrl_pkg;
   localparam int FB_QUIET_CYCLES = 4;
   localparam int FB_FILL_CYCLES = 4;
 
-  // puts Icp Kvco/N on 17 uA times 1.4 GHz/V over 12, with the trim in 1/64 of the 11 uA
-  // mid-code current and Kvco in clk_pre counts between the end taps (0.238 vdd) in one window
-  localparam int GAIN_TARGET = 528;
+  // puts Icp R Kvco/N on 17 uA times 6.5 kOhm times 1.4 GHz/V over 12, with the trim in 1/64 of
+  // the pump's code-8 current (12.67 uA into 6.51 kOhm at typ) and Kvco in clk_pre counts between
+  // the end taps (0.238 vdd) in one window
+  localparam int GAIN_TARGET = 457;
   localparam int GAIN_TOLERANCE_NUM = 3;
   localparam int GAIN_TOLERANCE_DEN = 20;
 
-  // relative pump current of each trim code, in 1/64 of 11 uA, code 15 first
+  // pump current of each trim code in 1/64 of code 8, code 15 first, from the pump's schematic
+  // at typ; slow and fast differ by half a unit at most
   localparam logic [127:0] TRIM_TABLE_RESET = {
-    8'd93, 8'd89, 8'd85, 8'd81, 8'd76, 8'd72, 8'd68, 8'd64,
-    8'd60, 8'd56, 8'd52, 8'd47, 8'd43, 8'd39, 8'd35, 8'd31
+    8'd94, 8'd89, 8'd85, 8'd81, 8'd77, 8'd73, 8'd68, 8'd64,
+    8'd60, 8'd55, 8'd51, 8'd47, 8'd43, 8'd38, 8'd34, 8'd30
   };
 
   localparam logic [3:0] N_RESET = 4'd12;

@@ -88,15 +88,21 @@ def linear_plant(slope_hz_per_v):
 
 def test_expected_calibration_of_a_linear_band():
     from benches.ctrl_tb.cases import expected_calibration
+    from benches.ctrl_tb.package import constants
 
-    # 2 GHz/V over 0.3 V in a 0.64 us window of clk_pll/4 is 96 counts, so 528 x 12 / 96 = 66 -> code 8 (64)
-    expected = expected_calibration(linear_plant(2e9), 0, 12)
-    assert expected["span"] == pytest.approx(96.0)
+    # a slope whose span between the 0.3 V end taps, times code 8 (64), is the gain target at N = 12
+    package = constants()
+    window = package["WINDOW_CYCLES"] / 50e6
+    span = package["GAIN_TARGET"] * 12 / 64
+    slope = span * package["PRESCALE"] / (0.3 * window)
+    expected = expected_calibration(linear_plant(slope), 0, 12)
+    assert expected["span"] == pytest.approx(span)
     assert expected["trim"] == 8
-    assert expected["off"] == pytest.approx(abs(64 * 96 - 528 * 12) / (528 * 12))
-    # twice the gain needs half the current, code 0 (31) is the nearest
-    assert expected_calibration(linear_plant(4e9), 0, 12)["trim"] == 0
-    assert expected_calibration(linear_plant(1e9), 0, 12)["trim"] == 15
+    assert expected["off"] == pytest.approx(0.0, abs=1e-9)
+    # 2.2 times the gain needs 29 of 64, nearest code 0 (30); 0.45 times needs 142, beyond code 15
+    assert expected_calibration(linear_plant(2.2 * slope), 0, 12)["trim"] == 0
+    assert expected_calibration(linear_plant(0.45 * slope), 0, 12)["trim"] == 15
+    assert expected_calibration(linear_plant(0.45 * slope), 0, 12)["off"] > 0.3
 
 
 def test_brackets_both_ways():

@@ -1,4 +1,4 @@
-# made by benches/ctrl_tb/plants.py from plant_nominal.toml: fast-like, bands 1.3 times as fast with 1.35 times the relative gain at 1.26 V, passives 10% down
+# made by benches/ctrl_tb/plants.py from plant_nominal.toml: fast-like, bands 1.3 times as fast with 1.35 times the relative gain at 1.26 V, passives 10% down, the pump at fast
 f_ref_hz = 5e+07
 vdd = 1.26
 prescale = 4
@@ -14,7 +14,7 @@ v = [0.5439, 0.6447, 0.7444, 0.8442]
 r_ohm = 1200
 
 [pump]
-icp_a = [5.58915e-06, 6.3336e-06, 7.0791e-06, 7.8246e-06, 8.56905e-06, 9.31455e-06, 1.00601e-05, 1.08045e-05, 1.155e-05, 1.22955e-05, 1.3041e-05, 1.37865e-05, 1.4532e-05, 1.52775e-05, 1.6023e-05, 1.67685e-05]
+icp_a = [6.904e-06, 7.921e-06, 8.934e-06, 9.944e-06, 1.095e-05, 1.195e-05, 1.296e-05, 1.396e-05, 1.495e-05, 1.595e-05, 1.694e-05, 1.793e-05, 1.892e-05, 1.991e-05, 2.09e-05, 2.188e-05]
 hold_leak_a = 5e-10
 
 [regulator]

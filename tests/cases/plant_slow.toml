@@ -1,4 +1,4 @@
-# made by benches/ctrl_tb/plants.py from plant_nominal.toml: slow-like, bands 0.76 times as fast at 1.14 V, passives 10% up
+# made by benches/ctrl_tb/plants.py from plant_nominal.toml: slow-like, bands 0.76 times as fast at 1.14 V, passives 10% up, the pump at slow
 f_ref_hz = 5e+07
 vdd = 1.14
 prescale = 4
@@ -14,7 +14,7 @@ v = [0.4921, 0.5833, 0.6735, 0.7638]
 r_ohm = 1200
 
 [pump]
-icp_a = [5.05685e-06, 5.7304e-06, 6.4049e-06, 7.0794e-06, 7.75295e-06, 8.42745e-06, 9.10195e-06, 9.7755e-06, 1.045e-05, 1.11245e-05, 1.1799e-05, 1.24735e-05, 1.3148e-05, 1.38225e-05, 1.4497e-05, 1.51715e-05]
+icp_a = [4.985e-06, 5.72e-06, 6.453e-06, 7.184e-06, 7.912e-06, 8.638e-06, 9.361e-06, 1.008e-05, 1.08e-05, 1.152e-05, 1.223e-05, 1.294e-05, 1.365e-05, 1.435e-05, 1.504e-05, 1.573e-05]
 hold_leak_a = 5e-10
 
 [regulator]

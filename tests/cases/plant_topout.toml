@@ -14,7 +14,7 @@ v = [0.518, 0.614, 0.709, 0.804]
 r_ohm = 1200
 
 [pump]
-icp_a = [5.323e-06, 6.032e-06, 6.742e-06, 7.452e-06, 8.161e-06, 8.871e-06, 9.581e-06, 1.029e-05, 1.1e-05, 1.171e-05, 1.242e-05, 1.313e-05, 1.384e-05, 1.455e-05, 1.526e-05, 1.597e-05]
+icp_a = [5.838e-06, 6.701e-06, 7.56e-06, 8.417e-06, 9.271e-06, 1.012e-05, 1.097e-05, 1.182e-05, 1.267e-05, 1.351e-05, 1.435e-05, 1.519e-05, 1.603e-05, 1.687e-05, 1.77e-05, 1.854e-05]
 hold_leak_a = 5e-10
 
 [regulator]
