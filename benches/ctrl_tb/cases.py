@@ -113,6 +113,34 @@ def step_times(loop, record, label, start, settled_at):
     for step, (value, limit) in times.items():
         record.figures[f"{label}_{step}_us"] = value
         record.at_most(f"{label}: {step} us", value, limit)
+    release(loop, record, label, acquire[0])
+
+
+def lock_voltage(params, band, target_hz):
+    low, high = -1.0, 2.0 * params.vdd
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if params.frequency(band, middle) < target_hz:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+def release(loop, record, label, after):
+    """C1 at the release against the band's lock voltage, and the first fb edge against the next reference edge."""
+    released = [(time, v1) for time, v1 in loop.releases if time >= after]
+    if not released:
+        record.check(f"{label}: release seen", False)
+        return
+    time, v1 = released[0]
+    n = loop.plant.n
+    band = loop.outputs["band"]
+    error = v1 - lock_voltage(loop.params, band, n * loop.params.f_ref_hz)
+    record.figures[f"{label}_release_mv"] = round(error * 1e3, 1)
+    first = [when for when, _ in loop.fb_rises if when > time]
+    if first:
+        record.figures[f"{label}_release_phase_ns"] = round((first[0] - time - 1 / loop.params.f_ref_hz) * 1e9, 2)
 
 
 async def cold_start(loop, record, n, label="cold", judge_times=True):

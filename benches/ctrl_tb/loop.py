@@ -56,6 +56,7 @@ class Loop:
         self.fb_rises = []
         self.window_differences = []
         self.vc_samples = []
+        self.releases = []
         self.writes = []
         self.reads = []
         self.read_values = []
@@ -208,6 +209,8 @@ class Loop:
         for name, value in values.items():
             if self.outputs.get(name, "new") != value:
                 self.changes.append((self.time, name, value))
+        if values["preset"] == 0 and self.outputs.get("preset") == 1:
+            self.releases.append((self.time, float(self.plant.state[0])))
         self.outputs = values
         plant = self.plant
         if values["band"] is not None:
