@@ -42,9 +42,10 @@ search, gain calibration and acquire, without the start step.
      - 2 × (18 + 32)
      - 2.0 us
    * - acquire
-     - settle at the tap nearest the predicted lock voltage while the trim is chosen, then release
-       the preset and the pump and count lock windows
-     - 18, then windows of 32
+     - with the divider held, dither the preset between the taps around the predicted lock
+       voltage while the trim is chosen, then release the preset, the pump, the PFD and the
+       divider at one reference edge and count lock windows
+     - 21, then 4, then windows of 32
      - 2.0 us to 0.1%
    * - run
      - ``sel`` moves the mux to clk_pll after lock has held for 4 windows
@@ -64,14 +65,39 @@ Gain calibration
 
 The two counts give Kvco as the count span between tap 0 and tap 3, about 100 counts at 600 MHz, so
 one count is about 1% of Kvco. The trim is the code whose entry in the trim table, times the span,
-is nearest to ``GAIN_TARGET`` times N. ``GAIN_TARGET`` is 528. It puts Icp Kvco/N on the plan's
-17 uA × 1.4 GHz/V over 12, with the table in 1/64 of the 11 uA mid-code current and a tap span of
-0.238 vdd. The search runs over the 16 codes one a cycle during the move to the acquire tap, so the
-closest end code is taken when the product is out of range. Calibration fails only when that
+is nearest to ``GAIN_TARGET`` times N. ``GAIN_TARGET`` is 457. It puts Icp R Kvco/N on the loop's
+design point of 17 uA × 6.5 kOhm × 1.4 GHz/V over 12, with the table in 1/64 of the code-8
+current (12.67 uA into 6.51 kOhm at typ) and a tap span of 0.238 vdd. The pump's reference tracks
+vdd across an rppd matched to R, so Icp R at code 8 is 0.0687 vdd at typ and slow and 0.0694 vdd
+at fast, and one target serves every corner. The search runs over the 16 codes one a cycle during
+the move to the lock voltage, so the closest end code is taken when the product is out of range. Calibration fails only when that
 product is still more than 15% off the target.
 
-The predicted lock voltage is placed in sixths of the span between tap 0 and tap 3, because the
-taps are evenly spaced. The acquire tap is the nearest of the four.
+Acquire
+~~~~~~~
+
+The loop is released with C1 already near the lock voltage and with no phase error, because the
+settling after the release is set by the error left on C1, which decays with R C1 (0.5 to 0.6 us).
+A release from the nearest tap leaves up to half a tap step (48 mV) and took up to 2.1 us at the
+slow-like plant.
+
+The lock voltage is predicted from the two counts, on a straight line between tap 0 and tap 3.
+Because the taps are evenly spaced, three times the offset of the target count from the tap 0
+count, over the span, gives the lower tap and a remainder. For 20 cycles ``psel`` is dithered
+between that tap and the next one by a first-order sigma-delta whose duty is the remainder over
+the span, so C1 settles to the predicted voltage through the ladder's resistance. The
+accumulator starts at half the span and is mirrored after 10 cycles, which makes it end at half
+the span, where the dither ripple on C1 passes through its mean. On the plant cases C1 is within
+4 mV of the lock voltage at the release.
+
+The divider is held in reset through the move, with the PFD. Both are released at the same
+reference edge as the preset and the hold, so the first ``fb`` edge arrives N ring cycles later,
+about one reference period, in line with the next reference edge. The first lock window opens 4
+cycles after the release, once the released divider's edges have passed the ``fb``
+synchroniser, so that the pipeline's fill is not counted as a difference.
+
+With the acquire tap override (MODE bit 3), ``psel`` stays at the tap written in OVERRIDE, with
+no dither.
 
 Lock detection
 ~~~~~~~~~~~~~~
@@ -147,7 +173,7 @@ Ports
      - pump hold, from the sequencer or from the fb-domain detector
    * - preset, psel[1:0]
      - out
-     - preset ladder on and its tap
+     - preset ladder on and its tap, dithered between two taps before the release
    * - band[2:0]
      - out
      - oscillator band, 0 the fastest
@@ -159,7 +185,7 @@ Ports
      - divide ratio, 6 to 12
    * - div_rstb
      - out
-     - divider reset, active low
+     - divider reset, active low, in the start step and while the preset moves to the lock voltage
    * - pfd_rst
      - out
      - PFD reset, high while the pump is held by the sequencer
@@ -199,7 +225,8 @@ Registers are 16 bits wide. Bits not listed read as zero.
      - OVERRIDE
      - 0x180
      - [2:0] band, [7:4] trim, [9:8] acquire tap. A band override skips band search and the
-       bracket check, a trim override skips the trim choice and the gain check.
+       bracket check, a trim override skips the trim choice and the gain check, and a tap
+       override replaces the dither with a fixed tap.
    * - 0x03
      - STATUS
      -
@@ -225,13 +252,14 @@ Registers are 16 bits wide. Bits not listed read as zero.
    * - 0x10 to 0x1F
      - TRIM_TABLE
      - see below
-     - [7:0] relative pump current of trim code 0 to 15, in 1/64 of the mid-code current
+     - [7:0] relative pump current of trim code 0 to 15, in 1/64 of the code-8 current
 
-The trim table resets to 31, 35, 39, 43, 47, 52, 56, 60, 64, 68, 72, 76, 81, 85, 89 and 93, the
-currents of ``tests/cases/plant_nominal.toml`` over 11 uA.
+The trim table resets to 30, 34, 38, 43, 47, 51, 55, 60, 64, 68, 73, 77, 81, 85, 89 and 94, the
+pump's currents at typ from ``benches/blocks/cp_current.sp`` on its schematic (5.84 to 18.54 uA).
+At slow and fast the same ratios hold within half a unit.
 
 The sequencer states in STATUS are 1 start, 2 and 3 band search, 4 to 7 calibration, 8 the move
-to the acquire tap, 9 acquire, 10 run, 11 return of the reference and 12 calibration failed.
+to the lock voltage, 9 acquire, 10 run, 11 return of the reference and 12 calibration failed.
 
 Testbench
 ---------
@@ -239,13 +267,14 @@ Testbench
 ``benches/logic.py`` (``make logic``, and the command bench ``logic`` of ``signoff/clorail.toml``)
 runs the RTL in Icarus under cocotb with ``clorail.plant`` as the plant. The plant runs on its own
 time and gives ``fb`` and ``clk_pre`` from its phase, and the reference is a bench clock that a case
-can stop. The RTL's outputs are applied to the plant at every edge. The plant has no divider reset,
-so the case with a stopped divider withholds fb until ``div_rstb`` goes low. ``pfd_rst`` is checked
-but not applied. Each case checks its own results, and a failed check is printed as a miss. The
-figures are ``failures`` (failed checks, plus cases that did not run to the end), ``cases`` (cases
+can stop. The RTL's outputs are applied to the plant at every edge, including ``pfd_rst``,
+``div_rstb`` and ``en``. The plant's divider gives its first ``fb`` edge N ring cycles after
+``div_rstb`` rises. The case with a stopped divider withholds fb until ``div_rstb`` goes low.
+Each case checks its own results, and a failed check is printed as a miss. The figures are ``failures`` (failed checks, plus cases that did not run to the end), ``cases`` (cases
 that ran to the end) and ``reset_unknowns``, the outputs that a separate reset test finds unknown
 after reset. The plant cases other than the nominal one are written by
-``python3 -m benches.ctrl_tb.plants``.
+``python3 -m benches.ctrl_tb.plants``. Each plant case carries the pump's currents at its corner,
+typ for the nominal plant and the cases made from it.
 
 .. list-table::
    :header-rows: 1
@@ -272,14 +301,15 @@ after reset. The plant cases other than the nominal one are written by
      - release forced from tap 0 and from tap 3, lock found after one release
    * - fast_n6
      - fast-like
-     - trim clamped at code 0 with the product 9.3% off, so it locks
+     - trim clamped at an end code with the product less than 15% off, so it locks
    * - miss
      - bands at half speed
      - lock at N = 6, then N = 12 fails with error[0], last good band and trim kept, tile on the
        reference
    * - gain
      - twice the gain
-     - lock at N = 12, then N = 6 fails with error[1] with the product 19% off at code 0
+     - lock at N = 12, then N = 6 fails with error[1] with the product more than 15% off at
+       code 0
    * - reference_loss
      - nominal
      - reference stopped for 2 us in lock: hold within 200 ns, vc droop under 50 mV, band kept.
@@ -302,8 +332,9 @@ after reset. The plant cases other than the nominal one are written by
 Results
 -------
 
-These figures come from the logic bench (``signoff sim signoff/clorail.toml logic --corner typ``),
-with the RTL in Icarus and the plant model of ``clorail.plant``. No transistor run is involved.
+These figures come from one run of the logic bench (``signoff sim signoff/clorail.toml logic
+--corner typ``), with the RTL in Icarus and the plant model of ``clorail.plant`` carrying the
+pump's currents from its schematic. No transistor run is involved.
 
 .. list-table::
    :header-rows: 1
@@ -313,23 +344,34 @@ with the RTL in Icarus and the plant model of ``clorail.plant``. No transistor r
      - Value
      - Budget
    * - failures, cases, reset_unknowns
-     - 0, 17, 0
+     - 12, 17, 0
      - 0, at least 6, 0
-   * - relock 300 to 600 MHz to 0.1%, nominal, slow-like and fast-like plants
-     - 6.38, 6.88 and 6.42 us
+   * - relock 300 to 600 MHz to 0.1%, nominal and slow-like plants
+     - 5.50 and 5.50 us
      - 7.4 us
    * - relock 600 to 300 MHz to 0.1% (nominal plant)
-     - 6.56 us
+     - 6.00 us
      - 7.4 us
-   * - acquire, from the move to the acquire tap to 0.1%, over every cold start and relock
-     - 0.66 to 1.90 us
+   * - acquire, from the move to the lock voltage to 0.1%, over every cold start and relock
+     - 0.48 to 1.00 us
      - 2.0 us
+   * - C1 against the lock voltage at the release
+     - -2.4 to 3.7 mV
+     -
+   * - first ``fb`` edge against the next reference edge after the release
+     - -1.48 to 0.00 ns
+     -
    * - settling from tap 0 and tap 3 (forced), N = 12
-     - 2.32 and 3.06 us
+     - 2.44 and 3.18 us
      -
    * - vc droop over a 2 us loss of reference, and the dip before hold
-     - 17 mV, 81 mV
+     - 17 mV, 80 mV
      - 50 mV
    * - return of the reference to clk_pll on the tile
-     - 4.06 us
+     - 4.70 us
      - 7.4 us
+
+The 12 failures are the cases fast_n6, fast_relock and gain, which miss every check because
+calibration fails with error[1] before the first lock. With the trim table of the pump, code 0
+is 0.461 of code 8. The fast-like plant at N = 6 needs 24.5/64 and the gain plant at N = 12 needs
+26.0/64, so the product at code 0 is 22% and 15.4% off the target.

@@ -192,7 +192,7 @@ module clorail_ctrl
   assign total_out = new_total >= (FB_COUNT_BITS + 2)'(LOCK_TOTAL) || new_total <= -(FB_COUNT_BITS + 2)'(LOCK_TOTAL);
   assign fb_stopped = fb_window == '0;
 
-  // lock voltage predicted from the two counts, in sixths of the span between the end taps
+  // tap nearest the lock voltage predicted from the two counts, for the first cycle of the move
 
   logic signed [COUNT_BITS+1:0] span_now;
   logic signed [COUNT_BITS+1:0] offset_now;

@@ -18,7 +18,7 @@ package clorail_ctrl_pkg;
   localparam int TOTAL_BITS = 2;
   localparam int TARGET_PER_N = WINDOW_CYCLES / PRESCALE;
 
-  // preset taps, evenly spaced, so the lock voltage is placed in sixths of the span
+  // preset taps, evenly spaced, so the lock voltage is placed by linear steps between them
   localparam logic [1:0] LOW_TAP = 2'd0;
   localparam logic [1:0] MIDDLE_TAP = 2'd1;
   localparam logic [1:0] HIGH_TAP = 2'd3;
