@@ -112,3 +112,23 @@ def test_brackets_both_ways():
     params = linear_plant(1e9)
     assert brackets(params, 0, 12) and not brackets(params, 0, 6)
     assert brackets(params, 7, 6) and not brackets(params, 7, 12)
+
+
+def test_lock_voltage_of_a_linear_band():
+    from benches.ctrl_tb.cases import lock_voltage
+
+    # band 0 is 600 MHz at 0.65 V and rises 1 GHz/V, band 3 is 0.93^3 as fast at 0.65 V
+    params = linear_plant(1e9)
+    assert lock_voltage(params, 0, 600e6) == pytest.approx(0.65, abs=1e-9)
+    assert lock_voltage(params, 0, 650e6) == pytest.approx(0.70, abs=1e-9)
+    assert lock_voltage(params, 0, 550e6) == pytest.approx(0.60, abs=1e-9)
+    assert lock_voltage(params, 3, 600e6) == pytest.approx(0.65 + 600e6 * (1 - 0.93 ** 3) / 1e9, abs=1e-9)
+
+
+def test_lock_voltage_out_of_reach_fails():
+    from benches.ctrl_tb.cases import lock_voltage
+
+    with pytest.raises(ValueError):
+        lock_voltage(linear_plant(1e9), 0, 2e9)
+    with pytest.raises(ValueError):
+        lock_voltage(linear_plant(1e9), 0, -1.0)

@@ -117,7 +117,9 @@ def step_times(loop, record, label, start, settled_at):
 
 
 def lock_voltage(params, band, target_hz):
-    low, high = -1.0, 2.0 * params.vdd
+    low, high = 0.0, params.vdd
+    if not params.frequency(band, low) <= target_hz <= params.frequency(band, high):
+        raise ValueError(f"band {band} does not reach {target_hz:.4g} Hz between 0 and vdd")
     for _ in range(60):
         middle = 0.5 * (low + high)
         if params.frequency(band, middle) < target_hz:
@@ -136,7 +138,11 @@ def release(loop, record, label, after):
     time, v1 = released[0]
     n = loop.plant.n
     band = loop.outputs["band"]
-    error = v1 - lock_voltage(loop.params, band, n * loop.params.f_ref_hz)
+    try:
+        error = v1 - lock_voltage(loop.params, band, n * loop.params.f_ref_hz)
+    except ValueError as reason:
+        record.check(f"{label}: lock voltage of the band", False, str(reason))
+        return
     record.figures[f"{label}_release_mv"] = round(error * 1e3, 1)
     first = [when for when, _ in loop.fb_rises if when > time]
     if first:
