@@ -15,9 +15,9 @@ samples. No latch is inferred (Yosys ``synth`` with ``check -assert`` on the sla
 Sequence
 --------
 
-Two cycles after reset is released, the sequencer enables the bias and regulator, holds the pump, resets the divider for 4
-cycles and presets vc to tap 1, the tap nearest the middle of the control window (0.614 V at
-1.2 V). Writing N at any later time starts a relock with the tile on the reference. A relock is band
+Two cycles after reset is released, the sequencer enables the bias and regulator, holds the pump,
+resets the divider for 4 cycles and presets vc to tap 1, the tap nearest the middle of the control
+window (0.614 V at 1.2 V). Writing N at any later time starts a relock with the tile on the reference. A relock is band
 search, gain calibration and acquire, without the start step.
 
 .. list-table::
@@ -70,16 +70,16 @@ design point of 17 uA × 6.5 kOhm × 1.4 GHz/V over 12, with the table in 1/64 o
 current (12.67 uA into 6.51 kOhm at typ) and a tap span of 0.238 vdd. The pump's reference tracks
 vdd across an rppd matched to R, so Icp R at code 8 is 0.0687 vdd at typ and slow and 0.0694 vdd
 at fast, and one target serves every corner. The search runs over the 16 codes one a cycle during
-the move to the lock voltage, so the closest end code is taken when the product is out of range. Calibration fails only when that
-product is still more than 15% off the target.
+the move to the lock voltage, so the closest end code is taken when the product is out of range.
+Calibration fails only when that product is still more than 15% off the target.
 
 Acquire
 ~~~~~~~
 
 The loop is released with C1 already near the lock voltage and with no phase error, because the
-settling after the release is set by the error left on C1, which decays with R C1 (0.5 to 0.6 us).
-A release from the nearest tap leaves up to half a tap step (48 mV) and took up to 2.1 us at the
-slow-like plant.
+settling after the release is set by the error left on C1, which decays with R C1 (0.4 to 0.6 us
+in the plant cases). A release from the nearest tap leaves up to half a tap step (48 mV), and in
+the logic bench it took 2.10 us to settle at the slow-like plant.
 
 The lock voltage is predicted from the two counts, on a straight line between tap 0 and tap 3.
 Because the taps are evenly spaced, three times the offset of the target count from the tap 0
