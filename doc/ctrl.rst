@@ -17,8 +17,8 @@ Sequence
 
 Two cycles after reset is released, the sequencer enables the bias and regulator, holds the pump,
 resets the divider for 4 cycles and presets vc to tap 1, the tap nearest the middle of the control
-window (0.614 V at 1.2 V). Writing N at any later time starts a relock with the tile on the reference. A relock is band
-search, gain calibration and acquire, without the start step.
+window (0.614 V at 1.2 V). Writing N at any later time starts a relock with the tile on the
+reference. A relock is band search, gain calibration and acquire, without the start step.
 
 .. list-table::
    :header-rows: 1
@@ -269,12 +269,13 @@ runs the RTL in Icarus under cocotb with ``clorail.plant`` as the plant. The pla
 time and gives ``fb`` and ``clk_pre`` from its phase, and the reference is a bench clock that a case
 can stop. The RTL's outputs are applied to the plant at every edge, including ``pfd_rst``,
 ``div_rstb`` and ``en``. The plant's divider gives its first ``fb`` edge N ring cycles after
-``div_rstb`` rises. The case with a stopped divider withholds fb until ``div_rstb`` goes low.
-Each case checks its own results, and a failed check is printed as a miss. The figures are ``failures`` (failed checks, plus cases that did not run to the end), ``cases`` (cases
-that ran to the end) and ``reset_unknowns``, the outputs that a separate reset test finds unknown
-after reset. The plant cases other than the nominal one are written by
-``python3 -m benches.ctrl_tb.plants``. Each plant case carries the pump's currents at its corner,
-typ for the nominal plant and the cases made from it.
+``div_rstb`` rises. The case with a stopped divider withholds fb until ``div_rstb`` goes low. Each
+case checks its own results, and a failed check is printed as a miss. The figures are ``failures``
+(failed checks, plus cases that did not run to the end), ``cases`` (cases that ran to the end) and
+``reset_unknowns``, the outputs that a separate reset test finds unknown after reset. The plant
+cases other than the nominal one are written by ``python3 -m benches.ctrl_tb.plants``. Each plant
+case carries the pump's currents at its corner, typ for the nominal plant and the cases made from
+it.
 
 .. list-table::
    :header-rows: 1
