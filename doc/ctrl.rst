@@ -88,7 +88,10 @@ between that tap and the next one by a first-order sigma-delta whose duty is the
 the span, so C1 settles to the predicted voltage through the ladder's resistance. The
 accumulator starts at half the span and is mirrored after 10 cycles, which makes it end at half
 the span, where the dither ripple on C1 passes through its mean. On the plant cases C1 is within
-4 mV of the lock voltage at the release.
+4 mV of the lock voltage at the release. The straight line holds on the ring's schematic as well.
+At typ a quadratic through each band's tuning points from the vco bench (``signoff sim
+signoff/clorail.toml vco --corner typ``) departs from the line between the end taps by at most
+4.2 mV of vc.
 
 The divider is held in reset through the move, with the PFD. Both are released at the same
 reference edge as the preset and the hold, so the first ``fb`` edge arrives N ring cycles later,
