@@ -69,7 +69,10 @@ is nearest to ``GAIN_TARGET`` times N. ``GAIN_TARGET`` is 457. It puts Icp R Kvc
 design point of 17 uA × 6.5 kOhm × 1.4 GHz/V over 12, with the table in 1/64 of the code-8
 current (12.67 uA into 6.51 kOhm at typ) and a tap span of 0.238 vdd. The pump's reference tracks
 vdd across an rppd matched to R, so Icp R at code 8 is 0.0687 vdd at typ and slow and 0.0694 vdd
-at fast, and one target serves every corner. The search runs over the 16 codes one a cycle during
+at fast, and one target serves every corner. On the schematics of the ring and the pump, the codes
+that put every band and N of the control window on the target are 2 to 10 at typ, 4 to 11 at slow
+and 1 to 9 at fast (``tools/trim_range.py`` on the tuning points of the vco bench and the currents
+of ``benches/blocks/cp_current.sp``). The search runs over the 16 codes one a cycle during
 the move to the lock voltage, so the closest end code is taken when the product is out of range.
 Calibration fails only when that product is still more than 15% off the target.
 
@@ -89,9 +92,9 @@ the span, so C1 settles to the predicted voltage through the ladder's resistance
 accumulator starts at half the span and is mirrored after 10 cycles, which makes it end at half
 the span, where the dither ripple on C1 passes through its mean. On the plant cases C1 is within
 4 mV of the lock voltage at the release. The straight line holds on the ring's schematic as well.
-At typ a quadratic through each band's tuning points from the vco bench (``signoff sim
-signoff/clorail.toml vco --corner typ``) departs from the line between the end taps by at most
-4.2 mV of vc.
+A quadratic through each band's tuning points from the vco bench (``signoff sim
+signoff/clorail.toml vco``) departs from the line between the end taps by at most 4.2, 6.2 and
+4.4 mV of vc at typ, slow and fast.
 
 The divider is held in reset through the move, with the PFD. Both are released at the same
 reference edge as the preset and the hold, so the first ``fb`` edge arrives N ring cycles later,
@@ -378,4 +381,6 @@ pump's currents from its schematic. No transistor run is involved.
 The 12 failures are the cases fast_n6, fast_relock and gain, which miss every check because
 calibration fails with error[1] before the first lock. With the trim table of the pump, code 0
 is 0.461 of code 8. The fast-like plant at N = 6 needs 24.5/64 and the gain plant at N = 12 needs
-26.0/64, so the product at code 0 is 22% and 15.4% off the target.
+26.0/64, so the product at code 0 is 22% and 15.4% off the target. Both plants are steeper than
+the ring's schematic. The fast-like plant gains 7.8 times its frequency per volt at 300 MHz in
+band 7, where the schematic ring at fast gains 5.2, and needs code 1 at its lowest.
