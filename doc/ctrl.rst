@@ -383,4 +383,5 @@ calibration fails with error[1] before the first lock. With the trim table of th
 is 0.461 of code 8. The fast-like plant at N = 6 needs 24.5/64 and the gain plant at N = 12 needs
 26.0/64, so the product at code 0 is 22% and 15.4% off the target. Both plants are steeper than
 the ring's schematic. The fast-like plant gains 7.8 times its frequency per volt at 300 MHz in
-band 7, where the schematic ring at fast gains 5.2, and needs code 1 at its lowest.
+band 7, where the schematic ring at fast gains 5.2. The lowest code that the schematic ring needs
+at fast is code 1.
