@@ -6,6 +6,7 @@ package clorail_ctrl_pkg;
   localparam int START_CYCLES = 48;
   localparam int DIVIDER_RESET_CYCLES = 4;
   localparam int SETTLE_CYCLES = 18;
+  localparam int DITHER_CYCLES = 10;
   localparam int WINDOW_CYCLES = 32;
   localparam int RETURN_CYCLES = 8;
   localparam int TIMER_BITS = 6;
@@ -17,7 +18,7 @@ package clorail_ctrl_pkg;
   localparam int TOTAL_BITS = 2;
   localparam int TARGET_PER_N = WINDOW_CYCLES / PRESCALE;
 
-  // preset taps, evenly spaced, so the lock voltage is placed in sixths of the span
+  // preset taps, evenly spaced, so the lock voltage is placed by linear steps between them
   localparam logic [1:0] LOW_TAP = 2'd0;
   localparam logic [1:0] MIDDLE_TAP = 2'd1;
   localparam logic [1:0] HIGH_TAP = 2'd3;
@@ -27,17 +28,20 @@ package clorail_ctrl_pkg;
   localparam int LOCK_HOLD_WINDOWS = 4;
   localparam int ACQUIRE_WINDOWS = 16;
   localparam int FB_QUIET_CYCLES = 4;
+  localparam int FB_FILL_CYCLES = 4;
 
-  // puts Icp Kvco/N on 17 uA times 1.4 GHz/V over 12, with the trim in 1/64 of the 11 uA
-  // mid-code current and Kvco in clk_pre counts between the end taps (0.238 vdd) in one window
-  localparam int GAIN_TARGET = 528;
+  // puts Icp R Kvco/N on 17 uA times 6.5 kOhm times 1.4 GHz/V over 12, with the trim in 1/64 of
+  // the pump's code-8 current (12.67 uA into 6.51 kOhm at typ) and Kvco in clk_pre counts between
+  // the end taps (0.238 vdd) in one window
+  localparam int GAIN_TARGET = 457;
   localparam int GAIN_TOLERANCE_NUM = 3;
   localparam int GAIN_TOLERANCE_DEN = 20;
 
-  // relative pump current of each trim code, in 1/64 of 11 uA, code 15 first
+  // pump current of each trim code in 1/64 of code 8, code 15 first, from the pump's schematic
+  // at typ; slow and fast differ by half a unit at most
   localparam logic [127:0] TRIM_TABLE_RESET = {
-    8'd93, 8'd89, 8'd85, 8'd81, 8'd76, 8'd72, 8'd68, 8'd64,
-    8'd60, 8'd56, 8'd52, 8'd47, 8'd43, 8'd39, 8'd35, 8'd31
+    8'd94, 8'd89, 8'd85, 8'd81, 8'd77, 8'd73, 8'd68, 8'd64,
+    8'd60, 8'd55, 8'd51, 8'd47, 8'd43, 8'd38, 8'd34, 8'd30
   };
 
   localparam logic [3:0] N_RESET = 4'd12;

@@ -88,15 +88,21 @@ def linear_plant(slope_hz_per_v):
 
 def test_expected_calibration_of_a_linear_band():
     from benches.ctrl_tb.cases import expected_calibration
+    from benches.ctrl_tb.package import constants
 
-    # 2 GHz/V over 0.3 V in a 0.64 us window of clk_pll/4 is 96 counts, so 528 x 12 / 96 = 66 -> code 8 (64)
-    expected = expected_calibration(linear_plant(2e9), 0, 12)
-    assert expected["span"] == pytest.approx(96.0)
+    # a slope whose span between the 0.3 V end taps, times code 8 (64), is the gain target at N = 12
+    package = constants()
+    window = package["WINDOW_CYCLES"] / 50e6
+    span = package["GAIN_TARGET"] * 12 / 64
+    slope = span * package["PRESCALE"] / (0.3 * window)
+    expected = expected_calibration(linear_plant(slope), 0, 12)
+    assert expected["span"] == pytest.approx(span)
     assert expected["trim"] == 8
-    assert expected["off"] == pytest.approx(abs(64 * 96 - 528 * 12) / (528 * 12))
-    # twice the gain needs half the current, code 0 (31) is the nearest
-    assert expected_calibration(linear_plant(4e9), 0, 12)["trim"] == 0
-    assert expected_calibration(linear_plant(1e9), 0, 12)["trim"] == 15
+    assert expected["off"] == pytest.approx(0.0, abs=1e-9)
+    # 2.2 times the gain needs 29 of 64, nearest code 0 (30); 0.45 times needs 142, beyond code 15
+    assert expected_calibration(linear_plant(2.2 * slope), 0, 12)["trim"] == 0
+    assert expected_calibration(linear_plant(0.45 * slope), 0, 12)["trim"] == 15
+    assert expected_calibration(linear_plant(0.45 * slope), 0, 12)["off"] > 0.3
 
 
 def test_brackets_both_ways():
@@ -106,3 +112,23 @@ def test_brackets_both_ways():
     params = linear_plant(1e9)
     assert brackets(params, 0, 12) and not brackets(params, 0, 6)
     assert brackets(params, 7, 6) and not brackets(params, 7, 12)
+
+
+def test_lock_voltage_of_a_linear_band():
+    from benches.ctrl_tb.cases import lock_voltage
+
+    # band 0 is 600 MHz at 0.65 V and rises 1 GHz/V, band 3 is 0.93^3 as fast at 0.65 V
+    params = linear_plant(1e9)
+    assert lock_voltage(params, 0, 600e6) == pytest.approx(0.65, abs=1e-9)
+    assert lock_voltage(params, 0, 650e6) == pytest.approx(0.70, abs=1e-9)
+    assert lock_voltage(params, 0, 550e6) == pytest.approx(0.60, abs=1e-9)
+    assert lock_voltage(params, 3, 600e6) == pytest.approx(0.65 + 600e6 * (1 - 0.93 ** 3) / 1e9, abs=1e-9)
+
+
+def test_lock_voltage_out_of_reach_fails():
+    from benches.ctrl_tb.cases import lock_voltage
+
+    with pytest.raises(ValueError):
+        lock_voltage(linear_plant(1e9), 0, 2e9)
+    with pytest.raises(ValueError):
+        lock_voltage(linear_plant(1e9), 0, -1.0)
