@@ -203,3 +203,21 @@ vc droop read as 81 mV in the loss-of-reference case
    That was the pump's current times R at the vc node before hold took over. The bench judges the
    droop that C1 keeps once hold is on (17 mV) and prints the dip apart.
 
+Acquire from the nearest preset took 2.1 us at the slow-like plant
+   The release left up to 48 mV on C1, which settles with R C1 (0.4 to 0.6 us), at an arbitrary
+   divider phase. During the move the preset now alternates between the two taps around the
+   predicted lock voltage for 20 cycles, and the divider and PFD are held and released with the
+   preset at one reference edge. Acquire takes 0.5 to 1.0 us over every plant case.
+
+First lock window counted short after the divider's release
+   The fb synchroniser was still filling, so a 2% error read as a window difference of 3. The
+   first window opens 4 cycles after the release.
+
+Two plant cases out of reach of the re-centred trim
+   The fast-like plant gained 7.8/V at 300 MHz, half as much again as the fast ring's 5.2/V, and
+   with the pump's measured law its N = 6 start was 22% off at code 0, so calibration failed where
+   the case expects a clamp. The gain plant's N = 12 start was 15.4% off where the case expects a
+   lock. The plants were made with 1.2 and 1.8 times the nominal relative gain (from 1.35 and 2),
+   so the fast-like N = 6 start clamps at code 0 (8.7% off) and the gain plant still fails at
+   N = 6 (19.4% off).
+

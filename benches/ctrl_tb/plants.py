@@ -38,17 +38,17 @@ def plants():
             "slow-like, bands 0.76 times as fast at 1.14 V, passives 10% up, the pump at slow",
         ),
         "plant_fast.toml": (
-            scaled(nominal, 1.30, 1.35, 1.26, PUMP_FAST_A, 5850, 72e-12, 1.35e-12),
-            "fast-like, bands 1.3 times as fast with 1.35 times the relative gain at 1.26 V, passives 10% down, "
-            "the pump at fast",
+            scaled(nominal, 1.30, 1.20, 1.26, PUMP_FAST_A, 5850, 72e-12, 1.35e-12),
+            "fast-like, bands 1.3 times as fast with 1.2 times the relative gain at 1.26 V, passives 10% down, "
+            "the pump at fast, so N = 6 clamps at code 0",
         ),
         "plant_miss.toml": (
             scaled(nominal, 0.5, 1.0, 1.2, nominal.icp_a, 6500, 80e-12, 1.5e-12),
             "bands at half speed, so no band reaches 600 MHz at the highest preset",
         ),
         "plant_gain.toml": (
-            scaled(nominal, 1.0, 2.0, 1.2, nominal.icp_a, 6500, 80e-12, 1.5e-12),
-            "twice the relative gain, so N = 6 needs a trim more than 15% below code 0",
+            scaled(nominal, 1.0, 1.8, 1.2, nominal.icp_a, 6500, 80e-12, 1.5e-12),
+            "1.8 times the relative gain, so N = 6 needs a trim more than 15% below code 0",
         ),
         "plant_topout.toml": (topout, "band 1 flat at 588 MHz above 0.75 V, 2% under 600 MHz"),
     }

@@ -1,4 +1,4 @@
-# made by benches/ctrl_tb/plants.py from plant_nominal.toml: fast-like, bands 1.3 times as fast with 1.35 times the relative gain at 1.26 V, passives 10% down, the pump at fast
+# made by benches/ctrl_tb/plants.py from plant_nominal.toml: fast-like, bands 1.3 times as fast with 1.2 times the relative gain at 1.26 V, passives 10% down, the pump at fast, so N = 6 clamps at code 0
 f_ref_hz = 5e+07
 vdd = 1.26
 prescale = 4
@@ -23,12 +23,12 @@ poles_hz = [8e+07]
 [bands]
 vc_v = [0.45, 0.55, 0.65, 0.75, 0.85]
 f_hz = [
-    [2.3296e+07, 4.27648e+08, 8.32e+08, 1.23635e+09, 1.6407e+09],
-    [2.1541e+07, 3.9518e+08, 7.6882e+08, 1.14228e+09, 1.51592e+09],
-    [1.9903e+07, 3.65112e+08, 7.1032e+08, 1.05553e+09, 1.40074e+09],
-    [1.84275e+07, 3.37311e+08, 6.5637e+08, 9.75254e+08, 1.29431e+09],
-    [1.69455e+07, 3.11786e+08, 6.0645e+08, 9.0129e+08, 1.19595e+09],
-    [1.5678e+07, 2.88054e+08, 5.6043e+08, 8.3263e+08, 1.10501e+09],
-    [1.4456e+07, 2.66123e+08, 5.1779e+08, 7.69457e+08, 1.02112e+09],
-    [1.3325e+07, 2.45862e+08, 4.784e+08, 7.10938e+08, 9.43475e+08],
+    [1.13152e+08, 4.72576e+08, 8.32e+08, 1.19142e+09, 1.55085e+09],
+    [1.04572e+08, 4.36696e+08, 7.6882e+08, 1.10079e+09, 1.43291e+09],
+    [9.6616e+07, 4.03468e+08, 7.1032e+08, 1.01717e+09, 1.32402e+09],
+    [8.931e+07, 3.72762e+08, 6.5637e+08, 9.39822e+08, 1.22343e+09],
+    [8.2446e+07, 3.44526e+08, 6.0645e+08, 8.6853e+08, 1.13045e+09],
+    [7.6206e+07, 3.18318e+08, 5.6043e+08, 8.02386e+08, 1.0445e+09],
+    [7.0382e+07, 2.94086e+08, 5.1779e+08, 7.41494e+08, 9.65198e+08],
+    [6.5e+07, 2.717e+08, 4.784e+08, 6.851e+08, 8.918e+08],
 ]

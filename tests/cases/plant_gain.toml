@@ -1,4 +1,4 @@
-# made by benches/ctrl_tb/plants.py from plant_nominal.toml: twice the relative gain, so N = 6 needs a trim more than 15% below code 0
+# made by benches/ctrl_tb/plants.py from plant_nominal.toml: 1.8 times the relative gain, so N = 6 needs a trim more than 15% below code 0
 f_ref_hz = 5e+07
 vdd = 1.2
 prescale = 4
@@ -23,12 +23,12 @@ poles_hz = [8e+07]
 [bands]
 vc_v = [0.45, 0.55, 0.65, 0.75, 0.85]
 f_hz = [
-    [-2.816e+08, 1.792e+08, 6.4e+08, 1.1008e+09, 1.5616e+09],
-    [-2.602e+08, 1.656e+08, 5.914e+08, 1.017e+09, 1.4428e+09],
-    [-2.404e+08, 1.53e+08, 5.464e+08, 9.398e+08, 1.3332e+09],
-    [-2.221e+08, 1.413e+08, 5.049e+08, 8.683e+08, 1.2319e+09],
-    [-2.053e+08, 1.307e+08, 4.665e+08, 8.025e+08, 1.1383e+09],
-    [-1.897e+08, 1.207e+08, 4.311e+08, 7.413e+08, 1.0517e+09],
-    [-1.753e+08, 1.115e+08, 3.983e+08, 6.851e+08, 9.719e+08],
-    [-1.62e+08, 1.03e+08, 3.68e+08, 6.33e+08, 8.98e+08],
+    [-1.8944e+08, 2.2528e+08, 6.4e+08, 1.05472e+09, 1.46944e+09],
+    [-1.7504e+08, 2.0818e+08, 5.914e+08, 9.7444e+08, 1.35766e+09],
+    [-1.6172e+08, 1.9234e+08, 5.464e+08, 9.0046e+08, 1.25452e+09],
+    [-1.494e+08, 1.7766e+08, 5.049e+08, 8.3196e+08, 1.1592e+09],
+    [-1.3812e+08, 1.6428e+08, 4.665e+08, 7.689e+08, 1.07112e+09],
+    [-1.2762e+08, 1.5174e+08, 4.311e+08, 7.1028e+08, 9.8964e+08],
+    [-1.1794e+08, 1.4018e+08, 3.983e+08, 6.5642e+08, 9.1454e+08],
+    [-1.09e+08, 1.295e+08, 3.68e+08, 6.065e+08, 8.45e+08],
 ]
