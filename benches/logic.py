@@ -190,7 +190,7 @@ def main():
         for check in missed:
             print(f"miss {case}: {check['name']}: {check['value']} (limit {check['limit']})")
     print(f"reset test: unknown outputs after reset: {' '.join(reset['unknown']) or 'none'}")
-    print(f"bench time: {time.time() - began:.0f} s")
+    print(f"bench_s = {time.time() - began:.0f}")
     print(f"failures = {failures}")
     print(f"cases = {finished}")
     print(f"reset_unknowns = {len(reset['unknown'])}")

@@ -2,6 +2,7 @@
 import argparse
 import os
 import sys
+from time import monotonic
 
 import numpy as np
 
@@ -34,6 +35,7 @@ wrdata {name}.txt v(clk_pll) v(vdd)
 
 
 def main():
+    began = monotonic()
     parser = argparse.ArgumentParser()
     parser.add_argument("mode", choices=("cancel", "fallback"))
     parser.add_argument("--corner", help="run outside signoff at this corner")
@@ -84,6 +86,7 @@ def main():
         # a free-running ring integrates frequency into phase: -20 dB/decade beyond the pushing's own slope
         print(f"integration_db_per_dec = {phase_slope - push_slope:.1f}")
     print(f"pushing_mhz_per_v = {worst / 1e6:.2f}")
+    print(f"bench_s = {monotonic() - began:.0f}")
     return 0
 
 

@@ -1,6 +1,7 @@
 """Supply pushing at 600 MHz with cancellation on, short enough for mismatch samples: one supply step and a 4 MHz tone."""
 import argparse
 import sys
+from time import monotonic
 
 import numpy as np
 
@@ -44,6 +45,7 @@ def check_frequency(f_hz, target=TARGET, tolerance=TOLERANCE):
 
 
 def main():
+    began = monotonic()
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", help="run outside signoff at this corner")
     args = parser.parse_args()
@@ -74,6 +76,7 @@ def main():
 
     worst = max(abs(dc), response["pushing_hz_per_v"])
     print(f"pushing_mhz_per_v = {worst / 1e6:.2f}")
+    print(f"bench_s = {monotonic() - began:.0f}")
     return 0
 
 

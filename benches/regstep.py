@@ -1,6 +1,7 @@
 """Step response of the regulator with the real ring, from a small vc step through a source impedance."""
 import argparse
 import sys
+from time import monotonic
 
 import numpy as np
 
@@ -78,6 +79,7 @@ wrdata {name}.txt v(clk_pll) v(vreg) v(vc)
 
 
 def main():
+    began = monotonic()
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", help="run outside signoff at this corner")
     args = parser.parse_args()
@@ -101,6 +103,7 @@ def main():
     print(f"overshoot_up_pct = {up:.2f}")
     print(f"overshoot_down_pct = {down:.2f}")
     print(f"overshoot_pct = {max(up, down):.2f}")
+    print(f"bench_s = {monotonic() - began:.0f}")
     return 0
 
 

@@ -1,6 +1,7 @@
 """Tuning curves of the regulated ring over the 8 bands and the control window."""
 import argparse
 import sys
+from time import monotonic
 
 import numpy as np
 
@@ -67,6 +68,7 @@ def range_figures(table):
 
 
 def main():
+    began = monotonic()
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", help="run outside signoff at this corner")
     args = parser.parse_args()
@@ -97,6 +99,7 @@ def main():
         print(f"kvco{band}_mhz_per_v = {gain / 1e6:.1f}")
     print(f"duty_min_pct = {100 * nearest['duty_min']:.2f}")
     print(f"duty_at_mhz = {nearest['f_hz'] / 1e6:.1f}")
+    print(f"bench_s = {monotonic() - began:.0f}")
     return 0
 
 
