@@ -538,6 +538,14 @@ def main():
 
     # noise
     noise_began = monotonic()
+
+    # the tuning fit can miss 600 MHz by a few percent at slow, so vc is set on the ring itself
+    for _ in range(2):
+        point = noise_bench.gains(setting, band, vc, 1)
+        if abs(point["f_hz"] / TARGET - 1) < 0.005:
+            break
+        vc += (TARGET - point["f_hz"]) / point["kvco_hz_per_v"]
+    print(f"noise_vc = {vc:.4f}")
     sources = noise_bench.measure(setting, band, vc, trim=trim)
     result = noise.jitter(top, sources)
     print("note: every jitter figure is an estimate from simulated sensitivities and device noise, "
