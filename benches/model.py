@@ -554,6 +554,8 @@ def main():
         print(f"jitter_{name}_ps = {share['jitter_ps']:.3f}")
         print(f"jitter_{name}_share_pct = {100 * share['share']:.1f}")
     print(f"jitter_ps = {result['jitter_ps']:.3f}")
+    noise_bench.write(sources, result, top, setting.folder / "phase_noise.txt",
+                      f"benches/model.py at {setting.corner}, schematic netlists with wire loads, the model's loop")
     print(f"noise_s = {monotonic() - noise_began:.0f}")
 
     print(f"params = {params_path}")
