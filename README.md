@@ -10,46 +10,67 @@ clorail is a supply-regulated ring PLL that clocks one tile of a many-tile accel
  bias (constant gm) feeds cp, regamp and lvlbuf
 ```
 
-The leaf cells are xschem schematics in `xschem/`, netlisted by the build. The loop top `spice/clorail_pll.spice` is hand-written SPICE. The control logic, the glitch-free clock mux and the drawn oscillator are not built yet; `signoff/pending` lists them with every other open item.
+The leaf cells are xschem schematics in `xschem/`, netlisted by the build. The loop top `spice/clorail_pll.spice` is hand-written SPICE. The control logic `clorail_ctrl` (`rtl/`, SystemVerilog on the reference clock) starts the loop, searches the band, calibrates the pump trim from two counts, acquires and detects lock and loss of reference; `doc/ctrl.rst` gives its sequence, ports and registers. The phase-domain model (`clorail/model.py` for the loop's transfer, `clorail/plant.py` for the loop in time, `clorail/noise.py` for the jitter) takes its parameters from block runs at each corner. The glitch-free clock mux, the tile top and the drawn oscillator are not built yet, and the logic has not been through the OpenROAD flow; `signoff/pending` lists them with every other open item.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/clorail.toml` in CI on a clean clone, and from the schematic netlists with estimated wire loads: no block is drawn yet, and nothing here is from an extracted layout or from the model. The bench that made each figure is named in the first column. The run's verdict is SIGNOFF OPEN: every row that fails is one whose bench or part is not built yet, each listed in `signoff/pending`.
+Every figure below comes from one `signoff run signoff/clorail.toml` in CI on a clean clone (`bash .ci/run`, commit c4ea98c, 8 cores). Nothing is drawn yet, so every transistor figure is from the schematic netlists with estimated wire loads and none is from an extracted layout. The rows marked model come from the phase-domain model, whose parameters the model bench measured on the same schematic netlists at the same corner; jitter is an estimate from simulated sensitivities and device noise. The bench that made each figure is named in the first column. The run's verdict was SIGNOFF OPEN: every row that failed is one whose bench or part is not built yet, each listed in `signoff/pending`.
 
-| Row (bench) | Limit | typ | slow | fast |
+| Row (bench, source) | Limit | typ | slow | fast |
 |---|---|---|---|---|
-| range_low, MHz (vco) | at most 300 | 194.8 | 147.4 | 283.5 |
-| range_high, MHz (vco) | at least 600 | 991.1 | 732.7 | 1358.2 |
-| band_overlap, % (vco) | at least 3 | 76.1 | 66.6 | 75.3 |
-| pushing_cancel, MHz/V, DC to 4 MHz at 600 MHz (psr_cancel) | at most 40 | 9.7 | 39.0 | 11.1 |
-| pushing_fallback, MHz/V (psr_fallback) | at most 120 | 26.5 | 48.2 | 20.5 |
-| lock_typ and lock, largest phase error over the last 50 reference cycles, ps (loop) | at most 100 | 34.7 | 49.1 | 24.0 |
-| lock_start, phase error at the first reference edge, ps (loop) | at least 1000 | 4021 | 3011 | 2527 |
-| power at 600 MHz, mW (loop) | at most 14 | 3.95 | | |
-| clk_duty, shorter pulse of clk_pll near 600 MHz, % (vco, the project's own row) | at least 45 | 49.2 | 49.6 | 47.1 |
+| range_low, MHz (vco, schematic) | at most 300 | 189.2 | 141.2 | 279.2 |
+| range_high, MHz (vco, schematic) | at least 600 | 989.7 | 716.3 | 1364.0 |
+| band_overlap, % (vco, schematic) | at least 3 | 80.7 | 69.7 | 78.2 |
+| pushing_cancel, MHz/V, DC to 4 MHz at 600 MHz (psr_cancel, schematic) | at most 40 | 6.09 | 22.05 | 3.55 |
+| pushing_fallback, MHz/V (psr_fallback, schematic) | at most 120 | 25.79 | 42.72 | 16.79 |
+| pushing_cancel_mismatch, MHz/V, worst of ten samples (psr_mismatch, schematic) | at most 40 | 6.72 | 22.16 | |
+| lock_typ and lock, largest phase error over the last 50 reference cycles, ps (loop, schematic) | at most 100 | 21.8 | 33.4 | 26.3 |
+| lock_start, phase error at the first reference edge, ps (loop, schematic) | at least 1000 | 2477 | 3631 | 3435 |
+| power at 600 MHz, mW (loop, schematic) | at most 14 | 4.24 | | |
+| model_match, largest difference of the phase-step responses, % of the step (loop, model against schematic) | at most 20 | 9.89 | 6.72 | 3.03 |
+| jitter, 10 kHz to 25 MHz at 600 MHz, ps rms (model, estimate) | at most 14 | | 8.03 | |
+| bandwidth_low, MHz (model) | at least 2.5 | 3.17 | 3.32 | 2.76 |
+| bandwidth_high, MHz (model) | at most 5 | 3.40 | 3.99 | 3.34 |
+| peaking, dB (model) | at most 2 | 1.06 | 0.88 | 1.33 |
+| relock 300 to 600 MHz to 0.1%, us (model with the RTL) | at most 10 | 6.22 | 5.50 | 6.34 |
+| supply_tone_jitter, ps peak-to-peak, stretch (model) | at most 100 | 1.45 | 2.96 | 1.10 |
+| logic_bench, failed checks; logic_cases; logic_reset, unknown outputs (logic, RTL in Icarus with the model as plant) | 0; at least 6; 0 | 0; 17; 0 | | |
+| clk_duty, shorter pulse of clk_pll near 600 MHz, % (vco, schematic, the project's own row) | at least 45 | 49.2 | 49.6 | 47.2 |
+| regulator_step, overshoot of vreg on a 20 mV vc step, % (regstep, schematic, the project's own row) | at most 10 | 5.50 | 3.98 | 8.08 |
 
-The vco bench judges range and overlap between the lowest and highest preset that the filter's ladder gives at each corner, clipped to the control window of 0.55 to 0.75 V (the ladder gives 0.519 to 0.804 V at typ, 0.496 to 0.756 V at slow and 0.545 to 0.854 V at fast). The loop runs at N = 12 with every block as transistors, from vc set near its lock value and a reference edge about 2.5 ns after the divider's first edge. It chose band 1, 0 and 4 and trim codes 2, 4 and 3 at typ, slow and fast, and ran 110 reference cycles. The pushing benches read frequency and phase from edge times of clk_pll under a 10 mV supply tone at 1, 2 and 4 MHz behind 0.5 ohm and 1 nH, and from two supplies 40 mV apart at DC. The phase transfer falls 19.8 to 22.5 dB per decade faster than the pushing itself at every corner and in both modes, the integration of a free-running ring. At slow the cancel-mode figure is set by the regulator's DC rejection (-38.7 MHz/V, the same with the feedforward off), so its margin is 1 MHz/V.
+The vco bench judges range and overlap between the lowest and highest preset that the filter's ladder gives at each corner, clipped to the control window of 0.55 to 0.75 V. The pushing benches read frequency and phase from edge times of clk_pll under a 10 mV supply tone at 1, 2 and 4 MHz behind 0.5 ohm and 1 nH, and from two supplies 40 mV apart at DC. The DC term is now 4.4, 7.1 and 3.4 MHz/V at typ, slow and fast in both modes, and the slow corner's cancel-mode figure is set by the 4 MHz tone. The mismatch bench takes ten fixed-seed samples at typ and slow, each from a band and vc set for 600 MHz, one supply step and a short 4 MHz tone.
+
+The loop runs at N = 12 with every block as transistors, from vc set near its lock value and a reference edge about 2.5 ns after the divider's first edge, for 110 reference cycles. It chose band 1, 0 and 4 and trim codes 5, 11 and 4 at typ, slow and fast from the pump current it measures at each code. The model then runs the same start with the Kvco, Icp and regulator poles that the loop bench measured (2269, 1822 and 2156 MHz/V), and the two phase-error traces are compared.
+
+The model bench measures at its own corner Kvco and f0 in every band, Icp at every trim code, the filter, the PFD's reset pulse and the regulator's poles (97.6, 91.8 and 124.7 MHz), and writes the plant's parameters. The bandwidth and peaking rows are read from G/(1+G) for N = 6 to 12, each in the band and trim that the RTL's cold start picks on that plant. The relock row runs the RTL with the plant from 300 to 600 MHz. At slow the jitter estimate is shared by the filter resistor (6.0 ps, 56%), the regulator (4.6 ps, 33%), the ring (2.0 ps) and the pump (1.8 ps). The phase detector's, divider's and level buffer's own jitter is not in the estimate (listed in `signoff/pending`).
+
+The whole check (`make check`) took 3383 s (56 minutes) on 8 cores, over the 45 minutes that bound it and the 30 that it aims at (listed in `signoff/pending`). The spec checks took 2802 s of it and the two planted faults 562 s; the faults rerun the logic bench and the model bench at every corner, and both were caught. In that run the loop bench started last, after about 20 minutes, and took 1422, 1270 and 1503 s at typ, slow and fast. The benches now start longest first, which has not yet been timed in a whole run. The times of the other benches were: vco 620, 483 and 832 s; psr_cancel 853, 697 and 891 s; psr_fallback 854, 720 and 960 s; model 557, 521 and 650 s; regstep 97, 87 and 90 s; psr_mismatch 132 to 184 s a sample; logic 74 s.
 
 ![tuning curves](doc/plots/tuning.png)
 
 ![lock transient](doc/plots/lock.png)
 
-The plots are made by `tools/plots.py` (`make plots`) from the same run's bench folders.
+![model against transistors](doc/plots/model_step.png)
+
+![phase noise by source](doc/plots/phase_noise.png)
+
+The tuning curves and the lock transient are made by `tools/plots.py` (`make plots`), and the model's phase step by `tools/model_plots.py`, from the same run's bench folders. The phase noise by source at the slow corner is made by `tools/plot_noise.py` from the model bench's noise runs, and its caption names the run.
 
 ## Blocks
 
 | Cell | What it is |
 |---|---|
 | clorail_bias | constant-gm reference in rppd with a start-up injector, three 10 uA outputs |
-| clorail_pfd | tristate phase detector of kit flip-flops with a two-inverter reset delay (reset pulse 0.39 ns at typ) |
-| clorail_cp | current-steering pump, 17 uA at trim code 8, 0.5 to 1.43 times over 16 codes; its reference is vdd/4 across rppd units matched to the filter resistor, so Icp times R tracks vdd alone |
+| clorail_pfd | tristate phase detector of kit flip-flops with a two-inverter reset delay (reset pulse 0.45 ns at typ with its real loads) |
+| clorail_cp | current-steering pump, 12.7 uA at trim code 8 and 0.46 to 1.46 of it over 16 codes; its reference is vdd/4 across rppd units matched to the filter resistor, so Icp times R tracks vdd alone |
 | clorail_lf | R 6.5 kOhm (rppd), C1 80 pF and C2 1.5 pF (cap_cmim), and a preset ladder at 0.432 to 0.670 of vdd that drives C1 and vc through about 1.2 kOhm while a preset is on |
-| clorail_regamp | NMOS-input error amplifier with vreg = vc/0.75 from a 7.9 kOhm rppd divider, and the feedforward path: a 0.75 pF cap_cmim from a node that ff_en drives to vdd into the divider's lower tap |
+| clorail_regamp | folded-cascode error amplifier with NMOS inputs, vreg = vc/0.75 from an rppd divider, a triode PMOS lag resistor biased from ib and a 1.5 pF lead capacitor, and the feedforward path: a 0.75 pF cap_cmim from a node that ff_en drives to vdd into the divider's lower tap |
 | clorail_osc | 320 um PMOS pass device, 203 pF of vreg decoupling, three-stage ring at 0.26 um length with a binary 3-bit band bank of cap_cmim on every ring node, complementary osc and oscb taps |
 | clorail_lvlbuf | AC-coupled self-biased inverters on osc and oscb, cross-coupled alignment stages, full-rail clk_pll |
 | clorail_div | 4-bit LFSR counter of kit cells with parallel load, N = 6 to 12, fb from its own flip-flop |
+| clorail_ctrl | SystemVerilog controller: start-up, band search, gain calibration, acquire from a preset dithered to the predicted lock voltage, lock detection on a running count difference, a loss-of-reference detector on fb that holds the pump, and a register block |
 
-The ring's gain came out at about 3.6 times its frequency per volt of vc (2.2 GHz/V at 600 MHz at typ), above the 2.3 that the plan assumed. The loop bench therefore sets the pump trim from the gain it measures, as gain calibration will: codes 2 to 4 (0.61 to 0.74 of nominal) at the three corners.
+The ring gains about 3.6 times its frequency per volt of vc (2.2 GHz/V at 600 MHz at typ), so Kvco/N is set by that relative gain alone and not by N. Gain calibration counts the prescaled ring at the lowest and highest preset and picks the trim whose current puts Icp R Kvco/N on the plan's product. The pump is centred so that every band and N at every corner needs codes 1 to 12 (`tools/trim_range.py` on the vco and pump runs), with room for the drawn ring's gain. Calibration clamps at the end codes and fails only when the clamped product is more than 15% off.
 
 ## Use
 
@@ -64,8 +85,11 @@ Set up and run the closed loop at one corner, or one of the block benches:
     make netlist && make loop CORNER=typ
     make vco CORNER=slow
     make psr MODE=fallback CORNER=typ TONES="1 4"
+    make model CORNER=slow
+    make logic
+    make crossings
 
-`python3 -m clorail.run benches/blocks/NAME.sp --corner typ` runs a block's own deck outside sign-off, and `python3 -m clorail.loopgain` gives the closed-loop bandwidth, peaking and phase margin of the phase-domain loop for a given Kvco, Icp and filter.
+`make logic` runs the logic's cocotb bench on Icarus, and `make crossings` runs each block's shortest deck at the crossings of process, supply, temperature and passives that the specification's ranges allow (recorded in `doc/crossings.rst`). `python3 -m clorail.run benches/blocks/NAME.sp --corner typ` runs a block's own deck outside sign-off, and `python3 -m clorail.loopgain` gives the closed-loop bandwidth, peaking and phase margin of the phase-domain loop for a given Kvco, Icp and filter.
 
 ## Files
 
@@ -74,8 +98,10 @@ Set up and run the closed loop at one corner, or one of the block benches:
 | `xschem/` | leaf cells, one a file |
 | `spice/clorail_pll.spice` | the loop top |
 | `spice/behavioural/` | stand-ins with the leaf cells' ports, used to close the loop before the transistor cells (never part of the IP) |
-| `benches/` | sign-off benches (`loop`, `vco`, `psr`) and the blocks' own decks in `benches/blocks/` |
-| `clorail/` | edge-time measurement, ngspice runs, the loop's open-loop gain |
-| `tests/` | tests of the measurement code; `tests/cases/` holds their inputs |
+| `rtl/` | the control logic and its package |
+| `benches/` | sign-off benches (`vco`, `psr`, `psr_mismatch`, `regstep`, `model`, `loop`, `logic`), the noise runs, the logic's cocotb bench in `benches/ctrl_tb/` and the blocks' own decks in `benches/blocks/` |
+| `clorail/` | edge-time measurement, ngspice runs, the model, the plant and the jitter estimate |
+| `tests/` | tests of the measurement and model code; `tests/cases/` holds their inputs and the logic bench's plants, `tests/faults/` the planted faults |
+| `tools/` | netlisting, plots, the trim range analysis and the crossings |
 | `signoff/` | the configuration, the specification's limits and the pending list |
-| `doc/` | design review, failure notes, plots |
+| `doc/` | design review, failure notes, control logic reference, crossings, plots |
