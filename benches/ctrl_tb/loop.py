@@ -33,6 +33,12 @@ IDLE_PS = 20_000
 VC_SAMPLE_S = 10e-9
 
 
+def hold_in_reset(dut):
+    """Reset asserted, clocks low and the register bus idle."""
+    for name in ("rstb", "clk_ref", "fb", "clk_pre", "wr_en", "addr", "wdata"):
+        getattr(dut, name).value = 0
+
+
 def unknown(value):
     return any(bit in "xXzZuUwW-" for bit in str(value))
 
@@ -68,13 +74,7 @@ class Loop:
 
     async def reset(self, length_s=100e-9):
         dut = self.dut
-        dut.rstb.value = 0
-        dut.clk_ref.value = 0
-        dut.fb.value = 0
-        dut.clk_pre.value = 0
-        dut.wr_en.value = 0
-        dut.addr.value = 0
-        dut.wdata.value = 0
+        hold_in_reset(dut)
         await self.run_until(length_s)
         dut.rstb.value = 1
         self.reset_released = self.time

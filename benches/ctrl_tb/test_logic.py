@@ -5,7 +5,7 @@ from pathlib import Path
 import cocotb
 
 from benches.ctrl_tb.cases import CASES
-from benches.ctrl_tb.loop import OUTPUTS, unknown
+from benches.ctrl_tb.loop import OUTPUTS, hold_in_reset, unknown
 from clorail.plant import load_params
 from cocotb.triggers import Timer
 
@@ -37,13 +37,7 @@ def unknown_outputs(dut):
 @cocotb.test()
 async def reset_test(dut):
     """Every output known after reset, with and without fb and clk_pre running."""
-    dut.rstb.value = 0
-    dut.clk_ref.value = 0
-    dut.fb.value = 0
-    dut.clk_pre.value = 0
-    dut.wr_en.value = 0
-    dut.addr.value = 0
-    dut.wdata.value = 0
+    hold_in_reset(dut)
     await Timer(1, unit="ns")
     seen = set(unknown_outputs(dut))
     await clock(dut.clk_ref, 10_000, 3)
