@@ -54,7 +54,7 @@ The whole check (`make check`) took 3383 s (56 minutes) on 8 cores, over the 45 
 
 ![phase noise by source](doc/plots/phase_noise.png)
 
-The tuning curves and the lock transient are made by `tools/plots.py` (`make plots`), and the model's phase step by `tools/model_plots.py`, from the same run's bench folders. The phase noise by source at the slow corner is made by `tools/plot_noise.py` from the model bench's noise runs, and its caption names the run.
+The tuning curves and the lock transient are made by `tools/plots.py` (`make plots`), and the model's phase step by `tools/model_plots.py`, from the same run's bench folders. The phase noise by source at the slow corner is made by `tools/plot_noise.py` from the file that the model bench writes. That file is from `signoff sim signoff/clorail.toml model --corner slow` at commit 2b83346, whose jitter (8.03 ps) is the CI run's, and the plot's caption names it.
 
 ## Blocks
 
