@@ -137,9 +137,10 @@ Findings of the review after the first loop
        preset at typ slips about 14 cycles, so a running total that starts at the release never
        declares lock.
      - fatal
-     - After calibration the logic settles at the preset nearest the lock voltage it predicts from
-       its two counts, holds the divider through the move and releases the divider, the PFD and the
-       pump together at a reference edge. The running total is cleared once a window shows no
+     - After calibration the logic alternates the preset between the two taps around the lock
+       voltage it predicts from its two counts, so that vc and C1 average to it, holds the divider
+       through the move and releases the divider, the PFD and the pump together at a reference
+       edge. The running total is cleared once a window shows no
        difference, and lock is judged from then on.
      - Logic bench cases ``release_low`` and ``release_high`` (forced releases from each end
        preset), the acquire time of every cold start and relock case, and row relock (model bench).
