@@ -44,7 +44,7 @@ The loop runs at N = 12 with every block as transistors, from vc set near its lo
 
 The model bench measures at its own corner Kvco and f0 in every band, Icp at every trim code, the filter, the PFD's reset pulse and the regulator's poles (97.6, 91.8 and 124.7 MHz), and writes the plant's parameters. The bandwidth and peaking rows are read from G/(1+G) for N = 6 to 12, each in the band and trim that the RTL's cold start picks on that plant. The relock row runs the RTL with the plant from 300 to 600 MHz. At slow the jitter estimate is shared by the filter resistor (6.0 ps, 56%), the regulator (4.6 ps, 33%), the ring (2.0 ps) and the pump (1.8 ps). The phase detector's, divider's and level buffer's own jitter is not in the estimate (listed in `signoff/pending`).
 
-The whole check (`make check`) took 3383 s (56 minutes) on 8 cores, over the 45 minutes that bound it and the 30 that it aims at (listed in `signoff/pending`). The spec checks took 2802 s of it and the two planted faults 562 s; the faults rerun the logic bench and the model bench at every corner, and both were caught. signoff starts the benches in the order of the rows they serve, so the loop bench started after about 20 minutes, and it took 1422, 1270 and 1503 s at typ, slow and fast. The times of the other benches were: vco 620, 483 and 832 s; psr_cancel 853, 697 and 891 s; psr_fallback 854, 720 and 960 s; model 557, 521 and 650 s; regstep 97, 87 and 90 s; psr_mismatch 132 to 184 s a sample; logic 74 s.
+The whole check (`make check`) took 3383 s (56 minutes) on 8 cores, over the 45 minutes that bound it and the 30 that it aims at (listed in `signoff/pending`). The spec checks took 2802 s of it and the two planted faults 562 s; the faults rerun the logic bench and the model bench at every corner, and both were caught. signoff started the vco, pushing and mismatch benches first and the loop bench after about 20 minutes, whatever their order in the configuration (seen in two runs), and the loop bench took 1422, 1270 and 1503 s at typ, slow and fast. The times of the other benches were: vco 620, 483 and 832 s; psr_cancel 853, 697 and 891 s; psr_fallback 854, 720 and 960 s; model 557, 521 and 650 s; regstep 97, 87 and 90 s; psr_mismatch 132 to 184 s a sample; logic 74 s.
 
 ![tuning curves](doc/plots/tuning.png)
 
