@@ -180,6 +180,11 @@ Supply-step check read 126 MHz/V
    A DC check after a single start-up read the regulator's start-up tail, then 14 MHz/V, against
    8.5 from the ``.ac``. The check now makes two runs with the same start-up, which agree within 3%.
 
+Noise runs at slow read 612 MHz instead of 600 MHz
+   The model bench took the noise runs' vc from its tuning fit, which missed 600 MHz by 2% at
+   slow, and the jitter estimate refuses sources measured more than 2% from the loop's frequency.
+   The bench now sets that vc on the ring itself, from two tuning points either side of it.
+
 Impulse-sensitivity kicks bunched at thirds of the cycle
    A spacing of 9.618 cycles with a 0.3% period error stepped the phase by nearly 2/3 a kick. The
    kicks now move by 1/40 of a cycle at each step (8.025 cycles apart), so a period error only
