@@ -2,6 +2,7 @@
 import argparse
 import json
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from time import monotonic
 
 import numpy as np
@@ -189,18 +190,24 @@ def main():
         start = json.loads(start_path.read_text())
         band, vc, gain, trim, leak = (start[key] for key in ("band", "vc", "gain", "trim", "leak"))
         icp = np.array(start["icp"])
+        params_path, filt, poles = plant_params(setting, band, vc, gain, icp, leak, stand_ins)
     else:
-        band, vc, gain = ring.search_band(setting, TARGET)
+        # the band is the corner's table entry (band search's result on this netlist); vc and the gain
+        # come from the search's own two tuning runs in that band
+        band, vc, gain = ring.tune_in_bands(setting, TARGET, [ring.operating_point(setting.corner)[0]])
         icp, leak = blocks.measure_pump(setting, vc)
         trim = trim_for(gain, icp)
         start_path.write_text(json.dumps({"band": band, "vc": vc, "gain": gain, "trim": trim, "leak": leak,
                                           "icp": list(icp)}))
         ref_start = first_feedback_edge(setting, band, vc) + START_OFFSET
-        spice.run(loop_deck(setting, band, trim, vc, ref_start), setting.folder, "loop")
+        # the model's block runs need nothing from the loop run, so they run beside it
+        with ThreadPoolExecutor(1) as pool:
+            lock_run = pool.submit(spice.run, loop_deck(setting, band, trim, vc, ref_start), setting.folder, "loop")
+            params_path, filt, poles = plant_params(setting, band, vc, gain, icp, leak, stand_ins)
+            lock_run.result()
     result = measure(setting, setting.folder / "loop.txt")
     trace = result.pop("trace")
     np.savetxt(setting.folder / "lock.txt", trace, header="t_ref_s error_s vc_v")
-    params_path, filt, poles = plant_params(setting, band, vc, gain, icp, leak, stand_ins)
 
     print(f"band = {band}")
     print(f"trim = {trim}")

@@ -16,6 +16,9 @@ PRESCALE = 4
 RATIOS = range(6, 13)
 TARGET = 600e6
 VC_POINTS = (0.50, 0.60, 0.70, 0.80)
+# the jitter row is judged at slow, where the ring's noise is greatest; the noise runs take about 3.5
+# minutes of the bench, so the other corners skip them
+NOISE_CORNERS = ("slow",)
 FIRST_SETTLE = 90e-9
 START_LEVEL = 0.75
 START_TIME = 25e-9
@@ -113,15 +116,15 @@ def band_runs(setting, bands, name):
     return {band: window_figures(setting, setting.folder / f"{name}_{band}.txt", spans) for band in bands}
 
 
-def measure_bands(setting, bands=range(8), jobs=2):
-    """Frequency, vreg and pass current of each band at each vc point, in two decks run jobs at a time."""
+def measure_bands(setting, bands=range(8), jobs=4):
+    """Frequency, vreg and pass current of each band at each vc point, in one deck a job, run at once."""
     bands = list(bands)
-    halves = [bands[: (len(bands) + 1) // 2], bands[(len(bands) + 1) // 2:]]
+    groups = [bands[index::jobs] for index in range(jobs)]
     with ThreadPoolExecutor(jobs) as pool:
-        jobs = [pool.submit(band_runs, setting, half, f"bands{index}") for index, half in enumerate(halves) if half]
+        runs = [pool.submit(band_runs, setting, group, f"bands{index}") for index, group in enumerate(groups) if group]
         table = {}
-        for job in jobs:
-            table.update(job.result())
+        for run in runs:
+            table.update(run.result())
     return table
 
 
@@ -441,10 +444,24 @@ def lock_point(tuning, target):
     return best[1], best[2]
 
 
+def measure_noise(setting, band, vc, trim):
+    """Noise sources at 600 MHz in the band and trim of N = 12, with vc set on the ring itself.
+
+    The tuning fit can miss 600 MHz by a few percent at slow, hence the two gain runs."""
+    began = monotonic()
+    for _ in range(2):
+        point = noise_bench.gains(setting, band, vc, 1)
+        if abs(point["f_hz"] / TARGET - 1) < 0.005:
+            break
+        vc += (TARGET - point["f_hz"]) / point["kvco_hz_per_v"]
+    return vc, noise_bench.measure(setting, band, vc, trim=trim), monotonic() - began
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", help="run outside signoff at this corner")
-    parser.add_argument("--jobs", type=int, choices=(1, 2), default=2, help="ngspice runs at once")
+    parser.add_argument("--noise", action="store_true", help="make the noise runs at any corner")
+    parser.add_argument("--jobs", type=int, choices=(1, 2, 4), default=4, help="ngspice runs at once for the bands")
     args = parser.parse_args()
     began = monotonic()
     setting = spice.Setting(args.corner, spice.ROOT / "build" / "runs" / f"model-{args.corner}" if args.corner else None)
@@ -514,49 +531,50 @@ def main():
     top = loops[PLAN_RATIO]
     band, trim = chosen[PLAN_RATIO]
     vc = tuning.control(band, TARGET)
-    supply = measure_regulator(setting, bands[band], vc, name="regulator_top")
-    kpsr = supply["vreg_gain"] * supply["from_supply"]
-    print(f"top_band = {band}")
-    print(f"top_vc = {vc:.4f}")
-    print(f"kpsr_dc_mhz_per_v = {abs(kpsr[0]) / 1e6:.2f}")
-    for tone in (1e6, 2e6, 4e6):
-        print(f"kpsr_{tone / 1e6:.0f}mhz_mhz_per_v = {np.interp(tone, supply['f'], np.abs(kpsr)) / 1e6:.2f}")
-    print(f"kpsr_worst_to_4mhz_mhz_per_v = {np.abs(kpsr[supply['f'] <= 4e6]).max() / 1e6:.2f}")
-    print(f"dc_pushing_check_mhz_per_v = {abs(supply_check(setting, band, vc)) / 1e6:.2f}")
+    noisy = args.noise or setting.corner in NOISE_CORNERS
+    with ThreadPoolExecutor(1) as pool:
+        # the noise runs need only the band, vc and trim, so they run beside the rest
+        noise_run = pool.submit(measure_noise, setting, band, vc, trim) if noisy else None
 
-    # supply tone
-    kpsr_tones = np.interp(TONES, supply["f"], kpsr.real) + 1j * np.interp(TONES, supply["f"], kpsr.imag)
-    jitter = model.tone_jitter(top, kpsr_tones, TONES, TONE_V, TARGET)
-    print(f"dj_at_mhz = {TONES[np.argmax(jitter)] / 1e6:.2f}")
-    print(f"dj_pp_ps = {jitter.max() * 1e12:.3f}")
+        supply = measure_regulator(setting, bands[band], vc, name="regulator_top")
+        kpsr = supply["vreg_gain"] * supply["from_supply"]
+        print(f"top_band = {band}")
+        print(f"top_vc = {vc:.4f}")
+        print(f"kpsr_dc_mhz_per_v = {abs(kpsr[0]) / 1e6:.2f}")
+        for tone in (1e6, 2e6, 4e6):
+            print(f"kpsr_{tone / 1e6:.0f}mhz_mhz_per_v = {np.interp(tone, supply['f'], np.abs(kpsr)) / 1e6:.2f}")
+        print(f"kpsr_worst_to_4mhz_mhz_per_v = {np.abs(kpsr[supply['f'] <= 4e6]).max() / 1e6:.2f}")
+        print(f"dc_pushing_check_mhz_per_v = {abs(supply_check(setting, band, vc)) / 1e6:.2f}")
 
-    # relock
-    result = logic.relock(params_path, setting.folder / "logic")
-    print(f"relock_band = {result['band']}")
-    print(f"relock_trim = {result['trim']}")
-    print(f"relock_us = {result['relock_us']:.3f}")
+        # supply tone
+        kpsr_tones = np.interp(TONES, supply["f"], kpsr.real) + 1j * np.interp(TONES, supply["f"], kpsr.imag)
+        jitter = model.tone_jitter(top, kpsr_tones, TONES, TONE_V, TARGET)
+        print(f"dj_at_mhz = {TONES[np.argmax(jitter)] / 1e6:.2f}")
+        print(f"dj_pp_ps = {jitter.max() * 1e12:.3f}")
 
-    # noise
-    noise_began = monotonic()
+        # relock
+        result = logic.relock(params_path, setting.folder / "logic")
+        print(f"relock_band = {result['band']}")
+        print(f"relock_trim = {result['trim']}")
+        print(f"relock_us = {result['relock_us']:.3f}")
 
-    # the tuning fit can miss 600 MHz by a few percent at slow, so vc is set on the ring itself
-    for _ in range(2):
-        point = noise_bench.gains(setting, band, vc, 1)
-        if abs(point["f_hz"] / TARGET - 1) < 0.005:
-            break
-        vc += (TARGET - point["f_hz"]) / point["kvco_hz_per_v"]
-    print(f"noise_vc = {vc:.4f}")
-    sources = noise_bench.measure(setting, band, vc, trim=trim)
-    result = noise.jitter(top, sources)
-    print("note: every jitter figure is an estimate from simulated sensitivities and device noise, "
-          "through the model's loop")
-    for name, share in result["sources"].items():
-        print(f"jitter_{name}_ps = {share['jitter_ps']:.3f}")
-        print(f"jitter_{name}_share_pct = {100 * share['share']:.1f}")
-    print(f"jitter_ps = {result['jitter_ps']:.3f}")
-    noise_bench.write(sources, result, top, setting.folder / "phase_noise.txt",
-                      f"benches/model.py at {setting.corner}, schematic netlists with wire loads, the model's loop")
-    print(f"noise_s = {monotonic() - noise_began:.0f}")
+        # noise
+        if noise_run is None:
+            print(f"note: the noise runs are made at {', '.join(NOISE_CORNERS)} only, where the specification states "
+                  f"jitter; at {setting.corner} jitter_ps is not estimated (--noise runs them here)")
+        else:
+            noise_vc, sources, seconds = noise_run.result()
+            result = noise.jitter(top, sources)
+            print(f"noise_vc = {noise_vc:.4f}")
+            print("note: every jitter figure is an estimate from simulated sensitivities and device noise, "
+                  "through the model's loop")
+            for name, share in result["sources"].items():
+                print(f"jitter_{name}_ps = {share['jitter_ps']:.3f}")
+                print(f"jitter_{name}_share_pct = {100 * share['share']:.1f}")
+            print(f"jitter_ps = {result['jitter_ps']:.3f}")
+            noise_bench.write(sources, result, top, setting.folder / "phase_noise.txt",
+                              f"benches/model.py at {setting.corner}, schematic netlists with wire loads, the model's loop")
+            print(f"noise_s = {seconds:.0f}")
 
     print(f"params = {params_path}")
     print(f"ngspice_s = {sum(RUN_SECONDS):.0f} (block runs of this file; the noise runs are in noise_s)")

@@ -9,11 +9,20 @@ import numpy as np
 from clorail import edges, ring, spice
 
 TARGET = 600e6
-TONES_MHZ = (1.0, 2.0, 4.0)
+# the pushing rises with the tone at every corner (1, 2 and 4 MHz were run at first, with 1 MHz
+# lowest everywhere); 1 MHz took a third of the bench, so DC, 2 and 4 MHz span the band
+TONES_MHZ = (2.0, 4.0)
 TONE_V = 0.01
 DC_STEP = 0.02
 SETTLE = 100e-9
 TONE_PERIODS = 2
+TOLERANCE = 0.02
+
+
+def check_frequency(f_hz, target=TARGET, tolerance=TOLERANCE):
+    if not abs(f_hz - target) <= tolerance * target:
+        raise edges.MeasurementError(
+            f"ring at {f_hz / 1e6:.1f} MHz, more than {100 * tolerance:.0f}% from {target / 1e6:.0f} MHz")
 
 
 def tone_run(setting, mode, band, vc, supply, stop, name):
@@ -46,7 +55,8 @@ def main():
     ff_en = int(args.mode == "cancel")
     level = setting.vdd / 2
 
-    band, vc, gain = ring.search_band(setting, TARGET, ff_en)
+    # the band and vc of the corner's table, checked by the frequency the DC runs give
+    band, vc = ring.operating_point(setting.corner)
 
     # DC pushing from two supplies
     frequencies = []
@@ -56,9 +66,11 @@ def main():
         frequencies.append((ring.average(time, vdd), edges.mean_frequency(edges.crossings(time, clock, level))))
     (v_low, f_low), (v_high, f_high) = frequencies
     dc = edges.dc_pushing(f_low, f_high, v_low, v_high)
+    f0 = 0.5 * (f_low + f_high)
     print(f"band = {band}")
     print(f"vc = {vc:.4f}")
-    print(f"f0_mhz = {0.5 * (f_low + f_high) / 1e6:.2f}")
+    print(f"f0_mhz = {f0 / 1e6:.2f}")
+    check_frequency(f0)
     print(f"dc_mhz_per_v = {dc / 1e6:.2f}")
 
     # tones

@@ -39,9 +39,8 @@ def step_pushing(time, clock, vdd, level, step_at=STEP_AT, settle=STEP_SETTLE):
 
 
 def check_frequency(f_hz, target=TARGET, tolerance=TOLERANCE):
-    if not abs(f_hz - target) <= tolerance * target:
-        raise edges.MeasurementError(
-            f"ring at {f_hz / 1e6:.1f} MHz, more than {100 * tolerance:.0f}% from {target / 1e6:.0f} MHz")
+    """A mismatch sample may move the ring by more than the table's run, so 10% is allowed here."""
+    psr.check_frequency(f_hz, target, tolerance)
 
 
 def main():

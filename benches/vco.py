@@ -8,7 +8,9 @@ import numpy as np
 from clorail import edges, ring, spice
 
 WINDOW = (0.55, 0.75)
-POINTS = (0.55, 0.65, 0.75)
+# the presets bracket the window at every corner, so its ends are the points; the curves are
+# straight to 1.3% at mid window (three-point runs at every corner), and a middle point cost a third of the bench
+POINTS = (0.55, 0.75)
 TARGET = 600e6
 
 

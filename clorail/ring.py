@@ -112,8 +112,13 @@ def search_band(setting, target, ff_en=1, name="search"):
             low = middle + 1
         else:
             high = middle
+    return tune_in_bands(setting, target, sorted({max(low - 1, 0), low}), ff_en, name)
+
+
+def tune_in_bands(setting, target, bands, ff_en=1, name="search"):
+    """vc for target in the listed bands, from two tuning runs in each at 0.60 and 0.70 V, and the gain there."""
     rows = []
-    for band in sorted({max(low - 1, 0), low}):
+    for band in bands:
         rows += sweep(setting, [(band, 0.60), (band, 0.70)], f"{name}_{band}", ff_en)
     return pick_band(rows, target)
 
