@@ -38,11 +38,11 @@ Every figure below comes from one `signoff run signoff/clorail.toml` in CI on a 
 | clk_duty, shorter pulse of clk_pll near 600 MHz, % (vco, schematic, the project's own row) | at least 45 | 49.2 | 49.6 | 47.2 |
 | regulator_step, overshoot of vreg on a 20 mV vc step, % (regstep, schematic, the project's own row) | at most 10 | 5.50 | 3.98 | 8.08 |
 
-The vco bench judges range and overlap between the lowest and highest preset that the filter's ladder gives at each corner, clipped to the control window of 0.55 to 0.75 V. The pushing benches read frequency and phase from edge times of clk_pll under a 10 mV supply tone at 1, 2 and 4 MHz behind 0.5 ohm and 1 nH, and from two supplies 40 mV apart at DC. The DC term is now 4.4, 7.1 and 3.4 MHz/V at typ, slow and fast in both modes, and the slow corner's cancel-mode figure is set by the 4 MHz tone. The mismatch bench takes ten fixed-seed samples at typ and slow, each from a band and vc set for 600 MHz, one supply step and a short 4 MHz tone.
+The vco bench judges range and overlap between the lowest and highest preset that the filter's ladder gives at each corner, clipped to the control window of 0.55 to 0.75 V. The presets bracket the window at every corner, so each band is run at its two ends. The pushing benches read frequency and phase from edge times of clk_pll under a 10 mV supply tone at 2 and 4 MHz behind 0.5 ohm and 1 nH, and from two supplies 40 mV apart at DC. They run at the band and vc of the corner's operating point in `clorail/ring.py` (band search's result on this netlist) and fail if the ring is more than 2% from 600 MHz there. A 1 MHz tone was run until the last sign-off and gave the lowest pushing of the three at every corner. The DC term is now 4.4, 7.1 and 3.4 MHz/V at typ, slow and fast in both modes, and the slow corner's cancel-mode figure is set by the 4 MHz tone. The mismatch bench takes ten fixed-seed samples at typ and slow, each from a band and vc set for 600 MHz, one supply step and a short 4 MHz tone.
 
-The loop runs at N = 12 with every block as transistors, from vc set near its lock value and a reference edge about 2.5 ns after the divider's first edge, for 110 reference cycles. It chose band 1, 0 and 4 and trim codes 5, 11 and 4 at typ, slow and fast from the pump current it measures at each code. The model then runs the same start with the Kvco, Icp and regulator poles that the loop bench measured (2269, 1822 and 2156 MHz/V), and the two phase-error traces are compared.
+The loop runs at N = 12 with every block as transistors, in the band of the corner's operating point, for 110 reference cycles. It starts from the vc for 600 MHz that two tuning runs in that band give, with a reference edge about 2.5 ns after the divider's first edge. It ran in band 1, 0 and 4 at typ, slow and fast, with trim codes 5, 11 and 4 chosen from the pump current it measures at each code. The model then runs the same start with the Kvco, Icp and regulator poles that the loop bench measured (2269, 1822 and 2156 MHz/V), and the two phase-error traces are compared.
 
-The model bench measures at its own corner Kvco and f0 in every band, Icp at every trim code, the filter, the PFD's reset pulse and the regulator's poles (97.6, 91.8 and 124.7 MHz), and writes the plant's parameters. The bandwidth and peaking rows are read from G/(1+G) for N = 6 to 12, each in the band and trim that the RTL's cold start picks on that plant. The relock row runs the RTL with the plant from 300 to 600 MHz. At slow the jitter estimate is shared by the filter resistor (6.0 ps, 56%), the regulator (4.6 ps, 33%), the ring (2.0 ps) and the pump (1.8 ps). The phase detector's, divider's and level buffer's own jitter is not in the estimate (listed in `signoff/pending`).
+The model bench measures at its own corner Kvco and f0 in every band, Icp at every trim code, the filter, the PFD's reset pulse and the regulator's poles (97.6, 91.8 and 124.7 MHz), and writes the plant's parameters. The bandwidth and peaking rows are read from G/(1+G) for N = 6 to 12, each in the band and trim that the RTL's cold start picks on that plant. The relock row runs the RTL with the plant from 300 to 600 MHz. The noise runs are made at slow only, where the jitter row is judged. At slow the jitter estimate is shared by the filter resistor (6.0 ps, 56%), the regulator (4.6 ps, 33%), the ring (2.0 ps) and the pump (1.8 ps). The phase detector's, divider's and level buffer's own jitter is not in the estimate (listed in `signoff/pending`).
 
 The whole check (`make check`) took 3383 s (56 minutes) on 8 cores, over the 45 minutes that bound it and the 30 that it aims at (listed in `signoff/pending`). The spec checks took 2802 s of it and the two planted faults 562 s; the faults rerun the logic bench and the model bench at every corner, and both were caught. signoff started the vco, pushing and mismatch benches first and the loop bench after about 20 minutes, whatever their order in the configuration (seen in two runs), and the loop bench took 1422, 1270 and 1503 s at typ, slow and fast. The times of the other benches were: vco 620, 483 and 832 s; psr_cancel 853, 697 and 891 s; psr_fallback 854, 720 and 960 s; model 557, 521 and 650 s; regstep 97, 87 and 90 s; psr_mismatch 132 to 184 s a sample; logic 74 s.
 
