@@ -461,7 +461,8 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", help="run outside signoff at this corner")
     parser.add_argument("--noise", action="store_true", help="make the noise runs at any corner")
-    parser.add_argument("--jobs", type=int, choices=(1, 2, 4), default=4, help="ngspice runs at once for the bands")
+    # one run at a time by default: in sign-off the loop bench runs beside this one and is the longest
+    parser.add_argument("--jobs", type=int, choices=(1, 2, 4), default=1, help="ngspice runs at once for the bands")
     args = parser.parse_args()
     began = monotonic()
     setting = spice.Setting(args.corner, spice.ROOT / "build" / "runs" / f"model-{args.corner}" if args.corner else None)
@@ -498,14 +499,20 @@ def main():
     print(f"regulator_bw_mhz = {reg['bw_hz'] / 1e6:.2f}")
     print(f"regulator_peaking_db = {reg['peaking_db']:.2f}")
 
-    # loop in every band and ratio
+    # loop in every band and ratio, N = 12 first
+    noisy = args.noise or setting.corner in NOISE_CORNERS
+    pool = ThreadPoolExecutor(1)
+    noise_run = None
     loops, chosen, failed = {}, {}, []
-    for n in RATIOS:
+    for n in sorted(RATIOS, key=lambda ratio: ratio != PLAN_RATIO):
         result = logic.calibrate(params_path, setting.folder / "logic", n)
         picked, trim = int(result["band"]), int(result["trim"])
         if result["error"]:
             failed.append(n)
         chosen[n] = (picked, trim)
+        if n == PLAN_RATIO and noisy:
+            # the noise runs need only the band, vc and trim of N = 12, so they run beside the rest
+            noise_run = pool.submit(measure_noise, setting, picked, tuning.control(picked, TARGET), trim)
         loops[n] = model.Loop(icp=pump[trim], r=filt["r"], c1=filt["c1"], c2=filt["c2"],
                               kvco=tuning.gain(picked, tuning.control(picked, n * F_REF)), n=n, f_ref=F_REF,
                               reg_poles=tuple(reg["poles"]))
@@ -531,51 +538,48 @@ def main():
     top = loops[PLAN_RATIO]
     band, trim = chosen[PLAN_RATIO]
     vc = tuning.control(band, TARGET)
-    noisy = args.noise or setting.corner in NOISE_CORNERS
-    with ThreadPoolExecutor(1) as pool:
-        # the noise runs need only the band, vc and trim, so they run beside the rest
-        noise_run = pool.submit(measure_noise, setting, band, vc, trim) if noisy else None
 
-        supply = measure_regulator(setting, bands[band], vc, name="regulator_top")
-        kpsr = supply["vreg_gain"] * supply["from_supply"]
-        print(f"top_band = {band}")
-        print(f"top_vc = {vc:.4f}")
-        print(f"kpsr_dc_mhz_per_v = {abs(kpsr[0]) / 1e6:.2f}")
-        for tone in (1e6, 2e6, 4e6):
-            print(f"kpsr_{tone / 1e6:.0f}mhz_mhz_per_v = {np.interp(tone, supply['f'], np.abs(kpsr)) / 1e6:.2f}")
-        print(f"kpsr_worst_to_4mhz_mhz_per_v = {np.abs(kpsr[supply['f'] <= 4e6]).max() / 1e6:.2f}")
-        print(f"dc_pushing_check_mhz_per_v = {abs(supply_check(setting, band, vc)) / 1e6:.2f}")
+    supply = measure_regulator(setting, bands[band], vc, name="regulator_top")
+    kpsr = supply["vreg_gain"] * supply["from_supply"]
+    print(f"top_band = {band}")
+    print(f"top_vc = {vc:.4f}")
+    print(f"kpsr_dc_mhz_per_v = {abs(kpsr[0]) / 1e6:.2f}")
+    for tone in (1e6, 2e6, 4e6):
+        print(f"kpsr_{tone / 1e6:.0f}mhz_mhz_per_v = {np.interp(tone, supply['f'], np.abs(kpsr)) / 1e6:.2f}")
+    print(f"kpsr_worst_to_4mhz_mhz_per_v = {np.abs(kpsr[supply['f'] <= 4e6]).max() / 1e6:.2f}")
+    print(f"dc_pushing_check_mhz_per_v = {abs(supply_check(setting, band, vc)) / 1e6:.2f}")
 
-        # supply tone
-        kpsr_tones = np.interp(TONES, supply["f"], kpsr.real) + 1j * np.interp(TONES, supply["f"], kpsr.imag)
-        jitter = model.tone_jitter(top, kpsr_tones, TONES, TONE_V, TARGET)
-        print(f"dj_at_mhz = {TONES[np.argmax(jitter)] / 1e6:.2f}")
-        print(f"dj_pp_ps = {jitter.max() * 1e12:.3f}")
+    # supply tone
+    kpsr_tones = np.interp(TONES, supply["f"], kpsr.real) + 1j * np.interp(TONES, supply["f"], kpsr.imag)
+    jitter = model.tone_jitter(top, kpsr_tones, TONES, TONE_V, TARGET)
+    print(f"dj_at_mhz = {TONES[np.argmax(jitter)] / 1e6:.2f}")
+    print(f"dj_pp_ps = {jitter.max() * 1e12:.3f}")
 
-        # relock
-        result = logic.relock(params_path, setting.folder / "logic")
-        print(f"relock_band = {result['band']}")
-        print(f"relock_trim = {result['trim']}")
-        print(f"relock_us = {result['relock_us']:.3f}")
+    # relock
+    result = logic.relock(params_path, setting.folder / "logic")
+    print(f"relock_band = {result['band']}")
+    print(f"relock_trim = {result['trim']}")
+    print(f"relock_us = {result['relock_us']:.3f}")
 
-        # noise
-        if noise_run is None:
-            print(f"note: the noise runs are made at {', '.join(NOISE_CORNERS)} only, where the specification states "
-                  f"jitter; at {setting.corner} jitter_ps is not estimated (--noise runs them here)")
-        else:
-            noise_vc, sources, seconds = noise_run.result()
-            result = noise.jitter(top, sources)
-            print(f"noise_vc = {noise_vc:.4f}")
-            print("note: every jitter figure is an estimate from simulated sensitivities and device noise, "
-                  "through the model's loop")
-            for name, share in result["sources"].items():
-                print(f"jitter_{name}_ps = {share['jitter_ps']:.3f}")
-                print(f"jitter_{name}_share_pct = {100 * share['share']:.1f}")
-            print(f"jitter_ps = {result['jitter_ps']:.3f}")
-            noise_bench.write(sources, result, top, setting.folder / "phase_noise.txt",
-                              f"benches/model.py at {setting.corner}, schematic netlists with wire loads, the model's loop")
-            print(f"noise_s = {seconds:.0f}")
+    # noise
+    if noise_run is None:
+        print(f"note: the noise runs are made at {', '.join(NOISE_CORNERS)} only, where the specification states "
+              f"jitter; at {setting.corner} jitter_ps is not estimated (--noise runs them here)")
+    else:
+        noise_vc, sources, seconds = noise_run.result()
+        result = noise.jitter(top, sources)
+        print(f"noise_vc = {noise_vc:.4f}")
+        print("note: every jitter figure is an estimate from simulated sensitivities and device noise, "
+              "through the model's loop")
+        for name, share in result["sources"].items():
+            print(f"jitter_{name}_ps = {share['jitter_ps']:.3f}")
+            print(f"jitter_{name}_share_pct = {100 * share['share']:.1f}")
+        print(f"jitter_ps = {result['jitter_ps']:.3f}")
+        noise_bench.write(sources, result, top, setting.folder / "phase_noise.txt",
+                          f"benches/model.py at {setting.corner}, schematic netlists with wire loads, the model's loop")
+        print(f"noise_s = {seconds:.0f}")
 
+    pool.shutdown()
     print(f"params = {params_path}")
     print(f"ngspice_s = {sum(RUN_SECONDS):.0f} (block runs of this file; the noise runs are in noise_s)")
     print(f"bench_s = {monotonic() - began:.0f}")

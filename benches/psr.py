@@ -14,6 +14,7 @@ TARGET = 600e6
 TONES_MHZ = (2.0, 4.0)
 TONE_V = 0.01
 DC_STEP = 0.02
+DC_CYCLES = 200
 SETTLE = 100e-9
 TONE_PERIODS = 2
 TOLERANCE = 0.02
@@ -62,7 +63,7 @@ def main():
     frequencies = []
     for sign, name in ((-1, "dc_low"), (1, "dc_high")):
         supply = setting.vdd + sign * DC_STEP
-        time, clock, vdd = tone_run(setting, args.mode, band, vc, f"{supply}", SETTLE + 200 / TARGET, name)
+        time, clock, vdd = tone_run(setting, args.mode, band, vc, f"{supply}", SETTLE + DC_CYCLES / TARGET, name)
         frequencies.append((ring.average(time, vdd), edges.mean_frequency(edges.crossings(time, clock, level))))
     (v_low, f_low), (v_high, f_high) = frequencies
     dc = edges.dc_pushing(f_low, f_high, v_low, v_high)

@@ -99,9 +99,9 @@ Set up and run the closed loop at one corner, or one of the block benches:
 | `spice/clorail_pll.spice` | the loop top |
 | `spice/behavioural/` | stand-ins with the leaf cells' ports, used to close the loop before the transistor cells (never part of the IP) |
 | `rtl/` | the control logic and its package |
-| `benches/` | sign-off benches (`vco`, `psr`, `psr_mismatch`, `regstep`, `model`, `loop`, `logic`), the noise runs, the logic's cocotb bench in `benches/ctrl_tb/` and the blocks' own decks in `benches/blocks/` |
+| `benches/` | sign-off benches (`vco`, `psr`, `psr_mismatch`, `regstep`, `lf`, `model`, `loop`, `logic`), the noise runs, the logic's cocotb bench in `benches/ctrl_tb/` and the blocks' own decks in `benches/blocks/` |
 | `clorail/` | edge-time measurement, ngspice runs, the model, the plant and the jitter estimate |
 | `tests/` | tests of the measurement and model code; `tests/cases/` holds their inputs and the logic bench's plants, `tests/faults/` the planted faults |
-| `tools/` | netlisting, plots, the trim range analysis and the crossings |
+| `tools/` | netlisting, plots, the trim range analysis, the crossings and the operating-point table |
 | `signoff/` | the configuration, the specification's limits and the pending list |
 | `doc/` | design review, failure notes, control logic reference, crossings, plots |
