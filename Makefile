@@ -6,7 +6,7 @@ PYTHON ?= python3
 SCHEMATICS := $(wildcard xschem/clorail_*.sch)
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/netlist/%.spice)
 
-.PHONY: all netlist test check loop vco psr model logic crossings signoff plots clean
+.PHONY: all netlist layout pex test check loop vco psr model logic crossings signoff plots clean
 
 all: netlist
 
@@ -14,6 +14,15 @@ netlist: $(NETLISTS)
 
 build/netlist/%.spice: xschem/%.sch xschem/xschemrc tools/netlist
 	tools/netlist $< $@
+
+layout: build/layout/clorail_osc.gds
+
+build/layout/clorail_osc.gds: layout/clorail_osc.py
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/clorail_osc.py
+
+pex: netlist layout
+	signoff extract signoff/clorail_osc.toml clorail_osc
 
 test: netlist
 	$(PYTHON) -m pytest -q tests

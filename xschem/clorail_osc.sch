@@ -19,31 +19,103 @@ C {lab_pin.sym} 20 30 0 0 {name=l10 lab=vreg}
 C {lab_pin.sym} -20 0 0 0 {name=l11 lab=gate}
 C {lab_pin.sym} 20 -30 0 0 {name=l12 lab=vdd}
 C {lab_pin.sym} 20 0 0 0 {name=l13 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 260 0 0 0 {name=CDEC1 model=cap_cmim w=130u l=130u m=1 spiceprefix=X}
-T {200 pF in all, dominant pole of the regulator} 300 -70 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 260 0 0 0 {name=CDEC1 model=cap_cmim w=65u l=65u m=1 spiceprefix=X}
+T {203 pF in 65 um units, dominant pole of the regulator; the kit allows at most 75 um square} 300 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 260 -30 0 0 {name=l14 lab=vreg}
 C {lab_pin.sym} 260 30 0 0 {name=l15 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 520 0 0 0 {name=CDEC2 model=cap_cmim w=130u l=130u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 520 0 0 0 {name=CDEC2 model=cap_cmim w=65u l=65u m=1 spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 0 {name=l16 lab=vreg}
 C {lab_pin.sym} 520 30 0 0 {name=l17 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 780 0 0 0 {name=CDEC3 model=cap_cmim w=130u l=130u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 780 0 0 0 {name=CDEC3 model=cap_cmim w=65u l=65u m=1 spiceprefix=X}
 C {lab_pin.sym} 780 -30 0 0 {name=l18 lab=vreg}
 C {lab_pin.sym} 780 30 0 0 {name=l19 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1040 0 0 0 {name=CDEC4 model=cap_cmim w=130u l=130u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 0 0 0 {name=CDEC4 model=cap_cmim w=65u l=65u m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 -30 0 0 {name=l20 lab=vreg}
 C {lab_pin.sym} 1040 30 0 0 {name=l21 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1300 0 0 0 {name=CDEC5 model=cap_cmim w=130u l=130u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 0 0 0 {name=CDEC5 model=cap_cmim w=65u l=65u m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 -30 0 0 {name=l22 lab=vreg}
 C {lab_pin.sym} 1300 30 0 0 {name=l23 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1560 0 0 0 {name=CDEC6 model=cap_cmim w=130u l=130u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1560 0 0 0 {name=CDEC6 model=cap_cmim w=65u l=65u m=1 spiceprefix=X}
 C {lab_pin.sym} 1560 -30 0 0 {name=l24 lab=vreg}
 C {lab_pin.sym} 1560 30 0 0 {name=l25 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1820 0 0 0 {name=CDEC7 model=cap_cmim w=130u l=130u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1820 0 0 0 {name=CDEC7 model=cap_cmim w=65u l=65u m=1 spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 0 {name=l26 lab=vreg}
 C {lab_pin.sym} 1820 30 0 0 {name=l27 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 260 0 0 {name=CDEC8 model=cap_cmim w=130u l=130u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 260 0 0 {name=CDEC8 model=cap_cmim w=65u l=65u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 230 0 0 {name=l28 lab=vreg}
 C {lab_pin.sym} 0 290 0 0 {name=l29 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2080 0 0 0 {name=CDEC9 model=cap_cmim w=65u l=65u m=1 spiceprefix=X}
+C {lab_pin.sym} 2080 -30 0 0 {name=l318 lab=vreg}
+C {lab_pin.sym} 2080 30 0 0 {name=l319 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2080 260 0 0 {name=CDEC10 model=cap_cmim w=65u l=65u m=1 spiceprefix=X}
+C {lab_pin.sym} 2080 230 0 0 {name=l320 lab=vreg}
+C {lab_pin.sym} 2080 290 0 0 {name=l321 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2080 520 0 0 {name=CDEC11 model=cap_cmim w=65u l=65u m=1 spiceprefix=X}
+C {lab_pin.sym} 2080 490 0 0 {name=l322 lab=vreg}
+C {lab_pin.sym} 2080 550 0 0 {name=l323 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2080 780 0 0 {name=CDEC12 model=cap_cmim w=65u l=65u m=1 spiceprefix=X}
+C {lab_pin.sym} 2080 750 0 0 {name=l324 lab=vreg}
+C {lab_pin.sym} 2080 810 0 0 {name=l325 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2080 1040 0 0 {name=CDEC13 model=cap_cmim w=65u l=65u m=1 spiceprefix=X}
+C {lab_pin.sym} 2080 1010 0 0 {name=l326 lab=vreg}
+C {lab_pin.sym} 2080 1070 0 0 {name=l327 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2080 1300 0 0 {name=CDEC14 model=cap_cmim w=65u l=65u m=1 spiceprefix=X}
+C {lab_pin.sym} 2080 1270 0 0 {name=l328 lab=vreg}
+C {lab_pin.sym} 2080 1330 0 0 {name=l329 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2080 1560 0 0 {name=CDEC15 model=cap_cmim w=65u l=65u m=1 spiceprefix=X}
+C {lab_pin.sym} 2080 1530 0 0 {name=l330 lab=vreg}
+C {lab_pin.sym} 2080 1590 0 0 {name=l331 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2080 1820 0 0 {name=CDEC16 model=cap_cmim w=65u l=65u m=1 spiceprefix=X}
+C {lab_pin.sym} 2080 1790 0 0 {name=l332 lab=vreg}
+C {lab_pin.sym} 2080 1850 0 0 {name=l333 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2340 0 0 0 {name=CDEC17 model=cap_cmim w=65u l=65u m=1 spiceprefix=X}
+C {lab_pin.sym} 2340 -30 0 0 {name=l334 lab=vreg}
+C {lab_pin.sym} 2340 30 0 0 {name=l335 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2340 260 0 0 {name=CDEC18 model=cap_cmim w=65u l=65u m=1 spiceprefix=X}
+C {lab_pin.sym} 2340 230 0 0 {name=l336 lab=vreg}
+C {lab_pin.sym} 2340 290 0 0 {name=l337 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2340 520 0 0 {name=CDEC19 model=cap_cmim w=65u l=65u m=1 spiceprefix=X}
+C {lab_pin.sym} 2340 490 0 0 {name=l338 lab=vreg}
+C {lab_pin.sym} 2340 550 0 0 {name=l339 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2340 780 0 0 {name=CDEC20 model=cap_cmim w=65u l=65u m=1 spiceprefix=X}
+C {lab_pin.sym} 2340 750 0 0 {name=l340 lab=vreg}
+C {lab_pin.sym} 2340 810 0 0 {name=l341 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2340 1040 0 0 {name=CDEC21 model=cap_cmim w=65u l=65u m=1 spiceprefix=X}
+C {lab_pin.sym} 2340 1010 0 0 {name=l342 lab=vreg}
+C {lab_pin.sym} 2340 1070 0 0 {name=l343 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2340 1300 0 0 {name=CDEC22 model=cap_cmim w=65u l=65u m=1 spiceprefix=X}
+C {lab_pin.sym} 2340 1270 0 0 {name=l344 lab=vreg}
+C {lab_pin.sym} 2340 1330 0 0 {name=l345 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2340 1560 0 0 {name=CDEC23 model=cap_cmim w=65u l=65u m=1 spiceprefix=X}
+C {lab_pin.sym} 2340 1530 0 0 {name=l346 lab=vreg}
+C {lab_pin.sym} 2340 1590 0 0 {name=l347 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2340 1820 0 0 {name=CDEC24 model=cap_cmim w=65u l=65u m=1 spiceprefix=X}
+C {lab_pin.sym} 2340 1790 0 0 {name=l348 lab=vreg}
+C {lab_pin.sym} 2340 1850 0 0 {name=l349 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2600 0 0 0 {name=CDEC25 model=cap_cmim w=65u l=65u m=1 spiceprefix=X}
+C {lab_pin.sym} 2600 -30 0 0 {name=l350 lab=vreg}
+C {lab_pin.sym} 2600 30 0 0 {name=l351 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2600 260 0 0 {name=CDEC26 model=cap_cmim w=65u l=65u m=1 spiceprefix=X}
+C {lab_pin.sym} 2600 230 0 0 {name=l352 lab=vreg}
+C {lab_pin.sym} 2600 290 0 0 {name=l353 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2600 520 0 0 {name=CDEC27 model=cap_cmim w=65u l=65u m=1 spiceprefix=X}
+C {lab_pin.sym} 2600 490 0 0 {name=l354 lab=vreg}
+C {lab_pin.sym} 2600 550 0 0 {name=l355 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2600 780 0 0 {name=CDEC28 model=cap_cmim w=65u l=65u m=1 spiceprefix=X}
+C {lab_pin.sym} 2600 750 0 0 {name=l356 lab=vreg}
+C {lab_pin.sym} 2600 810 0 0 {name=l357 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2600 1040 0 0 {name=CDEC29 model=cap_cmim w=65u l=65u m=1 spiceprefix=X}
+C {lab_pin.sym} 2600 1010 0 0 {name=l358 lab=vreg}
+C {lab_pin.sym} 2600 1070 0 0 {name=l359 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2600 1300 0 0 {name=CDEC30 model=cap_cmim w=65u l=65u m=1 spiceprefix=X}
+C {lab_pin.sym} 2600 1270 0 0 {name=l360 lab=vreg}
+C {lab_pin.sym} 2600 1330 0 0 {name=l361 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2600 1560 0 0 {name=CDEC31 model=cap_cmim w=65u l=65u m=1 spiceprefix=X}
+C {lab_pin.sym} 2600 1530 0 0 {name=l362 lab=vreg}
+C {lab_pin.sym} 2600 1590 0 0 {name=l363 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2600 1820 0 0 {name=CDEC32 model=cap_cmim w=65u l=65u m=1 spiceprefix=X}
+C {lab_pin.sym} 2600 1790 0 0 {name=l364 lab=vreg}
+C {lab_pin.sym} 2600 1850 0 0 {name=l365 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 260 0 0 {name=MPR1 w=80u l=0.26u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {2x min L against flicker, 2 to 4 mA} 300 190 0 0 0.2 0.2 {}
 C {lab_pin.sym} 280 290 0 0 {name=l30 lab=ring2}
@@ -90,9 +162,6 @@ C {lab_pin.sym} 280 490 0 0 {name=l58 lab=sw10}
 C {lab_pin.sym} 240 520 0 0 {name=l59 lab=band0}
 C {lab_pin.sym} 280 550 0 0 {name=l60 lab=vss}
 C {lab_pin.sym} 280 520 0 0 {name=l61 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 520 520 0 0 {name=CWS10 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 520 490 0 0 {name=l62 lab=sw10}
-C {lab_pin.sym} 520 550 0 0 {name=l63 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 780 520 0 0 {name=CB12 model=cap_cmim w=12.2u l=12.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 780 490 0 0 {name=l64 lab=ring1}
 C {lab_pin.sym} 780 550 0 0 {name=l65 lab=sw11}
@@ -104,9 +173,6 @@ C {lab_pin.sym} 1320 490 0 0 {name=l68 lab=sw11}
 C {lab_pin.sym} 1280 520 0 0 {name=l69 lab=band1}
 C {lab_pin.sym} 1320 550 0 0 {name=l70 lab=vss}
 C {lab_pin.sym} 1320 520 0 0 {name=l71 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1560 520 0 0 {name=CWS11 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1560 490 0 0 {name=l72 lab=sw11}
-C {lab_pin.sym} 1560 550 0 0 {name=l73 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1820 520 0 0 {name=CB14 model=cap_cmim w=12.2u l=12.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 1820 490 0 0 {name=l74 lab=ring1}
 C {lab_pin.sym} 1820 550 0 0 {name=l75 lab=sw12}
@@ -124,11 +190,6 @@ C {lab_pin.sym} 800 750 0 0 {name=l82 lab=sw12}
 C {lab_pin.sym} 760 780 0 0 {name=l83 lab=band2}
 C {lab_pin.sym} 800 810 0 0 {name=l84 lab=vss}
 C {lab_pin.sym} 800 780 0 0 {name=l85 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1040 780 0 0 {name=CWS12 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1040 750 0 0 {name=l86 lab=sw12}
-C {lab_pin.sym} 1040 810 0 0 {name=l87 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1300 780 0 0 {name=CWR1 model=cparasitic C=388f spiceprefix=X}
-T {brings the schematic to 0.65 of the bare ring} 1340 710 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1300 750 0 0 {name=l88 lab=ring1}
 C {lab_pin.sym} 1300 810 0 0 {name=l89 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1560 780 0 0 {name=CFIX2 model=cap_cmim w=12.6u l=12.6u m=1 spiceprefix=X}
@@ -142,9 +203,6 @@ C {lab_pin.sym} 20 1010 0 0 {name=l94 lab=sw20}
 C {lab_pin.sym} -20 1040 0 0 {name=l95 lab=band0}
 C {lab_pin.sym} 20 1070 0 0 {name=l96 lab=vss}
 C {lab_pin.sym} 20 1040 0 0 {name=l97 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 260 1040 0 0 {name=CWS20 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 260 1010 0 0 {name=l98 lab=sw20}
-C {lab_pin.sym} 260 1070 0 0 {name=l99 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 520 1040 0 0 {name=CB22 model=cap_cmim w=12.2u l=12.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 520 1010 0 0 {name=l100 lab=ring2}
 C {lab_pin.sym} 520 1070 0 0 {name=l101 lab=sw21}
@@ -156,9 +214,6 @@ C {lab_pin.sym} 1060 1010 0 0 {name=l104 lab=sw21}
 C {lab_pin.sym} 1020 1040 0 0 {name=l105 lab=band1}
 C {lab_pin.sym} 1060 1070 0 0 {name=l106 lab=vss}
 C {lab_pin.sym} 1060 1040 0 0 {name=l107 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1300 1040 0 0 {name=CWS21 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1300 1010 0 0 {name=l108 lab=sw21}
-C {lab_pin.sym} 1300 1070 0 0 {name=l109 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1560 1040 0 0 {name=CB24 model=cap_cmim w=12.2u l=12.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 1560 1010 0 0 {name=l110 lab=ring2}
 C {lab_pin.sym} 1560 1070 0 0 {name=l111 lab=sw22}
@@ -176,12 +231,6 @@ C {lab_pin.sym} 540 1270 0 0 {name=l118 lab=sw22}
 C {lab_pin.sym} 500 1300 0 0 {name=l119 lab=band2}
 C {lab_pin.sym} 540 1330 0 0 {name=l120 lab=vss}
 C {lab_pin.sym} 540 1300 0 0 {name=l121 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 780 1300 0 0 {name=CWS22 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 780 1270 0 0 {name=l122 lab=sw22}
-C {lab_pin.sym} 780 1330 0 0 {name=l123 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1040 1300 0 0 {name=CWR2 model=cparasitic C=388f spiceprefix=X}
-C {lab_pin.sym} 1040 1270 0 0 {name=l124 lab=ring2}
-C {lab_pin.sym} 1040 1330 0 0 {name=l125 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1300 1300 0 0 {name=CFIX3 model=cap_cmim w=12.6u l=12.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 1270 0 0 {name=l126 lab=ring3}
 C {lab_pin.sym} 1300 1330 0 0 {name=l127 lab=vss}
@@ -193,9 +242,6 @@ C {lab_pin.sym} 1840 1270 0 0 {name=l130 lab=sw30}
 C {lab_pin.sym} 1800 1300 0 0 {name=l131 lab=band0}
 C {lab_pin.sym} 1840 1330 0 0 {name=l132 lab=vss}
 C {lab_pin.sym} 1840 1300 0 0 {name=l133 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 1560 0 0 {name=CWS30 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 0 1530 0 0 {name=l134 lab=sw30}
-C {lab_pin.sym} 0 1590 0 0 {name=l135 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 260 1560 0 0 {name=CB32 model=cap_cmim w=12.2u l=12.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 260 1530 0 0 {name=l136 lab=ring3}
 C {lab_pin.sym} 260 1590 0 0 {name=l137 lab=sw31}
@@ -207,9 +253,6 @@ C {lab_pin.sym} 800 1530 0 0 {name=l140 lab=sw31}
 C {lab_pin.sym} 760 1560 0 0 {name=l141 lab=band1}
 C {lab_pin.sym} 800 1590 0 0 {name=l142 lab=vss}
 C {lab_pin.sym} 800 1560 0 0 {name=l143 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1040 1560 0 0 {name=CWS31 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1040 1530 0 0 {name=l144 lab=sw31}
-C {lab_pin.sym} 1040 1590 0 0 {name=l145 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1300 1560 0 0 {name=CB34 model=cap_cmim w=12.2u l=12.2u m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 1530 0 0 {name=l146 lab=ring3}
 C {lab_pin.sym} 1300 1590 0 0 {name=l147 lab=sw32}
@@ -227,12 +270,6 @@ C {lab_pin.sym} 280 1790 0 0 {name=l154 lab=sw32}
 C {lab_pin.sym} 240 1820 0 0 {name=l155 lab=band2}
 C {lab_pin.sym} 280 1850 0 0 {name=l156 lab=vss}
 C {lab_pin.sym} 280 1820 0 0 {name=l157 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 520 1820 0 0 {name=CWS32 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 520 1790 0 0 {name=l158 lab=sw32}
-C {lab_pin.sym} 520 1850 0 0 {name=l159 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 780 1820 0 0 {name=CWR3 model=cparasitic C=388f spiceprefix=X}
-C {lab_pin.sym} 780 1790 0 0 {name=l160 lab=ring3}
-C {lab_pin.sym} 780 1850 0 0 {name=l161 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 1820 0 0 {name=MPT1 w=1.65u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {weak pmos centres the duty cycle} 1080 1750 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1060 1850 0 0 {name=l162 lab=tap}
@@ -255,9 +292,6 @@ C {lab_pin.sym} 1840 1790 0 0 {name=l174 lab=dummy2}
 C {lab_pin.sym} 1800 1820 0 0 {name=l175 lab=ring2}
 C {lab_pin.sym} 1840 1850 0 0 {name=l176 lab=vss}
 C {lab_pin.sym} 1840 1820 0 0 {name=l177 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 2080 0 0 {name=CWD2 model=cparasitic C=12f spiceprefix=X}
-C {lab_pin.sym} 0 2050 0 0 {name=l178 lab=dummy2}
-C {lab_pin.sym} 0 2110 0 0 {name=l179 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 2080 0 0 {name=MPT3 w=1.65u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 2110 0 0 {name=l180 lab=dummy3}
 C {lab_pin.sym} 240 2080 0 0 {name=l181 lab=ring3}
@@ -268,9 +302,6 @@ C {lab_pin.sym} 540 2050 0 0 {name=l184 lab=dummy3}
 C {lab_pin.sym} 500 2080 0 0 {name=l185 lab=ring3}
 C {lab_pin.sym} 540 2110 0 0 {name=l186 lab=vss}
 C {lab_pin.sym} 540 2080 0 0 {name=l187 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 780 2080 0 0 {name=CWD3 model=cparasitic C=12f spiceprefix=X}
-C {lab_pin.sym} 780 2050 0 0 {name=l188 lab=dummy3}
-C {lab_pin.sym} 780 2110 0 0 {name=l189 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 2080 0 0 {name=MPA1 w=1.65u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1060 2110 0 0 {name=l190 lab=split}
 C {lab_pin.sym} 1020 2080 0 0 {name=l191 lab=tap}
@@ -333,21 +364,3 @@ C {lab_pin.sym} 1840 2310 0 0 {name=l234 lab=osc}
 C {lab_pin.sym} 1800 2340 0 0 {name=l235 lab=oscb}
 C {lab_pin.sym} 1840 2370 0 0 {name=l236 lab=vss}
 C {lab_pin.sym} 1840 2340 0 0 {name=l237 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 2600 0 0 {name=CW_tap model=cparasitic C=6f spiceprefix=X}
-C {lab_pin.sym} 0 2570 0 0 {name=l238 lab=tap}
-C {lab_pin.sym} 0 2630 0 0 {name=l239 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 260 2600 0 0 {name=CW_split model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 260 2570 0 0 {name=l240 lab=split}
-C {lab_pin.sym} 260 2630 0 0 {name=l241 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 520 2600 0 0 {name=CW_pass model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 520 2570 0 0 {name=l242 lab=pass}
-C {lab_pin.sym} 520 2630 0 0 {name=l243 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 780 2600 0 0 {name=CW_osc model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 780 2570 0 0 {name=l244 lab=osc}
-C {lab_pin.sym} 780 2630 0 0 {name=l245 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1040 2600 0 0 {name=CW_oscb model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 1040 2570 0 0 {name=l246 lab=oscb}
-C {lab_pin.sym} 1040 2630 0 0 {name=l247 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1300 2600 0 0 {name=CW_gate model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1300 2570 0 0 {name=l248 lab=gate}
-C {lab_pin.sym} 1300 2630 0 0 {name=l249 lab=vss}

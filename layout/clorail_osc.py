@@ -1,0 +1,398 @@
+import os
+import sys
+
+import pya
+
+# capacitor units, re-centred on the extracted ring
+BAND_UNIT = 12.2
+FIXED_SIDE = 12.6
+DECAP_SIDE = 65.0
+DECAP_COLUMNS = 8
+DECAP_ROWS = 4
+
+OUTPUT = sys.argv[-1] if sys.argv[-1].endswith(".gds") else "build/layout/clorail_osc.gds"
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
+    "m1": (8, 0), "v1": (19, 0), "m2": (10, 0), "v2": (29, 0), "m3": (30, 0), "v3": (49, 0),
+    "m4": (50, 0), "v4": (66, 0), "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0),
+}
+TEXT_LAYERS = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25), "m4": (50, 25), "m5": (67, 25), "tm1": (126, 25)}
+PIN_LAYERS = {"m1": (8, 2), "m2": (10, 2), "m3": (30, 2), "m4": (50, 2), "m5": (67, 2), "tm1": (126, 2)}
+METALS = ["m1", "m2", "m3", "m4", "m5", "tm1"]
+CUTS = {("m1", "m2"): "v1", ("m2", "m3"): "v2", ("m3", "m4"): "v3", ("m4", "m5"): "v4", ("m5", "tm1"): "tv1"}
+
+layout = pya.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("clorail_osc")
+library = pya.Library.library_by_name("SG13_dev")
+
+
+def layer(name):
+    return layout.layer(*LAYERS[name])
+
+
+def box(name, x1, y1, x2, y2):
+    top.shapes(layer(name)).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def label(metal, text, x, y, x1, y1, x2, y2):
+    top.shapes(layout.layer(*TEXT_LAYERS[metal])).insert(pya.DText(text, x, y))
+    top.shapes(layout.layer(*PIN_LAYERS[metal])).insert(pya.DBox(x1, y1, x2, y2))
+    box(metal, x1, y1, x2, y2)
+
+
+def place(pcell, params, x, y):
+    cell = layout.create_cell(pcell, "SG13_dev", params)
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(x, y)))
+    return cell
+
+
+# via arrays
+
+def cut_array(cut, x1, y1, x2, y2):
+    if cut == "tv1":
+        size, space, inner = 0.42, 0.42, 0.42
+    else:
+        size, space, inner = 0.19, 0.29, 0.06
+    nx = max(1, int((x2 - x1 - 2 * inner + space) // (size + space)))
+    ny = max(1, int((y2 - y1 - 2 * inner + space) // (size + space)))
+    sx = x1 + (x2 - x1 - nx * size - (nx - 1) * space) / 2
+    sy = y1 + (y2 - y1 - ny * size - (ny - 1) * space) / 2
+    for i in range(nx):
+        for j in range(ny):
+            box(cut, sx + i * (size + space), sy + j * (size + space),
+                sx + i * (size + space) + size, sy + j * (size + space) + size)
+
+
+def stack(bottom, upper, x1, y1, x2, y2):
+    first, last = METALS.index(bottom), METALS.index(upper)
+    for k in range(first, last + 1):
+        metal = METALS[k]
+        box(metal, x1, y1, x2, y2)
+        if k < last:
+            cut_array(CUTS[(metal, METALS[k + 1])], x1, y1, x2, y2)
+
+
+def via(bottom, upper, x, y):
+    half = 0.2
+    stack(bottom, upper, x - half, y - half, x + half, y + half)
+
+
+# transistors
+
+def pitch(length):
+    return length + 0.38
+
+
+class Device:
+    def __init__(self, kind, width, length, fingers, x, y_bottom):
+        self.kind, self.length, self.fingers = kind, length, fingers
+        self.finger = width / fingers
+        self.x, self.y0 = x, y_bottom
+        self.y1 = y_bottom + self.finger
+        self.right = x + 0.3 + fingers * pitch(length)
+        place(kind, {"w": f"{width:g}u", "l": f"{length:g}u", "ng": fingers}, x, y_bottom)
+
+    def column(self, j):
+        return self.x + j * pitch(self.length) + 0.15
+
+    def gate(self, i):
+        return self.x + 0.34 + i * pitch(self.length)
+
+    def middle(self):
+        return (self.y0 + self.y1) / 2
+
+    def to_rail(self, columns, y_rail):
+        for j in columns:
+            c = self.column(j)
+            box("m1", c - 0.08, y_rail, c + 0.08, self.y0 if y_rail < self.y0 else self.y1)
+
+    def pads(self, columns, y, half=0.15):
+        for j in columns:
+            c = self.column(j)
+            box("m1", c - 0.145, y - 0.15, c + 0.145, y + 0.15)
+            box("v1", c - 0.095, y - 0.095, c + 0.095, y + 0.095)
+            box("m2", c - half, y - 0.15, c + half, y + 0.15)
+
+    def strap(self, columns, y):
+        self.pads(columns, y)
+        xs = [self.column(j) for j in columns]
+        box("m2", min(xs) - 0.15, y - 0.15, max(xs) + 0.15, y + 0.15)
+
+
+def gate_bar(devices, y1, y2, x_left=None, x_right=None, contact_y=None):
+    xs = [d.gate(0) for d in devices] + [d.gate(d.fingers - 1) + d.length for d in devices]
+    gx1, gx2 = min(xs) - 0.1, max(xs) + 0.1
+    box("poly", gx1, y1, gx2, y2)
+    cy = (y1 + y2) / 2 if contact_y is None else contact_y
+    n = max(1, int((gx2 - gx1 - 0.14 + 0.2) // 0.4))
+    start = (gx1 + gx2) / 2 - (n * 0.16 + (n - 1) * 0.24) / 2
+    for i in range(n):
+        box("cont", start + i * 0.4, cy - 0.08, start + i * 0.4 + 0.16, cy + 0.08)
+    mx1 = gx1 if x_left is None else min(gx1, x_left)
+    mx2 = gx2 if x_right is None else max(gx2, x_right)
+    box("m1", mx1, cy - 0.13, mx2, cy + 0.13)
+    return cy
+
+
+def taps(kind, x1, x2, y1, y2):
+    box("activ", x1, y1, x2, y2)
+    if kind == "p":
+        box("psd", x1 - 0.18, y1 - 0.18, x2 + 0.18, y2 + 0.18)
+    n = int((x2 - x1 - 0.14 + 0.24) // 0.4)
+    start = (x1 + x2) / 2 - (n * 0.16 + (n - 1) * 0.24) / 2
+    cy = (y1 + y2) / 2
+    for i in range(n):
+        box("cont", start + i * 0.4, cy - 0.08, start + i * 0.4 + 0.16, cy + 0.08)
+
+
+# transistor row
+
+VSS_BUS = (0.0, 1.0)
+N_TOP = 6.6
+P_BOTTOM = 7.8
+VREG_BUS = (13.4, 14.4)
+NWELL = (7.4, 14.7)
+TRACK = [16.3, 17.7, 19.1, 20.5, 21.9]
+TRACK_HALF = 0.3
+
+
+def m2_riser(x, y1, y2, half=0.15):
+    box("m2", x - half, y1, x + half, y2)
+
+
+def to_track(x, y_from, track):
+    m2_riser(x, y_from, TRACK[track] + 0.2)
+    via("m2", "m3", x, TRACK[track])
+
+
+def inverter(x, wn, wp, length, fingers_n, fingers_p, input_track, output_track, input_x=None):
+    wfn, wfp = wn / fingers_n, wp / fingers_p
+    n = Device("nmos", wn, length, fingers_n, x, N_TOP - wfn)
+    p = Device("pmos", wp, length, fingers_p, x, P_BOTTOM)
+    n.to_rail(range(0, fingers_n + 1, 2), VSS_BUS[1] - 0.1)
+    p.to_rail(range(0, fingers_p + 1, 2), VREG_BUS[0] + 0.1)
+    drains_n = list(range(1, fingers_n + 1, 2))
+    drains_p = list(range(1, fingers_p + 1, 2))
+    n.strap(drains_n, n.middle())
+    p.strap(drains_p, p.middle())
+    out_x = n.column(1)
+    m2_riser(out_x, n.middle(), p.middle())
+    if input_x is None:
+        input_x = x - 0.6
+    gate_bar([n, p], N_TOP + 0.18, P_BOTTOM - 0.18, x_left=input_x - 0.2)
+    cy = (N_TOP + P_BOTTOM) / 2
+    via("m1", "m2", input_x, cy)
+    if input_track is not None:
+        to_track(input_x, cy, input_track)
+    if output_track is not None:
+        to_track(out_x, p.middle(), output_track)
+    return n, p, input_x, out_x
+
+
+def row_rails(x1, x2):
+    box("m1", x1, VSS_BUS[0], x2, VSS_BUS[1])
+    taps("p", x1 + 0.3, x2 - 0.3, VSS_BUS[0] + 0.2, VSS_BUS[1] - 0.2)
+    box("m1", x1, VREG_BUS[0], x2, VREG_BUS[1])
+    taps("n", x1 + 0.3, x2 - 0.3, VREG_BUS[0] + 0.2, VREG_BUS[1] - 0.2)
+    box("nwell", x1, NWELL[0], x2, NWELL[1])
+
+
+def track(index, x1, x2):
+    box("m3", x1, TRACK[index] - TRACK_HALF, x2, TRACK[index] + TRACK_HALF)
+
+
+
+
+# the tap inverter shares each stage's gate bar, so every node sees the same load
+
+GROUP_PITCH = 62.0
+CHAIN_LEFT = -26.0
+RING_LEFT = -4.0
+RING_RIGHT = 3 * GROUP_PITCH - 2.0
+
+row_rails(CHAIN_LEFT, RING_RIGHT)
+for t in range(3):
+    track(t, RING_LEFT, RING_RIGHT)
+
+for k in range(3):
+    gx = k * GROUP_PITCH
+    tap_n, tap_p, in_x, tap_out = inverter(gx, 2.0, 1.65, 0.13, 1, 1, k, 3)
+    inverter(tap_n.right + 1.2, 40.0, 80.0, 0.26, 8, 16, None, (k + 1) % 3, input_x=in_x)
+    box("m3", tap_out - 0.3, TRACK[3] - TRACK_HALF, tap_out + 0.3, TRACK[3] + TRACK_HALF)
+
+
+# output chain: tap to osc, and tap through the transmission gate to oscb
+
+def transmission_gate(x, tap_track, pass_track):
+    n = Device("nmos", 1.2, 0.13, 1, x, N_TOP - 1.2)
+    p = Device("pmos", 2.4, 0.13, 1, x, P_BOTTOM)
+    n_y = gate_bar([n], N_TOP + 0.18, N_TOP + 0.48, x_right=x + 1.56)
+    p_y = gate_bar([p], P_BOTTOM - 0.48, P_BOTTOM - 0.18, x_left=x - 0.6)
+    box("m1", x + 1.3, n_y - 0.13, x + 1.56, VREG_BUS[0] + 0.1)
+    box("m1", x - 0.6, VSS_BUS[1] - 0.1, x - 0.34, p_y + 0.13)
+    for device in (n, p):
+        device.pads([0, 1], device.middle(), half=0.14)
+    for j in (0, 1):
+        m2_riser(n.column(j), n.middle(), p.middle(), half=0.14)
+    box("m2", x - 1.15, p.middle() - 0.15, n.column(0) + 0.14, p.middle() + 0.15)
+    to_track(x - 1.0, p.middle(), tap_track)
+    m2_riser(n.column(1), p.middle(), TRACK[pass_track] + 0.2, half=0.14)
+    via("m2", "m3", n.column(1), TRACK[pass_track])
+    return n.column(0), n.column(1)
+
+
+SPLIT, OSC, PASS, TAP, OSCB = 0, 1, 2, 3, 4
+inverter(-7.0, 2.0, 1.65, 0.13, 1, 1, TAP, SPLIT)
+inverter(-10.0, 2.0, 1.65, 0.13, 1, 1, SPLIT, OSC)
+transmission_gate(-14.0, TAP, PASS)
+inverter(-18.0, 2.0, 1.65, 0.13, 1, 1, PASS, OSCB)
+inverter(-21.0, 0.5, 1.0, 0.13, 1, 1, OSC, OSCB)
+inverter(-24.0, 0.5, 1.0, 0.13, 1, 1, OSCB, OSC)
+track(SPLIT, -10.9, -6.04)
+track(OSC, CHAIN_LEFT, -9.04)
+track(PASS, -18.9, -13.04)
+track(TAP, -15.3, 0.96)
+track(OSCB, CHAIN_LEFT, -17.04)
+label("m3", "osc", CHAIN_LEFT + 0.5, TRACK[OSC], CHAIN_LEFT, TRACK[OSC] - 0.3, CHAIN_LEFT + 1.0, TRACK[OSC] + 0.3)
+label("m3", "oscb", CHAIN_LEFT + 0.5, TRACK[OSCB], CHAIN_LEFT, TRACK[OSCB] - 0.3, CHAIN_LEFT + 1.0, TRACK[OSCB] + 0.3)
+
+
+# band switches under the plates they ground
+
+CAP_PITCH = 14.6
+SWITCH_BASE = 23.5
+BAND_TRACK = [SWITCH_BASE + 9.2, SWITCH_BASE + 10.6, SWITCH_BASE + 12.0]
+CAP_BASE = SWITCH_BASE + 14.5
+TAB_Y = CAP_BASE - 2.2
+
+
+def switch(x, width, fingers, band):
+    n = Device("nmos", width, 0.13, fingers, x, SWITCH_BASE + 1.6)
+    n.to_rail(range(0, fingers + 1, 2), SWITCH_BASE + 0.9)
+    drains = list(range(1, fingers + 1, 2))
+    n.strap(drains, n.middle())
+    bar_y = n.y1 + 0.18
+    cy = gate_bar([n], bar_y, bar_y + 0.3)
+    gate_x = x - 0.8
+    box("m1", gate_x - 0.2, cy - 0.13, x + 0.3, cy + 0.13)
+    via("m1", "m2", gate_x, cy)
+    m2_riser(gate_x, cy, BAND_TRACK[band] + 0.2)
+    via("m2", "m3", gate_x, BAND_TRACK[band])
+    drain_x = n.column(drains[-1]) + 1.2
+    box("m2", n.column(drains[-1]), n.middle() - 0.15, drain_x + 0.2, n.middle() + 0.15)
+    via("m2", "m4", drain_x, n.middle())
+    box("m4", drain_x - 0.2, n.middle(), drain_x + 0.2, TAB_Y)
+    via("m4", "m5", drain_x, TAB_Y)
+    box("m5", drain_x - 0.5, TAB_Y - 0.2, drain_x + 0.5, CAP_BASE - 0.6)
+
+
+box("m1", RING_LEFT, SWITCH_BASE, RING_RIGHT, SWITCH_BASE + 1.0)
+taps("p", RING_LEFT + 0.3, RING_RIGHT - 0.3, SWITCH_BASE + 0.2, SWITCH_BASE + 0.8)
+for b in range(3):
+    box("m3", RING_LEFT, BAND_TRACK[b] - TRACK_HALF, RING_RIGHT, BAND_TRACK[b] + TRACK_HALF)
+    label("m3", f"band{b}", RING_LEFT + 0.5, BAND_TRACK[b], RING_LEFT, BAND_TRACK[b] - 0.3,
+          RING_LEFT + 1.0, BAND_TRACK[b] + 0.3)
+
+# unit caps by column and row, with the switch bit of their bottom plate
+CAP_PLAN = [(0, 0, 2), (1, 0, 2), (0, 1, 2), (1, 1, 2), (2, 0, 1), (2, 1, 1), (3, 0, 0), (3, 1, None)]
+SWITCH_SIZES = {0: (6.0, 1), 1: (12.0, 2), 2: (24.0, 4)}
+SWITCH_OFFSET = {0: 3 * CAP_PITCH + 1.0, 1: 2 * CAP_PITCH + 1.0, 2: 3.0}
+ISLAND_X = 20.0
+
+for k in range(3):
+    gx = k * GROUP_PITCH
+
+    for bit, (width, fingers) in SWITCH_SIZES.items():
+        switch(gx + SWITCH_OFFSET[bit], width, fingers, bit)
+
+    for column, row, bit in CAP_PLAN:
+        side = BAND_UNIT if bit is not None else FIXED_SIDE
+        cx, cy = gx + column * CAP_PITCH, CAP_BASE + row * CAP_PITCH
+        place("cmim", {"w": f"{side:g}u", "l": f"{side:g}u"}, cx, cy)
+
+    # plates of bits 2 and 1 are merged on Metal5
+    box("m5", gx - 0.6, CAP_BASE - 0.6, gx + CAP_PITCH + BAND_UNIT + 0.6, CAP_BASE + CAP_PITCH + BAND_UNIT + 0.6)
+    box("m5", gx + 2 * CAP_PITCH - 0.6, CAP_BASE - 0.6, gx + 2 * CAP_PITCH + BAND_UNIT + 0.6,
+        CAP_BASE + CAP_PITCH + BAND_UNIT + 0.6)
+
+    # fixed cap to vss by a Metal5 strip down the group's right edge
+    strip_x = gx + 3 * CAP_PITCH + FIXED_SIDE + 1.0
+    box("m5", gx + 3 * CAP_PITCH + FIXED_SIDE, CAP_BASE + CAP_PITCH - 0.6, strip_x + 2.0,
+        CAP_BASE + CAP_PITCH + FIXED_SIDE + 0.6)
+    box("m5", strip_x, -4.0, strip_x + 2.0, CAP_BASE + CAP_PITCH + FIXED_SIDE + 0.6)
+    stack("m1", "m5", strip_x, SWITCH_BASE, strip_x + 2.0, SWITCH_BASE + 1.0)
+
+    # top plates joined on TopMetal1, down to the node's track on Metal4
+    for row in range(2):
+        y = CAP_BASE + row * CAP_PITCH + 4.0
+        box("tm1", gx + 0.43, y, gx + 3 * CAP_PITCH + 8.0, y + 3.0)
+    ix = gx + ISLAND_X
+    box("tm1", ix - 1.5, TAB_Y - 2.8, ix + 1.5, CAP_BASE + CAP_PITCH + 7.0)
+    box("m5", ix - 1.2, TAB_Y - 2.6, ix + 1.2, TAB_Y - 0.2)
+    cut_array("tv1", ix - 1.2, TAB_Y - 2.6, ix + 1.2, TAB_Y - 0.2)
+    via("m4", "m5", ix, TAB_Y - 1.4)
+    box("m4", ix - 0.2, TRACK[k], ix + 0.2, TAB_Y - 1.4)
+    via("m3", "m4", ix, TRACK[k])
+
+
+# pass device beside the ring, in its own well on vdd
+
+PASS_X = RING_RIGHT + 6.0
+mpass = Device("pmos", 320.0, 0.13, 64, PASS_X, P_BOTTOM)
+mpass.to_rail(range(1, 65, 2), VREG_BUS[0] + 0.1)
+gate_y = gate_bar([mpass], P_BOTTOM - 0.48, P_BOTTOM - 0.18, x_right=mpass.right + 1.5)
+label("m1", "gate", mpass.right + 1.0, gate_y, mpass.right + 0.5, gate_y - 0.13, mpass.right + 1.5, gate_y + 0.13)
+sources = list(range(0, 65, 2))
+mpass.pads(sources, mpass.middle())
+box("m2", PASS_X - 1.2, mpass.middle() - 0.5, mpass.column(64) + 0.15, mpass.middle() + 0.5)
+box("activ", PASS_X - 0.2, 5.4, mpass.right + 0.2, 6.0)
+taps("n", PASS_X - 0.2, mpass.right + 0.2, 5.4, 6.0)
+box("m1", PASS_X - 0.3, 5.3, mpass.right + 0.3, 6.1)
+box("nwell", PASS_X - 0.6, 5.0, mpass.right + 0.6, 13.2)
+box("m2", PASS_X - 1.2, 5.3, PASS_X - 0.6, mpass.middle())
+stack("m1", "m2", PASS_X - 1.2, 5.3, PASS_X - 0.6, 6.1)
+box("m1", PASS_X - 1.2, 5.3, PASS_X, 6.1)
+label("m2", "vdd", PASS_X + 10.0, mpass.middle(), PASS_X + 9.5, mpass.middle() - 0.5, PASS_X + 10.5, mpass.middle() + 0.5)
+box("m1", RING_RIGHT, VREG_BUS[0], mpass.right + 0.6, VREG_BUS[1])
+
+
+# vss plane on Metal5 under the row, vreg strap on TopMetal1 over it
+
+stack("m1", "m5", CHAIN_LEFT, VSS_BUS[0], RING_RIGHT, VSS_BUS[1])
+box("m5", CHAIN_LEFT, -4.0, RING_RIGHT, VSS_BUS[1])
+label("m1", "vss", CHAIN_LEFT + 0.5, 0.5, CHAIN_LEFT, VSS_BUS[0], CHAIN_LEFT + 1.0, VSS_BUS[1])
+label("m1", "vreg", CHAIN_LEFT + 0.5, 13.9, CHAIN_LEFT, VREG_BUS[0], CHAIN_LEFT + 1.0, VREG_BUS[1])
+
+VREG_STRAP = (10.0, 16.0)
+vreg_islands = [(k * GROUP_PITCH + 4.0, k * GROUP_PITCH + 54.0) for k in range(3)]
+vreg_islands.append((PASS_X, mpass.right))
+for x1, x2 in vreg_islands:
+    stack("m1", "m5", x1, VREG_BUS[0], x2, VREG_BUS[1])
+    box("m5", x1, 11.0, x2, 15.4)
+    cut_array("tv1", x1, 11.0, x2, 15.4)
+box("tm1", CHAIN_LEFT, VREG_STRAP[0], mpass.right + 0.6, VREG_STRAP[1])
+
+
+# decoupling block below the row
+
+DECAP_GAP = 1.2
+decap_top = -4.0 - 0.6
+decap_pitch = DECAP_SIDE + DECAP_GAP
+for i in range(DECAP_COLUMNS):
+    for j in range(DECAP_ROWS):
+        x = CHAIN_LEFT + 0.6 + i * decap_pitch
+        y = decap_top - DECAP_SIDE - j * decap_pitch
+        place("cmim", {"w": f"{DECAP_SIDE:g}u", "l": f"{DECAP_SIDE:g}u"}, x, y)
+        if i + 1 < DECAP_COLUMNS:
+            box("tm1", x + DECAP_SIDE - 1.0, y + 5.0, x + decap_pitch + 1.0, y + DECAP_SIDE - 5.0)
+        if j + 1 < DECAP_ROWS:
+            box("tm1", x + 5.0, y - DECAP_GAP - 1.0, x + DECAP_SIDE - 5.0, y + 1.0)
+decap_right = CHAIN_LEFT + DECAP_COLUMNS * decap_pitch - DECAP_GAP + 1.2
+box("m5", CHAIN_LEFT, decap_top - DECAP_ROWS * decap_pitch + DECAP_GAP - 0.6, decap_right, -4.0)
+for x1 in (PASS_X, 120.0):
+    box("tm1", x1, decap_top - 20.0, x1 + 24.0, VREG_STRAP[0] + 1.0)
+
+os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
+layout.write(OUTPUT)
