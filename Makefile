@@ -6,7 +6,7 @@ PYTHON ?= python3
 SCHEMATICS := $(wildcard xschem/clorail_*.sch)
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/netlist/%.spice)
 
-.PHONY: all netlist layout pex test check loop vco psr model logic crossings signoff plots clean
+.PHONY: all netlist layout layout-png pex test check loop vco psr model logic crossings signoff plots clean
 
 all: netlist
 
@@ -15,9 +15,7 @@ netlist: $(NETLISTS)
 build/netlist/%.spice: xschem/%.sch xschem/xschemrc tools/netlist
 	tools/netlist $< $@
 
-layout: build/layout/clorail_osc.gds
-
-build/layout/clorail_osc.gds: layout/clorail_osc.py
+layout:
 	mkdir -p build/layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/clorail_osc.py
 
@@ -52,6 +50,9 @@ check: test signoff
 
 plots:
 	$(PYTHON) tools/plots.py
+
+layout-png: layout
+	$(PYTHON_EXE) tools/layout_png.py
 
 clean:
 	rm -rf build

@@ -1,5 +1,4 @@
 import os
-import sys
 
 import pya
 
@@ -7,10 +6,11 @@ import pya
 BAND_UNIT = 12.2
 FIXED_SIDE = 12.6
 DECAP_SIDE = 65.0
-DECAP_COLUMNS = 8
-DECAP_ROWS = 4
+DECAP_COLUMNS = 9
+DECAP_ROWS = 3
+DECAP_BESIDE = 5
 
-OUTPUT = sys.argv[-1] if sys.argv[-1].endswith(".gds") else "build/layout/clorail_osc.gds"
+OUTPUT = "build/layout/clorail_osc.gds"
 
 LAYERS = {
     "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
@@ -375,24 +375,27 @@ for x1, x2 in vreg_islands:
 box("tm1", CHAIN_LEFT, VREG_STRAP[0], mpass.right + 0.6, VREG_STRAP[1])
 
 
-# decoupling block below the row
+# decoupling: three full rows under the ring, and one beside it
 
 DECAP_GAP = 1.2
-decap_top = -4.0 - 0.6
 decap_pitch = DECAP_SIDE + DECAP_GAP
-for i in range(DECAP_COLUMNS):
-    for j in range(DECAP_ROWS):
-        x = CHAIN_LEFT + 0.6 + i * decap_pitch
-        y = decap_top - DECAP_SIDE - j * decap_pitch
-        place("cmim", {"w": f"{DECAP_SIDE:g}u", "l": f"{DECAP_SIDE:g}u"}, x, y)
-        if i + 1 < DECAP_COLUMNS:
-            box("tm1", x + DECAP_SIDE - 1.0, y + 5.0, x + decap_pitch + 1.0, y + DECAP_SIDE - 5.0)
-        if j + 1 < DECAP_ROWS:
-            box("tm1", x + 5.0, y - DECAP_GAP - 1.0, x + DECAP_SIDE - 5.0, y + 1.0)
-decap_right = CHAIN_LEFT + DECAP_COLUMNS * decap_pitch - DECAP_GAP + 1.2
-box("m5", CHAIN_LEFT, decap_top - DECAP_ROWS * decap_pitch + DECAP_GAP - 0.6, decap_right, -4.0)
+decap_x0 = CHAIN_LEFT + 0.6
+decap_y0 = -4.6 - DECAP_SIDE
+beside = decap_x0 + DECAP_COLUMNS * decap_pitch - DECAP_BESIDE * decap_pitch
+units = {(i, j) for i in range(DECAP_COLUMNS) for j in range(1, DECAP_ROWS + 1)}
+units |= {(i, 0) for i in range(DECAP_COLUMNS - DECAP_BESIDE, DECAP_COLUMNS)}
+for i, j in sorted(units):
+    x = decap_x0 + i * decap_pitch
+    y = decap_y0 - (j - 1) * decap_pitch
+    place("cmim", {"w": f"{DECAP_SIDE:g}u", "l": f"{DECAP_SIDE:g}u"}, x, y)
+    box("m5", x - 0.6, y - 0.6, x + DECAP_SIDE + 0.6, y + DECAP_SIDE + 0.6)
+    if (i + 1, j) in units:
+        box("tm1", x + DECAP_SIDE - 1.0, y + 5.0, x + decap_pitch + 1.0, y + DECAP_SIDE - 5.0)
+    if (i, j + 1) in units:
+        box("tm1", x + 5.0, y - DECAP_GAP - 1.0, x + DECAP_SIDE - 5.0, y + 1.0)
 for x1 in (PASS_X, 120.0):
-    box("tm1", x1, decap_top - 20.0, x1 + 24.0, VREG_STRAP[0] + 1.0)
+    box("tm1", x1, decap_y0 + DECAP_SIDE - 20.0, x1 + 24.0, VREG_STRAP[0] + 1.0)
+box("tm1", mpass.right, VREG_STRAP[0], beside + 10.0, VREG_STRAP[1])
 
 os.makedirs(os.path.dirname(OUTPUT) or ".", exist_ok=True)
 layout.write(OUTPUT)
