@@ -2,9 +2,11 @@ import os
 
 import pya
 
-# capacitor units, re-centred on the extracted ring
+# capacitor units in um, matched by the schematic
 BAND_UNIT = 12.2
 FIXED_SIDE = 12.6
+
+# the kit's deck allows at most 5625 um2 in one MIM (MIM.g), so the decoupling is drawn in units
 DECAP_SIDE = 65.0
 DECAP_COLUMNS = 9
 DECAP_ROWS = 3
@@ -25,7 +27,6 @@ CUTS = {("m1", "m2"): "v1", ("m2", "m3"): "v2", ("m3", "m4"): "v3", ("m4", "m5")
 layout = pya.Layout()
 layout.dbu = 0.001
 top = layout.create_cell("clorail_osc")
-library = pya.Library.library_by_name("SG13_dev")
 
 
 def layer(name):
@@ -108,6 +109,7 @@ class Device:
             c = self.column(j)
             box("m1", c - 0.08, y_rail, c + 0.08, self.y0 if y_rail < self.y0 else self.y1)
 
+    # the PCell's 0.16 um source and drain strips can't hold a Via1, so each gets a wider pad
     def pads(self, columns, y, half=0.15):
         for j in columns:
             c = self.column(j)
@@ -154,8 +156,10 @@ N_TOP = 6.6
 P_BOTTOM = 7.8
 VREG_BUS = (13.4, 14.4)
 NWELL = (7.4, 14.7)
-TRACK = [16.3, 17.7, 19.1, 20.5, 21.9]
+TRACK = [16.3, 17.9, 19.5, 21.1, 22.5]
 TRACK_HALF = 0.3
+SHIELD = [15.5, 17.1, 18.7, 20.3]
+SHIELD_HALF = 0.15
 
 
 def m2_riser(x, y1, y2, half=0.15):
@@ -204,10 +208,10 @@ def track(index, x1, x2):
 
 
 
-
 # the tap inverter shares each stage's gate bar, so every node sees the same load
 
-GROUP_PITCH = 62.0
+CAP_PITCH = max(BAND_UNIT, FIXED_SIDE) + 2.0
+GROUP_PITCH = 4 * CAP_PITCH + 3.6
 CHAIN_LEFT = -26.0
 RING_LEFT = -4.0
 RING_RIGHT = 3 * GROUP_PITCH - 2.0
@@ -215,6 +219,10 @@ RING_RIGHT = 3 * GROUP_PITCH - 2.0
 row_rails(CHAIN_LEFT, RING_RIGHT)
 for t in range(3):
     track(t, RING_LEFT, RING_RIGHT)
+
+# vss between and beside the node tracks, so each node couples to the others alike
+for y in SHIELD:
+    box("m3", RING_LEFT, y - SHIELD_HALF, RING_RIGHT, y + SHIELD_HALF)
 
 for k in range(3):
     gx = k * GROUP_PITCH
@@ -261,8 +269,7 @@ label("m3", "oscb", CHAIN_LEFT + 0.5, TRACK[OSCB], CHAIN_LEFT, TRACK[OSCB] - 0.3
 
 # band switches under the plates they ground
 
-CAP_PITCH = 14.6
-SWITCH_BASE = 23.5
+SWITCH_BASE = 24.0
 BAND_TRACK = [SWITCH_BASE + 9.2, SWITCH_BASE + 10.6, SWITCH_BASE + 12.0]
 CAP_BASE = SWITCH_BASE + 14.5
 TAB_Y = CAP_BASE - 2.2
@@ -323,6 +330,8 @@ for k in range(3):
         CAP_BASE + CAP_PITCH + FIXED_SIDE + 0.6)
     box("m5", strip_x, -4.0, strip_x + 2.0, CAP_BASE + CAP_PITCH + FIXED_SIDE + 0.6)
     stack("m1", "m5", strip_x, SWITCH_BASE, strip_x + 2.0, SWITCH_BASE + 1.0)
+    for y in SHIELD:
+        stack("m3", "m5", strip_x + 0.5, y - SHIELD_HALF, strip_x + 1.5, y + SHIELD_HALF)
 
     # top plates joined on TopMetal1, down to the node's track on Metal4
     for row in range(2):
