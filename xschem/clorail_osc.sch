@@ -44,6 +44,7 @@ C {lab_pin.sym} 1820 30 0 0 {name=l27 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 0 260 0 0 {name=CDEC8 model=cap_cmim w=65u l=65u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 230 0 0 {name=l28 lab=vreg}
 C {lab_pin.sym} 0 290 0 0 {name=l29 lab=vss}
+T {more decoupling units of 65 um, the same 203 pF in all} 2120 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2080 0 0 0 {name=CDEC9 model=cap_cmim w=65u l=65u m=1 spiceprefix=X}
 C {lab_pin.sym} 2080 -30 0 0 {name=l318 lab=vreg}
 C {lab_pin.sym} 2080 30 0 0 {name=l319 lab=vss}
