@@ -4,7 +4,8 @@ import pya
 
 # capacitor units in um, matched by the schematic
 BAND_UNIT = 12.2
-FIXED_SIDE = 12.6
+FIXED_WIDTH = 12.6
+FIXED_LENGTH = 12.6
 
 # the kit's deck allows at most 5625 um2 in one MIM (MIM.g), so the decoupling is drawn in units
 DECAP_SIDE = 65.0
@@ -210,7 +211,7 @@ def track(index, x1, x2):
 
 # the tap inverter shares each stage's gate bar, so every node sees the same load
 
-CAP_PITCH = max(BAND_UNIT, FIXED_SIDE) + 2.0
+CAP_PITCH = max(BAND_UNIT, FIXED_WIDTH) + 2.0
 GROUP_PITCH = 4 * CAP_PITCH + 3.6
 CHAIN_LEFT = -26.0
 RING_LEFT = -4.0
@@ -315,20 +316,20 @@ for k in range(3):
         switch(gx + SWITCH_OFFSET[bit], width, fingers, bit)
 
     for column, row, bit in CAP_PLAN:
-        side = BAND_UNIT if bit is not None else FIXED_SIDE
+        width, length = (BAND_UNIT, BAND_UNIT) if bit is not None else (FIXED_WIDTH, FIXED_LENGTH)
         cx, cy = gx + column * CAP_PITCH, CAP_BASE + row * CAP_PITCH
-        place("cmim", {"w": f"{side:g}u", "l": f"{side:g}u"}, cx, cy)
+        place("cmim", {"w": f"{width:g}u", "l": f"{length:g}u"}, cx, cy)
 
     # plates of bits 2 and 1 are merged on Metal5
     box("m5", gx - 0.6, CAP_BASE - 0.6, gx + CAP_PITCH + BAND_UNIT + 0.6, CAP_BASE + CAP_PITCH + BAND_UNIT + 0.6)
     box("m5", gx + 2 * CAP_PITCH - 0.6, CAP_BASE - 0.6, gx + 2 * CAP_PITCH + BAND_UNIT + 0.6,
         CAP_BASE + CAP_PITCH + BAND_UNIT + 0.6)
 
-    # fixed cap to vss by a Metal5 strip down the group's right edge
-    strip_x = gx + 3 * CAP_PITCH + FIXED_SIDE + 1.0
-    box("m5", gx + 3 * CAP_PITCH + FIXED_SIDE, CAP_BASE + CAP_PITCH - 0.6, strip_x + 2.0,
-        CAP_BASE + CAP_PITCH + FIXED_SIDE + 0.6)
-    box("m5", strip_x, -4.0, strip_x + 2.0, CAP_BASE + CAP_PITCH + FIXED_SIDE + 0.6)
+    # fixed cap, which grows upward, to vss by a Metal5 strip down the group's right edge
+    fixed_top = CAP_BASE + CAP_PITCH + FIXED_LENGTH + 0.6
+    strip_x = gx + 3 * CAP_PITCH + FIXED_WIDTH + 1.0
+    box("m5", gx + 3 * CAP_PITCH + FIXED_WIDTH, CAP_BASE + CAP_PITCH - 0.6, strip_x + 2.0, fixed_top)
+    box("m5", strip_x, -4.0, strip_x + 2.0, fixed_top)
     stack("m1", "m5", strip_x, SWITCH_BASE, strip_x + 2.0, SWITCH_BASE + 1.0)
     for y in SHIELD:
         stack("m3", "m5", strip_x + 0.5, y - SHIELD_HALF, strip_x + 1.5, y + SHIELD_HALF)
