@@ -77,7 +77,7 @@ on the extracted ring. The schematic must carry the same values, since LVS compa
      - 12.2 um square
      - CB11 to CB37
    * - ``FIXED_WIDTH``, ``FIXED_LENGTH``
-     - 12.6 by 12.6 um
+     - 12.6 by 28 um
      - CFIX1 to CFIX3
    * - ``DECAP_SIDE``
      - 65 um square

@@ -5,7 +5,7 @@ import pya
 # capacitor units in um, matched by the schematic
 BAND_UNIT = 12.2
 FIXED_WIDTH = 12.6
-FIXED_LENGTH = 12.6
+FIXED_LENGTH = 28.0
 
 # the kit's deck allows at most 5625 um2 in one MIM (MIM.g), so the decoupling is drawn in units
 DECAP_SIDE = 65.0

@@ -149,8 +149,8 @@ C {lab_pin.sym} 1580 230 0 0 {name=l50 lab=ring1}
 C {lab_pin.sym} 1540 260 0 0 {name=l51 lab=ring3}
 C {lab_pin.sym} 1580 290 0 0 {name=l52 lab=vss}
 C {lab_pin.sym} 1580 260 0 0 {name=l53 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1820 260 0 0 {name=CFIX1 model=cap_cmim w=12.6u l=12.6u m=1 spiceprefix=X}
-T {sets the top of band 0, 240 fF} 1860 190 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1820 260 0 0 {name=CFIX1 model=cap_cmim w=12.6u l=28u m=1 spiceprefix=X}
+T {sets the top of band 0, 530 fF, with the drawn wiring near the estimated wire load it replaces} 1860 190 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1820 230 0 0 {name=l54 lab=ring1}
 C {lab_pin.sym} 1820 290 0 0 {name=l55 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 0 520 0 0 {name=CB11 model=cap_cmim w=12.2u l=12.2u m=1 spiceprefix=X}
@@ -193,7 +193,7 @@ C {lab_pin.sym} 800 810 0 0 {name=l84 lab=vss}
 C {lab_pin.sym} 800 780 0 0 {name=l85 lab=vss}
 C {lab_pin.sym} 1300 750 0 0 {name=l88 lab=ring1}
 C {lab_pin.sym} 1300 810 0 0 {name=l89 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1560 780 0 0 {name=CFIX2 model=cap_cmim w=12.6u l=12.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1560 780 0 0 {name=CFIX2 model=cap_cmim w=12.6u l=28u m=1 spiceprefix=X}
 C {lab_pin.sym} 1560 750 0 0 {name=l90 lab=ring2}
 C {lab_pin.sym} 1560 810 0 0 {name=l91 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1820 780 0 0 {name=CB21 model=cap_cmim w=12.2u l=12.2u m=1 spiceprefix=X}
@@ -232,7 +232,7 @@ C {lab_pin.sym} 540 1270 0 0 {name=l118 lab=sw22}
 C {lab_pin.sym} 500 1300 0 0 {name=l119 lab=band2}
 C {lab_pin.sym} 540 1330 0 0 {name=l120 lab=vss}
 C {lab_pin.sym} 540 1300 0 0 {name=l121 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1300 1300 0 0 {name=CFIX3 model=cap_cmim w=12.6u l=12.6u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 1300 0 0 {name=CFIX3 model=cap_cmim w=12.6u l=28u m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 1270 0 0 {name=l126 lab=ring3}
 C {lab_pin.sym} 1300 1330 0 0 {name=l127 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1560 1300 0 0 {name=CB31 model=cap_cmim w=12.2u l=12.2u m=1 spiceprefix=X}
