@@ -82,3 +82,53 @@ on the extracted ring. The schematic must carry the same values, since LVS compa
    * - ``DECAP_SIDE``
      - 65 um square
      - CDEC1 to CDEC32
+
+Results
+-------
+
+DRC (the kit's KLayout deck), LVS and extraction are run by
+``signoff run signoff/clorail_osc.toml --only drc,lvs,pex``. At commit b7bb61f the deck found no
+violation, all 90 devices and 9 ports matched, and the block is 169,386 um2 with 856 fF of
+extracted wiring capacitance (capacitance only). Each ring node carries 99 to 100 fF of it.
+
+The osc bench (``benches/osc.py``) drives vreg from a source through 1 ohm with the pass device
+off, keeps band 0, and loads osc and oscb with the schematic level buffer. vreg is set at each
+corner to the value that the regulated ring reached at vc 0.55 and 0.75 V in band 0 in the vco
+bench of the sign-off run at commit 777cb7c. The figures below are from
+``signoff sim signoff/clorail_osc.toml osc --corner CORNER`` at commit b7bb61f, on the extracted
+netlist and, with ``--schematic``, on the schematic without wire loads. The last columns compare
+the extracted ring with the vco bench's schematic ring with wire loads at the same vreg.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Top of vreg, extracted (MHz)
+     - Top of vreg, schematic (MHz)
+     - Bottom of vreg, extracted (MHz)
+     - Bottom of vreg, schematic (MHz)
+     - Extracted over schematic with wire loads, top and bottom
+   * - typ
+     - 1005.7
+     - 1082.4
+     - 469.1
+     - 509.9
+     - 1.016, 1.012
+   * - slow
+     - 732.2
+     - 789.3
+     - 361.0
+     - 392.5
+     - 1.022, 1.018
+   * - fast
+     - 1378.9
+     - 1478.6
+     - 660.4
+     - 715.4
+     - 1.011, 1.008
+
+The first drawing had the 240 fF fixed capacitor of the schematic, and its extracted ring ran at
+1.35 to 1.43 times the schematic with wire loads, since the drawn wiring is about 100 fF a node
+against the 388 fF that was estimated. The fixed capacitor was then lengthened to 28 um (about
+530 fF), which brings the extracted ring within 2.2% of the schematic with wire loads at every
+corner, so the band set, the gain and the trim range that the loop was built on still hold.
