@@ -132,3 +132,10 @@ The first drawing had the 240 fF fixed capacitor of the schematic, and its extra
 against the 388 fF that was estimated. The fixed capacitor was then lengthened to 28 um (about
 530 fF), which brings the extracted ring within 2.2% of the schematic with wire loads at every
 corner, so the band set, the gain and the trim range that the loop was built on still hold.
+
+``signoff/clorail.toml`` takes the extracted oscillator through its layout key. Its vco bench
+(``signoff sim signoff/clorail.toml vco --corner CORNER`` at commit 2be7b88, extracted oscillator
+with the other blocks as schematics) gave range_low 142.7 and 282.2 MHz, range_high 735.1 and
+1389.4 MHz, band overlap 69.9 and 79.0% and clk_duty 49.6 and 47.3% at slow and fast. It was not
+run at typ, and the other benches of that configuration have not been run on the extracted
+oscillator.
