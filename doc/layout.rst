@@ -1,0 +1,141 @@
+Drawn oscillator
+================
+
+``clorail_osc`` is the one drawn block of clorail: the pass device, the vreg decoupling, the
+three-stage ring with its band bank, and the output stage that gives osc and oscb. The layout is
+written by ``layout/clorail_osc.py``, a KLayout script that places the kit's PCells (sg13_lv_nmos,
+sg13_lv_pmos, cap_cmim) and draws every wire at coordinates that it states. ``make layout`` writes
+``build/layout/clorail_osc.gds`` and ``make pex`` the extracted netlist
+``build/extracted/clorail_osc.spice``.
+
+.. image:: plots/layout.png
+
+Floorplan
+---------
+
+The ring sits in one transistor row with vss at its foot and vreg at its head. Each of the three
+groups holds one ring stage and, on the same gate bar, the tap inverter (group 1) or a dummy of
+the same size (groups 2 and 3), so every ring node drives the same load. The three nodes run on
+Metal3 tracks of equal length across all three groups, with vss shields between and beside them,
+and each group drops to its own track at the same places. Above the tracks are the band switches,
+each under the bottom plate that it grounds, and above them each node's bank of eight MIMs: four
+units on band bit 2, two on bit 1, one on bit 0 and the fixed capacitor. The top plates of a
+node's bank are joined on TopMetal1 and come down to the node's track on Metal4.
+
+The output stage (the tap's two inverters to osc, the transmission gate and inverter to oscb, and
+the weak latch) is at the left end of the row. The pass device is at the right end in its own
+NWell on vdd, with its drains on the vreg bus. The decoupling is 32 MIMs of 65 um in three rows
+under the ring and one row beside it. Their bottom plates are one Metal5 sheet on vss that runs on
+under the ring's vss bus, and their top plates are joined on TopMetal1 to a vreg strap over the
+transistor row.
+
+The kit's DRC deck allows at most 5625 um2 in one MIM (MIM.g), so the decoupling is drawn in
+65 um units and the schematic carries the same 32 units (203 pF). The schematic has no estimated
+wire loads left, since every net of the block is drawn.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Where
+   * - vdd
+     - Metal2
+     - pass device's source strap
+   * - vss
+     - Metal1
+     - left end of the row's foot rail, joined to the Metal5 sheet
+   * - gate
+     - Metal1
+     - right end of the pass device's gate bar
+   * - vreg
+     - Metal1
+     - left end of the row's head rail, joined to the TopMetal1 strap
+   * - band0, band1, band2
+     - Metal3
+     - left ends of the band tracks over the switches
+   * - osc, oscb
+     - Metal3
+     - left end of the output stage
+
+Capacitor units
+---------------
+
+The units are parameters at the top of the drawing script, so that the band set can be re-centred
+on the extracted ring. The schematic must carry the same values, since LVS compares them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+     - Schematic devices
+   * - ``BAND_UNIT``
+     - 12.2 um square
+     - CB11 to CB37
+   * - ``FIXED_WIDTH``, ``FIXED_LENGTH``
+     - 12.6 by 28 um
+     - CFIX1 to CFIX3
+   * - ``DECAP_SIDE``
+     - 65 um square
+     - CDEC1 to CDEC32
+
+Results
+-------
+
+DRC (the kit's KLayout deck), LVS and extraction are run by
+``signoff run signoff/clorail_osc.toml --only drc,lvs,pex``. At commit b7bb61f the deck found no
+violation, all 90 devices and 9 ports matched, and the block is 169,386 um2 with 856 fF of
+extracted wiring capacitance (capacitance only). Each ring node carries 99 to 100 fF of it.
+
+The osc bench (``benches/osc.py``) drives vreg from a source through 1 ohm with the pass device
+off, keeps band 0, and loads osc and oscb with the schematic level buffer. vreg is set at each
+corner to the value that the regulated ring reached at vc 0.55 and 0.75 V in band 0 in the vco
+bench of the sign-off run at commit 777cb7c. The figures below are from
+``signoff sim signoff/clorail_osc.toml osc --corner CORNER`` at commit b7bb61f, on the extracted
+netlist and, with ``--schematic``, on the schematic without wire loads. The last columns compare
+the extracted ring with the vco bench's schematic ring with wire loads at the same vreg.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Top of vreg, extracted (MHz)
+     - Top of vreg, schematic (MHz)
+     - Bottom of vreg, extracted (MHz)
+     - Bottom of vreg, schematic (MHz)
+     - Extracted over schematic with wire loads, top and bottom
+   * - typ
+     - 1005.7
+     - 1082.4
+     - 469.1
+     - 509.9
+     - 1.016, 1.012
+   * - slow
+     - 732.2
+     - 789.3
+     - 361.0
+     - 392.5
+     - 1.022, 1.018
+   * - fast
+     - 1378.9
+     - 1478.6
+     - 660.4
+     - 715.4
+     - 1.011, 1.008
+
+The first drawing had the 240 fF fixed capacitor of the schematic, and its extracted ring ran at
+1.35 to 1.43 times the schematic with wire loads, since the drawn wiring is about 100 fF a node
+against the 388 fF that was estimated. The fixed capacitor was then lengthened to 28 um (about
+530 fF), which brings the extracted ring within 2.2% of the schematic with wire loads at every
+corner, so the band set, the gain and the trim range that the loop was built on still hold.
+
+``signoff/clorail.toml`` takes the extracted oscillator through its layout key. Its vco bench
+(``signoff sim signoff/clorail.toml vco --corner CORNER`` at commit 2be7b88, extracted oscillator
+with the other blocks as schematics) gave range_low 142.7 and 282.2 MHz, range_high 735.1 and
+1389.4 MHz, band overlap 69.9 and 79.0% and clk_duty 49.6 and 47.3% at slow and fast. It was not
+run at typ, and the other benches of that configuration have not been run on the extracted
+oscillator.
