@@ -20,21 +20,22 @@ layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/clorail_osc.py
 
 pex: netlist layout
-	signoff extract signoff/clorail_osc.toml clorail_osc
+	signoff extract signoff/clorail_osc.toml -D merged= --to build/extracted/magic clorail_osc
+	$(PYTHON) tools/merge_fingers.py build/extracted/magic/clorail_osc.spice build/extracted/clorail_osc.merged.spice
 
 test: netlist
 	$(PYTHON) -m pytest -q tests
 
-loop: netlist
+loop: pex
 	signoff sim signoff/clorail.toml loop --corner $(CORNER)
 
-vco: netlist
+vco: pex
 	signoff sim signoff/clorail.toml vco --corner $(CORNER)
 
-psr: netlist
+psr: pex
 	CLORAIL_TONES="$(TONES)" signoff sim signoff/clorail.toml psr_$(MODE) --corner $(CORNER)
 
-model: netlist
+model: pex
 	signoff sim signoff/clorail.toml model --corner $(CORNER)
 
 logic:
@@ -43,7 +44,8 @@ logic:
 crossings: netlist
 	$(PYTHON) tools/crossings.py
 
-signoff: netlist
+signoff: pex
+	signoff run signoff/clorail_osc.toml
 	signoff run signoff/clorail.toml
 
 check: test signoff

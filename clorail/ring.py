@@ -6,11 +6,12 @@ from clorail import edges, spice
 SETTLE = 40e-9
 CYCLES = 32
 
-# band and vc for 600 MHz at each corner, from search_band on the schematic
+# band and vc for 600 MHz at each corner, written by tools/operating_points.py from band
+# search on the netlists of build/sim_vco/vco
 OPERATING_POINTS = {
-    "typ": (1, 0.647),
-    "slow": (0, 0.687),
-    "fast": (4, 0.658),
+    "typ": (1, 0.635),
+    "slow": (0, 0.661),
+    "fast": (4, 0.661),
 }
 
 

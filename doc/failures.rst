@@ -226,3 +226,30 @@ Two plant cases out of reach of the re-centred trim
    so the fast-like N = 6 start clamps at code 0 (8.7% off) and the gain plant still fails at
    N = 6 (19.4% off).
 
+
+Drawn oscillator
+----------------
+
+Decoupling MIM over the kit's largest unit
+   The 130 um decoupling capacitors broke MIM.g, which allows at most 5625 um2 in one MIM. The
+   decoupling is 32 units of 65 um in the layout and the schematic, the same 203 pF.
+
+TopMetal1 plates too close
+   The 130 um capacitor cell insets its top plate by only 0.11 um, so neighbouring plates were
+   1.42 um apart against the 1.64 um of TM1.b. The 65 um units inset by 0.37 um, sit 1.94 um apart
+   and are joined by TopMetal1 bridges.
+
+Extracted ring 1.35 to 1.43 times the schematic
+   The drawn wiring is about 100 fF a node, where the schematic carried an estimated 388 fF. Each
+   node's fixed capacitor grew from 12.6 by 12.6 um to 12.6 by 28 um (about 530 fF), which brings
+   the extracted ring within 2.2% of the schematic with its old wire loads.
+
+Middle node loaded more than the outer two
+   The middle node's Metal3 track coupled about 12 fF to each neighbour. Metal3 vss shields run
+   between and beside the three tracks.
+
+Band set short of its margin at fast on the extracted ring
+   The slowest band reached 282 MHz at fast, 6% under 300 MHz against the 10% wanted. A square band
+   unit of 13 um widened every column and failed LVS, with two band0 switches and one plate group
+   of each node off their nets. The unit grew in height only, to 12.2 by 13.8 um (254 fF), with the
+   rows at their own pitch, and the drawing passed DRC and LVS again.

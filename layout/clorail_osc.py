@@ -3,7 +3,8 @@ import os
 import pya
 
 # capacitor units in um, matched by the schematic
-BAND_UNIT = 12.2
+BAND_WIDTH = 12.2
+BAND_LENGTH = 13.8
 FIXED_WIDTH = 12.6
 FIXED_LENGTH = 28.0
 
@@ -211,7 +212,8 @@ def track(index, x1, x2):
 
 # the tap inverter shares each stage's gate bar, so every node sees the same load
 
-CAP_PITCH = max(BAND_UNIT, FIXED_WIDTH) + 2.0
+CAP_PITCH = max(BAND_WIDTH, FIXED_WIDTH) + 2.0
+ROW_PITCH = BAND_LENGTH + 2.0
 GROUP_PITCH = 4 * CAP_PITCH + 3.6
 CHAIN_LEFT = -26.0
 RING_LEFT = -4.0
@@ -316,19 +318,19 @@ for k in range(3):
         switch(gx + SWITCH_OFFSET[bit], width, fingers, bit)
 
     for column, row, bit in CAP_PLAN:
-        width, length = (BAND_UNIT, BAND_UNIT) if bit is not None else (FIXED_WIDTH, FIXED_LENGTH)
-        cx, cy = gx + column * CAP_PITCH, CAP_BASE + row * CAP_PITCH
+        width, length = (BAND_WIDTH, BAND_LENGTH) if bit is not None else (FIXED_WIDTH, FIXED_LENGTH)
+        cx, cy = gx + column * CAP_PITCH, CAP_BASE + row * ROW_PITCH
         place("cmim", {"w": f"{width:g}u", "l": f"{length:g}u"}, cx, cy)
 
     # plates of bits 2 and 1 are merged on Metal5
-    box("m5", gx - 0.6, CAP_BASE - 0.6, gx + CAP_PITCH + BAND_UNIT + 0.6, CAP_BASE + CAP_PITCH + BAND_UNIT + 0.6)
-    box("m5", gx + 2 * CAP_PITCH - 0.6, CAP_BASE - 0.6, gx + 2 * CAP_PITCH + BAND_UNIT + 0.6,
-        CAP_BASE + CAP_PITCH + BAND_UNIT + 0.6)
+    box("m5", gx - 0.6, CAP_BASE - 0.6, gx + CAP_PITCH + BAND_WIDTH + 0.6, CAP_BASE + ROW_PITCH + BAND_LENGTH + 0.6)
+    box("m5", gx + 2 * CAP_PITCH - 0.6, CAP_BASE - 0.6, gx + 2 * CAP_PITCH + BAND_WIDTH + 0.6,
+        CAP_BASE + ROW_PITCH + BAND_LENGTH + 0.6)
 
     # fixed cap, which grows upward, to vss by a Metal5 strip down the group's right edge
-    fixed_top = CAP_BASE + CAP_PITCH + FIXED_LENGTH + 0.6
+    fixed_top = CAP_BASE + ROW_PITCH + FIXED_LENGTH + 0.6
     strip_x = gx + 3 * CAP_PITCH + FIXED_WIDTH + 1.0
-    box("m5", gx + 3 * CAP_PITCH + FIXED_WIDTH, CAP_BASE + CAP_PITCH - 0.6, strip_x + 2.0, fixed_top)
+    box("m5", gx + 3 * CAP_PITCH + FIXED_WIDTH, CAP_BASE + ROW_PITCH - 0.6, strip_x + 2.0, fixed_top)
     box("m5", strip_x, -4.0, strip_x + 2.0, fixed_top)
     stack("m1", "m5", strip_x, SWITCH_BASE, strip_x + 2.0, SWITCH_BASE + 1.0)
     for y in SHIELD:
@@ -336,10 +338,10 @@ for k in range(3):
 
     # top plates joined on TopMetal1, down to the node's track on Metal4
     for row in range(2):
-        y = CAP_BASE + row * CAP_PITCH + 4.0
+        y = CAP_BASE + row * ROW_PITCH + 4.0
         box("tm1", gx + 0.43, y, gx + 3 * CAP_PITCH + 8.0, y + 3.0)
     ix = gx + ISLAND_X
-    box("tm1", ix - 1.5, TAB_Y - 2.8, ix + 1.5, CAP_BASE + CAP_PITCH + 7.0)
+    box("tm1", ix - 1.5, TAB_Y - 2.8, ix + 1.5, CAP_BASE + ROW_PITCH + 7.0)
     box("m5", ix - 1.2, TAB_Y - 2.6, ix + 1.2, TAB_Y - 0.2)
     cut_array("tv1", ix - 1.2, TAB_Y - 2.6, ix + 1.2, TAB_Y - 0.2)
     via("m4", "m5", ix, TAB_Y - 1.4)

@@ -153,8 +153,8 @@ C {sg13g2_pr/cap_cmim.sym} 1820 260 0 0 {name=CFIX1 model=cap_cmim w=12.6u l=28u
 T {sets the top of band 0, 530 fF, with the drawn wiring near the estimated wire load it replaces} 1860 190 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1820 230 0 0 {name=l54 lab=ring1}
 C {lab_pin.sym} 1820 290 0 0 {name=l55 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 520 0 0 {name=CB11 model=cap_cmim w=12.2u l=12.2u m=1 spiceprefix=X}
-T {band unit, 225 fF} 40 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 520 0 0 {name=CB11 model=cap_cmim w=12.2u l=13.8u m=1 spiceprefix=X}
+T {band unit, 254 fF, puts the slowest band 10% under 300 MHz at fast on the extracted ring} 40 450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 490 0 0 {name=l56 lab=ring1}
 C {lab_pin.sym} 0 550 0 0 {name=l57 lab=sw10}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 520 0 0 {name=MSW10 w=6u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -163,10 +163,10 @@ C {lab_pin.sym} 280 490 0 0 {name=l58 lab=sw10}
 C {lab_pin.sym} 240 520 0 0 {name=l59 lab=band0}
 C {lab_pin.sym} 280 550 0 0 {name=l60 lab=vss}
 C {lab_pin.sym} 280 520 0 0 {name=l61 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 780 520 0 0 {name=CB12 model=cap_cmim w=12.2u l=12.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 780 520 0 0 {name=CB12 model=cap_cmim w=12.2u l=13.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 780 490 0 0 {name=l64 lab=ring1}
 C {lab_pin.sym} 780 550 0 0 {name=l65 lab=sw11}
-C {sg13g2_pr/cap_cmim.sym} 1040 520 0 0 {name=CB13 model=cap_cmim w=12.2u l=12.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1040 520 0 0 {name=CB13 model=cap_cmim w=12.2u l=13.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 490 0 0 {name=l66 lab=ring1}
 C {lab_pin.sym} 1040 550 0 0 {name=l67 lab=sw11}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 520 0 0 {name=MSW11 w=12u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -174,16 +174,16 @@ C {lab_pin.sym} 1320 490 0 0 {name=l68 lab=sw11}
 C {lab_pin.sym} 1280 520 0 0 {name=l69 lab=band1}
 C {lab_pin.sym} 1320 550 0 0 {name=l70 lab=vss}
 C {lab_pin.sym} 1320 520 0 0 {name=l71 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1820 520 0 0 {name=CB14 model=cap_cmim w=12.2u l=12.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1820 520 0 0 {name=CB14 model=cap_cmim w=12.2u l=13.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 1820 490 0 0 {name=l74 lab=ring1}
 C {lab_pin.sym} 1820 550 0 0 {name=l75 lab=sw12}
-C {sg13g2_pr/cap_cmim.sym} 0 780 0 0 {name=CB15 model=cap_cmim w=12.2u l=12.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 780 0 0 {name=CB15 model=cap_cmim w=12.2u l=13.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 750 0 0 {name=l76 lab=ring1}
 C {lab_pin.sym} 0 810 0 0 {name=l77 lab=sw12}
-C {sg13g2_pr/cap_cmim.sym} 260 780 0 0 {name=CB16 model=cap_cmim w=12.2u l=12.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 260 780 0 0 {name=CB16 model=cap_cmim w=12.2u l=13.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 260 750 0 0 {name=l78 lab=ring1}
 C {lab_pin.sym} 260 810 0 0 {name=l79 lab=sw12}
-C {sg13g2_pr/cap_cmim.sym} 520 780 0 0 {name=CB17 model=cap_cmim w=12.2u l=12.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 520 780 0 0 {name=CB17 model=cap_cmim w=12.2u l=13.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 520 750 0 0 {name=l80 lab=ring1}
 C {lab_pin.sym} 520 810 0 0 {name=l81 lab=sw12}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 780 0 0 {name=MSW12 w=24u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -196,7 +196,7 @@ C {lab_pin.sym} 1300 810 0 0 {name=l89 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1560 780 0 0 {name=CFIX2 model=cap_cmim w=12.6u l=28u m=1 spiceprefix=X}
 C {lab_pin.sym} 1560 750 0 0 {name=l90 lab=ring2}
 C {lab_pin.sym} 1560 810 0 0 {name=l91 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1820 780 0 0 {name=CB21 model=cap_cmim w=12.2u l=12.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1820 780 0 0 {name=CB21 model=cap_cmim w=12.2u l=13.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 1820 750 0 0 {name=l92 lab=ring2}
 C {lab_pin.sym} 1820 810 0 0 {name=l93 lab=sw20}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1040 0 0 {name=MSW20 w=6u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -204,10 +204,10 @@ C {lab_pin.sym} 20 1010 0 0 {name=l94 lab=sw20}
 C {lab_pin.sym} -20 1040 0 0 {name=l95 lab=band0}
 C {lab_pin.sym} 20 1070 0 0 {name=l96 lab=vss}
 C {lab_pin.sym} 20 1040 0 0 {name=l97 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 520 1040 0 0 {name=CB22 model=cap_cmim w=12.2u l=12.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 520 1040 0 0 {name=CB22 model=cap_cmim w=12.2u l=13.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 520 1010 0 0 {name=l100 lab=ring2}
 C {lab_pin.sym} 520 1070 0 0 {name=l101 lab=sw21}
-C {sg13g2_pr/cap_cmim.sym} 780 1040 0 0 {name=CB23 model=cap_cmim w=12.2u l=12.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 780 1040 0 0 {name=CB23 model=cap_cmim w=12.2u l=13.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 780 1010 0 0 {name=l102 lab=ring2}
 C {lab_pin.sym} 780 1070 0 0 {name=l103 lab=sw21}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1040 0 0 {name=MSW21 w=12u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -215,16 +215,16 @@ C {lab_pin.sym} 1060 1010 0 0 {name=l104 lab=sw21}
 C {lab_pin.sym} 1020 1040 0 0 {name=l105 lab=band1}
 C {lab_pin.sym} 1060 1070 0 0 {name=l106 lab=vss}
 C {lab_pin.sym} 1060 1040 0 0 {name=l107 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1560 1040 0 0 {name=CB24 model=cap_cmim w=12.2u l=12.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1560 1040 0 0 {name=CB24 model=cap_cmim w=12.2u l=13.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 1560 1010 0 0 {name=l110 lab=ring2}
 C {lab_pin.sym} 1560 1070 0 0 {name=l111 lab=sw22}
-C {sg13g2_pr/cap_cmim.sym} 1820 1040 0 0 {name=CB25 model=cap_cmim w=12.2u l=12.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1820 1040 0 0 {name=CB25 model=cap_cmim w=12.2u l=13.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 1820 1010 0 0 {name=l112 lab=ring2}
 C {lab_pin.sym} 1820 1070 0 0 {name=l113 lab=sw22}
-C {sg13g2_pr/cap_cmim.sym} 0 1300 0 0 {name=CB26 model=cap_cmim w=12.2u l=12.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1300 0 0 {name=CB26 model=cap_cmim w=12.2u l=13.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1270 0 0 {name=l114 lab=ring2}
 C {lab_pin.sym} 0 1330 0 0 {name=l115 lab=sw22}
-C {sg13g2_pr/cap_cmim.sym} 260 1300 0 0 {name=CB27 model=cap_cmim w=12.2u l=12.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 260 1300 0 0 {name=CB27 model=cap_cmim w=12.2u l=13.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 260 1270 0 0 {name=l116 lab=ring2}
 C {lab_pin.sym} 260 1330 0 0 {name=l117 lab=sw22}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1300 0 0 {name=MSW22 w=24u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -235,7 +235,7 @@ C {lab_pin.sym} 540 1300 0 0 {name=l121 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1300 1300 0 0 {name=CFIX3 model=cap_cmim w=12.6u l=28u m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 1270 0 0 {name=l126 lab=ring3}
 C {lab_pin.sym} 1300 1330 0 0 {name=l127 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1560 1300 0 0 {name=CB31 model=cap_cmim w=12.2u l=12.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1560 1300 0 0 {name=CB31 model=cap_cmim w=12.2u l=13.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 1560 1270 0 0 {name=l128 lab=ring3}
 C {lab_pin.sym} 1560 1330 0 0 {name=l129 lab=sw30}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1820 1300 0 0 {name=MSW30 w=6u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -243,10 +243,10 @@ C {lab_pin.sym} 1840 1270 0 0 {name=l130 lab=sw30}
 C {lab_pin.sym} 1800 1300 0 0 {name=l131 lab=band0}
 C {lab_pin.sym} 1840 1330 0 0 {name=l132 lab=vss}
 C {lab_pin.sym} 1840 1300 0 0 {name=l133 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 260 1560 0 0 {name=CB32 model=cap_cmim w=12.2u l=12.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 260 1560 0 0 {name=CB32 model=cap_cmim w=12.2u l=13.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 260 1530 0 0 {name=l136 lab=ring3}
 C {lab_pin.sym} 260 1590 0 0 {name=l137 lab=sw31}
-C {sg13g2_pr/cap_cmim.sym} 520 1560 0 0 {name=CB33 model=cap_cmim w=12.2u l=12.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 520 1560 0 0 {name=CB33 model=cap_cmim w=12.2u l=13.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 520 1530 0 0 {name=l138 lab=ring3}
 C {lab_pin.sym} 520 1590 0 0 {name=l139 lab=sw31}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 1560 0 0 {name=MSW31 w=12u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -254,16 +254,16 @@ C {lab_pin.sym} 800 1530 0 0 {name=l140 lab=sw31}
 C {lab_pin.sym} 760 1560 0 0 {name=l141 lab=band1}
 C {lab_pin.sym} 800 1590 0 0 {name=l142 lab=vss}
 C {lab_pin.sym} 800 1560 0 0 {name=l143 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1300 1560 0 0 {name=CB34 model=cap_cmim w=12.2u l=12.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1300 1560 0 0 {name=CB34 model=cap_cmim w=12.2u l=13.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 1530 0 0 {name=l146 lab=ring3}
 C {lab_pin.sym} 1300 1590 0 0 {name=l147 lab=sw32}
-C {sg13g2_pr/cap_cmim.sym} 1560 1560 0 0 {name=CB35 model=cap_cmim w=12.2u l=12.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1560 1560 0 0 {name=CB35 model=cap_cmim w=12.2u l=13.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 1560 1530 0 0 {name=l148 lab=ring3}
 C {lab_pin.sym} 1560 1590 0 0 {name=l149 lab=sw32}
-C {sg13g2_pr/cap_cmim.sym} 1820 1560 0 0 {name=CB36 model=cap_cmim w=12.2u l=12.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1820 1560 0 0 {name=CB36 model=cap_cmim w=12.2u l=13.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 1820 1530 0 0 {name=l150 lab=ring3}
 C {lab_pin.sym} 1820 1590 0 0 {name=l151 lab=sw32}
-C {sg13g2_pr/cap_cmim.sym} 0 1820 0 0 {name=CB37 model=cap_cmim w=12.2u l=12.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1820 0 0 {name=CB37 model=cap_cmim w=12.2u l=13.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1790 0 0 {name=l152 lab=ring3}
 C {lab_pin.sym} 0 1850 0 0 {name=l153 lab=sw32}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 1820 0 0 {name=MSW32 w=24u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
