@@ -13,9 +13,9 @@ from clorail import edges, model, plant, ring, spice
 N = 12
 F_REF = 50e6
 TARGET = N * F_REF
-START_OFFSET = 1.5e-9
+START_OFFSET = 2.5e-9
 RELEASE = 20e-9
-CYCLES = 100
+CYCLES = 105
 JUDGED = 50
 
 

@@ -466,8 +466,8 @@ def main():
     args = parser.parse_args()
     began = monotonic()
     setting = spice.Setting(args.corner, spice.ROOT / "build" / "runs" / f"model-{args.corner}" if args.corner else None)
-    print(f"model bench at {setting.corner}: every figure below comes from the model on this corner's block runs "
-          "on the schematic")
+    print(f"model bench at {setting.corner}: every figure below comes from the model on this corner's block runs, "
+          f"{setting.source()}")
 
     # block runs
     bands = measure_bands(setting, jobs=args.jobs)
@@ -576,7 +576,7 @@ def main():
             print(f"jitter_{name}_share_pct = {100 * share['share']:.1f}")
         print(f"jitter_ps = {result['jitter_ps']:.3f}")
         noise_bench.write(sources, result, top, setting.folder / "phase_noise.txt",
-                          f"benches/model.py at {setting.corner}, schematic netlists with wire loads, the model's loop")
+                          f"benches/model.py at {setting.corner}, {setting.source()}, the model's loop")
         print(f"noise_s = {seconds:.0f}")
 
     pool.shutdown()

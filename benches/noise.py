@@ -409,7 +409,7 @@ def main():
     seconds = time.monotonic() - started
     loop = loop_for(result)
     estimate = noise.jitter(loop, result)
-    run = f"benches/noise.py --corner {setting.corner}, schematic netlists with wire loads"
+    run = f"benches/noise.py --corner {setting.corner}, {setting.source()}"
     write(result, estimate, loop, setting.folder / "phase_noise.txt", run)
     report(result, estimate)
     print(f"measure_s = {seconds:.0f}")

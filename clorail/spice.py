@@ -82,6 +82,12 @@ class Setting:
         (self.folder / "header.spice").write_text(self.header)
         (self.folder / "cells.spice").write_text(self.cells)
 
+    def source(self):
+        """What the cells of this run are: schematic, or with the drawn oscillator extracted."""
+        if re.search(r"(?m)^\* clorail_osc, extracted by", self.cells):
+            return "the drawn oscillator extracted, the other blocks schematic"
+        return "schematic netlists"
+
     def stand_in(self, names):
         """Swap the named cells for their behavioural stand-ins (closing the loop step by step)."""
         text = (ROOT / "spice" / "behavioural" / "clorail_blocks.spice").read_text()

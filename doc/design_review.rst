@@ -157,10 +157,14 @@ Findings of the review after the first loop
    * - The band set cannot absorb the spread of extraction: the drawn ring can land at 0.69 to 1.23
        times the schematic's speed.
      - fatal
-     - Not done yet. The band set is to be re-centred on the extracted ring with the capacitor
-       units as parameters of the drawing script.
-     - Pending (``layout``). The pump's trim already covers the needed current at 0.69 to 1.23
-       times the schematic's speed (``tools/trim_range.py``).
+     - The band set is re-centred on the extracted ring, with the capacitor units as parameters of
+       ``layout/clorail_osc.py``. The drawn wiring is about 100 fF a node against the 388 fF that
+       the schematic estimated, so each node's fixed capacitor grew to 12.6 by 28 um, and the band
+       unit grew to 12.2 by 13.8 um to bring the slowest band at fast more than 10% under 300 MHz.
+       The loop is built on the gain that the benches measure on the extracted ring, and the
+       operating points are read on it (``tools/operating_points.py``).
+     - Rows range_low, range_high and band_overlap on the extracted ring at every corner (vco
+       bench), and osc_range_high on the drawn block alone (``signoff/clorail_osc.toml``).
    * - The logic bench's plant could not lose its reference, because it stepped at each reference
        edge.
      - serious

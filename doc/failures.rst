@@ -253,3 +253,10 @@ Band set short of its margin at fast on the extracted ring
    unit of 13 um widened every column and failed LVS, with two band0 switches and one plate group
    of each node off their nets. The unit grew in height only, to 12.2 by 13.8 um (254 fF), with the
    rows at their own pitch, and the drawing passed DRC and LVS again.
+
+Extracted ring simulated finger by finger
+   Magic lists each finger as its own device, 175 where the schematic has 34, and the ring's
+   tuning runs took twice as long as on the schematic. ``tools/merge_fingers.py`` joins the
+   fingers of each transistor into one device with the drawn widths, diffusion areas and
+   perimeters, and the configurations simulate that netlist with all of Magic's capacitance. The
+   merged ring runs about 6% faster than the finger-by-finger one.

@@ -73,8 +73,8 @@ on the extracted ring. The schematic must carry the same values, since LVS compa
    * - Parameter
      - Value
      - Schematic devices
-   * - ``BAND_UNIT``
-     - 12.2 um square
+   * - ``BAND_WIDTH``, ``BAND_LENGTH``
+     - 12.2 by 13.8 um
      - CB11 to CB37
    * - ``FIXED_WIDTH``, ``FIXED_LENGTH``
      - 12.6 by 28 um
