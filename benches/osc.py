@@ -71,6 +71,7 @@ cload clk_pll 0 15f
 .end
 """
 
+
 def main():
     began = monotonic()
     parser = argparse.ArgumentParser()

@@ -35,6 +35,20 @@ Tuning and loop runs took far longer than planned
    the loop and pushing benches find their band by a binary search at mid window, as the control
    logic will, followed by two points in the chosen band.
 
+Whole check over its 45 minutes
+   The check took 53 to 56 minutes. signoff starts the benches in the order of the limits file's
+   rows, so the loop bench (21 to 28 minutes a corner) started after 16 to 20 minutes, and the
+   filter fault reran the model bench at three corners. The pushing benches now run at the
+   corner's operating point with DC, 2 and 4 MHz, the loop bench tunes only in its table band,
+   the vco bench runs the window ends, the model's noise runs beside its other runs and only at
+   slow, and the filter fault is caught by the lf bench in seconds.
+
+Loop start error under 1 ns at slow
+   To shorten the loop bench, the reference edge was put 1.5 ns after the start run's first fb
+   edge. On the extracted ring at slow, the loop run's first fb edge came 0.7 ns later than the
+   start run's, so the start error was 784 ps against the 1000 ps of lock_start, and model_match
+   read 43% of that small step. The edge is 2.5 ns after again, and the run is 105 cycles.
+
 Measurement code
 ----------------
 

@@ -83,59 +83,56 @@ on the extracted ring. The schematic must carry the same values, since LVS compa
      - 65 um square
      - CDEC1 to CDEC32
 
+Extraction
+----------
+
+Magic extracts the drawn block with capacitance only and lists each transistor finger as its own
+device, 175 in all. ``tools/merge_fingers.py`` joins the fingers of each transistor into one
+device with the drawn widths, diffusion areas and perimeters, which gives the schematic's 34
+transistors and keeps all of Magic's capacitance. Both configurations simulate that netlist
+(``extracted`` in their clorail_osc entries), and signoff checks that it matches the schematic and
+holds Magic's capacitance. ``make pex`` makes it. Simulated finger by finger, the ring ran about
+6% slower and its tuning runs took twice as long.
+
 Results
 -------
 
-DRC (the kit's KLayout deck), LVS and extraction are run by
-``signoff run signoff/clorail_osc.toml --only drc,lvs,pex``. At commit b7bb61f the deck found no
-violation, all 90 devices and 9 ports matched, and the block is 169,386 um2 with 856 fF of
-extracted wiring capacitance (capacitance only). Each ring node carries 99 to 100 fF of it.
+The figures are from the CI run of commit a3d9229 (``bash .ci/run`` on a clean clone).
+``signoff run signoff/clorail_osc.toml`` found no DRC violation in the kit's KLayout deck, matched
+all 90 devices and 9 ports in LVS, and reported 170,101 um2 and 866 fF of extracted wiring
+capacitance. Each ring node carries about 100 fF of it. The planted fault
+``tests/faults/band_plate_open.patch`` (the band plates left off their switches) was caught by LVS.
 
 The osc bench (``benches/osc.py``) drives vreg from a source through 1 ohm with the pass device
 off, keeps band 0, and loads osc and oscb with the schematic level buffer. vreg is set at each
 corner to the value that the regulated ring reached at vc 0.55 and 0.75 V in band 0 in the vco
-bench of the sign-off run at commit 777cb7c. The figures below are from
-``signoff sim signoff/clorail_osc.toml osc --corner CORNER`` at commit b7bb61f, on the extracted
-netlist and, with ``--schematic``, on the schematic without wire loads. The last columns compare
-the extracted ring with the vco bench's schematic ring with wire loads at the same vreg.
+bench of the sign-off run at commit 777cb7c. The last column compares the extracted ring with that
+run's schematic ring with wire loads at the same vreg.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Top of vreg, extracted (MHz)
-     - Top of vreg, schematic (MHz)
-     - Bottom of vreg, extracted (MHz)
-     - Bottom of vreg, schematic (MHz)
+     - Top of vreg (MHz)
+     - Bottom of vreg (MHz)
      - Extracted over schematic with wire loads, top and bottom
    * - typ
-     - 1005.7
-     - 1082.4
-     - 469.1
-     - 509.9
-     - 1.016, 1.012
+     - 1066.8
+     - 499.3
+     - 1.078, 1.077
    * - slow
-     - 732.2
-     - 789.3
-     - 361.0
-     - 392.5
-     - 1.022, 1.018
+     - 774.8
+     - 383.1
+     - 1.082, 1.081
    * - fast
-     - 1378.9
-     - 1478.6
-     - 660.4
-     - 715.4
-     - 1.011, 1.008
+     - 1465.4
+     - 704.5
+     - 1.074, 1.075
 
 The first drawing had the 240 fF fixed capacitor of the schematic, and its extracted ring ran at
 1.35 to 1.43 times the schematic with wire loads, since the drawn wiring is about 100 fF a node
-against the 388 fF that was estimated. The fixed capacitor was then lengthened to 28 um (about
-530 fF), which brings the extracted ring within 2.2% of the schematic with wire loads at every
-corner, so the band set, the gain and the trim range that the loop was built on still hold.
-
-``signoff/clorail.toml`` takes the extracted oscillator through its layout key. Its vco bench
-(``signoff sim signoff/clorail.toml vco --corner CORNER`` at commit 2be7b88, extracted oscillator
-with the other blocks as schematics) gave range_low 142.7 and 282.2 MHz, range_high 735.1 and
-1389.4 MHz, band overlap 69.9 and 79.0% and clk_duty 49.6 and 47.3% at slow and fast. It was not
-run at typ, and the other benches of that configuration have not been run on the extracted
-oscillator.
+against the 388 fF that was estimated. The fixed capacitor was lengthened to 28 um (about
+530 fF). Simulated finger by finger, the slowest band at fast then reached 282 MHz, 6% under
+300 MHz, so the band unit grew from 12.2 um square to 12.2 by 13.8 um. On the extracted ring the
+vco bench gives 180.7 to 1073.1, 134.6 to 777.7 and 267.6 to 1477.1 MHz at typ, slow and fast, so
+both ends keep more than 10% of margin at every corner.

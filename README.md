@@ -10,41 +10,45 @@ clorail is a supply-regulated ring PLL that clocks one tile of a many-tile accel
  bias (constant gm) feeds cp, regamp and lvlbuf
 ```
 
-The leaf cells are xschem schematics in `xschem/`, netlisted by the build. The loop top `spice/clorail_pll.spice` is hand-written SPICE. The control logic `clorail_ctrl` (`rtl/`, SystemVerilog on the reference clock) starts the loop, searches the band, calibrates the pump trim from two counts, acquires and detects lock and loss of reference; `doc/ctrl.rst` gives its sequence, ports and registers. The phase-domain model (`clorail/model.py` for the loop's transfer, `clorail/plant.py` for the loop in time, `clorail/noise.py` for the jitter) takes its parameters from block runs at each corner. The glitch-free clock mux, the tile top and the drawn oscillator are not built yet, and the logic has not been through the OpenROAD flow; `signoff/pending` lists them with every other open item.
+The leaf cells are xschem schematics in `xschem/`, netlisted by the build. The loop top `spice/clorail_pll.spice` is hand-written SPICE. The control logic `clorail_ctrl` (`rtl/`, SystemVerilog on the reference clock) starts the loop, searches the band, calibrates the pump trim from two counts, acquires and detects lock and loss of reference; `doc/ctrl.rst` gives its sequence, ports and registers. The phase-domain model (`clorail/model.py` for the loop's transfer, `clorail/plant.py` for the loop in time, `clorail/noise.py` for the jitter) takes its parameters from block runs at each corner. The oscillator clorail_osc is drawn by `layout/clorail_osc.py` (`doc/layout.rst`), and every bench simulates its extracted netlist. The glitch-free clock mux and the tile top are not built yet, and the logic has not been through the OpenROAD flow; `signoff/pending` lists them with every other open item.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/clorail.toml` in CI on a clean clone (`bash .ci/run`, commit c4ea98c, 8 cores). Nothing is drawn yet, so every transistor figure is from the schematic netlists with estimated wire loads and none is from an extracted layout. The rows marked model come from the phase-domain model, whose parameters the model bench measured on the same schematic netlists at the same corner; jitter is an estimate from simulated sensitivities and device noise. The bench that made each figure is named in the first column. The run's verdict was SIGNOFF OPEN: every row that failed is one whose bench or part is not built yet, each listed in `signoff/pending`.
+Every figure below comes from one `signoff run` of each configuration in CI on a clean clone (`bash .ci/run`, commit a3d9229, 8 cores). The drawn oscillator clorail_osc is simulated from its extracted netlist (capacitance only, its fingers merged by `tools/merge_fingers.py`) and every other block from its schematic; "extracted ring" in the table means that mix. The rows marked model come from the phase-domain model, whose parameters the model bench measured on the same netlists at the same corner; jitter is an estimate from simulated sensitivities and device noise. The bench that made each figure is named in the first column. `signoff/clorail_osc.toml` ended SIGNOFF PASS. `signoff/clorail.toml` ended SIGNOFF OPEN: every row that failed is one whose bench or part is not built yet, each listed in `signoff/pending`.
 
 | Row (bench, source) | Limit | typ | slow | fast |
 |---|---|---|---|---|
-| range_low, MHz (vco, schematic) | at most 300 | 189.2 | 141.2 | 279.2 |
-| range_high, MHz (vco, schematic) | at least 600 | 989.7 | 716.3 | 1364.0 |
-| band_overlap, % (vco, schematic) | at least 3 | 80.7 | 69.7 | 78.2 |
-| pushing_cancel, MHz/V, DC to 4 MHz at 600 MHz (psr_cancel, schematic) | at most 40 | 6.09 | 22.05 | 3.55 |
-| pushing_fallback, MHz/V (psr_fallback, schematic) | at most 120 | 25.79 | 42.72 | 16.79 |
-| pushing_cancel_mismatch, MHz/V, worst of ten samples (psr_mismatch, schematic) | at most 40 | 6.72 | 22.16 | |
-| lock_typ and lock, largest phase error over the last 50 reference cycles, ps (loop, schematic) | at most 100 | 21.8 | 33.4 | 26.3 |
-| lock_start, phase error at the first reference edge, ps (loop, schematic) | at least 1000 | 2477 | 3631 | 3435 |
-| power at 600 MHz, mW (loop, schematic) | at most 14 | 4.24 | | |
-| model_match, largest difference of the phase-step responses, % of the step (loop, model against schematic) | at most 20 | 9.89 | 6.72 | 3.03 |
-| jitter, 10 kHz to 25 MHz at 600 MHz, ps rms (model, estimate) | at most 14 | | 8.03 | |
-| bandwidth_low, MHz (model) | at least 2.5 | 3.17 | 3.32 | 2.76 |
-| bandwidth_high, MHz (model) | at most 5 | 3.40 | 3.99 | 3.34 |
-| peaking, dB (model) | at most 2 | 1.06 | 0.88 | 1.33 |
-| relock 300 to 600 MHz to 0.1%, us (model with the RTL) | at most 10 | 6.22 | 5.50 | 6.34 |
-| supply_tone_jitter, ps peak-to-peak, stretch (model) | at most 100 | 1.45 | 2.96 | 1.10 |
+| range_low, MHz (vco, extracted ring) | at most 300 | 180.7 | 134.6 | 267.6 |
+| range_high, MHz (vco, extracted ring) | at least 600 | 1073.1 | 777.7 | 1477.1 |
+| band_overlap, % (vco, extracted ring) | at least 3 | 75.5 | 64.4 | 73.7 |
+| osc_range_high, MHz, band 0 at the top of vreg, the block alone (osc, extracted) | at least 600 | 1066.8 | 774.8 | 1465.4 |
+| pushing_cancel, MHz/V, DC to 4 MHz at 600 MHz (psr_cancel, extracted ring) | at most 40 | 5.14 | 15.12 | 3.71 |
+| pushing_fallback, MHz/V (psr_fallback, extracted ring) | at most 120 | 24.60 | 37.51 | 16.05 |
+| pushing_cancel_mismatch, MHz/V, worst of ten samples (psr_mismatch, extracted ring) | at most 40 | 6.75 | 17.24 | |
+| lock_typ and lock, largest phase error over the last 50 reference cycles, ps (loop, extracted ring) | at most 100 | 50.3 | 43.3 | 27.6 |
+| lock_start, phase error at the first reference edge, ps (loop, extracted ring) | at least 1000 | 3490 | 1784 | 2612 |
+| power at 600 MHz, mW (loop, extracted ring) | at most 14 | 4.07 | | |
+| model_match, largest difference of the phase-step responses, % of the step (loop, model against extracted ring) | at most 20 | 7.40 | 17.91 | 5.11 |
+| jitter, 10 kHz to 25 MHz at 600 MHz, ps rms (model, estimate) | at most 14 | | 8.60 | |
+| bandwidth_low, MHz (model) | at least 2.5 | 3.05 | 3.24 | 2.75 |
+| bandwidth_high, MHz (model) | at most 5 | 3.44 | 3.96 | 3.35 |
+| peaking, dB (model) | at most 2 | 1.08 | 0.89 | 1.33 |
+| relock 300 to 600 MHz to 0.1%, us (model with the RTL) | at most 10 | 6.40 | 5.60 | 6.40 |
+| supply_tone_jitter, ps peak-to-peak, stretch (model) | at most 100 | 1.69 | 2.23 | 1.17 |
 | logic_bench, failed checks; logic_cases; logic_reset, unknown outputs (logic, RTL in Icarus with the model as plant) | 0; at least 6; 0 | 0; 17; 0 | | |
-| clk_duty, shorter pulse of clk_pll near 600 MHz, % (vco, schematic, the project's own row) | at least 45 | 49.2 | 49.6 | 47.2 |
-| regulator_step, overshoot of vreg on a 20 mV vc step, % (regstep, schematic, the project's own row) | at most 10 | 5.50 | 3.98 | 8.08 |
+| clk_duty, shorter pulse of clk_pll near 600 MHz, % (vco, extracted ring, the project's own row) | at least 45 | 48.6 | 49.6 | 47.2 |
+| regulator_step, overshoot of vreg on a 20 mV vc step, % (regstep, extracted ring, the project's own row) | at most 10 | 5.53 | 1.23 | 7.33 |
+| filter_peaking, dB, the plan's loop through the filter as measured (lf, schematic, the project's own row) | at most 2 | 1.03 | 0.82 | 1.31 |
 
-The vco bench judges range and overlap between the lowest and highest preset that the filter's ladder gives at each corner, clipped to the control window of 0.55 to 0.75 V. The presets bracket the window at every corner, so each band is run at its two ends. The pushing benches read frequency and phase from edge times of clk_pll under a 10 mV supply tone at 2 and 4 MHz behind 0.5 ohm and 1 nH, and from two supplies 40 mV apart at DC. They run at the band and vc of the corner's operating point in `clorail/ring.py` (band search's result on this netlist) and fail if the ring is more than 2% from 600 MHz there. A 1 MHz tone was run until the last sign-off and gave the lowest pushing of the three at every corner. The DC term is now 4.4, 7.1 and 3.4 MHz/V at typ, slow and fast in both modes, and the slow corner's cancel-mode figure is set by the 4 MHz tone. The mismatch bench takes ten fixed-seed samples at typ and slow, each from a band and vc set for 600 MHz, one supply step and a short 4 MHz tone.
+The drawn block is 170,101 um2 and carries 866 fF of extracted wiring capacitance, as signoff reports them; DRC found no violation and LVS matched 90 devices and 9 ports. The extracted ring runs about 1.08 times as fast as the schematic did with its estimated wire loads (osc bench). The band set was re-centred on it, so that the slowest band at fast and the fastest band at slow both clear 300 and 600 MHz by more than 10%.
 
-The loop runs at N = 12 with every block as transistors, in the band of the corner's operating point, for 110 reference cycles. It starts from the vc for 600 MHz that two tuning runs in that band give, with a reference edge about 2.5 ns after the divider's first edge. It ran in band 1, 0 and 4 at typ, slow and fast, with trim codes 5, 11 and 4 chosen from the pump current it measures at each code. The model then runs the same start with the Kvco, Icp and regulator poles that the loop bench measured (2269, 1822 and 2156 MHz/V), and the two phase-error traces are compared.
+The vco bench judges range and overlap between the lowest and highest preset that the filter's ladder gives at each corner, clipped to the control window of 0.55 to 0.75 V. The presets bracket the window at every corner, so each band is run at its two ends. The pushing benches read frequency and phase from edge times of clk_pll under a 10 mV supply tone at 2 and 4 MHz behind 0.5 ohm and 1 nH, and from two supplies 40 mV apart at DC. They run at the band and vc of the corner's operating point in `clorail/ring.py`, which `tools/operating_points.py` read by band search on the extracted ring, and they fail if the ring is more than 2% from 600 MHz there. A 1 MHz tone was run until the sign-off before the drawn ring and gave the lowest pushing of the three at every corner. The DC term is 4.8, 8.0 and 3.4 MHz/V at typ, slow and fast in both modes, and the slow corner's cancel-mode figure is set by the 4 MHz tone. The mismatch bench takes ten fixed-seed samples at typ and slow, each from the corner's operating point, one supply step and a short 4 MHz tone.
 
-The model bench measures at its own corner Kvco and f0 in every band, Icp at every trim code, the filter, the PFD's reset pulse and the regulator's poles (97.6, 91.8 and 124.7 MHz), and writes the plant's parameters. The bandwidth and peaking rows are read from G/(1+G) for N = 6 to 12, each in the band and trim that the RTL's cold start picks on that plant. The relock row runs the RTL with the plant from 300 to 600 MHz. The noise runs are made at slow only, where the jitter row is judged. At slow the jitter estimate is shared by the filter resistor (6.0 ps, 56%), the regulator (4.6 ps, 33%), the ring (2.0 ps) and the pump (1.8 ps). The phase detector's, divider's and level buffer's own jitter is not in the estimate (listed in `signoff/pending`).
+The loop runs at N = 12 with every block as transistors and the ring extracted, in the band of the corner's operating point, for 105 reference cycles. It starts from the vc for 600 MHz that two tuning runs in that band give, with a reference edge about 2.5 ns after the divider's first edge. It ran in band 1, 0 and 4 at typ, slow and fast, with trim codes 5, 10 and 4 chosen from the pump current it measures at each code. The model then runs the same start with the Kvco, Icp and regulator poles that the loop bench measured (2400, 1982 and 2153 MHz/V), and the two phase-error traces are compared.
 
-The whole check (`make check`) took 3383 s (56 minutes) on 8 cores, over the 45 minutes that bound it and the 30 that it aims at (listed in `signoff/pending`). The spec checks took 2802 s of it and the two planted faults 562 s; the faults rerun the logic bench and the model bench at every corner, and both were caught. signoff started the vco, pushing and mismatch benches first and the loop bench after about 20 minutes, whatever their order in the configuration (seen in two runs), and the loop bench took 1422, 1270 and 1503 s at typ, slow and fast. The times of the other benches were: vco 620, 483 and 832 s; psr_cancel 853, 697 and 891 s; psr_fallback 854, 720 and 960 s; model 557, 521 and 650 s; regstep 97, 87 and 90 s; psr_mismatch 132 to 184 s a sample; logic 74 s.
+The model bench measures at its own corner Kvco and f0 in every band, Icp at every trim code, the filter, the PFD's reset pulse and the regulator's poles (96.8, 92.6 and 127.9 MHz), and writes the plant's parameters. The bandwidth and peaking rows are read from G/(1+G) for N = 6 to 12, each in the band and trim that the RTL's cold start picks on that plant. The relock row runs the RTL with the plant from 300 to 600 MHz. The noise runs are made at slow only, where the jitter row is judged. At slow the jitter estimate is shared by the filter resistor (6.4 ps, 56%), the regulator (5.0 ps, 33%), the ring (2.0 ps) and the pump (1.9 ps). The phase detector's, divider's and level buffer's own jitter is not in the estimate, and the pass device's noise is counted among the ring's devices since the extraction renamed it (both listed in `signoff/pending`).
+
+The whole check (`make check`) took 1920 s (32 minutes) on 8 cores, under the 45 minutes that bound it and close to the 30 that it aims at. signoff starts the benches in the order of the limits file's rows, so the loop bench, the longest, starts after about 15 minutes; it took 1026, 962 and 1078 s at typ, slow and fast. Both planted faults of `signoff/clorail.toml` were caught in 47 s (the filter fault by the lf bench, the logic fault by the logic bench), and the layout fault of `signoff/clorail_osc.toml` by LVS. `.ci/run` prints the time of every bench run. model_match at slow (17.9% against 20) has the least margin of the loop rows.
 
 ![tuning curves](doc/plots/tuning.png)
 
@@ -54,7 +58,9 @@ The whole check (`make check`) took 3383 s (56 minutes) on 8 cores, over the 45 
 
 ![phase noise by source](doc/plots/phase_noise.png)
 
-The tuning curves and the lock transient are made by `tools/plots.py` (`make plots`), and the model's phase step by `tools/model_plots.py`, from the same run's bench folders. The phase noise by source at the slow corner is made by `tools/plot_noise.py` from the file that the model bench writes. That file is from `signoff sim signoff/clorail.toml model --corner slow` at commit 2b83346, whose jitter (8.03 ps) is the CI run's, and the plot's caption names it.
+![layout of clorail_osc](doc/plots/layout.png)
+
+The tuning curves and the lock transient are made by `tools/plots.py` (`make plots`), and the model's phase step by `tools/model_plots.py`, from the bench folders of the CI run above. The phase noise by source at the slow corner is made by `tools/plot_noise.py` from the file that the model bench writes. That file is from `signoff sim signoff/clorail.toml model --corner slow` at commit 2b83346, on the schematic before the oscillator was drawn (8.03 ps), and the plot's caption names it; the CI run above estimates 8.60 ps on the extracted ring. The layout plot is made by `tools/layout_png.py` (`make layout-png`).
 
 ## Blocks
 
@@ -65,7 +71,7 @@ The tuning curves and the lock transient are made by `tools/plots.py` (`make plo
 | clorail_cp | current-steering pump, 12.7 uA at trim code 8 and 0.46 to 1.46 of it over 16 codes; its reference is vdd/4 across rppd units matched to the filter resistor, so Icp times R tracks vdd alone |
 | clorail_lf | R 6.5 kOhm (rppd), C1 80 pF and C2 1.5 pF (cap_cmim), and a preset ladder at 0.432 to 0.670 of vdd that drives C1 and vc through about 1.2 kOhm while a preset is on |
 | clorail_regamp | folded-cascode error amplifier with NMOS inputs, vreg = vc/0.75 from an rppd divider, a triode PMOS lag resistor biased from ib and a 1.5 pF lead capacitor, and the feedforward path: a 0.75 pF cap_cmim from a node that ff_en drives to vdd into the divider's lower tap |
-| clorail_osc | 320 um PMOS pass device, 203 pF of vreg decoupling, three-stage ring at 0.26 um length with a binary 3-bit band bank of cap_cmim on every ring node, complementary osc and oscb taps |
+| clorail_osc | drawn: 320 um PMOS pass device, 203 pF of vreg decoupling in 32 MIM units of 65 um, three-stage ring at 0.26 um length with a binary 3-bit band bank of 12.2 by 13.8 um cap_cmim units and a 12.6 by 28 um fixed capacitor on every ring node, complementary osc and oscb taps |
 | clorail_lvlbuf | AC-coupled self-biased inverters on osc and oscb, cross-coupled alignment stages, full-rail clk_pll |
 | clorail_div | 4-bit LFSR counter of kit cells with parallel load, N = 6 to 12, fb from its own flip-flop |
 | clorail_ctrl | SystemVerilog controller: start-up, band search, gain calibration, acquire from a preset dithered to the predicted lock voltage, lock detection on a running count difference, a loss-of-reference detector on fb that holds the pump, and a register block |
@@ -74,22 +80,23 @@ The ring gains about 3.6 times its frequency per volt of vc (2.2 GHz/V at 600 MH
 
 ## Use
 
-The project needs ngspice 45, xschem, the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with the packages of `requirements.txt`, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs ngspice 45, xschem, KLayout (with its Python module in `$PYTHON_EXE` for the layout plot), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with the packages of `requirements.txt`, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-Build the netlists, run the tests and the whole sign-off (the test command):
+Build the netlists, draw and extract the oscillator, run the tests and both sign-off configurations (the test command):
 
     make check
 
 Set up and run the closed loop at one corner, or one of the block benches:
 
-    make netlist && make loop CORNER=typ
+    make loop CORNER=typ
     make vco CORNER=slow
     make psr MODE=fallback CORNER=typ TONES="1 4"
     make model CORNER=slow
     make logic
     make crossings
+    make layout pex
 
-`make logic` runs the logic's cocotb bench on Icarus, and `make crossings` runs each block's shortest deck at the crossings of process, supply, temperature and passives that the specification's ranges allow (recorded in `doc/crossings.rst`). `python3 -m clorail.run benches/blocks/NAME.sp --corner typ` runs a block's own deck outside sign-off, and `python3 -m clorail.loopgain` gives the closed-loop bandwidth, peaking and phase margin of the phase-domain loop for a given Kvco, Icp and filter.
+`make layout` draws clorail_osc into `build/layout/clorail_osc.gds` with KLayout, and `make pex` extracts it with signoff and merges its fingers into `build/extracted/clorail_osc.merged.spice`, the netlist that both configurations simulate; the benches' make targets run both first. `make logic` runs the logic's cocotb bench on Icarus, and `make crossings` runs each block's shortest deck at the crossings of process, supply, temperature and passives that the specification's ranges allow (recorded in `doc/crossings.rst`). `python3 -m clorail.run benches/blocks/NAME.sp --corner typ` runs a block's own deck outside sign-off, and `python3 -m clorail.loopgain` gives the closed-loop bandwidth, peaking and phase margin of the phase-domain loop for a given Kvco, Icp and filter.
 
 ## Files
 
@@ -102,6 +109,7 @@ Set up and run the closed loop at one corner, or one of the block benches:
 | `benches/` | sign-off benches (`vco`, `psr`, `psr_mismatch`, `regstep`, `lf`, `model`, `loop`, `logic`), the noise runs, the logic's cocotb bench in `benches/ctrl_tb/` and the blocks' own decks in `benches/blocks/` |
 | `clorail/` | edge-time measurement, ngspice runs, the model, the plant and the jitter estimate |
 | `tests/` | tests of the measurement and model code; `tests/cases/` holds their inputs and the logic bench's plants, `tests/faults/` the planted faults |
-| `tools/` | netlisting, plots, the trim range analysis, the crossings and the operating-point table |
+| `layout/` | the drawing script of clorail_osc |
+| `tools/` | netlisting, plots, the layout plot, the finger merge of the extracted netlist, the trim range analysis, the crossings and the operating-point table |
 | `signoff/` | the configuration, the specification's limits and the pending list |
 | `doc/` | design review, failure notes, control logic reference, crossings, plots |
