@@ -25,7 +25,7 @@ def trim_for(gain, icp):
 
 
 PLL_PORTS = ("vdd 0 ref_in en ff_en band0 band1 band2 trim0 trim1 trim2 trim3 hold "
-             "n0 n1 n2 n3 rstb preset psel0 psel1 clk_pll fb vc vreg")
+             "n0 n1 n2 n3 rstb preset psel0 psel1 clk_pll fb vc vreg ref")
 TIES = "xtiehi tie_hi vdd 0 sg13g2_tiehi\nxtielo tie_lo vdd 0 sg13g2_tielo"
 
 
@@ -90,10 +90,10 @@ cmux clk_pll 0 10f
 .ic v(vc)={vc} v(xpll.xlf.mid)={vc} v(xpll.up)=0 v(xpll.dn)=0
 * default reltol and KLU: the whole loop runs 2.3 times faster than at reltol=1e-4
 .option method=trap klu
-.save v(xpll.ref) v(fb) v(vc) i(vsup)
+.save v(ref) v(fb) v(vc) i(vsup)
 .control
 tran 20p {stop:.6g} 0 30p
-wrdata loop.txt v(xpll.ref) v(fb) v(vc) i(vsup)
+wrdata loop.txt v(ref) v(fb) v(vc) i(vsup)
 .endc
 .end
 """

@@ -1,7 +1,7 @@
 * clorail_pll: the loop, every block as its leaf cell
 
 .subckt clorail_pll vdd vss ref_in en ff_en band0 band1 band2 trim0 trim1 trim2 trim3 hold
-+ n0 n1 n2 n3 rstb preset psel0 psel1 clk_pll fb vc vreg
++ n0 n1 n2 n3 rstb preset psel0 psel1 clk_pll fb vc vreg ref
 
 * reference input
 xrefbuf ref ref_in vdd vss sg13g2_buf_2
