@@ -6,7 +6,7 @@ PYTHON ?= python3
 SCHEMATICS := $(wildcard xschem/clorail_*.sch)
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/netlist/%.spice)
 
-.PHONY: all netlist layout layout-png pex test check loop vco psr model logic crossings signoff plots clean
+.PHONY: all netlist layout layout-png pex test check loop vco psr model logic crossings signoff plots datasheet clean
 
 all: netlist
 
@@ -52,6 +52,9 @@ check: test signoff
 
 plots:
 	$(PYTHON) tools/plots.py
+
+datasheet:
+	$(PYTHON) tools/datasheet.py
 
 layout-png: layout
 	$(PYTHON_EXE) tools/layout_png.py

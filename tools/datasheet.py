@@ -1,0 +1,759 @@
+"""Datasheet of clorail from the tables of a sign-off run.
+
+python3 tools/datasheet.py [--run build/signoff] [--out doc/datasheet.md] [--partial]
+
+Reads spec/table.md, spec/values.csv and report.json of build/signoff/clorail and
+build/signoff/clorail_osc. With --partial the folders may be those of `signoff sim` (--clorail and
+--osc name them), rows that the run did not reach are printed as not in the run, and the sheet
+says so in its first lines.
+"""
+import argparse
+import csv
+import datetime
+import fnmatch
+import hashlib
+import json
+import math
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+TABLE_HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |"
+TABLE_RULE = "|---|---|---|---|---|---|---|---|"
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+NETLISTS = {"schematic", "configured", "layout"}
+STATUS = re.compile(r"(met|missed|measured|not measured)( on the schematic)?( \(stretch\))?")
+WHERE = re.compile(r"(\w+)( sample \d+)?")
+
+# what each bench simulates, as the figures of a run are described
+SOURCES = {
+    "vco": "extracted ring",
+    "psr_cancel": "extracted ring",
+    "psr_fallback": "extracted ring",
+    "psr_mismatch": "extracted ring",
+    "regstep": "extracted ring",
+    "loop": "extracted ring",
+    "mux": "extracted ring",
+    "pump": "extracted ring",
+    "osc": "extracted layout",
+    "model": "model",
+    "lf": "schematic",
+    "logic": "RTL",
+    "flow": "routed logic",
+}
+
+SOURCE_NOTES = [
+    ("extracted ring", "the drawn clorail_osc from its extracted netlist (capacitance only), every "
+     "other block from its schematic"),
+    ("extracted layout", "clorail_osc alone, from its extracted netlist"),
+    ("model", "the phase-domain model, with the Kvco, Icp, filter and regulator poles that the "
+     "model bench measured on the extracted ring at the same corner (jitter is an estimate from "
+     "simulated sensitivities and device noise)"),
+    ("schematic", "the block's schematic"),
+    ("RTL", "clorail_ctrl in Icarus with the phase-domain plant"),
+    ("routed logic", "clorail_ctrl after the OpenROAD flow of the kit"),
+]
+
+# ports
+TOP_PORTS = [
+    ("vdd", "supply", "1.2 V supply"),
+    ("vss", "supply", "ground"),
+    ("ref_in", "in", "50 MHz reference, through a kit buffer"),
+    ("en", "in", "bias and regulator enable"),
+    ("ff_en", "in", "feedforward enable of the regulator, 1 for cancellation on, 0 for fallback"),
+    ("band0", "in", "oscillator band, bit 0 (band 0 is the fastest)"),
+    ("band1", "in", "oscillator band, bit 1"),
+    ("band2", "in", "oscillator band, bit 2"),
+    ("trim0", "in", "pump current trim, bit 0"),
+    ("trim1", "in", "pump current trim, bit 1"),
+    ("trim2", "in", "pump current trim, bit 2"),
+    ("trim3", "in", "pump current trim, bit 3"),
+    ("hold", "in", "pump hold"),
+    ("n0", "in", "divide ratio, bit 0 (N = 6 to 12)"),
+    ("n1", "in", "divide ratio, bit 1"),
+    ("n2", "in", "divide ratio, bit 2"),
+    ("n3", "in", "divide ratio, bit 3"),
+    ("rstb", "in", "divider reset, active low (div_rstb of clorail_ctrl)"),
+    ("preset", "in", "preset ladder on, driving C1 and vc"),
+    ("psel0", "in", "preset tap, bit 0"),
+    ("psel1", "in", "preset tap, bit 1"),
+    ("pfd_rst", "in", "phase detector reset, active high"),
+    ("sel", "in", "clock mux select, 1 for clk_pll, 0 for the reference"),
+    ("mux_rstb", "in", "clock mux reset, active low"),
+    ("clk_tile", "out", "tile clock from the glitch-free mux, drives the 200 fF clock root"),
+    ("clk_pll", "out", "full-rail PLL clock, 300 to 600 MHz"),
+    ("clk_pre", "out", "clk_pll divided by 4, counted by clorail_ctrl"),
+    ("fb", "out", "divider output, to the phase detector and clorail_ctrl"),
+    ("vc", "analog", "control voltage on the loop filter, for observation only"),
+    ("vreg", "analog", "regulated supply of the ring, for observation only"),
+]
+
+CTRL_PORTS = [
+    ("clk_ref", "in", 1, "reference clock, 50 MHz"),
+    ("rstb", "in", 1, "asynchronous reset, active low"),
+    ("fb", "in", 1, "divider output, clock of the loss-of-reference detector"),
+    ("clk_pre", "in", 1, "clk_pll divided by 4, counted in band search and calibration"),
+    ("wr_en", "in", 1, "register write enable, taken at the rising edge of clk_ref"),
+    ("addr", "in", 5, "register address"),
+    ("wdata", "in", 16, "register write data"),
+    ("rdata", "out", 16, "register read data, combinational from addr"),
+    ("en", "out", 1, "bias and regulator enable"),
+    ("ff_en", "out", 1, "feedforward enable (MODE bit 0)"),
+    ("hold", "out", 1, "pump hold, from the sequencer or the loss-of-reference detector"),
+    ("preset", "out", 1, "preset ladder on"),
+    ("psel", "out", 2, "preset tap, dithered between two taps before the release"),
+    ("band", "out", 3, "oscillator band, 0 the fastest"),
+    ("trim", "out", 4, "pump current trim"),
+    ("n", "out", 4, "divide ratio, 6 to 12"),
+    ("div_rstb", "out", 1, "divider reset, active low"),
+    ("pfd_rst", "out", 1, "phase detector reset, high while the sequencer holds the pump"),
+    ("sel", "out", 1, "clock mux select, 1 for clk_pll"),
+    ("lock", "out", 1, "lock detected"),
+    ("errors", "out", 5, "the ERROR register"),
+]
+
+# registers, with the package constant that gives each address
+REGISTERS = [
+    ("REG_N", "N", "[3:0] divide ratio, 6 to 12. A write starts a relock."),
+    ("REG_MODE", "MODE", "[0] ff_en, [1] band override, [2] trim override, [3] acquire tap override"),
+    ("REG_OVERRIDE", "OVERRIDE", "[2:0] band, [7:4] trim, [9:8] acquire tap"),
+    ("REG_STATUS", "STATUS", "[0] lock, [1] sel, [2] hold, [7:4] sequencer state, "
+     "[10:8] band, [15:12] trim"),
+    ("REG_ERROR", "ERROR", "[0] no band reaches the target, [1] gain off by more than 15%, "
+     "[2] lock lost, [3] reference lost, [4] fb stopped. Write 1 to clear. Bits 0 and 1 also clear "
+     "when a new calibration starts."),
+    ("REG_COUNT_LOW", "COUNT_LOW", "[9:0] clk_pre count at tap 0 in the last calibration"),
+    ("REG_COUNT_HIGH", "COUNT_HIGH", "[9:0] clk_pre count at tap 3 in the last calibration"),
+    ("REG_LAST_GOOD", "LAST_GOOD", "[2:0] band, [7:4] trim of the last release"),
+    ("REG_TRIM_TABLE", "TRIM_TABLE", "16 words, [7:0] pump current of trim code 0 to 15 in 1/64 of "
+     "the code-8 current"),
+]
+
+PLOTS = [
+    ("tuning.png", "Tuning curves",
+     "`tools/plots.py` (`make plots`) from the vco bench folders of the CI run of commit a3d9229, "
+     "extracted ring"),
+    ("lock.png", "Lock transient",
+     "`tools/plots.py` (`make plots`) from the loop bench folders of the CI run of commit a3d9229, "
+     "extracted ring"),
+    ("model_step.png", "Phase-step response, model against transistors",
+     "`tools/model_plots.py` from the loop bench folders of the CI run of commit a3d9229"),
+    ("phase_noise.png", "Phase noise by source at the slow corner",
+     "`tools/plot_noise.py` from `signoff sim signoff/clorail.toml model --corner slow` at commit "
+     "2b83346, on the schematic before the oscillator was drawn (8.03 ps, an estimate)"),
+    ("layout.png", "Layout of clorail_osc", "`tools/layout_png.py` (`make layout-png`)"),
+]
+
+
+class DatasheetError(Exception):
+    pass
+
+
+# configuration
+
+def load_config(path):
+    """Rows and corners of a configuration, its included limits first as signoff merges them."""
+    try:
+        data = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise DatasheetError(f"{path}: {error}") from error
+    included = data.get("include", [])
+    rows, corners = [], []
+    for other in [included] if isinstance(included, str) else included:
+        part = load_config(ROOT / other if not Path(other).is_absolute() else other)
+        rows += part["rows"]
+        corners += part["corners"]
+    corners += data.get("corner", [])
+    rows += data.get("spec", [])
+    for row in rows:
+        if "name" not in row or "figure" not in row or "." not in row["figure"]:
+            raise DatasheetError(f"{path}: a [[spec]] row without name or BENCH.NAME figure")
+    return {"rows": rows, "corners": corners}
+
+
+def read_pending(path):
+    """{key: reason} of the pending list."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise DatasheetError(f"{path}: {error}") from error
+    pending = {}
+    for line in lines:
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        parts = line.split(None, 1)
+        if len(parts) < 2:
+            raise DatasheetError(f"{path}: no reason for {parts[0]}")
+        pending[parts[0]] = parts[1].strip()
+    return pending
+
+
+def pending_reason(pending, config, row):
+    for key, reason in pending.items():
+        parts = key.split(":")
+        if len(parts) == 3 and parts[1] == "spec" and fnmatch.fnmatchcase(config, parts[0]) \
+                and fnmatch.fnmatchcase(row, parts[2]):
+            return reason
+    return None
+
+
+# tables of a run
+
+def split_cells(line):
+    if not (line.startswith("| ") and line.endswith(" |")):
+        raise DatasheetError(f"not a table line: {line!r}")
+    cells = re.split(r"(?<!\\) \| ", line[2:-2])
+    return [cell.replace(r"\|", "|").strip() for cell in cells]
+
+
+def read_table(path):
+    """Rows of spec/table.md as dicts."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise DatasheetError(f"{path}: {error}") from error
+    if len(lines) < 2 or lines[0] != TABLE_HEADER or lines[1] != TABLE_RULE:
+        raise DatasheetError(f"{path}: not the table of a sign-off run")
+    rows = []
+    for number, line in enumerate(lines[2:], 3):
+        try:
+            cells = split_cells(line)
+        except DatasheetError as error:
+            raise DatasheetError(f"{path}:{number}: {error}") from error
+        if len(cells) != 8:
+            raise DatasheetError(f"{path}:{number}: {len(cells)} columns, 8 expected")
+        about, limit, worst, unit, where, least, greatest, status = cells
+        if not STATUS.fullmatch(status):
+            raise DatasheetError(f"{path}:{number}: unknown status {status!r}")
+        numbers = {}
+        for name, text in (("worst", worst), ("least", least), ("greatest", greatest)):
+            numbers[name] = parse_number(text, f"{path}:{number}") if text else None
+        measured = not status.startswith("not measured")
+        if measured != (None not in numbers.values()) or (None in numbers.values()) != (not where):
+            raise DatasheetError(f"{path}:{number}: figures and status {status!r} disagree")
+        rows.append({"about": about, "limit": limit, "unit": unit, "where": where, "status": status,
+                     **numbers})
+    return rows
+
+
+def parse_number(text, place):
+    try:
+        value = float(text)
+    except ValueError:
+        raise DatasheetError(f"{place}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise DatasheetError(f"{place}: {text!r} is not finite")
+    return value
+
+
+def read_values(path, corners):
+    """{row: [(corner, value, unit, netlist)]} of spec/values.csv."""
+    try:
+        with open(path, newline="") as stream:
+            lines = list(csv.reader(stream))
+    except (OSError, csv.Error) as error:
+        raise DatasheetError(f"{path}: {error}") from error
+    if not lines or lines[0] != VALUES_HEADER:
+        raise DatasheetError(f"{path}: header is not {','.join(VALUES_HEADER)}")
+    values = {}
+    for number, line in enumerate(lines[1:], 2):
+        if len(line) != len(VALUES_HEADER):
+            raise DatasheetError(f"{path}:{number}: {len(line)} fields, {len(VALUES_HEADER)} expected")
+        row, where, text, unit, netlist = line
+        match = WHERE.fullmatch(where)
+        if not match or match.group(1) not in corners:
+            raise DatasheetError(f"{path}:{number}: {where!r} is no corner of the configuration")
+        if netlist not in NETLISTS:
+            raise DatasheetError(f"{path}:{number}: unknown netlist {netlist!r}")
+        value = parse_number(text, f"{path}:{number}")
+        values.setdefault(row, []).append((match.group(1), value, unit, netlist))
+    return values
+
+
+def read_report(path, name):
+    try:
+        report = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise DatasheetError(f"{path}: {error}") from error
+    if not isinstance(report, dict) or not {"verdict", "figures", "checks", "name"} <= report.keys():
+        raise DatasheetError(f"{path}: not a report of signoff run")
+    if report["name"] != name:
+        raise DatasheetError(f"{path}: a report of {report['name']}, not of {name}")
+    if report["verdict"] not in ("PASS", "OPEN", "FAIL") or report.get("not_run") or report.get("early"):
+        raise DatasheetError(f"{path}: verdict {report['verdict']}, not that of a whole run")
+    if not isinstance(report["checks"], dict) or not isinstance(report["figures"], dict):
+        raise DatasheetError(f"{path}: checks or figures are not tables")
+    return report
+
+
+# figures
+
+def margin(row, value):
+    bars = [sign * (value - row[key]) for sign, key in ((1, "min"), (-1, "max")) if key in row]
+    if not bars:
+        raise DatasheetError(f"row {row['name']} has no min or max")
+    return min(bars)
+
+
+def worst(row, values):
+    return min(values, key=lambda value: margin(row, value))
+
+
+def short(value):
+    if value == 0:
+        return "0"
+    if abs(value) >= 1000:
+        return f"{value:.0f}"
+    return f"{value:.4g}"
+
+
+def limit_text(row):
+    words = [f"at least {row['min']:g}" if "min" in row else "", f"at most {row['max']:g}" if "max" in row else ""]
+    return ", ".join(word for word in words if word)
+
+
+def judged(name, rows, table, values, corners, pending, partial):
+    """One entry a row, each with its figures by corner, checked against the run's table."""
+    config = name
+    entries = []
+    position = 0
+    matched = 0
+    for row in rows:
+        about = row.get("about") or row["name"]
+        found = None
+        for index in range(position, len(table)):
+            if table[index]["about"] == about:
+                found, position = table[index], index + 1
+                matched += 1
+                break
+        bench = row["figure"].split(".")[0]
+        if bench not in SOURCES:
+            raise DatasheetError(f"row {row['name']}: bench {bench} has no source in the datasheet")
+        entry = {"row": row, "config": config, "bench": bench, "source": SOURCES[bench], "figures": {},
+                 "least": None, "greatest": None, "status": "", "reason": None}
+        entries.append(entry)
+        if found is None:
+            if not partial:
+                raise DatasheetError(f"{name}: row {row['name']} is not in the run's table")
+            entry["status"] = "not in this run"
+            continue
+        entry["status"] = found["status"]
+        if found["limit"] != row_limit_words(row):
+            raise DatasheetError(f"{name}: row {row['name']} has limit {found['limit']!r} in the run")
+        own = values.pop(row["name"], [])
+        if found["status"].startswith("not measured"):
+            if own:
+                raise DatasheetError(f"{name}: row {row['name']} is not measured but has values")
+            entry["reason"] = pending_reason(pending, config, row["name"])
+            if entry["reason"] is None:
+                raise DatasheetError(f"{name}: row {row['name']} was not measured and is not pending")
+            continue
+        if not own:
+            raise DatasheetError(f"{name}: row {row['name']} has no values")
+        numbers = [value for _, value, _, _ in own]
+        if found["unit"] != row.get("unit", "") or any(unit != found["unit"] for _, _, unit, _ in own):
+            raise DatasheetError(f"{name}: row {row['name']} has another unit in the run")
+        for label, value in (("least", min(numbers)), ("greatest", max(numbers)),
+                             ("worst", worst(row, numbers))):
+            if f"{value:.5g}" != f"{found[label]:.5g}":
+                raise DatasheetError(f"{name}: row {row['name']}: {label} {found[label]:.5g} in the table, "
+                                     f"{value:.5g} from the values")
+        if config == "clorail_osc" and any(netlist != "layout" for _, _, _, netlist in own):
+            raise DatasheetError(f"{name}: row {row['name']} was not run on the layout")
+        for corner in corners:
+            here = [value for where, value, _, _ in own if where == corner]
+            if here:
+                entry["figures"][corner] = worst(row, here)
+            elif corner in row.get("corners", corners) and not partial:
+                raise DatasheetError(f"{name}: row {row['name']} has no value at {corner}")
+        entry["least"], entry["greatest"] = min(numbers), max(numbers)
+    if matched != len(table):
+        raise DatasheetError(f"{name}: {len(table) - matched} rows of the run's table are not rows of the configuration, or not in its order")
+    if values:
+        raise DatasheetError(f"{name}: values of rows that the configuration lacks: {', '.join(sorted(values))}")
+    return entries
+
+
+def row_limit_words(row):
+    return ", ".join(f"at {word} {row[key]:.7g}" for word, key in (("least", "min"), ("most", "max")) if key in row)
+
+
+# project files
+
+def package_constants(path):
+    text = Path(path).read_text()
+    constants = {}
+    for name, value in re.findall(r"localparam\s+(?:logic\s*\[[^\]]+\]\s*|int\s+)?(\w+)\s*=\s*([^;]+);", text):
+        constants[name] = value.strip()
+    return constants
+
+
+def verilog_number(text):
+    match = re.fullmatch(r"(?:\d+)?'([dhb])([0-9a-fA-F_]+)|(\d+)", text.strip())
+    if not match:
+        raise DatasheetError(f"{text!r} is not a plain number")
+    if match.group(3):
+        return int(match.group(3))
+    return int(match.group(2).replace("_", ""), {"d": 10, "h": 16, "b": 2}[match.group(1)])
+
+
+def register_rows(path):
+    constants = package_constants(path)
+    try:
+        table = [verilog_number(part) for part in constants["TRIM_TABLE_RESET"].strip("{} \n").split(",")]
+        band = verilog_number(constants["BAND_RESET"])
+        trim = verilog_number(constants["TRIM_RESET"])
+        tap = verilog_number(constants["MIDDLE_TAP"])
+        resets = {
+            "N": str(verilog_number(constants["N_RESET"])),
+            "MODE": "0x1",
+            "OVERRIDE": f"0x{(tap << 8) | (trim << 4):x}",
+            "ERROR": "0",
+            "LAST_GOOD": f"0x{(trim << 4) | band:x}, read only",
+            "TRIM_TABLE": ", ".join(str(value) for value in reversed(table)),
+        }
+        rows = []
+        for constant, name, contents in REGISTERS:
+            address = verilog_number(constants[constant])
+            where = f"0x{address:02x}" + (f" to 0x{address + 15:02x}" if name == "TRIM_TABLE" else "")
+            rows.append((where, name, resets.get(name, "read only"), contents))
+    except KeyError as error:
+        raise DatasheetError(f"{path}: no constant {error}") from error
+    if len(table) != 16:
+        raise DatasheetError(f"{path}: TRIM_TABLE_RESET has {len(table)} entries, 16 expected")
+    return rows
+
+
+def module_ports(path, module):
+    text = Path(path).read_text()
+    match = re.search(rf"module\s+{module}\b.*?\((.*?)\);", text, re.S)
+    if not match:
+        raise DatasheetError(f"{path}: no module {module}")
+    ports = []
+    for line in match.group(1).splitlines():
+        found = re.match(r"\s*(input|output)\s+logic\s*(\[[^\]]+\])?\s*(\w+)", line)
+        if found:
+            ports.append((found.group(3), "in" if found.group(1) == "input" else "out"))
+    return ports
+
+
+def subckt_ports(path, name):
+    text = Path(path).read_text()
+    match = re.search(rf"^\.subckt\s+{name}\b(.*?)(?=^[^+])", text, re.S | re.M | re.I)
+    if not match:
+        raise DatasheetError(f"{path}: no .subckt {name}")
+    return " ".join(line.lstrip("+") for line in match.group(1).splitlines()).split()
+
+
+def git_commit(inputs):
+    """HEAD when every input of the run that git tracks is as committed there."""
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                              text=True, check=True).stdout.strip()
+        tracked = set(subprocess.run(["git", "ls-files"], cwd=ROOT, capture_output=True, text=True,
+                                     check=True).stdout.split())
+        changed = set(subprocess.run(["git", "diff", "--name-only", "HEAD"], cwd=ROOT, capture_output=True,
+                                     text=True, check=True).stdout.split())
+    except (OSError, subprocess.CalledProcessError):
+        return None
+    for path, digest in inputs.items():
+        if path not in tracked:
+            continue
+        file = ROOT / path
+        if path in changed or not file.is_file() or hashlib.sha256(file.read_bytes()).hexdigest() != digest:
+            return None
+    return head
+
+
+# the document
+
+def table_lines(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return lines
+
+
+def corner_text(corner):
+    passives = [f"{part} {corner[part]}" for part in ("res", "cap", "hbt") if part in corner]
+    return [corner["name"], corner["process"], f"{corner['vdd']:g}", f"{corner['temp']:g}",
+            ", ".join(passives) or "typical"]
+
+
+def corner_cell(entry, corner, corners):
+    if corner in entry["figures"]:
+        return short(entry["figures"][corner])
+    if corner in entry["row"].get("corners", corners):
+        if entry["status"].startswith("not measured"):
+            return "not measured"
+        return "not in this run"
+    return ""
+
+
+def characteristics(entries, corners):
+    header = ["Row", "Limit", *corners, "Least", "Greatest", "Unit", "Bench", "Source", "Status"]
+    rows = []
+    for entry in entries:
+        row = entry["row"]
+        name = row["name"] + (" (stretch)" if row.get("stretch") else "")
+        cells = [corner_cell(entry, corner, corners) for corner in corners]
+        extremes = [short(entry[key]) if entry[key] is not None else "" for key in ("least", "greatest")]
+        status = entry["status"].replace(" (stretch)", "")
+        rows.append([name, limit_text(row), *cells, *extremes, row.get("unit", ""), entry["bench"],
+                     entry["source"], status])
+    return table_lines(header, rows)
+
+
+def figure_of(entries, name, corner, corners):
+    for entry in entries:
+        if entry["row"]["name"] == name:
+            return corner_cell(entry, corner, corners)
+    raise DatasheetError(f"no row {name}")
+
+
+def drawn_block(report, cell):
+    if report is None:
+        return ["The drawn block's checks are not in this run (no report.json)."]
+    checks = report["checks"]
+    lines = []
+    rows = []
+    for check in ("drc", "lvs", "pex"):
+        if check not in checks or "status" not in checks[check]:
+            raise DatasheetError(f"report of {cell}: no check {check}")
+        items = checks[check].get("items", [])
+        text = "; ".join(item.get("text", "") for item in items if item.get("name") == cell)
+        if not text:
+            raise DatasheetError(f"report of {cell}: check {check} has no item for {cell}")
+        rows.append([check.upper() if check != "pex" else "extraction", checks[check]["status"], text])
+    lines += table_lines(["Check", "Status", "Result"], rows)
+    figures = report["figures"]
+    for figure in (f"{cell}.area_um2", f"{cell}.wiring_fF"):
+        if not isinstance(figures.get(figure), (int, float)):
+            raise DatasheetError(f"report of {cell}: no figure {figure}")
+    lines += ["", f"The block is {figures[f'{cell}.area_um2']:,.0f} um2 and carries "
+              f"{figures[f'{cell}.wiring_fF']:.0f} fF of extracted wiring capacitance."]
+    return lines
+
+
+def top_ports(pending, top_netlist):
+    known = [port for port, _, _ in TOP_PORTS]
+    if Path(top_netlist).exists():
+        drawn = subckt_ports(top_netlist, "clorail_top")
+        if sorted(drawn) != sorted(known):
+            raise DatasheetError(f"{top_netlist}: ports {' '.join(drawn)} differ from the datasheet's")
+        order = {port: index for index, port in enumerate(drawn)}
+        note = "The ports are in the order of the `.subckt` line of `spice/clorail_top.spice`."
+    elif "clorail_top" in pending:
+        order = {port: index for index, port in enumerate(known)}
+        note = ("`spice/clorail_top.spice` is not built yet, so these are the planned ports. It is open on the "
+                f"pending list: {pending['clorail_top']}.")
+    else:
+        raise DatasheetError(f"{top_netlist} is missing and clorail_top is not pending")
+    rows = sorted(TOP_PORTS, key=lambda port: order[port[0]])
+    return table_lines(["Port", "Direction", "Function"], [[f"`{port}`", way, what] for port, way, what in rows]) \
+        + ["", note]
+
+
+def ctrl_ports(rtl):
+    found = module_ports(rtl, "clorail_ctrl")
+    known = [(port, way) for port, way, _, _ in CTRL_PORTS]
+    if found != known:
+        raise DatasheetError(f"{rtl}: ports {found} differ from the datasheet's")
+    rows = [[f"`{port}" + (f"[{width - 1}:0]" if width > 1 else "") + "`", way, what]
+            for port, way, width, what in CTRL_PORTS]
+    return table_lines(["Port", "Direction", "Function"], rows)
+
+
+def shown(path):
+    path = Path(path).resolve()
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def render(origin, clorail, osc, registers, top, ctrl):
+    corners = [corner["name"] for corner in clorail["corners"]]
+    entries = clorail["entries"] + osc["entries"]
+    lines = [
+        "# clorail datasheet",
+        "",
+        origin + " Do not edit it by hand.",
+
+        "",
+        "clorail is a supply-regulated ring PLL that clocks one tile of a many-tile accelerator, on IHP "
+        "SG13G2 at 1.2 V. It multiplies a 50 MHz reference by an integer N from 6 to 12 and gives 300 to "
+        "600 MHz. The ring oscillator runs from its own PMOS-pass regulator, whose reference is the loop "
+        "filter voltage, and a feedforward path in the regulator cancels the supply ripple that would "
+        "reach the ring. The control logic `clorail_ctrl` starts the loop, searches the band, trims the "
+        "pump current and detects lock and loss of reference. A glitch-free clock mux serves the "
+        "reference to the tile while the loop relocks and clk_pll once it is locked.",
+        "",
+        "## Operating conditions",
+        "",
+        "| Parameter | Value |",
+        "|---|---|",
+        "| Supply vdd | 1.2 V +/- 5% (1.14 to 1.26 V) |",
+        "| Temperature | -40 to 125 C |",
+        "| Reference | 50 MHz |",
+        "| Output clk_pll | 300 to 600 MHz in 50 MHz steps |",
+        "| Divide ratio N | 6 to 12 |",
+        "",
+        "Every figure is judged at the three sign-off corners below. Passives are the kit's resistor, "
+        "capacitor and bipolar corners.",
+        "",
+        *table_lines(["Corner", "Process", "vdd, V", "Temperature, C", "Passives"],
+                     [corner_text(corner) for corner in clorail["corners"]]),
+        "",
+        "## Ports",
+        "",
+        "### clorail_top",
+        "",
+        *top,
+        "",
+        "### clorail_ctrl",
+        "",
+        "The logic runs on the reference clock (`rtl/clorail_ctrl.sv`).",
+        "",
+        *ctrl,
+        "",
+        "## Electrical characteristics",
+        "",
+        "Each row holds at every corner it is judged at. A corner column is the worst figure at that "
+        "corner (the worst of the mismatch samples where the row has samples), and Least and Greatest "
+        "span every value of the run. A blank corner is one that the row is not judged at. Stretch rows "
+        "are printed and gate nothing.",
+        "",
+        *characteristics(entries, corners),
+        "",
+    ]
+    reasons = [(entry["row"]["name"], entry["row"]["reason"]) for entry in entries if entry["row"].get("reason")]
+    if reasons:
+        lines += ["Rows judged at fewer corners:", ""]
+        lines += [f"- {name}: {reason}." for name, reason in reasons]
+        lines += [""]
+    missing = [(entry["row"]["name"], entry["reason"]) for entry in entries if entry["reason"]]
+    if missing:
+        lines += ["Rows not measured, each open on the pending list:", ""]
+        lines += [f"- {name}: {reason}." for name, reason in missing]
+        lines += [""]
+    lines += ["Sources:", ""]
+    lines += [f"- {source}: {words}." for source, words in SOURCE_NOTES]
+    lines += [
+        "",
+        "## Modes",
+        "",
+        "With ff_en = 1 (MODE bit 0, the reset value) the feedforward path cancels the supply ripple "
+        "that reaches the ring. With ff_en = 0 the IP is a plain regulated ring (fallback). Pushing is "
+        "the worst supply pushing from DC to 4 MHz at 600 MHz, and each figure is the worst at its corner "
+        "(rows pushing_cancel, pushing_cancel_mismatch and pushing_fallback).",
+        "",
+        *table_lines(["Mode", "Limit, MHz/V", *[f"{corner}, MHz/V" for corner in corners]], [
+            ["cancellation on", limit_text(row_named(entries, "pushing_cancel")),
+             *[figure_of(entries, "pushing_cancel", corner, corners) for corner in corners]],
+            ["cancellation on, ten mismatch samples", limit_text(row_named(entries, "pushing_cancel_mismatch")),
+             *[figure_of(entries, "pushing_cancel_mismatch", corner, corners) for corner in corners]],
+            ["fallback", limit_text(row_named(entries, "pushing_fallback")),
+             *[figure_of(entries, "pushing_fallback", corner, corners) for corner in corners]],
+        ]),
+        "",
+        "## Register map",
+        "",
+        "Registers of `clorail_ctrl` are 16 bits wide and bits not listed read as zero. Addresses and "
+        "reset values are those of `rtl/clorail_ctrl_pkg.sv`.",
+        "",
+        *table_lines(["Address", "Name", "Reset", "Contents"], registers),
+        "",
+        "## Drawn block",
+        "",
+        *drawn_block(osc["report"], "clorail_osc"),
+        "",
+        "## Plots",
+        "",
+    ]
+    for file, title, made in PLOTS:
+        if not (ROOT / "doc" / "plots" / file).exists():
+            raise DatasheetError(f"doc/plots/{file} is missing")
+        lines += [f"![{title}](plots/{file})", "", f"{title}, made by {made}.", ""]
+    return "\n".join(lines)
+
+
+def row_named(entries, name):
+    for entry in entries:
+        if entry["row"]["name"] == name:
+            return entry["row"]
+    raise DatasheetError(f"no row {name}")
+
+
+def read_run(folder, config_path, name, pending, partial):
+    folder = Path(folder)
+    config = load_config(config_path)
+    corners = [corner["name"] for corner in config["corners"]]
+    table = read_table(folder / "spec" / "table.md")
+    values = read_values(folder / "spec" / "values.csv", corners)
+    report_path = folder / "report.json"
+    report = None
+    if report_path.exists() or not partial:
+        report = read_report(report_path, name)
+    entries = judged(name, config["rows"], table, values, corners, pending, partial)
+    dated = report_path if report is not None else folder / "spec" / "table.md"
+    when = datetime.datetime.fromtimestamp(dated.stat().st_mtime, datetime.timezone.utc)
+    return {"corners": config["corners"], "entries": entries, "report": report, "date": when}
+
+
+def build(arguments):
+    pending = read_pending(arguments.pending)
+    clorail = read_run(arguments.clorail, arguments.config, "clorail", pending, arguments.partial)
+    osc = read_run(arguments.osc, arguments.osc_config, "clorail_osc", pending, arguments.partial)
+    inputs = {}
+    for part in (clorail, osc):
+        if part["report"] is not None:
+            inputs |= part["report"].get("inputs", {})
+    commit = git_commit(inputs) if inputs else None
+    when = max(clorail["date"], osc["date"]).strftime("%Y-%m-%d %H:%M UTC")
+    if arguments.partial:
+        folders = " and ".join(f"`{shown(folder)}`" for folder in (arguments.clorail, arguments.osc))
+        origin = (f"Made by `tools/datasheet.py` from the `signoff sim` folders {folders} of "
+                  f"`signoff/clorail.toml` and `signoff/clorail_osc.toml`, tables of {when}. "
+                  "This is not a sign-off run: a sim folder has no verdict and records no inputs, so the "
+                  "commit is not known, and rows that the sims did not run are marked not in this run.")
+    else:
+        source = f"commit {commit}" if commit else \
+            "commit not known, because the run's inputs differ from the tree or git is missing"
+        origin = (f"Made by `tools/datasheet.py` from the last `signoff run` of `signoff/clorail.toml` "
+                  f"(SIGNOFF {clorail['report']['verdict']}) and `signoff/clorail_osc.toml` "
+                  f"(SIGNOFF {osc['report']['verdict']}), {source}, reports of {when}.")
+    top = top_ports(pending, arguments.top)
+    ctrl = ctrl_ports(arguments.rtl)
+    registers = register_rows(arguments.package)
+    return render(origin, clorail, osc, registers, top, ctrl) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--run", default=ROOT / "build" / "signoff", type=Path)
+    parser.add_argument("--clorail", type=Path)
+    parser.add_argument("--osc", type=Path)
+    parser.add_argument("--partial", action="store_true")
+    parser.add_argument("--out", default=ROOT / "doc" / "datasheet.md", type=Path)
+    parser.add_argument("--config", default=ROOT / "signoff" / "clorail.toml", type=Path)
+    parser.add_argument("--osc-config", default=ROOT / "signoff" / "clorail_osc.toml", type=Path)
+    parser.add_argument("--pending", default=ROOT / "signoff" / "pending", type=Path)
+    parser.add_argument("--top", default=ROOT / "spice" / "clorail_top.spice", type=Path)
+    parser.add_argument("--rtl", default=ROOT / "rtl" / "clorail_ctrl.sv", type=Path)
+    parser.add_argument("--package", default=ROOT / "rtl" / "clorail_ctrl_pkg.sv", type=Path)
+    arguments = parser.parse_args(argv)
+    arguments.clorail = arguments.clorail or arguments.run / "clorail"
+    arguments.osc = arguments.osc or arguments.run / "clorail_osc"
+    try:
+        text = build(arguments)
+    except (DatasheetError, OSError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    arguments.out.write_text(text)
+    print(f"wrote {arguments.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -14,6 +14,8 @@ The leaf cells are xschem schematics in `xschem/`, netlisted by the build. The l
 
 ## Results
 
+The [datasheet](doc/datasheet.md) gives the ports, registers, operating conditions and the figures of every row at each corner. `make datasheet` builds it from the tables of a sign-off run, and its first lines name that run.
+
 Every figure below comes from one `signoff run` of each configuration in CI on a clean clone (`bash .ci/run`, commit a3d9229, 8 cores). The drawn oscillator clorail_osc is simulated from its extracted netlist (capacitance only, its fingers merged by `tools/merge_fingers.py`) and every other block from its schematic; "extracted ring" in the table means that mix. The rows marked model come from the phase-domain model, whose parameters the model bench measured on the same netlists at the same corner; jitter is an estimate from simulated sensitivities and device noise. The bench that made each figure is named in the first column. `signoff/clorail_osc.toml` ended SIGNOFF PASS. `signoff/clorail.toml` ended SIGNOFF OPEN: every row that failed is one whose bench or part is not built yet, each listed in `signoff/pending`.
 
 | Row (bench, source) | Limit | typ | slow | fast |
@@ -95,6 +97,8 @@ Set up and run the closed loop at one corner, or one of the block benches:
     make logic
     make crossings
     make layout pex
+
+`make datasheet` writes `doc/datasheet.md` from the tables that the last `signoff run` of both configurations left in `build/signoff/clorail` and `build/signoff/clorail_osc`, and fails without writing when a table, row or report is missing or garbled.
 
 `make layout` draws clorail_osc into `build/layout/clorail_osc.gds` with KLayout, and `make pex` extracts it with signoff and merges its fingers into `build/extracted/clorail_osc.merged.spice`, the netlist that both configurations simulate; the benches' make targets run both first. `make logic` runs the logic's cocotb bench on Icarus, and `make crossings` runs each block's shortest deck at the crossings of process, supply, temperature and passives that the specification's ranges allow (recorded in `doc/crossings.rst`). `python3 -m clorail.run benches/blocks/NAME.sp --corner typ` runs a block's own deck outside sign-off, and `python3 -m clorail.loopgain` gives the closed-loop bandwidth, peaking and phase margin of the phase-domain loop for a given Kvco, Icp and filter.
 
