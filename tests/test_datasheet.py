@@ -252,3 +252,16 @@ def test_commit_when_the_inputs_are_as_committed(run):
     data["inputs"] = {package: "0" * 64}
     report.write_text(json.dumps(data))
     assert "commit not known" in build(run).splitlines()[2]
+
+
+def test_drawn_block_with_a_violation(run):
+    edit(run / "signoff" / "clorail_osc" / "report.json",
+         '"drc": {"status": "pass", "seconds": 30.0, "items": [{"name": "clorail_osc", "status": "pass", "text": "no violation"}]',
+         '"drc": {"status": "fail", "seconds": 30.0, "items": [{"name": "clorail_osc/M1.b", "status": "fail", "text": "klayout: 2 of M1 space"}]')
+    assert "| DRC | fail | clorail_osc/M1.b: klayout: 2 of M1 space |" in build(run)
+
+
+def test_row_of_another_configuration_fails(run, capsys):
+    table = run / "signoff" / "clorail" / "spec" / "table.md"
+    table.write_text(table.read_text() + "| violations after routing | at most 0 | 0 |  | typ | 0 | 0 | met |\n")
+    fails(run, capsys, "1 rows of the run's table are not rows of the configuration")

@@ -58,6 +58,11 @@ SOURCE_NOTES = [
     ("routed logic", "clorail_ctrl after the OpenROAD flow of the kit"),
 ]
 
+# signoff calls a bench's figures "on the schematic" when any block of the bench has no layout
+STATUS_NOTE = ("A status that ends in \"on the schematic\" means that some block of the bench was "
+               "simulated from its schematic. Only clorail_osc is drawn, so every transistor bench of the "
+               "tile reads that way.")
+
 # ports
 TOP_PORTS = [
     ("vdd", "supply", "1.2 V supply"),
@@ -280,7 +285,7 @@ def read_report(path, name):
     except (OSError, ValueError) as error:
         raise DatasheetError(f"{path}: {error}") from error
     if not isinstance(report, dict) or not {"verdict", "figures", "checks", "name"} <= report.keys():
-        raise DatasheetError(f"{path}: not a report of signoff run")
+        raise DatasheetError(f"{path}: not a report of a signoff run")
     if report["name"] != name:
         raise DatasheetError(f"{path}: a report of {report['name']}, not of {name}")
     if report["verdict"] not in ("PASS", "OPEN", "FAIL") or report.get("not_run") or report.get("early"):
@@ -316,19 +321,17 @@ def limit_text(row):
     return ", ".join(word for word in words if word)
 
 
-def judged(name, rows, table, values, corners, pending, partial):
+def judged(config, rows, table, values, corners, pending, partial):
     """One entry a row, each with its figures by corner, checked against the run's table."""
-    config = name
     entries = []
-    position = 0
-    matched = 0
+    used = set()
     for row in rows:
         about = row.get("about") or row["name"]
         found = None
-        for index in range(position, len(table)):
-            if table[index]["about"] == about:
-                found, position = table[index], index + 1
-                matched += 1
+        for index, line in enumerate(table):
+            if index not in used and line["about"] == about:
+                found = line
+                used.add(index)
                 break
         bench = row["figure"].split(".")[0]
         if bench not in SOURCES:
@@ -338,43 +341,43 @@ def judged(name, rows, table, values, corners, pending, partial):
         entries.append(entry)
         if found is None:
             if not partial:
-                raise DatasheetError(f"{name}: row {row['name']} is not in the run's table")
+                raise DatasheetError(f"{config}: row {row['name']} is not in the run's table")
             entry["status"] = "not in this run"
             continue
         entry["status"] = found["status"]
         if found["limit"] != row_limit_words(row):
-            raise DatasheetError(f"{name}: row {row['name']} has limit {found['limit']!r} in the run")
+            raise DatasheetError(f"{config}: row {row['name']} has limit {found['limit']!r} in the run")
         own = values.pop(row["name"], [])
         if found["status"].startswith("not measured"):
             if own:
-                raise DatasheetError(f"{name}: row {row['name']} is not measured but has values")
+                raise DatasheetError(f"{config}: row {row['name']} is not measured but has values")
             entry["reason"] = pending_reason(pending, config, row["name"])
             if entry["reason"] is None:
-                raise DatasheetError(f"{name}: row {row['name']} was not measured and is not pending")
+                raise DatasheetError(f"{config}: row {row['name']} was not measured and is not pending")
             continue
         if not own:
-            raise DatasheetError(f"{name}: row {row['name']} has no values")
+            raise DatasheetError(f"{config}: row {row['name']} has no values")
         numbers = [value for _, value, _, _ in own]
         if found["unit"] != row.get("unit", "") or any(unit != found["unit"] for _, _, unit, _ in own):
-            raise DatasheetError(f"{name}: row {row['name']} has another unit in the run")
+            raise DatasheetError(f"{config}: row {row['name']} has another unit in the run")
         for label, value in (("least", min(numbers)), ("greatest", max(numbers)),
                              ("worst", worst(row, numbers))):
             if f"{value:.5g}" != f"{found[label]:.5g}":
-                raise DatasheetError(f"{name}: row {row['name']}: {label} {found[label]:.5g} in the table, "
+                raise DatasheetError(f"{config}: row {row['name']}: {label} {found[label]:.5g} in the table, "
                                      f"{value:.5g} from the values")
         if config == "clorail_osc" and any(netlist != "layout" for _, _, _, netlist in own):
-            raise DatasheetError(f"{name}: row {row['name']} was not run on the layout")
+            raise DatasheetError(f"{config}: row {row['name']} was not run on the layout")
         for corner in corners:
             here = [value for where, value, _, _ in own if where == corner]
             if here:
                 entry["figures"][corner] = worst(row, here)
             elif corner in row.get("corners", corners) and not partial:
-                raise DatasheetError(f"{name}: row {row['name']} has no value at {corner}")
+                raise DatasheetError(f"{config}: row {row['name']} has no value at {corner}")
         entry["least"], entry["greatest"] = min(numbers), max(numbers)
-    if matched != len(table):
-        raise DatasheetError(f"{name}: {len(table) - matched} rows of the run's table are not rows of the configuration, or not in its order")
+    if len(used) != len(table):
+        raise DatasheetError(f"{config}: {len(table) - len(used)} rows of the run's table are not rows of the configuration")
     if values:
-        raise DatasheetError(f"{name}: values of rows that the configuration lacks: {', '.join(sorted(values))}")
+        raise DatasheetError(f"{config}: values of rows that the configuration lacks: {', '.join(sorted(values))}")
     return entries
 
 
@@ -523,10 +526,13 @@ def drawn_block(report, cell):
     for check in ("drc", "lvs", "pex"):
         if check not in checks or "status" not in checks[check]:
             raise DatasheetError(f"report of {cell}: no check {check}")
-        items = checks[check].get("items", [])
-        text = "; ".join(item.get("text", "") for item in items if item.get("name") == cell)
-        if not text:
+        items = [item for item in checks[check].get("items", [])
+                 if item.get("name") == cell or str(item.get("name")).startswith(cell + "/")]
+        if not items or not all(item.get("status") and item.get("text") for item in items):
             raise DatasheetError(f"report of {cell}: check {check} has no item for {cell}")
+        missed = [item for item in items if item["status"] != "pass"]
+        text = "; ".join(f"{item['name']}: {item['text']}" for item in missed[:3]) if missed else \
+            "; ".join(item["text"] for item in items if item["name"] == cell)
         rows.append([check.upper() if check != "pex" else "extraction", checks[check]["status"], text])
     lines += table_lines(["Check", "Status", "Result"], rows)
     figures = report["figures"]
@@ -639,6 +645,7 @@ def render(origin, clorail, osc, registers, top, ctrl):
         lines += [""]
     lines += ["Sources:", ""]
     lines += [f"- {source}: {words}." for source, words in SOURCE_NOTES]
+    lines += ["", STATUS_NOTE]
     lines += [
         "",
         "## Modes",
@@ -651,7 +658,7 @@ def render(origin, clorail, osc, registers, top, ctrl):
         *table_lines(["Mode", "Limit, MHz/V", *[f"{corner}, MHz/V" for corner in corners]], [
             ["cancellation on", limit_text(row_named(entries, "pushing_cancel")),
              *[figure_of(entries, "pushing_cancel", corner, corners) for corner in corners]],
-            ["cancellation on, ten mismatch samples", limit_text(row_named(entries, "pushing_cancel_mismatch")),
+            ["cancellation on, mismatch samples", limit_text(row_named(entries, "pushing_cancel_mismatch")),
              *[figure_of(entries, "pushing_cancel_mismatch", corner, corners) for corner in corners]],
             ["fallback", limit_text(row_named(entries, "pushing_fallback")),
              *[figure_of(entries, "pushing_fallback", corner, corners) for corner in corners]],
