@@ -1,0 +1,204 @@
+# clorail datasheet
+
+Made by `tools/datasheet.py` from the `signoff sim` folders `build/signoff/clorail_sim` and `build/signoff/clorail_osc_sim` of `signoff/clorail.toml` and `signoff/clorail_osc.toml`, tables of 2026-12-22 14:16 UTC. This is not a sign-off run: a sim folder has no verdict and records no inputs, so the commit is not known, and rows that the sims did not run are marked not in this run. Do not edit it by hand.
+
+clorail is a supply-regulated ring PLL that clocks one tile of a many-tile accelerator, on IHP SG13G2 at 1.2 V. It multiplies a 50 MHz reference by an integer N from 6 to 12 and gives 300 to 600 MHz. The ring oscillator runs from its own PMOS-pass regulator, whose reference is the loop filter voltage, and a feedforward path in the regulator cancels the supply ripple that would reach the ring. The control logic `clorail_ctrl` starts the loop, searches the band, trims the pump current and detects lock and loss of reference. A glitch-free clock mux serves the reference to the tile while the loop relocks and clk_pll once it is locked.
+
+## Operating conditions
+
+| Parameter | Value |
+|---|---|
+| Supply vdd | 1.2 V +/- 5% (1.14 to 1.26 V) |
+| Temperature | -40 to 125 C |
+| Reference | 50 MHz |
+| Output clk_pll | 300 to 600 MHz in 50 MHz steps |
+| Divide ratio N | 6 to 12 |
+
+Every figure is judged at the three sign-off corners below. Passives are the kit's resistor, capacitor and bipolar corners.
+
+| Corner | Process | vdd, V | Temperature, C | Passives |
+|---|---|---|---|---|
+| typ | tt | 1.2 | 25 | typical |
+| slow | ss | 1.14 | 125 | res wcs, cap wcs, hbt wcs |
+| fast | ff | 1.26 | -40 | res bcs, cap bcs, hbt bcs |
+
+## Ports
+
+### clorail_top
+
+| Port | Direction | Function |
+|---|---|---|
+| `vdd` | supply | 1.2 V supply |
+| `vss` | supply | ground |
+| `ref_in` | in | 50 MHz reference, through a kit buffer |
+| `en` | in | bias and regulator enable |
+| `ff_en` | in | feedforward enable of the regulator, 1 for cancellation on, 0 for fallback |
+| `band0` | in | oscillator band, bit 0 (band 0 is the fastest) |
+| `band1` | in | oscillator band, bit 1 |
+| `band2` | in | oscillator band, bit 2 |
+| `trim0` | in | pump current trim, bit 0 |
+| `trim1` | in | pump current trim, bit 1 |
+| `trim2` | in | pump current trim, bit 2 |
+| `trim3` | in | pump current trim, bit 3 |
+| `hold` | in | pump hold |
+| `n0` | in | divide ratio, bit 0 (N = 6 to 12) |
+| `n1` | in | divide ratio, bit 1 |
+| `n2` | in | divide ratio, bit 2 |
+| `n3` | in | divide ratio, bit 3 |
+| `rstb` | in | divider reset, active low (div_rstb of clorail_ctrl) |
+| `preset` | in | preset ladder on, driving C1 and vc |
+| `psel0` | in | preset tap, bit 0 |
+| `psel1` | in | preset tap, bit 1 |
+| `pfd_rst` | in | phase detector reset, active high |
+| `sel` | in | clock mux select, 1 for clk_pll, 0 for the reference |
+| `mux_rstb` | in | clock mux reset, active low |
+| `clk_tile` | out | tile clock from the glitch-free mux, drives the 200 fF clock root |
+| `clk_pll` | out | full-rail PLL clock, 300 to 600 MHz |
+| `clk_pre` | out | clk_pll divided by 4, counted by clorail_ctrl |
+| `fb` | out | divider output, to the phase detector and clorail_ctrl |
+| `vc` | analog | control voltage on the loop filter, for observation only |
+| `vreg` | analog | regulated supply of the ring, for observation only |
+
+`spice/clorail_top.spice` is not built yet, so these are the planned ports. It is open on the pending list: the tile top (loop, logic and mux) is not built; the PFD cell has no input for the logic's pfd_rst, the prescaler that gives the logic clk_pre (clk_pll/4) has no circuit, and the divider's release from div_rstb is not synchronised to clk_pll.
+
+### clorail_ctrl
+
+The logic runs on the reference clock (`rtl/clorail_ctrl.sv`).
+
+| Port | Direction | Function |
+|---|---|---|
+| `clk_ref` | in | reference clock, 50 MHz |
+| `rstb` | in | asynchronous reset, active low |
+| `fb` | in | divider output, clock of the loss-of-reference detector |
+| `clk_pre` | in | clk_pll divided by 4, counted in band search and calibration |
+| `wr_en` | in | register write enable, taken at the rising edge of clk_ref |
+| `addr[4:0]` | in | register address |
+| `wdata[15:0]` | in | register write data |
+| `rdata[15:0]` | out | register read data, combinational from addr |
+| `en` | out | bias and regulator enable |
+| `ff_en` | out | feedforward enable (MODE bit 0) |
+| `hold` | out | pump hold, from the sequencer or the loss-of-reference detector |
+| `preset` | out | preset ladder on |
+| `psel[1:0]` | out | preset tap, dithered between two taps before the release |
+| `band[2:0]` | out | oscillator band, 0 the fastest |
+| `trim[3:0]` | out | pump current trim |
+| `n[3:0]` | out | divide ratio, 6 to 12 |
+| `div_rstb` | out | divider reset, active low |
+| `pfd_rst` | out | phase detector reset, high while the sequencer holds the pump |
+| `sel` | out | clock mux select, 1 for clk_pll |
+| `lock` | out | lock detected |
+| `errors[4:0]` | out | the ERROR register |
+
+## Electrical characteristics
+
+Each row holds at every corner it is judged at. A corner column is the worst figure at that corner (the worst of the mismatch samples where the row has samples), and Least and Greatest span every value of the run. A blank corner is one that the row is not judged at. Stretch rows are printed and gate nothing.
+
+| Row | Limit | typ | slow | fast | Least | Greatest | Unit | Bench | Source | Status |
+|---|---|---|---|---|---|---|---|---|---|---|
+| range_low | at most 300 | not in this run | not in this run | not in this run |  |  | MHz | vco | extracted ring | not in this run |
+| range_high | at least 600 | not in this run | not in this run | not in this run |  |  | MHz | vco | extracted ring | not in this run |
+| band_overlap | at least 3 | not in this run | not in this run | not in this run |  |  | % | vco | extracted ring | not in this run |
+| pushing_cancel | at most 40 | not in this run | not in this run | not in this run |  |  | MHz/V | psr_cancel | extracted ring | not in this run |
+| pushing_fallback | at most 120 | not in this run | not in this run | not in this run |  |  | MHz/V | psr_fallback | extracted ring | not in this run |
+| pushing_cancel_mismatch | at most 40 | not in this run | not in this run |  |  |  | MHz/V | psr_mismatch | extracted ring | not in this run |
+| jitter | at most 14 |  | not in this run |  |  |  | ps | model | model | not in this run |
+| bandwidth_low | at least 2.5 | not in this run | not in this run | not in this run |  |  | MHz | model | model | not in this run |
+| bandwidth_high | at most 5 | not in this run | not in this run | not in this run |  |  | MHz | model | model | not in this run |
+| peaking | at most 2 | not in this run | not in this run | not in this run |  |  | dB | model | model | not in this run |
+| relock | at most 10 | not in this run | not in this run | not in this run |  |  | us | model | model | not in this run |
+| supply_tone_jitter (stretch) | at most 100 | not in this run | not in this run | not in this run |  |  | ps | model | model | not in this run |
+| reference_spur (stretch) | at most -35 | not in this run | not in this run | not in this run |  |  | dBc | pump | extracted ring | not in this run |
+| pump_match | at most 10 | not in this run | not in this run | not in this run |  |  | % | pump | extracted ring | not in this run |
+| mux_pulse | at least 45 | not in this run | not in this run | not in this run |  |  | % | mux | extracted ring | not in this run |
+| lock_typ | at most 100 | not in this run |  |  |  |  | ps | loop | extracted ring | not in this run |
+| lock | at most 100 | not in this run | not in this run | not in this run |  |  | ps | loop | extracted ring | not in this run |
+| lock_start | at least 1000 | not in this run | not in this run | not in this run |  |  | ps | loop | extracted ring | not in this run |
+| power | at most 14 | not in this run |  |  |  |  | mW | loop | extracted ring | not in this run |
+| model_match | at most 20 | not in this run | not in this run | not in this run |  |  | % | loop | extracted ring | not in this run |
+| logic_bench | at most 0 | 0 | 0 | 0 | 0 | 0 |  | logic | RTL | met |
+| logic_cases | at least 6 | 17 | 17 | 17 | 17 | 17 |  | logic | RTL | met |
+| logic_reset | at most 0 | 0 | 0 | 0 | 0 | 0 |  | logic | RTL | met |
+| logic_setup | at least 0 | not in this run |  |  |  |  | ns | flow | routed logic | not in this run |
+| logic_hold | at least 0 | not in this run |  |  |  |  | ns | flow | routed logic | not in this run |
+| logic_route | at most 0 | not in this run |  |  |  |  |  | flow | routed logic | not in this run |
+| clk_duty | at least 45 | not in this run | not in this run | not in this run |  |  | % | vco | extracted ring | not in this run |
+| regulator_step | at most 10 | not in this run | not in this run | not in this run |  |  | % | regstep | extracted ring | not in this run |
+| filter_peaking | at most 2 | 1.031 | 0.815 | 1.314 | 0.815 | 1.314 | dB | lf | schematic | met on the schematic |
+| osc_range_high | at least 600 | 1067 | 774.8 | 1465 | 774.8 | 1465 | MHz | osc | extracted layout | met |
+
+Rows judged at fewer corners:
+
+- pushing_cancel_mismatch: mismatch is sampled at the typical corner and where the regulator's gain is lowest.
+- jitter: the specification states integrated jitter at the slow corner.
+- lock_typ: the first loop is closed at the typical corner, before the others.
+- power: the specification states power at the typical corner.
+- logic_bench: the logic bench reads no transistor corner.
+- logic_cases: the logic bench reads no transistor corner.
+- logic_reset: the reset test runs in Icarus and reads no transistor corner.
+- logic_setup: the flow times the kit's slow and fast Liberty itself.
+- logic_hold: the flow times the kit's slow and fast Liberty itself.
+- logic_route: the flow's router check reads no transistor corner.
+
+Sources:
+
+- extracted ring: the drawn clorail_osc from its extracted netlist (capacitance only), every other block from its schematic.
+- extracted layout: clorail_osc alone, from its extracted netlist.
+- model: the phase-domain model, with the Kvco, Icp, filter and regulator poles that the model bench measured on the extracted ring at the same corner (jitter is an estimate from simulated sensitivities and device noise).
+- schematic: the block's schematic.
+- RTL: clorail_ctrl in Icarus with the phase-domain plant.
+- routed logic: clorail_ctrl after the OpenROAD flow of the kit.
+
+A status that ends in "on the schematic" means that some block of the bench was simulated from its schematic. Only clorail_osc is drawn, so every transistor bench of the tile reads that way.
+
+## Modes
+
+With ff_en = 1 (MODE bit 0, the reset value) the feedforward path cancels the supply ripple that reaches the ring. With ff_en = 0 the IP is a plain regulated ring (fallback). Pushing is the worst supply pushing from DC to 4 MHz at 600 MHz, and each figure is the worst at its corner (rows pushing_cancel, pushing_cancel_mismatch and pushing_fallback).
+
+| Mode | Limit, MHz/V | typ, MHz/V | slow, MHz/V | fast, MHz/V |
+|---|---|---|---|---|
+| cancellation on | at most 40 | not in this run | not in this run | not in this run |
+| cancellation on, mismatch samples | at most 40 | not in this run | not in this run |  |
+| fallback | at most 120 | not in this run | not in this run | not in this run |
+
+## Register map
+
+Registers of `clorail_ctrl` are 16 bits wide and bits not listed read as zero. Addresses and reset values are those of `rtl/clorail_ctrl_pkg.sv`.
+
+| Address | Name | Reset | Contents |
+|---|---|---|---|
+| 0x00 | N | 12 | [3:0] divide ratio, 6 to 12. A write starts a relock. |
+| 0x01 | MODE | 0x1 | [0] ff_en, [1] band override, [2] trim override, [3] acquire tap override |
+| 0x02 | OVERRIDE | 0x180 | [2:0] band, [7:4] trim, [9:8] acquire tap |
+| 0x03 | STATUS | read only | [0] lock, [1] sel, [2] hold, [7:4] sequencer state, [10:8] band, [15:12] trim |
+| 0x04 | ERROR | 0 | [0] no band reaches the target, [1] gain off by more than 15%, [2] lock lost, [3] reference lost, [4] fb stopped. Write 1 to clear. Bits 0 and 1 also clear when a new calibration starts. |
+| 0x05 | COUNT_LOW | read only | [9:0] clk_pre count at tap 0 in the last calibration |
+| 0x06 | COUNT_HIGH | read only | [9:0] clk_pre count at tap 3 in the last calibration |
+| 0x07 | LAST_GOOD | 0x83, read only | [2:0] band, [7:4] trim of the last release |
+| 0x10 to 0x1f | TRIM_TABLE | 30, 34, 38, 43, 47, 51, 55, 60, 64, 68, 73, 77, 81, 85, 89, 94 | 16 words, [7:0] pump current of trim code 0 to 15 in 1/64 of the code-8 current |
+
+## Drawn block
+
+The drawn block's checks are not in this run (no report.json).
+
+## Plots
+
+![Tuning curves](plots/tuning.png)
+
+Tuning curves, made by `tools/plots.py` (`make plots`) from the vco bench folders of the CI run of commit a3d9229, extracted ring.
+
+![Lock transient](plots/lock.png)
+
+Lock transient, made by `tools/plots.py` (`make plots`) from the loop bench folders of the CI run of commit a3d9229, extracted ring.
+
+![Phase-step response, model against transistors](plots/model_step.png)
+
+Phase-step response, model against transistors, made by `tools/model_plots.py` from the loop bench folders of the CI run of commit a3d9229.
+
+![Phase noise by source at the slow corner](plots/phase_noise.png)
+
+Phase noise by source at the slow corner, made by `tools/plot_noise.py` from `signoff sim signoff/clorail.toml model --corner slow` at commit 2b83346, on the schematic before the oscillator was drawn (8.03 ps, an estimate).
+
+![Layout of clorail_osc](plots/layout.png)
+
+Layout of clorail_osc, made by `tools/layout_png.py` (`make layout-png`).
+
