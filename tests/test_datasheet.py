@@ -265,3 +265,12 @@ def test_row_of_another_configuration_fails(run, capsys):
     table = run / "signoff" / "clorail" / "spec" / "table.md"
     table.write_text(table.read_text() + "| violations after routing | at most 0 | 0 |  | typ | 0 | 0 | met |\n")
     fails(run, capsys, "1 rows of the run's table are not rows of the configuration")
+
+
+def test_no_commit_from_untracked_inputs(run):
+    import json
+    report = run / "signoff" / "clorail" / "report.json"
+    data = json.loads(report.read_text())
+    data["inputs"] = {"build/netlist/clorail_lf.spice": "0" * 64}
+    report.write_text(json.dumps(data))
+    assert "commit not known" in build(run).splitlines()[2]

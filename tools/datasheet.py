@@ -463,13 +463,12 @@ def git_commit(inputs):
                                      text=True, check=True).stdout.split())
     except (OSError, subprocess.CalledProcessError):
         return None
-    for path, digest in inputs.items():
-        if path not in tracked:
-            continue
+    compared = [path for path in inputs if path in tracked]
+    for path in compared:
         file = ROOT / path
-        if path in changed or not file.is_file() or hashlib.sha256(file.read_bytes()).hexdigest() != digest:
+        if path in changed or not file.is_file() or hashlib.sha256(file.read_bytes()).hexdigest() != inputs[path]:
             return None
-    return head
+    return head if compared else None
 
 
 # the document
