@@ -571,7 +571,11 @@ module clorail_ctrl
   assign lock = lock_reg;
   assign errors = error_reg;
 
+  // the bus is read on clk_ref, so STATUS takes the synchronised copy of the fb-domain flag
+  logic status_hold;
   logic [7:0] table_read;
+
+  assign status_hold = hold_reg | ref_lost_sync;
 
   assign table_read = trim_table[addr[3:0]];
 
@@ -581,7 +585,7 @@ module clorail_ctrl
       REG_N: rdata[3:0] = n_reg;
       REG_MODE: rdata[3:0] = mode;
       REG_OVERRIDE: rdata[9:0] = {tap_override, trim_override, 1'b0, band_override};
-      REG_STATUS: rdata = {trim_reg, 1'b0, band_reg, state, 1'b0, hold, sel_reg, lock_reg};
+      REG_STATUS: rdata = {trim_reg, 1'b0, band_reg, state, 1'b0, status_hold, sel_reg, lock_reg};
       REG_ERROR: rdata[ERROR_BITS-1:0] = error_reg;
       REG_COUNT_LOW: rdata[COUNT_BITS-1:0] = count_low;
       REG_COUNT_HIGH: rdata[COUNT_BITS-1:0] = count_high;

@@ -13,13 +13,14 @@ module clorail_gray_counter #(
 
   assign next = count + 1'b1;
 
+  // gray follows count a cycle late, so the clk_pre path is the incrementer alone
   always_ff @(posedge clk or negedge rstb) begin
     if (!rstb) begin
       count <= '0;
       gray <= '0;
     end else begin
       count <= next;
-      gray <= next ^ (next >> 1);
+      gray <= count ^ (count >> 1);
     end
   end
 
