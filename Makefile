@@ -6,7 +6,7 @@ PYTHON ?= python3
 SCHEMATICS := $(wildcard xschem/clorail_*.sch)
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/netlist/%.spice)
 
-.PHONY: all netlist layout layout-png pex test check loop vco psr model logic crossings signoff plots clean
+.PHONY: all netlist layout layout-png pex test check loop vco psr model logic flow crossings signoff plots clean
 
 all: netlist
 
@@ -40,6 +40,9 @@ model: pex
 
 logic:
 	$(PYTHON) -m benches.logic
+
+flow:
+	signoff sim signoff/clorail.toml flow --corner typ
 
 crossings: netlist
 	$(PYTHON) tools/crossings.py
