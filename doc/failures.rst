@@ -274,3 +274,21 @@ Extracted ring simulated finger by finger
    fingers of each transistor into one device with the drawn widths, diffusion areas and
    perimeters, and the configurations simulate that netlist with all of Magic's capacitance. The
    merged ring runs about 6% faster than the finger-by-finger one.
+
+Control logic in the OpenROAD flow
+----------------------------------
+
+Loss flag read on the register bus without a synchroniser
+   The first routed run missed setup by 1.61 ns at slow from the fb-domain ``ref_lost`` flop to
+   ``rdata[2]``, and by 1.36 ns to the ``hold`` port. STATUS bit 2 was ``hold``, which ORs the
+   unsynchronised flag, and the tile samples the bus on clk_ref. STATUS now reads the sequencer's
+   hold ORed with the flag after its two-flop synchroniser. The ``hold`` port itself keeps the direct
+   flag, since the reference domain has no clock when it is needed, and its crossing is bounded at
+   one fb period beyond the port's output budget.
+
+clk_pre counter with 0.01 ns of setup margin
+   At 2.25 ns (443 MHz, the fast ring at 1.2 times its highest frequency, over 4) the Gray register
+   took the incrementer and the binary-to-Gray gates in one cycle, and global routing left 0.01 ns
+   at the slow Liberty. The Gray register now takes the previous cycle's count, so it lags the count
+   by one clk_pre cycle and the path is the incrementer alone. The routed slack of the counter is
+   0.47 ns at slow.

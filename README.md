@@ -96,7 +96,7 @@ Set up and run the closed loop at one corner, or one of the block benches:
     make crossings
     make layout pex
 
-`make layout` draws clorail_osc into `build/layout/clorail_osc.gds` with KLayout, and `make pex` extracts it with signoff and merges its fingers into `build/extracted/clorail_osc.merged.spice`, the netlist that both configurations simulate; the benches' make targets run both first. `make logic` runs the logic's cocotb bench on Icarus, and `make crossings` runs each block's shortest deck at the crossings of process, supply, temperature and passives that the specification's ranges allow (recorded in `doc/crossings.rst`). `python3 -m clorail.run benches/blocks/NAME.sp --corner typ` runs a block's own deck outside sign-off, and `python3 -m clorail.loopgain` gives the closed-loop bandwidth, peaking and phase margin of the phase-domain loop for a given Kvco, Icp and filter.
+`make layout` draws clorail_osc into `build/layout/clorail_osc.gds` with KLayout, and `make pex` extracts it with signoff and merges its fingers into `build/extracted/clorail_osc.merged.spice`, the netlist that both configurations simulate; the benches' make targets run both first. `make logic` runs the logic's cocotb bench on Icarus. `make flow` runs the flow bench through signoff (`signoff sim signoff/clorail.toml flow --corner typ`), which takes clorail_ctrl through the kit's OpenROAD flow with `flow/run` and times the routed layout at the slow and fast Liberty. `make crossings` runs each block's shortest deck at the crossings of process, supply, temperature and passives that the specification's ranges allow (recorded in `doc/crossings.rst`). `python3 -m clorail.run benches/blocks/NAME.sp --corner typ` runs a block's own deck outside sign-off, and `python3 -m clorail.loopgain` gives the closed-loop bandwidth, peaking and phase margin of the phase-domain loop for a given Kvco, Icp and filter.
 
 ## Files
 
