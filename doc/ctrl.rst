@@ -10,7 +10,8 @@ algorithm is in the package ``clorail_ctrl_pkg``, which the model bench reads as
 Every flip-flop has an asynchronous active-low reset, released through a two-flop synchroniser in
 each of the three clock domains. The ``clk_pre`` and ``fb`` counters are Gray coded and cross into
 the reference domain through two flip-flops, and a window's count is the difference of two such
-samples. No latch is inferred (Yosys ``synth`` with ``check -assert`` on the slang front end).
+samples. Each Gray register is loaded from the binary count of the previous cycle, so it lags the
+count by one cycle of its own clock. No latch is inferred (Yosys ``synth`` with ``check -assert`` on the slang front end).
 
 Sequence
 --------
@@ -236,7 +237,8 @@ Registers are 16 bits wide. Bits not listed read as zero.
    * - 0x03
      - STATUS
      -
-     - read only: [0] lock, [1] sel, [2] hold, [7:4] sequencer state, [10:8] band, [15:12] trim
+     - read only: [0] lock, [1] sel, [2] hold (the sequencer's hold, or the loss-of-reference flag
+       after its synchroniser), [7:4] sequencer state, [10:8] band, [15:12] trim
    * - 0x04
      - ERROR
      - 0
@@ -385,3 +387,142 @@ is 0.461 of code 8. The fast-like plant at N = 6 needs 24.5/64 and the gain plan
 the ring's schematic. The fast-like plant gains 7.8 times its frequency per volt at 300 MHz in
 band 7, where the schematic ring at fast gains 5.2. The lowest code that the schematic ring needs
 at fast is code 1.
+
+Implementation
+--------------
+
+``flow/run`` takes ``clorail_ctrl`` through the kit's stock OpenROAD flow (ORFS, platform
+``ihp-sg13g2``) from synthesis on the slang front end to the finished layout, on 2 threads, with
+every file it writes under ``build/flow``. It then times the routed design again in a session of
+its own (``flow/report.tcl``), with both Liberty corners loaded, the final SDC and the routed
+parasitics. The flow bench ``benches/flow.py`` (``make flow``, the command bench ``flow`` of
+``signoff/clorail.toml``) runs the script and prints the worse slack of the two corners, the
+violations left after detailed routing, the cell count and area. It fails when the flow fails or
+when a report it reads is missing or cannot be parsed. The inputs are ``flow/config.mk``,
+``flow/clorail_ctrl.sdc`` and the Tcl files beside them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 32 38
+
+   * - Setting
+     - Value
+     - Reason
+   * - ``CORNERS``
+     - slow and fast, ``sg13g2_stdcell_slow_1p08V_125C`` and ``sg13g2_stdcell_fast_1p32V_m40C``
+     - repair sees setup at slow and hold at fast in one session
+   * - timing derate (SDC)
+     - 0.95 early, 1.05 late, on cells and nets
+     -
+   * - ``HOLD_SLACK_MARGIN``
+     - 0.05 ns
+     -
+   * - ``CTS_CLUSTER_SIZE``, ``CTS_BUF_DISTANCE``
+     - 8, 100 um
+     - the Liberty fanout limit of 8 holds on clock nets too
+   * - repair after the tree
+     - ``SKIP_CTS_REPAIR_TIMING`` = 1, ``flow/post_cts.tcl`` as ``POST_CTS_TCL``
+     - port delays count from the tree, so the SDC is read again once it is built, then
+       setup and hold are repaired and the cells legalised
+   * - ``MAKE_TRACKS``
+     - 0.48 um in x and 0.42 um in y on Metal1 to Metal5
+     - the platform's tracks miss the cells' grid
+   * - ``FASTROUTE_TCL``
+     - layer adjustment 0.3 on Metal2 to Metal5
+     -
+   * - ``FILL_CELLS``
+     - ``sg13g2_fill_1``, ``sg13g2_fill_2``
+     - no decap cells
+   * - ``CORE_UTILIZATION``, ``PLACE_DENSITY``
+     - 40%, 0.60
+     -
+
+Clocks
+~~~~~~
+
+One SDC serves both Liberty corners, so each ring-derived clock takes the shortest period that
+the ring can reach at any corner. The ring can run up to 1.2 times its highest frequency during
+band search, and the highest is 1477 MHz at fast (``range_high`` of the vco bench on the
+extracted ring), which gives 1773 MHz. The slow Liberty is timed against that period as well.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 72
+
+   * - Clock
+     - Period
+     - Reason
+   * - clk_ref
+     - 20 ns
+     - 50 MHz reference
+   * - clk_pre
+     - 2.25 ns
+     - clk_pll/4 at 1773 MHz (443 MHz)
+   * - fb
+     - 3.38 ns
+     - clk_pll/6 at 1773 MHz (295 MHz), N = 6 being the smallest ratio
+
+The domains meet only in ``clorail_sync``, ``clorail_reset_sync`` and the Gray counts of
+``clorail_gray_counter``. They are declared asynchronous with ``set_false_path -hold`` and a
+``set_max_delay -ignore_clock_latency`` of one period of the faster clock of each pair, which
+keeps the skew between the bits of a Gray count under one count. The ``hold`` output carries the
+fb-domain loss flag straight to the pump and is bounded at one fb period beyond its output
+budget. ``rstb`` reaches the fb and clk_pre reset synchronisers within 8 ns of the reference edge.
+
+Inputs and outputs are timed against clk_ref, counted from the mean arrival of clk_ref at its
+registers (signoff's ``at_mean_arrival``). The register bus and ``rstb`` are launched by the tile's
+own clk_ref registers, and the outputs are sampled by the tile on clk_ref or set static controls
+of the loop. Each side gets 4 ns, which leaves the tile 12 ns of the period for its wiring.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Ports
+     - max
+     - min
+     - Driver or load
+   * - ``rstb``, ``wr_en``, ``addr``, ``wdata``
+     - 4.0 ns
+     - 0.1 ns
+     - ``sg13g2_buf_4``
+   * - every output
+     - 4.0 ns
+     - 0.0 ns
+     - 10 fF
+
+Results
+~~~~~~~
+
+These figures come from the flow bench (``signoff sim signoff/clorail.toml flow --corner typ``)
+at commit 1f21419, on the routed layout with parasitics extracted by OpenRCX from the platform's
+one set of rules, applied at both Liberty corners. The slow corner is not timed with a maximum RC
+set here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - slow
+     - fast
+   * - worst setup slack
+     - 0.474 ns
+     - 1.549 ns
+   * - worst hold slack
+     - 0.235 ns
+     - 0.098 ns
+   * - violations after detailed routing
+     - 0
+     -
+   * - cells (fill excluded), area
+     - 4793, 66,032 um2
+     -
+   * - bench time on 2 threads
+     - 566 s
+     -
+
+The worst setup path is the clk_pre counter's incrementer at slow (0.47 ns), ahead of the fb
+counter (1.83 ns) and the trim search of the reference domain (7.71 ns). Hold is closest at the
+fast corner. Of the flow's 528 s, detailed routing took 423 s, on a machine whose 8 cores were
+shared with other runs (load average about 8).
