@@ -43,6 +43,9 @@ def read_report(path):
             raise FlowError(f"{path}: {name} is not a number: {text!r}") from None
         if value != value or value in (float("inf"), float("-inf")):
             raise FlowError(f"{path}: {name} is not finite: {text!r}")
+        # OpenSTA gives a slack of about 1e30 where no path is constrained
+        if "slack" in name and abs(value) >= 1e6:
+            raise FlowError(f"{path}: {name} of {text} means no constrained path")
         figures[name] = value
     missing = [name for name in REPORT_NAMES if name not in figures]
     if missing:

@@ -35,6 +35,11 @@ def test_report_with_a_figure_that_is_not_a_number_fails():
         read_report(CASES / "flow_report_garbled.txt")
 
 
+def test_report_with_no_constrained_hold_path_fails():
+    with pytest.raises(FlowError, match="no constrained path"):
+        read_report(CASES / "flow_report_unconstrained.txt")
+
+
 def test_report_cut_short_fails():
     with pytest.raises(FlowError, match="setup_slack_fast"):
         read_report(CASES / "flow_report_short.txt")
