@@ -3,7 +3,8 @@ source /opt/signoff/sdc.tcl
 # reference, 50 MHz
 create_clock -name clk_ref -period 20.0 [get_ports clk_ref]
 
-# clk_pll/4: 1.2 times the fast corner's highest ring frequency (1477 MHz) during band search
+# clk_pll/4 with the ring at 1773 MHz, which band search can reach at 1.2 times the fast corner's
+# highest band (1477 MHz). both Liberty corners are timed at it, since one SDC serves them.
 create_clock -name clk_pre -period 2.25 [get_ports clk_pre]
 
 # clk_pll/N at N = 6 and the same 1773 MHz ring
