@@ -433,6 +433,10 @@ when a report it reads is missing or cannot be parsed. The inputs are ``flow/con
    * - ``FILL_CELLS``
      - ``sg13g2_fill_1``, ``sg13g2_fill_2``
      - no decap cells
+   * - ``ABC_AREA``
+     - 1
+     - area mapping gave 16% less synthesised area and a third less detailed routing time than
+       speed mapping, which left 0.47 ns at slow against 0.29 ns
    * - ``CORE_UTILIZATION``, ``PLACE_DENSITY``
      - 40%, 0.60
      -
@@ -495,7 +499,7 @@ Results
 ~~~~~~~
 
 These figures come from the flow bench (``signoff sim signoff/clorail.toml flow --corner typ``)
-at commit 1f21419, on the routed layout with parasitics extracted by OpenRCX from the platform's
+at commit 9af46e5, on the routed layout with parasitics extracted by OpenRCX from the platform's
 one set of rules, applied at both Liberty corners. The slow corner is not timed with a maximum RC
 set here.
 
@@ -507,22 +511,22 @@ set here.
      - slow
      - fast
    * - worst setup slack
-     - 0.474 ns
-     - 1.549 ns
+     - 0.294 ns
+     - 1.477 ns
    * - worst hold slack
-     - 0.235 ns
-     - 0.098 ns
+     - 0.226 ns
+     - 0.090 ns
    * - violations after detailed routing
      - 0
      -
-   * - cells (fill excluded), area
-     - 4793, 66,032 um2
+   * - cells (fill and taps excluded), area
+     - 4626, 57,090 um2
      -
    * - bench time on 2 threads
-     - 566 s
+     - 387 s
      -
 
-The worst setup path is the clk_pre counter's incrementer at slow (0.47 ns), ahead of the fb
-counter (1.83 ns) and the trim search of the reference domain (7.71 ns). Hold is closest at the
-fast corner. Of the flow's 528 s, detailed routing took 423 s, on a machine whose 8 cores were
+The worst setup path is the clk_pre counter's incrementer at slow (0.29 ns), ahead of the fb
+counter (1.76 ns) and the gain search of the reference domain (8.28 ns). Hold is closest at the
+fast corner. Of the flow's 351 s, detailed routing took 270 s, on a machine whose 8 cores were
 shared with other runs (load average about 8).

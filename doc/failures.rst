@@ -290,5 +290,10 @@ clk_pre counter with 0.01 ns of setup margin
    At 2.25 ns (443 MHz, the fast ring at 1.2 times its highest frequency, over 4) the Gray register
    took the incrementer and the binary-to-Gray gates in one cycle, and global routing left 0.01 ns
    at the slow Liberty. The Gray register now takes the previous cycle's count, so it lags the count
-   by one clk_pre cycle and the path is the incrementer alone. The routed slack of the counter is
-   0.47 ns at slow.
+   by one clk_pre cycle and the path is the incrementer alone. The routed slack of the counter was
+   0.47 ns at slow, and 0.29 ns once synthesis mapped for area.
+
+Flow close to its ten minutes
+   With the default speed mapping the flow bench took 566 s on 2 threads beside other runs, 423 s
+   of it in detailed routing, for 4793 cells. Synthesis now maps for area (``ABC_AREA``), which
+   gives 4626 cells and 57,090 um2 against 66,032 um2, and the bench takes 387 s.

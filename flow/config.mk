@@ -11,8 +11,8 @@ export VERILOG_FILES = $(ROOT_DIR)/rtl/clorail_ctrl_pkg.sv \
                        $(ROOT_DIR)/rtl/clorail_gray_counter.sv \
                        $(ROOT_DIR)/rtl/clorail_reset_sync.sv \
                        $(ROOT_DIR)/rtl/clorail_ctrl.sv
-# area mapping cut the cells by 16% and detailed routing by a third, and the clk_pre counter
-# still closes at the slow Liberty
+# area mapping cut the synthesised area by 16% and detailed routing by a third, and the clk_pre
+# counter still closes at the slow Liberty
 export ABC_AREA = 1
 
 export SDC_FILE = $(FLOW_DIR)/clorail_ctrl.sdc
