@@ -575,6 +575,10 @@ def main():
             print(f"jitter_{name}_ps = {share['jitter_ps']:.3f}")
             print(f"jitter_{name}_share_pct = {100 * share['share']:.1f}")
         print(f"jitter_ps = {result['jitter_ps']:.3f}")
+        print(f"pfd_edge_ps = {sources['pfd_jitter_s'] * 1e12:.3f}")
+        print(f"divider_edge_ps = {sources['divider_jitter_s'] * 1e12:.3f}")
+        print(f"lvlbuf_edge_ps = {sources['lvlbuf_jitter_s'] * 1e12:.3f}")
+        print(f"pass_device_1mhz_nv = {np.sqrt(np.interp(1e6, sources['offset_hz'], sources['pass_device'])) * 1e9:.3f}")
         noise_bench.write(sources, result, top, setting.folder / "phase_noise.txt",
                           f"benches/model.py at {setting.corner}, {setting.source()}, the model's loop")
         print(f"noise_s = {seconds:.0f}")

@@ -24,7 +24,7 @@ BIAS_POINTS = 16
 SWEEP = "dec 10 1e3 1e9"
 MAX_OFFSET = 1e8
 RING_NODES = ("xosc.ring1", "xosc.ring2", "xosc.ring3")
-REGULATOR = ("xreg.", "xbias.", "xbuf.", "xosc.xmpass.")
+REGULATOR = ("xreg.", "xbias.", "xbuf.")
 PUMP = ("xcp.", "xbias.")
 RESISTOR = ("xlf.xrf",)
 
@@ -32,6 +32,8 @@ F_REF = 50e6
 RESET_START = 2e-9
 RESET_PERIOD = 10e-9
 REGULATOR_POLE = 50e6
+UNITS = {"ring": "rad2", "regulator": "v2", "pump": "a2", "resistor": "v2", "pfd": "refrad2",
+         "divider": "refrad2", "lvlbuf": "rad2"}
 
 
 def gains(setting, band, vc, ff_en):
@@ -153,14 +155,24 @@ def bias_alters(bias):
             for point in range(bias.shape[1])]
 
 
+def pass_prefixes(setting):
+    """Paths of the oscillator's pass devices, found by their connections in this run's netlist,
+    because the extracted cell names its devices X0, X1 and so on."""
+    return tuple(f"xosc.{name}." for name in noise.pass_devices(setting.cells))
+
+
 def ring_devices(setting, band, vc, ff_en, cycle):
-    """Current noise into the ring's first node from each device of the ring's cell, at every bias point."""
+    """Current noise into the ring's first node from each device of the ring's cell but the pass device, at every bias point."""
     body = forced_ring(setting, band, vc, ff_en, cycle["bias_v"], cycle["vreg"]) + "\nhsense sense 0 vnode1 1"
     runs = noise_deck(setting, "noise_ring", "device noise into the ring's first node", body,
                       "v(sense)", "vnode1", bias_alters(cycle["bias_v"]))
-    names = sorted(name for name in runs[0][1] if noise.inside(name, ("xosc.",)))
-    if not names or any(sorted(name for name in devices if noise.inside(name, ("xosc.",))) != names
-                        for _, devices, _ in runs):
+    excluded = pass_prefixes(setting)
+
+    def ring_names(devices):
+        return sorted(name for name in devices if noise.inside(name, ("xosc.",)) and not noise.inside(name, excluded))
+
+    names = ring_names(runs[0][1])
+    if not names or any(ring_names(devices) != names for _, devices, _ in runs):
         raise edges.MeasurementError("noise_ring: no ring devices, or a device list that changes between bias points")
     return runs[0][0], np.array([[devices[name] for _, devices, _ in runs] for name in names])
 
@@ -170,8 +182,11 @@ def regulator(setting, band, vc, ff_en, cycle):
     body = forced_ring(setting, band, vc, ff_en, cycle["bias_v"])
     runs = noise_deck(setting, "noise_reg", "regulator output noise at vreg", body,
                       "v(vreg)", "vnode1", bias_alters(cycle["bias_v"]))
-    spectra = [noise.select(devices, REGULATOR) for _, devices, _ in runs]
-    return runs[0][0], np.mean(spectra, axis=0)
+    passing = pass_prefixes(setting)
+    spectra = [noise.select(devices, REGULATOR + passing) for _, devices, _ in runs]
+    if not all(any(noise.inside(name, passing) for name in devices) for _, devices, _ in runs):
+        raise edges.MeasurementError(f"noise_reg: no noise from the pass device ({', '.join(passing)})")
+    return runs[0][0], np.mean(spectra, axis=0), np.mean([noise.select(devices, passing) for _, devices, _ in runs], axis=0)
 
 
 def pump_bench(setting, trim, vc):
@@ -277,11 +292,209 @@ rset set vc 1e12 noisy=0
     return frequency, noise.select(devices, RESISTOR)
 
 
+STAGE_SWEEP = "dec 10 1e4 1e11"
+STAGE_STEP = 0.25e-12
+STAGE_BEFORE = 100e-12
+STAGE_AFTER = 20e-12
+STAGE_POINTS = 121
+DIVIDER_CLOCK = 600e6
+DIVIDER_RATIO = 12
+RELEASE = 1e-9
+
+
+def block_devices(setting, instances):
+    """Flattened MOS devices of the listed (cell, instance, nets) of a bench."""
+    cells = noise.subcircuits(spice.STDCELLS.read_text() + setting.cells)
+    return [device for cell, instance, nets in instances
+            for device in noise.flat_devices(cells, cell, instance, nets.split())]
+
+
+def stage_noise(setting, name, body, devices, path, times, holds, slopes):
+    """Jitter in s rms of each stage of an edge path, its inputs held where its output sits at mid-supply.
+
+    Every input net of a stage is held by a source that follows the net's transient wave as a
+    function of one swept time. The sweep stops where the output is at mid-supply in DC, which
+    holds a transmission gate's two clocks and a latch's keeper at consistent values. The
+    stage's output noise there is read over 10 kHz to 100 GHz and divided by the slope of its
+    edge in the transient."""
+    level = setting.vdd / 2
+    sigmas = []
+    for index in range(1, len(path)):
+        output, primary = path[index], path[index - 1]
+        _, inputs = noise.channel_stage(devices, output, primary)
+        low, high = times[index - 1] - STAGE_BEFORE, times[index] + STAGE_AFTER
+        points = np.linspace(low, high, STAGE_POINTS)
+        sources = [f"vsweep sweep 0 dc {times[index] * 1e12:.4f} ac 1"]
+        for count, net in enumerate(inputs):
+            table = ", ".join(f"{moment * 1e12:.4f}, {value:.6f}"
+                              for moment, value in zip(points, np.interp(points, holds["time"], holds[net])))
+            sources.append(f"bforce{count} {net} 0 v=pwl(v(sweep), {table})")
+        deck_name = f"{name}_{index}"
+        deck = f"""{deck_name}: {output} held at its threshold
+{body}
+{chr(10).join(sources)}
+.control
+set filetype=ascii
+dc vsweep {low * 1e12:.4f} {high * 1e12:.4f} {STAGE_STEP * 1e12:.4f}
+meas dc threshold when v({output})={level:.6f}
+alter vsweep dc=$&threshold
+op
+echo stage_output = $&v({output})
+noise v({output}) vsweep {STAGE_SWEEP} 1
+setplot noise1
+write {deck_name}.raw
+.endc
+.end
+"""
+        log = spice.run(deck, setting.folder, deck_name)
+        found = spice.figures(log)
+        if "stage_output" not in found or abs(found["stage_output"] - level) > 0.05 * setting.vdd:
+            raise edges.MeasurementError(f"{deck_name}: {output} not held near {level:.3f} V")
+        frequency, _, total = noise.read_noise(setting.folder / f"{deck_name}.raw")
+        sigmas.append(noise.stage_jitter(frequency, total, slopes[index], f_low=frequency[0]))
+    return np.array(sigmas)
+
+
+def edge_run(setting, name, body, nets, stop, step=2e-12):
+    deck = f"""{name}: edges for the stage noise runs
+{body}
+.option method=trap
+.control
+tran {step:.4g} {stop:.6g} 0 {step:.4g}
+wrdata {name}.txt {" ".join(f"v({net})" for net in nets)}
+.endc
+.end
+"""
+    spice.run(deck, setting.folder, name)
+    time, waves = edges.read_waves(setting.folder / f"{name}.txt", len(nets))
+    return {"time": time, **dict(zip(nets, waves))}
+
+
+def path_jitter(setting, name, body, devices, paths, stop, start, levels=None, step=2e-12):
+    """Jitter in s rms of each edge path (a list of nets), summed over the stages it crosses.
+
+    start gives, from the transient's waves, the time after which each path's edge is taken."""
+    stages = {key: [noise.channel_stage(devices, path[index], path[index - 1])[1] for index in range(1, len(path))]
+              for key, path in paths.items()}
+    nets = sorted({net for key in paths for net in paths[key]}
+                  | {net for key in stages for inputs in stages[key] for net in inputs})
+    waves = edge_run(setting, name, body, nets, stop, step)
+    start = start(waves)
+    found = {}
+    for key, path in paths.items():
+        level = [(levels or {}).get(net, setting.vdd / 2) for net in path]
+        times, slopes = noise.edge_path(waves["time"], [waves[net] for net in path], level, start[key])
+        sigmas = stage_noise(setting, f"{name}_{key}", body, devices, path, times, waves, slopes)
+        found[key] = float(np.sqrt(np.sum(sigmas**2)))
+        found[f"{key}_stages"] = sigmas
+    return found
+
+
+def pfd_jitter(setting, trim, vc):
+    """Rising and falling edges of up and dn, from the reference input and fb and from the reset."""
+    vdd = setting.vdd
+    body = f"""{pump_bench(setting, trim, vc)}
+vref ref_src 0 pulse(0 {vdd} {RESET_START:.6g} 100p 100p {RESET_PERIOD / 2:.6g} {RESET_PERIOD:.6g})
+rref ref_src ref_in 50
+xrefbuf ref ref_in vdd 0 sg13g2_buf_2
+vfb fb_src 0 pulse(0 {vdd} {RESET_START:.6g} 100p 100p {RESET_PERIOD / 2:.6g} {RESET_PERIOD:.6g})
+rfb fb_src fb_in 50
+xfbbuf fb fb_in vdd 0 sg13g2_buf_2
+xpfd vdd 0 ref fb up upb dn dnb clorail_pfd
+xwref ref 0 cparasitic c=5f
+xwfb fb 0 cparasitic c=10f
+xwup up 0 cparasitic c=3f
+xwupb upb 0 cparasitic c=3f
+xwdn dn 0 cparasitic c=3f
+xwdnb dnb 0 cparasitic c=3f
+"""
+    devices = block_devices(setting, [("sg13g2_buf_2", "xrefbuf", "ref ref_in vdd 0"),
+                                      ("clorail_pfd", "xpfd", "vdd 0 ref fb up upb dn dnb")])
+    flop = ["clkneg", "clkpos", "net5", "net1"]
+    paths = {}
+    for side in ("up", "dn"):
+        cell = f"xpfd.xflop{side}"
+        tail = [f"xpfd.q{side}", f"xpfd.{side}mid", side]
+        clock = ["ref_in", "xrefbuf.net1", "ref"] if side == "up" else ["fb"]
+        paths[f"{side}_rise"] = clock + [f"{cell}.{net}" for net in flop] + tail
+        paths[f"{side}_fall"] = ["xpfd.rstb"] + [f"{cell}.{net}" for net in ("net6", "net4", "net5", "net1")] + tail
+    # the second pair of rising edges, after the flip-flops have left their power-up state
+    start = RESET_START + 0.9 * RESET_PERIOD
+    found = path_jitter(setting, "noise_pfd_stage", body, devices, paths,
+                        RESET_START + 1.3 * RESET_PERIOD, lambda waves: dict.fromkeys(paths, start))
+    found["jitter"] = float(np.sqrt(sum(found[key] ** 2 for key in paths)))
+    return found
+
+
+def divider_jitter(setting):
+    """The rising edge of fb from the clock edge that launches it, through the output flip-flop."""
+    vdd = setting.vdd
+    period = 1 / DIVIDER_CLOCK
+    ties = "\n".join(f"vn{index} n{index} 0 {bit * vdd}" for index, bit in enumerate(ring.bits(DIVIDER_RATIO, 4)))
+    body = f"""{setting.includes()}
+vsup vdd 0 {vdd}
+{ties}
+vclk clk_src 0 pulse(0 {vdd} {RELEASE + period / 2:.6g} 40p 40p {period / 2 - 40e-12:.6g} {period:.6g})
+rclk clk_src clk 100
+xwclk clk 0 cparasitic c=15f
+vrst rst_src 0 pwl(0 0 {RELEASE} 0 {RELEASE + 100e-12} {vdd})
+rrst rst_src rst_in 50
+xrstbuf rstb rst_in vdd 0 sg13g2_buf_1
+xdiv vdd 0 clk n0 n1 n2 n3 rstb fb clorail_div
+xwfb fb 0 cparasitic c=10f
+vref ref 0 0
+xpfd vdd 0 ref fb up upb dn dnb clorail_pfd
+"""
+    devices = block_devices(setting, [("clorail_div", "xdiv", "vdd 0 clk n0 n1 n2 n3 rstb fb")])
+    path = ["clk"] + [f"xdiv.xout.{net}" for net in ("clkneg", "clkpos", "net5", "net1")] + ["fb"]
+    stop = RELEASE + (DIVIDER_RATIO + 2) * period
+
+    def launch(waves):
+        rises = edges.crossings(waves["time"], waves["fb"], vdd / 2)
+        later = rises[rises > RELEASE + 2 * period]
+        if later.size == 0:
+            raise edges.MeasurementError("noise_div: no rising edge of fb after the release")
+        clocks = edges.crossings(waves["time"], waves["clk"], vdd / 2)
+        before = clocks[clocks < later[0]]
+        if before.size == 0:
+            raise edges.MeasurementError("noise_div: no clock edge before fb rises")
+        return {"fb_rise": before[-1] - 5e-12}
+
+    found = path_jitter(setting, "noise_div_stage", body, devices, {"fb_rise": path}, stop, launch, step=4e-12)
+    found["jitter"] = found["fb_rise"]
+    return found
+
+
+def lvlbuf_jitter(setting, band, vc, ff_en, f_hz):
+    """The rising edge of clk_pll from the coupled osc tap, in the regulated ring with its loads."""
+    body = ring.ring_bench(setting, ff_en, band=band, vc=vc, vc_cap="1p")
+    devices = block_devices(setting, [("clorail_lvlbuf", "xbuf", "vdd 0 vreg osc oscb ib_buf clk_pll")])
+    path = [f"xbuf.{net}" for net in ("couple_a", "first_a", "second_a", "third_a")] + ["clk_pll"]
+    period = 1 / f_hz
+    stop = ring.SETTLE + 12 * period
+    levels = {}
+
+    def launch(waves):
+        rises = edges.crossings(waves["time"], waves["clk_pll"], setting.vdd / 2)
+        late = rises[rises > ring.SETTLE + 6 * period]
+        if late.size == 0:
+            raise edges.MeasurementError("noise_buf: clk_pll does not run")
+        # the coupled node is biased at its inverter's threshold, so its edge is taken at its mean
+        quiet = waves["time"] > ring.SETTLE
+        levels["xbuf.couple_a"] = ring.average(waves["time"][quiet], waves["xbuf.couple_a"][quiet])
+        return {"clk_rise": late[0] - 0.4 * period}
+
+    found = path_jitter(setting, "noise_buf_stage", body, devices, {"clk_rise": path}, stop, launch,
+                        levels=levels, step=period / STEPS_A_CYCLE)
+    found["jitter"] = found["clk_rise"]
+    return found
+
+
 def measure(setting, band, vc, ff_en=1, trim=None):
     """Each noise source of the loop as a density over offset frequency, at the setting's corner.
 
-    The keys that clorail.noise.jitter reads are offset_hz, ring, regulator, pump, resistor,
-    f_hz and kvreg_hz_per_v. Every figure is an estimate from simulated sensitivities and
+    The keys that clorail.noise.jitter reads are offset_hz, f_hz, kvreg_hz_per_v and every
+    name of clorail.noise.SOURCES. Every figure is an estimate from simulated sensitivities and
     device noise: ngspice has no periodic noise analysis and its devices are silent in transient."""
     found = gains(setting, band, vc, ff_en)
     if trim is None:
@@ -297,7 +510,7 @@ def measure(setting, band, vc, ff_en=1, trim=None):
     node = noise.cyclostationary_phase(frequency[offsets], cycle["bias_isf"], current[:, :, offsets], white)
     ring_phase = len(RING_NODES) * node
 
-    reg_frequency, reg_noise = regulator(setting, band, vc, ff_en, cycle)
+    reg_frequency, reg_noise, pass_noise = regulator(setting, band, vc, ff_en, cycle)
     pump_frequency, pump_on, up, down = pump_current(setting, trim, vc)
     widths = reset_pulse(setting, trim, vc)
     share = float(np.mean(widths)) * F_REF
@@ -305,6 +518,12 @@ def measure(setting, band, vc, ff_en=1, trim=None):
     for other in (reg_frequency, pump_frequency, lf_frequency):
         if not np.allclose(other, frequency):
             raise edges.MeasurementError("noise runs gave different frequency grids")
+
+    # own jitter of the digital edges, white, once a reference cycle or once an output cycle
+    pfd = pfd_jitter(setting, trim, vc)
+    divider = divider_jitter(setting)
+    lvlbuf = lvlbuf_jitter(setting, band, vc, ff_en, f_ring)
+    flat = np.ones(int(np.count_nonzero(offsets)))
 
     h = cycle["isf_rad_per_c"]
     return {
@@ -332,6 +551,14 @@ def measure(setting, band, vc, ff_en=1, trim=None):
         "regulator": reg_noise[offsets],
         "pump": share * pump_on[offsets],
         "resistor": lf_noise[offsets],
+        "pass_device": pass_noise[offsets],
+        "pfd_jitter_s": pfd["jitter"],
+        "pfd_paths_s": {key: pfd[key] for key in ("up_rise", "up_fall", "dn_rise", "dn_fall")},
+        "divider_jitter_s": divider["jitter"],
+        "lvlbuf_jitter_s": lvlbuf["jitter"],
+        "pfd": noise.edge_phase_noise(pfd["jitter"], F_REF) * flat,
+        "divider": noise.edge_phase_noise(divider["jitter"], F_REF) * flat,
+        "lvlbuf": noise.edge_phase_noise(lvlbuf["jitter"], f_ring) * flat,
     }
 
 
@@ -355,8 +582,8 @@ def write(result, estimate, loop, path, run):
         f"{result['f_hz'] / 1e6:.1f} MHz, jitter {estimate['jitter_ps']:.2f} ps rms from 10 kHz to 25 MHz; "
         f"loop N {loop.n}, Icp {loop.icp * 1e6:.1f} uA, Kvco {loop.kvco / 1e6:.0f} MHz/V, R {loop.r / 1e3:.1f} kOhm, "
         f"C1 {loop.c1 * 1e12:.0f} pF, C2 {loop.c2 * 1e12:.1f} pF, regulator pole {loop.reg_poles[0] / 1e6:.0f} MHz",
-        "offset_hz ring_rad2 regulator_v2 pump_a2 resistor_v2 "
-        "out_ring_rad2 out_regulator_rad2 out_pump_rad2 out_resistor_rad2 out_total_rad2",
+        " ".join(["offset_hz"] + [f"{name}_{UNITS[name]}" for name in noise.SOURCES]
+                 + [f"out_{name}_rad2" for name in noise.SOURCES] + ["out_total_rad2"]),
     ])
     np.savetxt(path, np.column_stack(columns), header=header, fmt="%.6e")
 
@@ -376,6 +603,10 @@ def report(result, estimate):
         "icp_ua": 0.5e6 * (result["icp_up_a"] + result["icp_down_a"]),
         "reset_ps": 0.5e12 * (result["reset_up_s"] + result["reset_dn_s"]),
         "pump_share_pct": 100 * result["pump_share"],
+        "pass_1mhz_nv": float(np.sqrt(np.interp(6.0, np.log10(f), result["pass_device"])) * 1e9),
+        "pfd_edge_ps": result["pfd_jitter_s"] * 1e12,
+        "divider_edge_ps": result["divider_jitter_s"] * 1e12,
+        "lvlbuf_edge_ps": result["lvlbuf_jitter_s"] * 1e12,
         "jitter_ps": estimate["jitter_ps"],
     }
     for name in noise.SOURCES:

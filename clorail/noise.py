@@ -5,10 +5,12 @@ figure here is an estimate and says so.
 """
 import numpy as np
 
-from clorail.edges import MeasurementError, _increasing, _number, _vector
+from clorail.edges import MeasurementError, _increasing, _number, _vector, _waveform, crossings
 
 ESTIMATE = "estimate from simulated sensitivities and device noise (no periodic noise analysis)"
-SOURCES = ("ring", "regulator", "pump", "resistor")
+SOURCES = ("ring", "regulator", "pump", "resistor", "pfd", "divider", "lvlbuf")
+MOS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+PASSIVES = ("cap_cmim", "cparasitic", "rppd", "rsil", "rhigh")
 SETTLE_CYCLES = 3
 FIT_EDGES = 4
 
@@ -150,6 +152,9 @@ def transfers(loop, f):
         "regulator": np.abs(error / f) ** 2,
         "pump": np.abs(impedance * regulator * oscillator * error) ** 2,
         "resistor": np.abs(regulator * oscillator * error) ** 2,
+        "pfd": np.abs(loop.n * gain * error) ** 2,
+        "divider": np.abs(loop.n * gain * error) ** 2,
+        "lvlbuf": np.abs(error) ** 2,
     }
 
 
@@ -277,3 +282,167 @@ def select(devices, prefixes):
     if not chosen:
         raise MeasurementError(f"no device inside {', '.join(prefixes)}")
     return np.sum(chosen, axis=0)
+
+
+def netlist_lines(text):
+    """Lines of a SPICE netlist in lower case, + continuations joined and comments dropped."""
+    lines = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not lines:
+                raise MeasurementError("netlist starts with a continuation line")
+            lines[-1] += " " + stripped[1:].strip()
+        else:
+            lines.append(stripped)
+    return [line.lower() for line in lines]
+
+
+def subcircuits(text):
+    """Ports and instance lines (as fields) of every .subckt in a netlist."""
+    cells, current = {}, None
+    for line in netlist_lines(text):
+        fields = line.split()
+        if fields[0] == ".subckt":
+            if current is not None:
+                raise MeasurementError(f".subckt {fields[1]} inside {current}")
+            current = fields[1]
+            cells[current] = ([field for field in fields[2:] if "=" not in field], [])
+        elif fields[0] == ".ends":
+            current = None
+        elif current is not None and fields[0].startswith("x"):
+            cells[current][1].append([field for field in fields if "=" not in field])
+    return cells
+
+
+def flat_devices(cells, cell, instance, nodes):
+    """MOS devices of one instance of cell, flattened, with node names as ngspice gives them.
+
+    Each device is (path, model, drain, gate, source, bulk). nodes are the instance's port nets
+    in the parent. Kit passives and tie cells are left out; any other cell must be defined."""
+    if cell not in cells:
+        raise MeasurementError(f"no subcircuit {cell}")
+    ports, lines = cells[cell]
+    if len(nodes) != len(ports):
+        raise MeasurementError(f"{instance}: {len(nodes)} nets for the {len(ports)} ports of {cell}")
+    mapping = dict(zip(ports, nodes))
+
+    def net(name):
+        return "0" if name in ("0", "gnd") else mapping.get(name, f"{instance}.{name}")
+
+    devices = []
+    for fields in lines:
+        name, pins, model = fields[0], fields[1:-1], fields[-1]
+        path = f"{instance}.{name}"
+        if model in MOS:
+            if len(pins) != 4:
+                raise MeasurementError(f"{path}: {len(pins)} terminals on {model}")
+            devices.append((path, model, *(net(pin) for pin in pins)))
+        elif model in cells:
+            devices += flat_devices(cells, model, path, [net(pin) for pin in pins])
+        elif model not in PASSIVES:
+            raise MeasurementError(f"{path}: unknown cell {model}")
+    return devices
+
+
+def pass_devices(text, cell="clorail_osc"):
+    """Names of the pass devices of the oscillator cell, found by their connections.
+
+    A pass device is a PMOS whose gate is on the cell's third port (gate) and whose channel runs
+    from its first port (vdd) to its fourth (vreg), however the netlist names it."""
+    cells = subcircuits(text)
+    if cell not in cells:
+        raise MeasurementError(f"no subcircuit {cell}")
+    ports, lines = cells[cell]
+    if len(ports) < 4:
+        raise MeasurementError(f"{cell}: {len(ports)} ports, the pass device needs four")
+    supply, gate, output = ports[0], ports[2], ports[3]
+    found = [fields[0] for fields in lines
+             if fields[-1] in MOS and "pmos" in fields[-1] and len(fields) == 6
+             and fields[2] == gate and {fields[1], fields[3]} == {supply, output}]
+    if not found:
+        raise MeasurementError(f"{cell}: no PMOS from {supply} to {output} with its gate on {gate}")
+    return found
+
+
+def channel_stage(devices, output, primary, rails=("vdd", "0")):
+    """The stage that drives output: its devices (joined through drain and source, stopping at the
+    rails and at primary) and the gate nets that it takes as inputs, primary first."""
+    if not any(output in device[2:5:2] for device in devices):
+        raise MeasurementError(f"no device drives {output}")
+    stops = set(rails) | {primary}
+    nets, members, frontier = {output}, set(), [output]
+    while frontier:
+        net = frontier.pop()
+        for index, device in enumerate(devices):
+            if index in members or net not in (device[2], device[4]):
+                continue
+            members.add(index)
+            for other in (device[2], device[4]):
+                if other not in nets and other not in stops:
+                    nets.add(other)
+                    frontier.append(other)
+    gates = {devices[index][3] for index in members} - nets - set(rails)
+    if primary not in gates and primary not in {devices[index][node] for index in members for node in (2, 4)}:
+        raise MeasurementError(f"{primary} is not an input of the stage that drives {output}")
+    return [devices[index][0] for index in sorted(members)], [primary] + sorted(gates - {primary})
+
+
+def edge_path(time, waves, level, start):
+    """Time and slope of the edge at each node of a path, each the first crossing after the last.
+
+    waves are the path's nodes in order, level one level or one for each node. The edge at the
+    first node is its first crossing after start, in either direction, and every later node must
+    cross within the next nanosecond."""
+    if len(waves) < 2:
+        raise MeasurementError(f"a path of {len(waves)} nodes, at least 2 needed")
+    levels = _finite(level, "level")
+    if levels.ndim == 0:
+        levels = np.full(len(waves), float(levels))
+    elif levels.shape != (len(waves),):
+        raise MeasurementError(f"level: {levels.size} levels for {len(waves)} nodes")
+    times, slopes = [], []
+    last = _number(start, "start")
+    for index, (wave, level) in enumerate(zip(waves, levels)):
+        time, wave = _waveform(time, wave, f"node {index}")
+        found = [(edge, sign) for sign, rising in ((1, True), (-1, False))
+                 for edge in crossings(time, wave, level, rising) if edge > last]
+        if not found:
+            raise MeasurementError(f"node {index} of the path does not cross {level} after {last:.4g} s")
+        edge, _ = min(found)
+        if index and edge - last > 1e-9:
+            raise MeasurementError(f"node {index} crosses {edge - last:.3g} s after the node before it")
+        at = np.searchsorted(time, edge)
+        slope = (wave[at] - wave[at - 1]) / (time[at] - time[at - 1])
+        times.append(edge)
+        slopes.append(slope)
+        last = edge
+    return np.array(times), np.array(slopes)
+
+
+def stage_jitter(frequency, density, slope, f_low=1e4, f_high=None):
+    """Timing jitter in s rms of one edge: output noise of the stage held at its threshold,
+    integrated over frequency, divided by the slope of the edge there."""
+    f = _increasing(frequency, "frequency", 2)
+    density = _finite(density, "density", f.shape, positive=True)
+    slope = _number(slope, "slope")
+    if slope == 0:
+        raise MeasurementError("slope: zero")
+    f_high = f[-1] if f_high is None else _number(f_high, "f_high", positive=True)
+    f_low = _number(f_low, "f_low", positive=True)
+    if f_low < f[0] or f_high > f[-1] or f_high <= f_low:
+        raise MeasurementError(f"{f_low:.3g} to {f_high:.3g} Hz is not inside the noise run's {f[0]:.3g} to {f[-1]:.3g} Hz")
+    grid = np.logspace(np.log10(f_low), np.log10(f_high), 4001)
+    on_grid = np.interp(np.log(grid), np.log(f), density)
+    return float(np.sqrt(np.trapezoid(on_grid, grid)) / abs(slope))
+
+
+def edge_phase_noise(sigma, rate):
+    """Single-sided phase noise in rad^2/Hz of white timing jitter sigma (s rms) on edges at rate."""
+    sigma = _number(sigma, "sigma")
+    rate = _number(rate, "rate", positive=True)
+    if sigma < 0:
+        raise MeasurementError("sigma: negative jitter")
+    return 2 * (2 * np.pi * rate * sigma) ** 2 / rate

@@ -158,7 +158,7 @@ class FlatLoop:
         return np.zeros_like(np.asarray(f, dtype=float))
 
 
-def white_sources(ring=0.0, regulator=0.0, pump=0.0, resistor=0.0, floor=1e-60):
+def white_sources(ring=0.0, regulator=0.0, pump=0.0, resistor=0.0, pfd=0.0, divider=0.0, lvlbuf=0.0, floor=1e-60):
     f = np.logspace(3, 9, 61)
     shape = np.ones_like(f)
     return {
@@ -169,6 +169,9 @@ def white_sources(ring=0.0, regulator=0.0, pump=0.0, resistor=0.0, floor=1e-60):
         "regulator": (regulator + floor) * shape,
         "pump": (pump + floor) * shape,
         "resistor": (resistor + floor) * shape,
+        "pfd": (pfd + floor) * shape,
+        "divider": (divider + floor) * shape,
+        "lvlbuf": (lvlbuf + floor) * shape,
     }
 
 

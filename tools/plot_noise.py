@@ -16,9 +16,10 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 DEFAULT = ROOT / "build" / "runs" / "noise-slow" / "phase_noise.txt"
 OUT = ROOT / "doc" / "plots" / "phase_noise.png"
-COLUMNS = ("offset_hz ring_rad2 regulator_v2 pump_a2 resistor_v2 "
-           "out_ring_rad2 out_regulator_rad2 out_pump_rad2 out_resistor_rad2 out_total_rad2").split()
-SOURCES = ("ring", "regulator", "pump", "resistor")
+SOURCES = ("ring", "regulator", "pump", "resistor", "pfd", "divider", "lvlbuf")
+UNITS = ("rad2", "v2", "a2", "v2", "refrad2", "refrad2", "rad2")
+COLUMNS = (["offset_hz"] + [f"{name}_{unit}" for name, unit in zip(SOURCES, UNITS)]
+           + [f"out_{name}_rad2" for name in SOURCES] + ["out_total_rad2"])
 
 
 def load(path):
@@ -45,7 +46,8 @@ def main():
     axis.set_ylim(-160, -60)
     axis.set_xlabel("offset from 600 MHz (Hz)")
     axis.set_ylabel("L(f) at the output (dBc/Hz)")
-    axis.set_title("Phase noise at the output by source (estimate, schematic)", fontsize=9)
+    source = "extracted ring" if "extracted" in header[0] else "schematic"
+    axis.set_title(f"Phase noise at the output by source (estimate, {source})", fontsize=9)
     caption = header[0] + ". " + header[1].replace("; ", ". ")
     figure.text(0.01, 0.01, textwrap.fill(caption, 135), fontsize=5.5, va="bottom")
     axis.legend(fontsize=7, loc="upper right")
