@@ -274,3 +274,18 @@ Extracted ring simulated finger by finger
    fingers of each transistor into one device with the drawn widths, diffusion areas and
    perimeters, and the configurations simulate that netlist with all of Magic's capacitance. The
    merged ring runs about 6% faster than the finger-by-finger one.
+
+Jitter estimate
+---------------
+
+Pass device lost in the extracted ring
+   The noise runs chose the regulator's devices by the schematic's instance name ``xmpass``. The
+   extracted oscillator names its merged devices X0 to X213, so the pass device's noise fell among
+   the ring's devices in the ring run and was missing from the regulator's noise at vreg. The
+   noise runs now find the pass device by its connections (a PMOS from vdd to vreg with its gate
+   on the cell's gate port) in the netlist of the run itself, and fail when it gives no noise.
+
+Phase detector path taken on the falling reference edge
+   The first stage run of the phase detector took the first crossing of the reference input after
+   half a period, which was its falling edge, and the path stopped at the slave latch, which does
+   not move on that edge. The paths now start just before the second rising reference edge.

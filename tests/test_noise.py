@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -336,3 +338,181 @@ def test_kick_source_puts_the_set_charge_in_every_kick():
     # the kicks walk through the cycle by 1/KICKS a step
     phases = np.mod((times - times[0]) * 600e6, 1.0)
     np.testing.assert_allclose(np.sort(phases), np.arange(bench.KICKS) / bench.KICKS, atol=1e-9)
+
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_pass_device_is_found_by_its_connections_in_either_netlist():
+    assert noise.pass_devices((CASES / "noise_osc_schematic.spice").read_text()) == ["xmpass"]
+    # the extracted cell lists the pass device as x2, with its drain on vdd
+    assert noise.pass_devices((CASES / "noise_osc_extracted.spice").read_text()) == ["x2"]
+
+
+def test_pass_device_prefix_takes_its_own_device_only():
+    names = ["n.xosc.x2.nsg13_lv_pmos", "n.xosc.x20.nsg13_lv_nmos", "n.xosc.x1.nsg13_lv_pmos"]
+    chosen = [name for name in names if noise.inside(name, ("xosc.x2.",))]
+    assert chosen == ["n.xosc.x2.nsg13_lv_pmos"]
+
+
+def test_pass_device_missing_fails():
+    text = (CASES / "noise_osc_schematic.spice").read_text()
+    with pytest.raises(MeasurementError):
+        noise.pass_devices(text.replace("XMPASS vreg gate vdd", "XMPASS vreg band0 vdd"))
+    with pytest.raises(MeasurementError):
+        noise.pass_devices(text, cell="nokit_osc")
+    with pytest.raises(MeasurementError):
+        noise.pass_devices("+ w=1u\n")
+
+
+def stage_devices():
+    cells = noise.subcircuits((CASES / "noise_stages.spice").read_text())
+    return noise.flat_devices(cells, "latch", "x1", ["q", "d", "clk", "vdd", "0"])
+
+
+def test_flat_devices_names_nets_as_ngspice_does():
+    devices = {device[0]: device[1:] for device in stage_devices()}
+    assert devices["x1.xclk.xn"] == ("sg13_lv_nmos", "x1.clkb", "clk", "0", "0")
+    assert devices["x1.xout.xp"] == ("sg13_lv_pmos", "q", "x1.store", "vdd", "vdd")
+    assert devices["x1.xnk"] == ("sg13_lv_nmos", "x1.store", "x1.clkb", "x1.mid", "0")
+    assert len(devices) == 8
+
+
+def test_flat_devices_refuses_unknown_cells_and_wrong_port_counts():
+    cells = noise.subcircuits((CASES / "noise_stages.spice").read_text())
+    with pytest.raises(MeasurementError):
+        noise.flat_devices(cells, "latch", "x1", ["q", "d", "clk", "vdd"])
+    with pytest.raises(MeasurementError):
+        noise.flat_devices(cells, "nokit_latch", "x1", ["q", "d", "clk", "vdd", "0"])
+    broken = noise.subcircuits((CASES / "noise_stages.spice").read_text().replace(" inverter\n", " nokit_inv\n", 1))
+    with pytest.raises(MeasurementError):
+        noise.flat_devices(broken, "latch", "x1", ["q", "d", "clk", "vdd", "0"])
+
+
+def test_channel_stage_of_a_gate_with_its_keeper():
+    members, inputs = noise.channel_stage(stage_devices(), "x1.store", "clk")
+    assert sorted(members) == ["x1.xnf", "x1.xnk", "x1.xnt", "x1.xpt"]
+    assert inputs == ["clk", "q", "x1.clkb"]
+    members, inputs = noise.channel_stage(stage_devices(), "q", "x1.store")
+    assert sorted(members) == ["x1.xout.xn", "x1.xout.xp"]
+    assert inputs == ["x1.store"]
+
+
+def test_channel_stage_refuses_an_input_that_does_not_drive_the_output():
+    with pytest.raises(MeasurementError):
+        noise.channel_stage(stage_devices(), "q", "clk")
+    with pytest.raises(MeasurementError):
+        noise.channel_stage(stage_devices(), "nowhere", "clk")
+
+
+def ramp(time, at, slope, rising=True, vdd=1.2):
+    wave = np.clip(0.6 + slope * (time - at), 0, vdd)
+    return wave if rising else vdd - wave
+
+
+def test_edge_path_follows_the_edge_through_inverting_stages():
+    time = np.arange(0, 2e-9, 1e-12)
+    waves = [ramp(time, 1.0e-9, 2e10), ramp(time, 1.05e-9, 4e10, rising=False), ramp(time, 1.12e-9, 1e10)]
+    times, slopes = noise.edge_path(time, waves, 0.6, 0.5e-9)
+    assert times == pytest.approx([1.0e-9, 1.05e-9, 1.12e-9], abs=1e-14)
+    assert slopes == pytest.approx([2e10, -4e10, 1e10], rel=1e-6)
+
+
+def test_edge_path_takes_the_first_edge_after_start_and_per_node_levels():
+    time = np.arange(0, 4e-9, 1e-12)
+    first = ramp(time, 1e-9, 2e10) * (time < 2e-9) + ramp(time, 3e-9, 2e10) * (time >= 2e-9)
+    second = 0.3 + 0.5 * ramp(time, 3.1e-9, 1e10, rising=False)
+    times, _ = noise.edge_path(time, [first, second], [0.6, 0.6], 2.5e-9)
+    assert times == pytest.approx([3e-9, 3.1e-9], abs=1e-14)
+
+
+def test_edge_path_refuses_a_missing_or_late_edge():
+    time = np.arange(0, 4e-9, 1e-12)
+    with pytest.raises(MeasurementError):
+        noise.edge_path(time, [ramp(time, 1e-9, 2e10), np.zeros_like(time)], 0.6, 0.5e-9)
+    with pytest.raises(MeasurementError):
+        noise.edge_path(time, [ramp(time, 1e-9, 2e10), ramp(time, 3e-9, 2e10)], 0.6, 0.5e-9)
+    with pytest.raises(MeasurementError):
+        noise.edge_path(time, [ramp(time, 1e-9, 2e10)], 0.6, 0.5e-9)
+    with pytest.raises(MeasurementError):
+        noise.edge_path(time, [ramp(time, 1e-9, 2e10)] * 2, [0.6, 0.6, 0.6], 0.5e-9)
+
+
+def test_stage_jitter_of_white_noise_and_a_known_slope():
+    # 1e-12 V^2/Hz over 1e10 Hz is 0.1 V rms, at 1e10 V/s that is 10 ps
+    f = np.logspace(4, 10, 61)
+    assert noise.stage_jitter(f, 1e-12 * np.ones_like(f), 1e10) == pytest.approx(10e-12, rel=1e-3)
+    assert noise.stage_jitter(f, 4e-12 * np.ones_like(f), -1e10) == pytest.approx(20e-12, rel=1e-3)
+    assert noise.stage_jitter(f, 1e-12 * np.ones_like(f), 2e10) == pytest.approx(5e-12, rel=1e-3)
+
+
+def test_stage_jitter_refuses_bad_input():
+    f = np.logspace(4, 10, 61)
+    white = np.ones_like(f) * 1e-12
+    with pytest.raises(MeasurementError):
+        noise.stage_jitter(f, white, 0)
+    with pytest.raises(MeasurementError):
+        noise.stage_jitter(f, white[:10], 1e10)
+    with pytest.raises(MeasurementError):
+        noise.stage_jitter(f, -white, 1e10)
+    with pytest.raises(MeasurementError):
+        noise.stage_jitter(f, white, 1e10, f_low=1e3)
+    with pytest.raises(MeasurementError):
+        noise.stage_jitter(f[::-1], white, 1e10)
+
+
+def test_edge_phase_noise_integrates_back_to_the_edge_jitter():
+    # over the band up to half the edge rate the phase noise gives back sigma in rad
+    density = noise.edge_phase_noise(1e-12, 50e6)
+    assert density * 25e6 == pytest.approx((2 * np.pi * 50e6 * 1e-12) ** 2, rel=1e-9)
+    assert noise.edge_phase_noise(2e-12, 50e6) == pytest.approx(4 * density)
+    with pytest.raises(MeasurementError):
+        noise.edge_phase_noise(-1e-12, 50e6)
+    with pytest.raises(MeasurementError):
+        noise.edge_phase_noise(1e-12, 0)
+
+
+class TightLoop(FlatLoop):
+    """A loop whose closed-loop transfer is exactly 1."""
+
+    def open_loop(self, f):
+        return 1e12 * np.ones_like(np.asarray(f, dtype=float))
+
+
+def test_input_referred_noise_is_multiplied_by_n_inside_the_loop():
+    density = noise.edge_phase_noise(1e-12, 50e6)
+    for name in ("pfd", "divider"):
+        result = noise.jitter(TightLoop(), white_sources(**{name: density}))
+        variance = FlatLoop.n**2 * density * (25e6 - 1e4)
+        assert result["sources"][name]["jitter_ps"] == pytest.approx(
+            np.sqrt(variance) / (2 * np.pi * 600e6) * 1e12, rel=1e-3)
+        # with no loop gain the reference's noise never reaches the output
+        outside = noise.jitter(FlatLoop(), white_sources(**{name: density}))["sources"][name]["jitter_ps"]
+        assert outside < 1e-3 * result["sources"][name]["jitter_ps"]
+
+
+def test_output_referred_buffer_noise_passes_above_the_loop_only():
+    density = noise.edge_phase_noise(1e-12, 600e6)
+    result = noise.jitter(FlatLoop(), white_sources(lvlbuf=density))
+    assert result["sources"]["lvlbuf"]["jitter_ps"] == pytest.approx(
+        np.sqrt(density * (25e6 - 1e4)) / (2 * np.pi * 600e6) * 1e12, rel=1e-3)
+    inside = noise.jitter(TightLoop(), white_sources(lvlbuf=density))["sources"]["lvlbuf"]["jitter_ps"]
+    assert inside < 1e-3 * result["sources"]["lvlbuf"]["jitter_ps"]
+
+
+def test_digital_shares_follow_the_larger_source_in_either_order():
+    loop = loopgain.Loop()
+    for big, small in (("pfd", "lvlbuf"), ("lvlbuf", "pfd")):
+        levels = {"pfd": noise.edge_phase_noise(1e-12, 50e6), "lvlbuf": noise.edge_phase_noise(1e-12, 600e6)}
+        levels[big] *= 1e4
+        shares = {name: entry["share"] for name, entry in noise.jitter(loop, white_sources(**levels))["sources"].items()}
+        assert shares[big] > shares[small]
+
+
+def test_jitter_refuses_a_missing_digital_source():
+    sources = white_sources(ring=1e-16)
+    for key in ("pfd", "divider", "lvlbuf"):
+        broken = dict(sources)
+        del broken[key]
+        with pytest.raises(MeasurementError):
+            noise.jitter(loopgain.Loop(), broken)
