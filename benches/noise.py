@@ -309,19 +309,20 @@ def block_devices(setting, instances):
             for device in noise.flat_devices(cells, cell, instance, nets.split())]
 
 
-def stage_noise(setting, name, body, devices, path, times, holds, slopes):
+def stage_noise(setting, name, body, devices, path, times, holds, slopes, held=()):
     """Jitter in s rms of each stage of an edge path, its inputs held where its output sits at mid-supply.
 
     Every input net of a stage is held by a source that follows the net's transient wave as a
     function of one swept time. The sweep stops where the output is at mid-supply in DC, which
     holds a transmission gate's two clocks and a latch's keeper at consistent values. The
     stage's output noise there is read over 10 kHz to 100 GHz and divided by the slope of its
-    edge in the transient."""
+    edge in the transient. Nets in held are held the same way in every stage's run."""
     level = setting.vdd / 2
     sigmas = []
     for index in range(1, len(path)):
         output, primary = path[index], path[index - 1]
         _, inputs = noise.channel_stage(devices, output, primary)
+        inputs += [net for net in held if net not in inputs]
         low, high = times[index - 1] - STAGE_BEFORE, times[index] + STAGE_AFTER
         points = np.linspace(low, high, STAGE_POINTS)
         sources = [f"vsweep sweep 0 dc {times[index] * 1e12:.4f} ac 1"]
@@ -370,21 +371,21 @@ wrdata {name}.txt {" ".join(f"v({net})" for net in nets)}
     return {"time": time, **dict(zip(nets, waves))}
 
 
-def path_jitter(setting, name, body, devices, paths, stop, start, levels=None, step=2e-12):
+def path_jitter(setting, name, body, devices, paths, stop, start, levels=None, step=2e-12, held=()):
     """Jitter in s rms of each edge path (a list of nets), summed over the stages it crosses.
 
     start gives, from the transient's waves, the time after which each path's edge is taken."""
     stages = {key: [noise.channel_stage(devices, path[index], path[index - 1])[1] for index in range(1, len(path))]
               for key, path in paths.items()}
     nets = sorted({net for key in paths for net in paths[key]}
-                  | {net for key in stages for inputs in stages[key] for net in inputs})
+                  | {net for key in stages for inputs in stages[key] for net in inputs} | set(held))
     waves = edge_run(setting, name, body, nets, stop, step)
     start = start(waves)
     found = {}
     for key, path in paths.items():
         level = [(levels or {}).get(net, setting.vdd / 2) for net in path]
         times, slopes = noise.edge_path(waves["time"], [waves[net] for net in path], level, start[key])
-        sigmas = stage_noise(setting, f"{name}_{key}", body, devices, path, times, waves, slopes)
+        sigmas = stage_noise(setting, f"{name}_{key}", body, devices, path, times, waves, slopes, held)
         found[key] = float(np.sqrt(np.sum(sigmas**2)))
         found[f"{key}_stages"] = sigmas
     return found
@@ -484,8 +485,9 @@ def lvlbuf_jitter(setting, band, vc, ff_en, f_hz):
         levels["xbuf.couple_a"] = ring.average(waves["time"][quiet], waves["xbuf.couple_a"][quiet])
         return {"clk_rise": late[0] - 0.4 * period}
 
+    # the ring's nodes are held too, because a free ring has no single DC point to sweep from
     found = path_jitter(setting, "noise_buf_stage", body, devices, {"clk_rise": path}, stop, launch,
-                        levels=levels, step=period / STEPS_A_CYCLE)
+                        levels=levels, step=period / STEPS_A_CYCLE, held=RING_NODES)
     found["jitter"] = found["clk_rise"]
     return found
 
