@@ -289,3 +289,9 @@ Phase detector path taken on the falling reference edge
    The first stage run of the phase detector took the first crossing of the reference input after
    half a period, which was its falling edge, and the path stopped at the slave latch, which does
    not move on that edge. The paths now start just before the second rising reference edge.
+
+Level buffer stage run without a DC point
+   On the schematic netlists the level buffer's second stage run stopped in its DC sweep with the
+   timestep too small at the supply node. The free ring has no single DC point to continue from.
+   The ring's three nodes are now held at their transient values in every stage run of the level
+   buffer, as the buffer's own inputs are.

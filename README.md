@@ -46,7 +46,7 @@ The vco bench judges range and overlap between the lowest and highest preset tha
 
 The loop runs at N = 12 with every block as transistors and the ring extracted, in the band of the corner's operating point, for 105 reference cycles. It starts from the vc for 600 MHz that two tuning runs in that band give, with a reference edge about 2.5 ns after the divider's first edge. It ran in band 1, 0 and 4 at typ, slow and fast, with trim codes 5, 10 and 4 chosen from the pump current it measures at each code. The model then runs the same start with the Kvco, Icp and regulator poles that the loop bench measured (2400, 1982 and 2153 MHz/V), and the two phase-error traces are compared.
 
-The model bench measures at its own corner Kvco and f0 in every band, Icp at every trim code, the filter, the PFD's reset pulse and the regulator's poles (96.8, 92.6 and 127.9 MHz), and writes the plant's parameters. The bandwidth and peaking rows are read from G/(1+G) for N = 6 to 12, each in the band and trim that the RTL's cold start picks on that plant. The relock row runs the RTL with the plant from 300 to 600 MHz. The noise runs are made at slow only, where the jitter row is judged. They find the regulator's pass device by its connections (a PMOS from vdd to vreg with its gate on the cell's gate port), so its noise is counted at vreg on the extracted ring as on the schematic. The phase detector's, divider's and level buffer's own jitter is estimated stage by stage along each edge that matters. Every input of a stage is held at the value that the transient gives where the stage's output sits at mid-supply, and the output noise there, integrated from 10 kHz to 100 GHz, is divided by the edge's slope. The estimate is pessimistic, because a stage passes through that point of highest gain in a few picoseconds. The phase detector counts the rising and falling edges of up and dn, the divider the rising edge of fb and the level buffer the rising edge of clk_pll through its osc side (its oscb side, which reaches clk_pll only through the cross-coupled stages, is not counted). The first two enter the model as white phase noise at the reference through N G/(1+G), and the level buffer as white phase noise at the output through 1/(1+G). `signoff sim signoff/clorail.toml model --corner slow` at commit 0544d6f, on the extracted ring, estimated 8.67 ps, shared by the filter resistor (6.45 ps, 55%), the regulator (4.97 ps, 33%), the ring (2.05 ps), the pump (1.88 ps), the phase detector (0.94 ps), the divider (0.36 ps) and the level buffer (0.36 ps). The edges' own jitter was 2.11 ps a reference cycle in the phase detector, 0.80 ps in the divider and 1.12 ps in the level buffer. The pass device gives 0.22 nV/rtHz at vreg at 1 MHz, so the regulator's share stays as it was. `doc/plots/phase_noise.png` is made from that run.
+The model bench measures at its own corner Kvco and f0 in every band, Icp at every trim code, the filter, the PFD's reset pulse and the regulator's poles (96.8, 92.6 and 127.9 MHz), and writes the plant's parameters. The bandwidth and peaking rows are read from G/(1+G) for N = 6 to 12, each in the band and trim that the RTL's cold start picks on that plant. The relock row runs the RTL with the plant from 300 to 600 MHz. The noise runs are made at slow only, where the jitter row is judged. They find the regulator's pass device by its connections (a PMOS from vdd to vreg with its gate on the cell's gate port), so its noise is counted at vreg on the extracted ring as on the schematic. The phase detector's, divider's and level buffer's own jitter is estimated stage by stage along each edge that matters. Every input of a stage is held at the value that the transient gives where the stage's output sits at mid-supply, and the output noise there, integrated from 10 kHz to 100 GHz, is divided by the edge's slope. The estimate is pessimistic, because a stage passes through that point of highest gain in a few picoseconds. The phase detector counts the rising and falling edges of up and dn, the divider the rising edge of fb and the level buffer the rising edge of clk_pll through its osc side (its oscb side, which reaches clk_pll only through the cross-coupled stages, is not counted). The first two enter the model as white phase noise at the reference through N G/(1+G), and the level buffer as white phase noise at the output through 1/(1+G). `signoff sim signoff/clorail.toml model --corner slow` at commit 616cd4b, on the extracted ring, estimated 8.67 ps, shared by the filter resistor (6.45 ps, 55%), the regulator (4.97 ps, 33%), the ring (2.05 ps), the pump (1.88 ps), the phase detector (0.94 ps), the divider (0.36 ps) and the level buffer (0.36 ps). The edges' own jitter was 2.11 ps a reference cycle in the phase detector, 0.80 ps in the divider and 1.12 ps in the level buffer. The pass device gives 0.22 nV/rtHz at vreg at 1 MHz, so the regulator's share stays as it was. `doc/plots/phase_noise.png` is made from that run.
 
 The whole check (`make check`) took 1920 s (32 minutes) on 8 cores, under the 45 minutes that bound it and close to the 30 that it aims at. signoff starts the benches in the order of the limits file's rows, so the loop bench, the longest, starts after about 15 minutes; it took 1026, 962 and 1078 s at typ, slow and fast. Both planted faults of `signoff/clorail.toml` were caught in 47 s (the filter fault by the lf bench, the logic fault by the logic bench), and the layout fault of `signoff/clorail_osc.toml` by LVS. `.ci/run` prints the time of every bench run. model_match at slow (17.9% against 20) has the least margin of the loop rows.
 
