@@ -297,3 +297,24 @@ Flow close to its ten minutes
    With the default speed mapping the flow bench took 566 s on 2 threads beside other runs, 423 s
    of it in detailed routing, for 4793 cells. Synthesis now maps for area (``ABC_AREA``), which
    gives 4626 cells and 57,090 um2 against 66,032 um2, and the bench takes 387 s.
+
+Jitter estimate
+---------------
+
+Pass device lost in the extracted ring
+   The noise runs chose the regulator's devices by the schematic's instance name ``xmpass``. The
+   extracted oscillator names its merged devices X0 to X213, so the pass device's noise fell among
+   the ring's devices in the ring run and was missing from the regulator's noise at vreg. The
+   noise runs now find the pass device by its connections (a PMOS from vdd to vreg with its gate
+   on the cell's gate port) in the netlist of the run itself, and fail when it gives no noise.
+
+Phase detector path taken on the falling reference edge
+   The first stage run of the phase detector took the first crossing of the reference input after
+   half a period, which was its falling edge, and the path stopped at the slave latch, which does
+   not move on that edge. The paths now start just before the second rising reference edge.
+
+Level buffer stage run without a DC point
+   On the schematic netlists the level buffer's second stage run stopped in its DC sweep with the
+   timestep too small at the supply node. The free ring has no single DC point to continue from.
+   The ring's three nodes are now held at their transient values in every stage run of the level
+   buffer, as the buffer's own inputs are.
