@@ -3,11 +3,13 @@
 python3 tools/crossings.py [--block NAME ...] [--crossing NAME ...] [--jobs 2]
 
 Results go to build/crossings/CROSSING/DECK/, one result.json each, and the table of every stored
-result to build/crossings/table.rst. The exit status is 1 when any bench failed to run or missed
-its target, and 2 when a result is missing.
+result to build/crossings/table.rst. Every deck runs the drawn clorail_osc from its extracted netlist
+(make pex) and the other blocks from their schematics. The exit status is 1 when any bench failed
+to run or missed its target, and 2 when a result or the extracted netlist is missing.
 """
 import argparse
 import json
+import re
 import subprocess
 import sys
 import time
@@ -22,6 +24,8 @@ from clorail import edges, ring, spice  # noqa: E402
 ROOT = spice.ROOT
 OUT = ROOT / "build" / "crossings"
 DECKS = ROOT / "benches" / "blocks"
+EXTRACTED = ROOT / "build" / "extracted" / "clorail_osc.merged.spice"
+SUBCKT = re.compile(r"(?ms)^\.subckt (\w+)\b.*?^\.ends\b[^\n]*\n?")
 
 CROSSINGS = {
     "slow_cold": ("ss, 1.14 V, -40 C, wcs passives", dict(corner="slow", temp=-40.0)),
@@ -48,6 +52,22 @@ def matching(figures, prefix):
     if not found:
         raise Missing(f"no {prefix}* in the log")
     return found
+
+
+def drawn_ring(cells, extracted):
+    """The cell netlists with the schematic clorail_osc replaced by the extracted one."""
+    found = [match for match in SUBCKT.finditer(extracted) if match.group(1) == "clorail_osc"]
+    if len(found) != 1:
+        raise Missing(f"{len(found)} clorail_osc subcircuits in the extracted netlist, 1 expected")
+    if not re.search(r"(?m)^\* clorail_osc, extracted by", extracted):
+        raise Missing("the extracted netlist lacks its extraction line")
+    kept = [match for match in SUBCKT.finditer(cells) if match.group(1) == "clorail_osc"]
+    if len(kept) != 1:
+        raise Missing(f"{len(kept)} clorail_osc subcircuits in the cell netlists, 1 expected")
+    head = extracted[:found[0].start()]
+    comments = "".join(line + "\n" for line in head.splitlines() if line.startswith("*"))
+    start, end = kept[0].span()
+    return cells[:start] + comments + found[0].group(0).rstrip("\n") + "\n" + cells[end:]
 
 
 def judge_bias(figures):
@@ -155,7 +175,7 @@ BLOCKS = {
 
 def commit():
     result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "xschem", "benches/blocks"], cwd=ROOT,
+    dirty = subprocess.run(["git", "status", "--porcelain", "xschem", "benches/blocks", "tools/crossings.py"], cwd=ROOT,
                            capture_output=True, text=True).stdout.strip()
     return result.stdout.strip() + ("+changes" if dirty else "")
 
@@ -168,6 +188,9 @@ def run_one(block, crossing, stamp):
     setting = spice.Setting(folder=folder, **CROSSINGS[crossing][1])
     start = time.monotonic()
     try:
+        setting.cells = drawn_ring(setting.cells, EXTRACTED.read_text())
+        (setting.folder / "cells.spice").write_text(setting.cells)
+        result["cells"] = setting.source()
         if deck_name == "vco":
             figures = tuning_figures(setting)
         else:
@@ -179,6 +202,10 @@ def run_one(block, crossing, stamp):
     result["seconds"] = round(time.monotonic() - start)
     (folder / "result.json").write_text(json.dumps(result, indent=1) + "\n")
     return result
+
+
+def ring_source(result):
+    return "extracted ring" if "extracted" in result.get("cells", "") else "schematic ring"
 
 
 def table(results):
@@ -202,7 +229,7 @@ def table(results):
             f"     - {result['figure']}",
             f"     - {'pass' if result['pass'] else 'FAIL'}",
             f"     - {result['seconds']}",
-            f"     - ``{result['folder']}`` at {result['commit']}",
+            f"     - ``{result['folder']}`` at {result['commit']}, {ring_source(result)}",
         ]
     return "\n".join(lines) + "\n"
 
@@ -211,9 +238,12 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--block", nargs="*", default=list(BLOCKS), choices=list(BLOCKS))
     parser.add_argument("--crossing", nargs="*", default=list(CROSSINGS), choices=list(CROSSINGS))
-    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--jobs", type=int, default=2, choices=(1, 2))
     args = parser.parse_args()
 
+    if not EXTRACTED.is_file():
+        print(f"no {EXTRACTED.relative_to(ROOT)}: run make pex first", file=sys.stderr)
+        return 2
     stamp = commit()
     pairs = [(block, crossing) for block in args.block for crossing in args.crossing]
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:

@@ -1,6 +1,7 @@
 clorail_lvlbuf duty cycle, power and input load over vreg and ring frequency
 
 * osc and oscb come from complementary pulse sources (80 ps edges, 0 to vreg) behind 1 kohm
+* ib from the bias cell, its other outputs sunk as the pump and regulator sink them
 .param vreg=0.73 freq=600e6 period={1/freq}
 
 Vsupply vdd 0 {vdd}
@@ -12,7 +13,11 @@ Vosc osc_source 0 PULSE(0 {vreg} {period/2} 80p 80p {period/2-80p} {period})
 Voscb oscb_source 0 PULSE({vreg} 0 {period/2} 80p 80p {period/2-80p} {period})
 Rosc osc_source osc 1k
 Roscb oscb_source oscb 1k
-Ibias vdd_bias ib 10u
+Ven en 0 {vdd}
+Xbias vdd_bias 0 en ib_cp ib_reg ib_buf clorail_bias
+Vmeter_ib ib_buf ib 0
+Xcp_load ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
+Xreg_load ib_reg ib_reg 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 
 Xbuffer vdd 0 vreg osc oscb ib clk_pll clorail_lvlbuf
 

@@ -9,9 +9,11 @@ lsup vdd_l vdd 1n
 vmeter_osc vdd vdd_osc 0
 vmeter_reg vdd vdd_reg 0
 
-iref ref 0 10u
-xref ref ref vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
-xmir ib ref vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
+* bias cell, its other outputs sunk as the pump and level buffer sink them
+xbias vdd 0 en ib_cp ib_reg ib_buf clorail_bias
+vmeter_ib ib_reg ib 0
+xcp_load ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
+xbuf_load ib_buf ib_buf 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 
 vctl vc_src 0 {vc_set}
 rctl vc_src vc 1k
@@ -67,7 +69,10 @@ let i_osc_ma = i_osc*1e3
 let i_regamp_ma = i_reg*1e3
 let p_osc_mw = i_osc*vsupply*1e3
 let p_regamp_mw = i_reg*vsupply*1e3
+meas tran ib avg i(vmeter_ib) from=rise1 to=rise41
+let ib_ua = ib*1e6
 echo vreg_v = $&vreg_avg
+echo ib_ua = $&ib_ua
 echo i_osc_ma = $&i_osc_ma
 echo i_regamp_ma = $&i_regamp_ma
 echo p_osc_mw = $&p_osc_mw

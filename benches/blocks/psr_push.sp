@@ -11,10 +11,11 @@ vtone vdd_src vdd_dc dc 0 sin(0 {tone_v*tone_on} {tone_hz + 1 - tone_on} 0)
 rsup vdd_src vdd_l 2
 lsup vdd_l vdd 1n
 
-* bias current from a pmos mirror
-iref ref 0 10u
-xref ref ref vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
-xmir ib ref vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
+* bias cell, its other outputs sunk as the pump and level buffer sink them
+xbias vdd 0 en ib_cp ib_reg ib_buf clorail_bias
+vmeter_ib ib_reg ib 0
+xcp_load ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
+xbuf_load ib_buf ib_buf 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 
 * quiet control voltage through the loop filter's impedance
 vctl vc_src 0 {vc_set}

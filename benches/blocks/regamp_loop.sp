@@ -13,9 +13,11 @@ clorail regulator loop gain, closed-loop response, supply gain and output noise
 .csparam ff_level={ff_level}
 
 vdd vdd 0 {vdd} ac 0
-iref ref 0 10u
-xref ref ref vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
-xmir ib ref vdd vdd sg13_lv_pmos w=4u l=1u ng=1 m=1
+* bias cell, its other outputs sunk as the pump and level buffer sink them
+xbias vdd 0 en ib_cp ib_reg ib_buf clorail_bias
+vmeter_ib ib_reg ib 0
+xcp_load ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
+xbuf_load ib_buf ib_buf 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 vc vc 0 {vc_set} ac 0
 ven en 0 {vdd}
 vff ff_en 0 {ff_level*vdd}
@@ -70,6 +72,8 @@ let vreg_op = v(vreg)
 let gate_op = v(gate)
 echo vreg_op = $&vreg_op
 echo gate_op = $&gate_op
+let ib_ua = vmeter_ib#branch*1e6
+echo ib_ua = $&ib_ua
 
 * loop gain
 alter vinject ac=1
