@@ -138,3 +138,75 @@ def test_range_needs_both_ends_and_overlap():
     assert not crossings.judge_range({**figures, "overlap_min_pct": -2.0})[1]
     with pytest.raises(crossings.Missing):
         crossings.judge_range({})
+
+
+SCHEMATIC = """** sch_path: xschem/clorail_bias.sch
+.subckt clorail_bias vdd vss en ib_cp ib_reg ib_buf
+XMP3 nbias pbias vdd vdd sg13_lv_pmos w=12u l=2u ng=2 m=1
+.ends
+** sch_path: xschem/clorail_osc.sch
+.subckt clorail_osc vdd vss gate vreg band0 band1 band2 osc oscb
+XMPASS vreg gate vdd vdd sg13_lv_pmos w=320u l=0.13u ng=64 m=1
+.ends
+.subckt clorail_regamp vdd vss vc vreg gate ff_en en ib
+XMBIAS ib ib vss vss sg13_lv_nmos w=2u l=1u ng=1 m=1
+.ends
+"""
+
+EXTRACTED = """* written by tools/merge_fingers.py from magic: 175 fingers as 34 devices
+* clorail_osc, extracted by Magic
+.subckt clorail_osc vdd vss gate vreg band0 band1 band2 osc oscb
+X0 split tap vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+C0 vreg vss 1.5f
+.ends
+"""
+
+
+def test_drawn_ring_takes_the_place_of_the_schematic_one():
+    cells = crossings.drawn_ring(SCHEMATIC, EXTRACTED)
+    assert "XMPASS" not in cells
+    assert "X0 split tap" in cells and "C0 vreg vss 1.5f" in cells
+    assert cells.count(".subckt clorail_osc") == 1
+    assert "XMP3 nbias" in cells and "XMBIAS ib" in cells
+    assert cells.index("clorail_bias") < cells.index("X0 split") < cells.index("clorail_regamp")
+    assert "* clorail_osc, extracted by Magic" in cells
+
+
+@pytest.mark.parametrize("extracted", [
+    "",
+    EXTRACTED.replace("clorail_osc vdd", "clorail_oscx vdd"),
+    EXTRACTED.replace(".ends\n", ""),
+    EXTRACTED.replace("* clorail_osc, extracted by Magic\n", ""),
+    EXTRACTED + EXTRACTED,
+])
+def test_a_missing_or_garbled_extracted_ring_fails(extracted):
+    with pytest.raises(crossings.Missing):
+        crossings.drawn_ring(SCHEMATIC, extracted)
+
+
+def test_cells_without_a_ring_fail():
+    with pytest.raises(crossings.Missing):
+        crossings.drawn_ring(SCHEMATIC.replace("clorail_osc vdd", "clorail_other vdd"), EXTRACTED)
+
+
+def test_the_table_names_the_ring_it_ran():
+    result = {"block": "ring", "deck": "osc_outputs", "crossing": "slow_cold", "figure": "x",
+              "pass": True, "seconds": 1, "folder": "build/crossings/slow_cold/osc_outputs",
+              "commit": "abc1234"}
+    assert "schematic ring" in crossings.table([result])
+    result["cells"] = "the drawn oscillator extracted, the other blocks schematic"
+    assert "at abc1234, extracted ring" in crossings.table([result])
+
+
+class Plain:
+    def includes(self, top=False):
+        return ".include cells.spice\n" + (".include top.spice\n" if top else "")
+
+
+def test_started_ring_holds_ring1_and_leaves_the_setting_alone():
+    plain = Plain()
+    kicked = crossings.started(plain)
+    assert kicked.includes().endswith(".ic v(xosc.ring1)=0\n")
+    assert kicked.includes().startswith(".include cells.spice\n")
+    assert ".include top.spice" in kicked.includes(True)
+    assert ".ic" not in plain.includes()

@@ -1,6 +1,7 @@
 """Each block's shortest bench at the crossings of process, supply, temperature and passives.
 
 python3 tools/crossings.py [--block NAME ...] [--crossing NAME ...] [--jobs 2]
+python3 tools/crossings.py --deck benches/blocks/NAME.sp --crossing NAME [--param NAME=VALUE ...]
 
 Results go to build/crossings/CROSSING/DECK/, one result.json each, and the table of every stored
 result to build/crossings/table.rst. Every deck runs the drawn clorail_osc from its extracted netlist
@@ -8,6 +9,7 @@ result to build/crossings/table.rst. Every deck runs the drawn clorail_osc from 
 to run or missed its target, and 2 when a result or the extracted netlist is missing.
 """
 import argparse
+import copy
 import json
 import re
 import subprocess
@@ -150,11 +152,20 @@ def judge_range(figures):
     return text, low <= 300 and high >= 600 and overlap >= 3
 
 
+def started(setting):
+    """The setting with ring1 held at vss for the initial point of every transient."""
+    # a noiseless transient can sit on the ring's DC point, which is unstable but has no noise to
+    # leave it at ss and -40 C (doc/crossings.rst), so each run starts the ring as a dead supply would
+    kicked = copy.copy(setting)
+    kicked.includes = lambda top=False: setting.includes(top) + ".ic v(xosc.ring1)=0\n"
+    return kicked
+
+
 def tuning_figures(setting):
     """Range and overlap of the band set between the presets, as the vco bench judges them."""
     presets = vco.preset_levels(setting)
     low, high = max(vco.WINDOW[0], min(presets)), min(vco.WINDOW[1], max(presets))
-    rows = ring.sweep(setting, [(band, vc) for band in range(8) for vc in vco.POINTS], "tune")
+    rows = ring.sweep(started(setting), [(band, vc) for band in range(8) for vc in vco.POINTS], "tune")
     range_low, range_high, overlap = vco.range_figures(vco.band_edges(rows, low, high))
     return {"range_low_mhz": range_low / 1e6, "range_high_mhz": range_high / 1e6,
             "overlap_min_pct": overlap, "window_low_v": low, "window_high_v": high}
@@ -208,6 +219,25 @@ def ring_source(result):
     return "extracted ring" if "extracted" in result.get("cells", "") else "schematic ring"
 
 
+def run_deck(deck, crossing, params):
+    """One deck at one crossing with the drawn ring, its figures printed, outside the table."""
+    tag = "-".join([deck.stem, crossing] + [param.replace("=", "") for param in params])
+    setting = spice.Setting(folder=OUT / "decks" / tag, **CROSSINGS[crossing][1])
+    setting.cells = drawn_ring(setting.cells, EXTRACTED.read_text())
+    (setting.folder / "cells.spice").write_text(setting.cells)
+    title, _, body = deck.read_text().partition("\n")
+    lines = "".join(f".param {param}\n" for param in params)
+    # the overrides must follow the deck's own .param lines and come before its control block
+    end = re.search(r"(?mi)^\.(control|end)\b", body)
+    if end is None:
+        raise Missing(f"{deck} has no .control or .end line")
+    body = body[:end.start()] + lines + body[end.start():]
+    log = spice.run(title + "\n" + setting.includes() + body, setting.folder, deck.stem)
+    for name, value in spice.figures(log).items():
+        print(f"{name} = {value:.6g}")
+    print(f"log: {(setting.folder / (deck.stem + '.log')).relative_to(ROOT)}")
+
+
 def table(results):
     lines = [
         ".. list-table::",
@@ -239,11 +269,22 @@ def main():
     parser.add_argument("--block", nargs="*", default=list(BLOCKS), choices=list(BLOCKS))
     parser.add_argument("--crossing", nargs="*", default=list(CROSSINGS), choices=list(CROSSINGS))
     parser.add_argument("--jobs", type=int, default=2, choices=(1, 2))
+    parser.add_argument("--deck", type=Path, help="run this deck alone at one crossing")
+    parser.add_argument("--param", nargs="*", default=[], help="NAME=VALUE, set after the deck's own")
     args = parser.parse_args()
 
     if not EXTRACTED.is_file():
         print(f"no {EXTRACTED.relative_to(ROOT)}: run make pex first", file=sys.stderr)
         return 2
+    if args.deck:
+        if len(args.crossing) != 1:
+            parser.error("--deck takes exactly one --crossing")
+        try:
+            run_deck(args.deck, args.crossing[0], args.param)
+        except (spice.SimulationError, Missing) as error:
+            print(error, file=sys.stderr)
+            return 1
+        return 0
     stamp = commit()
     pairs = [(block, crossing) for block in args.block for crossing in args.crossing]
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:

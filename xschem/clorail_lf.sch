@@ -79,7 +79,7 @@ C {lab_pin.sym} 0 290 0 0 {name=l42 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=MPEN w=40u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {ladder draws current only in preset} 30 460 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 490 0 0 {name=l43 lab=vdd}
-C {lab_pin.sym} -20 520 0 0 {name=l44 lab=presetb}
+C {lab_pin.sym} -20 520 0 0 {name=l44 lab=ladonb}
 C {lab_pin.sym} 20 550 0 0 {name=l45 lab=ltop}
 C {lab_pin.sym} 20 520 0 0 {name=l46 lab=vdd}
 C {sg13g2_pr/rppd.sym} 160 520 0 0 {name=RL4 w=4e-6 l=4.85e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -100,7 +100,7 @@ C {lab_pin.sym} 560 490 0 0 {name=l55 lab=tap0}
 C {lab_pin.sym} 560 550 0 0 {name=l56 lab=lbot}
 C {sg13g2_pr/sg13_lv_nmos.sym} 660 520 0 0 {name=MNEN w=20u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 680 490 0 0 {name=l57 lab=lbot}
-C {lab_pin.sym} 640 520 0 0 {name=l58 lab=preseten}
+C {lab_pin.sym} 640 520 0 0 {name=l58 lab=ladon}
 C {lab_pin.sym} 680 550 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 680 520 0 0 {name=l60 lab=vss}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 780 0 0 {name=xpresetb VDD=vdd VSS=vss prefix=sg13g2_}
@@ -295,3 +295,26 @@ C {lab_pin.sym} 1600 2110 0 0 {name=l198 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1680 2080 0 0 {name=CW22 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1680 2050 0 0 {name=l199 lab=mid}
 C {lab_pin.sym} 1680 2110 0 0 {name=l200 lab=vss}
+T {ladder held on until every tap switch is open, so that c1 never sees a ladder tied at one end only} -60 2180 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nand4_1.sym} 0 2300 0 0 {name=xanyon VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -60 2240 0 0 {name=l200 lab=selb0}
+C {lab_pin.sym} -60 2280 0 0 {name=l201 lab=selb1}
+C {lab_pin.sym} -60 2320 0 0 {name=l202 lab=selb2}
+C {lab_pin.sym} -60 2360 0 0 {name=l203 lab=selb3}
+C {lab_pin.sym} 60 2300 0 0 {name=l204 lab=anyon}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 260 2300 0 0 {name=xladonb VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 200 2280 0 0 {name=l205 lab=preseten}
+C {lab_pin.sym} 200 2320 0 0 {name=l206 lab=anyon}
+C {lab_pin.sym} 320 2300 0 0 {name=l207 lab=ladonb}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 520 2300 0 0 {name=xladon VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 480 2300 0 0 {name=l208 lab=ladonb}
+C {lab_pin.sym} 560 2300 0 0 {name=l209 lab=ladon}
+C {sg13g2_pr/cap_cpara.sym} 0 2480 0 0 {name=CW23 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 0 2450 0 0 {name=l210 lab=anyon}
+C {lab_pin.sym} 0 2510 0 0 {name=l211 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 80 2480 0 0 {name=CW24 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 80 2450 0 0 {name=l212 lab=ladonb}
+C {lab_pin.sym} 80 2510 0 0 {name=l213 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 160 2480 0 0 {name=CW25 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 160 2450 0 0 {name=l214 lab=ladon}
+C {lab_pin.sym} 160 2510 0 0 {name=l215 lab=vss}
