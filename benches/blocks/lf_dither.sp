@@ -89,9 +89,9 @@ foreach case 1 2 3 4
   set low = $&low
   set high = $&high
 
-  * taps and vc over the last two cycles, C1 over the last four
-  meas tran tap_low avg v(x{$pair}.xlf.tap{$low}) from=480n to=520n
-  meas tran tap_high avg v(x{$pair}.xlf.tap{$high}) from=480n to=520n
+  * taps unloaded, with C1 settled on tap 3 before the move; vc and C1 over the last four cycles
+  meas tran tap_low find v(x{$pair}.xlf.tap{$low}) at=90n
+  meas tran tap_high find v(x{$pair}.xlf.tap{$high}) at=90n
   meas tran vc_mean avg v(vc{$pair}) from=440n to=520n
   meas tran vc_max max v(vc{$pair}) from=440n to=520n
   meas tran vc_min min v(vc{$pair}) from=440n to=520n
@@ -103,30 +103,29 @@ foreach case 1 2 3 4
   meas tran vc_after max v(vc{$pair}) from=520n to=600n
   meas tran vc_after_min min v(vc{$pair}) from=520n to=600n
   meas tran vc_late find v(vc{$pair}) at=1.5u
-  meas tran c1_late find v(x{$pair}.xlf.mid) at=1.5u
 
   * figures in mv
   let target = tap_low + duty*(tap_high - tap_low)
   let target_mv = target*1e3
   let step_mv = (tap_high - tap_low)*1e3
-  let vc_error_mv = (vc_mean - target)*1e3
-  let c1_error_mv = (c1_release - target)*1e3
+  let vc_mean_error_mv = (vc_mean - target)*1e3
+  let c1_mean_error_mv = (c1_mean - target)*1e3
+  let release_error_mv = (c1_release - target)*1e3
   let ripple_mv = (vc_max - vc_min)*1e3
   let c1_ripple_mv = (c1_max - c1_min)*1e3
-  let release_up_mv = (vc_after - vc_release)*1e3
-  let release_down_mv = (vc_after_min - vc_release)*1e3
-  let late_error_mv = (vc_late - target)*1e3
-  let c1_late_error_mv = (c1_late - target)*1e3
+  let release_rise_mv = (vc_after - vc_release)*1e3
+  let release_dip_mv = (vc_after_min - vc_release)*1e3
+  let settled_error_mv = (vc_late - target)*1e3
   echo "target_mv_{$pair} = $&target_mv"
   echo "step_mv_{$pair} = $&step_mv"
-  echo "vc_error_mv_{$pair} = $&vc_error_mv"
-  echo "c1_error_mv_{$pair} = $&c1_error_mv"
+  echo "vc_mean_error_mv_{$pair} = $&vc_mean_error_mv"
+  echo "c1_mean_error_mv_{$pair} = $&c1_mean_error_mv"
+  echo "release_error_mv_{$pair} = $&release_error_mv"
   echo "ripple_mv_{$pair} = $&ripple_mv"
   echo "c1_ripple_mv_{$pair} = $&c1_ripple_mv"
-  echo "release_up_mv_{$pair} = $&release_up_mv"
-  echo "release_down_mv_{$pair} = $&release_down_mv"
-  echo "late_error_mv_{$pair} = $&late_error_mv"
-  echo "c1_late_error_mv_{$pair} = $&c1_late_error_mv"
+  echo "release_rise_mv_{$pair} = $&release_rise_mv"
+  echo "release_dip_mv_{$pair} = $&release_dip_mv"
+  echo "settled_error_mv_{$pair} = $&settled_error_mv"
 end
 wrdata lf_dither.txt v(vct1) v(vct2) v(vct3) v(vct4) v(xt2.xlf.mid) v(preset)
 quit
