@@ -5,8 +5,10 @@ Sign-off runs three corners, and in each of them the passives and the supply mov
 transistors: slow process at 1.14 V and 125 C with high resistors and capacitors (wcs), fast
 process at 1.26 V and -40 C with low ones (bcs). The specification's ranges of supply, temperature
 and process also allow the crossings below, and each block's shortest deck is run once at every
-one of them by ``make crossings`` (``tools/crossings.py``). The figures are from the schematic
-netlists with estimated wire loads, since no block is drawn yet.
+one of them by ``make crossings`` (``tools/crossings.py``). Every deck takes the drawn
+clorail_osc from its extracted netlist (``build/extracted/clorail_osc.merged.spice``, made by
+``make pex``) in place of its schematic, and the other blocks from their schematics. The script
+fails when the extracted netlist is missing.
 
 .. list-table::
    :header-rows: 1
@@ -37,8 +39,10 @@ netlists with estimated wire loads, since no block is drawn yet.
      - -40 C
      - wcs
 
-``python3 -m clorail.run DECK --corner slow --passives bcs`` runs one deck the same way, and
-``tools/crossings.py --block ring regulator`` reruns some lines. Each run leaves its deck, log and
+``tools/crossings.py --deck benches/blocks/NAME.sp --crossing slow_cold --param vc_set=0.5`` runs
+any deck at one crossing with the extracted ring and prints its figures, and ``tools/crossings.py
+--block ring regulator`` reruns some lines. ``python3 -m clorail.run DECK --corner slow --passives
+bcs`` runs a deck on the schematic netlists alone, the ring's schematic included. Each run leaves its deck, log and
 ``result.json`` in ``build/crossings/CROSSING/DECK/``, and the table of every stored result in
 ``build/crossings/table.rst``. The target exits non-zero when a deck fails to run or misses its
 target.
@@ -92,9 +96,10 @@ row that the block serves.
      - ``div_count``
      - N = 6, 7, 11 and 12 count exactly at 600 to 1200 MHz
 
-The regulator's and the level buffer's decks take their bias from an ideal 10 uA source, and the
-regulator's deck stands the ring's average load at typ in for the ring. Their lines therefore
-leave out the bias cell's own spread, which is 6.5 to 16.9 uA over the crossings.
+The regulator's, ring's and level buffer's decks take their bias from the bias cell (ib_reg or
+ib_buf, with the other outputs sunk in NMOS diodes), so each runs at the bias cell's own current
+for the crossing, 6.5 to 16.9 uA. The regulator's deck stands the ring's average load at 600 MHz
+for the ring, chosen by the supply alone, so fast_hot at 1.14 V takes the slow corner's load.
 
 Results
 -------
@@ -372,30 +377,120 @@ seconds are wall time with two decks at once on a shared machine.
 Findings
 --------
 
-At slow_cold the ring does not start from its DC point at vc 0.55 V (vreg 0.734 V) in any band,
-so clk_pll stays at a rail and the sweep has no edges to time. ``osc_outputs.sp`` with its vc_set
-at 0.55 V and band 0 runs with a full swing below 400 MHz when its ``.ic`` on ring1 is kept, and
-stays still without it. Without the ``.ic`` the ring starts at vc 0.58 and 0.60 V. At ss and -40 C
-the ring's DC point is therefore stable up to a vreg between 0.734 and 0.774 V, while a running
-ring keeps going there. The lowest preset at slow_cold is 0.491 V. Whether a running ring stops
-when band search moves vc there was not run, but a ring that has stopped does not restart below
-vc 0.58 V. The ring is listed for this case and has not been changed here.
+Ring start at slow_cold
+~~~~~~~~~~~~~~~~~~~~~~~
 
-The other crossings leave some margins thin, and these are recorded here because the sign-off
-corners do not show them. The band set's lowest frequency at fast_hot is 292.5 MHz against
-300 MHz.
+Without a start, the range sweep at slow_cold finds no edges at vc 0.55 V on the extracted ring as
+it did on the schematic one (commit 5c38097, 271 s). ``benches/blocks/osc_start.sp`` shows why,
+on the extracted ring at slow_cold (``tools/crossings.py --deck benches/blocks/osc_start.sp
+--crossing slow_cold``, commit cd95b56).
+
+.. list-table::
+   :header-rows: 1
+
+   * - vc, band
+     - vreg at the DC point
+     - Stage gains
+     - 70 uV offset to 30 mV
+     - Swing at 250 to 300 ns
+   * - 0.55 V, band 7
+     - 0.734 V
+     - -36.7, -39.9
+     - 11.2 ns
+     - 736 mV
+   * - 0.491 V, band 7
+     - 0.655 V
+     - -36.3, -39.2
+     - 32.6 ns
+     - 659 mV
+
+The regulator holds vreg at vc/0.75, and the three ring nodes sit at 0.334 V (0.296 V at the lowest
+preset). With stage gains near -37 the ring's DC point is far from stable, and an offset of the
+size of a ring node's kT/C (36 to 70 uV at -40 C) starts the ring within 33 ns even at the lowest
+preset. The level buffer plays no part, since the figures are read on ring1. A transient starts
+exactly on the equilibrium and has no noise, so only its numerical error can seed the start, and
+at -40 C and low vreg that takes longer than the sweep's 200 ns. The crossings' range sweep
+therefore holds ring1 at vss for each run's initial point, as ``osc_outputs.sp`` has always done,
+and with that the band set covers 119.5 to 926.7 MHz at slow_cold. The vco bench of sign-off still
+starts each run from the DC point, and at the three sign-off corners the ring has always started
+from it.
+
+Preset dither
+~~~~~~~~~~~~~
+
+``benches/blocks/lf_dither.sp`` drives psel as the logic does through the acquire move: tap 3 during
+the high count, the predicted tap for one cycle, the sigma-delta's 20 cycles at 50 MHz and the
+release, with 100 ps edges behind 1 kOhm, on the filter loaded by a held pump and the regulator's
+input. It runs taps 0-1, 1-2 and 2-3 at half the span, where the taps alternate every cycle, and
+taps 1-2 at a quarter of it (``python3 -m clorail.run benches/blocks/lf_dither.sp --corner X``,
+commit 1210323, schematic filter). Errors are against the taps' mean weighted by the duty, read on
+the unloaded ladder before the move. The first figure of each pair of columns is the range of the
+three half-span cases and the second the quarter case.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tap step, mV
+     - C1 mean over the last 4 cycles, mV
+     - vc ripple, mV peak to peak
+     - C1 ripple, mV peak to peak
+     - C1 at the release, mV
+     - vc at 1.5 us, mV
+     - vc dip after the release, mV
+   * - typ
+     - 95.0
+     - -0.6 to +1.7; +0.1
+     - 42.5 to 44.4; 53.8
+     - 28.7 to 32.3; 40.8
+     - -12.3 to -13.7; -9.1
+     - -13.8 to -15.2; -9.6
+     - 3.3 to 3.4; 2.6
+   * - slow
+     - 86.7
+     - -0.6 to +1.5; +0.1
+     - 35.8 to 37.2; 44.1
+     - 19.5 to 22.4; 28.3
+     - -8.0 to -9.4; -5.8
+     - -9.1 to -10.4; -6.1
+     - 2.6 to 2.9; 2.1
+   * - fast
+     - 103.0
+     - -0.5 to +2.0; +0.3
+     - 51.7 to 55.2; 66.8
+     - 41.7 to 45.6; 57.2
+     - -18.4 to -19.6; -13.8
+     - -20.2 to -21.3; -14.3
+     - 4.1 to 4.2; 3.1
+
+The dither puts C1's mean on the predicted voltage within 2 mV at every corner, and it makes no
+glitch. The release leaves C1 low, though, because the ladder drives C1 with a time constant of
+20 to 30 ns and the pattern's last cycle is at the lower tap, so C1 is released at the bottom of
+its ripple. vc settles to C1 within about 50 ns of the release, 9 to 21 mV under the mean of the
+two taps at half the span, which is a tenth to a fifth of a tap step and well under the half step
+of a release from the nearest tap. The logic's plant cases, with 1.2 kOhm of ladder resistance,
+give 4 mV. Before the ladder's enable was reordered (commit cd95b56) the release also dipped vc by
+13 to 16 mV and C1 by about 3 mV (``doc/failures.rst``).
+
+Other margins
+~~~~~~~~~~~~~
+
+The regulator at the bias cell's current keeps its targets at every crossing. Against the ideal
+10 uA the phase margin at slow_bcs (16.3 uA) falls from 70.8 to 61.2 degrees, 1.2 degrees above
+the target, and the closed-loop bandwidth at fast_wcs (7.2 uA) falls from 71.2 to 57.6 MHz. At
+fast_hot its DC loop gain is 31 dB (38 dB with 10 uA), and its load there is the slow corner's,
+as its deck chooses the load by the supply. At slow_cold (6.5 uA) the bandwidth falls from 127.0
+to 89.9 MHz and the margin rises to 71.6 degrees. The level buffer's shortest pulse did not move
+with its bias (48.7 to 49.4%).
+
+The band set's lowest frequency at fast_hot is 281.1 MHz on the extracted ring, 6% under the
+300 MHz row, where the schematic ring gave 292.5 MHz.
 
 The filter's presets bracket the control window with almost nothing to spare. The lowest preset is
 549.99 mV at fast_wcs and the highest is 751.9 mV at slow_bcs, against 0.55 and 0.75 V. The ladder
 divides vdd, and its ratio moves with the resistor corner against the switches' resistance. A
 preset above 0.55 V narrows the window that calibration sees, which is the failure that set the
 present taps.
-
-The regulator's closed-loop bandwidth is 51.9 MHz at fast_hot against 50 MHz, and its DC loop
-gain there is 38 dB, against 52 to 62 dB at the other crossings and 57 dB at typ. Its deck chooses
-the ring's load by the supply alone, so at fast_hot (1.14 V) it takes the slow corner's load. The
-deck is also fed 10 uA, while the bias cell gives 6.5 uA at slow_cold and 7.2 uA at fast_wcs, so
-the regulator at its lowest bias has not been run at a crossing.
 
 The bias cell's outputs span 6.5 to 16.9 uA over the crossings, 2.6 to 1, which is the constant-gm
 reference's 1/(mu Cox R^2) with the resistor corner set against the transistors.
@@ -405,6 +500,6 @@ its worst up and down mismatch on nominal devices is 4.2% (fast_wcs, code 0, vc 
 sign-off corners, ten fixed-seed mismatch samples of ``cp_mismatch.sp`` give at most 3.4% at typ,
 2.5% at slow and 4.9% at fast, against the 10% of the pump_match row.
 
-The divider's deck stops at 1200 MHz, below 1.2 times the band
-set's top at fast (1358 MHz), so counting at band search's highest frequency is not shown at
-fast_hot or fast_wcs.
+The divider's decks were not rerun here, and its lines are those of the schematic netlists at
+1e67a1f. Its deck stops at 1200 MHz, below 1.2 times the band set's top at fast (1358 MHz), so
+counting at band search's highest frequency is not shown at fast_hot or fast_wcs.

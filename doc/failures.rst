@@ -274,3 +274,38 @@ Extracted ring simulated finger by finger
    fingers of each transistor into one device with the drawn widths, diffusion areas and
    perimeters, and the configurations simulate that netlist with all of Magic's capacitance. The
    merged ring runs about 6% faster than the finger-by-finger one.
+
+
+Crossings, preset dither and ring start
+---------------------------------------
+
+Ring held on its DC point at ss and -40 C
+   At slow_cold (ss, 1.14 V, -40 C) the range sweep found no edges at vc 0.55 V, on the schematic
+   ring and again on the extracted one (``tools/crossings.py``, commit 5c38097). The regulator
+   gives vreg 0.734 V there, as vc/0.75 should, and the ring's three nodes sit at 0.334 V. The DC
+   point is not stable: ``benches/blocks/osc_start.sp`` reads stage gains of -37 and -40 in band 7,
+   and a 70 uV offset on one node (kT/C of a ring node is 36 to 70 uV at -40 C) grows to 30 mV in
+   11 ns and to the full 736 mV swing, and at the lowest preset (vc 0.491 V, vreg 0.655 V) to 30 mV
+   in 33 ns. The transient starts exactly on the equilibrium and carries no noise, so only its
+   numerical error seeds the start, and at low vreg and -40 C that takes longer than the run. The
+   level buffer plays no part, since the ring node itself stays still. The crossings' range sweep
+   now holds ring1 at vss for each run's initial point, as ``osc_outputs.sp`` does, and gives 119.5
+   to 926.7 MHz with 116.6% least overlap at slow_cold (commit 1210323). No circuit was changed.
+
+Release of the preset pulled C1 down
+   At the end of the dithered preset, vc dipped 13 to 16 mV and C1 fell by about 3 mV in the
+   nanosecond after preset fell (``lf_dither.sp``, typ). The ladder's PMOS enable turned off one
+   inverter before its NMOS enable and two gates before the tap switches opened, so C1 and vc
+   were tied for that time to a ladder held only at vss. The ladder's enable is now the NOR of
+   preseten and any switch still on, so the ladder stays on until every tap switch is open. The dip
+   is 2.6 to 3.4 mV at typ and the step in C1 about 1.5 mV. The lf_preset figures did not move (presets
+   491 to 761 mV and 216 and 293 ns at slow_cold).
+
+Dithered preset released at the bottom of C1's ripple
+   The 20-cycle dither puts C1's mean within 2 mV of the weighted mean of the two taps at every
+   corner, but the ladder drives C1 with a time constant of about 20 to 30 ns, so C1 ripples 19 to
+   46 mV peak to peak at half the span. The pattern ends on a cycle at the lower tap, and the
+   release takes C1 at the bottom of that ripple: 12 to 14 mV under the mean at typ, 8 to 9 mV at
+   slow and 18 to 20 mV at fast, against the 4 mV that the logic's plant cases give with 1.2 kOhm
+   of ladder resistance. The filter was not slowed, because the preset's 350 ns settling, which
+   band search counts on, leaves no room for it. Not fixed in the filter.
