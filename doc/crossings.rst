@@ -104,12 +104,13 @@ for the ring, chosen by the supply alone, so fast_hot at 1.14 V takes the slow c
 Results
 -------
 
-Every block met its own target at every crossing except the ring's band set at slow_cold, where
-the ring does not start at vc 0.55 V (see below). The table is the one that ``tools/crossings.py``
-writes, and each line names its run folder and the commit of the cells it ran. The ring and
-regulator lines are from the folded-cascode regulator (commits 8393b6d and b573c80, with the same
-cells), and the others from 1e67a1f, whose cells are the same apart from the regulator. The
-seconds are wall time with two decks at once on a shared machine.
+Every block met its own target at every crossing. The table is the one that ``tools/crossings.py``
+writes, and each line names its run folder, the commit of the cells it ran and its ring. The
+lines at 5c38097 have the same cells as the commits after it, apart from the filter, whose lines
+and the range sweep at slow_cold are from 1210323. The other three range sweeps ran from the DC
+point and the one at slow_cold with its ring1 held at vss to start (see below). The divider's
+lines were not rerun and are those of the schematic netlists at 1e67a1f. The seconds are wall time
+with one deck at a time on a shared machine.
 
 .. list-table::
    :header-rows: 1
@@ -126,253 +127,253 @@ seconds are wall time with two decks at once on a shared machine.
      - slow_cold
      - 5 uA at 1.19 us of a 1 us ramp, restart 0.37 us, ib_cp 6.47 uA
      - pass
-     - 1
-     - ``build/crossings/slow_cold/bias_startup`` at 5d18c48
+     - 2
+     - ``build/crossings/slow_cold/bias_startup`` at 5c38097, extracted ring
    * - clorail_bias
      - ``bias_startup``
      - fast_hot
      - 5 uA at 0.74 us of a 1 us ramp, restart 0.18 us, ib_cp 16.89 uA
      - pass
      - 1
-     - ``build/crossings/fast_hot/bias_startup`` at 5d18c48
+     - ``build/crossings/fast_hot/bias_startup`` at 5c38097, extracted ring
    * - clorail_bias
      - ``bias_startup``
      - slow_bcs
      - 5 uA at 1.07 us of a 1 us ramp, restart 0.27 us, ib_cp 16.33 uA
      - pass
-     - 2
-     - ``build/crossings/slow_bcs/bias_startup`` at 5d18c48
+     - 1
+     - ``build/crossings/slow_bcs/bias_startup`` at 5c38097, extracted ring
    * - clorail_bias
      - ``bias_startup``
      - fast_wcs
      - 5 uA at 0.94 us of a 1 us ramp, restart 0.21 us, ib_cp 7.21 uA
      - pass
      - 1
-     - ``build/crossings/fast_wcs/bias_startup`` at 5d18c48
+     - ``build/crossings/fast_wcs/bias_startup`` at 5c38097, extracted ring
    * - clorail_pfd
      - ``pfd_timing``
      - slow_cold
      - 1 ns lead gives 1006 ps up, 1 ns lag 1002 ps down, equal phase 635 and 634 ps
      - pass
-     - 155
-     - ``build/crossings/slow_cold/pfd_timing`` at 1e67a1f
+     - 169
+     - ``build/crossings/slow_cold/pfd_timing`` at 5c38097, extracted ring
    * - clorail_pfd
      - ``pfd_timing``
      - fast_hot
      - 1 ns lead gives 1004 ps up, 1 ns lag 1001 ps down, equal phase 421 and 420 ps
      - pass
      - 145
-     - ``build/crossings/fast_hot/pfd_timing`` at 1e67a1f
+     - ``build/crossings/fast_hot/pfd_timing`` at 5c38097, extracted ring
    * - clorail_pfd
      - ``pfd_timing``
      - slow_bcs
      - 1 ns lead gives 1006 ps up, 1 ns lag 1002 ps down, equal phase 644 and 643 ps
      - pass
-     - 164
-     - ``build/crossings/slow_bcs/pfd_timing`` at 1e67a1f
+     - 170
+     - ``build/crossings/slow_bcs/pfd_timing`` at 5c38097, extracted ring
    * - clorail_pfd
      - ``pfd_timing``
      - fast_wcs
      - 1 ns lead gives 1003 ps up, 1 ns lag 1001 ps down, equal phase 334 and 334 ps
      - pass
-     - 170
-     - ``build/crossings/fast_wcs/pfd_timing`` at 1e67a1f
+     - 154
+     - ``build/crossings/fast_wcs/pfd_timing`` at 5c38097, extracted ring
    * - clorail_cp
      - ``cp_current``
      - slow_cold
      - code 8 10.82 uA (code 0 4.97, code 15 15.85), worst mismatch 1.35%, worst change at 0.55 and 0.75 V 0.44%, Icp R/vdd 0.0672
      - pass
-     - 23
-     - ``build/crossings/slow_cold/cp_current`` at 1e67a1f
+     - 21
+     - ``build/crossings/slow_cold/cp_current`` at 5c38097, extracted ring
    * - clorail_cp
      - ``cp_current``
      - fast_hot
      - code 8 13.38 uA (code 0 6.19, code 15 19.48), worst mismatch 2.46%, worst change at 0.55 and 0.75 V 1.22%, Icp R/vdd 0.0701
      - pass
-     - 10
-     - ``build/crossings/fast_hot/cp_current`` at 1e67a1f
+     - 9
+     - ``build/crossings/fast_hot/cp_current`` at 5c38097, extracted ring
    * - clorail_cp
      - ``cp_current``
      - slow_bcs
      - code 8 13.06 uA (code 0 6.03, code 15 18.79), worst mismatch 2.38%, worst change at 0.55 and 0.75 V 1.21%, Icp R/vdd 0.0685
      - pass
-     - 15
-     - ``build/crossings/slow_bcs/cp_current`` at 1e67a1f
+     - 12
+     - ``build/crossings/slow_bcs/cp_current`` at 5c38097, extracted ring
    * - clorail_cp
      - ``cp_current``
      - fast_wcs
      - code 8 12.43 uA (code 0 5.75, code 15 18.19), worst mismatch 4.17%, worst change at 0.55 and 0.75 V 1.24%, Icp R/vdd 0.0699
      - pass
-     - 19
-     - ``build/crossings/fast_wcs/cp_current`` at 1e67a1f
+     - 16
+     - ``build/crossings/fast_wcs/cp_current`` at 5c38097, extracted ring
    * - clorail_lf
      - ``lf_preset``
      - slow_cold
      - presets 491 to 761 mV, settling 216 ns up and 293 ns down
      - pass
-     - 41
-     - ``build/crossings/slow_cold/lf_preset`` at 1e67a1f
+     - 55
+     - ``build/crossings/slow_cold/lf_preset`` at 1210323, extracted ring
    * - clorail_lf
      - ``lf_preset``
      - fast_hot
      - presets 501 to 768 mV, settling 116 ns up and 129 ns down
      - pass
-     - 35
-     - ``build/crossings/fast_hot/lf_preset`` at 1e67a1f
+     - 41
+     - ``build/crossings/fast_hot/lf_preset`` at 1210323, extracted ring
    * - clorail_lf
      - ``lf_preset``
      - slow_bcs
      - presets 491 to 752 mV, settling 141 ns up and 157 ns down
      - pass
-     - 40
-     - ``build/crossings/slow_bcs/lf_preset`` at 1e67a1f
+     - 41
+     - ``build/crossings/slow_bcs/lf_preset`` at 1210323, extracted ring
    * - clorail_lf
      - ``lf_preset``
      - fast_wcs
      - presets 550 to 855 mV, settling 159 ns up and 180 ns down
      - pass
-     - 38
-     - ``build/crossings/fast_wcs/lf_preset`` at 1e67a1f
+     - 47
+     - ``build/crossings/fast_wcs/lf_preset`` at 1210323, extracted ring
    * - clorail_regamp
      - ``regamp_loop``
      - slow_cold
-     - 65.3 degrees, closed loop 127.0 MHz, noise 9.3 nV/rtHz above 1 MHz
+     - 71.6 degrees, closed loop 89.9 MHz, noise 9.6 nV/rtHz above 1 MHz
      - pass
-     - 1
-     - ``build/crossings/slow_cold/regamp_loop`` at 8393b6d
+     - 0
+     - ``build/crossings/slow_cold/regamp_loop`` at 5c38097, extracted ring
    * - clorail_regamp
      - ``regamp_loop``
      - fast_hot
-     - 72.2 degrees, closed loop 51.9 MHz, noise 13.0 nV/rtHz above 1 MHz
+     - 72.4 degrees, closed loop 71.1 MHz, noise 12.5 nV/rtHz above 1 MHz
      - pass
-     - 1
-     - ``build/crossings/fast_hot/regamp_loop`` at 8393b6d
+     - 0
+     - ``build/crossings/fast_hot/regamp_loop`` at 5c38097, extracted ring
    * - clorail_regamp
      - ``regamp_loop``
      - slow_bcs
-     - 70.8 degrees, closed loop 80.5 MHz, noise 13.4 nV/rtHz above 1 MHz
+     - 61.2 degrees, closed loop 114.7 MHz, noise 12.8 nV/rtHz above 1 MHz
      - pass
-     - 0
-     - ``build/crossings/slow_bcs/regamp_loop`` at 8393b6d
+     - 1
+     - ``build/crossings/slow_bcs/regamp_loop`` at 5c38097, extracted ring
    * - clorail_regamp
      - ``regamp_loop``
      - fast_wcs
-     - 74.5 degrees, closed loop 71.2 MHz, noise 9.1 nV/rtHz above 1 MHz
+     - 74.2 degrees, closed loop 57.6 MHz, noise 9.3 nV/rtHz above 1 MHz
      - pass
      - 0
-     - ``build/crossings/fast_wcs/regamp_loop`` at 8393b6d
+     - ``build/crossings/fast_wcs/regamp_loop`` at 5c38097, extracted ring
    * - clorail_osc
      - ``osc_outputs``
      - slow_cold
-     - 467.1 MHz in band 1 at vc 0.646 V, duty 49.4% and 50.2%
+     - 488.9 MHz in band 1 at vc 0.646 V, duty 49.1% and 49.1%
      - pass
-     - 18
-     - ``build/crossings/slow_cold/osc_outputs`` at 8393b6d
+     - 22
+     - ``build/crossings/slow_cold/osc_outputs`` at 5c38097, extracted ring
    * - clorail_osc
      - ``osc_outputs``
      - fast_hot
-     - 753.8 MHz in band 1 at vc 0.646 V, duty 50.4% and 48.6%
+     - 796.0 MHz in band 1 at vc 0.646 V, duty 49.9% and 48.4%
      - pass
-     - 19
-     - ``build/crossings/fast_hot/osc_outputs`` at 8393b6d
+     - 22
+     - ``build/crossings/fast_hot/osc_outputs`` at 5c38097, extracted ring
    * - clorail_osc
      - ``osc_outputs``
      - slow_bcs
-     - 500.8 MHz in band 1 at vc 0.646 V, duty 48.9% and 50.0%
+     - 521.4 MHz in band 1 at vc 0.646 V, duty 48.3% and 49.5%
      - pass
-     - 17
-     - ``build/crossings/slow_bcs/osc_outputs`` at 8393b6d
+     - 21
+     - ``build/crossings/slow_bcs/osc_outputs`` at 5c38097, extracted ring
    * - clorail_osc
      - ``osc_outputs``
      - fast_wcs
-     - 742.7 MHz in band 1 at vc 0.646 V, duty 51.7% and 47.5%
+     - 783.4 MHz in band 1 at vc 0.646 V, duty 51.4% and 46.9%
      - pass
-     - 17
-     - ``build/crossings/fast_wcs/osc_outputs`` at 8393b6d
+     - 22
+     - ``build/crossings/fast_wcs/osc_outputs`` at 5c38097, extracted ring
    * - clorail_lvlbuf
      - ``lvlbuf_duty``
      - slow_cold
      - shortest pulse 48.7% (duty_high_pct_vreg730_mhz600)
      - pass
-     - 251
-     - ``build/crossings/slow_cold/lvlbuf_duty`` at 1e67a1f
+     - 232
+     - ``build/crossings/slow_cold/lvlbuf_duty`` at 5c38097, extracted ring
    * - clorail_lvlbuf
      - ``lvlbuf_duty``
      - fast_hot
      - shortest pulse 49.4% (duty_high_pct_vreg730_mhz820)
      - pass
-     - 217
-     - ``build/crossings/fast_hot/lvlbuf_duty`` at 1e67a1f
+     - 197
+     - ``build/crossings/fast_hot/lvlbuf_duty`` at 5c38097, extracted ring
    * - clorail_lvlbuf
      - ``lvlbuf_duty``
      - slow_bcs
      - shortest pulse 48.9% (duty_high_pct_vreg730_mhz600)
      - pass
-     - 219
-     - ``build/crossings/slow_bcs/lvlbuf_duty`` at 1e67a1f
+     - 235
+     - ``build/crossings/slow_bcs/lvlbuf_duty`` at 5c38097, extracted ring
    * - clorail_lvlbuf
      - ``lvlbuf_duty``
      - fast_wcs
      - shortest pulse 49.3% (duty_high_pct_vreg730_mhz820)
      - pass
-     - 227
-     - ``build/crossings/fast_wcs/lvlbuf_duty`` at 1e67a1f
+     - 250
+     - ``build/crossings/fast_wcs/lvlbuf_duty`` at 5c38097, extracted ring
+   * - clorail_osc
+     - vco sweep
+     - slow_cold
+     - 119.5 to 926.7 MHz, least overlap 116.6%, over vc 0.550 to 0.750 V
+     - pass
+     - 366
+     - ``build/crossings/slow_cold/vco`` at 1210323, extracted ring
+   * - clorail_osc
+     - vco sweep
+     - fast_hot
+     - 281.1 to 1209.4 MHz, least overlap 40.8%, over vc 0.550 to 0.750 V
+     - pass
+     - 424
+     - ``build/crossings/fast_hot/vco`` at 5c38097, extracted ring
+   * - clorail_osc
+     - vco sweep
+     - slow_bcs
+     - 160.6 to 864.2 MHz, least overlap 66.1%, over vc 0.550 to 0.750 V
+     - pass
+     - 332
+     - ``build/crossings/slow_bcs/vco`` at 5c38097, extracted ring
+   * - clorail_osc
+     - vco sweep
+     - fast_wcs
+     - 225.4 to 1334.2 MHz, least overlap 71.5%, over vc 0.550 to 0.750 V
+     - pass
+     - 466
+     - ``build/crossings/fast_wcs/vco`` at 5c38097, extracted ring
    * - clorail_div
      - ``div_count``
      - slow_cold
      - every N counts at 600 to 1200 MHz
      - pass
      - 367
-     - ``build/crossings/slow_cold/div_count`` at 1e67a1f
+     - ``build/crossings/slow_cold/div_count`` at 1e67a1f, schematic ring
    * - clorail_div
      - ``div_count``
      - fast_hot
      - every N counts at 600 to 1200 MHz
      - pass
      - 284
-     - ``build/crossings/fast_hot/div_count`` at 1e67a1f
+     - ``build/crossings/fast_hot/div_count`` at 1e67a1f, schematic ring
    * - clorail_div
      - ``div_count``
      - slow_bcs
      - every N counts at 600 to 1200 MHz
      - pass
      - 316
-     - ``build/crossings/slow_bcs/div_count`` at 1e67a1f
+     - ``build/crossings/slow_bcs/div_count`` at 1e67a1f, schematic ring
    * - clorail_div
      - ``div_count``
      - fast_wcs
      - every N counts at 600 to 1200 MHz
      - pass
      - 307
-     - ``build/crossings/fast_wcs/div_count`` at 1e67a1f
-   * - clorail_osc
-     - vco sweep
-     - slow_cold
-     - did not run: edges: 0 values, at least 2 needed
-     - FAIL
-     - 397
-     - ``build/crossings/slow_cold/vco`` at b573c80
-   * - clorail_osc
-     - vco sweep
-     - fast_hot
-     - 292.5 to 1118.6 MHz, least overlap 44.1%, over vc 0.550 to 0.750 V
-     - pass
-     - 587
-     - ``build/crossings/fast_hot/vco`` at b573c80
-   * - clorail_osc
-     - vco sweep
-     - slow_bcs
-     - 168.2 to 804.7 MHz, least overlap 70.4%, over vc 0.550 to 0.750 V
-     - pass
-     - 476
-     - ``build/crossings/slow_bcs/vco`` at b573c80
-   * - clorail_osc
-     - vco sweep
-     - fast_wcs
-     - 235.3 to 1220.2 MHz, least overlap 76.8%, over vc 0.550 to 0.750 V
-     - pass
-     - 610
-     - ``build/crossings/fast_wcs/vco`` at b573c80
+     - ``build/crossings/fast_wcs/div_count`` at 1e67a1f, schematic ring
 
 Findings
 --------
@@ -464,13 +465,14 @@ three half-span cases and the second the quarter case.
      - 4.1 to 4.2; 3.1
 
 The dither puts C1's mean on the predicted voltage within 2 mV at every corner, and it makes no
-glitch. The release leaves C1 low, though, because the ladder drives C1 with a time constant of
-20 to 30 ns and the pattern's last cycle is at the lower tap, so C1 is released at the bottom of
-its ripple. vc settles to C1 within about 50 ns of the release, 9 to 21 mV under the mean of the
-two taps at half the span, which is a tenth to a fifth of a tap step and well under the half step
-of a release from the nearest tap. The logic's plant cases, with 1.2 kOhm of ladder resistance,
-give 4 mV. Before the ladder's enable was reordered (commit cd95b56) the release also dipped vc by
-13 to 16 mV and C1 by about 3 mV (``doc/failures.rst``).
+glitch. The release leaves C1 low, though, because the ladder drives C1 with a time constant of 19
+to 40 ns over the crossings (the 63% time of ``lf_preset``'s move), and in these patterns the last
+cycle is at the lower tap, so C1 is released at the bottom of its ripple. vc settles to C1 within
+about 50 ns of the release, 9 to 21 mV under the mean of the two taps at half the span, which is a
+tenth to a fifth of a tap step and well under the half step of a release from the nearest tap. The
+logic's plant cases, with 1.2 kOhm of ladder resistance, give 4 mV. Before the ladder's enable was
+reordered (commit cd95b56) the release also dipped vc by 13 to 16 mV and C1 by about 3 mV
+(``doc/failures.rst``).
 
 Other margins
 ~~~~~~~~~~~~~
@@ -484,7 +486,8 @@ to 89.9 MHz and the margin rises to 71.6 degrees. The level buffer's shortest pu
 with its bias (48.7 to 49.4%).
 
 The band set's lowest frequency at fast_hot is 281.1 MHz on the extracted ring, 6% under the
-300 MHz row, where the schematic ring gave 292.5 MHz.
+300 MHz row, where the schematic ring gave 292.5 MHz. The ring's oscb duty at fast_wcs is 46.9%
+against the 45% of its target.
 
 The filter's presets bracket the control window with almost nothing to spare. The lowest preset is
 549.99 mV at fast_wcs and the highest is 751.9 mV at slow_bcs, against 0.55 and 0.75 V. The ladder

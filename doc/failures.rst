@@ -296,16 +296,17 @@ Release of the preset pulled C1 down
    At the end of the dithered preset, vc dipped 13 to 16 mV and C1 fell by about 3 mV in the
    nanosecond after preset fell (``lf_dither.sp``, typ). The ladder's PMOS enable turned off one
    inverter before its NMOS enable and two gates before the tap switches opened, so C1 and vc
-   were tied for that time to a ladder held only at vss. The ladder's enable is now the NOR of
-   preseten and any switch still on, so the ladder stays on until every tap switch is open. The dip
-   is 2.6 to 3.4 mV at typ and the step in C1 about 1.5 mV. The lf_preset figures did not move (presets
-   491 to 761 mV and 216 and 293 ns at slow_cold).
+   were tied for that time to a ladder held only at vss. The ladder is now enabled by the OR of
+   preseten and any tap switch still on, so it stays on until every switch is open. The dip is 2.6
+   to 3.4 mV at typ and the step in C1 about 1.5 mV (commit 1210323). The lf_preset figures did not
+   move (presets 491 to 761 mV, settling 216 and 293 ns at slow_cold).
 
 Dithered preset released at the bottom of C1's ripple
    The 20-cycle dither puts C1's mean within 2 mV of the weighted mean of the two taps at every
-   corner, but the ladder drives C1 with a time constant of about 20 to 30 ns, so C1 ripples 19 to
+   corner, but the ladder drives C1 with a time constant of 19 to 40 ns, so C1 ripples 19 to
    46 mV peak to peak at half the span. The pattern ends on a cycle at the lower tap, and the
    release takes C1 at the bottom of that ripple: 12 to 14 mV under the mean at typ, 8 to 9 mV at
    slow and 18 to 20 mV at fast, against the 4 mV that the logic's plant cases give with 1.2 kOhm
-   of ladder resistance. The filter was not slowed, because the preset's 350 ns settling, which
-   band search counts on, leaves no room for it. Not fixed in the filter.
+   of ladder resistance. A ladder slow enough for 4 mV (about 100 ns) would settle a preset move
+   in about 500 ns, against the 350 ns that band search waits, so the filter was not slowed. Not
+   fixed in the filter, since the release instant is set by the logic.

@@ -210,3 +210,29 @@ def test_started_ring_holds_ring1_and_leaves_the_setting_alone():
     assert kicked.includes().startswith(".include cells.spice\n")
     assert ".include top.spice" in kicked.includes(True)
     assert ".ic" not in plain.includes()
+
+
+DECK = """.param vc_set=0.55 b0=1
+xosc vdd 0 gate vreg band0 band1 band2 osc oscb clorail_osc
+.control
+op
+.endc
+.end
+"""
+
+
+def test_params_go_after_the_deck_own_and_before_its_control():
+    body = crossings.with_params(DECK, ["vc_set=0.491", "b2=1"])
+    assert body.index(".param vc_set=0.55") < body.index(".param vc_set=0.491")
+    assert body.index(".param b2=1") < body.index(".control")
+    assert crossings.with_params(DECK, []) == DECK
+
+
+@pytest.mark.parametrize("params, body", [
+    (["vc_set"], DECK),
+    (["=0.5"], DECK),
+    (["vc_set=0.5"], DECK.replace(".control\nop\n.endc\n.end\n", "")),
+])
+def test_a_garbled_parameter_or_deck_fails(params, body):
+    with pytest.raises(crossings.Missing):
+        crossings.with_params(body, params)

@@ -219,6 +219,19 @@ def ring_source(result):
     return "extracted ring" if "extracted" in result.get("cells", "") else "schematic ring"
 
 
+def with_params(body, params):
+    """The deck's body with NAME=VALUE overrides, which ngspice takes over the deck's own."""
+    for param in params:
+        if not re.fullmatch(r"[A-Za-z_]\w*=\S+", param):
+            raise Missing(f"parameter {param!r} is not NAME=VALUE")
+    # the overrides must follow the deck's own .param lines and come before its control block
+    end = re.search(r"(?mi)^\.(control|end)\b", body)
+    if end is None:
+        raise Missing("the deck has no .control or .end line")
+    lines = "".join(f".param {param}\n" for param in params)
+    return body[:end.start()] + lines + body[end.start():]
+
+
 def run_deck(deck, crossing, params):
     """One deck at one crossing with the drawn ring, its figures printed, outside the table."""
     tag = "-".join([deck.stem, crossing] + [param.replace("=", "") for param in params])
@@ -226,13 +239,7 @@ def run_deck(deck, crossing, params):
     setting.cells = drawn_ring(setting.cells, EXTRACTED.read_text())
     (setting.folder / "cells.spice").write_text(setting.cells)
     title, _, body = deck.read_text().partition("\n")
-    lines = "".join(f".param {param}\n" for param in params)
-    # the overrides must follow the deck's own .param lines and come before its control block
-    end = re.search(r"(?mi)^\.(control|end)\b", body)
-    if end is None:
-        raise Missing(f"{deck} has no .control or .end line")
-    body = body[:end.start()] + lines + body[end.start():]
-    log = spice.run(title + "\n" + setting.includes() + body, setting.folder, deck.stem)
+    log = spice.run(title + "\n" + setting.includes() + with_params(body, params), setting.folder, deck.stem)
     for name, value in spice.figures(log).items():
         print(f"{name} = {value:.6g}")
     print(f"log: {(setting.folder / (deck.stem + '.log')).relative_to(ROOT)}")
