@@ -470,9 +470,10 @@ to 40 ns over the crossings (the 63% time of ``lf_preset``'s move), and in these
 cycle is at the lower tap, so C1 is released at the bottom of its ripple. vc settles to C1 within
 about 50 ns of the release, 9 to 21 mV under the mean of the two taps at half the span, which is a
 tenth to a fifth of a tap step and well under the half step of a release from the nearest tap. The
-logic's plant cases, with 1.2 kOhm of ladder resistance, give 4 mV. Before the ladder's enable was
-reordered (commit cd95b56) the release also dipped vc by 13 to 16 mV and C1 by about 3 mV
-(``doc/failures.rst``).
+logic's plant cases, with 1.2 kOhm of ladder resistance, give 4 mV, while the lf bench reads 363
+Ohm on the filter at typ (``signoff sim signoff/clorail.toml lf --corner typ``, commit db0fb6e,
+where filter_peaking stays at 1.031 dB). Before the ladder's enable was reordered (commit cd95b56)
+the release also dipped vc by 13 to 16 mV and C1 by about 3 mV (``doc/failures.rst``).
 
 Other margins
 ~~~~~~~~~~~~~
