@@ -318,3 +318,39 @@ Level buffer stage run without a DC point
    timestep too small at the supply node. The free ring has no single DC point to continue from.
    The ring's three nodes are now held at their transient values in every stage run of the level
    buffer, as the buffer's own inputs are.
+
+
+Crossings, preset dither and ring start
+---------------------------------------
+
+Ring held on its DC point at ss and -40 C
+   At slow_cold (ss, 1.14 V, -40 C) the range sweep found no edges at vc 0.55 V, on the schematic
+   ring and again on the extracted one (``tools/crossings.py``, commit 5c38097). The regulator
+   gives vreg 0.734 V there, as vc/0.75 should, and the ring's three nodes sit at 0.334 V. The DC
+   point is not stable: ``benches/blocks/osc_start.sp`` reads stage gains of -37 and -40 in band 7,
+   and a 70 uV offset on one node (kT/C of a ring node is 36 to 70 uV at -40 C) grows to 30 mV in
+   11 ns and to the full 736 mV swing, and at the lowest preset (vc 0.491 V, vreg 0.655 V) to 30 mV
+   in 33 ns. The transient starts exactly on the equilibrium and carries no noise, so only its
+   numerical error seeds the start, and at low vreg and -40 C that takes longer than the run. The
+   level buffer plays no part, since the ring node itself stays still. The crossings' range sweep
+   now holds ring1 at vss for each run's initial point, as ``osc_outputs.sp`` does, and gives 119.5
+   to 926.7 MHz with 116.6% least overlap at slow_cold (commit 1210323). No circuit was changed.
+
+Release of the preset pulled C1 down
+   At the end of the dithered preset, vc dipped 13 to 16 mV and C1 fell by about 3 mV in the
+   nanosecond after preset fell (``lf_dither.sp``, typ). The ladder's PMOS enable turned off one
+   inverter before its NMOS enable and two gates before the tap switches opened, so C1 and vc
+   were tied for that time to a ladder held only at vss. The ladder is now enabled by the OR of
+   preseten and any tap switch still on, so it stays on until every switch is open. The dip is 2.6
+   to 3.4 mV at typ and the step in C1 about 1.5 mV (commit 1210323). The lf_preset figures did not
+   move (presets 491 to 761 mV, settling 216 and 293 ns at slow_cold).
+
+Dithered preset released at the bottom of C1's ripple
+   The 20-cycle dither puts C1's mean within 2 mV of the weighted mean of the two taps at every
+   corner, but the ladder drives C1 with a time constant of 19 to 40 ns, so C1 ripples 19 to
+   46 mV peak to peak at half the span. The pattern ends on a cycle at the lower tap, and the
+   release takes C1 at the bottom of that ripple: 12 to 14 mV under the mean at typ, 8 to 9 mV at
+   slow and 18 to 20 mV at fast, against the 4 mV that the logic's plant cases give with 1.2 kOhm
+   of ladder resistance. A ladder slow enough for 4 mV (about 100 ns) would settle a preset move
+   in about 500 ns, against the 350 ns that band search waits, so the filter was not slowed. Not
+   fixed in the filter, since the release instant is set by the logic.

@@ -1,13 +1,17 @@
 """Each block's shortest bench at the crossings of process, supply, temperature and passives.
 
 python3 tools/crossings.py [--block NAME ...] [--crossing NAME ...] [--jobs 2]
+python3 tools/crossings.py --deck benches/blocks/NAME.sp --crossing NAME [--param NAME=VALUE ...]
 
 Results go to build/crossings/CROSSING/DECK/, one result.json each, and the table of every stored
-result to build/crossings/table.rst. The exit status is 1 when any bench failed to run or missed
-its target, and 2 when a result is missing.
+result to build/crossings/table.rst. Every deck runs the drawn clorail_osc from its extracted netlist
+(make pex) and the other blocks from their schematics. The exit status is 1 when any bench failed
+to run or missed its target, and 2 when a result or the extracted netlist is missing.
 """
 import argparse
+import copy
 import json
+import re
 import subprocess
 import sys
 import time
@@ -22,6 +26,8 @@ from clorail import edges, ring, spice  # noqa: E402
 ROOT = spice.ROOT
 OUT = ROOT / "build" / "crossings"
 DECKS = ROOT / "benches" / "blocks"
+EXTRACTED = ROOT / "build" / "extracted" / "clorail_osc.merged.spice"
+SUBCKT = re.compile(r"(?ms)^\.subckt (\w+)\b.*?^\.ends\b[^\n]*\n?")
 
 CROSSINGS = {
     "slow_cold": ("ss, 1.14 V, -40 C, wcs passives", dict(corner="slow", temp=-40.0)),
@@ -48,6 +54,22 @@ def matching(figures, prefix):
     if not found:
         raise Missing(f"no {prefix}* in the log")
     return found
+
+
+def drawn_ring(cells, extracted):
+    """The cell netlists with the schematic clorail_osc replaced by the extracted one."""
+    found = [match for match in SUBCKT.finditer(extracted) if match.group(1) == "clorail_osc"]
+    if len(found) != 1:
+        raise Missing(f"{len(found)} clorail_osc subcircuits in the extracted netlist, 1 expected")
+    if not re.search(r"(?m)^\* clorail_osc, extracted by", extracted):
+        raise Missing("the extracted netlist lacks its extraction line")
+    kept = [match for match in SUBCKT.finditer(cells) if match.group(1) == "clorail_osc"]
+    if len(kept) != 1:
+        raise Missing(f"{len(kept)} clorail_osc subcircuits in the cell netlists, 1 expected")
+    head = extracted[:found[0].start()]
+    comments = "".join(line + "\n" for line in head.splitlines() if line.startswith("*"))
+    start, end = kept[0].span()
+    return cells[:start] + comments + found[0].group(0).rstrip("\n") + "\n" + cells[end:]
 
 
 def judge_bias(figures):
@@ -130,11 +152,20 @@ def judge_range(figures):
     return text, low <= 300 and high >= 600 and overlap >= 3
 
 
+def started(setting):
+    """The setting with ring1 held at vss for the initial point of every transient."""
+    # a noiseless transient can sit on the ring's DC point, which is unstable but has no noise to
+    # leave it at ss and -40 C (doc/crossings.rst), so each run starts the ring as a dead supply would
+    kicked = copy.copy(setting)
+    kicked.includes = lambda top=False: setting.includes(top) + ".ic v(xosc.ring1)=0\n"
+    return kicked
+
+
 def tuning_figures(setting):
     """Range and overlap of the band set between the presets, as the vco bench judges them."""
     presets = vco.preset_levels(setting)
     low, high = max(vco.WINDOW[0], min(presets)), min(vco.WINDOW[1], max(presets))
-    rows = ring.sweep(setting, [(band, vc) for band in range(8) for vc in vco.POINTS], "tune")
+    rows = ring.sweep(started(setting), [(band, vc) for band in range(8) for vc in vco.POINTS], "tune")
     range_low, range_high, overlap = vco.range_figures(vco.band_edges(rows, low, high))
     return {"range_low_mhz": range_low / 1e6, "range_high_mhz": range_high / 1e6,
             "overlap_min_pct": overlap, "window_low_v": low, "window_high_v": high}
@@ -155,7 +186,7 @@ BLOCKS = {
 
 def commit():
     result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "xschem", "benches/blocks"], cwd=ROOT,
+    dirty = subprocess.run(["git", "status", "--porcelain", "xschem", "benches/blocks", "tools/crossings.py"], cwd=ROOT,
                            capture_output=True, text=True).stdout.strip()
     return result.stdout.strip() + ("+changes" if dirty else "")
 
@@ -168,6 +199,9 @@ def run_one(block, crossing, stamp):
     setting = spice.Setting(folder=folder, **CROSSINGS[crossing][1])
     start = time.monotonic()
     try:
+        setting.cells = drawn_ring(setting.cells, EXTRACTED.read_text())
+        (setting.folder / "cells.spice").write_text(setting.cells)
+        result["cells"] = setting.source()
         if deck_name == "vco":
             figures = tuning_figures(setting)
         else:
@@ -179,6 +213,36 @@ def run_one(block, crossing, stamp):
     result["seconds"] = round(time.monotonic() - start)
     (folder / "result.json").write_text(json.dumps(result, indent=1) + "\n")
     return result
+
+
+def ring_source(result):
+    return "extracted ring" if "extracted" in result.get("cells", "") else "schematic ring"
+
+
+def with_params(body, params):
+    """The deck's body with NAME=VALUE overrides, which ngspice takes over the deck's own."""
+    for param in params:
+        if not re.fullmatch(r"[A-Za-z_]\w*=\S+", param):
+            raise Missing(f"parameter {param!r} is not NAME=VALUE")
+    # the overrides must follow the deck's own .param lines and come before its control block
+    end = re.search(r"(?mi)^\.(control|end)\b", body)
+    if end is None:
+        raise Missing("the deck has no .control or .end line")
+    lines = "".join(f".param {param}\n" for param in params)
+    return body[:end.start()] + lines + body[end.start():]
+
+
+def run_deck(deck, crossing, params):
+    """One deck at one crossing with the drawn ring, its figures printed, outside the table."""
+    tag = "-".join([deck.stem, crossing] + [param.replace("=", "") for param in params])
+    setting = spice.Setting(folder=OUT / "decks" / tag, **CROSSINGS[crossing][1])
+    setting.cells = drawn_ring(setting.cells, EXTRACTED.read_text())
+    (setting.folder / "cells.spice").write_text(setting.cells)
+    title, _, body = deck.read_text().partition("\n")
+    log = spice.run(title + "\n" + setting.includes() + with_params(body, params), setting.folder, deck.stem)
+    for name, value in spice.figures(log).items():
+        print(f"{name} = {value:.6g}")
+    print(f"log: {(setting.folder / (deck.stem + '.log')).relative_to(ROOT)}")
 
 
 def table(results):
@@ -202,7 +266,7 @@ def table(results):
             f"     - {result['figure']}",
             f"     - {'pass' if result['pass'] else 'FAIL'}",
             f"     - {result['seconds']}",
-            f"     - ``{result['folder']}`` at {result['commit']}",
+            f"     - ``{result['folder']}`` at {result['commit']}, {ring_source(result)}",
         ]
     return "\n".join(lines) + "\n"
 
@@ -211,9 +275,23 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--block", nargs="*", default=list(BLOCKS), choices=list(BLOCKS))
     parser.add_argument("--crossing", nargs="*", default=list(CROSSINGS), choices=list(CROSSINGS))
-    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--jobs", type=int, default=2, choices=(1, 2))
+    parser.add_argument("--deck", type=Path, help="run this deck alone at one crossing")
+    parser.add_argument("--param", nargs="*", default=[], help="NAME=VALUE, set after the deck's own")
     args = parser.parse_args()
 
+    if not EXTRACTED.is_file():
+        print(f"no {EXTRACTED.relative_to(ROOT)}: run make pex first", file=sys.stderr)
+        return 2
+    if args.deck:
+        if len(args.crossing) != 1:
+            parser.error("--deck takes exactly one --crossing")
+        try:
+            run_deck(args.deck, args.crossing[0], args.param)
+        except (spice.SimulationError, Missing) as error:
+            print(error, file=sys.stderr)
+            return 1
+        return 0
     stamp = commit()
     pairs = [(block, crossing) for block in args.block for crossing in args.crossing]
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
