@@ -44,7 +44,7 @@ logic:
 flow:
 	signoff sim signoff/clorail.toml flow --corner typ
 
-crossings: netlist
+crossings: pex
 	$(PYTHON) tools/crossings.py
 
 signoff: pex
