@@ -13,6 +13,7 @@ STDCELLS = PDK / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice
 LIMITS = ROOT / "signoff" / "clorail.limits.toml"
 NETLISTS = ROOT / "build" / "netlist"
 LOOP_TOP = ROOT / "spice" / "clorail_pll.spice"
+TILE_TOP = ROOT / "spice" / "clorail_top.spice"
 
 PROCESS_LIB = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
 DIODE_LIB = {"tt": "dio_tt", "ss": "dio_ss", "ff": "dio_ff", "sf": "dio_tt", "fs": "dio_tt"}
@@ -97,14 +98,16 @@ class Setting:
         self.cells = "".join(kept) + "".join(blocks[name] for name in names)
         (self.folder / "cells.spice").write_text(self.cells)
 
-    def includes(self, top=False):
+    def includes(self, top=False, tile=False):
         lines = [
             f".include {self.folder / 'header.spice'}",
             f".include {STDCELLS}",
             f".include {self.folder / 'cells.spice'}",
         ]
-        if top:
+        if top or tile:
             lines.append(f".include {LOOP_TOP}")
+        if tile:
+            lines.append(f".include {TILE_TOP}")
         return "\n".join(lines) + "\n"
 
 

@@ -1,0 +1,124 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -600 -600 0 0 {name=p_vdd lab=vdd}
+C {iopin.sym} -600 -560 0 0 {name=p_vss lab=vss}
+C {ipin.sym} -600 -520 0 0 {name=p_clk_a lab=clk_a}
+C {ipin.sym} -600 -480 0 0 {name=p_clk_b lab=clk_b}
+C {ipin.sym} -600 -440 0 0 {name=p_sel lab=sel}
+C {ipin.sym} -600 -400 0 0 {name=p_rstb lab=rstb}
+C {opin.sym} -600 -360 0 0 {name=p_clk_out lab=clk_out}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 0 -400 0 0 {name=xreqa VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -60 -420 0 0 {name=l1 lab=sel}
+C {lab_pin.sym} -60 -380 0 0 {name=l2 lab=en_b}
+C {lab_pin.sym} 60 -400 0 0 {name=l3 lab=req_a}
+T {reference asked for only once the pll side is off} 40 -460 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nor2b_1.sym} 300 -400 0 0 {name=xreqb VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 240 -420 0 0 {name=l4 lab=en_a}
+C {lab_pin.sym} 240 -380 0 0 {name=l5 lab=sel}
+C {lab_pin.sym} 360 -400 0 0 {name=l6 lab=req_b}
+T {pll asked for only once the reference side is off} 340 -460 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 0 0 0 {name=xsynca1 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -90 -20 0 0 {name=l7 lab=clk_a}
+C {lab_pin.sym} -90 0 0 0 {name=l8 lab=req_a}
+C {lab_pin.sym} -90 20 0 0 {name=l9 lab=rstb}
+C {lab_pin.sym} 90 -20 0 0 {name=l10 lab=sync_a}
+C {lab_pin.sym} 90 0 0 0 {name=l11 lab=sync_a_n}
+T {first stage on the rising edge} 40 -60 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 200 0 0 {name=xclka_n VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -40 200 0 0 {name=l12 lab=clk_a}
+C {lab_pin.sym} 40 200 0 0 {name=l13 lab=clk_a_n}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 300 0 0 0 {name=xsynca2 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 210 -20 0 0 {name=l14 lab=clk_a_n}
+C {lab_pin.sym} 210 0 0 0 {name=l15 lab=sync_a}
+C {lab_pin.sym} 210 20 0 0 {name=l16 lab=rstb}
+C {lab_pin.sym} 390 -20 0 0 {name=l17 lab=en_a}
+C {lab_pin.sym} 390 0 0 0 {name=l18 lab=en_a_n}
+T {last stage on the falling edge, so en_a moves only while clk_a is low} 340 -60 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 400 0 0 {name=xsyncb1 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -90 380 0 0 {name=l19 lab=clk_b}
+C {lab_pin.sym} -90 400 0 0 {name=l20 lab=req_b}
+C {lab_pin.sym} -90 420 0 0 {name=l21 lab=rstb}
+C {lab_pin.sym} 90 380 0 0 {name=l22 lab=sync_b}
+C {lab_pin.sym} 90 400 0 0 {name=l23 lab=sync_b_n}
+T {first stage on the rising edge} 40 340 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 600 0 0 {name=xclkb_n VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -40 600 0 0 {name=l24 lab=clk_b}
+C {lab_pin.sym} 40 600 0 0 {name=l25 lab=clk_b_n}
+T {unit inverter, a light load on clk_pll} 40 560 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 300 400 0 0 {name=xsyncb2 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 210 380 0 0 {name=l26 lab=clk_b_n}
+C {lab_pin.sym} 210 400 0 0 {name=l27 lab=sync_b}
+C {lab_pin.sym} 210 420 0 0 {name=l28 lab=rstb}
+C {lab_pin.sym} 390 380 0 0 {name=l29 lab=en_b}
+C {lab_pin.sym} 390 400 0 0 {name=l30 lab=en_b_n}
+T {last stage on the falling edge, so en_b moves only while clk_b is low} 340 340 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 600 0 0 0 {name=xgatea VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 540 -20 0 0 {name=l31 lab=clk_a}
+C {lab_pin.sym} 540 20 0 0 {name=l32 lab=en_a}
+C {lab_pin.sym} 660 0 0 0 {name=l33 lab=gate_a_n}
+T {clock on the input nearest the output} 640 -60 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nand2_1.sym} 600 400 0 0 {name=xgateb VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 540 380 0 0 {name=l34 lab=clk_b}
+C {lab_pin.sym} 540 420 0 0 {name=l35 lab=en_b}
+C {lab_pin.sym} 660 400 0 0 {name=l36 lab=gate_b_n}
+C {sg13g2_stdcells/sg13g2_nand2_2.sym} 900 200 0 0 {name=xmerge VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 840 180 0 0 {name=l37 lab=gate_a_n}
+C {lab_pin.sym} 840 220 0 0 {name=l38 lab=gate_b_n}
+C {lab_pin.sym} 960 200 0 0 {name=l39 lab=merged}
+T {double width to drive the inverter below} 940 140 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_inv_4.sym} 1200 200 0 0 {name=xpredrive VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 1160 200 0 0 {name=l40 lab=merged}
+C {lab_pin.sym} 1240 200 0 0 {name=l41 lab=drive_n}
+T {fanout of about four into the output stage} 1240 140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 100 0 0 {name=MPout w=16u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1520 130 0 0 {name=l42 lab=clk_out}
+C {lab_pin.sym} 1520 70 0 0 {name=l43 lab=vdd}
+C {lab_pin.sym} 1480 100 0 0 {name=l44 lab=drive_n}
+C {lab_pin.sym} 1520 100 0 0 {name=l45 lab=vdd}
+T {ratio set for equal rise and fall into 200 fF} 1540 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 300 0 0 {name=MNout w=10u l=0.13u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1520 270 0 0 {name=l46 lab=clk_out}
+C {lab_pin.sym} 1520 330 0 0 {name=l47 lab=vss}
+C {lab_pin.sym} 1480 300 0 0 {name=l48 lab=drive_n}
+C {lab_pin.sym} 1520 300 0 0 {name=l49 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} -200 900 0 0 {name=CW1 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} -200 870 0 0 {name=l50 lab=req_a}
+C {lab_pin.sym} -200 930 0 0 {name=l51 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} -100 900 0 0 {name=CW2 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} -100 870 0 0 {name=l52 lab=req_b}
+C {lab_pin.sym} -100 930 0 0 {name=l53 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 0 900 0 0 {name=CW3 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 0 870 0 0 {name=l54 lab=sync_a}
+C {lab_pin.sym} 0 930 0 0 {name=l55 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 100 900 0 0 {name=CW4 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 100 870 0 0 {name=l56 lab=sync_b}
+C {lab_pin.sym} 100 930 0 0 {name=l57 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 200 900 0 0 {name=CW5 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 200 870 0 0 {name=l58 lab=en_a}
+C {lab_pin.sym} 200 930 0 0 {name=l59 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 300 900 0 0 {name=CW6 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 300 870 0 0 {name=l60 lab=en_b}
+C {lab_pin.sym} 300 930 0 0 {name=l61 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 400 900 0 0 {name=CW7 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 400 870 0 0 {name=l62 lab=clk_a_n}
+C {lab_pin.sym} 400 930 0 0 {name=l63 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 500 900 0 0 {name=CW8 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 500 870 0 0 {name=l64 lab=clk_b_n}
+C {lab_pin.sym} 500 930 0 0 {name=l65 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 600 900 0 0 {name=CW9 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 600 870 0 0 {name=l66 lab=gate_a_n}
+C {lab_pin.sym} 600 930 0 0 {name=l67 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 700 900 0 0 {name=CW10 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 700 870 0 0 {name=l68 lab=gate_b_n}
+C {lab_pin.sym} 700 930 0 0 {name=l69 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 800 900 0 0 {name=CW11 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 800 870 0 0 {name=l70 lab=merged}
+C {lab_pin.sym} 800 930 0 0 {name=l71 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 900 900 0 0 {name=CW12 model=cparasitic C=3f spiceprefix=X}
+C {lab_pin.sym} 900 870 0 0 {name=l72 lab=drive_n}
+C {lab_pin.sym} 900 930 0 0 {name=l73 lab=vss}
+T {en_a and en_b cross between the two sides} -200 820 0 0 0.2 0.2 {}
