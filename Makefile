@@ -6,7 +6,7 @@ PYTHON ?= python3
 SCHEMATICS := $(wildcard xschem/clorail_*.sch)
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/netlist/%.spice)
 
-.PHONY: all netlist layout layout-png pex test check loop vco psr model logic crossings signoff plots clean
+.PHONY: all netlist layout layout-png pex test check loop vco psr model mux logic crossings signoff plots clean
 
 all: netlist
 
@@ -37,6 +37,9 @@ psr: pex
 
 model: pex
 	signoff sim signoff/clorail.toml model --corner $(CORNER)
+
+mux: pex
+	signoff sim signoff/clorail.toml mux --corner $(CORNER)
 
 logic:
 	$(PYTHON) -m benches.logic

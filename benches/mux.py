@@ -33,10 +33,11 @@ WINDOW = 1.8e-9
 TOP_PORTS = ("vdd 0 ref_in en ff_en band0 band1 band2 trim0 trim1 trim2 trim3 hold "
              "n0 n1 n2 n3 rstb preset psel0 psel1 sel mux_rstb clk_tile clk_pll fb vc vreg")
 
-# every lane starts on the reference and alternates; AB switches aim at an edge of the reference
-# (kind and index k of r_k or of the fall after it), BA switches at the first clk_pll edge of
-# their kind in a window that starts at r_k plus the given time. The slots leave room for the
-# sel edge to be taken one reference cycle late, as it can be near an edge.
+# sel's rise is first sampled by the reference side and its fall by the clk_pll side, so AB
+# switches (to clk_pll) aim at an edge of the reference (kind and index k of r_k or of the fall
+# after it) and BA switches at the first clk_pll edge of their kind in a window that starts at
+# r_k plus the given time. Every lane starts on the reference and alternates. The slots leave
+# room for sel to be taken one reference cycle late, as it can be so close to an edge.
 LANES = (
     (("ab", "a_fall", 1, 1), ("ba", "b_rise", -1, (3, 2e-9)), ("ab", "a_rise", -1, 6),
      ("ba", "b_fall", 1, (8, 2e-9))),

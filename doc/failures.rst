@@ -274,3 +274,32 @@ Extracted ring simulated finger by finger
    fingers of each transistor into one device with the drawn widths, diffusion areas and
    perimeters, and the configurations simulate that netlist with all of Magic's capacitance. The
    merged ring runs about 6% faster than the finger-by-finger one.
+
+
+Clock mux
+---------
+
+Switch lost when sel was taken a cycle late
+   The first schedule raised sel 41 ps before a rising edge of the reference and lowered it again
+   two reference cycles later. The kit flip-flop's setup is longer than 41 ps, so the reference
+   side took sel one cycle late, and sel fell before the reference side had let go, so clk_tile
+   never moved to clk_pll. Every slot of the schedule now leaves room for sel to be taken one
+   reference cycle after the edge it aims at.
+
+Lanes that started on clk_pll
+   The ring starts about 18 ns after the supply comes up at typ, so a run that started on clk_pll
+   and left it at 16 ns switched away before clk_pll had run. Every run starts on the reference,
+   as the control logic does after reset.
+
+Last pulse of the old clock counted in the new stretch
+   The hand-over check split clk_tile at each sel edge plus 0.5 ns, but the old clock runs on for
+   up to one and a half of its own cycles after sel moves, so the reference's last rising edge fell
+   into the clk_pll stretch. The check now judges only the last periods of each stretch, with the
+   split 1 ns after each sel edge, and leaves out the stretch before the first switch.
+
+Placement of sel from a nominal 600 MHz grid
+   clk_pll runs free at 599.3 MHz at typ, so a grid from its nominal frequency put the aimed
+   clk_pll edges 0.5 to 0.7 ns away from the real ones. The bench runs twice, and the second round
+   places sel from the edge times that the first measured. The two rounds differ only in sel, and
+   their clk_pll edges agree within about 8 ps, so sel lands within 3 ps of its aim and always on
+   the aimed side of the edge.

@@ -74,6 +74,8 @@ The tuning curves and the lock transient are made by `tools/plots.py` (`make plo
 | clorail_osc | drawn: 320 um PMOS pass device, 203 pF of vreg decoupling in 32 MIM units of 65 um, three-stage ring at 0.26 um length with a binary 3-bit band bank of 12.2 by 13.8 um cap_cmim units and a 12.6 by 28 um fixed capacitor on every ring node, complementary osc and oscb taps |
 | clorail_lvlbuf | AC-coupled self-biased inverters on osc and oscb, cross-coupled alignment stages, full-rail clk_pll |
 | clorail_div | 4-bit LFSR counter of kit cells with parallel load, N = 6 to 12, fb from its own flip-flop |
+| clorail_mux | glitch-free clock mux of kit cells: each side's request, gated by the other side's enable, passes two flip-flops of its own clock, the last on the falling edge, and the gated clocks are merged by NAND gates into a transistor output stage for the tile's 200 fF clock root |
+| clorail_top | the tile top (hand-written SPICE): clorail_pll, whose buffered reference and clk_pll feed clorail_mux, and clk_tile |
 | clorail_ctrl | SystemVerilog controller: start-up, band search, gain calibration, acquire from a preset dithered to the predicted lock voltage, lock detection on a running count difference, a loss-of-reference detector on fb that holds the pump, and a register block |
 
 The ring gains about 3.6 times its frequency per volt of vc (2.2 GHz/V at 600 MHz at typ), so Kvco/N is set by that relative gain alone and not by N. Gain calibration counts the prescaled ring at the lowest and highest preset and picks the trim whose current puts Icp R Kvco/N on the plan's product. The pump is centred so that every band and N at every corner needs codes 1 to 12 (`tools/trim_range.py` on the vco and pump runs), with room for the drawn ring's gain. Calibration clamps at the end codes and fails only when the clamped product is more than 15% off.
@@ -92,6 +94,7 @@ Set up and run the closed loop at one corner, or one of the block benches:
     make vco CORNER=slow
     make psr MODE=fallback CORNER=typ TONES="1 4"
     make model CORNER=slow
+    make mux CORNER=fast
     make logic
     make crossings
     make layout pex
