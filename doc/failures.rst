@@ -301,5 +301,5 @@ Placement of sel from a nominal 600 MHz grid
    clk_pll runs free at 599.3 MHz at typ, so a grid from its nominal frequency put the aimed
    clk_pll edges 0.5 to 0.7 ns away from the real ones. The bench runs twice, and the second round
    places sel from the edge times that the first measured. The two rounds differ only in sel, and
-   their clk_pll edges agree within about 8 ps, so sel lands within 3 ps of its aim and always on
+   their clk_pll edges agree within about 8 ps, so sel lands within 6 ps of its aim and always on
    the aimed side of the edge.
