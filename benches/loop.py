@@ -25,14 +25,14 @@ def trim_for(gain, icp):
 
 
 PLL_PORTS = ("vdd 0 ref_in en ff_en band0 band1 band2 trim0 trim1 trim2 trim3 hold "
-             "n0 n1 n2 n3 rstb preset psel0 psel1 clk_pll fb vc vreg ref")
+             "n0 n1 n2 n3 rstb preset psel0 psel1 clk_pll fb vc vreg ref pfd_rst clk_pre")
 TIES = "xtiehi tie_hi vdd 0 sg13g2_tiehi\nxtielo tie_lo vdd 0 sg13g2_tielo"
 
 
 def codes(band, trim):
     """Every code the control logic drives later, tied to one kit tie cell of its value."""
     values = {
-        "en": 1, "ff_en": 1, "hold": 0, "preset": 0, "psel0": 0, "psel1": 0,
+        "en": 1, "ff_en": 1, "hold": 0, "pfd_rst": 0, "preset": 0, "psel0": 0, "psel1": 0,
         **{f"band{index}": bit for index, bit in enumerate(ring.bits(band, 3))},
         **{f"trim{index}": bit for index, bit in enumerate(ring.bits(trim, 4))},
         **{f"n{index}": bit for index, bit in enumerate(ring.bits(N, 4))},
@@ -57,7 +57,8 @@ def first_feedback_edge(setting, band, vc):
 {ring.ring_bench(setting, band=band, vc=vc)}
 {reset_source(setting)}
 {TIES}
-xdiv {connect("vdd 0 clk_pll n0 n1 n2 n3 rstb fb", codes(band, 0))} clorail_div
+xdiv {connect("vdd 0 clk_pll n0 n1 n2 n3 rstb fb clk_pre", codes(band, 0))} clorail_div
+xwpre clk_pre 0 cparasitic c=10f
 .ic v(vc)={vc}
 .option method=trap reltol=1e-4
 .control

@@ -269,7 +269,8 @@ rref r rb 100
 rfb f fbb 100
 xbufref ref rb vdd 0 sg13g2_buf_1
 xbuffb fb fbb vdd 0 sg13g2_buf_1
-xpfd vdd 0 ref fb up upb dn dnb clorail_pfd
+xtielo rst_lo vdd 0 sg13g2_tielo
+xpfd vdd 0 ref fb rst_lo up upb dn dnb clorail_pfd
 xbias vdd 0 vdd ib spare1 spare2 clorail_bias
 xspare1 spare1 spare1 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 xspare2 spare2 spare2 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1

@@ -232,7 +232,8 @@ def reset_pulse(setting, trim, vc):
     deck = f"""noise_pfd: reset pulse at lock
 {pump_bench(setting, trim, vc)}
 {chr(10).join(clocks)}
-xpfd vdd 0 ref fb up upb dn dnb clorail_pfd
+xtielo rst_lo vdd 0 sg13g2_tielo
+xpfd vdd 0 ref fb rst_lo up upb dn dnb clorail_pfd
 xwup up 0 cparasitic c=3f
 xwupb upb 0 cparasitic c=3f
 xwdn dn 0 cparasitic c=3f

@@ -1,7 +1,7 @@
 * clorail_pll: the loop, every block as its leaf cell
 
 .subckt clorail_pll vdd vss ref_in en ff_en band0 band1 band2 trim0 trim1 trim2 trim3 hold
-+ n0 n1 n2 n3 rstb preset psel0 psel1 clk_pll fb vc vreg ref
++ n0 n1 n2 n3 rstb preset psel0 psel1 clk_pll fb vc vreg ref pfd_rst clk_pre
 
 * reference input
 xrefbuf ref ref_in vdd vss sg13g2_buf_2
@@ -10,7 +10,7 @@ xrefbuf ref ref_in vdd vss sg13g2_buf_2
 xbias vdd vss en ib_cp ib_reg ib_buf clorail_bias
 
 * phase detector, pump and filter
-xpfd vdd vss ref fb up upb dn dnb clorail_pfd
+xpfd vdd vss ref fb pfd_rst up upb dn dnb clorail_pfd
 xcp vdd vss up upb dn dnb hold trim0 trim1 trim2 trim3 ib_cp vc clorail_cp
 xlf vdd vss vc preset psel0 psel1 clorail_lf
 
@@ -20,7 +20,7 @@ xosc vdd vss gate vreg band0 band1 band2 osc oscb clorail_osc
 xbuf vdd vss vreg osc oscb ib_buf clk_pll clorail_lvlbuf
 
 * feedback divider
-xdiv vdd vss clk_pll n0 n1 n2 n3 rstb fb clorail_div
+xdiv vdd vss clk_pll n0 n1 n2 n3 rstb fb clk_pre clorail_div
 
 * routing between blocks, estimated before layout
 xwref ref vss cparasitic c=5f
@@ -32,4 +32,6 @@ xwdnb dnb vss cparasitic c=3f
 xwvc vc vss cparasitic c=10f
 xwgate gate vss cparasitic c=10f
 xwclk clk_pll vss cparasitic c=15f
+xwpre clk_pre vss cparasitic c=10f
+xwpfdrst pfd_rst vss cparasitic c=5f
 .ends clorail_pll

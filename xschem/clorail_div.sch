@@ -13,6 +13,7 @@ C {ipin.sym} -600 -400 0 0 {name=p_n2 lab=n2}
 C {ipin.sym} -600 -360 0 0 {name=p_n3 lab=n3}
 C {ipin.sym} -600 -320 0 0 {name=p_rstb lab=rstb}
 C {opin.sym} -600 -280 0 0 {name=p_fb lab=fb}
+C {opin.sym} -600 -240 0 0 {name=p_clk_pre lab=clk_pre}
 C {sg13g2_stdcells/sg13g2_nor2b_1.sym} 0 -400 0 0 {name=xseed0 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} -60 -420 0 0 {name=l1 lab=n0}
 C {lab_pin.sym} -60 -380 0 0 {name=l2 lab=n1}
@@ -37,42 +38,88 @@ C {sg13g2_stdcells/sg13g2_nand2_1.sym} 1000 -400 0 0 {name=xseed5 VDD=vdd VSS=vs
 C {lab_pin.sym} 940 -420 0 0 {name=l16 lab=n0}
 C {lab_pin.sym} 940 -380 0 0 {name=l17 lab=seed3_term}
 C {lab_pin.sym} 1060 -400 0 0 {name=l18 lab=seed3_n}
+C {sg13g2_stdcells/sg13g2_tiehi.sym} -200 -800 0 0 {name=xtie VDD=vdd VSS=vss prefix=sg13g2_ embed=true}
+[
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=primitive
+format="@name @@L_HI @VDD @VSS @prefix\\\\tiehi"
+template="name=x1 VDD=VDD VSS=VSS prefix=sg13g2_ "
+extra="VDD VSS prefix"}
+V {}
+S {}
+E {}
+L 4 -20 0 20 0 {}
+B 5 17.5 -2.5 22.5 2.5 {name=L_HI dir=out}
+T {tiehi} -20 -14 0 0 0.2 0.2 {}
+]
+C {lab_pin.sym} -180 -800 0 0 {name=l121 lab=high}
+T {release synchroniser: rstb asserts at once and is released on the second clock edge} 0 -860 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 -800 0 0 {name=xsync0 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -90 -820 0 0 {name=l122 lab=clk}
+C {lab_pin.sym} -90 -800 0 0 {name=l123 lab=high}
+C {lab_pin.sym} -90 -780 0 0 {name=l124 lab=rstb}
+C {lab_pin.sym} 90 -820 0 0 {name=l125 lab=sync}
+C {lab_pin.sym} 90 -800 0 0 {name=l126 lab=sync_n}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 300 -800 0 0 {name=xsync1 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 210 -820 0 0 {name=l127 lab=clk}
+C {lab_pin.sym} 210 -800 0 0 {name=l128 lab=sync}
+C {lab_pin.sym} 210 -780 0 0 {name=l129 lab=rstb}
+C {lab_pin.sym} 390 -820 0 0 {name=l130 lab=release}
+C {lab_pin.sym} 390 -800 0 0 {name=l131 lab=release_n}
+T {prescaler by 4, a two-flop johnson counter with no reset, so clk_pre runs while the divider is held} 600 -860 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 700 -800 0 0 {name=xpre0 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 610 -820 0 0 {name=l132 lab=clk}
+C {lab_pin.sym} 610 -800 0 0 {name=l133 lab=pre1_n}
+C {lab_pin.sym} 610 -780 0 0 {name=l134 lab=high}
+C {lab_pin.sym} 790 -820 0 0 {name=l135 lab=pre0}
+C {lab_pin.sym} 790 -800 0 0 {name=l136 lab=pre0_n}
+C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1000 -800 0 0 {name=xpre1 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 910 -820 0 0 {name=l137 lab=clk}
+C {lab_pin.sym} 910 -800 0 0 {name=l138 lab=pre0}
+C {lab_pin.sym} 910 -780 0 0 {name=l139 lab=high}
+C {lab_pin.sym} 1090 -820 0 0 {name=l140 lab=pre1}
+C {lab_pin.sym} 1090 -800 0 0 {name=l141 lab=pre1_n}
+C {sg13g2_stdcells/sg13g2_buf_2.sym} 1300 -820 0 0 {name=xpredrive VDD=vdd VSS=vss prefix=sg13g2_}
+T {drives the route to the logic, off the counter's own nodes} 1260 -870 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1260 -820 0 0 {name=l142 lab=pre1}
+C {lab_pin.sym} 1340 -820 0 0 {name=l143 lab=clk_pre}
 T {q1 is held inverted so that every shift is one aoi gate} 0 -120 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 0 0 0 {name=xstate0 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} -90 -20 0 0 {name=l19 lab=clk}
 C {lab_pin.sym} -90 0 0 0 {name=l20 lab=d0}
-C {lab_pin.sym} -90 20 0 0 {name=l21 lab=rstb}
+C {lab_pin.sym} -90 20 0 0 {name=l21 lab=release}
 C {lab_pin.sym} 90 -20 0 0 {name=l22 lab=q0}
 C {lab_pin.sym} 90 0 0 0 {name=l23 lab=q0_n}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 300 0 0 0 {name=xstate1 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 210 -20 0 0 {name=l24 lab=clk}
 C {lab_pin.sym} 210 0 0 0 {name=l25 lab=d1}
-C {lab_pin.sym} 210 20 0 0 {name=l26 lab=rstb}
+C {lab_pin.sym} 210 20 0 0 {name=l26 lab=release}
 C {lab_pin.sym} 390 -20 0 0 {name=l27 lab=q1_n}
 C {lab_pin.sym} 390 0 0 0 {name=l28 lab=q1}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 600 0 0 0 {name=xstate2 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 510 -20 0 0 {name=l29 lab=clk}
 C {lab_pin.sym} 510 0 0 0 {name=l30 lab=d2}
-C {lab_pin.sym} 510 20 0 0 {name=l31 lab=rstb}
+C {lab_pin.sym} 510 20 0 0 {name=l31 lab=release}
 C {lab_pin.sym} 690 -20 0 0 {name=l32 lab=q2}
 C {lab_pin.sym} 690 0 0 0 {name=l33 lab=q2_n}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 900 0 0 0 {name=xstate3 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 810 -20 0 0 {name=l34 lab=clk}
 C {lab_pin.sym} 810 0 0 0 {name=l35 lab=d3}
-C {lab_pin.sym} 810 20 0 0 {name=l36 lab=rstb}
+C {lab_pin.sym} 810 20 0 0 {name=l36 lab=release}
 C {lab_pin.sym} 990 -20 0 0 {name=l37 lab=q3}
 C {lab_pin.sym} 990 0 0 0 {name=l38 lab=q3_n}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1200 0 0 0 {name=xload VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 1110 -20 0 0 {name=l39 lab=clk}
 C {lab_pin.sym} 1110 0 0 0 {name=l40 lab=terminal}
-C {lab_pin.sym} 1110 20 0 0 {name=l41 lab=rstb}
+C {lab_pin.sym} 1110 20 0 0 {name=l41 lab=release}
 C {lab_pin.sym} 1290 -20 0 0 {name=l42 lab=load}
 C {lab_pin.sym} 1290 0 0 0 {name=l43 lab=load_n}
 T {own copy of the terminal flop keeps fb off the load net} 1240 -60 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 1500 0 0 0 {name=xout VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 1410 -20 0 0 {name=l44 lab=clk}
 C {lab_pin.sym} 1410 0 0 0 {name=l45 lab=terminal}
-C {lab_pin.sym} 1410 20 0 0 {name=l46 lab=rstb}
+C {lab_pin.sym} 1410 20 0 0 {name=l46 lab=release}
 C {lab_pin.sym} 1590 -20 0 0 {name=l47 lab=fb}
 C {lab_pin.sym} 1590 0 0 0 {name=l48 lab=fb_n}
 C {sg13g2_stdcells/sg13g2_xor2_1.sym} 0 300 0 0 {name=xtap VDD=vdd VSS=vss prefix=sg13g2_}
@@ -106,7 +153,7 @@ C {lab_pin.sym} 1440 320 0 0 {name=l70 lab=q1}
 C {lab_pin.sym} 1440 360 0 0 {name=l71 lab=q0}
 C {lab_pin.sym} 1560 300 0 0 {name=l72 lab=terminal}
 T {state 0111, one clock before the load} 1540 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -200 700 0 0 {name=CW1 model=cparasitic C=3f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} -200 700 0 0 {name=CW1 model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} -200 670 0 0 {name=l73 lab=clk}
 C {lab_pin.sym} -200 730 0 0 {name=l74 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} -100 700 0 0 {name=CW2 model=cparasitic C=1.5f spiceprefix=X}
@@ -178,3 +225,30 @@ C {lab_pin.sym} 2000 730 0 0 {name=l118 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2100 700 0 0 {name=CW24 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 2100 670 0 0 {name=l119 lab=seed3_n}
 C {lab_pin.sym} 2100 730 0 0 {name=l120 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2200 700 0 0 {name=CW25 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 2200 670 0 0 {name=l144 lab=high}
+C {lab_pin.sym} 2200 730 0 0 {name=l145 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2300 700 0 0 {name=CW26 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 2300 670 0 0 {name=l146 lab=sync}
+C {lab_pin.sym} 2300 730 0 0 {name=l147 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2400 700 0 0 {name=CW27 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 2400 670 0 0 {name=l148 lab=sync_n}
+C {lab_pin.sym} 2400 730 0 0 {name=l149 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2500 700 0 0 {name=CW28 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 2500 670 0 0 {name=l150 lab=release}
+C {lab_pin.sym} 2500 730 0 0 {name=l151 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2600 700 0 0 {name=CW29 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 2600 670 0 0 {name=l152 lab=release_n}
+C {lab_pin.sym} 2600 730 0 0 {name=l153 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2700 700 0 0 {name=CW30 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2700 670 0 0 {name=l154 lab=pre0}
+C {lab_pin.sym} 2700 730 0 0 {name=l155 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2800 700 0 0 {name=CW31 model=cparasitic C=0.5f spiceprefix=X}
+C {lab_pin.sym} 2800 670 0 0 {name=l156 lab=pre0_n}
+C {lab_pin.sym} 2800 730 0 0 {name=l157 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2900 700 0 0 {name=CW32 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2900 670 0 0 {name=l158 lab=pre1}
+C {lab_pin.sym} 2900 730 0 0 {name=l159 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 3000 700 0 0 {name=CW33 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 3000 670 0 0 {name=l160 lab=pre1_n}
+C {lab_pin.sym} 3000 730 0 0 {name=l161 lab=vss}

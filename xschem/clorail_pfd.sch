@@ -8,6 +8,7 @@ C {iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 30 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 60 0 0 {name=p3 lab=ref}
 C {ipin.sym} -400 90 0 0 {name=p4 lab=fb}
+C {ipin.sym} -400 105 0 0 {name=p9 lab=rst}
 C {opin.sym} -400 120 0 0 {name=p5 lab=up}
 C {opin.sym} -400 150 0 0 {name=p6 lab=upb}
 C {opin.sym} -400 180 0 0 {name=p7 lab=dn}
@@ -49,9 +50,11 @@ C {sg13g2_stdcells/sg13g2_inv_1.sym} 260 260 0 0 {name=xdelay1 VDD=vdd VSS=vss p
 T {reset delay against dead zone} 290 200 0 0 0.2 0.2 {}
 C {lab_pin.sym} 220 260 0 0 {name=l15 lab=rst0}
 C {lab_pin.sym} 300 260 0 0 {name=l16 lab=rst1}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 520 260 0 0 {name=xdelay2 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 480 260 0 0 {name=l17 lab=rst1}
-C {lab_pin.sym} 560 260 0 0 {name=l18 lab=rstb}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 520 260 0 0 {name=xdelay2 VDD=vdd VSS=vss prefix=sg13g2_}
+T {rst enters at the last stage, on the pmos at the supply end. This adds 3 ps to the reset pulse, where a gate in the first or second stage adds 11 to 16 ps.} 420 310 0 0 0.2 0.2 {}
+C {lab_pin.sym} 460 240 0 0 {name=l71 lab=rst}
+C {lab_pin.sym} 460 280 0 0 {name=l17 lab=rst1}
+C {lab_pin.sym} 580 260 0 0 {name=l18 lab=rstb}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 520 0 0 {name=xup1 VDD=vdd VSS=vss prefix=sg13g2_}
 T {two inverters to the true output} 30 460 0 0 0.2 0.2 {}
 C {lab_pin.sym} -40 520 0 0 {name=l19 lab=qup}

@@ -15,11 +15,15 @@ Vn2 n2 0 {code2*vdd}
 Vn3 n3 0 {code3*vdd}
 Vreset rstb 0 PWL(0 0 {2*period} 0 {2*period+50p} {vdd})
 
-Xdivider vdd 0 clk n0 n1 n2 n3 rstb fb clorail_div
+Xdivider vdd 0 clk n0 n1 n2 n3 rstb fb clk_pre clorail_div
 
 * fb load: a phase detector flop and wiring
 Xdetector detector_q detector_qn fb vdd_clock vdd_clock vdd_clock 0 sg13g2_dfrbp_1
 Cwire fb 0 10f
+
+* clk_pre load: the logic's counter flop and its route
+Xcounter counter_q counter_qn clk_pre counter_qn vdd_clock vdd_clock 0 sg13g2_dfrbp_1
+Cwire_pre clk_pre 0 10f
 
 .option method=trap
 .tran 20p 60n

@@ -22,9 +22,10 @@ Vn1 n1 0 0
 Vn2 n2 0 {vdd}
 Vn3 n3 0 {vdd}
 Vreset rstb 0 PWL(0 0 2n 0 2.1n {vdd})
-Xdivider vdd_div 0 clk_pll n0 n1 n2 n3 rstb fb clorail_div
+Xdivider vdd_div 0 clk_pll n0 n1 n2 n3 rstb fb clk_pre clorail_div
 Cmux clk_pll 0 30f
 Cfb fb 0 10f
+Cpre clk_pre 0 10f
 
 .option method=trap
 .tran 10p 50n

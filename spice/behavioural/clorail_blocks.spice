@@ -7,13 +7,14 @@ ireg vdd ib_reg 10u
 ibuf vdd ib_buf 10u
 .ends clorail_bias
 
-.subckt clorail_pfd vdd vss ref fb up upb dn dnb
-aref [ref fb] [dref dfb] adc
+.subckt clorail_pfd vdd vss ref fb rst up upb dn dnb
+aref [ref fb rst] [dref dfb drst] adc
 aone one_d high
 aup one_d dref null_s rst_d upd null_up dff
 adn one_d dfb null_s rst_d dnd null_dn dff
 aand [upd dnd] rst_a and
-adly rst_a rst_d dly
+adly rst_a rst_l dly
+aor [rst_l drst] rst_d or
 aout [upd dnd] [up dn] dac
 abarup upd upbd inv
 abardn dnd dnbd inv
@@ -23,7 +24,8 @@ aoutb [upbd dnbd] [upb dnb] dac
 .model high d_pullup
 .model dff d_dff(clk_delay=50p set_delay=50p reset_delay=50p)
 .model and d_and(rise_delay=50p fall_delay=50p)
-.model dly d_buffer(rise_delay=150p fall_delay=50p)
+.model or d_or(rise_delay=1p fall_delay=1p)
+.model dly d_buffer(rise_delay=149p fall_delay=49p)
 .model inv d_inverter(rise_delay=1p fall_delay=1p)
 .ends clorail_pfd
 
@@ -64,11 +66,13 @@ rib ib vss 50k
 bout clk_pll vss v={v(vdd)*(0.5+0.5*tanh(40*(v(osc)-v(oscb))))}
 .ends clorail_lvlbuf
 
-.subckt clorail_div vdd vss clk n0 n1 n2 n3 rstb fb
+.subckt clorail_div vdd vss clk n0 n1 n2 n3 rstb fb clk_pre
 aclk [clk] [clkd] adc
 adiv clkd fbd div
-aout [fbd] [fb] dac
+apre clkd pred pre
+aout [fbd pred] [fb clk_pre] dac
 .model adc adc_bridge(in_low=0.5 in_high=0.7)
 .model dac dac_bridge(out_low=0 out_high=1.2 t_rise=30p t_fall=30p)
 .model div d_fdiv(div_factor=12 high_cycles=6 i_count=0 rise_delay=50p fall_delay=50p)
+.model pre d_fdiv(div_factor=4 high_cycles=2 i_count=0 rise_delay=50p fall_delay=50p)
 .ends clorail_div
