@@ -1,4 +1,4 @@
-clorail_div highest clock frequency that counts correctly, by bisection for each N
+clorail_div highest clock frequency that counts correctly, by bisection for each N and for the prescaler
 
 .param freq=1e9 period={1/freq} code0=0 code1=1 code2=1 code3=0
 
@@ -78,6 +78,44 @@ foreach n 6 7 11 12
   end
   echo "fmax_mhz_n$n = $&pass"
 end
+
+* prescaler: three whole clk_pre periods of exactly 4 clocks, after two to settle
+let pass = 500
+let fail = 3500
+let trial = 0
+while trial < 8
+  let mhz = (pass + fail)/2
+  let hertz = mhz*1e6
+  alterparam freq = $&hertz
+  reset
+  let per = 1/hertz
+  let step = per/50
+  let stop = 28*per
+  tran $&step $&stop
+  let half = v(vdd)[0]/2
+  let above = v(clk_pre) gt half
+  let last = length(above) - 1
+  let rises = above[1,last] gt above[0,last-1]
+  let count = mean(rises)*length(rises)
+  let edge3 = 0
+  let edge4 = 0
+  let edge5 = 0
+  let edge6 = 0
+  if count ge 6
+    meas tran edge3 when v(clk_pre)=$&half rise=3
+    meas tran edge4 when v(clk_pre)=$&half rise=4
+    meas tran edge5 when v(clk_pre)=$&half rise=5
+    meas tran edge6 when v(clk_pre)=$&half rise=6
+  end
+  let miss = abs((edge4 - edge3)/per - 4) + abs((edge5 - edge4)/per - 4) + abs((edge6 - edge5)/per - 4)
+  if miss < 0.1
+    let pass = mhz
+  else
+    let fail = mhz
+  end
+  let trial = trial + 1
+end
+echo "fmax_mhz_pre = $&pass"
 .endc
 
 .end

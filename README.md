@@ -67,13 +67,13 @@ The tuning curves and the lock transient are made by `tools/plots.py` (`make plo
 | Cell | What it is |
 |---|---|
 | clorail_bias | constant-gm reference in rppd with a start-up injector, three 10 uA outputs |
-| clorail_pfd | tristate phase detector of kit flip-flops with a two-inverter reset delay (reset pulse 0.45 ns at typ with its real loads) |
+| clorail_pfd | tristate phase detector of kit flip-flops with a two-stage reset delay (reset pulse 0.46 ns at typ with its real loads); rst from the logic holds both flip-flops reset through a NOR in the last stage |
 | clorail_cp | current-steering pump, 12.7 uA at trim code 8 and 0.46 to 1.46 of it over 16 codes; its reference is vdd/4 across rppd units matched to the filter resistor, so Icp times R tracks vdd alone |
 | clorail_lf | R 6.5 kOhm (rppd), C1 80 pF and C2 1.5 pF (cap_cmim), and a preset ladder at 0.432 to 0.670 of vdd that drives C1 and vc through about 1.2 kOhm while a preset is on |
 | clorail_regamp | folded-cascode error amplifier with NMOS inputs, vreg = vc/0.75 from an rppd divider, a triode PMOS lag resistor biased from ib and a 1.5 pF lead capacitor, and the feedforward path: a 0.75 pF cap_cmim from a node that ff_en drives to vdd into the divider's lower tap |
 | clorail_osc | drawn: 320 um PMOS pass device, 203 pF of vreg decoupling in 32 MIM units of 65 um, three-stage ring at 0.26 um length with a binary 3-bit band bank of 12.2 by 13.8 um cap_cmim units and a 12.6 by 28 um fixed capacitor on every ring node, complementary osc and oscb taps |
 | clorail_lvlbuf | AC-coupled self-biased inverters on osc and oscb, cross-coupled alignment stages, full-rail clk_pll |
-| clorail_div | 4-bit LFSR counter of kit cells with parallel load, N = 6 to 12, fb from its own flip-flop |
+| clorail_div | 4-bit LFSR counter of kit cells with parallel load, N = 6 to 12, fb from its own flip-flop; rstb asserts at once and is released through a two-flop synchroniser on clk; a free-running two-flop Johnson counter gives clk_pre (clk/4) for the logic |
 | clorail_ctrl | SystemVerilog controller: start-up, band search, gain calibration, acquire from a preset dithered to the predicted lock voltage, lock detection on a running count difference, a loss-of-reference detector on fb that holds the pump, and a register block |
 
 The ring gains about 3.6 times its frequency per volt of vc (2.2 GHz/V at 600 MHz at typ), so Kvco/N is set by that relative gain alone and not by N. Gain calibration counts the prescaled ring at the lowest and highest preset and picks the trim whose current puts Icp R Kvco/N on the plan's product. The pump is centred so that every band and N at every corner needs codes 1 to 12 (`tools/trim_range.py` on the vco and pump runs), with room for the drawn ring's gain. Calibration clamps at the end codes and fails only when the clamped product is more than 15% off.
