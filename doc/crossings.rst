@@ -91,6 +91,10 @@ row that the block serves.
    * - clorail_div
      - ``div_count``
      - N = 6, 7, 11 and 12 count exactly at 600 to 1200 MHz
+   * - clorail_div
+     - ``div_fmax``
+     - N = 6, 7, 11 and 12 and the prescaler count exactly up to 1.2 times the ring's highest
+       frequency at the same corner, which band search can reach
 
 The regulator's and the level buffer's decks take their bias from an ideal 10 uA source, and the
 regulator's deck stands the ring's average load at typ in for the ring. Their lines therefore
@@ -369,6 +373,62 @@ seconds are wall time with two decks at once on a shared machine.
      - 610
      - ``build/crossings/fast_wcs/vco`` at b573c80
 
+Divider at band search's highest frequency
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``div_fmax`` finds by bisection the highest clock that each N and the prescaler count exactly,
+between 500 and 3500 MHz in steps of 12 MHz. Each trial takes three whole periods of fb after the
+divider's synchronised release, and three of clk_pre after two to settle. The ring's highest
+frequency is that of the extracted ring at typ, slow and fast (the vco bench of the sign-off), and
+1358 MHz at the two fast crossings. The cells are those of commit 0038efd, with rstb released
+through two flip-flops on clk and the prescaler by 4, and the deck is that of 413f8b8. The
+divider's figure is the lowest over N, which was N = 12 everywhere.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner or crossing
+     - Divider, MHz
+     - Prescaler, MHz
+     - Needed, MHz
+     - Target
+     - Run
+   * - typ
+     - 1953
+     - 3125
+     - 1288 (1.2 × 1073)
+     - pass
+     - ``build/runs/div_fmax-typ``
+   * - slow
+     - 1379
+     - 2199
+     - 933 (1.2 × 778)
+     - pass
+     - ``build/runs/div_fmax-slow``
+   * - fast
+     - 2773
+     - 3488 or more
+     - 1772 (1.2 × 1477)
+     - pass
+     - ``build/runs/div_fmax-fast``
+   * - fast_hot
+     - 2199
+     - 3453
+     - 1630 (1.2 × 1358)
+     - pass
+     - ``build/runs/div_fmax-fast-v1.14-t125-bcs``
+   * - fast_wcs
+     - 2750
+     - 3488 or more
+     - 1630 (1.2 × 1358)
+     - pass
+     - ``build/runs/div_fmax-fast-wcs``
+
+A prescaler figure of 3488 MHz is the last step below the deck's upper bound. The slow corner has
+the least margin, 1.48 times what band search needs. The ``div_count`` lines above are from the
+cell before its synchroniser and prescaler were added, and ``div_count`` has not been run again at
+the crossings.
+
 Findings
 --------
 
@@ -405,6 +465,5 @@ its worst up and down mismatch on nominal devices is 4.2% (fast_wcs, code 0, vc 
 sign-off corners, ten fixed-seed mismatch samples of ``cp_mismatch.sp`` give at most 3.4% at typ,
 2.5% at slow and 4.9% at fast, against the 10% of the pump_match row.
 
-The divider's deck stops at 1200 MHz, below 1.2 times the band
-set's top at fast (1358 MHz), so counting at band search's highest frequency is not shown at
-fast_hot or fast_wcs.
+The divider and its prescaler count exactly at 2199 MHz or more at fast_hot and fast_wcs, against
+the 1630 MHz (1.2 times 1358 MHz) that band search can ask of them there.

@@ -274,3 +274,20 @@ Extracted ring simulated finger by finger
    fingers of each transistor into one device with the drawn widths, diffusion areas and
    perimeters, and the configurations simulate that netlist with all of Magic's capacitance. The
    merged ring runs about 6% faster than the finger-by-finger one.
+
+
+PFD reset input, divider release and prescaler
+----------------------------------------------
+
+Reset pulse lengthened by the PFD's new reset input
+   A gate that takes rst in the reset chain puts a second series device on one edge of the chain.
+   At typ with the pump as load, the 456.6 ps pulse grew to 472 ps with an a21oi in place of the
+   NAND and to 468 ps with a NAND in place of the first inverter. A NOR in place of the second
+   inverter gave 465 ps with rst on the PMOS next to the output, and 460 ps with rst on the PMOS
+   at the supply end, where the idle device's node is already charged. The cell takes the last of
+   these.
+
+Flip-flop load left without its reset pin
+   The clk_pre load in the divider's decks was written with six nodes, and ngspice stopped on too
+   few parameters for ``sg13g2_dfrbp_1``. The kit's flip-flop has seven (Q, Q_N, CLK, D, RESET_B,
+   VDD, VSS).

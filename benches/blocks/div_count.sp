@@ -1,6 +1,6 @@
-clorail_div count at each corner limit, power and clk-to-fb delay
+clorail_div count at each corner limit, power, clk-to-fb delay, and clk_pre while the divider is held
 
-.param freq=1e9 period={1/freq} code0=0 code1=1 code2=1 code3=0
+.param freq=1e9 period={1/freq} code0=0 code1=1 code2=1 code3=0 release={2*period}
 
 Vsupply vdd 0 {vdd}
 Vclock vdd_clock 0 {vdd}
@@ -13,7 +13,7 @@ Vn0 n0 0 {code0*vdd}
 Vn1 n1 0 {code1*vdd}
 Vn2 n2 0 {code2*vdd}
 Vn3 n3 0 {code3*vdd}
-Vreset rstb 0 PWL(0 0 {2*period} 0 {2*period+100p} {vdd})
+Vreset rstb 0 PWL(0 0 {release} 0 {release+100p} {vdd})
 
 Xdivider vdd 0 clk n0 n1 n2 n3 rstb fb clk_pre clorail_div
 
@@ -87,6 +87,31 @@ foreach n 6 7 11 12
     end
   end
 end
+
+* rstb held low for the whole run at N = 12 and 1200 MHz: fb must stay low and clk_pre must count by 4
+alterparam release = 1
+alterparam freq = 1.2e9
+reset
+let per = 1/1.2e9
+let step = per/50
+let stop = 40*per
+tran $&step $&stop
+let half = v(vdd)[0]/2
+let above = v(fb) gt half
+let fb_high = mean(above)
+let above = v(clk_pre) gt half
+let last = length(above) - 1
+let rises = above[1,last] gt above[0,last-1]
+let count = mean(rises)*length(rises)
+let pre_first = 0
+let pre_last = 0
+if count ge 6
+  meas tran pre_first when v(clk_pre)=$&half rise=2
+  meas tran pre_last when v(clk_pre)=$&half rise=6
+end
+let pre_period = (pre_last - pre_first)/(4*per)
+echo "held_fb_high_share = $&fb_high"
+echo "held_pre_period_clocks = $&pre_period"
 .endc
 
 .end
