@@ -31,7 +31,7 @@ B_PERIODS = 3
 WINDOW = 1.8e-9
 
 TOP_PORTS = ("vdd 0 ref_in en ff_en band0 band1 band2 trim0 trim1 trim2 trim3 hold "
-             "n0 n1 n2 n3 rstb preset psel0 psel1 sel mux_rstb clk_tile clk_pll fb vc vreg")
+             "n0 n1 n2 n3 rstb preset psel0 psel1 pfd_rst sel mux_rstb clk_tile clk_pll clk_pre fb vc vreg")
 
 # sel's rise is first sampled by the reference side and its fall by the clk_pll side, so AB
 # switches (to clk_pll) aim at an edge of the reference (kind and index k of r_k or of the fall

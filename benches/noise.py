@@ -247,7 +247,8 @@ def reset_pulse(setting, trim, vc):
     deck = f"""noise_pfd: reset pulse at lock
 {pump_bench(setting, trim, vc)}
 {chr(10).join(clocks)}
-xpfd vdd 0 ref fb up upb dn dnb clorail_pfd
+xtielo rst_lo vdd 0 sg13g2_tielo
+xpfd vdd 0 ref fb rst_lo up upb dn dnb clorail_pfd
 xwup up 0 cparasitic c=3f
 xwupb upb 0 cparasitic c=3f
 xwdn dn 0 cparasitic c=3f
@@ -401,7 +402,8 @@ xrefbuf ref ref_in vdd 0 sg13g2_buf_2
 vfb fb_src 0 pulse(0 {vdd} {RESET_START:.6g} 100p 100p {RESET_PERIOD / 2:.6g} {RESET_PERIOD:.6g})
 rfb fb_src fb_in 50
 xfbbuf fb fb_in vdd 0 sg13g2_buf_2
-xpfd vdd 0 ref fb up upb dn dnb clorail_pfd
+xtielo rst_lo vdd 0 sg13g2_tielo
+xpfd vdd 0 ref fb rst_lo up upb dn dnb clorail_pfd
 xwref ref 0 cparasitic c=5f
 xwfb fb 0 cparasitic c=10f
 xwup up 0 cparasitic c=3f
@@ -410,7 +412,7 @@ xwdn dn 0 cparasitic c=3f
 xwdnb dnb 0 cparasitic c=3f
 """
     devices = block_devices(setting, [("sg13g2_buf_2", "xrefbuf", "ref ref_in vdd 0"),
-                                      ("clorail_pfd", "xpfd", "vdd 0 ref fb up upb dn dnb")])
+                                      ("clorail_pfd", "xpfd", "vdd 0 ref fb rst_lo up upb dn dnb")])
     flop = ["clkneg", "clkpos", "net5", "net1"]
     paths = {}
     for side in ("up", "dn"):
@@ -441,12 +443,13 @@ xwclk clk 0 cparasitic c=15f
 vrst rst_src 0 pwl(0 0 {RELEASE} 0 {RELEASE + 100e-12} {vdd})
 rrst rst_src rst_in 50
 xrstbuf rstb rst_in vdd 0 sg13g2_buf_1
-xdiv vdd 0 clk n0 n1 n2 n3 rstb fb clorail_div
+xdiv vdd 0 clk n0 n1 n2 n3 rstb fb clk_pre clorail_div
 xwfb fb 0 cparasitic c=10f
 vref ref 0 0
-xpfd vdd 0 ref fb up upb dn dnb clorail_pfd
+xtielo rst_lo vdd 0 sg13g2_tielo
+xpfd vdd 0 ref fb rst_lo up upb dn dnb clorail_pfd
 """
-    devices = block_devices(setting, [("clorail_div", "xdiv", "vdd 0 clk n0 n1 n2 n3 rstb fb")])
+    devices = block_devices(setting, [("clorail_div", "xdiv", "vdd 0 clk n0 n1 n2 n3 rstb fb clk_pre")])
     path = ["clk"] + [f"xdiv.xout.{net}" for net in ("clkneg", "clkpos", "net5", "net1")] + ["fb"]
     stop = RELEASE + (DIVIDER_RATIO + 2) * period
 

@@ -383,3 +383,20 @@ Placement of sel from a nominal 600 MHz grid
    places sel from the edge times that the first measured. The two rounds differ only in sel, and
    their clk_pll edges agree within about 8 ps, so sel lands within 6 ps of its aim and always on
    the aimed side of the edge.
+
+
+PFD reset input, divider release and prescaler
+----------------------------------------------
+
+Reset pulse lengthened by the PFD's new reset input
+   A gate that takes rst in the reset chain puts a second series device on one edge of the chain.
+   At typ with the pump as load, the 456.6 ps pulse grew to 472 ps with an a21oi in place of the
+   NAND and to 468 ps with a NAND in place of the first inverter. A NOR in place of the second
+   inverter gave 465 ps with rst on the PMOS next to the output, and 460 ps with rst on the PMOS
+   at the supply end, where the idle device's node is already charged. The cell takes the last of
+   these.
+
+Flip-flop load left without its reset pin
+   The clk_pre load in the divider's decks was written with six nodes, and ngspice stopped on too
+   few parameters for ``sg13g2_dfrbp_1``. The kit's flip-flop has seven (Q, Q_N, CLK, D, RESET_B,
+   VDD, VSS).
