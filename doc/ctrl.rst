@@ -91,8 +91,13 @@ count, over the span, gives the lower tap and a remainder. For 20 cycles ``psel`
 between that tap and the next one by a first-order sigma-delta whose duty is the remainder over
 the span, so C1 settles to the predicted voltage through the ladder's resistance. The
 accumulator starts at half the span and is mirrored after 10 cycles, which makes it end at half
-the span, where the dither ripple on C1 passes through its mean. On the plant cases C1 is within
-4 mV of the lock voltage at the release. The straight line holds on the ring's schematic as well.
+the span. On the logic bench's plant cases, whose ladder drives C1 through 1.2 kOhm, C1 is within
+4 mV of the lock voltage at the release. The transistor filter's ladder drives C1 through about
+363 Ohm at typ, so C1 follows each tap within a reference cycle. On the ``lf_dither`` deck at typ,
+slow and fast, C1 averages within 2 mV of the taps' mean over the move, with 36 to 55 mV of ripple
+on vc, and the release finds it 8 to 20 mV low, since the pattern ends on a cycle at the lower tap
+(``doc/crossings.rst``). The model bench's plant takes the ladder's resistance from the same
+filter, so the relock row includes that offset. The straight line holds on the ring's schematic as well.
 A quadratic through each band's tuning points from the vco bench (``signoff sim
 signoff/clorail.toml vco``) departs from the line between the end taps by at most 4.2, 6.2 and
 4.4 mV of vc at typ, slow and fast.

@@ -209,7 +209,7 @@ module clorail_ctrl
   // preset dither between the two taps around the predicted lock voltage
   // a first-order sigma-delta sets the duty to the exact fraction of counts, so C1 settles
   // between the taps. its accumulator is mirrored halfway through the move, so that it ends at
-  // the middle of its range and the last cycles leave no ripple on C1 at the release.
+  // the middle of its range.
 
   logic [COUNT_BITS-1:0] span;
   logic [COUNT_BITS+1:0] offset_three;
