@@ -6,7 +6,7 @@ PYTHON ?= python3
 SCHEMATICS := $(wildcard xschem/clorail_*.sch)
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/netlist/%.spice)
 
-.PHONY: all netlist layout layout-png pex test check loop vco psr model logic crossings signoff plots clean
+.PHONY: all netlist layout layout-png pex test check loop vco psr pump model logic crossings signoff plots clean
 
 all: netlist
 
@@ -34,6 +34,9 @@ vco: pex
 
 psr: pex
 	CLORAIL_TONES="$(TONES)" signoff sim signoff/clorail.toml psr_$(MODE) --corner $(CORNER)
+
+pump: pex
+	signoff sim signoff/clorail.toml pump --corner $(CORNER)
 
 model: pex
 	signoff sim signoff/clorail.toml model --corner $(CORNER)

@@ -1,0 +1,315 @@
+"""Charge pump at the lock voltage through the phase detector and filter: up and down currents, and the reference spur."""
+import argparse
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from time import monotonic
+
+import numpy as np
+
+from benches import model as blocks
+from benches import psr
+from clorail import edges, ring, spice
+
+F_REF = 50e6
+PERIOD = 1 / F_REF
+N = 12
+TARGET = N * F_REF
+EDGE = 100e-12
+FIRST_EDGE = 10e-9
+
+# trim that gain calibration picks at each corner's operating point (the loop bench's codes);
+# the nominal run measures Kvco and the pump's codes and fails if calibration would pick another
+LOCK_TRIM = {"typ": 5, "slow": 10, "fast": 4}
+
+# fb edge minus ref edge of each cycle of the current run; the currents come from the charge
+# differences of long and short pulses, so the reset overlap and the buffers' delays drop out
+SHORT = 1e-9
+LONG = 4e-9
+WARMUP = 2
+CURRENT_OFFSETS = (0.0,) * WARMUP + (SHORT, LONG, -SHORT, -LONG)
+
+LOCK_WARMUP = 3
+LOCK_CYCLES = 4
+LOCK_TOLERANCE = 10e-12
+LOCK_RUNS = 3
+HARMONICS = 40
+SAMPLES_PER_CYCLE = 1000
+
+KVCO_STEP = 0.005
+KVCO_SPAN = 100e-9
+
+# the phase detector's ports as they stand
+PFD = "xpfd vdd 0 ref fb up upb dn dnb clorail_pfd"
+
+BIAS_LOADS = """xreg_load ib_reg ib_reg 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1
+xbuf_load ib_buf ib_buf 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1"""
+
+
+def ref_edges(count):
+    return FIRST_EDGE + PERIOD * np.arange(count)
+
+
+def clock_pwl(rising, stop, vdd):
+    """PWL of a clock with 100 ps edges that rises at each of rising and stays high half a period."""
+    points = [(0.0, 0.0)]
+    for start in rising:
+        points += [(start, 0.0), (start + EDGE, vdd), (start + PERIOD / 2, vdd), (start + PERIOD / 2 + EDGE, 0.0)]
+    points.append((stop, 0.0))
+    return "pwl(" + " ".join(f"{t:.12g} {v:.6g}" for t, v in points) + ")"
+
+
+def ring_lines(band):
+    """The regulated ring in band, joined to vc as in the loop top."""
+    b0, b1, b2 = ("tie_hi" if bit else "tie_lo" for bit in ring.bits(band, 3))
+    return f"""* the regulated ring is the filter's load
+xreg vdd 0 vc vreg gate tie_hi tie_hi ib_reg clorail_regamp
+xosc vdd 0 gate vreg {b0} {b1} {b2} osc oscb clorail_osc
+xbuf vdd 0 vreg osc oscb ib_buf clk_pll clorail_lvlbuf
+xclk_load clk_pll nc_load vdd 0 sg13g2_buf_2
+cclk_load clk_pll 0 15f
+xwgate gate 0 cparasitic c=10f
+xwclk clk_pll 0 cparasitic c=15f"""
+
+
+def pump_deck(setting, vc, trim, offsets, name, band=None):
+    """Phase detector, pump and filter from vc, with fb offset from ref by each of offsets in turn.
+
+    With a band, the regulated ring loads vc and vreg is written too."""
+    vdd = setting.vdd
+    rising = ref_edges(len(offsets))
+    stop = rising[-1] + PERIOD / 2 + EDGE
+    trim_bits = ["tie_hi" if bit else "tie_lo" for bit in ring.bits(trim, 4)]
+    waves = "v(vc) i(vmeter)" + (" v(vreg)" if band is not None else "")
+    return f"""{name}: phase detector, pump and filter at the lock voltage
+{setting.includes()}
+vsup vdd_src 0 {vdd}
+rsup vdd_src vdd 0.5
+xtiehi tie_hi vdd 0 sg13g2_tiehi
+xtielo tie_lo vdd 0 sg13g2_tielo
+
+* ref and fb through kit buffers
+vref ref_src 0 {clock_pwl(rising, stop + PERIOD, vdd)}
+rref ref_src ref_in 50
+xrefbuf ref ref_in vdd 0 sg13g2_buf_2
+vfb fb_src 0 {clock_pwl(rising + np.asarray(offsets), stop + PERIOD, vdd)}
+rfb fb_src fb_in 50
+xfbbuf fb fb_in vdd 0 sg13g2_buf_1
+
+xbias vdd 0 tie_hi ib_cp ib_reg ib_buf clorail_bias
+{PFD}
+xcp vdd 0 up upb dn dnb tie_lo {" ".join(trim_bits)} ib_cp out clorail_cp
+vmeter out vc 0
+xlf vdd 0 vc tie_lo tie_lo tie_lo clorail_lf
+{ring_lines(band) if band is not None else BIAS_LOADS}
+
+* routing as in the loop top
+xwref ref 0 cparasitic c=5f
+xwfb fb 0 cparasitic c=10f
+xwup up 0 cparasitic c=3f
+xwupb upb 0 cparasitic c=3f
+xwdn dn 0 cparasitic c=3f
+xwdnb dnb 0 cparasitic c=3f
+xwvc vc 0 cparasitic c=10f
+
+.ic v(vc)={vc} v(xlf.mid)={vc}
+* reltol 1e-4 and 50 ps steps read the pulse charges within 0.1% and the ripple's 50 MHz term
+* within 6% of reltol 1e-5 and 20 ps, at a third of the time
+.option method=trap reltol=1e-4
+.save {waves}
+.control
+tran 5p {stop:.12g} 0 50p
+wrdata {name}.txt {waves}
+.endc
+.end
+"""
+
+
+def cycle_charges(time, current, centres, period=PERIOD):
+    """Charge of each reference cycle, from half a period before its edge to half a period after."""
+    time, current = edges._waveform(time, current, "pump current")
+    centres = np.asarray(centres, dtype=float)
+    bounds = np.append(centres - period / 2, centres[-1] + period / 2)
+    if bounds[0] < time[0] or bounds[-1] > time[-1]:
+        raise edges.MeasurementError(
+            f"current run covers {time[0]:.4g} to {time[-1]:.4g} s, cycles need {bounds[0]:.4g} to {bounds[-1]:.4g} s")
+    total = np.concatenate([[0.0], np.cumsum(0.5 * (current[1:] + current[:-1]) * np.diff(time))])
+    return np.diff(np.interp(bounds, time, total))
+
+
+def pump_currents(offsets, charges):
+    """Up and down currents from the charge against the fb offset, each from its own side's slope."""
+    offsets = edges._vector(offsets, "offsets")
+    charges = edges._vector(charges, "charges")
+    if offsets.size != charges.size:
+        raise edges.MeasurementError(f"{offsets.size} offsets against {charges.size} charges")
+    slopes = []
+    for side in (offsets > 0, offsets < 0):
+        if np.unique(offsets[side]).size < 2:
+            raise edges.MeasurementError("two offsets of each sign are needed")
+        slopes.append(float(np.polyfit(offsets[side], charges[side], 1)[0]))
+    if min(slopes) <= 0:
+        raise edges.MeasurementError(f"charge does not rise with the offset on both sides: slopes {slopes} A")
+    return slopes[0], slopes[1]
+
+
+def mismatch_pct(up, dn):
+    up = edges._number(up, "up current", positive=True)
+    dn = edges._number(dn, "down current", positive=True)
+    return 200 * abs(up - dn) / (up + dn)
+
+
+def lock_offset(offset, charge, slope):
+    """fb offset where the net charge of a cycle is zero, one Newton step from a measured cycle."""
+    return edges._number(offset, "offset") - edges._number(charge, "charge") / edges._number(slope, "slope", True)
+
+
+def fundamental(time, wave, frequency, start, cycles, harmonics=HARMONICS):
+    """Amplitude of the wave's term at frequency over whole cycles from start, and its peak-to-peak.
+
+    A straight line is fitted with the harmonics, so a drift of vc does not pass into them."""
+    time, wave = edges._waveform(time, wave, "ripple wave")
+    frequency = edges._number(frequency, "frequency", positive=True)
+    stop = start + cycles / frequency
+    if start < time[0] or stop > time[-1]:
+        raise edges.MeasurementError(f"wave covers {time[0]:.4g} to {time[-1]:.4g} s, {start:.4g} to {stop:.4g} s needed")
+    grid = start + np.arange(cycles * SAMPLES_PER_CYCLE) / (SAMPLES_PER_CYCLE * frequency)
+    values = np.interp(grid, time, wave)
+    phase = 2 * np.pi * frequency * (grid - start)
+    columns = [np.ones_like(grid), phase / (2 * np.pi * cycles)]
+    for harmonic in range(1, harmonics + 1):
+        columns += [np.cos(harmonic * phase), np.sin(harmonic * phase)]
+    coefficients = edges._fit(columns, values, "ripple")
+    drift = coefficients[0] + coefficients[1] * columns[1]
+    ripple = values - drift
+    return float(np.hypot(coefficients[2], coefficients[3])), float(ripple.max() - ripple.min())
+
+
+def spur_dbc(kvco, amplitude, f_ref=F_REF):
+    """Narrow-band FM sideband of a tone of amplitude on vc, relative to the carrier.
+
+    The tone gives a frequency deviation Kvco A1 and a modulation index Kvco A1 / fref, whose
+    sidebands are half of it."""
+    kvco = edges._number(kvco, "kvco", positive=True)
+    amplitude = edges._number(amplitude, "ripple amplitude", positive=True)
+    return 20 * np.log10(kvco * amplitude / (2 * edges._number(f_ref, "f_ref", positive=True)))
+
+
+def gain(rows):
+    """Kvco and the regulator's DC gain from two tuning runs a few mV apart."""
+    (low, high) = sorted(rows, key=lambda row: row["vc"])
+    step = high["vc"] - low["vc"]
+    if step <= 0:
+        raise edges.MeasurementError("gain runs at one vc")
+    kvco = (high["f_hz"] - low["f_hz"]) / step
+    if kvco <= 0:
+        raise edges.MeasurementError(f"ring slows as vc rises ({kvco / 1e6:.1f} MHz/V)")
+    return kvco, (high["vreg"] - low["vreg"]) / step
+
+
+def read_currents(path, offsets=CURRENT_OFFSETS, warmup=WARMUP):
+    """Up and down currents of a current run, and the charge of its last cycle at zero offset."""
+    time, (_, current) = edges.read_waves(path, 2)
+    charges = cycle_charges(time, current, ref_edges(len(offsets)))
+    up, dn = pump_currents(offsets[warmup:], charges[warmup:])
+    return up, dn, charges[warmup - 1]
+
+
+def measure_currents(setting, vc, trim):
+    spice.run(pump_deck(setting, vc, trim, CURRENT_OFFSETS, "currents"), setting.folder, "currents")
+    return read_currents(setting.folder / "currents.txt")
+
+
+def measure_lock(setting, vc, trim, band, offset, slope):
+    """Steady cycles at the offset of zero net charge, with a Newton step for each run that misses it."""
+    cycles = LOCK_WARMUP + LOCK_CYCLES
+    rising = ref_edges(cycles)
+    for run in range(LOCK_RUNS):
+        name = f"lock{run}"
+        spice.run(pump_deck(setting, vc, trim, [offset] * cycles, name, band), setting.folder, name)
+        time, (vc_wave, current, vreg) = edges.read_waves(setting.folder / f"{name}.txt", 3)
+        charge = float(np.mean(cycle_charges(time, current, rising[LOCK_WARMUP:])))
+        residual = charge / slope
+        if abs(residual) <= LOCK_TOLERANCE:
+            start = rising[LOCK_WARMUP] - PERIOD / 2
+            return {
+                "offset": offset,
+                "residual": residual,
+                "runs": run + 1,
+                "vc": fundamental(time, vc_wave, F_REF, start, LOCK_CYCLES),
+                "vreg": fundamental(time, vreg, F_REF, start, LOCK_CYCLES),
+                "vc_mean": ring.average(time[time >= start], vc_wave[time >= start]),
+            }
+        offset = lock_offset(offset, charge, slope)
+    raise edges.MeasurementError(f"no offset of zero net charge in {LOCK_RUNS} runs, {1e12 * residual:.1f} ps left")
+
+
+def main():
+    began = monotonic()
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", help="run outside signoff at this corner")
+    args = parser.parse_args()
+    setting = spice.Setting(args.corner, spice.ROOT / "build" / "runs" / f"pump-{args.corner}" if args.corner else None)
+    band, vc = ring.operating_point(setting.corner)
+    if setting.corner not in LOCK_TRIM:
+        raise edges.MeasurementError(f"no lock trim for corner {setting.corner!r}")
+    trim = LOCK_TRIM[setting.corner]
+    sample = bool(setting.seed)
+    print(f"pump bench at {setting.corner}{' sample ' + setting.seed if sample else ''}: {setting.source()}")
+    print(f"band = {band}")
+    print(f"vc_lock = {vc:.4f}")
+    print(f"trim = {trim}")
+
+    with ThreadPoolExecutor(2) as pool:
+        # the gain and calibration check run beside the pump; a mismatch sample needs neither
+        gain_run = None if sample else pool.submit(
+            ring.sweep, setting, [(band, vc - KVCO_STEP), (band, vc + KVCO_STEP)], "kvco", span=KVCO_SPAN)
+        up, dn, zero_charge = measure_currents(setting, vc, trim)
+        print(f"i_up_ua = {up * 1e6:.4f}")
+        print(f"i_dn_ua = {dn * 1e6:.4f}")
+        print(f"mismatch_pct = {mismatch_pct(up, dn):.3f}")
+        print(f"charge_at_zero_offset_fc = {zero_charge * 1e15:.4f}")
+        if sample:
+            print(f"bench_s = {monotonic() - began:.0f}")
+            return 0
+
+        icp = 0.5 * (up + dn)
+        guess = lock_offset(0.0, zero_charge, dn if zero_charge > 0 else up)
+        lock_run = pool.submit(measure_lock, setting, vc, trim, band, guess, icp)
+        rows = gain_run.result()
+        psr.check_frequency(0.5 * (rows[0]["f_hz"] + rows[1]["f_hz"]))
+        kvco, reg_gain = gain(rows)
+        filt = blocks.measure_filter(setting)
+        codes, _ = blocks.measure_pump(setting, vc)
+        lock = lock_run.result()
+
+    print(f"icp_ua = {icp * 1e6:.4f}")
+    print(f"filter_r_kohm = {filt['r'] / 1e3:.4f}")
+    print(f"icp_r_v = {icp * filt['r']:.5f}")
+    print(f"icp_r_per_vdd = {icp * filt['r'] / setting.vdd:.5f}")
+    print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
+    print(f"vreg_per_vc = {reg_gain:.4f}")
+    picked = blocks.trim_by_product(codes, kvco, N)
+    print(f"trim_calibrated = {picked}")
+    if picked != trim:
+        raise edges.MeasurementError(f"calibration picks code {picked} at {setting.corner}, the bench's table {trim}")
+
+    a1, ripple = lock["vc"]
+    vreg_a1, vreg_ripple = lock["vreg"]
+    print(f"lock_offset_ps = {lock['offset'] * 1e12:.2f}")
+    print(f"lock_residual_ps = {lock['residual'] * 1e12:.2f}")
+    print(f"lock_runs = {lock['runs']}")
+    print(f"vc_mean = {lock['vc_mean']:.4f}")
+    print(f"ripple_uv = {ripple * 1e6:.2f}")
+    print(f"a1_uv = {a1 * 1e6:.3f}")
+    print(f"vreg_ripple_uv = {vreg_ripple * 1e6:.2f}")
+    print(f"vreg_a1_uv = {vreg_a1 * 1e6:.3f}")
+    # vc's 50 MHz term times the ring's DC gain: the regulator's fall at 50 MHz is left out, so the
+    # figure is high; the same through vreg, which includes it, is printed beside it
+    print(f"spur_dbc = {spur_dbc(kvco, a1):.2f}")
+    print(f"spur_vreg_dbc = {spur_dbc(kvco / reg_gain, vreg_a1):.2f}")
+    print(f"bench_s = {monotonic() - began:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
