@@ -28,6 +28,8 @@ LONG = 4e-9
 WARMUP = 2
 CURRENT_OFFSETS = (0.0,) * WARMUP + (SHORT, LONG, -SHORT, -LONG)
 
+# the ring starts with the run and vreg settles over about 60 ns; with two warm-up cycles in place
+# of three, that settling moved vc's 50 MHz term by a third
 LOCK_WARMUP = 3
 LOCK_CYCLES = 4
 LOCK_TOLERANCE = 10e-12

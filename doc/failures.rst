@@ -274,3 +274,18 @@ Extracted ring simulated finger by finger
    fingers of each transistor into one device with the drawn widths, diffusion areas and
    perimeters, and the configurations simulate that netlist with all of Magic's capacitance. The
    merged ring runs about 6% faster than the finger-by-finger one.
+
+
+Pump bench
+----------
+
+Ripple's 50 MHz term read a third low from a short lock run
+   The lock run starts the regulated ring with the run, and vreg settles over about 60 ns. With two
+   warm-up cycles and three judged, vc's 50 MHz term read 19.4 uV where three and four gave 29.4 uV
+   (typ, schematic ring), and vreg's read ten times its settled value. The bench keeps three
+   warm-up cycles and judges four.
+
+Currents read from long pulses with vc far from lock
+   The pump's output is vc, which the filter's C2 lets move by about Icp times R during a pulse.
+   With pulses of 2 and 6 ns vc moved 30 mV, and the mismatch read 1.44% at typ where 1 and 4 ns
+   read 0.34% with vc within 22 mV. The bench uses 1 and 4 ns.
