@@ -89,13 +89,13 @@ rsup vdd_src vdd 0.5
 xtiehi tie_hi vdd 0 sg13g2_tiehi
 xtielo tie_lo vdd 0 sg13g2_tielo
 
-* ref and fb through kit buffers
+* ref and fb through one kind of kit buffer, so an offset of zero is zero at the detector
 vref ref_src 0 {clock_pwl(rising, stop + PERIOD, vdd)}
 rref ref_src ref_in 50
 xrefbuf ref ref_in vdd 0 sg13g2_buf_2
 vfb fb_src 0 {clock_pwl(rising + np.asarray(offsets), stop + PERIOD, vdd)}
 rfb fb_src fb_in 50
-xfbbuf fb fb_in vdd 0 sg13g2_buf_1
+xfbbuf fb fb_in vdd 0 sg13g2_buf_2
 
 xbias vdd 0 tie_hi ib_cp ib_reg ib_buf clorail_bias
 {PFD}
@@ -216,6 +216,14 @@ def read_currents(path, offsets=CURRENT_OFFSETS, warmup=WARMUP):
     return up, dn, charges[warmup - 1]
 
 
+def trim_margin(icp, kvco, code):
+    """Least change of Icp Kvco, in %, that moves calibration off code to a neighbour."""
+    product = np.asarray(icp, dtype=float) * kvco / N
+    target = blocks.ICP_PLAN * blocks.KVCO_PLAN / blocks.PLAN_RATIO
+    scales = [2 * target / (product[code] + product[other]) for other in (code - 1, code + 1) if 0 <= other < product.size]
+    return 100 * min(abs(scale - 1) for scale in scales)
+
+
 def measure_currents(setting, vc, trim):
     spice.run(pump_deck(setting, vc, trim, CURRENT_OFFSETS, "currents"), setting.folder, "currents")
     return read_currents(setting.folder / "currents.txt")
@@ -288,12 +296,17 @@ def main():
     print(f"filter_r_kohm = {filt['r'] / 1e3:.4f}")
     print(f"icp_r_v = {icp * filt['r']:.5f}")
     print(f"icp_r_per_vdd = {icp * filt['r'] / setting.vdd:.5f}")
+    # code 8 alone shows the tracking, since the lock code moves with Kvco
+    print(f"icp_r_code8_per_vdd = {codes[8] * filt['r'] / setting.vdd:.5f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
     print(f"vreg_per_vc = {reg_gain:.4f}")
     picked = blocks.trim_by_product(codes, kvco, N)
     print(f"trim_calibrated = {picked}")
     if picked != trim:
         raise edges.MeasurementError(f"calibration picks code {picked} at {setting.corner}, the bench's table {trim}")
+    # a mismatch sample takes the table's code; this is how far Icp Kvco of a sample may move before
+    # its own calibration would pick a neighbour
+    print(f"trim_margin_pct = {trim_margin(codes, kvco, trim):.2f}")
 
     a1, ripple = lock["vc"]
     vreg_a1, vreg_ripple = lock["vreg"]

@@ -160,3 +160,14 @@ def test_gain_refuses_a_ring_that_slows():
 def test_every_corner_has_a_lock_trim():
     assert set(pump.LOCK_TRIM) == set(spice.corners())
     assert all(0 <= code <= 15 for code in pump.LOCK_TRIM.values())
+
+
+def test_trim_margin_of_a_known_law():
+    # 0.5 uA a code from 8 uA; at 2.4 GHz/V the plan's product needs 9.9167 uA, between codes 3 and 4
+    icp = 8e-6 + 0.5e-6 * np.arange(16)
+    target = 17e-6 * 1.4e9 / 12 * 12 / 2.4e9
+    # code 3 is nearer than code 5, so 1.7% up moves it and 3.3% down does not
+    assert pump.trim_margin(icp, 2.4e9, 4) == pytest.approx(100 * (2 * target / (10e-6 + 9.5e-6) - 1), rel=1e-6)
+    assert pump.trim_margin(icp, 2.4e9, 4) == pytest.approx(1.71, abs=0.01)
+    # the end code has one neighbour
+    assert pump.trim_margin(icp, 2.4e9, 0) == pytest.approx(100 * (2 * target / 16.5e-6 - 1), rel=1e-6)
