@@ -73,15 +73,21 @@ xwgate gate 0 cparasitic c=10f
 xwclk clk_pll 0 cparasitic c=15f"""
 
 
-def pump_deck(setting, vc, trim, offsets, name, band=None):
+def pump_deck(setting, vc, codes, offsets, name, band=None):
     """Phase detector, pump and filter from vc, with fb offset from ref by each of offsets in turn.
 
-    With a band, the regulated ring loads vc and vreg is written too."""
+    One run for each trim code, on the same devices, written to NAME_CODE.txt. With a band, the
+    regulated ring loads vc and vreg is written too."""
     vdd = setting.vdd
     rising = ref_edges(len(offsets))
     stop = rising[-1] + PERIOD / 2 + EDGE
-    trim_bits = ["tie_hi" if bit else "tie_lo" for bit in ring.bits(trim, 4)]
     waves = "v(vc) i(vmeter)" + (" v(vreg)" if band is not None else "")
+    sources = "\n".join(f"vtrim{index} trim{index}_src 0 {bit * vdd}\nrtrim{index} trim{index}_src trim{index} 1k"
+                         for index, bit in enumerate(ring.bits(codes[0], 4)))
+    runs = []
+    for code in codes:
+        runs += [f"alter vtrim{index} dc={bit * vdd}" for index, bit in enumerate(ring.bits(code, 4))]
+        runs += [f"tran 5p {stop:.12g} 0 50p", f"wrdata {name}_{code}.txt {waves}"]
     return f"""{name}: phase detector, pump and filter at the lock voltage
 {setting.includes()}
 vsup vdd_src 0 {vdd}
@@ -99,7 +105,8 @@ xfbbuf fb fb_in vdd 0 sg13g2_buf_2
 
 xbias vdd 0 tie_hi ib_cp ib_reg ib_buf clorail_bias
 {PFD}
-xcp vdd 0 up upb dn dnb tie_lo {" ".join(trim_bits)} ib_cp out clorail_cp
+{sources}
+xcp vdd 0 up upb dn dnb tie_lo trim0 trim1 trim2 trim3 ib_cp out clorail_cp
 vmeter out vc 0
 xlf vdd 0 vc tie_lo tie_lo tie_lo clorail_lf
 {ring_lines(band) if band is not None else BIAS_LOADS}
@@ -119,8 +126,7 @@ xwvc vc 0 cparasitic c=10f
 .option method=trap reltol=1e-4
 .save {waves}
 .control
-tran 5p {stop:.12g} 0 50p
-wrdata {name}.txt {waves}
+{chr(10).join(runs)}
 .endc
 .end
 """
@@ -224,9 +230,10 @@ def trim_margin(icp, kvco, code):
     return 100 * min(abs(scale - 1) for scale in scales)
 
 
-def measure_currents(setting, vc, trim):
-    spice.run(pump_deck(setting, vc, trim, CURRENT_OFFSETS, "currents"), setting.folder, "currents")
-    return read_currents(setting.folder / "currents.txt")
+def measure_currents(setting, vc, codes):
+    """Up and down currents and the charge at zero offset of each code, on one draw of mismatch."""
+    spice.run(pump_deck(setting, vc, codes, CURRENT_OFFSETS, "currents"), setting.folder, "currents")
+    return {code: read_currents(setting.folder / f"currents_{code}.txt") for code in codes}
 
 
 def measure_lock(setting, vc, trim, band, offset, slope):
@@ -235,8 +242,8 @@ def measure_lock(setting, vc, trim, band, offset, slope):
     rising = ref_edges(cycles)
     for run in range(LOCK_RUNS):
         name = f"lock{run}"
-        spice.run(pump_deck(setting, vc, trim, [offset] * cycles, name, band), setting.folder, name)
-        time, (vc_wave, current, vreg) = edges.read_waves(setting.folder / f"{name}.txt", 3)
+        spice.run(pump_deck(setting, vc, [trim], [offset] * cycles, name, band), setting.folder, name)
+        time, (vc_wave, current, vreg) = edges.read_waves(setting.folder / f"{name}_{trim}.txt", 3)
         charge = float(np.mean(cycle_charges(time, current, rising[LOCK_WARMUP:])))
         residual = charge / slope
         if abs(residual) <= LOCK_TOLERANCE:
@@ -273,11 +280,17 @@ def main():
         # the gain and calibration check run beside the pump; a mismatch sample needs neither
         gain_run = None if sample else pool.submit(
             ring.sweep, setting, [(band, vc - KVCO_STEP), (band, vc + KVCO_STEP)], "kvco", span=KVCO_SPAN)
-        up, dn, zero_charge = measure_currents(setting, vc, trim)
+        # a sample's own calibration may pick a neighbour of the table's code (trim_margin_pct of
+        # the nominal run against about 1% sigma of Icp), so a sample takes the worst of the three
+        codes = [code for code in (trim - 1, trim, trim + 1) if 0 <= code <= 15] if sample else [trim]
+        found = measure_currents(setting, vc, codes)
+        up, dn, zero_charge = found[trim]
         print(f"i_up_ua = {up * 1e6:.4f}")
         print(f"i_dn_ua = {dn * 1e6:.4f}")
-        print(f"mismatch_pct = {mismatch_pct(up, dn):.3f}")
         print(f"charge_at_zero_offset_fc = {zero_charge * 1e15:.4f}")
+        for code in codes:
+            print(f"mismatch_code{code}_pct = {mismatch_pct(*found[code][:2]):.3f}")
+        print(f"mismatch_pct = {max(mismatch_pct(*found[code][:2]) for code in codes):.3f}")
         if sample:
             print(f"bench_s = {monotonic() - began:.0f}")
             return 0
