@@ -289,3 +289,15 @@ Currents read from long pulses with vc far from lock
    The pump's output is vc, which the filter's C2 lets move by about Icp times R during a pulse.
    With pulses of 2 and 6 ns vc moved 30 mV, and the mismatch read 1.44% at typ where 1 and 4 ns
    read 0.34% with vc within 22 mV. The bench uses 1 and 4 ns.
+
+Charge at zero offset set by the bench's buffers
+   ref went through sg13g2_buf_2 and fb through sg13g2_buf_1, and the charge at zero offset read
+   0.43 fC at typ (43 ps of offset). Through the same buffer it reads 0.16 fC (16 ps). Both now use
+   sg13g2_buf_2.
+
+Calibration 0.46% from the next code at slow
+   The mismatch samples take the lock code from the bench's table, since they do not measure the
+   ring's gain. At slow, Icp Kvco/N of the nominal run is 0.46% from the midpoint to a neighbouring
+   code, against about 1% sigma of Icp over the samples, so a sample's own calibration could pick
+   code 9 or 11. Each sample reads the lock code and both neighbours on one draw of mismatch and is
+   judged on the worst.
