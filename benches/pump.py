@@ -13,7 +13,6 @@ from clorail import edges, ring, spice
 F_REF = 50e6
 PERIOD = 1 / F_REF
 N = 12
-TARGET = N * F_REF
 EDGE = 100e-12
 FIRST_EDGE = 10e-9
 
