@@ -35,6 +35,9 @@ vco: pex
 psr: pex
 	CLORAIL_TONES="$(TONES)" signoff sim signoff/clorail.toml psr_$(MODE) --corner $(CORNER)
 
+pump: pex
+	signoff sim signoff/clorail.toml pump --corner $(CORNER)
+
 model: pex
 	signoff sim signoff/clorail.toml model --corner $(CORNER)
 

@@ -400,3 +400,30 @@ Flip-flop load left without its reset pin
    The clk_pre load in the divider's decks was written with six nodes, and ngspice stopped on too
    few parameters for ``sg13g2_dfrbp_1``. The kit's flip-flop has seven (Q, Q_N, CLK, D, RESET_B,
    VDD, VSS).
+
+
+Pump bench
+----------
+
+Ripple's 50 MHz term read a third low from a short lock run
+   The lock run starts the regulated ring with the run, and vreg settles over about 60 ns. With two
+   warm-up cycles and three judged, vc's 50 MHz term read 19.4 uV where three and four gave 29.4 uV
+   (typ, schematic ring), and vreg's read ten times its settled value. The bench keeps three
+   warm-up cycles and judges four.
+
+Currents read from long pulses with vc far from lock
+   The pump's output is vc, which the filter's C2 lets move by about Icp times R during a pulse.
+   With pulses of 2 and 6 ns vc moved 30 mV, and the mismatch read 1.44% at typ where 1 and 4 ns
+   read 0.34% with vc within 22 mV. The bench uses 1 and 4 ns.
+
+Charge at zero offset set by the bench's buffers
+   ref went through sg13g2_buf_2 and fb through sg13g2_buf_1, and the charge at zero offset read
+   0.43 fC at typ (43 ps of offset). Through the same buffer it reads 0.16 fC (16 ps). Both now use
+   sg13g2_buf_2.
+
+Calibration 0.46% from the next code at slow
+   The mismatch samples take the lock code from the bench's table, since they do not measure the
+   ring's gain. At slow, Icp Kvco/N of the nominal run is 0.46% from the midpoint to a neighbouring
+   code, against about 1% sigma of Icp over the samples, so a sample's own calibration could pick
+   code 9 or 11. Each sample reads the lock code and both neighbours on one draw of mismatch and is
+   judged on the worst.
