@@ -3,14 +3,15 @@
 clorail is a supply-regulated ring PLL that clocks one tile of a many-tile accelerator, on IHP SG13G2 at 1.2 V. It multiplies a 50 MHz reference by an integer N from 6 to 12 and gives 300 to 600 MHz. The ring oscillator runs from its own PMOS-pass regulator, whose reference is the loop-filter voltage, so the regulator sits inside the loop. A feedforward path in the regulator cancels the supply ripple that would reach the ring. With that path off (fallback mode) the IP is a plain regulated ring.
 
 ```
- ref_in ─▶ kit buffer ─▶ pfd ─▶ cp ─▶ lf ──vc──▶ regamp ──gate──▶ osc (pass device, ring, bands) ─▶ lvlbuf ─▶ clk_pll
-                          ▲      ▲ trim, hold     ▲ preset   ▲ ff_en        ▲ band                            │
-                          │                                                                                  │
-                          └──────── fb ◀──────── div (N = 6 to 12) ◀──────────────────────────────────────────┘
+ ref_in ─▶ kit buffer ─┬─▶ pfd ─▶ cp ─▶ lf ──vc──▶ regamp ──gate──▶ osc (pass device, ring, bands) ─▶ lvlbuf ─▶ clk_pll ─┐
+                       │    ▲      ▲ trim, hold     ▲ preset   ▲ ff_en        ▲ band                                      │
+                       │    └──── fb ◀──── div (N = 6 to 12, clk_pre = clk_pll/4) ◀─────────────────────────────────────────┤
+                       └──────────────────────────────────────────▶ mux (glitch-free) ◀───────────────────────────────────────┘
+                                                                      └─▶ clk_tile (200 fF clock root)
  bias (constant gm) feeds cp, regamp and lvlbuf
 ```
 
-The leaf cells are xschem schematics in `xschem/`, netlisted by the build. The loop top `spice/clorail_pll.spice` is hand-written SPICE. The control logic `clorail_ctrl` (`rtl/`, SystemVerilog on the reference clock) starts the loop, searches the band, calibrates the pump trim from two counts, acquires and detects lock and loss of reference; `doc/ctrl.rst` gives its sequence, ports and registers. The phase-domain model (`clorail/model.py` for the loop's transfer, `clorail/plant.py` for the loop in time, `clorail/noise.py` for the jitter) takes its parameters from block runs at each corner. The oscillator clorail_osc is drawn by `layout/clorail_osc.py` (`doc/layout.rst`), and every bench simulates its extracted netlist. The glitch-free clock mux and the tile top are not built yet, and the logic has not been through the OpenROAD flow; `signoff/pending` lists them with every other open item.
+The leaf cells are xschem schematics in `xschem/`, netlisted by the build. The loop top `spice/clorail_pll.spice` and the tile top `spice/clorail_top.spice` (the loop and the clock mux) are hand-written SPICE. The control logic `clorail_ctrl` (`rtl/`, SystemVerilog on the reference clock) starts the loop, searches the band, calibrates the pump trim from two counts, acquires, detects lock and loss of reference, and moves the tile's clock between the reference and clk_pll; `doc/ctrl.rst` gives its sequence, ports, registers and its implementation through the kit's OpenROAD flow (`flow/`). The phase-domain model (`clorail/model.py` for the loop's transfer, `clorail/plant.py` for the loop in time, `clorail/noise.py` for the jitter) takes its parameters from block runs at each corner. The oscillator clorail_osc is drawn by `layout/clorail_osc.py` (`doc/layout.rst`), and every bench simulates its extracted netlist.
 
 ## Results
 
@@ -110,13 +111,14 @@ Set up and run the closed loop at one corner, or one of the block benches:
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf cells, one a file |
-| `spice/clorail_pll.spice` | the loop top |
+| `spice/clorail_pll.spice`, `spice/clorail_top.spice` | the loop top and the tile top (loop and clock mux) |
 | `spice/behavioural/` | stand-ins with the leaf cells' ports, used to close the loop before the transistor cells (never part of the IP) |
 | `rtl/` | the control logic and its package |
-| `benches/` | sign-off benches (`vco`, `psr`, `psr_mismatch`, `regstep`, `lf`, `model`, `loop`, `logic`), the noise runs, the logic's cocotb bench in `benches/ctrl_tb/` and the blocks' own decks in `benches/blocks/` |
+| `flow/` | the control logic's configuration, constraints and run script for the kit's OpenROAD flow |
+| `benches/` | sign-off benches (`vco`, `psr`, `psr_mismatch`, `regstep`, `lf`, `pump`, `mux`, `model`, `loop`, `logic`, `flow`), the noise runs, the logic's cocotb bench in `benches/ctrl_tb/` and the blocks' own decks in `benches/blocks/` |
 | `clorail/` | edge-time measurement, ngspice runs, the model, the plant and the jitter estimate |
 | `tests/` | tests of the measurement and model code; `tests/cases/` holds their inputs and the logic bench's plants, `tests/faults/` the planted faults |
 | `layout/` | the drawing script of clorail_osc |
-| `tools/` | netlisting, plots, the layout plot, the finger merge of the extracted netlist, the trim range analysis, the crossings and the operating-point table |
+| `tools/` | netlisting, the datasheet, plots, the layout plot, the finger merge of the extracted netlist, the trim range analysis, the crossings and the operating-point table |
 | `signoff/` | the configuration, the specification's limits and the pending list |
-| `doc/` | design review, failure notes, control logic reference, crossings, plots |
+| `doc/` | datasheet, design review, failure notes, control logic reference, crossings, layout, plots |
