@@ -112,9 +112,10 @@ Every block met its own target at every crossing. The table is the one that ``to
 writes, and each line names its run folder, the commit of the cells it ran and its ring. The
 lines at 5c38097 have the same cells as the commits after it, apart from the filter, whose lines
 and the range sweep at slow_cold are from 1210323. The other three range sweeps ran from the DC
-point and the one at slow_cold with its ring1 held at vss to start (see below). The divider's
-lines were not rerun and are those of the schematic netlists at 1e67a1f. The seconds are wall time
-with one deck at a time on a shared machine.
+point and the one at slow_cold with its ring1 held at vss to start (see below). The phase
+detector's and divider's lines are from 2d3699f, with the detector's rst input, the divider's
+synchronised release and its prescaler. The seconds are wall time with one or two decks at a time
+on a shared machine.
 
 .. list-table::
    :header-rows: 1
@@ -157,31 +158,31 @@ with one deck at a time on a shared machine.
    * - clorail_pfd
      - ``pfd_timing``
      - slow_cold
-     - 1 ns lead gives 1006 ps up, 1 ns lag 1002 ps down, equal phase 635 and 634 ps
+     - 1 ns lead gives 1006 ps up, 1 ns lag 1002 ps down, equal phase 639 and 639 ps
      - pass
-     - 169
-     - ``build/crossings/slow_cold/pfd_timing`` at 5c38097, extracted ring
+     - 257
+     - ``build/crossings/slow_cold/pfd_timing`` at 2d3699f, extracted ring
    * - clorail_pfd
      - ``pfd_timing``
      - fast_hot
-     - 1 ns lead gives 1004 ps up, 1 ns lag 1001 ps down, equal phase 421 and 420 ps
+     - 1 ns lead gives 1004 ps up, 1 ns lag 1001 ps down, equal phase 424 and 423 ps
      - pass
-     - 145
-     - ``build/crossings/fast_hot/pfd_timing`` at 5c38097, extracted ring
+     - 325
+     - ``build/crossings/fast_hot/pfd_timing`` at 2d3699f, extracted ring
    * - clorail_pfd
      - ``pfd_timing``
      - slow_bcs
-     - 1 ns lead gives 1006 ps up, 1 ns lag 1002 ps down, equal phase 644 and 643 ps
+     - 1 ns lead gives 1006 ps up, 1 ns lag 1002 ps down, equal phase 649 and 648 ps
      - pass
-     - 170
-     - ``build/crossings/slow_bcs/pfd_timing`` at 5c38097, extracted ring
+     - 335
+     - ``build/crossings/slow_bcs/pfd_timing`` at 2d3699f, extracted ring
    * - clorail_pfd
      - ``pfd_timing``
      - fast_wcs
-     - 1 ns lead gives 1003 ps up, 1 ns lag 1001 ps down, equal phase 334 and 334 ps
+     - 1 ns lead gives 1003 ps up, 1 ns lag 1001 ps down, equal phase 336 and 336 ps
      - pass
-     - 154
-     - ``build/crossings/fast_wcs/pfd_timing`` at 5c38097, extracted ring
+     - 275
+     - ``build/crossings/fast_wcs/pfd_timing`` at 2d3699f, extracted ring
    * - clorail_cp
      - ``cp_current``
      - slow_cold
@@ -355,29 +356,29 @@ with one deck at a time on a shared machine.
      - slow_cold
      - every N counts at 600 to 1200 MHz
      - pass
-     - 367
-     - ``build/crossings/slow_cold/div_count`` at 1e67a1f, schematic ring
+     - 752
+     - ``build/crossings/slow_cold/div_count`` at 2d3699f, extracted ring
    * - clorail_div
      - ``div_count``
      - fast_hot
      - every N counts at 600 to 1200 MHz
      - pass
-     - 284
-     - ``build/crossings/fast_hot/div_count`` at 1e67a1f, schematic ring
+     - 498
+     - ``build/crossings/fast_hot/div_count`` at 2d3699f, extracted ring
    * - clorail_div
      - ``div_count``
      - slow_bcs
      - every N counts at 600 to 1200 MHz
      - pass
-     - 316
-     - ``build/crossings/slow_bcs/div_count`` at 1e67a1f, schematic ring
+     - 496
+     - ``build/crossings/slow_bcs/div_count`` at 2d3699f, extracted ring
    * - clorail_div
      - ``div_count``
      - fast_wcs
      - every N counts at 600 to 1200 MHz
      - pass
-     - 307
-     - ``build/crossings/fast_wcs/div_count`` at 1e67a1f, schematic ring
+     - 599
+     - ``build/crossings/fast_wcs/div_count`` at 2d3699f, extracted ring
 
 Divider at band search's highest frequency
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -431,9 +432,8 @@ divider's figure is the lowest over N, which was N = 12 everywhere.
      - ``build/runs/div_fmax-fast-wcs``
 
 A prescaler figure of 3488 MHz is the last step below the deck's upper bound. The slow corner has
-the least margin, 1.48 times what band search needs. The ``div_count`` lines above are from the
-cell before its synchroniser and prescaler were added, and ``div_count`` has not been run again at
-the crossings.
+the least margin, 1.48 times what band search needs. The ``div_count`` and ``pfd_timing`` lines above
+are from the cells with the synchroniser, the prescaler and the detector's rst (commit 2d3699f).
 
 Findings
 --------
