@@ -102,7 +102,9 @@ def test_stretch_and_pending_rows(run):
     text = build(run)
     assert line_of(text, "reference_spur (stretch)").startswith("| reference_spur (stretch) | at most -35 | -50 | -52 | -48.2 |")
     pump = line_of(text, "pump_match")
-    assert pump.count("not measured") == 4
+    # sampled at typ alone, and the status column
+    assert pump.startswith("| pump_match | at most 10 | not measured |  |  |")
+    assert pump.count("not measured") == 2
     assert "- pump_match: the pump bench with ten samples is not built yet." in text
 
 
@@ -274,3 +276,14 @@ def test_no_commit_from_untracked_inputs(run):
     data["inputs"] = {"build/netlist/clorail_lf.spice": "0" * 64}
     report.write_text(json.dumps(data))
     assert "commit not known" in build(run).splitlines()[2]
+
+
+def test_sampled_row_without_corners_is_read_at_typ(run):
+    # signoff samples a row that names no corners at the typical corner alone
+    spec = run / "signoff" / "clorail" / "spec"
+    edit(spec / "table.md", "| up and down current mismatch | at most 10 |  | % |  |  |  | not measured |",
+         "| up and down current mismatch | at most 10 | 1.22 | % | typ sample 2 | 0.73 | 1.22 | met on the schematic |")
+    with open(spec / "values.csv", "a") as handle:
+        handle.write("pump_match,typ sample 1,0.73,%,schematic\npump_match,typ sample 2,1.22,%,schematic\n")
+    edit(run / "pending", "clorail:spec:pump_match         the pump bench with ten samples is not built yet\n", "")
+    assert line_of(build(run), "pump_match").startswith("| pump_match | at most 10 | 1.22 |  |  | 0.73 | 1.22 |")

@@ -695,6 +695,11 @@ def read_run(folder, config_path, name, pending, partial):
     folder = Path(folder)
     config = load_config(config_path)
     corners = [corner["name"] for corner in config["corners"]]
+    # a sampled row with no corners of its own is sampled at the typical corner alone
+    typical = [corner["name"] for corner in config["corners"] if corner.get("process") == "tt"]
+    for row in config["rows"]:
+        if "samples" in row and "corners" not in row:
+            row["corners"] = typical
     table = read_table(folder / "spec" / "table.md")
     values = read_values(folder / "spec" / "values.csv", corners)
     report_path = folder / "report.json"
