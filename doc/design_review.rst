@@ -23,15 +23,14 @@ Findings of the first review
        ``clorail/loopgain.py`` (3.3 MHz, 65 degrees, 1.0 dB at the plan's 1.4 GHz/V). The ring's
        measured gain is higher (2.2 GHz/V at 600 MHz, typ), and the pump trim takes it up: the loop
        bench sets the trim from the gain it measures. Bandwidth and peaking are read from G/(1+G).
-     - Rows bandwidth_low, bandwidth_high and peaking (model bench, pending as
-       ``clorail:spec:bandwidth_low`` and its neighbours).
+     - Rows bandwidth_low, bandwidth_high and peaking (model bench).
    * - The trim corrected Kvco alone, while a constant-gm Icp times R moves by 1.7 to 2.9 times
        between slow and fast.
      - fatal
      - The pump's reference is a fixed fraction of vdd across an rppd matched to the filter
        resistor, so Icp times R follows the supply alone.
-     - ``benches/blocks/cp_current.sp`` prints Icp times R at each corner. The bandwidth rows at
-       slow and fast are pending with the model bench.
+     - The pump bench prints Icp times R at each corner (``icp_r_v``), and the bandwidth rows
+       hold at slow and fast (model bench).
    * - Gain calibration could not resolve Kvco: one count of fb in a 0.9 us window is 9.5%.
      - serious
      - Calibration counts clk_pll after a prescaler of 4 in 0.64 us windows, about 100 counts
@@ -45,18 +44,18 @@ Findings of the first review
      - The preset ladder drives C1 and vc through 1 kOhm or less, and is powered only while a
        preset is on.
      - ``benches/blocks/lf_preset.sp`` prints the preset levels and their settling at each
-       corner. The relock row is pending with the model bench.
+       corner, and the relock row (model bench).
    * - The jitter budget came to 14.5 to 15.3 ps.
      - serious
      - Ring at -97 dBc/Hz or better at 1 MHz and regulator at 15 nV/rtHz or less above 1 MHz.
-     - Row jitter (model bench, pending).
+     - Row jitter (model bench), an estimate over the ring, regulator, pump, filter resistor,
+       phase detector, divider and level buffer.
    * - Range judged on a schematic that runs faster than the drawn ring.
      - fatal
      - Every ring node carries a wire load sized so that the schematic runs at about 0.65 of its
        bare speed, the middle of what extraction gives. The loads are corrected after the first
        extraction.
-     - Rows range_low, range_high and band_overlap on the schematic now. The extracted ring is
-       pending (``layout``).
+     - Rows range_low, range_high and band_overlap on the extracted ring (vco bench).
    * - Loss of reference hung the loop, because its flag crossed into a domain with no clock.
      - fatal
      - The fb-domain detector drives the pump's hold directly, and the return is a relock.
@@ -66,12 +65,13 @@ Findings of the first review
      - serious
      - The return is a relock with the mux on the reference.
      - Logic bench case ``reference_loss`` checks that sel stays on the reference until the lock
-       count. The mux itself is pending (``clorail_mux``).
+       count, and row mux_pulse (mux bench) that the switch back leaves no short pulse.
    * - The loop bench repeated every block run.
      - minor
      - The loop bench measures only what it needs before the transistor deck: the band and the
        start voltage for 600 MHz (16 short ring runs) and the divider's first edge.
-     - ``.ci/run`` prints the time of the whole check.
+     - ``.ci/run`` prints the time of the whole check, which is open (``ci_time`` in
+       ``signoff/pending``).
 
 Cases of the second review
 --------------------------
@@ -109,7 +109,7 @@ Cases of the second review
        moved the block deck's figure by at most 2.5 MHz/V at typ and 0.2 MHz/V at slow
        (``benches/blocks/psr_push.sp``). At slow the worst figure is the DC term (-38.7 MHz/V),
        which is the same with the path on and off, so a mismatch run must cover the regulator's
-       own DC rejection too. No fixed-seed mismatch run has been made.
+       own DC rejection too. The ``psr_mismatch`` bench takes both, with ten fixed-seed samples.
      - Row pushing_cancel_mismatch (``psr_mismatch`` bench, ten fixed-seed samples at typ and
        slow).
    * - The mux row sees bench clocks with a 50% duty cycle, not the PLL's own clock.
@@ -118,9 +118,9 @@ Cases of the second review
        buffer restores full swing from both. The vco bench measures both pulses of clk_pll at the
        tuning point nearest 600 MHz at each corner. With oscb taken from the wrong ring node on
        purpose, one tuning point at typ still gave 49.9%, so the buffer does not depend on an exact
-       antiphase pair. The mux bench will take its PLL clock from the ring, regulator and level
-       buffer.
-     - Project row clk_duty (vco bench, duty_min_pct). The mux is pending (``clorail_mux``).
+       antiphase pair. The mux bench takes its PLL clock from the ring, regulator and level buffer
+       of the tile top at 600 MHz and measures both pulses at clk_tile.
+     - Project row clk_duty (vco bench, duty_min_pct) and row mux_pulse (mux bench).
 
 Findings of the review after the first loop
 -------------------------------------------
@@ -177,7 +177,8 @@ Findings of the review after the first loop
      - serious
      - Each ``psr_mismatch`` sample runs from a band and vc that the bench sets for 600 MHz at its
        corner, checks the frequency it gets, and takes one supply step and a short 4 MHz tone.
-     - The time of every bench, printed by ``.ci/run``; row pushing_cancel_mismatch.
+     - The time of every bench, printed by ``.ci/run`` (``ci_time`` in ``signoff/pending``); row
+       pushing_cancel_mismatch.
 
 Repairs after the first loop
 ----------------------------

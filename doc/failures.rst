@@ -427,3 +427,14 @@ Calibration 0.46% from the next code at slow
    code, against about 1% sigma of Icp over the samples, so a sample's own calibration could pick
    code 9 or 11. Each sample reads the lock code and both neighbours on one draw of mismatch and is
    judged on the worst.
+
+
+Datasheet
+---------
+
+Sampled row looked for at every corner
+   The first whole CI run with the pump bench (clean clone of 491208b) ended SIGNOFF PASS on both
+   configurations, and then ``make datasheet`` stopped on "row pump_match has no value at slow".
+   signoff samples a row that names no corners at the typical corner alone, so pump_match has
+   values at typ only. The generator now expects a sampled row with no corners of its own at the
+   typical corner, and a test covers it.
