@@ -17,7 +17,7 @@ The leaf cells are xschem schematics in `xschem/`, netlisted by the build. The l
 
 The [datasheet](doc/datasheet.md) gives the ports, registers, operating conditions and the figures of every row at each corner. `make datasheet` builds it from the tables of a sign-off run, and its first lines name that run.
 
-Every figure below comes from one `signoff run` of each configuration in CI on a clean clone (`bash .ci/run`, commit a3d9229, 8 cores). The drawn oscillator clorail_osc is simulated from its extracted netlist (capacitance only, its fingers merged by `tools/merge_fingers.py`) and every other block from its schematic; "extracted ring" in the table means that mix. The rows marked model come from the phase-domain model, whose parameters the model bench measured on the same netlists at the same corner; jitter is an estimate from simulated sensitivities and device noise. The bench that made each figure is named in the first column. `signoff/clorail_osc.toml` ended SIGNOFF PASS. `signoff/clorail.toml` ended SIGNOFF OPEN: every row that failed is one whose bench or part is not built yet, each listed in `signoff/pending`.
+Every figure below comes from one `signoff run` of each configuration in CI on a clean clone (`bash .ci/run`, commit ec8dfc3, 8 cores). The drawn oscillator clorail_osc is simulated from its extracted netlist (capacitance only, its fingers merged by `tools/merge_fingers.py`) and every other block from its schematic; "extracted ring" in the table means that mix. The rows marked model come from the phase-domain model, whose parameters the model bench measured on the same netlists at the same corner; jitter is an estimate from simulated sensitivities and device noise. The bench that made each figure is named in the first column. Both `signoff/clorail_osc.toml` and `signoff/clorail.toml` ended SIGNOFF PASS, every row met at every corner and every planted fault caught. The only open item is the time of the check (`ci_time` in `signoff/pending`).
 
 | Row (bench, source) | Limit | typ | slow | fast |
 |---|---|---|---|---|
@@ -28,17 +28,21 @@ Every figure below comes from one `signoff run` of each configuration in CI on a
 | pushing_cancel, MHz/V, DC to 4 MHz at 600 MHz (psr_cancel, extracted ring) | at most 40 | 5.14 | 15.12 | 3.71 |
 | pushing_fallback, MHz/V (psr_fallback, extracted ring) | at most 120 | 24.60 | 37.51 | 16.05 |
 | pushing_cancel_mismatch, MHz/V, worst of ten samples (psr_mismatch, extracted ring) | at most 40 | 6.75 | 17.24 | |
-| lock_typ and lock, largest phase error over the last 50 reference cycles, ps (loop, extracted ring) | at most 100 | 50.3 | 43.3 | 27.6 |
-| lock_start, phase error at the first reference edge, ps (loop, extracted ring) | at least 1000 | 3490 | 1784 | 2612 |
-| power at 600 MHz, mW (loop, extracted ring) | at most 14 | 4.07 | | |
-| model_match, largest difference of the phase-step responses, % of the step (loop, model against extracted ring) | at most 20 | 7.40 | 17.91 | 5.11 |
-| jitter, 10 kHz to 25 MHz at 600 MHz, ps rms (model, estimate) | at most 14 | | 8.60 | |
+| pump_match, up and down current mismatch at the lock voltage, %, worst of ten samples (pump, schematic pump) | at most 10 | 1.22 | | |
+| reference_spur, dBc, stretch (pump, schematic pump with the extracted ring's gain) | at most -35 | -63.6 | -65.0 | -65.4 |
+| mux_pulse, shortest pulse at clk_tile over the faster clock's period, % (mux, extracted ring) | at least 45 | 49.38 | 48.33 | 47.41 |
+| lock_typ and lock, largest phase error over the last 50 reference cycles, ps (loop, extracted ring) | at most 100 | 56.8 | 42.3 | 30.7 |
+| lock_start, phase error at the first reference edge, ps (loop, extracted ring) | at least 1000 | 3798 | 1941 | 2417 |
+| power at 600 MHz, mW (loop, extracted ring) | at most 14 | 4.16 | | |
+| model_match, largest difference of the phase-step responses, % of the step (loop, model against extracted ring) | at most 20 | 4.89 | 13.28 | 5.44 |
+| jitter, 10 kHz to 25 MHz at 600 MHz, ps rms (model, estimate) | at most 14 | | 8.67 | |
 | bandwidth_low, MHz (model) | at least 2.5 | 3.05 | 3.24 | 2.75 |
 | bandwidth_high, MHz (model) | at most 5 | 3.44 | 3.96 | 3.35 |
 | peaking, dB (model) | at most 2 | 1.08 | 0.89 | 1.33 |
 | relock 300 to 600 MHz to 0.1%, us (model with the RTL) | at most 10 | 6.40 | 5.60 | 6.40 |
 | supply_tone_jitter, ps peak-to-peak, stretch (model) | at most 100 | 1.69 | 2.23 | 1.17 |
 | logic_bench, failed checks; logic_cases; logic_reset, unknown outputs (logic, RTL in Icarus with the model as plant) | 0; at least 6; 0 | 0; 17; 0 | | |
+| logic_setup and logic_hold, worst slack at the slow and fast Liberty with a 5% derate, ns; logic_route, violations (flow, routed logic) | at least 0; at least 0; 0 | 0.294; 0.090; 0 | | |
 | clk_duty, shorter pulse of clk_pll near 600 MHz, % (vco, extracted ring, the project's own row) | at least 45 | 48.6 | 49.6 | 47.2 |
 | regulator_step, overshoot of vreg on a 20 mV vc step, % (regstep, extracted ring, the project's own row) | at most 10 | 5.53 | 1.23 | 7.33 |
 | filter_peaking, dB, the plan's loop through the filter as measured (lf, schematic, the project's own row) | at most 2 | 1.03 | 0.82 | 1.31 |
@@ -47,11 +51,17 @@ The drawn block is 170,101 um2 and carries 866 fF of extracted wiring capacitanc
 
 The vco bench judges range and overlap between the lowest and highest preset that the filter's ladder gives at each corner, clipped to the control window of 0.55 to 0.75 V. The presets bracket the window at every corner, so each band is run at its two ends. The pushing benches read frequency and phase from edge times of clk_pll under a 10 mV supply tone at 2 and 4 MHz behind 0.5 ohm and 1 nH, and from two supplies 40 mV apart at DC. They run at the band and vc of the corner's operating point in `clorail/ring.py`, which `tools/operating_points.py` read by band search on the extracted ring, and they fail if the ring is more than 2% from 600 MHz there. A 1 MHz tone was run until the sign-off before the drawn ring and gave the lowest pushing of the three at every corner. The DC term is 4.8, 8.0 and 3.4 MHz/V at typ, slow and fast in both modes, and the slow corner's cancel-mode figure is set by the 4 MHz tone. The mismatch bench takes ten fixed-seed samples at typ and slow, each from the corner's operating point, one supply step and a short 4 MHz tone.
 
+The pump bench drives the phase detector, pump and filter from ref and fb through kit buffers, with the pump's output at the corner's lock voltage and the trim code that calibration picks there. It reads the up and down currents from the charge of 1 and 4 ns pulses on each side, so the reset overlap and the buffers' delays cancel: 9.97 and 10.01 uA at typ, 11.99 and 12.17 uA at slow, 10.82 and 10.77 uA at fast. Icp times R at code 8 is 0.069 of vdd at every corner. Signoff samples the mismatch row at typ. For the spur the bench finds the phase offset of zero net charge, runs four locked reference cycles with the regulated ring on vc and takes the 50 MHz term of vc's ripple (781, 512 and 1133 uV peak to peak) with the gain that it measures on the extracted ring (2389, 1995 and 2171 MHz/V). The estimate leaves out the regulator's fall at 50 MHz, so it reads high.
+
+The mux bench runs the tile top `clorail_top` with the pump held and vc driven for 600 MHz from the corner's operating point, the divider running at N = 12, the reference at 50 MHz with 100 ps edges and 200 fF on clk_tile. It switches sel 14 times in both directions, the second round of runs placing each sel edge 15 ps before or after an edge of the clock that samples it, at times taken from the first round. The mux itself moves a pulse by at most 3 ps, so the shortest pulse at clk_tile is clk_pll's own.
+
 The loop runs at N = 12 with every block as transistors and the ring extracted, in the band of the corner's operating point, for 105 reference cycles. It starts from the vc for 600 MHz that two tuning runs in that band give, with a reference edge about 2.5 ns after the divider's first edge. It ran in band 1, 0 and 4 at typ, slow and fast, with trim codes 5, 10 and 4 chosen from the pump current it measures at each code. The model then runs the same start with the Kvco, Icp and regulator poles that the loop bench measured (2400, 1982 and 2153 MHz/V), and the two phase-error traces are compared.
 
-The model bench measures at its own corner Kvco and f0 in every band, Icp at every trim code, the filter, the PFD's reset pulse and the regulator's poles (96.8, 92.6 and 127.9 MHz), and writes the plant's parameters. The bandwidth and peaking rows are read from G/(1+G) for N = 6 to 12, each in the band and trim that the RTL's cold start picks on that plant. The relock row runs the RTL with the plant from 300 to 600 MHz. The noise runs are made at slow only, where the jitter row is judged. They find the regulator's pass device by its connections (a PMOS from vdd to vreg with its gate on the cell's gate port), so its noise is counted at vreg on the extracted ring as on the schematic. The phase detector's, divider's and level buffer's own jitter is estimated stage by stage along each edge that matters. Every input of a stage is held at the value that the transient gives where the stage's output sits at mid-supply, and the output noise there, integrated from 10 kHz to 100 GHz, is divided by the edge's slope. The estimate is pessimistic, because a stage passes through that point of highest gain in a few picoseconds. The phase detector counts the rising and falling edges of up and dn, the divider the rising edge of fb and the level buffer the rising edge of clk_pll through its osc side (its oscb side, which reaches clk_pll only through the cross-coupled stages, is not counted). The first two enter the model as white phase noise at the reference through N G/(1+G), and the level buffer as white phase noise at the output through 1/(1+G). `signoff sim signoff/clorail.toml model --corner slow` at commit 616cd4b, on the extracted ring, estimated 8.67 ps, shared by the filter resistor (6.45 ps, 55%), the regulator (4.97 ps, 33%), the ring (2.05 ps), the pump (1.88 ps), the phase detector (0.94 ps), the divider (0.36 ps) and the level buffer (0.36 ps). The edges' own jitter was 2.11 ps a reference cycle in the phase detector, 0.80 ps in the divider and 1.12 ps in the level buffer. The pass device gives 0.22 nV/rtHz at vreg at 1 MHz, so the regulator's share stays as it was. `doc/plots/phase_noise.png` is made from that run.
+The model bench measures at its own corner Kvco and f0 in every band, Icp at every trim code, the filter, the PFD's reset pulse and the regulator's poles (96.8, 92.6 and 127.9 MHz), and writes the plant's parameters. The bandwidth and peaking rows are read from G/(1+G) for N = 6 to 12, each in the band and trim that the RTL's cold start picks on that plant. The relock row runs the RTL with the plant from 300 to 600 MHz. The noise runs are made at slow only, where the jitter row is judged. They find the regulator's pass device by its connections (a PMOS from vdd to vreg with its gate on the cell's gate port), so its noise is counted at vreg on the extracted ring as on the schematic. The phase detector's, divider's and level buffer's own jitter is estimated stage by stage along each edge that matters. Every input of a stage is held at the value that the transient gives where the stage's output sits at mid-supply, and the output noise there, integrated from 10 kHz to 100 GHz, is divided by the edge's slope. The estimate is pessimistic, because a stage passes through that point of highest gain in a few picoseconds. The phase detector counts the rising and falling edges of up and dn, the divider the rising edge of fb and the level buffer the rising edge of clk_pll through its osc side (its oscb side, which reaches clk_pll only through the cross-coupled stages, is not counted). The first two enter the model as white phase noise at the reference through N G/(1+G), and the level buffer as white phase noise at the output through 1/(1+G). The CI run's estimate at slow, 8.67 ps, is shared by the filter resistor (6.45 ps, 55%), the regulator (4.97 ps, 33%), the ring (2.05 ps), the pump (1.88 ps), the phase detector (0.94 ps), the divider (0.36 ps) and the level buffer (0.36 ps), the same as `signoff sim signoff/clorail.toml model --corner slow` gave at commit 616cd4b. The edges' own jitter was 2.11 ps a reference cycle in the phase detector, 0.80 ps in the divider and 1.12 ps in the level buffer. The pass device gives 0.22 nV/rtHz at vreg at 1 MHz, so the regulator's share stays as it was.
 
-The whole check (`make check`) took 1920 s (32 minutes) on 8 cores, under the 45 minutes that bound it and close to the 30 that it aims at. signoff starts the benches in the order of the limits file's rows, so the loop bench, the longest, starts after about 15 minutes; it took 1026, 962 and 1078 s at typ, slow and fast. Both planted faults of `signoff/clorail.toml` were caught in 47 s (the filter fault by the lf bench, the logic fault by the logic bench), and the layout fault of `signoff/clorail_osc.toml` by LVS. `.ci/run` prints the time of every bench run. model_match at slow (17.9% against 20) has the least margin of the loop rows.
+The flow bench takes clorail_ctrl through the kit's OpenROAD flow (`flow/run`) to 4,626 cells on 57,090 um2 and times the routed layout at the slow and fast Liberty in one session, with clk_ref at 20 ns, clk_pre at 2.25 ns and fb at 3.38 ns, the periods of 1.2 times the ring's highest frequency at fast divided by 4 and by 6 (`doc/ctrl.rst`).
+
+The whole check (`make check`) took 3118 s (52 minutes) on 8 cores, over the 45 minutes that bound it and the 30 that it aims at, and is listed in `signoff/pending`. signoff starts the benches in the order of the limits file's rows, so the loop bench, the longest, started about 20 minutes into the run, behind 48 runs of the vco, pushing, mismatch, model, pump and mux benches, and took 1442, 1343 and 1370 s at typ, slow and fast. The three planted faults of `signoff/clorail.toml` were caught in 451 s (the filter fault by the lf bench, the logic fault by the logic bench, the mux fault, whose last clk_pll synchroniser stage takes the rising edge, by the mux bench), and the layout fault of `signoff/clorail_osc.toml` by LVS. `.ci/run` prints the time of every bench run and then builds the datasheet from the run.
 
 ![tuning curves](doc/plots/tuning.png)
 
@@ -63,7 +73,7 @@ The whole check (`make check`) took 1920 s (32 minutes) on 8 cores, under the 45
 
 ![layout of clorail_osc](doc/plots/layout.png)
 
-The tuning curves and the lock transient are made by `tools/plots.py` (`make plots`), and the model's phase step by `tools/model_plots.py`, from the bench folders of the CI run above. The phase noise by source at the slow corner is made by `tools/plot_noise.py` from the file that the model bench writes. That file is from `signoff sim signoff/clorail.toml model --corner slow` at commit 2b83346, on the schematic before the oscillator was drawn (8.03 ps), and the plot's caption names it; the CI run above estimates 8.60 ps on the extracted ring. The layout plot is made by `tools/layout_png.py` (`make layout-png`).
+The tuning curves and the lock transient are made by `tools/plots.py` (`make plots`), and the model's phase step by `tools/model_plots.py`, from the bench folders of the CI run above. The phase noise by source at the slow corner is made by `tools/plot_noise.py` from the file that the model bench writes, from `signoff sim signoff/clorail.toml model --corner slow` at commit 616cd4b on the extracted ring (8.67 ps), and the plot's caption names it. The layout plot is made by `tools/layout_png.py` (`make layout-png`).
 
 ## Blocks
 

@@ -1,6 +1,6 @@
 # clorail datasheet
 
-Made by `tools/datasheet.py` from the `signoff sim` folders `build/signoff/clorail_sim` and `build/signoff/clorail_osc_sim` of `signoff/clorail.toml` and `signoff/clorail_osc.toml`, tables of 2026-12-22 14:16 UTC. This is not a sign-off run: a sim folder has no verdict and records no inputs, so the commit is not known, and rows that the sims did not run are marked not in this run. Do not edit it by hand.
+Made by `tools/datasheet.py` from the last `signoff run` of `signoff/clorail.toml` (SIGNOFF PASS) and `signoff/clorail_osc.toml` (SIGNOFF PASS), commit ec8dfc3, reports of 2026-12-22 17:34 UTC. Do not edit it by hand.
 
 clorail is a supply-regulated ring PLL that clocks one tile of a many-tile accelerator, on IHP SG13G2 at 1.2 V. It multiplies a 50 MHz reference by an integer N from 6 to 12 and gives 300 to 600 MHz. The ring oscillator runs from its own PMOS-pass regulator, whose reference is the loop filter voltage, and a feedforward path in the regulator cancels the supply ripple that would reach the ring. The control logic `clorail_ctrl` starts the loop, searches the band, trims the pump current and detects lock and loss of reference. A glitch-free clock mux serves the reference to the tile while the loop relocks and clk_pll once it is locked.
 
@@ -59,7 +59,7 @@ Every figure is judged at the three sign-off corners below. Passives are the kit
 | `vc` | analog | control voltage on the loop filter, for observation only |
 | `vreg` | analog | regulated supply of the ring, for observation only |
 
-`spice/clorail_top.spice` is not built yet, so these are the planned ports. It is open on the pending list: the tile top (loop, logic and mux) is not built; the PFD cell has no input for the logic's pfd_rst, the prescaler that gives the logic clk_pre (clk_pll/4) has no circuit, and the divider's release from div_rstb is not synchronised to clk_pll.
+The ports are in the order of the `.subckt` line of `spice/clorail_top.spice`.
 
 ### clorail_ctrl
 
@@ -95,34 +95,34 @@ Each row holds at every corner it is judged at. A corner column is the worst fig
 
 | Row | Limit | typ | slow | fast | Least | Greatest | Unit | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| range_low | at most 300 | not in this run | not in this run | not in this run |  |  | MHz | vco | extracted ring | not in this run |
-| range_high | at least 600 | not in this run | not in this run | not in this run |  |  | MHz | vco | extracted ring | not in this run |
-| band_overlap | at least 3 | not in this run | not in this run | not in this run |  |  | % | vco | extracted ring | not in this run |
-| pushing_cancel | at most 40 | not in this run | not in this run | not in this run |  |  | MHz/V | psr_cancel | extracted ring | not in this run |
-| pushing_fallback | at most 120 | not in this run | not in this run | not in this run |  |  | MHz/V | psr_fallback | extracted ring | not in this run |
-| pushing_cancel_mismatch | at most 40 | not in this run | not in this run |  |  |  | MHz/V | psr_mismatch | extracted ring | not in this run |
-| jitter | at most 14 |  | not in this run |  |  |  | ps | model | model | not in this run |
-| bandwidth_low | at least 2.5 | not in this run | not in this run | not in this run |  |  | MHz | model | model | not in this run |
-| bandwidth_high | at most 5 | not in this run | not in this run | not in this run |  |  | MHz | model | model | not in this run |
-| peaking | at most 2 | not in this run | not in this run | not in this run |  |  | dB | model | model | not in this run |
-| relock | at most 10 | not in this run | not in this run | not in this run |  |  | us | model | model | not in this run |
-| supply_tone_jitter (stretch) | at most 100 | not in this run | not in this run | not in this run |  |  | ps | model | model | not in this run |
-| reference_spur (stretch) | at most -35 | not in this run | not in this run | not in this run |  |  | dBc | pump | extracted ring | not in this run |
-| pump_match | at most 10 | not in this run | not in this run | not in this run |  |  | % | pump | extracted ring | not in this run |
-| mux_pulse | at least 45 | not in this run | not in this run | not in this run |  |  | % | mux | extracted ring | not in this run |
-| lock_typ | at most 100 | not in this run |  |  |  |  | ps | loop | extracted ring | not in this run |
-| lock | at most 100 | not in this run | not in this run | not in this run |  |  | ps | loop | extracted ring | not in this run |
-| lock_start | at least 1000 | not in this run | not in this run | not in this run |  |  | ps | loop | extracted ring | not in this run |
-| power | at most 14 | not in this run |  |  |  |  | mW | loop | extracted ring | not in this run |
-| model_match | at most 20 | not in this run | not in this run | not in this run |  |  | % | loop | extracted ring | not in this run |
-| logic_bench | at most 0 | 0 | 0 | 0 | 0 | 0 |  | logic | RTL | met |
-| logic_cases | at least 6 | 17 | 17 | 17 | 17 | 17 |  | logic | RTL | met |
-| logic_reset | at most 0 | 0 | 0 | 0 | 0 | 0 |  | logic | RTL | met |
-| logic_setup | at least 0 | not in this run |  |  |  |  | ns | flow | routed logic | not in this run |
-| logic_hold | at least 0 | not in this run |  |  |  |  | ns | flow | routed logic | not in this run |
-| logic_route | at most 0 | not in this run |  |  |  |  |  | flow | routed logic | not in this run |
-| clk_duty | at least 45 | not in this run | not in this run | not in this run |  |  | % | vco | extracted ring | not in this run |
-| regulator_step | at most 10 | not in this run | not in this run | not in this run |  |  | % | regstep | extracted ring | not in this run |
+| range_low | at most 300 | 180.7 | 134.6 | 267.6 | 134.6 | 267.6 | MHz | vco | extracted ring | met on the schematic |
+| range_high | at least 600 | 1073 | 777.7 | 1477 | 777.7 | 1477 | MHz | vco | extracted ring | met on the schematic |
+| band_overlap | at least 3 | 75.53 | 64.43 | 73.66 | 64.43 | 75.53 | % | vco | extracted ring | met on the schematic |
+| pushing_cancel | at most 40 | 5.14 | 15.12 | 3.71 | 3.71 | 15.12 | MHz/V | psr_cancel | extracted ring | met on the schematic |
+| pushing_fallback | at most 120 | 24.6 | 37.51 | 16.05 | 16.05 | 37.51 | MHz/V | psr_fallback | extracted ring | met on the schematic |
+| pushing_cancel_mismatch | at most 40 | 6.75 | 17.24 |  | 5.01 | 17.24 | MHz/V | psr_mismatch | extracted ring | met on the schematic |
+| jitter | at most 14 |  | 8.67 |  | 8.67 | 8.67 | ps | model | model | met on the schematic |
+| bandwidth_low | at least 2.5 | 3.045 | 3.236 | 2.753 | 2.753 | 3.236 | MHz | model | model | met on the schematic |
+| bandwidth_high | at most 5 | 3.436 | 3.961 | 3.35 | 3.35 | 3.961 | MHz | model | model | met on the schematic |
+| peaking | at most 2 | 1.079 | 0.894 | 1.334 | 0.894 | 1.334 | dB | model | model | met on the schematic |
+| relock | at most 10 | 6.4 | 5.6 | 6.4 | 5.6 | 6.4 | us | model | model | met on the schematic |
+| supply_tone_jitter (stretch) | at most 100 | 1.691 | 2.234 | 1.172 | 1.172 | 2.234 | ps | model | model | met on the schematic |
+| reference_spur (stretch) | at most -35 | -63.61 | -65 | -65.44 | -65.44 | -63.61 | dBc | pump | extracted ring | met on the schematic |
+| pump_match | at most 10 | 1.22 |  |  | 0.205 | 1.22 | % | pump | extracted ring | met on the schematic |
+| mux_pulse | at least 45 | 49.38 | 48.33 | 47.41 | 47.41 | 49.38 | % | mux | extracted ring | met on the schematic |
+| lock_typ | at most 100 | 56.84 |  |  | 56.84 | 56.84 | ps | loop | extracted ring | met on the schematic |
+| lock | at most 100 | 56.84 | 42.29 | 30.73 | 30.73 | 56.84 | ps | loop | extracted ring | met on the schematic |
+| lock_start | at least 1000 | 3798 | 1941 | 2417 | 1941 | 3798 | ps | loop | extracted ring | met on the schematic |
+| power | at most 14 | 4.158 |  |  | 4.158 | 4.158 | mW | loop | extracted ring | met on the schematic |
+| model_match | at most 20 | 4.89 | 13.28 | 5.44 | 4.89 | 13.28 | % | loop | extracted ring | met on the schematic |
+| logic_bench | at most 0 | 0 |  |  | 0 | 0 |  | logic | RTL | met |
+| logic_cases | at least 6 | 17 |  |  | 17 | 17 |  | logic | RTL | met |
+| logic_reset | at most 0 | 0 |  |  | 0 | 0 |  | logic | RTL | met |
+| logic_setup | at least 0 | 0.294 |  |  | 0.294 | 0.294 | ns | flow | routed logic | met |
+| logic_hold | at least 0 | 0.0903 |  |  | 0.0903 | 0.0903 | ns | flow | routed logic | met |
+| logic_route | at most 0 | 0 |  |  | 0 | 0 |  | flow | routed logic | met |
+| clk_duty | at least 45 | 48.6 | 49.57 | 47.16 | 47.16 | 49.57 | % | vco | extracted ring | met on the schematic |
+| regulator_step | at most 10 | 5.53 | 1.23 | 7.33 | 1.23 | 7.33 | % | regstep | extracted ring | met on the schematic |
 | filter_peaking | at most 2 | 1.031 | 0.815 | 1.314 | 0.815 | 1.314 | dB | lf | schematic | met on the schematic |
 | osc_range_high | at least 600 | 1067 | 774.8 | 1465 | 774.8 | 1465 | MHz | osc | extracted layout | met |
 
@@ -156,9 +156,9 @@ With ff_en = 1 (MODE bit 0, the reset value) the feedforward path cancels the su
 
 | Mode | Limit, MHz/V | typ, MHz/V | slow, MHz/V | fast, MHz/V |
 |---|---|---|---|---|
-| cancellation on | at most 40 | not in this run | not in this run | not in this run |
-| cancellation on, mismatch samples | at most 40 | not in this run | not in this run |  |
-| fallback | at most 120 | not in this run | not in this run | not in this run |
+| cancellation on | at most 40 | 5.14 | 15.12 | 3.71 |
+| cancellation on, mismatch samples | at most 40 | 6.75 | 17.24 |  |
+| fallback | at most 120 | 24.6 | 37.51 | 16.05 |
 
 ## Register map
 
@@ -178,7 +178,13 @@ Registers of `clorail_ctrl` are 16 bits wide and bits not listed read as zero. A
 
 ## Drawn block
 
-The drawn block's checks are not in this run (no report.json).
+| Check | Status | Result |
+|---|---|---|
+| DRC | pass | no violation |
+| LVS | pass | 90 devices and 9 ports match |
+| extraction | pass | 866.4 fF and 0 resistors of wiring in build/signoff/clorail_osc/netlists/clorail_osc.spice |
+
+The block is 170,101 um2 and carries 866 fF of extracted wiring capacitance.
 
 ## Plots
 
