@@ -140,16 +140,16 @@ REGISTERS = [
 
 PLOTS = [
     ("tuning.png", "Tuning curves",
-     "`tools/plots.py` (`make plots`) from the vco bench folders of the CI run of commit a3d9229, "
+     "`tools/plots.py` (`make plots`) from the vco bench folders of the CI run of commit ec8dfc3, "
      "extracted ring"),
     ("lock.png", "Lock transient",
-     "`tools/plots.py` (`make plots`) from the loop bench folders of the CI run of commit a3d9229, "
+     "`tools/plots.py` (`make plots`) from the loop bench folders of the CI run of commit ec8dfc3, "
      "extracted ring"),
     ("model_step.png", "Phase-step response, model against transistors",
-     "`tools/model_plots.py` from the loop bench folders of the CI run of commit a3d9229"),
+     "`tools/model_plots.py` from the model and loop bench folders at typ of the CI run of commit ec8dfc3, extracted ring"),
     ("phase_noise.png", "Phase noise by source at the slow corner",
      "`tools/plot_noise.py` from `signoff sim signoff/clorail.toml model --corner slow` at commit "
-     "2b83346, on the schematic before the oscillator was drawn (8.03 ps, an estimate)"),
+     "616cd4b, extracted ring (8.67 ps, an estimate)"),
     ("layout.png", "Layout of clorail_osc", "`tools/layout_png.py` (`make layout-png`)"),
 ]
 

@@ -190,19 +190,19 @@ The block is 170,101 um2 and carries 866 fF of extracted wiring capacitance.
 
 ![Tuning curves](plots/tuning.png)
 
-Tuning curves, made by `tools/plots.py` (`make plots`) from the vco bench folders of the CI run of commit a3d9229, extracted ring.
+Tuning curves, made by `tools/plots.py` (`make plots`) from the vco bench folders of the CI run of commit ec8dfc3, extracted ring.
 
 ![Lock transient](plots/lock.png)
 
-Lock transient, made by `tools/plots.py` (`make plots`) from the loop bench folders of the CI run of commit a3d9229, extracted ring.
+Lock transient, made by `tools/plots.py` (`make plots`) from the loop bench folders of the CI run of commit ec8dfc3, extracted ring.
 
 ![Phase-step response, model against transistors](plots/model_step.png)
 
-Phase-step response, model against transistors, made by `tools/model_plots.py` from the loop bench folders of the CI run of commit a3d9229.
+Phase-step response, model against transistors, made by `tools/model_plots.py` from the model and loop bench folders at typ of the CI run of commit ec8dfc3, extracted ring.
 
 ![Phase noise by source at the slow corner](plots/phase_noise.png)
 
-Phase noise by source at the slow corner, made by `tools/plot_noise.py` from `signoff sim signoff/clorail.toml model --corner slow` at commit 2b83346, on the schematic before the oscillator was drawn (8.03 ps, an estimate).
+Phase noise by source at the slow corner, made by `tools/plot_noise.py` from `signoff sim signoff/clorail.toml model --corner slow` at commit 616cd4b, extracted ring (8.67 ps, an estimate).
 
 ![Layout of clorail_osc](plots/layout.png)
 
