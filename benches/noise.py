@@ -235,24 +235,29 @@ vdnb dnb 0 0
     return frequency, noise.select(devices, PUMP), up, down
 
 
-def reset_pulse(setting, trim, vc):
-    """Widths of up and dn when the reference and fb edges coincide, as at lock."""
-    vdd = setting.vdd
+def detector(vdd):
+    """The phase detector on ref and fb, both through kit buffers from coincident clocks, rst held low."""
     clocks = []
     for name in ("ref", "fb"):
         clocks.append(f"v{name} {name}_src 0 pulse(0 {vdd} {RESET_START:.6g} 100p 100p {RESET_PERIOD / 2:.6g} {RESET_PERIOD:.6g})\n"
                       f"r{name} {name}_src {name}_in 50\n"
                       f"x{name}buf {name} {name}_in vdd 0 sg13g2_buf_2")
-    stop = RESET_START + RESET_PERIOD + 0.3 * RESET_PERIOD
-    deck = f"""noise_pfd: reset pulse at lock
-{pump_bench(setting, trim, vc)}
-{chr(10).join(clocks)}
+    return f"""{chr(10).join(clocks)}
 xtielo rst_lo vdd 0 sg13g2_tielo
 xpfd vdd 0 ref fb rst_lo up upb dn dnb clorail_pfd
 xwup up 0 cparasitic c=3f
 xwupb upb 0 cparasitic c=3f
 xwdn dn 0 cparasitic c=3f
-xwdnb dnb 0 cparasitic c=3f
+xwdnb dnb 0 cparasitic c=3f"""
+
+
+def reset_pulse(setting, trim, vc):
+    """Widths of up and dn when the reference and fb edges coincide, as at lock."""
+    vdd = setting.vdd
+    stop = RESET_START + RESET_PERIOD + 0.3 * RESET_PERIOD
+    deck = f"""noise_pfd: reset pulse at lock
+{pump_bench(setting, trim, vc)}
+{detector(setting.vdd)}
 .option method=trap
 .control
 tran 5p {stop:.6g} 0 5p
@@ -394,22 +399,10 @@ def path_jitter(setting, name, body, devices, paths, stop, start, levels=None, s
 
 def pfd_jitter(setting, trim, vc):
     """Rising and falling edges of up and dn, from the reference input and fb and from the reset."""
-    vdd = setting.vdd
     body = f"""{pump_bench(setting, trim, vc)}
-vref ref_src 0 pulse(0 {vdd} {RESET_START:.6g} 100p 100p {RESET_PERIOD / 2:.6g} {RESET_PERIOD:.6g})
-rref ref_src ref_in 50
-xrefbuf ref ref_in vdd 0 sg13g2_buf_2
-vfb fb_src 0 pulse(0 {vdd} {RESET_START:.6g} 100p 100p {RESET_PERIOD / 2:.6g} {RESET_PERIOD:.6g})
-rfb fb_src fb_in 50
-xfbbuf fb fb_in vdd 0 sg13g2_buf_2
-xtielo rst_lo vdd 0 sg13g2_tielo
-xpfd vdd 0 ref fb rst_lo up upb dn dnb clorail_pfd
+{detector(setting.vdd)}
 xwref ref 0 cparasitic c=5f
 xwfb fb 0 cparasitic c=10f
-xwup up 0 cparasitic c=3f
-xwupb upb 0 cparasitic c=3f
-xwdn dn 0 cparasitic c=3f
-xwdnb dnb 0 cparasitic c=3f
 """
     devices = block_devices(setting, [("sg13g2_buf_2", "xrefbuf", "ref ref_in vdd 0"),
                                       ("clorail_pfd", "xpfd", "vdd 0 ref fb rst_lo up upb dn dnb")])
