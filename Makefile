@@ -10,6 +10,14 @@ NETLISTS := $(SCHEMATICS:xschem/%.sch=build/netlist/%.spice)
 
 all: netlist
 
+# the Python packages of requirements.txt, installed once for every target that runs Python
+PACKAGES := build/packages.stamp
+
+$(PACKAGES): requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
 netlist: $(NETLISTS)
 
 build/netlist/%.spice: xschem/%.sch xschem/xschemrc tools/netlist
@@ -19,11 +27,11 @@ layout:
 	mkdir -p build/layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/clorail_osc.py
 
-pex: netlist layout
+pex: netlist layout $(PACKAGES)
 	signoff extract signoff/clorail_osc.toml -D merged= --to build/extracted/magic clorail_osc
 	$(PYTHON) tools/merge_fingers.py build/extracted/magic/clorail_osc.spice build/extracted/clorail_osc.merged.spice
 
-test: netlist
+test: netlist $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
 loop: pex
@@ -44,10 +52,10 @@ model: pex
 mux: pex
 	signoff sim signoff/clorail.toml mux --corner $(CORNER)
 
-logic:
+logic: $(PACKAGES)
 	$(PYTHON) -m benches.logic
 
-flow:
+flow: $(PACKAGES)
 	signoff sim signoff/clorail.toml flow --corner typ
 
 crossings: pex
@@ -59,10 +67,10 @@ signoff: pex
 
 check: test signoff
 
-plots:
+plots: $(PACKAGES)
 	$(PYTHON) tools/plots.py
 
-datasheet:
+datasheet: $(PACKAGES)
 	$(PYTHON) tools/datasheet.py
 
 layout-png: layout

@@ -8,7 +8,7 @@ from time import monotonic
 import numpy as np
 
 from benches import model as blocks
-from clorail import edges, model, plant, ring, spice
+from clorail import edges, looptop, model, plant, ring, spice
 
 N = 12
 F_REF = 50e6
@@ -21,43 +21,16 @@ JUDGED = 50
 
 def trim_for(gain, icp):
     """Pump trim whose measured current puts Icp Kvco/N on the plan's product, as gain calibration will."""
-    return blocks.trim_by_product(icp, gain, N)
-
-
-PLL_PORTS = ("vdd 0 ref_in en ff_en band0 band1 band2 trim0 trim1 trim2 trim3 hold "
-             "n0 n1 n2 n3 rstb preset psel0 psel1 clk_pll fb vc vreg ref pfd_rst clk_pre")
-TIES = "xtiehi tie_hi vdd 0 sg13g2_tiehi\nxtielo tie_lo vdd 0 sg13g2_tielo"
-
-
-def codes(band, trim):
-    """Every code the control logic drives later, tied to one kit tie cell of its value."""
-    values = {
-        "en": 1, "ff_en": 1, "hold": 0, "pfd_rst": 0, "preset": 0, "psel0": 0, "psel1": 0,
-        **{f"band{index}": bit for index, bit in enumerate(ring.bits(band, 3))},
-        **{f"trim{index}": bit for index, bit in enumerate(ring.bits(trim, 4))},
-        **{f"n{index}": bit for index, bit in enumerate(ring.bits(N, 4))},
-    }
-    return {net: "tie_hi" if bit else "tie_lo" for net, bit in values.items()}
-
-
-def connect(ports, ties):
-    return " ".join(ties.get(port, port) for port in ports.split())
-
-
-def reset_source(setting):
-    vdd = setting.vdd
-    return (f"vrst rst_src 0 pwl(0 0 {RELEASE} 0 {RELEASE + 100e-12} {vdd})\n"
-            f"rrst rst_src rst_in 50\n"
-            f"xrstbuf rstb rst_in vdd 0 sg13g2_buf_1")
+    return looptop.trim_by_product(icp, gain, N)
 
 
 def first_feedback_edge(setting, band, vc):
     """Time of fb's first rising edge after reset, with vc held at its start value."""
     deck = f"""divider start
 {ring.ring_bench(setting, band=band, vc=vc)}
-{reset_source(setting)}
-{TIES}
-xdiv {connect("vdd 0 clk_pll n0 n1 n2 n3 rstb fb clk_pre", codes(band, 0))} clorail_div
+{looptop.reset_source(setting, RELEASE)}
+{looptop.TIES}
+xdiv {looptop.connect(looptop.DIVIDER_PORTS, looptop.codes(band, 0, N))} clorail_div
 xwpre clk_pre 0 cparasitic c=10f
 .ic v(vc)={vc}
 .option method=trap reltol=1e-4
@@ -83,9 +56,9 @@ vsup vdd_src 0 {vdd}
 rsup vdd_src vdd 0.5
 vref ref_src 0 pulse(0 {vdd} {ref_start:.6g} 100p 100p {period / 2 - 100e-12:.6g} {period:.6g})
 rref ref_src ref_in 50
-{reset_source(setting)}
-{TIES}
-xpll {connect(PLL_PORTS, codes(band, trim))} clorail_pll
+{looptop.reset_source(setting, RELEASE)}
+{looptop.TIES}
+xpll {looptop.connect(looptop.PLL_PORTS, looptop.codes(band, trim, N))} clorail_pll
 xmux_in clk_pll nc_mux vdd 0 sg13g2_buf_2
 cmux clk_pll 0 10f
 .ic v(vc)={vc} v(xpll.xlf.mid)={vc} v(xpll.up)=0 v(xpll.dn)=0
@@ -196,7 +169,7 @@ def main():
         # the band is the corner's table entry (band search's result on this netlist); vc and the gain
         # come from the search's own two tuning runs in that band
         band, vc, gain = ring.tune_in_bands(setting, TARGET, [ring.operating_point(setting.corner)[0]])
-        icp, leak = blocks.measure_pump(setting, vc)
+        icp, leak = looptop.measure_pump(setting, vc)
         trim = trim_for(gain, icp)
         start_path.write_text(json.dumps({"band": band, "vc": vc, "gain": gain, "trim": trim, "leak": leak,
                                           "icp": list(icp)}))

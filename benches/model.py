@@ -10,6 +10,7 @@ import numpy as np
 from benches import logic
 from benches import noise as noise_bench
 from clorail import edges, model, noise, ring, spice
+from clorail.looptop import PLAN_RATIO, measure_pump
 
 F_REF = 50e6
 PRESCALE = 4
@@ -27,9 +28,6 @@ WINDOW = 25e-9
 SUPPLY_STEP = 0.02
 TONE_V = 1e-3
 TONES = np.logspace(5, np.log10(20e6), 200)
-ICP_PLAN = 17e-6
-KVCO_PLAN = 1.4e9
-PLAN_RATIO = 12
 
 RUN_SECONDS = []
 
@@ -126,62 +124,6 @@ def measure_bands(setting, bands=range(8), jobs=4):
         for run in runs:
             table.update(run.result())
     return table
-
-
-def pump_deck(setting, vc):
-    """Every trim code with up alone and dn alone, and the held pump with dn on, each with its own bias."""
-    lines = [f"vhigh high 0 {setting.vdd}", "vlow low 0 0"]
-    cases = []
-    for code in range(16):
-        bits = ["high" if bit else "low" for bit in ring.bits(code, 4)]
-        for side, (up, dn) in (("up", ("high", "low")), ("dn", ("low", "high"))):
-            cases.append((f"{side}{code}", up, dn, "low", bits))
-    cases.append(("hold", "low", "high", "high", ["low", "low", "low", "high"]))
-    for name, up, dn, hold, bits in cases:
-        lines += [f"v{name} o{name} 0 {vc}",
-                  f"x{name} o{name} {up} {dn} {hold} {' '.join(bits)} vdd pumpcase"]
-    prints = [f"let {name} = i(v{name})\nprint {name}" for name, *_ in cases]
-    return f"""pump current by trim code
-{setting.includes()}
-vsupply vdd 0 {setting.vdd}
-.subckt pumpcase out up dn hold t0 t1 t2 t3 vdd
-xbias vdd 0 vdd ib spare1 spare2 clorail_bias
-xspare1 spare1 spare1 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
-xspare2 spare2 spare2 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
-xupb upb up vdd 0 sg13g2_inv_1
-xdnb dnb dn vdd 0 sg13g2_inv_1
-xcp vdd 0 up upb dn dnb hold t0 t1 t2 t3 ib out clorail_cp
-.ends
-{chr(10).join(lines)}
-* a 1e15 ohm shunt on every node: the first newton step can otherwise meet a singular matrix at an rppd inner node
-.option rshunt=1e15
-.control
-op
-{chr(10).join(prints)}
-.endc
-.end
-"""
-
-
-def measure_pump(setting, vc=0.65):
-    """Icp of each trim code (mean of up and dn) and the current drawn from vc while held."""
-    found = spice.figures(simulate(pump_deck(setting, vc), setting.folder, "pump"))
-    try:
-        up = np.array([found[f"up{code}"] for code in range(16)])
-        dn = -np.array([found[f"dn{code}"] for code in range(16)])
-        leak = -found["hold"]
-    except KeyError as missing:
-        raise edges.MeasurementError(f"pump run: {missing} not printed") from None
-    return pump_currents(up, dn), leak
-
-
-def pump_currents(up, dn):
-    up, dn = np.asarray(up, dtype=float), np.asarray(dn, dtype=float)
-    if up.shape != (16,) or dn.shape != (16,) or not np.all(np.isfinite(up) & np.isfinite(dn)):
-        raise edges.MeasurementError("pump run: 16 up and 16 dn currents expected")
-    if np.any(up <= 0) or np.any(dn <= 0):
-        raise edges.MeasurementError("pump run: a code gives no current or the wrong sign")
-    return 0.5 * (up + dn)
 
 
 def filter_deck(setting):
@@ -409,14 +351,6 @@ def supply_check(setting, band, vc):
     return edges.dc_pushing(f_low, f_high, v_low, v_high)
 
 
-def trim_by_product(icp, gain, n):
-    """Trim whose measured current puts Icp Kvco/N on the plan's product (17 uA, 1.4 GHz/V at N = 12)."""
-    icp = np.asarray(icp, dtype=float)
-    if icp.shape != (16,):
-        raise edges.MeasurementError("16 pump currents expected")
-    return int(np.argmin(np.abs(icp * gain / n - ICP_PLAN * KVCO_PLAN / PLAN_RATIO)))
-
-
 def params_table(setting, rows, pump, leak, filt, reset, poles):
     return {
         "f_ref_hz": F_REF,
@@ -474,7 +408,7 @@ def main():
     bands = measure_bands(setting, jobs=args.jobs)
     tuning = model.Tuning(VC_POINTS, [[row[0] for row in bands[band]] for band in range(8)])
     band, vc = lock_point(tuning, TARGET)
-    pump, leak = measure_pump(setting, vc)
+    pump, leak = measure_pump(setting, vc, run=simulate)
     filt = measure_filter(setting)
     reset = measure_pfd(setting)
     reg = measure_regulator(setting, bands[band], vc)

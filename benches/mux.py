@@ -6,8 +6,7 @@ from time import monotonic
 
 import numpy as np
 
-from benches import loop
-from clorail import edges, ring, spice
+from clorail import edges, looptop, ring, spice
 
 N = 12
 F_REF = 50e6
@@ -103,7 +102,7 @@ def sel_source(times, vdd):
 
 def deck(setting, band, vc, sel_times, stop, name):
     vdd = setting.vdd
-    ties = loop.codes(band, TRIM)
+    ties = looptop.codes(band, TRIM)
     ties["hold"] = "tie_hi"
     return f"""{name}: clock mux of the tile top
 {setting.includes(tile=True)}
@@ -120,8 +119,8 @@ rsel sel_src sel_in 50
 xselbuf sel sel_in vdd 0 sg13g2_buf_2
 vctl vc_src 0 {vc}
 rctl vc_src vc 1k
-{loop.TIES}
-xtop {loop.connect(TOP_PORTS, ties)} clorail_top
+{looptop.TIES}
+xtop {looptop.connect(TOP_PORTS, ties)} clorail_top
 xroot clk_tile 0 cparasitic c={LOAD}
 .ic v(vc)={vc} v(xtop.xpll.xlf.mid)={vc}
 .option method=trap klu

@@ -5,8 +5,7 @@ import time
 
 import numpy as np
 
-from benches import loop as loop_bench
-from clorail import edges, loopgain, noise, ring, spice
+from clorail import edges, looptop, loopgain, noise, ring, spice
 
 TARGET = 600e6
 GAIN_STEP = 0.02
@@ -496,8 +495,8 @@ def measure(setting, band, vc, ff_en=1, trim=None):
     device noise: ngspice has no periodic noise analysis and its devices are silent in transient."""
     found = gains(setting, band, vc, ff_en)
     if trim is None:
-        icp, _ = loop_bench.blocks.measure_pump(setting, vc)
-        trim = loop_bench.trim_for(found["kvco_hz_per_v"], icp)
+        icp, _ = looptop.measure_pump(setting, vc)
+        trim = looptop.trim_by_product(icp, found["kvco_hz_per_v"], looptop.PLAN_RATIO)
     cycle = isf(setting, band, vc, ff_en, found["f_hz"])
 
     frequency, current = ring_devices(setting, band, vc, ff_en, cycle)

@@ -8,7 +8,7 @@ import numpy as np
 
 from benches import model as blocks
 from benches import psr
-from clorail import edges, ring, spice
+from clorail import edges, looptop, ring, spice
 
 F_REF = 50e6
 PERIOD = 1 / F_REF
@@ -224,7 +224,7 @@ def read_currents(path, offsets=CURRENT_OFFSETS, warmup=WARMUP):
 def trim_margin(icp, kvco, code):
     """Least change of Icp Kvco, in %, that moves calibration off code to a neighbour."""
     product = np.asarray(icp, dtype=float) * kvco / N
-    target = blocks.ICP_PLAN * blocks.KVCO_PLAN / blocks.PLAN_RATIO
+    target = looptop.ICP_PLAN * looptop.KVCO_PLAN / looptop.PLAN_RATIO
     scales = [2 * target / (product[code] + product[other]) for other in (code - 1, code + 1) if 0 <= other < product.size]
     return 100 * min(abs(scale - 1) for scale in scales)
 
@@ -301,7 +301,7 @@ def main():
         psr.check_frequency(0.5 * (rows[0]["f_hz"] + rows[1]["f_hz"]))
         kvco, reg_gain = gain(rows)
         filt = blocks.measure_filter(setting)
-        codes, _ = blocks.measure_pump(setting, vc)
+        codes, _ = looptop.measure_pump(setting, vc)
         lock = lock_run.result()
 
     print(f"icp_ua = {icp * 1e6:.4f}")
@@ -312,7 +312,7 @@ def main():
     print(f"icp_r_code8_per_vdd = {codes[8] * filt['r'] / setting.vdd:.5f}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.1f}")
     print(f"vreg_per_vc = {reg_gain:.4f}")
-    picked = blocks.trim_by_product(codes, kvco, N)
+    picked = looptop.trim_by_product(codes, kvco, N)
     print(f"trim_calibrated = {picked}")
     if picked != trim:
         raise edges.MeasurementError(f"calibration picks code {picked} at {setting.corner}, the bench's table {trim}")

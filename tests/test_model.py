@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from benches import model as bench
-from clorail import edges, model
+from clorail import edges, looptop, model
 
 
 def second_order(icp=17e-6, r=6.5e3, c1=80e-12, kvco=1.4e9, n=12):
@@ -181,23 +181,23 @@ def test_load_line_of_a_linear_load():
 
 def test_pump_currents_refuse_a_dead_code_or_wrong_sign():
     up = np.linspace(8e-6, 24e-6, 16)
-    assert bench.pump_currents(up, up * 1.1) == pytest.approx(up * 1.05)
+    assert looptop.pump_currents(up, up * 1.1) == pytest.approx(up * 1.05)
     dead = up.copy()
     dead[5] = 0
     with pytest.raises(edges.MeasurementError):
-        bench.pump_currents(dead, up)
+        looptop.pump_currents(dead, up)
     with pytest.raises(edges.MeasurementError):
-        bench.pump_currents(up, -up)
+        looptop.pump_currents(up, -up)
     with pytest.raises(edges.MeasurementError):
-        bench.pump_currents(up[:15], up[:15])
+        looptop.pump_currents(up[:15], up[:15])
 
 
 def test_trim_follows_measured_current():
     currents = np.linspace(6e-6, 16e-6, 16)
     target = 17e-6 * 1.4e9 / 12
-    assert bench.trim_by_product(currents, 2.2e9, 12) == int(np.argmin(np.abs(currents * 2.2e9 / 12 - target)))
-    assert bench.trim_by_product(currents, 2.2e9, 12) > bench.trim_by_product(currents, 3.0e9, 12)
-    assert bench.trim_by_product(currents[::-1], 2.2e9, 12) == 15 - bench.trim_by_product(currents, 2.2e9, 12)
+    assert looptop.trim_by_product(currents, 2.2e9, 12) == int(np.argmin(np.abs(currents * 2.2e9 / 12 - target)))
+    assert looptop.trim_by_product(currents, 2.2e9, 12) > looptop.trim_by_product(currents, 3.0e9, 12)
+    assert looptop.trim_by_product(currents[::-1], 2.2e9, 12) == 15 - looptop.trim_by_product(currents, 2.2e9, 12)
 
 
 def test_pass_lines_keep_the_pass_device_and_decoupling():
@@ -219,3 +219,22 @@ def test_staircase_steps_before_each_window():
     points = list(zip(values[::2], values[1::2]))
     steps = [time for (time, level), (_, following) in zip(points, points[1:]) if following != level]
     assert steps == pytest.approx([start - bench.STEP_SETTLE for start, _ in spans[1:]], abs=1e-12)
+
+
+def test_loop_top_codes_tie_each_code_to_its_value():
+    ties = looptop.codes(5, 9, 12)
+    assert [ties[f"band{index}"] for index in range(3)] == ["tie_hi", "tie_lo", "tie_hi"]
+    assert [ties[f"trim{index}"] for index in range(4)] == ["tie_hi", "tie_lo", "tie_lo", "tie_hi"]
+    assert [ties[f"n{index}"] for index in range(4)] == ["tie_lo", "tie_lo", "tie_hi", "tie_hi"]
+    assert ties["en"] == "tie_hi" and ties["hold"] == "tie_lo" and ties["preset"] == "tie_lo"
+    assert looptop.connect("vdd 0 band0 n3 fb", ties) == "vdd 0 tie_hi tie_hi fb"
+
+
+def test_benches_import_without_a_circle():
+    import importlib
+    import sys
+
+    for name in ("benches.noise", "benches.model", "benches.loop"):
+        for loaded in [key for key in sys.modules if key.startswith("benches.")]:
+            del sys.modules[loaded]
+        importlib.import_module(name)

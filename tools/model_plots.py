@@ -17,7 +17,7 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import model as bench  # noqa: E402
-from clorail import model  # noqa: E402
+from clorail import looptop, model  # noqa: E402
 
 
 def closed_loops(folder, out):
@@ -30,7 +30,7 @@ def closed_loops(folder, out):
     for n in bench.RATIOS:
         band, vc = bench.lock_point(tuning, n * bench.F_REF)
         gain = tuning.gain(band, vc)
-        trim = bench.trim_by_product(icp, gain, n)
+        trim = looptop.trim_by_product(icp, gain, n)
         loop = model.Loop(icp=icp[trim], r=filt["r_ohm"], c1=filt["c1_f"], c2=filt["c2_f"], kvco=gain, n=n,
                           f_ref=table["f_ref_hz"], reg_poles=tuple(table["regulator"]["poles_hz"]))
         axis.semilogx(f, 20 * np.log10(np.abs(loop.closed_loop(f))), label=f"N = {n}, band {band}, trim {trim}")
