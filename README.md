@@ -97,7 +97,7 @@ The ring gains about 3.6 times its frequency per volt of vc (2.2 GHz/V at 600 MH
 
 The project needs ngspice 45, xschem, KLayout (with its Python module in `$PYTHON_EXE` for the layout plot), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with the packages of `requirements.txt`, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-Build the netlists, draw and extract the oscillator, run the tests and both sign-off configurations (the test command):
+Every make target that runs Python first installs the packages of `requirements.txt` with pip (once, and again whenever the file changes), so on a fresh machine the two commands below need nothing run before them. Build the netlists, draw and extract the oscillator, run the tests and both sign-off configurations (the test command):
 
     make check
 
@@ -126,7 +126,7 @@ Set up and run the closed loop at one corner, or one of the block benches:
 | `rtl/` | the control logic and its package |
 | `flow/` | the control logic's configuration, constraints and run script for the kit's OpenROAD flow |
 | `benches/` | sign-off benches (`vco`, `psr`, `psr_mismatch`, `regstep`, `lf`, `pump`, `mux`, `model`, `loop`, `logic`, `flow`), the noise runs, the logic's cocotb bench in `benches/ctrl_tb/` and the blocks' own decks in `benches/blocks/` |
-| `clorail/` | edge-time measurement, ngspice runs, the model, the plant and the jitter estimate |
+| `clorail/` | edge-time measurement, ngspice runs, the loop top's ports, tie cells and trim as the benches instantiate it, the model, the plant and the jitter estimate |
 | `tests/` | tests of the measurement and model code; `tests/cases/` holds their inputs and the logic bench's plants, `tests/faults/` the planted faults |
 | `layout/` | the drawing script of clorail_osc |
 | `tools/` | netlisting, the datasheet, plots, the layout plot, the finger merge of the extracted netlist, the trim range analysis, the crossings and the operating-point table |
