@@ -34,10 +34,27 @@ SUITE = [
     ("feedback_stop", "plant_nominal.toml", {}),
     ("small_error", "plant_topout.toml", {}),
     ("drift", "plant_nominal.toml", {}),
+    ("jitter_2ps", "plant_nominal.toml", {}),
+    ("jitter_100ps", "plant_nominal.toml", {}),
+    ("reference_high", "plant_nominal.toml", {}),
+    ("reference_low", "plant_nominal.toml", {}),
+    ("dropout_low", "plant_nominal.toml", {}),
+    ("dropout_high", "plant_nominal.toml", {}),
+    ("n_range", "plant_nominal.toml", {}),
+    ("same_n", "plant_nominal.toml", {}),
+    ("dead_ring", "plant_nominal.toml", {}),
+    ("ring_stop", "plant_nominal.toml", {}),
+    ("divider_stuck", "plant_nominal.toml", {}),
+    ("detector_fast", "plant_fast.toml", {}),
+    ("detector_slow", "plant_slow.toml", {}),
 ]
 ALIASES = {
     "slow_n12": "cold_n12", "slow_n6": "cold_n6", "fast_n12": "cold_n12", "slow_relock": "relock", "fast_relock": "relock",
 }
+
+
+# cases that still fail, each with the reason; they are printed and counted in misses, not in failures
+LISTED_MISSES = {}
 
 
 class BenchError(RuntimeError):
@@ -142,6 +159,39 @@ def calibrate(params_path, folder, n):
             "errors": figures["errors"]}
 
 
+def tally(results, listed):
+    """Report lines and the failures, cases and misses of (case, result) pairs; a failing case in listed
+    counts as one miss and none of its checks count as failures."""
+    names = {case for case, _ in results}
+    unknown = sorted(set(listed) - names)
+    if unknown:
+        raise BenchError(f"listed misses that are no case of this run: {' '.join(unknown)}")
+    lines = []
+    counts = {"failures": 0, "cases": 0, "misses": 0}
+    for case, result in results:
+        if not result.get("finished"):
+            lines.append(f"miss {case}: did not run to the end: {result.get('error')}")
+            missed = None
+        else:
+            counts["cases"] += 1
+            missed = [check for check in result["checks"] if not check["ok"]]
+            figures = ", ".join(f"{name} {value}" for name, value in result["figures"].items())
+            status = "passed" if not missed else f"{len(missed)} missed"
+            lines.append(f"case {case}: {status} of {len(result['checks'])} checks ({figures})")
+            for check in missed:
+                lines.append(f"miss {case}: {check['name']}: {check['value']} (limit {check['limit']})")
+        failed = missed is None or bool(missed)
+        if case in listed:
+            if failed:
+                counts["misses"] += 1
+                lines.append(f"listed miss {case}: {listed[case]}")
+            else:
+                lines.append(f"listed miss {case} passed: it can leave the list")
+        elif failed:
+            counts["failures"] += 1 if missed is None else len(missed)
+    return lines, counts
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("cases", nargs="*", help="cases to run (all by default)")
@@ -151,7 +201,10 @@ def main():
     unknown = set(arguments.cases) - known
     if unknown:
         parser.error(f"unknown cases: {' '.join(sorted(unknown))}")
+    if set(LISTED_MISSES) - known:
+        parser.error(f"listed misses that are no case: {' '.join(sorted(set(LISTED_MISSES) - known))}")
     suite = [entry for entry in SUITE if not arguments.cases or entry[0] in arguments.cases]
+    listed = {case: reason for case, reason in LISTED_MISSES.items() if case in {entry[0] for entry in suite}}
 
     folder = work_folder()
     folder.mkdir(parents=True, exist_ok=True)
@@ -174,27 +227,16 @@ def main():
     with ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
         results = list(pool.map(one, suite))
 
-    failures = 0
-    finished = 0
-    for case, result in results:
-        if not result.get("finished"):
-            failures += 1
-            print(f"miss {case}: did not run to the end: {result.get('error')}")
-            continue
-        finished += 1
-        missed = [check for check in result["checks"] if not check["ok"]]
-        failures += len(missed)
-        figures = ", ".join(f"{name} {value}" for name, value in result["figures"].items())
-        status = "passed" if not missed else f"{len(missed)} missed"
-        print(f"case {case}: {status} of {len(result['checks'])} checks ({figures})")
-        for check in missed:
-            print(f"miss {case}: {check['name']}: {check['value']} (limit {check['limit']})")
+    lines, counts = tally(results, listed)
+    for line in lines:
+        print(line)
     print(f"reset test: unknown outputs after reset: {' '.join(reset['unknown']) or 'none'}")
     print(f"bench_s = {time.time() - began:.0f}")
-    print(f"failures = {failures}")
-    print(f"cases = {finished}")
+    print(f"failures = {counts['failures']}")
+    print(f"cases = {counts['cases']}")
+    print(f"misses = {counts['misses']}")
     print(f"reset_unknowns = {len(reset['unknown'])}")
-    if finished == 0:
+    if counts["cases"] == 0:
         return 1
     return 0
 

@@ -4,22 +4,30 @@ Control logic
 ``clorail_ctrl`` is the loop's controller, in synthesisable SystemVerilog (``rtl/``). It runs on the
 reference clock, counts the prescaled ring clock ``clk_pre`` (clk_pll/4) and the divider output
 ``fb``, and drives the codes of the pump, filter, oscillator and divider and the select of the clock
-mux. A loss-of-reference detector runs on ``fb`` and holds the pump by itself. Every constant of the
-algorithm is in the package ``clorail_ctrl_pkg``, which the model bench reads as well.
+mux. A loss-of-reference detector runs on ``fb`` and holds the pump by itself, and a watch on
+``clk_pre`` frees the clock mux from a stopped clk_pll. Every constant of the algorithm is in the
+package ``clorail_ctrl_pkg``, which the model bench reads as well.
 
 Every flip-flop has an asynchronous active-low reset, released through a two-flop synchroniser in
 each of the three clock domains. The ``clk_pre`` and ``fb`` counters are Gray coded and cross into
 the reference domain through two flip-flops, and a window's count is the difference of two such
 samples. Each Gray register is loaded from the binary count of the previous cycle, so it lags the
-count by one cycle of its own clock. No latch is inferred (Yosys ``synth`` with ``check -assert`` on the slang front end).
+count by one cycle of its own clock. Two groups of registers take the falling edge of clk_ref: the
+output ``n`` and the count of reference edges that the loss-of-reference detector samples. No
+latch is inferred (Yosys ``synth`` with ``check -assert`` on the slang front end).
 
 Sequence
 --------
 
 Two cycles after reset is released, the sequencer enables the bias and regulator, holds the pump,
 resets the divider for 4 cycles and presets vc to tap 1, the tap nearest the middle of the control
-window (0.614 V at 1.2 V). Writing N at any later time starts a relock with the tile on the
-reference. A relock is band search, gain calibration and acquire, without the start step.
+window (0.614 V at 1.2 V). Writing a new N from 6 to 12 at any later time starts a relock with the
+tile on the reference. A relock is band search, gain calibration and acquire, without the start
+step. A write of the N already in the register changes nothing, so a locked tile keeps clk_pll,
+except in the failure state, where it starts a new calibration. A write outside 6 to 12 is refused
+and sets ``error[5]``. The divider's ``n`` follows the register at the next falling edge of
+clk_ref, because in lock ``fb`` rises with clk_ref and the divider loads ``n`` one ring cycle
+later.
 
 .. list-table::
    :header-rows: 1
@@ -60,6 +68,11 @@ Band search finds the number of bands whose frequency at tap 1 reaches the targe
 from the most significant, by counting the band just faster than each trial. The result is the
 fastest band that falls short at tap 1, so vc locks a little above tap 1, nearer the middle of the
 window. It is band 0 when no band reaches the target at tap 1 and band 7 when band 6 does.
+
+Every count window of band search and calibration also counts ``fb``. A window with no ``fb``
+edge means that the ring or the divider has stopped: ``error[4]`` is set and the sequencer starts
+again from the start step, which resets the divider and presets vc. A ring that never starts is
+therefore reported as ``fb`` stopped and never as a band miss.
 
 Gain calibration
 ~~~~~~~~~~~~~~~~
@@ -120,23 +133,95 @@ difference, and from then on lock holds while the total stays within ±1. A tota
 loss of lock and starts a relock. A lasting error below 1/32 never moves one window's count by 2,
 but it still moves the total. ``lock`` is asserted at the first window that passes after the
 clear, and ``sel`` four windows later. A window in which fb does not count at all means that fb has
-stopped, and the sequencer starts again from the start step. If no window shows a zero difference
-within 16 windows after a release, lock is flagged as lost and a relock starts.
+stopped, and the sequencer starts again from the start step with ``error[4]``. If no window shows a
+zero difference within 16 windows after a release, lock is flagged as lost and a relock starts. A
+divider that stops in lock while the ring runs shows first as a window short of counts, so it is
+flagged as lock lost, and the band search of the relock then finds ``fb`` stopped.
 
 Loss of reference
 ~~~~~~~~~~~~~~~~~
 
-A toggle of the reference is synchronised into the fb domain. When 4 fb cycles pass without a
-change, the fb-domain flag ``ref_lost`` is set. It is ORed into ``hold`` directly, because the
-reference domain has no clock at that time, so the pump stops and the band is kept. The flag is
-cleared by an acknowledge from the reference domain, which is high in every state except acquire
-and run. As a result the detector only acts on a loop that has been released.
+A 4-bit Gray count of the reference's falling edges is synchronised into the ``fb`` domain. In
+lock ``fb`` rises with clk_ref, so the count moves half a reference period away from the edges
+that sample it, and reference jitter or a skew between the two clock paths never puts a sample on
+a change. A sample taken while the count moves reads the old or the new value, both of them
+correct. When a number of ``fb`` samples in a row see no change, the ``fb``-domain flag
+``ref_lost`` is set. It is ORed into ``hold`` directly, because the reference domain has no clock at
+that time, so the pump stops and the band is kept.
 
-When reference edges return, the reference domain sees the flag and treats it as a relock in the
-kept band: the mux goes to the reference, the PFD is reset, and after 8 cycles the hold is released
-and the lock count starts again. ``clk_pll`` returns to the tile only after that count. If fb did
-not count during those 8 cycles, fb has stopped as well, and the sequencer starts again from the
-start step. The start step resets the divider and presets vc.
+The detector is armed in band search, calibration, acquire and run, where ``fb`` runs from about
+11 MHz (the ring at 135 MHz at slow with N = 12) to 295 MHz (1.2 times the fast corner's 1477 MHz
+with N = 6). The count wraps every 16 reference cycles, so ``fb`` down to 3.3 MHz sees every
+change. The quiet count is set by the fastest ``fb``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 62
+
+   * - Condition
+     - Quiet samples
+     - Reason
+   * - lock asserted
+     - 4
+     - ``fb`` is at the reference, so every sample sees a change, and the pump is held about 7
+       ``fb`` cycles after the last reference edge. A present reference trips it only with ``fb``
+       above 146 MHz.
+   * - otherwise
+     - 8
+     - a present reference never trips it with ``fb`` below 340 MHz, with 0.5 ns of period jitter
+       and one sample lost to a metastable flip-flop. A dropout longer than 8 ``fb`` cycles (0.71 us
+       at 11 MHz) is seen.
+
+The flag is cleared by an acknowledge from the reference domain, which is high wherever the
+detector is not armed and from the cycle after the reference domain has seen the flag, which also
+sets ``error[3]``.
+
+In acquire and run, reference edges that return are treated as a relock in the kept band: the mux
+goes to the reference, the PFD is reset, and after 8 cycles the hold is released and the lock
+count starts again. ``clk_pll`` returns to the tile only after that count. If fb did not count
+during those 8 cycles, fb has stopped as well, and the sequencer starts again from the start step.
+The start step resets the divider and presets vc.
+
+In band search and calibration the sequencer stops with the reference, while ``clk_pre`` is still
+counted, so a count window that a dropout falls in is too long. The flag can reach the reference
+domain up to two ``fb`` cycles and three reference cycles after the reference returns, which may
+be after that window has closed, so a loss seen in a settle is charged to the count before it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Loss seen in
+     - Step taken again
+   * - band search, or the settle at tap 0
+     - band search from its first step
+   * - the count at tap 0, or the settle at tap 3
+     - the count at tap 0
+   * - the count at tap 3, or the move to the lock voltage
+     - the count at tap 3, with the divider running again
+
+No settle ends while the flag is up, so the step's count starts with the detector armed again. A
+dropout shorter than the detector's quiet count goes unseen, and the count that it falls in keeps
+its extra edges.
+
+Clock mux escape
+~~~~~~~~~~~~~~~~
+
+The clock mux lets go of clk_pll only on clk_pll's own edges, so a ring that stops while the tile
+is on it would stop the tile. The low 4 bits of the ``clk_pre`` count in the reference domain move
+by 1 to 9 each reference cycle while the ring runs. When they have not moved for 8 reference
+cycles, ``mux_escape`` is asserted, and it clears the clk_pll side of ``clorail_mux`` so that
+``clk_tile`` carries the reference. The escape follows the last edge of ``clk_pre`` within 12
+reference cycles: up to 3 for the edge to cross into the reference domain and 8 without a move,
+with one more where a synchroniser resolves late. In run, ``sel`` falls at the same edge, with
+``error[4]``, and the sequencer starts again from the start step.
+
+The watch is on ``clk_pre``, which the free-running prescaler makes from clk_pll, and never on
+``fb``. A stopped divider with the ring running leaves the escape low, and ``sel`` falls through the
+normal handshake. ``mux_escape`` is released once ``clk_pre`` moves again with ``sel`` low, when the
+mux's clk_pll side is already idle, and ``sel`` cannot rise while it is high. After reset it rises
+in the same way if the ring has not started within 8 cycles, with ``sel`` low, and falls once the
+ring runs.
 
 Calibration failure
 ~~~~~~~~~~~~~~~~~~~
@@ -144,7 +229,8 @@ Calibration failure
 Calibration fails when the target count is not between the two counts (``error[0]``, no band
 reaches the target) or when the gain check fails (``error[1]``). The logic then restores the last
 good band and trim, parks vc at tap 1 with the pump held, and leaves the mux on the reference until
-N is written again. The band and trim are recorded as good at each release.
+N is written again, with the same ratio or another. The band and trim are recorded as good at each
+release. A change of MODE or OVERRIDE takes effect at the next calibration.
 
 Ports
 -----
@@ -194,7 +280,7 @@ Ports
      - pump current trim
    * - n[3:0]
      - out
-     - divide ratio, 6 to 12
+     - divide ratio, 6 to 12, moved at the falling edge of clk_ref
    * - div_rstb
      - out
      - divider reset, active low, in the start step and while the preset moves to the lock voltage
@@ -207,7 +293,10 @@ Ports
    * - lock
      - out
      - lock detected
-   * - errors[4:0]
+   * - mux_escape
+     - out
+     - clears the clk_pll side of the clock mux (its input ``escape``) when ``clk_pre`` has stopped
+   * - errors[5:0]
      - out
      - the ERROR register
 
@@ -227,8 +316,10 @@ Registers are 16 bits wide. Bits not listed read as zero.
    * - 0x00
      - N
      - 12
-     - [3:0] divide ratio, 6 to 12. A write starts a relock (during the start step it is taken when
-       band search begins).
+     - [3:0] divide ratio, 6 to 12. A write of a new ratio starts a relock (during the start step it
+       is taken when band search begins). A write of the present ratio changes nothing, except in
+       the failure state, where it starts a new calibration. A write outside 6 to 12 is refused,
+       keeps the ratio and sets ERROR bit 5.
    * - 0x01
      - MODE
      - 0x1
@@ -243,13 +334,13 @@ Registers are 16 bits wide. Bits not listed read as zero.
      - STATUS
      -
      - read only: [0] lock, [1] sel, [2] hold (the sequencer's hold, or the loss-of-reference flag
-       after its synchroniser), [7:4] sequencer state, [10:8] band, [15:12] trim
+       after its synchroniser), [3] mux_escape, [7:4] sequencer state, [10:8] band, [15:12] trim
    * - 0x04
      - ERROR
      - 0
      - [0] no band reaches the target, [1] gain off by more than 15%, [2] lock lost,
-       [3] reference lost, [4] fb stopped. Write 1 to clear. Bits 0 and 1 also clear when a new
-       calibration starts.
+       [3] reference lost, [4] fb or clk_pll stopped, [5] N outside 6 to 12 refused. Write 1 to
+       clear. Bits 0 and 1 also clear when a new calibration starts.
    * - 0x05
      - COUNT_LOW
      -
@@ -280,12 +371,17 @@ Testbench
 ``benches/logic.py`` (``make logic``, and the command bench ``logic`` of ``signoff/clorail.toml``)
 runs the RTL in Icarus under cocotb with ``clorail.plant`` as the plant. The plant runs on its own
 time and gives ``fb`` and ``clk_pre`` from its phase, and the reference is a bench clock that a case
-can stop. The RTL's outputs are applied to the plant at every edge, including ``pfd_rst``,
+can stop, move off 50 MHz or jitter, each edge offset from its ideal time by a Gaussian draw of a
+fixed seed. The RTL's outputs are applied to the plant at every edge, including ``pfd_rst``,
 ``div_rstb`` and ``en``. The plant's divider gives its first ``fb`` edge N ring cycles after
-``div_rstb`` rises. The case with a stopped divider withholds fb until ``div_rstb`` goes low. Each
-case checks its own results, and a failed check is printed as a miss. The figures are ``failures``
-(failed checks, plus cases that did not run to the end), ``cases`` (cases that ran to the end) and
-``reset_unknowns``, the outputs that a separate reset test finds unknown after reset. The plant
+``div_rstb`` rises. The cases with a stuck divider withhold fb until ``div_rstb`` goes low, and the
+cases with a stopped ring stop its phase, so that ``clk_pre`` stops too. Each case checks its own
+results, and a failed check is printed as a miss. The figures are ``failures`` (failed checks, plus
+cases that did not run to the end), ``cases`` (cases that ran to the end), ``misses`` and
+``reset_unknowns``, the outputs that a separate reset test finds unknown after reset. A case that
+still fails after a repair is kept in the table ``LISTED_MISSES`` of ``benches/logic.py`` with its
+reason. It is printed with that reason and counted in ``misses`` instead of ``failures``, and a
+listed case that passes is printed as such. The table is empty. The plant
 cases other than the nominal one are written by ``python3 -m benches.ctrl_tb.plants``. Each plant
 case carries the pump's currents at its corner, typ for the nominal plant and the cases made from
 it.
@@ -306,7 +402,8 @@ it.
      - as the cold starts
    * - retarget
      - nominal
-     - 300 to 600 MHz and back, relock within 7.4 us, then as the cold starts
+     - 300 to 600 MHz and back, relock within 7.4 us, ``n`` moving only at falling edges of clk_ref,
+       then as the cold starts
    * - slow_relock, fast_relock
      - slow-like, fast-like
      - 300 to 600 MHz, relock within 7.4 us, then as the cold starts
@@ -342,6 +439,49 @@ it.
      - band 1 flat at 588 MHz
      - band and trim overridden, 2% slow: no window differs by 2, the running total flags the loss
        of lock, the mux stays on the reference
+   * - jitter_2ps, jitter_100ps
+     - nominal
+     - 2 and 100 ps rms of reference jitter from reset: lock at N = 12, then 10 us in lock with the
+       tile on clk_pll, no hold, no relock, no error
+   * - reference_high, reference_low
+     - nominal
+     - the reference 5% above and below 50 MHz: lock at N = 12 with every calibration check, then
+       5 us in lock with no hold, no relock and no error
+   * - dropout_low, dropout_high
+     - nominal
+     - the reference stops for 1 us in the count at tap 0 or tap 3: that count is taken again with
+       no band search, lock with error[3] alone, no calibration failure, Kvco from the counts within
+       5%
+   * - n_range
+     - nominal
+     - N = 15 and then N = 3 written in lock: the register and the divider keep 12, error[5] is set
+       and cleared by a write, the tile stays on clk_pll with no relock
+   * - same_n
+     - nominal
+     - N = 12 written in lock: no relock, no hold, the tile stays on clk_pll for 8 us
+   * - dead_ring
+     - nominal
+     - the ring does not start for 10 us: error[4] without error[0], no calibration failure, the
+       tile on the reference. Once the ring runs, lock with error[4], and the escape released before
+       ``sel`` rises
+   * - ring_stop
+     - nominal
+     - the ring stops in lock: ``mux_escape`` within 16 reference cycles of the last ``clk_pre``
+       edge, ``sel`` low no later, error[4]. Once the ring runs again, the escape is released with
+       ``sel`` low, and band search and lock follow
+   * - divider_stuck
+     - nominal
+     - ``fb`` stops in lock with the ring running: ``sel`` falls, the sequencer starts again and
+       locks with error[4] (and error[2]), and ``mux_escape`` is never asserted
+   * - detector_fast
+     - fast-like
+     - band 0, trim and tap 3 forced at N = 6 with 100 ps of jitter, ``fb`` up to 255 MHz in
+       calibration and acquire: no loss of reference is flagged
+   * - detector_slow
+     - slow-like
+     - band 7 forced at N = 12, ``fb`` at 10 MHz in the count at tap 0: no trip with the reference
+       present, and a 1 us dropout in that count is seen, so it is taken again within 5% of the
+       plant's count
 
 Results
 -------

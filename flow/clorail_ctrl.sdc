@@ -29,6 +29,10 @@ set_input_delay {*}$outside -min 0.1 $data_inputs
 set_output_delay {*}$outside -max 4.0 [all_outputs]
 set_output_delay {*}$outside -min 0.0 [all_outputs]
 
+# n is launched on the falling edge of clk_ref, so the same budget makes it settle 4 ns before the
+# next rising edge, near which the divider loads it in lock. the reference count that fb samples is
+# launched on the falling edge too, and crosses to fb under the bound below.
+
 # crossings
 # every domain pair meets only in the two-flop synchronisers, with Gray-coded counts. each crossing
 # keeps a bound of one period of the faster clock, so no two bits of a count arrive a cycle apart.

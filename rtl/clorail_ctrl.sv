@@ -25,6 +25,7 @@ module clorail_ctrl
   output logic                  pfd_rst,
   output logic                  sel,
   output logic                  lock,
+  output logic                  mux_escape,
   output logic [ERROR_BITS-1:0] errors
 );
 
@@ -57,57 +58,88 @@ module clorail_ctrl
   assign fb_count = FB_COUNT_BITS'(gray_to_binary(COUNT_BITS'(fb_gray_sync)));
 
   // loss of reference, in the fb domain
-  // the flag drives hold with no crossing, because the reference domain has no clock then.
-  // ack from the reference domain clears it, and stays high outside acquire and run.
+  // the reference's edges are counted on its falling edge, so that in lock the count moves half a
+  // period away from fb's rising edges, and the count is Gray coded so that a sample taken while it
+  // moves reads either value. the flag drives hold with no crossing, because the reference domain has
+  // no clock then. ack from the reference domain clears it, and is high wherever the detector is not
+  // armed and once the reference domain has seen the flag. the shorter quiet count applies while
+  // lock is asserted, when fb is at the reference.
 
-  logic ref_toggle;
-  logic ref_toggle_fb;
-  logic ref_toggle_last;
+  logic [REF_COUNT_BITS-1:0] ref_count;
+  logic [REF_COUNT_BITS-1:0] ref_gray;
+  logic [REF_COUNT_BITS-1:0] ref_gray_fb;
+  logic [REF_COUNT_BITS-1:0] ref_gray_last;
   logic ack;
   logic ack_fb;
-  logic [1:0] fb_quiet;
+  logic lock_reg;
+  logic quiet_short_fb;
+  logic [QUIET_BITS-1:0] ref_quiet;
+  logic [QUIET_BITS-1:0] quiet_limit;
   logic ref_lost;
   logic ref_lost_sync;
 
-  always_ff @(posedge clk_ref or negedge ref_rstb) begin
-    if (!ref_rstb) ref_toggle <= 1'b0;
-    else ref_toggle <= ~ref_toggle;
+  always_ff @(negedge clk_ref or negedge ref_rstb) begin
+    if (!ref_rstb) begin
+      ref_count <= '0;
+      ref_gray <= '0;
+    end else begin
+      ref_count <= ref_count + 1'b1;
+      ref_gray <= ref_count ^ (ref_count >> 1);
+    end
   end
 
-  clorail_sync toggle_sync (.clk(fb), .rstb(fb_rstb), .d(ref_toggle), .q(ref_toggle_fb));
+  clorail_sync #(.BITS(REF_COUNT_BITS)) ref_count_sync (.clk(fb), .rstb(fb_rstb), .d(ref_gray), .q(ref_gray_fb));
   clorail_sync ack_sync (.clk(fb), .rstb(fb_rstb), .d(ack), .q(ack_fb));
+  clorail_sync quiet_sync (.clk(fb), .rstb(fb_rstb), .d(lock_reg), .q(quiet_short_fb));
+
+  assign quiet_limit = quiet_short_fb ? QUIET_BITS'(REF_QUIET_LOCK - 1) : QUIET_BITS'(REF_QUIET_SEARCH - 1);
 
   always_ff @(posedge fb or negedge fb_rstb) begin
     if (!fb_rstb) begin
-      ref_toggle_last <= 1'b0;
-      fb_quiet <= '0;
+      ref_gray_last <= '0;
+      ref_quiet <= '0;
       ref_lost <= 1'b0;
     end else begin
-      ref_toggle_last <= ref_toggle_fb;
+      ref_gray_last <= ref_gray_fb;
       if (ack_fb) begin
-        fb_quiet <= '0;
+        ref_quiet <= '0;
         ref_lost <= 1'b0;
-      end else if (ref_toggle_fb != ref_toggle_last) begin
-        fb_quiet <= '0;
-      end else if (fb_quiet == 2'(FB_QUIET_CYCLES - 1)) begin
+      end else if (ref_gray_fb != ref_gray_last) begin
+        ref_quiet <= '0;
+      end else if (ref_quiet >= quiet_limit) begin
         ref_lost <= 1'b1;
       end else begin
-        fb_quiet <= fb_quiet + 1'b1;
+        ref_quiet <= ref_quiet + 1'b1;
       end
     end
   end
 
   clorail_sync lost_sync (.clk(clk_ref), .rstb(ref_rstb), .d(ref_lost), .q(ref_lost_sync));
 
+  // clk_pll stopped, from the clk_pre count in the reference domain
+  // the count moves by 1 to 9 a reference cycle while the ring runs, so its low 4 bits show every move.
+
+  logic [3:0] pre_last;
+  logic [3:0] pre_quiet;
+  logic pre_moved;
+  logic pre_stopped;
+  logic escape_reg;
+
+  assign pre_moved = pre_count[3:0] != pre_last;
+  assign pre_stopped = !pre_moved && pre_quiet == 4'(PRE_QUIET_CYCLES - 1);
+
   // register block
 
   logic [3:0] n_reg;
+  logic [3:0] n_out;
   logic [3:0] mode;
   logic [2:0] band_override;
   logic [3:0] trim_override;
   logic [1:0] tap_override;
   logic [7:0] trim_table [16];
   logic n_write;
+  logic n_valid;
+  logic n_same;
 
   logic ff_enable;
   logic band_override_on;
@@ -119,6 +151,8 @@ module clorail_ctrl
   assign trim_override_on = mode[2];
   assign tap_override_on = mode[3];
   assign n_write = wr_en && addr == REG_N;
+  assign n_valid = wdata >= 16'(N_MIN) && wdata <= 16'(N_MAX);
+  assign n_same = wdata[3:0] == n_reg;
 
   always_ff @(posedge clk_ref or negedge ref_rstb) begin
     if (!ref_rstb) begin
@@ -130,7 +164,7 @@ module clorail_ctrl
       for (int code = 0; code < 16; code++) trim_table[code] <= TRIM_TABLE_RESET[code*8 +: 8];
     end else if (wr_en) begin
       case (addr)
-        REG_N: n_reg <= wdata[3:0];
+        REG_N: if (n_valid) n_reg <= wdata[3:0];
         REG_MODE: mode <= wdata[3:0];
         REG_OVERRIDE: begin
           band_override <= wdata[2:0];
@@ -140,6 +174,14 @@ module clorail_ctrl
         default: if (addr[4]) trim_table[addr[3:0]] <= wdata[7:0];
       endcase
     end
+  end
+
+  // n for the divider, moved on the falling edge
+  // in lock fb rises with clk_ref, and the divider loads n a ring cycle after fb, so n must not move
+  // near the rising edge.
+  always_ff @(negedge clk_ref or negedge ref_rstb) begin
+    if (!ref_rstb) n_out <= N_RESET;
+    else n_out <= n_reg;
   end
 
   // sequencer
@@ -157,7 +199,6 @@ module clorail_ctrl
   logic div_rstb_reg;
   logic pfd_rst_reg;
   logic sel_reg;
-  logic lock_reg;
   logic [COUNT_BITS-1:0] window_start;
   logic [FB_COUNT_BITS-1:0] fb_start;
   logic [COUNT_BITS-1:0] count_low;
@@ -259,8 +300,18 @@ module clorail_ctrl
   assign gain_fails = 23'(best_error) * GAIN_TOLERANCE_DEN > 23'(target_gain) * GAIN_TOLERANCE_NUM;
 
   logic [ERROR_BITS-1:0] error_clear;
+  logic relock_write;
+  logic calibrating;
+  logic armed;
+  logic lost_seen;
 
   assign error_clear = wr_en && addr == REG_ERROR ? wdata[ERROR_BITS-1:0] : '0;
+
+  // a write of the N already in the register starts a new calibration only from the failure state
+  assign relock_write = n_write && n_valid && (!n_same || state == STATE_FAIL);
+
+  assign calibrating = state >= STATE_SEARCH_MOVE && state <= STATE_TAP_MOVE;
+  assign armed = calibrating || state == STATE_ACQUIRE || state == STATE_RUN;
 
   always_ff @(posedge clk_ref or negedge ref_rstb) begin : sequencer
     logic relock;
@@ -299,14 +350,39 @@ module clorail_ctrl
       last_good_trim <= TRIM_RESET;
       error_reg <= '0;
       ack <= 1'b1;
+      lost_seen <= 1'b0;
     end else begin
       error_reg <= error_reg & ~error_clear;
-      ack <= !(state == STATE_ACQUIRE || state == STATE_RUN);
+      if (ref_lost_sync) error_reg[ERROR_REFERENCE] <= 1'b1;
+      if (n_write && !n_valid) error_reg[ERROR_N] <= 1'b1;
+      ack <= !armed || ref_lost_sync;
+      lost_seen <= ref_lost_sync;
       if (timer != '0) timer <= timer - 1'b1;
 
       // a write of N during start-up is taken when band search begins
-      relock = n_write && state != STATE_START;
-      if (!relock) begin
+      relock = relock_write && state != STATE_START;
+      if (!relock && calibrating && ref_lost_sync) begin
+        // the reference was lost: the count that it may have fallen in is dropped and its step
+        // taken again. the flag can reach this domain up to two fb cycles and three reference cycles
+        // after the reference returns, so a loss seen in a settle repeats the count before it.
+        // band search starts again as a whole. no settle ends while the flag is up, and the move to
+        // the lock voltage goes back with the divider running, so that the flag can be cleared.
+        timer <= TIMER_BITS'(SETTLE_CYCLES - 1);
+        if (!lost_seen) begin
+          case (state)
+            STATE_LOW_COUNT, STATE_HIGH_MOVE: begin
+              state <= STATE_LOW_MOVE;
+              psel_reg <= LOW_TAP;
+            end
+            STATE_HIGH_COUNT, STATE_TAP_MOVE: begin
+              state <= STATE_HIGH_MOVE;
+              psel_reg <= HIGH_TAP;
+              div_rstb_reg <= 1'b1;
+            end
+            default: relock = 1'b1;
+          endcase
+        end
+      end else if (!relock) begin
         case (state)
           STATE_START: begin
             en_reg <= 1'b1;
@@ -326,13 +402,18 @@ module clorail_ctrl
             state <= STATE_SEARCH_COUNT;
             timer <= TIMER_BITS'(WINDOW_CYCLES - 1);
             window_start <= pre_count;
+            fb_start <= fb_count;
           end
 
           STATE_SEARCH_COUNT: if (timer == '0) begin
             kept = window_count >= target_count ? band_reg + 3'd1 : search_band;
             search_band <= kept;
             timer <= TIMER_BITS'(SETTLE_CYCLES - 1);
-            if (search_bit != '0) begin
+            if (fb_stopped) begin
+              state <= STATE_START;
+              timer <= TIMER_BITS'(START_CYCLES - 1);
+              error_reg[ERROR_FEEDBACK] <= 1'b1;
+            end else if (search_bit != '0) begin
               state <= STATE_SEARCH_MOVE;
               band_reg <= (kept | (3'b001 << (search_bit - 1'b1))) - 3'd1;
               search_bit <= search_bit - 1'b1;
@@ -348,24 +429,36 @@ module clorail_ctrl
             state <= STATE_LOW_COUNT;
             timer <= TIMER_BITS'(WINDOW_CYCLES - 1);
             window_start <= pre_count;
+            fb_start <= fb_count;
           end
 
           STATE_LOW_COUNT: if (timer == '0) begin
-            state <= STATE_HIGH_MOVE;
-            timer <= TIMER_BITS'(SETTLE_CYCLES - 1);
-            count_low <= window_count;
-            psel_reg <= HIGH_TAP;
+            if (fb_stopped) begin
+              state <= STATE_START;
+              timer <= TIMER_BITS'(START_CYCLES - 1);
+              error_reg[ERROR_FEEDBACK] <= 1'b1;
+            end else begin
+              state <= STATE_HIGH_MOVE;
+              timer <= TIMER_BITS'(SETTLE_CYCLES - 1);
+              count_low <= window_count;
+              psel_reg <= HIGH_TAP;
+            end
           end
 
           STATE_HIGH_MOVE: if (timer == '0) begin
             state <= STATE_HIGH_COUNT;
             timer <= TIMER_BITS'(WINDOW_CYCLES - 1);
             window_start <= pre_count;
+            fb_start <= fb_count;
           end
 
           STATE_HIGH_COUNT: if (timer == '0) begin
             count_high <= window_count;
-            if (!bracketed && !band_override_on) begin
+            if (fb_stopped) begin
+              state <= STATE_START;
+              timer <= TIMER_BITS'(START_CYCLES - 1);
+              error_reg[ERROR_FEEDBACK] <= 1'b1;
+            end else if (!bracketed && !band_override_on) begin
               state <= STATE_FAIL;
               error_reg[ERROR_BAND] <= 1'b1;
             end else begin
@@ -394,7 +487,7 @@ module clorail_ctrl
                 best_trim <= trim_index[3:0];
               end
             end
-            if (timer == '0 && trim_index[4] && !ref_lost_sync) begin
+            if (timer == '0 && trim_index[4]) begin
               if (!trim_override_on && gain_fails) begin
                 state <= STATE_FAIL;
                 error_reg[ERROR_GAIN] <= 1'b1;
@@ -424,12 +517,16 @@ module clorail_ctrl
             if (ref_lost_sync) begin
               state <= STATE_RETURN;
               timer <= TIMER_BITS'(RETURN_CYCLES - 1);
-              error_reg[ERROR_REFERENCE] <= 1'b1;
               hold_reg <= 1'b1;
               pfd_rst_reg <= 1'b1;
               sel_reg <= 1'b0;
               lock_reg <= 1'b0;
               fb_start <= fb_count;
+            end else if (pre_stopped) begin
+              state <= STATE_START;
+              timer <= TIMER_BITS'(START_CYCLES - 1);
+              error_reg[ERROR_FEEDBACK] <= 1'b1;
+              lock_reg <= 1'b0;
             end else if (timer == '0 && !counting) begin
               timer <= TIMER_BITS'(WINDOW_CYCLES - 1);
               fb_start <= fb_count;
@@ -459,7 +556,7 @@ module clorail_ctrl
                 total <= TOTAL_BITS'(new_total);
                 lock_reg <= 1'b1;
                 lock_windows <= lock_windows + 1'b1;
-                if (lock_windows == 3'(LOCK_HOLD_WINDOWS)) begin
+                if (lock_windows == 3'(LOCK_HOLD_WINDOWS) && !escape_reg) begin
                   state <= STATE_RUN;
                   sel_reg <= 1'b1;
                 end
@@ -467,16 +564,23 @@ module clorail_ctrl
             end
           end
 
+          // clk_pll stopped: sel falls at the edge that raises the escape, so the mux's reference
+          // side is requested as its clk_pll side is cleared
           STATE_RUN: begin
             if (ref_lost_sync) begin
               state <= STATE_RETURN;
               timer <= TIMER_BITS'(RETURN_CYCLES - 1);
-              error_reg[ERROR_REFERENCE] <= 1'b1;
               hold_reg <= 1'b1;
               pfd_rst_reg <= 1'b1;
               sel_reg <= 1'b0;
               lock_reg <= 1'b0;
               fb_start <= fb_count;
+            end else if (pre_stopped) begin
+              state <= STATE_START;
+              timer <= TIMER_BITS'(START_CYCLES - 1);
+              error_reg[ERROR_FEEDBACK] <= 1'b1;
+              sel_reg <= 1'b0;
+              lock_reg <= 1'b0;
             end else if (timer == '0) begin
               timer <= TIMER_BITS'(WINDOW_CYCLES - 1);
               fb_start <= fb_count;
@@ -555,6 +659,23 @@ module clorail_ctrl
     end
   end
 
+  // clk_pll escape
+  // it clears the clk_pll side of the clock mux, whose handshake needs clk_pll's own edges to let
+  // go. it is released once clk_pre moves again with sel low, when that side is already idle.
+  always_ff @(posedge clk_ref or negedge ref_rstb) begin
+    if (!ref_rstb) begin
+      pre_last <= '0;
+      pre_quiet <= '0;
+      escape_reg <= 1'b0;
+    end else begin
+      pre_last <= pre_count[3:0];
+      if (pre_moved) pre_quiet <= '0;
+      else if (!pre_stopped) pre_quiet <= pre_quiet + 1'b1;
+      if (pre_stopped) escape_reg <= 1'b1;
+      else if (pre_moved && !sel_reg) escape_reg <= 1'b0;
+    end
+  end
+
   // outputs
 
   assign en = en_reg;
@@ -564,11 +685,12 @@ module clorail_ctrl
   assign psel = psel_reg;
   assign band = band_reg;
   assign trim = trim_reg;
-  assign n = n_reg;
+  assign n = n_out;
   assign div_rstb = div_rstb_reg;
   assign pfd_rst = pfd_rst_reg;
   assign sel = sel_reg;
   assign lock = lock_reg;
+  assign mux_escape = escape_reg;
   assign errors = error_reg;
 
   // the bus is read on clk_ref, so STATUS takes the synchronised copy of the fb-domain flag
@@ -585,7 +707,7 @@ module clorail_ctrl
       REG_N: rdata[3:0] = n_reg;
       REG_MODE: rdata[3:0] = mode;
       REG_OVERRIDE: rdata[9:0] = {tap_override, trim_override, 1'b0, band_override};
-      REG_STATUS: rdata = {trim_reg, 1'b0, band_reg, state, 1'b0, status_hold, sel_reg, lock_reg};
+      REG_STATUS: rdata = {trim_reg, 1'b0, band_reg, state, escape_reg, status_hold, sel_reg, lock_reg};
       REG_ERROR: rdata[ERROR_BITS-1:0] = error_reg;
       REG_COUNT_LOW: rdata[COUNT_BITS-1:0] = count_low;
       REG_COUNT_HIGH: rdata[COUNT_BITS-1:0] = count_high;

@@ -27,8 +27,18 @@ package clorail_ctrl_pkg;
   localparam int LOCK_TOTAL = 2;
   localparam int LOCK_HOLD_WINDOWS = 4;
   localparam int ACQUIRE_WINDOWS = 16;
-  localparam int FB_QUIET_CYCLES = 4;
   localparam int FB_FILL_CYCLES = 4;
+
+  // loss of reference, in fb samples of a count of the reference's falling edges
+  // the count wraps at 16, so fb down to 3.3 MHz sees every change. 8 quiet samples let fb run up to
+  // 340 MHz without a trip, and while lock is asserted, with fb at the reference, 4 hold the pump.
+  localparam int REF_COUNT_BITS = 4;
+  localparam int REF_QUIET_SEARCH = 8;
+  localparam int REF_QUIET_LOCK = 4;
+  localparam int QUIET_BITS = 3;
+
+  // clk_pll escape, after this many reference cycles with no clk_pre edge
+  localparam int PRE_QUIET_CYCLES = 8;
 
   // puts Icp R Kvco/N on 17 uA times 6.5 kOhm times 1.4 GHz/V over 12, with the trim in 1/64 of
   // the pump's code-8 current (12.67 uA into 6.51 kOhm at typ) and Kvco in clk_pre counts between
@@ -45,6 +55,8 @@ package clorail_ctrl_pkg;
   };
 
   localparam logic [3:0] N_RESET = 4'd12;
+  localparam int N_MIN = 6;
+  localparam int N_MAX = 12;
   localparam logic [2:0] BAND_RESET = 3'd3;
   localparam logic [3:0] TRIM_RESET = 4'd8;
 
@@ -65,7 +77,8 @@ package clorail_ctrl_pkg;
   localparam int ERROR_LOCK = 2;
   localparam int ERROR_REFERENCE = 3;
   localparam int ERROR_FEEDBACK = 4;
-  localparam int ERROR_BITS = 5;
+  localparam int ERROR_N = 5;
+  localparam int ERROR_BITS = 6;
 
   function automatic logic [COUNT_BITS-1:0] gray_to_binary(input logic [COUNT_BITS-1:0] gray);
     logic [COUNT_BITS-1:0] binary;

@@ -1,7 +1,8 @@
+import copy
 import math
 
 from benches.ctrl_tb.loop import (
-    ERROR_BAND, ERROR_FEEDBACK, ERROR_GAIN, ERROR_LOCK, ERROR_REFERENCE, REG_COUNT_HIGH, REG_COUNT_LOW,
+    ERROR_BAND, ERROR_FEEDBACK, ERROR_GAIN, ERROR_LOCK, ERROR_N, ERROR_REFERENCE, REG_COUNT_HIGH, REG_COUNT_LOW,
     REG_ERROR, REG_LAST_GOOD, REG_MODE, REG_N, REG_OVERRIDE, REG_STATUS, STATES, Loop,
 )
 from benches.ctrl_tb.package import constants
@@ -16,6 +17,9 @@ TOLERANCE = 1e-3
 DROOP_V = 0.05
 # hold must follow a lost reference within the detector's 4 fb cycles and its synchroniser
 HOLD_DELAY_S = 200e-9
+# the tile must not wait longer than this for the reference once clk_pll has stopped
+ESCAPE_CYCLES = 16
+DROPOUT_S = 1e-6
 MODE_FF = 1
 MODE_BAND = 2
 MODE_TRIM = 4
@@ -69,13 +73,16 @@ def brackets(params, band, n):
     return params.frequency(band, params.preset_v[0]) <= target <= params.frequency(band, params.preset_v[3])
 
 
-async def check_lock(loop, record, n, label, limit_s=20e-6):
+async def check_lock(loop, record, n, label, limit_s=20e-6, errors=0):
     """Run to the mux moving to clk_pll, then judge lock, flags and frequency."""
     sel = await wait_for(loop, "sel", 1, limit_s)
     record.check(f"{label}: mux on clk_pll", sel is not None, sel)
     await loop.run_for(1.5e-6)
     record.check(f"{label}: lock", loop.outputs["lock"] == 1, loop.outputs["lock"])
-    record.check(f"{label}: no error", loop.outputs["errors"] == 0, loop.outputs["errors"])
+    if errors:
+        record.check(f"{label}: flags {errors}", loop.outputs["errors"] == errors, loop.outputs["errors"])
+    else:
+        record.check(f"{label}: no error", loop.outputs["errors"] == 0, loop.outputs["errors"])
     frequency = loop.frequency(1.0e-6)
     error = abs(frequency / (n * loop.params.f_ref_hz) - 1)
     record.at_most(f"{label}: frequency error", error, TOLERANCE)
@@ -159,7 +166,9 @@ async def cold_start(loop, record, n, label="cold", judge_times=True):
     await check_calibration(loop, record, n, label)
     search = loop.state_entries("search_move")
     start_us = (search[0] - loop.reset_released) * 1e6 if search else None
-    record.at_most(f"{label}: start us", None if start_us is None else round(start_us, 3), START_US)
+    # the start step is a count of reference cycles, so its time follows the reference
+    start_limit = round(START_US * 50e6 / loop.params.f_ref_hz, 3)
+    record.at_most(f"{label}: start us", None if start_us is None else round(start_us, 3), start_limit)
     settled = loop.settled(n * loop.params.f_ref_hz, loop.reset_released, TOLERANCE)
     if judge_times:
         step_times(loop, record, label, loop.reset_released, settled)
@@ -179,6 +188,8 @@ async def retarget(loop, record, n, label):
     if sel is not None:
         step_times(loop, record, label, written, settled)
         await check_calibration(loop, record, n, label)
+    late = [time for time, value, falling in loop.n_changes if time >= written and not falling]
+    record.check(f"{label}: n moves only at a falling edge of clk_ref", not late and loop.n_changes, late[:1])
     return relock
 
 
@@ -323,6 +334,7 @@ async def case_reference_loss(dut, params, options):
     held = loop.first_change("hold", 1, stopped)
     record.check("loss: hold asserted", held is not None, held)
     if held is not None:
+        record.figures["hold_ns"] = round((held - stopped) * 1e9, 1)
         record.at_most("loss: hold delay s", held - stopped, HOLD_DELAY_S)
     # the pump's step across R recovers once hold is on; the droop is what C1 keeps at the end
     samples = [vc for time, vc in loop.vc_samples if time >= stopped]
@@ -350,14 +362,15 @@ async def case_reference_loss(dut, params, options):
     return record
 
 
-async def check_lock_after(loop, record, n, label, after):
+async def check_lock_after(loop, record, n, label, after, errors=ERROR_REFERENCE):
     sel = await wait_for(loop, "sel", 1, 15e-6, after)
     record.check(f"{label}: mux on clk_pll", sel is not None, sel)
     await loop.run_for(1.0e-6)
     record.check(f"{label}: lock", loop.outputs["lock"] == 1, loop.outputs["lock"])
     frequency = loop.frequency(1.0e-6)
     record.at_most(f"{label}: frequency error", abs(frequency / (n * loop.params.f_ref_hz) - 1), TOLERANCE)
-    record.check(f"{label}: flag", loop.outputs["errors"] == ERROR_REFERENCE, loop.outputs["errors"])
+    if errors is not None:
+        record.check(f"{label}: flag", loop.outputs["errors"] == errors, loop.outputs["errors"])
     return sel
 
 
@@ -448,6 +461,267 @@ async def case_drift(dut, params, options):
     return record
 
 
+async def case_jitter(dut, params, options):
+    """Reference jitter: the tile keeps clk_pll for 10 us in lock, with no hold and no relock."""
+    record = Record()
+    loop = Loop(dut, params, jitter_s=options["jitter"], seed=options["seed"])
+    if not await cold_start(loop, record, 12, "jitter", judge_times=False):
+        return record
+    await keeps_lock(loop, record, "jitter", 10e-6)
+    record.figures["jitter_ps"] = round(loop.applied_jitter_ps(), 2)
+    return record
+
+
+async def case_offset(dut, params, options):
+    """The reference off 50 MHz: the loop locks at N times it and stays locked, and no loss is detected."""
+    record = Record()
+    params = copy.deepcopy(params)
+    params.f_ref_hz *= options["scale"]
+    loop = Loop(dut, params)
+    if not await cold_start(loop, record, 12, "offset", judge_times=False):
+        return record
+    await keeps_lock(loop, record, "offset", 5e-6)
+    return record
+
+
+async def keeps_lock(loop, record, label, span_s):
+    locked = loop.time
+    await loop.run_for(span_s)
+    record.check(f"{label}: tile kept on clk_pll", loop.first_change("sel", 0, locked) is None)
+    record.check(f"{label}: pump never held", loop.first_change("hold", 1, locked) is None)
+    states = [new for time, name, new in loop.changes if name == "state" and time >= locked]
+    record.check(f"{label}: no relock", not states, states[:3])
+    record.check(f"{label}: no error", loop.outputs["errors"] == 0, loop.outputs["errors"])
+    error = abs(loop.frequency(span_s) / (12 * loop.params.f_ref_hz) - 1)
+    record.figures[f"{label}_frequency_error"] = round(error, 6)
+    record.at_most(f"{label}: frequency error over the span", error, TOLERANCE)
+
+
+async def wait_state(loop, name, limit_s):
+    code = STATES_BY_NAME[name]
+    stop = loop.time + limit_s
+    while loop.time < stop:
+        if loop.outputs.get("state") == code:
+            return loop.time
+        await loop.run_for(20e-9)
+    return None
+
+
+async def case_dropout(dut, params, options):
+    """A 1 us reference dropout inside one of calibration's two counts: the count is taken again, error[3]
+    is set, and the loop locks as if nothing had happened, with no calibration failure."""
+    record = Record()
+    loop = Loop(dut, params)
+    step = options["step"]
+    await loop.reset()
+    entered = await wait_state(loop, step, 12e-6)
+    record.check(f"dropout: {step} reached", entered is not None, entered)
+    if entered is None:
+        return record
+    await loop.run_for(0.2e-6)
+    loop.stop_reference()
+    await loop.run_for(DROPOUT_S)
+    loop.start_reference()
+    returned = loop.time
+    sel = await check_lock(loop, record, 12, "dropout", errors=ERROR_REFERENCE)
+    record.check("dropout: no calibration failure", not loop.state_entries("fail"))
+    counts = loop.state_entries(step)
+    record.check(f"dropout: {step} taken again", len(counts) == 2, len(counts))
+    record.check("dropout: no band search again", not loop.state_entries("search_move", returned))
+    if sel is not None:
+        record.figures["return_to_lock_us"] = round((sel - returned) * 1e6, 3)
+        await check_calibration(loop, record, 12, "dropout")
+    return record
+
+
+async def case_n_range(dut, params, options):
+    """Writes of N outside 6 to 12 are refused: N keeps its value, error[5] says why, and the loop stays locked."""
+    record = Record()
+    loop = Loop(dut, params)
+    if not await cold_start(loop, record, 12, "locked", judge_times=False):
+        return record
+    for value in (15, 3):
+        written = loop.time
+        await loop.write(REG_N, value)
+        await loop.run_for(1.0e-6)
+        record.check(f"N = {value}: register keeps 12", await loop.read(REG_N) == 12)
+        record.check(f"N = {value}: divider keeps 12", loop.first_change("n", value, written) is None, loop.outputs["n"])
+        record.check(f"N = {value}: error[5]", await loop.read(REG_ERROR) == ERROR_N)
+        record.check(f"N = {value}: tile kept on clk_pll", loop.first_change("sel", 0, written) is None)
+        states = [new for time, name, new in loop.changes if name == "state" and time >= written]
+        record.check(f"N = {value}: no relock", not states, states[:3])
+        record.check(f"N = {value}: lock", loop.outputs["lock"] == 1, loop.outputs["lock"])
+        await loop.write(REG_ERROR, ERROR_N)
+        record.check(f"N = {value}: error[5] cleared by a write", await loop.read(REG_ERROR) == 0)
+    return record
+
+
+async def case_same_n(dut, params, options):
+    """A write of the N already locked changes nothing: no relock, and the tile stays on clk_pll."""
+    record = Record()
+    loop = Loop(dut, params)
+    if not await cold_start(loop, record, 12, "locked", judge_times=False):
+        return record
+    written = loop.time
+    await loop.write(REG_N, 12)
+    await loop.run_for(8e-6)
+    record.check("same N: tile kept on clk_pll", loop.first_change("sel", 0, written) is None)
+    states = [new for time, name, new in loop.changes if name == "state" and time >= written]
+    record.check("same N: no relock", not states, states[:3])
+    record.check("same N: pump never held", loop.first_change("hold", 1, written) is None)
+    record.check("same N: no error", loop.outputs["errors"] == 0, loop.outputs["errors"])
+    return record
+
+
+async def case_dead_ring(dut, params, options):
+    """A ring that never starts is reported as fb stopped (error[4]), never as a band miss (error[0]);
+    once it runs, the loop locks."""
+    record = Record()
+    loop = Loop(dut, params)
+    loop.ring_stopped = True
+    await loop.reset()
+    await loop.run_for(10e-6)
+    errors = loop.outputs["errors"]
+    record.check("dead ring: error[4]", errors is not None and errors & ERROR_FEEDBACK, errors)
+    record.check("dead ring: no band miss", errors is not None and not errors & ERROR_BAND, errors)
+    record.check("dead ring: no calibration failure", not loop.state_entries("fail"))
+    record.check("dead ring: tile on the reference", loop.first_change("sel", 1) is None)
+    record.figures["escape"] = loop.outputs["mux_escape"]
+    loop.ring_stopped = False
+    started = loop.time
+    await check_lock(loop, record, 12, "ring started", errors=ERROR_FEEDBACK)
+    released = loop.first_change("mux_escape", 0, started)
+    sel = loop.first_change("sel", 1, started)
+    record.check("ring started: escape low before clk_pll returns to the tile",
+                 loop.outputs["mux_escape"] == 0 and (released is None or sel is None or released < sel))
+    return record
+
+
+async def case_ring_stop(dut, params, options):
+    """clk_pll stops while the tile is on it: mux_escape follows clk_pre's last edge within 16 reference
+    cycles, with sel low, and is released once clk_pll runs again; the loop then locks again."""
+    record = Record()
+    loop = Loop(dut, params)
+    if not await cold_start(loop, record, 12, "locked", judge_times=False):
+        return record
+    record.check("locked: escape never asserted", loop.first_change("mux_escape", 1) is None)
+    await loop.run_for(0.33e-6)
+    loop.ring_stopped = True
+    stopped = loop.time
+    await loop.run_for(2e-6)
+    escaped = loop.first_change("mux_escape", 1, stopped)
+    record.check("stop: escape asserted", escaped is not None, escaped)
+    if escaped is not None and loop.last_pre_edge is not None:
+        cycles = (escaped - loop.last_pre_edge) * loop.params.f_ref_hz
+        record.figures["escape_cycles"] = round(cycles, 2)
+        record.at_most("stop: reference cycles from clk_pre's last edge to the escape", round(cycles, 2),
+                       ESCAPE_CYCLES)
+        dropped = loop.first_change("sel", 0, stopped)
+        record.check("stop: sel low no later than the escape", dropped is not None and dropped <= escaped, dropped)
+    errors = loop.outputs["errors"]
+    record.check("stop: error[4]", errors is not None and errors & ERROR_FEEDBACK, errors)
+    record.check("stop: escape held while clk_pll is stopped", loop.outputs["mux_escape"] == 1)
+    loop.ring_stopped = False
+    restarted = loop.time
+    sel = await check_lock_after(loop, record, 12, "restart", restarted, errors=ERROR_FEEDBACK)
+    released = loop.first_change("mux_escape", 0, restarted)
+    record.check("restart: escape released", released is not None, released)
+    if released is not None:
+        record.figures["release_us"] = round((released - restarted) * 1e6, 3)
+        record.check("restart: escape released with sel low, before clk_pll returns to the tile",
+                     sel is None or released < sel)
+    record.check("restart: band search", bool(loop.state_entries("search_move", restarted)))
+    return record
+
+
+async def case_divider_stuck(dut, params, options):
+    """fb stops while clk_pll runs: the escape stays low, and the normal handshake (sel falls) moves the
+    tile to the reference; the sequencer starts again and locks."""
+    record = Record()
+    loop = Loop(dut, params)
+    if not await cold_start(loop, record, 12, "locked", judge_times=False):
+        return record
+    await loop.run_for(0.37e-6)
+    loop.fb_stuck = True
+    stuck = loop.time
+    dropped = await wait_for(loop, "sel", 0, 3e-6, stuck)
+    record.check("stuck: sel falls", dropped is not None, dropped)
+    if dropped is not None:
+        record.figures["sel_us"] = round((dropped - stuck) * 1e6, 3)
+    await check_lock_after(loop, record, 12, "restart", stuck, errors=None)
+    record.check("stuck: sequencer started again", bool(loop.state_entries("start", stuck)))
+    # the window that fb stopped in also reads as a loss of lock, so error[2] may be set beside error[4]
+    errors = loop.outputs["errors"]
+    record.check("restart: fb stopped flagged", errors is not None and errors & ERROR_FEEDBACK, errors)
+    record.check("restart: no other flag than lock lost", errors is not None and not errors & ~(ERROR_FEEDBACK | ERROR_LOCK),
+                 errors)
+    record.check("stuck: escape never asserted", loop.first_change("mux_escape", 1) is None)
+    return record
+
+
+def fb_peak_hz(loop, start, stop):
+    """Highest fb frequency over one fb cycle between two times."""
+    rises = [time for time, _ in loop.fb_rises if start <= time <= stop]
+    return max((1 / (later - earlier) for earlier, later in zip(rises, rises[1:])), default=0.0)
+
+
+async def case_detector_fast(dut, params, options):
+    """fb near 255 MHz in calibration and acquire (band 0 forced at N = 6 and tap 3 on the fast-like plant,
+    with 100 ps of reference jitter): a present reference is never taken for lost."""
+    record = Record()
+    loop = Loop(dut, params, jitter_s=100e-12, seed=7)
+    await loop.reset()
+    await loop.write(REG_OVERRIDE, 0 | 8 << 4 | 3 << 8)
+    await loop.write(REG_MODE, MODE_FF | MODE_BAND | MODE_TRIM | MODE_TAP)
+    await loop.write(REG_N, 6)
+    began = loop.time
+    await loop.run_for(8e-6)
+    record.figures["fb_peak_mhz"] = round(fb_peak_hz(loop, began, loop.time) / 1e6, 1)
+    record.at_least("fast fb: fb peak MHz", record.figures["fb_peak_mhz"], 200)
+    record.check("fast fb: calibration done", bool(loop.state_entries("acquire", began)))
+    errors = loop.outputs["errors"]
+    record.check("fast fb: no loss of reference", errors is not None and not errors & ERROR_REFERENCE, errors)
+    record.check("fast fb: no return", not loop.state_entries("return", began))
+    return record
+
+
+async def case_detector_slow(dut, params, options):
+    """fb near 10 MHz in calibration (band 7 forced at N = 12 on the slow-like plant): no trip with the
+    reference present, and a 1 us dropout in the count at tap 0 is still seen, so that count is taken again."""
+    record = Record()
+    loop = Loop(dut, params)
+    await loop.reset()
+    await loop.write(REG_OVERRIDE, 7 | 8 << 4)
+    await loop.write(REG_MODE, MODE_FF | MODE_BAND | MODE_TRIM)
+    entered = await wait_state(loop, "low_count", 4e-6)
+    record.check("slow fb: count at tap 0 reached", entered is not None, entered)
+    if entered is None:
+        return record
+    await loop.run_for(0.4e-6)
+    rises = [time for time, _ in loop.fb_rises if time >= entered]
+    fb_hz = (len(rises) - 1) / (rises[-1] - rises[0]) if len(rises) >= 3 else None
+    record.figures["fb_mhz"] = None if fb_hz is None else round(fb_hz / 1e6, 2)
+    record.at_most("slow fb: fb MHz", record.figures["fb_mhz"], 12)
+    errors = loop.outputs["errors"]
+    record.check("slow fb: no trip before the dropout", errors == 0, errors)
+    loop.stop_reference()
+    await loop.run_for(DROPOUT_S)
+    loop.start_reference()
+    moved = await wait_state(loop, "tap_move", 4e-6)
+    record.check("slow fb: calibration ended", moved is not None, moved)
+    errors = loop.outputs["errors"]
+    record.check("slow fb: error[3]", errors is not None and errors & ERROR_REFERENCE, errors)
+    record.check("slow fb: count at tap 0 taken again", len(loop.state_entries("low_count")) == 2,
+                 len(loop.state_entries("low_count")))
+    low = await loop.read(REG_COUNT_LOW)
+    high = await loop.read(REG_COUNT_HIGH)
+    expected = expected_calibration(params, 7, 12)
+    record.figures["count_low"] = low
+    record.at_most("slow fb: count at tap 0 against the plant's", abs(low / expected["low"] - 1), KVCO_TOLERANCE)
+    record.at_most("slow fb: Kvco from counts", abs((high - low) / expected["span"] - 1), KVCO_TOLERANCE)
+    return record
+
+
 CASES = {
     "cold_n12": (case_cold, {"n": 12}),
     "cold_n6": (case_cold, {"n": 6}),
@@ -464,4 +738,17 @@ CASES = {
     "feedback_stop": (case_feedback_stop, {}),
     "relock": (case_retarget, {"back": False}),
     "calibrate": (case_calibrate, {}),
+    "jitter_2ps": (case_jitter, {"jitter": 2e-12, "seed": 2}),
+    "jitter_100ps": (case_jitter, {"jitter": 100e-12, "seed": 100}),
+    "reference_high": (case_offset, {"scale": 1.05}),
+    "reference_low": (case_offset, {"scale": 0.95}),
+    "dropout_low": (case_dropout, {"step": "low_count"}),
+    "dropout_high": (case_dropout, {"step": "high_count"}),
+    "n_range": (case_n_range, {}),
+    "same_n": (case_same_n, {}),
+    "dead_ring": (case_dead_ring, {}),
+    "ring_stop": (case_ring_stop, {}),
+    "divider_stuck": (case_divider_stuck, {}),
+    "detector_fast": (case_detector_fast, {}),
+    "detector_slow": (case_detector_slow, {}),
 }

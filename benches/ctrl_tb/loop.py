@@ -1,4 +1,5 @@
 import math
+import random
 
 from cocotb.triggers import ReadOnly, Timer
 
@@ -20,13 +21,16 @@ ERROR_GAIN = 2
 ERROR_LOCK = 4
 ERROR_REFERENCE = 8
 ERROR_FEEDBACK = 16
+ERROR_N = 32
 
 STATES = {
     0: "idle", 1: "start", 2: "search_move", 3: "search_count", 4: "low_move", 5: "low_count",
     6: "high_move", 7: "high_count", 8: "tap_move", 9: "acquire", 10: "run", 11: "return", 12: "fail",
 }
 
-OUTPUTS = ("band", "trim", "n", "hold", "preset", "psel", "sel", "lock", "errors", "div_rstb", "pfd_rst", "en")
+OUTPUTS = (
+    "band", "trim", "n", "hold", "preset", "psel", "sel", "lock", "errors", "div_rstb", "pfd_rst", "en", "mux_escape",
+)
 
 # the plant is advanced at least this often when it gives no edge (a stopped ring)
 IDLE_PS = 20_000
@@ -46,17 +50,25 @@ def unknown(value):
 class Loop:
     """The RTL and the plant, each on its own time, meeting at every edge of fb, clk_pre and the reference."""
 
-    def __init__(self, dut, params, vc=None):
+    def __init__(self, dut, params, vc=None, jitter_s=0.0, seed=1):
         self.dut = dut
         self.params = params
         start = params.preset_v[1] if vc is None else vc
         self.plant = Plant(params, band=3, trim=8, n=12, vc=start)
         self.period_ps = round(1e12 / params.f_ref_hz)
         self.now = 0
-        self.next_ref = self.period_ps
+        self.jitter_ps = jitter_s * 1e12
+        self.random = random.Random(seed)
+        self.jitters = []
+        self.ref_origin = 0
+        self.ref_edges = 1
+        self._schedule_reference()
         self.ref_level = 0
         self.ref_running = True
         self.fb_stuck = False
+        self.ring_stopped = False
+        self.last_pre_edge = None
+        self.n_changes = []
         self.outputs = {}
         self.changes = []
         self.fb_rises = []
@@ -88,9 +100,23 @@ class Loop:
         self.ref_running = False
 
     def start_reference(self):
+        """The reference returns a period from now, with the edge that its level calls for."""
         self.ref_running = True
-        self.next_ref = self.now + self.period_ps
-        self.ref_level = 0
+        self.ref_origin = self.now
+        self.ref_edges = 1
+        self._schedule_reference()
+
+    def _schedule_reference(self):
+        # each edge has its own offset from the ideal grid of half periods
+        self.ref_edges += 1
+        ideal = self.ref_origin + self.ref_edges * 0.5e12 / self.params.f_ref_hz
+        offset = self.random.gauss(0.0, self.jitter_ps) if self.jitter_ps else 0.0
+        self.jitters.append(offset)
+        self.next_ref = max(round(ideal + offset), self.now + 1)
+
+    def applied_jitter_ps(self):
+        """rms of the offsets given to the reference's edges."""
+        return math.sqrt(sum(offset * offset for offset in self.jitters) / len(self.jitters))
 
     async def write(self, address, data):
         self.writes.append((address, data))
@@ -127,7 +153,7 @@ class Loop:
                     falling = True
                     edges = self.plant.advance(self.time)
                 self.ref_level ^= 1
-                self.next_ref += self.period_ps // 2
+                self._schedule_reference()
             else:
                 edges = self.plant.advance(self.time)
             await self._drive(edges)
@@ -144,7 +170,7 @@ class Loop:
             if falling and self.bus_busy == "read":
                 self.read_values.append(int(dut.rdata.value))
                 self.bus_busy = False
-            self._sample()
+            self._sample(falling)
         # leave the read-only phase, so that the caller can drive the DUT
         await Timer(1, unit="ps")
         self.now += 1
@@ -183,6 +209,8 @@ class Loop:
             if name == "fb" and value == 1:
                 self.fb_rises.append((when, self.plant.n))
                 self.vc_samples.append((when, self.plant.vc))
+            if name == "pre":
+                self.last_pre_edge = when
             if name == "fb" and self.fb_stuck:
                 continue
             if name in seen:
@@ -195,7 +223,7 @@ class Loop:
             else:
                 self.dut.clk_pre.value = value
 
-    def _sample(self):
+    def _sample(self, falling=False):
         dut = self.dut
         values = {}
         for name in OUTPUTS:
@@ -209,6 +237,8 @@ class Loop:
         for name, value in values.items():
             if self.outputs.get(name, "new") != value:
                 self.changes.append((self.time, name, value))
+                if name == "n" and "n" in self.outputs:
+                    self.n_changes.append((self.time, value, falling))
         if values["preset"] == 0 and self.outputs.get("preset") == 1:
             self.releases.append((self.time, float(self.plant.state[0])))
         self.outputs = values
@@ -221,7 +251,7 @@ class Loop:
             plant.n = values["n"]
         plant.hold = bool(values["hold"])
         plant.preset = bool(values["preset"])
-        plant.enabled = values["en"] != 0
+        plant.enabled = values["en"] != 0 and not self.ring_stopped
         plant.pfd_reset = bool(values["pfd_rst"])
         plant.divider_reset = values["div_rstb"] == 0
         if values["psel"] is not None:
