@@ -164,8 +164,8 @@ change. The quiet count is set by the fastest ``fb``.
    * - lock asserted
      - 4
      - ``fb`` is at the reference, so every sample sees a change, and the pump is held about 7
-       ``fb`` cycles after the last reference edge. A present reference trips it only with ``fb``
-       above 146 MHz.
+       ``fb`` cycles after the reference's last falling edge. A present reference trips it only
+       with ``fb`` above 146 MHz.
    * - otherwise
      - 8
      - a present reference never trips it with ``fb`` below 340 MHz, with 0.5 ns of period jitter
@@ -487,8 +487,8 @@ Results
 -------
 
 These figures come from one run of the logic bench (``signoff sim signoff/clorail.toml logic
---corner typ``), with the RTL in Icarus and the plant model of ``clorail.plant`` carrying the
-pump's currents from its schematic. No transistor run is involved.
+--corner typ``, 122 s on 3 workers), with the RTL in Icarus and the plant model of
+``clorail.plant`` carrying the pump's currents from its schematic. No transistor run is involved.
 
 .. list-table::
    :header-rows: 1
@@ -497,11 +497,11 @@ pump's currents from its schematic. No transistor run is involved.
    * - Figure
      - Value
      - Budget
-   * - failures, cases, reset_unknowns
-     - 12, 17, 0
-     - 0, at least 6, 0
-   * - relock 300 to 600 MHz to 0.1%, nominal and slow-like plants
-     - 5.50 and 5.50 us
+   * - failures, cases, misses, reset_unknowns
+     - 0, 30, 0, 0
+     - 0, at least 6, none listed, 0
+   * - relock 300 to 600 MHz to 0.1%, nominal, slow-like and fast-like plants
+     - 5.50, 5.50 and 5.94 us
      - 7.4 us
    * - relock 600 to 300 MHz to 0.1% (nominal plant)
      - 6.00 us
@@ -510,28 +510,38 @@ pump's currents from its schematic. No transistor run is involved.
      - 0.48 to 1.00 us
      - 2.0 us
    * - C1 against the lock voltage at the release
-     - -2.4 to 3.7 mV
+     - -2.2 to 3.7 mV
      -
    * - first ``fb`` edge against the next reference edge after the release
-     - -1.48 to 0.00 ns
+     - -1.99 to 0.19 ns
      -
    * - settling from tap 0 and tap 3 (forced), N = 12
      - 2.44 and 3.18 us
      -
+   * - hold after the reference stops in lock
+     - 173 ns
+     - 200 ns
    * - vc droop over a 2 us loss of reference, and the dip before hold
-     - 17 mV, 80 mV
+     - 20 mV, 84 mV
      - 50 mV
    * - return of the reference to clk_pll on the tile
      - 4.70 us
      - 7.4 us
+   * - 1 us dropout in the count at tap 0 and at tap 3, return to clk_pll on the tile
+     - 7.17 and 5.47 us
+     -
+   * - ``fb`` with no false loss of reference, fastest and slowest run
+     - 255 and 10.06 MHz
+     -
+   * - ``clk_pre``'s last edge to ``mux_escape``, ring stopped in lock
+     - 10.42 reference cycles
+     - 16 cycles
 
-The 12 failures are the cases fast_n6, fast_relock and gain, which miss every check because
-calibration fails with error[1] before the first lock. With the trim table of the pump, code 0
-is 0.461 of code 8. The fast-like plant at N = 6 needs 24.5/64 and the gain plant at N = 12 needs
-26.0/64, so the product at code 0 is 22% and 15.4% off the target. Both plants are steeper than
-the ring's schematic. The fast-like plant gains 7.8 times its frequency per volt at 300 MHz in
-band 7, where the schematic ring at fast gains 5.2. The lowest code that the schematic ring needs
-at fast is code 1.
+Before the repairs of the loss-of-reference detector, the N register, band search and the clock
+mux escape, the same bench on the previous RTL, with ``mux_escape`` tied low so that it could be
+built, gave 67 failures in 30 cases. Every new case failed there except detector_fast, because the
+previous detector was not armed in calibration, and the n check of retarget, slow_relock and
+fast_relock failed too.
 
 Implementation
 --------------
@@ -612,7 +622,7 @@ extracted ring), which gives 1773 MHz. The slow Liberty is timed against that pe
      - clk_pll/6 at 1773 MHz (295 MHz), N = 6 being the smallest ratio
 
 The domains meet only in ``clorail_sync``, ``clorail_reset_sync`` and the Gray counts of
-``clorail_gray_counter``. They are declared asynchronous with ``set_false_path -hold`` and a
+``clorail_gray_counter`` and of the reference's falling edges. They are declared asynchronous with ``set_false_path -hold`` and a
 ``set_max_delay -ignore_clock_latency`` of one period of the faster clock of each pair, which
 keeps the skew between the bits of a Gray count under one count. The ``hold`` output carries the
 fb-domain loss flag straight to the pump and is bounded at one fb period beyond its output
@@ -621,7 +631,9 @@ budget. ``rstb`` reaches the fb and clk_pre reset synchronisers within 8 ns of t
 Inputs and outputs are timed against clk_ref, counted from the mean arrival of clk_ref at its
 registers (signoff's ``at_mean_arrival``). The register bus and ``rstb`` are launched by the tile's
 own clk_ref registers, and the outputs are sampled by the tile on clk_ref or set static controls
-of the loop. Each side gets 4 ns, which leaves the tile 12 ns of the period for its wiring.
+of the loop. Each side gets 4 ns, which leaves the tile 12 ns of the period for its wiring. The
+output ``n`` is launched on the falling edge of clk_ref, so the same budget makes it settle 4 ns
+before the next rising edge, half a period away from the divider's load in lock.
 
 .. list-table::
    :header-rows: 1
@@ -644,9 +656,9 @@ Results
 ~~~~~~~
 
 These figures come from the flow bench (``signoff sim signoff/clorail.toml flow --corner typ``)
-at commit 9af46e5, on the routed layout with parasitics extracted by OpenRCX from the platform's
-one set of rules, applied at both Liberty corners. The slow corner is not timed with a maximum RC
-set here.
+at commit 7cd74f7, on the routed layout with parasitics extracted by OpenRCX from the platform's
+one set of rules, applied at both Liberty corners. Later commits changed only the comments of the
+RTL. The slow corner is not timed with a maximum RC set here.
 
 .. list-table::
    :header-rows: 1
@@ -656,22 +668,22 @@ set here.
      - slow
      - fast
    * - worst setup slack
-     - 0.294 ns
-     - 1.477 ns
+     - 0.399 ns
+     - 1.519 ns
    * - worst hold slack
-     - 0.226 ns
-     - 0.090 ns
+     - 0.229 ns
+     - 0.093 ns
    * - violations after detailed routing
      - 0
      -
    * - cells (fill and taps excluded), area
-     - 4626, 57,090 um2
+     - 4912, 61,510 um2
      -
    * - bench time on 2 threads
-     - 387 s
+     - 568 s
      -
 
-The worst setup path is the clk_pre counter's incrementer at slow (0.29 ns), ahead of the fb
-counter (1.76 ns) and the gain search of the reference domain (8.28 ns). Hold is closest at the
-fast corner. Of the flow's 351 s, detailed routing took 270 s, on a machine whose 8 cores were
-shared with other runs (load average about 8).
+The worst setup path is the clk_pre counter's incrementer at slow (0.40 ns), ahead of the fb
+counter (1.72 ns) and the output ``n``, launched on the falling edge of clk_ref (5.39 ns). Hold is
+closest at the fast corner, on the reference domain's reset synchroniser. Of the flow's 568 s,
+detailed routing took 438 s, on a machine whose 8 cores were shared with other runs.

@@ -240,6 +240,36 @@ Two plant cases out of reach of the re-centred trim
    so the fast-like N = 6 start clamps at code 0 (8.7% off) and the gain plant still fails at
    N = 6 (19.4% off).
 
+Loss of reference tripped in lock with 2 ps of reference jitter
+   The fb domain sampled a toggle that moved at clk_ref's rising edges, which fb's edges sit on in
+   lock, and 2 ps rms of jitter, or a reference 5% off 50 MHz, gave four samples in a row with no
+   change. The detector now samples a Gray count of the reference's falling edges, half a period
+   from fb's edges.
+
+A dropout in calibration parked the loop with error[0] or error[1]
+   The detector was armed in acquire and run only, so a 1 us dropout lengthened a count window
+   unseen. It is armed in band search and calibration too, with 8 quiet samples so that fb up to
+   340 MHz never trips it, and a loss repeats the count that it may fall in.
+
+Detector's flag never cleared after a loss at the end of the count at tap 3
+   It was found from the RTL before any run. The move to the lock voltage holds the
+   divider, so fb stops and the acknowledge cannot reach the flag, which would hold the pump for
+   good. A loss seen there goes back to the count at tap 3, with the divider running.
+
+N = 15 accepted, a rewrite of the locked N relocked, a dead ring read as a band miss
+   A write of N outside 6 to 12 is refused with error[5], a write of the present N is ignored
+   outside the failure state, and a band search or calibration window with no fb edge sets
+   error[4] and starts again from the start step.
+
+Stopped clk_pll left the tile with no clock
+   The clock mux lets go of clk_pll only on its own edges. ``mux_escape`` now rises when clk_pre has
+   not moved for 8 reference cycles (10.4 cycles after its last edge in the logic bench), with sel
+   low.
+
+The divider_stuck case checked for the restart too early
+   The sequencer reaches the start step only at the band search window after the relock, so the
+   check moved after the wait for lock.
+
 
 Drawn oscillator
 ----------------

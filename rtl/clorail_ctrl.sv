@@ -58,12 +58,9 @@ module clorail_ctrl
   assign fb_count = FB_COUNT_BITS'(gray_to_binary(COUNT_BITS'(fb_gray_sync)));
 
   // loss of reference, in the fb domain
-  // the reference's edges are counted on its falling edge, so that in lock the count moves half a
-  // period away from fb's rising edges, and the count is Gray coded so that a sample taken while it
-  // moves reads either value. the flag drives hold with no crossing, because the reference domain has
-  // no clock then. ack from the reference domain clears it, and is high wherever the detector is not
-  // armed and once the reference domain has seen the flag. the shorter quiet count applies while
-  // lock is asserted, when fb is at the reference.
+  // the reference's edges are counted in Gray code on its falling edge, half a period from fb's
+  // edges in lock. the flag drives hold with no crossing, because the reference domain has no clock
+  // then. ack clears it, and is high where the detector is not armed and once the flag is seen.
 
   logic [REF_COUNT_BITS-1:0] ref_count;
   logic [REF_COUNT_BITS-1:0] ref_gray;
@@ -92,6 +89,7 @@ module clorail_ctrl
   clorail_sync ack_sync (.clk(fb), .rstb(fb_rstb), .d(ack), .q(ack_fb));
   clorail_sync quiet_sync (.clk(fb), .rstb(fb_rstb), .d(lock_reg), .q(quiet_short_fb));
 
+  // quiet count, shorter in lock
   assign quiet_limit = quiet_short_fb ? QUIET_BITS'(REF_QUIET_LOCK - 1) : QUIET_BITS'(REF_QUIET_SEARCH - 1);
 
   always_ff @(posedge fb or negedge fb_rstb) begin
@@ -362,11 +360,10 @@ module clorail_ctrl
       // a write of N during start-up is taken when band search begins
       relock = relock_write && state != STATE_START;
       if (!relock && calibrating && ref_lost_sync) begin
-        // the reference was lost: the count that it may have fallen in is dropped and its step
-        // taken again. the flag can reach this domain up to two fb cycles and three reference cycles
-        // after the reference returns, so a loss seen in a settle repeats the count before it.
-        // band search starts again as a whole. no settle ends while the flag is up, and the move to
-        // the lock voltage goes back with the divider running, so that the flag can be cleared.
+        // the reference was lost: the count that it may fall in is taken again. the flag can arrive
+        // two fb cycles and three reference cycles after the reference returns, so a loss seen in a
+        // settle repeats the count before it. no settle ends while the flag is up, and the divider
+        // runs again after the move to the lock voltage, or the flag could never be cleared.
         timer <= TIMER_BITS'(SETTLE_CYCLES - 1);
         if (!lost_seen) begin
           case (state)
@@ -379,6 +376,7 @@ module clorail_ctrl
               psel_reg <= HIGH_TAP;
               div_rstb_reg <= 1'b1;
             end
+            // band search, or the settle at tap 0 after it
             default: relock = 1'b1;
           endcase
         end

@@ -616,6 +616,7 @@ async def case_ring_stop(dut, params, options):
         record.figures["escape_cycles"] = round(cycles, 2)
         record.at_most("stop: reference cycles from clk_pre's last edge to the escape", round(cycles, 2),
                        ESCAPE_CYCLES)
+        record.at_least("stop: no escape before 8 cycles without a clk_pre edge", round(cycles, 2), 8)
         dropped = loop.first_change("sel", 0, stopped)
         record.check("stop: sel low no later than the escape", dropped is not None and dropped <= escaped, dropped)
     errors = loop.outputs["errors"]
