@@ -4,22 +4,30 @@ Control logic
 ``clorail_ctrl`` is the loop's controller, in synthesisable SystemVerilog (``rtl/``). It runs on the
 reference clock, counts the prescaled ring clock ``clk_pre`` (clk_pll/4) and the divider output
 ``fb``, and drives the codes of the pump, filter, oscillator and divider and the select of the clock
-mux. A loss-of-reference detector runs on ``fb`` and holds the pump by itself. Every constant of the
-algorithm is in the package ``clorail_ctrl_pkg``, which the model bench reads as well.
+mux. A loss-of-reference detector runs on ``fb`` and holds the pump by itself, and a watch on
+``clk_pre`` frees the clock mux from a stopped clk_pll. Every constant of the algorithm is in the
+package ``clorail_ctrl_pkg``, which the model bench reads as well.
 
 Every flip-flop has an asynchronous active-low reset, released through a two-flop synchroniser in
 each of the three clock domains. The ``clk_pre`` and ``fb`` counters are Gray coded and cross into
 the reference domain through two flip-flops, and a window's count is the difference of two such
 samples. Each Gray register is loaded from the binary count of the previous cycle, so it lags the
-count by one cycle of its own clock. No latch is inferred (Yosys ``synth`` with ``check -assert`` on the slang front end).
+count by one cycle of its own clock. Two groups of registers take the falling edge of clk_ref: the
+output ``n`` and the count of reference edges that the loss-of-reference detector samples. No
+latch is inferred (Yosys ``synth`` with ``check -assert`` on the slang front end).
 
 Sequence
 --------
 
 Two cycles after reset is released, the sequencer enables the bias and regulator, holds the pump,
 resets the divider for 4 cycles and presets vc to tap 1, the tap nearest the middle of the control
-window (0.614 V at 1.2 V). Writing N at any later time starts a relock with the tile on the
-reference. A relock is band search, gain calibration and acquire, without the start step.
+window (0.614 V at 1.2 V). Writing a new N from 6 to 12 at any later time starts a relock with the
+tile on the reference. A relock is band search, gain calibration and acquire, without the start
+step. A write of the N already in the register changes nothing, so a locked tile keeps clk_pll,
+except in the failure state, where it starts a new calibration. A write outside 6 to 12 is refused
+and sets ``error[5]``. The divider's ``n`` follows the register at the next falling edge of
+clk_ref, because in lock ``fb`` rises with clk_ref and the divider loads ``n`` one ring cycle
+later.
 
 .. list-table::
    :header-rows: 1
@@ -60,6 +68,11 @@ Band search finds the number of bands whose frequency at tap 1 reaches the targe
 from the most significant, by counting the band just faster than each trial. The result is the
 fastest band that falls short at tap 1, so vc locks a little above tap 1, nearer the middle of the
 window. It is band 0 when no band reaches the target at tap 1 and band 7 when band 6 does.
+
+Every count window of band search and calibration also counts ``fb``. A window with no ``fb``
+edge means that the ring or the divider has stopped: ``error[4]`` is set and the sequencer starts
+again from the start step, which resets the divider and presets vc. A ring that never starts is
+therefore reported as ``fb`` stopped and never as a band miss.
 
 Gain calibration
 ~~~~~~~~~~~~~~~~
@@ -120,23 +133,95 @@ difference, and from then on lock holds while the total stays within ±1. A tota
 loss of lock and starts a relock. A lasting error below 1/32 never moves one window's count by 2,
 but it still moves the total. ``lock`` is asserted at the first window that passes after the
 clear, and ``sel`` four windows later. A window in which fb does not count at all means that fb has
-stopped, and the sequencer starts again from the start step. If no window shows a zero difference
-within 16 windows after a release, lock is flagged as lost and a relock starts.
+stopped, and the sequencer starts again from the start step with ``error[4]``. If no window shows a
+zero difference within 16 windows after a release, lock is flagged as lost and a relock starts. A
+divider that stops in lock while the ring runs shows first as a window short of counts, so it is
+flagged as lock lost, and the band search of the relock then finds ``fb`` stopped.
 
 Loss of reference
 ~~~~~~~~~~~~~~~~~
 
-A toggle of the reference is synchronised into the fb domain. When 4 fb cycles pass without a
-change, the fb-domain flag ``ref_lost`` is set. It is ORed into ``hold`` directly, because the
-reference domain has no clock at that time, so the pump stops and the band is kept. The flag is
-cleared by an acknowledge from the reference domain, which is high in every state except acquire
-and run. As a result the detector only acts on a loop that has been released.
+A 4-bit Gray count of the reference's falling edges is synchronised into the ``fb`` domain. In
+lock ``fb`` rises with clk_ref, so the count moves half a reference period away from the edges
+that sample it, and reference jitter or a skew between the two clock paths never puts a sample on
+a change. A sample taken while the count moves reads the old or the new value, both of them
+correct. When a number of ``fb`` samples in a row see no change, the ``fb``-domain flag
+``ref_lost`` is set. It is ORed into ``hold`` directly, because the reference domain has no clock at
+that time, so the pump stops and the band is kept.
 
-When reference edges return, the reference domain sees the flag and treats it as a relock in the
-kept band: the mux goes to the reference, the PFD is reset, and after 8 cycles the hold is released
-and the lock count starts again. ``clk_pll`` returns to the tile only after that count. If fb did
-not count during those 8 cycles, fb has stopped as well, and the sequencer starts again from the
-start step. The start step resets the divider and presets vc.
+The detector is armed in band search, calibration, acquire and run, where ``fb`` runs from about
+11 MHz (the ring at 135 MHz at slow with N = 12) to 295 MHz (1.2 times the fast corner's 1477 MHz
+with N = 6). The count wraps every 16 reference cycles, so ``fb`` down to 3.3 MHz sees every
+change. The quiet count is set by the fastest ``fb``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 12 62
+
+   * - Condition
+     - Quiet samples
+     - Reason
+   * - lock asserted
+     - 4
+     - ``fb`` is at the reference, so every sample sees a change, and the pump is held about 7
+       ``fb`` cycles after the reference's last falling edge. A present reference trips it only
+       with ``fb`` above 146 MHz.
+   * - otherwise
+     - 8
+     - a present reference never trips it with ``fb`` below 340 MHz, with 0.5 ns of period jitter
+       and one sample lost to a metastable flip-flop. A dropout longer than 8 ``fb`` cycles (0.71 us
+       at 11 MHz) is seen.
+
+The flag is cleared by an acknowledge from the reference domain, which is high wherever the
+detector is not armed and from the cycle after the reference domain has seen the flag, which also
+sets ``error[3]``.
+
+In acquire and run, reference edges that return are treated as a relock in the kept band: the mux
+goes to the reference, the PFD is reset, and after 8 cycles the hold is released and the lock
+count starts again. ``clk_pll`` returns to the tile only after that count. If fb did not count
+during those 8 cycles, fb has stopped as well, and the sequencer starts again from the start step.
+The start step resets the divider and presets vc.
+
+In band search and calibration the sequencer stops with the reference, while ``clk_pre`` is still
+counted, so a count window that a dropout falls in is too long. The flag can reach the reference
+domain up to two ``fb`` cycles and three reference cycles after the reference returns, which may
+be after that window has closed, so a loss seen in a settle is charged to the count before it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Loss seen in
+     - Step taken again
+   * - band search, or the settle at tap 0
+     - band search from its first step
+   * - the count at tap 0, or the settle at tap 3
+     - the count at tap 0
+   * - the count at tap 3, or the move to the lock voltage
+     - the count at tap 3, with the divider running again
+
+No settle ends while the flag is up, so the step's count starts with the detector armed again. A
+dropout shorter than the detector's quiet count goes unseen, and the count that it falls in keeps
+its extra edges.
+
+Clock mux escape
+~~~~~~~~~~~~~~~~
+
+The clock mux lets go of clk_pll only on clk_pll's own edges, so a ring that stops while the tile
+is on it would stop the tile. The low 4 bits of the ``clk_pre`` count in the reference domain move
+by 1 to 9 each reference cycle while the ring runs. When they have not moved for 8 reference
+cycles, ``mux_escape`` is asserted, and it clears the clk_pll side of ``clorail_mux`` so that
+``clk_tile`` carries the reference. The escape follows the last edge of ``clk_pre`` within 12
+reference cycles: up to 3 for the edge to cross into the reference domain and 8 without a move,
+with one more where a synchroniser resolves late. In run, ``sel`` falls at the same edge, with
+``error[4]``, and the sequencer starts again from the start step.
+
+The watch is on ``clk_pre``, which the free-running prescaler makes from clk_pll, and never on
+``fb``. A stopped divider with the ring running leaves the escape low, and ``sel`` falls through the
+normal handshake. ``mux_escape`` is released once ``clk_pre`` moves again with ``sel`` low, when the
+mux's clk_pll side is already idle, and ``sel`` cannot rise while it is high. After reset it rises
+in the same way if the ring has not started within 8 cycles, with ``sel`` low, and falls once the
+ring runs.
 
 Calibration failure
 ~~~~~~~~~~~~~~~~~~~
@@ -144,7 +229,8 @@ Calibration failure
 Calibration fails when the target count is not between the two counts (``error[0]``, no band
 reaches the target) or when the gain check fails (``error[1]``). The logic then restores the last
 good band and trim, parks vc at tap 1 with the pump held, and leaves the mux on the reference until
-N is written again. The band and trim are recorded as good at each release.
+N is written again, with the same ratio or another. The band and trim are recorded as good at each
+release. A change of MODE or OVERRIDE takes effect at the next calibration.
 
 Ports
 -----
@@ -194,7 +280,7 @@ Ports
      - pump current trim
    * - n[3:0]
      - out
-     - divide ratio, 6 to 12
+     - divide ratio, 6 to 12, moved at the falling edge of clk_ref
    * - div_rstb
      - out
      - divider reset, active low, in the start step and while the preset moves to the lock voltage
@@ -207,7 +293,10 @@ Ports
    * - lock
      - out
      - lock detected
-   * - errors[4:0]
+   * - mux_escape
+     - out
+     - clears the clk_pll side of the clock mux (its input ``escape``) when ``clk_pre`` has stopped
+   * - errors[5:0]
      - out
      - the ERROR register
 
@@ -227,8 +316,10 @@ Registers are 16 bits wide. Bits not listed read as zero.
    * - 0x00
      - N
      - 12
-     - [3:0] divide ratio, 6 to 12. A write starts a relock (during the start step it is taken when
-       band search begins).
+     - [3:0] divide ratio, 6 to 12. A write of a new ratio starts a relock (during the start step it
+       is taken when band search begins). A write of the present ratio changes nothing, except in
+       the failure state, where it starts a new calibration. A write outside 6 to 12 is refused,
+       keeps the ratio and sets ERROR bit 5.
    * - 0x01
      - MODE
      - 0x1
@@ -243,13 +334,13 @@ Registers are 16 bits wide. Bits not listed read as zero.
      - STATUS
      -
      - read only: [0] lock, [1] sel, [2] hold (the sequencer's hold, or the loss-of-reference flag
-       after its synchroniser), [7:4] sequencer state, [10:8] band, [15:12] trim
+       after its synchroniser), [3] mux_escape, [7:4] sequencer state, [10:8] band, [15:12] trim
    * - 0x04
      - ERROR
      - 0
      - [0] no band reaches the target, [1] gain off by more than 15%, [2] lock lost,
-       [3] reference lost, [4] fb stopped. Write 1 to clear. Bits 0 and 1 also clear when a new
-       calibration starts.
+       [3] reference lost, [4] fb or clk_pll stopped, [5] N outside 6 to 12 refused. Write 1 to
+       clear. Bits 0 and 1 also clear when a new calibration starts.
    * - 0x05
      - COUNT_LOW
      -
@@ -280,12 +371,17 @@ Testbench
 ``benches/logic.py`` (``make logic``, and the command bench ``logic`` of ``signoff/clorail.toml``)
 runs the RTL in Icarus under cocotb with ``clorail.plant`` as the plant. The plant runs on its own
 time and gives ``fb`` and ``clk_pre`` from its phase, and the reference is a bench clock that a case
-can stop. The RTL's outputs are applied to the plant at every edge, including ``pfd_rst``,
+can stop, move off 50 MHz or jitter, each edge offset from its ideal time by a Gaussian draw of a
+fixed seed. The RTL's outputs are applied to the plant at every edge, including ``pfd_rst``,
 ``div_rstb`` and ``en``. The plant's divider gives its first ``fb`` edge N ring cycles after
-``div_rstb`` rises. The case with a stopped divider withholds fb until ``div_rstb`` goes low. Each
-case checks its own results, and a failed check is printed as a miss. The figures are ``failures``
-(failed checks, plus cases that did not run to the end), ``cases`` (cases that ran to the end) and
-``reset_unknowns``, the outputs that a separate reset test finds unknown after reset. The plant
+``div_rstb`` rises. The cases with a stuck divider withhold fb until ``div_rstb`` goes low, and the
+cases with a stopped ring stop its phase, so that ``clk_pre`` stops too. Each case checks its own
+results, and a failed check is printed as a miss. The figures are ``failures`` (failed checks, plus
+cases that did not run to the end), ``cases`` (cases that ran to the end), ``misses`` and
+``reset_unknowns``, the outputs that a separate reset test finds unknown after reset. A case that
+still fails after a repair is kept in the table ``LISTED_MISSES`` of ``benches/logic.py`` with its
+reason. It is printed with that reason and counted in ``misses`` instead of ``failures``, and a
+listed case that passes is printed as such. The table is empty. The plant
 cases other than the nominal one are written by ``python3 -m benches.ctrl_tb.plants``. Each plant
 case carries the pump's currents at its corner, typ for the nominal plant and the cases made from
 it.
@@ -306,7 +402,8 @@ it.
      - as the cold starts
    * - retarget
      - nominal
-     - 300 to 600 MHz and back, relock within 7.4 us, then as the cold starts
+     - 300 to 600 MHz and back, relock within 7.4 us, ``n`` moving only at falling edges of clk_ref,
+       then as the cold starts
    * - slow_relock, fast_relock
      - slow-like, fast-like
      - 300 to 600 MHz, relock within 7.4 us, then as the cold starts
@@ -342,13 +439,56 @@ it.
      - band 1 flat at 588 MHz
      - band and trim overridden, 2% slow: no window differs by 2, the running total flags the loss
        of lock, the mux stays on the reference
+   * - jitter_2ps, jitter_100ps
+     - nominal
+     - 2 and 100 ps rms of reference jitter from reset: lock at N = 12, then 10 us in lock with the
+       tile on clk_pll, no hold, no relock, no error
+   * - reference_high, reference_low
+     - nominal
+     - the reference 5% above and below 50 MHz: lock at N = 12 with every calibration check, then
+       5 us in lock with no hold, no relock and no error
+   * - dropout_low, dropout_high
+     - nominal
+     - the reference stops for 1 us in the count at tap 0 or tap 3: that count is taken again with
+       no band search, lock with error[3] alone, no calibration failure, Kvco from the counts within
+       5%
+   * - n_range
+     - nominal
+     - N = 15 and then N = 3 written in lock: the register and the divider keep 12, error[5] is set
+       and cleared by a write, the tile stays on clk_pll with no relock
+   * - same_n
+     - nominal
+     - N = 12 written in lock: no relock, no hold, the tile stays on clk_pll for 8 us
+   * - dead_ring
+     - nominal
+     - the ring does not start for 10 us: error[4] without error[0], no calibration failure, the
+       tile on the reference. Once the ring runs, lock with error[4], and the escape released before
+       ``sel`` rises
+   * - ring_stop
+     - nominal
+     - the ring stops in lock: ``mux_escape`` within 16 reference cycles of the last ``clk_pre``
+       edge, ``sel`` low no later, error[4]. Once the ring runs again, the escape is released with
+       ``sel`` low, and band search and lock follow
+   * - divider_stuck
+     - nominal
+     - ``fb`` stops in lock with the ring running: ``sel`` falls, the sequencer starts again and
+       locks with error[4] (and error[2]), and ``mux_escape`` is never asserted
+   * - detector_fast
+     - fast-like
+     - band 0, trim and tap 3 forced at N = 6 with 100 ps of jitter, ``fb`` up to 255 MHz in
+       calibration and acquire: no loss of reference is flagged
+   * - detector_slow
+     - slow-like
+     - band 7 forced at N = 12, ``fb`` at 10 MHz in the count at tap 0: no trip with the reference
+       present, and a 1 us dropout in that count is seen, so it is taken again within 5% of the
+       plant's count
 
 Results
 -------
 
 These figures come from one run of the logic bench (``signoff sim signoff/clorail.toml logic
---corner typ``), with the RTL in Icarus and the plant model of ``clorail.plant`` carrying the
-pump's currents from its schematic. No transistor run is involved.
+--corner typ``, 122 s on 3 workers), with the RTL in Icarus and the plant model of
+``clorail.plant`` carrying the pump's currents from its schematic. No transistor run is involved.
 
 .. list-table::
    :header-rows: 1
@@ -357,11 +497,11 @@ pump's currents from its schematic. No transistor run is involved.
    * - Figure
      - Value
      - Budget
-   * - failures, cases, reset_unknowns
-     - 12, 17, 0
-     - 0, at least 6, 0
-   * - relock 300 to 600 MHz to 0.1%, nominal and slow-like plants
-     - 5.50 and 5.50 us
+   * - failures, cases, misses, reset_unknowns
+     - 0, 30, 0, 0
+     - 0, at least 6, none listed, 0
+   * - relock 300 to 600 MHz to 0.1%, nominal, slow-like and fast-like plants
+     - 5.50, 5.50 and 5.94 us
      - 7.4 us
    * - relock 600 to 300 MHz to 0.1% (nominal plant)
      - 6.00 us
@@ -370,28 +510,38 @@ pump's currents from its schematic. No transistor run is involved.
      - 0.48 to 1.00 us
      - 2.0 us
    * - C1 against the lock voltage at the release
-     - -2.4 to 3.7 mV
+     - -2.2 to 3.7 mV
      -
    * - first ``fb`` edge against the next reference edge after the release
-     - -1.48 to 0.00 ns
+     - -1.99 to 0.19 ns
      -
    * - settling from tap 0 and tap 3 (forced), N = 12
      - 2.44 and 3.18 us
      -
+   * - hold after the reference stops in lock
+     - 173 ns
+     - 200 ns
    * - vc droop over a 2 us loss of reference, and the dip before hold
-     - 17 mV, 80 mV
+     - 20 mV, 84 mV
      - 50 mV
    * - return of the reference to clk_pll on the tile
      - 4.70 us
      - 7.4 us
+   * - 1 us dropout in the count at tap 0 and at tap 3, return to clk_pll on the tile
+     - 7.17 and 5.47 us
+     -
+   * - ``fb`` with no false loss of reference, fastest and slowest run
+     - 255 and 10.06 MHz
+     -
+   * - ``clk_pre``'s last edge to ``mux_escape``, ring stopped in lock
+     - 10.42 reference cycles
+     - 16 cycles
 
-The 12 failures are the cases fast_n6, fast_relock and gain, which miss every check because
-calibration fails with error[1] before the first lock. With the trim table of the pump, code 0
-is 0.461 of code 8. The fast-like plant at N = 6 needs 24.5/64 and the gain plant at N = 12 needs
-26.0/64, so the product at code 0 is 22% and 15.4% off the target. Both plants are steeper than
-the ring's schematic. The fast-like plant gains 7.8 times its frequency per volt at 300 MHz in
-band 7, where the schematic ring at fast gains 5.2. The lowest code that the schematic ring needs
-at fast is code 1.
+Before the repairs of the loss-of-reference detector, the N register, band search and the clock
+mux escape, the same bench on the previous RTL, with ``mux_escape`` tied low so that it could be
+built, gave 67 failures in 30 cases. Every new case failed there except detector_fast, because the
+previous detector was not armed in calibration, and the n check of retarget, slow_relock and
+fast_relock failed too.
 
 Implementation
 --------------
@@ -472,7 +622,7 @@ extracted ring), which gives 1773 MHz. The slow Liberty is timed against that pe
      - clk_pll/6 at 1773 MHz (295 MHz), N = 6 being the smallest ratio
 
 The domains meet only in ``clorail_sync``, ``clorail_reset_sync`` and the Gray counts of
-``clorail_gray_counter``. They are declared asynchronous with ``set_false_path -hold`` and a
+``clorail_gray_counter`` and of the reference's falling edges. They are declared asynchronous with ``set_false_path -hold`` and a
 ``set_max_delay -ignore_clock_latency`` of one period of the faster clock of each pair, which
 keeps the skew between the bits of a Gray count under one count. The ``hold`` output carries the
 fb-domain loss flag straight to the pump and is bounded at one fb period beyond its output
@@ -481,7 +631,9 @@ budget. ``rstb`` reaches the fb and clk_pre reset synchronisers within 8 ns of t
 Inputs and outputs are timed against clk_ref, counted from the mean arrival of clk_ref at its
 registers (signoff's ``at_mean_arrival``). The register bus and ``rstb`` are launched by the tile's
 own clk_ref registers, and the outputs are sampled by the tile on clk_ref or set static controls
-of the loop. Each side gets 4 ns, which leaves the tile 12 ns of the period for its wiring.
+of the loop. Each side gets 4 ns, which leaves the tile 12 ns of the period for its wiring. The
+output ``n`` is launched on the falling edge of clk_ref, so the same budget makes it settle 4 ns
+before the next rising edge, half a period away from the divider's load in lock.
 
 .. list-table::
    :header-rows: 1
@@ -504,9 +656,9 @@ Results
 ~~~~~~~
 
 These figures come from the flow bench (``signoff sim signoff/clorail.toml flow --corner typ``)
-at commit 9af46e5, on the routed layout with parasitics extracted by OpenRCX from the platform's
-one set of rules, applied at both Liberty corners. The slow corner is not timed with a maximum RC
-set here.
+at commit 7cd74f7, on the routed layout with parasitics extracted by OpenRCX from the platform's
+one set of rules, applied at both Liberty corners. Later commits changed only the comments of the
+RTL. The slow corner is not timed with a maximum RC set here.
 
 .. list-table::
    :header-rows: 1
@@ -516,22 +668,22 @@ set here.
      - slow
      - fast
    * - worst setup slack
-     - 0.294 ns
-     - 1.477 ns
+     - 0.399 ns
+     - 1.519 ns
    * - worst hold slack
-     - 0.226 ns
-     - 0.090 ns
+     - 0.229 ns
+     - 0.093 ns
    * - violations after detailed routing
      - 0
      -
    * - cells (fill and taps excluded), area
-     - 4626, 57,090 um2
+     - 4912, 61,510 um2
      -
    * - bench time on 2 threads
-     - 387 s
+     - 568 s
      -
 
-The worst setup path is the clk_pre counter's incrementer at slow (0.29 ns), ahead of the fb
-counter (1.76 ns) and the gain search of the reference domain (8.28 ns). Hold is closest at the
-fast corner. Of the flow's 351 s, detailed routing took 270 s, on a machine whose 8 cores were
-shared with other runs (load average about 8).
+The worst setup path is the clk_pre counter's incrementer at slow (0.40 ns), ahead of the fb
+counter (1.72 ns) and the output ``n``, launched on the falling edge of clk_ref (5.39 ns). Hold is
+closest at the fast corner, on the reference domain's reset synchroniser. Of the flow's 568 s,
+detailed routing took 438 s, on a machine whose 8 cores were shared with other runs.
