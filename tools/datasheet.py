@@ -118,18 +118,22 @@ CTRL_PORTS = [
     ("pfd_rst", "out", 1, "phase detector reset, high while the sequencer holds the pump"),
     ("sel", "out", 1, "clock mux select, 1 for clk_pll"),
     ("lock", "out", 1, "lock detected"),
-    ("errors", "out", 5, "the ERROR register"),
+    ("mux_escape", "out", 1, "clears the clk_pll side of the clock mux when clk_pre has stopped"),
+    ("errors", "out", 6, "the ERROR register"),
 ]
 
 # registers, with the package constant that gives each address
 REGISTERS = [
-    ("REG_N", "N", "[3:0] divide ratio, 6 to 12. A write starts a relock."),
+    ("REG_N", "N", "[3:0] divide ratio, 6 to 12. A write of a new ratio starts a relock, a write of the "
+     "present ratio changes nothing except in the failure state, and a write outside 6 to 12 is refused "
+     "with ERROR bit 5."),
     ("REG_MODE", "MODE", "[0] ff_en, [1] band override, [2] trim override, [3] acquire tap override"),
     ("REG_OVERRIDE", "OVERRIDE", "[2:0] band, [7:4] trim, [9:8] acquire tap"),
-    ("REG_STATUS", "STATUS", "[0] lock, [1] sel, [2] hold, [7:4] sequencer state, "
+    ("REG_STATUS", "STATUS", "[0] lock, [1] sel, [2] hold, [3] mux_escape, [7:4] sequencer state, "
      "[10:8] band, [15:12] trim"),
     ("REG_ERROR", "ERROR", "[0] no band reaches the target, [1] gain off by more than 15%, "
-     "[2] lock lost, [3] reference lost, [4] fb stopped. Write 1 to clear. Bits 0 and 1 also clear "
+     "[2] lock lost, [3] reference lost, [4] fb or clk_pll stopped, [5] N outside 6 to 12 refused. "
+     "Write 1 to clear. Bits 0 and 1 also clear "
      "when a new calibration starts."),
     ("REG_COUNT_LOW", "COUNT_LOW", "[9:0] clk_pre count at tap 0 in the last calibration"),
     ("REG_COUNT_HIGH", "COUNT_HIGH", "[9:0] clk_pre count at tap 3 in the last calibration"),
