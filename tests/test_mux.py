@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import mux
+from benches import mux, mux_cell
 from clorail import edges
 
 CASES = Path(__file__).parent / "cases"
@@ -230,3 +230,260 @@ def test_measure_refuses_an_empty_garbled_or_missing_file(name):
     lane = (("ab", "a_fall", 1, 2), ("ba", "b_rise", -1, (4, 2e-9)))
     with pytest.raises(edges.MeasurementError):
         mux.measure(VDD, CASES / name, lane, np.array([60e-9, 110e-9]), np.array([60e-9, 110e-9]), 200e-9, True)
+
+
+def test_tile_deck_follows_the_top_and_holds_escape_low():
+    lines = (Path(__file__).parent.parent / "spice" / "clorail_top.spice").read_text().splitlines()
+    first = next(index for index, text in enumerate(lines) if text.startswith(".subckt clorail_top "))
+    ports = lines[first].split()[2:]
+    for text in lines[first + 1:]:
+        if not text.startswith("+"):
+            break
+        ports += text[1:].split()
+    assert ["0" if port == "vss" else port for port in ports] == mux.TOP_PORTS.split()
+    assert ports[ports.index("sel") + 1] == "escape"
+
+    class Setting:
+        vdd = VDD
+
+        def includes(self, tile=False):
+            return ""
+
+    deck = mux.deck(Setting(), 1, 0.63, [40e-9, 90e-9], 200e-9, "run")
+    top = next(text for text in deck.splitlines() if text.startswith("xtop ")).split()[1:-1]
+    assert top[mux.TOP_PORTS.split().index("escape")] == "tie_lo"
+    assert top[mux.TOP_PORTS.split().index("rstb")] == "rstb"
+
+
+@pytest.mark.parametrize("high", [True, False])
+def test_pll_crossings_stop_at_the_asked_level(high):
+    halt = 20e-9
+    crossings = mux.pll_crossings(100e-9, halt, high)
+    assert crossings[0] == pytest.approx(mux.PLL_START)
+    assert np.diff(crossings) == pytest.approx(np.full(crossings.size - 1, mux.PLL_PERIOD / 2))
+    assert crossings[-1] < halt
+    assert halt - crossings[-1] < mux.PLL_PERIOD
+    # crossings alternate from low, so an odd count ends high
+    assert (crossings.size % 2 == 1) == high
+
+
+def test_pll_crossings_run_to_the_stop():
+    crossings = mux.pll_crossings(50e-9)
+    assert crossings.size == int((50e-9 - mux.PLL_START) / (mux.PLL_PERIOD / 2)) + 1
+    assert crossings[-1] < 50e-9
+
+
+@pytest.mark.parametrize("high", [True, False])
+def test_stuck_cases_raise_escape_twelve_reference_edges_after_clk_pll_stops(high):
+    case = mux.Stuck(high)
+    last = case.pll_times[-1]
+    ref_rises = np.array([mux.ref_edge(k) for k in range(40)])
+    assert np.count_nonzero((ref_rises > last) & (ref_rises <= case.escape_time)) == mux.ESCAPE_CYCLES
+    assert case.escape_time - ref_rises[ref_rises <= case.escape_time][-1] == pytest.approx(mux.LOGIC_DELAY)
+    assert case.sel_times[0] < last
+    if high:
+        assert case.sel_times[1] == pytest.approx(case.escape_time)
+    else:
+        assert last < case.sel_times[1] < case.escape_time - 4 * mux.PERIOD
+    assert case.stop > case.escape_time + 3 * mux.PERIOD
+
+
+def divider_waves(time, stop_at, fb_runs_on=False, pre_stops=False):
+    fb_rises = np.arange(2e-9, time[-1], 20e-9)
+    if not fb_runs_on:
+        fb_rises = fb_rises[fb_rises + 10e-9 < stop_at]
+    pre_rises, pre_falls = clock(4 * PLL_PERIOD, 0.5e-9, time[-1] - 4 * PLL_PERIOD)
+    if pre_stops:
+        keep = pre_rises < stop_at - 1e-9
+        pre_rises, pre_falls = pre_rises[keep], pre_falls[keep]
+    return wave(time, fb_rises, fb_rises + 10e-9), wave(time, pre_rises, pre_falls)
+
+
+def test_check_divider_stopped_passes_a_held_divider():
+    time = np.arange(0, 200e-9, STEP)
+    fb, pre = divider_waves(time, 162e-9)
+    mux.check_divider_stopped(time, fb, pre, VDD / 2, 162e-9, 600e6)
+
+
+@pytest.mark.parametrize("fault", ["fb_runs_on", "pre_stops", "fb_never_ran"])
+def test_check_divider_stopped_refuses_a_running_divider_or_a_stopped_prescaler(fault):
+    time = np.arange(0, 200e-9, STEP)
+    fb, pre = divider_waves(time, 162e-9, fb_runs_on=fault == "fb_runs_on", pre_stops=fault == "pre_stops")
+    if fault == "fb_never_ran":
+        fb = np.zeros_like(time)
+    with pytest.raises(edges.MeasurementError):
+        mux.check_divider_stopped(time, fb, pre, VDD / 2, 162e-9, 600e6)
+
+
+def test_measure_checks_the_divider_of_a_tile_run(tmp_path):
+    lane, sources, pins, stop = write_run(tmp_path / "run.txt")
+    data = np.loadtxt(tmp_path / "run.txt")
+    time = data[:, 0]
+    fb, pre = divider_waves(time, 150e-9)
+    np.savetxt(tmp_path / "tile.txt", np.column_stack([data, time, fb, time, pre]))
+    result = mux.measure(VDD, tmp_path / "tile.txt", lane, sources, pins, stop, True, divider_stop=150e-9)
+    assert result["switches"] == 2
+    with pytest.raises(edges.MeasurementError):
+        mux.measure(VDD, tmp_path / "tile.txt", lane, sources, pins, stop, True, divider_stop=100e-9)
+    with pytest.raises(edges.MeasurementError):
+        mux.measure(VDD, tmp_path / "run.txt", lane, sources, pins, stop, True, divider_stop=150e-9)
+
+
+def stuck_run(path, high=True, escape_at=100e-9, reference_after=True, runt=False):
+    """A run of the mux alone: the reference, clk_pll from 37 ns until it stops near 60 ns, the
+    reference again from 125 ns after the escape at escape_at. Returns sel's source times and the stop."""
+    stop = 170e-9
+    time = np.arange(0, stop, 10e-12)
+    ref_rises, ref_falls = clock(20e-9, 5e-9, stop)
+    pll_rises, pll_falls = clock(PLL_PERIOD, 0.3e-9, 60e-9)
+    if not high:
+        pll_rises = pll_rises[pll_rises < pll_falls[-1]]
+    pll = wave(time, pll_rises, pll_falls[:pll_rises.size - (1 if high else 0)])
+    sel_pins = np.array([12e-9, 70e-9])
+
+    on_b = pll_rises > 36e-9
+    rises = [ref_rises[ref_rises < 30e-9], pll_rises[on_b]]
+    falls = [ref_falls[ref_falls < 40e-9], pll_falls[on_b][:np.count_nonzero(on_b) - (1 if high else 0)]]
+    if high:
+        falls.append([escape_at + 0.2e-9])
+    if runt:
+        rises.append([escape_at + 1e-9])
+        falls.append([escape_at + 1.3e-9])
+    if reference_after:
+        keep = ref_rises > escape_at + 20e-9
+        rises.append(ref_rises[keep])
+        falls.append(ref_falls[keep])
+    tile = wave(time, np.concatenate(rises), np.concatenate(falls))
+    columns = [tile, pll, wave(time, ref_rises, ref_falls), wave(time, [sel_pins[0]], [sel_pins[1]]),
+               wave(time, [escape_at], [])]
+    np.savetxt(path, np.column_stack([item for column in columns for item in (time, column)]))
+    return sel_pins - 80e-12, stop
+
+
+@pytest.mark.parametrize("high", [True, False])
+def test_measure_stuck_reads_the_escape_delay(tmp_path, high):
+    sources, stop = stuck_run(tmp_path / "run.txt", high)
+    result = mux.measure_stuck(VDD, tmp_path / "run.txt", sources, stop)
+    # first whole reference pulse after the escape at 100 ns runs from 125 to 135 ns
+    assert result["escape"] == pytest.approx(35e-9, abs=20e-12)
+    assert result["switches"] == 2
+    assert result["min"] == pytest.approx(50.0, abs=0.5)
+
+
+def test_measure_stuck_sees_a_runt_after_the_escape(tmp_path):
+    sources, stop = stuck_run(tmp_path / "run.txt", True, runt=True)
+    with pytest.raises(edges.MeasurementError):
+        mux.measure_stuck(VDD, tmp_path / "run.txt", sources, stop)
+    time = np.arange(0, stop, 10e-12)
+    data = np.loadtxt(tmp_path / "run.txt")
+    starts, widths, levels = mux.pulses(time, data[:, 1], VDD / 2, mux.RELEASE)
+    assert 100 * widths.min() / PLL_PERIOD == pytest.approx(100 * 0.3e-9 / PLL_PERIOD, abs=0.5)
+
+
+@pytest.mark.parametrize("fault", ["no_reference", "escape_early"])
+def test_measure_stuck_refuses_a_hung_tile_or_an_early_escape(tmp_path, fault):
+    if fault == "no_reference":
+        sources, stop = stuck_run(tmp_path / "run.txt", True, reference_after=False)
+    else:
+        sources, stop = stuck_run(tmp_path / "run.txt", False, escape_at=50e-9)
+    with pytest.raises(edges.MeasurementError):
+        mux.measure_stuck(VDD, tmp_path / "run.txt", sources, stop)
+
+
+@pytest.mark.parametrize("name", ["mux_empty.txt", "mux_garbled.txt", "mux_missing.txt"])
+def test_measure_stuck_refuses_an_empty_garbled_or_missing_file(name):
+    with pytest.raises(edges.MeasurementError):
+        mux.measure_stuck(VDD, CASES / name, np.array([12e-9, 70e-9]), 170e-9)
+
+
+def test_escape_delay_refuses_a_pulse_that_is_not_the_reference():
+    time = np.arange(0, 160e-9, 10e-12)
+    tile = wave(time, [101e-9, 125e-9], [101.8e-9, 135e-9])
+    with pytest.raises(edges.MeasurementError):
+        mux.escape_delay(time, tile, VDD / 2, 100e-9, 20e-9)
+    assert mux.escape_delay(time, tile, VDD / 2, 102e-9, 20e-9) == pytest.approx(33e-9, abs=20e-12)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_stuck_figures_take_the_worse_case_in_either_order(order):
+    results = [{"escape": 35e-9, "min": 49.0}, {"escape": 55e-9, "min": 48.5}][::order]
+    assert mux.stuck_figures(results) == (55e-9, 48.5)
+    results = [{"escape": 35e-9, "min": 47.0}, {"escape": 55e-9, "min": 48.5}][::order]
+    assert mux.stuck_figures(results) == (55e-9, 47.0)
+    with pytest.raises(edges.MeasurementError):
+        mux.stuck_figures([])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_aim_error_takes_the_worst_and_refuses_the_wrong_side(order):
+    results = [{"placed": [("ab", "a_rise", -1, -14.0, 1.0), ("ba", "b_rise", 1, 16.0, 1.0)]},
+               {"placed": [("ab", "a_fall", 1, 12.5, -2.5)]}][::order]
+    assert mux.aim_error(results) == pytest.approx(2.5)
+    results[0]["placed"].append(("ba", "b_fall", -1, 3.0, 18.0))
+    with pytest.raises(edges.MeasurementError):
+        mux.aim_error(results)
+
+
+def test_source_delay_reads_one_delay_for_every_edge():
+    sources = np.arange(10) * 20e-9 + 5e-9
+    assert mux_cell.source_delay(sources[:6] + 81e-12, sources, "clock") == pytest.approx(81e-12)
+    bumped = sources[:6] + 81e-12
+    bumped[3] += 8e-12
+    with pytest.raises(edges.MeasurementError):
+        mux_cell.source_delay(bumped, sources, "clock")
+    with pytest.raises(edges.MeasurementError):
+        mux_cell.source_delay(sources[:6] - 1e-12, sources, "clock")
+    with pytest.raises(edges.MeasurementError):
+        mux_cell.source_delay(sources[:1] + 81e-12, sources, "clock")
+    with pytest.raises(edges.MeasurementError):
+        mux_cell.source_delay(np.arange(12) * 20e-9 + 5.08e-9, sources, "clock")
+
+
+DELAYS = {"a_rise": 90e-12, "a_fall": 96e-12, "b_rise": 81e-12, "b_fall": 85e-12, "ab": 70e-12, "ba": 92e-12}
+
+
+def write_probe(path, delays=DELAYS):
+    """A short run of the bench clocks and sel at the mux, each edge its source's plus a delay."""
+    stop = mux_cell.PROBE_STOP
+    time = np.arange(0, stop, STEP)
+    ref_rises = np.array([mux.ref_edge(k) for k in range(2)])
+    pll = mux.pll_crossings(stop)
+    sel = np.array(mux_cell.PROBE_SEL)
+    columns = [np.zeros_like(time),
+               wave(time, pll[0::2] + delays["b_rise"], pll[1::2] + delays["b_fall"]),
+               wave(time, ref_rises + delays["a_rise"], ref_rises + mux.PERIOD / 2 + delays["a_fall"]),
+               wave(time, [sel[0] + delays["ab"]], [sel[1] + delays["ba"]])]
+    np.savetxt(path, np.column_stack([item for column in columns for item in (time, column)]))
+
+
+def test_probe_prediction_carries_each_delay_to_the_lanes(tmp_path):
+    write_probe(tmp_path / "probe.txt")
+    stop = mux.ref_edge(mux.LAST_EDGE) + 2e-9
+    guess = mux_cell.probe_prediction(VDD, tmp_path / "probe.txt", stop)
+    ref_rises = np.array([mux.ref_edge(k) for k in range(mux.LAST_EDGE + 1)])
+    pll = mux.pll_crossings(stop)
+    tolerance = 0.5e-12
+    assert guess.edges["a_rise"][:ref_rises.size] == pytest.approx(ref_rises + DELAYS["a_rise"], abs=tolerance)
+    assert guess.edges["a_fall"][:ref_rises.size] == pytest.approx(ref_rises + mux.PERIOD / 2 + DELAYS["a_fall"],
+                                                                   abs=tolerance)
+    assert guess.edges["b_rise"] == pytest.approx(pll[0::2] + DELAYS["b_rise"], abs=tolerance)
+    assert guess.edges["b_fall"] == pytest.approx(pll[1::2] + DELAYS["b_fall"], abs=tolerance)
+    assert guess.delay["ab"] == pytest.approx(DELAYS["ab"], abs=tolerance)
+    assert guess.delay["ba"] == pytest.approx(DELAYS["ba"], abs=tolerance)
+    for lane in mux.LANES:
+        mux.schedule(lane, guess)
+
+
+@pytest.mark.parametrize("name", ["mux_empty.txt", "mux_garbled.txt", "mux_missing.txt"])
+def test_probe_prediction_refuses_an_empty_garbled_or_missing_file(name):
+    with pytest.raises(edges.MeasurementError):
+        mux_cell.probe_prediction(VDD, CASES / name, 227e-9)
+
+
+def test_probe_prediction_refuses_a_lost_sel_edge(tmp_path):
+    write_probe(tmp_path / "probe.txt")
+    data = np.loadtxt(tmp_path / "probe.txt")
+    data[:, 7] = np.where(data[:, 6] > 20e-9, VDD, data[:, 7])
+    np.savetxt(tmp_path / "probe.txt", data)
+    with pytest.raises(edges.MeasurementError):
+        mux_cell.probe_prediction(VDD, tmp_path / "probe.txt", 227e-9)

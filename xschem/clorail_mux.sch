@@ -9,18 +9,29 @@ C {iopin.sym} -600 -560 0 0 {name=p_vss lab=vss}
 C {ipin.sym} -600 -520 0 0 {name=p_clk_a lab=clk_a}
 C {ipin.sym} -600 -480 0 0 {name=p_clk_b lab=clk_b}
 C {ipin.sym} -600 -440 0 0 {name=p_sel lab=sel}
-C {ipin.sym} -600 -400 0 0 {name=p_rstb lab=rstb}
-C {opin.sym} -600 -360 0 0 {name=p_clk_out lab=clk_out}
+C {ipin.sym} -600 -400 0 0 {name=p_escape lab=escape}
+C {ipin.sym} -600 -360 0 0 {name=p_rstb lab=rstb}
+C {opin.sym} -600 -320 0 0 {name=p_clk_out lab=clk_out}
+C {sg13g2_stdcells/sg13g2_or2_1.sym} 0 -700 0 0 {name=xpllblock VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -60 -720 0 0 {name=l74 lab=en_a}
+C {lab_pin.sym} -60 -680 0 0 {name=l75 lab=escape}
+C {lab_pin.sym} 60 -700 0 0 {name=l76 lab=pll_blocked}
+T {escape withdraws the pll request, and sel still passes one gate to each request} 40 -760 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nor2b_1.sym} 300 -700 0 0 {name=xrstpll VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 240 -720 0 0 {name=l77 lab=escape}
+C {lab_pin.sym} 240 -680 0 0 {name=l78 lab=rstb}
+C {lab_pin.sym} 360 -700 0 0 {name=l79 lab=rstb_pll}
+T {escape resets the pll side without its clock, for a clk_pll stopped high or low} 340 -760 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_nor2_1.sym} 0 -400 0 0 {name=xreqa VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} -60 -420 0 0 {name=l1 lab=sel}
 C {lab_pin.sym} -60 -380 0 0 {name=l2 lab=en_b}
 C {lab_pin.sym} 60 -400 0 0 {name=l3 lab=req_a}
 T {reference asked for only once the pll side is off} 40 -460 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_nor2b_1.sym} 300 -400 0 0 {name=xreqb VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 240 -420 0 0 {name=l4 lab=en_a}
+C {lab_pin.sym} 240 -420 0 0 {name=l4 lab=pll_blocked}
 C {lab_pin.sym} 240 -380 0 0 {name=l5 lab=sel}
 C {lab_pin.sym} 360 -400 0 0 {name=l6 lab=req_b}
-T {pll asked for only once the reference side is off} 340 -460 0 0 0.2 0.2 {}
+T {pll asked for only once the reference side is off and no escape} 340 -460 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 0 0 0 {name=xsynca1 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} -90 -20 0 0 {name=l7 lab=clk_a}
 C {lab_pin.sym} -90 0 0 0 {name=l8 lab=req_a}
@@ -41,7 +52,7 @@ T {last stage on the falling edge, so en_a moves only while clk_a is low} 340 -6
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 400 0 0 {name=xsyncb1 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} -90 380 0 0 {name=l19 lab=clk_b}
 C {lab_pin.sym} -90 400 0 0 {name=l20 lab=req_b}
-C {lab_pin.sym} -90 420 0 0 {name=l21 lab=rstb}
+C {lab_pin.sym} -90 420 0 0 {name=l21 lab=rstb_pll}
 C {lab_pin.sym} 90 380 0 0 {name=l22 lab=sync_b}
 C {lab_pin.sym} 90 400 0 0 {name=l23 lab=sync_b_n}
 T {first stage on the rising edge} 40 340 0 0 0.2 0.2 {}
@@ -52,7 +63,7 @@ T {unit inverter, a light load on clk_pll} 40 560 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 300 400 0 0 {name=xsyncb2 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 210 380 0 0 {name=l26 lab=clk_b_n}
 C {lab_pin.sym} 210 400 0 0 {name=l27 lab=sync_b}
-C {lab_pin.sym} 210 420 0 0 {name=l28 lab=rstb}
+C {lab_pin.sym} 210 420 0 0 {name=l28 lab=rstb_pll}
 C {lab_pin.sym} 390 380 0 0 {name=l29 lab=en_b}
 C {lab_pin.sym} 390 400 0 0 {name=l30 lab=en_b_n}
 T {last stage on the falling edge, so en_b moves only while clk_b is low} 340 340 0 0 0.2 0.2 {}
@@ -121,4 +132,10 @@ C {lab_pin.sym} 800 930 0 0 {name=l71 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 900 900 0 0 {name=CW12 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 900 870 0 0 {name=l72 lab=drive_n}
 C {lab_pin.sym} 900 930 0 0 {name=l73 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1000 900 0 0 {name=CW13 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1000 870 0 0 {name=l80 lab=pll_blocked}
+C {lab_pin.sym} 1000 930 0 0 {name=l81 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1100 900 0 0 {name=CW14 model=cparasitic C=2f spiceprefix=X}
+C {lab_pin.sym} 1100 870 0 0 {name=l82 lab=rstb_pll}
+C {lab_pin.sym} 1100 930 0 0 {name=l83 lab=vss}
 T {en_a and en_b cross between the two sides} -200 820 0 0 0.2 0.2 {}
