@@ -438,3 +438,39 @@ Sampled row looked for at every corner
    signoff samples a row that names no corners at the typical corner alone, so pump_match has
    values at typ only. The generator now expects a sampled row with no corners of its own at the
    typical corner, and a test covers it.
+
+
+Clock mux escape and short bench
+--------------------------------
+
+Dead ring held clk_tile high
+   With clk_pll stopped high while selected and no escape, the mux alone kept clk_tile high from
+   clk_pll's last edge at 87 ns to the end of the run at 407 ns, through sel's fall at 325 ns (typ).
+   The clk_pll side lets go only on clk_pll's own edges. escape now resets the clk_pll side's
+   flip-flops and withdraws its request without them, and the first whole reference pulse at
+   clk_tile ends 50 ns after escape rises.
+
+Gate on sel changed the pulses of clk_pll on the tile
+   The first escape gated sel with escape in one gate ahead of both requests, so that escape alone
+   would take the reference. sel's path grew by a gate, the supply current of the switches moved
+   with it, and so did clk_pll's own pulses: with the divider running as before, the shortest pulse
+   at clk_tile read 48.96% at typ, on a clk_pll pulse of 49.11%, against 49.38% before. escape now
+   withdraws the clk_pll request through an OR with en_a, sel passes one gate to each request as
+   before, and the reference side is asked for once sel is low. The shortest pulse reads 49.37%.
+
+Divider reset shortened a pulse on the tile
+   The stuck-divider case first reset the divider at 162 ns, while clk_tile carried clk_pll. The
+   reset's current through the bench's 0.5 ohm supply made the next pulse of clk_tile about 2 ps
+   shorter than clk_pll's own, the shortest of the run at typ (49.30%). A divider stuck in a bad
+   state stops without such a kick, so the reset now comes at 110 ns, while clk_tile carries the
+   reference.
+
+Short bench in two rounds
+   The mux's short bench first ran both lanes twice, the second round aimed from the edges that the
+   first measured, as the tile bench does, and took 72 s at typ. Its bench clocks are strictly
+   periodic, so a 40 ns run now reads each clock's and sel's delay from its source to the mux, and
+   the lanes run once, in 31 to 35 s a corner with every sel edge within 3 ps of its aim.
+
+Coarser step in the runs with clk_pll stopped
+   A 100 ps largest step halved the time of a stopped-clk_pll run, but read the shortest pulse at
+   clk_tile as 49.70% against 49.79% with 30 ps (typ). The decks of the mux alone keep 30 ps.
