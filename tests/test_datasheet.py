@@ -13,7 +13,7 @@ SPEC.loader.exec_module(datasheet)
 
 TOP = """* test top
 .subckt clorail_top vdd vss ref_in en ff_en band0 band1 band2 trim0 trim1 trim2 trim3 hold
-+ n0 n1 n2 n3 rstb preset psel0 psel1 pfd_rst sel mux_rstb clk_tile clk_pll clk_pre fb vc vreg
++ n0 n1 n2 n3 rstb preset psel0 psel1 pfd_rst sel escape mux_rstb clk_tile clk_pll clk_pre fb vc vreg
 x1 vdd vss something
 .ends clorail_top
 """

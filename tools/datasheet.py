@@ -88,6 +88,7 @@ TOP_PORTS = [
     ("psel1", "in", "preset tap, bit 1"),
     ("pfd_rst", "in", "phase detector reset, active high"),
     ("sel", "in", "clock mux select, 1 for clk_pll, 0 for the reference"),
+    ("escape", "in", "clock mux escape, active high: clears the clk_pll side (mux_escape of clorail_ctrl)"),
     ("mux_rstb", "in", "clock mux reset, active low"),
     ("clk_tile", "out", "tile clock from the glitch-free mux, drives the 200 fF clock root"),
     ("clk_pll", "out", "full-rail PLL clock, 300 to 600 MHz"),
