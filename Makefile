@@ -6,7 +6,7 @@ PYTHON ?= python3
 SCHEMATICS := $(wildcard xschem/clorail_*.sch)
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/netlist/%.spice)
 
-.PHONY: all netlist layout layout-png pex test check loop vco psr model mux pump logic flow crossings signoff plots datasheet clean
+.PHONY: all netlist layout layout-png pex test check loop vco psr model mux mux-cell pump logic flow crossings signoff plots datasheet clean
 
 all: netlist
 
@@ -51,6 +51,9 @@ model: pex
 
 mux: pex
 	signoff sim signoff/clorail.toml mux --corner $(CORNER)
+
+mux-cell: netlist $(PACKAGES)
+	signoff sim signoff/clorail.toml mux_cell --corner $(CORNER)
 
 logic: $(PACKAGES)
 	$(PYTHON) -m benches.logic
