@@ -213,3 +213,111 @@ Repairs after the first loop
      - serious
      - Re-centred as above.
      - Rows bandwidth_low, bandwidth_high and peaking.
+
+Findings of the review of the built IP
+--------------------------------------
+
+The netlists, the control logic and the benches were read again once every row was met, and the
+logic was run on cases that its bench did not have. Findings 22 to 26 come from the reading of the
+plan's next steps (slew, warm relock and the rest of the analog core drawn) against the built IP.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 35 35
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15. Locked at N = 12 with 2 ps rms of reference jitter, or a reference 5% off 50 MHz, the
+       loss-of-reference detector tripped: fb's rising edges sampled a toggle that moved on the
+       reference's rising edges, which in lock coincide with them.
+     - fatal
+     - The fb domain samples a 4-bit Gray count of clk_ref's falling edges, half a reference
+       period from fb's edges in lock, which wraps every 16 reference cycles so that fb down to
+       3.3 MHz sees every change. The quiet count is 8 fb cycles outside lock and 4 in lock.
+     - Logic bench cases ``jitter_2ps``, ``jitter_100ps``, ``reference_high``,
+       ``reference_low`` and ``detector_fast`` (fb up to 255 MHz); row logic_bench.
+   * - 16. A 1 us dropout of the reference in either calibration count parked the sequencer in its
+       failure state with ERROR[0] or ERROR[1].
+     - serious
+     - The detector is armed in band search and calibration. A count that saw a loss is
+       discarded and taken again once the reference is back, with ERROR[3] set.
+     - Logic bench cases ``dropout_low``, ``dropout_high`` and ``detector_slow`` (fb at 10 MHz).
+   * - 17. N = 15 was accepted and locked at 750 MHz; a dead ring was reported as a band miss; a
+       rewrite of the locked N took the tile off clk_pll for 6 us.
+     - serious
+     - A write outside 6 to 12 is refused with ERROR[5] and N kept. A window with no fb edge in
+       band search or calibration sets ERROR[4]. A write of the present N changes nothing.
+     - Logic bench cases ``n_range``, ``same_n`` and ``dead_ring``.
+   * - 18. A ring that stopped while the mux had it selected hung clk_tile, because the clk_pll
+       side of the mux lets go only on clk_pll's own edges.
+     - fatal
+     - clorail_ctrl asserts ``mux_escape`` when the clk_pre count has not moved for 8 reference
+       cycles. The mux's ``escape`` input withdraws the clk_pll side's request and resets its
+       two flip-flops, and the reference side then takes clk_tile on its own edges.
+     - Mux bench cases with clk_pll stuck high and stuck low while selected (rows mux_pulse and
+       mux_escape, at most 100 ns from the escape to the first whole reference pulse); logic
+       bench case ``ring_stop`` (at most 16 reference cycles from clk_pre's last edge).
+   * - 19. The regulator's 9.6 pF lag capacitor was one 80 by 80 um MIM, larger than the kit's
+       largest (75 by 75 um). The reasons beside the feedforward capacitor and the pump's
+       mirrors were wrong.
+     - serious
+     - Two MIM units of 56.55 by 56.55 um in parallel; both reasons restated.
+     - The regulator's own rows (regulator_step, pushing_cancel, pushing_fallback), which
+       simulate the two units. DRC of the drawn amplifier waits for its drawing (``clorail_regamp``
+       in ``signoff/pending``).
+   * - 20. The pushing benches held vc through 1 kOhm and 80 pF and drove band, en and ff_en from
+       clean sources; the pump's mismatch was judged only at the lock voltage at typ.
+     - serious
+     - The pushing benches hold vc on the transistor filter with its preset off and take band, en
+       and ff_en from kit tie cells on the rippled supply. A bench of the pump alone reads the up
+       and down currents over vc 0.55 to 0.75 V at codes 1 to 12.
+     - Rows pushing_cancel, pushing_fallback and pushing_cancel_mismatch; project row
+       pump_window (at most 5%, every corner).
+   * - 21. The loop bench started 20 minutes into a 52-minute check, and the mux fault reran a
+       4-minute bench at three corners.
+     - serious
+     - The locked rows start with the loop's, so signoff starts the loop bench first. The mux
+       fault is aimed at ``mux_cell``, a bench of the mux alone between two bench clocks that
+       runs in about half a minute.
+     - The time of each bench run and of the whole check, printed by ``.ci/run``; project row
+       mux_cell_pulse, which the mux fault fails.
+   * - 22. Kvco is nearly constant across a band, so Kvco/N falls as 1/N. A slew that keeps the
+       trim leaves the loop's bandwidth outside 2.5 to 5 MHz in states that the bandwidth rows do
+       not sweep.
+     - fatal
+     - At every N of a slew the trim is chosen from the band's Kvco that calibration's two counts
+       give, and the bandwidth and peaking rows sweep the slewed states.
+     - Waits for the slew mode (rows slew_overshoot and slew_settle in ``signoff/pending``).
+   * - 23. n changed at clk_ref's rising edge, which in lock is fb's, and the divider loads its seed
+       from n one ring cycle after fb rises. A change that lands on the load can put the LFSR in
+       its lock-up state, which was never decoded, and fb stops for good.
+     - fatal
+     - n moves only on clk_ref's falling edge, and clorail_div decodes its lock-up state as
+       terminal. The slew ramp's rate bound waits for the slew mode.
+     - Divider bench ``div`` (rows div_retarget and div_stops, every corner), which changes n
+       between every pair of neighbouring ratios at the falling edge of a reference-like clock
+       and starts one case in the lock-up state; the falling-edge check of the logic bench's
+       ``retarget``, ``slow_relock`` and ``fast_relock`` cases.
+   * - 24. An escape keyed on fb would cut a pulse of a running clk_pll when only the divider
+       has stopped.
+     - serious
+     - The escape is keyed on clk_pre, which the free-running prescaler makes from clk_pll. With
+       fb stopped and clk_pll running, sel falls and the handshake completes on clk_pll's edges.
+     - Mux bench case with the divider held in reset and clk_pll running (row mux_pulse); logic
+       bench case ``divider_stuck``.
+   * - 25. A slew on the transistor loop would run for about 40 minutes a corner, and resistance
+       extraction would stop the fingers from being merged.
+     - serious
+     - The slew's transistor check is the divider's short bench. Extraction stays capacitance
+       only, with series resistance estimated from the drawn geometry.
+     - The divider bench's time, printed by ``.ci/run``. The estimated resistances wait for the
+       drawn blocks (``clorail_regamp``, ``clorail_cp`` and ``clorail_lf`` in
+       ``signoff/pending``).
+   * - 26. A DC gain of the amplifier, a DC mismatch of the pump and the filter's peaking could not
+       judge a drawing extracted with capacitance only.
+     - serious
+     - Each drawn block's locked row is dynamic and measured on the block alone.
+     - Waits for the drawn blocks' configurations (``clorail_regamp``, ``clorail_cp`` and
+       ``clorail_lf`` in ``signoff/pending``).
