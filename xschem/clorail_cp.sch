@@ -135,7 +135,7 @@ C {lab_pin.sym} -20 780 0 0 {name=l76 lab=pref}
 C {lab_pin.sym} 20 810 0 0 {name=l77 lab=pref}
 C {lab_pin.sym} 20 780 0 0 {name=l78 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 780 0 0 {name=MPBASE w=26u l=4u ng=13 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {13 units always on, 0.45 to 1.48 of code 8} 190 720 0 0 0.2 0.2 {}
+T {13 units always on, 0.46 to 1.46 of code 8 over the codes} 190 720 0 0 0.2 0.2 {}
 C {lab_pin.sym} 180 750 0 0 {name=l79 lab=vdd}
 C {lab_pin.sym} 140 780 0 0 {name=l80 lab=pref}
 C {lab_pin.sym} 180 810 0 0 {name=l81 lab=tsum}
@@ -234,24 +234,25 @@ C {lab_pin.sym} 300 1300 0 0 {name=l152 lab=trim3}
 C {lab_pin.sym} 340 1330 0 0 {name=l153 lab=gbit3}
 C {lab_pin.sym} 340 1300 0 0 {name=l154 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1560 0 0 {name=MNS w=6u l=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {12 um length keeps up and down within 5% at 5 ua} 30 1500 0 0 0.2 0.2 {}
+T {diode of the trimmed current, 12.7 ua at code 8 and 0.46 to 1.46 of it over the codes} 30 1500 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1530 0 0 {name=l155 lab=tsum}
 C {lab_pin.sym} -20 1560 0 0 {name=l156 lab=tsum}
 C {lab_pin.sym} 20 1590 0 0 {name=l157 lab=vss}
 C {lab_pin.sym} 20 1560 0 0 {name=l158 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 1560 0 0 {name=MND w=6u l=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {down source} 190 1500 0 0 0.2 0.2 {}
+T {down source; 12 um length keeps up and down within 3.5% over the window at codes 1 to 12} 190 1500 0 0 0.2 0.2 {}
 C {lab_pin.sym} 180 1530 0 0 {name=l159 lab=pd}
 C {lab_pin.sym} 140 1560 0 0 {name=l160 lab=tsum}
 C {lab_pin.sym} 180 1590 0 0 {name=l161 lab=vss}
 C {lab_pin.sym} 180 1560 0 0 {name=l162 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 1560 0 0 {name=MNC w=6u l=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {feeds the up mirror} 350 1500 0 0 0.2 0.2 {}
 C {lab_pin.sym} 340 1530 0 0 {name=l163 lab=pmir}
 C {lab_pin.sym} 300 1560 0 0 {name=l164 lab=tsum}
 C {lab_pin.sym} 340 1590 0 0 {name=l165 lab=vss}
 C {lab_pin.sym} 340 1560 0 0 {name=l166 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 480 1560 0 0 {name=MPS w=24u l=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {low vdsat for 0.75 v at 1.14 v, long for matching} 510 1500 0 0 0.2 0.2 {}
+T {diode of the up mirror at the pump's current, low vdsat for 0.75 v at 1.14 v} 510 1500 0 0 0.2 0.2 {}
 C {lab_pin.sym} 500 1530 0 0 {name=l167 lab=vdd}
 C {lab_pin.sym} 460 1560 0 0 {name=l168 lab=pmir}
 C {lab_pin.sym} 500 1590 0 0 {name=l169 lab=pmir}

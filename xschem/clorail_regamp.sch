@@ -169,12 +169,15 @@ C {sg13g2_pr/cap_cmim.sym} 1300 780 0 0 {name=CLEAD model=cap_cmim w=32u l=32u m
 T {1.5 pF lead, 8 degrees near the crossover} 1340 710 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1300 750 0 0 {name=l117 lab=vreg}
 C {lab_pin.sym} 1300 810 0 0 {name=l118 lab=vfb}
-C {sg13g2_pr/cap_cmim.sym} 1560 780 0 0 {name=CLAG1 model=cap_cmim w=80u l=80u m=1 spiceprefix=X}
-T {lag zero near 10 MHz} 1600 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1560 780 0 0 {name=CLAG1 model=cap_cmim w=56.55u l=56.55u m=1 spiceprefix=X}
+T {lag zero near 10 MHz, 9.6 pF in two units within the largest MIM} 1600 710 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1560 750 0 0 {name=l119 lab=lag}
 C {lab_pin.sym} 1560 810 0 0 {name=l120 lab=gate}
+C {sg13g2_pr/cap_cmim.sym} 2080 780 0 0 {name=CLAG2 model=cap_cmim w=56.55u l=56.55u m=1 spiceprefix=X}
+C {lab_pin.sym} 2080 750 0 0 {name=l155 lab=lag}
+C {lab_pin.sym} 2080 810 0 0 {name=l156 lab=gate}
 C {sg13g2_pr/cap_cmim.sym} 1820 780 0 0 {name=CFF1 model=cap_cmim w=22.4u l=22.4u m=1 spiceprefix=X}
-T {0.75 pF leads vreg against the loop's lag} 1860 710 0 0 0.2 0.2 {}
+T {0.75 pF couples the supply into the divider's lower tap, to cancel ripple where the amplifier's gain falls} 1860 710 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1820 750 0 0 {name=l121 lab=ffdrive}
 C {lab_pin.sym} 1820 810 0 0 {name=l122 lab=div2}
 C {sg13g2_pr/cap_cpara.sym} 0 1040 0 0 {name=CW_tail model=cparasitic C=5f spiceprefix=X}
