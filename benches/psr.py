@@ -28,8 +28,7 @@ def check_frequency(f_hz, target=TARGET, tolerance=TOLERANCE):
 
 def tone_run(setting, mode, band, vc, supply, stop, name):
     deck = f"""{name}: ring under a supply tone
-{ring.ring_bench(setting, ff_en=int(mode == "cancel"), supply=supply, band=band, vc=vc)}
-.ic v(vc)={vc}
+{ring.filter_ring_bench(setting, ff_en=int(mode == "cancel"), supply=supply, band=band, vc=vc)}
 .option method=trap reltol=1e-4
 .save v(clk_pll) v(vdd)
 .control

@@ -24,6 +24,21 @@ def bits(value, count):
     return [(value >> index) & 1 for index in range(count)]
 
 
+SUPPLY = """vsup vdd_src 0 {supply}
+rsup vdd_src vdd_l 0.5
+lsup vdd_l vdd 1n
+"""
+
+RING = """xbias vdd 0 en ib_cp ib_reg ib_buf clorail_bias
+xreg vdd 0 vc vreg gate ff_en en ib_reg clorail_regamp
+xosc vdd 0 gate vreg band0 band1 band2 osc oscb clorail_osc
+xbuf vdd 0 vreg osc oscb ib_buf clk_pll clorail_lvlbuf
+xload clk_pll nc_load vdd 0 sg13g2_buf_2
+cload clk_pll 0 15f
+xcp_load ib_cp ib_cp 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1
+"""
+
+
 def ring_bench(setting, ff_en=1, supply=None, band=0, vc=0.65, vc_cap="80p"):
     """Netlist of the regulated ring, with band, vc and ff_en as bench sources.
 
@@ -32,10 +47,7 @@ def ring_bench(setting, ff_en=1, supply=None, band=0, vc=0.65, vc_cap="80p"):
     vdd = setting.vdd
     b0, b1, b2 = (bit * vdd for bit in bits(band, 3))
     return f"""{setting.includes()}
-vsup vdd_src 0 {supply or vdd}
-rsup vdd_src vdd_l 0.5
-lsup vdd_l vdd 1n
-ven en_src 0 {vdd}
+{SUPPLY.format(supply=supply or vdd)}ven en_src 0 {vdd}
 ren en_src en 1k
 vff ff_src 0 {vdd * ff_en}
 rff ff_src ff_en 1k
@@ -48,14 +60,26 @@ rb2 b2_src band2 1k
 vctl vc_src 0 {vc}
 rctl vc_src vc 1k
 cctl vc 0 {vc_cap}
-xbias vdd 0 en ib_cp ib_reg ib_buf clorail_bias
-xreg vdd 0 vc vreg gate ff_en en ib_reg clorail_regamp
-xosc vdd 0 gate vreg band0 band1 band2 osc oscb clorail_osc
-xbuf vdd 0 vreg osc oscb ib_buf clk_pll clorail_lvlbuf
-xload clk_pll nc_load vdd 0 sg13g2_buf_2
-cload clk_pll 0 15f
-xcp_load ib_cp ib_cp 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1
-"""
+{RING}"""
+
+
+def tie(node, level):
+    return f"xtie_{node} {node} vdd 0 sg13g2_tie{'hi' if level else 'lo'}"
+
+
+def filter_ring_bench(setting, ff_en=1, supply=None, band=0, vc=0.65):
+    """Netlist of the regulated ring as the loop holds it, for the supply benches.
+
+    vc sits on clorail_lf with its preset off and starts at vc from .ic on the filter's nodes.
+    band, en and ff_en and the filter's preset inputs come from tie cells on the supply behind
+    0.5 ohm and 1 nH, as the logic's outputs do."""
+    levels = dict(zip(("band0", "band1", "band2"), bits(band, 3)), en=1, ff_en=ff_en, preset=0, psel0=0, psel1=0)
+    ties = "\n".join(tie(node, level) for node, level in levels.items())
+    return f"""{setting.includes()}
+{SUPPLY.format(supply=supply or setting.vdd)}{ties}
+xlf vdd 0 vc preset psel0 psel1 clorail_lf
+.ic v(vc)={vc} v(xlf.mid)={vc}
+{RING}"""
 
 
 def sweep(setting, points, name="tune", ff_en=1, span=None, duty=False):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benches import psr_mismatch, regstep
+from benches import psr, psr_mismatch, regstep
 from clorail import edges, ring
 
 
@@ -129,3 +129,62 @@ def test_operating_point_refuses_an_unknown_corner():
     assert ring.operating_point("slow") == ring.OPERATING_POINTS["slow"]
     with pytest.raises(edges.MeasurementError):
         ring.operating_point("cold")
+
+
+class Setting:
+    vdd = 1.2
+    corner = "typ"
+
+    def __init__(self, folder=None):
+        self.folder = folder
+
+    def includes(self):
+        return ".include cells\n"
+
+
+def deck_lines(text):
+    return [line.split() for line in text.splitlines() if line.strip()]
+
+
+@pytest.mark.parametrize("band, ff_en", [(5, 1), (2, 0)])
+def test_filter_ring_bench_ties_each_input_on_the_rippled_supply(band, ff_en):
+    lines = deck_lines(ring.filter_ring_bench(Setting(), ff_en=ff_en, supply="1.22", band=band, vc=0.661))
+    ties = {line[1]: line[-1] for line in lines if line[0].startswith("xtie_")}
+    expected = {"band0": band & 1, "band1": (band >> 1) & 1, "band2": (band >> 2) & 1, "en": 1, "ff_en": ff_en,
+                "preset": 0, "psel0": 0, "psel1": 0}
+    assert ties == {node: "sg13g2_tiehi" if level else "sg13g2_tielo" for node, level in expected.items()}
+    # every tie cell takes vdd behind the 0.5 ohm and 1 nH, not the source
+    assert all(line[2:4] == ["vdd", "0"] for line in lines if line[0].startswith("xtie_"))
+    assert ["lsup", "vdd_l", "vdd", "1n"] in lines and ["vsup", "vdd_src", "0", "1.22"] in lines
+
+
+def test_filter_ring_bench_starts_vc_on_the_filter():
+    lines = deck_lines(ring.filter_ring_bench(Setting(), band=1, vc=0.635))
+    assert ["xlf", "vdd", "0", "vc", "preset", "psel0", "psel1", "clorail_lf"] in lines
+    assert [".ic", "v(vc)=0.635", "v(xlf.mid)=0.635"] in lines
+    # no bench source drives vc
+    assert not any(line[0][0] in "vrc" and "vc" in line[1:3] for line in lines)
+
+
+def test_ring_bench_keeps_its_sources_for_the_other_benches():
+    lines = deck_lines(ring.ring_bench(Setting(), band=1, vc=0.635, vc_cap="1p"))
+    assert ["rctl", "vc_src", "vc", "1k"] in lines and ["cctl", "vc", "0", "1p"] in lines
+    assert not any(line[0].startswith("xtie_") or line[0] == "xlf" for line in lines)
+
+
+def test_pushing_runs_take_the_filter_and_tie_cells(tmp_path, monkeypatch):
+    decks = []
+
+    def fake_run(deck, folder, name):
+        decks.append(deck)
+        time = np.linspace(0, 200e-9, 2001)
+        np.savetxt(folder / f"{name}.txt", np.column_stack([time, 0.6 + 0.6 * np.sin(2 * np.pi * 600e6 * time),
+                                                             time, np.full_like(time, 1.2)]))
+        return ""
+
+    monkeypatch.setattr(psr.spice, "run", fake_run)
+    psr.tone_run(Setting(tmp_path), "fallback", 1, 0.635, "1.18", 200e-9, "dc_low")
+    lines = deck_lines(decks[0])
+    assert ["xtie_ff_en", "ff_en", "vdd", "0", "sg13g2_tielo"] in lines
+    assert ["xlf", "vdd", "0", "vc", "preset", "psel0", "psel1", "clorail_lf"] in lines
+    assert not any(line[0] in ("vctl", "rctl", "cctl") for line in lines)

@@ -17,16 +17,21 @@ vmeter_ib ib_reg ib 0
 xcp_load ib_cp ib_cp 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 xbuf_load ib_buf ib_buf 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 
-* quiet control voltage through the loop filter's impedance
-vctl vc_src 0 {vc_set}
-rctl vc_src vc 1k
-cctl vc 0 80p
+* vc on the loop filter with its preset off, started at vc_set
+xtielo low vdd 0 sg13g2_tielo
+xlf vdd 0 vc low low low clorail_lf
 
-ven en 0 {vdd}
-vff ff_en 0 {ff_level*vdd}
-vb0 band0 0 {b0*vdd}
-vb1 band1 0 {b1*vdd}
-vb2 band2 0 {b2*vdd}
+* control inputs from kit cells on the rippled supply, as the logic drives them
+ven_in en_in 0 0
+xen en en_in vdd 0 sg13g2_inv_1
+vff_in ff_in 0 {(1-ff_level)*vdd}
+xff ff_en ff_in vdd 0 sg13g2_inv_1
+vb0_in b0_in 0 {(1-b0)*vdd}
+xb0 band0 b0_in vdd 0 sg13g2_inv_1
+vb1_in b1_in 0 {(1-b1)*vdd}
+xb1 band1 b1_in vdd 0 sg13g2_inv_1
+vb2_in b2_in 0 {(1-b2)*vdd}
+xb2 band2 b2_in vdd 0 sg13g2_inv_1
 
 xreg vdd 0 vc vreg gate ff_en en ib clorail_regamp
 xosc vdd 0 gate vreg band0 band1 band2 osc oscb clorail_osc
@@ -37,7 +42,7 @@ xln1 0 osc 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 xlp2 0 oscb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 m=1
 xln2 0 oscb 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 
-.ic v(xosc.ring1)=0
+.ic v(xosc.ring1)=0 v(vc)={vc_set} v(xlf.mid)={vc_set}
 .option method=trap
 .control
 if tone_on = 0
