@@ -438,3 +438,30 @@ Sampled row looked for at every corner
    signoff samples a row that names no corners at the typical corner alone, so pump_match has
    values at typ only. The generator now expects a sampled row with no corners of its own at the
    typical corner, and a test covers it.
+
+
+Analog repairs
+--------------
+
+Lag capacitor larger than the kit's largest MIM
+   clorail_regamp's 9.6 pF lag capacitor was one cap_cmim of 80 by 80 um, beyond the 75 by 75 um
+   that rule MIM.g allows, so the schematic simulated a device that could not be drawn. It is now
+   two units of 56.55 by 56.55 um, 9.612 pF with their edges against 9.613 pF before.
+
+Pushing read low through a stand-in on vc
+   The pushing benches held vc through 1 kOhm and 80 pF from a clean source and drove band, en
+   and ff_en from clean sources. In the loop vc sits on the filter, and at 2 and 4 MHz it sees the
+   6.5 kOhm resistor rather than C1, while the supply reaches it through the regulator's input
+   pair and the filter's PMOS switches, whose gates and wells are on vdd. An AC run of the
+   pushing deck at typ put 0.9% of a supply tone on vc at 4 MHz with the filter and 0.5% with an
+   ideal 6.5 kOhm, 80 pF and 1.5 pF in its place. With vc on the filter and the control inputs
+   from tie cells on the rippled supply, psr_cancel rose from 5.14 to 20.35 MHz/V at typ and
+   from 15.12 to 32.47 MHz/V at slow, and psr_fallback from 24.60 to 42.16 MHz/V at typ (extracted
+   ring), each set by the 4 MHz tone. The benches keep the filter and the tie cells, and every
+   figure run is within its limit.
+
+Pump mirror sized for a current it never runs at
+   The reason beside the pump's mirror claimed up and down within 5% at 5 uA, below the 5.84 uA
+   of code 0, and no bench read the match away from the lock voltage. The pump window bench now
+   sweeps the output over the window at codes 1 to 12 at every corner, and reads at most 3.42%
+   (fast, code 1, 0.55 V, schematic pump), where the down source's drain has the least headroom.

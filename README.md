@@ -49,9 +49,11 @@ Every figure below comes from one `signoff run` of each configuration in CI on a
 
 The drawn block is 170,101 um2 and carries 866 fF of extracted wiring capacitance, as signoff reports them; DRC found no violation and LVS matched 90 devices and 9 ports. The extracted ring runs about 1.08 times as fast as the schematic did with its estimated wire loads (osc bench). The band set was re-centred on it, so that the slowest band at fast and the fastest band at slow both clear 300 and 600 MHz by more than 10%.
 
-The vco bench judges range and overlap between the lowest and highest preset that the filter's ladder gives at each corner, clipped to the control window of 0.55 to 0.75 V. The presets bracket the window at every corner, so each band is run at its two ends. The pushing benches read frequency and phase from edge times of clk_pll under a 10 mV supply tone at 2 and 4 MHz behind 0.5 ohm and 1 nH, and from two supplies 40 mV apart at DC. They run at the band and vc of the corner's operating point in `clorail/ring.py`, which `tools/operating_points.py` read by band search on the extracted ring, and they fail if the ring is more than 2% from 600 MHz there. A 1 MHz tone was run until the sign-off before the drawn ring and gave the lowest pushing of the three at every corner. The DC term is 4.8, 8.0 and 3.4 MHz/V at typ, slow and fast in both modes, and the slow corner's cancel-mode figure is set by the 4 MHz tone. The mismatch bench takes ten fixed-seed samples at typ and slow, each from the corner's operating point, one supply step and a short 4 MHz tone.
+The vco bench judges range and overlap between the lowest and highest preset that the filter's ladder gives at each corner, clipped to the control window of 0.55 to 0.75 V. The presets bracket the window at every corner, so each band is run at its two ends. The pushing benches hold the regulated ring as the loop holds it. vc sits on the filter clorail_lf with its preset off and starts at the corner's operating point from .ic on the filter's nodes, and band, en, ff_en and the filter's preset inputs come from kit tie cells on the supply behind 0.5 ohm and 1 nH. They read frequency and phase from edge times of clk_pll under a 10 mV supply tone at 2 and 4 MHz, and from two supplies 40 mV apart at DC. They run at the band and vc of the corner's operating point in `clorail/ring.py`, which `tools/operating_points.py` read by band search on the extracted ring, and they fail if the ring is more than 2% from 600 MHz there. A 1 MHz tone was run until the sign-off before the drawn ring and gave the lowest pushing of the three at every corner. At 2 and 4 MHz vc sees the filter's 6.5 kOhm rather than C1, and the supply reaches it through the regulator's input pair and the filter's PMOS switches, so the pushing rises with the tone. On the extracted ring at commit 2a6f237, `signoff sim signoff/clorail.toml psr_cancel --corner typ` gave 20.35 MHz/V (-2.85 at DC, 11.02 at 2 MHz, 20.35 at 4 MHz) in 763 s, psr_fallback at typ gave 42.16 MHz/V (-2.81, 21.85, 42.16) in 762 s, and psr_cancel at slow gave 32.47 MHz/V (8.06, 14.18, 32.47) in 648 s. The table's CI run, with vc through 1 kOhm and 80 pF from a clean source and clean control inputs, had 5.14, 24.60 and 15.12. The mismatch bench takes ten fixed-seed samples at typ and slow, each from the corner's operating point, one supply step and a short 4 MHz tone. `signoff sim -j 2 signoff/clorail.toml psr_mismatch` read 19.09 to 21.66 MHz/V over the samples at typ and 31.45 to 33.41 at slow (extracted ring), about 5 minutes a sample, where the table's CI run had 6.75 and 17.24 at worst. At slow the supply step puts charge on vc through the same paths, so the step's DC term reads 22 to 24 MHz/V against 8.06 from two separate supplies. The 4 MHz tone still sets the figure.
 
 The pump bench drives the phase detector, pump and filter from ref and fb through kit buffers, with the pump's output at the corner's lock voltage and the trim code that calibration picks there. It reads the up and down currents from the charge of 1 and 4 ns pulses on each side, so the reset overlap and the buffers' delays cancel: 9.97 and 10.01 uA at typ, 11.99 and 12.17 uA at slow, 10.82 and 10.77 uA at fast. Icp times R at code 8 is 0.069 of vdd at every corner. Signoff samples the mismatch row at typ. For the spur the bench finds the phase offset of zero net charge, runs four locked reference cycles with the regulated ring on vc and takes the 50 MHz term of vc's ripple (781, 512 and 1133 uV peak to peak) with the gain that it measures on the extracted ring (2389, 1995 and 2171 MHz/V). The estimate leaves out the regulator's fall at 50 MHz, so it reads high.
+
+The pump window bench sweeps the pump's output over 0.55 to 0.75 V in 5 mV DC steps with up or down held on through the kit inverters that drive them in the phase detector, on the real bias with nominal devices, at every code that calibration uses (1 to 12), and judges the worst mismatch of the two currents. `signoff sim signoff/clorail.toml pump_window` gave 2.15, 1.44 and 3.42% at typ, slow and fast (schematic pump), each at code 1 and 0.55 V, where the down current is lowest, in 3 to 6 s a corner. At typ the codes that calibration uses run from 6.70 to 16.03 uA, and all 16 from 5.84 to 18.54 uA, 0.46 to 1.46 of code 8's 12.67 uA (`benches/blocks/cp_current.sp`, schematic).
 
 The mux bench runs the tile top `clorail_top` with the pump held and vc driven for 600 MHz from the corner's operating point, the divider running at N = 12, the reference at 50 MHz with 100 ps edges and 200 fF on clk_tile. It switches sel 14 times in both directions, the second round of runs placing each sel edge 15 ps before or after an edge of the clock that samples it, at times taken from the first round. The mux itself moves a pulse by at most 3 ps, so the shortest pulse at clk_tile is clk_pll's own.
 
@@ -83,7 +85,7 @@ The tuning curves and the lock transient are made by `tools/plots.py` (`make plo
 | clorail_pfd | tristate phase detector of kit flip-flops with a two-stage reset delay (reset pulse 0.46 ns at typ with its real loads); rst from the logic holds both flip-flops reset through a NOR in the last stage |
 | clorail_cp | current-steering pump, 12.7 uA at trim code 8 and 0.46 to 1.46 of it over 16 codes; its reference is vdd/4 across rppd units matched to the filter resistor, so Icp times R tracks vdd alone |
 | clorail_lf | R 6.5 kOhm (rppd), C1 80 pF and C2 1.5 pF (cap_cmim), and a preset ladder at 0.432 to 0.670 of vdd that drives C1 and vc through about 1.2 kOhm while a preset is on |
-| clorail_regamp | folded-cascode error amplifier with NMOS inputs, vreg = vc/0.75 from an rppd divider, a triode PMOS lag resistor biased from ib and a 1.5 pF lead capacitor, and the feedforward path: a 0.75 pF cap_cmim from a node that ff_en drives to vdd into the divider's lower tap |
+| clorail_regamp | folded-cascode error amplifier with NMOS inputs, vreg = vc/0.75 from an rppd divider, a triode PMOS lag resistor biased from ib with 9.6 pF in two MIM units of 56.55 um, a 1.5 pF lead capacitor, and the feedforward path: a 0.75 pF cap_cmim from a node that ff_en drives to vdd into the divider's lower tap |
 | clorail_osc | drawn: 320 um PMOS pass device, 203 pF of vreg decoupling in 32 MIM units of 65 um, three-stage ring at 0.26 um length with a binary 3-bit band bank of 12.2 by 13.8 um cap_cmim units and a 12.6 by 28 um fixed capacitor on every ring node, complementary osc and oscb taps |
 | clorail_lvlbuf | AC-coupled self-biased inverters on osc and oscb, cross-coupled alignment stages, full-rail clk_pll |
 | clorail_div | 4-bit LFSR counter of kit cells with parallel load, N = 6 to 12, fb from its own flip-flop; rstb asserts at once and is released through a two-flop synchroniser on clk; a free-running two-flop Johnson counter gives clk_pre (clk/4) for the logic |
@@ -125,7 +127,7 @@ Set up and run the closed loop at one corner, or one of the block benches:
 | `spice/behavioural/` | stand-ins with the leaf cells' ports, used to close the loop before the transistor cells (never part of the IP) |
 | `rtl/` | the control logic and its package |
 | `flow/` | the control logic's configuration, constraints and run script for the kit's OpenROAD flow |
-| `benches/` | sign-off benches (`vco`, `psr`, `psr_mismatch`, `regstep`, `lf`, `pump`, `mux`, `model`, `loop`, `logic`, `flow`), the noise runs, the logic's cocotb bench in `benches/ctrl_tb/` and the blocks' own decks in `benches/blocks/` |
+| `benches/` | sign-off benches (`vco`, `psr`, `psr_mismatch`, `regstep`, `lf`, `pump`, `pump_window`, `mux`, `model`, `loop`, `logic`, `flow`), the noise runs, the logic's cocotb bench in `benches/ctrl_tb/` and the blocks' own decks in `benches/blocks/` |
 | `clorail/` | edge-time measurement, ngspice runs, the model, the plant and the jitter estimate |
 | `tests/` | tests of the measurement and model code; `tests/cases/` holds their inputs and the logic bench's plants, `tests/faults/` the planted faults |
 | `layout/` | the drawing script of clorail_osc |
