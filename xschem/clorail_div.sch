@@ -146,13 +146,13 @@ C {lab_pin.sym} 1120 260 0 0 {name=l64 lab=load}
 C {lab_pin.sym} 1120 300 0 0 {name=l65 lab=seed3_n}
 C {lab_pin.sym} 1120 340 0 0 {name=l66 lab=q2_n}
 C {lab_pin.sym} 1280 300 0 0 {name=l67 lab=d3}
-C {sg13g2_stdcells/sg13g2_and4_1.sym} 1500 300 0 0 {name=xterminal VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1440 240 0 0 {name=l68 lab=q3_n}
-C {lab_pin.sym} 1440 280 0 0 {name=l69 lab=q2}
-C {lab_pin.sym} 1440 320 0 0 {name=l70 lab=q1}
-C {lab_pin.sym} 1440 360 0 0 {name=l71 lab=q0}
+C {sg13g2_stdcells/sg13g2_and3_1.sym} 1500 300 0 0 {name=xterminal VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 1440 260 0 0 {name=l69 lab=q2}
+C {lab_pin.sym} 1440 300 0 0 {name=l70 lab=q1}
+C {lab_pin.sym} 1440 340 0 0 {name=l71 lab=q0}
 C {lab_pin.sym} 1560 300 0 0 {name=l72 lab=terminal}
-T {state 0111, one clock before the load} 1540 240 0 0 0.2 0.2 {}
+T {state 0111, one clock before the load, and the lock-up state 1111} 1540 220 0 0 0.2 0.2 {}
+T {q3 is left out so that the lock-up state, which the shift never leaves, is terminal too. A load that n upsets can give any state, and from every state the next load then comes within 16 clocks.} 1540 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} -200 700 0 0 {name=CW1 model=cparasitic C=4f spiceprefix=X}
 C {lab_pin.sym} -200 670 0 0 {name=l73 lab=clk}
 C {lab_pin.sym} -200 730 0 0 {name=l74 lab=vss}
@@ -177,9 +177,6 @@ C {lab_pin.sym} 400 730 0 0 {name=l86 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 500 700 0 0 {name=CW8 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 500 670 0 0 {name=l87 lab=q3}
 C {lab_pin.sym} 500 730 0 0 {name=l88 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 700 0 0 {name=CW9 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 600 670 0 0 {name=l89 lab=q3_n}
-C {lab_pin.sym} 600 730 0 0 {name=l90 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 700 700 0 0 {name=CW10 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 700 670 0 0 {name=l91 lab=load}
 C {lab_pin.sym} 700 730 0 0 {name=l92 lab=vss}

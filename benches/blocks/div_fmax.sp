@@ -29,7 +29,7 @@ Cwire_pre clk_pre 0 10f
 .tran 20p 60n
 
 .control
-foreach n 6 7 11 12
+foreach n 6 7 8 9 10 11 12
   let b0 = $n - 2*floor($n/2)
   let b1 = floor($n/2) - 2*floor($n/4)
   let b2 = floor($n/4) - 2*floor($n/8)
