@@ -438,3 +438,41 @@ Sampled row looked for at every corner
    signoff samples a row that names no corners at the typical corner alone, so pump_match has
    values at typ only. The generator now expects a sampled row with no corners of its own at the
    typical corner, and a test covers it.
+
+
+Feedback divider
+----------------
+
+Lock-up state never decoded
+   The terminal gate of clorail_div decoded 0111 alone, and the shift with its XNOR tap never
+   leaves 1111. A load that n crosses can take some seed bits from the old N and some from the
+   new, and the seeds of 9 and 10 together cover 1111, so such a load could stop fb for good. In
+   the div bench on the old cell at typ, the run started in 1111 by .ic gave no edge of fb in its
+   17.5 clock periods (stops = 1). The terminal gate is now an AND of q2, q1 and q0, which takes
+   1111 as terminal as well. A load out of 1111 with n steady gives a state of the count, so at
+   N = 6 the first count after it is 7 and the next is 6, and no state is more than 16 clocks from
+   a load.
+
+Upset window moves with the corner
+   n changed from 9 to 10 at a fixed time before the load edge upsets the load only inside a
+   narrow window. Single runs 50 ps apart found it at 250 and 300 ps before the edge at typ, 300 to
+   450 ps at slow and 150 and 200 ps at fast, so no one offset falls in it at every corner. The
+   bench changes n at 300 and at 200 ps before the load, one of which upsets the load at each
+   corner, and once on the load edge itself.
+
+Run too short to show a stop
+   The first runs with n changed on the load ended 15.6 clock periods after it. A divider stuck by
+   that load would have shown about 16.47 periods after fb's last edge, short of the 16.5 that
+   count as a stop, and would have passed. The runs now end 16 periods after the load, and a test
+   checks that every such run lasts long enough.
+
+Change with fb's edge read before fb rose
+   A change of n aimed at fb's own edge came about 60 ps before fb's first rising edge at typ, so
+   it had no fb period to be placed in. The change now comes a tenth of a clock period after fb's
+   edge, which still sets the count of the period it falls in.
+
+Bench over its two minutes
+   Five sweep runs and the lock-up run brought the bench to 225 clock periods, 131 and 148 s at
+   typ. The coarse sweep now uses N = 6 and 7, and the offset of 400 ps was dropped, since 300 ps
+   also upsets the load at slow. The 200 clock periods left took 135 to 142 s a corner with all
+   eight cores of the machine busy, and about 0.59 s a clock period when fewer were.
