@@ -43,6 +43,14 @@ Whole check over its 45 minutes
    the vco bench runs the window ends, the model's noise runs beside its other runs and only at
    slow, and the filter fault is caught by the lf bench in seconds.
 
+Whole check over its 45 minutes again
+   With the loop bench first the check took 56 minutes. Putting vc on the transistor filter in the
+   pushing benches doubled their time: a psr_mismatch sample took 290 s at typ against 151 s
+   with the 1 kOhm and 80 pF stand-in, over the same number of time points, because the filter's
+   preset decoder and switches double the devices of the run. KLU and a 33 ps largest step gave
+   no gain (287 and 314 s). The pushing benches keep the filter, and the time stays open in
+   ``signoff/pending``.
+
 Loop start error under 1 ns at slow
    To shorten the loop bench, the reference edge was put 1.5 ns after the start run's first fb
    edge. On the extracted ring at slow, the loop run's first fb edge came 0.7 ns later than the

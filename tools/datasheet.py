@@ -42,6 +42,9 @@ SOURCES = {
     "osc": "extracted layout",
     "model": "model",
     "lf": "schematic",
+    "mux_cell": "schematic",
+    "pump_window": "schematic",
+    "div": "schematic",
     "logic": "RTL",
     "flow": "routed logic",
 }
@@ -145,16 +148,16 @@ REGISTERS = [
 
 PLOTS = [
     ("tuning.png", "Tuning curves",
-     "`tools/plots.py` (`make plots`) from the vco bench folders of the CI run of commit ec8dfc3, "
+     "`tools/plots.py` (`make plots`) from the vco bench folders of the CI run of commit 4dc1f80, "
      "extracted ring"),
     ("lock.png", "Lock transient",
-     "`tools/plots.py` (`make plots`) from the loop bench folders of the CI run of commit ec8dfc3, "
+     "`tools/plots.py` (`make plots`) from the loop bench folders of the CI run of commit 4dc1f80, "
      "extracted ring"),
     ("model_step.png", "Phase-step response, model against transistors",
-     "`tools/model_plots.py` from the model and loop bench folders at typ of the CI run of commit ec8dfc3, extracted ring"),
+     "`tools/model_plots.py` from the model and loop bench folders at typ of the CI run of commit 4dc1f80, extracted ring"),
     ("phase_noise.png", "Phase noise by source at the slow corner",
-     "`tools/plot_noise.py` from `signoff sim signoff/clorail.toml model --corner slow` at commit "
-     "616cd4b, extracted ring (8.67 ps, an estimate)"),
+     "`tools/plot_noise.py` from the model bench folder at slow of the CI run of commit 4dc1f80, "
+     "extracted ring (8.91 ps, an estimate)"),
     ("layout.png", "Layout of clorail_osc", "`tools/layout_png.py` (`make layout-png`)"),
 ]
 

@@ -17,55 +17,64 @@ The leaf cells are xschem schematics in `xschem/`, netlisted by the build. The l
 
 The [datasheet](doc/datasheet.md) gives the ports, registers, operating conditions and the figures of every row at each corner. `make datasheet` builds it from the tables of a sign-off run, and its first lines name that run.
 
-Every figure below comes from one `signoff run` of each configuration in CI on a clean clone (`bash .ci/run`, commit ec8dfc3, 8 cores). The drawn oscillator clorail_osc is simulated from its extracted netlist (capacitance only, its fingers merged by `tools/merge_fingers.py`) and every other block from its schematic; "extracted ring" in the table means that mix. The rows marked model come from the phase-domain model, whose parameters the model bench measured on the same netlists at the same corner; jitter is an estimate from simulated sensitivities and device noise. The bench that made each figure is named in the first column. Both `signoff/clorail_osc.toml` and `signoff/clorail.toml` ended SIGNOFF PASS, every row met at every corner and every planted fault caught. The only open item is the time of the check (`ci_time` in `signoff/pending`).
+Every figure below comes from one `signoff run` of each configuration in CI on a clean clone (`bash .ci/run`, commit 4dc1f80, 8 cores). The drawn oscillator clorail_osc is simulated from its extracted netlist (capacitance only, its fingers merged by `tools/merge_fingers.py`) and every other block from its schematic; "extracted ring" in the table means that mix. The rows marked model come from the phase-domain model, whose parameters the model bench measured on the same netlists at the same corner; jitter is an estimate from simulated sensitivities and device noise. The bench that made each figure is named in the first column. Both configurations ended SIGNOFF OPEN: every row that is built was met at every corner and every planted fault was caught. What failed is on `signoff/pending`: the rows slew_overshoot, slew_settle and warm_relock, whose modes are not built yet, and the area goal of clorail_osc, whose decoupling is still MIM. The check took 56 minutes, over its 45 (`ci_time` in `signoff/pending`).
 
 | Row (bench, source) | Limit | typ | slow | fast |
 |---|---|---|---|---|
-| range_low, MHz (vco, extracted ring) | at most 300 | 180.7 | 134.6 | 267.6 |
-| range_high, MHz (vco, extracted ring) | at least 600 | 1073.1 | 777.7 | 1477.1 |
+| range_low, MHz (vco, extracted ring) | at most 300 | 180.7 | 134.7 | 267.6 |
+| range_high, MHz (vco, extracted ring) | at least 600 | 1073 | 777.7 | 1477 |
 | band_overlap, % (vco, extracted ring) | at least 3 | 75.5 | 64.4 | 73.7 |
-| osc_range_high, MHz, band 0 at the top of vreg, the block alone (osc, extracted) | at least 600 | 1066.8 | 774.8 | 1465.4 |
-| pushing_cancel, MHz/V, DC to 4 MHz at 600 MHz (psr_cancel, extracted ring) | at most 40 | 5.14 | 15.12 | 3.71 |
-| pushing_fallback, MHz/V (psr_fallback, extracted ring) | at most 120 | 24.60 | 37.51 | 16.05 |
-| pushing_cancel_mismatch, MHz/V, worst of ten samples (psr_mismatch, extracted ring) | at most 40 | 6.75 | 17.24 | |
+| osc_range_high, MHz, band 0 at the top of vreg, the block alone (osc, extracted) | at least 600 | 1067 | 774.8 | 1465 |
+| pushing_cancel, MHz/V, DC to 4 MHz at 600 MHz (psr_cancel, extracted ring on the transistor filter) | at most 40 | 20.35 | 32.47 | 13.32 |
+| pushing_fallback, MHz/V (psr_fallback, extracted ring on the transistor filter) | at most 120 | 42.16 | 54.07 | 29.71 |
+| pushing_cancel_mismatch, MHz/V, worst of ten samples (psr_mismatch, extracted ring on the transistor filter) | at most 40 | 21.66 | 33.41 | |
 | pump_match, up and down current mismatch at the lock voltage, %, worst of ten samples (pump, schematic pump) | at most 10 | 1.22 | | |
-| reference_spur, dBc, stretch (pump, schematic pump with the extracted ring's gain) | at most -35 | -63.6 | -65.0 | -65.4 |
-| mux_pulse, shortest pulse at clk_tile over the faster clock's period, % (mux, extracted ring) | at least 45 | 49.38 | 48.33 | 47.41 |
-| lock_typ and lock, largest phase error over the last 50 reference cycles, ps (loop, extracted ring) | at most 100 | 56.8 | 42.3 | 30.7 |
-| lock_start, phase error at the first reference edge, ps (loop, extracted ring) | at least 1000 | 3798 | 1941 | 2417 |
+| reference_spur, dBc, stretch (pump, schematic pump with the extracted ring's gain) | at most -35 | -63.75 | -64.86 | -65.43 |
+| mux_pulse, shortest pulse at clk_tile over the faster clock's period, %, the escape cases included (mux, extracted ring) | at least 45 | 49.31 | 48.23 | 47.78 |
+| lock_typ and lock, largest phase error over the last 50 reference cycles, ps (loop, extracted ring) | at most 100 | 45.5 | 38.8 | 30.7 |
+| lock_start, phase error at the first reference edge, ps (loop, extracted ring) | at least 1000 | 3150 | 2854 | 2368 |
 | power at 600 MHz, mW (loop, extracted ring) | at most 14 | 4.16 | | |
-| model_match, largest difference of the phase-step responses, % of the step (loop, model against extracted ring) | at most 20 | 4.89 | 13.28 | 5.44 |
-| jitter, 10 kHz to 25 MHz at 600 MHz, ps rms (model, estimate) | at most 14 | | 8.67 | |
-| bandwidth_low, MHz (model) | at least 2.5 | 3.05 | 3.24 | 2.75 |
-| bandwidth_high, MHz (model) | at most 5 | 3.44 | 3.96 | 3.35 |
-| peaking, dB (model) | at most 2 | 1.08 | 0.89 | 1.33 |
-| relock 300 to 600 MHz to 0.1%, us (model with the RTL) | at most 10 | 6.40 | 5.60 | 6.40 |
-| supply_tone_jitter, ps peak-to-peak, stretch (model) | at most 100 | 1.69 | 2.23 | 1.17 |
-| logic_bench, failed checks; logic_cases; logic_reset, unknown outputs (logic, RTL in Icarus with the model as plant) | 0; at least 6; 0 | 0; 17; 0 | | |
-| logic_setup and logic_hold, worst slack at the slow and fast Liberty with a 5% derate, ns; logic_route, violations (flow, routed logic) | at least 0; at least 0; 0 | 0.294; 0.090; 0 | | |
+| model_match, largest difference of the phase-step responses, % of the step (loop, model against extracted ring) | at most 20 | 6.07 | 8.90 | 5.73 |
+| jitter, 10 kHz to 25 MHz at 600 MHz, ps rms (model, estimate) | at most 14 | | 8.91 | |
+| bandwidth_low, MHz (model) | at least 2.5 | 3.10 | 3.19 | 2.75 |
+| bandwidth_high, MHz (model) | at most 5 | 3.44 | 3.83 | 3.35 |
+| peaking, dB (model) | at most 2 | 1.07 | 0.90 | 1.33 |
+| relock 300 to 600 MHz to 0.1%, us (model with the RTL) | at most 10 | 6.44 | 5.62 | 6.40 |
+| slew_overshoot, slew_settle and warm_relock (model with the RTL) | at most 1%; 5 us; 2.5 us | not built | | |
+| supply_tone_jitter, ps peak-to-peak, stretch (model) | at most 100 | 1.71 | 2.25 | 1.17 |
+| logic_bench, failed checks; logic_cases; logic_reset, unknown outputs (logic, RTL in Icarus with the model as plant) | 0; at least 6; 0 | 0; 30; 0 | | |
+| logic_setup and logic_hold, worst slack at the slow and fast Liberty with a 5% derate, ns; logic_route, violations (flow, routed logic) | at least 0; at least 0; 0 | 0.399; 0.093; 0 | | |
 | clk_duty, shorter pulse of clk_pll near 600 MHz, % (vco, extracted ring, the project's own row) | at least 45 | 48.6 | 49.6 | 47.2 |
 | regulator_step, overshoot of vreg on a 20 mV vc step, % (regstep, extracted ring, the project's own row) | at most 10 | 5.53 | 1.23 | 7.33 |
 | filter_peaking, dB, the plan's loop through the filter as measured (lf, schematic, the project's own row) | at most 2 | 1.03 | 0.82 | 1.31 |
+| mux_cell_pulse, shortest pulse at clk_tile of the mux alone between two bench clocks, % (mux_cell, schematic, the project's own row) | at least 45 | 49.78 | 49.54 | 49.90 |
+| mux_escape, escape to the end of the first whole reference pulse at clk_tile with clk_pll stopped, ns (mux, schematic mux, the project's own row) | at most 100 | 49.96 | 50.07 | 49.89 |
+| pump_window, worst up and down mismatch over vc 0.55 to 0.75 V at codes 1 to 12, % (pump_window, schematic, the project's own row) | at most 5 | 2.15 | 1.44 | 3.42 |
+| div_retarget and div_stops, wrong counts and stopped runs of the divider over every change of n between neighbouring N (div, schematic, the project's own rows) | 0; 0 | 0; 0 | 0; 0 | 0; 0 |
 
 The drawn block is 170,101 um2 and carries 866 fF of extracted wiring capacitance, as signoff reports them; DRC found no violation and LVS matched 90 devices and 9 ports. The extracted ring runs about 1.08 times as fast as the schematic did with its estimated wire loads (osc bench). The band set was re-centred on it, so that the slowest band at fast and the fastest band at slow both clear 300 and 600 MHz by more than 10%.
 
-The vco bench judges range and overlap between the lowest and highest preset that the filter's ladder gives at each corner, clipped to the control window of 0.55 to 0.75 V. The presets bracket the window at every corner, so each band is run at its two ends. The pushing benches hold the regulated ring as the loop holds it. vc sits on the filter clorail_lf with its preset off and starts at the corner's operating point from .ic on the filter's nodes, and band, en, ff_en and the filter's preset inputs come from kit tie cells on the supply behind 0.5 ohm and 1 nH. They read frequency and phase from edge times of clk_pll under a 10 mV supply tone at 2 and 4 MHz, and from two supplies 40 mV apart at DC. They run at the band and vc of the corner's operating point in `clorail/ring.py`, which `tools/operating_points.py` read by band search on the extracted ring, and they fail if the ring is more than 2% from 600 MHz there. A 1 MHz tone was run until the sign-off before the drawn ring and gave the lowest pushing of the three at every corner. At 2 and 4 MHz vc sees the filter's 6.5 kOhm rather than C1, and the supply reaches it through the regulator's input pair and the filter's PMOS switches, so the pushing rises with the tone. On the extracted ring at commit 2a6f237, `signoff sim signoff/clorail.toml psr_cancel --corner typ` gave 20.35 MHz/V (-2.85 at DC, 11.02 at 2 MHz, 20.35 at 4 MHz) in 763 s, psr_fallback at typ gave 42.16 MHz/V (-2.81, 21.85, 42.16) in 762 s, and psr_cancel at slow gave 32.47 MHz/V (8.06, 14.18, 32.47) in 648 s. The table's CI run, with vc through 1 kOhm and 80 pF from a clean source and clean control inputs, had 5.14, 24.60 and 15.12. The mismatch bench takes ten fixed-seed samples at typ and slow, each from the corner's operating point, one supply step and a short 4 MHz tone. `signoff sim -j 2 signoff/clorail.toml psr_mismatch` read 19.09 to 21.66 MHz/V over the samples at typ and 31.45 to 33.41 at slow (extracted ring), about 5 minutes a sample, where the table's CI run had 6.75 and 17.24 at worst. At slow the supply step puts charge on vc through the same paths, so the step's DC term reads 22 to 24 MHz/V against 8.06 from two separate supplies. The 4 MHz tone still sets the figure.
+The vco bench judges range and overlap between the lowest and highest preset that the filter's ladder gives at each corner, clipped to the control window of 0.55 to 0.75 V. The presets bracket the window at every corner, so each band is run at its two ends. The pushing benches hold the regulated ring as the loop holds it. vc sits on the filter clorail_lf with its preset off and starts at the corner's operating point from .ic on the filter's nodes, and band, en, ff_en and the filter's preset inputs come from kit tie cells on the supply behind 0.5 ohm and 1 nH. They read frequency and phase from edge times of clk_pll under a 10 mV supply tone at 2 and 4 MHz, and from two supplies 40 mV apart at DC. They run at the band and vc of the corner's operating point in `clorail/ring.py`, which `tools/operating_points.py` read by band search on the extracted ring, and they fail if the ring is more than 2% from 600 MHz there. A 1 MHz tone was run until the sign-off before the drawn ring and gave the lowest pushing of the three at every corner. At 2 and 4 MHz vc sees the filter's 6.5 kOhm rather than C1, and the supply reaches it through the regulator's input pair and the filter's PMOS switches, so the pushing rises with the tone. In the table's CI run psr_cancel read 20.35, 32.47 and 13.32 MHz/V at typ, slow and fast and psr_fallback 42.16, 54.07 and 29.71, each set by the 4 MHz tone. The CI run of ec8dfc3, with vc through 1 kOhm and 80 pF from a clean source and clean control inputs, had 5.14, 15.12 and 3.71 with cancellation and 24.60, 37.51 and 16.05 without. The mismatch bench takes ten fixed-seed samples at typ and slow, each from the corner's operating point, one supply step and a short 4 MHz tone. In the table's CI run the samples read 19.09 to 21.66 MHz/V at typ and up to 33.41 at slow (extracted ring), 312 s a sample on average, where the CI run of ec8dfc3 had 6.75 and 17.24 at worst. At slow the supply step puts charge on vc through the same paths, so the step's DC term reads 22 to 24 MHz/V against 8.06 from two separate supplies. The 4 MHz tone still sets the figure.
 
-The pump bench drives the phase detector, pump and filter from ref and fb through kit buffers, with the pump's output at the corner's lock voltage and the trim code that calibration picks there. It reads the up and down currents from the charge of 1 and 4 ns pulses on each side, so the reset overlap and the buffers' delays cancel: 9.97 and 10.01 uA at typ, 11.99 and 12.17 uA at slow, 10.82 and 10.77 uA at fast. Icp times R at code 8 is 0.069 of vdd at every corner. Signoff samples the mismatch row at typ. For the spur the bench finds the phase offset of zero net charge, runs four locked reference cycles with the regulated ring on vc and takes the 50 MHz term of vc's ripple (781, 512 and 1133 uV peak to peak) with the gain that it measures on the extracted ring (2389, 1995 and 2171 MHz/V). The estimate leaves out the regulator's fall at 50 MHz, so it reads high.
+The pump bench drives the phase detector, pump and filter from ref and fb through kit buffers, with the pump's output at the corner's lock voltage and the trim code that calibration picks there. It reads the up and down currents from the charge of 1 and 4 ns pulses on each side, so the reset overlap and the buffers' delays cancel: 9.97 and 10.01 uA at typ, 11.99 and 12.17 uA at slow, 10.82 and 10.77 uA at fast. Icp times R at code 8 is 0.069 of vdd at every corner. Signoff samples the mismatch row at typ. For the spur the bench finds the phase offset of zero net charge, runs four locked reference cycles with the regulated ring on vc and takes the 50 MHz term of vc's ripple (766, 517 and 1133 uV peak to peak) with the gain that it measures on the extracted ring (2385, 2001 and 2171 MHz/V). The estimate leaves out the regulator's fall at 50 MHz, so it reads high.
 
-The pump window bench sweeps the pump's output over 0.55 to 0.75 V in 5 mV DC steps with up or down held on through the kit inverters that drive them in the phase detector, on the real bias with nominal devices, at every code that calibration uses (1 to 12), and judges the worst mismatch of the two currents. `signoff sim signoff/clorail.toml pump_window` gave 2.15, 1.44 and 3.42% at typ, slow and fast (schematic pump), each at code 1 and 0.55 V, where the down current is lowest, in 3 to 6 s a corner. At typ the codes that calibration uses run from 6.70 to 16.03 uA, and all 16 from 5.84 to 18.54 uA, 0.46 to 1.46 of code 8's 12.67 uA (`benches/blocks/cp_current.sp`, schematic).
+The pump window bench sweeps the pump's output over 0.55 to 0.75 V in 5 mV DC steps with up or down held on through the kit inverters that drive them in the phase detector, on the real bias with nominal devices, at every code that calibration uses (1 to 12), and judges the worst mismatch of the two currents. It read 2.15, 1.44 and 3.42% at typ, slow and fast in the table's CI run (schematic pump), each at code 1 and 0.55 V, where the down current is lowest, in 3 to 6 s a corner. At typ the codes that calibration uses run from 6.70 to 16.03 uA, and all 16 from 5.84 to 18.54 uA, 0.46 to 1.46 of code 8's 12.67 uA (`benches/blocks/cp_current.sp`, schematic).
 
 The mux bench runs the tile top `clorail_top` with the pump held and vc driven for 600 MHz from the corner's operating point, the divider at N = 12, the reference at 50 MHz with 100 ps edges and 200 fF on clk_tile. It switches sel 14 times in both directions, the second round of runs placing each sel edge 15 ps before or after an edge of the clock that samples it, at times taken from the first round. From 110 ns, while clk_tile carries the reference, the divider is held in reset, so each run's last switch to clk_pll and back is made with fb stopped, clk_pll running and escape low. A dead ring's level can't be chosen in the top, so the two cases with clk_pll stopped while selected, one high and one low, run the mux alone in the same bench: a bench clk_pll at 600 MHz that stops about 30 ns after it reached clk_tile, the reference as in the top, each from 50 ohm through a kit buffer, and 200 fF on clk_tile. escape rises at the twelfth reference edge after clk_pll's last edge, 0.3 ns after it as from the logic's flip-flops, and sel falls at that same edge in one case and eight edges earlier in the other. Every pulse of clk_tile in the six runs counts in mux_pulse, and escape_ns is the time from escape's rise at the mux to the end of the first whole reference pulse at clk_tile, the worse of the two cases. The mux itself moves a pulse by at most 3 ps, so the shortest pulse at clk_tile is clk_pll's own.
 
-The mux_cell bench runs clorail_mux alone between a 50 MHz reference with 100 ps edges and a 600 MHz clk_pll with 50 ps edges, each from 50 ohm through a kit buffer on a supply of its own, with 200 fF on clk_tile. A 40 ns run reads each clock's and sel's delay from its source to the mux, and two runs then switch sel 8 times in both directions, each sel edge 15 ps before or after a rising or falling edge of the clock that samples it. It takes under a minute a corner, and the planted mux fault is aimed at it. The table's mux_pulse figures come from the CI run before the escape. With it, `signoff sim signoff/clorail.toml mux --corner typ` gave 49.37% and escape_ns 49.96 ns, and `signoff sim signoff/clorail.toml mux_cell` gave 49.78, 49.54 and 49.90% at typ, slow and fast (schematic mux, extracted ring in the tile top); the mux bench was not run at slow and fast with the escape.
+The mux_cell bench runs clorail_mux alone between a 50 MHz reference with 100 ps edges and a 600 MHz clk_pll with 50 ps edges, each from 50 ohm through a kit buffer on a supply of its own, with 200 fF on clk_tile. A 40 ns run reads each clock's and sel's delay from its source to the mux, and two runs then switch sel 8 times in both directions, each sel edge 15 ps before or after a rising or falling edge of the clock that samples it. It takes under a minute a corner, and the planted mux fault is aimed at it. The mux bench took 411 to 442 s a corner in the table's CI run and the mux_cell bench 34 to 41 s.
+
+The div bench runs clorail_div alone at 600 MHz, its clock from a source with 80 ps edges through a kit buffer and n from sources through kit buffers, with the loads of the loop. n moves between every pair of neighbouring N, up from 6 to 12 and back, at the falling edge of a reference-like clock whose rising edges sit on fb's, as clorail_ctrl moves it in lock, and every fb period must count the N that n held at its load. One run starts the LFSR in its lock-up state 1111 by `.ic`, and three move n across fb's period and a few hundred picoseconds before the load, where the count is upset; none of them may leave fb without an edge for longer than the longest count. In the table's CI run every count was right and no run stopped, at each corner, in 128 to 135 s a corner. On the cell before the lock-up state was decoded the run from 1111 showed no fb edge at all. `benches/blocks/div_fmax.sp` on the new cell counts every N at 1.52, 1.48 and 1.56 times 1.2 times the ring's highest frequency at typ, slow and fast, as before.
+
+The logic bench runs clorail_ctrl in Icarus with the phase-domain plant on its own time base and a reference that a case can stop, slow, speed up or jitter. Its 30 cases (`doc/ctrl.rst`) include 2 and 100 ps rms of reference jitter for 10 us in lock, the reference 5% above and below 50 MHz, a 1 us dropout in each calibration count, writes of N = 15, 3 and the N that is locked, a ring that never starts, a ring that stops on the tile and a divider that stops with the ring running. Every case passed in the table's CI run, and none is listed as a miss. Before the repairs the same cases gave 67 failed checks.
 
 The loop runs at N = 12 with every block as transistors and the ring extracted, in the band of the corner's operating point, for 105 reference cycles. It starts from the vc for 600 MHz that two tuning runs in that band give, with a reference edge about 2.5 ns after the divider's first edge. It ran in band 1, 0 and 4 at typ, slow and fast, with trim codes 5, 10 and 4 chosen from the pump current it measures at each code. The model then runs the same start with the Kvco, Icp and regulator poles that the loop bench measured (2400, 1982 and 2153 MHz/V), and the two phase-error traces are compared.
 
-The model bench measures at its own corner Kvco and f0 in every band, Icp at every trim code, the filter, the PFD's reset pulse and the regulator's poles (96.8, 92.6 and 127.9 MHz), and writes the plant's parameters. The bandwidth and peaking rows are read from G/(1+G) for N = 6 to 12, each in the band and trim that the RTL's cold start picks on that plant. The relock row runs the RTL with the plant from 300 to 600 MHz. The noise runs are made at slow only, where the jitter row is judged. They find the regulator's pass device by its connections (a PMOS from vdd to vreg with its gate on the cell's gate port), so its noise is counted at vreg on the extracted ring as on the schematic. The phase detector's, divider's and level buffer's own jitter is estimated stage by stage along each edge that matters. Every input of a stage is held at the value that the transient gives where the stage's output sits at mid-supply, and the output noise there, integrated from 10 kHz to 100 GHz, is divided by the edge's slope. The estimate is pessimistic, because a stage passes through that point of highest gain in a few picoseconds. The phase detector counts the rising and falling edges of up and dn, the divider the rising edge of fb and the level buffer the rising edge of clk_pll through its osc side (its oscb side, which reaches clk_pll only through the cross-coupled stages, is not counted). The first two enter the model as white phase noise at the reference through N G/(1+G), and the level buffer as white phase noise at the output through 1/(1+G). The CI run's estimate at slow, 8.67 ps, is shared by the filter resistor (6.45 ps, 55%), the regulator (4.97 ps, 33%), the ring (2.05 ps), the pump (1.88 ps), the phase detector (0.94 ps), the divider (0.36 ps) and the level buffer (0.36 ps), the same as `signoff sim signoff/clorail.toml model --corner slow` gave at commit 616cd4b. The edges' own jitter was 2.11 ps a reference cycle in the phase detector, 0.80 ps in the divider and 1.12 ps in the level buffer. The pass device gives 0.22 nV/rtHz at vreg at 1 MHz, so the regulator's share stays as it was.
+The model bench measures at its own corner Kvco and f0 in every band, Icp at every trim code, the filter, the PFD's reset pulse and the regulator's poles (96.8, 92.6 and 127.9 MHz), and writes the plant's parameters. The bandwidth and peaking rows are read from G/(1+G) for N = 6 to 12, each in the band and trim that the RTL's cold start picks on that plant. The relock row runs the RTL with the plant from 300 to 600 MHz. The noise runs are made at slow only, where the jitter row is judged. They find the regulator's pass device by its connections (a PMOS from vdd to vreg with its gate on the cell's gate port), so its noise is counted at vreg on the extracted ring as on the schematic. The phase detector's, divider's and level buffer's own jitter is estimated stage by stage along each edge that matters. Every input of a stage is held at the value that the transient gives where the stage's output sits at mid-supply, and the output noise there, integrated from 10 kHz to 100 GHz, is divided by the edge's slope. The estimate is pessimistic, because a stage passes through that point of highest gain in a few picoseconds. The phase detector counts the rising and falling edges of up and dn, the divider the rising edge of fb and the level buffer the rising edge of clk_pll through its osc side (its oscb side, which reaches clk_pll only through the cross-coupled stages, is not counted). The first two enter the model as white phase noise at the reference through N G/(1+G), and the level buffer as white phase noise at the output through 1/(1+G). The CI run's estimate at slow, 8.91 ps, is shared by the filter resistor (6.61 ps, 55%), the regulator (5.12 ps, 33%), the ring (2.18 ps), the pump (1.90 ps), the phase detector (0.92 ps), the divider (0.34 ps) and the level buffer (0.36 ps). The edges' own jitter was 2.14 ps a reference cycle in the phase detector, 0.80 ps in the divider and 1.14 ps in the level buffer. The pass device gives 0.22 nV/rtHz at vreg at 1 MHz, so the regulator's share stays as it was.
 
-The flow bench takes clorail_ctrl through the kit's OpenROAD flow (`flow/run`) to 4,626 cells on 57,090 um2 and times the routed layout at the slow and fast Liberty in one session, with clk_ref at 20 ns, clk_pre at 2.25 ns and fb at 3.38 ns, the periods of 1.2 times the ring's highest frequency at fast divided by 4 and by 6 (`doc/ctrl.rst`).
+The flow bench takes clorail_ctrl through the kit's OpenROAD flow (`flow/run`) to 4,912 cells on 61,510 um2 and times the routed layout at the slow and fast Liberty in one session, with clk_ref at 20 ns, clk_pre at 2.25 ns and fb at 3.38 ns, the periods of 1.2 times the ring's highest frequency at fast divided by 4 and by 6 (`doc/ctrl.rst`).
 
-The whole check (`make check`) took 3118 s (52 minutes) on 8 cores, over the 45 minutes that bound it and the 30 that it aims at, and is listed in `signoff/pending`. signoff starts the benches in the order of the limits file's rows, so the loop bench, the longest, started about 20 minutes into the run, behind 48 runs of the vco, pushing, mismatch, model, pump and mux benches, and took 1442, 1343 and 1370 s at typ, slow and fast. The three planted faults of `signoff/clorail.toml` were caught in 451 s (the filter fault by the lf bench, the logic fault by the logic bench, the mux fault, whose last clk_pll synchroniser stage takes the rising edge, by the mux bench), and the layout fault of `signoff/clorail_osc.toml` by LVS. `.ci/run` prints the time of every bench run and then builds the datasheet from the run.
+The whole check (`make check`) took 3378 s (56 minutes) on 8 cores, over the 45 minutes that bound it and the 30 that it aims at, and is listed in `signoff/pending`. The loop's rows now come first in the limits file, so signoff starts the loop bench at once; it took 1745 to 1929 s a corner beside the other benches. The bench runs took 396 CPU-minutes in all, of which the pushing benches took 181 (104 for the twenty mismatch samples), about twice what they took before vc was put on the transistor filter, whose preset decoder and switches double the devices of each run. The four planted faults of `signoff/clorail.toml` were caught in 265 s (the filter fault by the lf bench, the logic fault by the logic bench, the divider fault, whose terminal gate leaves the lock-up state undecoded, by the div bench, and the mux fault, whose last clk_pll synchroniser stage takes the rising edge, by the mux_cell bench), and the layout fault of `signoff/clorail_osc.toml` by LVS. `.ci/run` prints the time of every bench run and then builds the datasheet from the run.
 
 ![tuning curves](doc/plots/tuning.png)
 
@@ -77,7 +86,7 @@ The whole check (`make check`) took 3118 s (52 minutes) on 8 cores, over the 45 
 
 ![layout of clorail_osc](doc/plots/layout.png)
 
-The tuning curves and the lock transient are made by `tools/plots.py` (`make plots`), and the model's phase step by `tools/model_plots.py`, from the bench folders of the CI run above. The phase noise by source at the slow corner is made by `tools/plot_noise.py` from the file that the model bench writes, from `signoff sim signoff/clorail.toml model --corner slow` at commit 616cd4b on the extracted ring (8.67 ps), and the plot's caption names it. The layout plot is made by `tools/layout_png.py` (`make layout-png`).
+The tuning curves and the lock transient are made by `tools/plots.py` (`make plots`), and the model's phase step by `tools/model_plots.py`, from the bench folders of the CI run above. The phase noise by source at the slow corner is made by `tools/plot_noise.py` from the file that the model bench wrote at slow in the same run (extracted ring, 8.91 ps), and the plot's caption names it. The layout plot is made by `tools/layout_png.py` (`make layout-png`).
 
 ## Blocks
 
@@ -90,10 +99,10 @@ The tuning curves and the lock transient are made by `tools/plots.py` (`make plo
 | clorail_regamp | folded-cascode error amplifier with NMOS inputs, vreg = vc/0.75 from an rppd divider, a triode PMOS lag resistor biased from ib with 9.6 pF in two MIM units of 56.55 um, a 1.5 pF lead capacitor, and the feedforward path: a 0.75 pF cap_cmim from a node that ff_en drives to vdd into the divider's lower tap |
 | clorail_osc | drawn: 320 um PMOS pass device, 203 pF of vreg decoupling in 32 MIM units of 65 um, three-stage ring at 0.26 um length with a binary 3-bit band bank of 12.2 by 13.8 um cap_cmim units and a 12.6 by 28 um fixed capacitor on every ring node, complementary osc and oscb taps |
 | clorail_lvlbuf | AC-coupled self-biased inverters on osc and oscb, cross-coupled alignment stages, full-rail clk_pll |
-| clorail_div | 4-bit LFSR counter of kit cells with parallel load, N = 6 to 12, fb from its own flip-flop; rstb asserts at once and is released through a two-flop synchroniser on clk; a free-running two-flop Johnson counter gives clk_pre (clk/4) for the logic |
+| clorail_div | 4-bit LFSR counter of kit cells with parallel load, N = 6 to 12, fb from its own flip-flop; the terminal gate leaves q3 out, so the lock-up state 1111 loads too and no load that n upsets can stop fb; rstb asserts at once and is released through a two-flop synchroniser on clk; a free-running two-flop Johnson counter gives clk_pre (clk/4) for the logic |
 | clorail_mux | glitch-free clock mux of kit cells: each side's request, gated by the other side's enable, passes two flip-flops of its own clock, the last on the falling edge, and the gated clocks are merged by NAND gates into a transistor output stage for the tile's 200 fF clock root; escape, raised by the logic when clk_pll has stopped, withdraws the clk_pll side's request and resets its flip-flops without its clock, so the reference side takes over on its own edges once sel is low |
 | clorail_top | the tile top (hand-written SPICE): clorail_pll, whose buffered reference and clk_pll feed clorail_mux, and clk_tile |
-| clorail_ctrl | SystemVerilog controller: start-up, band search, gain calibration, acquire from a preset dithered to the predicted lock voltage, lock detection on a running count difference, a loss-of-reference detector on fb that holds the pump, and a register block |
+| clorail_ctrl | SystemVerilog controller: start-up, band search, gain calibration, acquire from a preset dithered to the predicted lock voltage, lock detection on a running count difference, a loss-of-reference detector on fb that samples a count of the reference's falling edges and holds the pump, an escape that frees the clock mux when clk_pre stops, and a register block that refuses N outside 6 to 12 |
 
 The ring gains about 3.6 times its frequency per volt of vc (2.2 GHz/V at 600 MHz at typ), so Kvco/N is set by that relative gain alone and not by N. Gain calibration counts the prescaled ring at the lowest and highest preset and picks the trim whose current puts Icp R Kvco/N on the plan's product. The pump is centred so that every band and N at every corner needs codes 1 to 12 (`tools/trim_range.py` on the vco and pump runs), with room for the drawn ring's gain. Calibration clamps at the end codes and fails only when the clamped product is more than 15% off.
 

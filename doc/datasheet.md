@@ -1,6 +1,6 @@
 # clorail datasheet
 
-Made by `tools/datasheet.py` from the last `signoff run` of `signoff/clorail.toml` (SIGNOFF PASS) and `signoff/clorail_osc.toml` (SIGNOFF PASS), commit ec8dfc3, reports of 2026-12-22 17:34 UTC. Do not edit it by hand.
+Made by `tools/datasheet.py` from the last `signoff run` of `signoff/clorail.toml` (SIGNOFF OPEN) and `signoff/clorail_osc.toml` (SIGNOFF OPEN), commit 4dc1f80, reports of 2026-12-23 00:45 UTC. Do not edit it by hand.
 
 clorail is a supply-regulated ring PLL that clocks one tile of a many-tile accelerator, on IHP SG13G2 at 1.2 V. It multiplies a 50 MHz reference by an integer N from 6 to 12 and gives 300 to 600 MHz. The ring oscillator runs from its own PMOS-pass regulator, whose reference is the loop filter voltage, and a feedforward path in the regulator cancels the supply ripple that would reach the ring. The control logic `clorail_ctrl` starts the loop, searches the band, trims the pump current and detects lock and loss of reference. A glitch-free clock mux serves the reference to the tile while the loop relocks and clk_pll once it is locked.
 
@@ -51,6 +51,7 @@ Every figure is judged at the three sign-off corners below. Passives are the kit
 | `psel1` | in | preset tap, bit 1 |
 | `pfd_rst` | in | phase detector reset, active high |
 | `sel` | in | clock mux select, 1 for clk_pll, 0 for the reference |
+| `escape` | in | clock mux escape, active high: clears the clk_pll side (mux_escape of clorail_ctrl) |
 | `mux_rstb` | in | clock mux reset, active low |
 | `clk_tile` | out | tile clock from the glitch-free mux, drives the 200 fF clock root |
 | `clk_pll` | out | full-rail PLL clock, 300 to 600 MHz |
@@ -87,7 +88,8 @@ The logic runs on the reference clock (`rtl/clorail_ctrl.sv`).
 | `pfd_rst` | out | phase detector reset, high while the sequencer holds the pump |
 | `sel` | out | clock mux select, 1 for clk_pll |
 | `lock` | out | lock detected |
-| `errors[4:0]` | out | the ERROR register |
+| `mux_escape` | out | clears the clk_pll side of the clock mux when clk_pre has stopped |
+| `errors[5:0]` | out | the ERROR register |
 
 ## Electrical characteristics
 
@@ -95,49 +97,63 @@ Each row holds at every corner it is judged at. A corner column is the worst fig
 
 | Row | Limit | typ | slow | fast | Least | Greatest | Unit | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| range_low | at most 300 | 180.7 | 134.6 | 267.6 | 134.6 | 267.6 | MHz | vco | extracted ring | met on the schematic |
-| range_high | at least 600 | 1073 | 777.7 | 1477 | 777.7 | 1477 | MHz | vco | extracted ring | met on the schematic |
-| band_overlap | at least 3 | 75.53 | 64.43 | 73.66 | 64.43 | 75.53 | % | vco | extracted ring | met on the schematic |
-| pushing_cancel | at most 40 | 5.14 | 15.12 | 3.71 | 3.71 | 15.12 | MHz/V | psr_cancel | extracted ring | met on the schematic |
-| pushing_fallback | at most 120 | 24.6 | 37.51 | 16.05 | 16.05 | 37.51 | MHz/V | psr_fallback | extracted ring | met on the schematic |
-| pushing_cancel_mismatch | at most 40 | 6.75 | 17.24 |  | 5.01 | 17.24 | MHz/V | psr_mismatch | extracted ring | met on the schematic |
-| jitter | at most 14 |  | 8.67 |  | 8.67 | 8.67 | ps | model | model | met on the schematic |
-| bandwidth_low | at least 2.5 | 3.045 | 3.236 | 2.753 | 2.753 | 3.236 | MHz | model | model | met on the schematic |
-| bandwidth_high | at most 5 | 3.436 | 3.961 | 3.35 | 3.35 | 3.961 | MHz | model | model | met on the schematic |
-| peaking | at most 2 | 1.079 | 0.894 | 1.334 | 0.894 | 1.334 | dB | model | model | met on the schematic |
-| relock | at most 10 | 6.4 | 5.6 | 6.4 | 5.6 | 6.4 | us | model | model | met on the schematic |
-| supply_tone_jitter (stretch) | at most 100 | 1.691 | 2.234 | 1.172 | 1.172 | 2.234 | ps | model | model | met on the schematic |
-| reference_spur (stretch) | at most -35 | -63.61 | -65 | -65.44 | -65.44 | -63.61 | dBc | pump | extracted ring | met on the schematic |
-| pump_match | at most 10 | 1.22 |  |  | 0.205 | 1.22 | % | pump | extracted ring | met on the schematic |
-| mux_pulse | at least 45 | 49.38 | 48.33 | 47.41 | 47.41 | 49.38 | % | mux | extracted ring | met on the schematic |
-| lock_typ | at most 100 | 56.84 |  |  | 56.84 | 56.84 | ps | loop | extracted ring | met on the schematic |
-| lock | at most 100 | 56.84 | 42.29 | 30.73 | 30.73 | 56.84 | ps | loop | extracted ring | met on the schematic |
-| lock_start | at least 1000 | 3798 | 1941 | 2417 | 1941 | 3798 | ps | loop | extracted ring | met on the schematic |
-| power | at most 14 | 4.158 |  |  | 4.158 | 4.158 | mW | loop | extracted ring | met on the schematic |
-| model_match | at most 20 | 4.89 | 13.28 | 5.44 | 4.89 | 13.28 | % | loop | extracted ring | met on the schematic |
-| logic_bench | at most 0 | 0 |  |  | 0 | 0 |  | logic | RTL | met |
-| logic_cases | at least 6 | 17 |  |  | 17 | 17 |  | logic | RTL | met |
-| logic_reset | at most 0 | 0 |  |  | 0 | 0 |  | logic | RTL | met |
-| logic_setup | at least 0 | 0.294 |  |  | 0.294 | 0.294 | ns | flow | routed logic | met |
-| logic_hold | at least 0 | 0.0903 |  |  | 0.0903 | 0.0903 | ns | flow | routed logic | met |
+| lock_typ | at most 100 | 45.51 |  |  | 45.51 | 45.51 | ps | loop | extracted ring | met on the schematic |
+| lock | at most 100 | 45.51 | 38.8 | 30.73 | 30.73 | 45.51 | ps | loop | extracted ring | met on the schematic |
+| lock_start | at least 1000 | 3150 | 2854 | 2368 | 2368 | 3150 | ps | loop | extracted ring | met on the schematic |
+| power | at most 14 | 4.157 |  |  | 4.157 | 4.157 | mW | loop | extracted ring | met on the schematic |
+| model_match | at most 20 | 6.07 | 8.9 | 5.73 | 5.73 | 8.9 | % | loop | extracted ring | met on the schematic |
+| jitter | at most 14 |  | 8.913 |  | 8.913 | 8.913 | ps | model | model | met on the schematic |
+| bandwidth_low | at least 2.5 | 3.097 | 3.192 | 2.753 | 2.753 | 3.192 | MHz | model | model | met on the schematic |
+| bandwidth_high | at most 5 | 3.436 | 3.828 | 3.35 | 3.35 | 3.828 | MHz | model | model | met on the schematic |
+| peaking | at most 2 | 1.069 | 0.9 | 1.334 | 0.9 | 1.334 | dB | model | model | met on the schematic |
+| relock | at most 10 | 6.44 | 5.62 | 6.4 | 5.62 | 6.44 | us | model | model | met on the schematic |
+| supply_tone_jitter (stretch) | at most 100 | 1.708 | 2.245 | 1.172 | 1.172 | 2.245 | ps | model | model | met on the schematic |
+| slew_overshoot | at most 1 | not measured | not measured | not measured |  |  | % | model | model | not measured |
+| slew_settle | at most 5 | not measured | not measured | not measured |  |  | us | model | model | not measured |
+| warm_relock | at most 2.5 | not measured | not measured | not measured |  |  | us | model | model | not measured |
+| logic_setup | at least 0 | 0.3985 |  |  | 0.3985 | 0.3985 | ns | flow | routed logic | met |
+| logic_hold | at least 0 | 0.0934 |  |  | 0.0934 | 0.0934 | ns | flow | routed logic | met |
 | logic_route | at most 0 | 0 |  |  | 0 | 0 |  | flow | routed logic | met |
+| mux_pulse | at least 45 | 49.31 | 48.23 | 47.78 | 47.78 | 49.31 | % | mux | extracted ring | met on the schematic |
+| range_low | at most 300 | 180.7 | 134.7 | 267.6 | 134.7 | 267.6 | MHz | vco | extracted ring | met on the schematic |
+| range_high | at least 600 | 1073 | 777.7 | 1477 | 777.7 | 1477 | MHz | vco | extracted ring | met on the schematic |
+| band_overlap | at least 3 | 75.54 | 64.43 | 73.66 | 64.43 | 75.54 | % | vco | extracted ring | met on the schematic |
+| pushing_cancel | at most 40 | 20.35 | 32.47 | 13.32 | 13.32 | 32.47 | MHz/V | psr_cancel | extracted ring | met on the schematic |
+| pushing_fallback | at most 120 | 42.16 | 54.07 | 29.71 | 29.71 | 54.07 | MHz/V | psr_fallback | extracted ring | met on the schematic |
+| pushing_cancel_mismatch | at most 40 | 21.66 | 33.41 |  | 19.09 | 33.41 | MHz/V | psr_mismatch | extracted ring | met on the schematic |
+| reference_spur (stretch) | at most -35 | -63.75 | -64.86 | -65.43 | -65.43 | -63.75 | dBc | pump | extracted ring | met on the schematic |
+| pump_match | at most 10 | 1.22 |  |  | 0.205 | 1.22 | % | pump | extracted ring | met on the schematic |
+| logic_bench | at most 0 | 0 |  |  | 0 | 0 |  | logic | RTL | met |
+| logic_cases | at least 6 | 30 |  |  | 30 | 30 |  | logic | RTL | met |
+| logic_reset | at most 0 | 0 |  |  | 0 | 0 |  | logic | RTL | met |
 | clk_duty | at least 45 | 48.6 | 49.57 | 47.16 | 47.16 | 49.57 | % | vco | extracted ring | met on the schematic |
 | regulator_step | at most 10 | 5.53 | 1.23 | 7.33 | 1.23 | 7.33 | % | regstep | extracted ring | met on the schematic |
 | filter_peaking | at most 2 | 1.031 | 0.815 | 1.314 | 0.815 | 1.314 | dB | lf | schematic | met on the schematic |
+| mux_cell_pulse | at least 45 | 49.78 | 49.54 | 49.9 | 49.54 | 49.9 | % | mux_cell | schematic | met on the schematic |
+| mux_escape | at most 100 | 49.96 | 50.07 | 49.89 | 49.89 | 50.07 | ns | mux | extracted ring | met on the schematic |
+| pump_window | at most 5 | 2.146 | 1.441 | 3.418 | 1.441 | 3.418 | % | pump_window | schematic | met on the schematic |
+| div_retarget | at most 0 | 0 | 0 | 0 | 0 | 0 |  | div | schematic | met on the schematic |
+| div_stops | at most 0 | 0 | 0 | 0 | 0 | 0 |  | div | schematic | met on the schematic |
 | osc_range_high | at least 600 | 1067 | 774.8 | 1465 | 774.8 | 1465 | MHz | osc | extracted layout | met |
 
 Rows judged at fewer corners:
 
-- pushing_cancel_mismatch: mismatch is sampled at the typical corner and where the regulator's gain is lowest.
-- jitter: the specification states integrated jitter at the slow corner.
 - lock_typ: the first loop is closed at the typical corner, before the others.
 - power: the specification states power at the typical corner.
-- logic_bench: the logic bench reads no transistor corner.
-- logic_cases: the logic bench reads no transistor corner.
-- logic_reset: the reset test runs in Icarus and reads no transistor corner.
+- jitter: the specification states integrated jitter at the slow corner.
 - logic_setup: the flow times the kit's slow and fast Liberty itself.
 - logic_hold: the flow times the kit's slow and fast Liberty itself.
 - logic_route: the flow's router check reads no transistor corner.
+- pushing_cancel_mismatch: mismatch is sampled at the typical corner and where the regulator's gain is lowest.
+- logic_bench: the logic bench reads no transistor corner.
+- logic_cases: the logic bench reads no transistor corner.
+- logic_reset: the reset test runs in Icarus and reads no transistor corner.
+
+Rows not measured, each open on the pending list:
+
+- slew_overshoot: not built: the slew mode of clorail_ctrl (a first-order modulator on the reference clock that ramps N inside the locked band) and the model bench's slew run with the RTL.
+- slew_settle: not built: the same slew mode and model bench run.
+- warm_relock: not built: the stored calibration table of clorail_ctrl and the model bench's warm relock run with the RTL.
 
 Sources:
 
@@ -156,9 +172,9 @@ With ff_en = 1 (MODE bit 0, the reset value) the feedforward path cancels the su
 
 | Mode | Limit, MHz/V | typ, MHz/V | slow, MHz/V | fast, MHz/V |
 |---|---|---|---|---|
-| cancellation on | at most 40 | 5.14 | 15.12 | 3.71 |
-| cancellation on, mismatch samples | at most 40 | 6.75 | 17.24 |  |
-| fallback | at most 120 | 24.6 | 37.51 | 16.05 |
+| cancellation on | at most 40 | 20.35 | 32.47 | 13.32 |
+| cancellation on, mismatch samples | at most 40 | 21.66 | 33.41 |  |
+| fallback | at most 120 | 42.16 | 54.07 | 29.71 |
 
 ## Register map
 
@@ -166,11 +182,11 @@ Registers of `clorail_ctrl` are 16 bits wide and bits not listed read as zero. A
 
 | Address | Name | Reset | Contents |
 |---|---|---|---|
-| 0x00 | N | 12 | [3:0] divide ratio, 6 to 12. A write starts a relock. |
+| 0x00 | N | 12 | [3:0] divide ratio, 6 to 12. A write of a new ratio starts a relock, a write of the present ratio changes nothing except in the failure state, and a write outside 6 to 12 is refused with ERROR bit 5. |
 | 0x01 | MODE | 0x1 | [0] ff_en, [1] band override, [2] trim override, [3] acquire tap override |
 | 0x02 | OVERRIDE | 0x180 | [2:0] band, [7:4] trim, [9:8] acquire tap |
-| 0x03 | STATUS | read only | [0] lock, [1] sel, [2] hold, [7:4] sequencer state, [10:8] band, [15:12] trim |
-| 0x04 | ERROR | 0 | [0] no band reaches the target, [1] gain off by more than 15%, [2] lock lost, [3] reference lost, [4] fb stopped. Write 1 to clear. Bits 0 and 1 also clear when a new calibration starts. |
+| 0x03 | STATUS | read only | [0] lock, [1] sel, [2] hold, [3] mux_escape, [7:4] sequencer state, [10:8] band, [15:12] trim |
+| 0x04 | ERROR | 0 | [0] no band reaches the target, [1] gain off by more than 15%, [2] lock lost, [3] reference lost, [4] fb or clk_pll stopped, [5] N outside 6 to 12 refused. Write 1 to clear. Bits 0 and 1 also clear when a new calibration starts. |
 | 0x05 | COUNT_LOW | read only | [9:0] clk_pre count at tap 0 in the last calibration |
 | 0x06 | COUNT_HIGH | read only | [9:0] clk_pre count at tap 3 in the last calibration |
 | 0x07 | LAST_GOOD | 0x83, read only | [2:0] band, [7:4] trim of the last release |
@@ -190,19 +206,19 @@ The block is 170,101 um2 and carries 866 fF of extracted wiring capacitance.
 
 ![Tuning curves](plots/tuning.png)
 
-Tuning curves, made by `tools/plots.py` (`make plots`) from the vco bench folders of the CI run of commit ec8dfc3, extracted ring.
+Tuning curves, made by `tools/plots.py` (`make plots`) from the vco bench folders of the CI run of commit 4dc1f80, extracted ring.
 
 ![Lock transient](plots/lock.png)
 
-Lock transient, made by `tools/plots.py` (`make plots`) from the loop bench folders of the CI run of commit ec8dfc3, extracted ring.
+Lock transient, made by `tools/plots.py` (`make plots`) from the loop bench folders of the CI run of commit 4dc1f80, extracted ring.
 
 ![Phase-step response, model against transistors](plots/model_step.png)
 
-Phase-step response, model against transistors, made by `tools/model_plots.py` from the model and loop bench folders at typ of the CI run of commit ec8dfc3, extracted ring.
+Phase-step response, model against transistors, made by `tools/model_plots.py` from the model and loop bench folders at typ of the CI run of commit 4dc1f80, extracted ring.
 
 ![Phase noise by source at the slow corner](plots/phase_noise.png)
 
-Phase noise by source at the slow corner, made by `tools/plot_noise.py` from `signoff sim signoff/clorail.toml model --corner slow` at commit 616cd4b, extracted ring (8.67 ps, an estimate).
+Phase noise by source at the slow corner, made by `tools/plot_noise.py` from the model bench folder at slow of the CI run of commit 4dc1f80, extracted ring (8.91 ps, an estimate).
 
 ![Layout of clorail_osc](plots/layout.png)
 
