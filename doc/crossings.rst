@@ -432,7 +432,12 @@ divider's figure is the lowest over N, which was N = 12 everywhere.
      - ``build/runs/div_fmax-fast-wcs``
 
 A prescaler figure of 3488 MHz is the last step below the deck's upper bound. The slow corner has
-the least margin, 1.48 times what band search needs. The ``div_count`` and ``pfd_timing`` lines above
+the least margin, 1.48 times what band search needs.
+
+The divider's terminal gate was later changed to leave q3 out, so that its lock-up state loads
+too, and ``div_fmax`` was made to bisect every N from 6 to 12. On that cell (commit 0dcf81b) it gave
+the same N = 12 figures at typ, slow and fast (1953, 1379 and 2773 MHz, prescaler 3125, 2199 and
+3488 MHz or more), with N = 6 to 11 faster. The two fast crossings were not run again on it. The ``div_count`` and ``pfd_timing`` lines above
 are from the cells with the synchroniser, the prescaler and the detector's rst (commit 2d3699f).
 
 Findings
