@@ -44,7 +44,7 @@ Whole check over its 45 minutes
    slow, and the filter fault is caught by the lf bench in seconds.
 
 Whole check over its 45 minutes again
-   With the loop bench first the check took 56 minutes. Putting vc on the transistor filter in the
+   With the loop bench first the check took 51 to 56 minutes. Putting vc on the transistor filter in the
    pushing benches doubled their time: a psr_mismatch sample took 290 s at typ against 151 s
    with the 1 kOhm and 80 pF stand-in, over the same number of time points, because the filter's
    preset decoder and switches double the devices of the run. KLU and a 33 ps largest step gave

@@ -17,7 +17,7 @@ The leaf cells are xschem schematics in `xschem/`, netlisted by the build. The l
 
 The [datasheet](doc/datasheet.md) gives the ports, registers, operating conditions and the figures of every row at each corner. `make datasheet` builds it from the tables of a sign-off run, and its first lines name that run.
 
-Every figure below comes from one `signoff run` of each configuration in CI on a clean clone (`bash .ci/run`, commit 4dc1f80, 8 cores). The drawn oscillator clorail_osc is simulated from its extracted netlist (capacitance only, its fingers merged by `tools/merge_fingers.py`) and every other block from its schematic; "extracted ring" in the table means that mix. The rows marked model come from the phase-domain model, whose parameters the model bench measured on the same netlists at the same corner; jitter is an estimate from simulated sensitivities and device noise. The bench that made each figure is named in the first column. Both configurations ended SIGNOFF OPEN: every row that is built was met at every corner and every planted fault was caught. What failed is on `signoff/pending`: the rows slew_overshoot, slew_settle and warm_relock, whose modes are not built yet, and the area goal of clorail_osc, whose decoupling is still MIM. The check took 56 minutes, over its 45 (`ci_time` in `signoff/pending`).
+Every figure below comes from one `signoff run` of each configuration in CI on a clean clone (`bash .ci/run`, commit 4dc1f80, 8 cores). The drawn oscillator clorail_osc is simulated from its extracted netlist (capacitance only, its fingers merged by `tools/merge_fingers.py`) and every other block from its schematic; "extracted ring" in the table means that mix. The rows marked model come from the phase-domain model, whose parameters the model bench measured on the same netlists at the same corner; jitter is an estimate from simulated sensitivities and device noise. The bench that made each figure is named in the first column. Both configurations ended SIGNOFF OPEN: every row that is built was met at every corner and every planted fault was caught. What failed is on `signoff/pending`: the rows slew_overshoot, slew_settle and warm_relock, whose modes are not built yet, and the area goal of clorail_osc, whose decoupling is still MIM. The check took 51 to 56 minutes, over its 45 (`ci_time` in `signoff/pending`).
 
 | Row (bench, source) | Limit | typ | slow | fast |
 |---|---|---|---|---|
@@ -74,7 +74,7 @@ The model bench measures at its own corner Kvco and f0 in every band, Icp at eve
 
 The flow bench takes clorail_ctrl through the kit's OpenROAD flow (`flow/run`) to 4,912 cells on 61,510 um2 and times the routed layout at the slow and fast Liberty in one session, with clk_ref at 20 ns, clk_pre at 2.25 ns and fb at 3.38 ns, the periods of 1.2 times the ring's highest frequency at fast divided by 4 and by 6 (`doc/ctrl.rst`).
 
-The whole check (`make check`) took 3378 s (56 minutes) on 8 cores, over the 45 minutes that bound it and the 30 that it aims at, and is listed in `signoff/pending`. The loop's rows now come first in the limits file, so signoff starts the loop bench at once; it took 1745 to 1929 s a corner beside the other benches. The bench runs took 396 CPU-minutes in all, of which the pushing benches took 181 (104 for the twenty mismatch samples), about twice what they took before vc was put on the transistor filter, whose preset decoder and switches double the devices of each run. The four planted faults of `signoff/clorail.toml` were caught in 265 s (the filter fault by the lf bench, the logic fault by the logic bench, the divider fault, whose terminal gate leaves the lock-up state undecoded, by the div bench, and the mux fault, whose last clk_pll synchroniser stage takes the rising edge, by the mux_cell bench), and the layout fault of `signoff/clorail_osc.toml` by LVS. `.ci/run` prints the time of every bench run and then builds the datasheet from the run.
+The whole check (`make check`) took 3066 s (51 minutes) on 8 cores in CI on a clean clone of a431a70, with the same figures as the table's run (3378 s at 4dc1f80), over the 45 minutes that bound it and the 30 that it aims at, and is listed in `signoff/pending`. The loop's rows now come first in the limits file, so signoff starts the loop bench at once; it took 1503 to 1631 s a corner beside the other benches. The bench runs took 357 CPU-minutes in all, of which the pushing benches took 165 (98 for the twenty mismatch samples), about twice what they took before vc was put on the transistor filter, whose preset decoder and switches double the devices of each run. The four planted faults of `signoff/clorail.toml` were caught in 258 s (the filter fault by the lf bench, the logic fault by the logic bench, the divider fault, whose terminal gate leaves the lock-up state undecoded, by the div bench, and the mux fault, whose last clk_pll synchroniser stage takes the rising edge, by the mux_cell bench), and the layout fault of `signoff/clorail_osc.toml` by LVS. `.ci/run` prints the time of every bench run and then builds the datasheet from the run.
 
 ![tuning curves](doc/plots/tuning.png)
 
