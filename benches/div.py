@@ -5,7 +5,7 @@ from time import monotonic
 
 import numpy as np
 
-from clorail import edges, spice
+from clorail import edges, looptop, ring, spice
 
 F_PLL = 600e6
 PERIOD = 1 / F_PLL
@@ -42,17 +42,12 @@ LOAD_PAIR = (9, 10)
 # n reaching the pins this long before the load edge upsets the load at typ and slow, and at fast
 LOAD_OFFSETS = (-300e-12, -200e-12)
 
-PORTS = "vdd 0 clk_pll n0 n1 n2 n3 rstb fb clk_pre"
 SAVED = ("clk_pll", "fb", "n0", "n1", "n2", "n3", "xdiv.q3", "xdiv.q2", "xdiv.q1", "xdiv.q0")
 
 
 def clock_edge(index):
     """Source time at half swing of clk_pll's rising edge index, the first being 1."""
     return PERIOD / 2 + (index - 1) * PERIOD + CLOCK_EDGE / 2
-
-
-def bits(n):
-    return [(n >> bit) & 1 for bit in range(4)]
 
 
 class Case:
@@ -139,7 +134,7 @@ def parameters(case, vdd):
     for slot, time in enumerate(times, 1):
         values[f"t{slot}"] = time
     for slot, n in enumerate(levels):
-        for bit, level in enumerate(bits(n)):
+        for bit, level in enumerate(ring.bits(n, 4)):
             values[f"b{bit}_{slot}"] = level * vdd
     return values
 
@@ -174,7 +169,7 @@ xclkbuf clk_pll clk_src vdd 0 sg13g2_buf_4
 xwclk clk_pll 0 cparasitic c=15f
 {n_sources()}
 xtie rstb vdd 0 sg13g2_tiehi
-xdiv {PORTS} clorail_div
+xdiv {looptop.DIVIDER_PORTS} clorail_div
 xdetector detector_q detector_qn fb vdd vdd vdd 0 sg13g2_dfrbp_1
 xwfb fb 0 cparasitic c=10f
 xcounter counter_q counter_qn clk_pre counter_qn vdd vdd 0 sg13g2_dfrbp_1
