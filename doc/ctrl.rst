@@ -209,7 +209,8 @@ Clock mux escape
 
 The clock mux lets go of clk_pll only on clk_pll's own edges, so a ring that stops while the tile
 is on it would stop the tile. The low 4 bits of the ``clk_pre`` count in the reference domain move
-by 1 to 9 each reference cycle while the ring runs. When they have not moved for 8 reference
+by at most 9 each reference cycle while the ring runs, and at least once every two cycles with
+the slowest band at slow (135 MHz, clk_pre at 34 MHz). When they have not moved for 8 reference
 cycles, ``mux_escape`` is asserted, and it clears the clk_pll side of ``clorail_mux`` so that
 ``clk_tile`` carries the reference. The escape follows the last edge of ``clk_pre`` within 12
 reference cycles: up to 3 for the edge to cross into the reference domain and 8 without a move,

@@ -115,7 +115,8 @@ module clorail_ctrl
   clorail_sync lost_sync (.clk(clk_ref), .rstb(ref_rstb), .d(ref_lost), .q(ref_lost_sync));
 
   // clk_pll stopped, from the clk_pre count in the reference domain
-  // the count moves by 1 to 9 a reference cycle while the ring runs, so its low 4 bits show every move.
+  // the count moves by at most 9 a reference cycle while the ring runs, so its low 4 bits show every
+  // move, and at least once every two cycles with the slowest band at slow (135 MHz).
 
   logic [3:0] pre_last;
   logic [3:0] pre_quiet;
