@@ -51,6 +51,12 @@ Whole check over its 45 minutes again
    no gain (287 and 314 s). The pushing benches keep the filter, and the time stays open in
    ``signoff/pending``.
 
+Datasheet stopped on the new benches
+   The first CI run with the mux_cell, pump_window and div benches passed its check and then
+   stopped at ``make datasheet``, because the generator names the source of every bench's
+   figures and had none for the three. They are now listed as schematic, and the datasheet was
+   built again from the same run's tables.
+
 Loop start error under 1 ns at slow
    To shorten the loop bench, the reference edge was put 1.5 ns after the start run's first fb
    edge. On the extracted ring at slow, the loop run's first fb edge came 0.7 ns later than the

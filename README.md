@@ -64,7 +64,7 @@ The mux bench runs the tile top `clorail_top` with the pump held and vc driven f
 
 The mux_cell bench runs clorail_mux alone between a 50 MHz reference with 100 ps edges and a 600 MHz clk_pll with 50 ps edges, each from 50 ohm through a kit buffer on a supply of its own, with 200 fF on clk_tile. A 40 ns run reads each clock's and sel's delay from its source to the mux, and two runs then switch sel 8 times in both directions, each sel edge 15 ps before or after a rising or falling edge of the clock that samples it. It takes under a minute a corner, and the planted mux fault is aimed at it. The mux bench took 411 to 442 s a corner in the table's CI run and the mux_cell bench 34 to 41 s.
 
-The div bench runs clorail_div alone at 600 MHz, its clock from a source with 80 ps edges through a kit buffer and n from sources through kit buffers, with the loads of the loop. n moves between every pair of neighbouring N, up from 6 to 12 and back, at the falling edge of a reference-like clock whose rising edges sit on fb's, as clorail_ctrl moves it in lock, and every fb period must count the N that n held at its load. One run starts the LFSR in its lock-up state 1111 by `.ic`, and three move n across fb's period and a few hundred picoseconds before the load, where the count is upset; none of them may leave fb without an edge for longer than the longest count. In the table's CI run every count was right and no run stopped, at each corner, in 128 to 135 s a corner. On the cell before the lock-up state was decoded the run from 1111 showed no fb edge at all. `benches/blocks/div_fmax.sp` on the new cell counts every N at 1.52, 1.48 and 1.56 times 1.2 times the ring's highest frequency at typ, slow and fast, as before.
+The div bench runs clorail_div alone at 600 MHz, its clock from a source with 80 ps edges through a kit buffer and n from sources through kit buffers, with the loads of the loop. n moves between every pair of neighbouring N, up from 6 to 12 and back, at the falling edge of a reference-like clock whose rising edges sit on fb's, as clorail_ctrl moves it in lock, and every fb period must count the N that n held at its load. One run starts the LFSR in its lock-up state 1111 by `.ic`, and three move n across fb's period and a few hundred picoseconds before the load, where the count is upset; none of them may leave fb without an edge for longer than the longest count. In the table's CI run every count was right and no run stopped, at each corner, in 128 to 135 s a corner. On the cell before the lock-up state was decoded the run from 1111 showed no fb edge at all. `benches/blocks/div_fmax.sp` on the new cell (schematic, `python3 -m clorail.run` at commit 0dcf81b) counts every N at 1.52, 1.48 and 1.56 times 1.2 times the ring's highest frequency at typ, slow and fast, as before.
 
 The logic bench runs clorail_ctrl in Icarus with the phase-domain plant on its own time base and a reference that a case can stop, slow, speed up or jitter. Its 30 cases (`doc/ctrl.rst`) include 2 and 100 ps rms of reference jitter for 10 us in lock, the reference 5% above and below 50 MHz, a 1 us dropout in each calibration count, writes of N = 15, 3 and the N that is locked, a ring that never starts, a ring that stops on the tile and a divider that stops with the ring running. Every case passed in the table's CI run, and none is listed as a miss. Before the repairs the same cases gave 67 failed checks.
 
