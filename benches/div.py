@@ -1,6 +1,7 @@
 """Feedback divider alone: n changed between neighbouring N at the reference's falling edge, a start in the lock-up state and n changed across fb's period."""
 import argparse
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from time import monotonic
 
 import numpy as np
@@ -306,8 +307,11 @@ def main():
     args = parser.parse_args()
     setting = spice.Setting(args.corner, spice.ROOT / "build" / "runs" / f"div-{args.corner}" if args.corner else None)
 
+    # the retarget case takes about as long as the other four together, so the two decks run side by side
     runs = cases()
-    spice.run(deck(setting, runs), setting.folder, "div")
+    groups = {"div_retarget": runs[:1], "div_stops": runs[1:]}
+    with ThreadPoolExecutor(len(groups)) as pool:
+        list(pool.map(lambda item: spice.run(deck(setting, item[1]), setting.folder, item[0]), groups.items()))
     found = {case.name: measure(case, *read_run(setting.folder / f"{case.name}.txt", setting.vdd)) for case in runs}
 
     retarget = found["retarget"]

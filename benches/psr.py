@@ -1,5 +1,6 @@
 """Supply pushing of the regulated ring at 600 MHz, from DC to 4 MHz, read from edge times."""
 import argparse
+import math
 import os
 import sys
 from time import monotonic
@@ -10,8 +11,10 @@ from clorail import edges, ring, spice
 
 TARGET = 600e6
 # the pushing rises with the tone at every corner (1, 2 and 4 MHz were run at first, with 1 MHz
-# lowest everywhere); 1 MHz took a third of the bench, so DC, 2 and 4 MHz span the band
-TONES_MHZ = (2.0, 4.0)
+# lowest everywhere, then 2 and 4 MHz in runs of their own). The tones now share one run: 3 and
+# 4 MHz fill a 1 us window with whole periods of both, and no harmonic of either nor any of their
+# second- and third-order products (1, 2, 5, 7 MHz) falls on the other
+TONES_MHZ = (3.0, 4.0)
 TONE_V = 0.01
 DC_STEP = 0.02
 DC_CYCLES = 200
@@ -26,9 +29,18 @@ def check_frequency(f_hz, target=TARGET, tolerance=TOLERANCE):
             f"ring at {f_hz / 1e6:.1f} MHz, more than {100 * tolerance:.0f}% from {target / 1e6:.0f} MHz")
 
 
-def tone_run(setting, mode, band, vc, supply, stop, name):
+def tone_window(tones_hz, periods=TONE_PERIODS):
+    """Shortest window that holds whole periods of every tone and at least periods of the lowest."""
+    common_hz = math.gcd(*(round(tone / 1e3) for tone in tones_hz)) * 1e3
+    if any(abs(tone / common_hz - round(tone / common_hz)) > 1e-9 for tone in tones_hz):
+        raise ValueError(f"tones {tones_hz} are not whole multiples of 1 kHz")
+    return math.ceil(periods * common_hz / min(tones_hz) - 1e-9) / common_hz
+
+
+def tone_run(setting, mode, band, vc, supply, stop, name, tones_hz=()):
     deck = f"""{name}: ring under a supply tone
-{ring.filter_ring_bench(setting, ff_en=int(mode == "cancel"), supply=supply, band=band, vc=vc)}
+{ring.filter_ring_bench(setting, ff_en=int(mode == "cancel"), supply=supply, band=band, vc=vc,
+                        tones_hz=tones_hz, tone_v=TONE_V)}
 .option method=trap reltol=1e-4
 .save v(clk_pll) v(vdd)
 .control
@@ -73,16 +85,16 @@ def main():
     check_frequency(f0)
     print(f"dc_mhz_per_v = {dc / 1e6:.2f}")
 
-    # tones
+    # tones, all in one run
+    tones_hz = [tone * 1e6 for tone in tones]
+    stop = SETTLE + tone_window(tones_hz) + 2 / TARGET
+    time, clock, vdd = tone_run(setting, args.mode, band, vc, f"{setting.vdd}", stop, "tones", tones_hz)
+    rising = edges.crossings(time, clock, level)
     worst = abs(dc)
     tone_table = []
-    for tone in tones:
-        tone_hz = tone * 1e6
-        name = f"tone_{tone * 1e3:.0f}k"
-        supply = f"dc {setting.vdd} sin({setting.vdd} {TONE_V} {tone_hz:.6g})"
-        stop = SETTLE + TONE_PERIODS / tone_hz + 2 / TARGET
-        time, clock, vdd = tone_run(setting, args.mode, band, vc, supply, stop, name)
-        response = edges.tone_response(edges.crossings(time, clock, level), tone_hz, time, vdd)
+    for tone, tone_hz in zip(tones, tones_hz):
+        others = [other for other in tones_hz if other != tone_hz]
+        response = edges.tone_response(rising, tone_hz, time, vdd, others_hz=others)
         worst = max(worst, response["pushing_hz_per_v"])
         tone_table.append((tone_hz, response["phase_cycles_per_v"], response["pushing_hz_per_v"]))
         label = f"{tone * 1e3:.0f}k"

@@ -1,4 +1,5 @@
-"""Supply pushing at 600 MHz with cancellation on, short enough for mismatch samples: one supply step and a 4 MHz tone."""
+"""Supply pushing at 600 MHz with cancellation on, short enough for mismatch samples: one run with a
+4 MHz supply tone and, after two of its periods, a supply step."""
 import argparse
 import sys
 from time import monotonic
@@ -10,29 +11,49 @@ from clorail import edges, ring, spice
 
 TARGET = 600e6
 TOLERANCE = 0.10
-STEP_V = 0.04
-STEP_AT = 250e-9
-STEP_EDGE = 1e-9
-STEP_SETTLE = 100e-9
-MIN_STEP_V = 0.005
-STOP = 500e-9
 TONE_HZ = 4e6
 TONE_PERIODS = 2
+# the tone is written point by point and ends at a zero crossing after its two periods; the step
+# follows, and the frequency after it is read over AFTER once the step has settled for STEP_SETTLE
+TONE_POINTS = 64
+STEP_V = 0.04
+TONE_END = psr.SETTLE + TONE_PERIODS / TONE_HZ
+STEP_AT = TONE_END + 2 / TARGET
+STEP_EDGE = 1e-9
+STEP_SETTLE = 100e-9
+AFTER = 150e-9
+STOP = STEP_AT + STEP_EDGE + STEP_SETTLE + AFTER + 2 / TARGET
+MIN_STEP_V = 0.005
 
 
-def step_pushing(time, clock, vdd, level, step_at=STEP_AT, settle=STEP_SETTLE):
-    """Frequency, supply and pushing in Hz/V from the windows before a supply step and after it settles."""
-    rising = edges.crossings(time, clock, level)
-    windows = ((rising[0], step_at), (step_at + settle, rising[-1]))
-    frequencies, supplies = [], []
-    for start, stop in windows:
-        inside = rising[(rising >= start) & (rising <= stop)]
-        if inside.size < 20:
-            raise edges.MeasurementError(f"{inside.size} edges from {start:.4g} to {stop:.4g} s, at least 20 needed")
-        frequencies.append(edges.mean_frequency(inside))
-        span = (time >= inside[0]) & (time <= inside[-1])
-        supplies.append(ring.average(time[span], vdd[span]))
-    (f_low, f_high), (v_low, v_high) = frequencies, supplies
+def tone_then_step(vdd):
+    """PWL of the supply: the tone from time zero to its zero crossing at TONE_END, then the step."""
+    time = np.linspace(0, TONE_END, int(np.ceil(TONE_END * TONE_POINTS * TONE_HZ)) + 1)
+    level = vdd + psr.TONE_V * np.sin(2 * np.pi * TONE_HZ * (time - TONE_END))
+    level[-1] = vdd
+    points = [f"{t:.6g} {v:.6g}" for t, v in zip(time, level)]
+    points += [f"{STEP_AT:.6g} {vdd}", f"{STEP_AT + STEP_EDGE:.6g} {vdd + STEP_V}"]
+    lines = [" ".join(points[index:index + 8]) for index in range(0, len(points), 8)]
+    return "pwl(" + "\n+ ".join(lines) + ")"
+
+
+def window_frequency(time, rising, vdd, start, stop):
+    """Mean frequency of the edges from start to stop and the supply's average over them."""
+    inside = rising[(rising >= start) & (rising <= stop)]
+    if inside.size < 20:
+        raise edges.MeasurementError(f"{inside.size} edges from {start:.4g} to {stop:.4g} s, at least 20 needed")
+    span = (time >= inside[0]) & (time <= inside[-1])
+    return edges.mean_frequency(inside), ring.average(time[span], vdd[span])
+
+
+def step_pushing(time, rising, vdd, tone_end=TONE_END, step_at=STEP_AT):
+    """Frequency over the tone's whole periods and after the supply step, and the pushing in Hz/V.
+
+    The amplifier's lag has not settled STEP_SETTLE after the step, so this reads above two separate
+    DC runs."""
+    f_low, v_low = window_frequency(time, rising, vdd, psr.SETTLE, tone_end)
+    after = step_at + STEP_EDGE + STEP_SETTLE
+    f_high, v_high = window_frequency(time, rising, vdd, after, after + AFTER)
     if abs(v_high - v_low) < MIN_STEP_V:
         raise edges.MeasurementError(f"supply moved {1e3 * (v_high - v_low):.2f} mV across the step")
     return f_low, f_high, edges.dc_pushing(f_low, f_high, v_low, v_high)
@@ -52,12 +73,10 @@ def main():
     band, vc = ring.operating_point(setting.corner)
     level = setting.vdd / 2
 
-    # dc pushing from one supply step
-    # the amplifier's lag has not settled 100 ns after the step, so this reads above two separate dc runs
-    low, high = setting.vdd - STEP_V / 2, setting.vdd + STEP_V / 2
-    supply = f"pwl(0 {low} {STEP_AT} {low} {STEP_AT + STEP_EDGE} {high})"
-    time, clock, vdd = psr.tone_run(setting, "cancel", band, vc, supply, STOP, "dc_step")
-    f_low, f_high, dc = step_pushing(time, clock, vdd, level)
+    # the 4 MHz tone over two periods, then the supply step
+    time, clock, vdd = psr.tone_run(setting, "cancel", band, vc, tone_then_step(setting.vdd), STOP, "tone_step")
+    rising = edges.crossings(time, clock, level)
+    f_low, f_high, dc = step_pushing(time, rising, vdd)
     f0 = 0.5 * (f_low + f_high)
     print(f"band = {band}")
     print(f"vc = {vc:.4f}")
@@ -65,11 +84,7 @@ def main():
     check_frequency(f0)
     print(f"dc_mhz_per_v = {dc / 1e6:.2f}")
 
-    # 4 MHz tone
-    supply = f"dc {setting.vdd} sin({setting.vdd} {psr.TONE_V} {TONE_HZ:.6g})"
-    stop = psr.SETTLE + TONE_PERIODS / TONE_HZ + 2 / TARGET
-    time, clock, vdd = psr.tone_run(setting, "cancel", band, vc, supply, stop, "tone_4000k")
-    response = edges.tone_response(edges.crossings(time, clock, level), TONE_HZ, time, vdd)
+    response = edges.tone_response(rising[rising <= STEP_AT], TONE_HZ, time, vdd)
     print(f"push_4000k_mhz_per_v = {response['pushing_hz_per_v'] / 1e6:.2f}")
     print(f"push_4000k_phase_deg = {response['phase_deg']:.1f}")
 

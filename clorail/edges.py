@@ -56,14 +56,16 @@ def _fit(columns, values, what):
     return coefficients
 
 
-def _tone_fit(time, values, omega, window, powers, what):
-    # the 2nd and 3rd harmonics are fitted and dropped, because the drift term would
-    # otherwise pass part of them into the fundamental
+def _tone_fit(time, values, omega, window, powers, what, others=()):
+    # the 2nd and 3rd harmonics, and the other tones of a run that carries several, are fitted and
+    # dropped, because the drift term would otherwise pass part of them into the fundamental
     center, half = window
     drift = (time - center) / half
     columns = [drift**power for power in range(powers + 1)]
     for harmonic in (1, 2, 3):
         columns += [np.cos(harmonic * omega * time), np.sin(harmonic * omega * time)]
+    for other in others:
+        columns += [np.cos(other * time), np.sin(other * time)]
     coefficients = _fit(columns, values, what)
     cosine, sine = coefficients[powers + 1:powers + 3]
     return coefficients[0], np.hypot(cosine, sine), np.arctan2(cosine, sine)
@@ -124,10 +126,16 @@ def excess_phase(edges, f0=None):
     return edges, count - offset - slope * elapsed / span
 
 
-def tone_response(edges, tone_hz, supply_time=None, supply_wave=None, supply_amplitude_v=None):
+def tone_response(edges, tone_hz, supply_time=None, supply_wave=None, supply_amplitude_v=None, others_hz=()):
+    """Pushing and phase of a ring's edges under a supply tone at tone_hz.
+
+    others_hz are the other tones of the same run, fitted beside it and dropped."""
     edges = _increasing(edges, "edges", 3)
     tone_hz = _number(tone_hz, "tone_hz", positive=True)
     omega = 2 * np.pi * tone_hz
+    others = [2 * np.pi * _number(other, "others_hz", positive=True) for other in others_hz]
+    if any(abs(other - harmonic * omega) < 1e-9 * omega for other in others for harmonic in (1, 2, 3)):
+        raise MeasurementError("another tone of the run falls on the tone or its 2nd or 3rd harmonic")
 
     # window of whole tone periods
     cycles = int(np.floor((edges[-1] - edges[0]) * tone_hz))
@@ -144,14 +152,14 @@ def tone_response(edges, tone_hz, supply_time=None, supply_wave=None, supply_amp
     # instantaneous frequency
     mids, spans = periods(edges)
     f0_hz, deviation_hz, frequency_angle = _tone_fit(
-        mids, 1 / spans, omega, window, 1, "frequency against time")
+        mids, 1 / spans, omega, window, 1, "frequency against time", others)
 
     # 1/period is the mean frequency over the period, which shrinks the tone by sinc(tone/f0)
     deviation_hz /= np.sinc(tone_hz / f0_hz)
 
     # excess phase, fitted on the edges themselves
     count = np.arange(edges.size, dtype=float)
-    _, phase_cycles, _ = _tone_fit(edges, count, omega, window, 2, "edge count against time")
+    _, phase_cycles, _ = _tone_fit(edges, count, omega, window, 2, "edge count against time", others)
 
     # supply tone
     if supply_wave is not None:
@@ -162,7 +170,7 @@ def tone_response(edges, tone_hz, supply_time=None, supply_wave=None, supply_amp
         if np.count_nonzero(inside) < 10 * cycles:
             raise MeasurementError("supply waveform has fewer than 10 samples a tone period")
         _, supply_amplitude_v, supply_angle = _tone_fit(
-            time[inside], wave[inside], omega, window, 1, "supply against time")
+            time[inside], wave[inside], omega, window, 1, "supply against time", others)
         if supply_amplitude_v <= 1e-9 * np.max(np.abs(wave)):
             raise MeasurementError("supply waveform carries no tone at tone_hz")
     elif supply_amplitude_v is not None:

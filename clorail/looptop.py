@@ -10,7 +10,7 @@ KVCO_PLAN = 1.4e9
 PLL_PORTS = ("vdd 0 ref_in en ff_en band0 band1 band2 trim0 trim1 trim2 trim3 hold "
              "n0 n1 n2 n3 rstb preset psel0 psel1 clk_pll fb vc vreg ref pfd_rst clk_pre")
 DIVIDER_PORTS = "vdd 0 clk_pll n0 n1 n2 n3 rstb fb clk_pre"
-TIES = "xtiehi tie_hi vdd 0 sg13g2_tiehi\nxtielo tie_lo vdd 0 sg13g2_tielo"
+TIES = ring.TIES
 
 
 def codes(band, trim, n=PLAN_RATIO):

@@ -1,4 +1,6 @@
 """Tuning runs of the regulated ring: bias, regulator, ring and level buffer."""
+import re
+
 import numpy as np
 
 from clorail import edges, spice
@@ -28,6 +30,19 @@ SUPPLY = """vsup vdd_src 0 {supply}
 rsup vdd_src vdd_l 0.5
 lsup vdd_l vdd 1n
 """
+
+# one kit tie cell of each level on the tile's supply, as the loop top's benches hold the logic's codes
+TIES = "xtiehi tie_hi vdd 0 sg13g2_tiehi\nxtielo tie_lo vdd 0 sg13g2_tielo"
+
+
+def toned_supply(dc, tones_hz=(), amplitude=0.0):
+    """The lines of SUPPLY, with a sine of amplitude at each tone in series with the DC source."""
+    nodes = [f"vdd_tone{index}" for index in range(len(tones_hz))] + ["0"]
+    lines = [f"vsup vdd_src {nodes[0]} {dc}"]
+    for index, tone in enumerate(tones_hz):
+        lines.append(f"vtone{index} {nodes[index]} {nodes[index + 1]} sin(0 {amplitude} {tone:.6g})")
+    return "\n".join(lines) + "\n" + SUPPLY.split("\n", 1)[1]
+
 
 RING = """xbias vdd 0 en ib_cp ib_reg ib_buf clorail_bias
 xreg vdd 0 vc vreg gate ff_en en ib_reg clorail_regamp
@@ -63,23 +78,22 @@ cctl vc 0 {vc_cap}
 {RING}"""
 
 
-def tie(node, level):
-    return f"xtie_{node} {node} vdd 0 sg13g2_tie{'hi' if level else 'lo'}"
-
-
-def filter_ring_bench(setting, ff_en=1, supply=None, band=0, vc=0.65):
+def filter_ring_bench(setting, ff_en=1, supply=None, band=0, vc=0.65, tones_hz=(), tone_v=0.0):
     """Netlist of the regulated ring as the loop holds it, for the supply benches.
 
     vc sits on clorail_lf with its preset off and starts at vc from .ic on the filter's nodes.
-    band, en and ff_en and the filter's preset inputs come from tie cells on the supply behind
-    0.5 ohm and 1 nH, as the logic's outputs do."""
-    levels = dict(zip(("band0", "band1", "band2"), bits(band, 3)), en=1, ff_en=ff_en, preset=0, psel0=0, psel1=0)
-    ties = "\n".join(tie(node, level) for node, level in levels.items())
+    band, en and ff_en and the filter's preset inputs are tied to the kit tie cells of TIES on the
+    supply behind 0.5 ohm and 1 nH, as the logic's outputs are held in the loop top's benches.
+    tones_hz puts a sine of tone_v at each of those frequencies in series with the supply."""
+    levels = dict(zip(("band0", "band1", "band2"), bits(band, 3)), en=1, ff_en=ff_en)
+    ring = RING
+    for node, level in levels.items():
+        ring = re.sub(rf"\b{node}\b", "tie_hi" if level else "tie_lo", ring)
     return f"""{setting.includes()}
-{SUPPLY.format(supply=supply or setting.vdd)}{ties}
-xlf vdd 0 vc preset psel0 psel1 clorail_lf
+{toned_supply(supply or setting.vdd, tones_hz, tone_v)}{TIES}
+xlf vdd 0 vc tie_lo tie_lo tie_lo clorail_lf
 .ic v(vc)={vc} v(xlf.mid)={vc}
-{RING}"""
+{ring}"""
 
 
 def sweep(setting, points, name="tune", ff_en=1, span=None, duty=False):

@@ -188,6 +188,44 @@ def test_tone_response_ignores_second_harmonic():
     assert result["phase_cycles_per_v"] == pytest.approx(300e6 / (2 * np.pi * 4e6), rel=1e-3)
 
 
+def two_tone_edges(f0, tones, count):
+    """Edge k where f0 t plus the phase of each (deviation, tone, angle) frequency term reaches k."""
+    k = np.arange(count, dtype=float)
+
+    def phase(t):
+        return f0 * t - sum(dev / (2 * np.pi * tone) * (np.cos(2 * np.pi * tone * t + angle) - np.cos(angle))
+                            for dev, tone, angle in tones)
+
+    def frequency(t):
+        return f0 + sum(dev * np.sin(2 * np.pi * tone * t + angle) for dev, tone, angle in tones)
+
+    t = k / f0
+    for _ in range(10):
+        t -= (phase(t) - k) / frequency(t)
+    return t
+
+
+def test_tone_response_separates_two_tones_of_one_run():
+    f0, amplitude = 600e6, 0.01
+    tones = [(1.5e6, 3e6, 0.4), (2.5e6, 4e6, -0.9)]
+    train = two_tone_edges(f0, tones, int(1.004e-6 * f0))
+    time = np.linspace(0, train[-1], 4000)
+    vdd = 1.2 + amplitude * (np.sin(2 * np.pi * 3e6 * time) + np.sin(2 * np.pi * 4e6 * time))
+
+    for (deviation, tone, angle), other in zip(tones, (4e6, 3e6)):
+        result = edges.tone_response(train, tone, time, vdd, others_hz=[other])
+        assert result["pushing_hz_per_v"] == pytest.approx(deviation / amplitude, rel=0.01)
+        assert abs(result["phase_deg"] - np.degrees(angle)) < 1.0
+        assert result["supply_amplitude_v"] == pytest.approx(amplitude, rel=0.01)
+        assert result["phase_cycles_per_v"] == pytest.approx(deviation / amplitude / (2 * np.pi * tone), rel=0.01)
+
+
+def test_tone_response_refuses_another_tone_on_a_harmonic():
+    train = fm_edges(600e6, 1e6, 2e6, 0.0, 1300)
+    with pytest.raises(MeasurementError, match="harmonic"):
+        edges.tone_response(train, 2e6, supply_amplitude_v=0.01, others_hz=[4e6])
+
+
 def test_tone_response_refuses_short_or_sparse_trains():
     f0 = 600e6
     train = fm_edges(f0, 1e6, 4e6, 0.0, int(1.9 * f0 / 4e6))

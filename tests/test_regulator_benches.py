@@ -85,34 +85,45 @@ def test_cycle_average_refuses_a_garbled_wave():
         regstep.cycle_average(time, wave, np.array([1e-9, 5e-9, 9e-9]))
 
 
-def clock_and_supply(f_low, f_high, v_low, v_high, step_at=250e-9, stop=500e-9):
-    """A square clock that changes frequency at the supply step, sampled finely."""
+def clock_and_supply(f_low, f_high, v_low, v_high, step_at=psr_mismatch.STEP_AT, stop=psr_mismatch.STOP):
+    """Rising edges of a clock that changes frequency at the supply step, and the supply sampled finely."""
     time = np.linspace(0, stop, 400001)
-    phase = np.where(time < step_at, f_low * time, f_low * step_at + f_high * (time - step_at))
-    clock = np.where((phase % 1) < 0.5, 1.2, 0.0)
+    rising = np.concatenate([np.arange(0, step_at, 1 / f_low),
+                             step_at + np.arange(1, (stop - step_at) * f_high) / f_high])
     vdd = np.where(time < step_at, v_low, v_high)
-    return time, clock, vdd
+    return time, rising, vdd
 
 
 @pytest.mark.parametrize("f_low, f_high", [(600e6, 600.8e6), (600.8e6, 600e6)])
 def test_step_pushing_has_the_sign_of_the_frequency_change(f_low, f_high):
-    time, clock, vdd = clock_and_supply(f_low, f_high, 1.18, 1.22)
-    low, high, pushing = psr_mismatch.step_pushing(time, clock, vdd, 0.6)
+    time, rising, vdd = clock_and_supply(f_low, f_high, 1.2, 1.24)
+    low, high, pushing = psr_mismatch.step_pushing(time, rising, vdd)
     assert low == pytest.approx(f_low, rel=1e-5)
     assert high == pytest.approx(f_high, rel=1e-5)
     assert pushing == pytest.approx((f_high - f_low) / 0.04, rel=0.02)
 
 
+def test_step_pushing_reads_after_the_step_settles_over_one_tone_period():
+    # the frequency of the 100 ns after the step is not read
+    time, rising, vdd = clock_and_supply(600e6, 601e6, 1.2, 1.24)
+    after = psr_mismatch.STEP_AT + psr_mismatch.STEP_EDGE + psr_mismatch.STEP_SETTLE
+    early = rising[(rising > psr_mismatch.STEP_AT) & (rising < after)]
+    rising = np.sort(np.concatenate([rising[rising <= psr_mismatch.STEP_AT], early[::2],
+                                     rising[rising >= after]]))
+    assert psr_mismatch.step_pushing(time, rising, vdd)[1] == pytest.approx(601e6, rel=1e-5)
+
+
 def test_step_pushing_refuses_too_few_edges_after_the_step():
-    time, clock, vdd = clock_and_supply(600e6, 601e6, 1.18, 1.22, step_at=480e-9)
+    stop = psr_mismatch.STEP_AT + psr_mismatch.STEP_EDGE + psr_mismatch.STEP_SETTLE + 25e-9
+    time, rising, vdd = clock_and_supply(600e6, 601e6, 1.2, 1.24, stop=stop)
     with pytest.raises(edges.MeasurementError):
-        psr_mismatch.step_pushing(time, clock, vdd, 0.6, step_at=480e-9)
+        psr_mismatch.step_pushing(time, rising, vdd)
 
 
 def test_step_pushing_refuses_a_supply_that_did_not_move():
-    time, clock, vdd = clock_and_supply(600e6, 601e6, 1.2, 1.2)
+    time, rising, vdd = clock_and_supply(600e6, 601e6, 1.2, 1.2)
     with pytest.raises(edges.MeasurementError):
-        psr_mismatch.step_pushing(time, clock, vdd, 0.6)
+        psr_mismatch.step_pushing(time, rising, vdd)
 
 
 @pytest.mark.parametrize("f_hz, good", [(600e6, True), (545e6, True), (655e6, True),
@@ -146,24 +157,44 @@ def deck_lines(text):
     return [line.split() for line in text.splitlines() if line.strip()]
 
 
+def ports(lines, name):
+    return next(line[1:] for line in lines if line[0] == name)
+
+
 @pytest.mark.parametrize("band, ff_en", [(5, 1), (2, 0)])
 def test_filter_ring_bench_ties_each_input_on_the_rippled_supply(band, ff_en):
     lines = deck_lines(ring.filter_ring_bench(Setting(), ff_en=ff_en, supply="1.22", band=band, vc=0.661))
-    ties = {line[1]: line[-1] for line in lines if line[0].startswith("xtie_")}
-    expected = {"band0": band & 1, "band1": (band >> 1) & 1, "band2": (band >> 2) & 1, "en": 1, "ff_en": ff_en,
-                "preset": 0, "psel0": 0, "psel1": 0}
-    assert ties == {node: "sg13g2_tiehi" if level else "sg13g2_tielo" for node, level in expected.items()}
-    # every tie cell takes vdd behind the 0.5 ohm and 1 nH, not the source
-    assert all(line[2:4] == ["vdd", "0"] for line in lines if line[0].startswith("xtie_"))
+    tie = {1: "tie_hi", 0: "tie_lo"}
+    assert ports(lines, "xosc")[4:7] == [tie[(band >> bit) & 1] for bit in range(3)]
+    assert ports(lines, "xbias")[2] == "tie_hi"
+    assert ports(lines, "xreg")[5:7] == [tie[ff_en], "tie_hi"]
+    assert ports(lines, "xlf")[3:6] == ["tie_lo"] * 3
+    # one tie cell of each level, on vdd behind the 0.5 ohm and 1 nH, not on the source
+    cells = [line for line in lines if line[-1].startswith("sg13g2_tie")]
+    assert cells == [["xtiehi", "tie_hi", "vdd", "0", "sg13g2_tiehi"], ["xtielo", "tie_lo", "vdd", "0", "sg13g2_tielo"]]
     assert ["lsup", "vdd_l", "vdd", "1n"] in lines and ["vsup", "vdd_src", "0", "1.22"] in lines
+    # no input is left on a net of its own name
+    assert not any(node in line[1:] for line in lines for node in ("band0", "band1", "band2", "en", "ff_en"))
+
+
+def test_filter_ring_bench_puts_the_tones_in_series_with_the_supply():
+    lines = deck_lines(ring.filter_ring_bench(Setting(), band=1, vc=0.635, supply="1.2", tones_hz=(3e6, 4e6), tone_v=0.01))
+    assert ["vsup", "vdd_src", "vdd_tone0", "1.2"] in lines
+    assert ["vtone0", "vdd_tone0", "vdd_tone1", "sin(0", "0.01", "3e+06)"] in lines
+    assert ["vtone1", "vdd_tone1", "0", "sin(0", "0.01", "4e+06)"] in lines
 
 
 def test_filter_ring_bench_starts_vc_on_the_filter():
     lines = deck_lines(ring.filter_ring_bench(Setting(), band=1, vc=0.635))
-    assert ["xlf", "vdd", "0", "vc", "preset", "psel0", "psel1", "clorail_lf"] in lines
+    assert ["xlf", "vdd", "0", "vc", "tie_lo", "tie_lo", "tie_lo", "clorail_lf"] in lines
     assert [".ic", "v(vc)=0.635", "v(xlf.mid)=0.635"] in lines
     # no bench source drives vc
     assert not any(line[0][0] in "vrc" and "vc" in line[1:3] for line in lines)
+
+
+@pytest.mark.parametrize("tones, window", [((3e6, 4e6), 1e-6), ((2e6, 4e6), 1e-6), ((4e6,), 0.5e-6), ((1e6, 4e6), 2e-6)])
+def test_tone_window_holds_whole_periods_of_every_tone(tones, window):
+    assert psr.tone_window(tones) == pytest.approx(window, rel=1e-9)
 
 
 def test_ring_bench_keeps_its_sources_for_the_other_benches():
@@ -185,6 +216,25 @@ def test_pushing_runs_take_the_filter_and_tie_cells(tmp_path, monkeypatch):
     monkeypatch.setattr(psr.spice, "run", fake_run)
     psr.tone_run(Setting(tmp_path), "fallback", 1, 0.635, "1.18", 200e-9, "dc_low")
     lines = deck_lines(decks[0])
-    assert ["xtie_ff_en", "ff_en", "vdd", "0", "sg13g2_tielo"] in lines
-    assert ["xlf", "vdd", "0", "vc", "preset", "psel0", "psel1", "clorail_lf"] in lines
+    assert ports(lines, "xreg")[5] == "tie_lo"
+    assert ["xlf", "vdd", "0", "vc", "tie_lo", "tie_lo", "tie_lo", "clorail_lf"] in lines
     assert not any(line[0] in ("vctl", "rctl", "cctl") for line in lines)
+
+
+def pwl_points(text):
+    values = [float(value) for value in text.replace("pwl(", "").replace(")", "").replace("+", " ").split()]
+    return np.array(values[0::2]), np.array(values[1::2])
+
+
+def test_mismatch_supply_ends_the_tone_at_a_zero_crossing_before_the_step():
+    time, level = pwl_points(psr_mismatch.tone_then_step(1.2))
+    assert np.all(np.diff(time) > 0)
+    tone = time <= psr_mismatch.TONE_END
+    # two whole periods of the tone inside the window that the fit reads, and none after it
+    inside = tone & (time >= psr.SETTLE)
+    assert np.interp(psr.SETTLE, time, level) == pytest.approx(1.2, abs=1e-4)
+    assert level[inside].max() == pytest.approx(1.2 + psr.TONE_V, abs=2e-5)
+    assert level[inside].min() == pytest.approx(1.2 - psr.TONE_V, abs=2e-5)
+    assert level[tone][-1] == 1.2
+    assert list(level[~tone]) == [1.2, 1.2 + psr_mismatch.STEP_V]
+    assert time[-1] == pytest.approx(psr_mismatch.STEP_AT + psr_mismatch.STEP_EDGE, rel=1e-5)
