@@ -64,9 +64,12 @@ flow: $(PACKAGES)
 crossings: pex
 	$(PYTHON) tools/crossings.py
 
+# the two configurations run side by side; the oscillator's log is printed after the loop's
 signoff: pex
-	signoff run signoff/clorail_osc.toml
-	signoff run signoff/clorail.toml
+	signoff run signoff/clorail_osc.toml > build/signoff-clorail_osc.log 2>&1 & osc=$$!; \
+	signoff run signoff/clorail.toml; loop=$$?; \
+	wait $$osc; osc=$$?; cat build/signoff-clorail_osc.log; \
+	test $$loop -eq 0 && test $$osc -eq 0
 
 check: test signoff
 

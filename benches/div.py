@@ -67,16 +67,22 @@ class Case:
             raise ValueError(f"{name}: {len(self.changes)} changes of n, {SLOTS} slots")
 
 
-def retarget_case():
-    """Each N of RETARGET for one fb period, n moved at the falling edge of a reference whose rising edges are fb's."""
+def retarget_case(schedule=RETARGET, name="retarget"):
+    """Each N of schedule for one fb period, n moved at the falling edge of a reference whose rising edges are fb's."""
     changes = []
     edge = 1
-    for index, n in enumerate(RETARGET):
+    for index, n in enumerate(schedule):
         rise = clock_edge(edge) + FB_DELAY
-        if index + 1 < len(RETARGET):
-            changes.append((rise + n * PERIOD / 2, RETARGET[index + 1]))
+        if index + 1 < len(schedule):
+            changes.append((rise + n * PERIOD / 2, schedule[index + 1]))
         edge += n
-    return Case("retarget", TERMINAL, RETARGET[0], changes, clock_edge(edge + 1), schedule=RETARGET)
+    return Case(name, TERMINAL, schedule[0], changes, clock_edge(edge + 1), schedule=schedule)
+
+
+def retarget_halves():
+    """RETARGET split at its highest N into a rising and a falling run, which share that N."""
+    top = RETARGET.index(max(RETARGET))
+    return [retarget_case(RETARGET[:top + 1], "retarget_up"), retarget_case(RETARGET[top:], "retarget_down")]
 
 
 def lockup_case():
@@ -108,7 +114,7 @@ def on_load_cases():
 
 
 def cases():
-    return [retarget_case(), lockup_case(), coarse_case()] + on_load_cases()
+    return retarget_halves() + [lockup_case(), coarse_case()] + on_load_cases()
 
 
 def n_sources():
@@ -307,14 +313,21 @@ def main():
     args = parser.parse_args()
     setting = spice.Setting(args.corner, spice.ROOT / "build" / "runs" / f"div-{args.corner}" if args.corner else None)
 
-    # the retarget case takes about as long as the other four together, so the two decks run side by side
+    # the cases run in four decks side by side: each half of the retarget, and two of the others
     runs = cases()
-    groups = {"div_retarget": runs[:1], "div_stops": runs[1:]}
+    named = {case.name: case for case in runs}
+    groups = {"div_up": ["retarget_up"], "div_down": ["retarget_down"], "div_start": ["lockup", "coarse"],
+              "div_load": [case.name for case in runs if case.name.startswith("load")]}
+    if sorted(sum(groups.values(), [])) != sorted(named):
+        raise edges.MeasurementError("the decks do not run every case once")
     with ThreadPoolExecutor(len(groups)) as pool:
-        list(pool.map(lambda item: spice.run(deck(setting, item[1]), setting.folder, item[0]), groups.items()))
+        list(pool.map(lambda item: spice.run(deck(setting, [named[name] for name in item[1]]), setting.folder, item[0]),
+                      groups.items()))
     found = {case.name: measure(case, *read_run(setting.folder / f"{case.name}.txt", setting.vdd)) for case in runs}
 
-    retarget = found["retarget"]
+    halves = [found[case.name] for case in runs if case.schedule is not None]
+    retarget = {"checked": sum(half["checked"] for half in halves),
+                "phases": np.concatenate([half["phases"] for half in halves])}
     watched = [case.name for case in runs if case.schedule is None]
     print(f"count_errors = {sum(result['errors'] for result in found.values())}")
     print(f"counts_checked = {sum(result['checked'] for result in found.values())}")

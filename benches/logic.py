@@ -195,7 +195,7 @@ def tally(results, listed):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("cases", nargs="*", help="cases to run (all by default)")
-    parser.add_argument("--jobs", type=int, default=int(os.environ.get("CLORAIL_LOGIC_JOBS", "3")))
+    parser.add_argument("--jobs", type=int, default=int(os.environ.get("CLORAIL_LOGIC_JOBS", "6")))
     arguments = parser.parse_args()
     known = {case for case, _, _ in SUITE}
     unknown = set(arguments.cases) - known

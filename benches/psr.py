@@ -17,7 +17,8 @@ TARGET = 600e6
 TONES_MHZ = (3.0, 4.0)
 TONE_V = 0.01
 DC_STEP = 0.02
-DC_CYCLES = 200
+# the mean frequency over 100 cycles resolves the DC runs' difference (about 120 kHz at 600 MHz) to 0.1%
+DC_CYCLES = 100
 SETTLE = 100e-9
 TONE_PERIODS = 2
 TOLERANCE = 0.02

@@ -12,6 +12,9 @@ WINDOW = (0.55, 0.75)
 # straight to 1.3% at mid window (three-point runs at every corner), and a middle point cost a third of the bench
 POINTS = (0.55, 0.75)
 TARGET = 600e6
+# each point's frequency and duty cycle over 60 ns once the ring has settled: 10 cycles at the slowest
+# band's 180 MHz and 64 at 1.07 GHz, whose edge times resolve the frequency far below 0.01%
+SPAN = ring.SETTLE + 60e-9
 
 
 def preset_levels(setting):
@@ -78,7 +81,7 @@ def main():
 
     presets = preset_levels(setting)
     low, high = max(WINDOW[0], min(presets)), min(WINDOW[1], max(presets))
-    rows = ring.sweep(setting, [(band, vc) for band in range(8) for vc in POINTS], "tune", duty=True)
+    rows = ring.sweep(setting, [(band, vc) for band in range(8) for vc in POINTS], "tune", span=SPAN, duty=True)
     table = band_edges(rows, low, high)
 
     range_low, range_high, overlap = range_figures(table)

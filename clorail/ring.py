@@ -5,7 +5,9 @@ import numpy as np
 
 from clorail import edges, spice
 
-SETTLE = 40e-9
+# the ring's frequency still rises by up to 1% from 40 to 80 ns after it starts, while vreg's
+# decoupling charges, and is within 0.03% of its final value from 100 ns (vco runs at typ, extracted ring)
+SETTLE = 100e-9
 CYCLES = 32
 
 # band and vc for 600 MHz at each corner, written by tools/operating_points.py from band

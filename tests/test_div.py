@@ -200,6 +200,21 @@ def test_cases_place_the_retarget_changes_at_mid_period():
         edge += n
 
 
+def test_retarget_halves_change_between_every_pair_of_neighbouring_ratios():
+    up, down = div.retarget_halves()
+    moves = set()
+    for case in (up, down):
+        assert case.start == div.TERMINAL
+        assert len(case.changes) == len(case.schedule) - 1
+        moves |= {(before, after) for before, after in zip(case.schedule, case.schedule[1:])}
+        edge = 1
+        for (moment, _), n in zip(case.changes, case.schedule):
+            assert (moment - div.clock_edge(edge) - div.FB_DELAY) / (n * T) == pytest.approx(0.5)
+            edge += n
+    assert up.schedule == tuple(range(6, 13)) and down.schedule == tuple(range(12, 5, -1))
+    assert moves == {(n, n + 1) for n in range(6, 12)} | {(n + 1, n) for n in range(6, 12)}
+
+
 def test_deck_sets_every_slot_of_every_run():
     class Setting:
         vdd = VDD

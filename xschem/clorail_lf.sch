@@ -103,26 +103,21 @@ C {lab_pin.sym} 680 490 0 0 {name=l57 lab=lbot}
 C {lab_pin.sym} 640 520 0 0 {name=l58 lab=ladon}
 C {lab_pin.sym} 680 550 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 680 520 0 0 {name=l60 lab=vss}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 780 0 0 {name=xpresetb VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} -40 780 0 0 {name=l61 lab=preset}
-C {lab_pin.sym} 40 780 0 0 {name=l62 lab=presetb}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 260 780 0 0 {name=xpreseten VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 220 780 0 0 {name=l63 lab=presetb}
-C {lab_pin.sym} 300 780 0 0 {name=l64 lab=preseten}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 520 780 0 0 {name=xpsel0b VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 480 780 0 0 {name=l65 lab=psel0}
 C {lab_pin.sym} 560 780 0 0 {name=l66 lab=psel0b}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 780 780 0 0 {name=xpsel1b VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 740 780 0 0 {name=l67 lab=psel1}
 C {lab_pin.sym} 820 780 0 0 {name=l68 lab=psel1b}
-C {sg13g2_stdcells/sg13g2_and3_1.sym} 0 1040 0 0 {name=xsel0 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} -60 1000 0 0 {name=l69 lab=preseten}
+T {nand3 drives the pmos gates in one stage and the inv_2 the nmos gates; the preset input drives them unbuffered, 5 gate loads} -60 960 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nand3_1.sym} 0 1040 0 0 {name=xselb0 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -60 1000 0 0 {name=l69 lab=preset}
 C {lab_pin.sym} -60 1040 0 0 {name=l70 lab=psel1b}
 C {lab_pin.sym} -60 1080 0 0 {name=l71 lab=psel0b}
-C {lab_pin.sym} 60 1040 0 0 {name=l72 lab=sel0}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 260 1040 0 0 {name=xselb0 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 220 1040 0 0 {name=l73 lab=sel0}
-C {lab_pin.sym} 300 1040 0 0 {name=l74 lab=selb0}
+C {lab_pin.sym} 60 1040 0 0 {name=l72 lab=selb0}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 260 1040 0 0 {name=xsel0 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 220 1040 0 0 {name=l73 lab=selb0}
+C {lab_pin.sym} 300 1040 0 0 {name=l74 lab=sel0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1040 0 0 {name=MNMID0 w=40u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {wide for mid-rail at 1.14 v and cold} 550 980 0 0 0.2 0.2 {}
 C {lab_pin.sym} 540 1010 0 0 {name=l75 lab=mid}
@@ -145,14 +140,14 @@ C {lab_pin.sym} 1020 1010 0 0 {name=l87 lab=tap0}
 C {lab_pin.sym} 980 1040 0 0 {name=l88 lab=selb0}
 C {lab_pin.sym} 1020 1070 0 0 {name=l89 lab=vc}
 C {lab_pin.sym} 1020 1040 0 0 {name=l90 lab=vdd}
-C {sg13g2_stdcells/sg13g2_and3_1.sym} 0 1300 0 0 {name=xsel1 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} -60 1260 0 0 {name=l91 lab=preseten}
+C {sg13g2_stdcells/sg13g2_nand3_1.sym} 0 1300 0 0 {name=xselb1 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -60 1260 0 0 {name=l91 lab=preset}
 C {lab_pin.sym} -60 1300 0 0 {name=l92 lab=psel1b}
 C {lab_pin.sym} -60 1340 0 0 {name=l93 lab=psel0}
-C {lab_pin.sym} 60 1300 0 0 {name=l94 lab=sel1}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 260 1300 0 0 {name=xselb1 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 220 1300 0 0 {name=l95 lab=sel1}
-C {lab_pin.sym} 300 1300 0 0 {name=l96 lab=selb1}
+C {lab_pin.sym} 60 1300 0 0 {name=l94 lab=selb1}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 260 1300 0 0 {name=xsel1 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 220 1300 0 0 {name=l95 lab=selb1}
+C {lab_pin.sym} 300 1300 0 0 {name=l96 lab=sel1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1300 0 0 {name=MNMID1 w=40u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1270 0 0 {name=l97 lab=mid}
 C {lab_pin.sym} 500 1300 0 0 {name=l98 lab=sel1}
@@ -173,14 +168,14 @@ C {lab_pin.sym} 1020 1270 0 0 {name=l109 lab=tap1}
 C {lab_pin.sym} 980 1300 0 0 {name=l110 lab=selb1}
 C {lab_pin.sym} 1020 1330 0 0 {name=l111 lab=vc}
 C {lab_pin.sym} 1020 1300 0 0 {name=l112 lab=vdd}
-C {sg13g2_stdcells/sg13g2_and3_1.sym} 0 1560 0 0 {name=xsel2 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} -60 1520 0 0 {name=l113 lab=preseten}
+C {sg13g2_stdcells/sg13g2_nand3_1.sym} 0 1560 0 0 {name=xselb2 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -60 1520 0 0 {name=l113 lab=preset}
 C {lab_pin.sym} -60 1560 0 0 {name=l114 lab=psel1}
 C {lab_pin.sym} -60 1600 0 0 {name=l115 lab=psel0b}
-C {lab_pin.sym} 60 1560 0 0 {name=l116 lab=sel2}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 260 1560 0 0 {name=xselb2 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 220 1560 0 0 {name=l117 lab=sel2}
-C {lab_pin.sym} 300 1560 0 0 {name=l118 lab=selb2}
+C {lab_pin.sym} 60 1560 0 0 {name=l116 lab=selb2}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 260 1560 0 0 {name=xsel2 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 220 1560 0 0 {name=l117 lab=selb2}
+C {lab_pin.sym} 300 1560 0 0 {name=l118 lab=sel2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1560 0 0 {name=MNMID2 w=40u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1530 0 0 {name=l119 lab=mid}
 C {lab_pin.sym} 500 1560 0 0 {name=l120 lab=sel2}
@@ -201,14 +196,14 @@ C {lab_pin.sym} 1020 1530 0 0 {name=l131 lab=tap2}
 C {lab_pin.sym} 980 1560 0 0 {name=l132 lab=selb2}
 C {lab_pin.sym} 1020 1590 0 0 {name=l133 lab=vc}
 C {lab_pin.sym} 1020 1560 0 0 {name=l134 lab=vdd}
-C {sg13g2_stdcells/sg13g2_and3_1.sym} 0 1820 0 0 {name=xsel3 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} -60 1780 0 0 {name=l135 lab=preseten}
+C {sg13g2_stdcells/sg13g2_nand3_1.sym} 0 1820 0 0 {name=xselb3 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -60 1780 0 0 {name=l135 lab=preset}
 C {lab_pin.sym} -60 1820 0 0 {name=l136 lab=psel1}
 C {lab_pin.sym} -60 1860 0 0 {name=l137 lab=psel0}
-C {lab_pin.sym} 60 1820 0 0 {name=l138 lab=sel3}
-C {sg13g2_stdcells/sg13g2_inv_2.sym} 260 1820 0 0 {name=xselb3 VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 220 1820 0 0 {name=l139 lab=sel3}
-C {lab_pin.sym} 300 1820 0 0 {name=l140 lab=selb3}
+C {lab_pin.sym} 60 1820 0 0 {name=l138 lab=selb3}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 260 1820 0 0 {name=xsel3 VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 220 1820 0 0 {name=l139 lab=selb3}
+C {lab_pin.sym} 300 1820 0 0 {name=l140 lab=sel3}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1820 0 0 {name=MNMID3 w=40u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1790 0 0 {name=l141 lab=mid}
 C {lab_pin.sym} 500 1820 0 0 {name=l142 lab=sel3}
@@ -235,11 +230,8 @@ C {lab_pin.sym} 0 2110 0 0 {name=l158 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 80 2080 0 0 {name=CW2 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 80 2050 0 0 {name=l159 lab=lbot}
 C {lab_pin.sym} 80 2110 0 0 {name=l160 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 160 2080 0 0 {name=CW3 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 160 2050 0 0 {name=l161 lab=presetb}
-C {lab_pin.sym} 160 2110 0 0 {name=l162 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 240 2080 0 0 {name=CW4 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 240 2050 0 0 {name=l163 lab=preseten}
+C {lab_pin.sym} 240 2050 0 0 {name=l163 lab=preset}
 C {lab_pin.sym} 240 2110 0 0 {name=l164 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 320 2080 0 0 {name=CW5 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 320 2050 0 0 {name=l165 lab=psel0b}
@@ -303,7 +295,7 @@ C {lab_pin.sym} -60 2320 0 0 {name=l202 lab=selb2}
 C {lab_pin.sym} -60 2360 0 0 {name=l203 lab=selb3}
 C {lab_pin.sym} 60 2300 0 0 {name=l204 lab=anyon}
 C {sg13g2_stdcells/sg13g2_nor2_1.sym} 260 2300 0 0 {name=xladonb VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 200 2280 0 0 {name=l205 lab=preseten}
+C {lab_pin.sym} 200 2280 0 0 {name=l205 lab=preset}
 C {lab_pin.sym} 200 2320 0 0 {name=l206 lab=anyon}
 C {lab_pin.sym} 320 2300 0 0 {name=l207 lab=ladonb}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 520 2300 0 0 {name=xladon VDD=vdd VSS=vss prefix=sg13g2_}
