@@ -10,6 +10,9 @@ from clorail import edges, looptop, loopgain, noise, ring, spice
 TARGET = 600e6
 GAIN_STEP = 0.02
 GAIN_SPAN = ring.SETTLE + 60e-9
+# the level buffer's edge run needs the ring running, not settled: its edge is taken six periods after
+# 40 ns, and its nodes are held at their levels there for the stage noise runs
+EDGE_SETTLE = 40e-9
 
 KICKS = 24
 SPACING = 8 + 1 / KICKS
@@ -467,16 +470,16 @@ def lvlbuf_jitter(setting, band, vc, ff_en, f_hz):
     devices = block_devices(setting, [("clorail_lvlbuf", "xbuf", "vdd 0 vreg osc oscb ib_buf clk_pll")])
     path = [f"xbuf.{net}" for net in ("couple_a", "first_a", "second_a", "third_a")] + ["clk_pll"]
     period = 1 / f_hz
-    stop = ring.SETTLE + 12 * period
+    stop = EDGE_SETTLE + 12 * period
     levels = {}
 
     def launch(waves):
         rises = edges.crossings(waves["time"], waves["clk_pll"], setting.vdd / 2)
-        late = rises[rises > ring.SETTLE + 6 * period]
+        late = rises[rises > EDGE_SETTLE + 6 * period]
         if late.size == 0:
             raise edges.MeasurementError("noise_buf: clk_pll does not run")
         # the coupled node is biased at its inverter's threshold, so its edge is taken at its mean
-        quiet = waves["time"] > ring.SETTLE
+        quiet = waves["time"] > EDGE_SETTLE
         levels["xbuf.couple_a"] = ring.average(waves["time"][quiet], waves["xbuf.couple_a"][quiet])
         return {"clk_rise": late[0] - 0.4 * period}
 

@@ -282,7 +282,7 @@ plan's next steps (slew, warm relock and the rest of the analog core drawn) agai
        fault is aimed at ``mux_cell``, a bench of the mux alone between two bench clocks that
        runs in about half a minute. The pushing runs tie their inputs to one tie cell of each
        level, ``psr`` takes its two tones in one run, each ``psr_mismatch`` sample is one run, and
-       the ``div`` bench runs its two decks side by side.
+       the ``div`` bench runs its four decks side by side.
      - The time of each bench run and of the whole check, printed by ``.ci/run``; project row
        mux_cell_pulse, which the mux fault fails.
    * - 22. Kvco is nearly constant across a band, so Kvco/N falls as 1/N. A slew that keeps the

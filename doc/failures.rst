@@ -51,6 +51,44 @@ Whole check over its 45 minutes again
    no gain (287 and 314 s). The pushing benches keep the filter, and the time stays open in
    ``signoff/pending``.
 
+Whole check over its 45 minutes a third time
+   In CI on a clean clone of fa7de05 the check took 2747 s (46 minutes). The pushing runs there
+   tied every input to one tiehi and one tielo cell in place of a tie cell each (a 150 ns
+   psr_cancel run at typ took 42 s against 55 s), psr took its 3 and 4 MHz tones in one run in
+   place of a 2 MHz and a 4 MHz run, and each psr_mismatch sample was one run of 857 ns in place
+   of two of 500 and 603 ns. The pushing benches fell from 9,327 to 7,504 s of bench time
+   (psr_mismatch from 5,495 to 4,508 s over twenty samples), but the machine ran slower than in
+   the CI run of 163821c: the loop bench took 1,664 to 1,843 s a corner against 1,428 to 1,552 s,
+   and the model and vco benches rose alike. The faults took 154 s, most of it the div bench's
+   two rounds of three corners under the divider fault. The div bench now runs four decks side
+   by side (39 s at typ against 88 s), the logic bench six cases at once, the psr DC runs 100
+   cycles each, the vco bench a fifth less (see the next note), the filter's preset decoder has
+   twelve transistors fewer (a nand3 for each PMOS gate and an inv_2 for each NMOS gate, with
+   the preset input unbuffered; the ladder still turns off after every switch), and the two
+   configurations are signed off side by side.
+
+Tuning runs read the ring before it had settled
+   The vco bench and the tuning runs of the loop and noise benches measured from 40 ns after the
+   ring started, but the ring's frequency still rises there while vreg's decoupling charges. Band 4
+   at 0.55 V read 235.6 MHz at 60 ns and 251.5 MHz from 120 ns on, so the 40 to 200 ns window read
+   248.8 MHz, 1.1% low, and band 0 at 0.55 V read 501.4 against 503.1 MHz (vco bench at typ in
+   CI at fa7de05, extracted ring). The noise bench had met the same drift and put its first kick at
+   80 ns. Every tuning run now measures from 100 ns, where the frequency is within 0.03% of its
+   final value, and the vco bench reads each point over the next 60 ns (10 to 64 cycles), so its
+   runs are a fifth shorter than the 200 ns runs before.
+
+Three benches stopped after the tuning runs' settling moved
+   The CI run of a3db94b ended SIGNOFF FAIL. The pump bench's two tuning runs had a span of 100 ns
+   of their own, which the new 100 ns settling left empty, so it stopped at every corner; the
+   level buffer's noise run at slow took its edge and its nodes' levels after the new settling,
+   and the DC sweep that holds the buffer's third stage at its threshold no longer found it; and
+   the flow bench, which took 13.5 minutes in the run before, passed its 15-minute time-out in the
+   last seconds of its report on a machine that ran the loop bench in 1,903 to 2,137 s a corner.
+   The pump runs now read 60 ns after the settling, the noise bench's edge run keeps its own 40 ns
+   start (it needs the ring running, not settled), and the flow bench has 30 minutes. The pump
+   bench at typ and the model bench at slow were run again (signoff sim): the spur read -63.67
+   dBc against -63.75, and the jitter 8.92 ps against 8.91.
+
 Datasheet stopped on the new benches
    The first CI run with the mux_cell, pump_window and div benches passed its check and then
    stopped at ``make datasheet``, because the generator names the source of every bench's
