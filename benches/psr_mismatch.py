@@ -17,7 +17,10 @@ TONE_PERIODS = 2
 # follows, and the frequency after it is read over AFTER once the step has settled for STEP_SETTLE
 TONE_POINTS = 64
 STEP_V = 0.04
-TONE_END = psr.SETTLE + TONE_PERIODS / TONE_HZ
+# the tone starts at zero phase at time zero, as the psr benches' does, and the fit reads its two whole
+# periods from SETTLE; it ends at the next zero crossing
+WINDOW_END = psr.SETTLE + TONE_PERIODS / TONE_HZ
+TONE_END = np.ceil(WINDOW_END * 2 * TONE_HZ - 1e-9) / (2 * TONE_HZ)
 STEP_AT = TONE_END + 2 / TARGET
 STEP_EDGE = 1e-9
 STEP_SETTLE = 100e-9
@@ -29,7 +32,7 @@ MIN_STEP_V = 0.005
 def tone_then_step(vdd):
     """PWL of the supply: the tone from time zero to its zero crossing at TONE_END, then the step."""
     time = np.linspace(0, TONE_END, int(np.ceil(TONE_END * TONE_POINTS * TONE_HZ)) + 1)
-    level = vdd + psr.TONE_V * np.sin(2 * np.pi * TONE_HZ * (time - TONE_END))
+    level = vdd + psr.TONE_V * np.sin(2 * np.pi * TONE_HZ * time)
     level[-1] = vdd
     points = [f"{t:.6g} {v:.6g}" for t, v in zip(time, level)]
     points += [f"{STEP_AT:.6g} {vdd}", f"{STEP_AT + STEP_EDGE:.6g} {vdd + STEP_V}"]
@@ -46,12 +49,12 @@ def window_frequency(time, rising, vdd, start, stop):
     return edges.mean_frequency(inside), ring.average(time[span], vdd[span])
 
 
-def step_pushing(time, rising, vdd, tone_end=TONE_END, step_at=STEP_AT):
+def step_pushing(time, rising, vdd, window_end=WINDOW_END, step_at=STEP_AT):
     """Frequency over the tone's whole periods and after the supply step, and the pushing in Hz/V.
 
     The amplifier's lag has not settled STEP_SETTLE after the step, so this reads above two separate
     DC runs."""
-    f_low, v_low = window_frequency(time, rising, vdd, psr.SETTLE, tone_end)
+    f_low, v_low = window_frequency(time, rising, vdd, psr.SETTLE, window_end)
     after = step_at + STEP_EDGE + STEP_SETTLE
     f_high, v_high = window_frequency(time, rising, vdd, after, after + AFTER)
     if abs(v_high - v_low) < MIN_STEP_V:
@@ -84,7 +87,7 @@ def main():
     check_frequency(f0)
     print(f"dc_mhz_per_v = {dc / 1e6:.2f}")
 
-    response = edges.tone_response(rising[rising <= STEP_AT], TONE_HZ, time, vdd)
+    response = edges.tone_response(rising[rising <= WINDOW_END + 2 / TARGET], TONE_HZ, time, vdd)
     print(f"push_4000k_mhz_per_v = {response['pushing_hz_per_v'] / 1e6:.2f}")
     print(f"push_4000k_phase_deg = {response['phase_deg']:.1f}")
 

@@ -230,11 +230,13 @@ def test_mismatch_supply_ends_the_tone_at_a_zero_crossing_before_the_step():
     time, level = pwl_points(psr_mismatch.tone_then_step(1.2))
     assert np.all(np.diff(time) > 0)
     tone = time <= psr_mismatch.TONE_END
-    # two whole periods of the tone inside the window that the fit reads, and none after it
-    inside = tone & (time >= psr.SETTLE)
-    assert np.interp(psr.SETTLE, time, level) == pytest.approx(1.2, abs=1e-4)
-    assert level[inside].max() == pytest.approx(1.2 + psr.TONE_V, abs=2e-5)
-    assert level[inside].min() == pytest.approx(1.2 - psr.TONE_V, abs=2e-5)
+    # the tone starts at zero phase, as the psr benches' does, and the fit's window holds two whole periods
+    assert level[0] == 1.2
+    expected = 1.2 + psr.TONE_V * np.sin(2 * np.pi * psr_mismatch.TONE_HZ * time[tone])
+    assert np.allclose(level[tone], expected, atol=2e-5)
+    periods = (psr_mismatch.WINDOW_END - psr.SETTLE) * psr_mismatch.TONE_HZ
+    assert periods == pytest.approx(psr_mismatch.TONE_PERIODS)
+    assert psr_mismatch.WINDOW_END <= psr_mismatch.TONE_END < psr_mismatch.WINDOW_END + 0.5 / psr_mismatch.TONE_HZ
     assert level[tone][-1] == 1.2
     assert list(level[~tone]) == [1.2, 1.2 + psr_mismatch.STEP_V]
     assert time[-1] == pytest.approx(psr_mismatch.STEP_AT + psr_mismatch.STEP_EDGE, rel=1e-5)
