@@ -70,8 +70,8 @@ Findings of the first review
      - minor
      - The loop bench measures only what it needs before the transistor deck: the band and the
        start voltage for 600 MHz (16 short ring runs) and the divider's first edge.
-     - ``.ci/run`` prints the time of the whole check, which is open (``ci_time`` in
-       ``signoff/pending``).
+     - ``.ci/run`` prints the time of the whole check: 2427 s in CI at f45f3b8, within its 45
+       minutes, and 2747 to 2825 s in the two runs before it when the machine ran slower.
 
 Cases of the second review
 --------------------------
@@ -176,9 +176,9 @@ Findings of the review after the first loop
        two DC runs and a long tone.
      - serious
      - Each ``psr_mismatch`` sample runs from a band and vc that the bench sets for 600 MHz at its
-       corner, checks the frequency it gets, and takes one supply step and a short 4 MHz tone.
-     - The time of every bench, printed by ``.ci/run`` (``ci_time`` in ``signoff/pending``); row
-       pushing_cancel_mismatch.
+       corner, checks the frequency it gets, and takes two periods of a 4 MHz tone and then a
+       supply step in one run.
+     - The time of every bench, printed by ``.ci/run``; row pushing_cancel_mismatch.
 
 Repairs after the first loop
 ----------------------------

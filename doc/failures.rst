@@ -66,6 +66,9 @@ Whole check over its 45 minutes a third time
    twelve transistors fewer (a nand3 for each PMOS gate and an inv_2 for each NMOS gate, with
    the preset input unbuffered; the ladder still turns off after every switch), and the two
    configurations are signed off side by side.
+   With these the CI run of f45f3b8 took 2427 s, the loop bench 1,579 to 1,745 s a corner, within
+   the 45 minutes; the runs of a3db94b and c20e37f, with the loop bench at 1,834 to 2,137 s, took
+   longer (the first stopped on the faults of the next notes, the second took 2825 s).
 
 Tuning runs read the ring before it had settled
    The vco bench and the tuning runs of the loop and noise benches measured from 40 ns after the
@@ -88,6 +91,18 @@ Three benches stopped after the tuning runs' settling moved
    start (it needs the ring running, not settled), and the flow bench has 30 minutes. The pump
    bench at typ and the model bench at slow were run again (signoff sim): the spur read -63.67
    dBc against -63.75, and the jitter 8.92 ps against 8.91.
+
+Mismatch samples at slow read the 4 MHz tone low
+   In the CI run of c20e37f the psr_mismatch samples read 19.3 to 25.3 MHz/V at slow, where the
+   psr_cancel bench read 31.94 at the same point and the samples of the run before up to 33.41.
+   Their tone had been written to end at a zero crossing 600 ns into the run, so it started at a
+   phase of 0.6 of a period where the psr benches' tone starts at zero. At slow the ring is still
+   settling 100 ns after its start, and what the fit's drift terms leave of that settling lands on
+   the tone by its phase. With the tone at zero phase at time zero, as in the psr benches, and
+   ending at its next zero crossing (625 ns), two samples at slow read 31.68 and 32.19 MHz/V
+   (``signoff sim``, extracted ring), where the same two had read 24.48 and 23.91 before. The
+   reading's dependence on the tone's phase at slow stays open as a measurement question: a longer
+   settling would show which phase reads the ring's own pushing.
 
 Datasheet stopped on the new benches
    The first CI run with the mux_cell, pump_window and div benches passed its check and then

@@ -1,6 +1,6 @@
 # clorail datasheet
 
-Made by `tools/datasheet.py` from the last `signoff run` of `signoff/clorail.toml` (SIGNOFF OPEN) and `signoff/clorail_osc.toml` (SIGNOFF OPEN), commit 4dc1f80, reports of 2026-12-23 00:45 UTC. Do not edit it by hand.
+Made by `tools/datasheet.py` from the last `signoff run` of `signoff/clorail.toml` (SIGNOFF OPEN) and `signoff/clorail_osc.toml` (SIGNOFF OPEN), commit f45f3b8, reports of 2026-12-23 08:08 UTC. Do not edit it by hand.
 
 clorail is a supply-regulated ring PLL that clocks one tile of a many-tile accelerator, on IHP SG13G2 at 1.2 V. It multiplies a 50 MHz reference by an integer N from 6 to 12 and gives 300 to 600 MHz. The ring oscillator runs from its own PMOS-pass regulator, whose reference is the loop filter voltage, and a feedforward path in the regulator cancels the supply ripple that would reach the ring. The control logic `clorail_ctrl` starts the loop, searches the band, trims the pump current and detects lock and loss of reference. A glitch-free clock mux serves the reference to the tile while the loop relocks and clk_pll once it is locked.
 
@@ -97,16 +97,16 @@ Each row holds at every corner it is judged at. A corner column is the worst fig
 
 | Row | Limit | typ | slow | fast | Least | Greatest | Unit | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| lock_typ | at most 100 | 45.51 |  |  | 45.51 | 45.51 | ps | loop | extracted ring | met on the schematic |
-| lock | at most 100 | 45.51 | 38.8 | 30.73 | 30.73 | 45.51 | ps | loop | extracted ring | met on the schematic |
-| lock_start | at least 1000 | 3150 | 2854 | 2368 | 2368 | 3150 | ps | loop | extracted ring | met on the schematic |
+| lock_typ | at most 100 | 79.1 |  |  | 79.1 | 79.1 | ps | loop | extracted ring | met on the schematic |
+| lock | at most 100 | 79.1 | 32.97 | 30.72 | 30.72 | 79.1 | ps | loop | extracted ring | met on the schematic |
+| lock_start | at least 1000 | 4023 | 2689 | 2456 | 2456 | 4023 | ps | loop | extracted ring | met on the schematic |
 | power | at most 14 | 4.157 |  |  | 4.157 | 4.157 | mW | loop | extracted ring | met on the schematic |
-| model_match | at most 20 | 6.07 | 8.9 | 5.73 | 5.73 | 8.9 | % | loop | extracted ring | met on the schematic |
-| jitter | at most 14 |  | 8.913 |  | 8.913 | 8.913 | ps | model | model | met on the schematic |
+| model_match | at most 20 | 6.31 | 14.14 | 5.96 | 5.96 | 14.14 | % | loop | extracted ring | met on the schematic |
+| jitter | at most 14 |  | 8.922 |  | 8.922 | 8.922 | ps | model | model | met on the schematic |
 | bandwidth_low | at least 2.5 | 3.097 | 3.192 | 2.753 | 2.753 | 3.192 | MHz | model | model | met on the schematic |
 | bandwidth_high | at most 5 | 3.436 | 3.828 | 3.35 | 3.35 | 3.828 | MHz | model | model | met on the schematic |
 | peaking | at most 2 | 1.069 | 0.9 | 1.334 | 0.9 | 1.334 | dB | model | model | met on the schematic |
-| relock | at most 10 | 6.44 | 5.62 | 6.4 | 5.62 | 6.44 | us | model | model | met on the schematic |
+| relock | at most 10 | 6.42 | 5.62 | 6.4 | 5.62 | 6.42 | us | model | model | met on the schematic |
 | supply_tone_jitter (stretch) | at most 100 | 1.708 | 2.245 | 1.172 | 1.172 | 2.245 | ps | model | model | met on the schematic |
 | slew_overshoot | at most 1 | not measured | not measured | not measured |  |  | % | model | model | not measured |
 | slew_settle | at most 5 | not measured | not measured | not measured |  |  | us | model | model | not measured |
@@ -114,19 +114,19 @@ Each row holds at every corner it is judged at. A corner column is the worst fig
 | logic_setup | at least 0 | 0.3985 |  |  | 0.3985 | 0.3985 | ns | flow | routed logic | met |
 | logic_hold | at least 0 | 0.0934 |  |  | 0.0934 | 0.0934 | ns | flow | routed logic | met |
 | logic_route | at most 0 | 0 |  |  | 0 | 0 |  | flow | routed logic | met |
-| mux_pulse | at least 45 | 49.31 | 48.23 | 47.78 | 47.78 | 49.31 | % | mux | extracted ring | met on the schematic |
-| range_low | at most 300 | 180.7 | 134.7 | 267.6 | 134.7 | 267.6 | MHz | vco | extracted ring | met on the schematic |
-| range_high | at least 600 | 1073 | 777.7 | 1477 | 777.7 | 1477 | MHz | vco | extracted ring | met on the schematic |
-| band_overlap | at least 3 | 75.54 | 64.43 | 73.66 | 64.43 | 75.54 | % | vco | extracted ring | met on the schematic |
-| pushing_cancel | at most 40 | 20.35 | 32.47 | 13.32 | 13.32 | 32.47 | MHz/V | psr_cancel | extracted ring | met on the schematic |
-| pushing_fallback | at most 120 | 42.16 | 54.07 | 29.71 | 29.71 | 54.07 | MHz/V | psr_fallback | extracted ring | met on the schematic |
-| pushing_cancel_mismatch | at most 40 | 21.66 | 33.41 |  | 19.09 | 33.41 | MHz/V | psr_mismatch | extracted ring | met on the schematic |
-| reference_spur (stretch) | at most -35 | -63.75 | -64.86 | -65.43 | -65.43 | -63.75 | dBc | pump | extracted ring | met on the schematic |
-| pump_match | at most 10 | 1.22 |  |  | 0.205 | 1.22 | % | pump | extracted ring | met on the schematic |
+| mux_pulse | at least 45 | 49.33 | 48.2 | 47.67 | 47.67 | 49.33 | % | mux | extracted ring | met on the schematic |
+| range_low | at most 300 | 182.4 | 135.4 | 269.5 | 135.4 | 269.5 | MHz | vco | extracted ring | met on the schematic |
+| range_high | at least 600 | 1074 | 779.2 | 1477 | 779.2 | 1477 | MHz | vco | extracted ring | met on the schematic |
+| band_overlap | at least 3 | 75.06 | 63.94 | 73.66 | 63.94 | 75.06 | % | vco | extracted ring | met on the schematic |
+| pushing_cancel | at most 40 | 20.38 | 31.94 | 13.3 | 13.3 | 31.94 | MHz/V | psr_cancel | extracted ring | met on the schematic |
+| pushing_fallback | at most 120 | 42.08 | 52.67 | 29.71 | 29.71 | 52.67 | MHz/V | psr_fallback | extracted ring | met on the schematic |
+| pushing_cancel_mismatch | at most 40 | 20.76 | 32.83 |  | 19.52 | 32.83 | MHz/V | psr_mismatch | extracted ring | met on the schematic |
+| reference_spur (stretch) | at most -35 | -63.67 | -65.08 | -65.29 | -65.29 | -63.67 | dBc | pump | extracted ring | met on the schematic |
+| pump_match | at most 10 | 1.262 |  |  | 0.144 | 1.262 | % | pump | extracted ring | met on the schematic |
 | logic_bench | at most 0 | 0 |  |  | 0 | 0 |  | logic | RTL | met |
 | logic_cases | at least 6 | 30 |  |  | 30 | 30 |  | logic | RTL | met |
 | logic_reset | at most 0 | 0 |  |  | 0 | 0 |  | logic | RTL | met |
-| clk_duty | at least 45 | 48.6 | 49.57 | 47.16 | 47.16 | 49.57 | % | vco | extracted ring | met on the schematic |
+| clk_duty | at least 45 | 48.63 | 49.57 | 47.16 | 47.16 | 49.57 | % | vco | extracted ring | met on the schematic |
 | regulator_step | at most 10 | 5.53 | 1.23 | 7.33 | 1.23 | 7.33 | % | regstep | extracted ring | met on the schematic |
 | filter_peaking | at most 2 | 1.031 | 0.815 | 1.314 | 0.815 | 1.314 | dB | lf | schematic | met on the schematic |
 | mux_cell_pulse | at least 45 | 49.78 | 49.54 | 49.9 | 49.54 | 49.9 | % | mux_cell | schematic | met on the schematic |
@@ -172,9 +172,9 @@ With ff_en = 1 (MODE bit 0, the reset value) the feedforward path cancels the su
 
 | Mode | Limit, MHz/V | typ, MHz/V | slow, MHz/V | fast, MHz/V |
 |---|---|---|---|---|
-| cancellation on | at most 40 | 20.35 | 32.47 | 13.32 |
-| cancellation on, mismatch samples | at most 40 | 21.66 | 33.41 |  |
-| fallback | at most 120 | 42.16 | 54.07 | 29.71 |
+| cancellation on | at most 40 | 20.38 | 31.94 | 13.3 |
+| cancellation on, mismatch samples | at most 40 | 20.76 | 32.83 |  |
+| fallback | at most 120 | 42.08 | 52.67 | 29.71 |
 
 ## Register map
 
