@@ -9,7 +9,7 @@ from clorail import edges, looptop, loopgain, noise, ring, spice
 
 TARGET = 600e6
 GAIN_STEP = 0.02
-GAIN_SPAN = ring.SETTLE + 60e-9
+GAIN_SPAN = ring.SHORT_SPAN
 # the level buffer's edge run needs the ring running, not settled: its edge is taken six periods after
 # 40 ns, and its nodes are held at their levels there for the stage noise runs
 EDGE_SETTLE = 40e-9

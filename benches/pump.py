@@ -38,7 +38,7 @@ SAMPLES_PER_CYCLE = 1000
 
 KVCO_STEP = 0.005
 # the two tuning runs read 60 ns once the ring has settled
-KVCO_SPAN = ring.SETTLE + 60e-9
+KVCO_SPAN = ring.SHORT_SPAN
 
 # the phase detector's ports as they stand
 PFD = "xpfd vdd 0 ref fb tie_lo up upb dn dnb clorail_pfd"

@@ -14,7 +14,7 @@ POINTS = (0.55, 0.75)
 TARGET = 600e6
 # each point's frequency and duty cycle over 60 ns once the ring has settled: 10 cycles at the slowest
 # band's 180 MHz and 64 at 1.07 GHz, whose edge times resolve the frequency far below 0.01%
-SPAN = ring.SETTLE + 60e-9
+SPAN = ring.SHORT_SPAN
 
 
 def preset_levels(setting):

@@ -9,6 +9,8 @@ from clorail import edges, spice
 # decoupling charges, and is within 0.03% of its final value from 100 ns (vco runs at typ, extracted ring)
 SETTLE = 100e-9
 CYCLES = 32
+# span of a short tuning run: 60 ns read once the ring has settled (10 cycles at 180 MHz)
+SHORT_SPAN = SETTLE + 60e-9
 
 # band and vc for 600 MHz at each corner, written by tools/operating_points.py from band
 # search on the netlists of build/sim_vco/vco
