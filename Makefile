@@ -5,6 +5,9 @@ PYTHON ?= python3
 
 SCHEMATICS := $(wildcard xschem/clorail_*.sch)
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/netlist/%.spice)
+# the drawn blocks: each has its script layout/CELL.py and its configuration signoff/CELL.toml
+DRAWN := $(sort $(basename $(notdir $(filter-out layout/draw.py,$(wildcard layout/clorail_*.py)))))
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: all netlist layout layout-png pex test check loop vco psr model mux mux-cell pump logic flow crossings signoff plots datasheet clean
 
@@ -25,11 +28,14 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc tools/netlist
 
 layout:
 	mkdir -p build/layout
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/clorail_osc.py
+	for cell in $(DRAWN); do KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/$$cell.py || exit 1; done
 
+# Magic's netlist of each drawn block, then its fingers merged into the netlist that the benches simulate
 pex: netlist layout $(PACKAGES)
-	signoff extract signoff/clorail_osc.toml -D merged= --to build/extracted/magic clorail_osc
-	$(PYTHON) tools/merge_fingers.py build/extracted/magic/clorail_osc.spice build/extracted/clorail_osc.merged.spice
+	for cell in $(DRAWN); do \
+	  signoff extract signoff/$$cell.toml -D merged= --to build/extracted/magic $$cell && \
+	  $(PYTHON) tools/merge_fingers.py build/extracted/magic/$$cell.spice build/extracted/$$cell.merged.spice || exit 1; \
+	done
 
 test: netlist $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
@@ -64,12 +70,15 @@ flow: $(PACKAGES)
 crossings: pex
 	$(PYTHON) tools/crossings.py
 
-# the two configurations run side by side; the oscillator's log is printed after the loop's
+# the drawn blocks' configurations run beside the loop's, one after another; their logs are printed after the loop's
 signoff: pex
-	signoff run signoff/clorail_osc.toml > build/signoff-clorail_osc.log 2>&1 & osc=$$!; \
+	( status=0; for cell in $(DRAWN); do \
+	    signoff run signoff/$$cell.toml > build/signoff-$$cell.log 2>&1 || status=1; \
+	  done; exit $$status ) & blocks=$$!; \
 	signoff run signoff/clorail.toml; loop=$$?; \
-	wait $$osc; osc=$$?; cat build/signoff-clorail_osc.log; \
-	test $$loop -eq 0 && test $$osc -eq 0
+	wait $$blocks; blocks=$$?; \
+	for cell in $(DRAWN); do cat build/signoff-$$cell.log; done; \
+	test $$loop -eq 0 && test $$blocks -eq 0
 
 check: test signoff
 
