@@ -34,7 +34,7 @@ def run(tmp_path):
 
 def arguments(run, *more):
     return ["--run", str(run / "signoff"), "--out", str(run / "datasheet.md"),
-            "--config", str(CASES / "datasheet_clorail.toml"), "--osc-config", str(CASES / "datasheet_osc.toml"),
+            "--config", str(CASES / "datasheet_clorail.toml"), "--drawn", f"clorail_osc={CASES / 'datasheet_osc.toml'}",
             "--pending", str(run / "pending"), "--top", str(run / "clorail_top.spice"), *more]
 
 
@@ -72,7 +72,7 @@ def test_sheet_names_its_maker_and_run(run):
 def test_figures_by_corner(run):
     text = build(run)
     assert line_of(text, "range_high") == ("| range_high | at least 600 | 1073 | 777.7 | 1477 | 777.7 | 1477 | MHz "
-                                           "| vco | extracted ring | met on the schematic |")
+                                           "| vco | extracted core | met on the schematic |")
     assert line_of(text, "pushing_fallback").startswith("| pushing_fallback | at most 120 | 24.6 | 37.51 | 16.05 |")
 
 
@@ -287,3 +287,22 @@ def test_sampled_row_without_corners_is_read_at_typ(run):
         handle.write("pump_match,typ sample 1,0.73,%,schematic\npump_match,typ sample 2,1.22,%,schematic\n")
     edit(run / "pending", "clorail:spec:pump_match         the pump bench with ten samples is not built yet\n", "")
     assert line_of(build(run), "pump_match").startswith("| pump_match | at most 10 | 1.22 |  |  | 0.73 | 1.22 |")
+
+
+def test_areas_of_the_drawn_blocks_and_the_logic(run):
+    text = build(run)
+    assert "The logic's area is not in this run" in text
+    assert "| clorail_osc | 170,101 |" in text
+    log = run / "signoff" / "clorail" / "spec" / "flow" / "typ" / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("cells = 4912\narea_um2 = 61510.0\nbench_s = 798\n")
+    text = build(run)
+    assert "| clorail_ctrl, standard cells placed by the flow bench | 61,510 |" in text
+    assert "| IP so far | 231,611 |" in text
+
+
+def test_flow_log_without_area_fails(run, capsys):
+    log = run / "signoff" / "clorail" / "spec" / "flow" / "typ" / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("cells = 4912\n")
+    fails(run, capsys, "no single area_um2 line")

@@ -2,10 +2,10 @@
 
 python3 tools/datasheet.py [--run build/signoff] [--out doc/datasheet.md] [--partial]
 
-Reads spec/table.md, spec/values.csv and report.json of build/signoff/clorail and
-build/signoff/clorail_osc. With --partial the folders may be those of `signoff sim` (--clorail and
---osc name them), rows that the run did not reach are printed as not in the run, and the sheet
-says so in its first lines.
+Reads spec/table.md, spec/values.csv and report.json of build/signoff/clorail and of each drawn
+block's run, build/signoff/CELL for every layout/CELL.py (--drawn CELL=CONFIG names others). With
+--partial the folders may be those of `signoff sim` (--clorail names the loop's), rows that the run
+did not reach are printed as not in the run, and the sheet says so in its first lines.
 """
 import argparse
 import csv
@@ -31,30 +31,32 @@ WHERE = re.compile(r"(\w+)( sample \d+)?")
 
 # what each bench simulates, as the figures of a run are described
 SOURCES = {
-    "vco": "extracted ring",
-    "psr_cancel": "extracted ring",
-    "psr_fallback": "extracted ring",
-    "psr_mismatch": "extracted ring",
-    "regstep": "extracted ring",
-    "loop": "extracted ring",
-    "mux": "extracted ring",
-    "pump": "extracted ring",
+    "vco": "extracted core",
+    "psr_cancel": "extracted core",
+    "psr_fallback": "extracted core",
+    "psr_mismatch": "extracted core",
+    "regstep": "extracted core",
+    "loop": "extracted core",
+    "mux": "extracted core",
+    "pump": "extracted core",
+    "pump_window": "extracted core",
     "osc": "extracted layout",
+    "regamp": "extracted layout",
+    "cp": "extracted layout",
+    "lf": "extracted layout",
     "model": "model",
-    "lf": "schematic",
     "mux_cell": "schematic",
-    "pump_window": "schematic",
     "div": "schematic",
     "logic": "RTL",
     "flow": "routed logic",
 }
 
 SOURCE_NOTES = [
-    ("extracted ring", "the drawn clorail_osc from its extracted netlist (capacitance only), every "
-     "other block from its schematic"),
-    ("extracted layout", "clorail_osc alone, from its extracted netlist"),
+    ("extracted core", "the drawn blocks (clorail_osc, clorail_regamp, clorail_cp and clorail_lf) from "
+     "their extracted netlists (capacitance only), every other block from its schematic"),
+    ("extracted layout", "the drawn block alone, from its extracted netlist"),
     ("model", "the phase-domain model, with the Kvco, Icp, filter and regulator poles that the "
-     "model bench measured on the extracted ring at the same corner (jitter is an estimate from "
+     "model bench measured on the extracted core at the same corner (jitter is an estimate from "
      "simulated sensitivities and device noise)"),
     ("schematic", "the block's schematic"),
     ("RTL", "clorail_ctrl in Icarus with the phase-domain plant"),
@@ -63,7 +65,8 @@ SOURCE_NOTES = [
 
 # signoff calls a bench's figures "on the schematic" when any block of the bench has no layout
 STATUS_NOTE = ("A status that ends in \"on the schematic\" means that some block of the bench was "
-               "simulated from its schematic. Only clorail_osc is drawn, so every transistor bench of the "
+               "simulated from its schematic. The bias, phase detector, level buffer, divider and mux are not "
+               "drawn, so every transistor bench of the "
                "tile reads that way.")
 
 # ports
@@ -158,7 +161,7 @@ PLOTS = [
     ("phase_noise.png", "Phase noise by source at the slow corner",
      "`tools/plot_noise.py` from the model bench folder at slow of the CI run of commit 4dc1f80, "
      "extracted ring (8.91 ps, an estimate)"),
-    ("layout.png", "Layout of clorail_osc", "`tools/layout_png.py` (`make layout-png`)"),
+    ("layout.png", "Layout of the drawn blocks", "`tools/layout_png.py` (`make layout-png`)"),
 ]
 
 
@@ -373,7 +376,7 @@ def judged(config, rows, table, values, corners, pending, partial):
             if f"{value:.5g}" != f"{found[label]:.5g}":
                 raise DatasheetError(f"{config}: row {row['name']}: {label} {found[label]:.5g} in the table, "
                                      f"{value:.5g} from the values")
-        if config == "clorail_osc" and any(netlist != "layout" for _, _, _, netlist in own):
+        if config != "clorail" and any(netlist != "layout" for _, _, _, netlist in own):
             raise DatasheetError(f"{config}: row {row['name']} was not run on the layout")
         for corner in corners:
             here = [value for where, value, _, _ in own if where == corner]
@@ -524,6 +527,53 @@ def figure_of(entries, name, corner, corners):
     raise DatasheetError(f"no row {name}")
 
 
+def drawn_blocks_of(named):
+    """(cell, configuration) of each drawn block, from the command line or the layout scripts."""
+    if named:
+        pairs = []
+        for text in named:
+            cell, _, config = text.partition("=")
+            pairs.append((cell, Path(config) if config else ROOT / "signoff" / f"{cell}.toml"))
+        return pairs
+    scripts = sorted((ROOT / "layout").glob("clorail_*.py"))
+    if not scripts:
+        raise SystemExit("datasheet: no layout/clorail_*.py, so no drawn block")
+    return [(script.stem, ROOT / "signoff" / f"{script.stem}.toml") for script in scripts]
+
+
+def logic_area(folder):
+    """Standard-cell area of clorail_ctrl that the flow bench printed in the run, or None."""
+    log = Path(folder) / "spec" / "flow" / "typ" / "command.log"
+    if not log.exists():
+        return None
+    found = re.findall(r"^area_um2 = ([0-9.]+)$", log.read_text(), re.M)
+    if len(found) != 1:
+        raise DatasheetError(f"{log}: no single area_um2 line")
+    return float(found[0])
+
+
+def drawn_blocks(drawn, logic):
+    lines = []
+    areas = []
+    for cell, part in drawn.items():
+        lines += [f"### {cell}", "", *drawn_block(part["report"], cell), ""]
+        if part["report"] is not None:
+            areas.append((cell, part["report"]["figures"][f"{cell}.area_um2"]))
+    if areas and len(areas) == len(drawn):
+        total = sum(area for _, area in areas)
+        rows = [[cell, f"{area:,.0f}"] for cell, area in areas] + [["drawn blocks in all", f"{total:,.0f}"]]
+        words = ["Each drawn block's area is the bounding box that signoff's LVS reports."]
+        if logic is not None:
+            rows += [["clorail_ctrl, standard cells placed by the flow bench", f"{logic:,.0f}"],
+                     ["IP so far", f"{total + logic:,.0f}"]]
+            words.append("The IP so far adds the logic's standard cells. The bias, phase detector, level "
+                         "buffer, divider and mux are not drawn yet and are not in it.")
+        else:
+            words.append("The logic's area is not in this run (no flow bench log).")
+        lines = [" ".join(words), "", *table_lines(["Block", "Area, um2"], rows), "", *lines]
+    return lines[:-1] if lines and lines[-1] == "" else lines
+
+
 def drawn_block(report, cell):
     if report is None:
         return ["The drawn block's checks are not in this run (no report.json)."]
@@ -585,9 +635,9 @@ def shown(path):
     return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
-def render(origin, clorail, osc, registers, top, ctrl):
+def render(origin, clorail, drawn, registers, top, ctrl, logic):
     corners = [corner["name"] for corner in clorail["corners"]]
-    entries = clorail["entries"] + osc["entries"]
+    entries = clorail["entries"] + [entry for part in drawn.values() for entry in part["entries"]]
     lines = [
         "# clorail datasheet",
         "",
@@ -678,9 +728,9 @@ def render(origin, clorail, osc, registers, top, ctrl):
         "",
         *table_lines(["Address", "Name", "Reset", "Contents"], registers),
         "",
-        "## Drawn block",
+        "## Drawn blocks",
         "",
-        *drawn_block(osc["report"], "clorail_osc"),
+        *drawn_blocks(drawn, logic),
         "",
         "## Plots",
         "",
@@ -723,47 +773,51 @@ def read_run(folder, config_path, name, pending, partial):
 def build(arguments):
     pending = read_pending(arguments.pending)
     clorail = read_run(arguments.clorail, arguments.config, "clorail", pending, arguments.partial)
-    osc = read_run(arguments.osc, arguments.osc_config, "clorail_osc", pending, arguments.partial)
+    drawn = {cell: read_run(arguments.run / cell, config, cell, pending, arguments.partial)
+             for cell, config in arguments.drawn}
     inputs = {}
-    for part in (clorail, osc):
+    for part in (clorail, *drawn.values()):
         if part["report"] is not None:
             inputs |= part["report"].get("inputs", {})
     commit = git_commit(inputs) if inputs else None
-    when = max(clorail["date"], osc["date"]).strftime("%Y-%m-%d %H:%M UTC")
+    when = max(part["date"] for part in (clorail, *drawn.values())).strftime("%Y-%m-%d %H:%M UTC")
+    configs = ", ".join(f"`{shown(config)}`" for _, config in arguments.drawn)
     if arguments.partial:
-        folders = " and ".join(f"`{shown(folder)}`" for folder in (arguments.clorail, arguments.osc))
+        folders = ", ".join(f"`{shown(folder)}`" for folder in
+                            (arguments.clorail, *(arguments.run / cell for cell in drawn)))
         origin = (f"Made by `tools/datasheet.py` from the `signoff sim` folders {folders} of "
-                  f"`signoff/clorail.toml` and `signoff/clorail_osc.toml`, tables of {when}. "
+                  f"`signoff/clorail.toml` and {configs}, tables of {when}. "
                   "This is not a sign-off run: a sim folder has no verdict and records no inputs, so the "
                   "commit is not known, and rows that the sims did not run are marked not in this run.")
     else:
         source = f"commit {commit}" if commit else \
             "commit not known, because the run's inputs differ from the tree or git is missing"
         origin = (f"Made by `tools/datasheet.py` from the last `signoff run` of `signoff/clorail.toml` "
-                  f"(SIGNOFF {clorail['report']['verdict']}) and `signoff/clorail_osc.toml` "
-                  f"(SIGNOFF {osc['report']['verdict']}), {source}, reports of {when}.")
+                  f"(SIGNOFF {clorail['report']['verdict']}) and of each drawn block's configuration ("
+                  + ", ".join(f"{cell} SIGNOFF {part['report']['verdict']}" for cell, part in drawn.items())
+                  + f"), {source}, reports of {when}.")
     top = top_ports(pending, arguments.top)
     ctrl = ctrl_ports(arguments.rtl)
     registers = register_rows(arguments.package)
-    return render(origin, clorail, osc, registers, top, ctrl) + "\n"
+    return render(origin, clorail, drawn, registers, top, ctrl, logic_area(arguments.clorail)) + "\n"
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--run", default=ROOT / "build" / "signoff", type=Path)
     parser.add_argument("--clorail", type=Path)
-    parser.add_argument("--osc", type=Path)
+    parser.add_argument("--drawn", action="append", metavar="CELL=CONFIG",
+                        help="a drawn block and its configuration (default: every layout/CELL.py with signoff/CELL.toml)")
     parser.add_argument("--partial", action="store_true")
     parser.add_argument("--out", default=ROOT / "doc" / "datasheet.md", type=Path)
     parser.add_argument("--config", default=ROOT / "signoff" / "clorail.toml", type=Path)
-    parser.add_argument("--osc-config", default=ROOT / "signoff" / "clorail_osc.toml", type=Path)
     parser.add_argument("--pending", default=ROOT / "signoff" / "pending", type=Path)
     parser.add_argument("--top", default=ROOT / "spice" / "clorail_top.spice", type=Path)
     parser.add_argument("--rtl", default=ROOT / "rtl" / "clorail_ctrl.sv", type=Path)
     parser.add_argument("--package", default=ROOT / "rtl" / "clorail_ctrl_pkg.sv", type=Path)
     arguments = parser.parse_args(argv)
     arguments.clorail = arguments.clorail or arguments.run / "clorail"
-    arguments.osc = arguments.osc or arguments.run / "clorail_osc"
+    arguments.drawn = drawn_blocks_of(arguments.drawn)
     try:
         text = build(arguments)
     except (DatasheetError, OSError) as error:
