@@ -28,7 +28,9 @@ MAX_OFFSET = 1e8
 RING_NODES = ("xosc.ring1", "xosc.ring2", "xosc.ring3")
 REGULATOR = ("xreg.", "xbias.", "xbuf.")
 PUMP = ("xcp.", "xbias.")
-RESISTOR = ("xlf.xrf",)
+# every device of the filter: the drawn block's netlist renumbers its resistors, and with the preset
+# off the ladder and its switches add nothing that R does not dwarf
+RESISTOR = ("xlf.",)
 
 F_REF = 50e6
 RESET_START = 2e-9

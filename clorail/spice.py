@@ -84,9 +84,10 @@ class Setting:
         (self.folder / "cells.spice").write_text(self.cells)
 
     def source(self):
-        """What the cells of this run are: schematic, or with the drawn oscillator extracted."""
-        if re.search(r"(?m)^\* clorail_osc, extracted by", self.cells):
-            return "the drawn oscillator extracted, the other blocks schematic"
+        """What the cells of this run are: schematic, or with the drawn blocks extracted."""
+        drawn = re.findall(r"(?m)^\* (clorail_\w+), extracted by", self.cells)
+        if drawn:
+            return f"drawn blocks extracted ({', '.join(sorted(set(drawn)))}), the other blocks schematic"
         return "schematic netlists"
 
     def stand_in(self, names):

@@ -194,7 +194,7 @@ def test_the_table_names_the_ring_it_ran():
               "pass": True, "seconds": 1, "folder": "build/crossings/slow_cold/osc_outputs",
               "commit": "abc1234"}
     assert "schematic ring" in crossings.table([result])
-    result["cells"] = "the drawn oscillator extracted, the other blocks schematic"
+    result["cells"] = "drawn blocks extracted (clorail_osc), the other blocks schematic"
     assert "at abc1234, extracted ring" in crossings.table([result])
 
 
