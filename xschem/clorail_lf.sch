@@ -224,69 +224,6 @@ C {lab_pin.sym} 1020 1790 0 0 {name=l153 lab=tap3}
 C {lab_pin.sym} 980 1820 0 0 {name=l154 lab=selb3}
 C {lab_pin.sym} 1020 1850 0 0 {name=l155 lab=vc}
 C {lab_pin.sym} 1020 1820 0 0 {name=l156 lab=vdd}
-C {sg13g2_pr/cap_cpara.sym} 0 2080 0 0 {name=CW1 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 0 2050 0 0 {name=l157 lab=ltop}
-C {lab_pin.sym} 0 2110 0 0 {name=l158 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 80 2080 0 0 {name=CW2 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 80 2050 0 0 {name=l159 lab=lbot}
-C {lab_pin.sym} 80 2110 0 0 {name=l160 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 240 2080 0 0 {name=CW4 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 240 2050 0 0 {name=l163 lab=preset}
-C {lab_pin.sym} 240 2110 0 0 {name=l164 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 320 2080 0 0 {name=CW5 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 320 2050 0 0 {name=l165 lab=psel0b}
-C {lab_pin.sym} 320 2110 0 0 {name=l166 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 2080 0 0 {name=CW6 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 400 2050 0 0 {name=l167 lab=psel1b}
-C {lab_pin.sym} 400 2110 0 0 {name=l168 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 480 2080 0 0 {name=CW7 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 480 2050 0 0 {name=l169 lab=tap0}
-C {lab_pin.sym} 480 2110 0 0 {name=l170 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 560 2080 0 0 {name=CW8 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 560 2050 0 0 {name=l171 lab=tap1}
-C {lab_pin.sym} 560 2110 0 0 {name=l172 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 640 2080 0 0 {name=CW9 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 640 2050 0 0 {name=l173 lab=tap2}
-C {lab_pin.sym} 640 2110 0 0 {name=l174 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 720 2080 0 0 {name=CW10 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 720 2050 0 0 {name=l175 lab=tap3}
-C {lab_pin.sym} 720 2110 0 0 {name=l176 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 2080 0 0 {name=CW11 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 800 2050 0 0 {name=l177 lab=sel0}
-C {lab_pin.sym} 800 2110 0 0 {name=l178 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 880 2080 0 0 {name=CW12 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 880 2050 0 0 {name=l179 lab=sel1}
-C {lab_pin.sym} 880 2110 0 0 {name=l180 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 960 2080 0 0 {name=CW13 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 960 2050 0 0 {name=l181 lab=sel2}
-C {lab_pin.sym} 960 2110 0 0 {name=l182 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1040 2080 0 0 {name=CW14 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1040 2050 0 0 {name=l183 lab=sel3}
-C {lab_pin.sym} 1040 2110 0 0 {name=l184 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1120 2080 0 0 {name=CW15 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1120 2050 0 0 {name=l185 lab=selb0}
-C {lab_pin.sym} 1120 2110 0 0 {name=l186 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 2080 0 0 {name=CW16 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1200 2050 0 0 {name=l187 lab=selb1}
-C {lab_pin.sym} 1200 2110 0 0 {name=l188 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1280 2080 0 0 {name=CW17 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1280 2050 0 0 {name=l189 lab=selb2}
-C {lab_pin.sym} 1280 2110 0 0 {name=l190 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1360 2080 0 0 {name=CW18 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1360 2050 0 0 {name=l191 lab=selb3}
-C {lab_pin.sym} 1360 2110 0 0 {name=l192 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1440 2080 0 0 {name=CW19 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1440 2050 0 0 {name=l193 lab=rf1}
-C {lab_pin.sym} 1440 2110 0 0 {name=l194 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1520 2080 0 0 {name=CW20 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1520 2050 0 0 {name=l195 lab=rf2}
-C {lab_pin.sym} 1520 2110 0 0 {name=l196 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 2080 0 0 {name=CW21 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1600 2050 0 0 {name=l197 lab=rf3}
-C {lab_pin.sym} 1600 2110 0 0 {name=l198 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1680 2080 0 0 {name=CW22 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1680 2050 0 0 {name=l199 lab=mid}
-C {lab_pin.sym} 1680 2110 0 0 {name=l200 lab=vss}
 T {ladder held on until every tap switch is open, so that c1 never sees a ladder tied at one end only} -60 2180 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_nand4_1.sym} 0 2300 0 0 {name=xanyon VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} -60 2240 0 0 {name=l200 lab=selb0}
@@ -301,12 +238,3 @@ C {lab_pin.sym} 320 2300 0 0 {name=l207 lab=ladonb}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 520 2300 0 0 {name=xladon VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 480 2300 0 0 {name=l208 lab=ladonb}
 C {lab_pin.sym} 560 2300 0 0 {name=l209 lab=ladon}
-C {sg13g2_pr/cap_cpara.sym} 0 2480 0 0 {name=CW23 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 0 2450 0 0 {name=l210 lab=anyon}
-C {lab_pin.sym} 0 2510 0 0 {name=l211 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 80 2480 0 0 {name=CW24 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 80 2450 0 0 {name=l212 lab=ladonb}
-C {lab_pin.sym} 80 2510 0 0 {name=l213 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 160 2480 0 0 {name=CW25 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 160 2450 0 0 {name=l214 lab=ladon}
-C {lab_pin.sym} 160 2510 0 0 {name=l215 lab=vss}
