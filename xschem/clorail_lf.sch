@@ -21,9 +21,11 @@ C {sg13g2_pr/rppd.sym} 200 0 0 0 {name=RF3 w=1e-6 l=6.06e-6 model=rppd body=vss 
 C {lab_pin.sym} 200 -30 0 0 {name=l5 lab=rf2}
 C {lab_pin.sym} 200 30 0 0 {name=l6 lab=rf3}
 C {sg13g2_pr/rppd.sym} 300 0 0 0 {name=RF4 w=1e-6 l=6.06e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {drawn: about 20 ohm of straps and vias in series along r, 0.3% of it} 330 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 300 -30 0 0 {name=l7 lab=rf3}
 C {lab_pin.sym} 300 30 0 0 {name=l8 lab=mid}
 C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=C1U1 model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
+T {drawn: the topmetal1 strap reaches the farthest unit through under 1 ohm} 430 -40 0 0 0.2 0.2 {}
 T {16 units of 5 pf} 430 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 400 -30 0 0 {name=l9 lab=mid}
 C {lab_pin.sym} 400 30 0 0 {name=l10 lab=vss}
@@ -119,23 +121,27 @@ C {sg13g2_stdcells/sg13g2_inv_2.sym} 260 1040 0 0 {name=xsel0 VDD=vdd VSS=vss pr
 C {lab_pin.sym} 220 1040 0 0 {name=l73 lab=selb0}
 C {lab_pin.sym} 300 1040 0 0 {name=l74 lab=sel0}
 C {sg13g2_pr/sg13_lv_nmos.sym} 520 1040 0 0 {name=MNMID0 w=40u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {drawn, each slice alike: about 18 ohm of wiring to mid and 33 to the ladder tap} 550 1000 0 0 0.2 0.2 {}
 T {wide for mid-rail at 1.14 v and cold} 550 980 0 0 0.2 0.2 {}
 C {lab_pin.sym} 540 1010 0 0 {name=l75 lab=mid}
 C {lab_pin.sym} 500 1040 0 0 {name=l76 lab=sel0}
 C {lab_pin.sym} 540 1070 0 0 {name=l77 lab=tap0}
 C {lab_pin.sym} 540 1040 0 0 {name=l78 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 680 1040 0 0 {name=MPMID0 w=80u l=0.13u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {drawn, each slice alike: about 20 ohm to mid and 30 to the ladder tap} 710 960 0 0 0.2 0.2 {}
 C {lab_pin.sym} 700 1010 0 0 {name=l79 lab=tap0}
 C {lab_pin.sym} 660 1040 0 0 {name=l80 lab=selb0}
 C {lab_pin.sym} 700 1070 0 0 {name=l81 lab=mid}
 C {lab_pin.sym} 700 1040 0 0 {name=l82 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 1040 0 0 {name=MNVC0 w=5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {drawn, each slice alike: about 38 ohm of wiring to vc} 870 1000 0 0 0.2 0.2 {}
 T {vc path under 1 kohm} 870 980 0 0 0.2 0.2 {}
 C {lab_pin.sym} 860 1010 0 0 {name=l83 lab=vc}
 C {lab_pin.sym} 820 1040 0 0 {name=l84 lab=sel0}
 C {lab_pin.sym} 860 1070 0 0 {name=l85 lab=tap0}
 C {lab_pin.sym} 860 1040 0 0 {name=l86 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1040 0 0 {name=MPVC0 w=10u l=0.13u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {drawn, each slice alike: about 40 ohm of wiring to vc} 1030 960 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 1010 0 0 {name=l87 lab=tap0}
 C {lab_pin.sym} 980 1040 0 0 {name=l88 lab=selb0}
 C {lab_pin.sym} 1020 1070 0 0 {name=l89 lab=vc}
