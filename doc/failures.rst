@@ -634,3 +634,36 @@ Bench over its two minutes
    typ. The coarse sweep now uses N = 6 and 7, and the offset of 400 ps was dropped, since 300 ps
    also upsets the load at slow. The 200 clock periods left took 135 to 142 s a corner with all
    eight cores of the machine busy, and about 0.59 s a clock period when fewer were.
+
+Drawn filter
+------------
+
+VC switches too close to the mid switches
+   The first drawing put each vc switch 0.54 um from its mid switch, which left their pSD 0.18 um
+   apart against the kit's 0.31 (pSD.b). The vc pair now sits 0.94 um from the mid pair.
+
+Cell pins off the drawing grid
+   Vias placed at the centres of the kit cells' pins fell on 2.5 nm (0.4675 and 1.6975 um), and
+   DRC refused every via and pad built on them. The pin vias now sit on the 5 nm grid.
+
+Via pads notching the standard cells
+   Metal1 pads of our own over the cells' pins left notches with the cells' Metal1, and the nand4's
+   A and B pins are too small to enclose a Via1 with its endcap. The pin vias now use the cells'
+   own Metal1, B's sits where its pin widens, and A's pin is lengthened downward by 0.05 um.
+
+Tap 0 riser on the wrong ladder end
+   tap0's riser first landed on the long unit's top, which is no tap, and LVS found tap0 open with
+   one rppd too few. It now lands on the dog-leg that joins the two units of tap0.
+
+Bandwidth held on the measured R is blind to R
+   Setting Icp so that Icp times the measured R equals 17 uA times 6.5 kOhm removes R from the
+   loop above the zero: R doubled read 3.45 MHz and C1 halved 3.52 MHz in the model, both inside
+   2.5 to 5 MHz. The pump's current follows its own reference units, so the bench now sets Icp
+   from four kit rppd units of the filter's size at the corner, and a drawn R that departs from
+   them moves the bandwidth (R doubled reads 7.14 MHz).
+
+The row cannot see a slip that LVS passes
+   LVS compares the width and the merged length of the filter's series units within 1%, so every
+   drawn R that the row could see is refused by LVS first, and the extraction that the row needs
+   is not made. C1 and C2 move the bandwidth little (C2 five times larger reads 3.07 MHz and C1 at
+   a quarter 3.88 MHz in the model). The planted layout fault is therefore aimed at LVS.

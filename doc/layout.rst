@@ -136,3 +136,124 @@ against the 388 fF that was estimated. The fixed capacitor was lengthened to 28 
 300 MHz, so the band unit grew from 12.2 um square to 12.2 by 13.8 um. On the extracted ring the
 vco bench gives 180.7 to 1073.1, 134.6 to 777.7 and 267.6 to 1477.1 MHz at typ, slow and fast, so
 both ends keep more than 10% of margin at every corner.
+
+clorail_lf
+==========
+
+The loop filter is drawn by ``layout/clorail_lf.py`` from the kit's PCells (rppd, cap_cmim,
+sg13_lv_nmos, sg13_lv_pmos) and standard cells (inv_1, inv_2, nand3_1, nand4_1, nor2_1). C1 takes
+most of the block, so it sets the floorplan: its sixteen 57.7 um units form a 4 by 4 array whose
+bottom plates are one Metal5 sheet on vss and whose top plates are joined to each other on
+TopMetal1. Everything else lies in one strip along the array's top edge.
+
+Floorplan
+---------
+
+Next to the array's top edge run two buses, mid on TopMetal1 (tied to the top row of C1 by two
+tabs) and vc on Metal5. Above them is the switch block. Its NMOS row stands on a vss rail with
+substrate taps, the standard cells sit in the middle row, and the PMOS row shares their NWell and
+ends in a vdd rail with well taps. The block is cut into six slices. Each of the four middle
+slices holds one tap's four switches, the CMOS pair to mid and the smaller pair to vc, with the
+nand3 and inv_2 that decode it placed between the NMOS and PMOS gates, so sel and selb reach their
+gate bars by short Metal2 jumpers across the cells' rails. The left slice holds the psel inverters
+and the ladder's NMOS enable under its inverter, and the right slice the nand4 and nor2 with the
+ladder's PMOS enable over them. The ladder's five rppd units lie above the switch block with one
+tap over each slice, so each tap reaches its switches by a straight Metal3 riser. mid and vc go
+down from each slice to their buses on Metal3.
+
+R's four units stand in a row to the right of the switch block between the two buses, joined top
+and bottom in turn so that both ends (vc and mid) face the buses. C2 sits above the array's corner
+beside R's vc end, and its bottom plate joins the array's vss sheet. The psel, preset and selb
+nets run on Metal4 tracks over the NMOS row, where nothing else uses that layer. The array's vss
+sheet climbs to the block's vss rail by a Metal5 strap at the left edge.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Where
+   * - vdd
+     - Metal1
+     - left end of the PMOS row's well-tap rail
+   * - vss
+     - Metal1
+     - left end of the NMOS row's substrate-tap rail, joined to C1's and C2's Metal5 sheet
+   * - vc
+     - Metal5
+     - vc bus, next to C2
+   * - preset, psel0, psel1
+     - Metal4
+     - left ends of their tracks
+
+Wiring resistance
+-----------------
+
+The extraction gives capacitance only, so the series resistance of the drawing was estimated from
+its geometry with the kit's typical sheet resistances (Metal1 0.110, Metal2 to Metal5 0.088 and
+TopMetal1 0.018 ohm a square, 9 ohm a Via1 to Via4 cut and 2.2 ohm a TopVia1) and written beside
+the devices in the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Estimate
+   * - along R, straps and vias at both ends
+     - about 20 ohm (0.3% of R)
+   * - TopMetal1 strap from R to the farthest C1 unit
+     - under 1 ohm
+   * - PMOS switch to mid, and to its ladder tap
+     - about 20 and 30 ohm
+   * - NMOS switch to mid, and to its ladder tap
+     - about 18 and 33 ohm
+   * - vc switches to vc
+     - about 38 ohm (NMOS) and 40 ohm (PMOS)
+
+Most of it is single vias between the switches' straps and their risers. Against the ladder's
+measured drive of 370 ohm it lengthens the preset settling by about a sixth.
+
+Results
+-------
+
+``signoff run signoff/clorail_lf.toml --only drc,lvs,pex -j 2`` found no DRC violation, matched
+the layout to the schematic (82 devices and 38 nets after signoff's merges, 6 ports), and
+reported 63,897 um2 and 433 fF of extracted wiring capacitance. The lf bench on the extracted
+block (``signoff sim signoff/clorail_lf.toml lf --corner CORNER``, one corner a run) read the
+figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - R (kOhm)
+     - C1 (pF)
+     - C2 (pF)
+     - lf_bandwidth (MHz)
+     - Peaking (dB)
+   * - typ
+     - 6.507
+     - 80.43
+     - 1.570
+     - 3.307
+     - 1.031
+   * - slow
+     - 7.247
+     - 88.46
+     - 1.722
+     - 3.344
+     - 0.816
+   * - fast
+     - 5.850
+     - 72.42
+     - 1.419
+     - 3.295
+     - 1.314
+
+On the schematic at typ the same bench read 6.506 kOhm, 80.30 pF and 1.544 pF, so the drawing adds
+about 0.13 pF to C1 and 0.03 pF to C2. The planted fault ``tests/faults/filter_unit_length.patch``
+(R's units drawn 6.6 um long) was applied to a copy of the tree and caught by LVS, which compares
+the series units' merged length. The faults check of the configuration itself was not run.
