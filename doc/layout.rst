@@ -161,7 +161,7 @@ ladder's PMOS enable over them. The ladder's five rppd units lie above the switc
 tap over each slice, so each tap reaches its switches by a straight Metal3 riser. mid and vc go
 down from each slice to their buses on Metal3.
 
-R's four units stand in a row to the right of the switch block between the two buses, joined top
+R's four units stand in a row to the right of the switch block, above the buses, joined top
 and bottom in turn so that both ends (vc and mid) face the buses. C2 sits above the array's corner
 beside R's vc end, and its bottom plate joins the array's vss sheet. The psel, preset and selb
 nets run on Metal4 tracks over the NMOS row, where nothing else uses that layer. The array's vss
@@ -213,8 +213,9 @@ the devices in the schematic.
    * - vc switches to vc
      - about 38 ohm (NMOS) and 40 ohm (PMOS)
 
-Most of it is single vias between the switches' straps and their risers. Against the ladder's
-measured drive of 370 ohm it lengthens the preset settling by about a sixth.
+Most of it is single vias between the switches' straps and their risers. The two mid switches of a
+tap share the path, so about 25 ohm lies between a tap and mid, which would lengthen the preset
+settling by about 7% against the 370 ohm that the bench measures.
 
 Results
 -------
@@ -233,7 +234,7 @@ figures below.
      - C1 (pF)
      - C2 (pF)
      - lf_bandwidth (MHz)
-     - Peaking (dB)
+     - filter_peaking (dB)
    * - typ
      - 6.507
      - 80.43
