@@ -1,0 +1,135 @@
+import numpy as np
+import pytest
+
+from benches import regamp
+from clorail import edges, spice
+
+FREQUENCY = np.logspace(3, 10, 7 * 40 + 1)
+
+
+def poles(gain, *pole_hz):
+    loop = np.full(FREQUENCY.shape, gain, dtype=complex)
+    for pole in pole_hz:
+        loop /= 1 + 1j * FREQUENCY / pole
+    return loop
+
+
+def test_margin_of_a_known_second_order_loop():
+    gain, p1, p2 = 1000.0, 1e5, 5e7
+    # |T| = 1 solved as a quadratic in f squared
+    a, b, c = 1 / (p1 * p2) ** 2, 1 / p1**2 + 1 / p2**2, 1 - gain**2
+    unity = np.sqrt((-b + np.sqrt(b * b - 4 * a * c)) / (2 * a))
+    margin = 180 - np.degrees(np.arctan(unity / p1) + np.arctan(unity / p2))
+    found = regamp.loop_margins(FREQUENCY, poles(gain, p1, p2))
+    assert found["unity_hz"] == pytest.approx(unity, rel=5e-3)
+    assert found["margin_deg"] == pytest.approx(margin, abs=0.2)
+    assert found["dc_db"] == pytest.approx(60.0, abs=0.01)
+    assert found["gain_margin_db"] is None
+
+
+def test_gain_margin_of_a_known_third_order_loop():
+    # three equal poles turn by 180 degrees at sqrt(3) times the pole, where the gain is a eighth
+    found = regamp.loop_margins(FREQUENCY, poles(4.0, 1e7, 1e7, 1e7))
+    assert found["gain_margin_db"] == pytest.approx(20 * np.log10(2.0), abs=0.05)
+    assert 0 < found["margin_deg"] < 60
+
+
+@pytest.mark.parametrize("later_is_worse", [True, False])
+def test_the_least_margin_of_two_crossings_is_kept(later_is_worse):
+    magnitude_db = np.interp(np.log10(FREQUENCY), [3, 5, 6, 7, 10], [20, -5, 5, -5, -40])
+    first, last = (80.0, 50.0) if later_is_worse else (50.0, 80.0)
+    phase = np.interp(np.log10(FREQUENCY), [3, 4.4, 4.8, 5.3, 5.7, 6.3, 6.7, 10],
+                      [0, first - 180, first - 180, -90, -90, last - 180, last - 180, -170])
+    loop = 10 ** (magnitude_db / 20) * np.exp(1j * np.radians(phase))
+    found = regamp.loop_margins(FREQUENCY, loop)
+    assert found["margin_deg"] == pytest.approx(50.0, abs=0.5)
+    assert found["unity_hz"] == pytest.approx(10 ** 6.5 if later_is_worse else 10 ** 4.6, rel=0.02)
+
+
+def test_a_loop_that_never_crosses_unity_fails():
+    with pytest.raises(edges.MeasurementError):
+        regamp.loop_margins(FREQUENCY[:80], poles(1000.0, 1e5, 5e7)[:80])
+
+
+def test_a_loop_under_unity_at_dc_fails():
+    with pytest.raises(edges.MeasurementError):
+        regamp.loop_margins(FREQUENCY, poles(0.5, 1e5))
+
+
+def test_a_swapped_sign_fails():
+    with pytest.raises(edges.MeasurementError):
+        regamp.loop_margins(FREQUENCY, -poles(1000.0, 1e5, 5e7))
+
+
+def test_a_garbled_loop_fails():
+    loop = poles(1000.0, 1e5, 5e7)
+    loop[100] = np.nan
+    with pytest.raises(edges.MeasurementError):
+        regamp.loop_margins(FREQUENCY, loop)
+
+
+def test_read_loop_takes_minus_gate_over_gate_pass(tmp_path):
+    path = tmp_path / "loop.txt"
+    rows = [[f, -2.0, 0.5, f, 1.0, 0.0] for f in (1e3, 1e4, 1e5)]
+    np.savetxt(path, rows)
+    frequency, loop = regamp.read_loop(path)
+    assert frequency[1] == 1e4
+    assert loop[0] == pytest.approx(2.0 - 0.5j)
+
+
+@pytest.mark.parametrize("text", ["", "1e3 1 0 1e3 1 0\n1e4 1 nan 1e4 1 0\n1e5 1 0 1e5 1 0\n", "1 2 3\n4 5 6\n"])
+def test_read_loop_refuses_a_garbled_file(tmp_path, text):
+    path = tmp_path / "loop.txt"
+    path.write_text(text)
+    with pytest.raises((edges.MeasurementError, ValueError)):
+        regamp.read_loop(path)
+
+
+def test_lock_point_reads_the_corner_row():
+    point = regamp.lock_point("slow")
+    assert point == {"vc": 0.66002, "rload": 171.722, "vload": 0.552164}
+
+
+def test_lock_point_refuses_an_unknown_corner():
+    with pytest.raises(edges.MeasurementError):
+        regamp.lock_point("cold")
+
+
+def test_lock_point_refuses_a_missing_value(tmp_path):
+    path = tmp_path / "points.toml"
+    path.write_text("[typ]\nvc = 0.63\nrload = 117.6\n")
+    with pytest.raises(edges.MeasurementError):
+        regamp.lock_point("typ", path)
+
+
+OSC = """.subckt clorail_osc vdd vss gate vreg band0 band1 band2 osc oscb
+XMPASS vreg gate vdd vdd sg13_lv_pmos w=320u l=0.13u ng=64 m=1
+{decoupling}
+XMPR1 ring2 ring1 vreg vreg sg13_lv_pmos w=80u l=0.26u ng=16 m=1
+XMNG pass vreg tap vss sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
+.ends
+"""
+
+
+def test_supply_devices_take_mim_decoupling():
+    decoupling = "XCDEC1 vreg vss cap_cmim w=65u l=65u m=1\nXCDEC2 vreg vss cap_cmim w=65u l=65u m=1"
+    pass_device, found = regamp.supply_devices(OSC.format(decoupling=decoupling))
+    assert pass_device.startswith("XMPASS vreg gate vdd vdd")
+    assert found == decoupling.splitlines()
+
+
+def test_supply_devices_take_mos_decoupling():
+    decoupling = "XMDEC1 vss vreg vss vss sg13_lv_nmos w=20u l=5u ng=4 m=1"
+    _, found = regamp.supply_devices(OSC.format(decoupling=decoupling))
+    assert found == [decoupling]
+
+
+def test_supply_devices_refuse_an_oscillator_without_decoupling():
+    with pytest.raises(spice.SimulationError):
+        regamp.supply_devices(OSC.format(decoupling=""))
+
+
+def test_supply_devices_refuse_an_oscillator_without_pass_device():
+    text = OSC.format(decoupling="XCDEC1 vreg vss cap_cmim w=65u l=65u m=1").replace("XMPASS", "XMOTHER")
+    with pytest.raises(spice.SimulationError):
+        regamp.supply_devices(text)
