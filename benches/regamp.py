@@ -174,7 +174,7 @@ def main():
             print(f"no phase crossover in the {mode} mode below {STOP_HZ:.3g} Hz")
     print(f"worst_mode_cancel = {int(worst == 'cancel')}")
     print(f"phase_margin_deg = {margins[worst]['margin_deg']:.2f}")
-    print(f"bench_s = {monotonic() - began:.0f}")
+    print(f"bench_s = {monotonic() - began:.1f}")
     return 0
 
 

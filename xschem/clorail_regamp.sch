@@ -125,8 +125,8 @@ C {lab_pin.sym} 800 550 0 0 {name=l85 lab=gate}
 C {lab_pin.sym} 760 520 0 0 {name=l86 lab=en}
 C {lab_pin.sym} 800 490 0 0 {name=l87 lab=vdd}
 C {lab_pin.sym} 800 520 0 0 {name=l88 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1040 520 0 0 {name=MLAG w=20u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {triode lag resistor, falls where the pass device's gain rises} 1080 450 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1040 520 0 0 {name=MLAG w=20u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {triode lag resistor, falls where the pass device's gain rises; two 10 um fingers keep the drawn PMOS row within the well tie distance} 1080 450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1060 550 0 0 {name=l89 lab=lag}
 C {lab_pin.sym} 1020 520 0 0 {name=l90 lab=ib}
 C {lab_pin.sym} 1060 490 0 0 {name=l91 lab=vdd}
@@ -180,51 +180,3 @@ C {sg13g2_pr/cap_cmim.sym} 1820 780 0 0 {name=CFF1 model=cap_cmim w=22.4u l=22.4
 T {0.75 pF couples the supply into the divider's lower tap, to cancel ripple where the amplifier's gain falls} 1860 710 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1820 750 0 0 {name=l121 lab=ffdrive}
 C {lab_pin.sym} 1820 810 0 0 {name=l122 lab=div2}
-C {sg13g2_pr/cap_cpara.sym} 0 1040 0 0 {name=CW_tail model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 1010 0 0 {name=l123 lab=tail}
-C {lab_pin.sym} 0 1070 0 0 {name=l124 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 260 1040 0 0 {name=CW_off model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 260 1010 0 0 {name=l125 lab=off}
-C {lab_pin.sym} 260 1070 0 0 {name=l126 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 520 1040 0 0 {name=CW_pb1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 520 1010 0 0 {name=l127 lab=pb1}
-C {lab_pin.sym} 520 1070 0 0 {name=l128 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 780 1040 0 0 {name=CW_pb2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 780 1010 0 0 {name=l129 lab=pb2}
-C {lab_pin.sym} 780 1070 0 0 {name=l130 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1040 1040 0 0 {name=CW_nb model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1040 1010 0 0 {name=l131 lab=nb}
-C {lab_pin.sym} 1040 1070 0 0 {name=l132 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1300 1040 0 0 {name=CW_f1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1300 1010 0 0 {name=l133 lab=f1}
-C {lab_pin.sym} 1300 1070 0 0 {name=l134 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1560 1040 0 0 {name=CW_f2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1560 1010 0 0 {name=l135 lab=f2}
-C {lab_pin.sym} 1560 1070 0 0 {name=l136 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1820 1040 0 0 {name=CW_left model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1820 1010 0 0 {name=l137 lab=left}
-C {lab_pin.sym} 1820 1070 0 0 {name=l138 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 1300 0 0 {name=CW_n1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 1270 0 0 {name=l139 lab=n1}
-C {lab_pin.sym} 0 1330 0 0 {name=l140 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 260 1300 0 0 {name=CW_n2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 260 1270 0 0 {name=l141 lab=n2}
-C {lab_pin.sym} 260 1330 0 0 {name=l142 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 520 1300 0 0 {name=CW_vfb model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 520 1270 0 0 {name=l143 lab=vfb}
-C {lab_pin.sym} 520 1330 0 0 {name=l144 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 780 1300 0 0 {name=CW_div1 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 780 1270 0 0 {name=l145 lab=div1}
-C {lab_pin.sym} 780 1330 0 0 {name=l146 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1040 1300 0 0 {name=CW_div2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1040 1270 0 0 {name=l147 lab=div2}
-C {lab_pin.sym} 1040 1330 0 0 {name=l148 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1300 1300 0 0 {name=CW_lag model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1300 1270 0 0 {name=l149 lab=lag}
-C {lab_pin.sym} 1300 1330 0 0 {name=l150 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1560 1300 0 0 {name=CW_ffb model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1560 1270 0 0 {name=l151 lab=ffb}
-C {lab_pin.sym} 1560 1330 0 0 {name=l152 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1820 1300 0 0 {name=CW_ffdrive model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1820 1270 0 0 {name=l153 lab=ffdrive}
-C {lab_pin.sym} 1820 1330 0 0 {name=l154 lab=vss}

@@ -1,0 +1,222 @@
+"""clorail_regamp drawn from the kit's PCells: the amplifier's NMOS and PMOS rows about the input pair, a
+routing channel between them, the feedback divider beside it and the capacitors above. Writes
+build/layout/clorail_regamp.gds (make layout)."""
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import Device, begin, box, cut_array, gate_bar, label, place, taps, via, write  # noqa: E402
+
+OUTPUT = "build/layout/clorail_regamp.gds"
+
+# rows and rails
+VSS_RAIL = (0.0, 1.0)
+N_TOP = 8.0
+P_BOTTOM = 29.5
+VDD_RAIL = (42.0, 43.0)
+GAP = 2.6
+CENTRE_GAP = 3.0
+
+# channel tracks on Metal3, one a net
+TRACK_BASE = 10.0
+TRACK_PITCH = 0.9
+TRACK_HALF = 0.2
+CHANNEL = ["vreg", "ib", "tail", "off", "en", "vc", "f1", "f2", "left", "n1", "n2", "nb", "gate", "pb1", "pb2",
+           "lag", "ffb", "ff_en", "ffdrive", "vfb", "div2"]
+TRACK = {net: TRACK_BASE + k * TRACK_PITCH for k, net in enumerate(CHANNEL)}
+PORTS = ["vc", "vreg", "gate", "ff_en", "en", "ib"]
+
+# divider units, side by side, matched by the schematic
+DIVIDER_WIDTH = 2.0
+DIVIDER_LENGTH = 15.0
+DIVIDER_PITCH = 4.0
+DIVIDER_Y = 11.2
+
+# capacitors, every one within the kit's largest MIM (MIM.g)
+LAG_SIDE = 56.55
+LEAD_SIDE = 32.0
+FEEDFORWARD_SIDE = 22.4
+MIM_Y = 48.0
+MIM_GAP = 3.0
+
+begin("clorail_regamp")
+vias = {net: [] for net in CHANNEL}
+risers = []
+
+
+def riser(x, y, net, half=0.15):
+    """Metal2 from (x, y) to the net's track, and a Via2 onto it."""
+    box("m2", x - half, min(y, TRACK[net]), x + half, max(y, TRACK[net]))
+    via("m2", "m3", x, TRACK[net])
+    vias[net].append(x)
+    risers.append((x, min(y, TRACK[net]) - 0.2, max(y, TRACK[net]) + 0.2, net))
+
+
+def drop(x, y, net, half=0.3):
+    """Metal4 from a capacitor's tab at (x, y) down to the net's track."""
+    box("m4", x - half, TRACK[net], x + half, y)
+    via("m3", "m4", x, TRACK[net])
+    vias[net].append(x)
+
+
+def transistor(kind, width, length, fingers, x, gate, drain, source):
+    """One device of a row, gate towards the channel, source to its rail or to a bus of its own."""
+    finger = width / fingers
+    nmos = kind == "nmos"
+    device = Device(kind, width, length, fingers, x, N_TOP - finger if nmos else P_BOTTOM)
+    sources = list(range(0, fingers + 1, 2))
+    drains = list(range(1, fingers + 1, 2))
+
+    device.strap(drains, device.middle())
+    riser(device.column(drains[len(drains) // 2]), device.middle(), drain)
+
+    if nmos:
+        bar = gate_bar([device], device.y1 + 0.18, device.y1 + 0.48, x_left=x - 0.8)
+    else:
+        bar = gate_bar([device], device.y0 - 0.48, device.y0 - 0.18, x_left=x - 0.8)
+    via("m1", "m2", x - 0.6, bar)
+    riser(x - 0.6, bar, gate)
+
+    if source in ("vss", "vdd"):
+        device.to_rail(sources, VSS_RAIL[1] - 0.1 if nmos else VDD_RAIL[0] + 0.1)
+    else:
+        bus = device.y0 - 0.9 if nmos else device.y1 + 0.9
+        box("m1", device.column(0) - 0.08, bus - 0.15, device.right + 1.0, bus + 0.15)
+        device.to_rail(sources, bus)
+        via("m1", "m2", device.right + 0.8, bus)
+        riser(device.right + 0.8, bus, source)
+    return device
+
+
+def row(kind, left, right):
+    """Devices placed outwards from the row's centre: left and right are lists of (width, length, fingers, nets)."""
+    x = -CENTRE_GAP / 2
+    for width, length, fingers, nets in left:
+        x -= 0.3 + fingers * (length + 0.38)
+        transistor(kind, width, length, fingers, x, *nets)
+        x -= GAP
+    lowest = x
+    x = CENTRE_GAP / 2
+    for width, length, fingers, nets in right:
+        device = transistor(kind, width, length, fingers, x, *nets)
+        x = device.right + GAP
+    return lowest, x
+
+
+# NMOS row, gate drain source; the input pair, cascodes and mirror mirrored about x = 0
+
+n_left, n_right = row("nmos", [
+    (80.0, 0.5, 16, ("vfb", "f1", "tail")),
+    (20.0, 0.5, 4, ("nb", "left", "n1")),
+    (20.0, 1.0, 4, ("left", "n1", "vss")),
+    (2.0, 1.0, 1, ("ib", "ib", "vss")),
+    (4.0, 1.0, 1, ("ib", "pb1", "off")),
+    (4.0, 1.0, 1, ("ib", "pb2", "off")),
+    (1.0, 1.0, 1, ("nb", "nb", "vss")),
+    (0.5, 0.13, 1, ("ff_en", "ffb", "vss")),
+    (1.0, 0.13, 1, ("ffb", "ffdrive", "vss")),
+], [
+    (80.0, 0.5, 16, ("vc", "f2", "tail")),
+    (20.0, 0.5, 4, ("nb", "gate", "n2")),
+    (20.0, 1.0, 4, ("left", "n2", "vss")),
+    (80.0, 1.0, 16, ("ib", "tail", "off")),
+    (20.0, 0.13, 4, ("en", "off", "vss")),
+])
+
+
+# PMOS row: folding sources and their cascodes mirrored about x = 0
+
+p_left, p_right = row("pmos", [
+    (160.0, 1.0, 16, ("pb1", "f1", "vdd")),
+    (40.0, 0.5, 8, ("pb2", "left", "f1")),
+    (11.4, 1.0, 1, ("pb1", "pb1", "vdd")),
+    (2.0, 1.0, 1, ("pb2", "pb2", "vdd")),
+    (11.4, 1.0, 1, ("pb1", "nb", "vdd")),
+], [
+    (160.0, 1.0, 16, ("pb1", "f2", "vdd")),
+    (40.0, 0.5, 8, ("pb2", "gate", "f2")),
+    (2.0, 0.13, 1, ("en", "gate", "vdd")),
+    (20.0, 1.0, 2, ("ib", "lag", "vdd")),
+    (1.0, 0.13, 1, ("ff_en", "ffb", "vdd")),
+    (2.0, 0.13, 1, ("ffb", "ffdrive", "vdd")),
+])
+
+
+# divider: four rppd units in series, vss at the bottom of the last
+
+DIVIDER_X = min(n_left, p_left) - 4 * DIVIDER_PITCH
+units = [DIVIDER_X + k * DIVIDER_PITCH for k in range(4)]
+for x in units:
+    place("rppd", {"w": f"{DIVIDER_WIDTH:g}u", "l": f"{DIVIDER_LENGTH:g}u", "b": 0}, x, DIVIDER_Y)
+bottom = DIVIDER_Y - 0.28
+top = DIVIDER_Y + DIVIDER_LENGTH + 0.28
+for k, y in ((0, top), (1, bottom), (2, top)):
+    box("m1", units[k] + 0.02, y - 0.15, units[k + 1] + DIVIDER_WIDTH - 0.02, y + 0.15)
+via("m1", "m2", units[0] + 1.0, bottom)
+riser(units[0] + 1.0, bottom, "vreg")
+via("m1", "m2", units[0] + 3.0, top)
+riser(units[0] + 3.0, top, "vfb")
+via("m1", "m2", units[2] + 3.0, top)
+riser(units[2] + 3.0, top, "div2")
+box("m1", units[3] + 0.6, VSS_RAIL[1] - 0.1, units[3] + 1.4, bottom)
+
+
+# capacitors above the PMOS row, each plate to its net by a Metal4 drop
+
+def capacitor(x, side, top_net, bottom_net, drops=True):
+    place("cmim", {"w": f"{side:g}u", "l": f"{side:g}u"}, x, MIM_Y)
+    if not drops:
+        return
+    top_x, bottom_x = x + round(0.25 * side), x + round(0.75 * side)
+    box("tm1", top_x - 1.5, MIM_Y - 4.5, top_x + 1.5, MIM_Y + 3.0)
+    box("m5", top_x - 1.2, MIM_Y - 4.3, top_x + 1.2, MIM_Y - 1.9)
+    cut_array("tv1", top_x - 1.2, MIM_Y - 4.3, top_x + 1.2, MIM_Y - 1.9)
+    box("m5", bottom_x - 0.6, MIM_Y - 3.6, bottom_x + 0.6, MIM_Y - 0.5)
+    via("m4", "m5", top_x, MIM_Y - 3.1)
+    drop(top_x, MIM_Y - 3.1, top_net)
+    via("m4", "m5", bottom_x, MIM_Y - 3.1)
+    drop(bottom_x, MIM_Y - 3.1, bottom_net)
+
+
+lag_x = DIVIDER_X
+capacitor(lag_x, LAG_SIDE, "lag", "gate")
+second_x = lag_x + LAG_SIDE + MIM_GAP
+capacitor(second_x, LAG_SIDE, "lag", "gate", drops=False)
+
+# the lag units' plates joined across the gap, top on TopMetal1 and bottom on Metal5
+box("tm1", lag_x + LAG_SIDE - 2.0, MIM_Y + 10.0, second_x + 2.0, MIM_Y + 20.0)
+box("m5", lag_x + LAG_SIDE, MIM_Y + 30.0, second_x, MIM_Y + 40.0)
+
+lead_x = second_x + LAG_SIDE + MIM_GAP
+capacitor(lead_x, LEAD_SIDE, "vreg", "vfb")
+capacitor(lead_x + LEAD_SIDE + MIM_GAP, FEEDFORWARD_SIDE, "ffdrive", "div2")
+
+
+# rails, wells and tracks
+
+left = DIVIDER_X - 1.0
+right = max(n_right, p_right, lead_x + LEAD_SIDE + MIM_GAP + FEEDFORWARD_SIDE) + 1.0
+box("m1", left, VSS_RAIL[0], right, VSS_RAIL[1])
+taps("p", left + 0.3, right - 0.3, VSS_RAIL[0] + 0.2, VSS_RAIL[1] - 0.2)
+label("m1", "vss", left + 0.5, 0.5, left, VSS_RAIL[0], left + 1.0, VSS_RAIL[1])
+
+box("m1", p_left - 1.0, VDD_RAIL[0], p_right, VDD_RAIL[1])
+taps("n", p_left - 0.7, p_right - 0.3, VDD_RAIL[0] + 0.2, VDD_RAIL[1] - 0.2)
+box("nwell", p_left - 1.3, P_BOTTOM - 1.0, p_right + 0.3, VDD_RAIL[1] + 0.3)
+label("m1", "vdd", p_left - 0.5, (VDD_RAIL[0] + VDD_RAIL[1]) / 2, p_left - 1.0, VDD_RAIL[0], p_left, VDD_RAIL[1])
+
+for net, xs in vias.items():
+    if not xs:
+        raise ValueError(f"track {net} has no connection")
+    x1, x2 = min(xs) - 0.2, max(xs) + 0.2
+    box("m3", x1, TRACK[net] - TRACK_HALF, x2, TRACK[net] + TRACK_HALF)
+    if net in PORTS:
+        label("m3", net, x1 + 0.5, TRACK[net], x1, TRACK[net] - TRACK_HALF, x1 + 1.0, TRACK[net] + TRACK_HALF)
+
+# two risers of different nets must keep Metal2 spacing
+for k, (x, y1, y2, net) in enumerate(risers):
+    for other_x, other_y1, other_y2, other_net in risers[k + 1:]:
+        if net != other_net and abs(x - other_x) < 0.62 and y1 < other_y2 and other_y1 < y2:
+            raise ValueError(f"risers of {net} and {other_net} meet at x = {x:.2f}")
+
+write(OUTPUT)
