@@ -172,7 +172,6 @@ def main():
             print(f"gain_margin_{mode}_db = {figures['gain_margin_db']:.2f}")
         else:
             print(f"no phase crossover in the {mode} mode below {STOP_HZ:.3g} Hz")
-    print(f"worst_mode_cancel = {int(worst == 'cancel')}")
     print(f"phase_margin_deg = {margins[worst]['margin_deg']:.2f}")
     print(f"bench_s = {monotonic() - began:.1f}")
     return 0

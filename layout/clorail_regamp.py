@@ -142,9 +142,9 @@ p_left, p_right = row("pmos", [
 ])
 
 
-# divider: four rppd units in series, vss at the bottom of the last
+# divider: four rppd units in series beside the NMOS row, vss at the bottom of the last
 
-DIVIDER_X = min(n_left, p_left) - 4 * DIVIDER_PITCH
+DIVIDER_X = n_right
 units = [DIVIDER_X + k * DIVIDER_PITCH for k in range(4)]
 for x in units:
     place("rppd", {"w": f"{DIVIDER_WIDTH:g}u", "l": f"{DIVIDER_LENGTH:g}u", "b": 0}, x, DIVIDER_Y)
@@ -163,11 +163,11 @@ box("m1", units[3] + 0.6, VSS_RAIL[1] - 0.1, units[3] + 1.4, bottom)
 
 # capacitors above the PMOS row, each plate to its net by a Metal4 drop
 
-def capacitor(x, side, top_net, bottom_net, drops=True):
+def capacitor(x, side, top_net=None, bottom_net=None, top_at=0.0, bottom_at=0.0):
     place("cmim", {"w": f"{side:g}u", "l": f"{side:g}u"}, x, MIM_Y)
-    if not drops:
+    if top_net is None:
         return
-    top_x, bottom_x = x + round(0.25 * side), x + round(0.75 * side)
+    top_x, bottom_x = x + top_at, x + bottom_at
     box("tm1", top_x - 1.5, MIM_Y - 4.5, top_x + 1.5, MIM_Y + 3.0)
     box("m5", top_x - 1.2, MIM_Y - 4.3, top_x + 1.2, MIM_Y - 1.9)
     cut_array("tv1", top_x - 1.2, MIM_Y - 4.3, top_x + 1.2, MIM_Y - 1.9)
@@ -178,24 +178,25 @@ def capacitor(x, side, top_net, bottom_net, drops=True):
     drop(bottom_x, MIM_Y - 3.1, bottom_net)
 
 
-lag_x = DIVIDER_X
-capacitor(lag_x, LAG_SIDE, "lag", "gate")
+lag_x = min(n_left, p_left) - 1.0
+capacitor(lag_x, LAG_SIDE, "lag", "gate", 14.0, 42.0)
 second_x = lag_x + LAG_SIDE + MIM_GAP
-capacitor(second_x, LAG_SIDE, "lag", "gate", drops=False)
+capacitor(second_x, LAG_SIDE)
 
 # the lag units' plates joined across the gap, top on TopMetal1 and bottom on Metal5
 box("tm1", lag_x + LAG_SIDE - 2.0, MIM_Y + 10.0, second_x + 2.0, MIM_Y + 20.0)
 box("m5", lag_x + LAG_SIDE, MIM_Y + 30.0, second_x, MIM_Y + 40.0)
 
 lead_x = second_x + LAG_SIDE + MIM_GAP
-capacitor(lead_x, LEAD_SIDE, "vreg", "vfb")
-capacitor(lead_x + LEAD_SIDE + MIM_GAP, FEEDFORWARD_SIDE, "ffdrive", "div2")
+# the lead's vreg drop comes down left of the divider, the other drops right of it
+capacitor(lead_x, LEAD_SIDE, "vreg", "vfb", 2.0, 24.0)
+capacitor(lead_x + LEAD_SIDE + MIM_GAP, FEEDFORWARD_SIDE, "ffdrive", "div2", 6.0, 17.0)
 
 
 # rails, wells and tracks
 
-left = DIVIDER_X - 1.0
-right = max(n_right, p_right, lead_x + LEAD_SIDE + MIM_GAP + FEEDFORWARD_SIDE) + 1.0
+left = lag_x - 1.0
+right = lead_x + LEAD_SIDE + MIM_GAP + FEEDFORWARD_SIDE + 1.0
 box("m1", left, VSS_RAIL[0], right, VSS_RAIL[1])
 taps("p", left + 0.3, right - 0.3, VSS_RAIL[0] + 0.2, VSS_RAIL[1] - 0.2)
 label("m1", "vss", left + 0.5, 0.5, left, VSS_RAIL[0], left + 1.0, VSS_RAIL[1])
@@ -208,7 +209,7 @@ label("m1", "vdd", p_left - 0.5, (VDD_RAIL[0] + VDD_RAIL[1]) / 2, p_left - 1.0, 
 for net, xs in vias.items():
     if not xs:
         raise ValueError(f"track {net} has no connection")
-    x1, x2 = min(xs) - 0.2, max(xs) + 0.2
+    x1, x2 = left if net in PORTS else min(xs) - 0.2, max(xs) + 0.2
     box("m3", x1, TRACK[net] - TRACK_HALF, x2, TRACK[net] + TRACK_HALF)
     if net in PORTS:
         label("m3", net, x1 + 0.5, TRACK[net], x1, TRACK[net] - TRACK_HALF, x1 + 1.0, TRACK[net] + TRACK_HALF)
