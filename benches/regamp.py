@@ -84,13 +84,45 @@ def loop_margins(frequency, loop):
     return {"unity_hz": unity_hz, "margin_deg": margin, "dc_db": magnitude_db[0], "gain_margin_db": gain_margin}
 
 
-def read_loop(path):
+def read_ac(path, vectors):
+    """Frequency and one complex column per vector of an ngspice wrdata file of an ac run."""
     if not path.exists() or not path.read_text().strip():
         raise edges.MeasurementError(f"{path}: ac file missing or empty")
     data = np.loadtxt(path, ndmin=2)
-    if data.shape[0] < 3 or data.shape[1] != 6 or not np.all(np.isfinite(data)):
+    if data.shape[0] < 3 or data.shape[1] != 3 * vectors or not np.all(np.isfinite(data)):
         raise edges.MeasurementError(f"{path}: ac file garbled")
-    return data[:, 0], -(data[:, 1] + 1j * data[:, 2]) / (data[:, 4] + 1j * data[:, 5])
+    return data[:, 0], [data[:, 3 * k + 1] + 1j * data[:, 3 * k + 2] for k in range(vectors)]
+
+
+def injection_runs(tag):
+    """Control lines of the two runs of Middlebrook's double injection at the probe vinj and iinj.
+
+    vinj sits in series between the forward side (its positive node) and the return side, and iinj
+    feeds the forward node."""
+    return "\n".join([
+        "alter vinj ac=1",
+        "alter iinj ac=0",
+        f"ac dec {POINTS_PER_DECADE} {START_HZ:g} {STOP_HZ:g}",
+        f"wrdata {tag}_voltage.txt v(gate) v(gate_pass)",
+        "alter vinj ac=0",
+        "alter iinj ac=1",
+        f"ac dec {POINTS_PER_DECADE} {START_HZ:g} {STOP_HZ:g}",
+        f"wrdata {tag}_current.txt i(vinj)",
+        "alter iinj ac=0",
+    ])
+
+
+def read_injection(folder, tag):
+    """Loop gain from the voltage ratio Tv and the current ratio Ti, as T = (Tv Ti - 1) / (Tv + Ti + 2)."""
+    frequency, (returned, forward) = read_ac(folder / f"{tag}_voltage.txt", 2)
+    current_frequency, (into_return,) = read_ac(folder / f"{tag}_current.txt", 1)
+    if current_frequency.shape != frequency.shape or not np.allclose(current_frequency, frequency, rtol=1e-9):
+        raise edges.MeasurementError(f"{tag}: the two injection runs have different frequencies")
+    if np.any(forward == 0) or np.any(into_return == 1):
+        raise edges.MeasurementError(f"{tag}: an injection run shows no signal on one side")
+    voltage_ratio = -returned / forward
+    current_ratio = into_return / (1 - into_return)
+    return frequency, (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
 
 
 def loop_deck(setting, point, pass_device, decoupling, name):
@@ -104,8 +136,7 @@ def loop_deck(setting, point, pass_device, decoupling, name):
             f"let gate_{mode} = v(gate)",
             f"echo vreg_{mode}_v = $&vreg_{mode}",
             f"echo gate_{mode}_v = $&gate_{mode}",
-            f"ac dec {POINTS_PER_DECADE} {START_HZ:g} {STOP_HZ:g}",
-            f"wrdata {name}_{mode}.txt v(gate) v(gate_pass)",
+            injection_runs(f"{name}_{mode}"),
         ]))
     supply = "\n".join([pass_device, *decoupling])
     # ib comes from a PMOS of the bias's output size, mirrored from a 10 uA reference, so the amplifier's
@@ -125,9 +156,9 @@ xsource ib reference vdd vdd sg13_lv_pmos w=12u l=2u ng=2 m=1
 
 xreg vdd 0 vc vreg gate ff_en en ib clorail_regamp
 
-lbreak gate gate_pass 1e9
-cinject gate_pass inject 1e3
-vinject inject 0 0 ac 1
+* the loop is cut between the amplifier's output and the pass device's gate, for ac only
+vinj gate_pass gate dc 0 ac 0
+iinj 0 gate_pass dc 0 ac 0
 
 xsupply vdd 0 gate_pass vreg regulator_supply
 rload vreg load {point['rload']}
@@ -154,7 +185,7 @@ def main():
 
     log = spice.run(loop_deck(setting, point, pass_device, decoupling, "regamp"), setting.folder, "regamp")
     found = spice.figures(log)
-    margins = {mode: loop_margins(*read_loop(setting.folder / f"regamp_{mode}.txt")) for mode in MODES}
+    margins = {mode: loop_margins(*read_injection(setting.folder, f"regamp_{mode}")) for mode in MODES}
     worst = min(margins, key=lambda mode: margins[mode]["margin_deg"])
 
     print(f"vc = {point['vc']:.5f}")

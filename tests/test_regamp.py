@@ -68,21 +68,75 @@ def test_a_garbled_loop_fails():
         regamp.loop_margins(FREQUENCY, loop)
 
 
-def test_read_loop_takes_minus_gate_over_gate_pass(tmp_path):
-    path = tmp_path / "loop.txt"
-    rows = [[f, -2.0, 0.5, f, 1.0, 0.0] for f in (1e3, 1e4, 1e5)]
-    np.savetxt(path, rows)
-    frequency, loop = regamp.read_loop(path)
-    assert frequency[1] == 1e4
-    assert loop[0] == pytest.approx(2.0 - 0.5j)
+KNOWN_LOOP = """known loop: an inverting transconductor, loaded on both sides of the cut, and an RC in the return
+gamp gate 0 fb 0 {gm}
+ra gate 0 {ra}
+ca gate 0 {ca}
+vinj gate_pass gate dc 0 ac 0
+iinj 0 gate_pass dc 0 ac 0
+rb gate_pass 0 {rb}
+cb gate_pass 0 {cb}
+ebuffer middle 0 gate_pass 0 1
+rf middle fb {rf}
+cf fb 0 {cf}
+.control
+{runs}
+.endc
+.end
+"""
 
 
-@pytest.mark.parametrize("text", ["", "1e3 1 0 1e3 1 0\n1e4 1 nan 1e4 1 0\n1e5 1 0 1e5 1 0\n", "1 2 3\n4 5 6\n"])
-def test_read_loop_refuses_a_garbled_file(tmp_path, text):
-    path = tmp_path / "loop.txt"
+def test_double_injection_gives_the_loop_gain_of_a_known_loop(tmp_path):
+    values = {"gm": 1e-3, "ra": 100e3, "ca": 1e-12, "rb": 20e3, "cb": 2e-12, "rf": 10e3, "cf": 1e-12}
+    spice.run(KNOWN_LOOP.format(runs=regamp.injection_runs("known"), **values), tmp_path, "known")
+    frequency, loop = regamp.read_injection(tmp_path, "known")
+    s = 2j * np.pi * frequency
+    side_a = values["ra"] / (1 + s * values["ra"] * values["ca"])
+    side_b = values["rb"] / (1 + s * values["rb"] * values["cb"])
+    expected = values["gm"] * side_a * side_b / (side_a + side_b) / (1 + s * values["rf"] * values["cf"])
+    assert np.allclose(loop, expected, rtol=1e-4)
+
+    # the voltage ratio alone leaves the cut's loading out and reads a different loop
+    _, (returned, forward) = regamp.read_ac(tmp_path / "known_voltage.txt", 2)
+    assert not np.allclose(-returned / forward, expected, rtol=0.05)
+
+
+def write_ac(path, frequency, *vectors):
+    columns = [frequency]
+    for vector in vectors:
+        columns += [frequency, np.real(vector), np.imag(vector)]
+    np.savetxt(path, np.column_stack(columns)[:, 1:])
+
+
+def test_read_injection_combines_the_two_runs(tmp_path):
+    # a loop of Tv = 9 and Ti = 4 has T = (36 - 1) / (9 + 4 + 2)
+    frequency = np.array([1e3, 1e4, 1e5])
+    write_ac(tmp_path / "probe_voltage.txt", frequency, np.full(3, -9.0), np.ones(3))
+    write_ac(tmp_path / "probe_current.txt", frequency, np.full(3, 0.8))
+    found, loop = regamp.read_injection(tmp_path, "probe")
+    assert found == pytest.approx(frequency)
+    assert loop == pytest.approx(np.full(3, 35 / 15))
+
+
+def test_read_injection_refuses_runs_of_different_frequencies(tmp_path):
+    write_ac(tmp_path / "probe_voltage.txt", np.array([1e3, 1e4, 1e5]), np.full(3, -9.0), np.ones(3))
+    write_ac(tmp_path / "probe_current.txt", np.array([1e3, 1e4, 1e6]), np.full(3, 0.8))
+    with pytest.raises(edges.MeasurementError):
+        regamp.read_injection(tmp_path, "probe")
+
+
+def test_read_injection_refuses_a_missing_run(tmp_path):
+    write_ac(tmp_path / "probe_voltage.txt", np.array([1e3, 1e4, 1e5]), np.full(3, -9.0), np.ones(3))
+    with pytest.raises(edges.MeasurementError):
+        regamp.read_injection(tmp_path, "probe")
+
+
+@pytest.mark.parametrize("text", ["", "1e3 1 0\n1e4 1 nan\n1e5 1 0\n", "1 2\n3 4\n5 6\n"])
+def test_read_ac_refuses_a_garbled_file(tmp_path, text):
+    path = tmp_path / "ac.txt"
     path.write_text(text)
     with pytest.raises((edges.MeasurementError, ValueError)):
-        regamp.read_loop(path)
+        regamp.read_ac(path, 1)
 
 
 def test_lock_point_reads_the_corner_row():
