@@ -634,3 +634,26 @@ Bench over its two minutes
    typ. The coarse sweep now uses N = 6 and 7, and the offset of 400 ps was dropped, since 300 ps
    also upsets the load at slow. The 200 clock periods left took 135 to 142 s a corner with all
    eight cores of the machine busy, and about 0.59 s a clock period when fewer were.
+
+Drawn regulator amplifier
+-------------------------
+
+Lag resistor beyond the well tie distance
+   MLAG was one finger of 20 um, so the far end of its diffusion lay 21.5 um from the tie on the
+   vdd rail, and DRC reported rule LU.a (at most 20 um) at eleven places. It is drawn as two
+   fingers of 10 um, and the schematic has ng=2 to match.
+
+Capacitor tabs off the drawing grid
+   The tabs that take each capacitor's plates down to Metal4 were placed at a quarter and three
+   quarters of the unit's side, which for the 56.55 um lag units is off the kit's 5 nm grid. Every
+   tab is now at a whole number of micrometres from its capacitor's corner.
+
+Loop gain read without the pass device's gate on the amplifier
+   The first bench cut the loop with a large inductor from the amplifier's output to the pass
+   device's gate and drove the gate through a large capacitor. The amplifier's output then saw no
+   load from the 320 um pass device, and the margin read high. On the schematic with ff_en low it
+   gave 73.85, 73.87 and 70.69 degrees at typ, slow and fast, against 67.65, 67.28 and 64.62 by
+   double injection. The bench now measures the loop gain by Middlebrook's double injection at
+   the same cut, with a 0 V source in series and a current source into the gate, and a known loop
+   with loading on both sides of the cut checks the combination in ngspice. The voltage ratio
+   alone, taken with the cut loaded, crossed unity a second time near 570 MHz at fast.

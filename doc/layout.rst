@@ -136,3 +136,118 @@ against the 388 fF that was estimated. The fixed capacitor was lengthened to 28 
 300 MHz, so the band unit grew from 12.2 um square to 12.2 by 13.8 um. On the extracted ring the
 vco bench gives 180.7 to 1073.1, 134.6 to 777.7 and 267.6 to 1477.1 MHz at typ, slow and fast, so
 both ends keep more than 10% of margin at every corner.
+
+clorail_regamp
+==============
+
+``layout/clorail_regamp.py`` draws the regulator's error amplifier with its bias legs, the enable,
+the feedback divider, the lead and lag capacitors and the feedforward path from the kit's PCells
+(sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim). ``make layout`` writes
+``build/layout/clorail_regamp.gds``, and ``make pex`` the merged netlist
+``build/extracted/clorail_regamp.merged.spice`` that ``signoff/clorail_regamp.toml`` simulates.
+
+Floorplan
+---------
+
+The NMOS row stands on the vss rail at the foot of the block, and the PMOS row hangs from the vdd
+rail in one NWell above it. Between the two rows runs a channel of 21 Metal3 tracks, one for each
+net that joins devices, and every device turns its gate bar towards the channel and reaches its
+tracks by Metal2 risers. Both rows are placed outwards from one axis. The input pair MIN1 and MIN2
+sits on it, with the output cascodes MNC1 and MNC2 and the mirror MNB1 and MNB2 mirrored beside
+it, and above it the folding sources MPS1 and MPS2 and their cascodes MPC1 and MPC2 are mirrored
+the same way. The bias legs and the NMOS side of the feedforward inverters are at the left end of
+the NMOS row, the tail source and the enable switch at its right end, and the remaining PMOS
+devices (bias diodes, MOFF, MLAG and the feedforward inverters) at the ends of the PMOS row.
+
+The four rppd units of the divider stand side by side to the right of the NMOS row, all in the
+same direction, joined in series by Metal1 at alternate ends. vreg enters at the foot of the
+first unit and the last unit's foot drops straight onto the vss rail. The capacitors are in one
+row above the PMOS row with nothing beneath them: the two lag units, whose top plates are joined
+on TopMetal1 and bottom plates on Metal5 across the 3 um gap between them, then the lead and the
+feedforward capacitors. Each capacitor's plates come down on Metal4 to their tracks, the lead's
+vreg drop to the left of the divider and the others to its right.
+
+MLAG is drawn as two fingers of 10 um (ng=2 in the schematic). As one 20 um finger its far end
+was 21.5 um from the well tie on the vdd rail, beyond the 20 um that the kit's rule LU.a allows,
+and the rest of the PMOS row is at most 11.4 um tall.
+
+The block takes 18,769 um2 (signoff's figure clorail_regamp.area_um2), 178.5 by 105.2 um, of which
+the capacitor row is 61 um in height.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Where
+   * - vdd
+     - Metal1
+     - left end of the PMOS row's rail
+   * - vss
+     - Metal1
+     - left end of the foot rail
+   * - vc, vreg, gate, ff_en, en, ib
+     - Metal3
+     - left ends of their channel tracks
+
+Series resistance
+-----------------
+
+The extraction gives capacitance only, so the resistance of the long wires is estimated from the
+drawn lengths at the kit's typical sheet resistance (135 mohm a square on Metal1, 103 mohm on
+Metal2 to Metal5) and noted beside the device that each wire loads in the schematic. The largest
+are the vreg track from the port to the divider (about 32 ohm, 0.4% of the divider), the wiring
+from MFFN2 to the feedforward capacitor (43 ohm) and the lag node from MLAG to the lag units
+(30 ohm). None of them is simulated.
+
+Results
+-------
+
+At commit b29d9bc, ``signoff run signoff/clorail_regamp.toml --only drc,lvs,pex -j 2`` found no DRC
+violation and matched LVS. Magic's 130 fingers were merged into the schematic's 25 transistors, and the
+extraction holds 501 fF of wiring capacitance. The planted fault
+``tests/faults/lag_unit_open.patch`` (the TopMetal1 strap between the lag units left out) fails
+LVS.
+
+The regamp bench (``benches/regamp.py``) runs the amplifier as extracted with ib from a PMOS of
+the bias's output size mirrored from 10 uA, vc at the corner's 600 MHz lock point, the pass device
+and every device between vreg and vss taken from the oscillator's schematic netlist, and the
+ring's average load as the Thevenin line of the loop bench's regulator deck in the CI run of
+f45f3b8. The loop is cut between the amplifier's output and the pass device's gate, and its gain
+is measured by Middlebrook's double injection, which keeps the gate's load on the amplifier. The
+figures below are from ``signoff sim signoff/clorail_regamp.toml regamp --corner CORNER`` at the same
+commit, one corner a run, each in under a second of bench time. The margin with ff_en low is the lower one at every corner, by about 0.1 degree.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Phase margin, ff_en high (deg)
+     - Phase margin, ff_en low (deg)
+     - Unity gain (MHz)
+     - DC loop gain (dB)
+     - Gain margin (dB)
+   * - typ
+     - 66.46
+     - 66.37
+     - 47.7
+     - 57.2
+     - 19.5
+   * - slow
+     - 65.59
+     - 65.49
+     - 39.2
+     - 53.6
+     - 18.9
+   * - fast
+     - 63.71
+     - 63.67
+     - 62.8
+     - 59.7
+     - 19.0
+
+The same bench on the schematic netlist, which no longer carries wire loads, gave 67.65, 67.28
+and 64.62 degrees with ff_en low at typ, slow and fast.
