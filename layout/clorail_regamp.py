@@ -1,6 +1,4 @@
-"""clorail_regamp drawn from the kit's PCells: the amplifier's NMOS and PMOS rows about the input pair, a
-routing channel between them, the feedback divider beside it and the capacitors above. Writes
-build/layout/clorail_regamp.gds (make layout)."""
+"""clorail_regamp drawn from the kit's PCells. Writes build/layout/clorail_regamp.gds (make layout)."""
 import os
 import sys
 
@@ -26,7 +24,7 @@ CHANNEL = ["vreg", "ib", "tail", "off", "en", "vc", "f1", "f2", "left", "n1", "n
 TRACK = {net: TRACK_BASE + k * TRACK_PITCH for k, net in enumerate(CHANNEL)}
 PORTS = ["vc", "vreg", "gate", "ff_en", "en", "ib"]
 
-# divider units, side by side, matched by the schematic
+# divider units, as in the schematic
 DIVIDER_WIDTH = 2.0
 DIVIDER_LENGTH = 15.0
 DIVIDER_PITCH = 4.0
@@ -89,7 +87,7 @@ def transistor(kind, width, length, fingers, x, gate, drain, source):
 
 
 def row(kind, left, right):
-    """Devices placed outwards from the row's centre: left and right are lists of (width, length, fingers, nets)."""
+    """Devices placed outwards from the row's centre, each given as (width, length, fingers, nets)."""
     x = -CENTRE_GAP / 2
     for width, length, fingers, nets in left:
         x -= 0.3 + fingers * (length + 0.38)
@@ -103,7 +101,7 @@ def row(kind, left, right):
     return lowest, x
 
 
-# NMOS row, gate drain source; the input pair, cascodes and mirror mirrored about x = 0
+# NMOS row outwards from the input pair, nets as gate, drain, source
 
 n_left, n_right = row("nmos", [
     (80.0, 0.5, 16, ("vfb", "f1", "tail")),
@@ -124,7 +122,7 @@ n_left, n_right = row("nmos", [
 ])
 
 
-# PMOS row: folding sources and their cascodes mirrored about x = 0
+# PMOS row outwards from the folding sources
 
 p_left, p_right = row("pmos", [
     (160.0, 1.0, 16, ("pb1", "f1", "vdd")),
@@ -142,7 +140,7 @@ p_left, p_right = row("pmos", [
 ])
 
 
-# divider: four rppd units in series beside the NMOS row, vss at the bottom of the last
+# divider beside the NMOS row
 
 DIVIDER_X = n_right
 units = [DIVIDER_X + k * DIVIDER_PITCH for k in range(4)]
@@ -161,7 +159,7 @@ riser(units[2] + 3.0, top, "div2")
 box("m1", units[3] + 0.6, VSS_RAIL[1] - 0.1, units[3] + 1.4, bottom)
 
 
-# capacitors above the PMOS row, each plate to its net by a Metal4 drop
+# capacitors above the PMOS row
 
 def capacitor(x, side, top_net=None, bottom_net=None, top_at=0.0, bottom_at=0.0):
     place("cmim", {"w": f"{side:g}u", "l": f"{side:g}u"}, x, MIM_Y)
@@ -183,12 +181,12 @@ capacitor(lag_x, LAG_SIDE, "lag", "gate", 14.0, 42.0)
 second_x = lag_x + LAG_SIDE + MIM_GAP
 capacitor(second_x, LAG_SIDE)
 
-# the lag units' plates joined across the gap, top on TopMetal1 and bottom on Metal5
+# lag units joined across the gap
 box("tm1", lag_x + LAG_SIDE - 2.0, MIM_Y + 10.0, second_x + 2.0, MIM_Y + 20.0)
 box("m5", lag_x + LAG_SIDE, MIM_Y + 30.0, second_x, MIM_Y + 40.0)
 
 lead_x = second_x + LAG_SIDE + MIM_GAP
-# the lead's vreg drop comes down left of the divider, the other drops right of it
+# the lead's vreg drop comes down left of the divider and the other drops right of it, so no Metal4 crosses a resistor
 capacitor(lead_x, LEAD_SIDE, "vreg", "vfb", 2.0, 24.0)
 capacitor(lead_x + LEAD_SIDE + MIM_GAP, FEEDFORWARD_SIDE, "ffdrive", "div2", 6.0, 17.0)
 
@@ -214,7 +212,7 @@ for net, xs in vias.items():
     if net in PORTS:
         label("m3", net, x1 + 0.5, TRACK[net], x1, TRACK[net] - TRACK_HALF, x1 + 1.0, TRACK[net] + TRACK_HALF)
 
-# two risers of different nets must keep Metal2 spacing
+# risers of two nets that would short on Metal2 stop the drawing
 for k, (x, y1, y2, net) in enumerate(risers):
     for other_x, other_y1, other_y2, other_net in risers[k + 1:]:
         if net != other_net and abs(x - other_x) < 0.62 and y1 < other_y2 and other_y1 < y2:
