@@ -84,6 +84,13 @@ def loop_margins(frequency, loop):
     return {"unity_hz": unity_hz, "margin_deg": margin, "dc_db": magnitude_db[0], "gain_margin_db": gain_margin}
 
 
+def worst_mode(margins):
+    """The mode of the least phase margin."""
+    if not margins:
+        raise edges.MeasurementError("no mode was measured")
+    return min(margins, key=lambda mode: margins[mode]["margin_deg"])
+
+
 def read_ac(path, vectors):
     """Frequency and one complex column per vector of an ngspice wrdata file of an ac run."""
     if not path.exists() or not path.read_text().strip():
@@ -186,7 +193,7 @@ def main():
     log = spice.run(loop_deck(setting, point, pass_device, decoupling, "regamp"), setting.folder, "regamp")
     found = spice.figures(log)
     margins = {mode: loop_margins(*read_injection(setting.folder, f"regamp_{mode}")) for mode in MODES}
-    worst = min(margins, key=lambda mode: margins[mode]["margin_deg"])
+    worst = worst_mode(margins)
 
     print(f"vc = {point['vc']:.5f}")
     print(f"decoupling_devices = {len(decoupling)}")
@@ -202,7 +209,7 @@ def main():
         if figures["gain_margin_db"] is not None:
             print(f"gain_margin_{mode}_db = {figures['gain_margin_db']:.2f}")
         else:
-            print(f"no phase crossover in the {mode} mode below {STOP_HZ:.3g} Hz")
+            print(f"no phase crossover in the {mode} mode below {STOP_HZ:.3g} Hz", file=sys.stderr)
     print(f"phase_margin_deg = {margins[worst]['margin_deg']:.2f}")
     print(f"bench_s = {monotonic() - began:.1f}")
     return 0

@@ -46,6 +46,17 @@ def test_the_least_margin_of_two_crossings_is_kept(later_is_worse):
     assert found["unity_hz"] == pytest.approx(10 ** 6.5 if later_is_worse else 10 ** 4.6, rel=0.02)
 
 
+@pytest.mark.parametrize("order", [("cancel", "fallback"), ("fallback", "cancel")])
+def test_worst_mode_in_either_order(order):
+    found = {"cancel": {"margin_deg": 63.7}, "fallback": {"margin_deg": 61.2}}
+    assert regamp.worst_mode({mode: found[mode] for mode in order}) == "fallback"
+
+
+def test_worst_mode_of_nothing_fails():
+    with pytest.raises(edges.MeasurementError):
+        regamp.worst_mode({})
+
+
 def test_a_loop_that_never_crosses_unity_fails():
     with pytest.raises(edges.MeasurementError):
         regamp.loop_margins(FREQUENCY[:80], poles(1000.0, 1e5, 5e7)[:80])
