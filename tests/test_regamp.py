@@ -31,7 +31,8 @@ def test_gain_margin_of_a_known_third_order_loop():
     # three equal poles turn by 180 degrees at sqrt(3) times the pole, where the gain is a eighth
     found = regamp.loop_margins(FREQUENCY, poles(4.0, 1e7, 1e7, 1e7))
     assert found["gain_margin_db"] == pytest.approx(20 * np.log10(2.0), abs=0.05)
-    assert 0 < found["margin_deg"] < 60
+    unity = np.sqrt(4.0 ** (2 / 3) - 1)
+    assert found["margin_deg"] == pytest.approx(180 - 3 * np.degrees(np.arctan(unity)), abs=0.2)
 
 
 @pytest.mark.parametrize("later_is_worse", [True, False])
