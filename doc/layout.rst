@@ -206,7 +206,7 @@ from MFFN2 to the feedforward capacitor (43 ohm) and the lag node from MLAG to t
 Results
 -------
 
-At commit b29d9bc, ``signoff run signoff/clorail_regamp.toml --only drc,lvs,pex -j 2`` found no DRC
+At commit a8b3838, ``signoff run signoff/clorail_regamp.toml --only drc,lvs,pex -j 2`` found no DRC
 violation and matched LVS. Magic's 130 fingers were merged into the schematic's 25 transistors, and the
 extraction holds 501 fF of wiring capacitance. The planted fault
 ``tests/faults/lag_unit_open.patch`` (the TopMetal1 strap between the lag units left out) fails
@@ -251,3 +251,13 @@ commit, one corner a run, each in under a second of bench time. The margin with 
 
 The same bench on the schematic netlist, which no longer carries wire loads, gave 67.65, 67.28
 and 64.62 degrees with ff_en low at typ, slow and fast.
+
+The bench feeds 10 uA at every corner. clorail_bias itself gives 10.14, 12.30 and 9.45 uA of ib_reg
+at typ, slow and fast (``benches/blocks/regamp_loop.sp``, schematic). With those currents in place
+of 10 uA the bench read 61.72 degrees at slow and 63.86 at fast on the extracted amplifier, so the
+slow corner keeps the least room once the bias moves.
+
+With the amplifier extracted in the loop configuration as well (its ``[[cell]]`` entry added to a
+copy of ``signoff/clorail.toml``), the regstep bench read an overshoot of 6.69, 2.08 and 8.44% at
+typ, slow and fast, against 5.53, 1.23 and 7.33% with the schematic amplifier and its wire loads
+in the CI run of f45f3b8.
