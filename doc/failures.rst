@@ -667,3 +667,27 @@ The row cannot see a slip that LVS passes
    drawn R that the row could see is refused by LVS first, and the extraction that the row needs
    is not made. C1 and C2 move the bandwidth little (C2 five times larger reads 3.07 MHz and C1 at
    a quarter 3.88 MHz in the model). The planted layout fault is therefore aimed at LVS.
+
+
+Drawn regulator amplifier
+-------------------------
+
+Lag resistor beyond the well tie distance
+   MLAG was one finger of 20 um, so the far end of its diffusion lay 21.5 um from the tie on the
+   vdd rail, and DRC reported rule LU.a (at most 20 um) at eleven places. It is drawn as two
+   fingers of 10 um, and the schematic has ng=2 to match.
+
+Capacitor tabs off the drawing grid
+   The tabs that take each capacitor's plates down to Metal4 were placed at a quarter and three
+   quarters of the unit's side, which for the 56.55 um lag units is off the kit's 5 nm grid. Every
+   tab is now at a whole number of micrometres from its capacitor's corner.
+
+Loop gain read without the pass device's gate on the amplifier
+   The first bench cut the loop with a large inductor from the amplifier's output to the pass
+   device's gate and drove the gate through a large capacitor. The amplifier's output then saw no
+   load from the 320 um pass device, and the margin read high. On the schematic with ff_en low it
+   gave 73.85, 73.87 and 70.69 degrees at typ, slow and fast, against 67.65, 67.28 and 64.62 by
+   double injection. The bench now measures the loop gain by Middlebrook's double injection at
+   the same cut, with a 0 V source in series and a current source into the gate, and a known loop
+   with loading on both sides of the cut checks the combination in ngspice. The voltage ratio
+   alone, taken with the cut loaded, crossed unity a second time near 570 MHz at fast.
