@@ -12,7 +12,6 @@ from clorail import edges, spice
 LOCK_POINTS = spice.ROOT / "tests" / "cases" / "regamp_lock_points.toml"
 OSC_NETLIST = spice.NETLISTS / "clorail_osc.spice"
 MODES = {"cancel": 1, "fallback": 0}
-IB_REG = 10e-6
 START_HZ = 1e3
 STOP_HZ = 5e9
 POINTS_PER_DECADE = 40
@@ -24,7 +23,7 @@ def lock_point(corner, path=LOCK_POINTS):
     if corner not in table:
         raise edges.MeasurementError(f"{path}: no lock point for corner {corner!r}")
     row = table[corner]
-    return {key: edges._number(row.get(key), f"{corner}.{key}", positive=True) for key in ("vc", "rload", "vload")}
+    return {key: edges._number(row.get(key), f"{corner}.{key}", positive=True) for key in ("vc", "rload", "vload", "ib_ua")}
 
 
 def supply_devices(netlist):
@@ -146,8 +145,8 @@ def loop_deck(setting, point, pass_device, decoupling, name):
             injection_runs(f"{name}_{mode}"),
         ]))
     supply = "\n".join([pass_device, *decoupling])
-    # ib comes from a PMOS of the bias's output size, mirrored from a 10 uA reference, so the amplifier's
-    # diode sees the output resistance that clorail_bias gives it
+    # ib comes from a PMOS of the bias's output size, mirrored from the bias's current at the corner,
+    # so the amplifier's diode sees the output resistance that clorail_bias gives it
     return f"""{name}: regulator loop gain through the oscillator's pass device
 {setting.includes()}
 .subckt regulator_supply vdd vss gate vreg
@@ -157,7 +156,7 @@ vsup vdd 0 {vdd}
 ven en 0 {vdd}
 vff ff_en 0 {vdd}
 vc vc 0 {point['vc']}
-iref reference 0 {IB_REG:g}
+iref reference 0 {point['ib_ua'] * 1e-6:g}
 xmirror reference reference vdd vdd sg13_lv_pmos w=12u l=2u ng=2 m=1
 xsource ib reference vdd vdd sg13_lv_pmos w=12u l=2u ng=2 m=1
 
@@ -196,6 +195,7 @@ def main():
     worst = worst_mode(margins)
 
     print(f"vc = {point['vc']:.5f}")
+    print(f"ib_ua = {point['ib_ua']:.3f}")
     print(f"decoupling_devices = {len(decoupling)}")
     for mode, figures in margins.items():
         for node in ("vreg", "gate"):

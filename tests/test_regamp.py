@@ -153,7 +153,7 @@ def test_read_ac_refuses_a_garbled_file(tmp_path, text):
 
 def test_lock_point_reads_the_corner_row():
     point = regamp.lock_point("slow")
-    assert point == {"vc": 0.66002, "rload": 171.722, "vload": 0.552164}
+    assert point == {"vc": 0.66002, "rload": 171.722, "vload": 0.552164, "ib_ua": 12.2966}
 
 
 def test_lock_point_refuses_an_unknown_corner():
@@ -163,7 +163,7 @@ def test_lock_point_refuses_an_unknown_corner():
 
 def test_lock_point_refuses_a_missing_value(tmp_path):
     path = tmp_path / "points.toml"
-    path.write_text("[typ]\nvc = 0.63\nrload = 117.6\n")
+    path.write_text("[typ]\nvc = 0.63\nrload = 117.6\nvload = 0.6\n")
     with pytest.raises(edges.MeasurementError):
         regamp.lock_point("typ", path)
 
