@@ -374,123 +374,3 @@ C {sg13g2_pr/cap_cmim.sym} 640 2340 0 0 {name=CDUMP model=cap_cmim w=26e-6 l=26e
 T {1 pf holds dump steady} 670 2280 0 0 0.2 0.2 {}
 C {lab_pin.sym} 640 2310 0 0 {name=l257 lab=dump}
 C {lab_pin.sym} 640 2370 0 0 {name=l258 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 2600 0 0 {name=CW1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 0 2570 0 0 {name=l259 lab=tail}
-C {lab_pin.sym} 0 2630 0 0 {name=l260 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 80 2600 0 0 {name=CW2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 80 2570 0 0 {name=l261 lab=pbias}
-C {lab_pin.sym} 80 2630 0 0 {name=l262 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 160 2600 0 0 {name=CW3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 160 2570 0 0 {name=l263 lab=rtail}
-C {lab_pin.sym} 160 2630 0 0 {name=l264 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 240 2600 0 0 {name=CW4 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 240 2570 0 0 {name=l265 lab=div1}
-C {lab_pin.sym} 240 2630 0 0 {name=l266 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 320 2600 0 0 {name=CW5 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 320 2570 0 0 {name=l267 lab=div2}
-C {lab_pin.sym} 320 2630 0 0 {name=l268 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 2600 0 0 {name=CW6 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 400 2570 0 0 {name=l269 lab=vref}
-C {lab_pin.sym} 400 2630 0 0 {name=l270 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 480 2600 0 0 {name=CW7 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 480 2570 0 0 {name=l271 lab=oa}
-C {lab_pin.sym} 480 2630 0 0 {name=l272 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 560 2600 0 0 {name=CW8 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 560 2570 0 0 {name=l273 lab=ogate}
-C {lab_pin.sym} 560 2630 0 0 {name=l274 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 640 2600 0 0 {name=CW9 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 640 2570 0 0 {name=l275 lab=xref}
-C {lab_pin.sym} 640 2630 0 0 {name=l276 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 720 2600 0 0 {name=CW10 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 720 2570 0 0 {name=l277 lab=pref}
-C {lab_pin.sym} 720 2630 0 0 {name=l278 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 2600 0 0 {name=CW11 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 800 2570 0 0 {name=l279 lab=gbit0}
-C {lab_pin.sym} 800 2630 0 0 {name=l280 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 880 2600 0 0 {name=CW12 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 880 2570 0 0 {name=l281 lab=gbit1}
-C {lab_pin.sym} 880 2630 0 0 {name=l282 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 960 2600 0 0 {name=CW13 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 960 2570 0 0 {name=l283 lab=gbit2}
-C {lab_pin.sym} 960 2630 0 0 {name=l284 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1040 2600 0 0 {name=CW14 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1040 2570 0 0 {name=l285 lab=gbit3}
-C {lab_pin.sym} 1040 2630 0 0 {name=l286 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1120 2600 0 0 {name=CW15 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1120 2570 0 0 {name=l287 lab=trimb0}
-C {lab_pin.sym} 1120 2630 0 0 {name=l288 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 2600 0 0 {name=CW16 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1200 2570 0 0 {name=l289 lab=trimb1}
-C {lab_pin.sym} 1200 2630 0 0 {name=l290 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1280 2600 0 0 {name=CW17 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1280 2570 0 0 {name=l291 lab=trimb2}
-C {lab_pin.sym} 1280 2630 0 0 {name=l292 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1360 2600 0 0 {name=CW18 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1360 2570 0 0 {name=l293 lab=trimb3}
-C {lab_pin.sym} 1360 2630 0 0 {name=l294 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1440 2600 0 0 {name=CW19 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 1440 2570 0 0 {name=l295 lab=tsum}
-C {lab_pin.sym} 1440 2630 0 0 {name=l296 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1520 2600 0 0 {name=CW20 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1520 2570 0 0 {name=l297 lab=pmir}
-C {lab_pin.sym} 1520 2630 0 0 {name=l298 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 2600 0 0 {name=CW21 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1600 2570 0 0 {name=l299 lab=pd}
-C {lab_pin.sym} 1600 2630 0 0 {name=l300 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1680 2600 0 0 {name=CW22 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1680 2570 0 0 {name=l301 lab=pu}
-C {lab_pin.sym} 1680 2630 0 0 {name=l302 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1760 2600 0 0 {name=CW23 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 1760 2570 0 0 {name=l303 lab=dump}
-C {lab_pin.sym} 1760 2630 0 0 {name=l304 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1840 2600 0 0 {name=CW24 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1840 2570 0 0 {name=l305 lab=holdb}
-C {lab_pin.sym} 1840 2630 0 0 {name=l306 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1920 2600 0 0 {name=CW25 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1920 2570 0 0 {name=l307 lab=gupout}
-C {lab_pin.sym} 1920 2630 0 0 {name=l308 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2000 2600 0 0 {name=CW26 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2000 2570 0 0 {name=l309 lab=gupdump}
-C {lab_pin.sym} 2000 2630 0 0 {name=l310 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2080 2600 0 0 {name=CW27 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2080 2570 0 0 {name=l311 lab=gdnout}
-C {lab_pin.sym} 2080 2630 0 0 {name=l312 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2160 2600 0 0 {name=CW28 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2160 2570 0 0 {name=l313 lab=gdndump}
-C {lab_pin.sym} 2160 2630 0 0 {name=l314 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2240 2600 0 0 {name=CW29 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2240 2570 0 0 {name=l315 lab=bufdiode}
-C {lab_pin.sym} 2240 2630 0 0 {name=l316 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2320 2600 0 0 {name=CW30 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2320 2570 0 0 {name=l317 lab=rref1}
-C {lab_pin.sym} 2320 2630 0 0 {name=l318 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2400 2600 0 0 {name=CW31 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2400 2570 0 0 {name=l319 lab=rref2}
-C {lab_pin.sym} 2400 2630 0 0 {name=l320 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 2860 0 0 {name=CW32 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 0 2830 0 0 {name=l321 lab=rref3}
-C {lab_pin.sym} 0 2890 0 0 {name=l322 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 80 2860 0 0 {name=CW33 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 80 2830 0 0 {name=l323 lab=rref4}
-C {lab_pin.sym} 80 2890 0 0 {name=l324 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 160 2860 0 0 {name=CW34 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 160 2830 0 0 {name=l325 lab=rref5}
-C {lab_pin.sym} 160 2890 0 0 {name=l326 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 240 2860 0 0 {name=CW35 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 240 2830 0 0 {name=l327 lab=rref6}
-C {lab_pin.sym} 240 2890 0 0 {name=l328 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 320 2860 0 0 {name=CW36 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 320 2830 0 0 {name=l329 lab=rref7}
-C {lab_pin.sym} 320 2890 0 0 {name=l330 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 2860 0 0 {name=CW37 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 400 2830 0 0 {name=l331 lab=rref8}
-C {lab_pin.sym} 400 2890 0 0 {name=l332 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 480 2860 0 0 {name=CW38 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 480 2830 0 0 {name=l333 lab=rref9}
-C {lab_pin.sym} 480 2890 0 0 {name=l334 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 560 2860 0 0 {name=CW39 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 560 2830 0 0 {name=l335 lab=rref10}
-C {lab_pin.sym} 560 2890 0 0 {name=l336 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 640 2860 0 0 {name=CW40 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 640 2830 0 0 {name=l337 lab=rref11}
-C {lab_pin.sym} 640 2890 0 0 {name=l338 lab=vss}
