@@ -29,7 +29,7 @@ STOP = 72e-9
 
 
 def held_read(held):
-    return (held[1] - READ, held[1])
+    return (held[1] - READ - 1e-9, held[1] - 1e-9)
 
 
 def driver_pwl(pulses, high_between, vdd):
