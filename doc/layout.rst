@@ -136,3 +136,103 @@ against the 388 fF that was estimated. The fixed capacitor was lengthened to 28 
 300 MHz, so the band unit grew from 12.2 um square to 12.2 by 13.8 um. On the extracted ring the
 vco bench gives 180.7 to 1073.1, 134.6 to 777.7 and 267.6 to 1477.1 MHz at typ, slow and fast, so
 both ends keep more than 10% of margin at every corner.
+
+
+clorail_cp
+==========
+
+``layout/clorail_cp.py`` draws the current-steering pump from the kit's PCells (sg13_lv_nmos,
+sg13_lv_pmos, rppd, cap_cmim) and five sg13g2_inv_1 cells. Every row of transistors has a tap
+strip on its own rail, and every net that leaves a row runs on a Metal3 track in the channel that
+the row faces. Nets that more than one channel uses come down Metal4 columns at the block's left
+edge, where most ports are labelled.
+
+Floorplan
+---------
+
+From the bottom up, the block holds the trim and hold inverters, the NMOS mirrors, the steering
+switches with their gating, the up mirror, the reference amplifier and bias rows, the reference
+PMOS mirror and the trim row, the resistors and the two MIM capacitors.
+
+The steering switches decide the pump's net charge, so they are drawn first and kept short. The
+down switches and their gating form an NMOS row over the down source, and the up switches a
+flipped PMOS row above it, so the two rows face one channel. There every gate net, out and dump
+join without leaving the switch area. Each up device sits half a pitch off its down neighbour, so
+the risers of both rows interleave. The dump switch is beside the out switch on both sides. The
+trim gates are nearest the edge columns, the up gating is to the left of the switches and the
+down gating to the right, so no static track runs past the switches. up, upb, dn and dnb are
+labelled on their tracks in this channel. The switch sources reach their current sources on
+Metal4: pd down into the channel of the NMOS mirrors and pu up into the channel of the up mirror,
+which is flipped to face it.
+
+The NMOS mirrors (L = 12 um) are split into halves of one finger each and placed common-centroid
+about the down source, with a dummy at each end. The up mirror and the amplifier's input pair
+are interleaved in the same way, and the dump buffer's NMOS pair beside its dummies. The
+reference PMOS mirror has a row of its own between dummies, and the base device of the trim has
+the four trim units on both sides of it in the next row. The divider's four 0.5 by 40 um units
+and the twelve 1 by 6.06 um units of the reference resistor stand in one row over a substrate
+tap, each chain joined end to end in Metal1. The amplifier's 12 um MIM and the 26 um dump MIM
+are above the resistors, with their plates brought down to the resistors' channel.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Where
+   * - vdd, vss, hold, trim0 to trim3, ib, out
+     - Metal4
+     - foot of the net's column at the left edge
+   * - up, upb, dn, dnb
+     - Metal3
+     - left end of the net's track in the switches' channel
+
+Results
+-------
+
+``signoff run signoff/clorail_cp.toml --only drc,lvs,pex -j 2`` at commit 005c30d found no DRC
+violation and matched the layout to the schematic, and reported 48,822 um2 and 993 fF of
+extracted wiring capacitance. The schematic keeps the device sizes and has no estimated wire
+loads. The series resistance of the longer straps, 13 to 19 ohm from the switches to out, 58 ohm
+from the dump switches to the dump MIM and 31 ohm from the reference resistor to its pass
+device, is written beside those devices.
+
+The cp bench (``benches/cp.py``) runs the extracted pump alone at trim code 8 with ib from a
+10 uA source across 2.7 MOhm, the bias's output resistance. up, upb, dn and dnb come from kit
+inverters, and out is held at vc by a source. Each vc gets one run with a pair of 0.5 ns up and
+down pulses, then up held on alone and dn held on alone. The net charge over 16 ns around the
+pair, less the quiescent current's, is given as a share of Icp times 0.5 ns. The figures below
+are from ``signoff sim signoff/clorail_cp.toml cp --corner typ,slow,fast -j 2`` at commit
+005c30d (extracted layout). Each corner took about 30 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst share (%)
+     - At vc (V)
+     - Share at 0.55, 0.60, 0.65, 0.70, 0.75 V (%)
+     - Icp at 0.65 V (uA)
+   * - typ
+     - 3.77
+     - 0.55
+     - 3.77, 3.30, 2.52, 1.61, 0.54
+     - 12.67
+   * - slow
+     - 7.50
+     - 0.60
+     - 6.48, 7.50, 7.47, 6.32, 4.45
+     - 10.76
+   * - fast
+     - 5.30
+     - 0.55
+     - 5.30, 4.77, 3.83, 2.72, 1.73
+     - 14.96
+
+The same bench on the schematic at typ (``python3 -m benches.cp --corner typ``) read 3.37% at
+0.55 V. The planted fault ``tests/faults/steering_gates_at_edge.patch`` takes the four switch gate
+nets out to edge columns. LVS still matches, and the cp bench at typ read 26.2% at 0.75 V on it
+(extracted layout, run by hand on a patched copy).
