@@ -644,13 +644,13 @@ Pair charge of 27 to 65% with every shared net at the edge
    among them, out to the Metal4 columns at the left edge, with the switches far from both
    mirrors. The extracted gate nets carried 19 to 20 fF and pu and pd 31 and 38 fF of wiring,
    and the cp bench at typ read 27 to 65% rising with vc, where the schematic read 3.4%. The
-   down source's drain dipped by 0.24 V during the pair and coupled charge back into out as it
-   recovered. The switch rows now face one channel, the down row over the down source and the up
+   down source's drain dipped by 0.24 V during the pair, and as it recovered its 5.4 fF to out
+   put about 1.3 fC back into out. The switch rows now face one channel, the down row over the down source and the up
    row under the flipped up mirror, so pu and pd stay near 6 fF. This read 14.5% at 0.75 V.
 
 Gate nets slowed by the tracks through the switch area
    The gating devices sat beyond the trim gates, and up, upb, dn and dnb came from edge columns,
-   so the gate nets still carried 10 to 13 fF and the down switch turned on late at high vc. The
+   so the gate nets still carried 10 to 13 fF, and the share rose with vc to 14.5% at 0.75 V. The
    trim gates moved nearest the edge, the up gating left and the down gating right of the
    switches, and up, upb, dn and dnb are labelled on their own tracks. The worst share fell to
    3.77% at typ, 7.50% at slow and 5.30% at fast.
