@@ -1,7 +1,6 @@
 """clorail_cp drawn from the kit's PCells and inverters. Writes build/layout/clorail_cp.gds (make layout)."""
 import os
 import sys
-from types import SimpleNamespace
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import Device, begin, box, gate_bar, label, place, stack, standard_cell, taps, via, write  # noqa: E402
@@ -10,7 +9,7 @@ OUTPUT = "build/layout/clorail_cp.gds"
 
 PORTS = {"vdd", "vss", "up", "upb", "dn", "dnb", "hold", "trim0", "trim1", "trim2", "trim3", "ib", "out"}
 
-# nets shared between channels run on Metal4 columns at the left edge; the busy ones sit nearest the rows
+# Metal4 columns at the left edge for nets that several channels share, busiest nearest the rows
 SPINE = [
     "vdd", "vss", "trim0", "trim1", "trim2", "trim3", "trimb0", "trimb1", "trimb2", "trimb3", "hold", "holdb",
     "ib", "pref", "gbit0", "gbit1", "gbit2", "gbit3", "tsum", "pmir", "pbias", "oa", "ogate", "xref", "vref",
@@ -39,14 +38,21 @@ def to_spine(bottom, net, y):
     spine_points[net].append(y)
 
 
-# a row of devices with a tap strip on its rail: sources on the rail reach the tap in Metal1, other
-# sources leave on Metal4, drains and gates on Metal2 into the channel that the row faces (above it,
-# or below it for a flipped row)
+class Group:
+    """Connections that wait for a channel, each (net, x, y, layer) with a riser on Metal2 or Metal4."""
 
-class Row:
-    def __init__(self, kind, y, flip=False):
-        self.kind, self.flip, self.rail = kind, flip, RAIL[kind]
+    def __init__(self):
         self.links = []
+
+
+class Row(Group):
+    """Devices over a tap strip on their rail. Sources on the rail reach the strip in Metal1 and other
+    sources leave on Metal4. Drains and gates rise on Metal2 into the channel that the row faces,
+    which is below the row when it is flipped."""
+
+    def __init__(self, kind, y, flip=False):
+        super().__init__()
+        self.kind, self.flip, self.rail = kind, flip, RAIL[kind]
         self.y0 = y + 0.78 if flip else y + 1.6
         self.devices = []
 
@@ -76,7 +82,7 @@ class Row:
         d.rail_columns = [0, 1]
         return d
 
-    # the gate bar is taller than the oscillator's, so its via clears a source via beside it
+    # the gate bar is taller than the oscillator's, so that its via clears the source via beside it
     def gated(self, d, gate):
         if self.flip:
             cy = gate_bar([d], d.y0 - 0.78, d.y0 - 0.18, x_left=d.x - 0.8, contact_y=d.y0 - 0.55)
@@ -157,12 +163,13 @@ def settled(*rows):
 CELL_PITCH = 3.4
 INVERTERS = [("trim0", "trimb0"), ("trim1", "trimb1"), ("trim2", "trimb2"), ("trim3", "trimb3"), ("hold", "holdb")]
 
-
 y = 0.5
-cells = SimpleNamespace(links=[])
+cells = Group()
 for k, (a, yout) in enumerate(INVERTERS):
     x = ROW_LEFT + k * CELL_PITCH
     standard_cell("sg13g2_inv_1", x, y)
+
+    # vias on the grid inside the cell's A and Y pins
     box("v1", x + 0.37, y + 1.59, x + 0.56, y + 1.78)
     box("m2", x + 0.335, y + 1.535, x + 0.595, y + 1.835)
     cells.links.append((a, x + 0.465, y + 1.685, "m2"))
@@ -197,12 +204,14 @@ pd_channel = y
 y += 4 * TRACK_PITCH + 1.0
 
 
-# steering switches and their gating: the down side faces the flipped up side across one channel,
-# each up device half a pitch off its down neighbour so that their risers interleave; trim gates
-# sit nearest the spine, the up gating left of the switches and the down gating right of them
+# steering switches and their gating
 
+# the up row is flipped to face the down row across one channel, each up device half a pitch off its
+# down neighbour so that the risers of both rows interleave
 SWITCH_PITCH = 4.0
 SWITCH_LEFT = PD_X - 12 * SWITCH_PITCH
+
+# trim gates nearest the spine, so that no static track runs past the switches
 down = Row("nmos", y).place([(0.5, 0.13, 1, "pref", f"trim{k}", f"gbit{k}") for k in range(4)] + [
     (0.5, 0.13, 1, "upb", "holdb", "gupout"),
     (0.5, 0.13, 1, "up", "holdb", "gupdump"),
@@ -244,6 +253,7 @@ settled(down)
 
 pu_channel = y
 y += 3 * TRACK_PITCH + 1.0
+# output halves centred over the up switches
 PU_LEFT = up.devices[12].x - 29.0
 up_mirror = Row("pmos", y, flip=True).place([
     ("dummy", 6.0, 4.0),
@@ -327,7 +337,7 @@ DIVIDER = (0.5, 40.0)
 REFERENCE = (1.0, 6.06)
 RES_PITCH = 1.7
 
-resistors = SimpleNamespace(links=[])
+resistors = Group()
 y_res = y + 2.2
 box("m1", spine_x("vss") - 0.2, y, ROW_LEFT + 50.0, y + 1.0)
 taps("p", ROW_LEFT - 1.0, ROW_LEFT + 49.7, y + 0.2, y + 0.8)
