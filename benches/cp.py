@@ -13,8 +13,8 @@ PULSE = 0.5e-9
 EDGE = 100e-12
 STEP = 10e-12
 
-# ib_cp of clorail_bias is 10 uA nominal; its output resistance is 2.7 MOhm, from a DC sweep of the
-# bias's schematic output over 0.4 to 0.6 V at typ
+# clorail_bias gives 10 uA nominal on ib_cp, with 2.7 MOhm of output resistance from a DC sweep of
+# its schematic output over 0.4 to 0.6 V at typ
 IB_CP = 10e-6
 IB_OHM = 2.7e6
 
@@ -32,9 +32,9 @@ def held_read(held):
     return (held[1] - READ - 1e-9, held[1] - 1e-9)
 
 
-def driver_pwl(pulses, high_between, vdd):
+def driver_pwl(pulses, rests_high, vdd):
     """PWL of a driver input that leaves its resting level for each (start, stop) of pulses, with EDGE ramps."""
-    rest, active = (vdd, 0.0) if high_between else (0.0, vdd)
+    rest, active = (vdd, 0.0) if rests_high else (0.0, vdd)
     points = [(0.0, rest)]
     for start, stop in pulses:
         points += [(start, rest), (start + EDGE, active), (stop, active), (stop + EDGE, rest)]
