@@ -265,8 +265,8 @@ plan's next steps (slew, warm relock and the rest of the analog core drawn) agai
      - serious
      - Two MIM units of 56.55 by 56.55 um in parallel; both reasons restated.
      - The regulator's own rows (regulator_step, pushing_cancel, pushing_fallback), which
-       simulate the two units. DRC of the drawn amplifier waits for its drawing (``clorail_regamp``
-       in ``signoff/pending``).
+       simulate the two units, and the DRC of the drawn amplifier in ``signoff/clorail_regamp.toml``,
+       which holds each unit to the kit's largest MIM.
    * - 20. The pushing benches held vc through 1 kOhm and 80 pF and drove band, en and ff_en from
        clean sources; the pump's mismatch was judged only at the lock voltage at typ.
      - serious
@@ -314,12 +314,21 @@ plan's next steps (slew, warm relock and the rest of the analog core drawn) agai
      - serious
      - The slew's transistor check is the divider's short bench. Extraction stays capacitance
        only, with series resistance estimated from the drawn geometry.
-     - The divider bench's time, printed by ``.ci/run``. The estimated resistances wait for the
-       drawn blocks (``clorail_regamp``, ``clorail_cp`` and ``clorail_lf`` in
-       ``signoff/pending``).
+     - The divider bench's time, printed by ``.ci/run``. The drawn blocks (``clorail_osc``,
+       ``clorail_regamp``, ``clorail_cp``, ``clorail_lf``) are extracted with capacitance only and
+       their fingers merged by ``tools/merge_fingers.py``; each schematic notes the series
+       resistance of its straps and switches, estimated from the drawing, beside the device it
+       loads.
    * - 26. A DC gain of the amplifier, a DC mismatch of the pump and the filter's peaking could not
        judge a drawing extracted with capacitance only.
      - serious
      - Each drawn block's locked row is dynamic and measured on the block alone.
-     - Waits for the drawn blocks' configurations (``clorail_regamp``, ``clorail_cp`` and
-       ``clorail_lf`` in ``signoff/pending``).
+     - Rows regamp_margin (``signoff/clorail_regamp.toml``, the loop cut by double injection
+       between the amplifier and the pass device), cp_pair_charge (``signoff/clorail_cp.toml``) and
+       lf_bandwidth (``signoff/clorail_lf.toml``, with the pump current set by the pump's own
+       reference units at the corner), each at every corner on the extracted block. The pump's
+       planted fault (the steering gates routed out to the block's edge) is caught by its row. The
+       amplifier's and the filter's planted faults are caught by LVS. LVS compares the MIM units
+       and the merged length of the filter's series rppd units within 1%, and signoff extracts no
+       layout that fails LVS, so a drawn R that departs from the schematic never reaches
+       lf_bandwidth. C1 moves the row little (a quarter of C1 reads 3.88 MHz in the model).
