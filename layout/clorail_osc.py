@@ -12,11 +12,12 @@ BAND_LENGTH = 13.8
 FIXED_WIDTH = 12.6
 FIXED_LENGTH = 28.0
 
-# the kit's deck allows at most 5625 um2 in one MIM (MIM.g), so the decoupling is drawn in units
-DECAP_SIDE = 65.0
-DECAP_COLUMNS = 9
+# vreg decoupling in thin-oxide nmos, matched by the schematic
+DECAP_FINGER = 11.0
+DECAP_LENGTH = 3.0
+DECAP_FINGERS = 72
+DECAP_BANKS = 3
 DECAP_ROWS = 3
-DECAP_BESIDE = 5
 
 OUTPUT = "build/layout/clorail_osc.gds"
 
@@ -258,26 +259,61 @@ for x1, x2 in vreg_islands:
 box("tm1", CHAIN_LEFT, VREG_STRAP[0], mpass.right + 0.6, VREG_STRAP[1])
 
 
-# decoupling: three full rows under the ring, and one beside it
+# decoupling: banks of nmos rows under the ring, a substrate tap above and below each bank
 
-DECAP_GAP = 1.2
-decap_pitch = DECAP_SIDE + DECAP_GAP
-decap_x0 = CHAIN_LEFT + 0.6
-decap_y0 = -4.6 - DECAP_SIDE
-beside = decap_x0 + DECAP_COLUMNS * decap_pitch - DECAP_BESIDE * decap_pitch
-units = {(i, j) for i in range(DECAP_COLUMNS) for j in range(1, DECAP_ROWS + 1)}
-units |= {(i, 0) for i in range(DECAP_COLUMNS - DECAP_BESIDE, DECAP_COLUMNS)}
-for i, j in sorted(units):
-    x = decap_x0 + i * decap_pitch
-    y = decap_y0 - (j - 1) * decap_pitch
-    place("cmim", {"w": f"{DECAP_SIDE:g}u", "l": f"{DECAP_SIDE:g}u"}, x, y)
-    box("m5", x - 0.6, y - 0.6, x + DECAP_SIDE + 0.6, y + DECAP_SIDE + 0.6)
-    if (i + 1, j) in units:
-        box("tm1", x + DECAP_SIDE - 1.0, y + 5.0, x + decap_pitch + 1.0, y + DECAP_SIDE - 5.0)
-    if (i, j + 1) in units:
-        box("tm1", x + 5.0, y - DECAP_GAP - 1.0, x + DECAP_SIDE - 5.0, y + 1.0)
-for x1 in (PASS_X, 120.0):
-    box("tm1", x1, decap_y0 + DECAP_SIDE - 20.0, x1 + 24.0, VREG_STRAP[0] + 1.0)
-box("tm1", mpass.right, VREG_STRAP[0], beside + 10.0, VREG_STRAP[1])
+BAR_GAP = 0.8
+TAP_GAP = 1.0
+RAIL = 1.0
+STRIPE_PITCH = 10.0
+STRIPE_HALF = 1.0
+DECAP_TOP = -5.0
+
+decap_x = CHAIN_LEFT + 1.0
+bank_height = DECAP_ROWS * DECAP_FINGER + (DECAP_ROWS - 1) * BAR_GAP
+decap_bottom = DECAP_TOP - (DECAP_BANKS + 1) * RAIL - DECAP_BANKS * (bank_height + 2 * TAP_GAP)
+decaps, bars, straps = [], [], []
+
+for k in range(DECAP_BANKS + 1):
+    rail = decap_bottom + k * (RAIL + bank_height + 2 * TAP_GAP)
+    straps.append(rail + RAIL / 2)
+    if k == DECAP_BANKS:
+        break
+    first = rail + RAIL + TAP_GAP
+    bank = []
+    for row in range(DECAP_ROWS):
+        y = first + row * (DECAP_FINGER + BAR_GAP)
+        bank.append(Device("nmos", DECAP_FINGER * DECAP_FINGERS, DECAP_LENGTH, DECAP_FINGERS, decap_x, y))
+    decaps += bank
+    bars += [device.y0 - BAR_GAP / 2 for device in bank] + [bank[-1].y1 + BAR_GAP / 2]
+
+decap_right = decaps[0].right
+for y in straps:
+    x1, x2 = decap_x - 0.5, decap_right + 0.5
+    stack("m1", "m2", x1, y - RAIL / 2, x2, y + RAIL / 2)
+    taps("p", x1 + 0.3, x2 - 0.3, y - RAIL / 2 + 0.2, y + RAIL / 2 - 0.2)
+
+# gate bars on both ends of every finger, wide enough on Metal1 to take a Via1
+for y in bars:
+    gate_bar(decaps[:1], y - 0.22, y + 0.22)
+    box("m1", decaps[0].gate(0) - 0.1, y - 0.2, decaps[0].gate(DECAP_FINGERS - 1) + DECAP_LENGTH + 0.1, y + 0.2)
+
+for device in decaps:
+    device.strap(range(DECAP_FINGERS + 1), device.middle())
+    box("m2", device.column(0) - 0.15, device.middle() - 0.4, device.column(DECAP_FINGERS) + 0.15,
+        device.middle() + 0.4)
+    straps.append(device.middle())
+
+# vreg and vss stripes across the bars and straps, vreg up to the TopMetal1 strap, vss into the Metal5 plane
+stripes = int((decap_right - decap_x) // STRIPE_PITCH)
+for i in range(stripes):
+    vreg_x = decap_x + (i + 0.25) * STRIPE_PITCH
+    vss_x = vreg_x + STRIPE_PITCH / 2
+    for y in bars:
+        stack("m1", "m3", vreg_x - STRIPE_HALF, y - 0.2, vreg_x + STRIPE_HALF, y + 0.2)
+    stack("m3", "tm1", vreg_x - STRIPE_HALF, min(bars) - 0.2, vreg_x + STRIPE_HALF, max(bars) + 0.2)
+    box("tm1", vreg_x - 3.0, min(bars) - 0.2, vreg_x + 3.0, VREG_STRAP[1])
+    for y in straps:
+        stack("m2", "m4", vss_x - STRIPE_HALF, y - 0.4, vss_x + STRIPE_HALF, y + 0.4)
+    stack("m4", "m5", vss_x - STRIPE_HALF, min(straps) - 0.4, vss_x + STRIPE_HALF, -3.5)
 
 write(OUTPUT)

@@ -19,104 +19,58 @@ C {lab_pin.sym} 20 30 0 0 {name=l10 lab=vreg}
 C {lab_pin.sym} -20 0 0 0 {name=l11 lab=gate}
 C {lab_pin.sym} 20 -30 0 0 {name=l12 lab=vdd}
 C {lab_pin.sym} 20 0 0 0 {name=l13 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 260 0 0 0 {name=CDEC1 model=cap_cmim w=65u l=65u m=1 spiceprefix=X}
-T {203 pF in 65 um units, dominant pole of the regulator; the kit allows at most 75 um square} 300 -70 0 0 0.2 0.2 {}
-C {lab_pin.sym} 260 -30 0 0 {name=l14 lab=vreg}
-C {lab_pin.sym} 260 30 0 0 {name=l15 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 520 0 0 0 {name=CDEC2 model=cap_cmim w=65u l=65u m=1 spiceprefix=X}
-C {lab_pin.sym} 520 -30 0 0 {name=l16 lab=vreg}
-C {lab_pin.sym} 520 30 0 0 {name=l17 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 780 0 0 0 {name=CDEC3 model=cap_cmim w=65u l=65u m=1 spiceprefix=X}
-C {lab_pin.sym} 780 -30 0 0 {name=l18 lab=vreg}
-C {lab_pin.sym} 780 30 0 0 {name=l19 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1040 0 0 0 {name=CDEC4 model=cap_cmim w=65u l=65u m=1 spiceprefix=X}
-C {lab_pin.sym} 1040 -30 0 0 {name=l20 lab=vreg}
-C {lab_pin.sym} 1040 30 0 0 {name=l21 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1300 0 0 0 {name=CDEC5 model=cap_cmim w=65u l=65u m=1 spiceprefix=X}
-C {lab_pin.sym} 1300 -30 0 0 {name=l22 lab=vreg}
-C {lab_pin.sym} 1300 30 0 0 {name=l23 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1560 0 0 0 {name=CDEC6 model=cap_cmim w=65u l=65u m=1 spiceprefix=X}
-C {lab_pin.sym} 1560 -30 0 0 {name=l24 lab=vreg}
-C {lab_pin.sym} 1560 30 0 0 {name=l25 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1820 0 0 0 {name=CDEC7 model=cap_cmim w=65u l=65u m=1 spiceprefix=X}
-C {lab_pin.sym} 1820 -30 0 0 {name=l26 lab=vreg}
-C {lab_pin.sym} 1820 30 0 0 {name=l27 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 260 0 0 {name=CDEC8 model=cap_cmim w=65u l=65u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 230 0 0 {name=l28 lab=vreg}
-C {lab_pin.sym} 0 290 0 0 {name=l29 lab=vss}
-T {more decoupling units of 65 um, the same 203 pF in all} 2120 -70 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2080 0 0 0 {name=CDEC9 model=cap_cmim w=65u l=65u m=1 spiceprefix=X}
-C {lab_pin.sym} 2080 -30 0 0 {name=l318 lab=vreg}
-C {lab_pin.sym} 2080 30 0 0 {name=l319 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2080 260 0 0 {name=CDEC10 model=cap_cmim w=65u l=65u m=1 spiceprefix=X}
-C {lab_pin.sym} 2080 230 0 0 {name=l320 lab=vreg}
-C {lab_pin.sym} 2080 290 0 0 {name=l321 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2080 520 0 0 {name=CDEC11 model=cap_cmim w=65u l=65u m=1 spiceprefix=X}
-C {lab_pin.sym} 2080 490 0 0 {name=l322 lab=vreg}
-C {lab_pin.sym} 2080 550 0 0 {name=l323 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2080 780 0 0 {name=CDEC12 model=cap_cmim w=65u l=65u m=1 spiceprefix=X}
-C {lab_pin.sym} 2080 750 0 0 {name=l324 lab=vreg}
-C {lab_pin.sym} 2080 810 0 0 {name=l325 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2080 1040 0 0 {name=CDEC13 model=cap_cmim w=65u l=65u m=1 spiceprefix=X}
-C {lab_pin.sym} 2080 1010 0 0 {name=l326 lab=vreg}
-C {lab_pin.sym} 2080 1070 0 0 {name=l327 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2080 1300 0 0 {name=CDEC14 model=cap_cmim w=65u l=65u m=1 spiceprefix=X}
-C {lab_pin.sym} 2080 1270 0 0 {name=l328 lab=vreg}
-C {lab_pin.sym} 2080 1330 0 0 {name=l329 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2080 1560 0 0 {name=CDEC15 model=cap_cmim w=65u l=65u m=1 spiceprefix=X}
-C {lab_pin.sym} 2080 1530 0 0 {name=l330 lab=vreg}
-C {lab_pin.sym} 2080 1590 0 0 {name=l331 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2080 1820 0 0 {name=CDEC16 model=cap_cmim w=65u l=65u m=1 spiceprefix=X}
-C {lab_pin.sym} 2080 1790 0 0 {name=l332 lab=vreg}
-C {lab_pin.sym} 2080 1850 0 0 {name=l333 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2340 0 0 0 {name=CDEC17 model=cap_cmim w=65u l=65u m=1 spiceprefix=X}
-C {lab_pin.sym} 2340 -30 0 0 {name=l334 lab=vreg}
-C {lab_pin.sym} 2340 30 0 0 {name=l335 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2340 260 0 0 {name=CDEC18 model=cap_cmim w=65u l=65u m=1 spiceprefix=X}
-C {lab_pin.sym} 2340 230 0 0 {name=l336 lab=vreg}
-C {lab_pin.sym} 2340 290 0 0 {name=l337 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2340 520 0 0 {name=CDEC19 model=cap_cmim w=65u l=65u m=1 spiceprefix=X}
-C {lab_pin.sym} 2340 490 0 0 {name=l338 lab=vreg}
-C {lab_pin.sym} 2340 550 0 0 {name=l339 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2340 780 0 0 {name=CDEC20 model=cap_cmim w=65u l=65u m=1 spiceprefix=X}
-C {lab_pin.sym} 2340 750 0 0 {name=l340 lab=vreg}
-C {lab_pin.sym} 2340 810 0 0 {name=l341 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2340 1040 0 0 {name=CDEC21 model=cap_cmim w=65u l=65u m=1 spiceprefix=X}
-C {lab_pin.sym} 2340 1010 0 0 {name=l342 lab=vreg}
-C {lab_pin.sym} 2340 1070 0 0 {name=l343 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2340 1300 0 0 {name=CDEC22 model=cap_cmim w=65u l=65u m=1 spiceprefix=X}
-C {lab_pin.sym} 2340 1270 0 0 {name=l344 lab=vreg}
-C {lab_pin.sym} 2340 1330 0 0 {name=l345 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2340 1560 0 0 {name=CDEC23 model=cap_cmim w=65u l=65u m=1 spiceprefix=X}
-C {lab_pin.sym} 2340 1530 0 0 {name=l346 lab=vreg}
-C {lab_pin.sym} 2340 1590 0 0 {name=l347 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2340 1820 0 0 {name=CDEC24 model=cap_cmim w=65u l=65u m=1 spiceprefix=X}
-C {lab_pin.sym} 2340 1790 0 0 {name=l348 lab=vreg}
-C {lab_pin.sym} 2340 1850 0 0 {name=l349 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2600 0 0 0 {name=CDEC25 model=cap_cmim w=65u l=65u m=1 spiceprefix=X}
-C {lab_pin.sym} 2600 -30 0 0 {name=l350 lab=vreg}
-C {lab_pin.sym} 2600 30 0 0 {name=l351 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2600 260 0 0 {name=CDEC26 model=cap_cmim w=65u l=65u m=1 spiceprefix=X}
-C {lab_pin.sym} 2600 230 0 0 {name=l352 lab=vreg}
-C {lab_pin.sym} 2600 290 0 0 {name=l353 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2600 520 0 0 {name=CDEC27 model=cap_cmim w=65u l=65u m=1 spiceprefix=X}
-C {lab_pin.sym} 2600 490 0 0 {name=l354 lab=vreg}
-C {lab_pin.sym} 2600 550 0 0 {name=l355 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2600 780 0 0 {name=CDEC28 model=cap_cmim w=65u l=65u m=1 spiceprefix=X}
-C {lab_pin.sym} 2600 750 0 0 {name=l356 lab=vreg}
-C {lab_pin.sym} 2600 810 0 0 {name=l357 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2600 1040 0 0 {name=CDEC29 model=cap_cmim w=65u l=65u m=1 spiceprefix=X}
-C {lab_pin.sym} 2600 1010 0 0 {name=l358 lab=vreg}
-C {lab_pin.sym} 2600 1070 0 0 {name=l359 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2600 1300 0 0 {name=CDEC30 model=cap_cmim w=65u l=65u m=1 spiceprefix=X}
-C {lab_pin.sym} 2600 1270 0 0 {name=l360 lab=vreg}
-C {lab_pin.sym} 2600 1330 0 0 {name=l361 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2600 1560 0 0 {name=CDEC31 model=cap_cmim w=65u l=65u m=1 spiceprefix=X}
-C {lab_pin.sym} 2600 1530 0 0 {name=l362 lab=vreg}
-C {lab_pin.sym} 2600 1590 0 0 {name=l363 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 2600 1820 0 0 {name=CDEC32 model=cap_cmim w=65u l=65u m=1 spiceprefix=X}
-C {lab_pin.sym} 2600 1790 0 0 {name=l364 lab=vreg}
-C {lab_pin.sym} 2600 1850 0 0 {name=l365 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 0 {name=MDEC1 w=792u l=3u ng=72 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {decoupling, gate on vreg: 9 rows of 72 fingers of 11 by 3 um, 21,384 um2 of gate
+at least 246, 231 and 261 pF over vreg 0.55 to 1.0 V at typ, slow and fast (osc_decap deck),
+where the 32 MIM units of 65 um gave 203, 223 and 183 pF
+3 um length puts the channel's corner near 2.3 GHz, above the ring's highest frequency
+11 um fingers give banks of three rows with every point within 20 um of a substrate tap
+72 fingers span the ring row
+gate leakage 3.2 uA at typ and 23.5 uA at fast and 125 C, drawn from the ring's supply} 300 -110 0 0 0.2 0.2 {}
+C {lab_pin.sym} 280 -30 0 0 {name=l404 lab=vss}
+C {lab_pin.sym} 240 0 0 0 {name=l405 lab=vreg}
+C {lab_pin.sym} 280 30 0 0 {name=l406 lab=vss}
+C {lab_pin.sym} 280 0 0 0 {name=l407 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 0 0 0 {name=MDEC2 w=792u l=3u ng=72 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 540 -30 0 0 {name=l408 lab=vss}
+C {lab_pin.sym} 500 0 0 0 {name=l409 lab=vreg}
+C {lab_pin.sym} 540 30 0 0 {name=l410 lab=vss}
+C {lab_pin.sym} 540 0 0 0 {name=l411 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=MDEC3 w=792u l=3u ng=72 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 800 -30 0 0 {name=l412 lab=vss}
+C {lab_pin.sym} 760 0 0 0 {name=l413 lab=vreg}
+C {lab_pin.sym} 800 30 0 0 {name=l414 lab=vss}
+C {lab_pin.sym} 800 0 0 0 {name=l415 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 0 0 0 {name=MDEC4 w=792u l=3u ng=72 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 -30 0 0 {name=l416 lab=vss}
+C {lab_pin.sym} 1020 0 0 0 {name=l417 lab=vreg}
+C {lab_pin.sym} 1060 30 0 0 {name=l418 lab=vss}
+C {lab_pin.sym} 1060 0 0 0 {name=l419 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 0 0 0 {name=MDEC5 w=792u l=3u ng=72 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 -30 0 0 {name=l420 lab=vss}
+C {lab_pin.sym} 1280 0 0 0 {name=l421 lab=vreg}
+C {lab_pin.sym} 1320 30 0 0 {name=l422 lab=vss}
+C {lab_pin.sym} 1320 0 0 0 {name=l423 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 0 0 0 {name=MDEC6 w=792u l=3u ng=72 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 -30 0 0 {name=l424 lab=vss}
+C {lab_pin.sym} 1540 0 0 0 {name=l425 lab=vreg}
+C {lab_pin.sym} 1580 30 0 0 {name=l426 lab=vss}
+C {lab_pin.sym} 1580 0 0 0 {name=l427 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 0 0 0 {name=MDEC7 w=792u l=3u ng=72 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1840 -30 0 0 {name=l428 lab=vss}
+C {lab_pin.sym} 1800 0 0 0 {name=l429 lab=vreg}
+C {lab_pin.sym} 1840 30 0 0 {name=l430 lab=vss}
+C {lab_pin.sym} 1840 0 0 0 {name=l431 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2080 0 0 0 {name=MDEC8 w=792u l=3u ng=72 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2100 -30 0 0 {name=l432 lab=vss}
+C {lab_pin.sym} 2060 0 0 0 {name=l433 lab=vreg}
+C {lab_pin.sym} 2100 30 0 0 {name=l434 lab=vss}
+C {lab_pin.sym} 2100 0 0 0 {name=l435 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2340 0 0 0 {name=MDEC9 w=792u l=3u ng=72 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2360 -30 0 0 {name=l436 lab=vss}
+C {lab_pin.sym} 2320 0 0 0 {name=l437 lab=vreg}
+C {lab_pin.sym} 2360 30 0 0 {name=l438 lab=vss}
+C {lab_pin.sym} 2360 0 0 0 {name=l439 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 260 0 0 {name=MPR1 w=80u l=0.26u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {2x min L against flicker, 2 to 4 mA} 300 190 0 0 0.2 0.2 {}
 C {lab_pin.sym} 280 290 0 0 {name=l30 lab=ring2}

@@ -30,38 +30,15 @@ cinject gate_pass inject 1e3
 vinject inject 0 0 ac 0
 
 xpass vreg gate_pass vdd vdd sg13_lv_pmos w=320u l=0.13u ng=64 m=1
-xdec1 vreg 0 cap_cmim w=65u l=65u m=1
-xdec2 vreg 0 cap_cmim w=65u l=65u m=1
-xdec3 vreg 0 cap_cmim w=65u l=65u m=1
-xdec4 vreg 0 cap_cmim w=65u l=65u m=1
-xdec5 vreg 0 cap_cmim w=65u l=65u m=1
-xdec6 vreg 0 cap_cmim w=65u l=65u m=1
-xdec7 vreg 0 cap_cmim w=65u l=65u m=1
-xdec8 vreg 0 cap_cmim w=65u l=65u m=1
-xdec9 vreg 0 cap_cmim w=65u l=65u m=1
-xdec10 vreg 0 cap_cmim w=65u l=65u m=1
-xdec11 vreg 0 cap_cmim w=65u l=65u m=1
-xdec12 vreg 0 cap_cmim w=65u l=65u m=1
-xdec13 vreg 0 cap_cmim w=65u l=65u m=1
-xdec14 vreg 0 cap_cmim w=65u l=65u m=1
-xdec15 vreg 0 cap_cmim w=65u l=65u m=1
-xdec16 vreg 0 cap_cmim w=65u l=65u m=1
-xdec17 vreg 0 cap_cmim w=65u l=65u m=1
-xdec18 vreg 0 cap_cmim w=65u l=65u m=1
-xdec19 vreg 0 cap_cmim w=65u l=65u m=1
-xdec20 vreg 0 cap_cmim w=65u l=65u m=1
-xdec21 vreg 0 cap_cmim w=65u l=65u m=1
-xdec22 vreg 0 cap_cmim w=65u l=65u m=1
-xdec23 vreg 0 cap_cmim w=65u l=65u m=1
-xdec24 vreg 0 cap_cmim w=65u l=65u m=1
-xdec25 vreg 0 cap_cmim w=65u l=65u m=1
-xdec26 vreg 0 cap_cmim w=65u l=65u m=1
-xdec27 vreg 0 cap_cmim w=65u l=65u m=1
-xdec28 vreg 0 cap_cmim w=65u l=65u m=1
-xdec29 vreg 0 cap_cmim w=65u l=65u m=1
-xdec30 vreg 0 cap_cmim w=65u l=65u m=1
-xdec31 vreg 0 cap_cmim w=65u l=65u m=1
-xdec32 vreg 0 cap_cmim w=65u l=65u m=1
+xdec1 0 vreg 0 0 sg13_lv_nmos w=792u l=3u ng=72 m=1
+xdec2 0 vreg 0 0 sg13_lv_nmos w=792u l=3u ng=72 m=1
+xdec3 0 vreg 0 0 sg13_lv_nmos w=792u l=3u ng=72 m=1
+xdec4 0 vreg 0 0 sg13_lv_nmos w=792u l=3u ng=72 m=1
+xdec5 0 vreg 0 0 sg13_lv_nmos w=792u l=3u ng=72 m=1
+xdec6 0 vreg 0 0 sg13_lv_nmos w=792u l=3u ng=72 m=1
+xdec7 0 vreg 0 0 sg13_lv_nmos w=792u l=3u ng=72 m=1
+xdec8 0 vreg 0 0 sg13_lv_nmos w=792u l=3u ng=72 m=1
+xdec9 0 vreg 0 0 sg13_lv_nmos w=792u l=3u ng=72 m=1
 rload vreg load {rinc}
 vload load 0 {vzero}
 
