@@ -158,7 +158,7 @@ PLOTS = [
     ("phase_noise.png", "Phase noise by source at the slow corner",
      "`tools/plot_noise.py` from the model bench folder at slow of the CI run of commit 4dc1f80, "
      "extracted ring (8.91 ps, an estimate)"),
-    ("layout.png", "Layout of clorail_osc", "`tools/layout_png.py` (`make layout-png`)"),
+    ("layout.png", "Layout of the drawn blocks", "`tools/layout_png.py` (`make layout-png`)"),
 ]
 
 
