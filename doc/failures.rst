@@ -634,3 +634,28 @@ Bench over its two minutes
    typ. The coarse sweep now uses N = 6 and 7, and the offset of 400 ps was dropped, since 300 ps
    also upsets the load at slow. The 200 clock periods left took 135 to 142 s a corner with all
    eight cores of the machine busy, and about 0.59 s a clock period when fewer were.
+
+Oscillator decoupling
+---------------------
+
+Decoupling over the block's area goal
+   The 203 pF of vreg decoupling was 32 MIM units of 65 um, 0.14 mm2 of MIM, and made clorail_osc
+   170,101 um2 against its goal of 60,000 um2. It is now nine rows of thin-oxide nmos under the
+   ring, 72 fingers of 11 by 3 um each with the gate on vreg, and the block is 50,514 um2. The
+   slow corner sets the size, since the MIM's capacitor corner is highest there and the gate's
+   capacitance lowest. There the rows give at least 231.4 pF over vreg 0.55 to 1.0 V, against
+   223.5 pF from the MIM.
+
+Gate density read from one finger
+   A single finger of 10 by 3 um gave 10.95 fF/um2 at slow and 0.55 V, and nine rows sized from
+   it would have carried about 5% more than the MIM there. Measured as drawn, with 72 fingers a row, the
+   rows give 10.82 fF/um2, and the margin at slow is 3.5%. The osc_decap deck now measures the
+   rows with the schematic's sizes.
+
+Regulator step overshoot rose with the gate capacitance
+   The gate's capacitance rises at typ and fast, where the MIM's falls, so the rows carry 21% more
+   than the MIM at typ and 43% more at fast. In the regulator's loop deck the unity gain fell from
+   57.2 to 45.0 MHz at typ and from 68.4 to 47.4 MHz at fast, and the phase margin stayed at 73.7
+   and moved from 71.0 to 68.0 degrees. The regstep bench at typ read 8.98% against 5.53% with the
+   MIM, from the step down. The row is met at typ. Its fast corner, which read 7.33% with the MIM,
+   was not run on the new drawing.

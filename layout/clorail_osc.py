@@ -286,6 +286,7 @@ for k in range(DECAP_BANKS + 1):
     decaps += bank
     bars += [device.y0 - BAR_GAP / 2 for device in bank] + [bank[-1].y1 + BAR_GAP / 2]
 
+# substrate tap rails
 decap_right = decaps[0].right
 for y in straps:
     x1, x2 = decap_x - 0.5, decap_right + 0.5
@@ -297,6 +298,7 @@ for y in bars:
     gate_bar(decaps[:1], y - 0.22, y + 0.22)
     box("m1", decaps[0].gate(0) - 0.1, y - 0.2, decaps[0].gate(DECAP_FINGERS - 1) + DECAP_LENGTH + 0.1, y + 0.2)
 
+# source and drain straps
 for device in decaps:
     device.strap(range(DECAP_FINGERS + 1), device.middle())
     box("m2", device.column(0) - 0.15, device.middle() - 0.4, device.column(DECAP_FINGERS) + 0.15,
