@@ -46,11 +46,11 @@ rail. No MIM lies above the decoupling.
 Decoupling
 ~~~~~~~~~~
 
-The decoupling was 203 pF in 32 MIM units of 65 um, 0.14 mm2 of MIM and most of the block's
-area. Thin-oxide gate gives about eight times the capacitance of MIM per area, and the kit
-recommends at most 174,800 um2 of MIM on a chip, of which the filter's C1 takes 53,000 um2 in
-every tile. Its sizes are parameters at the top of the drawing script, matched by the schematic
-devices MDEC1 to MDEC9.
+The decoupling is thin-oxide gate rather than MIM. Gate gives about eight times the capacitance
+of MIM per area, and the kit recommends at most 174,800 um2 of MIM on a chip, of which the
+filter's C1 takes 53,000 um2 in every tile. The 32 MIM units of 65 um that held the 203 pF before
+took 0.14 mm2, most of the block's area. The sizes of the rows are parameters at the top of the
+drawing script, matched by the schematic devices MDEC1 to MDEC9.
 
 .. list-table::
    :header-rows: 1
@@ -203,8 +203,9 @@ ports in LVS, and reported 50,514 um2 against the goal of 60,000 um2 and 4,596 f
 wiring capacitance. The 32 MIM units had made the block 170,101 um2 with 866 fF. Of the rise in
 wiring, about 3.7 pF lies between vreg and vss inside the decoupling array and adds to it. Each
 ring node carries about 101 fF, 0.4 fF more than before, from the TopMetal1 stripes that cross
-the row. The planted fault ``tests/faults/band_plate_open.patch`` (the band plates left off
-their switches) was caught by LVS.
+the row. With the planted fault ``tests/faults/band_plate_open.patch`` (the band plates left
+off their switches) applied to the new drawing, ``signoff run signoff/clorail_osc.toml --only lvs``
+failed on the unmatched switch nets. The faults check itself was not run.
 
 The osc bench (``benches/osc.py``) drives vreg from a source through 1 ohm with the pass device
 off, keeps band 0, and loads osc and oscb with the schematic level buffer. vreg is set at each
@@ -241,9 +242,10 @@ The MIM rows are from the CI run of commit a3d9229, and the nmos row from
 holds vreg from its source, so the decoupling does not enter it, and the ring's nodes moved by
 0.4 fF. The slow and fast corners were not run on the new drawing.
 
-The oscillator's rows in ``signoff/clorail.toml`` were run on the new drawing one bench at one
-corner, each with ``signoff sim signoff/clorail.toml BENCH --corner CORNER`` (extracted
-oscillator, the other blocks schematic). The last column but one is the CI run of commit f45f3b8
+The oscillator's rows were run on the new drawing one bench at one corner, osc with
+``signoff sim signoff/clorail_osc.toml osc --corner typ`` and the others with
+``signoff sim signoff/clorail.toml BENCH --corner CORNER`` (extracted oscillator, the other
+blocks schematic). The last column but one is the CI run of commit f45f3b8
 with the MIM decoupling.
 
 .. list-table::
@@ -254,9 +256,70 @@ with the MIM decoupling.
      - nmos decoupling
      - MIM decoupling
      - Run time (s)
-BENCH_ROWS
+   * - osc, typ (``signoff/clorail_osc.toml``)
+     - osc_range_high (MHz)
+     - 1066.55
+     - 1067
+     - 31
+   * - vco, typ
+     - range_low, range_high (MHz)
+     - 182.53, 1073.55
+     - 182.4, 1074
+     - 283
+   * - vco, typ
+     - band_overlap, clk_duty (%)
+     - 75.06, 48.63
+     - 75.1, 48.6
+     - 283
+   * - vco, slow
+     - range_low, range_high (MHz)
+     - 135.44, 779.03
+     - 135.4, 779.2
+     - 233
+   * - vco, slow
+     - band_overlap, clk_duty (%)
+     - 63.97, 49.58
+     - 63.9, 49.6
+     - 233
+   * - regstep, typ
+     - regulator_step (%)
+     - 8.98
+     - 5.53
+     - 90
+   * - psr_cancel, slow
+     - pushing_cancel (MHz/V)
+     - 31.95
+     - 31.94
+     - 325
+   * - psr_fallback, slow
+     - pushing_fallback (MHz/V)
+     - 52.70
+     - 52.67
+     - 329
+   * - model, slow
+     - jitter (ps rms, estimate)
+     - 8.94
+     - 8.92
+     - 654
+   * - model, slow
+     - bandwidth_low, bandwidth_high (MHz)
+     - 3.104, 3.907
+     - 3.19, 3.83
+     - 654
+   * - model, slow
+     - peaking (dB), relock (us)
+     - 0.918, 5.62
+     - 0.90, 5.62
+     - 654
+   * - model, slow
+     - supply_tone_jitter (ps peak-to-peak)
+     - 2.287
+     - 2.25
+     - 654
 
-The band set did not move, so it was not re-centred. The regulator's step overshoot rose at typ
+The model bench's run at slow measured the regulator's closed-loop bandwidth at 63.1 MHz, and its
+slew and warm relock rows are not built, as before. The band set did not move, so it was not
+re-centred. The regulator's step overshoot rose at typ
 with the larger decoupling, from the step down (3.71% up, 8.98% down). The row is met, and its
 fast corner, where the rows carry 43% more than the MIM did, was not run on the new drawing.
 
