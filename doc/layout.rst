@@ -107,6 +107,12 @@ before.
      - 182.8
      - 6.98
 
+Series resistance is estimated from the drawn geometry with the kit's sheet and via resistances.
+The vss side (source and drain strips, Via1 to Via3 and the Metal4 and Metal5 stripes) comes to
+about 0.06 ohm and the vreg side (Via1 and Via2 at the gate bars, the bars themselves and the
+TopMetal1 stripes) to about 0.03 ohm. About 0.1 ohm in all stands beside the channel's own
+0.28 ohm at 3 um, and puts the zero that it makes with the rows above 6 GHz.
+
 The gate leakage is drawn from vreg and so adds to the ring's supply current. It reaches
 23.5 uA at fast and 125 C (the same deck with ``--temp 125``), under 1% of the ring's 2 to 4 mA.
 
