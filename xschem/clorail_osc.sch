@@ -27,7 +27,7 @@ where the 32 MIM units of 65 um gave 203, 223 and 183 pF
 11 um fingers give banks of three rows with every point within 20 um of a substrate tap
 72 fingers span the ring row
 about 0.1 ohm in series from the drawn straps, stripes and vias, beside the channel's 0.28 ohm
-gate leakage 3.2 uA at typ and 23.5 uA at fast and 125 C, drawn from the ring's supply} 300 -110 0 0 0.2 0.2 {}
+gate leakage 3.2 uA at typ and 23.5 uA at fast and 125 C, drawn from the ring's supply} 300 -230 0 0 0.2 0.2 {}
 C {lab_pin.sym} 280 -30 0 0 {name=l404 lab=vss}
 C {lab_pin.sym} 240 0 0 0 {name=l405 lab=vreg}
 C {lab_pin.sym} 280 30 0 0 {name=l406 lab=vss}
