@@ -32,7 +32,7 @@ DIVIDER_Y = 11.2
 
 # capacitors, every one within the kit's largest MIM (MIM.g)
 LAG_SIDE = 56.55
-LEAD_SIDE = 32.0
+LEAD_SIDE = 50.0
 FEEDFORWARD_SIDE = 22.4
 MIM_Y = 48.0
 MIM_GAP = 3.0
