@@ -11,7 +11,7 @@ clorail is a supply-regulated ring PLL that clocks one tile of a many-tile accel
  bias (constant gm) feeds cp, regamp and lvlbuf
 ```
 
-The leaf cells are xschem schematics in `xschem/`, netlisted by the build. The loop top `spice/clorail_pll.spice` and the tile top `spice/clorail_top.spice` (the loop and the clock mux) are hand-written SPICE. The control logic `clorail_ctrl` (`rtl/`, SystemVerilog on the reference clock) starts the loop, searches the band, calibrates the pump trim from two counts, acquires, detects lock and loss of reference, and moves the tile's clock between the reference and clk_pll; `doc/ctrl.rst` gives its sequence, ports, registers and its implementation through the kit's OpenROAD flow (`flow/`). The phase-domain model (`clorail/model.py` for the loop's transfer, `clorail/plant.py` for the loop in time, `clorail/noise.py` for the jitter) takes its parameters from block runs at each corner. The oscillator clorail_osc is drawn by `layout/clorail_osc.py` (`doc/layout.rst`), and every bench simulates its extracted netlist.
+The leaf cells are xschem schematics in `xschem/`, netlisted by the build. The loop top `spice/clorail_pll.spice` and the tile top `spice/clorail_top.spice` (the loop and the clock mux) are hand-written SPICE. The control logic `clorail_ctrl` (`rtl/`, SystemVerilog on the reference clock) starts the loop, searches the band, calibrates the pump trim from two counts, acquires, detects lock and loss of reference, and moves the tile's clock between the reference and clk_pll; `doc/ctrl.rst` gives its sequence, ports, registers and its implementation through the kit's OpenROAD flow (`flow/`). The phase-domain model (`clorail/model.py` for the loop's transfer, `clorail/plant.py` for the loop in time, `clorail/noise.py` for the jitter) takes its parameters from block runs at each corner. The analog core is drawn: the oscillator, the regulator's amplifier, the pump and the filter (clorail_osc, clorail_regamp, clorail_cp and clorail_lf) each by a short KLayout script in `layout/` (`doc/layout.rst`), and every bench simulates their extracted netlists. The bias, phase detector, level buffer, divider and mux are still schematics.
 
 ## Results
 
@@ -84,7 +84,7 @@ The whole check (`make check`) took 2427 s on 8 cores in CI on a clean clone of 
 
 ![phase noise by source](doc/plots/phase_noise.png)
 
-![layout of clorail_osc](doc/plots/layout.png)
+![layout of the drawn blocks](doc/plots/layout.png)
 
 The tuning curves and the lock transient are made by `tools/plots.py` (`make plots`), and the model's phase step by `tools/model_plots.py`, from the bench folders of the CI run above. The phase noise by source at the slow corner is made by `tools/plot_noise.py` from the file that the model bench wrote at slow in the same run (extracted ring, 8.91 ps), and the plot's caption names it. The layout plot is made by `tools/layout_png.py` (`make layout-png`).
 
@@ -94,10 +94,10 @@ The tuning curves and the lock transient are made by `tools/plots.py` (`make plo
 |---|---|
 | clorail_bias | constant-gm reference in rppd with a start-up injector, three 10 uA outputs |
 | clorail_pfd | tristate phase detector of kit flip-flops with a two-stage reset delay (reset pulse 0.46 ns at typ with its real loads); rst from the logic holds both flip-flops reset through a NOR in the last stage |
-| clorail_cp | current-steering pump, 12.7 uA at trim code 8 and 0.46 to 1.46 of it over 16 codes; its reference is vdd/4 across rppd units matched to the filter resistor, so Icp times R tracks vdd alone |
-| clorail_lf | R 6.5 kOhm (rppd), C1 80 pF and C2 1.5 pF (cap_cmim), and a preset ladder at 0.432 to 0.670 of vdd that drives C1 and vc through about 1.2 kOhm while a preset is on |
-| clorail_regamp | folded-cascode error amplifier with NMOS inputs, vreg = vc/0.75 from an rppd divider, a triode PMOS lag resistor biased from ib with 9.6 pF in two MIM units of 56.55 um, a 1.5 pF lead capacitor, and the feedforward path: a 0.75 pF cap_cmim from a node that ff_en drives to vdd into the divider's lower tap |
-| clorail_osc | drawn: 320 um PMOS pass device, 203 pF of vreg decoupling in 32 MIM units of 65 um, three-stage ring at 0.26 um length with a binary 3-bit band bank of 12.2 by 13.8 um cap_cmim units and a 12.6 by 28 um fixed capacitor on every ring node, complementary osc and oscb taps |
+| clorail_cp | drawn: current-steering pump, 12.7 uA at trim code 8 and 0.46 to 1.46 of it over 16 codes; its reference is vdd/4 across rppd units matched to the filter resistor, so Icp times R tracks vdd alone |
+| clorail_lf | drawn: R 6.5 kOhm (rppd), C1 80 pF and C2 1.5 pF (cap_cmim), and a preset ladder at 0.432 to 0.670 of vdd that drives C1 and vc through about 370 ohm at typ while a preset is on; drawn, C1 as a 4 by 4 array of 57.7 um units |
+| clorail_regamp | drawn: folded-cascode error amplifier with NMOS inputs, vreg = vc/0.75 from an rppd divider, a triode PMOS lag resistor biased from ib with 9.6 pF in two MIM units of 56.55 um, a 3.7 pF lead capacitor across the divider's upper resistor, and the feedforward path: a 0.75 pF cap_cmim from a node that ff_en drives to vdd into the divider's lower tap |
+| clorail_osc | drawn: 320 um PMOS pass device, vreg decoupling in nine thin-oxide nmos rows of 72 fingers of 11 by 3 um (231 to 280 pF over vreg 0.55 to 1.0 V across the three corners), no MIM above them, three-stage ring at 0.26 um length with a binary 3-bit band bank of 12.2 by 13.8 um cap_cmim units and a 12.6 by 28 um fixed capacitor on every ring node, complementary osc and oscb taps |
 | clorail_lvlbuf | AC-coupled self-biased inverters on osc and oscb, cross-coupled alignment stages, full-rail clk_pll |
 | clorail_div | 4-bit LFSR counter of kit cells with parallel load, N = 6 to 12, fb from its own flip-flop; the terminal gate leaves q3 out, so the lock-up state 1111 loads too and no load that n upsets can stop fb; rstb asserts at once and is released through a two-flop synchroniser on clk; a free-running two-flop Johnson counter gives clk_pre (clk/4) for the logic |
 | clorail_mux | glitch-free clock mux of kit cells: each side's request, gated by the other side's enable, passes two flip-flops of its own clock, the last on the falling edge, and the gated clocks are merged by NAND gates into a transistor output stage for the tile's 200 fF clock root; escape, raised by the logic when clk_pll has stopped, withdraws the clk_pll side's request and resets its flip-flops without its clock, so the reference side takes over on its own edges once sel is low |
@@ -110,7 +110,7 @@ The ring gains about 3.6 times its frequency per volt of vc (2.2 GHz/V at 600 MH
 
 The project needs ngspice 45, xschem, KLayout (with its Python module in `$PYTHON_EXE` for the layout plot), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with the packages of `requirements.txt`, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-Every make target that runs Python first installs the packages of `requirements.txt` with pip (once, and again whenever the file changes), so on a fresh machine the two commands below need nothing run before them. Build the netlists, draw and extract the oscillator, run the tests and both sign-off configurations (the test command):
+Every make target that runs Python first installs the packages of `requirements.txt` with pip (once, and again whenever the file changes), so on a fresh machine the two commands below need nothing run before them. Build the netlists, draw and extract the four drawn blocks, run the tests and every sign-off configuration (the test command):
 
     make check
 
@@ -125,9 +125,9 @@ Set up and run the closed loop at one corner, or one of the block benches:
     make crossings
     make layout pex
 
-`make datasheet` writes `doc/datasheet.md` from the tables that the last `signoff run` of both configurations left in `build/signoff/clorail` and `build/signoff/clorail_osc`, and fails without writing when a table, row or report is missing or garbled.
+`make datasheet` writes `doc/datasheet.md` from the tables that the last `signoff run` of each configuration left in `build/signoff/` (`clorail` and one folder for each drawn block), and fails without writing when a table, row or report is missing or garbled.
 
-`make layout` draws clorail_osc into `build/layout/clorail_osc.gds` with KLayout, and `make pex` extracts it with signoff and merges its fingers into `build/extracted/clorail_osc.merged.spice`, the netlist that both configurations simulate; the benches' make targets run both first. `make logic` runs the logic's cocotb bench on Icarus. `make flow` runs the flow bench through signoff (`signoff sim signoff/clorail.toml flow --corner typ`), which takes clorail_ctrl through the kit's OpenROAD flow with `flow/run` and times the routed layout at the slow and fast Liberty. `make crossings` runs each block's shortest deck at the crossings of process, supply, temperature and passives that the specification's ranges allow (recorded in `doc/crossings.rst`). `python3 -m clorail.run benches/blocks/NAME.sp --corner typ` runs a block's own deck outside sign-off, and `python3 -m clorail.loopgain` gives the closed-loop bandwidth, peaking and phase margin of the phase-domain loop for a given Kvco, Icp and filter.
+`make layout` runs every script `layout/CELL.py` with KLayout into `build/layout/CELL.gds`, and `make pex` extracts each drawn block with signoff (capacitance only) and merges its fingers into `build/extracted/CELL.merged.spice`, the netlist that every configuration simulates; the benches' make targets run both first. `make signoff` runs each drawn block's configuration `signoff/CELL.toml` beside the loop's. `make logic` runs the logic's cocotb bench on Icarus. `make flow` runs the flow bench through signoff (`signoff sim signoff/clorail.toml flow --corner typ`), which takes clorail_ctrl through the kit's OpenROAD flow with `flow/run` and times the routed layout at the slow and fast Liberty. `make crossings` runs each block's shortest deck at the crossings of process, supply, temperature and passives that the specification's ranges allow (recorded in `doc/crossings.rst`). `python3 -m clorail.run benches/blocks/NAME.sp --corner typ` runs a block's own deck outside sign-off, and `python3 -m clorail.loopgain` gives the closed-loop bandwidth, peaking and phase margin of the phase-domain loop for a given Kvco, Icp and filter.
 
 ## Files
 
@@ -138,10 +138,10 @@ Set up and run the closed loop at one corner, or one of the block benches:
 | `spice/behavioural/` | stand-ins with the leaf cells' ports, used to close the loop before the transistor cells (never part of the IP) |
 | `rtl/` | the control logic and its package |
 | `flow/` | the control logic's configuration, constraints and run script for the kit's OpenROAD flow |
-| `benches/` | sign-off benches (`vco`, `psr`, `psr_mismatch`, `regstep`, `lf`, `pump`, `pump_window`, `mux`, `mux_cell`, `model`, `loop`, `logic`, `flow`), the noise runs, the logic's cocotb bench in `benches/ctrl_tb/` and the blocks' own decks in `benches/blocks/` |
+| `benches/` | sign-off benches (`vco`, `psr`, `psr_mismatch`, `regstep`, `lf`, `pump`, `pump_window`, `mux`, `mux_cell`, `model`, `loop`, `logic`, `flow`, and `osc`, `regamp`, `cp` for the drawn blocks alone), the noise runs, the logic's cocotb bench in `benches/ctrl_tb/` and the blocks' own decks in `benches/blocks/` |
 | `clorail/` | edge-time measurement, ngspice runs, the loop top's ports, tie cells and trim as the benches instantiate it, the model, the plant and the jitter estimate |
 | `tests/` | tests of the measurement and model code; `tests/cases/` holds their inputs and the logic bench's plants, `tests/faults/` the planted faults |
-| `layout/` | the drawing script of clorail_osc |
+| `layout/` | the drawing script of each drawn block and `draw.py`, the kit's layers and the drawing primitives that they share |
 | `tools/` | netlisting, the datasheet, plots, the layout plot, the finger merge of the extracted netlist, the trim range analysis, the crossings and the operating-point table |
-| `signoff/` | the configuration, the specification's limits and the pending list |
+| `signoff/` | the loop's configuration, one configuration for each drawn block, the specification's limits and the pending list |
 | `doc/` | datasheet, design review, failure notes, control logic reference, crossings, layout, plots |
