@@ -741,3 +741,22 @@ Regulator step overshoot rose with the gate capacitance
    and moved from 71.0 to 68.0 degrees. The regstep bench at typ read 8.98% against 5.53% with the
    MIM, from the step down. The row is met at typ. Its fast corner, which read 7.33% with the MIM,
    was not run on the new drawing.
+
+Step overshoot at fast with the nmos decoupling
+   With the nine nmos rows and the extracted amplifier, the regstep bench read 14.99% at fast
+   (10.03% up, 14.99% down), against its limit of 10%. The rows carry up to 280 pF at fast, which
+   pulled the regulator's crossover below the zero of the 1.5 pF lead capacitor. Six rows (about
+   186 pF at fast) read 8.69% at fast, but regamp_margin then fell to 56.53 degrees at slow, where
+   the rows give only 154 pF, and seven rows read 10.95% at fast. The decoupling stays at nine
+   rows and the lead capacitor grew to 50 um (3.7 pF): 40 um read 11.71% at fast and 54 um left
+   60.65 degrees at slow. With 50 um the regstep bench read 4.37, 0.92 and 7.51% at typ, slow and
+   fast, regamp_margin 67.74, 61.39 and 64.22 degrees, and pushing_cancel 32.45 MHz/V at slow and
+   14.56 at fast (one bench at one corner a run, extracted blocks).
+
+
+Filter fault after the filter was drawn
+   The planted filter fault labelled the lower end of R's first unit mid in the schematic. With
+   clorail_lf drawn and simulated from its extraction, that schematic no longer matches the
+   layout, and the row would come back not measured rather than high. The fault now enters R's
+   units 1.515 um long in place of 6.06 um in the schematic and the drawing alike, so LVS matches,
+   and filter_peaking read 5.69 dB at typ on a patched copy (R 1.837 kOhm, extracted filter).
