@@ -750,8 +750,10 @@ Step overshoot at fast with the nmos decoupling
    the rows give only 154 pF, and seven rows read 10.95% at fast. The decoupling stays at nine
    rows and the lead capacitor grew to 50 um (3.7 pF): 40 um read 11.71% at fast and 54 um left
    60.65 degrees at slow. With 50 um the regstep bench read 4.37, 0.92 and 7.51% at typ, slow and
-   fast, regamp_margin 67.74, 61.39 and 64.22 degrees, and pushing_cancel 32.45 MHz/V at slow and
-   14.56 at fast (one bench at one corner a run, extracted blocks).
+   fast, pushing_cancel 32.45 MHz/V at slow and 14.56 at fast, and pushing_fallback 54.86 MHz/V at
+   slow (one bench at one corner a run, on the amplifier's extraction with the lead capacitor's
+   size changed in its netlist). On the redrawn amplifier regamp_margin read 67.74, 61.39 and
+   64.22 degrees.
 
 
 Filter fault after the filter was drawn
