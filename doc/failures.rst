@@ -716,6 +716,14 @@ Inverter pin vias off the 5 nm grid
    The via on each inverter's input was centred on the pin, 2.5 nm off the grid, and DRC found 110
    offgrid shapes. The via now sits on the grid inside the pin.
 
+Pump drawing larger than its devices
+   The drawn pump is 236.7 by 206.3 um (48,822 um2), mostly empty, since each channel carries one
+   Metal3 track for every net it serves and 28 Metal4 columns run down the left edge. A redraw with
+   explicit coordinates, the switches between the gating rows and eleven shared columns placed the
+   same devices in 16,948 um2, but it still had five Metal1 and thirteen Metal2 spacing errors and
+   the divider's vdd end open in LVS, so it was not taken. The present drawing stays until the
+   redraw is clean and its row is run again.
+
 
 Oscillator decoupling
 ---------------------

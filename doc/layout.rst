@@ -325,9 +325,11 @@ with the MIM decoupling.
 
 The model bench's run at slow measured the regulator's closed-loop bandwidth at 63.1 MHz, and its
 slew and warm relock rows are not built, as before. The band set did not move, so it was not
-re-centred. The regulator's step overshoot rose at typ
-with the larger decoupling, from the step down (3.71% up, 8.98% down). The row is met, and its
-fast corner, where the rows carry 43% more than the MIM did, was not run on the new drawing.
+re-centred. The regulator's step overshoot rose at typ with the larger decoupling, from the step
+down (3.71% up, 8.98% down), and at fast, where the rows carry 43% more than the MIM did, the
+regstep bench read 14.99% against its limit of 10% once the amplifier was extracted too. The
+amplifier's lead capacitor grew from 1.5 to 3.7 pF for it (section clorail_regamp), and the
+figures of the table above were taken before that change.
 
 The first drawing had the 240 fF fixed capacitor of the schematic, and its extracted ring ran at
 1.35 to 1.43 times the schematic with wire loads, since the drawn wiring is about 100 fF a node
@@ -492,8 +494,9 @@ MLAG is drawn as two fingers of 10 um (ng=2 in the schematic). As one 20 um fing
 was 21.5 um from the well tie on the vdd rail, beyond the 20 um that the kit's rule LU.a allows,
 and the rest of the PMOS row is at most 11.4 um tall.
 
-The block takes 18,769 um2 (signoff's figure clorail_regamp.area_um2), 178.5 by 105.2 um, of which
-the capacitor row is 61 um in height.
+The block takes 20,662 um2 (signoff's figure clorail_regamp.area_um2), 196.5 by 105.2 um, of which
+the capacitor row is 61 um in height. It took 18,769 um2 with the first drawing's 32 um lead
+capacitor.
 
 Ports
 ~~~~~
@@ -592,6 +595,14 @@ sg13_lv_pmos, rppd, cap_cmim) and five sg13g2_inv_1 cells. Every row of transist
 strip on its own rail, and every net that leaves a row runs on a Metal3 track in the channel that
 the row faces. Nets that more than one channel uses come down Metal4 columns at the block's left
 edge, where most ports are labelled.
+
+The drawing is larger than its devices need. It takes 48,822 um2, about as much as the drawn
+oscillator, and most of it is empty: each channel carries one track for every net that it serves,
+and 28 Metal4 columns run down the left edge. Its script assigns the tracks and draws the risers
+itself, where the other blocks' scripts state every wire. A redraw with explicit coordinates and
+eleven shared columns placed the same devices in 16,948 um2, but it did not yet pass DRC (Metal1
+and Metal2 spacing) or LVS (the divider's vdd end left open), so it is not in the tree, and the
+pump's figures below are those of the present drawing.
 
 Floorplan
 ~~~~~~~~~
