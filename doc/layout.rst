@@ -530,20 +530,21 @@ from MFFN2 to the feedforward capacitor (43 ohm) and the lag node from MLAG to t
 Results
 ~~~~~~~
 
-At commit a8b3838, ``signoff run signoff/clorail_regamp.toml --only drc,lvs,pex -j 2`` found no DRC
-violation and matched LVS. Magic's 130 fingers were merged into the schematic's 25 transistors, and the
-extraction holds 501 fF of wiring capacitance. The planted fault
-``tests/faults/lag_unit_open.patch`` (the TopMetal1 strap between the lag units left out) fails
-LVS.
+The figures below are from the run of ``signoff/clorail_regamp.toml`` in CI on a clean clone of
+commit d82eff1 (``bash .ci/run``), which ended SIGNOFF PASS: no DRC violation, an LVS match, Magic's
+130 fingers merged into the schematic's 25 transistors, 519 fF of extracted wiring capacitance, and
+the planted fault ``tests/faults/lag_unit_open.patch`` (the TopMetal1 strap between the lag units
+left out) caught by LVS.
 
-The regamp bench (``benches/regamp.py``) runs the amplifier as extracted with ib from a PMOS of
-the bias's output size mirrored from 10 uA, vc at the corner's 600 MHz lock point, the pass device
-and every device between vreg and vss taken from the oscillator's schematic netlist, and the
-ring's average load as the Thevenin line of the loop bench's regulator deck in the CI run of
-f45f3b8. The loop is cut between the amplifier's output and the pass device's gate, and its gain
-is measured by Middlebrook's double injection, which keeps the gate's load on the amplifier. The
-figures below are from ``signoff sim signoff/clorail_regamp.toml regamp --corner CORNER`` at the same
-commit, one corner a run, each in under a second of bench time. The margin with ff_en low is the lower one at every corner, by about 0.1 degree.
+The regamp bench (``benches/regamp.py``) runs the amplifier as extracted, with ib from a PMOS of
+the bias's output size mirrored from the current that clorail_bias gives at the corner (10.14,
+12.30 and 9.45 uA at typ, slow and fast, printed by ``benches/blocks/regamp_loop.sp`` on the
+schematic bias), vc at the corner's 600 MHz lock point, the pass device and every device between
+vreg and vss taken from the oscillator's schematic netlist (the nine nmos decoupling rows), and
+the ring's average load as the Thevenin line of the loop bench's regulator deck in the CI run of
+f45f3b8 (``tests/cases/regamp_lock_points.toml``). The loop is cut between the amplifier's output
+and the pass device's gate, and its gain is measured by Middlebrook's double injection, which
+keeps the gate's load on the amplifier. Each run takes under a second of bench time.
 
 .. list-table::
    :header-rows: 1
@@ -555,37 +556,29 @@ commit, one corner a run, each in under a second of bench time. The margin with 
      - DC loop gain (dB)
      - Gain margin (dB)
    * - typ
-     - 66.46
-     - 66.37
-     - 47.7
-     - 57.2
-     - 19.5
+     - 67.79
+     - 67.74
+     - 43.0
+     - 57.1
+     - 20.4
    * - slow
-     - 65.59
-     - 65.49
-     - 39.2
-     - 53.6
-     - 18.9
+     - 61.43
+     - 61.39
+     - 46.8
+     - 51.3
+     - 17.5
    * - fast
-     - 63.71
-     - 63.67
-     - 62.8
-     - 59.7
-     - 19.0
+     - 64.24
+     - 64.22
+     - 47.7
+     - 59.9
+     - 21.3
 
-The same bench on the schematic netlist, which no longer carries wire loads, gave 67.65, 67.28
-and 64.62 degrees with ff_en low at typ, slow and fast.
-
-The bench feeds 10 uA at every corner. clorail_bias itself gives 10.14, 12.30 and 9.45 uA of ib_reg
-at typ, slow and fast (``benches/blocks/regamp_loop.sp``, schematic). With those currents in place
-of 10 uA the bench read 61.72 degrees at slow and 63.86 at fast on the extracted amplifier, so the
-slow corner keeps the least room once the bias moves.
-
-With the amplifier extracted in the loop configuration as well (its ``[[cell]]`` entry added to a
-copy of ``signoff/clorail.toml``), the regstep bench read an overshoot of 6.69, 2.08 and 8.44% at
-typ, slow and fast, against 5.53, 1.23 and 7.33% with the schematic amplifier and its wire loads
-in the CI run of f45f3b8.
-
+The slow corner keeps the least room. There the bias gives the most current and the decoupling
+the least capacitance, so the crossover is highest. The lead capacitor is 50 um (3.7 pF). With the
+first drawing's 32 um (1.5 pF) and the nmos decoupling, the regulator step overshot 15.0% at fast,
+since the decoupling's 280 pF there pulled the crossover below the lead's zero
+(``doc/failures.rst``).
 
 clorail_cp
 ----------
