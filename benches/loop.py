@@ -24,37 +24,31 @@ def trim_for(gain, icp):
     return looptop.trim_by_product(icp, gain, N)
 
 
-def first_feedback_edge(setting, band, vc):
-    """Time of fb's first rising edge after reset, with vc held at its start value."""
-    deck = f"""divider start
-{ring.ring_bench(setting, band=band, vc=vc)}
-{looptop.reset_source(setting, RELEASE)}
-{looptop.TIES}
-xdiv {looptop.connect(looptop.DIVIDER_PORTS, looptop.codes(band, 0, N))} clorail_div
-xwpre clk_pre 0 cparasitic c=10f
-.ic v(vc)={vc}
-.option method=trap reltol=1e-4
-.control
-tran 20p {RELEASE + 3 * N / TARGET + 10e-9:.4g} 0 20p
-wrdata start.txt v(fb)
-.endc
-.end
-"""
-    spice.run(deck, setting.folder, "start")
-    time, (fb,) = edges.read_waves(setting.folder / "start.txt", 1)
+def first_feedback_edge(setting, band, trim, vc):
+    """Time of fb's first rising edge after reset in the loop's own deck, with the reference held low.
+
+    Up to that edge the run is the loop run itself, since the phase detector has seen no edge yet, so
+    the reference then starts START_OFFSET after it whatever the regulator's start-up does."""
+    stop = RELEASE + 3 * N / TARGET + 10e-9
+    spice.run(loop_deck(setting, band, trim, vc, None, stop, "start"), setting.folder, "start")
+    time, (_, fb, _, _) = edges.read_waves(setting.folder / "start.txt", 4)
     keep = time > RELEASE
     return float(edges.crossings(time[keep], fb[keep], setting.vdd / 2)[0])
 
 
-def loop_deck(setting, band, trim, vc, ref_start):
+def loop_deck(setting, band, trim, vc, ref_start, stop=None, name="loop"):
+    """The whole loop on transistors from reset, the reference from ref_start (held low when None)."""
     vdd = setting.vdd
     period = 1 / F_REF
-    stop = ref_start + CYCLES * period
+    if stop is None:
+        stop = ref_start + CYCLES * period
+    reference = "dc 0" if ref_start is None else \
+        f"pulse(0 {vdd} {ref_start:.6g} 100p 100p {period / 2 - 100e-12:.6g} {period:.6g})"
     return f"""clorail loop at N = {N}
 {setting.includes(top=True)}
 vsup vdd_src 0 {vdd}
 rsup vdd_src vdd 0.5
-vref ref_src 0 pulse(0 {vdd} {ref_start:.6g} 100p 100p {period / 2 - 100e-12:.6g} {period:.6g})
+vref ref_src 0 {reference}
 rref ref_src ref_in 50
 {looptop.reset_source(setting, RELEASE)}
 {looptop.TIES}
@@ -67,7 +61,7 @@ cmux clk_pll 0 10f
 .save v(ref) v(fb) v(vc) i(vsup)
 .control
 tran 20p {stop:.6g} 0 30p
-wrdata loop.txt v(ref) v(fb) v(vc) i(vsup)
+wrdata {name}.txt v(ref) v(fb) v(vc) i(vsup)
 .endc
 .end
 """
@@ -173,7 +167,7 @@ def main():
         trim = trim_for(gain, icp)
         start_path.write_text(json.dumps({"band": band, "vc": vc, "gain": gain, "trim": trim, "leak": leak,
                                           "icp": list(icp)}))
-        ref_start = first_feedback_edge(setting, band, vc) + START_OFFSET
+        ref_start = first_feedback_edge(setting, band, trim, vc) + START_OFFSET
         # the model's block runs need nothing from the loop run, so they run beside it
         with ThreadPoolExecutor(1) as pool:
             lock_run = pool.submit(spice.run, loop_deck(setting, band, trim, vc, ref_start), setting.folder, "loop")
