@@ -770,3 +770,12 @@ Filter fault after the filter was drawn
    layout, and the row would come back not measured rather than high. The fault now enters R's
    units 1.515 um long in place of 6.06 um in the schematic and the drawing alike, so LVS matches,
    and filter_peaking read 5.69 dB at typ on a patched copy (R 1.837 kOhm, extracted filter).
+
+
+Loop start error after the lead capacitor grew
+   The loop bench started the reference 2.5 ns after fb's first edge as a separate deck of the
+   regulated ring and the divider predicted it. With the 3.7 pF lead capacitor the loop's own
+   start-up put that edge later, the start error at typ was 6.3 ns in place of about 3, and the
+   loop's slow tail still read 364 ps in the last 50 of its 105 cycles (lock at typ, limit 100 ps;
+   model_match at typ 197%) in the CI run of d82eff1. The edge is now read from the loop's own deck
+   with the reference held low, which is the loop run itself up to that edge.
