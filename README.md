@@ -17,42 +17,57 @@ The leaf cells are xschem schematics in `xschem/`, netlisted by the build. The l
 
 The [datasheet](doc/datasheet.md) gives the ports, registers, operating conditions and the figures of every row at each corner. `make datasheet` builds it from the tables of a sign-off run, and its first lines name that run.
 
-Every figure below comes from one `signoff run` of each configuration in CI on a clean clone (`bash .ci/run`, commit f45f3b8, 8 cores). The drawn oscillator clorail_osc is simulated from its extracted netlist (capacitance only, its fingers merged by `tools/merge_fingers.py`) and every other block from its schematic; "extracted ring" in the table means that mix. The rows marked model come from the phase-domain model, whose parameters the model bench measured on the same netlists at the same corner; jitter is an estimate from simulated sensitivities and device noise. The bench that made each figure is named in the first column. Both configurations ended SIGNOFF OPEN: every row that is built was met at every corner and every planted fault was caught. What failed is on `signoff/pending`: the rows slew_overshoot, slew_settle and warm_relock, whose modes are not built yet, and the area goal of clorail_osc, whose decoupling is still MIM. The check took 40 minutes in that run, within its 45; two runs before it on the same machine, which then ran the loop bench a fifth slower, took 46 and 47 minutes.
+Every figure below comes from one `signoff run` of each configuration in CI on a clean clone (`bash .ci/run`, commit c14dd50, 8 cores). The drawn blocks clorail_osc, clorail_regamp, clorail_cp and clorail_lf are simulated from their extracted netlists (capacitance only, fingers merged by `tools/merge_fingers.py`) and every other block from its schematic; "extracted core" in the table means that mix. The rows marked model come from the phase-domain model, whose parameters the model bench measured on the same netlists at the same corner; jitter is an estimate from simulated sensitivities and device noise. The bench that made each figure is named in the first column. The four drawn blocks' configurations ended SIGNOFF PASS. `signoff/clorail.toml` ended SIGNOFF FAIL in that run: lock_typ and lock (442.1 ps at typ against 100) and model_match (328.67% at typ against 20) were missed at typ after the regulator's lead capacitor grew to 3.7 pF, and they are now on `signoff/pending` with their figures and attempts, beside slew_overshoot, slew_settle and warm_relock, whose modes are not built. Every other row was met at every corner, and the planted faults were caught.
 
 | Row (bench, source) | Limit | typ | slow | fast |
 |---|---|---|---|---|
-| range_low, MHz (vco, extracted ring) | at most 300 | 182.4 | 135.4 | 269.5 |
-| range_high, MHz (vco, extracted ring) | at least 600 | 1074 | 779.2 | 1477 |
-| band_overlap, % (vco, extracted ring) | at least 3 | 75.1 | 63.9 | 73.7 |
-| osc_range_high, MHz, band 0 at the top of vreg, the block alone (osc, extracted) | at least 600 | 1067 | 774.8 | 1465 |
-| pushing_cancel, MHz/V, DC to 4 MHz at 600 MHz (psr_cancel, extracted ring on the transistor filter) | at most 40 | 20.38 | 31.94 | 13.30 |
-| pushing_fallback, MHz/V (psr_fallback, extracted ring on the transistor filter) | at most 120 | 42.08 | 52.67 | 29.71 |
-| pushing_cancel_mismatch, MHz/V, worst of ten samples (psr_mismatch, extracted ring on the transistor filter) | at most 40 | 20.76 | 32.83 | |
-| pump_match, up and down current mismatch at the lock voltage, %, worst of ten samples (pump, schematic pump) | at most 10 | 1.26 | | |
-| reference_spur, dBc, stretch (pump, schematic pump with the extracted ring's gain) | at most -35 | -63.67 | -65.08 | -65.29 |
-| mux_pulse, shortest pulse at clk_tile over the faster clock's period, %, the escape cases included (mux, extracted ring) | at least 45 | 49.33 | 48.20 | 47.67 |
-| lock_typ and lock, largest phase error over the last 50 reference cycles, ps (loop, extracted ring) | at most 100 | 79.1 | 33.0 | 30.7 |
-| lock_start, phase error at the first reference edge, ps (loop, extracted ring) | at least 1000 | 4023 | 2689 | 2456 |
-| power at 600 MHz, mW (loop, extracted ring) | at most 14 | 4.16 | | |
-| model_match, largest difference of the phase-step responses, % of the step (loop, model against extracted ring) | at most 20 | 6.31 | 14.14 | 5.96 |
-| jitter, 10 kHz to 25 MHz at 600 MHz, ps rms (model, estimate) | at most 14 | | 8.92 | |
-| bandwidth_low, MHz (model) | at least 2.5 | 3.10 | 3.19 | 2.75 |
-| bandwidth_high, MHz (model) | at most 5 | 3.44 | 3.83 | 3.35 |
-| peaking, dB (model) | at most 2 | 1.07 | 0.90 | 1.33 |
-| relock 300 to 600 MHz to 0.1%, us (model with the RTL) | at most 10 | 6.42 | 5.62 | 6.40 |
+| range_low, MHz (vco, extracted core) | at most 300 | 182.5 | 135.5 | 269.5 |
+| range_high, MHz (vco, extracted core) | at least 600 | 1074 | 779.1 | 1477 |
+| band_overlap, % (vco, extracted core) | at least 3 | 75.0 | 63.9 | 73.7 |
+| osc_range_high, MHz, band 0 at the top of vreg, the block alone (osc, extracted) | at least 600 | 1067 | 774.6 | 1465 |
+| pushing_cancel, MHz/V, DC to 4 MHz at 600 MHz (psr_cancel, extracted core on the transistor filter) | at most 40 | 21.48 | 32.40 | 14.49 |
+| pushing_fallback, MHz/V (psr_fallback, extracted core on the transistor filter) | at most 120 | 44.51 | 54.82 | 31.66 |
+| pushing_cancel_mismatch, MHz/V, worst of ten samples (psr_mismatch, extracted core on the transistor filter) | at most 40 | 22.46 | 33.35 |
+| pump_match, up and down current mismatch at the lock voltage, %, worst of ten samples (pump, extracted core) | at most 10 | 2.17 |  |  |
+| reference_spur, dBc, stretch (pump, schematic pump with the extracted core's gain) | at most -35 | -67.91 | -80.89 | -68.76 |
+| mux_pulse, shortest pulse at clk_tile over the faster clock's period, %, the escape cases included (mux, extracted core) | at least 45 | 49.24 | 48.14 | 47.24 |
+| lock_typ and lock, largest phase error over the last 50 reference cycles, ps (loop, extracted core) | at most 100 | 442.1 | 38.1 | 25.4 |
+| lock_start, phase error at the first reference edge, ps (loop, extracted core) | at least 1000 | 2629 | 2654 | 2612 |
+| power at 600 MHz, mW (loop, extracted core) | at most 14 | 4.16 |  |  |
+| model_match, largest difference of the phase-step responses, % of the step (loop, model against extracted core) | at most 20 | 328.67 | 14.25 | 5.69 |
+| jitter, 10 kHz to 25 MHz at 600 MHz, ps rms (model, estimate) | at most 14 |  | 8.72 |  |
+| bandwidth_low, MHz (model) | at least 2.5 | 3.13 | 3.37 | 3.01 |
+| bandwidth_high, MHz (model) | at most 5 | 3.41 | 4.11 | 3.28 |
+| peaking, dB (model) | at most 2 | 1.09 | 0.89 | 1.30 |
+| relock 300 to 600 MHz to 0.1%, us (model with the RTL) | at most 10 | 6.08 | 5.58 | 6.40 |
 | slew_overshoot, slew_settle and warm_relock (model with the RTL) | at most 1%; 5 us; 2.5 us | not built | | |
-| supply_tone_jitter, ps peak-to-peak, stretch (model) | at most 100 | 1.71 | 2.25 | 1.17 |
+| supply_tone_jitter, ps peak-to-peak, stretch (model) | at most 100 | 1.50 | 1.96 | 1.19 |
 | logic_bench, failed checks; logic_cases; logic_reset, unknown outputs (logic, RTL in Icarus with the model as plant) | 0; at least 6; 0 | 0; 30; 0 | | |
 | logic_setup and logic_hold, worst slack at the slow and fast Liberty with a 5% derate, ns; logic_route, violations (flow, routed logic) | at least 0; at least 0; 0 | 0.399; 0.093; 0 | | |
-| clk_duty, shorter pulse of clk_pll near 600 MHz, % (vco, extracted ring, the project's own row) | at least 45 | 48.6 | 49.6 | 47.2 |
-| regulator_step, overshoot of vreg on a 20 mV vc step, % (regstep, extracted ring, the project's own row) | at most 10 | 5.53 | 1.23 | 7.33 |
-| filter_peaking, dB, the plan's loop through the filter as measured (lf, schematic, the project's own row) | at most 2 | 1.03 | 0.81 | 1.31 |
+| clk_duty, shorter pulse of clk_pll near 600 MHz, % (vco, extracted core, the project's own row) | at least 45 | 48.6 | 49.6 | 47.2 |
+| regulator_step, overshoot of vreg on a 20 mV vc step, % (regstep, extracted core, the project's own row) | at most 10 | 4.43 | 0.93 | 7.62 |
+| filter_peaking, dB, the plan's loop through the filter as measured (lf, extracted filter, the project's own row) | at most 2 | 1.03 | 0.82 | 1.31 |
 | mux_cell_pulse, shortest pulse at clk_tile of the mux alone between two bench clocks, % (mux_cell, schematic, the project's own row) | at least 45 | 49.78 | 49.54 | 49.90 |
 | mux_escape, escape to the end of the first whole reference pulse at clk_tile with clk_pll stopped, ns (mux, schematic mux, the project's own row) | at most 100 | 49.96 | 50.07 | 49.89 |
-| pump_window, worst up and down mismatch over vc 0.55 to 0.75 V at codes 1 to 12, % (pump_window, schematic, the project's own row) | at most 5 | 2.15 | 1.44 | 3.42 |
+| pump_window, worst up and down mismatch over vc 0.55 to 0.75 V at codes 1 to 12, % (pump_window, extracted pump with the schematic bias, the project's own row) | at most 5 | 2.15 | 1.44 | 3.42 |
 | div_retarget and div_stops, wrong counts and stopped runs of the divider over every change of n between neighbouring N (div, schematic, the project's own rows) | 0; 0 | 0; 0 | 0; 0 | 0; 0 |
+| regamp_margin, phase margin of the regulator loop through the pass device and the ring's average load, deg (regamp, the amplifier alone, extracted) | at least 60 | 67.74 | 61.39 | 64.22 |
+| cp_pair_charge, net charge of simultaneous 0.5 ns up and down pulses at code 8 over vc 0.55 to 0.75 V, % of one pulse (cp, the pump alone, extracted) | at most 10 | 3.77 | 7.50 | 5.29 |
+| lf_bandwidth, the planned loop through the filter with Icp R at the pump's product, MHz (lf, the filter alone, extracted) | 2.5 to 5 | 3.31 | 3.34 | 3.29 |
 
-The drawn block is 170,101 um2 and carries 866 fF of extracted wiring capacitance, as signoff reports them; DRC found no violation and LVS matched 90 devices and 9 ports. The extracted ring runs about 1.08 times as fast as the schematic did with its estimated wire loads (osc bench). The band set was re-centred on it, so that the slowest band at fast and the fastest band at slow both clear 300 and 600 MHz by more than 10%.
+The drawn blocks, as signoff's LVS reports their bounding boxes in the CI run of c14dd50 (each configuration SIGNOFF PASS: no DRC violation, an LVS match, the block's row met at every corner and its planted fault caught):
+
+| Block | Area, um2 | Extracted wiring, fF |
+|---|---|---|
+| clorail_osc | 50,514 | 4,596 |
+| clorail_regamp | 20,662 | 519 |
+| clorail_cp | 48,822 | 993 |
+| clorail_lf | 63,897 | 433 |
+| drawn blocks in all | 183,895 | |
+| clorail_ctrl, standard cells placed by the flow bench | 61,510 | |
+| IP so far | 245,405 | |
+
+The bias, phase detector, level buffer, divider and mux are not drawn yet and are not in the IP's figure. The pump's drawing is larger than its devices need, and a compact redraw is not finished (`doc/layout.rst`). The extracted ring runs about 1.08 times as fast as the schematic did with its estimated wire loads (osc bench). The band set was re-centred on it, so that the slowest band at fast and the fastest band at slow both clear 300 and 600 MHz by more than 10%.
 
 The vco bench judges range and overlap between the lowest and highest preset that the filter's ladder gives at each corner, clipped to the control window of 0.55 to 0.75 V. The presets bracket the window at every corner, so each band is run at its two ends, each point read over 60 ns from 100 ns after the ring starts, once vreg's decoupling has charged. The pushing benches hold the regulated ring as the loop holds it. vc sits on the filter clorail_lf with its preset off and starts at the corner's operating point from .ic on the filter's nodes, and band, en, ff_en and the filter's preset inputs are tied to one kit tiehi and one tielo cell on the supply behind 0.5 ohm and 1 nH, as the loop top's benches hold the logic's codes. They read frequency and phase from edge times of clk_pll under two 10 mV supply tones at 3 and 4 MHz in one run of 1 us, which holds whole periods of both (each tone's fit takes the other beside it, and no harmonic or second- or third-order product of either falls on the other), and from two supplies 40 mV apart at DC. They run at the band and vc of the corner's operating point in `clorail/ring.py`, which `tools/operating_points.py` read by band search on the extracted ring, and they fail if the ring is more than 2% from 600 MHz there. A 1 MHz tone was run until the sign-off before the drawn ring and gave the lowest pushing of the three at every corner, and a 2 MHz tone in a run of its own until the CI run of 163821c. At 2 to 4 MHz vc sees the filter's 6.5 kOhm rather than C1, and the supply reaches it through the regulator's input pair and the filter's PMOS switches, so the pushing rises with the tone. In the table's CI run psr_cancel read 20.38, 31.94 and 13.30 MHz/V at typ, slow and fast and psr_fallback 42.08, 52.67 and 29.71, each set by the 4 MHz tone. The CI run of ec8dfc3, with vc through 1 kOhm and 80 pF from a clean source and clean control inputs, had 5.14, 15.12 and 3.71 with cancellation and 24.60, 37.51 and 16.05 without. The mismatch bench takes ten fixed-seed samples at typ and slow, each one run from the corner's operating point: two periods of a 4 MHz tone, written point by point so that it ends at a zero crossing, then a 40 mV supply step, read over 150 ns from 100 ns after it. In the table's CI run the samples read 19.52 to 20.76 MHz/V at typ and 31.64 to 32.83 at slow (extracted ring), 194 s a sample on average, where the CI run of ec8dfc3 had 6.75 and 17.24 at worst. At slow the supply step puts charge on vc through the same paths, so the step's DC term reads 19.4 to 21.5 MHz/V against 9.64 from two separate supplies in psr_cancel. The 4 MHz tone still sets the figure. At slow its reading depends on the tone's phase at the start of the run (`doc/failures.rst`): the psr benches and the mismatch samples start it at zero phase.
 
@@ -74,7 +89,7 @@ The model bench measures at its own corner Kvco and f0 in every band, Icp at eve
 
 The flow bench takes clorail_ctrl through the kit's OpenROAD flow (`flow/run`) to 4,912 cells on 61,510 um2 and times the routed layout at the slow and fast Liberty in one session, with clk_ref at 20 ns, clk_pre at 2.25 ns and fb at 3.38 ns, the periods of 1.2 times the ring's highest frequency at fast divided by 4 and by 6 (`doc/ctrl.rst`).
 
-The whole check (`make check`) took 2427 s on 8 cores in CI on a clean clone of f45f3b8 (2825 s at c20e37f, 2747 s at fa7de05, 2922 s at 163821c), within the 45 minutes that bound it but not the 30 that it aims at. The loop's rows come first in the limits file, so signoff starts the loop bench at once; the loop bench, 105 reference cycles of the whole loop on transistors, took 1579 to 1745 s a corner beside the other benches and sets the check's floor. The machine's speed moved by a quarter between runs: the same loop bench took 1428 to 1552 s a corner at 163821c. The pushing runs tie their inputs to one tiehi and one tielo cell, psr takes its two tones in one run and each psr_mismatch sample is one run, which took the pushing benches from 9,327 s of bench time at 163821c to 6,054 s. The four planted faults of `signoff/clorail.toml` were caught in 118 s (the filter fault by the lf bench, the logic fault by the logic bench, the divider fault, whose terminal gate leaves the lock-up state undecoded, by the div bench, and the mux fault, whose last clk_pll synchroniser stage takes the rising edge, by the mux_cell bench), and the layout fault of `signoff/clorail_osc.toml` by LVS. The two configurations are signed off side by side. `.ci/run` prints the time of every bench run and then builds the datasheet from the run.
+In the CI run of c14dd50 the spec check of `signoff/clorail.toml` took 2295 s and its faults 137 s, with the loop bench at 1488 to 1639 s a corner and the four drawn blocks' configurations beside it; `make check` printed no total there, since it failed. The whole check (`make check`) took 2427 s on 8 cores in CI on a clean clone of f45f3b8 (2825 s at c20e37f, 2747 s at fa7de05, 2922 s at 163821c), within the 45 minutes that bound it but not the 30 that it aims at. The loop's rows come first in the limits file, so signoff starts the loop bench at once; the loop bench, 105 reference cycles of the whole loop on transistors, took 1579 to 1745 s a corner beside the other benches and sets the check's floor. The machine's speed moved by a quarter between runs: the same loop bench took 1428 to 1552 s a corner at 163821c. The pushing runs tie their inputs to one tiehi and one tielo cell, psr takes its two tones in one run and each psr_mismatch sample is one run, which took the pushing benches from 9,327 s of bench time at 163821c to 6,054 s. The four planted faults of `signoff/clorail.toml` were caught in 118 s (the filter fault by the lf bench, the logic fault by the logic bench, the divider fault, whose terminal gate leaves the lock-up state undecoded, by the div bench, and the mux fault, whose last clk_pll synchroniser stage takes the rising edge, by the mux_cell bench), and the layout fault of `signoff/clorail_osc.toml` by LVS. The two configurations are signed off side by side. `.ci/run` prints the time of every bench run and then builds the datasheet from the run.
 
 ![tuning curves](doc/plots/tuning.png)
 
