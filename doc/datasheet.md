@@ -1,6 +1,6 @@
 # clorail datasheet
 
-Made by `tools/datasheet.py` from the last `signoff run` of `signoff/clorail.toml` (SIGNOFF OPEN) and `signoff/clorail_osc.toml` (SIGNOFF OPEN), commit f45f3b8, reports of 2026-12-23 08:08 UTC. Do not edit it by hand.
+Made by `tools/datasheet.py` from the last `signoff run` of `signoff/clorail.toml` (SIGNOFF FAIL) and of each drawn block's configuration (clorail_cp SIGNOFF PASS, clorail_lf SIGNOFF PASS, clorail_osc SIGNOFF PASS, clorail_regamp SIGNOFF PASS), commit 1274415, reports of 2026-12-23 13:21 UTC. Do not edit it by hand.
 
 clorail is a supply-regulated ring PLL that clocks one tile of a many-tile accelerator, on IHP SG13G2 at 1.2 V. It multiplies a 50 MHz reference by an integer N from 6 to 12 and gives 300 to 600 MHz. The ring oscillator runs from its own PMOS-pass regulator, whose reference is the loop filter voltage, and a feedforward path in the regulator cancels the supply ripple that would reach the ring. The control logic `clorail_ctrl` starts the loop, searches the band, trims the pump current and detects lock and loss of reference. A glitch-free clock mux serves the reference to the tile while the loop relocks and clk_pll once it is locked.
 
@@ -97,44 +97,47 @@ Each row holds at every corner it is judged at. A corner column is the worst fig
 
 | Row | Limit | typ | slow | fast | Least | Greatest | Unit | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| lock_typ | at most 100 | 79.1 |  |  | 79.1 | 79.1 | ps | loop | extracted ring | met on the schematic |
-| lock | at most 100 | 79.1 | 32.97 | 30.72 | 30.72 | 79.1 | ps | loop | extracted ring | met on the schematic |
-| lock_start | at least 1000 | 4023 | 2689 | 2456 | 2456 | 4023 | ps | loop | extracted ring | met on the schematic |
-| power | at most 14 | 4.157 |  |  | 4.157 | 4.157 | mW | loop | extracted ring | met on the schematic |
-| model_match | at most 20 | 6.31 | 14.14 | 5.96 | 5.96 | 14.14 | % | loop | extracted ring | met on the schematic |
-| jitter | at most 14 |  | 8.922 |  | 8.922 | 8.922 | ps | model | model | met on the schematic |
-| bandwidth_low | at least 2.5 | 3.097 | 3.192 | 2.753 | 2.753 | 3.192 | MHz | model | model | met on the schematic |
-| bandwidth_high | at most 5 | 3.436 | 3.828 | 3.35 | 3.35 | 3.828 | MHz | model | model | met on the schematic |
-| peaking | at most 2 | 1.069 | 0.9 | 1.334 | 0.9 | 1.334 | dB | model | model | met on the schematic |
-| relock | at most 10 | 6.42 | 5.62 | 6.4 | 5.62 | 6.42 | us | model | model | met on the schematic |
-| supply_tone_jitter (stretch) | at most 100 | 1.708 | 2.245 | 1.172 | 1.172 | 2.245 | ps | model | model | met on the schematic |
+| lock_typ | at most 100 | 442.1 |  |  | 442.1 | 442.1 | ps | loop | extracted core | missed on the schematic |
+| lock | at most 100 | 442.1 | 38.14 | 25.41 | 25.41 | 442.1 | ps | loop | extracted core | missed on the schematic |
+| lock_start | at least 1000 | 2629 | 2654 | 2612 | 2612 | 2654 | ps | loop | extracted core | met on the schematic |
+| power | at most 14 | 4.161 |  |  | 4.161 | 4.161 | mW | loop | extracted core | met on the schematic |
+| model_match | at most 20 | 328.7 | 14.25 | 5.69 | 5.69 | 328.7 | % | loop | extracted core | missed on the schematic |
+| jitter | at most 14 |  | 8.723 |  | 8.723 | 8.723 | ps | model | model | met on the schematic |
+| bandwidth_low | at least 2.5 | 3.126 | 3.365 | 3.012 | 3.012 | 3.365 | MHz | model | model | met on the schematic |
+| bandwidth_high | at most 5 | 3.412 | 4.11 | 3.284 | 3.284 | 4.11 | MHz | model | model | met on the schematic |
+| peaking | at most 2 | 1.088 | 0.891 | 1.301 | 0.891 | 1.301 | dB | model | model | met on the schematic |
+| relock | at most 10 | 6.08 | 5.58 | 6.4 | 5.58 | 6.4 | us | model | model | met on the schematic |
+| supply_tone_jitter (stretch) | at most 100 | 1.497 | 1.957 | 1.19 | 1.19 | 1.957 | ps | model | model | met on the schematic |
 | slew_overshoot | at most 1 | not measured | not measured | not measured |  |  | % | model | model | not measured |
 | slew_settle | at most 5 | not measured | not measured | not measured |  |  | us | model | model | not measured |
 | warm_relock | at most 2.5 | not measured | not measured | not measured |  |  | us | model | model | not measured |
 | logic_setup | at least 0 | 0.3985 |  |  | 0.3985 | 0.3985 | ns | flow | routed logic | met |
 | logic_hold | at least 0 | 0.0934 |  |  | 0.0934 | 0.0934 | ns | flow | routed logic | met |
 | logic_route | at most 0 | 0 |  |  | 0 | 0 |  | flow | routed logic | met |
-| mux_pulse | at least 45 | 49.33 | 48.2 | 47.67 | 47.67 | 49.33 | % | mux | extracted ring | met on the schematic |
-| range_low | at most 300 | 182.4 | 135.4 | 269.5 | 135.4 | 269.5 | MHz | vco | extracted ring | met on the schematic |
-| range_high | at least 600 | 1074 | 779.2 | 1477 | 779.2 | 1477 | MHz | vco | extracted ring | met on the schematic |
-| band_overlap | at least 3 | 75.06 | 63.94 | 73.66 | 63.94 | 75.06 | % | vco | extracted ring | met on the schematic |
-| pushing_cancel | at most 40 | 20.38 | 31.94 | 13.3 | 13.3 | 31.94 | MHz/V | psr_cancel | extracted ring | met on the schematic |
-| pushing_fallback | at most 120 | 42.08 | 52.67 | 29.71 | 29.71 | 52.67 | MHz/V | psr_fallback | extracted ring | met on the schematic |
-| pushing_cancel_mismatch | at most 40 | 20.76 | 32.83 |  | 19.52 | 32.83 | MHz/V | psr_mismatch | extracted ring | met on the schematic |
-| reference_spur (stretch) | at most -35 | -63.67 | -65.08 | -65.29 | -65.29 | -63.67 | dBc | pump | extracted ring | met on the schematic |
-| pump_match | at most 10 | 1.262 |  |  | 0.144 | 1.262 | % | pump | extracted ring | met on the schematic |
+| mux_pulse | at least 45 | 49.24 | 48.14 | 47.24 | 47.24 | 49.24 | % | mux | extracted core | met on the schematic |
+| range_low | at most 300 | 182.5 | 135.5 | 269.5 | 135.5 | 269.5 | MHz | vco | extracted core | met on the schematic |
+| range_high | at least 600 | 1074 | 779.1 | 1477 | 779.1 | 1477 | MHz | vco | extracted core | met on the schematic |
+| band_overlap | at least 3 | 75.05 | 63.91 | 73.67 | 63.91 | 75.05 | % | vco | extracted core | met on the schematic |
+| pushing_cancel | at most 40 | 21.48 | 32.4 | 14.49 | 14.49 | 32.4 | MHz/V | psr_cancel | extracted core | met on the schematic |
+| pushing_fallback | at most 120 | 44.51 | 54.82 | 31.66 | 31.66 | 54.82 | MHz/V | psr_fallback | extracted core | met on the schematic |
+| pushing_cancel_mismatch | at most 40 | 22.46 | 33.35 |  | 20.28 | 33.35 | MHz/V | psr_mismatch | extracted core | met on the schematic |
+| reference_spur (stretch) | at most -35 | -67.91 | -80.89 | -68.76 | -80.89 | -67.91 | dBc | pump | extracted core | met on the schematic |
+| pump_match | at most 10 | 2.171 |  |  | 0.404 | 2.171 | % | pump | extracted core | met on the schematic |
 | logic_bench | at most 0 | 0 |  |  | 0 | 0 |  | logic | RTL | met |
 | logic_cases | at least 6 | 30 |  |  | 30 | 30 |  | logic | RTL | met |
 | logic_reset | at most 0 | 0 |  |  | 0 | 0 |  | logic | RTL | met |
-| clk_duty | at least 45 | 48.63 | 49.57 | 47.16 | 47.16 | 49.57 | % | vco | extracted ring | met on the schematic |
-| regulator_step | at most 10 | 5.53 | 1.23 | 7.33 | 1.23 | 7.33 | % | regstep | extracted ring | met on the schematic |
-| filter_peaking | at most 2 | 1.031 | 0.815 | 1.314 | 0.815 | 1.314 | dB | lf | schematic | met on the schematic |
+| clk_duty | at least 45 | 48.63 | 49.58 | 47.17 | 47.17 | 49.58 | % | vco | extracted core | met on the schematic |
+| regulator_step | at most 10 | 4.43 | 0.93 | 7.62 | 0.93 | 7.62 | % | regstep | extracted core | met on the schematic |
+| filter_peaking | at most 2 | 1.031 | 0.816 | 1.314 | 0.816 | 1.314 | dB | lf | extracted layout | met |
 | mux_cell_pulse | at least 45 | 49.78 | 49.54 | 49.9 | 49.54 | 49.9 | % | mux_cell | schematic | met on the schematic |
-| mux_escape | at most 100 | 49.96 | 50.07 | 49.89 | 49.89 | 50.07 | ns | mux | extracted ring | met on the schematic |
-| pump_window | at most 5 | 2.146 | 1.441 | 3.418 | 1.441 | 3.418 | % | pump_window | schematic | met on the schematic |
+| mux_escape | at most 100 | 49.96 | 50.07 | 49.89 | 49.89 | 50.07 | ns | mux | extracted core | met on the schematic |
+| pump_window | at most 5 | 2.146 | 1.441 | 3.418 | 1.441 | 3.418 | % | pump_window | extracted core | met on the schematic |
 | div_retarget | at most 0 | 0 | 0 | 0 | 0 | 0 |  | div | schematic | met on the schematic |
 | div_stops | at most 0 | 0 | 0 | 0 | 0 | 0 |  | div | schematic | met on the schematic |
-| osc_range_high | at least 600 | 1067 | 774.8 | 1465 | 774.8 | 1465 | MHz | osc | extracted layout | met |
+| cp_pair_charge | at most 10 | 3.773 | 7.498 | 5.295 | 3.773 | 7.498 | % | cp | extracted layout | met |
+| lf_bandwidth | at least 2.5, at most 5 | 3.307 | 3.344 | 3.295 | 3.295 | 3.344 | MHz | lf | extracted layout | met |
+| osc_range_high | at least 600 | 1067 | 774.6 | 1465 | 774.6 | 1465 | MHz | osc | extracted layout | met |
+| regamp_margin | at least 60 | 67.74 | 61.39 | 64.22 | 61.39 | 67.74 | deg | regamp | extracted layout | met |
 
 Rows judged at fewer corners:
 
@@ -157,14 +160,14 @@ Rows not measured, each open on the pending list:
 
 Sources:
 
-- extracted ring: the drawn clorail_osc from its extracted netlist (capacitance only), every other block from its schematic.
-- extracted layout: clorail_osc alone, from its extracted netlist.
-- model: the phase-domain model, with the Kvco, Icp, filter and regulator poles that the model bench measured on the extracted ring at the same corner (jitter is an estimate from simulated sensitivities and device noise).
+- extracted core: the drawn blocks (clorail_osc, clorail_regamp, clorail_cp and clorail_lf) from their extracted netlists (capacitance only), every other block from its schematic.
+- extracted layout: the drawn block alone, from its extracted netlist.
+- model: the phase-domain model, with the Kvco, Icp, filter and regulator poles that the model bench measured on the extracted core at the same corner (jitter is an estimate from simulated sensitivities and device noise).
 - schematic: the block's schematic.
 - RTL: clorail_ctrl in Icarus with the phase-domain plant.
 - routed logic: clorail_ctrl after the OpenROAD flow of the kit.
 
-A status that ends in "on the schematic" means that some block of the bench was simulated from its schematic. Only clorail_osc is drawn, so every transistor bench of the tile reads that way.
+A status that ends in "on the schematic" means that some block of the bench was simulated from its schematic. The bias, phase detector, level buffer, divider and mux are not drawn, so every transistor bench of the tile reads that way.
 
 ## Modes
 
@@ -172,9 +175,9 @@ With ff_en = 1 (MODE bit 0, the reset value) the feedforward path cancels the su
 
 | Mode | Limit, MHz/V | typ, MHz/V | slow, MHz/V | fast, MHz/V |
 |---|---|---|---|---|
-| cancellation on | at most 40 | 20.38 | 31.94 | 13.3 |
-| cancellation on, mismatch samples | at most 40 | 20.76 | 32.83 |  |
-| fallback | at most 120 | 42.08 | 52.67 | 29.71 |
+| cancellation on | at most 40 | 21.48 | 32.4 | 14.49 |
+| cancellation on, mismatch samples | at most 40 | 22.46 | 33.35 |  |
+| fallback | at most 120 | 44.51 | 54.82 | 31.66 |
 
 ## Register map
 
@@ -192,15 +195,59 @@ Registers of `clorail_ctrl` are 16 bits wide and bits not listed read as zero. A
 | 0x07 | LAST_GOOD | 0x83, read only | [2:0] band, [7:4] trim of the last release |
 | 0x10 to 0x1f | TRIM_TABLE | 30, 34, 38, 43, 47, 51, 55, 60, 64, 68, 73, 77, 81, 85, 89, 94 | 16 words, [7:0] pump current of trim code 0 to 15 in 1/64 of the code-8 current |
 
-## Drawn block
+## Drawn blocks
+
+Each drawn block's area is the bounding box that signoff's LVS reports. The IP so far adds the logic's standard cells. The bias, phase detector, level buffer, divider and mux are not drawn yet and are not in it.
+
+| Block | Area, um2 |
+|---|---|
+| clorail_cp | 48,822 |
+| clorail_lf | 63,897 |
+| clorail_osc | 50,514 |
+| clorail_regamp | 20,662 |
+| drawn blocks in all | 183,895 |
+| clorail_ctrl, standard cells placed by the flow bench | 61,510 |
+| IP so far | 245,405 |
+
+### clorail_cp
 
 | Check | Status | Result |
 |---|---|---|
 | DRC | pass | no violation |
-| LVS | pass | 90 devices and 9 ports match |
-| extraction | pass | 866.4 fF and 0 resistors of wiring in build/signoff/clorail_osc/netlists/clorail_osc.spice |
+| LVS | pass | 81 devices and 13 ports match |
+| extraction | pass | 992.7 fF and 16 resistors of wiring in build/signoff/clorail_cp/netlists/clorail_cp.spice |
 
-The block is 170,101 um2 and carries 866 fF of extracted wiring capacitance.
+The block is 48,822 um2 and carries 993 fF of extracted wiring capacitance.
+
+### clorail_lf
+
+| Check | Status | Result |
+|---|---|---|
+| DRC | pass | no violation |
+| LVS | pass | 94 devices and 6 ports match |
+| extraction | pass | 433.1 fF and 9 resistors of wiring in build/signoff/clorail_lf/netlists/clorail_lf.spice |
+
+The block is 63,897 um2 and carries 433 fF of extracted wiring capacitance.
+
+### clorail_osc
+
+| Check | Status | Result |
+|---|---|---|
+| DRC | pass | no violation |
+| LVS | pass | 67 devices and 9 ports match |
+| extraction | pass | 4596 fF and 0 resistors of wiring in build/signoff/clorail_osc/netlists/clorail_osc.spice |
+
+The block is 50,514 um2 and carries 4596 fF of extracted wiring capacitance.
+
+### clorail_regamp
+
+| Check | Status | Result |
+|---|---|---|
+| DRC | pass | no violation |
+| LVS | pass | 33 devices and 8 ports match |
+| extraction | pass | 518.9 fF and 4 resistors of wiring in build/signoff/clorail_regamp/netlists/clorail_regamp.spice |
+
+The block is 20,662 um2 and carries 519 fF of extracted wiring capacitance.
 
 ## Plots
 
@@ -220,7 +267,7 @@ Phase-step response, model against transistors, made by `tools/model_plots.py` f
 
 Phase noise by source at the slow corner, made by `tools/plot_noise.py` from the model bench folder at slow of the CI run of commit 4dc1f80, extracted ring (8.91 ps, an estimate).
 
-![Layout of clorail_osc](plots/layout.png)
+![Layout of the drawn blocks](plots/layout.png)
 
-Layout of clorail_osc, made by `tools/layout_png.py` (`make layout-png`).
+Layout of the drawn blocks, made by `tools/layout_png.py` (`make layout-png`).
 
