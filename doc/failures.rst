@@ -778,4 +778,8 @@ Loop start error after the lead capacitor grew
    start-up put that edge later, the start error at typ was 6.3 ns in place of about 3, and the
    loop's slow tail still read 364 ps in the last 50 of its 105 cycles (lock at typ, limit 100 ps;
    model_match at typ 197%) in the CI run of d82eff1. The edge is now read from the loop's own deck
-   with the reference held low, which is the loop run itself up to that edge.
+   with the reference held low, which is the loop run itself up to that edge, and the start error
+   is 2.6 ns at every corner. That did not mend typ: in the CI run of c14dd50 the loop at typ
+   swung vc from 0.634 to 0.69 V over its first cycles, settled on a slow tail and read 442.1 ps
+   (model_match 328.67%), while slow and fast read 38.1 and 25.4 ps. A trial with the 1.5 pF lead
+   had read 51.7 ps at typ. The cause is open, and the rows are on the pending list.
