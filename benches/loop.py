@@ -17,6 +17,8 @@ START_OFFSET = 2.5e-9
 RELEASE = 20e-9
 CYCLES = 105
 JUDGED = 50
+# ref, fb, vc, the supply's current, up and dn
+WAVES = 6
 
 
 def trim_for(gain, icp):
@@ -31,9 +33,31 @@ def first_feedback_edge(setting, band, trim, vc):
     the reference then starts START_OFFSET after it whatever the regulator's start-up does."""
     stop = RELEASE + 3 * N / TARGET + 10e-9
     spice.run(loop_deck(setting, band, trim, vc, None, stop, "start"), setting.folder, "start")
-    time, (_, fb, _, _) = edges.read_waves(setting.folder / "start.txt", 4)
+    time, (ref, fb, _, _, up, dn) = edges.read_waves(setting.folder / "start.txt", WAVES)
+    quiet_start(setting, time, ref, fb, up, dn, "start run")
     keep = time > RELEASE
     return float(edges.crossings(time[keep], fb[keep], setting.vdd / 2)[0])
+
+
+def quiet_start(setting, time, ref, fb, up, dn, run):
+    """up and dn low from the start until the first edge of either input, as the logic leaves them.
+
+    Prints both at that edge; a phase detector that comes out of the operating point set would
+    charge the filter before the loop has seen an edge."""
+    level = setting.vdd / 2
+    first = [found[0] for found in (edges.crossings(time, ref, level), edges.crossings(time, fb, level)) if found.size]
+    if not first:
+        raise edges.MeasurementError(f"{run}: neither input of the phase detector has an edge")
+    edge = min(first)
+    before = time < edge
+    print(f"{run.replace(' ', '_')}_up_v = {np.interp(edge, time, up):.4f}")
+    print(f"{run.replace(' ', '_')}_dn_v = {np.interp(edge, time, dn):.4f}")
+    for name, wave in (("up", up), ("dn", dn)):
+        high = before & (np.asarray(wave) > level)
+        if np.any(high):
+            raise edges.MeasurementError(
+                f"{run}: {name} is high at {time[high][0] * 1e9:.3f} ns, before the first input edge at {edge * 1e9:.3f} ns")
+    return edge
 
 
 def loop_deck(setting, band, trim, vc, ref_start, stop=None, name="loop"):
@@ -44,6 +68,8 @@ def loop_deck(setting, band, trim, vc, ref_start, stop=None, name="loop"):
         stop = ref_start + CYCLES * period
     reference = "dc 0" if ref_start is None else \
         f"pulse(0 {vdd} {ref_start:.6g} 100p 100p {period / 2 - 100e-12:.6g} {period:.6g})"
+    codes = looptop.codes(band, trim, N)
+    codes.pop("pfd_rst")
     return f"""clorail loop at N = {N}
 {setting.includes(top=True)}
 vsup vdd_src 0 {vdd}
@@ -51,24 +77,26 @@ rsup vdd_src vdd 0.5
 vref ref_src 0 {reference}
 rref ref_src ref_in 50
 {looptop.reset_source(setting, RELEASE)}
+{looptop.pfd_reset_source(setting, RELEASE)}
 {looptop.TIES}
-xpll {looptop.connect(looptop.PLL_PORTS, looptop.codes(band, trim, N))} clorail_pll
+xpll {looptop.connect(looptop.PLL_PORTS, codes)} clorail_pll
 xmux_in clk_pll nc_mux vdd 0 sg13g2_buf_2
 cmux clk_pll 0 10f
-.ic v(vc)={vc} v(xpll.xlf.mid)={vc} v(xpll.up)=0 v(xpll.dn)=0
+.ic v(vc)={vc} v(xpll.xlf.mid)={vc}
 * default reltol and KLU: the whole loop runs 2.3 times faster than at reltol=1e-4
 .option method=trap klu
-.save v(ref) v(fb) v(vc) i(vsup)
+.save v(ref) v(fb) v(vc) i(vsup) v(xpll.up) v(xpll.dn)
 .control
 tran 20p {stop:.6g} 0 30p
-wrdata {name}.txt v(ref) v(fb) v(vc) i(vsup)
+wrdata {name}.txt v(ref) v(fb) v(vc) i(vsup) v(xpll.up) v(xpll.dn)
 .endc
 .end
 """
 
 
 def measure(setting, path):
-    time, (ref, fb, vc, current) = edges.read_waves(path, 4)
+    time, (ref, fb, vc, current, up, dn) = edges.read_waves(path, WAVES)
+    quiet_start(setting, time, ref, fb, up, dn, "loop run")
     level = setting.vdd / 2
     ref_edges = edges.crossings(time, ref, level)
     fb_edges = edges.crossings(time, fb, level)
@@ -93,7 +121,7 @@ def measure(setting, path):
 
 def step_start(setting, path):
     """First fb edge after the divider's release and first reference edge of the loop run."""
-    time, (ref, fb, _, _) = edges.read_waves(path, 4)
+    time, (ref, fb, *_) = edges.read_waves(path, WAVES)
     level = setting.vdd / 2
     fb_edges = edges.crossings(time, fb, level)
     fb_edges = fb_edges[fb_edges > RELEASE]

@@ -9,7 +9,7 @@ import numpy as np
 
 from benches import logic
 from benches import noise as noise_bench
-from clorail import edges, model, noise, ring, spice
+from clorail import edges, looptop, model, noise, ring, spice
 from clorail.looptop import PLAN_RATIO, measure_pump
 
 F_REF = 50e6
@@ -211,8 +211,8 @@ rref r rb 100
 rfb f fbb 100
 xbufref ref rb vdd 0 sg13g2_buf_1
 xbuffb fb fbb vdd 0 sg13g2_buf_1
-xtielo rst_lo vdd 0 sg13g2_tielo
-xpfd vdd 0 ref fb rst_lo up upb dn dnb clorail_pfd
+{looptop.pfd_reset_source(setting, 3e-9)}
+xpfd vdd 0 ref fb pfd_rst up upb dn dnb clorail_pfd
 xbias vdd 0 vdd ib spare1 spare2 clorail_bias
 xspare1 spare1 spare1 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 xspare2 spare2 spare2 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1

@@ -239,16 +239,18 @@ vdnb dnb 0 0
     return frequency, noise.select(devices, PUMP), up, down
 
 
-def detector(vdd):
-    """The phase detector on ref and fb, both through kit buffers from coincident clocks, rst held low."""
+def detector(setting):
+    """The phase detector on ref and fb, both through kit buffers from coincident clocks, its reset
+    released before their first edges."""
+    vdd = setting.vdd
     clocks = []
     for name in ("ref", "fb"):
         clocks.append(f"v{name} {name}_src 0 pulse(0 {vdd} {RESET_START:.6g} 100p 100p {RESET_PERIOD / 2:.6g} {RESET_PERIOD:.6g})\n"
                       f"r{name} {name}_src {name}_in 50\n"
                       f"x{name}buf {name} {name}_in vdd 0 sg13g2_buf_2")
     return f"""{chr(10).join(clocks)}
-xtielo rst_lo vdd 0 sg13g2_tielo
-xpfd vdd 0 ref fb rst_lo up upb dn dnb clorail_pfd
+{looptop.pfd_reset_source(setting, RESET_START / 2, low_at_zero=True)}
+xpfd vdd 0 ref fb pfd_rst up upb dn dnb clorail_pfd
 xwup up 0 cparasitic c=3f
 xwupb upb 0 cparasitic c=3f
 xwdn dn 0 cparasitic c=3f
@@ -261,7 +263,7 @@ def reset_pulse(setting, trim, vc):
     stop = RESET_START + RESET_PERIOD + 0.3 * RESET_PERIOD
     deck = f"""noise_pfd: reset pulse at lock
 {pump_bench(setting, trim, vc)}
-{detector(setting.vdd)}
+{detector(setting)}
 .option method=trap
 .control
 tran 5p {stop:.6g} 0 5p
@@ -404,12 +406,12 @@ def path_jitter(setting, name, body, devices, paths, stop, start, levels=None, s
 def pfd_jitter(setting, trim, vc):
     """Rising and falling edges of up and dn, from the reference input and fb and from the reset."""
     body = f"""{pump_bench(setting, trim, vc)}
-{detector(setting.vdd)}
+{detector(setting)}
 xwref ref 0 cparasitic c=5f
 xwfb fb 0 cparasitic c=10f
 """
     devices = block_devices(setting, [("sg13g2_buf_2", "xrefbuf", "ref ref_in vdd 0"),
-                                      ("clorail_pfd", "xpfd", "vdd 0 ref fb rst_lo up upb dn dnb")])
+                                      ("clorail_pfd", "xpfd", "vdd 0 ref fb pfd_rst up upb dn dnb")])
     flop = ["clkneg", "clkpos", "net5", "net1"]
     paths = {}
     for side in ("up", "dn"):
@@ -443,8 +445,8 @@ xrstbuf rstb rst_in vdd 0 sg13g2_buf_1
 xdiv vdd 0 clk n0 n1 n2 n3 rstb fb clk_pre clorail_div
 xwfb fb 0 cparasitic c=10f
 vref ref 0 0
-xtielo rst_lo vdd 0 sg13g2_tielo
-xpfd vdd 0 ref fb rst_lo up upb dn dnb clorail_pfd
+{looptop.pfd_reset_source(setting, RELEASE, low_at_zero=True)}
+xpfd vdd 0 ref fb pfd_rst up upb dn dnb clorail_pfd
 """
     devices = block_devices(setting, [("clorail_div", "xdiv", "vdd 0 clk n0 n1 n2 n3 rstb fb clk_pre")])
     path = ["clk"] + [f"xdiv.xout.{net}" for net in ("clkneg", "clkpos", "net5", "net1")] + ["fb"]

@@ -40,8 +40,9 @@ KVCO_STEP = 0.005
 # the two tuning runs read 60 ns once the ring has settled
 KVCO_SPAN = ring.SHORT_SPAN
 
-# the phase detector's ports as they stand
-PFD = "xpfd vdd 0 ref fb tie_lo up upb dn dnb clorail_pfd"
+# the phase detector, held in reset until PFD_RELEASE as the logic holds it before acquire
+PFD = "xpfd vdd 0 ref fb pfd_rst up upb dn dnb clorail_pfd"
+PFD_RELEASE = FIRST_EDGE / 2
 
 BIAS_LOADS = """xreg_load ib_reg ib_reg 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1
 xbuf_load ib_buf ib_buf 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1"""
@@ -104,6 +105,7 @@ rfb fb_src fb_in 50
 xfbbuf fb fb_in vdd 0 sg13g2_buf_2
 
 xbias vdd 0 tie_hi ib_cp ib_reg ib_buf clorail_bias
+{looptop.pfd_reset_source(setting, PFD_RELEASE)}
 {PFD}
 {sources}
 xcp vdd 0 up upb dn dnb tie_lo trim0 trim1 trim2 trim3 ib_cp out clorail_cp

@@ -36,6 +36,18 @@ def reset_source(setting, release):
             f"xrstbuf rstb rst_in vdd 0 sg13g2_buf_1")
 
 
+def pfd_reset_source(setting, release, low_at_zero=False):
+    """pfd_rst held high and released at release with the divider's reset, as the logic does.
+
+    With low_at_zero it rises over the first 100 ps instead, for decks whose .noise and dc runs take
+    the operating point at time zero, where the detector must be out of reset."""
+    vdd = setting.vdd
+    start = f"0 0 100p {vdd}" if low_at_zero else f"0 {vdd}"
+    return (f"vpfdrst pfd_rst_src 0 pwl({start} {release} {vdd} {release + 100e-12} 0)\n"
+            f"rpfdrst pfd_rst_src pfd_rst_in 50\n"
+            f"xpfdrstbuf pfd_rst pfd_rst_in vdd 0 sg13g2_buf_1")
+
+
 # pump current by trim code
 
 def pump_deck(setting, vc):

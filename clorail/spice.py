@@ -127,7 +127,9 @@ def write_spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text(text)
 
 
-ERROR_LINE = re.compile(r"^(error|.*\berror:|.*simulation\(s\) aborted|.*timestep too small)", re.I)
+# an .ic on a node that does not exist is only a warning in ngspice, and would let a run start
+# from the operating point's state
+ERROR_LINE = re.compile(r"^(error|.*\berror:|.*simulation\(s\) aborted|.*timestep too small|.*non-existent node)", re.I)
 
 
 def run(deck, folder, name):

@@ -85,7 +85,8 @@ def square(time, edges_at, width, ramp=20e-12):
     return 1.2 * wave
 
 
-def write_loop_trace(path, errors, current=-3e-3):
+def write_loop_trace(path, errors, current=-3e-3, up_at=None, dn_at=None):
+    """ref and fb from the errors; up and dn low except a 1 ns pulse at up_at or dn_at."""
     period = 20e-9
     ref_edges = 10e-9 + period * np.arange(len(errors))
     fb_edges = ref_edges + np.asarray(errors)
@@ -94,8 +95,10 @@ def write_loop_trace(path, errors, current=-3e-3):
     fb = square(time, fb_edges, 5e-9)
     vc = np.full_like(time, 0.65)
     supply = np.full_like(time, current)
+    up = square(time, [up_at], 1e-9) if up_at is not None else np.zeros_like(time)
+    dn = square(time, [dn_at], 1e-9) if dn_at is not None else np.zeros_like(time)
     columns = [time]
-    for wave in (ref, fb, vc, supply):
+    for wave in (ref, fb, vc, supply, up, dn):
         columns += [time, wave]
     np.savetxt(path, np.column_stack(columns[1:]))
 
@@ -109,6 +112,38 @@ def test_loop_measure_reads_start_and_worst_error(tmp_path, tail):
     assert result["start_error_ps"] == pytest.approx(2000, abs=1)
     assert result["phase_error_ps"] == pytest.approx(70, abs=1)
     assert result["power_mw"] == pytest.approx(3.6, rel=1e-3)
+
+
+@pytest.mark.parametrize("pulse", [{"up_at": 3e-9}, {"dn_at": 3e-9}])
+def test_loop_measure_refuses_a_detector_set_before_the_first_edge(tmp_path, pulse):
+    errors = [2e-9] + [0.0] * (loop.CYCLES - 1)
+    write_loop_trace(tmp_path / "loop.txt", errors, **pulse)
+    setting = type("Setting", (), {"vdd": 1.2})()
+    with pytest.raises(edges.MeasurementError, match="before the first input edge"):
+        loop.measure(setting, tmp_path / "loop.txt")
+
+
+def test_quiet_start_takes_the_earlier_input_and_allows_pulses_after_it(tmp_path, capsys):
+    # fb leads by 2.5 ns, so dn is high from fb's first edge at 7.5 ns, rightly
+    errors = [-2.5e-9] + [0.0] * 5
+    write_loop_trace(tmp_path / "loop.txt", errors, dn_at=7.6e-9)
+    setting = type("Setting", (), {"vdd": 1.2})()
+    time, (ref, fb, _, _, up, dn) = edges.read_waves(tmp_path / "loop.txt", loop.WAVES)
+    edge = loop.quiet_start(setting, time, ref, fb, up, dn, "loop run")
+    assert edge == pytest.approx(7.5e-9, abs=1e-12)
+    assert "loop_run_dn_v = 0.0000" in capsys.readouterr().out
+    write_loop_trace(tmp_path / "late.txt", errors, dn_at=7.3e-9)
+    time, (ref, fb, _, _, up, dn) = edges.read_waves(tmp_path / "late.txt", loop.WAVES)
+    with pytest.raises(edges.MeasurementError, match="dn is high"):
+        loop.quiet_start(setting, time, ref, fb, up, dn, "loop run")
+
+
+def test_quiet_start_refuses_inputs_without_an_edge():
+    setting = type("Setting", (), {"vdd": 1.2})()
+    time = np.linspace(0, 10e-9, 101)
+    low = np.zeros_like(time)
+    with pytest.raises(edges.MeasurementError, match="neither input"):
+        loop.quiet_start(setting, time, low, low, low, low, "start run")
 
 
 def test_loop_measure_refuses_a_short_run(tmp_path):
@@ -133,6 +168,13 @@ def test_a_deck_with_an_error_fails(tmp_path):
     spice.write_spiceinit(tmp_path)
     with pytest.raises(spice.SimulationError):
         spice.run("broken deck\nr1 a 0 1k\n.tran 1n 10n\nxnone a b nosuchcell\n.end\n", tmp_path, "broken")
+
+
+def test_an_initial_condition_on_a_missing_node_fails(tmp_path):
+    spice.write_spiceinit(tmp_path)
+    deck = "missing node\nr1 a 0 1k\nv1 a 0 1\n.ic v(x1_state)=0.3\n.control\ntran 1n 10n\n.endc\n.end\n"
+    with pytest.raises(spice.SimulationError, match="non-existent node"):
+        spice.run(deck, tmp_path, "missing")
 
 
 def test_step_start_skips_fb_edges_before_release(tmp_path):
