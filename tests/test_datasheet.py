@@ -306,3 +306,25 @@ def test_flow_log_without_area_fails(run, capsys):
     log.parent.mkdir(parents=True)
     log.write_text("cells = 4912\n")
     fails(run, capsys, "no single area_um2 line")
+
+
+def test_mim_area_sums_every_capacitor():
+    netlist = """.subckt cell a vss
+X1 a vss cap_cmim l=57.7u w=57.7u
+XC2 a vss cap_cmim w=20e-6 l=10e-6 m=2
+* X3 a vss cap_cmim w=1u l=1u
+X4 a vss rppd w=1u l=2u
+.ends
+"""
+    assert datasheet.mim_area(netlist) == pytest.approx(57.7 * 57.7 + 2 * 200)
+
+
+@pytest.mark.parametrize("netlist", ["X1 a vss cap_cmim w=2u\n", "X1 a vss cap_cmim w=2u l=3x\n",
+                                     "X1 a vss rppd w=2u l=3u\n", ""])
+def test_mim_area_refuses_a_garbled_or_empty_netlist(netlist):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.mim_area(netlist)
+
+
+def test_mim_words_without_the_loop_run(tmp_path):
+    assert "not in this run" in datasheet.mim_words(tmp_path)

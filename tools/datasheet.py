@@ -552,7 +552,47 @@ def logic_area(folder):
     return float(found[0])
 
 
-def drawn_blocks(drawn, logic):
+KIT_MIM_UM2 = 174800
+SIZE = re.compile(r"^([0-9.]+(?:e[-+]?[0-9]+)?)(u?)$", re.I)
+
+
+def mim_area(netlist):
+    """MIM area in um2 of every cap_cmim device in a netlist's text, w times l times m."""
+    total = 0.0
+    found = 0
+    for line in netlist.splitlines():
+        words = line.split()
+        if not words or words[0][0] in "*.+" or "cap_cmim" not in (word.lower() for word in words):
+            continue
+        values = dict(word.lower().split("=", 1) for word in words if "=" in word)
+        size = []
+        for key in ("w", "l"):
+            match = SIZE.match(values.get(key, ""))
+            if not match:
+                raise DatasheetError(f"cap_cmim without a readable {key}: {line.strip()}")
+            size.append(float(match.group(1)) * (1 if match.group(2) else 1e6))
+        count = values.get("m", "1")
+        if not count.isdigit() or int(count) < 1:
+            raise DatasheetError(f"cap_cmim with m={count}: {line.strip()}")
+        total += size[0] * size[1] * int(count)
+        found += 1
+    if not found:
+        raise DatasheetError("no cap_cmim in the netlist")
+    return total
+
+
+def mim_words(folder):
+    """The MIM of one instance, from the cells that the loop bench simulated at typ in the run."""
+    path = Path(folder) / "spec" / "loop" / "typ" / "cells.spice"
+    if not path.exists():
+        return "The MIM area of one instance is not in this run (no cells of the loop bench at typ)."
+    area = mim_area(path.read_text())
+    return (f"One instance holds {area:,.0f} um2 of MIM (every cap_cmim of the cells that the loop bench "
+            f"simulated at typ, extracted where drawn), so {int(KIT_MIM_UM2 // area)} instances fit under the "
+            f"kit's recommended {KIT_MIM_UM2:,} um2 of MIM a chip.")
+
+
+def drawn_blocks(drawn, logic, mim=None):
     lines = []
     areas = []
     for cell, part in drawn.items():
@@ -571,6 +611,8 @@ def drawn_blocks(drawn, logic):
         else:
             words.append("The logic's area is not in this run (no flow bench log).")
         lines = [" ".join(words), "", *table_lines(["Block", "Area, um2"], rows), "", *lines]
+    if mim:
+        lines = [mim, "", *lines]
     return lines[:-1] if lines and lines[-1] == "" else lines
 
 
@@ -635,7 +677,7 @@ def shown(path):
     return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
-def render(origin, clorail, drawn, registers, top, ctrl, logic):
+def render(origin, clorail, drawn, registers, top, ctrl, logic, mim=None):
     corners = [corner["name"] for corner in clorail["corners"]]
     entries = clorail["entries"] + [entry for part in drawn.values() for entry in part["entries"]]
     lines = [
@@ -730,7 +772,7 @@ def render(origin, clorail, drawn, registers, top, ctrl, logic):
         "",
         "## Drawn blocks",
         "",
-        *drawn_blocks(drawn, logic),
+        *drawn_blocks(drawn, logic, mim),
         "",
         "## Plots",
         "",
@@ -799,7 +841,8 @@ def build(arguments):
     top = top_ports(pending, arguments.top)
     ctrl = ctrl_ports(arguments.rtl)
     registers = register_rows(arguments.package)
-    return render(origin, clorail, drawn, registers, top, ctrl, logic_area(arguments.clorail)) + "\n"
+    return render(origin, clorail, drawn, registers, top, ctrl, logic_area(arguments.clorail),
+                  mim_words(arguments.clorail)) + "\n"
 
 
 def main(argv=None):
