@@ -782,4 +782,18 @@ Loop start error after the lead capacitor grew
    is 2.6 ns at every corner. That did not mend typ: in the CI run of c14dd50 the loop at typ
    swung vc from 0.634 to 0.69 V over its first cycles, settled on a slow tail and read 442.1 ps
    (model_match 328.67%), while slow and fast read 38.1 and 25.4 ps. A trial with the 1.5 pF lead
-   had read 51.7 ps at typ. The cause is open, and the rows are on the pending list.
+   had read 51.7 ps at typ. The lead capacitor was not the cause (see the next note).
+
+Phase detector set by the operating point
+   The loop bench tied pfd_rst low and set ``.ic`` on up's and dn's output nodes, which fixes the
+   nodes during the operating point but not the flip-flops. At typ the up flip-flop came out of the
+   operating point set, so up rose 0.1 ns into the run and stayed high until fb's first edge at
+   36.7 ns. The pump charged the filter that whole time, vc rose from 0.634 to 0.700 V, and the
+   loop then settled on the filter's own R C1 mode (6.5 kOhm by 80.4 pF, 0.52 us), which gave the
+   442.1 ps and 328.67% above. Slow and fast happened to start reset. The start run and the loop
+   run now hold pfd_rst high through a kit buffer and release it with the divider's reset, as
+   clorail_ctrl does, and the bench fails when up or dn is high before the first edge of either
+   input. With that, the loop at typ read 43.85 ps and model_match 10.17% (``signoff sim
+   signoff/clorail.toml loop --corner typ`` at 6415a6c, extracted core, up and dn at 0 V at the
+   first input edge of both runs). The pump, model and noise benches release the detector's reset
+   before their first input edge in the same way.
