@@ -1,51 +1,111 @@
-"""Phase margin of the regulator loop, the amplifier as handed over, through the oscillator's pass device."""
+"""Phase margin and DC gain of the regulator loop through the oscillator's pass device, at the operating
+point that the run finds at its own supply and temperature."""
 import argparse
 import re
 import sys
-import tomllib
 from time import monotonic
 
 import numpy as np
 
-from clorail import edges, spice
+from clorail import edges, ring, spice
 
-LOCK_POINTS = spice.ROOT / "tests" / "cases" / "regamp_lock_points.toml"
-OSC_NETLIST = spice.NETLISTS / "clorail_osc.spice"
 MODES = {"cancel": 1, "fallback": 0}
+PASSIVES = ("wcs", "bcs")
+TARGET = 600e6
+TOLERANCE = 0.02
 START_HZ = 1e3
 STOP_HZ = 5e9
 POINTS_PER_DECADE = 40
+# clorail_bias is sized for 10 uA on each output; a bias left in its zero-current state gives nanoamperes
+IB_FLOOR_UA = 2.0
+# the block's substrate is tapped to vss, so the extraction puts a net's substrate capacitance on vss
+SUBSTRATE = "vss"
+SUBSTRATE_NETS = ("vfb", "gate")
+SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+VALUE = re.compile(r"^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)([fpnum]?)$", re.I)
 
 
-def lock_point(corner, path=LOCK_POINTS):
-    with open(path, "rb") as handle:
-        table = tomllib.load(handle)
-    if corner not in table:
-        raise edges.MeasurementError(f"{path}: no lock point for corner {corner!r}")
-    row = table[corner]
-    return {key: edges._number(row.get(key), f"{corner}.{key}", positive=True) for key in ("vc", "rload", "vload", "ib_ua")}
-
-
-def supply_devices(netlist):
-    """The pass device XMPASS and every device that sits between vreg and vss in clorail_osc."""
-    match = re.search(r"(?ms)^\.subckt clorail_osc\b.*?^\.ends", netlist)
+def subcircuit(cells, name):
+    """Device lines of one .subckt in a netlist, with + continuations joined."""
+    match = re.search(rf"(?ms)^\.subckt {name}\b.*?^\.ends", cells)
     if not match:
-        raise spice.SimulationError("clorail_osc not found in the oscillator's netlist")
-    pass_device, decoupling = None, []
+        raise spice.SimulationError(f"{name} not found in the cells")
+    lines = []
     for line in match.group(0).splitlines()[1:-1]:
-        words = line.split()
-        if not words or words[0][0] in "*.+":
-            continue
-        nodes = [word.lower() for word in words[1:] if "=" not in word][:-1]
-        if words[0].lower() == "xmpass":
-            pass_device = line
-        elif set(nodes) == {"vreg", "vss"}:
-            decoupling.append(line)
-    if pass_device is None:
-        raise spice.SimulationError("clorail_osc has no XMPASS")
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif line.strip() and line.lstrip()[0] not in "*.":
+            lines.append(line)
+    return lines
+
+
+def nodes_of(line):
+    return [word.lower() for word in line.split()[1:] if "=" not in word][:-1]
+
+
+def supply_devices(cells):
+    """Lines of clorail_osc on vdd, vss, gate and vreg alone: the pass device, the decoupling and their wiring.
+
+    The pass device is found by its gate on gate, since an extracted netlist renames every device."""
+    kept = [line for line in subcircuit(cells, "clorail_osc")
+            if nodes_of(line) and set(nodes_of(line)) <= {"vdd", "vss", "gate", "vreg"}]
+    devices = [line for line in kept if line.split()[0][0] in "xXmM"]
+    pass_devices = [line for line in devices if "gate" in nodes_of(line)]
+    decoupling = [line for line in devices if set(nodes_of(line)) == {"vreg", "vss"}]
+    if not pass_devices:
+        raise spice.SimulationError("clorail_osc has no device on gate")
     if not decoupling:
         raise spice.SimulationError("clorail_osc has no device between vreg and vss")
-    return pass_device, decoupling
+    return pass_devices, decoupling, kept
+
+
+def capacitance(text):
+    match = VALUE.match(text)
+    if not match:
+        raise edges.MeasurementError(f"unreadable capacitance {text!r}")
+    return float(match.group(1)) * SCALE[match.group(2).lower()]
+
+
+def substrate_capacitance(cells, nets=SUBSTRATE_NETS):
+    """Each net's capacitance to the substrate in clorail_regamp's extracted netlist, in F.
+
+    None when the cells hold the schematic, which has no such capacitance."""
+    if not re.search(r"(?m)^\* clorail_regamp, extracted by", cells):
+        return None
+    lines = subcircuit(cells, "clorail_regamp")
+    found = {}
+    for net in nets:
+        if not any(net in nodes_of(line) for line in lines):
+            raise edges.MeasurementError(f"clorail_regamp's extracted netlist has no net {net}")
+        found[net] = 0.0
+        for line in lines:
+            words = [word for word in line.split() if "=" not in word]
+            if line[0] not in "cC" or net not in nodes_of(line):
+                continue
+            if len(words) != 4:
+                raise edges.MeasurementError(f"unreadable capacitor {line!r}")
+            if sorted(word.lower() for word in words[1:3]) == sorted([net, SUBSTRATE]):
+                found[net] += capacitance(words[3])
+    return found
+
+
+def check_frequency(frequency, target=TARGET, tolerance=TOLERANCE):
+    if not abs(frequency / target - 1) <= tolerance:
+        raise edges.MeasurementError(
+            f"the ring runs at {frequency / 1e6:.1f} MHz, more than {100 * tolerance:g}% from {target / 1e6:.0f} MHz")
+
+
+def load_line(tuning, found):
+    """Incremental resistance and open-circuit voltage of the ring's load, through the point found.
+
+    The slope comes from the two tuning runs, the line passes through the run at the vc used."""
+    (low, high) = sorted(tuning, key=lambda row: row["vreg"])
+    if high["vreg"] - low["vreg"] <= 0:
+        raise edges.MeasurementError("the tuning runs give the same vreg")
+    slope = (high["load_a"] - low["load_a"]) / (high["vreg"] - low["vreg"])
+    if not slope > 0 or not found["load_a"] > 0:
+        raise edges.MeasurementError("the ring's current does not rise with vreg")
+    return 1 / slope, found["vreg"] - found["load_a"] / slope
 
 
 def loop_margins(frequency, loop):
@@ -83,11 +143,11 @@ def loop_margins(frequency, loop):
     return {"unity_hz": unity_hz, "margin_deg": margin, "dc_db": magnitude_db[0], "gain_margin_db": gain_margin}
 
 
-def worst_mode(margins):
-    """The mode of the least phase margin."""
-    if not margins:
-        raise edges.MeasurementError("no mode was measured")
-    return min(margins, key=lambda mode: margins[mode]["margin_deg"])
+def worst(results, key):
+    """The case (passives, mode) whose figure under key is least."""
+    if not results:
+        raise edges.MeasurementError("no case was measured")
+    return min(results, key=lambda case: results[case][key])
 
 
 def read_ac(path, vectors):
@@ -131,7 +191,7 @@ def read_injection(folder, tag):
     return frequency, (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
 
 
-def loop_deck(setting, point, pass_device, decoupling, name):
+def loop_deck(setting, vc, load_ohm, load_v, supply, name):
     vdd = setting.vdd
     runs = []
     for mode, level in MODES.items():
@@ -144,22 +204,20 @@ def loop_deck(setting, point, pass_device, decoupling, name):
             f"echo gate_{mode}_v = $&gate_{mode}",
             injection_runs(f"{name}_{mode}"),
         ]))
-    supply = "\n".join([pass_device, *decoupling])
-    # ib comes from a PMOS of the bias's output size, mirrored from the bias's current at the corner,
-    # so the amplifier's diode sees the output resistance that clorail_bias gives it
-    return f"""{name}: regulator loop gain through the oscillator's pass device
+    return f"""{name}: regulator loop gain through the oscillator's pass device, ib from clorail_bias
 {setting.includes()}
 .subckt regulator_supply vdd vss gate vreg
-{supply}
+{chr(10).join(supply)}
 .ends
 vsup vdd 0 {vdd}
 ven en 0 {vdd}
 vff ff_en 0 {vdd}
-vc vc 0 {point['vc']}
-iref reference 0 {point['ib_ua'] * 1e-6:g}
-xmirror reference reference vdd vdd sg13_lv_pmos w=12u l=2u ng=2 m=1
-xsource ib reference vdd vdd sg13_lv_pmos w=12u l=2u ng=2 m=1
+vc vc 0 {vc:.6g}
 
+xbias vdd 0 en ib_cp ib_reg ib_buf clorail_bias
+xcp_load ib_cp ib_cp 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1
+xbuf_load ib_buf ib_buf 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1
+vib ib_reg ib 0
 xreg vdd 0 vc vreg gate ff_en en ib clorail_regamp
 
 * the loop is cut between the amplifier's output and the pass device's gate, for ac only
@@ -167,15 +225,32 @@ vinj gate_pass gate dc 0 ac 0
 iinj 0 gate_pass dc 0 ac 0
 
 xsupply vdd 0 gate_pass vreg regulator_supply
-rload vreg load {point['rload']}
-vload load 0 {point['vload']}
+rload vreg load {load_ohm:.6g}
+vload load 0 {load_v:.6g}
 
 .option method=trap
 .control
+op
+let ib_ua = vib#branch*1e6
+echo ib_ua = $&ib_ua
 {chr(10).join(runs)}
 .endc
 .end
 """
+
+
+def measure_loop(setting, vc, load_ohm, load_v, supply):
+    """Bias current, operating point and margins of each mode, from one deck at the setting's passives."""
+    found = spice.figures(spice.run(loop_deck(setting, vc, load_ohm, load_v, supply, "regamp"),
+                                    setting.folder, "regamp"))
+    keys = ["ib_ua"] + [f"{node}_{mode}_v" for mode in MODES for node in ("vreg", "gate")]
+    missing = [key for key in keys if key not in found]
+    if missing:
+        raise spice.SimulationError(f"{setting.folder / 'regamp.log'}: {', '.join(missing)} missing")
+    if found["ib_ua"] < IB_FLOOR_UA:
+        raise edges.MeasurementError(f"clorail_bias gives {found['ib_ua']:.3g} uA: it did not start")
+    margins = {mode: loop_margins(*read_injection(setting.folder, f"regamp_{mode}")) for mode in MODES}
+    return {key: found[key] for key in keys}, margins
 
 
 def main():
@@ -184,33 +259,55 @@ def main():
     parser.add_argument("--corner", help="run outside signoff at this corner")
     args = parser.parse_args()
     setting = spice.Setting(args.corner, spice.ROOT / "build" / "runs" / f"regamp-{args.corner}" if args.corner else None)
-    point = lock_point(setting.corner)
-    if not OSC_NETLIST.exists():
-        raise spice.SimulationError(f"{OSC_NETLIST} is missing; run make netlist")
-    pass_device, decoupling = supply_devices(OSC_NETLIST.read_text())
+    print(f"regamp bench at {setting.corner}, {setting.vdd:g} V, {setting.temp:g} C: {setting.source()}")
+    pass_devices, decoupling, supply = supply_devices(setting.cells)
 
-    log = spice.run(loop_deck(setting, point, pass_device, decoupling, "regamp"), setting.folder, "regamp")
-    found = spice.figures(log)
-    margins = {mode: loop_margins(*read_injection(setting.folder, f"regamp_{mode}")) for mode in MODES}
-    worst = worst_mode(margins)
-
+    # the ring's load at 600 MHz, at the corner's passives
+    band = ring.operating_point(setting.corner)[0]
+    tuning, point = ring.tuned_load(setting, TARGET, band)
+    ring_s = monotonic() - began
+    print(f"band = {band}")
     print(f"vc = {point['vc']:.5f}")
-    print(f"ib_ua = {point['ib_ua']:.3f}")
+    print(f"ring_mhz = {point['f_hz'] / 1e6:.2f}")
+    check_frequency(point["f_hz"])
+    load_ohm, load_v = load_line(tuning, point)
+    print(f"ring_vreg_v = {point['vreg']:.4f}")
+    print(f"ring_load_ma = {point['load_a'] * 1e3:.4f}")
+    print(f"rload_ohm = {load_ohm:.2f}")
+    print(f"vload_v = {load_v:.4f}")
+    print(f"pass_devices = {len(pass_devices)}")
     print(f"decoupling_devices = {len(decoupling)}")
-    for mode, figures in margins.items():
-        for node in ("vreg", "gate"):
-            key = f"{node}_{mode}_v"
-            if key not in found:
-                raise spice.SimulationError(f"{key} missing from the log")
-            print(f"{key} = {found[key]:.4f}")
-        print(f"phase_margin_{mode}_deg = {figures['margin_deg']:.2f}")
-        print(f"unity_{mode}_mhz = {figures['unity_hz'] / 1e6:.2f}")
-        print(f"dc_gain_{mode}_db = {figures['dc_db']:.2f}")
-        if figures["gain_margin_db"] is not None:
-            print(f"gain_margin_{mode}_db = {figures['gain_margin_db']:.2f}")
-        else:
-            print(f"no phase crossover in the {mode} mode below {STOP_HZ:.3g} Hz", file=sys.stderr)
-    print(f"phase_margin_deg = {margins[worst]['margin_deg']:.2f}")
+    print(f"ring_s = {ring_s:.1f}")
+
+    # the loop at each passive corner, with the current that clorail_bias gives there
+    results = {}
+    for passives in PASSIVES:
+        operating, margins = measure_loop(spice.passive_setting(setting, passives), point["vc"], load_ohm, load_v,
+                                          supply)
+        print(f"ib_{passives}_ua = {operating['ib_ua']:.3f}")
+        for mode, figures in margins.items():
+            results[passives, mode] = figures
+            tag = f"{passives}_{mode}"
+            print(f"vreg_{tag}_v = {operating[f'vreg_{mode}_v']:.4f}")
+            print(f"gate_{tag}_v = {operating[f'gate_{mode}_v']:.4f}")
+            print(f"phase_margin_{tag}_deg = {figures['margin_deg']:.2f}")
+            print(f"unity_{tag}_mhz = {figures['unity_hz'] / 1e6:.2f}")
+            print(f"dc_gain_{tag}_db = {figures['dc_db']:.2f}")
+            if figures["gain_margin_db"] is not None:
+                print(f"gain_margin_{tag}_db = {figures['gain_margin_db']:.2f}")
+            else:
+                print(f"note: no phase crossover at {passives}, {mode}, below {STOP_HZ:.3g} Hz")
+    least_margin, least_gain = worst(results, "margin_deg"), worst(results, "dc_db")
+    print(f"note: least margin at {' '.join(least_margin)}, least DC gain at {' '.join(least_gain)}")
+    print(f"phase_margin_deg = {results[least_margin]['margin_deg']:.2f}")
+    print(f"dc_gain_db = {results[least_gain]['dc_db']:.2f}")
+
+    substrate = substrate_capacitance(setting.cells)
+    if substrate is None:
+        print("note: clorail_regamp is a schematic here, so vfb's and gate's substrate capacitance is not given")
+    else:
+        for net, value in substrate.items():
+            print(f"{net}_substrate_ff = {value * 1e15:.2f}")
     print(f"bench_s = {monotonic() - began:.1f}")
     return 0
 

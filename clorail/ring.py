@@ -11,6 +11,10 @@ SETTLE = 100e-9
 CYCLES = 32
 # span of a short tuning run: 60 ns read once the ring has settled (10 cycles at 180 MHz)
 SHORT_SPAN = SETTLE + 60e-9
+# vc's control window, over which the vco bench judges the range
+CONTROL_WINDOW = (0.55, 0.75)
+# a tuned run further than this from its target is tuned once more
+REFINE = 0.005
 
 # band and vc for 600 MHz at each corner, written by tools/operating_points.py from band
 # search on the netlists of build/sim_vco/vco
@@ -194,3 +198,83 @@ def pick_band(results, target):
     if best is None:
         raise edges.MeasurementError(f"no band reaches {target / 1e6:.0f} MHz")
     return best[1:]
+
+
+def metered_bench(setting, **options):
+    """ring_bench with a 0 V source in the oscillator's supply pin (vpass) and one in the regulator's vreg pin (vdiv).
+
+    The pass device feeds every load on vreg; less the regulator's own divider, that is the ring's load."""
+    text = ring_bench(setting, **options)
+    text, found_osc = re.subn(r"^xosc vdd 0 ", "vpass vdd vdd_osc 0\nxosc vdd_osc 0 ", text, flags=re.M)
+    text, found_reg = re.subn(r"^xreg vdd 0 vc vreg ", "vdiv vreg vreg_div 0\nxreg vdd 0 vc vreg_div ", text, flags=re.M)
+    if found_osc != 1 or found_reg != 1:
+        raise spice.SimulationError("oscillator or regulator instance not found in the ring bench")
+    return text
+
+
+def load_sweep(setting, points, name="load", ff_en=1, span=SHORT_SPAN):
+    """Frequency, vreg and the ring's load current at each (band, vc) point, in one deck."""
+    runs = []
+    for index, (band, vc) in enumerate(points):
+        b0, b1, b2 = bits(band, 3)
+        runs.append("\n".join([
+            f"alter vb0 dc={b0 * setting.vdd}",
+            f"alter vb1 dc={b1 * setting.vdd}",
+            f"alter vb2 dc={b2 * setting.vdd}",
+            f"alter vctl dc={vc}",
+            f"tran 20p {span:.4g} 0 20p",
+            f"wrdata {name}_{index}.txt v(clk_pll) v(vreg) i(vpass) i(vdiv)",
+        ]))
+    deck = f"""{name}: regulated ring, the ring's load metered
+{metered_bench(setting, ff_en=ff_en, vc_cap="1p")}
+.option method=trap reltol=1e-4
+.control
+{chr(10).join(runs)}
+.endc
+.end
+"""
+    spice.run(deck, setting.folder, name)
+    rows = []
+    for index, (band, vc) in enumerate(points):
+        time, (clock, vreg, passed, divider) = edges.read_waves(setting.folder / f"{name}_{index}.txt", 4)
+        keep = time >= SETTLE
+        rising = edges.crossings(time[keep], clock[keep], setting.vdd / 2)
+        rows.append({
+            "band": band,
+            "vc": vc,
+            "f_hz": edges.mean_frequency(rising),
+            "vreg": average(time[keep], vreg[keep]),
+            "load_a": average(time[keep], passed[keep] - divider[keep]),
+        })
+    return rows
+
+
+def control_for(rows, target, window=CONTROL_WINDOW):
+    """vc for target on the straight line through two tuning runs of one band, and the line's gain.
+
+    Between the runs this is pick_band's interpolation; past them the line is followed to the ends of window."""
+    if len(rows) != 2 or len({row["band"] for row in rows}) != 1:
+        raise edges.MeasurementError("two tuning runs of one band are needed")
+    low, high = sorted(rows, key=lambda row: row["vc"])
+    gain = (high["f_hz"] - low["f_hz"]) / (high["vc"] - low["vc"])
+    if not gain > 0:
+        raise edges.MeasurementError(f"band {low['band']}: frequency does not rise with vc")
+    vc = low["vc"] + (target - low["f_hz"]) / gain
+    if not window[0] <= vc <= window[1]:
+        raise edges.MeasurementError(f"band {low['band']} reaches {target / 1e6:.0f} MHz at vc {vc:.3f} V, "
+                                     f"outside {window[0]} to {window[1]} V")
+    return vc, gain
+
+
+def tuned_load(setting, target, band, ff_en=1, name="load"):
+    """The ring's load at target in one band: tuning runs at 0.60 and 0.70 V as tune_in_bands makes them,
+    a run at the vc they give, and one more run a gain step on when that run is more than REFINE off.
+
+    Returns the tuning rows and the row of the last run."""
+    tuning = load_sweep(setting, [(band, 0.60), (band, 0.70)], f"{name}_tune", ff_en)
+    vc, gain = control_for(tuning, target)
+    [found] = load_sweep(setting, [(band, vc)], f"{name}_at", ff_en)
+    if abs(found["f_hz"] / target - 1) > REFINE:
+        vc = float(np.clip(vc + (target - found["f_hz"]) / gain, *CONTROL_WINDOW))
+        [found] = load_sweep(setting, [(band, vc)], f"{name}_again", ff_en)
+    return tuning, found

@@ -1,3 +1,4 @@
+import copy
 import os
 import re
 import subprocess
@@ -56,6 +57,21 @@ def corner_header(name, vdd=None, temp=None, passives=None, mismatch=False):
     return "\n".join(lines) + "\n"
 
 
+PASSIVE_LIBS = {"RES": "res", "CAP": "cap", "HBT": "hbt"}
+
+
+def with_passives(header, passives):
+    """A header whose resistor, capacitor and HBT corners are passives (typ, wcs or bcs) in place of its own."""
+    if passives not in ("typ", "wcs", "bcs"):
+        raise ValueError(f"unknown passive corner {passives!r}")
+    for library, prefix in PASSIVE_LIBS.items():
+        pattern = rf"(?m)^(\.lib\s+\S*corner{library}\.lib\s+){prefix}_\w+[ \t]*$"
+        header, count = re.subn(pattern, rf"\g<1>{prefix}_{passives}", header)
+        if count != 1:
+            raise SimulationError(f"the header has {count} corner{library}.lib lines, not one")
+    return header
+
+
 class Setting:
     """Where a bench takes its models and cells from: signoff's files, or the build."""
 
@@ -111,6 +127,18 @@ class Setting:
             lines.append(f".include {TILE_TOP}")
         return "\n".join(lines) + "\n"
 
+
+
+def passive_setting(setting, passives):
+    """A copy of setting at another passive corner, working in a folder of its own below setting's."""
+    moved = copy.copy(setting)
+    moved.header = with_passives(setting.header, passives)
+    moved.folder = setting.folder / passives
+    moved.folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(moved.folder)
+    (moved.folder / "header.spice").write_text(moved.header)
+    (moved.folder / "cells.spice").write_text(moved.cells)
+    return moved
 
 def write_spiceinit(folder):
     osdi = PDK / "libs.tech" / "ngspice" / "osdi"
