@@ -262,7 +262,7 @@ def main():
     print(f"regamp bench at {setting.corner}, {setting.vdd:g} V, {setting.temp:g} C: {setting.source()}")
     pass_devices, decoupling, supply = supply_devices(setting.cells)
 
-    # the ring's load at 600 MHz, at the corner's passives
+    # the ring's load at 600 MHz, found at the header's passives and used at both passive corners of the loop
     band = ring.operating_point(setting.corner)[0]
     tuning, point = ring.tuned_load(setting, TARGET, band)
     ring_s = monotonic() - began
