@@ -150,28 +150,59 @@ CAP_BASE = SWITCH_BASE + 14.5
 TAB_Y = CAP_BASE - 2.2
 
 
+STACK_WIDTH = 1.4
+
+
+# The gate bar is contacted left of the device only, so the drains leave over it on Metal1 and every
+# via from drain to plate can be an array. Metal3 stays under the band tracks.
 def switch(x, width, fingers, band):
     n = Device("nmos", width, 0.13, fingers, x, SWITCH_BASE + 1.6)
     n.to_rail(range(0, fingers + 1, 2), SWITCH_BASE + 0.9)
-    drains = list(range(1, fingers + 1, 2))
-    n.strap(drains, n.middle())
+
     bar_y = n.y1 + 0.18
-    cy = gate_bar([n], bar_y, bar_y + 0.3)
+    cy = bar_y + 0.15
     gate_x = x - 0.8
-    box("m1", gate_x - 0.2, cy - 0.13, x + 0.3, cy + 0.13)
+    contact_x = x - 0.45
+    box("poly", contact_x - 0.15, bar_y, n.gate(fingers - 1) + n.length + 0.1, bar_y + 0.3)
+    box("cont", contact_x - 0.08, cy - 0.08, contact_x + 0.08, cy + 0.08)
+    box("m1", gate_x - 0.2, cy - 0.13, contact_x + 0.13, cy + 0.13)
     via("m1", "m2", gate_x, cy)
     m2_riser(gate_x, cy, BAND_TRACK[band] + 0.2)
     via("m2", "m3", gate_x, BAND_TRACK[band])
-    drain_x = n.column(drains[-1]) + 1.2
-    box("m2", n.column(drains[-1]), n.middle() - 0.15, drain_x + 0.2, n.middle() + 0.15)
-    via("m2", "m4", drain_x, n.middle())
-    box("m4", drain_x - 0.2, n.middle(), drain_x + 0.2, TAB_Y)
-    via("m4", "m5", drain_x, TAB_Y)
-    box("m5", drain_x - 0.5, TAB_Y - 0.2, drain_x + 0.5, CAP_BASE - 0.6)
+
+    pad_y1, pad_y2 = n.y1 + 0.25, n.y1 + 1.05
+    for j in range(1, fingers + 1, 2):
+        c = n.column(j)
+        box("m1", c - 0.08, n.y1 - 0.1, c + 0.08, pad_y1)
+    left, right = n.column(0) - 0.25, n.column(fingers) + 0.25
+    stack("m1", "m2", left, pad_y1, right, pad_y2)
+    drain_x = right + 0.05 + STACK_WIDTH / 2
+    box("m2", right, pad_y1, drain_x, pad_y2)
+    stack("m2", "m5", drain_x - STACK_WIDTH / 2, n.y0, drain_x + STACK_WIDTH / 2, pad_y2)
+    box("m5", drain_x - STACK_WIDTH / 2, pad_y2 - 0.4, drain_x + STACK_WIDTH / 2, CAP_BASE - 0.6)
 
 
-box("m1", RING_LEFT, SWITCH_BASE, RING_RIGHT, SWITCH_BASE + 1.0)
+# switch rail on Metal1 to Metal3, tied to vss by the Metal5 strips beside each group and left of the first
+STRIP_OFFSET = 3 * CAP_PITCH + FIXED_WIDTH + 1.0
+STRIP_WIDTH = 2.0
+STRIPS = [k * GROUP_PITCH + STRIP_OFFSET for k in range(-1, 3)]
+
+for name in ("m1", "m2", "m3"):
+    box(name, RING_LEFT, SWITCH_BASE, RING_RIGHT, SWITCH_BASE + 1.0)
 taps("p", RING_LEFT + 0.3, RING_RIGHT - 0.3, SWITCH_BASE + 0.2, SWITCH_BASE + 0.8)
+for left, right in zip(STRIPS, STRIPS[1:]):
+    for cut in ("v1", "v2"):
+        cut_array(cut, left + STRIP_WIDTH + 0.5, SWITCH_BASE, right - 0.5, SWITCH_BASE + 1.0)
+
+
+def vss_strip(x, top):
+    box("m5", x, -4.0, x + STRIP_WIDTH, top)
+    stack("m1", "m5", x, SWITCH_BASE, x + STRIP_WIDTH, SWITCH_BASE + 7.0)
+    for y in SHIELD:
+        stack("m3", "m5", x + 0.5, y - SHIELD_HALF, x + 1.5, y + SHIELD_HALF)
+
+
+vss_strip(STRIPS[0], SWITCH_BASE + 7.0)
 for b in range(3):
     box("m3", RING_LEFT, BAND_TRACK[b] - TRACK_HALF, RING_RIGHT, BAND_TRACK[b] + TRACK_HALF)
     label("m3", f"band{b}", RING_LEFT + 0.5, BAND_TRACK[b], RING_LEFT, BAND_TRACK[b] - 0.3,
@@ -179,7 +210,7 @@ for b in range(3):
 
 # unit caps by column and row, with the switch bit of their bottom plate
 CAP_PLAN = [(0, 0, 2), (1, 0, 2), (0, 1, 2), (1, 1, 2), (2, 0, 1), (2, 1, 1), (3, 0, 0), (3, 1, None)]
-SWITCH_SIZES = {0: (6.0, 1), 1: (12.0, 2), 2: (24.0, 4)}
+SWITCH_SIZES = {0: (12.0, 2), 1: (24.0, 4), 2: (48.0, 8)}
 SWITCH_OFFSET = {0: 3 * CAP_PITCH + 1.0, 1: 2 * CAP_PITCH + 1.0, 2: 3.0}
 ISLAND_X = 20.0
 
@@ -201,12 +232,9 @@ for k in range(3):
 
     # fixed cap, which grows upward, to vss by a Metal5 strip down the group's right edge
     fixed_top = CAP_BASE + ROW_PITCH + FIXED_LENGTH + 0.6
-    strip_x = gx + 3 * CAP_PITCH + FIXED_WIDTH + 1.0
-    box("m5", gx + 3 * CAP_PITCH + FIXED_WIDTH, CAP_BASE + ROW_PITCH - 0.6, strip_x + 2.0, fixed_top)
-    box("m5", strip_x, -4.0, strip_x + 2.0, fixed_top)
-    stack("m1", "m5", strip_x, SWITCH_BASE, strip_x + 2.0, SWITCH_BASE + 1.0)
-    for y in SHIELD:
-        stack("m3", "m5", strip_x + 0.5, y - SHIELD_HALF, strip_x + 1.5, y + SHIELD_HALF)
+    strip_x = gx + STRIP_OFFSET
+    box("m5", gx + 3 * CAP_PITCH + FIXED_WIDTH, CAP_BASE + ROW_PITCH - 0.6, strip_x + STRIP_WIDTH, fixed_top)
+    vss_strip(strip_x, fixed_top)
 
     # top plates joined on TopMetal1, down to the node's track on Metal4
     for row in range(2):
@@ -216,9 +244,9 @@ for k in range(3):
     box("tm1", ix - 1.5, TAB_Y - 2.8, ix + 1.5, CAP_BASE + ROW_PITCH + 7.0)
     box("m5", ix - 1.2, TAB_Y - 2.6, ix + 1.2, TAB_Y - 0.2)
     cut_array("tv1", ix - 1.2, TAB_Y - 2.6, ix + 1.2, TAB_Y - 0.2)
-    via("m4", "m5", ix, TAB_Y - 1.4)
-    box("m4", ix - 0.2, TRACK[k], ix + 0.2, TAB_Y - 1.4)
-    via("m3", "m4", ix, TRACK[k])
+    box("m4", ix - STACK_WIDTH / 2, TRACK[k], ix + STACK_WIDTH / 2, TAB_Y - 2.6)
+    stack("m4", "m5", ix - STACK_WIDTH / 2, TAB_Y - 2.6, ix + STACK_WIDTH / 2, TAB_Y - 0.2)
+    stack("m3", "m4", ix - STACK_WIDTH / 2, TRACK[k] - 0.4, ix + STACK_WIDTH / 2, TRACK[k] + 0.4)
 
 
 # pass device beside the ring, in its own well on vdd

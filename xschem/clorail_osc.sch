@@ -112,7 +112,7 @@ C {sg13g2_pr/cap_cmim.sym} 0 520 0 0 {name=CB11 model=cap_cmim w=12.2u l=13.8u m
 T {band unit, 254 fF, puts the slowest band 10% under 300 MHz at fast on the extracted ring} 40 450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 490 0 0 {name=l56 lab=ring1}
 C {lab_pin.sym} 0 550 0 0 {name=l57 lab=sw10}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 520 0 0 {name=MSW10 w=6u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 520 0 0 {name=MSW10 w=12u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {ron c under 20 ps, width doubles with each bit} 300 450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 280 490 0 0 {name=l58 lab=sw10}
 C {lab_pin.sym} 240 520 0 0 {name=l59 lab=band0}
@@ -124,7 +124,7 @@ C {lab_pin.sym} 780 550 0 0 {name=l65 lab=sw11}
 C {sg13g2_pr/cap_cmim.sym} 1040 520 0 0 {name=CB13 model=cap_cmim w=12.2u l=13.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 490 0 0 {name=l66 lab=ring1}
 C {lab_pin.sym} 1040 550 0 0 {name=l67 lab=sw11}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 520 0 0 {name=MSW11 w=12u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 520 0 0 {name=MSW11 w=24u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 490 0 0 {name=l68 lab=sw11}
 C {lab_pin.sym} 1280 520 0 0 {name=l69 lab=band1}
 C {lab_pin.sym} 1320 550 0 0 {name=l70 lab=vss}
@@ -141,7 +141,7 @@ C {lab_pin.sym} 260 810 0 0 {name=l79 lab=sw12}
 C {sg13g2_pr/cap_cmim.sym} 520 780 0 0 {name=CB17 model=cap_cmim w=12.2u l=13.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 520 750 0 0 {name=l80 lab=ring1}
 C {lab_pin.sym} 520 810 0 0 {name=l81 lab=sw12}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 780 0 0 {name=MSW12 w=24u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 780 0 0 {name=MSW12 w=48u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 750 0 0 {name=l82 lab=sw12}
 C {lab_pin.sym} 760 780 0 0 {name=l83 lab=band2}
 C {lab_pin.sym} 800 810 0 0 {name=l84 lab=vss}
@@ -154,7 +154,7 @@ C {lab_pin.sym} 1560 810 0 0 {name=l91 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1820 780 0 0 {name=CB21 model=cap_cmim w=12.2u l=13.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 1820 750 0 0 {name=l92 lab=ring2}
 C {lab_pin.sym} 1820 810 0 0 {name=l93 lab=sw20}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1040 0 0 {name=MSW20 w=6u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1040 0 0 {name=MSW20 w=12u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1010 0 0 {name=l94 lab=sw20}
 C {lab_pin.sym} -20 1040 0 0 {name=l95 lab=band0}
 C {lab_pin.sym} 20 1070 0 0 {name=l96 lab=vss}
@@ -165,7 +165,7 @@ C {lab_pin.sym} 520 1070 0 0 {name=l101 lab=sw21}
 C {sg13g2_pr/cap_cmim.sym} 780 1040 0 0 {name=CB23 model=cap_cmim w=12.2u l=13.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 780 1010 0 0 {name=l102 lab=ring2}
 C {lab_pin.sym} 780 1070 0 0 {name=l103 lab=sw21}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1040 0 0 {name=MSW21 w=12u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 1040 0 0 {name=MSW21 w=24u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 1010 0 0 {name=l104 lab=sw21}
 C {lab_pin.sym} 1020 1040 0 0 {name=l105 lab=band1}
 C {lab_pin.sym} 1060 1070 0 0 {name=l106 lab=vss}
@@ -182,7 +182,7 @@ C {lab_pin.sym} 0 1330 0 0 {name=l115 lab=sw22}
 C {sg13g2_pr/cap_cmim.sym} 260 1300 0 0 {name=CB27 model=cap_cmim w=12.2u l=13.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 260 1270 0 0 {name=l116 lab=ring2}
 C {lab_pin.sym} 260 1330 0 0 {name=l117 lab=sw22}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 1300 0 0 {name=MSW22 w=24u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1300 0 0 {name=MSW22 w=48u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 1270 0 0 {name=l118 lab=sw22}
 C {lab_pin.sym} 500 1300 0 0 {name=l119 lab=band2}
 C {lab_pin.sym} 540 1330 0 0 {name=l120 lab=vss}
@@ -193,7 +193,7 @@ C {lab_pin.sym} 1300 1330 0 0 {name=l127 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1560 1300 0 0 {name=CB31 model=cap_cmim w=12.2u l=13.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 1560 1270 0 0 {name=l128 lab=ring3}
 C {lab_pin.sym} 1560 1330 0 0 {name=l129 lab=sw30}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1820 1300 0 0 {name=MSW30 w=6u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1820 1300 0 0 {name=MSW30 w=12u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1840 1270 0 0 {name=l130 lab=sw30}
 C {lab_pin.sym} 1800 1300 0 0 {name=l131 lab=band0}
 C {lab_pin.sym} 1840 1330 0 0 {name=l132 lab=vss}
@@ -204,7 +204,7 @@ C {lab_pin.sym} 260 1590 0 0 {name=l137 lab=sw31}
 C {sg13g2_pr/cap_cmim.sym} 520 1560 0 0 {name=CB33 model=cap_cmim w=12.2u l=13.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 520 1530 0 0 {name=l138 lab=ring3}
 C {lab_pin.sym} 520 1590 0 0 {name=l139 lab=sw31}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 1560 0 0 {name=MSW31 w=12u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 1560 0 0 {name=MSW31 w=24u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 1530 0 0 {name=l140 lab=sw31}
 C {lab_pin.sym} 760 1560 0 0 {name=l141 lab=band1}
 C {lab_pin.sym} 800 1590 0 0 {name=l142 lab=vss}
@@ -221,7 +221,7 @@ C {lab_pin.sym} 1820 1590 0 0 {name=l151 lab=sw32}
 C {sg13g2_pr/cap_cmim.sym} 0 1820 0 0 {name=CB37 model=cap_cmim w=12.2u l=13.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1790 0 0 {name=l152 lab=ring3}
 C {lab_pin.sym} 0 1850 0 0 {name=l153 lab=sw32}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 1820 0 0 {name=MSW32 w=24u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 1820 0 0 {name=MSW32 w=48u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 1790 0 0 {name=l154 lab=sw32}
 C {lab_pin.sym} 240 1820 0 0 {name=l155 lab=band2}
 C {lab_pin.sym} 280 1850 0 0 {name=l156 lab=vss}
