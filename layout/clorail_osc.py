@@ -242,11 +242,12 @@ for k in range(3):
         box("tm1", gx + 0.43, y, gx + 3 * CAP_PITCH + 8.0, y + 3.0)
     ix = gx + ISLAND_X
     box("tm1", ix - 1.5, TAB_Y - 2.8, ix + 1.5, CAP_BASE + ROW_PITCH + 7.0)
-    box("m5", ix - 1.2, TAB_Y - 2.6, ix + 1.2, TAB_Y - 0.2)
-    cut_array("tv1", ix - 1.2, TAB_Y - 2.6, ix + 1.2, TAB_Y - 0.2)
-    box("m4", ix - STACK_WIDTH / 2, TRACK[k], ix + STACK_WIDTH / 2, TAB_Y - 2.6)
-    stack("m4", "m5", ix - STACK_WIDTH / 2, TAB_Y - 2.6, ix + STACK_WIDTH / 2, TAB_Y - 0.2)
-    stack("m3", "m4", ix - STACK_WIDTH / 2, TRACK[k] - 0.4, ix + STACK_WIDTH / 2, TRACK[k] + 0.4)
+    island_top = CAP_BASE - 0.9
+    box("m5", ix - 1.2, TAB_Y - 2.6, ix + 1.2, island_top)
+    cut_array("tv1", ix - 1.2, TAB_Y - 2.6, ix + 1.2, island_top)
+    box("m4", ix - 1.2, TRACK[k], ix + 1.2, TAB_Y - 2.6)
+    stack("m4", "m5", ix - 1.2, TAB_Y - 2.6, ix + 1.2, TAB_Y - 0.2)
+    stack("m3", "m4", ix - 1.2, TRACK[k] - 0.4, ix + 1.2, TRACK[k] + 0.4)
 
 
 # pass device beside the ring, in its own well on vdd
