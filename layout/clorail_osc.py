@@ -182,9 +182,11 @@ def switch(x, width, fingers, band):
     box("m5", drain_x - STACK_WIDTH / 2, pad_y2 - 0.4, drain_x + STACK_WIDTH / 2, CAP_BASE - 0.6)
 
 
-# switch rail on Metal1 to Metal3, tied to vss by the Metal5 strips beside each group and left of the first
+# switch rail on Metal1 to Metal3, tied to the vss sheet by a Metal5 strip beside each group and left of the
+# first, 6 um wide up to the rail, where the vreg islands leave room
 STRIP_OFFSET = 3 * CAP_PITCH + FIXED_WIDTH + 1.0
 STRIP_WIDTH = 2.0
+STRIP_FOOT = 6.0
 STRIPS = [k * GROUP_PITCH + STRIP_OFFSET for k in range(-1, 3)]
 
 for name in ("m1", "m2", "m3"):
@@ -192,12 +194,13 @@ for name in ("m1", "m2", "m3"):
 taps("p", RING_LEFT + 0.3, RING_RIGHT - 0.3, SWITCH_BASE + 0.2, SWITCH_BASE + 0.8)
 for left, right in zip(STRIPS, STRIPS[1:]):
     for cut in ("v1", "v2"):
-        cut_array(cut, left + STRIP_WIDTH + 0.5, SWITCH_BASE, right - 0.5, SWITCH_BASE + 1.0)
+        cut_array(cut, left + STRIP_FOOT + 0.5, SWITCH_BASE, right - 0.5, SWITCH_BASE + 1.0)
 
 
 def vss_strip(x, top):
     box("m5", x, -4.0, x + STRIP_WIDTH, top)
-    stack("m1", "m5", x, SWITCH_BASE, x + STRIP_WIDTH, SWITCH_BASE + 7.0)
+    box("m5", x, -4.0, x + STRIP_FOOT, SWITCH_BASE + 7.0)
+    stack("m1", "m5", x, SWITCH_BASE, x + STRIP_FOOT, SWITCH_BASE + 7.0)
     for y in SHIELD:
         stack("m3", "m5", x + 0.5, y - SHIELD_HALF, x + 1.5, y + SHIELD_HALF)
 
