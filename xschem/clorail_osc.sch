@@ -113,7 +113,11 @@ T {band unit, 254 fF, puts the slowest band 10% under 300 MHz at fast on the ext
 C {lab_pin.sym} 0 490 0 0 {name=l56 lab=ring1}
 C {lab_pin.sym} 0 550 0 0 {name=l57 lab=sw10}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 520 0 0 {name=MSW10 w=12u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {ron c under 20 ps, width doubles with each bit} 300 450 0 0 0.2 0.2 {}
+T {bit 0 (MSW10, MSW20, MSW30): on-resistance 51.1 ohm at typ, 70.2 at slow (operating point, gate at vdd, drain 1 mV)
+about 7.6 ohm more in series from the drawn contacts, strips, 2x3 Via1, 3x15 Via2 to Via4 stack, Metal5 riser
+and vss rail, 11.5 at the kit's high-end values, which the capacitance-only extraction leaves out
+with one 255 fF unit (280 at slow): 14.9 ps at typ, 22.9 at slow, under a tenth of a stage's share of band 1's period
+width doubles with each bit, so every bit has about the same rc} 300 430 0 0 0.2 0.2 {}
 C {lab_pin.sym} 280 490 0 0 {name=l58 lab=sw10}
 C {lab_pin.sym} 240 520 0 0 {name=l59 lab=band0}
 C {lab_pin.sym} 280 550 0 0 {name=l60 lab=vss}
@@ -124,6 +128,9 @@ C {lab_pin.sym} 780 550 0 0 {name=l65 lab=sw11}
 C {sg13g2_pr/cap_cmim.sym} 1040 520 0 0 {name=CB13 model=cap_cmim w=12.2u l=13.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 490 0 0 {name=l66 lab=ring1}
 C {lab_pin.sym} 1040 550 0 0 {name=l67 lab=sw11}
+T {bit 1 (MSW11, MSW21, MSW31): on-resistance 25.5 ohm at typ, 35.1 at slow
+about 5.5 ohm more in series from the drawn geometry (2x5 Via1), 8.3 at the kit's high-end values
+with two units: 15.8 ps at typ, 24.3 at slow} 1340 430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 520 0 0 {name=MSW11 w=24u l=0.13u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 490 0 0 {name=l68 lab=sw11}
 C {lab_pin.sym} 1280 520 0 0 {name=l69 lab=band1}
@@ -141,6 +148,9 @@ C {lab_pin.sym} 260 810 0 0 {name=l79 lab=sw12}
 C {sg13g2_pr/cap_cmim.sym} 520 780 0 0 {name=CB17 model=cap_cmim w=12.2u l=13.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 520 750 0 0 {name=l80 lab=ring1}
 C {lab_pin.sym} 520 810 0 0 {name=l81 lab=sw12}
+T {bit 2 (MSW12, MSW22, MSW32): on-resistance 12.8 ohm at typ, 17.5 at slow
+about 4.0 ohm more in series from the drawn geometry (2x9 Via1), 6.0 at the kit's high-end values
+with four units: 17.0 ps at typ, 26.4 at slow} 820 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 780 0 0 {name=MSW12 w=48u l=0.13u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 750 0 0 {name=l82 lab=sw12}
 C {lab_pin.sym} 760 780 0 0 {name=l83 lab=band2}
