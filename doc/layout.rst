@@ -188,6 +188,85 @@ them.
      - 12.6 by 28 um
      - CFIX1 to CFIX3
 
+Band switches
+~~~~~~~~~~~~~
+
+Each band unit's bottom plate is grounded by an nmos switch drawn under it. The switches are
+12, 24 and 48 um wide for bits 0, 1 and 2 (MSW10 to MSW32), all with 6 um fingers, so the
+on-resistance halves as the capacitance doubles and every bit has about the same RC. The gate bar
+is contacted on poly left of the device only, so the drain strips leave over the bar on Metal1
+into a Metal1 and Metal2 bar across the whole device with two rows of Via1 (2 by 3, 2 by 5 and
+2 by 9 cuts). The Metal2 bar ends in a stack beside the device, 1.4 by 7.05 um with 3 by 15 cuts
+of each of Via2, Via3 and Via4, and a 1.4 um Metal5 riser takes the drain up to the plate. The
+stack's Metal3 stays below the band tracks. The sources go down on Metal1 to the switch rail,
+which is Metal1 to Metal3 joined by Via1 and Via2 arrays. The rail is tied to the vss sheet under
+the row at both ends of every group by Metal5 strips, 6 um wide up to the rail, and the first
+group has a strip of its own at its left, so every group sees the same rail. The top plates of a
+node's bank come down to its track on a 2.4 um Metal4 riser through 2 by 4 TopVia1, 5 by 5 Via4
+and 5 by 2 Via3 cuts.
+
+The drawing before had single cuts on Via1 to Via4 along each drain path, about 36 ohm at the
+kit's typical values, beside 6, 12 and 24 um switches. The capacitance-only extraction leaves
+that resistance out, so the simulated band set could not show it.
+
+The on-resistance below is the operating point of each schematic switch with its gate at the
+corner's vdd and its drain 1 mV above vss, and the unit's capacitance is an AC run of one
+cap_cmim of 12.2 by 13.8 um at 0.5 V. Both come from one scratch deck run with
+``python3 -m clorail.run DECK --corner CORNER`` at each corner (schematic devices). The series
+resistance is estimated from the drawn geometry with the kit's extraction values, typical
+(contact 17 ohm, Via1 to Via4 9 ohm a cut, TopVia1 2.2 ohm, Metal1 0.110 and Metal2 to Metal5
+0.088 ohm a square) and high-end (22, 20, 4.0, 0.135 and 0.103). A strip that collects its
+current along a 6 um finger counts a third of its end-to-end resistance, the via stacks are
+solved as ladders of cut rows, and the rail is taken from the switch's centre to the strips on
+both sides. It counts the switch's own path from the plate to the vss sheet. The RC of a bit is
+its on-resistance and series resistance times its units, with the typical values at typ and the
+high-end values at slow. The stage's share is a sixth of the period at the top of the fastest
+band that turns the bit on, from the vco bench below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit
+     - On-resistance, typ, slow, fast (ohm)
+     - Series resistance, typical and high-end values (ohm)
+     - Capacitance, typ and slow (fF)
+     - RC, typ and slow (ps)
+     - Stage's share, typ and slow (ps)
+   * - 0
+     - 51.1, 70.2, 43.4
+     - 7.6, 11.5
+     - 255, 280
+     - 14.9, 22.9
+     - 195, 272
+   * - 1
+     - 25.5, 35.1, 21.7
+     - 5.5, 8.3
+     - 509, 560
+     - 15.8, 24.3
+     - 232, 325
+   * - 2
+     - 12.8, 17.5, 10.9
+     - 4.0, 6.0
+     - 1018, 1120
+     - 17.0, 26.4
+     - 306, 433
+
+Of bit 0's 7.6 ohm at typical values, 5.6 ohm is on the drain side (2.4 ohm of it in the
+contacts and Metal1 strip of the one drain finger, 1.5 ohm in Via1 and 0.8 ohm in the stack),
+1.4 ohm in the source fingers and 0.6 ohm in the rail and strips. Bit 2 has 2.8, 0.6 and 0.6
+ohm. The node's riser to its top plates adds about 2.2 ohm, which every unit of the node and its
+fixed capacitor share. The schematic carries these figures beside each bit's switches.
+
+The node's own wiring from its driver was not changed and is not in these figures. Each ring
+stage drops to its node's track through one Via2 cut at the top of a 0.3 um Metal2 riser, about
+11 ohm, and the track runs 0.6 um of Metal3 for 79 um (nodes 1 and 2) or 107 um (node 0) to the
+bank's riser, 11.6 and 15.7 ohm. That is 23 to 27 ohm between every stage and its whole load.
+
+The bits' effect on the period stays binary. In the vco bench's runs below, bits 1 and 2 lengthen
+the period 2.04 to 2.06 and 4.11 to 4.17 times as much as bit 0 at every corner and both ends of
+the window, and the steps between neighbouring bands lie within 4.9% of their mean. The bench
+simulates the extracted netlist, so the series resistance is not in these figures.
+
 Extraction
 ~~~~~~~~~~
 
@@ -203,8 +282,61 @@ twice as long.
 Results
 ~~~~~~~
 
+``signoff run signoff/clorail_osc.toml --only drc,lvs,pex,goals`` on the drawing with the
+redrawn band switches found no DRC violation, matched all 67 devices and 9 ports, and reported
+50,514 um2 and 4,660 fF of extracted wiring capacitance. With the planted fault (now the Metal5
+riser of every switch stopping 0.4 um short of its plate) applied to a copy of the tree,
+``signoff run signoff/clorail_osc.toml --only lvs`` failed on the unmatched switch nets. The
+faults check itself was not run. The bands moved as follows, from one bench at one corner on
+the redrawn block (extracted oscillator, the level buffer and bias schematic), beside the CI run
+of commit c14dd50 before it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and corner
+     - Row
+     - Redrawn switches
+     - CI run of c14dd50
+     - Run time (s)
+   * - osc, slow
+     - osc_range_high (MHz)
+     - 751.47
+     - 774.6
+     - 31
+   * - osc, typ and fast
+     - osc_range_high (MHz)
+     - 1033.91, 1419.29
+     - 1067, 1465
+     - 40, 36
+   * - vco, typ
+     - range_low, range_high (MHz), band_overlap (%)
+     - 181.73, 1040.24, 75.35
+     - 182.5, 1074, 75.0
+     - 353
+   * - vco, slow
+     - range_low, range_high (MHz), band_overlap (%)
+     - 134.86, 755.58, 63.87
+     - 135.5, 779.1, 63.9
+     - 293
+   * - vco, fast
+     - range_low, range_high (MHz), band_overlap (%)
+     - 268.07, 1430.06, 73.89
+     - 269.5, 1477, 73.7
+     - 469
+   * - vco, typ, slow and fast
+     - clk_duty (%)
+     - 48.61, 49.59, 47.22
+     - 48.6, 49.6, 47.2
+     - 353, 293, 469
+
+The osc runs were ``signoff sim signoff/clorail_osc.toml osc --corner CORNER`` and the vco runs
+``signoff sim signoff/clorail.toml vco --corner CORNER``. The wider switches' drains add about
+25 fF to each node with every bit off, so the top of band 0 fell by about 3% at every corner. The slowest band at
+fast stays 10.6% under 300 MHz and the fastest band at slow 25.9% over 600 MHz.
+
 ``signoff run signoff/clorail_osc.toml --only drc,lvs,pex,goals -j 2`` on the drawing with the
-nmos decoupling found no DRC violation in the kit's KLayout deck, matched all 67 devices and 9
+nmos decoupling, before the switches were redrawn, found no DRC violation in the kit's KLayout deck, matched all 67 devices and 9
 ports in LVS, and reported 50,514 um2 against the goal of 60,000 um2 and 4,596 fF of extracted
 wiring capacitance. The 32 MIM units had made the block 170,101 um2 with 866 fF. Of the rise in
 wiring, about 3.7 pF lies between vreg and vss inside the decoupling array and adds to it. Each
