@@ -74,6 +74,7 @@ C {lab_pin.sym} 2360 30 0 0 {name=l438 lab=vss}
 C {lab_pin.sym} 2360 0 0 0 {name=l439 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 260 260 0 0 {name=MPR1 w=80u l=0.26u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {2x min L against flicker, 2 to 4 mA} 300 190 0 0 0.2 0.2 {}
+T {each stage drives its node over one Via2 cut and 79 to 107 um of 0.6 um Metal3, 23 to 27 ohm estimated from the drawing, which the capacitance-only extraction leaves out} 300 150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 280 290 0 0 {name=l30 lab=ring2}
 C {lab_pin.sym} 240 260 0 0 {name=l31 lab=ring1}
 C {lab_pin.sym} 280 230 0 0 {name=l32 lab=vreg}
