@@ -2,6 +2,8 @@ CORNER ?= typ
 MODE ?= cancel
 TONES ?=
 PYTHON ?= python3
+# decks that make crossings runs side by side, each ngspice on one thread
+CROSSINGS_JOBS ?= 3
 
 SCHEMATICS := $(wildcard xschem/clorail_*.sch)
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/netlist/%.spice)
@@ -68,7 +70,7 @@ flow: $(PACKAGES)
 	signoff sim signoff/clorail.toml flow --corner typ
 
 crossings: pex
-	$(PYTHON) tools/crossings.py
+	$(PYTHON) tools/crossings.py --jobs $(CROSSINGS_JOBS)
 
 # the drawn blocks' configurations run beside the loop's, one after another; their logs are printed after the loop's
 signoff: pex

@@ -5,10 +5,12 @@ Sign-off runs three corners, and in each of them the passives and the supply mov
 transistors: slow process at 1.14 V and 125 C with high resistors and capacitors (wcs), fast
 process at 1.26 V and -40 C with low ones (bcs). The specification's ranges of supply, temperature
 and process also allow the crossings below, and each block's shortest deck is run once at every
-one of them by ``make crossings`` (``tools/crossings.py``). Every deck takes the drawn
-clorail_osc from its extracted netlist (``build/extracted/clorail_osc.merged.spice``, made by
-``make pex``) in place of its schematic, and the other blocks from their schematics. The script
-fails when the extracted netlist is missing.
+one of them by ``make crossings`` (``tools/crossings.py``). Every deck takes each drawn block
+(each ``layout/clorail_*.py``: clorail_cp, clorail_lf, clorail_osc and clorail_regamp) from its
+extracted netlist (``build/extracted/CELL.merged.spice``, made by ``make pex``) in place of its
+schematic, and the other blocks from their schematics. The script fails when an extracted netlist
+is missing, and a run fails on ngspice's warning of an ``.ic`` or ``.nodeset`` on a node that does
+not exist.
 
 .. list-table::
    :header-rows: 1
@@ -39,11 +41,14 @@ fails when the extracted netlist is missing.
      - -40 C
      - wcs
 
+The decks run side by side, three at a time unless ``CROSSINGS_JOBS`` (or ``--jobs``) sets
+another count, each ngspice on one thread and each in its own run folder, the longest first.
+``tools/crossings.py --block regulator psr`` reruns some lines, and every line can be rerun so.
 ``tools/crossings.py --deck benches/blocks/NAME.sp --crossing slow_cold --param vc_set=0.5`` runs
-any deck at one crossing with the extracted ring and prints its figures, and ``tools/crossings.py
---block ring regulator`` reruns some lines. ``python3 -m clorail.run DECK --corner slow --passives
-bcs`` runs a deck on the schematic netlists alone, the ring's schematic included. Each run leaves its deck, log and
-``result.json`` in ``build/crossings/CROSSING/DECK/``, and the table of every stored result in
+any plain deck at one crossing with the drawn blocks and prints its figures. ``python3 -m
+clorail.run DECK --corner slow --passives bcs`` runs a plain deck on the schematic netlists alone.
+Each run leaves its decks, logs and ``result.json`` in ``build/crossings/CROSSING/DECK/``, which is
+emptied when the run starts, and the table of every stored result in
 ``build/crossings/table.rst``. The target exits non-zero when a deck fails to run or misses its
 target.
 
@@ -78,8 +83,13 @@ row that the block serves.
        settled to 1 mV within 350 ns
    * - clorail_regamp
      - ``regamp_loop``
-     - phase margin at least 60 degrees, closed-loop bandwidth at least 50 MHz, output noise at
-       most 15 nV/rtHz above 1 MHz
+     - in each mode (ff_en high and low), phase margin at least 60 degrees, DC loop gain at least
+       40 dB, closed-loop bandwidth at least 50 MHz and output noise at most 15 nV/rtHz above
+       1 MHz
+   * - clorail_regamp and clorail_osc
+     - ``psr_cancel``
+     - supply pushing at 600 MHz at most 40 MHz/V from DC to 4 MHz with cancellation on, at
+       fast_hot and slow_bcs only
    * - clorail_osc
      - ``osc_outputs``
      - osc and oscb run, each with a duty cycle of 45 to 55%
@@ -102,8 +112,26 @@ row that the block serves.
 
 The regulator's, ring's and level buffer's decks take their bias from the bias cell (ib_reg or
 ib_buf, with the other outputs sunk in NMOS diodes), so each runs at the bias cell's own current
-for the crossing, 6.5 to 16.9 uA. The regulator's deck stands the ring's average load at 600 MHz
-for the ring, chosen by the supply alone, so fast_hot at 1.14 V takes the slow corner's load.
+for the crossing, 6.5 to 16.9 uA.
+
+The regulator's line first finds the ring's 600 MHz point at the crossing by band search, as the
+control logic runs it (``clorail.ring.search_band``), and fails when the ring is more than 2% off
+600 MHz there. The pass device's current on that band's tuning staircase (``band_runs`` of
+``benches/model.py``, vc 0.5 to 0.8 V) gives the ring's average load as a resistance to an
+open-circuit voltage, as the loop bench finds it. ``benches/blocks/regamp_loop.sp`` then runs the
+amplifier with that load on the extracted clorail_osc's pass device and decoupling, and cuts the
+loop between the amplifier's output and the pass device's gate for ac only. The loop gain is
+Middlebrook's double injection, with the two runs and their reading taken from
+``benches/regamp.py`` (``injection_runs``, ``read_injection`` and ``loop_margins``). The DC loop
+gain is read at 1 kHz, and the closed-loop bandwidth is the last frequency at which vreg/vc falls
+3 dB under its value there. The deck is completed by the script, so it can't run alone.
+
+The psr line runs the psr bench (``benches/psr.py cancel``) as signoff runs it, with the crossing's
+models and the drawn blocks given through signoff's variables (``SIGNOFF_HEADER``,
+``SIGNOFF_NETLIST``, ``SIGNOFF_VDD``, ``SIGNOFF_TEMP``). The bench reads its band and vc from the
+table of ``clorail/ring.py`` by corner name, which is the sign-off corner's point and not the
+crossing's, so the script finds the crossing's point by band search first and puts it in that
+table for the bench's run. The bench itself checks that the ring runs within 2% of 600 MHz.
 
 Results
 -------

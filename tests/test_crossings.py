@@ -1,6 +1,8 @@
 import importlib.util
+import re
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 SPEC = importlib.util.spec_from_file_location(
@@ -68,12 +70,86 @@ def test_lvlbuf_takes_the_shortest_pulse_in_either_order(order):
     assert "44.0%" in text and "duty_low_pct_a" in text
 
 
-def test_regulator_limits():
-    figures = {"pm_deg": 75.0, "closed_bw_hz": 95e6, "noise_max_above_1mhz_nv": 11.4}
-    assert crossings.judge_regulator(figures)[1]
-    assert not crossings.judge_regulator({**figures, "pm_deg": 55.0})[1]
-    assert not crossings.judge_regulator({**figures, "closed_bw_hz": 40e6})[1]
-    assert not crossings.judge_regulator({**figures, "noise_max_above_1mhz_nv": 16.0})[1]
+def regulator(**change):
+    figures = {"ib_ua": 16.3, "band": 0, "vc": 0.66, "rload_ohm": 171.7, "vload_v": 0.552}
+    for mode in ("cancel", "fallback"):
+        figures.update({f"margin_{mode}_deg": 66.0, f"dc_gain_{mode}_db": 51.3,
+                        f"closed_bw_{mode}_hz": 95e6, f"noise_{mode}_nv": 11.4})
+    return {**figures, **change}
+
+
+def test_regulator_limits_in_both_modes():
+    text, good = crossings.judge_regulator(regulator())
+    assert good
+    assert "cancel 66.0 degrees, DC loop gain 51.3 dB, closed loop 95.0 MHz" in text
+    assert "fallback 66.0 degrees" in text and "load 171.7 Ohm to 0.552 V" in text
+
+
+@pytest.mark.parametrize("change", [
+    dict(margin_fallback_deg=54.7),
+    dict(margin_cancel_deg=59.9),
+    dict(dc_gain_cancel_db=31.9),
+    dict(dc_gain_fallback_db=39.9),
+    dict(closed_bw_fallback_hz=40e6),
+    dict(noise_cancel_nv=16.0),
+])
+def test_regulator_misses_in_either_mode(change):
+    assert not crossings.judge_regulator(regulator(**change))[1]
+
+
+def test_regulator_without_one_mode_fails():
+    figures = {key: value for key, value in regulator().items() if "fallback" not in key}
+    with pytest.raises(crossings.Missing):
+        crossings.judge_regulator(figures)
+
+
+def psr_figures(worst=31.0):
+    return {"pushing_mhz_per_v": worst, "dc_mhz_per_v": -worst, "push_3000k_mhz_per_v": 12.0,
+            "push_4000k_mhz_per_v": 14.5, "f0_mhz": 600.4, "band": 4, "vc": 0.652}
+
+
+def test_psr_holds_the_pushing_row():
+    text, good = crossings.judge_psr(psr_figures())
+    assert good
+    assert "worst 31.00 MHz/V (DC -31.00, 3 MHz 12.00, 4 MHz 14.50) at 600.4 MHz in band 4" in text
+    assert not crossings.judge_psr(psr_figures(43.0))[1]
+
+
+def single_pole(frequency, pole_hz):
+    return (1 / 0.75) / (1 + 1j * frequency / pole_hz)
+
+
+FREQUENCY = np.logspace(3, np.log10(5e9), 400)
+
+
+def test_closed_bandwidth_of_a_single_pole():
+    assert crossings.closed_bandwidth(FREQUENCY, single_pole(FREQUENCY, 80e6)) == pytest.approx(80e6, rel=0.01)
+
+
+def test_closed_bandwidth_past_the_peak():
+    # two poles with Q = 1 peak and fall through -3 dB at 1.272 times their natural frequency
+    x = FREQUENCY / 50e6
+    response = 1 / (1 - x ** 2 + 1j * x)
+    assert crossings.closed_bandwidth(FREQUENCY, response) == pytest.approx(1.272 * 50e6, rel=0.01)
+
+
+def test_closed_bandwidth_takes_the_last_fall():
+    frequency = np.array([1e3, 1e4, 1e5, 1e6, 1e7, 1e8, 1e9])
+    response = np.array([1.0, 1.0, 0.5, 1.0, 1.0, 0.5, 0.3])
+    assert 1e7 < crossings.closed_bandwidth(frequency, response) < 1e8
+
+
+@pytest.mark.parametrize("frequency, response", [
+    (FREQUENCY, np.ones(FREQUENCY.size)),
+    (FREQUENCY, np.append(single_pole(FREQUENCY[:-1], 80e6), np.nan)),
+    (FREQUENCY[::-1], single_pole(FREQUENCY, 80e6)),
+    (FREQUENCY, single_pole(FREQUENCY[:-1], 80e6)),
+    (FREQUENCY, np.append(0, single_pole(FREQUENCY[1:], 80e6))),
+    ([], []),
+])
+def test_closed_bandwidth_of_a_garbled_or_flat_response_fails(frequency, response):
+    with pytest.raises(crossings.edges.MeasurementError):
+        crossings.closed_bandwidth(frequency, response)
 
 
 def test_ring_duty_on_both_outputs():
@@ -106,7 +182,7 @@ def test_bias_must_start_within_a_microsecond():
 
 @pytest.mark.parametrize("judge", [crossings.judge_bias, crossings.judge_pfd, crossings.judge_pump,
                                    crossings.judge_filter, crossings.judge_regulator, crossings.judge_ring,
-                                   crossings.judge_lvlbuf, crossings.judge_div])
+                                   crossings.judge_lvlbuf, crossings.judge_div, crossings.judge_psr])
 def test_an_empty_log_fails(judge):
     with pytest.raises(crossings.Missing):
         judge({})
@@ -162,8 +238,8 @@ C0 vreg vss 1.5f
 """
 
 
-def test_drawn_ring_takes_the_place_of_the_schematic_one():
-    cells = crossings.drawn_ring(SCHEMATIC, EXTRACTED)
+def test_drawn_block_takes_the_place_of_the_schematic_one():
+    cells = crossings.drawn_block(SCHEMATIC, "clorail_osc", EXTRACTED)
     assert "XMPASS" not in cells
     assert "X0 split tap" in cells and "C0 vreg vss 1.5f" in cells
     assert cells.count(".subckt clorail_osc") == 1
@@ -179,23 +255,123 @@ def test_drawn_ring_takes_the_place_of_the_schematic_one():
     EXTRACTED.replace("* clorail_osc, extracted by Magic\n", ""),
     EXTRACTED + EXTRACTED,
 ])
-def test_a_missing_or_garbled_extracted_ring_fails(extracted):
+def test_a_missing_or_garbled_extracted_block_fails(extracted):
     with pytest.raises(crossings.Missing):
-        crossings.drawn_ring(SCHEMATIC, extracted)
+        crossings.drawn_block(SCHEMATIC, "clorail_osc", extracted)
 
 
-def test_cells_without_a_ring_fail():
+def test_cells_without_the_block_fail():
     with pytest.raises(crossings.Missing):
-        crossings.drawn_ring(SCHEMATIC.replace("clorail_osc vdd", "clorail_other vdd"), EXTRACTED)
+        crossings.drawn_block(SCHEMATIC.replace("clorail_osc vdd", "clorail_other vdd"), "clorail_osc", EXTRACTED)
 
 
-def test_the_table_names_the_ring_it_ran():
+REGAMP = """* clorail_regamp, extracted by Magic
+.subckt clorail_regamp vdd vss vc vreg gate ff_en en ib
+X0 vdd pb1 f2 vdd sg13_lv_pmos w=160u l=1u ng=16
+.ends clorail_regamp
+"""
+
+
+def test_every_drawn_block_is_taken_from_its_extraction(tmp_path):
+    (tmp_path / "clorail_osc.merged.spice").write_text(EXTRACTED)
+    (tmp_path / "clorail_regamp.merged.spice").write_text(REGAMP)
+    cells = crossings.drawn_blocks(SCHEMATIC, ["clorail_osc", "clorail_regamp"], tmp_path)
+    assert "XMPASS" not in cells and "XMBIAS" not in cells
+    assert "X0 vdd pb1 f2" in cells and "X0 split tap" in cells
+    assert "XMP3 nbias" in cells
+
+
+def test_a_drawn_block_without_its_extraction_fails(tmp_path):
+    (tmp_path / "clorail_osc.merged.spice").write_text(EXTRACTED)
+    with pytest.raises(crossings.Missing):
+        crossings.drawn_blocks(SCHEMATIC, ["clorail_osc", "clorail_regamp"], tmp_path)
+    with pytest.raises(crossings.Missing):
+        crossings.drawn_blocks(SCHEMATIC, [], tmp_path)
+
+
+def test_the_drawn_blocks_are_the_layout_scripts():
+    assert crossings.DRAWN == sorted(path.stem for path in (crossings.ROOT / "layout").glob("clorail_*.py"))
+    assert "draw" not in crossings.DRAWN and "clorail_osc" in crossings.DRAWN
+
+
+def test_the_table_names_the_extracted_blocks():
     result = {"block": "ring", "deck": "osc_outputs", "crossing": "slow_cold", "figure": "x",
               "pass": True, "seconds": 1, "folder": "build/crossings/slow_cold/osc_outputs",
               "commit": "abc1234"}
-    assert "schematic ring" in crossings.table([result])
-    result["cells"] = "drawn blocks extracted (clorail_osc), the other blocks schematic"
-    assert "at abc1234, extracted ring" in crossings.table([result])
+    assert "schematic blocks" in crossings.table([result])
+    result["cells"] = "drawn blocks extracted (clorail_osc, clorail_regamp), the other blocks schematic"
+    assert "at abc1234, extracted clorail_osc, clorail_regamp" in crossings.table([result])
+
+
+def test_a_missing_node_fails():
+    log = "Warning : IC on non-existent node - xosc.ring1, ignored\n   Please check line .ic v(xosc.ring1)=0\n"
+    with pytest.raises(crossings.Missing, match="xosc.ring1"):
+        crossings.check_nodes(log)
+    with pytest.raises(crossings.Missing):
+        crossings.check_nodes("Warning : Nodeset on non-existent node - zzz, ignored\n")
+    assert crossings.check_nodes("vreg_op = 0.85\n") == "vreg_op = 0.85\n"
+
+
+LOOP = """.param x=1
+vinj gate_pass gate dc 0 ac 0
+.control
+op
+* double injection: regamp_cancel
+alter vff dc=0
+* double injection: regamp_fallback
+.endc
+.end
+"""
+
+
+def test_the_loop_is_cut_by_the_regamp_bench_runs():
+    body = crossings.cut_loop(LOOP, ["X13 vreg gate vdd vdd sg13_lv_pmos w=320u"])
+    assert "double injection" not in body
+    assert crossings.regamp.injection_runs("regamp_cancel") in body
+    assert crossings.regamp.injection_runs("regamp_fallback") in body
+    assert body.index("regamp_cancel_voltage") < body.index("alter vff dc=0") < body.index("regamp_fallback_voltage")
+    assert body.index(".subckt ring_supply vdd vss gate vreg\nX13 vreg gate") < body.index(".control")
+
+
+@pytest.mark.parametrize("body, supply", [
+    (LOOP.replace("* double injection: regamp_fallback\n", ""), ["X13 vreg gate vdd vdd sg13_lv_pmos"]),
+    (LOOP.replace("regamp_fallback", "regamp_cancel"), ["X13 vreg gate vdd vdd sg13_lv_pmos"]),
+    (LOOP, []),
+    (LOOP.replace(".control", "").replace(".end\n", ""), ["X13 vreg gate vdd vdd sg13_lv_pmos"]),
+])
+def test_a_loop_without_its_marks_or_supply_fails(body, supply):
+    with pytest.raises(crossings.Missing):
+        crossings.cut_loop(body, supply)
+
+
+def test_the_regulator_deck_leaves_its_point_to_the_crossing():
+    body = (crossings.DECKS / "regamp_loop.sp").read_text()
+    assert sorted(crossings.INJECTION.findall(body)) == ["regamp_cancel", "regamp_fallback"]
+    assert not re.search(r"(?m)^\.param\b.*\b(vc_set|rload|vload)\s*=", body)
+    assert "lbreak" not in body
+
+
+def test_plain_runs_refuse_the_regulator_deck(tmp_path):
+    with pytest.raises(crossings.Missing):
+        crossings.deck_figures(type("Setting", (), {"folder": tmp_path})(), "regamp_loop")
+
+
+@pytest.mark.parametrize("text, count", [("3", 3), ("1", 1)])
+def test_workers_count(text, count):
+    assert crossings.workers(text) == count
+
+
+@pytest.mark.parametrize("text", ["0", "-2", "three", "", None])
+def test_a_garbled_count_of_workers_fails(text):
+    with pytest.raises(crossings.argparse.ArgumentTypeError):
+        crossings.workers(text)
+
+
+def test_psr_runs_at_its_two_crossings_and_first():
+    asked = crossings.pairs(["bias", "psr"], list(crossings.CROSSINGS))
+    assert asked[:2] == [("psr", "fast_hot"), ("psr", "slow_bcs")]
+    assert len(asked) == 6
+    assert crossings.pairs(["psr"], ["slow_cold", "fast_wcs"]) == []
 
 
 class Plain:

@@ -1,33 +1,44 @@
 """Each block's shortest bench at the crossings of process, supply, temperature and passives.
 
-python3 tools/crossings.py [--block NAME ...] [--crossing NAME ...] [--jobs 2]
+python3 tools/crossings.py [--block NAME ...] [--crossing NAME ...] [--jobs 3]
 python3 tools/crossings.py --deck benches/blocks/NAME.sp --crossing NAME [--param NAME=VALUE ...]
 
 Results go to build/crossings/CROSSING/DECK/, one result.json each, and the table of every stored
-result to build/crossings/table.rst. Every deck runs the drawn clorail_osc from its extracted netlist
-(make pex) and the other blocks from their schematics. The exit status is 1 when any bench failed
-to run or missed its target, and 2 when a result or the extracted netlist is missing.
+result to build/crossings/table.rst. Every deck runs each drawn block (layout/clorail_*.py) from its
+extracted netlist (make pex) and the other blocks from their schematics. The decks run side by side,
+--jobs at a time (CROSSINGS_JOBS, 3 if unset), each ngspice on one thread. The exit status is 1
+when any bench failed to run or missed its target, and 2 when a result or an extracted netlist is
+missing.
 """
 import argparse
 import copy
 import json
+import os
 import re
+import shutil
 import subprocess
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches import vco  # noqa: E402
+from benches import model as blocks  # noqa: E402
+from benches import psr, regamp, vco  # noqa: E402
 from clorail import edges, ring, spice  # noqa: E402
 
 ROOT = spice.ROOT
 OUT = ROOT / "build" / "crossings"
 DECKS = ROOT / "benches" / "blocks"
-EXTRACTED = ROOT / "build" / "extracted" / "clorail_osc.merged.spice"
+EXTRACTED = ROOT / "build" / "extracted"
+DRAWN = sorted(path.stem for path in (ROOT / "layout").glob("clorail_*.py"))
 SUBCKT = re.compile(r"(?ms)^\.subckt (\w+)\b.*?^\.ends\b[^\n]*\n?")
+INJECTION = re.compile(r"(?m)^\* double injection: (\w+)[ \t]*$")
+MISSING_NODE = re.compile(r"(?im)^.*on non-existent node.*$")
+TARGET_HZ = 600e6
 
 CROSSINGS = {
     "slow_cold": ("ss, 1.14 V, -40 C, wcs passives", dict(corner="slow", temp=-40.0)),
@@ -56,20 +67,42 @@ def matching(figures, prefix):
     return found
 
 
-def drawn_ring(cells, extracted):
-    """The cell netlists with the schematic clorail_osc replaced by the extracted one."""
-    found = [match for match in SUBCKT.finditer(extracted) if match.group(1) == "clorail_osc"]
+def drawn_block(cells, name, extracted):
+    """The cell netlists with the schematic subcircuit name replaced by the extracted one."""
+    found = [match for match in SUBCKT.finditer(extracted) if match.group(1) == name]
     if len(found) != 1:
-        raise Missing(f"{len(found)} clorail_osc subcircuits in the extracted netlist, 1 expected")
-    if not re.search(r"(?m)^\* clorail_osc, extracted by", extracted):
-        raise Missing("the extracted netlist lacks its extraction line")
-    kept = [match for match in SUBCKT.finditer(cells) if match.group(1) == "clorail_osc"]
+        raise Missing(f"{len(found)} {name} subcircuits in the extracted netlist, 1 expected")
+    if not re.search(rf"(?m)^\* {name}, extracted by", extracted):
+        raise Missing(f"the extracted netlist of {name} lacks its extraction line")
+    kept = [match for match in SUBCKT.finditer(cells) if match.group(1) == name]
     if len(kept) != 1:
-        raise Missing(f"{len(kept)} clorail_osc subcircuits in the cell netlists, 1 expected")
+        raise Missing(f"{len(kept)} {name} subcircuits in the cell netlists, 1 expected")
     head = extracted[:found[0].start()]
     comments = "".join(line + "\n" for line in head.splitlines() if line.startswith("*"))
     start, end = kept[0].span()
     return cells[:start] + comments + found[0].group(0).rstrip("\n") + "\n" + cells[end:]
+
+
+def drawn_blocks(cells, names=None, folder=None):
+    """The cell netlists with every drawn block taken from build/extracted/CELL.merged.spice."""
+    names = DRAWN if names is None else names
+    folder = folder or EXTRACTED
+    if not names:
+        raise Missing("no drawn block found in layout/")
+    for name in names:
+        path = Path(folder) / f"{name}.merged.spice"
+        if not path.is_file():
+            raise Missing(f"no {path}: run make pex first")
+        cells = drawn_block(cells, name, path.read_text())
+    return cells
+
+
+def check_nodes(log):
+    """Fails on ngspice's warning of an .ic or .nodeset on a node that does not exist."""
+    found = MISSING_NODE.findall(log)
+    if found:
+        raise Missing(f"{found[0].strip()}")
+    return log
 
 
 def judge_bias(figures):
@@ -109,10 +142,44 @@ def judge_filter(figures):
 
 
 def judge_regulator(figures):
-    margin, bandwidth, noise = need(figures, "pm_deg", "closed_bw_hz", "noise_max_above_1mhz_nv")
-    text = (f"{margin:.1f} degrees, closed loop {bandwidth / 1e6:.1f} MHz, "
-            f"noise {noise:.1f} nV/rtHz above 1 MHz")
-    return text, margin >= 60 and bandwidth >= 50e6 and noise <= 15
+    modes = []
+    good = True
+    for mode in regamp.MODES:
+        margin, gain, bandwidth, noise = need(figures, f"margin_{mode}_deg", f"dc_gain_{mode}_db",
+                                              f"closed_bw_{mode}_hz", f"noise_{mode}_nv")
+        modes.append(f"{mode} {margin:.1f} degrees, DC loop gain {gain:.1f} dB, closed loop "
+                     f"{bandwidth / 1e6:.1f} MHz, noise {noise:.1f} nV/rtHz above 1 MHz")
+        good = good and margin >= 60 and gain >= 40 and bandwidth >= 50e6 and noise <= 15
+    current, band, vc, load, open_v = need(figures, "ib_ua", "band", "vc", "rload_ohm", "vload_v")
+    text = "; ".join(modes) + (f"; ib {current:.2f} uA, band {band:.0f} at vc {vc:.3f} V, "
+                               f"load {load:.1f} Ohm to {open_v:.3f} V")
+    return text, good
+
+
+def judge_psr(figures):
+    worst, dc, low, high, f0, band, vc = need(
+        figures, "pushing_mhz_per_v", "dc_mhz_per_v", "push_3000k_mhz_per_v", "push_4000k_mhz_per_v",
+        "f0_mhz", "band", "vc")
+    text = (f"worst {worst:.2f} MHz/V (DC {dc:.2f}, 3 MHz {low:.2f}, 4 MHz {high:.2f}) "
+            f"at {f0:.1f} MHz in band {band:.0f} at vc {vc:.3f} V")
+    return text, worst <= 40
+
+
+def closed_bandwidth(frequency, response):
+    """Highest frequency at which |response| falls through 3 dB under its value at the first point."""
+    frequency = edges._increasing(frequency, "frequency", 3)
+    response = np.asarray(response, dtype=complex)
+    if response.shape != frequency.shape or not np.all(np.isfinite(response)):
+        raise edges.MeasurementError("closed-loop response garbled")
+    if abs(response[0]) == 0:
+        raise edges.MeasurementError("closed-loop response is zero at its first point")
+    relative_db = 20 * np.log10(np.abs(response) / abs(response[0])) + 10 * np.log10(2)
+    falling = np.flatnonzero((relative_db[:-1] >= 0) & (relative_db[1:] < 0))
+    if not falling.size:
+        raise edges.MeasurementError(f"the closed loop stays within 3 dB up to {frequency[-1]:.3g} Hz")
+    k = falling[-1]
+    share = relative_db[k] / (relative_db[k] - relative_db[k + 1])
+    return float(10 ** (np.log10(frequency[k]) + share * np.log10(frequency[k + 1] / frequency[k])))
 
 
 def judge_ring(figures):
@@ -141,8 +208,10 @@ def judge_div(figures):
     return "every N counts at 600 to 1200 MHz", True
 
 
-CELLS = {"range": "clorail_osc", "bias": "clorail_bias", "pfd": "clorail_pfd", "pump": "clorail_cp", "filter": "clorail_lf",
-         "regulator": "clorail_regamp", "ring": "clorail_osc", "lvlbuf": "clorail_lvlbuf", "div": "clorail_div"}
+CELLS = {"range": "clorail_osc", "bias": "clorail_bias", "pfd": "clorail_pfd", "pump": "clorail_cp",
+         "filter": "clorail_lf", "regulator": "clorail_regamp", "ring": "clorail_osc", "lvlbuf": "clorail_lvlbuf",
+         "div": "clorail_div", "psr": "clorail_regamp and clorail_osc"}
+
 
 def judge_range(figures):
     low, high, overlap, window_low, window_high = need(
@@ -161,7 +230,7 @@ def started(setting):
     return kicked
 
 
-def tuning_figures(setting):
+def tuning_figures(setting, deck_name):
     """Range and overlap of the band set between the presets, as the vco bench judges them."""
     presets = vco.preset_levels(setting)
     low, high = max(vco.WINDOW[0], min(presets)), min(vco.WINDOW[1], max(presets))
@@ -169,6 +238,99 @@ def tuning_figures(setting):
     range_low, range_high, overlap = vco.range_figures(vco.band_edges(rows, low, high))
     return {"range_low_mhz": range_low / 1e6, "range_high_mhz": range_high / 1e6,
             "overlap_min_pct": overlap, "window_low_v": low, "window_high_v": high}
+
+
+def deck_figures(setting, deck_name):
+    title, _, body = (DECKS / f"{deck_name}.sp").read_text().partition("\n")
+    if INJECTION.search(body):
+        raise Missing(f"{deck_name} needs its loop cut by tools/crossings.py (--block regulator)")
+    return spice.figures(spice.run(title + "\n" + setting.includes() + body, setting.folder, deck_name))
+
+
+def ring_load(setting):
+    """Band and vc for 600 MHz at the crossing, and the ring's average load there as (ohm, open-circuit V).
+
+    The band and vc come from band search as the control logic runs it, and the load from the pass
+    device's current on that band's tuning staircase, as the loop bench finds it."""
+    kicked = started(setting)
+    band, vc, _ = ring.search_band(kicked, TARGET_HZ)
+    rows = blocks.band_runs(kicked, [band], "load")[band]
+    frequency, vreg, current = (np.array(column) for column in zip(*rows))
+    psr.check_frequency(float(np.interp(vc, blocks.VC_POINTS, frequency)), TARGET_HZ)
+    load_ohm, load_v = blocks.load_line(vreg, current, blocks.VC_POINTS, vc)
+    return band, vc, load_ohm, load_v
+
+
+def before_control(body, text):
+    end = re.search(r"(?mi)^\.(control|end)\b", body)
+    if end is None:
+        raise Missing("the deck has no .control or .end line")
+    return body[:end.start()] + text + body[end.start():]
+
+
+def cut_loop(body, supply_lines):
+    """The regulator deck with benches/regamp.py's injection runs in place of its marks, and ring_supply."""
+    tags = INJECTION.findall(body)
+    expected = [f"regamp_{mode}" for mode in regamp.MODES]
+    if sorted(tags) != sorted(expected):
+        raise Missing(f"double injection marks {tags}, {expected} expected")
+    if not supply_lines:
+        raise Missing("no pass device or decoupling in clorail_osc")
+    body = INJECTION.sub(lambda match: regamp.injection_runs(match.group(1)), body)
+    supply = ".subckt ring_supply vdd vss gate vreg\n" + "\n".join(supply_lines) + "\n.ends\n"
+    return before_control(body, supply)
+
+
+def regulator_figures(setting, deck_name):
+    """Loop gain of each mode by double injection, closed-loop bandwidth and noise, at the ring's load."""
+    band, vc, load_ohm, load_v = ring_load(setting)
+    title, _, body = (DECKS / f"{deck_name}.sp").read_text().partition("\n")
+    body = with_params(body, [f"vc_set={vc:.6g}", f"rload={load_ohm:.6g}", f"vload={load_v:.6g}"])
+    body = cut_loop(body, blocks.pass_lines(setting.cells))
+    figures = spice.figures(spice.run(title + "\n" + setting.includes() + body, setting.folder, deck_name))
+    figures.update({"band": band, "vc": vc, "rload_ohm": load_ohm, "vload_v": load_v})
+    for mode in regamp.MODES:
+        margins = regamp.loop_margins(*regamp.read_injection(setting.folder, f"regamp_{mode}"))
+        frequency, (closed,) = regamp.read_ac(setting.folder / f"regamp_{mode}_closed.txt", 1)
+        figures[f"margin_{mode}_deg"] = margins["margin_deg"]
+        figures[f"dc_gain_{mode}_db"] = margins["dc_db"]
+        figures[f"unity_{mode}_hz"] = margins["unity_hz"]
+        figures[f"closed_bw_{mode}_hz"] = closed_bandwidth(frequency, closed)
+    return figures
+
+
+# the psr bench reads band and vc from ring's table by corner name, which holds at the sign-off
+# corners only, so the crossing's own point from band search takes the corner's place in that table
+PSR_RUN = """import sys
+from benches import psr
+from clorail import ring
+ring.OPERATING_POINTS[sys.argv[1]] = (int(sys.argv[2]), float(sys.argv[3]))
+sys.argv = ["benches.psr", "cancel"]
+sys.exit(psr.main())
+"""
+
+
+def psr_figures(setting, deck_name):
+    """psr_cancel's bench as signoff runs it, on the crossing's models and cells, at its own 600 MHz point."""
+    band, vc, _ = ring.search_band(started(setting), psr.TARGET)
+    bench = setting.folder / "bench"
+    environment = {key: value for key, value in os.environ.items()
+                   if not key.startswith("SIGNOFF_") and key != "CLORAIL_TONES"}
+    environment.update(SIGNOFF_CORNER=setting.corner, SIGNOFF_VDD=f"{setting.vdd:g}",
+                       SIGNOFF_TEMP=f"{setting.temp:g}", SIGNOFF_DIR=str(bench),
+                       SIGNOFF_HEADER=str(setting.folder / "header.spice"),
+                       SIGNOFF_NETLIST=str(setting.folder / "cells.spice"))
+    command = [sys.executable, "-c", PSR_RUN, setting.corner, str(band), f"{vc:.6f}"]
+    ran = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True)
+    (setting.folder / f"{deck_name}.log").write_text(ran.stdout + ran.stderr)
+    if ran.returncode != 0:
+        last = (ran.stderr.strip().splitlines() or [f"exit {ran.returncode}"])[-1]
+        raise Missing(f"the psr bench stopped: {last}")
+    figures = spice.figures(ran.stdout)
+    ran_band, ran_vc = need(figures, "band", "vc")
+    if ran_band != band or abs(ran_vc - vc) > 1e-4:
+        raise Missing(f"the psr bench ran band {ran_band:.0f} at {ran_vc} V, not {band} at {vc:.4f} V")
+    return figures
 
 
 BLOCKS = {
@@ -181,12 +343,25 @@ BLOCKS = {
     "lvlbuf": ("lvlbuf_duty", judge_lvlbuf),
     "div": ("div_count", judge_div),
     "range": ("vco", judge_range),
+    "psr": ("psr_cancel", judge_psr),
 }
+RUNNERS = {"vco": tuning_figures, "regamp_loop": regulator_figures, "psr_cancel": psr_figures}
+# psr_cancel runs only where the regulator's headroom and margin run short, about 10 minutes each
+ONLY_AT = {"psr": ("fast_hot", "slow_bcs")}
+# the longest first, so that the last worker is not left with a long run
+LONGEST = ("psr", "div", "range", "pfd", "lvlbuf", "regulator", "filter", "ring", "pump", "bias")
+
+
+def pairs(blocks_asked, crossings_asked):
+    found = [(block, crossing) for block in blocks_asked for crossing in crossings_asked
+             if crossing in ONLY_AT.get(block, CROSSINGS)]
+    return sorted(found, key=lambda pair: LONGEST.index(pair[0]))
 
 
 def commit():
     result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "xschem", "benches/blocks", "tools/crossings.py"], cwd=ROOT,
+    dirty = subprocess.run(["git", "status", "--porcelain", "xschem", "layout", "benches", "clorail",
+                            "tools/crossings.py", "tools/merge_fingers.py"], cwd=ROOT,
                            capture_output=True, text=True).stdout.strip()
     return result.stdout.strip() + ("+changes" if dirty else "")
 
@@ -194,29 +369,35 @@ def commit():
 def run_one(block, crossing, stamp):
     deck_name, judge = BLOCKS[block]
     folder = OUT / crossing / deck_name
+    # a fresh folder, so that no file of an earlier run is read
+    if folder.exists():
+        shutil.rmtree(folder)
     result = {"block": block, "deck": deck_name, "crossing": crossing, "commit": stamp,
               "folder": str(folder.relative_to(ROOT))}
-    setting = spice.Setting(folder=folder, **CROSSINGS[crossing][1])
     start = time.monotonic()
     try:
-        setting.cells = drawn_ring(setting.cells, EXTRACTED.read_text())
+        setting = spice.Setting(folder=folder, **CROSSINGS[crossing][1])
+        setting.cells = drawn_blocks(setting.cells)
         (setting.folder / "cells.spice").write_text(setting.cells)
         result["cells"] = setting.source()
-        if deck_name == "vco":
-            figures = tuning_figures(setting)
-        else:
-            title, _, body = (DECKS / f"{deck_name}.sp").read_text().partition("\n")
-            figures = spice.figures(spice.run(title + "\n" + setting.includes() + body, folder, deck_name))
+        figures = RUNNERS.get(deck_name, deck_figures)(setting, deck_name)
+        for log in sorted(folder.rglob("*.log")):
+            check_nodes(log.read_text())
         result["figure"], result["pass"] = judge(figures)
     except (spice.SimulationError, edges.MeasurementError, Missing) as error:
         result["figure"], result["pass"] = f"did not run: {error}", False
+    except Exception as error:  # noqa: BLE001
+        # a crash of one run is that line's failure, and the other runs go on
+        result["figure"], result["pass"] = f"did not run: {type(error).__name__}: {error}", False
     result["seconds"] = round(time.monotonic() - start)
+    folder.mkdir(parents=True, exist_ok=True)
     (folder / "result.json").write_text(json.dumps(result, indent=1) + "\n")
     return result
 
 
-def ring_source(result):
-    return "extracted ring" if "extracted" in result.get("cells", "") else "schematic ring"
+def cells_note(result):
+    drawn = re.search(r"drawn blocks extracted \(([^)]*)\)", result.get("cells", ""))
+    return f"extracted {drawn.group(1)}" if drawn else "schematic blocks"
 
 
 def with_params(body, params):
@@ -233,13 +414,15 @@ def with_params(body, params):
 
 
 def run_deck(deck, crossing, params):
-    """One deck at one crossing with the drawn ring, its figures printed, outside the table."""
+    """One deck at one crossing with the drawn blocks, its figures printed, outside the table."""
     tag = "-".join([deck.stem, crossing] + [param.replace("=", "") for param in params])
     setting = spice.Setting(folder=OUT / "decks" / tag, **CROSSINGS[crossing][1])
-    setting.cells = drawn_ring(setting.cells, EXTRACTED.read_text())
+    setting.cells = drawn_blocks(setting.cells)
     (setting.folder / "cells.spice").write_text(setting.cells)
     title, _, body = deck.read_text().partition("\n")
-    log = spice.run(title + "\n" + setting.includes() + with_params(body, params), setting.folder, deck.stem)
+    if INJECTION.search(body):
+        raise Missing(f"{deck} needs its loop cut by tools/crossings.py: use --block regulator")
+    log = check_nodes(spice.run(title + "\n" + setting.includes() + with_params(body, params), setting.folder, deck.stem))
     for name, value in spice.figures(log).items():
         print(f"{name} = {value:.6g}")
     print(f"log: {(setting.folder / (deck.stem + '.log')).relative_to(ROOT)}")
@@ -266,22 +449,36 @@ def table(results):
             f"     - {result['figure']}",
             f"     - {'pass' if result['pass'] else 'FAIL'}",
             f"     - {result['seconds']}",
-            f"     - ``{result['folder']}`` at {result['commit']}, {ring_source(result)}",
+            f"     - ``{result['folder']}`` at {result['commit']}, {cells_note(result)}",
         ]
     return "\n".join(lines) + "\n"
+
+
+def workers(text):
+    """The count of decks run at once, from --jobs or CROSSINGS_JOBS."""
+    try:
+        count = int(text)
+    except (TypeError, ValueError):
+        raise argparse.ArgumentTypeError(f"{text!r} is not a count of workers") from None
+    if count < 1:
+        raise argparse.ArgumentTypeError(f"{count} workers, at least 1 needed")
+    return count
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--block", nargs="*", default=list(BLOCKS), choices=list(BLOCKS))
     parser.add_argument("--crossing", nargs="*", default=list(CROSSINGS), choices=list(CROSSINGS))
-    parser.add_argument("--jobs", type=int, default=2, choices=(1, 2))
+    parser.add_argument("--jobs", type=workers, default=os.environ.get("CROSSINGS_JOBS", "3"),
+                        help="decks run at once, each ngspice on one thread (CROSSINGS_JOBS, 3 if unset)")
     parser.add_argument("--deck", type=Path, help="run this deck alone at one crossing")
     parser.add_argument("--param", nargs="*", default=[], help="NAME=VALUE, set after the deck's own")
     args = parser.parse_args()
 
-    if not EXTRACTED.is_file():
-        print(f"no {EXTRACTED.relative_to(ROOT)}: run make pex first", file=sys.stderr)
+    absent_cells = [cell for cell in DRAWN if not (EXTRACTED / f"{cell}.merged.spice").is_file()]
+    if not DRAWN or absent_cells:
+        print(f"no extracted netlist of {', '.join(absent_cells) or 'any drawn block'}: run make pex first",
+              file=sys.stderr)
         return 2
     if args.deck:
         if len(args.crossing) != 1:
@@ -293,16 +490,24 @@ def main():
             return 1
         return 0
     stamp = commit()
-    pairs = [(block, crossing) for block in args.block for crossing in args.crossing]
+    asked = pairs(args.block, args.crossing)
+    if not asked:
+        parser.error("no block runs at the crossings asked")
+    began = time.monotonic()
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        for result in pool.map(lambda pair: run_one(*pair, stamp), pairs):
+        running = [pool.submit(run_one, block, crossing, stamp) for block, crossing in asked]
+        for done in as_completed(running):
+            result = done.result()
             print(f"{result['block']:10} {result['crossing']:10} {'pass' if result['pass'] else 'FAIL'} "
                   f"{result['seconds']:5d} s  {result['figure']}", flush=True)
+    print(f"{len(asked)} runs, {args.jobs} at a time, in {time.monotonic() - began:.0f} s")
 
     stored = []
     absent = []
     for block in BLOCKS:
         for crossing in CROSSINGS:
+            if crossing not in ONLY_AT.get(block, CROSSINGS):
+                continue
             path = OUT / crossing / BLOCKS[block][0] / "result.json"
             if path.is_file():
                 stored.append(json.loads(path.read_text()))
