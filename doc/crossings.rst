@@ -116,9 +116,11 @@ for the crossing, 6.5 to 16.9 uA.
 
 The regulator's line first finds the ring's 600 MHz point at the crossing by band search, as the
 control logic runs it (``clorail.ring.search_band``), and fails when the ring is more than 2% off
-600 MHz there. The pass device's current on that band's tuning staircase (``band_runs`` of
-``benches/model.py``, vc 0.5 to 0.8 V) gives the ring's average load as a resistance to an
-open-circuit voltage, as the loop bench finds it. ``benches/blocks/regamp_loop.sp`` then runs the
+600 MHz there. Two runs of the ring at vc 10 mV either side of that point, each read over 36
+cycles after vreg has settled for 100 ns, give the pass device's current against vreg, and so
+the ring's average load as a resistance to an open-circuit voltage (``load_line`` of
+``benches/model.py``). The loop bench's tuning staircase, which reads each step 25 ns after it,
+put the ring at 580.9 MHz at the band search's vc at slow_bcs (3.2% low), so it is not used. ``benches/blocks/regamp_loop.sp`` then runs the
 amplifier with that load on the extracted clorail_osc's pass device and decoupling, and cuts the
 loop between the amplifier's output and the pass device's gate for ac only. The loop gain is
 Middlebrook's double injection, with the two runs and their reading taken from

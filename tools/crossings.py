@@ -39,6 +39,8 @@ SUBCKT = re.compile(r"(?ms)^\.subckt (\w+)\b.*?^\.ends\b[^\n]*\n?")
 INJECTION = re.compile(r"(?m)^\* double injection: (\w+)[ \t]*$")
 MISSING_NODE = re.compile(r"(?im)^.*on non-existent node.*$")
 TARGET_HZ = 600e6
+LOAD_STEP = 0.01
+LOAD_SPAN = (ring.SETTLE, ring.SETTLE + 36 / TARGET_HZ)
 
 CROSSINGS = {
     "slow_cold": ("ss, 1.14 V, -40 C, wcs passives", dict(corner="slow", temp=-40.0)),
@@ -251,13 +253,26 @@ def ring_load(setting):
     """Band and vc for 600 MHz at the crossing, and the ring's average load there as (ohm, open-circuit V).
 
     The band and vc come from band search as the control logic runs it, and the load from the pass
-    device's current on that band's tuning staircase, as the loop bench finds it."""
+    device's current and vreg at vc 10 mV either side, each read over 36 cycles once vreg has settled."""
     kicked = started(setting)
     band, vc, _ = ring.search_band(kicked, TARGET_HZ)
-    rows = blocks.band_runs(kicked, [band], "load")[band]
+    points = (vc - LOAD_STEP, vc + LOAD_STEP)
+    runs = [f"alter vctl dc={point:.6g}\ntran 20p {LOAD_SPAN[1]:.6g} 0 20p\n"
+            f"wrdata load_{index}.txt v(clk_pll) v(vreg) i(vpass)" for index, point in enumerate(points)]
+    deck = f"""load: ring at vc {vc:.4f} V and 10 mV either side, band {band}
+{blocks.metered_ring(kicked, band=band, vc=vc, vc_cap="1p")}
+.option method=trap reltol=1e-4
+.control
+{chr(10).join(runs)}
+.endc
+.end
+"""
+    spice.run(deck, setting.folder, "load")
+    rows = [blocks.window_figures(setting, setting.folder / f"load_{index}.txt", [LOAD_SPAN])[0]
+            for index in range(len(points))]
     frequency, vreg, current = (np.array(column) for column in zip(*rows))
-    psr.check_frequency(float(np.interp(vc, blocks.VC_POINTS, frequency)), TARGET_HZ)
-    load_ohm, load_v = blocks.load_line(vreg, current, blocks.VC_POINTS, vc)
+    psr.check_frequency(float(np.mean(frequency)), TARGET_HZ)
+    load_ohm, load_v = blocks.load_line(vreg, current, points, vc)
     return band, vc, load_ohm, load_v
 
 
@@ -383,7 +398,8 @@ def run_one(block, crossing, stamp):
         figures = RUNNERS.get(deck_name, deck_figures)(setting, deck_name)
         for log in sorted(folder.rglob("*.log")):
             check_nodes(log.read_text())
-        result["figure"], result["pass"] = judge(figures)
+        text, good = judge(figures)
+        result["figure"], result["pass"] = text, bool(good)
     except (spice.SimulationError, edges.MeasurementError, Missing) as error:
         result["figure"], result["pass"] = f"did not run: {error}", False
     except Exception as error:  # noqa: BLE001

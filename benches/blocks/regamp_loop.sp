@@ -36,6 +36,8 @@ let gate_cancel = v(gate)
 let ib_ua = vmeter_ib#branch*1e6
 echo vreg_cancel_v = $&vreg_cancel
 echo gate_cancel_v = $&gate_cancel
+let ffdrive_cancel = v(xreg.ffdrive)
+echo ffdrive_cancel_v = $&ffdrive_cancel
 echo ib_ua = $&ib_ua
 * double injection: regamp_cancel
 alter vc ac=1
@@ -55,6 +57,8 @@ let vreg_fallback = v(vreg)
 let gate_fallback = v(gate)
 echo vreg_fallback_v = $&vreg_fallback
 echo gate_fallback_v = $&gate_fallback
+let ffdrive_fallback = v(xreg.ffdrive)
+echo ffdrive_fallback_v = $&ffdrive_fallback
 * double injection: regamp_fallback
 alter vc ac=1
 ac dec 40 1k 5g
