@@ -138,14 +138,20 @@ table for the bench's run. The bench itself checks that the ring runs within 2% 
 Results
 -------
 
-Every block met its own target at every crossing. The table is the one that ``tools/crossings.py``
-writes, and each line names its run folder, the commit of the cells it ran and its ring. The
-lines at 5c38097 have the same cells as the commits after it, apart from the filter, whose lines
-and the range sweep at slow_cold are from 1210323. The other three range sweeps ran from the DC
-point and the one at slow_cold with its ring1 held at vss to start (see below). The phase
-detector's and divider's lines are from 2d3699f, with the detector's rst input, the divider's
-synchronised release and its prescaler. The seconds are wall time with one or two decks at a time
-on a shared machine.
+The table is the one that ``tools/crossings.py`` writes from one run of ``make crossings`` at
+commit fea0015 with three workers (``CROSSINGS_JOBS=3``), every drawn block extracted
+(clorail_cp, clorail_lf, clorail_osc and clorail_regamp). Each line names its run folder, the
+commit of the cells it ran and the blocks it took from their extraction. The seconds are wall
+time of each line with three decks at a time on a machine shared with other work, and the 38
+lines took 3,637 s in all.
+
+Two of the regulator's figures miss their targets, in both modes. At fast_hot the DC loop gain is
+33.3 dB against 40, which the review of the drawn core traces to MPC2 leaving saturation at
+1.14 V and 125 C. At fast_wcs the closed-loop bandwidth is 43.6 MHz (43.7 in fallback) against
+50. Both are the present regulator's, and its lines on a repaired one are rerun with
+``tools/crossings.py --block regulator psr``. Every other line met its target, among them psr_cancel at fast_hot
+(23.56 MHz/V) and slow_bcs (33.37 MHz/V) against 40, and the regulator's margin at slow_bcs at
+60.8 degrees (see the findings below).
 
 .. list-table::
    :header-rows: 1
@@ -163,252 +169,266 @@ on a shared machine.
      - 5 uA at 1.19 us of a 1 us ramp, restart 0.37 us, ib_cp 6.47 uA
      - pass
      - 2
-     - ``build/crossings/slow_cold/bias_startup`` at 5c38097, extracted ring
+     - ``build/crossings/slow_cold/bias_startup`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
    * - clorail_bias
      - ``bias_startup``
      - fast_hot
      - 5 uA at 0.74 us of a 1 us ramp, restart 0.18 us, ib_cp 16.89 uA
      - pass
-     - 1
-     - ``build/crossings/fast_hot/bias_startup`` at 5c38097, extracted ring
+     - 2
+     - ``build/crossings/fast_hot/bias_startup`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
    * - clorail_bias
      - ``bias_startup``
      - slow_bcs
      - 5 uA at 1.07 us of a 1 us ramp, restart 0.27 us, ib_cp 16.33 uA
      - pass
-     - 1
-     - ``build/crossings/slow_bcs/bias_startup`` at 5c38097, extracted ring
+     - 2
+     - ``build/crossings/slow_bcs/bias_startup`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
    * - clorail_bias
      - ``bias_startup``
      - fast_wcs
      - 5 uA at 0.94 us of a 1 us ramp, restart 0.21 us, ib_cp 7.21 uA
      - pass
-     - 1
-     - ``build/crossings/fast_wcs/bias_startup`` at 5c38097, extracted ring
+     - 2
+     - ``build/crossings/fast_wcs/bias_startup`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
    * - clorail_pfd
      - ``pfd_timing``
      - slow_cold
-     - 1 ns lead gives 1006 ps up, 1 ns lag 1002 ps down, equal phase 639 and 639 ps
+     - 1 ns lead gives 1007 ps up, 1 ns lag 1002 ps down, equal phase 636 and 635 ps
      - pass
-     - 257
-     - ``build/crossings/slow_cold/pfd_timing`` at 2d3699f, extracted ring
+     - 416
+     - ``build/crossings/slow_cold/pfd_timing`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
    * - clorail_pfd
      - ``pfd_timing``
      - fast_hot
-     - 1 ns lead gives 1004 ps up, 1 ns lag 1001 ps down, equal phase 424 and 423 ps
+     - 1 ns lead gives 1005 ps up, 1 ns lag 1001 ps down, equal phase 423 and 422 ps
      - pass
-     - 325
-     - ``build/crossings/fast_hot/pfd_timing`` at 2d3699f, extracted ring
+     - 219
+     - ``build/crossings/fast_hot/pfd_timing`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
    * - clorail_pfd
      - ``pfd_timing``
      - slow_bcs
-     - 1 ns lead gives 1006 ps up, 1 ns lag 1002 ps down, equal phase 649 and 648 ps
+     - 1 ns lead gives 1007 ps up, 1 ns lag 1001 ps down, equal phase 646 and 645 ps
      - pass
-     - 335
-     - ``build/crossings/slow_bcs/pfd_timing`` at 2d3699f, extracted ring
+     - 221
+     - ``build/crossings/slow_bcs/pfd_timing`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
    * - clorail_pfd
      - ``pfd_timing``
      - fast_wcs
-     - 1 ns lead gives 1003 ps up, 1 ns lag 1001 ps down, equal phase 336 and 336 ps
+     - 1 ns lead gives 1004 ps up, 1 ns lag 1001 ps down, equal phase 334 and 334 ps
      - pass
-     - 275
-     - ``build/crossings/fast_wcs/pfd_timing`` at 2d3699f, extracted ring
+     - 235
+     - ``build/crossings/fast_wcs/pfd_timing`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
    * - clorail_cp
      - ``cp_current``
      - slow_cold
      - code 8 10.82 uA (code 0 4.97, code 15 15.85), worst mismatch 1.35%, worst change at 0.55 and 0.75 V 0.44%, Icp R/vdd 0.0672
      - pass
-     - 21
-     - ``build/crossings/slow_cold/cp_current`` at 5c38097, extracted ring
+     - 32
+     - ``build/crossings/slow_cold/cp_current`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
    * - clorail_cp
      - ``cp_current``
      - fast_hot
      - code 8 13.38 uA (code 0 6.19, code 15 19.48), worst mismatch 2.46%, worst change at 0.55 and 0.75 V 1.22%, Icp R/vdd 0.0701
      - pass
-     - 9
-     - ``build/crossings/fast_hot/cp_current`` at 5c38097, extracted ring
+     - 29
+     - ``build/crossings/fast_hot/cp_current`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
    * - clorail_cp
      - ``cp_current``
      - slow_bcs
      - code 8 13.06 uA (code 0 6.03, code 15 18.79), worst mismatch 2.38%, worst change at 0.55 and 0.75 V 1.21%, Icp R/vdd 0.0685
      - pass
-     - 12
-     - ``build/crossings/slow_bcs/cp_current`` at 5c38097, extracted ring
+     - 27
+     - ``build/crossings/slow_bcs/cp_current`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
    * - clorail_cp
      - ``cp_current``
      - fast_wcs
      - code 8 12.43 uA (code 0 5.75, code 15 18.19), worst mismatch 4.17%, worst change at 0.55 and 0.75 V 1.24%, Icp R/vdd 0.0699
      - pass
-     - 16
-     - ``build/crossings/fast_wcs/cp_current`` at 5c38097, extracted ring
+     - 23
+     - ``build/crossings/fast_wcs/cp_current`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
    * - clorail_lf
      - ``lf_preset``
      - slow_cold
-     - presets 491 to 761 mV, settling 216 ns up and 293 ns down
+     - presets 491 to 761 mV, settling 217 ns up and 294 ns down
      - pass
-     - 55
-     - ``build/crossings/slow_cold/lf_preset`` at 1210323, extracted ring
+     - 65
+     - ``build/crossings/slow_cold/lf_preset`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
    * - clorail_lf
      - ``lf_preset``
      - fast_hot
-     - presets 501 to 768 mV, settling 116 ns up and 129 ns down
+     - presets 501 to 768 mV, settling 117 ns up and 130 ns down
      - pass
-     - 41
-     - ``build/crossings/fast_hot/lf_preset`` at 1210323, extracted ring
+     - 44
+     - ``build/crossings/fast_hot/lf_preset`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
    * - clorail_lf
      - ``lf_preset``
      - slow_bcs
-     - presets 491 to 752 mV, settling 141 ns up and 157 ns down
+     - presets 491 to 752 mV, settling 142 ns up and 158 ns down
      - pass
-     - 41
-     - ``build/crossings/slow_bcs/lf_preset`` at 1210323, extracted ring
+     - 40
+     - ``build/crossings/slow_bcs/lf_preset`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
    * - clorail_lf
      - ``lf_preset``
      - fast_wcs
-     - presets 550 to 855 mV, settling 159 ns up and 180 ns down
+     - presets 550 to 855 mV, settling 160 ns up and 181 ns down
      - pass
-     - 47
-     - ``build/crossings/fast_wcs/lf_preset`` at 1210323, extracted ring
+     - 43
+     - ``build/crossings/fast_wcs/lf_preset`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
    * - clorail_regamp
      - ``regamp_loop``
      - slow_cold
-     - 71.6 degrees, closed loop 89.9 MHz, noise 9.6 nV/rtHz above 1 MHz
+     - cancel 67.5 degrees, DC loop gain 61.1 dB, closed loop 57.9 MHz, noise 9.6 nV/rtHz above 1 MHz; fallback 67.4 degrees, DC loop gain 61.1 dB, closed loop 58.1 MHz, noise 9.6 nV/rtHz above 1 MHz; ib 6.47 uA, band 0 at vc 0.641 V, load 122.1 Ohm to 0.644 V
      - pass
-     - 0
-     - ``build/crossings/slow_cold/regamp_loop`` at 5c38097, extracted ring
+     - 304
+     - ``build/crossings/slow_cold/regamp_loop`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
    * - clorail_regamp
      - ``regamp_loop``
      - fast_hot
-     - 72.4 degrees, closed loop 71.1 MHz, noise 12.5 nV/rtHz above 1 MHz
-     - pass
-     - 0
-     - ``build/crossings/fast_hot/regamp_loop`` at 5c38097, extracted ring
+     - cancel 69.7 degrees, DC loop gain 33.3 dB, closed loop 51.9 MHz, noise 12.5 nV/rtHz above 1 MHz; fallback 69.7 degrees, DC loop gain 33.3 dB, closed loop 51.9 MHz, noise 12.5 nV/rtHz above 1 MHz; ib 16.89 uA, band 3 at vc 0.655 V, load 115.1 Ohm to 0.560 V
+     - FAIL
+     - 300
+     - ``build/crossings/fast_hot/regamp_loop`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
    * - clorail_regamp
      - ``regamp_loop``
      - slow_bcs
-     - 61.2 degrees, closed loop 114.7 MHz, noise 12.8 nV/rtHz above 1 MHz
+     - cancel 60.8 degrees, DC loop gain 45.5 dB, closed loop 77.7 MHz, noise 12.9 nV/rtHz above 1 MHz; fallback 60.8 degrees, DC loop gain 45.5 dB, closed loop 77.7 MHz, noise 12.9 nV/rtHz above 1 MHz; ib 16.33 uA, band 0 at vc 0.629 V, load 165.4 Ohm to 0.579 V
      - pass
-     - 1
-     - ``build/crossings/slow_bcs/regamp_loop`` at 5c38097, extracted ring
+     - 279
+     - ``build/crossings/slow_bcs/regamp_loop`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
    * - clorail_regamp
      - ``regamp_loop``
      - fast_wcs
-     - 74.2 degrees, closed loop 57.6 MHz, noise 9.3 nV/rtHz above 1 MHz
-     - pass
-     - 0
-     - ``build/crossings/fast_wcs/regamp_loop`` at 5c38097, extracted ring
+     - cancel 69.4 degrees, DC loop gain 60.4 dB, closed loop 43.6 MHz, noise 9.3 nV/rtHz above 1 MHz; fallback 69.4 degrees, DC loop gain 60.4 dB, closed loop 43.7 MHz, noise 9.3 nV/rtHz above 1 MHz; ib 7.21 uA, band 3 at vc 0.664 V, load 86.1 Ohm to 0.619 V
+     - FAIL
+     - 363
+     - ``build/crossings/fast_wcs/regamp_loop`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
    * - clorail_osc
      - ``osc_outputs``
      - slow_cold
-     - 488.9 MHz in band 1 at vc 0.646 V, duty 49.1% and 49.1%
+     - 488.8 MHz in band 1 at vc 0.646 V, duty 49.1% and 49.1%
      - pass
-     - 22
-     - ``build/crossings/slow_cold/osc_outputs`` at 5c38097, extracted ring
+     - 26
+     - ``build/crossings/slow_cold/osc_outputs`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
    * - clorail_osc
      - ``osc_outputs``
      - fast_hot
-     - 796.0 MHz in band 1 at vc 0.646 V, duty 49.9% and 48.4%
+     - 795.8 MHz in band 1 at vc 0.646 V, duty 49.9% and 48.4%
      - pass
-     - 22
-     - ``build/crossings/fast_hot/osc_outputs`` at 5c38097, extracted ring
+     - 34
+     - ``build/crossings/fast_hot/osc_outputs`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
    * - clorail_osc
      - ``osc_outputs``
      - slow_bcs
-     - 521.4 MHz in band 1 at vc 0.646 V, duty 48.3% and 49.5%
+     - 521.2 MHz in band 1 at vc 0.646 V, duty 48.3% and 49.5%
      - pass
-     - 21
-     - ``build/crossings/slow_bcs/osc_outputs`` at 5c38097, extracted ring
+     - 35
+     - ``build/crossings/slow_bcs/osc_outputs`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
    * - clorail_osc
      - ``osc_outputs``
      - fast_wcs
-     - 783.4 MHz in band 1 at vc 0.646 V, duty 51.4% and 46.9%
+     - 783.2 MHz in band 1 at vc 0.646 V, duty 51.4% and 46.9%
      - pass
-     - 22
-     - ``build/crossings/fast_wcs/osc_outputs`` at 5c38097, extracted ring
+     - 33
+     - ``build/crossings/fast_wcs/osc_outputs`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
    * - clorail_lvlbuf
      - ``lvlbuf_duty``
      - slow_cold
-     - shortest pulse 48.7% (duty_high_pct_vreg730_mhz600)
+     - shortest pulse 48.8% (duty_high_pct_vreg730_mhz600)
      - pass
-     - 232
-     - ``build/crossings/slow_cold/lvlbuf_duty`` at 5c38097, extracted ring
+     - 451
+     - ``build/crossings/slow_cold/lvlbuf_duty`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
    * - clorail_lvlbuf
      - ``lvlbuf_duty``
      - fast_hot
+     - shortest pulse 49.5% (duty_high_pct_vreg730_mhz820)
+     - pass
+     - 331
+     - ``build/crossings/fast_hot/lvlbuf_duty`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
+   * - clorail_lvlbuf
+     - ``lvlbuf_duty``
+     - slow_bcs
+     - shortest pulse 49.0% (duty_high_pct_vreg730_mhz600)
+     - pass
+     - 326
+     - ``build/crossings/slow_bcs/lvlbuf_duty`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
+   * - clorail_lvlbuf
+     - ``lvlbuf_duty``
+     - fast_wcs
      - shortest pulse 49.4% (duty_high_pct_vreg730_mhz820)
      - pass
-     - 197
-     - ``build/crossings/fast_hot/lvlbuf_duty`` at 5c38097, extracted ring
-   * - clorail_lvlbuf
-     - ``lvlbuf_duty``
-     - slow_bcs
-     - shortest pulse 48.9% (duty_high_pct_vreg730_mhz600)
-     - pass
-     - 235
-     - ``build/crossings/slow_bcs/lvlbuf_duty`` at 5c38097, extracted ring
-   * - clorail_lvlbuf
-     - ``lvlbuf_duty``
-     - fast_wcs
-     - shortest pulse 49.3% (duty_high_pct_vreg730_mhz820)
-     - pass
-     - 250
-     - ``build/crossings/fast_wcs/lvlbuf_duty`` at 5c38097, extracted ring
-   * - clorail_osc
-     - vco sweep
-     - slow_cold
-     - 119.5 to 926.7 MHz, least overlap 116.6%, over vc 0.550 to 0.750 V
-     - pass
-     - 366
-     - ``build/crossings/slow_cold/vco`` at 1210323, extracted ring
-   * - clorail_osc
-     - vco sweep
-     - fast_hot
-     - 281.1 to 1209.4 MHz, least overlap 40.8%, over vc 0.550 to 0.750 V
-     - pass
-     - 424
-     - ``build/crossings/fast_hot/vco`` at 5c38097, extracted ring
-   * - clorail_osc
-     - vco sweep
-     - slow_bcs
-     - 160.6 to 864.2 MHz, least overlap 66.1%, over vc 0.550 to 0.750 V
-     - pass
-     - 332
-     - ``build/crossings/slow_bcs/vco`` at 5c38097, extracted ring
-   * - clorail_osc
-     - vco sweep
-     - fast_wcs
-     - 225.4 to 1334.2 MHz, least overlap 71.5%, over vc 0.550 to 0.750 V
-     - pass
-     - 466
-     - ``build/crossings/fast_wcs/vco`` at 5c38097, extracted ring
+     - 362
+     - ``build/crossings/fast_wcs/lvlbuf_duty`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
    * - clorail_div
      - ``div_count``
      - slow_cold
      - every N counts at 600 to 1200 MHz
      - pass
-     - 752
-     - ``build/crossings/slow_cold/div_count`` at 2d3699f, extracted ring
+     - 1044
+     - ``build/crossings/slow_cold/div_count`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
    * - clorail_div
      - ``div_count``
      - fast_hot
      - every N counts at 600 to 1200 MHz
      - pass
-     - 498
-     - ``build/crossings/fast_hot/div_count`` at 2d3699f, extracted ring
+     - 652
+     - ``build/crossings/fast_hot/div_count`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
    * - clorail_div
      - ``div_count``
      - slow_bcs
      - every N counts at 600 to 1200 MHz
      - pass
-     - 496
-     - ``build/crossings/slow_bcs/div_count`` at 2d3699f, extracted ring
+     - 653
+     - ``build/crossings/slow_bcs/div_count`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
    * - clorail_div
      - ``div_count``
      - fast_wcs
      - every N counts at 600 to 1200 MHz
      - pass
-     - 599
-     - ``build/crossings/fast_wcs/div_count`` at 2d3699f, extracted ring
+     - 641
+     - ``build/crossings/fast_wcs/div_count`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
+   * - clorail_osc
+     - vco sweep
+     - slow_cold
+     - 119.5 to 926.0 MHz, least overlap 116.6%, over vc 0.550 to 0.750 V
+     - pass
+     - 507
+     - ``build/crossings/slow_cold/vco`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
+   * - clorail_osc
+     - vco sweep
+     - fast_hot
+     - 281.3 to 1209.7 MHz, least overlap 40.8%, over vc 0.550 to 0.750 V
+     - pass
+     - 575
+     - ``build/crossings/fast_hot/vco`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
+   * - clorail_osc
+     - vco sweep
+     - slow_bcs
+     - 162.0 to 866.3 MHz, least overlap 65.7%, over vc 0.550 to 0.750 V
+     - pass
+     - 461
+     - ``build/crossings/slow_bcs/vco`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
+   * - clorail_osc
+     - vco sweep
+     - fast_wcs
+     - 228.0 to 1335.1 MHz, least overlap 71.4%, over vc 0.550 to 0.750 V
+     - pass
+     - 630
+     - ``build/crossings/fast_wcs/vco`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
+   * - clorail_regamp and clorail_osc
+     - ``psr_cancel``
+     - fast_hot
+     - worst 23.56 MHz/V (DC 2.86, 3 MHz 18.70, 4 MHz 23.56) at 599.7 MHz in band 3 at vc 0.655 V
+     - pass
+     - 771
+     - ``build/crossings/fast_hot/psr_cancel`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
+   * - clorail_regamp and clorail_osc
+     - ``psr_cancel``
+     - slow_bcs
+     - worst 33.37 MHz/V (DC 14.63, 3 MHz 27.45, 4 MHz 33.37) at 598.5 MHz in band 0 at vc 0.629 V
+     - pass
+     - 722
+     - ``build/crossings/slow_bcs/psr_cancel`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
 
 Divider at band search's highest frequency
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -467,11 +487,60 @@ the least margin, 1.48 times what band search needs.
 The divider's terminal gate was later changed to leave q3 out, so that its lock-up state loads
 too, and ``div_fmax`` was made to bisect every N from 6 to 12. On that cell (commit 0dcf81b) it gave
 the same N = 12 figures at typ, slow and fast (1953, 1379 and 2773 MHz, prescaler 3125, 2199 and
-3488 MHz or more), with N = 6 to 11 faster. The two fast crossings were not run again on it. The ``div_count`` and ``pfd_timing`` lines above
-are from the cells with the synchroniser, the prescaler and the detector's rst (commit 2d3699f).
+3488 MHz or more), with N = 6 to 11 faster. The two fast crossings were not run again on it.
 
 Findings
 --------
+
+Regulator margin at slow_bcs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The regulator's line at slow_bcs reads 60.8 degrees in both modes, where the review of the drawn
+core read 54.7 degrees by double injection at the same point. The difference is in what the loop
+drives, not in the method. The deck of commit fea0015 was completed by the script's own functions
+at slow_bcs and run three more times, with the results not kept:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pass device and decoupling
+     - Ring's load
+     - Phase margin, degrees
+     - Crossover, MHz
+     - DC loop gain, dB
+   * - extracted clorail_osc (one merged decoupling device and 4.1 pF of wiring on vreg)
+     - found at slow_bcs: vc 0.629 V, 165.4 Ohm to 0.579 V
+     - 60.86
+     - 52.8
+     - 45.5
+   * - schematic clorail_osc (nine decoupling rows)
+     - found at slow_bcs
+     - 57.99
+     - 50.6
+     - 45.5
+   * - extracted clorail_osc
+     - the slow corner's lock point (``tests/cases/regamp_lock_points.toml``: vc 0.660 V,
+       171.7 Ohm to 0.552 V)
+     - 57.69
+     - 58.1
+     - 48.1
+   * - schematic clorail_osc
+     - the slow corner's lock point
+     - 54.75 (cancel), 54.70 (fallback)
+     - 55.3
+     - 48.1
+
+The last line reproduces the review's figure and crossover (54.7 degrees, 55 MHz) with the
+schematic ring's supply devices and the slow corner's load, as ``benches/regamp.py`` takes them
+today. At slow_bcs band search settles on band 0 at vc 0.629 V, where the slow corner's point is
+0.660 V, so vreg sits about 40 mV lower and the two load lines give the ring 1.58 mA in place of
+1.91 mA. The pass device's transconductance falls with it, and so does the crossover. The line in
+the table is the drawn ring at its own 600 MHz point, 0.8 degrees above the target, which is a
+thin margin: the extracted decoupling alone is worth 2.9 degrees of it.
+
+The two modes give the same loop within 0.05 degrees, because the feedforward capacitor's driven
+end (ffdrive, 1.14 V in cancel mode and 0 V in fallback, both printed) is an ac ground for the
+loop in either mode. The modes differ in the supply's path to vreg, which the psr line measures.
 
 Ring start at slow_cold
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -573,15 +642,15 @@ the release also dipped vc by 13 to 16 mV and C1 by about 3 mV (``doc/failures.r
 Other margins
 ~~~~~~~~~~~~~
 
-The regulator at the bias cell's current keeps its targets at every crossing. Against the ideal
-10 uA the phase margin at slow_bcs (16.3 uA) falls from 70.8 to 61.2 degrees, 1.2 degrees above
-the target, and the closed-loop bandwidth at fast_wcs (7.2 uA) falls from 71.2 to 57.6 MHz. At
-fast_hot its DC loop gain is 31 dB (38 dB with 10 uA), and its load there is the slow corner's,
-as its deck chooses the load by the supply. At slow_cold (6.5 uA) the bandwidth falls from 127.0
-to 89.9 MHz and the margin rises to 71.6 degrees. The level buffer's shortest pulse did not move
-with its bias (48.7 to 49.4%).
+The regulator's lines run at the bias cell's current for the crossing, 6.47 uA at slow_cold to
+16.89 uA at fast_hot, and at the ring's own 600 MHz point there. Its closed-loop bandwidth is
+57.9 MHz at slow_cold, 51.9 MHz at fast_hot and 43.6 MHz at fast_wcs (7.21 uA), where the deck
+that broke the loop with an inductor, on the schematic regulator and a load chosen by the supply,
+read 89.9, 71.1 and 57.6 MHz. Its DC loop gain is 60.4 to 61.1 dB at the cold crossings, 45.5 dB
+at slow_bcs and 33.3 dB at fast_hot. The level buffer's shortest pulse did not move with its bias
+(48.8 to 49.5%).
 
-The band set's lowest frequency at fast_hot is 281.1 MHz on the extracted ring, 6% under the
+The band set's lowest frequency at fast_hot is 281.3 MHz on the extracted ring, 6% under the
 300 MHz row, where the schematic ring gave 292.5 MHz. The ring's oscb duty at fast_wcs is 46.9%
 against the 45% of its target.
 
@@ -601,5 +670,5 @@ sign-off corners, ten fixed-seed mismatch samples of ``cp_mismatch.sp`` give at 
 
 The divider and its prescaler count exactly at 2199 MHz or more at fast_hot and fast_wcs, against
 the 1630 MHz (1.2 times 1358 MHz) that band search can ask of them there.
-The extracted ring's band set tops out at 1209 and 1334 MHz there (the range sweep above), below
+The extracted ring's band set tops out at 1210 and 1335 MHz there (the range sweep above), below
 the 1358 MHz of the schematic ring that the divider's target was taken from.
