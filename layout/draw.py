@@ -56,6 +56,13 @@ def place(pcell, params, x, y):
     return cell
 
 
+def place_turned(pcell, params, x, y):
+    """A PCell turned a quarter turn anticlockwise about its origin, which then lands on (x, y)."""
+    cell = layout.create_cell(pcell, "SG13_dev", params)
+    top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(pya.DTrans.R90, x, y)))
+    return cell
+
+
 # via arrays
 
 def cut_array(cut, x1, y1, x2, y2):
