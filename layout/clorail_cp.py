@@ -403,33 +403,14 @@ right = max(right, reference_row(Row("pmos", R3, True, cf), SHARES[1]))
 right = max(right, reference_row(Row("pmos", R4, False, cf), SHARES[2]))
 
 
-# the twelve reference units side by side over the foot rail, joined end to end in Metal1
+# the divider's four units lie along the foot rail, turned, stacked from RDIV4 at the bottom to RDIV1
 
 REFERENCE = (1.0, 6.06)
 DIVIDER = (0.5, 40.0)
 RES_GAP = 1.7
 
-width, length = REFERENCE
-ref_x = [ROW_LEFT + k * (width + RES_GAP) for k in range(12)]
-bottom_pin, top_pin = RES_Y - 0.28, RES_Y + length + 0.28
-for k, x in enumerate(ref_x):
-    place("rppd", {"w": f"{width:g}u", "l": f"{length:g}u", "b": 0}, x, RES_Y)
-    if k + 1 < len(ref_x):
-        pin_y = bottom_pin if k % 2 == 0 else top_pin
-        box("m1", x + 0.02, pin_y - 0.15, ref_x[k + 1] + width - 0.02, pin_y + 0.15)
-
-# the first unit's free end drops over its own body to the rail, the last one's rises to xref
-via("m1", "m2", ref_x[0] + width / 2, top_pin)
-box("m2", ref_x[0] + width / 2 - 0.15, R0 + 0.5, ref_x[0] + width / 2 + 0.15, top_pin)
-via("m1", "m2", ref_x[0] + width / 2, R0 + 0.5)
-via("m1", "m2", ref_x[-1] + width / 2, top_pin)
-c0.link("xref", ref_x[-1] + width / 2, top_pin, "m2")
-
-
-# the divider's four units lie along the rail, turned, stacked from RDIV4 at the bottom to RDIV1
-
 width, length = DIVIDER
-div_right = ref_x[-1] + REFERENCE[0] + 2.0 + length + 0.61
+div_right = ROW_LEFT + 0.61 + length
 div_y = [RES_Y + k * (width + RES_GAP) for k in range(4)]
 for y in div_y:
     place_turned("rppd", {"w": f"{width:g}u", "l": f"{length:g}u", "b": 0}, div_right, y)
@@ -461,9 +442,30 @@ def column(net, x, lower, upper):
     upper.reach[net].append(x)
 
 
-column("xref", pass_device.x - 0.6, c0, switching)
+xref_x = pass_device.x - 0.6
+column("xref", xref_x, c0, switching)
 column("vref", pass_device.right + 2.0, c0, switching)
 right = max(right, pass_device.right + 3.0)
+
+
+# the twelve reference units side by side over the foot rail, joined end to end in Metal1, the
+# last one under the pass device, so that the strap between them stays short
+
+width, length = REFERENCE
+ref_x = [xref_x - 1.0 - width / 2 - (11 - k) * (width + RES_GAP) for k in range(12)]
+bottom_pin, top_pin = RES_Y - 0.28, RES_Y + length + 0.28
+for k, x in enumerate(ref_x):
+    place("rppd", {"w": f"{width:g}u", "l": f"{length:g}u", "b": 0}, x, RES_Y)
+    if k + 1 < len(ref_x):
+        pin_y = bottom_pin if k % 2 == 0 else top_pin
+        box("m1", x + 0.02, pin_y - 0.15, ref_x[k + 1] + width - 0.02, pin_y + 0.15)
+
+# the first unit's free end drops over its own body to the rail, the last one's rises to xref
+via("m1", "m2", ref_x[0] + width / 2, top_pin)
+box("m2", ref_x[0] + width / 2 - 0.15, R0 + 0.5, ref_x[0] + width / 2 + 0.15, top_pin)
+via("m1", "m2", ref_x[0] + width / 2, R0 + 0.5)
+via("m1", "m2", ref_x[-1] + width / 2, top_pin)
+c0.link("xref", ref_x[-1] + width / 2, top_pin, "m2")
 
 
 # amplifier compensation and dump capacitors at the right end, over the rows; top plates reach
