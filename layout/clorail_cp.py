@@ -110,6 +110,14 @@ class Row:
     def base(self, finger):
         return self.rail_y + 1.6 if self.standing else self.rail_y - 0.6 - finger
 
+    def levels(self, finger):
+        """Heights of a device's gate contact and of its source and drain straps."""
+        y0 = self.base(finger)
+        y1 = y0 + finger
+        near, far = (y0 + 0.35, y1 - 0.35) if self.standing else (y1 - 0.35, y0 + 0.35)
+        y_source, y_drain = (near, far) if finger >= 1.5 else ((y0 + y1) / 2, (y0 + y1) / 2)
+        return (y1 + 0.55 if self.standing else y0 - 0.55), y_source, y_drain
+
     def connect(self, net, x, y, layer):
         if net in DIRECT:
             via("m2", "m4", x, y)
@@ -135,8 +143,7 @@ class Row:
         d = self.gated(Device(self.kind, width, length, fingers, x, self.base(width / fingers)), gate)
         sources = list(range(0, fingers + 1, 2))
         drains = list(range(1, fingers + 1, 2))
-        near, far = (d.y0 + 0.35, d.y1 - 0.35) if self.standing else (d.y1 - 0.35, d.y0 + 0.35)
-        y_source, y_drain = (near, far) if d.finger >= 1.5 else (d.middle(), d.middle())
+        _, y_source, y_drain = self.levels(d.finger)
 
         if source == self.rail:
             d.to_rail(sources, self.rail_edge)
@@ -160,14 +167,9 @@ class Row:
         if entry[0] == "dummy":
             return True
         width, length, fingers, source, gate, drain = entry
-        finger = width / fingers
-        y0 = self.base(finger)
-        y1 = y0 + finger
-        near, far = (y0 + 0.35, y1 - 0.35) if self.standing else (y1 - 0.35, y0 + 0.35)
-        y_source, y_drain = (near, far) if finger >= 1.5 else ((y0 + y1) / 2, (y0 + y1) / 2)
+        y_gate, y_source, y_drain = self.levels(width / fingers)
         last_drain = fingers if fingers % 2 else fingers - 1
-        wanted = [("m2", x - 0.6, y1 + 0.55 if self.standing else y0 - 0.55, gate),
-                  ("m2", x + 0.15 + last_drain * (length + 0.38), y_drain, drain)]
+        wanted = [("m2", x - 0.6, y_gate, gate), ("m2", x + 0.15 + last_drain * (length + 0.38), y_drain, drain)]
         if source != self.rail:
             wanted.append(("m4", x - 0.6, y_source, source))
         return all(net in DIRECT or not clear(layer, rx, y, self.channel.y_of(net), net)
@@ -200,6 +202,8 @@ R0 = 0.0
 RES_Y = 2.2
 c0 = Channel(10.2, ["vdd", "vref", "xref", "pmir", "tsum"])
 R1 = c0.top + 0.3 + 0.78 + 3.0 + 0.6
+# out lies between hold and dump, clear of the switches' gate tracks; beside gdndump it picked up
+# a charge kick at every edge of a down pulse, and the reference spur rose by 8 dB
 switching = Channel(R1 + 1.6 + 5.0 + 0.78 + 0.3, [
     "pref",
     "vdd up tail",
@@ -210,9 +214,9 @@ switching = Channel(R1 + 1.6 + 5.0 + 0.78 + 0.3, [
     "trimb0 gupdump xref",
     "trimb1 gdnout vref",
     "trimb2 gdndump ib",
+    "gbit0 hold",
     "trimb3 out pbias",
-    "gbit0 dump",
-    "gbit1 hold",
+    "gbit1 dump",
     "gbit2 holdb",
     "gbit3",
 ])
