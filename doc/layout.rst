@@ -584,45 +584,75 @@ clorail_cp
 ----------
 
 ``layout/clorail_cp.py`` draws the current-steering pump from the kit's PCells (sg13_lv_nmos,
-sg13_lv_pmos, rppd, cap_cmim) and five sg13g2_inv_1 cells. Every row of transistors has a tap
-strip on its own rail, and every net that leaves a row runs on a Metal3 track in the channel that
-the row faces. Nets that more than one channel uses come down Metal4 columns at the block's left
-edge, where most ports are labelled.
-
-The drawing is larger than its devices need. It takes 48,822 um2, about as much as the drawn
-oscillator, and most of it is empty: each channel carries one track for every net that it serves,
-and 28 Metal4 columns run down the left edge. Its script assigns the tracks and draws the risers
-itself, where the other blocks' scripts state every wire. A redraw with explicit coordinates and
-eleven shared columns placed the same devices in 16,948 um2, but it did not yet pass DRC (Metal1
-and Metal2 spacing) or LVS (the divider's vdd end left open), so it is not in the tree, and the
-pump's figures below are those of the present drawing.
+sg13_lv_pmos, rppd, cap_cmim) and five sg13g2_inv_1 cells. It takes 11,715 um2, 152.8 by
+76.7 um (signoff's figure clorail_cp.area_um2), with 820 um2 of MIM in its two capacitors. The
+first drawing took 48,822 um2, since each of its eight channels carried one track for every net
+that it served and 28 Metal4 columns ran down its left edge.
 
 Floorplan
 ~~~~~~~~~
 
-From the bottom up, the block holds the trim and hold inverters, the NMOS mirrors, the steering
-switches with their gating, the up mirror, the reference amplifier and bias rows, the reference
-PMOS mirror and the trim row, the resistors and the two MIM capacitors.
+Five rails cross the block: vss at the foot (R0) and between the NMOS rows (R1), and vdd under
+the switches' PMOS row (R2) and between the reference rows (R3, R4). Every transistor row stands
+on one of them or hangs from one, turns its gate bars towards the channel that it faces, and
+reaches its Metal3 tracks there by Metal2 risers (sources off the rail by Metal4). Two rows face
+each channel, and nets that only part of a channel uses share a lane with others in other
+stretches of it. From the bottom up:
 
-The steering switches decide the pump's net charge, so they are drawn first and kept short. The
-down switches and their gating form an NMOS row over the down source, and the up switches a
-flipped PMOS row above it, so the two rows face one channel. There every gate net, out and dump
-join without leaving the switch area. Each up device sits half a pitch off its down neighbour, so
-the risers of both rows interleave. The dump switch is beside the out switch on both sides. The
-trim gates are nearest the edge columns, the up gating is to the left of the switches and the
-down gating to the right, so no static track runs past the switches. up, upb, dn and dnb are
-labelled on their tracks in this channel. The switch sources reach their current sources on
-Metal4: pd down into the channel of the NMOS mirrors and pu up into the channel of the up mirror,
-which is flipped to face it.
+.. list-table::
+   :header-rows: 1
 
-The NMOS mirrors (L = 12 um) are split into halves of one finger each and placed common-centroid
-about the down source, with a dummy at each end. The up mirror and the amplifier's input pair
-are interleaved in the same way, and the dump buffer's NMOS pair beside its dummies. The
-reference PMOS mirror has a row of its own between dummies, and the base device of the trim has
-the four trim units on both sides of it in the next row. The divider's four 0.5 by 40 um units
-and the twelve 1 by 6.06 um units of the reference resistor stand in one row over a substrate
-tap, each chain joined end to end in Metal1. The amplifier's 12 um MIM and the 26 um dump MIM
-are above the resistors, with their plates brought down to the resistors' channel.
+   * - Part
+     - Contents
+   * - Resistor row on R0
+     - the divider's four 0.5 by 40 um units lying along the rail, turned, at the left; the twelve
+       1 by 6.06 um units of the reference resistor standing side by side at the right, under the
+       pass device MNP
+   * - Channel 0
+     - vdd, vref, xref, pmir, tsum
+   * - NMOS mirrors, hanging from R1
+     - MNC, MNS and MND (L = 12 um) in halves of one finger, common-centroid about the down
+       source, a dummy at each end
+   * - NMOS row, standing on R1
+     - the trim inverters and NMOS trim gates, the hold inverter, the down switches and their
+       gating, the dump buffer's pair interleaved between dummies, the NMOS bias, the amplifier's
+       load and MNP
+   * - Switches' channel
+     - 14 lanes for the steering, trim and amplifier nets
+   * - PMOS row, hanging from R2
+     - the PMOS trim gates, the up switches and their gating, the buffer's loads and the
+       amplifier's pair, each interleaved between dummies, with MPPB and MPTAIL
+   * - PMOS up mirror, standing on R2
+     - MPS and MPU in halves of two fingers about the up source, a dummy at each end
+   * - Channels d and f, and three reference rows about R3 and R4
+     - MPR, MPBASE and MPTRIM0 to MPTRIM3 (L = 4 um)
+
+The steering switches decide the pump's net charge. The out and dump switches of each side
+stand in the middle of their row, the up gating to their left and the down gating to their right,
+and each up device sits half a pitch off its down neighbour across the switches' channel, so the
+two sides are mirror images and the risers of both rows interleave. The down switches stand over
+MND's two halves and the up switches hang over MPU's, and each pair of sources reaches its
+switches on Metal4 straight across the rail between them, pd over R1 and pu over R2, so neither
+source takes a track. out lies between hold and dump, away from the switches' gate tracks. Beside
+gdndump it took a charge kick at every edge of a down pulse, and the reference spur read 8 dB
+higher. The trim gates and inverters are at the left end of the switches' channel and the
+amplifier at its right, so no static track runs past the switches, and the PMOS trim gates take
+their own stretch of their row, so none of their risers passes one of the NMOS row's.
+
+Each matched set keeps its devices side by side in one orientation. The three reference rows each
+hold a share of every device (MPR in two parts about MPBASE, MPTRIM3 and MPTRIM1 to the left and
+MPTRIM0 and MPTRIM2 to the right, between dummies), so that a gradient across the rows moves the
+reference and the trim alike. The reference resistor's twelve units and the divider's four lie in
+one direction each. The PMOS devices of the amplifier's side of the switches' row are moved right
+in 0.1 um steps until their risers clear those of the NMOS row below, and stay in the order
+written.
+
+The nets that several channels share (vdd, vss, tsum, pmir, pref, gbit0 to gbit3) come down nine
+Metal4 columns at the left edge. xref and vref rise from channel 0 to the amplifier on Metal4
+columns at the pass device. The compensation and dump capacitors lie over the right end of the
+NMOS rows, their top plates brought to their tracks in the switches' channel by a Metal4 stub and
+their bottom plates down to R1 on vss, so the reference resistor and the bias sit under a vss
+plate.
 
 Ports
 ~~~~~
@@ -633,30 +663,52 @@ Ports
    * - Port
      - Layer
      - Where
-   * - vdd, vss, hold, trim0 to trim3, ib, out
+   * - vdd, vss
      - Metal4
      - foot of the net's column at the left edge
-   * - up, upb, dn, dnb
+   * - trim0 to trim3, hold, up, upb, dn, dnb, out, ib
      - Metal3
      - left end of the net's track in the switches' channel
+
+Series resistance
+~~~~~~~~~~~~~~~~~
+
+The extraction gives capacitance only. The resistance of the longer paths was estimated from the
+drawn lengths with the kit's typical figures (Metal2 to Metal5 0.088 ohm a square, 9 ohm a
+Via1 to Via4 cut, 2.2 ohm a TopVia1 cut), and most of it is in single via cuts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Estimate
+   * - from the amplifier's sense point on the xref column to the reference resistor
+     - about 31 ohm, 0.16% of the chain
+   * - from each out switch's drain to out
+     - about 22 ohm, up and down alike
+   * - from the dump switches to the dump MIM
+     - about 57 ohm
+   * - from MND and MPU to their switches (pd and pu)
+     - about 30 ohm each, in series with a current source
+
+The schematic's notes beside these devices were written for the first drawing and are not
+changed here.
 
 Results
 ~~~~~~~
 
-``signoff run signoff/clorail_cp.toml --only drc,lvs,pex -j 2`` at commit 005c30d found no DRC
-violation and matched the layout to the schematic, and reported 48,822 um2 and 993 fF of
-extracted wiring capacitance. The schematic keeps the device sizes and has no estimated wire
-loads. The series resistance of the longer straps, 13 to 19 ohm from the switches to out, 58 ohm
-from the dump switches to the dump MIM and 31 ohm from the reference resistor to its pass
-device, is written beside those devices.
+``signoff run signoff/clorail_cp.toml --only drc,lvs,pex`` at commit 40438c5 found no DRC
+violation, matched the layout to the schematic and reported 11,715 um2 and 729 fF of extracted
+wiring capacitance (993 fF on the first drawing).
 
 The cp bench (``benches/cp.py``) runs the extracted pump alone at trim code 8 with ib from a
 10 uA source across 2.7 MOhm, the bias's output resistance. up, upb, dn and dnb come from kit
 inverters, and out is held at vc by a source. Each vc gets one run with a pair of 0.5 ns up and
 down pulses, then up held on alone and dn held on alone. The net charge over 16 ns around the
 pair, less the quiescent current's, is given as a share of Icp times 0.5 ns. The figures below
-are from ``signoff sim signoff/clorail_cp.toml cp --corner typ,slow,fast -j 2`` at commit
-005c30d (extracted layout). Each corner took about 30 s.
+are from ``signoff sim signoff/clorail_cp.toml cp --corner CORNER`` at commit 40438c5, one
+corner a run (extracted layout), each in about 35 s. The last column is the first drawing's worst
+share in the CI run of c14dd50.
 
 .. list-table::
    :header-rows: 1
@@ -666,23 +718,37 @@ are from ``signoff sim signoff/clorail_cp.toml cp --corner typ,slow,fast -j 2`` 
      - At vc (V)
      - Share at 0.55, 0.60, 0.65, 0.70, 0.75 V (%)
      - Icp at 0.65 V (uA)
+     - First drawing (%)
    * - typ
-     - 3.77
+     - 3.67
      - 0.55
-     - 3.77, 3.30, 2.52, 1.61, 0.54
+     - 3.67, 3.20, 2.33, 1.33, 0.25
      - 12.67
+     - 3.77
    * - slow
-     - 7.50
+     - 3.31
      - 0.60
-     - 6.48, 7.50, 7.47, 6.32, 4.45
+     - 2.84, 3.31, 3.08, 2.00, 0.29
      - 10.76
+     - 7.50
    * - fast
-     - 5.30
+     - 5.09
      - 0.55
-     - 5.30, 4.77, 3.83, 2.72, 1.73
+     - 5.09, 4.66, 3.82, 2.79, 1.82
      - 14.96
+     - 5.29
 
-The same bench on the schematic at typ (``python3 -m benches.cp --corner typ``) read 3.37% at
-0.55 V. The planted fault ``tests/faults/steering_gates_at_edge.patch`` takes the four switch gate
-nets out to edge columns. LVS still matches, and the cp bench at typ read 26.2% at 0.75 V on it
-(extracted layout, run by hand on a patched copy).
+The loop's pump rows were run on the new extraction at typ only, with the other drawn blocks
+extracted and the rest schematic. ``signoff sim signoff/clorail.toml pump_window --corner typ``
+read 2.146% (2.15 in the CI run of c14dd50). ``signoff sim signoff/clorail.toml pump --corner
+typ`` at the drawing of commit ad14aa4 read pump_match 1.763% (ten samples, 0.173 to 1.763) and
+reference_spur -63.03 dBc, where the first drawing read 2.171% and -67.91 dBc in the same bench
+on this machine. vc's ripple was 641 uV peak to peak against 540 uV. On the new drawing out
+carries 14.3 fF of wiring against 32.2 fF, of which 3.6 fF to dump against 15.5 fF, and its
+coupling to the up switch's gate net (0.75 fF) is no longer matched by the down switch's
+(0.59 fF). The spur rows at slow and fast were not run on the new drawing.
+
+The planted fault ``tests/faults/steering_gates_at_edge.patch`` takes the gate nets of the two
+out switches to edge columns, on Metal3 tracks of 80 to 90 um. DRC and LVS still pass on it, and
+the cp bench on a patched copy (``make pex``, extracted layout) read 13.20% at typ (at 0.75 V)
+and 72.25% at slow. The faults check of the configuration itself was not run.
