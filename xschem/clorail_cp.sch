@@ -240,7 +240,7 @@ C {lab_pin.sym} -20 1560 0 0 {name=l156 lab=tsum}
 C {lab_pin.sym} 20 1590 0 0 {name=l157 lab=vss}
 C {lab_pin.sym} 20 1560 0 0 {name=l158 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 1560 0 0 {name=MND w=6u l=12u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {down source; 12 um length keeps up and down within 3.5% over the window at codes 1 to 12; about 4 ohm of pd strap} 190 1500 0 0 0.2 0.2 {}
+T {down source; 12 um length keeps up and down within 3.5% over the window at codes 1 to 12; about 30 ohm of pd strap, most of it single vias} 190 1500 0 0 0.2 0.2 {}
 C {lab_pin.sym} 180 1530 0 0 {name=l159 lab=pd}
 C {lab_pin.sym} 140 1560 0 0 {name=l160 lab=tsum}
 C {lab_pin.sym} 180 1590 0 0 {name=l161 lab=vss}
@@ -258,13 +258,13 @@ C {lab_pin.sym} 460 1560 0 0 {name=l168 lab=pmir}
 C {lab_pin.sym} 500 1590 0 0 {name=l169 lab=pmir}
 C {lab_pin.sym} 500 1560 0 0 {name=l170 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 640 1560 0 0 {name=MPU w=24u l=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {up source; about 3 ohm of pu strap} 670 1500 0 0 0.2 0.2 {}
+T {up source; about 30 ohm of pu strap, most of it single vias} 670 1500 0 0 0.2 0.2 {}
 C {lab_pin.sym} 660 1530 0 0 {name=l171 lab=vdd}
 C {lab_pin.sym} 620 1560 0 0 {name=l172 lab=pmir}
 C {lab_pin.sym} 660 1590 0 0 {name=l173 lab=pu}
 C {lab_pin.sym} 660 1560 0 0 {name=l174 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1820 0 0 {name=MSUP w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {min l, small injection; about 13 ohm of metal3 strap from its drain to out} 30 1760 0 0 0.2 0.2 {}
+T {min l, small injection; about 22 ohm of strap from its drain to out, as for the down switch} 30 1760 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 1790 0 0 {name=l175 lab=pu}
 C {lab_pin.sym} -20 1820 0 0 {name=l176 lab=gupout}
 C {lab_pin.sym} 20 1850 0 0 {name=l177 lab=out}
@@ -276,7 +276,7 @@ C {lab_pin.sym} 140 1820 0 0 {name=l180 lab=gupdump}
 C {lab_pin.sym} 180 1850 0 0 {name=l181 lab=dump}
 C {lab_pin.sym} 180 1820 0 0 {name=l182 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 1820 0 0 {name=MSDN w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {about 19 ohm of metal2 and metal3 strap from its drain to out} 350 1760 0 0 0.2 0.2 {}
+T {about 22 ohm of strap from its drain to out, as for the up switch} 350 1760 0 0 0.2 0.2 {}
 C {lab_pin.sym} 340 1790 0 0 {name=l183 lab=out}
 C {lab_pin.sym} 300 1820 0 0 {name=l184 lab=gdnout}
 C {lab_pin.sym} 340 1850 0 0 {name=l185 lab=pd}
@@ -372,6 +372,6 @@ C {lab_pin.sym} 460 2340 0 0 {name=l254 lab=bufdiode}
 C {lab_pin.sym} 500 2370 0 0 {name=l255 lab=dump}
 C {lab_pin.sym} 500 2340 0 0 {name=l256 lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 640 2340 0 0 {name=CDUMP model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
-T {1 pf holds dump steady; about 58 ohm of metal3 and metal4 strap from the dump switches} 670 2280 0 0 0.2 0.2 {}
+T {1 pf holds dump steady; about 57 ohm of strap from the dump switches} 670 2280 0 0 0.2 0.2 {}
 C {lab_pin.sym} 640 2310 0 0 {name=l257 lab=dump}
 C {lab_pin.sym} 640 2370 0 0 {name=l258 lab=vss}
