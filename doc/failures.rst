@@ -721,8 +721,28 @@ Pump drawing larger than its devices
    Metal3 track for every net it serves and 28 Metal4 columns run down the left edge. A redraw with
    explicit coordinates, the switches between the gating rows and eleven shared columns placed the
    same devices in 16,948 um2, but it still had five Metal1 and thirteen Metal2 spacing errors and
-   the divider's vdd end open in LVS, so it was not taken. The present drawing stays until the
-   redraw is clean and its row is run again.
+   the divider's vdd end open in LVS, so it was not taken. A later redraw on five shared rails, each
+   row facing one Metal3 channel and nine Metal4 columns at the left edge, is 11,715 um2, DRC and
+   LVS clean (see below).
+
+Reference spur from out beside a gate track
+   In the first compact drawing of the pump, out's Metal3 track lay beside gdndump, which swings at
+   both edges of every down pulse. The pump bench at typ read a spur of -55.35 dBc with 1,545 uV of
+   vc ripple. Out's lane now runs between hold and dump, and the spur reads -63.03 dBc with 641 uV
+   (-67.91 dBc on the older, larger drawing). Out's coupling to the up switch's gate (0.75 fF) is
+   still not matched by the down switch's (0.59 fF).
+
+Inverters on the pump's shared NMOS rail
+   The rail's tap strip and Metal1 ran into the taps and pins of sg13g2_inv_1 (pSD.d, pSD.j, CntB,
+   M1.b). The cells' vss rail now lies flush with the top of the reference resistor and the rail's
+   taps are cut under the cells. Two ogate risers 0.16 um apart gave V2.a and M2.b errors, so risers
+   of one net now either line up exactly or keep 0.65 um apart.
+
+Steering fault too weak on the compact pump
+   The planted fault first sent all four steering gate nets to edge columns, as it did on the old
+   drawing, and cp_pair_charge read only 10.9% at typ. Sending only the out switches' gates
+   (gupout, gdnout) over 80 to 90 um of Metal3 reads 13.20% at typ and 72.25% at slow, and the row
+   fails.
 
 
 Oscillator decoupling
@@ -797,3 +817,35 @@ Phase detector set by the operating point
    signoff/clorail.toml loop --corner typ`` at 6415a6c, extracted core, up and dn at 0 V at the
    first input edge of both runs). The pump, model and noise benches release the detector's reset
    before their first input edge in the same way.
+
+
+Band switches' reason did not hold
+   The band switches carried the reason "ron c under 20 ps", which was never measured. The 6 um
+   switch gave 102 ohm at typ and 140 ohm at slow, and every via from its drain to the capacitor's
+   plate was a single cut, about 36 ohm more at typical sheet values that the capacitance-only
+   extraction does not see. Bit 2 came to about 61 ps at typ and 80 ps at slow. The switches are
+   now 12, 24 and 48 um, and every via from drain to plate is an array (2 by 3 to 2 by 9 on Via1,
+   3 by 15 on Via2 to Via4). Their measured on-resistance (51.1, 25.5 and 12.8 ohm at typ) and the
+   series resistance estimated from the drawing (7.6, 5.5 and 4.0 ohm) stand beside each bit, 15 to
+   17 ps at typ and 23 to 26 ps at slow. The wider switches' drain capacitance lowered band 0's top
+   by about 3% (range_high 755.58 MHz at slow, vco bench).
+
+Regulator bench at the wrong operating point at its supply and temperature points
+   The regulator bench read vc, the ring's load and ib from a table by the corner's name, which
+   signoff keeps at every point of a row's ``at``. At ff, 1.14 V, 125 C it would have run with the
+   fast corner's 9.45 uA and load. Each point now finds its own: vc from tuning runs of the
+   extracted ring at 600 MHz, checked to 2%, the load from the pass device's current less the
+   regulator divider's, and ib from clorail_bias in the loop's deck at wcs and at bcs. At ff and
+   125 C the table's band 4 did not reach 600 MHz between the two tuning runs (590.6 MHz at 0.70 V),
+   so the bench follows the tuning line within the window of 0.55 to 0.75 V.
+
+Regulator crossing deck broke the loop with an inductor
+   The crossing deck broke the regulator's loop with a 1 GH inductor and a 1 kF injection, which
+   drove the pass device's gate from an ideal source and took the gate's load off the amplifier. It
+   read 68.9 degrees at slow_bcs where double injection reads 54.7, and it chose the ring's load by
+   the supply alone, so fast_hot took the slow corner's load. The deck now uses the regulator
+   bench's double injection, with the load found at each crossing by band search and two runs 10 mV
+   either side. The remaining gap to the review's 54.7 degrees came from the schematic supply
+   devices and the slow corner's table load, which gave 54.75 degrees in the same deck, against
+   60.86 with the extracted ones and the crossing's own load.
+
