@@ -31,7 +31,7 @@ C {lab_pin.sym} 500 0 0 0 {name=l18 lab=en}
 C {lab_pin.sym} 540 30 0 0 {name=l19 lab=vss}
 C {lab_pin.sym} 540 0 0 0 {name=l20 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 0 0 0 {name=MIN1 w=80u l=0.5u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {weak inversion, area against flicker; vfb reaches MIN1 over 84 um of Metal3 and a 19 um Metal2 riser, about 28 ohm} 820 -70 0 0 0.2 0.2 {}
+T {weak inversion, area against flicker; vfb reaches MIN1 over 139 um of Metal3 and an 18 um Metal2 riser, about 42 ohm; a vss guard ring encloses the pair} 820 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 800 -30 0 0 {name=l21 lab=f1}
 C {lab_pin.sym} 760 0 0 0 {name=l22 lab=vfb}
 C {lab_pin.sym} 800 30 0 0 {name=l23 lab=tail}
@@ -47,7 +47,7 @@ C {lab_pin.sym} 1320 30 0 0 {name=l29 lab=f1}
 C {lab_pin.sym} 1280 0 0 0 {name=l30 lab=pb1}
 C {lab_pin.sym} 1320 -30 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 1320 0 0 0 {name=l32 lab=vdd}
-T {vdd reaches the folding sources over up to 60 um of the 1 um Metal1 rail, 8 ohm} 1600 -70 0 0 0.2 0.2 {}
+T {vdd reaches the folding sources over up to 107 um of the 1 um Metal1 rail, 14 ohm} 1600 -70 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 0 0 0 {name=MPS2 w=400u l=0.5u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 30 0 0 {name=l33 lab=f2}
 C {lab_pin.sym} 1540 0 0 0 {name=l34 lab=pb1}
@@ -59,7 +59,7 @@ C {lab_pin.sym} 1840 30 0 0 {name=l37 lab=left}
 C {lab_pin.sym} 1800 0 0 0 {name=l38 lab=pb2}
 C {lab_pin.sym} 1840 -30 0 0 {name=l39 lab=f1}
 C {lab_pin.sym} 1840 0 0 0 {name=l40 lab=vdd}
-T {drives the gate port over about 80 um of Metal3, 21 ohm} 40 190 0 0 0.2 0.2 {}
+T {drives the gate port over about 115 um of Metal3, 30 ohm} 40 190 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=MPC2 w=80u l=0.5u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 290 0 0 {name=l41 lab=gate}
 C {lab_pin.sym} -20 260 0 0 {name=l42 lab=pb2}
@@ -149,7 +149,7 @@ C {lab_pin.sym} -20 780 0 0 {name=l106 lab=ffb}
 C {lab_pin.sym} 20 810 0 0 {name=l107 lab=vss}
 C {lab_pin.sym} 20 780 0 0 {name=l108 lab=vss}
 C {sg13g2_pr/rppd.sym} 260 780 0 0 {name=RFB1 w=2u l=15u model=rppd body=vss spiceprefix=X b=0 m=1}
-T {vfb = 0.75 vreg; drawn vreg reaches it over 124 um of 0.4 um Metal3, about 32 ohm at 103 mohm a square} 300 710 0 0 0.2 0.2 {}
+T {vfb = 0.75 vreg; drawn vreg reaches it over 191 um of 0.4 um Metal3, about 49 ohm at 103 mohm a square} 300 710 0 0 0.2 0.2 {}
 C {lab_pin.sym} 260 750 0 0 {name=l109 lab=vreg}
 C {lab_pin.sym} 260 810 0 0 {name=l110 lab=vfb}
 C {sg13g2_pr/rppd.sym} 520 780 0 0 {name=RFB2 w=2u l=15u model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -162,17 +162,17 @@ C {sg13g2_pr/rppd.sym} 1040 780 0 0 {name=RFB4 w=2u l=15u model=rppd body=vss sp
 C {lab_pin.sym} 1040 750 0 0 {name=l115 lab=div2}
 C {lab_pin.sym} 1040 810 0 0 {name=l116 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1300 780 0 0 {name=CLEAD model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
-T {3.7 pF lead: the nmos decoupling carries up to 280 pF at fast and pulls the crossover down to it; about 38 ohm of Metal3 and Metal4 from the vreg port} 1340 710 0 0 0.2 0.2 {}
+T {3.7 pF lead: the nmos decoupling carries up to 280 pF at fast and pulls the crossover down to it; vreg on its bottom plate, about 43 ohm of Metal3 and Metal4 from the vreg port} 1340 710 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1300 750 0 0 {name=l117 lab=vfb}
 C {lab_pin.sym} 1300 810 0 0 {name=l118 lab=vreg}
 C {sg13g2_pr/cap_cmim.sym} 1560 780 0 0 {name=CLAG1 model=cap_cmim w=56.55u l=56.55u m=1 spiceprefix=X}
-T {lag zero near 10 MHz, 9.6 pF in two units within the largest MIM; about 30 ohm of Metal2 to Metal4 from MLAG's drain} 1600 710 0 0 0.2 0.2 {}
+T {lag zero near 10 MHz, 9.6 pF in two units within the largest MIM; gate on the top plates and lag on the bottom plates, about 28 ohm of Metal2 to Metal4 from MLAG's drain} 1600 710 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1560 750 0 0 {name=l119 lab=gate}
 C {lab_pin.sym} 1560 810 0 0 {name=l120 lab=lag}
 C {sg13g2_pr/cap_cmim.sym} 2080 780 0 0 {name=CLAG2 model=cap_cmim w=56.55u l=56.55u m=1 spiceprefix=X}
 C {lab_pin.sym} 2080 750 0 0 {name=l155 lab=gate}
 C {lab_pin.sym} 2080 810 0 0 {name=l156 lab=lag}
 C {sg13g2_pr/cap_cmim.sym} 1820 780 0 0 {name=CFF1 model=cap_cmim w=22.4u l=22.4u m=1 spiceprefix=X}
-T {0.75 pF couples the supply into the divider's lower tap, to cancel ripple where the amplifier's gain falls; about 17 ohm of wiring from MFFP2 and 43 ohm from MFFN2} 1860 710 0 0 0.2 0.2 {}
+T {0.75 pF couples the supply into the divider's lower tap, to cancel ripple where the amplifier's gain falls; ffdrive on its bottom plate, about 15 ohm of wiring from MFFP2 and 49 ohm from MFFN2} 1860 710 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1820 750 0 0 {name=l121 lab=div2}
 C {lab_pin.sym} 1820 810 0 0 {name=l122 lab=ffdrive}
