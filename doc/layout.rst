@@ -476,27 +476,38 @@ The NMOS row stands on the vss rail at the foot of the block, and the PMOS row h
 rail in one NWell above it. Between the two rows runs a channel of 21 Metal3 tracks, one for each
 net that joins devices, and every device turns its gate bar towards the channel and reaches its
 tracks by Metal2 risers. Both rows are placed outwards from one axis. The input pair MIN1 and MIN2
-sits on it, with the output cascodes MNC1 and MNC2 and the mirror MNB1 and MNB2 mirrored beside
-it, and above it the folding sources MPS1 and MPS2 and their cascodes MPC1 and MPC2 are mirrored
-the same way. The bias legs and the NMOS side of the feedforward inverters are at the left end of
-the NMOS row, the tail source and the enable switch at its right end, and the remaining PMOS
-devices (bias diodes, MOFF, MLAG and the feedforward inverters) at the ends of the PMOS row.
+sits on it inside a guard ring of p+ substrate taps under Metal1: a strip 1.4 um outside each end
+of the pair and one 0.5 um above the pair's gate bars, closed at the foot by the taps of the vss
+rail. Beside the ring are the mirror diode MNB1 on the left and the output cascode MNC2 and mirror
+MNB2 on the right. Above the pair the folding sources MPS1 and MPS2 and their cascodes MPC1 and
+MPC2 are mirrored the same way. The bias legs and the NMOS side of the feedforward inverters are at
+the left end of the NMOS row, the tail source and the enable switch at its right end, and the
+remaining PMOS devices (bias diodes, MOFF, MLAG and the feedforward inverters) at the ends of the
+PMOS row. The script stops the drawing if two nets' Metal2 risers meet, and spacings of 1 um after
+MPS1 and after MBP2 in the PMOS row keep the risers apart.
 
-The four rppd units of the divider stand side by side to the right of the NMOS row, all in the
-same direction, joined in series by Metal1 at alternate ends. vreg enters at the foot of the
-first unit and the last unit's foot drops straight onto the vss rail. The capacitors are in one
-row above the PMOS row with nothing beneath them: the two lag units, whose top plates are joined
-on TopMetal1 and bottom plates on Metal5 across the 3 um gap between them, then the lead and the
-feedforward capacitors. Each capacitor's plates come down on Metal4 to their tracks, the lead's
-vreg drop to the left of the divider and the others to its right.
+The four rppd units of the divider stand side by side to the right of both rows, all in the
+same direction, joined in series by Metal1 at alternate ends, so that no riser of the PMOS row
+passes over them. vreg enters at the foot of the first unit and the last unit's foot drops
+straight onto the vss rail. The capacitors are in one row above the PMOS row with nothing beneath
+them: the two lag units, whose top plates are joined on TopMetal1 and bottom plates on Metal5
+across the 3 um gap between them, then the lead and the feedforward capacitors. Each capacitor
+has its low-impedance node on the bottom plate, over the substrate: lag (held at vdd by MLAG) under
+gate, vreg under vfb, and ffdrive under div2. Each capacitor's plates come down on Metal4 to their
+tracks, and the script stops the drawing if a drop would cross a divider unit.
 
-MLAG is drawn as two fingers of 10 um (ng=2 in the schematic). As one 20 um finger its far end
-was 21.5 um from the well tie on the vdd rail, beyond the 20 um that the kit's rule LU.a allows,
-and the rest of the PMOS row is at most 11.4 um tall.
+Every device's fingers are at most 10 um, so that no finger's far end is more than 20 um from the
+well or substrate tie on its rail (the kit's rule LU.a).
 
-The block takes 20,662 um2 (signoff's figure clorail_regamp.area_um2), 196.5 by 105.2 um, of which
-the capacitor row is 61 um in height. It took 18,769 um2 with the first drawing's 32 um lead
-capacitor.
+The block takes 21,566 um2 (signoff's figure clorail_regamp.area_um2 from ``signoff run
+signoff/clorail_regamp.toml --only drc,lvs``), 205.1 by 105.2 um, of which the capacitor row is
+61 um in height. It took 20,662 um2 before the folding sources and the tail source were widened
+for headroom, and 18,769 um2 with the first drawing's 32 um lead capacitor. The MIM is 9,398 um2:
+6,396 in the lag units, 2,500 in the lead and 502 in the feedforward capacitor.
+
+Extraction gives 15.8 fF from gate and 18.9 fF from vfb to the substrate (vss), against 59.9 and
+34.4 fF with gate and vfb on the bottom plates. vfb's share is now the divider's units, its
+Metal3 track and the riser to MIN1, and vc has 8.3 fF (``build/extracted/magic/clorail_regamp.spice``).
 
 Ports
 ~~~~~
@@ -523,18 +534,18 @@ Series resistance
 The extraction gives capacitance only, so the resistance of the long wires is estimated from the
 drawn lengths at the kit's typical sheet resistance (135 mohm a square on Metal1, 103 mohm on
 Metal2 to Metal5) and noted beside the device that each wire loads in the schematic. The largest
-are the vreg track from the port to the divider (about 32 ohm, 0.4% of the divider), the wiring
-from MFFN2 to the feedforward capacitor (43 ohm) and the lag node from MLAG to the lag units
-(30 ohm). None of them is simulated.
+are the vreg track from the port to the divider (about 49 ohm, 0.6% of the divider), the wiring
+from MFFN2 to the feedforward capacitor (49 ohm), vfb from the divider to MIN1 (42 ohm) and the
+lag node from MLAG to the lag units (28 ohm). None of them is simulated.
 
 Results
 ~~~~~~~
 
-The figures below are from the run of ``signoff/clorail_regamp.toml`` in CI on a clean clone of
-commit d82eff1 (``bash .ci/run``), which ended SIGNOFF PASS: no DRC violation, an LVS match, Magic's
-130 fingers merged into the schematic's 25 transistors, 519 fF of extracted wiring capacitance, and
-the planted fault ``tests/faults/lag_unit_open.patch`` (the TopMetal1 strap between the lag units
-left out) caught by LVS.
+The figures below were run on the drawing of commit e802984, extracted (``make layout pex``),
+outside CI. ``signoff run signoff/clorail_regamp.toml --only drc,lvs`` found no DRC violation and
+an LVS match, with Magic's 232 fingers merged into the schematic's 24 transistors and 693 fF of
+extracted wiring capacitance. With ``tests/faults/lag_unit_open.patch`` applied (the TopMetal1
+strap between the lag units left out) and the block redrawn, LVS failed.
 
 The regamp bench (``benches/regamp.py``) runs the amplifier as extracted, with ib from a PMOS of
 the bias's output size mirrored from the current that clorail_bias gives at the corner (10.14,
@@ -544,41 +555,49 @@ vreg and vss taken from the oscillator's schematic netlist (the nine nmos decoup
 the ring's average load as the Thevenin line of the loop bench's regulator deck in the CI run of
 f45f3b8 (``tests/cases/regamp_lock_points.toml``). The loop is cut between the amplifier's output
 and the pass device's gate, and its gain is measured by Middlebrook's double injection, which
-keeps the gate's load on the amplifier. Each run takes under a second of bench time.
+keeps the gate's load on the amplifier. Each run takes under a second of bench time. ``signoff sim
+signoff/clorail_regamp.toml regamp --corner C`` ran it at vdd 1.14 and 1.26 V and -40 and 125 C,
+each with the corner's bias current and lock point; the worse of the two modes is given (ff_en
+high and low differ by at most 0.06 deg and 0.01 dB).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Phase margin, ff_en high (deg)
-     - Phase margin, ff_en low (deg)
+     - Phase margin over the four points (deg)
+     - Worst point
      - Unity gain (MHz)
      - DC loop gain (dB)
-     - Gain margin (dB)
    * - typ
-     - 67.79
-     - 67.74
-     - 43.0
-     - 57.1
-     - 20.4
+     - 64.19 to 68.74
+     - 1.26 V, -40 C
+     - 29.5 to 44.3
+     - 54.3 to 61.5
    * - slow
-     - 61.43
-     - 61.39
-     - 46.8
-     - 51.3
-     - 17.5
+     - 63.40 to 67.50
+     - 1.26 V, -40 C
+     - 30.1 to 45.4
+     - 56.9 to 64.0
    * - fast
-     - 64.24
-     - 64.22
-     - 47.7
-     - 59.9
-     - 21.3
+     - 61.86 to 67.78
+     - 1.26 V, -40 C
+     - 34.8 to 52.6
+     - 53.3 to 61.2
 
-The slow corner keeps the least room. There the bias gives the most current and the decoupling
-the least capacitance, so the crossover is highest. The lead capacitor is 50 um (3.7 pF). With the
-first drawing's 32 um (1.5 pF) and the nmos decoupling, the regulator step overshot 15.0% at fast,
-since the decoupling's 280 pF there pulled the crossover below the lead's zero
-(``doc/failures.rst``).
+The same bench does not yet find its own bias current and load at each point, so a deck built on
+its loop deck was also run at each point with clorail_bias itself on the corner's passives, the
+pass device and decoupling of the extracted oscillator, and the ring's load from short runs of the
+extracted ring where they were made (ss at 1.14 V) and the corner's lock point elsewhere. It gave
+a phase margin of 63.0 to 67.6 deg at the worse passive corner (least at ss, 1.26 V, -40 C, bcs)
+and a DC loop gain of 50.3 to 65.0 dB (least at ff, 1.26 V, 125 C, where the gate sits at 0.80 V
+and leaves the PMOS stack 0.44 V; the amplifier before the repair gave 32.3 dB there). On the
+schematic every transistor of the amplifier and its bias legs (the switches and the triode MLAG
+aside) stayed in saturation at every point in both modes, the folding sources closest (21 mV
+above vdss at ss, 1.14 V, -40 C).
+
+The regulator step was run with ``signoff sim signoff/clorail.toml regstep --corner C`` on this
+drawing: 5.82, 4.80 and 4.52% at typ, slow and fast (4.43, 0.93 and 7.62% before). psr_cancel read
+33.41 MHz/V at slow (32.40 before).
 
 clorail_cp
 ----------
