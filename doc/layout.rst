@@ -597,7 +597,8 @@ above vdss at ss, 1.14 V, -40 C).
 
 The regulator step was run with ``signoff sim signoff/clorail.toml regstep --corner C`` on this
 drawing: 5.82, 4.80 and 4.52% at typ, slow and fast (4.43, 0.93 and 7.62% before). psr_cancel read
-33.41 MHz/V at slow (32.40 before).
+24.34 and 33.41 MHz/V at typ and slow (21.48 and 32.40 before), each set by the 4 MHz tone,
+and psr_fallback 57.16 MHz/V at slow (54.82 before).
 
 clorail_cp
 ----------
