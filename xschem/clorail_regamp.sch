@@ -19,7 +19,7 @@ C {lab_pin.sym} -20 0 0 0 {name=l10 lab=ib}
 C {lab_pin.sym} 20 30 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l12 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 260 0 0 0 {name=MTAIL w=240u l=1u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {40 ib, 400 uA at 10 uA; 240/1 holds vdss under the tail's 0.24 V at ss, 1.14 V, 125 C, fingers of 5 um for the NMOS row} 300 -70 0 0 0.2 0.2 {}
+T {40 ib, 400 uA at 10 uA; 240/1 holds vdss under the tail's 0.26 V at ss, 1.14 V, 125 C, fingers of 5 um for the NMOS row} 300 -70 0 0 0.2 0.2 {}
 C {lab_pin.sym} 280 -30 0 0 {name=l13 lab=tail}
 C {lab_pin.sym} 240 0 0 0 {name=l14 lab=ib}
 C {lab_pin.sym} 280 30 0 0 {name=l15 lab=off}
@@ -99,7 +99,7 @@ C {lab_pin.sym} 1800 260 0 0 {name=l70 lab=ib}
 C {lab_pin.sym} 1840 290 0 0 {name=l71 lab=off}
 C {lab_pin.sym} 1840 260 0 0 {name=l72 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=MBP2 w=5.5u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {pb2 diode at 2 ib: leaves 0.12 V on the folding sources at -40 C and 0.21 V at 125 C, each just over their vdss, so that MPC2 keeps its own at ff, 1.26 V, 125 C} 40 450 0 0 0.2 0.2 {}
+T {pb2 diode at 2 ib: leaves 0.13 V on the folding sources at -40 C and 0.22 V at 125 C, each just over their vdss, so that MPC2 keeps its own at ff, 1.26 V, 125 C} 40 450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 550 0 0 {name=l73 lab=pb2}
 C {lab_pin.sym} -20 520 0 0 {name=l74 lab=pb2}
 C {lab_pin.sym} 20 490 0 0 {name=l75 lab=vdd}
@@ -122,7 +122,7 @@ C {lab_pin.sym} 760 520 0 0 {name=l86 lab=en}
 C {lab_pin.sym} 800 490 0 0 {name=l87 lab=vdd}
 C {lab_pin.sym} 800 520 0 0 {name=l88 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1040 520 0 0 {name=MLAG w=30u l=1u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {triode lag resistor, 0.9 to 1.3 kOhm over the supply and temperature range; its gate on pb2 so that its conductance follows the bias current as the input pair's gm does, which holds the crossover; fingers of 7.5 um} 1080 450 0 0 0.2 0.2 {}
+T {triode lag resistor, 1.0 to 1.3 kOhm over the supply and temperature range; its gate on pb2 so that its conductance follows the bias current as the input pair's gm does, which holds the crossover; fingers of 7.5 um} 1080 450 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1060 550 0 0 {name=l89 lab=lag}
 C {lab_pin.sym} 1020 520 0 0 {name=l90 lab=pb2}
 C {lab_pin.sym} 1060 490 0 0 {name=l91 lab=vdd}
