@@ -332,3 +332,106 @@ plan's next steps (slew, warm relock and the rest of the analog core drawn) agai
        and the merged length of the filter's series rppd units within 1%, and signoff extracts no
        layout that fails LVS, so a drawn R that departs from the schematic never reaches
        lf_bandwidth. C1 moves the row little (a quarter of C1 reads 3.88 MHz in the model).
+
+Findings of the review of the drawn core
+----------------------------------------
+
+The drawn core (clorail_osc, clorail_regamp, clorail_cp and clorail_lf) was read as at a design
+review, with short runs of one block at one corner and two clean-clone runs of ``.ci/run``. The
+plan's section after the drawn core was then reviewed before the remaining blocks were drawn
+(findings 33 to 37).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 35 35
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27. The loop bench tied pfd_rst low and set ``.ic`` on up's and dn's output nodes, which
+       does not set the flip-flops. At typ the up flip-flop came out of the operating point set,
+       the pump charged the filter for 37 ns before fb's first edge, and the loop settled on the
+       filter's R C1 tail: lock at typ 442 ps, model_match 329%.
+     - fatal
+     - The start run and the loop run hold pfd_rst high through a kit buffer and release it with
+       the divider's reset, as clorail_ctrl does. The bench fails when up or dn is high before the
+       first edge of either input, and prints both there. The pump, model and noise benches
+       release the detector's reset before their first input edge, and a run with an ``.ic`` on a
+       node that does not exist fails.
+     - Rows lock_typ, lock and model_match at every corner (loop bench); tests of the start check
+       and of the missing-node failure in ``tests/test_benches.py``.
+   * - 28. At ff, 1.14 V, 125 C the amplifier's output sat at 0.720 V, MPC2 left saturation and
+       the regulator's DC loop gain fell to 31.9 dB.
+     - serious
+     - Folding sources 400/0.5 at 26 ib and cascodes 80/0.5 at 6 ib, so the PMOS stack fits the
+       pass device's 0.44 V of source-gate voltage at ff, 1.26 V, 125 C; the mirror's input side
+       is a plain diode and the tail 240/1.
+     - Row regamp_dc_gain at vdd 1.14 and 1.26 V and -40 and 125 C at each corner (regamp bench);
+       psr_cancel at the crossings fast_hot and slow_bcs (``make crossings``).
+   * - 29. At ss, 1.14 V, 125 C with low passives the bias gave the amplifier 16.3 uA and the margin
+       fell to 54.7 degrees; the crossing deck, which broke the loop with an inductor, read 61.2.
+     - serious
+     - The lag resistor MLAG is biased from pb2 (30/1), so its resistance falls as ib rises. The
+       regamp bench finds its own operating point at each supply and temperature point: ib from
+       clorail_bias at wcs and at bcs (the worse is judged) and the ring's load from short runs of
+       the extracted ring at 600 MHz, checked to 2%. No per-corner constant is typed in the bench.
+       The crossing deck uses the same double injection.
+     - Row regamp_margin at the same twelve points; the regulator lines of ``make crossings``
+       (``doc/crossings.rst``).
+   * - 30. vfb and the amplifier's output sat on MIM bottom plates over bare substrate (34.4 and
+       59.9 fF to the substrate), and the input pair had no guard ring.
+     - serious
+     - Every capacitor of the amplifier has its low-impedance node (vreg, the lag resistor's end,
+       ffdrive) on the bottom plate, and a vss tap ring encloses MIN1 and MIN2.
+     - vfb_substrate_ff and gate_substrate_ff printed by the regamp bench from the extraction
+       (18.9 and 15.8 fF on the redrawn block); LVS of ``signoff/clorail_regamp.toml``.
+   * - 31. The band switches' reason said "ron c under 20 ps" where the 6 um switch gave 103 to
+       141 ohm, and every via of the drain path was one cut.
+     - serious
+     - Switches of 12, 24 and 48 um with via arrays of at least 2 by 2 cuts from drain to plate;
+       each bit's measured on-resistance and estimated series resistance stand beside it.
+     - Rows range_low, range_high, band_overlap and osc_range_high on the redrawn ring, and the
+       LVS of ``signoff/clorail_osc.toml``.
+   * - 32. One instance holds about 69,000 um2 of MIM, so two instances fit under the kit's
+       recommended 174,800 um2 a chip, and the pump's drawing was 48,822 um2 where its devices fit
+       in 17,000.
+     - serious
+     - The datasheet states the MIM of one instance and the count, computed from the cells that
+       the loop bench simulates. The pump is redrawn on shared rails at 11,715 um2. C1 stays MIM.
+     - The MIM line of ``doc/datasheet.md`` (``tools/datasheet.py``) and the area that
+       ``signoff/clorail_cp.toml`` reports, with cp_pair_charge at every corner.
+   * - 33. Magic's netlist is flat, so a drawn kit-cell block loses the inner nets that the div
+       and noise benches set or probe, and ngspice only warns of a missing node.
+     - fatal
+     - A run whose log warns of an ``.ic`` on a node that does not exist fails. Labelling the
+       inner nets waits for the drawing of clorail_pfd and clorail_div.
+     - The missing-node test in ``tests/test_benches.py``; the rest is open as
+       ``clorail_pfd_drawn`` and ``clorail_div_drawn`` in ``signoff/pending``.
+   * - 34. Under ``at`` the regulator bench would read vc, the ring's load and ib by the corner's
+       name and run at the wrong operating point.
+     - fatal
+     - As for finding 29: each point finds its own operating point in the same run.
+     - Rows regamp_margin and regamp_dc_gain; the removed table of lock points.
+   * - 35. The lag capacitors can't move to MOS, because they sit across the pass device's
+       source-gate voltage, 0.42 V at ff, 1.14 V, 125 C.
+     - serious
+     - The lag capacitors stay MIM.
+     - Row regamp_margin.
+   * - 36. Five more drawn blocks would take the check past 45 minutes.
+     - serious
+     - Each new row is planned at about a minute a corner, with operating points from the table
+       in ``clorail/ring.py``.
+     - Open with the five blocks (``clorail_*_drawn`` in ``signoff/pending``); the time that
+       ``.ci/run`` prints.
+   * - 37. The phase detector's first row asked for linearity out to 2 ns.
+     - serious
+     - The locked row pfd_linearity is judged over offsets of 5 to 200 ps either way.
+     - Open with ``clorail_pfd_drawn`` in ``signoff/pending``.
+   * - 38. On a machine about twice as slow, the loop, model, flow and mux benches passed their
+       time-outs and the check ended SIGNOFF FAIL with rows that gave no value.
+     - serious
+     - Every bench's minutes are at least twice its longest measured time and ``patience = 2``
+       doubles the tools' own time-outs.
+     - The wall time, user and system seconds of the whole check and the time of each bench run,
+       printed by ``.ci/run``.
