@@ -41,7 +41,7 @@ SOURCES = {
     "pump": "extracted core",
     "pump_window": "extracted core",
     "osc": "extracted layout",
-    "regamp": "extracted layout",
+    "regamp": "extracted regulated ring",
     "cp": "extracted layout",
     "lf": "extracted layout",
     "model": "model",
@@ -55,6 +55,8 @@ SOURCE_NOTES = [
     ("extracted core", "the drawn blocks (clorail_osc, clorail_regamp, clorail_cp and clorail_lf) from "
      "their extracted netlists (capacitance only), every other block from its schematic"),
     ("extracted layout", "the drawn block alone, from its extracted netlist"),
+    ("extracted regulated ring", "the regulator's amplifier and the oscillator from their extracted "
+     "netlists, with the bias and level buffer from their schematics, at each supply and temperature point"),
     ("model", "the phase-domain model, with the Kvco, Icp, filter and regulator poles that the "
      "model bench measured on the extracted core at the same corner (jitter is an estimate from "
      "simulated sensitivities and device noise)"),
