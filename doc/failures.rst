@@ -849,3 +849,28 @@ Regulator crossing deck broke the loop with an inductor
    devices and the slow corner's table load, which gave 54.75 degrees in the same deck, against
    60.86 with the extracted ones and the crossing's own load.
 
+
+Regulator amplifier out of headroom at 125 C
+   The folding sources (160/1 at 28 ib) and the cascodes (40/0.5) needed 0.26 to 0.29 V of vdss
+   each at 125 C, more together than the 0.44 V of source-gate voltage that the pass device leaves
+   at ff, 1.26 V, 125 C, and the wide-swing mirror's input-side cascode MNC1 left saturation there
+   too. The regulator's DC loop gain fell to 32 to 37 dB at every process at 125 C (the regamp
+   bench at its twelve points read 34.12 dB at fast, 1.14 V, 125 C). The folding sources are now
+   400/0.5 at 26 ib, the cascodes 80/0.5 at 6 ib, the pb2 diode 5.5/1, the mirror's input side a
+   plain diode and the tail 240/1. The bench now reads 51.04 dB at that point and at least that
+   everywhere.
+
+Regulator margin followed the bias current
+   The lag resistor MLAG had its gate on the ib diode, so its resistance rose with ib (2.2 to
+   2.5 kOhm at 125 C) while the crossover rose with the input pair's gm, and the margin fell to
+   59.63 deg at slow, 1.14 V, 125 C with bcs passives (16.3 uA). With the gate on pb1 alone the
+   margin fell to 41.8 deg at ff, 1.26 V, -40 C. MLAG is now 30/1 with its gate on pb2, 1.0 to
+   1.3 kOhm, and the least margin is 63.78 deg. The cost is about 2 dB of loop gain at 4 MHz at
+   slow: psr_cancel rose from 32.40 to 33.41 MHz/V there.
+
+Regulator's feedback node and output over bare substrate
+   The lead capacitor had vfb on its bottom plate and the lag capacitor gate on its, with nothing
+   beneath, so the extraction gave vfb 34.4 fF and gate 59.9 fF to the substrate and substrate
+   noise entered one input of the amplifier only. Every capacitor of the amplifier now has its
+   low-impedance node (vreg, the lag resistor's end, ffdrive) on the bottom plate, and a vss tap ring
+   encloses the input pair. The substrate capacitance is 18.9 fF on vfb and 15.8 fF on gate.

@@ -116,9 +116,10 @@ TopMetal1 stripes) to about 0.03 ohm. About 0.1 ohm in all stands beside the cha
 The gate leakage is drawn from vreg and so adds to the ring's supply current. It reaches
 23.5 uA at fast and 125 C (the same deck with ``--temp 125``), under 1% of the ring's 2 to 4 mA.
 
-The regulator's own deck (``benches/blocks/regamp_loop.sp``, which repeats the pass device and
-decoupling of the block) gives the loop through the new decoupling as follows. The loop's phase
-margin is held, and its bandwidth falls with the larger capacitance at typ and fast.
+The regulator's own deck as it then stood (``benches/blocks/regamp_loop.sp``, which then repeated
+the pass device and decoupling of the block and broke the loop with an inductor) gave the loop
+through the new decoupling as follows, on the amplifier before its repair for headroom. The loop's
+phase margin was held, and its bandwidth fell with the larger capacitance at typ and fast.
 
 .. list-table::
    :header-rows: 1
@@ -679,53 +680,26 @@ an LVS match, with Magic's 232 fingers merged into the schematic's 24 transistor
 extracted wiring capacitance. With ``tests/faults/lag_unit_open.patch`` applied (the TopMetal1
 strap between the lag units left out) and the block redrawn, LVS failed.
 
-The regamp bench (``benches/regamp.py``) runs the amplifier as extracted, with ib from a PMOS of
-the bias's output size mirrored from the current that clorail_bias gives at the corner (10.14,
-12.30 and 9.45 uA at typ, slow and fast, printed by ``benches/blocks/regamp_loop.sp`` on the
-schematic bias), vc at the corner's 600 MHz lock point, the pass device and every device between
-vreg and vss taken from the oscillator's schematic netlist (the nine nmos decoupling rows), and
-the ring's average load as the Thevenin line of the loop bench's regulator deck in the CI run of
-f45f3b8 (``tests/cases/regamp_lock_points.toml``). The loop is cut between the amplifier's output
-and the pass device's gate, and its gain is measured by Middlebrook's double injection, which
-keeps the gate's load on the amplifier. Each run takes under a second of bench time. ``signoff sim
-signoff/clorail_regamp.toml regamp --corner C`` ran it at vdd 1.14 and 1.26 V and -40 and 125 C,
-each with the corner's bias current and lock point; the worse of the two modes is given (ff_en
-high and low differ by at most 0.06 deg and 0.01 dB).
+The regamp bench (``benches/regamp.py``) runs the amplifier as extracted at each point of its rows
+(vdd 1.14 and 1.26 V, -40 and 125 C, at each corner) and finds the operating point there in the
+same run. Two tuning runs of the extracted ring with the level buffer, in the band of the corner's
+entry in ``clorail/ring.py``, give vc for 600 MHz, and a third run there must be within 2% of it.
+The ring's load is the line of the pass device's current, less the regulator divider's, against
+vreg. The amplifier's ib comes from clorail_bias itself in the loop's deck, once at wcs and once at
+bcs passives, and the worse of the two and of the two modes is judged. The loop is cut between the
+amplifier's output and the pass device's gate for AC only, and its gain is measured by
+Middlebrook's double injection, which keeps the gate's load on the amplifier. A point takes 60 to
+110 s, most of it in the three ring runs.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Phase margin over the four points (deg)
-     - Worst point
-     - Unity gain (MHz)
-     - DC loop gain (dB)
-   * - typ
-     - 64.19 to 68.74
-     - 1.26 V, -40 C
-     - 29.5 to 44.3
-     - 54.3 to 61.5
-   * - slow
-     - 63.40 to 67.50
-     - 1.26 V, -40 C
-     - 30.1 to 45.4
-     - 56.9 to 64.0
-   * - fast
-     - 61.86 to 67.78
-     - 1.26 V, -40 C
-     - 34.8 to 52.6
-     - 53.3 to 61.2
-
-The same bench does not yet find its own bias current and load at each point, so a deck built on
-its loop deck was also run at each point with clorail_bias itself on the corner's passives, the
-pass device and decoupling of the extracted oscillator, and the ring's load from short runs of the
-extracted ring where they were made (ss at 1.14 V) and the corner's lock point elsewhere. It gave
-a phase margin of 63.0 to 67.6 deg at the worse passive corner (least at ss, 1.26 V, -40 C, bcs)
-and a DC loop gain of 50.3 to 65.0 dB (least at ff, 1.26 V, 125 C, where the gate sits at 0.80 V
-and leaves the PMOS stack 0.44 V; the amplifier before the repair gave 32.3 dB there). On the
-schematic every transistor of the amplifier and its bias legs (the switches and the triode MLAG
-aside) stayed in saturation at every point in both modes, the folding sources closest (21 mV
-above vdss at ss, 1.14 V, -40 C).
+``signoff run signoff/clorail_regamp.toml`` at 3932b27 (extracted amplifier and oscillator,
+schematic bias and level buffer) gave a phase margin of 63.78 to 68.61 deg over the twelve points,
+least at fast, 1.26 V, -40 C, and a DC loop gain of 51.04 to 62.34 dB, least at fast, 1.14 V,
+125 C. Both rows are held open by signoff only because clorail_bias and clorail_lvlbuf have no
+layout yet. The same bench on the amplifier before the repair read 34.12 dB at fast, 1.14 V, 125 C
+and 59.63 deg at slow, 1.14 V, 125 C with bcs passives. The extraction gives vfb 18.88 fF and
+gate 15.76 fF to the substrate, which the bench prints. On the schematic every transistor of the
+amplifier and its bias legs (the switches and the triode MLAG aside) stayed in saturation at every
+point in both modes, the folding sources closest (21 mV above vdss at ss, 1.14 V, -40 C).
 
 The regulator step was run with ``signoff sim signoff/clorail.toml regstep --corner C`` on this
 drawing: 5.82, 4.80 and 4.52% at typ, slow and fast (4.43, 0.93 and 7.62% before). psr_cancel read
