@@ -104,9 +104,8 @@ xlf vdd 0 vc tie_lo tie_lo tie_lo clorail_lf
 {ring}"""
 
 
-def sweep(setting, points, name="tune", ff_en=1, span=None, duty=False):
-    """Frequency, vreg and supply current at each (band, vc) point."""
-    span = span or SETTLE + CYCLES / 200e6
+def point_runs(setting, points, name, span, waves):
+    """Control lines of one transient a (band, vc) point, each written to NAME_INDEX.txt."""
     runs = []
     for index, (band, vc) in enumerate(points):
         b0, b1, b2 = bits(band, 3)
@@ -116,8 +115,15 @@ def sweep(setting, points, name="tune", ff_en=1, span=None, duty=False):
             f"alter vb2 dc={b2 * setting.vdd}",
             f"alter vctl dc={vc}",
             f"tran 20p {span:.4g} 0 20p",
-            f"wrdata {name}_{index}.txt v(clk_pll) v(vreg) i(vsup)",
+            f"wrdata {name}_{index}.txt {waves}",
         ]))
+    return runs
+
+
+def sweep(setting, points, name="tune", ff_en=1, span=None, duty=False):
+    """Frequency, vreg and supply current at each (band, vc) point."""
+    span = span or SETTLE + CYCLES / 200e6
+    runs = point_runs(setting, points, name, span, "v(clk_pll) v(vreg) i(vsup)")
     deck = f"""{name}: regulated ring tuning
 {ring_bench(setting, ff_en, vc_cap="1p")}
 .option method=trap reltol=1e-4
@@ -214,17 +220,7 @@ def metered_bench(setting, **options):
 
 def load_sweep(setting, points, name="load", ff_en=1, span=SHORT_SPAN):
     """Frequency, vreg and the ring's load current at each (band, vc) point, in one deck."""
-    runs = []
-    for index, (band, vc) in enumerate(points):
-        b0, b1, b2 = bits(band, 3)
-        runs.append("\n".join([
-            f"alter vb0 dc={b0 * setting.vdd}",
-            f"alter vb1 dc={b1 * setting.vdd}",
-            f"alter vb2 dc={b2 * setting.vdd}",
-            f"alter vctl dc={vc}",
-            f"tran 20p {span:.4g} 0 20p",
-            f"wrdata {name}_{index}.txt v(clk_pll) v(vreg) i(vpass) i(vdiv)",
-        ]))
+    runs = point_runs(setting, points, name, span, "v(clk_pll) v(vreg) i(vpass) i(vdiv)")
     deck = f"""{name}: regulated ring, the ring's load metered
 {metered_bench(setting, ff_en=ff_en, vc_cap="1p")}
 .option method=trap reltol=1e-4
