@@ -138,20 +138,26 @@ table for the bench's run. The bench itself checks that the ring runs within 2% 
 Results
 -------
 
-The table is the one that ``tools/crossings.py`` writes from one run of ``make crossings`` at
-commit fea0015 with three workers (``CROSSINGS_JOBS=3``), every drawn block extracted
+The table is the one that ``tools/crossings.py`` writes, with every drawn block extracted
 (clorail_cp, clorail_lf, clorail_osc and clorail_regamp). Each line names its run folder, the
-commit of the cells it ran and the blocks it took from their extraction. The seconds are wall
-time of each line with three decks at a time on a machine shared with other work, and the 38
-lines took 3,637 s in all.
+commit of the cells it ran and the blocks it took from their extraction. The lines of the blocks
+that changed after the whole run of ``make crossings`` at fea0015 (the repaired regulator, the ring
+with its redrawn band switches, the compact pump, and psr) are from ``tools/crossings.py --block
+regulator ring range pump psr --jobs 3`` at 3932b27, 18 lines in 2,892 s. The bias, phase
+detector, filter, level buffer and divider lines are from the run at fea0015, whose cells of those
+blocks are the same. The seconds are wall time of each line with three decks at a time on a
+machine shared with other work (the run at 3932b27 shared it with a whole ``.ci/run``).
 
-Two of the regulator's figures miss their targets, in both modes. At fast_hot the DC loop gain is
-33.3 dB against 40, which the review of the drawn core traces to MPC2 leaving saturation at
-1.14 V and 125 C. At fast_wcs the closed-loop bandwidth is 43.6 MHz (43.7 in fallback) against
-50. Both are the present regulator's, and its lines on a repaired one are rerun with
-``tools/crossings.py --block regulator psr``. Every other line met its target, among them psr_cancel at fast_hot
-(23.56 MHz/V) and slow_bcs (33.37 MHz/V) against 40, and the regulator's margin at slow_bcs at
-60.8 degrees (see the findings below).
+Three of the regulator's lines miss the closed-loop bandwidth of at least 50 MHz in both modes:
+42.7 MHz at slow_cold, 47.4 MHz at fast_hot and 37.6 MHz at slow_bcs, against 57.9, 51.9 and 77.7
+MHz on the amplifier before its repair, which missed at fast_wcs instead (43.6 MHz, now 54.2). The
+cause is not isolated yet: the repair changed the PMOS stack and the lag resistor's bias (MLAG from
+pb2, 1.0 to 1.3 kOhm at 125 C in place of 2.2 to 2.5 kOhm) together, and no run has taken them
+apart. The miss is open on ``signoff/pending`` (``regulator_bandwidth``). Every phase margin is at least 64.7 degrees and every
+DC loop gain at least 51.4 dB, against 60 degrees and 40 dB, and psr_cancel reads 22.68 MHz/V at
+fast_hot and 31.45 MHz/V at slow_bcs against 40. The PLL's bandwidth and peaking rows take the
+regulator's poles as the model bench measures them at each corner, so they include this response.
+Every other line met its target.
 
 .. list-table::
    :header-rows: 1
@@ -224,29 +230,29 @@ Two of the regulator's figures miss their targets, in both modes. At fast_hot th
      - slow_cold
      - code 8 10.82 uA (code 0 4.97, code 15 15.85), worst mismatch 1.35%, worst change at 0.55 and 0.75 V 0.44%, Icp R/vdd 0.0672
      - pass
-     - 32
-     - ``build/crossings/slow_cold/cp_current`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
+     - 44
+     - ``build/crossings/slow_cold/cp_current`` at 3932b27, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
    * - clorail_cp
      - ``cp_current``
      - fast_hot
      - code 8 13.38 uA (code 0 6.19, code 15 19.48), worst mismatch 2.46%, worst change at 0.55 and 0.75 V 1.22%, Icp R/vdd 0.0701
      - pass
-     - 29
-     - ``build/crossings/fast_hot/cp_current`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
+     - 53
+     - ``build/crossings/fast_hot/cp_current`` at 3932b27, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
    * - clorail_cp
      - ``cp_current``
      - slow_bcs
      - code 8 13.06 uA (code 0 6.03, code 15 18.79), worst mismatch 2.38%, worst change at 0.55 and 0.75 V 1.21%, Icp R/vdd 0.0685
      - pass
-     - 27
-     - ``build/crossings/slow_bcs/cp_current`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
+     - 50
+     - ``build/crossings/slow_bcs/cp_current`` at 3932b27, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
    * - clorail_cp
      - ``cp_current``
      - fast_wcs
      - code 8 12.43 uA (code 0 5.75, code 15 18.19), worst mismatch 4.17%, worst change at 0.55 and 0.75 V 1.24%, Icp R/vdd 0.0699
      - pass
-     - 23
-     - ``build/crossings/fast_wcs/cp_current`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
+     - 40
+     - ``build/crossings/fast_wcs/cp_current`` at 3932b27, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
    * - clorail_lf
      - ``lf_preset``
      - slow_cold
@@ -278,59 +284,59 @@ Two of the regulator's figures miss their targets, in both modes. At fast_hot th
    * - clorail_regamp
      - ``regamp_loop``
      - slow_cold
-     - cancel 67.5 degrees, DC loop gain 61.1 dB, closed loop 57.9 MHz, noise 9.6 nV/rtHz above 1 MHz; fallback 67.4 degrees, DC loop gain 61.1 dB, closed loop 58.1 MHz, noise 9.6 nV/rtHz above 1 MHz; ib 6.47 uA, band 0 at vc 0.641 V, load 122.1 Ohm to 0.644 V
-     - pass
-     - 304
-     - ``build/crossings/slow_cold/regamp_loop`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
+     - cancel 68.8 degrees, DC loop gain 62.3 dB, closed loop 42.7 MHz, noise 10.8 nV/rtHz above 1 MHz; fallback 68.7 degrees, DC loop gain 62.3 dB, closed loop 42.9 MHz, noise 10.8 nV/rtHz above 1 MHz; ib 6.48 uA, band 0 at vc 0.651 V, load 119.7 Ohm to 0.648 V
+     - FAIL
+     - 379
+     - ``build/crossings/slow_cold/regamp_loop`` at 3932b27, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
    * - clorail_regamp
      - ``regamp_loop``
      - fast_hot
-     - cancel 69.7 degrees, DC loop gain 33.3 dB, closed loop 51.9 MHz, noise 12.5 nV/rtHz above 1 MHz; fallback 69.7 degrees, DC loop gain 33.3 dB, closed loop 51.9 MHz, noise 12.5 nV/rtHz above 1 MHz; ib 16.89 uA, band 3 at vc 0.655 V, load 115.1 Ohm to 0.560 V
+     - cancel 65.9 degrees, DC loop gain 51.4 dB, closed loop 47.4 MHz, noise 13.7 nV/rtHz above 1 MHz; fallback 65.9 degrees, DC loop gain 51.4 dB, closed loop 47.4 MHz, noise 13.7 nV/rtHz above 1 MHz; ib 16.95 uA, band 3 at vc 0.666 V, load 114.2 Ohm to 0.564 V
      - FAIL
-     - 300
-     - ``build/crossings/fast_hot/regamp_loop`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
+     - 494
+     - ``build/crossings/fast_hot/regamp_loop`` at 3932b27, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
    * - clorail_regamp
      - ``regamp_loop``
      - slow_bcs
-     - cancel 60.8 degrees, DC loop gain 45.5 dB, closed loop 77.7 MHz, noise 12.9 nV/rtHz above 1 MHz; fallback 60.8 degrees, DC loop gain 45.5 dB, closed loop 77.7 MHz, noise 12.9 nV/rtHz above 1 MHz; ib 16.33 uA, band 0 at vc 0.629 V, load 165.4 Ohm to 0.579 V
-     - pass
-     - 279
-     - ``build/crossings/slow_bcs/regamp_loop`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
+     - cancel 64.7 degrees, DC loop gain 55.3 dB, closed loop 37.6 MHz, noise 14.4 nV/rtHz above 1 MHz; fallback 64.7 degrees, DC loop gain 55.3 dB, closed loop 37.7 MHz, noise 14.4 nV/rtHz above 1 MHz; ib 16.40 uA, band 0 at vc 0.639 V, load 161.5 Ohm to 0.585 V
+     - FAIL
+     - 448
+     - ``build/crossings/slow_bcs/regamp_loop`` at 3932b27, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
    * - clorail_regamp
      - ``regamp_loop``
      - fast_wcs
-     - cancel 69.4 degrees, DC loop gain 60.4 dB, closed loop 43.6 MHz, noise 9.3 nV/rtHz above 1 MHz; fallback 69.4 degrees, DC loop gain 60.4 dB, closed loop 43.7 MHz, noise 9.3 nV/rtHz above 1 MHz; ib 7.21 uA, band 3 at vc 0.664 V, load 86.1 Ohm to 0.619 V
-     - FAIL
-     - 363
-     - ``build/crossings/fast_wcs/regamp_loop`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
+     - cancel 67.1 degrees, DC loop gain 61.3 dB, closed loop 54.2 MHz, noise 10.3 nV/rtHz above 1 MHz; fallback 67.1 degrees, DC loop gain 61.3 dB, closed loop 54.2 MHz, noise 10.3 nV/rtHz above 1 MHz; ib 7.23 uA, band 2 at vc 0.633 V, load 94.3 Ohm to 0.596 V
+     - pass
+     - 526
+     - ``build/crossings/fast_wcs/regamp_loop`` at 3932b27, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
    * - clorail_osc
      - ``osc_outputs``
      - slow_cold
-     - 488.8 MHz in band 1 at vc 0.646 V, duty 49.1% and 49.1%
+     - 469.0 MHz in band 1 at vc 0.646 V, duty 49.2% and 49.0%
      - pass
-     - 26
-     - ``build/crossings/slow_cold/osc_outputs`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
+     - 37
+     - ``build/crossings/slow_cold/osc_outputs`` at 3932b27, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
    * - clorail_osc
      - ``osc_outputs``
      - fast_hot
-     - 795.8 MHz in band 1 at vc 0.646 V, duty 49.9% and 48.4%
+     - 767.0 MHz in band 1 at vc 0.646 V, duty 50.0% and 48.4%
      - pass
-     - 34
-     - ``build/crossings/fast_hot/osc_outputs`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
+     - 38
+     - ``build/crossings/fast_hot/osc_outputs`` at 3932b27, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
    * - clorail_osc
      - ``osc_outputs``
      - slow_bcs
-     - 521.2 MHz in band 1 at vc 0.646 V, duty 48.3% and 49.5%
+     - 505.2 MHz in band 1 at vc 0.646 V, duty 48.4% and 49.5%
      - pass
-     - 35
-     - ``build/crossings/slow_bcs/osc_outputs`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
+     - 37
+     - ``build/crossings/slow_bcs/osc_outputs`` at 3932b27, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
    * - clorail_osc
      - ``osc_outputs``
      - fast_wcs
-     - 783.2 MHz in band 1 at vc 0.646 V, duty 51.4% and 46.9%
+     - 755.4 MHz in band 1 at vc 0.646 V, duty 51.4% and 46.9%
      - pass
-     - 33
-     - ``build/crossings/fast_wcs/osc_outputs`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
+     - 38
+     - ``build/crossings/fast_wcs/osc_outputs`` at 3932b27, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
    * - clorail_lvlbuf
      - ``lvlbuf_duty``
      - slow_cold
@@ -390,45 +396,45 @@ Two of the regulator's figures miss their targets, in both modes. At fast_hot th
    * - clorail_osc
      - vco sweep
      - slow_cold
-     - 119.5 to 926.0 MHz, least overlap 116.6%, over vc 0.550 to 0.750 V
+     - 115.6 to 890.8 MHz, least overlap 121.6%, over vc 0.550 to 0.750 V
      - pass
-     - 507
-     - ``build/crossings/slow_cold/vco`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
+     - 892
+     - ``build/crossings/slow_cold/vco`` at 3932b27, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
    * - clorail_osc
      - vco sweep
      - fast_hot
-     - 281.3 to 1209.7 MHz, least overlap 40.8%, over vc 0.550 to 0.750 V
+     - 274.7 to 1172.8 MHz, least overlap 42.2%, over vc 0.550 to 0.750 V
      - pass
-     - 575
-     - ``build/crossings/fast_hot/vco`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
+     - 1033
+     - ``build/crossings/fast_hot/vco`` at 3932b27, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
    * - clorail_osc
      - vco sweep
      - slow_bcs
-     - 162.0 to 866.3 MHz, least overlap 65.7%, over vc 0.550 to 0.750 V
+     - 160.0 to 838.1 MHz, least overlap 67.2%, over vc 0.550 to 0.750 V
      - pass
-     - 461
-     - ``build/crossings/slow_bcs/vco`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
+     - 782
+     - ``build/crossings/slow_bcs/vco`` at 3932b27, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
    * - clorail_osc
      - vco sweep
      - fast_wcs
-     - 228.0 to 1335.1 MHz, least overlap 71.4%, over vc 0.550 to 0.750 V
+     - 223.3 to 1290.4 MHz, least overlap 72.9%, over vc 0.550 to 0.750 V
      - pass
-     - 630
-     - ``build/crossings/fast_wcs/vco`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
+     - 1139
+     - ``build/crossings/fast_wcs/vco`` at 3932b27, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
    * - clorail_regamp and clorail_osc
      - ``psr_cancel``
      - fast_hot
-     - worst 23.56 MHz/V (DC 2.86, 3 MHz 18.70, 4 MHz 23.56) at 599.7 MHz in band 3 at vc 0.655 V
+     - worst 22.68 MHz/V (DC -4.34, 3 MHz 17.31, 4 MHz 22.68) at 600.1 MHz in band 3 at vc 0.666 V
      - pass
-     - 771
-     - ``build/crossings/fast_hot/psr_cancel`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
+     - 1227
+     - ``build/crossings/fast_hot/psr_cancel`` at 3932b27, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
    * - clorail_regamp and clorail_osc
      - ``psr_cancel``
      - slow_bcs
-     - worst 33.37 MHz/V (DC 14.63, 3 MHz 27.45, 4 MHz 33.37) at 598.5 MHz in band 0 at vc 0.629 V
+     - worst 31.45 MHz/V (DC 3.23, 3 MHz 24.38, 4 MHz 31.45) at 598.3 MHz in band 0 at vc 0.639 V
      - pass
-     - 722
-     - ``build/crossings/slow_bcs/psr_cancel`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
+     - 1123
+     - ``build/crossings/slow_bcs/psr_cancel`` at 3932b27, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
 
 Divider at band search's highest frequency
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
