@@ -18,7 +18,7 @@ FIRST_EDGE = 10e-9
 
 # trim that gain calibration picks at each corner's operating point (the loop bench's codes);
 # the nominal run measures Kvco and the pump's codes and fails if calibration would pick another
-LOCK_TRIM = {"typ": 5, "slow": 10, "fast": 4}
+LOCK_TRIM = {"typ": 5, "slow": 10, "fast": 3}
 
 # fb edge minus ref edge of each cycle of the current run; the currents come from the charge
 # differences of long and short pulses, so the reset overlap and the buffers' delays drop out

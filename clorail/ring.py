@@ -17,11 +17,11 @@ CONTROL_WINDOW = (0.55, 0.75)
 REFINE = 0.005
 
 # band and vc for 600 MHz at each corner, written by tools/operating_points.py from band
-# search on the netlists of build/sim_vco/vco
+# search on the netlists of build/signoff/clorail/spec/vco in the CI run of 3a47b71
 OPERATING_POINTS = {
-    "typ": (1, 0.635),
-    "slow": (0, 0.661),
-    "fast": (4, 0.661),
+    "typ": (1, 0.643),
+    "slow": (0, 0.670),
+    "fast": (3, 0.634),
 }
 
 
