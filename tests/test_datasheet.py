@@ -328,3 +328,20 @@ def test_mim_area_refuses_a_garbled_or_empty_netlist(netlist):
 
 def test_mim_words_without_the_loop_run(tmp_path):
     assert "not in this run" in datasheet.mim_words(tmp_path)
+
+
+def test_values_at_supply_and_temperature_points(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    "margin,fast temp=-40 vdd=1.26,63.78,deg,schematic\n"
+                    "margin,slow temp=125 vdd=1.14,64.08,deg,schematic\n")
+    values = datasheet.read_values(path, ["typ", "slow", "fast"])
+    assert values["margin"] == [("fast", 63.78, "deg", "schematic"), ("slow", 64.08, "deg", "schematic")]
+
+
+@pytest.mark.parametrize("where", ["nokit temp=-40", "fast temp=", "fast temp=cold"])
+def test_values_at_a_garbled_point_fail(tmp_path, where):
+    path = tmp_path / "values.csv"
+    path.write_text(f"row,where,value,unit,netlist\nmargin,{where},63.78,deg,schematic\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_values(path, ["typ", "slow", "fast"])

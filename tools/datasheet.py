@@ -27,7 +27,8 @@ TABLE_RULE = "|---|---|---|---|---|---|---|---|"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 NETLISTS = {"schematic", "configured", "layout"}
 STATUS = re.compile(r"(met|missed|measured|not measured)( on the schematic)?( \(stretch\))?")
-WHERE = re.compile(r"(\w+)( sample \d+)?")
+# a corner, then a mismatch sample or the supply and temperature of a row's at points
+WHERE = re.compile(r"(\w+)( sample \d+|(?: \w+=[-+0-9.eE]+)+)?")
 
 # what each bench simulates, as the figures of a run are described
 SOURCES = {
@@ -378,7 +379,9 @@ def judged(config, rows, table, values, corners, pending, partial):
             if f"{value:.5g}" != f"{found[label]:.5g}":
                 raise DatasheetError(f"{config}: row {row['name']}: {label} {found[label]:.5g} in the table, "
                                      f"{value:.5g} from the values")
-        if config != "clorail" and any(netlist != "layout" for _, _, _, netlist in own):
+        # a drawn block's row may simulate undrawn neighbours only while it stands on the pending list
+        if config != "clorail" and any(netlist != "layout" for _, _, _, netlist in own) \
+                and pending_reason(pending, config, row["name"]) is None:
             raise DatasheetError(f"{config}: row {row['name']} was not run on the layout")
         for corner in corners:
             here = [value for where, value, _, _ in own if where == corner]
