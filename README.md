@@ -17,79 +17,80 @@ The leaf cells are xschem schematics in `xschem/`, netlisted by the build. The l
 
 The [datasheet](doc/datasheet.md) gives the ports, registers, operating conditions and the figures of every row at each corner. `make datasheet` builds it from the tables of a sign-off run, and its first lines name that run.
 
-Every figure below comes from one `signoff run` of each configuration in CI on a clean clone (`bash .ci/run`, commit c14dd50, 8 cores). The drawn blocks clorail_osc, clorail_regamp, clorail_cp and clorail_lf are simulated from their extracted netlists (capacitance only, fingers merged by `tools/merge_fingers.py`) and every other block from its schematic; "extracted core" in the table means that mix. The rows marked model come from the phase-domain model, whose parameters the model bench measured on the same netlists at the same corner; jitter is an estimate from simulated sensitivities and device noise. The bench that made each figure is named in the first column. The four drawn blocks' configurations ended SIGNOFF PASS. `signoff/clorail.toml` ended SIGNOFF FAIL in that run: lock_typ and lock (442.1 ps at typ against 100) and model_match (328.67% at typ against 20) were missed at typ after the regulator's lead capacitor grew to 3.7 pF, and they are now on `signoff/pending` with their figures and attempts, beside slew_overshoot, slew_settle and warm_relock, whose modes are not built. Every other row was met at every corner, and the planted faults were caught.
+Every figure below comes from one `signoff run` of each configuration in CI on a clean clone (`bash .ci/run`, commit 83aa877, 8 cores). The drawn blocks clorail_osc, clorail_regamp, clorail_cp and clorail_lf are simulated from their extracted netlists (capacitance only, fingers merged by `tools/merge_fingers.py`) and every other block from its schematic; "extracted core" in the table means that mix. The regulator bench runs the extracted amplifier and oscillator with the bias and level buffer from their schematics ("extracted regulated ring"). The rows marked model come from the phase-domain model, whose parameters the model bench measured on the same netlists at the same corner; jitter is an estimate from simulated sensitivities and device noise. The bench that made each figure is named in the first column. `signoff/clorail.toml` ended SIGNOFF OPEN: every built row was met at every corner, the four planted faults were caught, and only slew_overshoot, slew_settle and warm_relock, whose modes are not built, stand on `signoff/pending`. clorail_osc, clorail_cp and clorail_lf ended SIGNOFF PASS. clorail_regamp ended SIGNOFF OPEN: its two rows were met at all twelve points, and signoff holds them open only because the bench simulates clorail_bias and clorail_lvlbuf, which are not drawn yet.
 
 | Row (bench, source) | Limit | typ | slow | fast |
 |---|---|---|---|---|
-| range_low, MHz (vco, extracted core) | at most 300 | 182.5 | 135.5 | 269.5 |
-| range_high, MHz (vco, extracted core) | at least 600 | 1074 | 779.1 | 1477 |
-| band_overlap, % (vco, extracted core) | at least 3 | 75.0 | 63.9 | 73.7 |
-| osc_range_high, MHz, band 0 at the top of vreg, the block alone (osc, extracted) | at least 600 | 1067 | 774.6 | 1465 |
-| pushing_cancel, MHz/V, DC to 4 MHz at 600 MHz (psr_cancel, extracted core on the transistor filter) | at most 40 | 21.48 | 32.40 | 14.49 |
-| pushing_fallback, MHz/V (psr_fallback, extracted core on the transistor filter) | at most 120 | 44.51 | 54.82 | 31.66 |
-| pushing_cancel_mismatch, MHz/V, worst of ten samples (psr_mismatch, extracted core on the transistor filter) | at most 40 | 22.46 | 33.35 |
-| pump_match, up and down current mismatch at the lock voltage, %, worst of ten samples (pump, extracted core) | at most 10 | 2.17 |  |  |
-| reference_spur, dBc, stretch (pump, schematic pump with the extracted core's gain) | at most -35 | -67.91 | -80.89 | -68.76 |
-| mux_pulse, shortest pulse at clk_tile over the faster clock's period, %, the escape cases included (mux, extracted core) | at least 45 | 49.24 | 48.14 | 47.24 |
-| lock_typ and lock, largest phase error over the last 50 reference cycles, ps (loop, extracted core) | at most 100 | 442.1 | 38.1 | 25.4 |
+| range_low, MHz (vco, extracted core) | at most 300 | 179.5 | 134.5 | 264.1 |
+| range_high, MHz (vco, extracted core) | at least 600 | 1036 | 755.8 | 1423 |
+| band_overlap, % (vco, extracted core) | at least 3 | 76.9 | 64.6 | 75.5 |
+| osc_range_high, MHz, band 0 at the top of vreg, the block alone (osc, extracted) | at least 600 | 1034 | 751.5 | 1419 |
+| pushing_cancel, MHz/V, DC to 4 MHz at 600 MHz (psr_cancel, extracted core on the transistor filter) | at most 40 | 25.38 | 35.27 | 19.05 |
+| pushing_fallback, MHz/V (psr_fallback, extracted core on the transistor filter) | at most 120 | 47.95 | 58.40 | 37.86 |
+| pushing_cancel_mismatch, MHz/V, worst of ten samples (psr_mismatch, extracted core on the transistor filter) | at most 40 | 25.90 | 35.24 |
+| pump_match, up and down current mismatch at the lock voltage, %, worst of ten samples (pump, extracted core) | at most 10 | 1.74 |  |  |
+| reference_spur, dBc, stretch (pump, extracted core) | at most -35 | -63.33 | -67.10 | -64.72 |
+| mux_pulse, shortest pulse at clk_tile over the faster clock's period, %, the escape cases included (mux, extracted core) | at least 45 | 49.19 | 48.27 | 47.51 |
+| lock_typ and lock, largest phase error over the last 50 reference cycles, ps (loop, extracted core) | at most 100 | 45.69 | 38.89 | 23.65 |
 | lock_start, phase error at the first reference edge, ps (loop, extracted core) | at least 1000 | 2629 | 2654 | 2612 |
-| power at 600 MHz, mW (loop, extracted core) | at most 14 | 4.16 |  |  |
-| model_match, largest difference of the phase-step responses, % of the step (loop, model against extracted core) | at most 20 | 328.67 | 14.25 | 5.69 |
-| jitter, 10 kHz to 25 MHz at 600 MHz, ps rms (model, estimate) | at most 14 |  | 8.72 |  |
-| bandwidth_low, MHz (model) | at least 2.5 | 3.13 | 3.37 | 3.01 |
-| bandwidth_high, MHz (model) | at most 5 | 3.41 | 4.11 | 3.28 |
-| peaking, dB (model) | at most 2 | 1.09 | 0.89 | 1.30 |
-| relock 300 to 600 MHz to 0.1%, us (model with the RTL) | at most 10 | 6.08 | 5.58 | 6.40 |
+| power at 600 MHz, mW (loop, extracted core) | at most 14 | 4.24 |  |  |
+| model_match, largest difference of the phase-step responses, % of the step (loop, model against extracted core) | at most 20 | 9.24 | 10.03 | 4.29 |
+| jitter, 10 kHz to 25 MHz at 600 MHz, ps rms (model, estimate) | at most 14 |  | 9.38 |  |
+| bandwidth_low, MHz (model) | at least 2.5 | 3.13 | 3.77 | 3.04 |
+| bandwidth_high, MHz (model) | at most 5 | 3.40 | 4.26 | 3.37 |
+| peaking, dB (model) | at most 2 | 1.09 | 0.88 | 1.29 |
+| relock 300 to 600 MHz to 0.1%, us (model with the RTL) | at most 10 | 5.82 | 5.54 | 6.38 |
 | slew_overshoot, slew_settle and warm_relock (model with the RTL) | at most 1%; 5 us; 2.5 us | not built | | |
-| supply_tone_jitter, ps peak-to-peak, stretch (model) | at most 100 | 1.50 | 1.96 | 1.19 |
+| supply_tone_jitter, ps peak-to-peak, stretch (model) | at most 100 | 1.18 | 1.38 | 0.88 |
 | logic_bench, failed checks; logic_cases; logic_reset, unknown outputs (logic, RTL in Icarus with the model as plant) | 0; at least 6; 0 | 0; 30; 0 | | |
 | logic_setup and logic_hold, worst slack at the slow and fast Liberty with a 5% derate, ns; logic_route, violations (flow, routed logic) | at least 0; at least 0; 0 | 0.399; 0.093; 0 | | |
 | clk_duty, shorter pulse of clk_pll near 600 MHz, % (vco, extracted core, the project's own row) | at least 45 | 48.6 | 49.6 | 47.2 |
-| regulator_step, overshoot of vreg on a 20 mV vc step, % (regstep, extracted core, the project's own row) | at most 10 | 4.43 | 0.93 | 7.62 |
+| regulator_step, overshoot of vreg on a 20 mV vc step, % (regstep, extracted core, the project's own row) | at most 10 | 5.43 | 4.29 | 6.06 |
 | filter_peaking, dB, the plan's loop through the filter as measured (lf, extracted filter, the project's own row) | at most 2 | 1.03 | 0.82 | 1.31 |
 | mux_cell_pulse, shortest pulse at clk_tile of the mux alone between two bench clocks, % (mux_cell, schematic, the project's own row) | at least 45 | 49.78 | 49.54 | 49.90 |
 | mux_escape, escape to the end of the first whole reference pulse at clk_tile with clk_pll stopped, ns (mux, schematic mux, the project's own row) | at most 100 | 49.96 | 50.07 | 49.89 |
 | pump_window, worst up and down mismatch over vc 0.55 to 0.75 V at codes 1 to 12, % (pump_window, extracted pump with the schematic bias, the project's own row) | at most 5 | 2.15 | 1.44 | 3.42 |
 | div_retarget and div_stops, wrong counts and stopped runs of the divider over every change of n between neighbouring N (div, schematic, the project's own rows) | 0; 0 | 0; 0 | 0; 0 | 0; 0 |
-| regamp_margin, phase margin of the regulator loop through the pass device and the ring's average load, deg (regamp, the amplifier alone, extracted) | at least 60 | 67.74 | 61.39 | 64.22 |
-| cp_pair_charge, net charge of simultaneous 0.5 ns up and down pulses at code 8 over vc 0.55 to 0.75 V, % of one pulse (cp, the pump alone, extracted) | at most 10 | 3.77 | 7.50 | 5.29 |
+| regamp_margin, phase margin of the regulator loop through the pass device and the ring's average load, deg, least of vdd 1.14 and 1.26 V at -40 and 125 C with ib from clorail_bias at the worse passives (regamp, extracted regulated ring) | at least 60 | 64.44 | 64.08 | 64.48 |
+| regamp_dc_gain, DC loop gain of the same loop at the same points, the worse mode, dB (regamp, extracted regulated ring) | at least 40 | 53.30 | 55.34 | 50.68 |
+| cp_pair_charge, net charge of simultaneous 0.5 ns up and down pulses at code 8 over vc 0.55 to 0.75 V, % of one pulse (cp, the pump alone, extracted) | at most 10 | 3.67 | 3.31 | 5.09 |
 | lf_bandwidth, the planned loop through the filter with Icp R at the pump's product, MHz (lf, the filter alone, extracted) | 2.5 to 5 | 3.31 | 3.34 | 3.29 |
 
-The drawn blocks, as signoff's LVS reports their bounding boxes in the CI run of c14dd50 (each configuration SIGNOFF PASS: no DRC violation, an LVS match, the block's row met at every corner and its planted fault caught):
+The drawn blocks, as signoff's LVS reports their bounding boxes in the CI run of 83aa877 (clorail_osc, clorail_cp and clorail_lf SIGNOFF PASS and clorail_regamp SIGNOFF OPEN, each with no DRC violation, an LVS match and its planted fault caught):
 
 | Block | Area, um2 | Extracted wiring, fF |
 |---|---|---|
-| clorail_osc | 50,514 | 4,596 |
-| clorail_regamp | 20,662 | 519 |
-| clorail_cp | 48,822 | 993 |
+| clorail_osc | 50,514 | 4,660 |
+| clorail_regamp | 21,566 | 693 |
+| clorail_cp | 11,715 | 729 |
 | clorail_lf | 63,897 | 433 |
-| drawn blocks in all | 183,895 | |
+| drawn blocks in all | 147,692 | |
 | clorail_ctrl, standard cells placed by the flow bench | 61,510 | |
-| IP so far | 245,405 | |
+| IP so far | 209,202 | |
 
-The bias, phase detector, level buffer, divider and mux are not drawn yet and are not in the IP's figure. The pump's drawing is larger than its devices need, and a compact redraw is not finished (`doc/layout.rst`). The extracted ring runs about 1.08 times as fast as the schematic did with its estimated wire loads (osc bench). The band set was re-centred on it, so that the slowest band at fast and the fastest band at slow both clear 300 and 600 MHz by more than 10%.
+The bias, phase detector, level buffer, divider and mux are not drawn yet and are not in the IP's figure. One instance holds 69,887 um2 of MIM (every cap_cmim of the cells that the loop bench simulates, extracted where drawn, from the datasheet), most of it the filter's C1 of 16 units of 57.7 um, so two instances fit under the kit's recommended 174,800 um2 of MIM a chip. The extracted ring runs about 1.08 times as fast as the schematic did with its estimated wire loads (osc bench). The band set was re-centred on it, so that the slowest band at fast and the fastest band at slow both clear 300 and 600 MHz by more than 10%.
 
-The vco bench judges range and overlap between the lowest and highest preset that the filter's ladder gives at each corner, clipped to the control window of 0.55 to 0.75 V. The presets bracket the window at every corner, so each band is run at its two ends, each point read over 60 ns from 100 ns after the ring starts, once vreg's decoupling has charged. The pushing benches hold the regulated ring as the loop holds it. vc sits on the filter clorail_lf with its preset off and starts at the corner's operating point from .ic on the filter's nodes, and band, en, ff_en and the filter's preset inputs are tied to one kit tiehi and one tielo cell on the supply behind 0.5 ohm and 1 nH, as the loop top's benches hold the logic's codes. They read frequency and phase from edge times of clk_pll under two 10 mV supply tones at 3 and 4 MHz in one run of 1 us, which holds whole periods of both (each tone's fit takes the other beside it, and no harmonic or second- or third-order product of either falls on the other), and from two supplies 40 mV apart at DC. They run at the band and vc of the corner's operating point in `clorail/ring.py`, which `tools/operating_points.py` read by band search on the extracted ring, and they fail if the ring is more than 2% from 600 MHz there. A 1 MHz tone was run until the sign-off before the drawn ring and gave the lowest pushing of the three at every corner, and a 2 MHz tone in a run of its own until the CI run of 163821c. At 2 to 4 MHz vc sees the filter's 6.5 kOhm rather than C1, and the supply reaches it through the regulator's input pair and the filter's PMOS switches, so the pushing rises with the tone. In the table's CI run psr_cancel read 20.38, 31.94 and 13.30 MHz/V at typ, slow and fast and psr_fallback 42.08, 52.67 and 29.71, each set by the 4 MHz tone. The CI run of ec8dfc3, with vc through 1 kOhm and 80 pF from a clean source and clean control inputs, had 5.14, 15.12 and 3.71 with cancellation and 24.60, 37.51 and 16.05 without. The mismatch bench takes ten fixed-seed samples at typ and slow, each one run from the corner's operating point: two periods of a 4 MHz tone, written point by point so that it ends at a zero crossing, then a 40 mV supply step, read over 150 ns from 100 ns after it. In the table's CI run the samples read 19.52 to 20.76 MHz/V at typ and 31.64 to 32.83 at slow (extracted ring), 194 s a sample on average, where the CI run of ec8dfc3 had 6.75 and 17.24 at worst. At slow the supply step puts charge on vc through the same paths, so the step's DC term reads 19.4 to 21.5 MHz/V against 9.64 from two separate supplies in psr_cancel. The 4 MHz tone still sets the figure. At slow its reading depends on the tone's phase at the start of the run (`doc/failures.rst`): the psr benches and the mismatch samples start it at zero phase.
+The vco bench judges range and overlap between the lowest and highest preset that the filter's ladder gives at each corner, clipped to the control window of 0.55 to 0.75 V. The presets bracket the window at every corner, so each band is run at its two ends, each point read over 60 ns from 100 ns after the ring starts, once vreg's decoupling has charged. The pushing benches hold the regulated ring as the loop holds it. vc sits on the filter clorail_lf with its preset off and starts at the corner's operating point from .ic on the filter's nodes, and band, en, ff_en and the filter's preset inputs are tied to one kit tiehi and one tielo cell on the supply behind 0.5 ohm and 1 nH, as the loop top's benches hold the logic's codes. They read frequency and phase from edge times of clk_pll under two 10 mV supply tones at 3 and 4 MHz in one run of 1 us, which holds whole periods of both (each tone's fit takes the other beside it, and no harmonic or second- or third-order product of either falls on the other), and from two supplies 40 mV apart at DC. They run at the band and vc of the corner's operating point in `clorail/ring.py`, which `tools/operating_points.py` read by band search on the extracted ring, and they fail if the ring is more than 2% from 600 MHz there. A 1 MHz tone was run until the sign-off before the drawn ring and gave the lowest pushing of the three at every corner, and a 2 MHz tone in a run of its own until the CI run of 163821c. At 2 to 4 MHz vc sees the filter's 6.5 kOhm rather than C1, and the supply reaches it through the regulator's input pair and the filter's PMOS switches, so the pushing rises with the tone. In the table's CI run psr_cancel read 25.38, 35.27 and 19.05 MHz/V at typ, slow and fast and psr_fallback 47.95, 58.40 and 37.86, each set by the 4 MHz tone. The operating points of `clorail/ring.py` were read again on the ring with its redrawn band switches (band 1 at 0.643 V, band 0 at 0.670 V and band 3 at 0.634 V at typ, slow and fast), since the wider switches moved 600 MHz by more than the 2% that these benches allow. The CI run of ec8dfc3, with vc through 1 kOhm and 80 pF from a clean source and clean control inputs, had 5.14, 15.12 and 3.71 with cancellation and 24.60, 37.51 and 16.05 without. The mismatch bench takes ten fixed-seed samples at typ and slow, each one run from the corner's operating point: two periods of a 4 MHz tone, written point by point so that it ends at a zero crossing, then a 40 mV supply step, read over 150 ns from 100 ns after it. In the table's CI run the samples read 24.05 to 25.90 MHz/V at typ and 34.39 to 35.24 at slow (extracted ring), where the CI run of ec8dfc3 had 6.75 and 17.24 at worst. At slow the supply step puts charge on vc through the same paths, so the step's DC term reads 19.4 to 21.5 MHz/V against 9.64 from two separate supplies in psr_cancel. The 4 MHz tone still sets the figure. At slow its reading depends on the tone's phase at the start of the run (`doc/failures.rst`): the psr benches and the mismatch samples start it at zero phase.
 
-The pump bench drives the phase detector, pump and filter from ref and fb through kit buffers, with the pump's output at the corner's lock voltage and the trim code that calibration picks there. It reads the up and down currents from the charge of 1 and 4 ns pulses on each side, so the reset overlap and the buffers' delays cancel: 9.97 and 10.01 uA at typ, 11.99 and 12.17 uA at slow, 10.82 and 10.77 uA at fast. Icp times R at code 8 is 0.069 of vdd at every corner. Signoff samples the mismatch row at typ. For the spur the bench finds the phase offset of zero net charge, runs four locked reference cycles with the regulated ring on vc and takes the 50 MHz term of vc's ripple (766, 517 and 1133 uV peak to peak) with the gain that it measures on the extracted ring (2385, 2001 and 2171 MHz/V). The estimate leaves out the regulator's fall at 50 MHz, so it reads high.
+The pump bench drives the phase detector, pump and filter from ref and fb through kit buffers, with the pump's output at the corner's lock voltage and the trim code that calibration picks there. It reads the up and down currents from the charge of 1 and 4 ns pulses on each side, so the reset overlap and the buffers' delays cancel: 9.97 and 10.05 uA at typ, 11.98 and 12.22 uA at slow, 9.84 and 9.79 uA at fast (code 3 at fast, where the loop now locks in band 3). The phase detector is held in reset until 5 ns before the first reference edge, as the logic holds it before acquire. Icp times R at code 8 is 0.069 of vdd at every corner. Signoff samples the mismatch row at typ. For the spur the bench finds the phase offset of zero net charge, runs four locked reference cycles with the regulated ring on vc and takes the 50 MHz term of vc's ripple (688 uV peak to peak at typ on the compact pump) with the gain that it measures on the extracted ring (2317 MHz/V at typ). The estimate leaves out the regulator's fall at 50 MHz, so it reads high.
 
-The pump window bench sweeps the pump's output over 0.55 to 0.75 V in 5 mV DC steps with up or down held on through the kit inverters that drive them in the phase detector, on the real bias with nominal devices, at every code that calibration uses (1 to 12), and judges the worst mismatch of the two currents. It read 2.15, 1.44 and 3.42% at typ, slow and fast in the table's CI run (schematic pump), each at code 1 and 0.55 V, where the down current is lowest, in 3 to 6 s a corner. At typ the codes that calibration uses run from 6.70 to 16.03 uA, and all 16 from 5.84 to 18.54 uA, 0.46 to 1.46 of code 8's 12.67 uA (`benches/blocks/cp_current.sp`, schematic).
+The pump window bench sweeps the pump's output over 0.55 to 0.75 V in 5 mV DC steps with up or down held on through the kit inverters that drive them in the phase detector, on the real bias with nominal devices, at every code that calibration uses (1 to 12), and judges the worst mismatch of the two currents. It read 2.15, 1.44 and 3.42% at typ, slow and fast in the table's CI run (extracted pump), each at code 1 and 0.55 V, where the down current is lowest, in 3 to 6 s a corner. At typ the codes that calibration uses run from 6.70 to 16.03 uA, and all 16 from 5.84 to 18.54 uA, 0.46 to 1.46 of code 8's 12.67 uA (`benches/blocks/cp_current.sp`, schematic).
 
 The mux bench runs the tile top `clorail_top` with the pump held and vc driven for 600 MHz from the corner's operating point, the divider at N = 12, the reference at 50 MHz with 100 ps edges and 200 fF on clk_tile. It switches sel 14 times in both directions, the second round of runs placing each sel edge 15 ps before or after an edge of the clock that samples it, at times taken from the first round. From 110 ns, while clk_tile carries the reference, the divider is held in reset, so each run's last switch to clk_pll and back is made with fb stopped, clk_pll running and escape low. A dead ring's level can't be chosen in the top, so the two cases with clk_pll stopped while selected, one high and one low, run the mux alone in the same bench: a bench clk_pll at 600 MHz that stops about 30 ns after it reached clk_tile, the reference as in the top, each from 50 ohm through a kit buffer, and 200 fF on clk_tile. escape rises at the twelfth reference edge after clk_pll's last edge, 0.3 ns after it as from the logic's flip-flops, and sel falls at that same edge in one case and eight edges earlier in the other. Every pulse of clk_tile in the six runs counts in mux_pulse, and escape_ns is the time from escape's rise at the mux to the end of the first whole reference pulse at clk_tile, the worse of the two cases. The mux itself moves a pulse by at most 3 ps, so the shortest pulse at clk_tile is clk_pll's own.
 
-The mux_cell bench runs clorail_mux alone between a 50 MHz reference with 100 ps edges and a 600 MHz clk_pll with 50 ps edges, each from 50 ohm through a kit buffer on a supply of its own, with 200 fF on clk_tile. A 40 ns run reads each clock's and sel's delay from its source to the mux, and two runs then switch sel 8 times in both directions, each sel edge 15 ps before or after a rising or falling edge of the clock that samples it. It takes under a minute a corner, and the planted mux fault is aimed at it. The mux bench took 411 to 442 s a corner in the table's CI run and the mux_cell bench 34 to 41 s.
+The mux_cell bench runs clorail_mux alone between a 50 MHz reference with 100 ps edges and a 600 MHz clk_pll with 50 ps edges, each from 50 ohm through a kit buffer on a supply of its own, with 200 fF on clk_tile. A 40 ns run reads each clock's and sel's delay from its source to the mux, and two runs then switch sel 8 times in both directions, each sel edge 15 ps before or after a rising or falling edge of the clock that samples it. It takes under a minute a corner, and the planted mux fault is aimed at it. The mux bench took 436 to 797 s a corner in the table's CI run and the mux_cell bench 72 to 85 s.
 
-The div bench runs clorail_div alone at 600 MHz, its clock from a source with 80 ps edges through a kit buffer and n from sources through kit buffers, with the loads of the loop. n moves between every pair of neighbouring N, up from 6 to 12 and back, at the falling edge of a reference-like clock whose rising edges sit on fb's, as clorail_ctrl moves it in lock, and every fb period must count the N that n held at its load. One run starts the LFSR in its lock-up state 1111 by `.ic`, and three move n across fb's period and a few hundred picoseconds before the load, where the count is upset; none of them may leave fb without an edge for longer than the longest count. In the table's CI run every count was right and no run stopped, at each corner, in 128 to 135 s a corner. On the cell before the lock-up state was decoded the run from 1111 showed no fb edge at all. `benches/blocks/div_fmax.sp` on the new cell (schematic, `python3 -m clorail.run` at commit 0dcf81b) counts every N at 1.52, 1.48 and 1.56 times 1.2 times the ring's highest frequency at typ, slow and fast, as before.
+The div bench runs clorail_div alone at 600 MHz, its clock from a source with 80 ps edges through a kit buffer and n from sources through kit buffers, with the loads of the loop. n moves between every pair of neighbouring N, up from 6 to 12 and back, at the falling edge of a reference-like clock whose rising edges sit on fb's, as clorail_ctrl moves it in lock, and every fb period must count the N that n held at its load. One run starts the LFSR in its lock-up state 1111 by `.ic`, and three move n across fb's period and a few hundred picoseconds before the load, where the count is upset; none of them may leave fb without an edge for longer than the longest count. In the table's CI run every count was right and no run stopped, at each corner, in 74 to 93 s a corner. On the cell before the lock-up state was decoded the run from 1111 showed no fb edge at all. `benches/blocks/div_fmax.sp` on the new cell (schematic, `python3 -m clorail.run` at commit 0dcf81b) counts every N at 1.52, 1.48 and 1.56 times 1.2 times the ring's highest frequency at typ, slow and fast, as before.
 
 The logic bench runs clorail_ctrl in Icarus with the phase-domain plant on its own time base and a reference that a case can stop, slow, speed up or jitter. Its 30 cases (`doc/ctrl.rst`) include 2 and 100 ps rms of reference jitter for 10 us in lock, the reference 5% above and below 50 MHz, a 1 us dropout in each calibration count, writes of N = 15, 3 and the N that is locked, a ring that never starts, a ring that stops on the tile and a divider that stops with the ring running. Every case passed in the table's CI run, and none is listed as a miss. Before the repairs the same cases gave 67 failed checks.
 
-The loop runs at N = 12 with every block as transistors and the ring extracted, in the band of the corner's operating point, for 105 reference cycles. It starts from the vc for 600 MHz that two tuning runs in that band give, with a reference edge about 2.5 ns after the divider's first edge. It ran in band 1, 0 and 4 at typ, slow and fast, with trim codes 5, 10 and 4 chosen from the pump current it measures at each code. The model then runs the same start with the Kvco, Icp and regulator poles that the loop bench measured (2400, 1982 and 2153 MHz/V), and the two phase-error traces are compared.
+The loop runs at N = 12 with every block as transistors and the ring extracted, in the band of the corner's operating point, for 105 reference cycles. It starts from the vc for 600 MHz that two tuning runs in that band give, with a reference edge about 2.5 ns after the divider's first edge. pfd_rst is held high through a kit buffer and released with the divider's reset, as clorail_ctrl does, and the bench fails if up or dn is high before the first edge of either input (both read 0 V there at every corner). It ran in band 1, 0 and 3 at typ, slow and fast, with trim codes 5, 10 and 3 chosen from the pump current it measures at each code. The model then runs the same start with the Kvco, Icp and regulator poles that the loop bench measured (2320, 1930 and 2374 MHz/V; poles at 68.9, 53.9 and 86.1 MHz), and the two phase-error traces are compared. Before the phase detector's reset was held, its up flip-flop came out of the operating point set at typ and the loop read 442.1 ps and model_match 328.67% (CI run of c14dd50, `doc/failures.rst`).
 
-The model bench measures at its own corner Kvco and f0 in every band, Icp at every trim code, the filter, the PFD's reset pulse and the regulator's poles (96.8, 92.6 and 127.9 MHz), and writes the plant's parameters. The bandwidth and peaking rows are read from G/(1+G) for N = 6 to 12, each in the band and trim that the RTL's cold start picks on that plant. The relock row runs the RTL with the plant from 300 to 600 MHz. The noise runs are made at slow only, where the jitter row is judged. They find the regulator's pass device by its connections (a PMOS from vdd to vreg with its gate on the cell's gate port), so its noise is counted at vreg on the extracted ring as on the schematic. The phase detector's, divider's and level buffer's own jitter is estimated stage by stage along each edge that matters. Every input of a stage is held at the value that the transient gives where the stage's output sits at mid-supply, and the output noise there, integrated from 10 kHz to 100 GHz, is divided by the edge's slope. The estimate is pessimistic, because a stage passes through that point of highest gain in a few picoseconds. The phase detector counts the rising and falling edges of up and dn, the divider the rising edge of fb and the level buffer the rising edge of clk_pll through its osc side (its oscb side, which reaches clk_pll only through the cross-coupled stages, is not counted). The first two enter the model as white phase noise at the reference through N G/(1+G), and the level buffer as white phase noise at the output through 1/(1+G). The CI run's estimate at slow, 8.91 ps, is shared by the filter resistor (6.61 ps, 55%), the regulator (5.12 ps, 33%), the ring (2.18 ps), the pump (1.90 ps), the phase detector (0.92 ps), the divider (0.34 ps) and the level buffer (0.36 ps). The edges' own jitter was 2.14 ps a reference cycle in the phase detector, 0.80 ps in the divider and 1.14 ps in the level buffer. The pass device gives 0.22 nV/rtHz at vreg at 1 MHz, so the regulator's share stays as it was.
+The model bench measures at its own corner Kvco and f0 in every band, Icp at every trim code, the filter, the PFD's reset pulse and the regulator's poles, and writes the plant's parameters. The bandwidth and peaking rows are read from G/(1+G) for N = 6 to 12, each in the band and trim that the RTL's cold start picks on that plant. The relock row runs the RTL with the plant from 300 to 600 MHz. The noise runs are made at slow only, where the jitter row is judged. They find the regulator's pass device by its connections (a PMOS from vdd to vreg with its gate on the cell's gate port), so its noise is counted at vreg on the extracted ring as on the schematic. The phase detector's, divider's and level buffer's own jitter is estimated stage by stage along each edge that matters. Every input of a stage is held at the value that the transient gives where the stage's output sits at mid-supply, and the output noise there, integrated from 10 kHz to 100 GHz, is divided by the edge's slope. The estimate is pessimistic, because a stage passes through that point of highest gain in a few picoseconds. The phase detector counts the rising and falling edges of up and dn, the divider the rising edge of fb and the level buffer the rising edge of clk_pll through its osc side (its oscb side, which reaches clk_pll only through the cross-coupled stages, is not counted). The first two enter the model as white phase noise at the reference through N G/(1+G), and the level buffer as white phase noise at the output through 1/(1+G). The CI run's estimate at slow, 9.38 ps, is shared by the filter resistor (6.91 ps, 54%), the regulator (5.54 ps, 35%), the ring (2.09 ps), the pump (1.97 ps), the phase detector (0.99 ps), the divider (0.36 ps) and the level buffer (0.35 ps). The edges' own jitter was 2.21 ps a reference cycle in the phase detector, 0.80 ps in the divider and 1.11 ps in the level buffer. The regulator's share rose from 5.12 ps with the repaired amplifier's wider folding sources (8.91 ps in all in the CI run of c14dd50).
 
 The flow bench takes clorail_ctrl through the kit's OpenROAD flow (`flow/run`) to 4,912 cells on 61,510 um2 and times the routed layout at the slow and fast Liberty in one session, with clk_ref at 20 ns, clk_pre at 2.25 ns and fb at 3.38 ns, the periods of 1.2 times the ring's highest frequency at fast divided by 4 and by 6 (`doc/ctrl.rst`).
 
-In the CI run of c14dd50 the spec check of `signoff/clorail.toml` took 2295 s and its faults 137 s, with the loop bench at 1488 to 1639 s a corner and the four drawn blocks' configurations beside it; `make check` printed no total there, since it failed. The whole check (`make check`) took 2427 s on 8 cores in CI on a clean clone of f45f3b8 (2825 s at c20e37f, 2747 s at fa7de05, 2922 s at 163821c), within the 45 minutes that bound it but not the 30 that it aims at. The loop's rows come first in the limits file, so signoff starts the loop bench at once; the loop bench, 105 reference cycles of the whole loop on transistors, took 1579 to 1745 s a corner beside the other benches and sets the check's floor. The machine's speed moved by a quarter between runs: the same loop bench took 1428 to 1552 s a corner at 163821c. The pushing runs tie their inputs to one tiehi and one tielo cell, psr takes its two tones in one run and each psr_mismatch sample is one run, which took the pushing benches from 9,327 s of bench time at 163821c to 6,054 s. The four planted faults of `signoff/clorail.toml` were caught in 118 s (the filter fault by the lf bench, the logic fault by the logic bench, the divider fault, whose terminal gate leaves the lock-up state undecoded, by the div bench, and the mux fault, whose last clk_pll synchroniser stage takes the rising edge, by the mux_cell bench), and the layout fault of `signoff/clorail_osc.toml` by LVS. The two configurations are signed off side by side. `.ci/run` prints the time of every bench run and then builds the datasheet from the run.
+In the CI run of 83aa877 `make check` took 3425 s on 8 cores, 26,166 s of user and 197 s of system time (13,181 s on 2 cores if perfectly packed), over the 45 minutes that bound it. The spec check of `signoff/clorail.toml` took 3165 s and its faults 175 s, with the loop bench at 2172 to 2386 s a corner, where the CI run of c14dd50 had 1488 to 1639 s. The regulator's configuration now runs its bench at twelve points, 143 to 224 s each, beside the loop's, and the machine ran ten to twelve processes on its 8 cores for most of the check. The whole check took 2427 s at f45f3b8, before the analog core was drawn. The overrun is open on `signoff/pending` (ci_time). The loop's rows come first in the limits file, so signoff starts the loop bench at once; the loop bench, 105 reference cycles of the whole loop on transistors, sets the check's floor. Every bench's minutes are at least twice its longest measured time and `patience = 2` doubles the tools' own time-outs, so a slower machine is judged by CI's two hours and not by a bench's time-out. The four planted faults of `signoff/clorail.toml` were caught (the filter fault by the lf bench, the logic fault by the logic bench, the divider fault, whose terminal gate leaves the lock-up state undecoded, by the div bench, and the mux fault, whose last clk_pll synchroniser stage takes the rising edge, by the mux_cell bench), and the layout faults of the four drawn blocks by LVS (clorail_osc, clorail_regamp and clorail_lf) and by cp_pair_charge (clorail_cp). The configurations are signed off side by side. `.ci/run` prints the wall, user and system time of the check and the time of every bench run, and then builds the datasheet from the run.
 
 ![tuning curves](doc/plots/tuning.png)
 
@@ -101,7 +102,7 @@ In the CI run of c14dd50 the spec check of `signoff/clorail.toml` took 2295 s an
 
 ![layout of the drawn blocks](doc/plots/layout.png)
 
-The tuning curves and the lock transient are made by `tools/plots.py` (`make plots`), and the model's phase step by `tools/model_plots.py`, from the bench folders of the CI run above. The phase noise by source at the slow corner is made by `tools/plot_noise.py` from the file that the model bench wrote at slow in the same run (extracted ring, 8.91 ps), and the plot's caption names it. The layout plot is made by `tools/layout_png.py` (`make layout-png`).
+The tuning curves and the lock transient are made by `tools/plots.py` (`make plots`), and the model's phase step by `tools/model_plots.py`, from the bench folders of the CI run above. The phase noise by source at the slow corner is made by `tools/plot_noise.py` from the file that the model bench wrote at slow in the same run (extracted core, 9.38 ps), and the plot's caption names it. The layout plot is made by `tools/layout_png.py` (`make layout-png`).
 
 ## Blocks
 
@@ -109,10 +110,10 @@ The tuning curves and the lock transient are made by `tools/plots.py` (`make plo
 |---|---|
 | clorail_bias | constant-gm reference in rppd with a start-up injector, three 10 uA outputs |
 | clorail_pfd | tristate phase detector of kit flip-flops with a two-stage reset delay (reset pulse 0.46 ns at typ with its real loads); rst from the logic holds both flip-flops reset through a NOR in the last stage |
-| clorail_cp | drawn: current-steering pump, 12.7 uA at trim code 8 and 0.46 to 1.46 of it over 16 codes; its reference is vdd/4 across rppd units matched to the filter resistor, so Icp times R tracks vdd alone |
+| clorail_cp | drawn compact on five shared rails: current-steering pump, 12.7 uA at trim code 8 and 0.46 to 1.46 of it over 16 codes; its reference is vdd/4 across rppd units matched to the filter resistor, so Icp times R tracks vdd alone |
 | clorail_lf | drawn: R 6.5 kOhm (rppd), C1 80 pF and C2 1.5 pF (cap_cmim), and a preset ladder at 0.432 to 0.670 of vdd that drives C1 and vc through about 370 ohm at typ while a preset is on; drawn, C1 as a 4 by 4 array of 57.7 um units |
-| clorail_regamp | drawn: folded-cascode error amplifier with NMOS inputs, vreg = vc/0.75 from an rppd divider, a triode PMOS lag resistor biased from ib with 9.6 pF in two MIM units of 56.55 um, a 3.7 pF lead capacitor across the divider's upper resistor, and the feedforward path: a 0.75 pF cap_cmim from a node that ff_en drives to vdd into the divider's lower tap |
-| clorail_osc | drawn: 320 um PMOS pass device, vreg decoupling in nine thin-oxide nmos rows of 72 fingers of 11 by 3 um (231 to 280 pF over vreg 0.55 to 1.0 V across the three corners), no MIM above them, three-stage ring at 0.26 um length with a binary 3-bit band bank of 12.2 by 13.8 um cap_cmim units and a 12.6 by 28 um fixed capacitor on every ring node, complementary osc and oscb taps |
+| clorail_regamp | drawn: folded-cascode error amplifier with NMOS inputs and a PMOS stack (folding sources 400/0.5, cascodes 80/0.5) that stays in saturation from 1.14 to 1.26 V and -40 to 125 C, vreg = vc/0.75 from an rppd divider, a triode PMOS lag resistor biased from the cascode bias pb2 with 9.6 pF in two MIM units of 56.55 um, a 3.7 pF lead capacitor across the divider's upper resistor, and the feedforward path: a 0.75 pF cap_cmim from a node that ff_en drives to vdd into the divider's lower tap; every capacitor has its low-impedance node on the bottom plate, and a vss tap ring encloses the input pair |
+| clorail_osc | drawn: 320 um PMOS pass device, vreg decoupling in nine thin-oxide nmos rows of 72 fingers of 11 by 3 um (231 to 280 pF over vreg 0.55 to 1.0 V across the three corners), no MIM above them, three-stage ring at 0.26 um length with a binary 3-bit band bank of 12.2 by 13.8 um cap_cmim units switched by 12, 24 and 48 um nmos on via arrays and a 12.6 by 28 um fixed capacitor on every ring node, complementary osc and oscb taps |
 | clorail_lvlbuf | AC-coupled self-biased inverters on osc and oscb, cross-coupled alignment stages, full-rail clk_pll |
 | clorail_div | 4-bit LFSR counter of kit cells with parallel load, N = 6 to 12, fb from its own flip-flop; the terminal gate leaves q3 out, so the lock-up state 1111 loads too and no load that n upsets can stop fb; rstb asserts at once and is released through a two-flop synchroniser on clk; a free-running two-flop Johnson counter gives clk_pre (clk/4) for the logic |
 | clorail_mux | glitch-free clock mux of kit cells: each side's request, gated by the other side's enable, passes two flip-flops of its own clock, the last on the falling edge, and the gated clocks are merged by NAND gates into a transistor output stage for the tile's 200 fF clock root; escape, raised by the logic when clk_pll has stopped, withdraws the clk_pll side's request and resets its flip-flops without its clock, so the reference side takes over on its own edges once sel is low |

@@ -1,6 +1,6 @@
 # clorail datasheet
 
-Made by `tools/datasheet.py` from the last `signoff run` of `signoff/clorail.toml` (SIGNOFF FAIL) and of each drawn block's configuration (clorail_cp SIGNOFF PASS, clorail_lf SIGNOFF PASS, clorail_osc SIGNOFF PASS, clorail_regamp SIGNOFF PASS), commit 1274415, reports of 2026-12-23 13:21 UTC. Do not edit it by hand.
+Made by `tools/datasheet.py` from the last `signoff run` of `signoff/clorail.toml` (SIGNOFF OPEN) and of each drawn block's configuration (clorail_cp SIGNOFF PASS, clorail_lf SIGNOFF PASS, clorail_osc SIGNOFF PASS, clorail_regamp SIGNOFF OPEN), commit ab58f34, reports of 2026-12-23 22:59 UTC. Do not edit it by hand.
 
 clorail is a supply-regulated ring PLL that clocks one tile of a many-tile accelerator, on IHP SG13G2 at 1.2 V. It multiplies a 50 MHz reference by an integer N from 6 to 12 and gives 300 to 600 MHz. The ring oscillator runs from its own PMOS-pass regulator, whose reference is the loop filter voltage, and a feedforward path in the regulator cancels the supply ripple that would reach the ring. The control logic `clorail_ctrl` starts the loop, searches the band, trims the pump current and detects lock and loss of reference. A glitch-free clock mux serves the reference to the tile while the loop relocks and clk_pll once it is locked.
 
@@ -97,47 +97,48 @@ Each row holds at every corner it is judged at. A corner column is the worst fig
 
 | Row | Limit | typ | slow | fast | Least | Greatest | Unit | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| lock_typ | at most 100 | 442.1 |  |  | 442.1 | 442.1 | ps | loop | extracted core | missed on the schematic |
-| lock | at most 100 | 442.1 | 38.14 | 25.41 | 25.41 | 442.1 | ps | loop | extracted core | missed on the schematic |
+| lock_typ | at most 100 | 45.69 |  |  | 45.69 | 45.69 | ps | loop | extracted core | met on the schematic |
+| lock | at most 100 | 45.69 | 38.89 | 23.65 | 23.65 | 45.69 | ps | loop | extracted core | met on the schematic |
 | lock_start | at least 1000 | 2629 | 2654 | 2612 | 2612 | 2654 | ps | loop | extracted core | met on the schematic |
-| power | at most 14 | 4.161 |  |  | 4.161 | 4.161 | mW | loop | extracted core | met on the schematic |
-| model_match | at most 20 | 328.7 | 14.25 | 5.69 | 5.69 | 328.7 | % | loop | extracted core | missed on the schematic |
-| jitter | at most 14 |  | 8.723 |  | 8.723 | 8.723 | ps | model | model | met on the schematic |
-| bandwidth_low | at least 2.5 | 3.126 | 3.365 | 3.012 | 3.012 | 3.365 | MHz | model | model | met on the schematic |
-| bandwidth_high | at most 5 | 3.412 | 4.11 | 3.284 | 3.284 | 4.11 | MHz | model | model | met on the schematic |
-| peaking | at most 2 | 1.088 | 0.891 | 1.301 | 0.891 | 1.301 | dB | model | model | met on the schematic |
-| relock | at most 10 | 6.08 | 5.58 | 6.4 | 5.58 | 6.4 | us | model | model | met on the schematic |
-| supply_tone_jitter (stretch) | at most 100 | 1.497 | 1.957 | 1.19 | 1.19 | 1.957 | ps | model | model | met on the schematic |
+| power | at most 14 | 4.24 |  |  | 4.24 | 4.24 | mW | loop | extracted core | met on the schematic |
+| model_match | at most 20 | 9.24 | 10.03 | 4.29 | 4.29 | 10.03 | % | loop | extracted core | met on the schematic |
+| jitter | at most 14 |  | 9.376 |  | 9.376 | 9.376 | ps | model | model | met on the schematic |
+| bandwidth_low | at least 2.5 | 3.128 | 3.771 | 3.041 | 3.041 | 3.771 | MHz | model | model | met on the schematic |
+| bandwidth_high | at most 5 | 3.403 | 4.26 | 3.373 | 3.373 | 4.26 | MHz | model | model | met on the schematic |
+| peaking | at most 2 | 1.093 | 0.876 | 1.293 | 0.876 | 1.293 | dB | model | model | met on the schematic |
+| relock | at most 10 | 5.82 | 5.54 | 6.38 | 5.54 | 6.38 | us | model | model | met on the schematic |
+| supply_tone_jitter (stretch) | at most 100 | 1.177 | 1.377 | 0.876 | 0.876 | 1.377 | ps | model | model | met on the schematic |
 | slew_overshoot | at most 1 | not measured | not measured | not measured |  |  | % | model | model | not measured |
 | slew_settle | at most 5 | not measured | not measured | not measured |  |  | us | model | model | not measured |
 | warm_relock | at most 2.5 | not measured | not measured | not measured |  |  | us | model | model | not measured |
 | logic_setup | at least 0 | 0.3985 |  |  | 0.3985 | 0.3985 | ns | flow | routed logic | met |
 | logic_hold | at least 0 | 0.0934 |  |  | 0.0934 | 0.0934 | ns | flow | routed logic | met |
 | logic_route | at most 0 | 0 |  |  | 0 | 0 |  | flow | routed logic | met |
-| mux_pulse | at least 45 | 49.24 | 48.14 | 47.24 | 47.24 | 49.24 | % | mux | extracted core | met on the schematic |
-| range_low | at most 300 | 182.5 | 135.5 | 269.5 | 135.5 | 269.5 | MHz | vco | extracted core | met on the schematic |
-| range_high | at least 600 | 1074 | 779.1 | 1477 | 779.1 | 1477 | MHz | vco | extracted core | met on the schematic |
-| band_overlap | at least 3 | 75.05 | 63.91 | 73.67 | 63.91 | 75.05 | % | vco | extracted core | met on the schematic |
-| pushing_cancel | at most 40 | 21.48 | 32.4 | 14.49 | 14.49 | 32.4 | MHz/V | psr_cancel | extracted core | met on the schematic |
-| pushing_fallback | at most 120 | 44.51 | 54.82 | 31.66 | 31.66 | 54.82 | MHz/V | psr_fallback | extracted core | met on the schematic |
-| pushing_cancel_mismatch | at most 40 | 22.46 | 33.35 |  | 20.28 | 33.35 | MHz/V | psr_mismatch | extracted core | met on the schematic |
-| reference_spur (stretch) | at most -35 | -67.91 | -80.89 | -68.76 | -80.89 | -67.91 | dBc | pump | extracted core | met on the schematic |
-| pump_match | at most 10 | 2.171 |  |  | 0.404 | 2.171 | % | pump | extracted core | met on the schematic |
+| mux_pulse | at least 45 | 49.19 | 48.27 | 47.51 | 47.51 | 49.19 | % | mux | extracted core | met on the schematic |
+| range_low | at most 300 | 179.5 | 134.5 | 264.1 | 134.5 | 264.1 | MHz | vco | extracted core | met on the schematic |
+| range_high | at least 600 | 1036 | 755.8 | 1423 | 755.8 | 1423 | MHz | vco | extracted core | met on the schematic |
+| band_overlap | at least 3 | 76.85 | 64.63 | 75.54 | 64.63 | 76.85 | % | vco | extracted core | met on the schematic |
+| pushing_cancel | at most 40 | 25.38 | 35.27 | 19.05 | 19.05 | 35.27 | MHz/V | psr_cancel | extracted core | met on the schematic |
+| pushing_fallback | at most 120 | 47.95 | 58.4 | 37.86 | 37.86 | 58.4 | MHz/V | psr_fallback | extracted core | met on the schematic |
+| pushing_cancel_mismatch | at most 40 | 25.9 | 35.24 |  | 24.05 | 35.24 | MHz/V | psr_mismatch | extracted core | met on the schematic |
+| reference_spur (stretch) | at most -35 | -63.33 | -67.1 | -64.72 | -67.1 | -63.33 | dBc | pump | extracted core | met on the schematic |
+| pump_match | at most 10 | 1.74 |  |  | 0.399 | 1.74 | % | pump | extracted core | met on the schematic |
 | logic_bench | at most 0 | 0 |  |  | 0 | 0 |  | logic | RTL | met |
 | logic_cases | at least 6 | 30 |  |  | 30 | 30 |  | logic | RTL | met |
 | logic_reset | at most 0 | 0 |  |  | 0 | 0 |  | logic | RTL | met |
-| clk_duty | at least 45 | 48.63 | 49.58 | 47.17 | 47.17 | 49.58 | % | vco | extracted core | met on the schematic |
-| regulator_step | at most 10 | 4.43 | 0.93 | 7.62 | 0.93 | 7.62 | % | regstep | extracted core | met on the schematic |
+| clk_duty | at least 45 | 48.6 | 49.6 | 47.2 | 47.2 | 49.6 | % | vco | extracted core | met on the schematic |
+| regulator_step | at most 10 | 5.43 | 4.29 | 6.06 | 4.29 | 6.06 | % | regstep | extracted core | met on the schematic |
 | filter_peaking | at most 2 | 1.031 | 0.816 | 1.314 | 0.816 | 1.314 | dB | lf | extracted layout | met |
 | mux_cell_pulse | at least 45 | 49.78 | 49.54 | 49.9 | 49.54 | 49.9 | % | mux_cell | schematic | met on the schematic |
 | mux_escape | at most 100 | 49.96 | 50.07 | 49.89 | 49.89 | 50.07 | ns | mux | extracted core | met on the schematic |
 | pump_window | at most 5 | 2.146 | 1.441 | 3.418 | 1.441 | 3.418 | % | pump_window | extracted core | met on the schematic |
 | div_retarget | at most 0 | 0 | 0 | 0 | 0 | 0 |  | div | schematic | met on the schematic |
 | div_stops | at most 0 | 0 | 0 | 0 | 0 | 0 |  | div | schematic | met on the schematic |
-| cp_pair_charge | at most 10 | 3.773 | 7.498 | 5.295 | 3.773 | 7.498 | % | cp | extracted layout | met |
+| cp_pair_charge | at most 10 | 3.667 | 3.308 | 5.092 | 3.308 | 5.092 | % | cp | extracted layout | met |
 | lf_bandwidth | at least 2.5, at most 5 | 3.307 | 3.344 | 3.295 | 3.295 | 3.344 | MHz | lf | extracted layout | met |
-| osc_range_high | at least 600 | 1067 | 774.6 | 1465 | 774.6 | 1465 | MHz | osc | extracted layout | met |
-| regamp_margin | at least 60 | 67.74 | 61.39 | 64.22 | 61.39 | 67.74 | deg | regamp | extracted layout | met |
+| osc_range_high | at least 600 | 1034 | 751.5 | 1419 | 751.5 | 1419 | MHz | osc | extracted layout | met |
+| regamp_margin | at least 60 | 64.44 | 64.08 | 64.48 | 64.08 | 65.91 | deg | regamp | extracted regulated ring | met on the schematic |
+| regamp_dc_gain | at least 40 | 53.3 | 55.34 | 50.68 | 50.68 | 62.34 | dB | regamp | extracted regulated ring | met on the schematic |
 
 Rows judged at fewer corners:
 
@@ -162,6 +163,7 @@ Sources:
 
 - extracted core: the drawn blocks (clorail_osc, clorail_regamp, clorail_cp and clorail_lf) from their extracted netlists (capacitance only), every other block from its schematic.
 - extracted layout: the drawn block alone, from its extracted netlist.
+- extracted regulated ring: the regulator's amplifier and the oscillator from their extracted netlists, with the bias and level buffer from their schematics, at each supply and temperature point.
 - model: the phase-domain model, with the Kvco, Icp, filter and regulator poles that the model bench measured on the extracted core at the same corner (jitter is an estimate from simulated sensitivities and device noise).
 - schematic: the block's schematic.
 - RTL: clorail_ctrl in Icarus with the phase-domain plant.
@@ -175,9 +177,9 @@ With ff_en = 1 (MODE bit 0, the reset value) the feedforward path cancels the su
 
 | Mode | Limit, MHz/V | typ, MHz/V | slow, MHz/V | fast, MHz/V |
 |---|---|---|---|---|
-| cancellation on | at most 40 | 21.48 | 32.4 | 14.49 |
-| cancellation on, mismatch samples | at most 40 | 22.46 | 33.35 |  |
-| fallback | at most 120 | 44.51 | 54.82 | 31.66 |
+| cancellation on | at most 40 | 25.38 | 35.27 | 19.05 |
+| cancellation on, mismatch samples | at most 40 | 25.9 | 35.24 |  |
+| fallback | at most 120 | 47.95 | 58.4 | 37.86 |
 
 ## Register map
 
@@ -197,17 +199,19 @@ Registers of `clorail_ctrl` are 16 bits wide and bits not listed read as zero. A
 
 ## Drawn blocks
 
+One instance holds 69,887 um2 of MIM (every cap_cmim of the cells that the loop bench simulated at typ, extracted where drawn), so 2 instances fit under the kit's recommended 174,800 um2 of MIM a chip.
+
 Each drawn block's area is the bounding box that signoff's LVS reports. The IP so far adds the logic's standard cells. The bias, phase detector, level buffer, divider and mux are not drawn yet and are not in it.
 
 | Block | Area, um2 |
 |---|---|
-| clorail_cp | 48,822 |
+| clorail_cp | 11,715 |
 | clorail_lf | 63,897 |
 | clorail_osc | 50,514 |
-| clorail_regamp | 20,662 |
-| drawn blocks in all | 183,895 |
+| clorail_regamp | 21,566 |
+| drawn blocks in all | 147,692 |
 | clorail_ctrl, standard cells placed by the flow bench | 61,510 |
-| IP so far | 245,405 |
+| IP so far | 209,202 |
 
 ### clorail_cp
 
@@ -215,9 +219,9 @@ Each drawn block's area is the bounding box that signoff's LVS reports. The IP s
 |---|---|---|
 | DRC | pass | no violation |
 | LVS | pass | 81 devices and 13 ports match |
-| extraction | pass | 992.7 fF and 16 resistors of wiring in build/signoff/clorail_cp/netlists/clorail_cp.spice |
+| extraction | pass | 728.5 fF and 16 resistors of wiring in build/signoff/clorail_cp/netlists/clorail_cp.spice |
 
-The block is 48,822 um2 and carries 993 fF of extracted wiring capacitance.
+The block is 11,715 um2 and carries 729 fF of extracted wiring capacitance.
 
 ### clorail_lf
 
@@ -235,19 +239,19 @@ The block is 63,897 um2 and carries 433 fF of extracted wiring capacitance.
 |---|---|---|
 | DRC | pass | no violation |
 | LVS | pass | 67 devices and 9 ports match |
-| extraction | pass | 4596 fF and 0 resistors of wiring in build/signoff/clorail_osc/netlists/clorail_osc.spice |
+| extraction | pass | 4660 fF and 0 resistors of wiring in build/signoff/clorail_osc/netlists/clorail_osc.spice |
 
-The block is 50,514 um2 and carries 4596 fF of extracted wiring capacitance.
+The block is 50,514 um2 and carries 4660 fF of extracted wiring capacitance.
 
 ### clorail_regamp
 
 | Check | Status | Result |
 |---|---|---|
 | DRC | pass | no violation |
-| LVS | pass | 33 devices and 8 ports match |
-| extraction | pass | 518.9 fF and 4 resistors of wiring in build/signoff/clorail_regamp/netlists/clorail_regamp.spice |
+| LVS | pass | 32 devices and 8 ports match |
+| extraction | pass | 693.4 fF and 4 resistors of wiring in build/signoff/clorail_regamp/netlists/clorail_regamp.spice |
 
-The block is 20,662 um2 and carries 519 fF of extracted wiring capacitance.
+The block is 21,566 um2 and carries 693 fF of extracted wiring capacitance.
 
 ## Plots
 
