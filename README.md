@@ -70,7 +70,7 @@ The drawn blocks, as signoff's LVS reports their bounding boxes in the CI run of
 
 The bias, phase detector, level buffer, divider and mux are not drawn yet and are not in the IP's figure. One instance holds 69,887 um2 of MIM (every cap_cmim of the cells that the loop bench simulates, extracted where drawn, from the datasheet), most of it the filter's C1 of 16 units of 57.7 um, so two instances fit under the kit's recommended 174,800 um2 of MIM a chip. The extracted ring runs about 1.08 times as fast as the schematic did with its estimated wire loads (osc bench). The band set was re-centred on it, so that the slowest band at fast and the fastest band at slow both clear 300 and 600 MHz by more than 10%.
 
-The vco bench judges range and overlap between the lowest and highest preset that the filter's ladder gives at each corner, clipped to the control window of 0.55 to 0.75 V. The presets bracket the window at every corner, so each band is run at its two ends, each point read over 60 ns from 100 ns after the ring starts, once vreg's decoupling has charged. The pushing benches hold the regulated ring as the loop holds it. vc sits on the filter clorail_lf with its preset off and starts at the corner's operating point from .ic on the filter's nodes, and band, en, ff_en and the filter's preset inputs are tied to one kit tiehi and one tielo cell on the supply behind 0.5 ohm and 1 nH, as the loop top's benches hold the logic's codes. They read frequency and phase from edge times of clk_pll under two 10 mV supply tones at 3 and 4 MHz in one run of 1 us, which holds whole periods of both (each tone's fit takes the other beside it, and no harmonic or second- or third-order product of either falls on the other), and from two supplies 40 mV apart at DC. They run at the band and vc of the corner's operating point in `clorail/ring.py`, which `tools/operating_points.py` read by band search on the extracted ring, and they fail if the ring is more than 2% from 600 MHz there. A 1 MHz tone was run until the sign-off before the drawn ring and gave the lowest pushing of the three at every corner, and a 2 MHz tone in a run of its own until the CI run of 163821c. At 2 to 4 MHz vc sees the filter's 6.5 kOhm rather than C1, and the supply reaches it through the regulator's input pair and the filter's PMOS switches, so the pushing rises with the tone. In the table's CI run psr_cancel read 25.38, 35.27 and 19.05 MHz/V at typ, slow and fast and psr_fallback 47.95, 58.40 and 37.86, each set by the 4 MHz tone. The operating points of `clorail/ring.py` were read again on the ring with its redrawn band switches (band 1 at 0.643 V, band 0 at 0.670 V and band 3 at 0.634 V at typ, slow and fast), since the wider switches moved 600 MHz by more than the 2% that these benches allow. The CI run of ec8dfc3, with vc through 1 kOhm and 80 pF from a clean source and clean control inputs, had 5.14, 15.12 and 3.71 with cancellation and 24.60, 37.51 and 16.05 without. The mismatch bench takes ten fixed-seed samples at typ and slow, each one run from the corner's operating point: two periods of a 4 MHz tone, written point by point so that it ends at a zero crossing, then a 40 mV supply step, read over 150 ns from 100 ns after it. In the table's CI run the samples read 24.05 to 25.90 MHz/V at typ and 34.39 to 35.24 at slow (extracted ring), where the CI run of ec8dfc3 had 6.75 and 17.24 at worst. At slow the supply step puts charge on vc through the same paths, so the step's DC term reads 19.4 to 21.5 MHz/V against 9.64 from two separate supplies in psr_cancel. The 4 MHz tone still sets the figure. At slow its reading depends on the tone's phase at the start of the run (`doc/failures.rst`): the psr benches and the mismatch samples start it at zero phase.
+The vco bench judges range and overlap between the lowest and highest preset that the filter's ladder gives at each corner, clipped to the control window of 0.55 to 0.75 V. The presets bracket the window at every corner, so each band is run at its two ends, each point read over 60 ns from 100 ns after the ring starts, once vreg's decoupling has charged. The pushing benches hold the regulated ring as the loop holds it. vc sits on the filter clorail_lf with its preset off and starts at the corner's operating point from .ic on the filter's nodes, and band, en, ff_en and the filter's preset inputs are tied to one kit tiehi and one tielo cell on the supply behind 0.5 ohm and 1 nH, as the loop top's benches hold the logic's codes. They read frequency and phase from edge times of clk_pll under two 10 mV supply tones at 3 and 4 MHz in one run of 1 us, which holds whole periods of both (each tone's fit takes the other beside it, and no harmonic or second- or third-order product of either falls on the other), and from two supplies 40 mV apart at DC. They run at the band and vc of the corner's operating point in `clorail/ring.py`, which `tools/operating_points.py` read by band search on the extracted ring, and they fail if the ring is more than 2% from 600 MHz there. A 1 MHz tone was run until the sign-off before the drawn ring and gave the lowest pushing of the three at every corner, and a 2 MHz tone in a run of its own until the CI run of 163821c. At 2 to 4 MHz vc sees the filter's 6.5 kOhm rather than C1, and the supply reaches it through the regulator's input pair and the filter's PMOS switches, so the pushing rises with the tone. In the table's CI run psr_cancel read 25.38, 35.27 and 19.05 MHz/V at typ, slow and fast and psr_fallback 47.95, 58.40 and 37.86, each set by the 4 MHz tone. The operating points of `clorail/ring.py` were read again on the ring with its redrawn band switches (band 1 at 0.643 V, band 0 at 0.670 V and band 3 at 0.634 V at typ, slow and fast), since the wider switches moved 600 MHz by more than the 2% that these benches allow. The CI run of ec8dfc3, with vc through 1 kOhm and 80 pF from a clean source and clean control inputs, had 5.14, 15.12 and 3.71 with cancellation and 24.60, 37.51 and 16.05 without. The mismatch bench takes ten fixed-seed samples at typ and slow, each one run from the corner's operating point: two periods of a 4 MHz tone, written point by point so that it ends at a zero crossing, then a 40 mV supply step, read over 150 ns from 100 ns after it. In the table's CI run the samples read 24.05 to 25.90 MHz/V at typ and 34.39 to 35.24 at slow (extracted ring), where the CI run of ec8dfc3 had 6.75 and 17.24 at worst. At slow the supply step puts charge on vc through the same paths, so in the CI run of f45f3b8 the step's DC term read 19.4 to 21.5 MHz/V against 9.64 from two separate supplies in psr_cancel. The 4 MHz tone still sets the figure. At slow its reading depends on the tone's phase at the start of the run (`doc/failures.rst`): the psr benches and the mismatch samples start it at zero phase.
 
 The pump bench drives the phase detector, pump and filter from ref and fb through kit buffers, with the pump's output at the corner's lock voltage and the trim code that calibration picks there. It reads the up and down currents from the charge of 1 and 4 ns pulses on each side, so the reset overlap and the buffers' delays cancel: 9.97 and 10.05 uA at typ, 11.98 and 12.22 uA at slow, 9.84 and 9.79 uA at fast (code 3 at fast, where the loop now locks in band 3). The phase detector is held in reset until 5 ns before the first reference edge, as the logic holds it before acquire. Icp times R at code 8 is 0.069 of vdd at every corner. Signoff samples the mismatch row at typ. For the spur the bench finds the phase offset of zero net charge, runs four locked reference cycles with the regulated ring on vc and takes the 50 MHz term of vc's ripple (688 uV peak to peak at typ on the compact pump) with the gain that it measures on the extracted ring (2317 MHz/V at typ). The estimate leaves out the regulator's fall at 50 MHz, so it reads high.
 
