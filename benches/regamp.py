@@ -7,12 +7,12 @@ from time import monotonic
 
 import numpy as np
 
+from benches.psr import check_frequency
 from clorail import edges, ring, spice
 
 MODES = {"cancel": 1, "fallback": 0}
 PASSIVES = ("wcs", "bcs")
 TARGET = 600e6
-TOLERANCE = 0.02
 START_HZ = 1e3
 STOP_HZ = 5e9
 POINTS_PER_DECADE = 40
@@ -87,12 +87,6 @@ def substrate_capacitance(cells, nets=SUBSTRATE_NETS):
             if sorted(word.lower() for word in words[1:3]) == sorted([net, SUBSTRATE]):
                 found[net] += capacitance(words[3])
     return found
-
-
-def check_frequency(frequency, target=TARGET, tolerance=TOLERANCE):
-    if not abs(frequency / target - 1) <= tolerance:
-        raise edges.MeasurementError(
-            f"the ring runs at {frequency / 1e6:.1f} MHz, more than {100 * tolerance:g}% from {target / 1e6:.0f} MHz")
 
 
 def load_line(tuning, found):
