@@ -99,12 +99,12 @@ def band_runs(setting, bands, name):
             f"alter vb0 dc={b0 * setting.vdd}",
             f"alter vb1 dc={b1 * setting.vdd}",
             f"alter vb2 dc={b2 * setting.vdd}",
-            f"tran 20p {spans[-1][1]:.6g} 0 20p",
+            f"tran 20p {spans[-1][1]:.6g} 0 {ring.RING_STEP}",
             f"wrdata {name}_{band}.txt v(clk_pll) v(vreg) i(vpass)",
         ]))
     deck = f"""{name}: tuning staircase of bands {list(bands)}
 {metered_ring(setting, vc=staircase(VC_POINTS, start=(START_LEVEL, START_TIME)), vc_cap="1p")}
-.option method=trap reltol=1e-4
+{ring.RING_OPTIONS}
 .control
 {chr(10).join(runs)}
 .endc
@@ -335,11 +335,11 @@ def supply_check(setting, band, vc):
     span = (60e-9, 100e-9)
     runs = []
     for name, supply in (("low", setting.vdd - SUPPLY_STEP), ("high", setting.vdd + SUPPLY_STEP)):
-        runs.append(f"alter vsup dc={supply}\ntran 20p {span[1]:.6g} 0 20p\n"
+        runs.append(f"alter vsup dc={supply}\ntran 20p {span[1]:.6g} 0 {ring.RING_STEP}\n"
                     f"wrdata supply_{name}.txt v(clk_pll) v(vdd) i(vpass)")
     deck = f"""ring at two supplies, band {band}
 {metered_ring(setting, band=band, vc=vc, vc_cap="1p")}
-.option method=trap reltol=1e-4
+{ring.RING_OPTIONS}
 .control
 {chr(10).join(runs)}
 .endc

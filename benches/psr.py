@@ -42,10 +42,10 @@ def tone_run(setting, mode, band, vc, supply, stop, name, tones_hz=()):
     deck = f"""{name}: ring under a supply tone
 {ring.filter_ring_bench(setting, ff_en=int(mode == "cancel"), supply=supply, band=band, vc=vc,
                         tones_hz=tones_hz, tone_v=TONE_V)}
-.option method=trap reltol=1e-4
+{ring.RING_OPTIONS}
 .save v(clk_pll) v(vdd)
 .control
-tran 20p {stop:.6g} 0 20p
+tran 20p {stop:.6g} 0 {ring.RING_STEP}
 wrdata {name}.txt v(clk_pll) v(vdd)
 .endc
 .end

@@ -15,6 +15,13 @@ SHORT_SPAN = SETTLE + 60e-9
 CONTROL_WINDOW = (0.55, 0.75)
 # a tuned run further than this from its target is tuned once more
 REFINE = 0.005
+# transient settings of every run of the regulated ring: trap at ngspice's default reltol, at most
+# 30 ps a step (55 steps a cycle at 600 MHz, 22 at the fast corner's top of range). On the deck of
+# psr_mismatch's first sample at typ (CI run of 83aa877) they read 594.05 MHz, 5.36 MHz/V from the
+# step and 25.28 MHz/V at 4 MHz, against 594.31, 5.40 and 24.98 with reltol=1e-4 and 20 ps steps,
+# in 118 s of user time against 246 s
+RING_OPTIONS = ".option method=trap"
+RING_STEP = "30p"
 
 # band and vc for 600 MHz at each corner, written by tools/operating_points.py from band
 # search on the netlists of build/signoff/clorail/spec/vco in the CI run of 3a47b71
@@ -114,7 +121,7 @@ def point_runs(setting, points, name, span, waves):
             f"alter vb1 dc={b1 * setting.vdd}",
             f"alter vb2 dc={b2 * setting.vdd}",
             f"alter vctl dc={vc}",
-            f"tran 20p {span:.4g} 0 20p",
+            f"tran 20p {span:.4g} 0 {RING_STEP}",
             f"wrdata {name}_{index}.txt {waves}",
         ]))
     return runs
@@ -126,7 +133,7 @@ def sweep(setting, points, name="tune", ff_en=1, span=None, duty=False):
     runs = point_runs(setting, points, name, span, "v(clk_pll) v(vreg) i(vsup)")
     deck = f"""{name}: regulated ring tuning
 {ring_bench(setting, ff_en, vc_cap="1p")}
-.option method=trap reltol=1e-4
+{RING_OPTIONS}
 .control
 {chr(10).join(runs)}
 .endc
@@ -223,7 +230,7 @@ def load_sweep(setting, points, name="load", ff_en=1, span=SHORT_SPAN):
     runs = point_runs(setting, points, name, span, "v(clk_pll) v(vreg) i(vpass) i(vdiv)")
     deck = f"""{name}: regulated ring, the ring's load metered
 {metered_bench(setting, ff_en=ff_en, vc_cap="1p")}
-.option method=trap reltol=1e-4
+{RING_OPTIONS}
 .control
 {chr(10).join(runs)}
 .endc
