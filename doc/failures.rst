@@ -70,6 +70,20 @@ Whole check over its 45 minutes a third time
    the 45 minutes; the runs of a3db94b and c20e37f, with the loop bench at 1,834 to 2,137 s, took
    longer (the first stopped on the faults of the next notes, the second took 2825 s).
 
+Whole check over its 45 minutes with the drawn core
+   In CI on a clean clone of 83aa877 the check took 3425 s, 26,166 s of user time on 8 cores, so it
+   could not fit even if perfectly packed. Every run of the regulated ring (tuning, load, pushing,
+   the model's band staircase) ran trap at reltol 1e-4 with at most 20 ps a step. KLU and a 33 ps
+   step alone had given no gain, but reltol was the limit: on the deck of psr_mismatch's first
+   sample at typ the default reltol with 30 ps steps took 118 s of user time against 246 s and read
+   25.28 against 24.98 MHz/V at 4 MHz. These runs now take the default reltol and 30 ps steps.
+   Run alone at one corner each with ``signoff sim``, psr_cancel and psr_fallback read within 0.4%
+   of the CI run of 83aa877 in 213 to 247 s (467 to 527 s there), the vco bench at fast 0.3% on
+   range_high in 208 s (532 s), the model bench at typ 261 s (930 s), a regulator point 34 s
+   (207 s, the same margin and DC gain), and a psr_mismatch sample 112 to 124 s (227 to 314 s). The loop bench at typ, whose band
+   search and block runs take the same settings, read lock 40.14 ps and model_match 9.27% (45.69 ps
+   and 9.24% there) in 1623 s.
+
 Tuning runs read the ring before it had settled
    The vco bench and the tuning runs of the loop and noise benches measured from 40 ns after the
    ring started, but the ring's frequency still rises there while vreg's decoupling charges. Band 4
