@@ -150,10 +150,18 @@ machine shared with other work (the run at 3932b27 shared it with a whole ``.ci/
 
 Three of the regulator's lines miss the closed-loop bandwidth of at least 50 MHz in both modes:
 42.7 MHz at slow_cold, 47.4 MHz at fast_hot and 37.6 MHz at slow_bcs, against 57.9, 51.9 and 77.7
-MHz on the amplifier before its repair, which missed at fast_wcs instead (43.6 MHz, now 54.2). The
-cause is not isolated yet: the repair changed the PMOS stack and the lag resistor's bias (MLAG from
-pb2, 1.0 to 1.3 kOhm at 125 C in place of 2.2 to 2.5 kOhm) together, and no run has taken them
-apart. The miss is open on ``signoff/pending`` (``regulator_bandwidth``). Every phase margin is at least 64.7 degrees and every
+MHz on the amplifier before its repair, which missed at fast_wcs instead (43.6 MHz, now 54.2).
+Runs on the extracted amplifier at 3b031f0, with devices swapped in a scratch copy of its netlist
+and the deck completed by the script's own functions at each crossing's ring load, took the
+repair apart. Above the output pole (5.1 to 7.4 MHz) and the lag zero, the amplifier's gain is the
+input pair's gm times MLAG's resistance, so the crossover follows MLAG (30/1 on pb2, 1.12 to
+1.31 kOhm). With the old PMOS stack and the present MLAG the closed loop reads 40.5, 42.2, 35.6 and
+50.3 MHz at slow_cold, fast_hot, slow_bcs and fast_wcs, and with the old MLAG alone 54.1, 57.2,
+73.2 and 40.2 MHz. The PMOS stack changed the DC loop gain only (33.8 dB at fast_hot with the old
+stack). The loop crosses about 1.6 times higher at fast_wcs than at slow_bcs, so MLAG's width
+alone can't give 50 MHz at slow_bcs and keep 60 degrees at fast_wcs. MLAG 21/1 with a 35 um lead
+capacitor gave 53.7 to 91.5 MHz at the four crossings, but the least regamp_margin fell to 61.56
+degrees and regulator_step at fast rose to 8.36%, and it was not taken. The miss is open on ``signoff/pending`` (``regulator_bandwidth``). Every phase margin is at least 64.7 degrees and every
 DC loop gain at least 51.4 dB, against 60 degrees and 40 dB, and psr_cancel reads 22.68 MHz/V at
 fast_hot and 31.45 MHz/V at slow_bcs against 40. The PLL's bandwidth and peaking rows take the
 regulator's poles as the model bench measures them at each corner, so they include this response.
