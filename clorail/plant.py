@@ -140,6 +140,7 @@ class Plant:
         self.phase = 0.0
         self.count = 0
         self.divider = 0
+        self.divide = max(int(n), 2)
         self.fb = 0
         self.pre = 0
         self._matrices = {}
@@ -230,13 +231,16 @@ class Plant:
             out.append((when, "pre", self.pre))
         if self.divider_reset:
             return False
-        divide = max(int(self.n), 2)
-        self.divider = (self.divider + 1) % divide
-        if self.divider == 0:
+        self.divider += 1
+        # the count is loaded one ring cycle after fb rises, so n is read there and nowhere else
+        if self.divider == 1:
+            self.divide = max(int(self.n), 2)
+        if self.divider >= self.divide:
+            self.divider = 0
             self.fb = 1
             out.append((when, "fb", 1))
             return True
-        if self.divider == divide // 2 and self.fb:
+        if self.divider == self.divide // 2 and self.fb:
             self.fb = 0
             out.append((when, "fb", 0))
         return False
@@ -299,9 +303,9 @@ class Plant:
         if frequency <= 0:
             return math.inf
         half = self.params.prescale // 2
-        divide = max(int(self.n), 2)
+        divide = max(int(self.n), 2) if self.divider == 0 else self.divide
         to_pre = half - self.count % half
-        to_fb = min(((target - self.divider - 1) % divide) + 1 for target in (0, divide // 2))
+        to_fb = min(target - self.divider for target in (divide // 2, divide) if target > self.divider)
         if self.divider_reset:
             to_fb = math.inf
         cycles = min(to_pre, to_fb) - 1 + (math.floor(self.phase) + 1 - self.phase)

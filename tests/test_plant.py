@@ -77,3 +77,53 @@ def test_garbled_parameters_fail(tmp_path):
     path.write_text("f_ref_hz = = 5")
     with pytest.raises(Exception):
         plant.load_params(path)
+
+
+def free_running(params, n):
+    loop = plant.Plant(params, band=1, n=n, vc=0.65)
+    loop.hold = True
+    loop.params.hold_leak_a = 0.0
+    return loop, 1 / params.frequency(1, 0.65)
+
+
+def to_fb_rise(loop, count=1):
+    """Runs edge by edge to the count-th fb rise from now and returns its time."""
+    for _ in range(count):
+        while True:
+            events = loop.advance(loop.next_edge_time() + 1e-15)
+            if rising(events, "fb").size:
+                break
+    return rising(events, "fb")[-1]
+
+
+def counts_after_change(params, old, new, delay_cycles):
+    """Ring cycles in the fb periods that follow a change of n made delay_cycles after an fb rise."""
+    loop, period = free_running(params, old)
+    first = to_fb_rise(loop, 3)
+    events = loop.advance(first + delay_cycles * period)
+    loop.n = new
+    events += loop.advance(first + 60 * period)
+    rises = np.concatenate([[first], rising(events, "fb")])
+    return [int(round(gap / period)) for gap in np.diff(rises)[:3]]
+
+
+@pytest.mark.parametrize("old, new", [(12, 6), (6, 12), (12, 10), (10, 12)])
+def test_divider_takes_n_at_its_load(params, old, new):
+    # before the load, one ring cycle after fb rises, the new n counts at once
+    assert counts_after_change(params, old, new, 0.5) == [new, new, new]
+    # after it the count in progress keeps the old n, whole, and the next one takes the new
+    assert counts_after_change(params, old, new, 1.5) == [old, new, new]
+    assert counts_after_change(params, old, new, old - 0.5) == [old, new, new]
+
+
+def test_next_edge_time_follows_the_loaded_count(params):
+    loop, period = free_running(params, 12)
+    first = to_fb_rise(loop, 3)
+    loop.advance(first + 2.5 * period)
+    loop.n = 6
+    # the count loaded with 12 has its fb fall at 6 and its rise at 12 cycles from the last rise
+    assert loop.next_edge_time() <= first + 6 * period * (1 + 1e-9)
+    loop.advance(first + 6.5 * period)
+    assert loop.next_edge_time() <= first + 8 * period * (1 + 1e-9)
+    assert to_fb_rise(loop) == pytest.approx(first + 12 * period, rel=1e-9)
+    assert to_fb_rise(loop) == pytest.approx(first + 18 * period, rel=1e-9)
