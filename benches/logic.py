@@ -159,6 +159,50 @@ def calibrate(params_path, folder, n):
             "errors": figures["errors"]}
 
 
+def slew(params_path, folder, start, build_dir=None):
+    """Slews of N from 10 to 12 and back at the default rate after a cold start at start, on the RTL with this
+    plant: the case's figures, its checks and the file of clk_pll over each reference cycle."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    result = run_case(build_dir or build(folder), folder / "slew", "slew", params_path, {"start": start})
+    if not result.get("finished"):
+        raise BenchError(f"slew run did not finish: {result.get('error')}")
+    return {"figures": result["figures"], "checks": result["checks"], "trace": folder / "slew" / "slew_trace.csv"}
+
+
+def warm_relock(params_path, folder, build_dir=None):
+    """Warm relocks from 600 to 300 MHz and back after both were calibrated, on the RTL with this plant."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    result = run_case(build_dir or build(folder), folder / "warm", "warm", params_path)
+    if not result.get("finished"):
+        raise BenchError(f"warm relock run did not finish: {result.get('error')}")
+    return {"figures": result["figures"], "checks": result["checks"]}
+
+
+def slew_states(params_path, folder, plans, build_dir=None, jobs=3):
+    """Band and trim that the RTL holds at each N reached by slews, one run for each (start, targets) plan:
+    (n, band, trim) rows and the checks of every run."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    build_dir = build_dir or build(folder)
+
+    def one(plan):
+        start, targets = plan
+        options = {"start": start, "targets": list(targets)}
+        return run_case(build_dir, folder / f"states_from_n{start}", "slew_states", params_path, options)
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        results = list(pool.map(one, plans))
+    rows, checks = [], []
+    for (start, _), result in zip(plans, results):
+        if not result.get("finished"):
+            raise BenchError(f"slew states run from N = {start} did not finish: {result.get('error')}")
+        rows += [tuple(state) for state in result["figures"].get("states", [])]
+        checks += result["checks"]
+    return {"states": rows, "checks": checks}
+
+
 def tally(results, listed):
     """Report lines and the failures, cases and misses of (case, result) pairs; a failing case in listed
     counts as one miss and none of its checks count as failures."""

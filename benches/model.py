@@ -28,6 +28,8 @@ WINDOW = 25e-9
 SUPPLY_STEP = 0.02
 TONE_V = 1e-3
 TONES = np.logspace(5, np.log10(20e6), 200)
+SLEW_LOW = 10
+SLEW_HIGH = 12
 
 RUN_SECONDS = []
 
@@ -392,6 +394,58 @@ def measure_noise(setting, band, vc, trim):
     return vc, noise_bench.measure(setting, band, vc, trim=trim), monotonic() - began
 
 
+def reaches(tuning, band, n):
+    """True when the band runs at N times the reference inside the control window."""
+    low, high = ring.CONTROL_WINDOW
+    return tuning.frequency(band, low) <= n * F_REF <= tuning.frequency(band, high)
+
+
+def slew_start(tuning, chosen, low=SLEW_LOW, high=SLEW_HIGH):
+    """N of the cold start before the slew row: the higher if its band holds both ends, else the lower if
+    its band does, else None."""
+    for n in (high, low):
+        band = chosen[n][0]
+        if reaches(tuning, band, low) and reaches(tuning, band, high):
+            return n
+    return None
+
+
+def slew_plans(tuning, chosen):
+    """One (start, targets) run for each calibrated band: a cold start at the lowest N calibrated in it that it
+    reaches inside the window, a slew to the lowest N that it reaches there, then up one N at a time to the
+    highest."""
+    plans = []
+    for band in sorted({band for band, _ in chosen.values()}):
+        reached = [n for n in RATIOS if reaches(tuning, band, n)]
+        starts = [n for n, (picked, _) in chosen.items() if picked == band and n in reached]
+        if not starts:
+            continue
+        start = min(starts)
+        targets = [n for n in range(min(reached), max(reached) + 1)]
+        if targets[0] == start:
+            targets = targets[1:]
+        if targets:
+            plans.append((start, targets))
+    return plans
+
+
+def loop_at(tuning, pump, filt, reg, band, trim, n):
+    return model.Loop(icp=pump[trim], r=filt["r"], c1=filt["c1"], c2=filt["c2"],
+                      kvco=tuning.gain(band, tuning.control(band, n * F_REF)), n=n, f_ref=F_REF,
+                      reg_poles=tuple(reg["poles"]))
+
+
+def print_figure(name, value):
+    if value is None:
+        print(f"note: {name} not measured")
+    else:
+        print(f"{name} = {value}")
+
+
+def failed_checks(checks):
+    return [f"{check['name']} ({check['value']})" for check in checks if not check["ok"]]
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", help="run outside signoff at this corner")
@@ -448,9 +502,7 @@ def main():
         if n == PLAN_RATIO and noisy:
             # the noise runs need only the band, vc and trim of N = 12, so they run beside the rest
             noise_run = pool.submit(measure_noise, setting, picked, tuning.control(picked, TARGET), trim)
-        loops[n] = model.Loop(icp=pump[trim], r=filt["r"], c1=filt["c1"], c2=filt["c2"],
-                              kvco=tuning.gain(picked, tuning.control(picked, n * F_REF)), n=n, f_ref=F_REF,
-                              reg_poles=tuple(reg["poles"]))
+        loops[n] = loop_at(tuning, pump, filt, reg, picked, trim, n)
         found = loops[n].figures()
         print(f"n{n}_band = {picked}")
         print(f"n{n}_trim = {trim}")
@@ -458,6 +510,34 @@ def main():
         print(f"n{n}_bw_mhz = {found['bw_mhz']:.3f}")
         print(f"n{n}_peaking_db = {found['peaking_db']:.3f}")
         print(f"n{n}_margin_deg = {found['margin_deg']:.1f}")
+
+    # runs of the RTL for the slew, the warm relock and the slewed states, beside the pushing runs
+    retarget_began = monotonic()
+    logic_folder = setting.folder / "logic"
+    build_dir = logic.build(logic_folder)
+    start = slew_start(tuning, chosen)
+    plans = slew_plans(tuning, chosen)
+    retarget_pool = ThreadPoolExecutor(3)
+    slew_run = retarget_pool.submit(logic.slew, params_path, logic_folder, start or SLEW_HIGH, build_dir)
+    warm_run = retarget_pool.submit(logic.warm_relock, params_path, logic_folder, build_dir)
+    states_run = retarget_pool.submit(logic.slew_states, params_path, logic_folder, plans, build_dir, 1)
+
+    # slewed states
+    states = states_run.result()
+    calibrated = {(band, n, trim) for n, (band, trim) in chosen.items()}
+    slewed = sorted({state for state in states["states"]} - calibrated, key=lambda state: (state[1], state[0]))
+    for n, band, trim in slewed:
+        loop = loop_at(tuning, pump, filt, reg, band, trim, n)
+        found = loop.figures()
+        loops[(n, band)] = loop
+        print(f"slewed_band{band}_n{n}_trim = {trim}")
+        print(f"slewed_band{band}_n{n}_kvco_mhz_per_v = {loop.kvco / 1e6:.1f}")
+        print(f"slewed_band{band}_n{n}_bw_mhz = {found['bw_mhz']:.3f}")
+        print(f"slewed_band{band}_n{n}_peaking_db = {found['peaking_db']:.3f}")
+    print(f"slewed_states = {len(slewed)} (of {len(states['states'])} states read in {len(plans)} slew runs of the RTL)")
+    missed = failed_checks(states["checks"])
+    if missed:
+        print(f"note: the RTL did not slew to every N that its band reaches inside the window: {'; '.join(missed)}")
     if failed:
         print(f"note: calibration flagged an error at N = {failed}, so bw_min_mhz, bw_max_mhz and peaking_db "
               "are not given")
@@ -465,6 +545,7 @@ def main():
     else:
         prefix = ""
     figures = [loop.figures() for loop in loops.values()]
+    print(f"bw_states = {len(figures)} (every calibrated N and every slewed state)")
     print(f"{prefix}bw_min_mhz = {min(item['bw_mhz'] for item in figures):.3f}")
     print(f"{prefix}bw_max_mhz = {max(item['bw_mhz'] for item in figures):.3f}")
     print(f"{prefix}peaking_db = {max(item['peaking_db'] for item in figures):.3f}")
@@ -495,6 +576,51 @@ def main():
     print(f"relock_band = {result['band']}")
     print(f"relock_trim = {result['trim']}")
     print(f"relock_us = {result['relock_us']:.3f}")
+
+    # slew and warm relock
+    result = slew_run.result()
+    figures = result["figures"]
+    if start is None:
+        print(f"note: neither the band of N = {SLEW_HIGH} nor that of N = {SLEW_LOW} reaches both inside the control "
+              f"window, so the slew ran from a cold start at {SLEW_HIGH}")
+    print(f"slew_start_n = {start or SLEW_HIGH}")
+    print(f"slew_band = {figures.get('band')}")
+    for label in ("up", "down"):
+        for name in ("settle_us", "overshoot_pct", "peak_mhz", "ramp_us", "n_moves", "phase_error_ps", "trim"):
+            value = figures.get(f"{label}_{name}")
+            print_figure(f"slew_{label}_{name}", value)
+        share = figures.get(f"{label}_phase_error_share")
+        print_figure(f"slew_{label}_phase_error_pct_of_period", None if share is None else round(100 * share, 2))
+    missed = failed_checks(result["checks"])
+    prefix = ""
+    if missed:
+        print(f"note: the slew run failed {len(missed)} checks, so slew_overshoot_pct and slew_settle_us are not "
+              f"given: {'; '.join(missed)}")
+        prefix = "flagged_"
+    overshoot, settle = figures.get("slew_overshoot_pct"), figures.get("slew_settle_us")
+    print_figure(f"{prefix}slew_overshoot_pct", overshoot)
+    print_figure(f"{prefix}slew_settle_us", settle)
+    print(f"slew_trace = {result['trace']}")
+
+    result = warm_run.result()
+    figures = result["figures"]
+    for label in ("600 to 300", "300 to 600"):
+        name = label.replace(" ", "_")
+        print_figure(f"warm_{name}_us", figures.get(f"{label}_warm_us"))
+        print_figure(f"warm_{name}_band", figures.get(f"{label}_band"))
+        print_figure(f"warm_{name}_trim", figures.get(f"{label}_trim"))
+    print_figure("warm_valid", figures.get("warm_valid"))
+    missed = failed_checks(result["checks"])
+    prefix = ""
+    if missed:
+        print(f"note: the warm relock run failed {len(missed)} checks, so warm_relock_us is not given: "
+              f"{'; '.join(missed)}")
+        prefix = "flagged_"
+    warm = figures.get("warm_relock_us")
+    print_figure(f"{prefix}warm_relock_us", warm)
+    retarget_pool.shutdown()
+    print(f"retarget_s = {monotonic() - retarget_began:.0f} (the RTL's slew, warm relock and slewed-state runs, "
+          "from their start beside the pushing runs)")
 
     # noise
     if noise_run is None:

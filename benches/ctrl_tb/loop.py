@@ -72,6 +72,7 @@ class Loop:
         self.outputs = {}
         self.changes = []
         self.fb_rises = []
+        self.ref_rises = []
         self.window_differences = []
         self.vc_samples = []
         self.releases = []
@@ -149,6 +150,7 @@ class Loop:
                 if self.ref_level == 0:
                     rising = True
                     edges = self.plant.ref_edge(self.time)
+                    self.ref_rises.append((self.time, self.plant.phase))
                 else:
                     falling = True
                     edges = self.plant.advance(self.time)

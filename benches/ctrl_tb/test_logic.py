@@ -6,6 +6,7 @@ import cocotb
 
 from benches.ctrl_tb.cases import CASES
 from benches.ctrl_tb.loop import OUTPUTS, hold_in_reset, unknown
+from benches.ctrl_tb.retarget import CASES as RETARGET_CASES
 from clorail.plant import load_params
 from cocotb.triggers import Timer
 
@@ -15,7 +16,7 @@ async def run_case(dut):
     name = os.environ["CLORAIL_CASE"]
     options = json.loads(os.environ.get("CLORAIL_OPTIONS", "{}"))
     params = load_params(os.environ["CLORAIL_PARAMS"])
-    function, defaults = CASES[name]
+    function, defaults = {**CASES, **RETARGET_CASES}[name]
     record = await function(dut, params, {**defaults, **options})
     result = {"case": name, "checks": record.checks, "figures": record.figures, "finished": True}
     Path("case.json").write_text(json.dumps(result, indent=1))

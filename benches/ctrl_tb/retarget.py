@@ -1,0 +1,209 @@
+import csv
+from pathlib import Path
+
+from benches.ctrl_tb.cases import MODE_FF, TOLERANCE, Record, check_lock, cold_start, retarget
+from benches.ctrl_tb.loop import REG_MODE, REG_N, Loop
+from benches.ctrl_tb.measure import (
+    MeasurementError, cycle_frequencies, cycle_settle_time, largest_phase_error, overshoot_pct,
+)
+from clorail import edges
+from clorail.ring import CONTROL_WINDOW
+
+REG_SLEW_RATE = 0x08
+REG_WARM = 0x09
+REG_RETARGET = 0x0A
+MODE_SLEW = 16
+
+SLEW_LIMIT_S = 8e-6
+CHUNK_S = 0.25e-6
+# time given to a ramp of one N to end, and to the trim to follow it, before its state is read
+STEP_LIMIT_S = 4e-6
+STEP_REST_S = 0.5e-6
+TRACE = "slew_trace.csv"
+
+
+def reachable(params, band, n):
+    """True when the band runs at N times the reference inside the control window."""
+    target = n * params.f_ref_hz
+    low, high = CONTROL_WINDOW
+    return params.frequency(band, low) <= target <= params.frequency(band, high)
+
+
+def n_steps(start, moves):
+    """Changes of n that are not a step of one from the value before."""
+    jumps = []
+    value = start
+    for time, new, _ in moves:
+        if new is None or abs(new - value) != 1:
+            jumps.append((time, value, new))
+        value = new
+    return jumps
+
+
+async def slew(loop, record, n, label):
+    """Write N with the slew mode on and run until clk_pll has settled on it, at most SLEW_LIMIT_S."""
+    band, before = loop.outputs["band"], loop.outputs["n"]
+    target = n * loop.params.f_ref_hz
+    await loop.write(REG_N, n)
+    written = loop.n_written
+    settled = None
+    for _ in range(round(SLEW_LIMIT_S / CHUNK_S)):
+        await loop.run_for(CHUNK_S)
+        if loop.outputs["n"] != n:
+            continue
+        settled = cycle_settle_time(cycle_frequencies(loop.ref_rises), target, written, TOLERANCE)
+        if settled is not None:
+            break
+
+    figures = {}
+    record.check(f"{label}: tile kept on clk_pll", loop.first_change("sel", 0, written) is None,
+                 loop.first_change("sel", 0, written))
+    record.check(f"{label}: band kept", loop.outputs["band"] == band, loop.outputs["band"])
+    record.check(f"{label}: lock at the end", loop.outputs["lock"] == 1, loop.outputs["lock"])
+    record.check(f"{label}: no error", loop.outputs["errors"] == 0, loop.outputs["errors"])
+    moves = [move for move in loop.n_changes if move[0] >= written]
+    record.check(f"{label}: n reached", bool(moves) and moves[-1][1] == n, moves[-1][1] if moves else None)
+    late = [time for time, _, falling in moves if not falling]
+    record.check(f"{label}: n moves only at a falling edge of clk_ref", not late, late[:1])
+    jumps = n_steps(before, moves)
+    record.check(f"{label}: n moves by one at a time", not jumps, jumps[:1])
+    ramp_end = moves[-1][0] if moves else written
+    figures["ramp_us"] = round((ramp_end - written) * 1e6, 3)
+    figures["n_moves"] = len(moves)
+
+    cycles = cycle_frequencies(loop.ref_rises)
+    figures["settle_us"] = None if settled is None else round((settled - written) * 1e6, 3)
+    record.check(f"{label}: settled within 0.1%", settled is not None, figures["settle_us"])
+    overshoot, peak = overshoot_pct(cycles, max(before, n) * loop.params.f_ref_hz, written, loop.time)
+    figures["overshoot_pct"] = round(overshoot, 4)
+    figures["peak_mhz"] = round(peak / 1e6, 3)
+    period = 1 / loop.params.f_ref_hz
+    try:
+        error, at = largest_phase_error([time for time, _ in loop.ref_rises], loop.fb_rises, written,
+                                        ramp_end + period)
+    except MeasurementError as reason:
+        record.check(f"{label}: phase error during the ramp", False, str(reason))
+        figures["phase_error_ps"] = None
+    else:
+        figures["phase_error_ps"] = round(error * 1e12, 1)
+        figures["phase_error_share"] = round(abs(error) / period, 4)
+        figures["phase_error_at_us"] = round((at - written) * 1e6, 3)
+        record.at_most(f"{label}: phase error under a quarter reference period", round(abs(error) / period, 4), 0.25)
+    return written, figures
+
+
+def write_trace(loop, path, writes, start):
+    """clk_pll averaged over each reference cycle, the phase error at the cycle's end and n there."""
+    cycles = cycle_frequencies(loop.ref_rises)
+    references, errors = edges.phase_errors([time for time, _ in loop.ref_rises],
+                                            [time for time, _ in loop.fb_rises])
+    error_at = dict(zip(references.tolist(), errors.tolist()))
+    n_at = [(time, value) for time, name, value in loop.changes if name == "n"]
+    with open(path, "w", newline="") as handle:
+        handle.write(f"# clk_pll over each reference cycle, written by benches/ctrl_tb/retarget.py; "
+                     f"writes of N: {' '.join(f'{n}@{time:.9e}' for time, n in writes)}\n")
+        table = csv.writer(handle)
+        table.writerow(["time_s", "frequency_hz", "phase_error_s", "n"])
+        for _, stop, frequency in cycles:
+            if stop < start:
+                continue
+            n = [value for time, value in n_at if time <= stop][-1]
+            table.writerow([f"{stop:.9e}", f"{frequency:.6f}", f"{error_at.get(stop, float('nan')):.6e}", n])
+
+
+async def case_slew(dut, params, options):
+    """Slews of N between low and high and back inside the band of a cold start at start: the tile stays on
+    clk_pll, n moves by one at clk_ref's falling edges, and clk_pll settles on each target."""
+    record = Record()
+    loop = Loop(dut, params)
+    start, low, high = options["start"], options["low"], options["high"]
+    if not await cold_start(loop, record, start, "cold", judge_times=False):
+        return record
+    band = loop.outputs["band"]
+    record.figures["band"] = band
+    record.check(f"band {band} holds N = {low} and {high} inside the window",
+                 reachable(params, band, low) and reachable(params, band, high), band)
+    if options.get("rate") is not None:
+        await loop.write(REG_SLEW_RATE, options["rate"])
+    await loop.write(REG_MODE, MODE_FF | MODE_SLEW)
+    began = loop.time
+    writes, results = [], {}
+    for n in ([low, high] if start == high else [high, low]):
+        label = "up" if n == high else "down"
+        written, figures = await slew(loop, record, n, f"slew {label}")
+        writes.append((written, n))
+        results[label] = figures
+        for name, value in figures.items():
+            record.figures[f"{label}_{name}"] = value
+        record.figures[f"{label}_trim"] = loop.outputs["trim"]
+    settles = [figures["settle_us"] for figures in results.values()]
+    record.figures["slew_settle_us"] = None if None in settles else max(settles)
+    record.figures["slew_overshoot_pct"] = max(figures["overshoot_pct"] for figures in results.values())
+    write_trace(loop, Path(options.get("trace", TRACE)), writes, began - 1e-6)
+    return record
+
+
+async def case_warm(dut, params, options):
+    """Warm relocks from 600 to 300 MHz and back, after a cold start at 300 and a cold relock to 600 have
+    stored both: no band search and no calibration, and clk_pll within 0.1% of each target."""
+    record = Record()
+    loop = Loop(dut, params)
+    if not await cold_start(loop, record, 6, "300", judge_times=False):
+        return record
+    stored = {6: (loop.outputs["band"], loop.outputs["trim"])}
+    await retarget(loop, record, 12, "600")
+    stored[12] = (loop.outputs["band"], loop.outputs["trim"])
+    valid = await loop.read(REG_WARM)
+    record.figures["warm_valid"] = valid
+    times = []
+    for n, label in ((6, "600 to 300"), (12, "300 to 600")):
+        await loop.write(REG_N, n)
+        written = loop.n_written
+        await check_lock(loop, record, n, label)
+        settled = loop.settled(n * params.f_ref_hz, written, TOLERANCE)
+        relock = None if settled is None else round((settled - written) * 1e6, 3)
+        record.figures[f"{label}_warm_us"] = relock
+        times.append(relock)
+        record.check(f"{label}: no band search", not loop.state_entries("search_move", written))
+        record.check(f"{label}: no calibration", not loop.state_entries("low_move", written))
+        band = loop.outputs["band"]
+        record.check(f"{label}: stored band {stored[n][0]}", band == stored[n][0], band)
+        record.figures[f"{label}_band"] = band
+        record.figures[f"{label}_trim"] = loop.outputs["trim"]
+    record.figures["warm_relock_us"] = None if None in times else max(times)
+    return record
+
+
+async def case_slew_states(dut, params, options):
+    """Band and trim of clorail_ctrl at every N of a list, each reached by a slew from a cold start at start
+    and read once the ramp has ended."""
+    record = Record()
+    loop = Loop(dut, params)
+    if not await cold_start(loop, record, options["start"], "cold", judge_times=False):
+        return record
+    band = loop.outputs["band"]
+    states = [[options["start"], band, loop.outputs["trim"]]]
+    await loop.write(REG_MODE, MODE_FF | MODE_SLEW)
+    for n in options["targets"]:
+        await loop.write(REG_N, n)
+        written = loop.n_written
+        for _ in range(round(STEP_LIMIT_S / CHUNK_S)):
+            if loop.outputs["n"] == n:
+                break
+            await loop.run_for(CHUNK_S)
+        await loop.run_for(STEP_REST_S)
+        slewed = (loop.outputs["n"] == n and loop.outputs["band"] == band
+                  and loop.first_change("sel", 0, written) is None)
+        record.check(f"N = {n}: slewed in band {band}", slewed, [loop.outputs["n"], loop.outputs["band"]])
+        if not slewed:
+            break
+        states.append([n, band, loop.outputs["trim"]])
+    record.figures["states"] = states
+    return record
+
+
+CASES = {
+    "slew": (case_slew, {"start": 12, "low": 10, "high": 12}),
+    "warm": (case_warm, {}),
+    "slew_states": (case_slew_states, {"start": 12, "targets": []}),
+}
