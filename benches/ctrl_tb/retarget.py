@@ -14,10 +14,12 @@ REG_WARM = 0x09
 REG_RETARGET = 0x0A
 MODE_SLEW = 16
 
-SLEW_LIMIT_S = 8e-6
+# 10 to 12 at 3/256 of one N a reference cycle takes 3.4 us
+SLEW_LIMIT_S = 10e-6
 CHUNK_S = 0.25e-6
-# time given to a ramp of one N to end, and to the trim to follow it, before its state is read
-STEP_LIMIT_S = 4e-6
+# time given to a ramp to end, for each N that it moves, and to the trim to follow it, before the
+# state is read; the slowest rate, 1/256 of one N a reference cycle, takes 5.12 us
+STEP_LIMIT_S = 6e-6
 STEP_REST_S = 0.5e-6
 TRACE = "slew_trace.csv"
 
@@ -49,13 +51,13 @@ async def slew(loop, record, n, label):
     settled = None
     for _ in range(round(SLEW_LIMIT_S / CHUNK_S)):
         await loop.run_for(CHUNK_S)
-        if loop.outputs["n"] != n:
+        if loop.outputs["n"] != n or loop.state_name() == "slew":
             continue
         settled = cycle_settle_time(cycle_frequencies(loop.ref_rises), target, written, TOLERANCE)
         if settled is not None:
             break
 
-    figures = {}
+    figures = {"ramp_status": await loop.read(REG_RETARGET)}
     record.check(f"{label}: tile kept on clk_pll", loop.first_change("sel", 0, written) is None,
                  loop.first_change("sel", 0, written))
     record.check(f"{label}: band kept", loop.outputs["band"] == band, loop.outputs["band"])
@@ -187,10 +189,10 @@ async def case_slew_states(dut, params, options):
     for n in options["targets"]:
         await loop.write(REG_N, n)
         written = loop.n_written
-        for _ in range(round(STEP_LIMIT_S / CHUNK_S)):
-            if loop.outputs["n"] == n:
-                break
+        for _ in range(round(STEP_LIMIT_S * abs(n - loop.outputs["n"]) / CHUNK_S)):
             await loop.run_for(CHUNK_S)
+            if loop.outputs["n"] == n and loop.state_name() != "slew":
+                break
         await loop.run_for(STEP_REST_S)
         slewed = (loop.outputs["n"] == n and loop.outputs["band"] == band
                   and loop.first_change("sel", 0, written) is None)
