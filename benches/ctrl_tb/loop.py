@@ -26,7 +26,6 @@ ERROR_N = 32
 STATES = {
     0: "idle", 1: "start", 2: "search_move", 3: "search_count", 4: "low_move", 5: "low_count",
     6: "high_move", 7: "high_count", 8: "tap_move", 9: "acquire", 10: "run", 11: "return", 12: "fail",
-    13: "slew",
 }
 
 OUTPUTS = (
