@@ -182,7 +182,7 @@ def warm_relock(params_path, folder, build_dir=None):
 
 def slew_states(params_path, folder, plans, build_dir=None, jobs=3):
     """Band and trim that the RTL holds at each N reached by slews, one run for each (start, targets) plan:
-    (n, band, trim) rows and the checks of every run."""
+    (n, band, trim) rows, the checks of every run and the (band, N) at which a run was relocked."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     build_dir = build_dir or build(folder)
@@ -194,13 +194,16 @@ def slew_states(params_path, folder, plans, build_dir=None, jobs=3):
 
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         results = list(pool.map(one, plans))
-    rows, checks = [], []
+    rows, checks, refused = [], [], []
     for (start, _), result in zip(plans, results):
         if not result.get("finished"):
             raise BenchError(f"slew states run from N = {start} did not finish: {result.get('error')}")
         rows += [tuple(state) for state in result["figures"].get("states", [])]
         checks += result["checks"]
-    return {"states": rows, "checks": checks}
+        if result["figures"].get("refused") is not None:
+            band = result["figures"].get("states", [[None, None]])[0][1]
+            refused.append((band, result["figures"]["refused"]))
+    return {"states": rows, "checks": checks, "refused": refused}
 
 
 def tally(results, listed):

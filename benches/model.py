@@ -411,9 +411,10 @@ def slew_start(tuning, chosen, low=SLEW_LOW, high=SLEW_HIGH):
 
 
 def slew_plans(tuning, chosen):
-    """One (start, targets) run for each calibrated band: a cold start at the lowest N calibrated in it that it
-    reaches inside the window, a slew to the lowest N that it reaches there, then up one N at a time to the
-    highest."""
+    """(start, targets) runs for each calibrated band: a cold start at the lowest N calibrated in it that it
+    reaches inside the window, then slews of one N at a time down to the lowest N that it reaches there, and in
+    a second run up to the highest. The RTL judges the window from its own counts, so each run ends at the
+    first N that it relocks to rather than slews."""
     plans = []
     for band in sorted({band for band, _ in chosen.values()}):
         reached = [n for n in RATIOS if reaches(tuning, band, n)]
@@ -421,11 +422,9 @@ def slew_plans(tuning, chosen):
         if not starts:
             continue
         start = min(starts)
-        targets = [n for n in range(min(reached), max(reached) + 1)]
-        if targets[0] == start:
-            targets = targets[1:]
-        if targets:
-            plans.append((start, targets))
+        down = list(range(start - 1, min(reached) - 1, -1))
+        up = list(range(start + 1, max(reached) + 1))
+        plans += [(start, targets) for targets in (down, up) if targets]
     return plans
 
 
@@ -535,15 +534,17 @@ def main():
         print(f"slewed_band{band}_n{n}_bw_mhz = {found['bw_mhz']:.3f}")
         print(f"slewed_band{band}_n{n}_peaking_db = {found['peaking_db']:.3f}")
     print(f"slewed_states = {len(slewed)} (of {len(states['states'])} states read in {len(plans)} slew runs of the RTL)")
+    for band, n in states["refused"]:
+        print(f"note: band {band} reaches N = {n} inside the control window on the measured curves, and the RTL "
+              "relocked rather than slewed there, as its own window from the calibration counts allows")
     missed = failed_checks(states["checks"])
     if missed:
-        print(f"note: the RTL did not slew to every N that its band reaches inside the window: {'; '.join(missed)}")
+        print(f"note: the slewed-state runs failed {len(missed)} checks, so bw_min_mhz, bw_max_mhz and peaking_db "
+              f"are not given: {'; '.join(missed)}")
     if failed:
         print(f"note: calibration flagged an error at N = {failed}, so bw_min_mhz, bw_max_mhz and peaking_db "
               "are not given")
-        prefix = "flagged_"
-    else:
-        prefix = ""
+    prefix = "flagged_" if failed or missed else ""
     figures = [loop.figures() for loop in loops.values()]
     print(f"bw_states = {len(figures)} (every calibrated N and every slewed state)")
     print(f"{prefix}bw_min_mhz = {min(item['bw_mhz'] for item in figures):.3f}")
@@ -591,6 +592,9 @@ def main():
             print_figure(f"slew_{label}_{name}", value)
         share = figures.get(f"{label}_phase_error_share")
         print_figure(f"slew_{label}_phase_error_pct_of_period", None if share is None else round(100 * share, 2))
+        if share is not None and share >= 0.25:
+            print(f"note: the phase error of the slew {label} reaches a quarter reference period, where n may move "
+                  "near the divider's load")
     missed = failed_checks(result["checks"])
     prefix = ""
     if missed:

@@ -41,10 +41,10 @@ def test_slew_plans_cover_every_reached_n_once_per_band():
     chosen = {12: (0, 5), 11: (0, 5), 10: (0, 6), 9: (0, 6), 8: (1, 3), 7: (1, 3), 6: (1, 4)}
     plans = bench.slew_plans(bands, chosen)
     assert plans == [(9, [10, 11, 12]), (6, [7, 8])]
-    # a start inside the range slews down first, then walks up through it
+    # a start inside the range walks down in one run and up in another
     chosen = {12: (0, 5), 11: (0, 5), 10: (0, 6), 9: (1, 6), 8: (1, 3), 7: (1, 3), 6: (1, 4)}
     bands = tuning((440e6, 640e6), (290e6, 470e6))
-    assert bench.slew_plans(bands, chosen) == [(10, [9, 10, 11, 12]), (6, [7, 8, 9])]
+    assert bench.slew_plans(bands, chosen) == [(10, [9]), (10, [11, 12]), (6, [7, 8, 9])]
 
 
 def test_a_band_that_reaches_no_other_n_has_no_plan():

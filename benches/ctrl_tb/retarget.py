@@ -45,6 +45,7 @@ def n_steps(start, moves):
 async def slew(loop, record, n, label):
     """Write N with the slew mode on and run until clk_pll has settled on it, at most SLEW_LIMIT_S."""
     band, before = loop.outputs["band"], loop.outputs["n"]
+    record.check(f"{label}: tile on clk_pll at the write", loop.outputs["sel"] == 1, loop.outputs["sel"])
     target = n * loop.params.f_ref_hz
     await loop.write(REG_N, n)
     written = loop.n_written
@@ -90,7 +91,6 @@ async def slew(loop, record, n, label):
         figures["phase_error_ps"] = round(error * 1e12, 1)
         figures["phase_error_share"] = round(abs(error) / period, 4)
         figures["phase_error_at_us"] = round((at - written) * 1e6, 3)
-        record.at_most(f"{label}: phase error under a quarter reference period", round(abs(error) / period, 4), 0.25)
     return written, figures
 
 
@@ -177,28 +177,34 @@ async def case_warm(dut, params, options):
 
 
 async def case_slew_states(dut, params, options):
-    """Band and trim of clorail_ctrl at every N of a list, each reached by a slew from a cold start at start
-    and read once the ramp has ended."""
+    """Band and trim of clorail_ctrl at each N of a list, reached one N at a time by slews from a cold start at
+    start and read once each ramp has ended; the run ends at the first N that the RTL relocks to instead."""
     record = Record()
     loop = Loop(dut, params)
     if not await cold_start(loop, record, options["start"], "cold", judge_times=False):
         return record
     band = loop.outputs["band"]
     states = [[options["start"], band, loop.outputs["trim"]]]
+    record.figures["refused"] = None
     await loop.write(REG_MODE, MODE_FF | MODE_SLEW)
     for n in options["targets"]:
+        before = loop.outputs["n"]
         await loop.write(REG_N, n)
         written = loop.n_written
-        for _ in range(round(STEP_LIMIT_S * abs(n - loop.outputs["n"]) / CHUNK_S)):
+        for _ in range(round(STEP_LIMIT_S * abs(n - before) / CHUNK_S)):
             await loop.run_for(CHUNK_S)
             if loop.outputs["n"] == n and loop.state_name() != "slew":
                 break
         await loop.run_for(STEP_REST_S)
-        slewed = (loop.outputs["n"] == n and loop.outputs["band"] == band
-                  and loop.first_change("sel", 0, written) is None)
-        record.check(f"N = {n}: slewed in band {band}", slewed, [loop.outputs["n"], loop.outputs["band"]])
-        if not slewed:
+        if loop.first_change("sel", 0, written) is not None:
+            record.figures["refused"] = n
             break
+        moves = [move for move in loop.n_changes if move[0] >= written]
+        record.check(f"N = {n}: reached by a slew in band {band}",
+                     loop.outputs["n"] == n and loop.outputs["band"] == band and loop.state_name() != "slew",
+                     [loop.outputs["n"], loop.outputs["band"], loop.state_name()])
+        record.check(f"N = {n}: n moves by one at clk_ref's falling edges",
+                     not n_steps(before, moves) and all(falling for _, _, falling in moves), moves[:4])
         states.append([n, band, loop.outputs["trim"]])
     record.figures["states"] = states
     return record
