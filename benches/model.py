@@ -441,8 +441,10 @@ def print_figure(name, value):
         print(f"{name} = {value}")
 
 
-def failed_checks(checks):
-    return [f"{check['name']} ({check['value']})" for check in checks if not check["ok"]]
+def failed_checks(checks, prefixes=("",)):
+    """Failed checks whose names start with one of prefixes, as text."""
+    return [f"{check['name']} ({check['value']})" for check in checks
+            if not check["ok"] and check["name"].startswith(tuple(prefixes))]
 
 
 def main():
@@ -537,7 +539,7 @@ def main():
     for band, n in states["refused"]:
         print(f"note: band {band} reaches N = {n} inside the control window on the measured curves, and the RTL "
               "relocked rather than slewed there, as its own window from the calibration counts allows")
-    missed = failed_checks(states["checks"])
+    missed = failed_checks(states["checks"], ("N = ",))
     if missed:
         print(f"note: the slewed-state runs failed {len(missed)} checks, so bw_min_mhz, bw_max_mhz and peaking_db "
               f"are not given: {'; '.join(missed)}")
@@ -581,6 +583,9 @@ def main():
     # slew and warm relock
     result = slew_run.result()
     figures = result["figures"]
+    setup = failed_checks(result["checks"], ("cold",))
+    if setup:
+        print(f"note: the cold start before the slews failed {len(setup)} of the logic bench's checks: {'; '.join(setup)}")
     if start is None:
         print(f"note: neither the band of N = {SLEW_HIGH} nor that of N = {SLEW_LOW} reaches both inside the control "
               f"window, so the slew ran from a cold start at {SLEW_HIGH}")
@@ -595,7 +600,7 @@ def main():
         if share is not None and share >= 0.25:
             print(f"note: the phase error of the slew {label} reaches a quarter reference period, where n may move "
                   "near the divider's load")
-    missed = failed_checks(result["checks"])
+    missed = failed_checks(result["checks"], ("slew", "band"))
     prefix = ""
     if missed:
         print(f"note: the slew run failed {len(missed)} checks, so slew_overshoot_pct and slew_settle_us are not "
@@ -608,13 +613,17 @@ def main():
 
     result = warm_run.result()
     figures = result["figures"]
+    setup = failed_checks(result["checks"], ("300:", "600:"))
+    if setup:
+        print(f"note: the cold start and relock before the warm relocks failed {len(setup)} of the logic bench's "
+              f"checks: {'; '.join(setup)}")
     for label in ("600 to 300", "300 to 600"):
         name = label.replace(" ", "_")
         print_figure(f"warm_{name}_us", figures.get(f"{label}_warm_us"))
         print_figure(f"warm_{name}_band", figures.get(f"{label}_band"))
         print_figure(f"warm_{name}_trim", figures.get(f"{label}_trim"))
     print_figure("warm_valid", figures.get("warm_valid"))
-    missed = failed_checks(result["checks"])
+    missed = failed_checks(result["checks"], ("600 to 300", "300 to 600"))
     prefix = ""
     if missed:
         print(f"note: the warm relock run failed {len(missed)} checks, so warm_relock_us is not given: "

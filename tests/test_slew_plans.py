@@ -51,3 +51,14 @@ def test_a_band_that_reaches_no_other_n_has_no_plan():
     bands = tuning((590e6, 610e6), (295e6, 305e6))
     chosen = {n: (0 if n > 9 else 1, 5) for n in range(6, 13)}
     assert bench.slew_plans(bands, chosen) == []
+
+
+def test_failed_checks_keep_only_their_prefixes():
+    checks = [
+        {"name": "cold: start us", "ok": False, "value": 1.2},
+        {"name": "slew up: tile kept on clk_pll", "ok": False, "value": 3e-6},
+        {"name": "slew down: band kept", "ok": True, "value": 1},
+    ]
+    assert bench.failed_checks(checks, ("slew",)) == ["slew up: tile kept on clk_pll (3e-06)"]
+    assert len(bench.failed_checks(checks)) == 2
+    assert bench.failed_checks(checks, ("N = ",)) == []
