@@ -47,6 +47,14 @@ SUITE = [
     ("divider_stuck", "plant_nominal.toml", {}),
     ("detector_fast", "plant_fast.toml", {}),
     ("detector_slow", "plant_slow.toml", {}),
+    ("slew_up", "plant_nominal.toml", {}),
+    ("slew_down", "plant_nominal.toml", {}),
+    ("slew_outside", "plant_nominal.toml", {}),
+    ("slew_write", "plant_nominal.toml", {}),
+    ("slew_reference", "plant_nominal.toml", {}),
+    ("slew_mode", "plant_nominal.toml", {}),
+    ("warm", "plant_nominal.toml", {}),
+    ("warm_stale", "plant_nominal.toml", {}),
 ]
 ALIASES = {
     "slow_n12": "cold_n12", "slow_n6": "cold_n6", "fast_n12": "cold_n12", "slow_relock": "relock", "fast_relock": "relock",

@@ -131,7 +131,9 @@ module clorail_ctrl
 
   logic [3:0] n_reg;
   logic [3:0] n_out;
-  logic [3:0] mode;
+  logic [3:0] n_next;
+  logic [MODE_BITS-1:0] mode;
+  logic [7:0] slew_rate;
   logic [2:0] band_override;
   logic [3:0] trim_override;
   logic [1:0] tap_override;
@@ -144,11 +146,16 @@ module clorail_ctrl
   logic band_override_on;
   logic trim_override_on;
   logic tap_override_on;
+  logic slew_on;
+  logic slew_write;
+  logic slew_stop;
+  logic [3:0] n_ramp;
 
   assign ff_enable = mode[0];
   assign band_override_on = mode[1];
   assign trim_override_on = mode[2];
   assign tap_override_on = mode[3];
+  assign slew_on = mode[4];
   assign n_write = wr_en && addr == REG_N;
   assign n_valid = wdata >= 16'(N_MIN) && wdata <= 16'(N_MAX);
   assign n_same = wdata[3:0] == n_reg;
@@ -156,31 +163,37 @@ module clorail_ctrl
   always_ff @(posedge clk_ref or negedge ref_rstb) begin
     if (!ref_rstb) begin
       n_reg <= N_RESET;
-      mode <= 4'b0001;
+      mode <= MODE_BITS'(1);
+      slew_rate <= SLEW_RATE_RESET;
       band_override <= '0;
       trim_override <= TRIM_RESET;
       tap_override <= MIDDLE_TAP;
       for (int code = 0; code < 16; code++) trim_table[code] <= TRIM_TABLE_RESET[code*8 +: 8];
-    end else if (wr_en) begin
-      case (addr)
-        REG_N: if (n_valid) n_reg <= wdata[3:0];
-        REG_MODE: mode <= wdata[3:0];
-        REG_OVERRIDE: begin
-          band_override <= wdata[2:0];
-          trim_override <= wdata[7:4];
-          tap_override <= wdata[9:8];
-        end
-        default: if (addr[4]) trim_table[addr[3:0]] <= wdata[7:0];
-      endcase
+    end else begin
+      // a ramp that stops short keeps the divider where it is, and N reads that value
+      if (slew_stop) n_reg <= n_ramp;
+      if (wr_en) begin
+        case (addr)
+          REG_N: if (n_valid) n_reg <= wdata[3:0];
+          REG_MODE: mode <= wdata[MODE_BITS-1:0];
+          REG_SLEW_RATE: slew_rate <= wdata[7:0];
+          REG_OVERRIDE: begin
+            band_override <= wdata[2:0];
+            trim_override <= wdata[7:4];
+            tap_override <= wdata[9:8];
+          end
+          default: if (addr[4]) trim_table[addr[3:0]] <= wdata[7:0];
+        endcase
+      end
     end
   end
 
-  // n for the divider, moved on the falling edge
+  // n for the divider, moved on the falling edge, for every write and every step of a ramp
   // in lock fb rises with clk_ref, and the divider loads n a ring cycle after fb, so n must not move
   // near the rising edge.
   always_ff @(negedge clk_ref or negedge ref_rstb) begin
     if (!ref_rstb) n_out <= N_RESET;
-    else n_out <= n_reg;
+    else n_out <= n_next;
   end
 
   // sequencer
@@ -213,6 +226,23 @@ module clorail_ctrl
   logic [2:0] last_good_band;
   logic [3:0] last_good_trim;
   logic [ERROR_BITS-1:0] error_reg;
+
+  // slew and warm relock
+  logic [POSITION_BITS-1:0] position;
+  logic signed [FRACTION_BITS+1:0] residue;
+  logic retrim;
+  logic [3:0] retrim_n;
+  logic [2:0] ramp_end;
+  logic fresh;
+  logic warm_used;
+  logic warm_miss;
+  logic warm_acquire;
+  logic [1:0] tap_first;
+  logic [WARM_ENTRIES-1:0] warm_valid;
+  logic [2:0] warm_band [WARM_ENTRIES];
+  logic [COUNT_BITS-1:0] warm_low [WARM_ENTRIES];
+  logic [COUNT_BITS-1:0] warm_high [WARM_ENTRIES];
+  logic [1:0] warm_tap [WARM_ENTRIES];
 
   // window arithmetic
 
@@ -293,10 +323,79 @@ module clorail_ctrl
   logic [17:0] gain_error;
   logic gain_fails;
 
+  // while a ramp moves N, the trim is searched again for each N it passes, from the same counts
   assign product = trim_table[trim_index[3:0]] * span;
-  assign target_gain = 18'(GAIN_TARGET * n_reg);
+  assign target_gain = 18'(GAIN_TARGET * (retrim ? retrim_n : n_reg));
   assign gain_error = product > target_gain ? product - target_gain : target_gain - product;
   assign gain_fails = 23'(best_error) * GAIN_TOLERANCE_DEN > 23'(target_gain) * GAIN_TOLERANCE_NUM;
+
+  // ramp of the divide ratio
+  // a first-order modulator turns the fractional N into integer n. its residue starts at half a
+  // ring cycle, so fb moves by at most half a cycle either way, and each step is clamped to one N,
+  // since a carry that lands as the integer part moves would otherwise skip one.
+
+  logic [POSITION_BITS-1:0] position_target;
+  logic [POSITION_BITS-1:0] position_next;
+  logic [7:0] step_limit;
+  logic [7:0] slew_step;
+  logic signed [POSITION_BITS+1:0] quantizer_in;
+  logic [3:0] n_quantized;
+  logic [3:0] n_step;
+  logic signed [FRACTION_BITS+1:0] residue_next;
+  logic [3:0] position_round;
+  logic ramp_done;
+
+  assign position_target = {n_reg, FRACTION_BITS'(0)};
+  assign step_limit = slew_limit(position[POSITION_BITS-1:FRACTION_BITS]);
+  assign slew_step = slew_rate == '0 ? 8'd1 : slew_rate > step_limit ? step_limit : slew_rate;
+
+  always_comb begin
+    if (position < position_target)
+      position_next = position_target - position > POSITION_BITS'(slew_step) ? position + POSITION_BITS'(slew_step) : position_target;
+    else if (position > position_target)
+      position_next = position - position_target > POSITION_BITS'(slew_step) ? position - POSITION_BITS'(slew_step) : position_target;
+    else
+      position_next = position_target;
+  end
+
+  assign quantizer_in = $signed({2'b00, position}) + (POSITION_BITS + 2)'(residue);
+  assign n_quantized = quantizer_in[POSITION_BITS-1:FRACTION_BITS];
+  assign n_step = n_quantized > n_ramp + 4'd1 ? n_ramp + 4'd1 : n_quantized + 4'd1 < n_ramp ? n_ramp - 4'd1 : n_quantized;
+  assign residue_next = (FRACTION_BITS + 2)'(quantizer_in - $signed({2'b00, n_step, FRACTION_BITS'(0)}));
+  assign position_round = 4'((position + POSITION_BITS'(1 << (FRACTION_BITS - 1))) >> FRACTION_BITS);
+  assign ramp_done = position == position_target && n_ramp == n_reg && residue >= 0
+    && residue < (FRACTION_BITS + 2)'(1 << FRACTION_BITS) && !retrim;
+
+  // the band covers a target whose count, on the line through the two calibration counts, falls
+  // inside the control window: 256 (8 N - low) between 55 and 175 times (high - low)
+
+  logic signed [COUNT_BITS+1:0] slew_offset;
+  logic [COUNT_BITS+9:0] slew_scaled;
+  logic covered;
+  logic slew_ready;
+  logic n_change;
+  logic mode_clear;
+
+  assign slew_offset = $signed({2'b00, COUNT_BITS'(TARGET_PER_N * wdata[3:0])}) - $signed({2'b00, count_low});
+  assign slew_scaled = {slew_offset[COUNT_BITS:0], FRACTION_BITS'(0)};
+  assign covered = count_high > count_low && slew_offset >= 0
+    && slew_scaled >= (COUNT_BITS + 10)'(WINDOW_LOW_256 * span) && slew_scaled <= (COUNT_BITS + 10)'(WINDOW_HIGH_256 * span);
+  assign slew_ready = slew_on && (state == STATE_RUN || state == STATE_SLEW || (state == STATE_ACQUIRE && sel_reg));
+  assign n_change = n_write && n_valid && !n_same;
+  assign slew_write = n_change && slew_ready && covered;
+  assign mode_clear = wr_en && addr == REG_MODE && !wdata[4];
+  assign slew_stop = state == STATE_SLEW && !n_change && (ref_lost_sync || mode_clear);
+  assign n_next = state == STATE_SLEW ? n_ramp : n_reg;
+
+  // warm table, one entry a divide ratio
+
+  logic [2:0] warm_index;
+  logic warm_hit;
+  logic [2:0] stored_index;
+
+  assign warm_index = 3'(wdata[3:0] - 4'(N_MIN));
+  assign warm_hit = n_valid && warm_valid[warm_index] && !band_override_on;
+  assign stored_index = 3'(n_reg - 4'(N_MIN));
 
   logic [ERROR_BITS-1:0] error_clear;
   logic relock_write;
@@ -307,15 +406,25 @@ module clorail_ctrl
   assign error_clear = wr_en && addr == REG_ERROR ? wdata[ERROR_BITS-1:0] : '0;
 
   // a write of the N already in the register starts a new calibration only from the failure state
-  assign relock_write = n_write && n_valid && (!n_same || state == STATE_FAIL);
+  assign relock_write = n_write && n_valid && (!n_same || state == STATE_FAIL) && !slew_write;
 
   assign calibrating = state >= STATE_SEARCH_MOVE && state <= STATE_TAP_MOVE;
-  assign armed = calibrating || state == STATE_ACQUIRE || state == STATE_RUN;
+  assign armed = calibrating || state == STATE_ACQUIRE || state == STATE_RUN || state == STATE_SLEW;
 
   always_ff @(posedge clk_ref or negedge ref_rstb) begin : sequencer
     logic relock;
+    logic warm_start;
+    logic warm_failed;
+    logic judge;
+    logic retrim_start;
+    logic [3:0] retrim_for;
     logic [2:0] kept;
     relock = 1'b0;
+    warm_start = 1'b0;
+    warm_failed = 1'b0;
+    judge = 1'b0;
+    retrim_start = 1'b0;
+    retrim_for = '0;
     kept = '0;
     if (!ref_rstb) begin
       state <= STATE_START;
@@ -350,6 +459,24 @@ module clorail_ctrl
       error_reg <= '0;
       ack <= 1'b1;
       lost_seen <= 1'b0;
+      position <= {N_RESET, FRACTION_BITS'(0)};
+      residue <= '0;
+      n_ramp <= N_RESET;
+      retrim <= 1'b0;
+      retrim_n <= N_RESET;
+      ramp_end <= RAMP_NONE;
+      fresh <= 1'b0;
+      warm_used <= 1'b0;
+      warm_miss <= 1'b0;
+      warm_acquire <= 1'b0;
+      tap_first <= MIDDLE_TAP;
+      warm_valid <= '0;
+      for (int entry = 0; entry < WARM_ENTRIES; entry++) begin
+        warm_band[entry] <= '0;
+        warm_low[entry] <= '0;
+        warm_high[entry] <= '0;
+        warm_tap[entry] <= '0;
+      end
     end else begin
       error_reg <= error_reg & ~error_clear;
       if (ref_lost_sync) error_reg[ERROR_REFERENCE] <= 1'b1;
@@ -360,7 +487,22 @@ module clorail_ctrl
 
       // a write of N during start-up is taken when band search begins
       relock = relock_write && state != STATE_START;
-      if (!relock && calibrating && ref_lost_sync) begin
+      warm_start = relock && warm_hit;
+      if (slew_write) begin
+        // a write during a ramp retargets it from where it is
+        if (state == STATE_SLEW) begin
+          ramp_end <= RAMP_RETARGET;
+        end else begin
+          position <= {n_reg, FRACTION_BITS'(0)};
+          residue <= (FRACTION_BITS + 2)'(1 << (FRACTION_BITS - 1));
+          n_ramp <= n_reg;
+          retrim_n <= n_reg;
+          timer <= TIMER_BITS'(WINDOW_CYCLES - 1);
+          fb_start <= fb_count;
+        end
+        state <= STATE_SLEW;
+        lock_reg <= 1'b0;
+      end else if (!relock && calibrating && ref_lost_sync) begin
         // the reference was lost: the count that it may fall in is taken again. the flag can arrive
         // two fb cycles and three reference cycles after the reference returns, so a loss seen in a
         // settle repeats the count before it. no settle ends while the flag is up, and the divider
@@ -468,6 +610,8 @@ module clorail_ctrl
               dither <= span_now[COUNT_BITS:1];
               trim_index <= '0;
               best_error <= '1;
+              tap_first <= tap_predicted;
+              fresh <= 1'b1;
             end
           end
 
@@ -544,13 +688,15 @@ module clorail_ctrl
                   total <= '0;
                 end else if (acquire_windows == 4'(ACQUIRE_WINDOWS - 1)) begin
                   relock = 1'b1;
-                  error_reg[ERROR_LOCK] <= 1'b1;
+                  warm_failed = warm_acquire;
+                  if (!warm_acquire) error_reg[ERROR_LOCK] <= 1'b1;
                 end else begin
                   acquire_windows <= acquire_windows + 1'b1;
                 end
               end else if (total_out) begin
                 relock = 1'b1;
-                error_reg[ERROR_LOCK] <= 1'b1;
+                warm_failed = warm_acquire;
+                if (!warm_acquire) error_reg[ERROR_LOCK] <= 1'b1;
               end else begin
                 total <= TOTAL_BITS'(new_total);
                 lock_reg <= 1'b1;
@@ -558,6 +704,16 @@ module clorail_ctrl
                 if (lock_windows == 3'(LOCK_HOLD_WINDOWS) && !escape_reg) begin
                   state <= STATE_RUN;
                   sel_reg <= 1'b1;
+                  warm_acquire <= 1'b0;
+                  fresh <= 1'b0;
+                  // a calibration that locked is kept for its N
+                  if (fresh) begin
+                    warm_valid[stored_index] <= 1'b1;
+                    warm_band[stored_index] <= band_reg;
+                    warm_low[stored_index] <= count_low;
+                    warm_high[stored_index] <= count_high;
+                    warm_tap[stored_index] <= tap_first;
+                  end
                 end
               end
             end
@@ -594,6 +750,50 @@ module clorail_ctrl
                 error_reg[ERROR_LOCK] <= 1'b1;
               end else begin
                 total <= TOTAL_BITS'(new_total);
+              end
+            end
+          end
+
+          // ramp of the divide ratio, the tile kept on clk_pll and lock judged again at its end
+          // a loss of the reference stops it at the present n, which N then reads, and the loop
+          // relocks there as from run. a write of MODE that clears the slew bit stops it the same
+          // way with the tile kept on clk_pll.
+          STATE_SLEW: begin
+            if (ref_lost_sync) begin
+              state <= STATE_RETURN;
+              timer <= TIMER_BITS'(RETURN_CYCLES - 1);
+              hold_reg <= 1'b1;
+              pfd_rst_reg <= 1'b1;
+              sel_reg <= 1'b0;
+              fb_start <= fb_count;
+              ramp_end <= RAMP_REFERENCE;
+              retrim_start = 1'b1;
+              retrim_for = n_ramp;
+            end else if (mode_clear) begin
+              judge = 1'b1;
+              ramp_end <= RAMP_MODE;
+              retrim_start = 1'b1;
+              retrim_for = n_ramp;
+            end else if (pre_stopped || (timer == '0 && fb_stopped)) begin
+              state <= STATE_START;
+              timer <= TIMER_BITS'(START_CYCLES - 1);
+              error_reg[ERROR_FEEDBACK] <= 1'b1;
+              sel_reg <= 1'b0;
+              ramp_end <= RAMP_STOPPED;
+            end else if (ramp_done) begin
+              judge = 1'b1;
+              ramp_end <= RAMP_DONE;
+            end else begin
+              if (timer == '0) begin
+                timer <= TIMER_BITS'(WINDOW_CYCLES - 1);
+                fb_start <= fb_count;
+              end
+              position <= position_next;
+              residue <= residue_next;
+              n_ramp <= n_step;
+              if (position_round != retrim_n) begin
+                retrim_start = 1'b1;
+                retrim_for = position_round;
               end
             end
           end
@@ -637,24 +837,81 @@ module clorail_ctrl
         endcase
       end
 
-      // relock with the tile on the reference
+      // lock judged again after a ramp, the tile kept on clk_pll
+      if (judge) begin
+        state <= STATE_ACQUIRE;
+        timer <= TIMER_BITS'(FB_FILL_CYCLES - 1);
+        counting <= 1'b0;
+        total <= '0;
+        cleared <= 1'b0;
+        lock_windows <= '0;
+        acquire_windows <= '0;
+      end
+
+      // trim for each N of a ramp, from the band's counts
+      if (retrim_start) begin
+        retrim <= 1'b1;
+        retrim_n <= retrim_for;
+        trim_index <= '0;
+        best_error <= '1;
+      end else if (retrim && !trim_index[4]) begin
+        trim_index <= trim_index + 1'b1;
+        if (gain_error < best_error) begin
+          best_error <= gain_error;
+          best_trim <= trim_index[3:0];
+        end
+      end else if (retrim) begin
+        retrim <= 1'b0;
+        if (!trim_override_on) trim_reg <= best_trim;
+      end
+
+      // a warm relock that found no lock in the acquire budget clears its entry
+      if (warm_failed) begin
+        warm_valid[stored_index] <= 1'b0;
+        warm_miss <= 1'b1;
+      end
+
+      // relock with the tile on the reference, warm from a stored entry of the written N, or cold
       if (relock) begin
-        if (band_override_on) state <= STATE_LOW_MOVE;
-        else state <= STATE_SEARCH_MOVE;
-        timer <= TIMER_BITS'(SETTLE_CYCLES - 1);
-        band_reg <= band_override_on ? band_override : 3'b011;
-        search_band <= '0;
-        search_bit <= 2'd2;
-        psel_reg <= band_override_on ? LOW_TAP : MIDDLE_TAP;
+        if (warm_start) begin
+          state <= STATE_TAP_MOVE;
+          timer <= TIMER_BITS'(2 * DITHER_CYCLES);
+          band_reg <= warm_band[warm_index];
+          count_low <= warm_low[warm_index];
+          count_high <= warm_high[warm_index];
+          psel_reg <= tap_override_on ? tap_override : warm_tap[warm_index];
+          dither <= (warm_high[warm_index] - warm_low[warm_index]) >> 1;
+          div_rstb_reg <= 1'b0;
+          trim_index <= '0;
+          best_error <= '1;
+          warm_used <= 1'b1;
+          warm_miss <= 1'b0;
+          warm_acquire <= 1'b1;
+        end else begin
+          if (band_override_on) state <= STATE_LOW_MOVE;
+          else state <= STATE_SEARCH_MOVE;
+          timer <= TIMER_BITS'(SETTLE_CYCLES - 1);
+          band_reg <= band_override_on ? band_override : 3'b011;
+          search_band <= '0;
+          search_bit <= 2'd2;
+          psel_reg <= band_override_on ? LOW_TAP : MIDDLE_TAP;
+          div_rstb_reg <= 1'b1;
+          warm_used <= 1'b0;
+          warm_acquire <= 1'b0;
+        end
+        if (state == STATE_SLEW) ramp_end <= RAMP_RELOCK;
+        fresh <= 1'b0;
+        retrim <= 1'b0;
         preset_reg <= 1'b1;
         hold_reg <= 1'b1;
         pfd_rst_reg <= 1'b1;
-        div_rstb_reg <= 1'b1;
         sel_reg <= 1'b0;
         lock_reg <= 1'b0;
         error_reg[ERROR_BAND] <= 1'b0;
         error_reg[ERROR_GAIN] <= 1'b0;
       end
+
+      if (wr_en && addr == REG_WARM) warm_valid <= '0;
     end
   end
 
@@ -704,13 +961,16 @@ module clorail_ctrl
     rdata = '0;
     case (addr)
       REG_N: rdata[3:0] = n_reg;
-      REG_MODE: rdata[3:0] = mode;
+      REG_MODE: rdata[MODE_BITS-1:0] = mode;
       REG_OVERRIDE: rdata[9:0] = {tap_override, trim_override, 1'b0, band_override};
       REG_STATUS: rdata = {trim_reg, 1'b0, band_reg, state, escape_reg, status_hold, sel_reg, lock_reg};
       REG_ERROR: rdata[ERROR_BITS-1:0] = error_reg;
       REG_COUNT_LOW: rdata[COUNT_BITS-1:0] = count_low;
       REG_COUNT_HIGH: rdata[COUNT_BITS-1:0] = count_high;
       REG_LAST_GOOD: rdata[7:0] = {last_good_trim, 1'b0, last_good_band};
+      REG_SLEW_RATE: rdata[7:0] = slew_rate;
+      REG_WARM: rdata[N_MAX:N_MIN] = warm_valid;
+      REG_RETARGET: rdata[11:0] = {n_out, 1'b0, ramp_end, 1'b0, warm_miss, warm_used, state == STATE_SLEW};
       default: if (addr >= REG_TRIM_TABLE) rdata[7:0] = table_read;
     endcase
   end

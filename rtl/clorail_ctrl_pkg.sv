@@ -59,6 +59,18 @@ package clorail_ctrl_pkg;
   localparam int N_MAX = 12;
   localparam logic [2:0] BAND_RESET = 3'd3;
   localparam logic [3:0] TRIM_RESET = 4'd8;
+  localparam int MODE_BITS = 5;
+  localparam int WARM_ENTRIES = N_MAX - N_MIN + 1;
+
+  // slew, the divide ratio in 1/256 of one N
+  localparam int FRACTION_BITS = 8;
+  localparam int POSITION_BITS = 4 + FRACTION_BITS;
+  localparam logic [7:0] SLEW_RATE_RESET = 8'd255;
+
+  // the control window, 0.55 to 0.75 V, lies between these fractions of the span from tap 0 to tap 3
+  // (0.432 to 0.670 of vdd) at every supply from 1.14 to 1.26 V: 0.212 at 1.14 V and 0.686 at 1.26 V
+  localparam int WINDOW_LOW_256 = 55;
+  localparam int WINDOW_HIGH_256 = 175;
 
   // register map
   localparam logic [4:0] REG_N = 5'h00;
@@ -69,6 +81,9 @@ package clorail_ctrl_pkg;
   localparam logic [4:0] REG_COUNT_LOW = 5'h05;
   localparam logic [4:0] REG_COUNT_HIGH = 5'h06;
   localparam logic [4:0] REG_LAST_GOOD = 5'h07;
+  localparam logic [4:0] REG_SLEW_RATE = 5'h08;
+  localparam logic [4:0] REG_WARM = 5'h09;
+  localparam logic [4:0] REG_RETARGET = 5'h0A;
   localparam logic [4:0] REG_TRIM_TABLE = 5'h10;
 
   // error flags
@@ -79,6 +94,30 @@ package clorail_ctrl_pkg;
   localparam int ERROR_FEEDBACK = 4;
   localparam int ERROR_N = 5;
   localparam int ERROR_BITS = 6;
+
+  // how the last ramp ended
+  localparam logic [2:0] RAMP_NONE = 3'd0;
+  localparam logic [2:0] RAMP_DONE = 3'd1;
+  localparam logic [2:0] RAMP_RETARGET = 3'd2;
+  localparam logic [2:0] RAMP_RELOCK = 3'd3;
+  localparam logic [2:0] RAMP_REFERENCE = 3'd4;
+  localparam logic [2:0] RAMP_MODE = 3'd5;
+  localparam logic [2:0] RAMP_STOPPED = 3'd6;
+
+  // fastest ramp at each N, in 1/256 of one N a reference cycle
+  // with the pump's product held, wn^2 = Icp Kvco/(N C1) is at least 1.6e13 /s^2 on every plant
+  // (slow: pump 0.85 of typ, C1 88 pF, trim off by up to 15% at an end code). a ramp of r N a cycle
+  // makes fb lag by r fref^2/(N wn^2) of a reference period, with no overshoot since zeta is above 1,
+  // and the modulator moves fb by up to half a ring cycle, 1/(2N). the sum stays under a quarter
+  // period when r is at most (N/4 - 1/2) wn^2/fref^2, 1.64/256 at N = 6 to 4.1/256 at N = 12.
+  function automatic logic [7:0] slew_limit(input logic [3:0] n_floor);
+    case (n_floor)
+      4'd7, 4'd8, 4'd9: return 8'd2;
+      4'd10, 4'd11: return 8'd3;
+      4'd12: return 8'd4;
+      default: return 8'd1;
+    endcase
+  endfunction
 
   function automatic logic [COUNT_BITS-1:0] gray_to_binary(input logic [COUNT_BITS-1:0] gray);
     logic [COUNT_BITS-1:0] binary;
@@ -100,7 +139,8 @@ package clorail_ctrl_pkg;
     STATE_ACQUIRE = 4'd9,
     STATE_RUN = 4'd10,
     STATE_RETURN = 4'd11,
-    STATE_FAIL = 4'd12
+    STATE_FAIL = 4'd12,
+    STATE_SLEW = 4'd13
   } state_t;
 
 endpackage

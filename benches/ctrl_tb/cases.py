@@ -2,8 +2,9 @@ import copy
 import math
 
 from benches.ctrl_tb.loop import (
-    ERROR_BAND, ERROR_FEEDBACK, ERROR_GAIN, ERROR_LOCK, ERROR_N, ERROR_REFERENCE, REG_COUNT_HIGH, REG_COUNT_LOW,
-    REG_ERROR, REG_LAST_GOOD, REG_MODE, REG_N, REG_OVERRIDE, REG_STATUS, STATES, Loop,
+    ERROR_BAND, ERROR_FEEDBACK, ERROR_GAIN, ERROR_LOCK, ERROR_N, ERROR_REFERENCE, RAMP_ENDS, REG_COUNT_HIGH,
+    REG_COUNT_LOW, REG_ERROR, REG_LAST_GOOD, REG_MODE, REG_N, REG_OVERRIDE, REG_RETARGET, REG_SLEW_RATE, REG_STATUS,
+    REG_WARM, STATES, Loop,
 )
 from benches.ctrl_tb.package import constants
 
@@ -24,6 +25,12 @@ MODE_FF = 1
 MODE_BAND = 2
 MODE_TRIM = 4
 MODE_TAP = 8
+MODE_SLEW = 16
+# lock after a ramp: the fill, up to three windows to clear the total and one judged window are 132
+# reference cycles
+LOCK_AFTER_RAMP_US = 2.64
+# the model's warm relock row, from the write to 0.1% of the target
+WARM_RELOCK_US = 2.5
 STATES_BY_NAME = {name: code for code, name in STATES.items()}
 
 
@@ -212,6 +219,8 @@ async def case_retarget(dut, params, options):
     record.figures["band"] = loop.outputs["band"]
     record.figures["trim"] = loop.outputs["trim"]
     if options.get("back", True):
+        # 300 MHz is stored by now, so the table is cleared to judge a cold relock back
+        await loop.write(REG_WARM, 0)
         await retarget(loop, record, 6, "back to 300")
     return record
 
@@ -723,6 +732,391 @@ async def case_detector_slow(dut, params, options):
     return record
 
 
+# slew and warm relock
+
+def best_trim(span, n):
+    """Trim code that the RTL's search picks for a span of counts at N: the first code of least error."""
+    package = constants()
+    errors = [abs(relative * span - package["GAIN_TARGET"] * n) for relative in package["TRIM_TABLE"]]
+    return min(range(16), key=errors.__getitem__)
+
+
+def slew_limit(n_floor):
+    """Largest step of a ramp at an integer part of N, in 1/256 of one N a reference cycle."""
+    return {7: 2, 8: 2, 9: 2, 10: 3, 11: 3, 12: 4}.get(n_floor, 1)
+
+
+def ramp_cycles(start, stop):
+    """Reference cycles of a ramp at the clamped rate."""
+    position, target, cycles = start * 256, stop * 256, 0
+    while position != target:
+        step = slew_limit(position // 256)
+        position = min(position + step, target) if position < target else max(position - step, target)
+        cycles += 1
+    return cycles
+
+
+def retarget_fields(value):
+    return {"ramping": value & 1, "warm": value >> 1 & 1, "warm_miss": value >> 2 & 1,
+            "end": RAMP_ENDS.get(value >> 4 & 7, "unknown"), "n": value >> 8 & 15}
+
+
+def n_steps(loop, after, before):
+    """(time, old n, new n, at a falling edge) of every change of n between two times."""
+    steps = []
+    previous = None
+    for time, name, value in loop.changes:
+        if name != "n":
+            continue
+        if time >= after and previous is not None and time <= before:
+            falling = [entry[2] for entry in loop.n_changes if entry[0] == time]
+            steps.append((time, previous, value, bool(falling) and falling[0]))
+        previous = value
+    return steps
+
+
+def phase_errors(loop, after, before):
+    """fb's rising edges against the nearest reference rising edge, in seconds, for a reference that has
+    run unbroken from the start."""
+    period = 1 / loop.params.f_ref_hz
+    errors = []
+    for time, _ in loop.fb_rises:
+        if after <= time <= before:
+            offset = (time - loop.ref_origin * 1e-12) % period
+            errors.append(offset - period if offset > period / 2 else offset)
+    return errors
+
+
+def check_steps(record, label, steps, low, high):
+    jumps = [(round(time * 1e9, 1), old, new) for time, old, new, _ in steps if abs(new - old) > 1]
+    late = [round(time * 1e9, 1) for time, _, _, falling in steps if not falling]
+    outside = [new for _, _, new, _ in steps if not low <= new <= high]
+    record.check(f"{label}: n moves by one at most", not jumps, jumps[:3])
+    record.check(f"{label}: n moves only at a falling edge of clk_ref", not late, late[:3])
+    record.check(f"{label}: n stays within {low} to {high}", not outside, outside[:3])
+
+
+async def locked_with_slew(loop, record, n, label):
+    """Cold start at N with the slew bit set once locked; the band's span of counts, or None."""
+    if not await cold_start(loop, record, n, label, judge_times=False):
+        return None
+    await loop.write(REG_MODE, MODE_FF | MODE_SLEW)
+    low = await loop.read(REG_COUNT_LOW)
+    high = await loop.read(REG_COUNT_HIGH)
+    record.figures[f"{label}_counts"] = f"{low}..{high}"
+    return high - low
+
+
+async def wait_ramp(loop, after, limit_s):
+    """Run until the sequencer, in the slew state at or after a time, leaves it; returns the time or None."""
+    code = STATES_BY_NAME["slew"]
+    stop = loop.time + limit_s
+    while loop.time < stop:
+        await loop.run_for(0.1e-6)
+        ramped = loop.state_at(after) == code or loop.state_entries("slew", after)
+        if ramped and loop.outputs["state"] != code:
+            return [time for time, name, value in loop.changes if name == "state" and value != code][-1]
+    return None
+
+
+async def wait_n(loop, value, after, limit_s):
+    stop = loop.time + limit_s
+    while loop.time < stop:
+        if loop.first_change("n", value, after) is not None:
+            return loop.first_change("n", value, after)
+        await loop.run_for(20e-9)
+    return None
+
+
+async def case_slew(dut, params, options):
+    """A slew in the locked band: the tile stays on clk_pll, n moves by one at most a reference cycle and
+    only at clk_ref's falling edge, fb stays within a quarter reference period of the reference, the trim
+    follows Kvco/N at every N of the ramp, and lock is asserted again within 2 us of the ramp's end."""
+    record = Record()
+    loop = Loop(dut, params)
+    start, stop = options["start"], options["stop"]
+    span = await locked_with_slew(loop, record, start, "locked")
+    if span is None:
+        return record
+    await loop.run_for(0.3e-6)
+    await loop.write(REG_N, stop)
+    written = loop.n_written
+    ended = await wait_ramp(loop, written, 12e-6)
+    record.check("slew: ramp ended", ended is not None, ended)
+    if ended is None:
+        return record
+    ramp_us = round((ended - written) * 1e6, 3)
+    limit_us = round((ramp_cycles(start, stop) + 40) / params.f_ref_hz * 1e6, 3)
+    record.figures["ramp_us"] = ramp_us
+    record.at_most("slew: ramp us at the clamped rate", ramp_us, limit_us)
+    locked = await wait_for(loop, "lock", 1, 4e-6, ended)
+    record.check("slew: lock asserted again", locked is not None, locked)
+    if locked is not None:
+        record.figures["lock_after_ramp_us"] = round((locked - ended) * 1e6, 3)
+        record.at_most("slew: lock after the ramp us", record.figures["lock_after_ramp_us"], LOCK_AFTER_RAMP_US)
+    await loop.run_for(1.5e-6)
+
+    record.check("slew: tile kept on clk_pll", loop.first_change("sel", 0, written) is None)
+    visited = {STATES[value] for time, name, value in loop.changes if name == "state" and time >= written}
+    record.check("slew: no relock", visited <= {"slew", "acquire", "run"}, sorted(visited))
+    check_steps(record, "slew", n_steps(loop, written, ended), min(start, stop), max(start, stop))
+    errors = phase_errors(loop, written, ended)
+    largest = max((abs(error) for error in errors), default=None)
+    record.figures["phase_error_ns"] = None if largest is None else round(largest * 1e9, 3)
+    record.at_most("slew: fb within a quarter reference period, ns", record.figures["phase_error_ns"],
+                   round(0.25e9 / params.f_ref_hz, 3))
+
+    expected = {n: best_trim(span, n) for n in range(min(start, stop), max(start, stop) + 1)}
+    trims = [value for time, name, value in loop.changes if name == "trim" and written <= time <= ended]
+    record.figures["trims"] = " ".join(str(value) for value in trims)
+    record.check("slew: every trim of the ramp is the best code of one of its N", set(trims) <= set(expected.values()),
+                 trims)
+    ordered = trims == sorted(trims, reverse=stop < start)
+    record.check("slew: trim moves with N", ordered, trims)
+    record.check(f"slew: trim {expected[stop]} at N = {stop}", loop.outputs["trim"] == expected[stop], loop.outputs["trim"])
+    record.check("slew: band kept", not [time for time, name, _ in loop.changes if name == "band" and time >= written])
+
+    frequency = loop.frequency(1.0e-6)
+    record.at_most("slew: frequency error", abs(frequency / (stop * params.f_ref_hz) - 1), TOLERANCE)
+    record.check("slew: lock", loop.outputs["lock"] == 1, loop.outputs["lock"])
+    record.check("slew: no error", loop.outputs["errors"] == 0, loop.outputs["errors"])
+    status = retarget_fields(await loop.read(REG_RETARGET))
+    record.check("slew: retarget register", status == {"ramping": 0, "warm": 0, "warm_miss": 0, "end": "done", "n": stop},
+                 status)
+    record.check("slew: N register", await loop.read(REG_N) == stop)
+    return record
+
+
+async def case_slew_outside(dut, params, options):
+    """A slewed write whose frequency the locked band does not cover: a cold relock when the table does not
+    hold the N, a warm relock when it does, each with the tile moved to the reference."""
+    record = Record()
+    loop = Loop(dut, params)
+    if await locked_with_slew(loop, record, 12, "600") is None:
+        return record
+    for n, label, warm in ((6, "cold to 300", False), (12, "warm to 600", True)):
+        written = loop.time
+        await loop.write(REG_N, n)
+        sel = await check_lock_after(loop, record, n, label, written, errors=0)
+        record.check(f"{label}: tile moved to the reference", loop.first_change("sel", 0, written) is not None)
+        record.check(f"{label}: no ramp", not loop.state_entries("slew", written))
+        searched = bool(loop.state_entries("search_move", written))
+        record.check(f"{label}: band search {'skipped' if warm else 'made'}", searched != warm, searched)
+        status = retarget_fields(await loop.read(REG_RETARGET))
+        record.check(f"{label}: warm bit", status["warm"] == warm, status)
+        if sel is not None:
+            record.figures[f"{label.replace(' ', '_')}_us"] = round((sel - written) * 1e6, 3)
+    return record
+
+
+async def ramp_to_middle(loop, record, start, stop):
+    """Slew from start to stop and run until n first reaches the N between them; the write's time or None."""
+    if await locked_with_slew(loop, record, start, "locked") is None:
+        return None
+    await loop.run_for(0.3e-6)
+    await loop.write(REG_N, stop)
+    written = loop.n_written
+    middle = await wait_n(loop, (start + stop) // 2, written, 6e-6)
+    record.check("ramp: middle N reached", middle is not None, middle)
+    await loop.run_for(0.3e-6)
+    record.check("ramp: still ramping", loop.state_name() == "slew", loop.state_name())
+    return written if middle is not None else None
+
+
+async def case_slew_write(dut, params, options):
+    """A write of N during a ramp retargets it from the present n: no relock, the tile stays on clk_pll, n
+    never jumps, and the ramp ends at the new N with lock."""
+    record = Record()
+    loop = Loop(dut, params)
+    written = await ramp_to_middle(loop, record, 10, 12)
+    if written is None:
+        return record
+    rewritten = loop.time
+    reached = max(value for time, name, value in loop.changes if name == "n" and time >= written)
+    await loop.write(REG_N, 10)
+    status = retarget_fields(await loop.read(REG_RETARGET))
+    record.check("retarget: ramp goes on", status["ramping"] == 1 and status["end"] == "retarget", status)
+    ended = await wait_ramp(loop, rewritten, 10e-6)
+    record.check("retarget: ramp ended", ended is not None, ended)
+    if ended is None:
+        return record
+    await wait_for(loop, "lock", 1, 4e-6, ended)
+    await loop.run_for(1.5e-6)
+    record.check("retarget: tile kept on clk_pll", loop.first_change("sel", 0, written) is None)
+    visited = {STATES[value] for time, name, value in loop.changes if name == "state" and time >= written}
+    record.check("retarget: no relock", visited <= {"slew", "acquire", "run"}, sorted(visited))
+    check_steps(record, "retarget", n_steps(loop, written, ended), 10, reached)
+    record.figures["highest_n"] = reached
+    record.check("retarget: lock", loop.outputs["lock"] == 1, loop.outputs["lock"])
+    record.at_most("retarget: frequency error", abs(loop.frequency(1.0e-6) / (10 * params.f_ref_hz) - 1), TOLERANCE)
+    status = retarget_fields(await loop.read(REG_RETARGET))
+    record.check("retarget: retarget register at the end", status["ramping"] == 0 and status["end"] == "done"
+                 and status["n"] == 10, status)
+    return record
+
+
+async def case_slew_reference(dut, params, options):
+    """The reference is lost for 1 us during a ramp: the pump is held, error[3] is set, the ramp ends at the
+    present n, which N then reads, and the loop relocks there in the same band before the tile is given
+    clk_pll again."""
+    record = Record()
+    loop = Loop(dut, params)
+    written = await ramp_to_middle(loop, record, 10, 12)
+    if written is None:
+        return record
+    band = loop.outputs["band"]
+    loop.stop_reference()
+    stopped = loop.time
+    await loop.run_for(DROPOUT_S)
+    record.check("loss: hold asserted", loop.first_change("hold", 1, stopped) is not None)
+    record.check("loss: ramp frozen while the reference is away",
+                 not [time for time, name, _ in loop.changes if name == "n" and time > stopped])
+    loop.start_reference()
+    returned = loop.time
+    ended = await wait_ramp(loop, stopped, 2e-6)
+    record.check("return: ramp ended", ended is not None, ended)
+    present = loop.outputs["n"]
+    record.figures["n_at_end"] = present
+    record.check("return: ramp ended within the ramp's N", 10 <= present <= 12, present)
+    await check_lock_after(loop, record, present, "return", returned)
+    record.check("return: band kept", loop.outputs["band"] == band, loop.outputs["band"])
+    record.check("return: no band search", not loop.state_entries("search_move", returned))
+    record.check("return: n held", not [time for time, name, _ in loop.changes if name == "n" and ended is not None
+                                        and time > ended], loop.outputs["n"])
+    check_steps(record, "loss", n_steps(loop, written, loop.time), 10, 12)
+    record.check("return: N register reads the present n", await loop.read(REG_N) == present)
+    status = retarget_fields(await loop.read(REG_RETARGET))
+    record.check("return: retarget register", status["ramping"] == 0 and status["end"] == "reference"
+                 and status["n"] == present, status)
+    return record
+
+
+async def case_slew_mode(dut, params, options):
+    """The slew bit is cleared during a ramp: the ramp stops at the present n, which N then reads, the tile
+    stays on clk_pll and lock is asserted again there."""
+    record = Record()
+    loop = Loop(dut, params)
+    written = await ramp_to_middle(loop, record, 10, 12)
+    if written is None:
+        return record
+    changed = loop.time
+    await loop.write(REG_MODE, MODE_FF)
+    ended = await wait_ramp(loop, changed, 1e-6)
+    record.check("mode: ramp ended", ended is not None, ended)
+    present = loop.outputs["n"]
+    record.figures["n_at_end"] = present
+    locked = await wait_for(loop, "lock", 1, 4e-6, changed)
+    record.check("mode: lock asserted again", locked is not None, locked)
+    if locked is not None and ended is not None:
+        record.figures["lock_us"] = round((locked - ended) * 1e6, 3)
+        record.at_most("mode: lock after the ramp's end us", record.figures["lock_us"], LOCK_AFTER_RAMP_US)
+    await loop.run_for(1.5e-6)
+    record.check("mode: tile kept on clk_pll", loop.first_change("sel", 0, written) is None)
+    record.check("mode: n held", loop.outputs["n"] == present, loop.outputs["n"])
+    check_steps(record, "mode", n_steps(loop, written, loop.time), 10, 12)
+    record.at_most("mode: frequency error", abs(loop.frequency(1.0e-6) / (present * params.f_ref_hz) - 1), TOLERANCE)
+    record.check("mode: no error", loop.outputs["errors"] == 0, loop.outputs["errors"])
+    record.check("mode: N register reads the present n", await loop.read(REG_N) == present)
+    status = retarget_fields(await loop.read(REG_RETARGET))
+    record.check("mode: retarget register", status["ramping"] == 0 and status["end"] == "mode", status)
+    return record
+
+
+async def calibrate_both(loop, record):
+    """Cold locks at 300 and then 600 MHz, which store both N; False if either failed."""
+    if not await cold_start(loop, record, 6, "300", judge_times=False):
+        return False
+    written = loop.time
+    await loop.write(REG_N, 12)
+    if await check_lock_after(loop, record, 12, "600", written, errors=0) is None:
+        return False
+    stored = await loop.read(REG_WARM)
+    record.check("table: 6 and 12 stored", stored == (1 << 6 | 1 << 12), hex(stored))
+    return True
+
+
+async def warm_relock(loop, record, n, label):
+    """Write a stored N and judge the relock: no band search or calibration, within the warm budget."""
+    before = loop.time
+    await loop.write(REG_N, n)
+    written = loop.n_written
+    sel = await check_lock_after(loop, record, n, label, written, errors=0)
+    record.check(f"{label}: band search and calibration skipped",
+                 not loop.state_entries("search_move", before) and not loop.state_entries("low_move", before))
+    record.check(f"{label}: tile moved to the reference", loop.first_change("sel", 0, before) is not None)
+    settled = loop.settled(n * loop.params.f_ref_hz, written, TOLERANCE)
+    relock = None if settled is None else round((settled - written) * 1e6, 3)
+    record.figures[f"{label}_relock_us"] = relock
+    record.at_most(f"{label}: relock us", relock, WARM_RELOCK_US)
+    acquire = loop.state_entries("tap_move", written)
+    if acquire and settled is not None:
+        record.figures[f"{label}_acquire_us"] = round((settled - acquire[0]) * 1e6, 3)
+        record.at_most(f"{label}: acquire us", record.figures[f"{label}_acquire_us"], ACQUIRE_US)
+    if sel is not None:
+        await check_calibration(loop, record, n, label)
+    status = retarget_fields(await loop.read(REG_RETARGET))
+    record.check(f"{label}: warm bit", status["warm"] == 1 and status["warm_miss"] == 0, status)
+    return relock
+
+
+async def case_warm(dut, params, options):
+    """Relocks to stored N, 300 to 600 MHz and back, skip band search and calibration and settle to 0.1%
+    within 2.5 us; a write to the table's register clears it, and the next relock is cold."""
+    record = Record()
+    loop = Loop(dut, params)
+    if not await calibrate_both(loop, record):
+        return record
+    await warm_relock(loop, record, 6, "warm 300")
+    await warm_relock(loop, record, 12, "warm 600")
+    await loop.write(REG_WARM, 0)
+    record.check("table cleared by a write", await loop.read(REG_WARM) == 0)
+    written = loop.time
+    await loop.write(REG_N, 6)
+    await check_lock_after(loop, record, 6, "cold 300", written, errors=0)
+    record.check("cold 300: band search", bool(loop.state_entries("search_move", written)))
+    return record
+
+
+async def case_warm_stale(dut, params, options):
+    """The band stored for 600 MHz has moved 0.6 V along vc, so that it runs above 750 MHz wherever the pump
+    can hold vc: the warm relock to it finds no lock within the acquire budget, its entry is cleared, and a
+    cold relock follows in another band."""
+    record = Record()
+    loop = Loop(dut, params)
+    if not await calibrate_both(loop, record):
+        return record
+    band = loop.outputs["band"]
+    record.figures["stored_band"] = band
+    await warm_relock(loop, record, 6, "warm 300")
+    moved = [params.frequency(band, vc + options["shift"]) for vc in params.band_vc_v]
+    params.band_f_hz[band] = moved
+    record.figures["moved_band_mhz_at_0v1"] = round(params.frequency(band, 0.1) / 1e6, 1)
+    written = loop.time
+    await loop.write(REG_N, 12)
+    search = None
+    stop = loop.time + 16e-6
+    while search is None and loop.time < stop:
+        await loop.run_for(0.2e-6)
+        entries = loop.state_entries("search_move", written)
+        search = entries[0] if entries else None
+    record.check("stale: cold relock follows", search is not None, search)
+    record.check("stale: warm relock tried first", bool(loop.state_entries("tap_move", written))
+                 and (search is None or loop.state_entries("tap_move", written)[0] < search))
+    record.check("stale: tile on the reference", loop.first_change("sel", 0, written) is not None
+                 and loop.first_change("sel", 1, written) is None)
+    if search is not None:
+        record.figures["warm_attempt_us"] = round((search - written) * 1e6, 3)
+        stored = await loop.read(REG_WARM)
+        record.check("stale: entry cleared", stored & 1 << 6 and not stored & 1 << 12, hex(stored))
+        status = retarget_fields(await loop.read(REG_RETARGET))
+        record.check("stale: warm miss reported", status["warm_miss"] == 1 and status["warm"] == 0, status)
+    await check_lock_after(loop, record, 12, "cold 600", written, errors=0)
+    record.check("cold 600: another band", loop.outputs["band"] != band, loop.outputs["band"])
+    stored = await loop.read(REG_WARM)
+    record.check("cold 600: stored again", stored == (1 << 6 | 1 << 12), hex(stored))
+    return record
+
+
 CASES = {
     "cold_n12": (case_cold, {"n": 12}),
     "cold_n6": (case_cold, {"n": 6}),
@@ -752,4 +1146,12 @@ CASES = {
     "divider_stuck": (case_divider_stuck, {}),
     "detector_fast": (case_detector_fast, {}),
     "detector_slow": (case_detector_slow, {}),
+    "slew_up": (case_slew, {"start": 10, "stop": 12}),
+    "slew_down": (case_slew, {"start": 12, "stop": 10}),
+    "slew_outside": (case_slew_outside, {}),
+    "slew_write": (case_slew_write, {}),
+    "slew_reference": (case_slew_reference, {}),
+    "slew_mode": (case_slew_mode, {}),
+    "warm": (case_warm, {}),
+    "warm_stale": (case_warm_stale, {"shift": 0.6}),
 }

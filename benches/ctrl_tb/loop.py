@@ -14,6 +14,9 @@ REG_ERROR = 0x04
 REG_COUNT_LOW = 0x05
 REG_COUNT_HIGH = 0x06
 REG_LAST_GOOD = 0x07
+REG_SLEW_RATE = 0x08
+REG_WARM = 0x09
+REG_RETARGET = 0x0A
 REG_TRIM_TABLE = 0x10
 
 ERROR_BAND = 1
@@ -25,8 +28,11 @@ ERROR_N = 32
 
 STATES = {
     0: "idle", 1: "start", 2: "search_move", 3: "search_count", 4: "low_move", 5: "low_count",
-    6: "high_move", 7: "high_count", 8: "tap_move", 9: "acquire", 10: "run", 11: "return", 12: "fail",
+    6: "high_move", 7: "high_count", 8: "tap_move", 9: "acquire", 10: "run", 11: "return", 12: "fail", 13: "slew",
 }
+
+# how the last ramp ended, in REG_RETARGET bits 6 to 4
+RAMP_ENDS = {0: "none", 1: "done", 2: "retarget", 3: "relock", 4: "reference", 5: "mode", 6: "stopped"}
 
 OUTPUTS = (
     "band", "trim", "n", "hold", "preset", "psel", "sel", "lock", "errors", "div_rstb", "pfd_rst", "en", "mux_escape",
