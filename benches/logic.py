@@ -172,7 +172,8 @@ def slew(params_path, folder, start, build_dir=None):
     plant: the case's figures, its checks and the file of clk_pll over each reference cycle."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    result = run_case(build_dir or build(folder), folder / "slew", "slew", params_path, {"start": start})
+    result = run_case(build_dir or build(folder), folder / "slew", "model_slew", params_path,
+                      {"start": start})
     if not result.get("finished"):
         raise BenchError(f"slew run did not finish: {result.get('error')}")
     return {"figures": result["figures"], "checks": result["checks"], "trace": folder / "slew" / "slew_trace.csv"}
@@ -182,7 +183,7 @@ def warm_relock(params_path, folder, build_dir=None):
     """Warm relocks from 600 to 300 MHz and back after both were calibrated, on the RTL with this plant."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    result = run_case(build_dir or build(folder), folder / "warm", "warm", params_path)
+    result = run_case(build_dir or build(folder), folder / "warm", "model_warm", params_path)
     if not result.get("finished"):
         raise BenchError(f"warm relock run did not finish: {result.get('error')}")
     return {"figures": result["figures"], "checks": result["checks"]}
@@ -198,7 +199,8 @@ def slew_states(params_path, folder, plans, build_dir=None, jobs=3):
     def one(plan):
         start, targets = plan
         options = {"start": start, "targets": list(targets)}
-        return run_case(build_dir, folder / f"states_from_n{start}", "slew_states", params_path, options)
+        return run_case(build_dir, folder / f"states_from_n{start}", "model_slew_states", params_path,
+                        options)
 
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         results = list(pool.map(one, plans))

@@ -613,7 +613,7 @@ def main():
 
     result = warm_run.result()
     figures = result["figures"]
-    setup = failed_checks(result["checks"], ("300:", "600:"))
+    setup = failed_checks(result["checks"], ("300:", "600:", "table:"))
     if setup:
         print(f"note: the cold start and relock before the warm relocks failed {len(setup)} of the logic bench's "
               f"checks: {'; '.join(setup)}")

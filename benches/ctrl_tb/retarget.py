@@ -1,22 +1,20 @@
 import csv
 from pathlib import Path
 
-from benches.ctrl_tb.cases import MODE_FF, TOLERANCE, Record, check_lock, cold_start, retarget
-from benches.ctrl_tb.loop import REG_MODE, REG_N, Loop
+from benches.ctrl_tb.cases import (
+    MODE_FF, MODE_SLEW, TOLERANCE, Record, calibrate_both, check_lock, cold_start, retarget_fields, wait_for,
+)
+from benches.ctrl_tb.loop import REG_MODE, REG_N, REG_RETARGET, REG_SLEW_RATE, Loop
 from benches.ctrl_tb.measure import (
     MeasurementError, cycle_frequencies, cycle_settle_time, largest_phase_error, overshoot_pct,
 )
 from clorail import edges
 from clorail.ring import CONTROL_WINDOW
 
-REG_SLEW_RATE = 0x08
-REG_WARM = 0x09
-REG_RETARGET = 0x0A
-MODE_SLEW = 16
-
 # 10 to 12 at 3/256 of one N a reference cycle takes 3.4 us
 SLEW_LIMIT_S = 10e-6
 CHUNK_S = 0.25e-6
+LOCK_LIMIT_S = 4e-6
 # time given to a ramp to end, for each N that it moves, and to the trim to follow it, before the
 # state is read; the slowest rate, 1/256 of one N a reference cycle, takes 5.12 us
 STEP_LIMIT_S = 6e-6
@@ -58,7 +56,11 @@ async def slew(loop, record, n, label):
         if settled is not None:
             break
 
-    figures = {"ramp_status": await loop.read(REG_RETARGET)}
+    # lock is judged again after the ramp, which can take longer than clk_pll takes to settle
+    if loop.outputs["lock"] != 1:
+        await wait_for(loop, "lock", 1, LOCK_LIMIT_S)
+    figures = {"ramp_end": retarget_fields(await loop.read(REG_RETARGET))["end"]}
+    record.check(f"{label}: ramp ended at its target", figures["ramp_end"] == "done", figures["ramp_end"])
     record.check(f"{label}: tile kept on clk_pll", loop.first_change("sel", 0, written) is None,
                  loop.first_change("sel", 0, written))
     record.check(f"{label}: band kept", loop.outputs["band"] == band, loop.outputs["band"])
@@ -146,30 +148,30 @@ async def case_slew(dut, params, options):
 
 
 async def case_warm(dut, params, options):
-    """Warm relocks from 600 to 300 MHz and back, after a cold start at 300 and a cold relock to 600 have
-    stored both: no band search and no calibration, and clk_pll within 0.1% of each target."""
+    """Warm relocks from 600 to 300 MHz and back, once a cold start at 300 and a cold relock to 600 have
+    stored both: no band search and no calibration, the stored band, and clk_pll within 0.1% of each target."""
     record = Record()
     loop = Loop(dut, params)
-    if not await cold_start(loop, record, 6, "300", judge_times=False):
+    if not await calibrate_both(loop, record):
         return record
-    stored = {6: (loop.outputs["band"], loop.outputs["trim"])}
-    await retarget(loop, record, 12, "600")
-    stored[12] = (loop.outputs["band"], loop.outputs["trim"])
-    valid = await loop.read(REG_WARM)
-    record.figures["warm_valid"] = valid
+    stored = {12: loop.outputs["band"]}
+    stored[6] = [value for time, name, value in loop.changes if name == "band" and time < loop.n_written][-1]
     times = []
     for n, label in ((6, "600 to 300"), (12, "300 to 600")):
         await loop.write(REG_N, n)
         written = loop.n_written
         await check_lock(loop, record, n, label)
+        status = retarget_fields(await loop.read(REG_RETARGET))
+        record.check(f"{label}: warm relock reported", status["warm"] == 1 and status["warm_miss"] == 0, status)
         settled = loop.settled(n * params.f_ref_hz, written, TOLERANCE)
         relock = None if settled is None else round((settled - written) * 1e6, 3)
         record.figures[f"{label}_warm_us"] = relock
         times.append(relock)
+        record.check(f"{label}: settled within 0.1%", relock is not None, relock)
         record.check(f"{label}: no band search", not loop.state_entries("search_move", written))
         record.check(f"{label}: no calibration", not loop.state_entries("low_move", written))
         band = loop.outputs["band"]
-        record.check(f"{label}: stored band {stored[n][0]}", band == stored[n][0], band)
+        record.check(f"{label}: stored band {stored[n]}", band == stored[n], band)
         record.figures[f"{label}_band"] = band
         record.figures[f"{label}_trim"] = loop.outputs["trim"]
     record.figures["warm_relock_us"] = None if None in times else max(times)
@@ -211,7 +213,7 @@ async def case_slew_states(dut, params, options):
 
 
 CASES = {
-    "slew": (case_slew, {"start": 12, "low": 10, "high": 12}),
-    "warm": (case_warm, {}),
-    "slew_states": (case_slew_states, {"start": 12, "targets": []}),
+    "model_slew": (case_slew, {"start": 12, "low": 10, "high": 12}),
+    "model_warm": (case_warm, {}),
+    "model_slew_states": (case_slew_states, {"start": 12, "targets": []}),
 }
