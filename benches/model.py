@@ -514,14 +514,42 @@ def main():
 
     # runs of the RTL for the slew, the warm relock and the slewed states, beside the pushing runs
     retarget_began = monotonic()
-    logic_folder = setting.folder / "logic"
+    # the runs have a build of their own, since calibrate and relock rebuild theirs in the logic folder
+    logic_folder = setting.folder / "logic" / "retarget"
     build_dir = logic.build(logic_folder)
     start = slew_start(tuning, chosen)
     plans = slew_plans(tuning, chosen)
     retarget_pool = ThreadPoolExecutor(3)
     slew_run = retarget_pool.submit(logic.slew, params_path, logic_folder, start or SLEW_HIGH, build_dir)
     warm_run = retarget_pool.submit(logic.warm_relock, params_path, logic_folder, build_dir)
-    states_run = retarget_pool.submit(logic.slew_states, params_path, logic_folder, plans, build_dir, 1)
+    states_run = retarget_pool.submit(logic.slew_states, params_path, logic_folder, plans, build_dir, 2)
+
+    # pushing against frequency at 600 MHz, in the band and trim of N = 12
+    top = loops[PLAN_RATIO]
+    band, trim = chosen[PLAN_RATIO]
+    vc = tuning.control(band, TARGET)
+
+    supply = measure_regulator(setting, bands[band], vc, name="regulator_top")
+    kpsr = supply["vreg_gain"] * supply["from_supply"]
+    print(f"top_band = {band}")
+    print(f"top_vc = {vc:.4f}")
+    print(f"kpsr_dc_mhz_per_v = {abs(kpsr[0]) / 1e6:.2f}")
+    for tone in (1e6, 2e6, 4e6):
+        print(f"kpsr_{tone / 1e6:.0f}mhz_mhz_per_v = {np.interp(tone, supply['f'], np.abs(kpsr)) / 1e6:.2f}")
+    print(f"kpsr_worst_to_4mhz_mhz_per_v = {np.abs(kpsr[supply['f'] <= 4e6]).max() / 1e6:.2f}")
+    print(f"dc_pushing_check_mhz_per_v = {abs(supply_check(setting, band, vc)) / 1e6:.2f}")
+
+    # supply tone
+    kpsr_tones = np.interp(TONES, supply["f"], kpsr.real) + 1j * np.interp(TONES, supply["f"], kpsr.imag)
+    jitter = model.tone_jitter(top, kpsr_tones, TONES, TONE_V, TARGET)
+    print(f"dj_at_mhz = {TONES[np.argmax(jitter)] / 1e6:.2f}")
+    print(f"dj_pp_ps = {jitter.max() * 1e12:.3f}")
+
+    # relock
+    result = logic.relock(params_path, setting.folder / "logic")
+    print(f"relock_band = {result['band']}")
+    print(f"relock_trim = {result['trim']}")
+    print(f"relock_us = {result['relock_us']:.3f}")
 
     # slewed states
     states = states_run.result()
@@ -553,32 +581,6 @@ def main():
     print(f"{prefix}bw_max_mhz = {max(item['bw_mhz'] for item in figures):.3f}")
     print(f"{prefix}peaking_db = {max(item['peaking_db'] for item in figures):.3f}")
 
-    # pushing against frequency at 600 MHz, in the band and trim of N = 12
-    top = loops[PLAN_RATIO]
-    band, trim = chosen[PLAN_RATIO]
-    vc = tuning.control(band, TARGET)
-
-    supply = measure_regulator(setting, bands[band], vc, name="regulator_top")
-    kpsr = supply["vreg_gain"] * supply["from_supply"]
-    print(f"top_band = {band}")
-    print(f"top_vc = {vc:.4f}")
-    print(f"kpsr_dc_mhz_per_v = {abs(kpsr[0]) / 1e6:.2f}")
-    for tone in (1e6, 2e6, 4e6):
-        print(f"kpsr_{tone / 1e6:.0f}mhz_mhz_per_v = {np.interp(tone, supply['f'], np.abs(kpsr)) / 1e6:.2f}")
-    print(f"kpsr_worst_to_4mhz_mhz_per_v = {np.abs(kpsr[supply['f'] <= 4e6]).max() / 1e6:.2f}")
-    print(f"dc_pushing_check_mhz_per_v = {abs(supply_check(setting, band, vc)) / 1e6:.2f}")
-
-    # supply tone
-    kpsr_tones = np.interp(TONES, supply["f"], kpsr.real) + 1j * np.interp(TONES, supply["f"], kpsr.imag)
-    jitter = model.tone_jitter(top, kpsr_tones, TONES, TONE_V, TARGET)
-    print(f"dj_at_mhz = {TONES[np.argmax(jitter)] / 1e6:.2f}")
-    print(f"dj_pp_ps = {jitter.max() * 1e12:.3f}")
-
-    # relock
-    result = logic.relock(params_path, setting.folder / "logic")
-    print(f"relock_band = {result['band']}")
-    print(f"relock_trim = {result['trim']}")
-    print(f"relock_us = {result['relock_us']:.3f}")
 
     # slew and warm relock
     result = slew_run.result()

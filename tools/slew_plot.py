@@ -2,7 +2,7 @@
 
 python3 tools/slew_plot.py RUN_FOLDER [--out doc/plots/slew.png]
 RUN_FOLDER is a model bench's run folder (build/signoff/.../spec/model/CORNER, or build/runs/model-CORNER),
-whose logic/slew/slew_trace.csv the slew run of the RTL with the plant wrote.
+whose logic/retarget/slew/slew_trace.csv the slew run of the RTL with the plant wrote.
 """
 import argparse
 import csv
@@ -16,7 +16,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-TRACE = Path("logic") / "slew" / "slew_trace.csv"
+TRACE = Path("logic") / "retarget" / "slew" / "slew_trace.csv"
 F_REF_MHZ = 50.0
 COLUMNS = ["time_s", "frequency_hz", "phase_error_s", "n"]
 
