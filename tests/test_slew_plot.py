@@ -47,3 +47,27 @@ def test_garbled_or_short_traces_fail(tmp_path, text):
 def test_missing_trace_fails(tmp_path):
     with pytest.raises(slew_plot.TraceError):
         slew_plot.read_trace(tmp_path / "none.csv")
+
+
+class Records:
+    """The records of the logic bench's loop that the trace is made from: 600 MHz, fb 50 ps late."""
+
+    def __init__(self):
+        period = 20e-9
+        self.ref_rises = [(index * period, 100.0 + 12 * index) for index in range(30)]
+        self.fb_rises = [(index * period + 50e-12, 12) for index in range(30)]
+        self.changes = [(0.0, "n", 12), (0.3e-6, "n", 11)]
+
+
+def test_the_cases_trace_reads_back(tmp_path):
+    from benches.ctrl_tb.retarget import write_trace
+
+    path = tmp_path / "slew_trace.csv"
+    write_trace(Records(), path, [(0.3e-6, 11)], 0.1e-6)
+    trace, writes = slew_plot.read_trace(path)
+    assert writes == [(pytest.approx(0.3e-6), 11)]
+    assert trace["time_s"][0] == pytest.approx(0.1e-6)
+    assert trace["frequency_hz"] == pytest.approx(np.full(len(trace["time_s"]), 600e6))
+    assert trace["phase_error_s"] == pytest.approx(np.full(len(trace["time_s"]), 50e-12))
+    assert trace["n"][trace["time_s"] < 0.3e-6 - 1e-12].max() == 12
+    assert trace["n"][-1] == 11

@@ -2,7 +2,8 @@ import csv
 from pathlib import Path
 
 from benches.ctrl_tb.cases import (
-    MODE_FF, MODE_SLEW, TOLERANCE, Record, calibrate_both, check_lock, cold_start, retarget_fields, wait_for,
+    MODE_FF, MODE_SLEW, TOLERANCE, Record, calibrate_both, check_lock, check_steps, cold_start, n_steps,
+    retarget_fields, wait_for,
 )
 from benches.ctrl_tb.loop import REG_MODE, REG_N, REG_RETARGET, REG_SLEW_RATE, Loop
 from benches.ctrl_tb.measure import (
@@ -27,17 +28,6 @@ def reachable(params, band, n):
     target = n * params.f_ref_hz
     low, high = CONTROL_WINDOW
     return params.frequency(band, low) <= target <= params.frequency(band, high)
-
-
-def n_steps(start, moves):
-    """Changes of n that are not a step of one from the value before."""
-    jumps = []
-    value = start
-    for time, new, _ in moves:
-        if new is None or abs(new - value) != 1:
-            jumps.append((time, value, new))
-        value = new
-    return jumps
 
 
 async def slew(loop, record, n, label):
@@ -68,10 +58,7 @@ async def slew(loop, record, n, label):
     record.check(f"{label}: no error", loop.outputs["errors"] == 0, loop.outputs["errors"])
     moves = [move for move in loop.n_changes if move[0] >= written]
     record.check(f"{label}: n reached", bool(moves) and moves[-1][1] == n, moves[-1][1] if moves else None)
-    late = [time for time, _, falling in moves if not falling]
-    record.check(f"{label}: n moves only at a falling edge of clk_ref", not late, late[:1])
-    jumps = n_steps(before, moves)
-    record.check(f"{label}: n moves by one at a time", not jumps, jumps[:1])
+    check_steps(record, label, n_steps(loop, written, loop.time), min(before, n), max(before, n))
     ramp_end = moves[-1][0] if moves else written
     figures["ramp_us"] = round((ramp_end - written) * 1e6, 3)
     figures["n_moves"] = len(moves)
@@ -201,12 +188,10 @@ async def case_slew_states(dut, params, options):
         if loop.first_change("sel", 0, written) is not None:
             record.figures["refused"] = n
             break
-        moves = [move for move in loop.n_changes if move[0] >= written]
         record.check(f"N = {n}: reached by a slew in band {band}",
                      loop.outputs["n"] == n and loop.outputs["band"] == band and loop.state_name() != "slew",
                      [loop.outputs["n"], loop.outputs["band"], loop.state_name()])
-        record.check(f"N = {n}: n moves by one at clk_ref's falling edges",
-                     not n_steps(before, moves) and all(falling for _, _, falling in moves), moves[:4])
+        check_steps(record, f"N = {n}", n_steps(loop, written, loop.time), min(before, n), max(before, n))
         states.append([n, band, loop.outputs["trim"]])
     record.figures["states"] = states
     return record
