@@ -199,8 +199,8 @@ def slew_states(params_path, folder, plans, build_dir=None, jobs=3):
     def one(plan):
         start, targets = plan
         options = {"start": start, "targets": list(targets)}
-        return run_case(build_dir, folder / f"states_from_n{start}", "model_slew_states", params_path,
-                        options)
+        return run_case(build_dir, folder / f"states_n{start}_to_n{targets[-1]}", "model_slew_states",
+                        params_path, options)
 
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         results = list(pool.map(one, plans))

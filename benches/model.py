@@ -520,6 +520,8 @@ def main():
     start = slew_start(tuning, chosen)
     plans = slew_plans(tuning, chosen)
     retarget_pool = ThreadPoolExecutor(3)
+    # seconds that the retarget runs add to the bench: the build, and any wait for them once the rest is done
+    retarget_added = monotonic() - retarget_began
     slew_run = retarget_pool.submit(logic.slew, params_path, logic_folder, start or SLEW_HIGH, build_dir)
     warm_run = retarget_pool.submit(logic.warm_relock, params_path, logic_folder, build_dir)
     states_run = retarget_pool.submit(logic.slew_states, params_path, logic_folder, plans, build_dir, 2)
@@ -552,7 +554,10 @@ def main():
     print(f"relock_us = {result['relock_us']:.3f}")
 
     # slewed states
+    waited = monotonic()
     states = states_run.result()
+    slew_result, warm_result = slew_run.result(), warm_run.result()
+    retarget_added += monotonic() - waited
     calibrated = {(band, n, trim) for n, (band, trim) in chosen.items()}
     slewed = sorted({state for state in states["states"]} - calibrated, key=lambda state: (state[1], state[0]))
     for n, band, trim in slewed:
@@ -583,7 +588,7 @@ def main():
 
 
     # slew and warm relock
-    result = slew_run.result()
+    result = slew_result
     figures = result["figures"]
     setup = failed_checks(result["checks"], ("cold",))
     if setup:
@@ -613,7 +618,7 @@ def main():
     print_figure(f"{prefix}slew_settle_us", settle)
     print(f"slew_trace = {result['trace']}")
 
-    result = warm_run.result()
+    result = warm_result
     figures = result["figures"]
     setup = failed_checks(result["checks"], ("300:", "600:", "table:"))
     if setup:
@@ -636,6 +641,7 @@ def main():
     retarget_pool.shutdown()
     print(f"retarget_s = {monotonic() - retarget_began:.0f} (the RTL's slew, warm relock and slewed-state runs, "
           "from their start beside the pushing runs)")
+    print(f"retarget_added_s = {retarget_added:.0f} (their build and the wait for them after the rest)")
 
     # noise
     if noise_run is None:
