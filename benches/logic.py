@@ -191,7 +191,8 @@ def warm_relock(params_path, folder, build_dir=None):
 
 def slew_states(params_path, folder, plans, build_dir=None, jobs=3):
     """Band and trim that the RTL holds at each N reached by slews, one run for each (start, targets) plan:
-    (n, band, trim) rows, the checks of every run and the (band, N) at which a run was relocked."""
+    (n, band, trim) rows, the checks of every run, the (band, N) at which a run was relocked, and the
+    (n, band, trim, code) of states whose trim is not the code of least error for the band's counts."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     build_dir = build_dir or build(folder)
@@ -204,16 +205,17 @@ def slew_states(params_path, folder, plans, build_dir=None, jobs=3):
 
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         results = list(pool.map(one, plans))
-    rows, checks, refused = [], [], []
+    rows, checks, refused, others = [], [], [], []
     for (start, _), result in zip(plans, results):
         if not result.get("finished"):
             raise BenchError(f"slew states run from N = {start} did not finish: {result.get('error')}")
-        rows += [tuple(state) for state in result["figures"].get("states", [])]
+        states = result["figures"].get("states", [])
+        rows += [tuple(state[:3]) for state in states]
+        others += [tuple(state) for state in states if state[2] != state[3]]
         checks += result["checks"]
         if result["figures"].get("refused") is not None:
-            band = result["figures"].get("states", [[None, None]])[0][1]
-            refused.append((band, result["figures"]["refused"]))
-    return {"states": rows, "checks": checks, "refused": refused}
+            refused.append((states[0][1], result["figures"]["refused"]))
+    return {"states": rows, "checks": checks, "refused": refused, "not_best": sorted(set(others))}
 
 
 def tally(results, listed):

@@ -572,6 +572,9 @@ def main():
     for band, n in states["refused"]:
         print(f"note: band {band} reaches N = {n} inside the control window on the measured curves, and the RTL "
               "relocked rather than slewed there, as its own window from the calibration counts allows")
+    for n, band, trim, best in states["not_best"]:
+        print(f"note: the RTL holds trim {trim} at N = {n} in band {band}, where the code of least error for the "
+              f"band's counts is {best}")
     missed = failed_checks(states["checks"], ("N = ",))
     if missed:
         print(f"note: the slewed-state runs failed {len(missed)} checks, so bw_min_mhz, bw_max_mhz and peaking_db "
@@ -629,7 +632,6 @@ def main():
         print_figure(f"warm_{name}_us", figures.get(f"{label}_warm_us"))
         print_figure(f"warm_{name}_band", figures.get(f"{label}_band"))
         print_figure(f"warm_{name}_trim", figures.get(f"{label}_trim"))
-    print_figure("warm_valid", figures.get("warm_valid"))
     missed = failed_checks(result["checks"], ("600 to 300", "300 to 600"))
     prefix = ""
     if missed:

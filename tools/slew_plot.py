@@ -1,6 +1,6 @@
 """Plot of the model bench's slew of N: clk_pll over each reference cycle and the phase error at the PFD.
 
-python3 tools/slew_plot.py RUN_FOLDER [--out doc/plots/slew.png]
+python3 tools/slew_plot.py RUN_FOLDER [--run "what made the run"] [--out doc/plots/slew.png]
 RUN_FOLDER is a model bench's run folder (build/signoff/.../spec/model/CORNER, or build/runs/model-CORNER),
 whose logic/retarget/slew/slew_trace.csv the slew run of the RTL with the plant wrote.
 """
@@ -80,6 +80,7 @@ def plot(trace, writes, out, source):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("folder", type=Path, help="model bench run folder")
+    parser.add_argument("--run", help="the run that made the folder, for the caption (the folder by default)")
     parser.add_argument("--out", type=Path, default=Path("doc/plots/slew.png"))
     args = parser.parse_args()
     try:
@@ -88,7 +89,7 @@ def main():
         print(f"slew_plot: {error}", file=sys.stderr)
         return 1
     args.out.parent.mkdir(parents=True, exist_ok=True)
-    plot(trace, writes, args.out, args.folder)
+    plot(trace, writes, args.out, args.run or args.folder)
     print(f"wrote {args.out}")
     return 0
 

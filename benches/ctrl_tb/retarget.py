@@ -2,10 +2,12 @@ import csv
 from pathlib import Path
 
 from benches.ctrl_tb.cases import (
-    MODE_FF, MODE_SLEW, TOLERANCE, Record, calibrate_both, check_lock, check_steps, cold_start, n_steps,
+    MODE_FF, MODE_SLEW, TOLERANCE, Record, best_trim, calibrate_both, check_lock, check_steps, cold_start, n_steps,
     retarget_fields, wait_for,
 )
-from benches.ctrl_tb.loop import REG_MODE, REG_N, REG_RETARGET, REG_SLEW_RATE, Loop
+from benches.ctrl_tb.loop import (
+    REG_COUNT_HIGH, REG_COUNT_LOW, REG_MODE, REG_N, REG_RETARGET, REG_SLEW_RATE, STATES, Loop,
+)
 from benches.ctrl_tb.measure import (
     MeasurementError, cycle_frequencies, cycle_settle_time, largest_phase_error, overshoot_pct,
 )
@@ -173,7 +175,9 @@ async def case_slew_states(dut, params, options):
     if not await cold_start(loop, record, options["start"], "cold", judge_times=False):
         return record
     band = loop.outputs["band"]
-    states = [[options["start"], band, loop.outputs["trim"]]]
+    span = await loop.read(REG_COUNT_HIGH) - await loop.read(REG_COUNT_LOW)
+    record.figures["span"] = span
+    states = [[options["start"], band, loop.outputs["trim"], best_trim(span, options["start"])]]
     record.figures["refused"] = None
     await loop.write(REG_MODE, MODE_FF | MODE_SLEW)
     for n in options["targets"]:
@@ -185,14 +189,15 @@ async def case_slew_states(dut, params, options):
             if loop.outputs["n"] == n and loop.state_name() != "slew":
                 break
         await loop.run_for(STEP_REST_S)
-        if loop.first_change("sel", 0, written) is not None:
+        visited = {STATES.get(value) for time, name, value in loop.changes if name == "state" and time >= written}
+        if loop.first_change("sel", 0, written) is not None or not visited <= {"slew", "acquire", "run"}:
             record.figures["refused"] = n
             break
         record.check(f"N = {n}: reached by a slew in band {band}",
                      loop.outputs["n"] == n and loop.outputs["band"] == band and loop.state_name() != "slew",
                      [loop.outputs["n"], loop.outputs["band"], loop.state_name()])
         check_steps(record, f"N = {n}", n_steps(loop, written, loop.time), min(before, n), max(before, n))
-        states.append([n, band, loop.outputs["trim"]])
+        states.append([n, band, loop.outputs["trim"], best_trim(span, n)])
     record.figures["states"] = states
     return record
 
