@@ -558,7 +558,7 @@ def main():
     states = states_run.result()
     slew_result, warm_result = slew_run.result(), warm_run.result()
     retarget_added += monotonic() - waited
-    calibrated = {(band, n, trim) for n, (band, trim) in chosen.items()}
+    calibrated = {(n, band, trim) for n, (band, trim) in chosen.items()}
     slewed = sorted({state for state in states["states"]} - calibrated, key=lambda state: (state[1], state[0]))
     for n, band, trim in slewed:
         loop = loop_at(tuning, pump, filt, reg, band, trim, n)
