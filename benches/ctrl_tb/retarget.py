@@ -56,6 +56,8 @@ async def slew(loop, record, n, label):
     record.check(f"{label}: tile kept on clk_pll", loop.first_change("sel", 0, written) is None,
                  loop.first_change("sel", 0, written))
     record.check(f"{label}: band kept", loop.outputs["band"] == band, loop.outputs["band"])
+    visited = {STATES.get(value) for time, name, value in loop.changes if name == "state" and time >= written}
+    record.check(f"{label}: no relock", visited <= {"slew", "acquire", "run"}, sorted(map(str, visited)))
     record.check(f"{label}: lock at the end", loop.outputs["lock"] == 1, loop.outputs["lock"])
     record.check(f"{label}: no error", loop.outputs["errors"] == 0, loop.outputs["errors"])
     moves = [move for move in loop.n_changes if move[0] >= written]
