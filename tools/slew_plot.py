@@ -63,13 +63,13 @@ def plot(trace, writes, out, source):
         lower.axvline((when - start) * 1e6, color="grey", linewidth=0.5)
         upper.annotate(f"N = {n}", ((when - start) * 1e6, target), fontsize=7, xytext=(3, 3),
                        textcoords="offset points")
-    upper.set_ylabel("clk_pll over each reference cycle (MHz)")
+    upper.set_ylabel("clk_pll, mean of a reference cycle (MHz)", fontsize=8)
     error = trace["phase_error_s"]
     shown = np.isfinite(error)
     lower.plot(time[shown], error[shown] * 1e12, ".-", markersize=2, linewidth=0.6)
-    lower.set_ylabel("fb minus reference at the PFD (ps)")
+    lower.set_ylabel("fb minus reference at the PFD (ps)", fontsize=8)
     lower.set_xlabel("time from the first write of N (us)")
-    upper.set_title(f"slew of N, model with the RTL ({source})", fontsize=9)
+    upper.set_title("slew of N, model with the RTL", fontsize=9)
     figure.text(0.01, 0.01, f"made by tools/slew_plot.py from {source}; band of 0.1% around each target",
                 fontsize=6)
     figure.tight_layout()
