@@ -49,6 +49,10 @@ SUITE = [
     ("detector_slow", "plant_slow.toml", {}),
     ("slew_up", "plant_nominal.toml", {}),
     ("slew_down", "plant_nominal.toml", {}),
+    ("slew_up_slow", "plant_slow.toml", {}),
+    ("slew_down_slow", "plant_slow.toml", {}),
+    ("slew_up_fast", "plant_fast.toml", {}),
+    ("slew_down_fast", "plant_fast.toml", {}),
     ("slew_outside", "plant_nominal.toml", {}),
     ("slew_write", "plant_nominal.toml", {}),
     ("slew_reference", "plant_nominal.toml", {}),
@@ -58,11 +62,17 @@ SUITE = [
 ]
 ALIASES = {
     "slow_n12": "cold_n12", "slow_n6": "cold_n6", "fast_n12": "cold_n12", "slow_relock": "relock", "fast_relock": "relock",
+    "slew_up_slow": "slew_up", "slew_down_slow": "slew_down", "slew_up_fast": "slew_up", "slew_down_fast": "slew_down",
 }
 
 
 # cases that still fail, each with the reason; they are printed and counted in misses, not in failures
-LISTED_MISSES = {}
+LISTED_MISSES = {
+    "slew_up_slow": "on the slow-like plant at 1.14 V, N = 12 in band 0 needs 0.83 of the span between the end "
+                    "taps (vc near 0.72 V, inside 0.55 to 0.75 V at that supply), but the logic slews only to "
+                    "0.212 to 0.686 of it, the part of the span inside the window at every supply from 1.14 to "
+                    "1.26 V, so the write is taken as a relock",
+}
 
 
 class BenchError(RuntimeError):

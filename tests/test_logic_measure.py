@@ -132,3 +132,75 @@ def test_lock_voltage_out_of_reach_fails():
         lock_voltage(linear_plant(1e9), 0, 2e9)
     with pytest.raises(ValueError):
         lock_voltage(linear_plant(1e9), 0, -1.0)
+
+
+def test_reference_offsets_late_and_early():
+    from benches.ctrl_tb.measure import reference_offsets
+
+    # 20 ns reference from 0: fb 3 ns late, 4 ns early, on time, and one outside the span
+    rises = [(20e-9 + 3e-9, 12), (40e-9 - 4e-9, 12), (60e-9, 12), (200e-9 + 1e-9, 12)]
+    offsets = reference_offsets(rises, 0.0, 20e-9, 0, 100e-9)
+    assert offsets == pytest.approx([3e-9, -4e-9, 0.0], abs=1e-15)
+    # the same edges against a grid moved by 5 ns: 23 ns is 2 ns before 25, 36 ns 9 ns before 45
+    assert reference_offsets(rises, 5e-9, 20e-9, 0, 100e-9) == pytest.approx([-2e-9, -9e-9, -5e-9], abs=1e-15)
+
+
+def test_reference_offsets_largest_in_both_orders():
+    from benches.ctrl_tb.measure import reference_offsets
+
+    rises = [(20e-9 + 1e-9, 10), (40e-9 - 6e-9, 10), (60e-9 + 2e-9, 10)]
+    reversed_sizes = [(20e-9 - 6e-9, 10), (40e-9 + 1e-9, 10), (60e-9 + 2e-9, 10)]
+    for train_ in (rises, reversed_sizes):
+        assert max(abs(offset) for offset in reference_offsets(train_, 0.0, 20e-9, 0, 1)) == pytest.approx(6e-9)
+
+
+@pytest.mark.parametrize("rises, period", [
+    ([(0.0, 12), (1e-9, 12), (0.5e-9, 12)], 20e-9),
+    ([(0.0, 12), ("x", 12)], 20e-9),
+    ([(0.0, 12)], 0.0),
+])
+def test_reference_offsets_garbled_fail(rises, period):
+    from benches.ctrl_tb.measure import reference_offsets
+
+    with pytest.raises(MeasurementError):
+        reference_offsets(rises, 0.0, period, 0, 1)
+
+
+def test_step_faults_find_each_kind():
+    from benches.ctrl_tb.measure import step_faults
+
+    good = [(1.0, 10, 11, True), (2.0, 11, 10, True), (3.0, 10, 11, True), (4.0, 11, 12, True)]
+    assert step_faults(good, 10, 12) == ([], [], [])
+    assert step_faults([(1.0, 10, 12, True)], 10, 12) == ([1.0], [], [])
+    assert step_faults([(1.0, 12, 10, True)], 10, 12) == ([1.0], [], [])
+    assert step_faults([(1.0, 10, 11, False)], 10, 12) == ([], [1.0], [])
+    assert step_faults([(1.0, 12, 13, True), (2.0, 10, 9, True)], 10, 12) == ([], [], [1.0, 2.0])
+
+
+@pytest.mark.parametrize("steps", [[(1.0, 10, 11)], [(1.0, 10, "x", True)], [(1.0, 10, 11, 1)]])
+def test_step_faults_garbled_fail(steps):
+    from benches.ctrl_tb.measure import step_faults
+
+    with pytest.raises(MeasurementError):
+        step_faults(steps, 10, 12)
+
+
+def test_best_trim_known_codes():
+    from benches.ctrl_tb.cases import best_trim
+
+    # 457 x 12 = 5484 over a span of 100 is 54.84 of 64, nearest code 6 (55); twice the span halves it to
+    # 27.4, under code 0 (30)
+    assert best_trim(100, 12) == 6
+    assert best_trim(200, 12) == 0
+    assert best_trim(100, 10) == 4
+    assert best_trim(50, 12) == 15
+
+
+def test_ramp_cycles_at_the_clamped_rate():
+    from benches.ctrl_tb.cases import ramp_cycles
+
+    # 512/3 steps of 3 from 10 to 12; down, one step of 4 at 12 and 508/3 of 3; 256 of 1 from 6 to 7
+    assert ramp_cycles(10, 12) == 171
+    assert ramp_cycles(12, 10) == 1 + 170
+    assert ramp_cycles(6, 7) == 256
+    assert ramp_cycles(7, 6) == 1 + 254

@@ -21,3 +21,26 @@ def test_package_with_short_table_fails(tmp_path):
     path.write_text("localparam int GAIN_TARGET = 528;\nlocalparam logic [127:0] TRIM_TABLE_RESET = {8'd1, 8'd2};\n")
     with pytest.raises(ValueError):
         constants(path)
+
+
+def test_slew_limits_of_the_package():
+    from benches.ctrl_tb.package import slew_limits
+
+    assert slew_limits() == {6: 1, 7: 2, 8: 2, 9: 2, 10: 3, 11: 3, 12: 4}
+
+
+def test_slew_limits_garbled_fail(tmp_path):
+    from benches.ctrl_tb.package import slew_limits
+
+    path = tmp_path / "pkg.sv"
+    path.write_text("package p;\nendpackage\n")
+    with pytest.raises(ValueError):
+        slew_limits(path)
+    path.write_text("function automatic logic [7:0] slew_limit(input logic [3:0] n_floor);\n"
+                    "case (n_floor)\n4'd7: return 8'd2;\nendcase\nendfunction\n")
+    with pytest.raises(ValueError):
+        slew_limits(path)
+    path.write_text("function automatic logic [7:0] slew_limit(input logic [3:0] n_floor);\n"
+                    "case (n_floor)\n4'd7: return 2;\ndefault: return 8'd1;\nendcase\nendfunction\n")
+    with pytest.raises(ValueError):
+        slew_limits(path)

@@ -6,7 +6,8 @@ from benches.ctrl_tb.loop import (
     REG_COUNT_LOW, REG_ERROR, REG_LAST_GOOD, REG_MODE, REG_N, REG_OVERRIDE, REG_RETARGET, REG_SLEW_RATE, REG_STATUS,
     REG_WARM, STATES, Loop,
 )
-from benches.ctrl_tb.package import constants
+from benches.ctrl_tb.measure import reference_offsets, step_faults
+from benches.ctrl_tb.package import constants, slew_limits
 
 START_US = 1.0
 SEARCH_US = 3.0
@@ -741,16 +742,12 @@ def best_trim(span, n):
     return min(range(16), key=errors.__getitem__)
 
 
-def slew_limit(n_floor):
-    """Largest step of a ramp at an integer part of N, in 1/256 of one N a reference cycle."""
-    return {7: 2, 8: 2, 9: 2, 10: 3, 11: 3, 12: 4}.get(n_floor, 1)
-
-
 def ramp_cycles(start, stop):
     """Reference cycles of a ramp at the clamped rate."""
+    limits = slew_limits()
     position, target, cycles = start * 256, stop * 256, 0
     while position != target:
-        step = slew_limit(position // 256)
+        step = limits[position // 256]
         position = min(position + step, target) if position < target else max(position - step, target)
         cycles += 1
     return cycles
@@ -775,22 +772,8 @@ def n_steps(loop, after, before):
     return steps
 
 
-def phase_errors(loop, after, before):
-    """fb's rising edges against the nearest reference rising edge, in seconds, for a reference that has
-    run unbroken from the start."""
-    period = 1 / loop.params.f_ref_hz
-    errors = []
-    for time, _ in loop.fb_rises:
-        if after <= time <= before:
-            offset = (time - loop.ref_origin * 1e-12) % period
-            errors.append(offset - period if offset > period / 2 else offset)
-    return errors
-
-
 def check_steps(record, label, steps, low, high):
-    jumps = [(round(time * 1e9, 1), old, new) for time, old, new, _ in steps if abs(new - old) > 1]
-    late = [round(time * 1e9, 1) for time, _, _, falling in steps if not falling]
-    outside = [new for _, _, new, _ in steps if not low <= new <= high]
+    jumps, late, outside = step_faults(steps, low, high)
     record.check(f"{label}: n moves by one at most", not jumps, jumps[:3])
     record.check(f"{label}: n moves only at a falling edge of clk_ref", not late, late[:3])
     record.check(f"{label}: n stays within {low} to {high}", not outside, outside[:3])
@@ -860,7 +843,8 @@ async def case_slew(dut, params, options):
     visited = {STATES[value] for time, name, value in loop.changes if name == "state" and time >= written}
     record.check("slew: no relock", visited <= {"slew", "acquire", "run"}, sorted(visited))
     check_steps(record, "slew", n_steps(loop, written, ended), min(start, stop), max(start, stop))
-    errors = phase_errors(loop, written, ended)
+    # the reference runs unbroken from the start in these cases
+    errors = reference_offsets(loop.fb_rises, loop.ref_origin * 1e-12, 1 / params.f_ref_hz, written, ended)
     largest = max((abs(error) for error in errors), default=None)
     record.figures["phase_error_ns"] = None if largest is None else round(largest * 1e9, 3)
     record.at_most("slew: fb within a quarter reference period, ns", record.figures["phase_error_ns"],

@@ -45,3 +45,37 @@ def mean_frequency(rises, start, stop):
     if len(edges) < 3:
         raise MeasurementError(f"{len(edges)} fb edges between {start} and {stop}, 3 at least needed")
     return edges[-1][1] * (len(edges) - 1) / (edges[-1][0] - edges[0][0])
+
+
+def reference_offsets(rises, origin, period, start, stop):
+    """Each fb rising edge between start and stop against the nearest rising edge of a reference at
+    origin + k period, in seconds, positive when fb is late."""
+    if not period > 0 or not math.isfinite(origin):
+        raise MeasurementError("the reference needs a finite origin and a positive period")
+    offsets = []
+    for time, _ in _rises(rises):
+        if start <= time <= stop:
+            offset = (time - origin) % period
+            offsets.append(offset - period if offset > period / 2 else offset)
+    return offsets
+
+
+def step_faults(steps, low, high):
+    """Changes of n, each (time, old, new, at a falling edge of clk_ref), that jump by more than one, come
+    at a rising edge, or leave low to high: three lists of times."""
+    jumps, late, outside = [], [], []
+    for item in steps:
+        try:
+            time, old, new, falling = item
+            time, old, new = float(time), int(old), int(new)
+        except (TypeError, ValueError):
+            raise MeasurementError(f"not a (time, old, new, falling) step: {item!r}") from None
+        if not isinstance(falling, bool):
+            raise MeasurementError(f"edge of a step must be True or False: {item!r}")
+        if abs(new - old) > 1:
+            jumps.append(time)
+        if not falling:
+            late.append(time)
+        if not low <= new <= high:
+            outside.append(time)
+    return jumps, late, outside

@@ -19,3 +19,28 @@ def constants(path=PACKAGE):
         if name not in values:
             raise ValueError(f"{path}: no {name}")
     return values
+
+
+def slew_limits(path=PACKAGE):
+    """Largest ramp step at each integer part of N, 6 to 12, from the package's slew_limit function."""
+    text = Path(path).read_text()
+    body = re.search(r"function automatic logic \[7:0\] slew_limit\(.*?\);(.*?)endfunction", text, re.S)
+    if not body:
+        raise ValueError(f"{path}: no slew_limit function")
+    limits = {}
+    default = None
+    for line in body.group(1).splitlines():
+        line = line.strip()
+        if not line or line.startswith(("case", "endcase")):
+            continue
+        match = re.fullmatch(r"((?:4'd\d+(?:, )?)+|default): return 8'd(\d+);", line)
+        if not match:
+            raise ValueError(f"{path}: slew_limit line not understood: {line}")
+        if match.group(1) == "default":
+            default = int(match.group(2))
+        else:
+            for value in re.findall(r"4'd(\d+)", match.group(1)):
+                limits[int(value)] = int(match.group(2))
+    if default is None:
+        raise ValueError(f"{path}: slew_limit has no default")
+    return {n: limits.get(n, default) for n in range(6, 13)}
