@@ -860,8 +860,16 @@ async def case_slew(dut, params, options):
     record.check(f"slew: trim {expected[stop]} at N = {stop}", loop.outputs["trim"] == expected[stop], loop.outputs["trim"])
     record.check("slew: band kept", not [time for time, name, _ in loop.changes if name == "band" and time >= written])
 
+    # figures of the model's slew rows, for comparison only: the plant here follows n at once
+    target = stop * params.f_ref_hz
+    rises = [(time, n) for time, n in loop.fb_rises if time >= written]
+    highest = max((n / (later - earlier) for (earlier, _), (later, n) in zip(rises, rises[1:])), default=None)
+    record.figures["overshoot_pct"] = None if highest is None else round((highest / (max(start, stop) * params.f_ref_hz) - 1) * 100, 3)
+    settled = loop.settled(target, written, TOLERANCE)
+    record.figures["settle_us"] = None if settled is None else round((settled - written) * 1e6, 3)
+
     frequency = loop.frequency(1.0e-6)
-    record.at_most("slew: frequency error", abs(frequency / (stop * params.f_ref_hz) - 1), TOLERANCE)
+    record.at_most("slew: frequency error", abs(frequency / target - 1), TOLERANCE)
     record.check("slew: lock", loop.outputs["lock"] == 1, loop.outputs["lock"])
     record.check("slew: no error", loop.outputs["errors"] == 0, loop.outputs["errors"])
     status = retarget_fields(await loop.read(REG_RETARGET))
