@@ -338,6 +338,7 @@ module clorail_ctrl
   logic [POSITION_BITS-1:0] position_next;
   logic [7:0] step_limit;
   logic [7:0] slew_step;
+  logic [POSITION_BITS-1:0] step_wide;
   logic signed [POSITION_BITS+1:0] quantizer_in;
   logic [3:0] n_quantized;
   logic [3:0] n_step;
@@ -348,19 +349,23 @@ module clorail_ctrl
   assign position_target = {n_reg, FRACTION_BITS'(0)};
   assign step_limit = slew_limit(position[POSITION_BITS-1:FRACTION_BITS]);
   assign slew_step = slew_rate == '0 ? 8'd1 : slew_rate > step_limit ? step_limit : slew_rate;
+  assign step_wide = POSITION_BITS'(slew_step);
 
   always_comb begin
-    if (position < position_target)
-      position_next = position_target - position > POSITION_BITS'(slew_step) ? position + POSITION_BITS'(slew_step) : position_target;
-    else if (position > position_target)
-      position_next = position - position_target > POSITION_BITS'(slew_step) ? position - POSITION_BITS'(slew_step) : position_target;
-    else
-      position_next = position_target;
+    if (position + step_wide < position_target) position_next = position + step_wide;
+    else if (position > position_target + step_wide) position_next = position - step_wide;
+    else position_next = position_target;
   end
 
   assign quantizer_in = $signed({2'b00, position}) + (POSITION_BITS + 2)'(residue);
   assign n_quantized = quantizer_in[POSITION_BITS-1:FRACTION_BITS];
-  assign n_step = n_quantized > n_ramp + 4'd1 ? n_ramp + 4'd1 : n_quantized + 4'd1 < n_ramp ? n_ramp - 4'd1 : n_quantized;
+
+  always_comb begin
+    if (n_quantized > n_ramp + 4'd1) n_step = n_ramp + 4'd1;
+    else if (n_quantized + 4'd1 < n_ramp) n_step = n_ramp - 4'd1;
+    else n_step = n_quantized;
+  end
+
   assign residue_next = (FRACTION_BITS + 2)'(quantizer_in - $signed({2'b00, n_step, FRACTION_BITS'(0)}));
   assign position_round = 4'((position + POSITION_BITS'(1 << (FRACTION_BITS - 1))) >> FRACTION_BITS);
   assign ramp_done = position == position_target && n_ramp == n_reg && residue >= 0
@@ -379,7 +384,9 @@ module clorail_ctrl
   assign slew_offset = $signed({2'b00, COUNT_BITS'(TARGET_PER_N * wdata[3:0])}) - $signed({2'b00, count_low});
   assign slew_scaled = {slew_offset[COUNT_BITS:0], FRACTION_BITS'(0)};
   assign covered = count_high > count_low && slew_offset >= 0
-    && slew_scaled >= (COUNT_BITS + 10)'(WINDOW_LOW_256 * span) && slew_scaled <= (COUNT_BITS + 10)'(WINDOW_HIGH_256 * span);
+    && slew_scaled >= (COUNT_BITS + 10)'(WINDOW_LOW_256 * span)
+    && slew_scaled <= (COUNT_BITS + 10)'(WINDOW_HIGH_256 * span);
+  // a write in the lock check after a ramp, with the tile still on clk_pll, slews too
   assign slew_ready = slew_on && (state == STATE_RUN || state == STATE_SLEW || (state == STATE_ACQUIRE && sel_reg));
   assign n_change = n_write && n_valid && !n_same;
   assign slew_write = n_change && slew_ready && covered;

@@ -67,8 +67,9 @@ package clorail_ctrl_pkg;
   localparam int POSITION_BITS = 4 + FRACTION_BITS;
   localparam logic [7:0] SLEW_RATE_RESET = 8'd255;
 
-  // the control window, 0.55 to 0.75 V, lies between these fractions of the span from tap 0 to tap 3
-  // (0.432 to 0.670 of vdd) at every supply from 1.14 to 1.26 V: 0.212 at 1.14 V and 0.686 at 1.26 V
+  // a slew target must lie between these fractions of the span from tap 0 to tap 3 (0.432 to 0.670
+  // of vdd), which stay inside the control window of 0.55 to 0.75 V at every supply from 1.14 to
+  // 1.26 V. the window's low end is 0.212 of the span at 1.14 V and its high end 0.686 at 1.26 V.
   localparam int WINDOW_LOW_256 = 55;
   localparam int WINDOW_HIGH_256 = 175;
 
@@ -105,11 +106,13 @@ package clorail_ctrl_pkg;
   localparam logic [2:0] RAMP_STOPPED = 3'd6;
 
   // fastest ramp at each N, in 1/256 of one N a reference cycle
-  // with the pump's product held, wn^2 = Icp Kvco/(N C1) is at least 1.6e13 /s^2 on every plant
-  // (slow: pump 0.85 of typ, C1 88 pF, trim off by up to 15% at an end code). a ramp of r N a cycle
-  // makes fb lag by r fref^2/(N wn^2) of a reference period, with no overshoot since zeta is above 1,
-  // and the modulator moves fb by up to half a ring cycle, 1/(2N). the sum stays under a quarter
-  // period when r is at most (N/4 - 1/2) wn^2/fref^2, 1.64/256 at N = 6 to 4.1/256 at N = 12.
+  // with the pump's product held, wn^2 = Icp Kvco/(N C1) is at least 1.6e13 /s^2 on the logic
+  // bench's plants, the worst being slow with the pump at 0.85 of typ, C1 at 88 pF and the trim 15%
+  // off at an end code, and the model's corners, with at least 3 MHz of bandwidth, have more. a ramp
+  // of r N a cycle makes fb lag by r fref^2/(N wn^2) of a reference period, with no overshoot since
+  // zeta is above 1, and the modulator moves fb by up to half a ring cycle, 1/(2N) of a period. the
+  // sum stays under a quarter period for r up to (N/4 - 1/2) wn^2/fref^2, which is 1.64/256 at
+  // N = 6 and 4.1/256 at N = 12.
   function automatic logic [7:0] slew_limit(input logic [3:0] n_floor);
     case (n_floor)
       4'd7, 4'd8, 4'd9: return 8'd2;
