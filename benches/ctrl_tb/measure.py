@@ -120,3 +120,37 @@ def largest_phase_error(ref_rises, fb_rises, start, stop):
                                "edge within half a period")
     worst = max(range(len(errors)), key=lambda index: abs(errors[index]))
     return float(errors[worst]), float(paired[worst])
+
+
+def reference_offsets(rises, origin, period, start, stop):
+    """Each fb rising edge between start and stop against the nearest rising edge of a reference at
+    origin + k period, in seconds, positive when fb is late."""
+    if not period > 0 or not math.isfinite(origin):
+        raise MeasurementError("the reference needs a finite origin and a positive period")
+    offsets = []
+    for time, _ in _rises(rises):
+        if start <= time <= stop:
+            offset = (time - origin) % period
+            offsets.append(offset - period if offset > period / 2 else offset)
+    return offsets
+
+
+def step_faults(steps, low, high):
+    """Changes of n, each (time, old, new, at a falling edge of clk_ref), that jump by more than one, come
+    at a rising edge, or leave low to high: three lists of times."""
+    jumps, late, outside = [], [], []
+    for item in steps:
+        try:
+            time, old, new, falling = item
+            time, old, new = float(time), int(old), int(new)
+        except (TypeError, ValueError):
+            raise MeasurementError(f"not a (time, old, new, falling) step: {item!r}") from None
+        if not isinstance(falling, bool):
+            raise MeasurementError(f"edge of a step must be True or False: {item!r}")
+        if abs(new - old) > 1:
+            jumps.append(time)
+        if not falling:
+            late.append(time)
+        if not low <= new <= high:
+            outside.append(time)
+    return jumps, late, outside
