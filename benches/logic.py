@@ -47,14 +47,32 @@ SUITE = [
     ("divider_stuck", "plant_nominal.toml", {}),
     ("detector_fast", "plant_fast.toml", {}),
     ("detector_slow", "plant_slow.toml", {}),
+    ("slew_up", "plant_nominal.toml", {}),
+    ("slew_down", "plant_nominal.toml", {}),
+    ("slew_up_slow", "plant_slow.toml", {}),
+    ("slew_down_slow", "plant_slow.toml", {}),
+    ("slew_up_fast", "plant_fast.toml", {}),
+    ("slew_down_fast", "plant_fast.toml", {}),
+    ("slew_outside", "plant_nominal.toml", {}),
+    ("slew_write", "plant_nominal.toml", {}),
+    ("slew_reference", "plant_nominal.toml", {}),
+    ("slew_mode", "plant_nominal.toml", {}),
+    ("warm", "plant_nominal.toml", {}),
+    ("warm_stale", "plant_nominal.toml", {}),
 ]
 ALIASES = {
     "slow_n12": "cold_n12", "slow_n6": "cold_n6", "fast_n12": "cold_n12", "slow_relock": "relock", "fast_relock": "relock",
+    "slew_up_slow": "slew_up", "slew_down_slow": "slew_down", "slew_up_fast": "slew_up", "slew_down_fast": "slew_down",
 }
 
 
 # cases that still fail, each with the reason; they are printed and counted in misses, not in failures
-LISTED_MISSES = {}
+LISTED_MISSES = {
+    "slew_up_slow": "on the slow-like plant at 1.14 V, N = 12 in band 0 needs 0.83 of the span between the end "
+                    "taps (vc near 0.72 V, inside 0.55 to 0.75 V at that supply), but the logic slews only to "
+                    "0.212 to 0.686 of it, the part of the span inside the window at every supply from 1.14 to "
+                    "1.26 V, so the write is taken as a relock",
+}
 
 
 class BenchError(RuntimeError):
@@ -157,6 +175,57 @@ def calibrate(params_path, folder, n):
         raise BenchError(f"calibration at N = {n} did not end: state {figures.get('state')}")
     return {"band": figures["band"], "trim": figures["trim"], "error": figures["errors"] != 0,
             "errors": figures["errors"]}
+
+
+def slew(params_path, folder, start, build_dir=None):
+    """Slews of N from 10 to 12 and back at the default rate after a cold start at start, on the RTL with this
+    plant: the case's figures, its checks and the file of clk_pll over each reference cycle."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    result = run_case(build_dir or build(folder), folder / "slew", "model_slew", params_path,
+                      {"start": start})
+    if not result.get("finished"):
+        raise BenchError(f"slew run did not finish: {result.get('error')}")
+    return {"figures": result["figures"], "checks": result["checks"], "trace": folder / "slew" / "slew_trace.csv"}
+
+
+def warm_relock(params_path, folder, build_dir=None):
+    """Warm relocks from 600 to 300 MHz and back after both were calibrated, on the RTL with this plant."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    result = run_case(build_dir or build(folder), folder / "warm", "model_warm", params_path)
+    if not result.get("finished"):
+        raise BenchError(f"warm relock run did not finish: {result.get('error')}")
+    return {"figures": result["figures"], "checks": result["checks"]}
+
+
+def slew_states(params_path, folder, plans, build_dir=None, jobs=3):
+    """Band and trim that the RTL holds at each N reached by slews, one run for each (start, targets) plan:
+    (n, band, trim) rows, the checks of every run, the (band, N) at which a run was relocked, and the
+    (n, band, trim, code) of states whose trim is not the code of least error for the band's counts."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    build_dir = build_dir or build(folder)
+
+    def one(plan):
+        start, targets = plan
+        options = {"start": start, "targets": list(targets)}
+        return run_case(build_dir, folder / f"states_n{start}_to_n{targets[-1]}", "model_slew_states",
+                        params_path, options)
+
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        results = list(pool.map(one, plans))
+    rows, checks, refused, others = [], [], [], []
+    for (start, _), result in zip(plans, results):
+        if not result.get("finished"):
+            raise BenchError(f"slew states run from N = {start} did not finish: {result.get('error')}")
+        states = result["figures"].get("states", [])
+        rows += [tuple(state[:3]) for state in states]
+        others += [tuple(state) for state in states if state[2] != state[3]]
+        checks += result["checks"]
+        if result["figures"].get("refused") is not None:
+            refused.append((states[0][1], result["figures"]["refused"]))
+    return {"states": rows, "checks": checks, "refused": refused, "not_best": sorted(set(others))}
 
 
 def tally(results, listed):
