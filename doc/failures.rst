@@ -888,3 +888,35 @@ Regulator's feedback node and output over bare substrate
    noise entered one input of the amplifier only. Every capacitor of the amplifier now has its
    low-impedance node (vreg, the lag resistor's end, ffdrive) on the bottom plate, and a vss tap ring
    encloses the input pair. The substrate capacitance is 18.9 fF on vfb and 15.8 fF on gate.
+
+
+Warm relock changed a retarget case
+   Once 300 MHz was stored in the warm table, the logic bench's retarget case relocked back to
+   300 MHz without band search, and its check that every step of a cold relock is seen failed.
+   The case now clears the table before that relock, and warm relocks are judged in cases of
+   their own.
+
+A stale band out of speed order broke band search
+   The stale-entry case first moved the slowest band (7), stored for 300 MHz, faster than the
+   others, and the cold relock that follows the failed warm try failed too (ERROR[0]), because band
+   search takes the bands in order of speed. The case now moves the 600 MHz band (band 0) faster,
+   which keeps the order, and the cold relock finds band 1.
+
+The plant's divider cut counts short
+   The phase-domain plant divided by whatever n was present at each ring edge, so a change of n in
+   the middle of a count shortened or stretched that count, which clorail_div never does: it loads
+   n one ring cycle after fb rises and counts that value out in full. The plant now takes n at
+   the load. The relock row then read 5.74 us at typ (model), against 5.82 in the CI run of 83aa877.
+
+Slewed-state runs read states the logic had already left
+   A write of an N outside the slew window starts a relock that keeps the band and sel for a few
+   cycles, and the model bench's sweep of slewed states read band 3 at N = 11 and 12 with trim 6
+   there (2.56 MHz at N = 12). A run now ends at any state other than slew, acquire or run after
+   the write.
+
+No slew from 10 to 12 at slow
+   clorail_ctrl takes a slew target inside 55/256 to 175/256 of the span from tap 0 to tap 3, which
+   stays inside the control window of 0.55 to 0.75 V at every supply from 1.14 to 1.26 V, because
+   the taps follow vdd and the window does not. At slow (1.14 V, band 0) the line through the
+   counts puts 600 MHz at 0.701 of the span (0.683 V), so the write of 12 is taken as a warm relock
+   and the slew rows give no figure there. Open on ``signoff/pending``.
