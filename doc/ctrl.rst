@@ -320,11 +320,15 @@ Registers are 16 bits wide. Bits not listed read as zero.
      - [3:0] divide ratio, 6 to 12. A write of a new ratio starts a relock (during the start step it
        is taken when band search begins). A write of the present ratio changes nothing, except in
        the failure state, where it starts a new calibration. A write outside 6 to 12 is refused,
-       keeps the ratio and sets ERROR bit 5.
+       keeps the ratio and sets ERROR bit 5. In slew mode a write that the locked band covers
+       starts a ramp, or turns a running ramp from where it is. A write that the band does not
+       cover is a warm relock when the table holds that N, and a cold relock otherwise.
    * - 0x01
      - MODE
      - 0x1
-     - [0] ff_en, [1] band override, [2] trim override, [3] acquire tap override
+     - [0] ff_en, [1] band override, [2] trim override, [3] acquire tap override, [4] slew. A write
+       that clears bit 4 during a ramp stops the ramp at the present n, with the tile on clk_pll,
+       and lock is judged again.
    * - 0x02
      - OVERRIDE
      - 0x180
@@ -345,15 +349,31 @@ Registers are 16 bits wide. Bits not listed read as zero.
    * - 0x05
      - COUNT_LOW
      -
-     - read only: [9:0] clk_pre count at tap 0 in the last calibration
+     - read only: [9:0] clk_pre count at tap 0 in the last calibration, or from the warm table
    * - 0x06
      - COUNT_HIGH
      -
-     - read only: [9:0] clk_pre count at tap 3 in the last calibration
+     - read only: [9:0] clk_pre count at tap 3 in the last calibration, or from the warm table
    * - 0x07
      - LAST_GOOD
      - 0x83
      - read only: [2:0] band, [7:4] trim of the last release
+   * - 0x08
+     - SLEW_RATE
+     - 255
+     - [7:0] ramp rate in 1/256 of one N a reference cycle, clamped in the logic to 1 at N = 6, 2 at
+       N = 7 to 9, 3 at N = 10 and 11 and 4 at N = 12. 0 acts as 1. Reads back the value written.
+   * - 0x09
+     - WARM
+     - 0
+     - [12:6] valid entry of the warm table for each N (bit N). Any write clears the whole table.
+   * - 0x0A
+     - RETARGET
+     -
+     - read only: [0] ramping, [1] the last relock was warm, [2] the last warm relock failed, its
+       entry was cleared and a cold relock followed, [6:4] how the last ramp ended (0 none, 1 done,
+       2 turned by a write, 3 relock, 4 reference lost, 5 MODE write, 6 fb or clk_pll stopped),
+       [11:8] the divider's present n
    * - 0x10 to 0x1F
      - TRIM_TABLE
      - see below
@@ -364,7 +384,28 @@ pump's currents at typ from ``benches/blocks/cp_current.sp`` on its schematic (5
 At slow and fast the same ratios hold within half a unit.
 
 The sequencer states in STATUS are 1 start, 2 and 3 band search, 4 to 7 calibration, 8 the move
-to the lock voltage, 9 acquire, 10 run, 11 return of the reference and 12 calibration failed.
+to the lock voltage, 9 acquire, 10 run, 11 return of the reference, 12 calibration failed and
+13 slew.
+
+Retargeting
+-----------
+
+With MODE bit 4 set, a write of N whose frequency the locked band covers is a slew. The band covers
+the target when its count, 8N clk_pre edges a window, lies between 55/256 and 175/256 of the way
+from COUNT_LOW to COUNT_HIGH on the line through them. That part of the span from tap 0 to tap 3
+stays inside the control window of 0.55 to 0.75 V at every supply from 1.14 to 1.26 V. A fractional
+N moves from the old ratio to the new one by the clamped rate each reference cycle, and a
+first-order modulator turns it into n, which moves by one at most and only on clk_ref's falling
+edge. At each new N the trim is chosen again from COUNT_LOW and COUNT_HIGH, so that Icp Kvco/N
+stays on the product. The mux stays on clk_pll, and the acquire detector judges lock again after
+the ramp. The clamp keeps the phase error under a quarter reference period on the slowest loop of
+the bench's plants.
+
+Every calibration that reaches lock stores its N's band, both counts and the predicted tap in the
+warm table. A write of a stored N that is not slewed skips band search and calibration. The
+filter is preset to the stored tap and released, and the loop acquires with the mux on the
+reference. If lock is not found in the acquire budget, the entry is cleared, RETARGET bit 2 is set
+and a cold relock follows.
 
 Testbench
 ---------

@@ -76,6 +76,12 @@ def test_figures_by_corner(run):
     assert line_of(text, "pushing_fallback").startswith("| pushing_fallback | at most 120 | 24.6 | 37.51 | 16.05 |")
 
 
+
+def test_retarget_modes_by_corner(run):
+    text = build(run)
+    assert line_of(text, "slew of N 10 to 12 and back, overshoot, %") == "| slew of N 10 to 12 and back, overshoot, % | at most 1 | 0.32 | 0.35 | 0.31 |"
+    assert line_of(text, "warm relock 600 to 300 to 600 MHz, us") == "| warm relock 600 to 300 to 600 MHz, us | at most 2.5 | 1 | 1.42 | 1.38 |"
+
 def test_worst_sample_in_both_orders(run):
     # the worse sample comes second at typ and first at slow
     row = line_of(build(run), "pushing_cancel_mismatch")

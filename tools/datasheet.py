@@ -136,8 +136,9 @@ CTRL_PORTS = [
 REGISTERS = [
     ("REG_N", "N", "[3:0] divide ratio, 6 to 12. A write of a new ratio starts a relock, a write of the "
      "present ratio changes nothing except in the failure state, and a write outside 6 to 12 is refused "
-     "with ERROR bit 5."),
-    ("REG_MODE", "MODE", "[0] ff_en, [1] band override, [2] trim override, [3] acquire tap override"),
+     "with ERROR bit 5. In slew mode a write that the locked band covers ramps n to the new ratio, and "
+     "one it does not cover is a warm relock when the table holds that N, else a cold relock."),
+    ("REG_MODE", "MODE", "[0] ff_en, [1] band override, [2] trim override, [3] acquire tap override, [4] slew"),
     ("REG_OVERRIDE", "OVERRIDE", "[2:0] band, [7:4] trim, [9:8] acquire tap"),
     ("REG_STATUS", "STATUS", "[0] lock, [1] sel, [2] hold, [3] mux_escape, [7:4] sequencer state, "
      "[10:8] band, [15:12] trim"),
@@ -148,6 +149,12 @@ REGISTERS = [
     ("REG_COUNT_LOW", "COUNT_LOW", "[9:0] clk_pre count at tap 0 in the last calibration"),
     ("REG_COUNT_HIGH", "COUNT_HIGH", "[9:0] clk_pre count at tap 3 in the last calibration"),
     ("REG_LAST_GOOD", "LAST_GOOD", "[2:0] band, [7:4] trim of the last release"),
+    ("REG_SLEW_RATE", "SLEW_RATE", "[7:0] ramp rate in 1/256 of one N a reference cycle, clamped in the "
+     "logic to 1 to 4 by N"),
+    ("REG_WARM", "WARM", "[12:6] valid entry of the warm table for each N (bit N). Any write clears the table."),
+    ("REG_RETARGET", "RETARGET", "[0] ramping, [1] last relock warm, [2] last warm relock failed and "
+     "its entry cleared, [6:4] how the last ramp ended (0 none, 1 done, 2 turned by a write, 3 relock, "
+     "4 reference lost, 5 MODE write, 6 fb or clk_pll stopped), [11:8] present n"),
     ("REG_TRIM_TABLE", "TRIM_TABLE", "16 words, [7:0] pump current of trim code 0 to 15 in 1/64 of "
      "the code-8 current"),
 ]
@@ -432,6 +439,8 @@ def register_rows(path):
             "MODE": "0x1",
             "OVERRIDE": f"0x{(tap << 8) | (trim << 4):x}",
             "ERROR": "0",
+            "SLEW_RATE": str(verilog_number(constants["SLEW_RATE_RESET"])),
+            "WARM": "0",
             "LAST_GOOD": f"0x{(trim << 4) | band:x}, read only",
             "TRIM_TABLE": ", ".join(str(value) for value in reversed(table)),
         }
@@ -766,6 +775,19 @@ def render(origin, clorail, drawn, registers, top, ctrl, logic, mim=None):
              *[figure_of(entries, "pushing_cancel_mismatch", corner, corners) for corner in corners]],
             ["fallback", limit_text(row_named(entries, "pushing_fallback")),
              *[figure_of(entries, "pushing_fallback", corner, corners) for corner in corners]],
+        ]),
+        "",
+        "With the slew bit set (MODE bit 4), a write of N that the locked band covers inside the control "
+        "window ramps the divide ratio through a first-order modulator on the reference clock, with the "
+        "trim chosen again at every N and the tile on clk_pll throughout. Each calibration that reaches lock "
+        "is stored in a warm table, and a write of a stored N skips band search and calibration. The "
+        "figures are from the model with the RTL (rows slew_overshoot, slew_settle and warm_relock).",
+        "",
+        *table_lines(["Retarget", "Limit", *corners], [
+            [label, limit_text(row_named(entries, name)), *[figure_of(entries, name, corner, corners) for corner in corners]]
+            for label, name in (("slew of N 10 to 12 and back, overshoot, %", "slew_overshoot"),
+                                ("the same slews, settling to 0.1%, us", "slew_settle"),
+                                ("warm relock 600 to 300 to 600 MHz, us", "warm_relock"))
         ]),
         "",
         "## Register map",

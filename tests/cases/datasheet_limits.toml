@@ -87,3 +87,24 @@ figure = "loop.phase_error_ps"
 max = 100
 unit = "ps"
 about = "largest phase error"
+
+[[spec]]
+name = "slew_overshoot"
+figure = "model.slew_overshoot_pct"
+max = 1
+unit = "%"
+about = "slew overshoot"
+
+[[spec]]
+name = "slew_settle"
+figure = "model.slew_settle_us"
+max = 5
+unit = "us"
+about = "slew settling"
+
+[[spec]]
+name = "warm_relock"
+figure = "model.warm_relock_us"
+max = 2.5
+unit = "us"
+about = "warm relock"

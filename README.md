@@ -118,9 +118,9 @@ The tuning curves and the lock transient are made by `tools/plots.py` (`make plo
 | clorail_div | 4-bit LFSR counter of kit cells with parallel load, N = 6 to 12, fb from its own flip-flop; the terminal gate leaves q3 out, so the lock-up state 1111 loads too and no load that n upsets can stop fb; rstb asserts at once and is released through a two-flop synchroniser on clk; a free-running two-flop Johnson counter gives clk_pre (clk/4) for the logic |
 | clorail_mux | glitch-free clock mux of kit cells: each side's request, gated by the other side's enable, passes two flip-flops of its own clock, the last on the falling edge, and the gated clocks are merged by NAND gates into a transistor output stage for the tile's 200 fF clock root; escape, raised by the logic when clk_pll has stopped, withdraws the clk_pll side's request and resets its flip-flops without its clock, so the reference side takes over on its own edges once sel is low |
 | clorail_top | the tile top (hand-written SPICE): clorail_pll, whose buffered reference and clk_pll feed clorail_mux, and clk_tile |
-| clorail_ctrl | SystemVerilog controller: start-up, band search, gain calibration, acquire from a preset dithered to the predicted lock voltage, lock detection on a running count difference, a loss-of-reference detector on fb that samples a count of the reference's falling edges and holds the pump, an escape that frees the clock mux when clk_pre stops, and a register block that refuses N outside 6 to 12 |
+| clorail_ctrl | SystemVerilog controller: start-up, band search, gain calibration, acquire from a preset dithered to the predicted lock voltage, lock detection on a running count difference, a loss-of-reference detector on fb that samples a count of the reference's falling edges and holds the pump, an escape that frees the clock mux when clk_pre stops, a slew mode that ramps N inside the locked band through a first-order modulator with the tile on clk_pll, a warm relock from a table of calibrations, and a register block that refuses N outside 6 to 12 |
 
-The ring gains about 3.6 times its frequency per volt of vc (2.2 GHz/V at 600 MHz at typ), so Kvco/N is set by that relative gain alone and not by N. Gain calibration counts the prescaled ring at the lowest and highest preset and picks the trim whose current puts Icp R Kvco/N on the plan's product. The pump is centred so that every band and N at every corner needs codes 1 to 12 (`tools/trim_range.py` on the vco and pump runs), with room for the drawn ring's gain. Calibration clamps at the end codes and fails only when the clamped product is more than 15% off.
+A band's tuning is nearly straight across the control window, so Kvco is nearly constant in a band (2.2 GHz/V at 600 MHz at typ) and Kvco/N falls as 1/N: a band that serves N = 6 and 12 needs twice the pump current at 12 to keep the same loop gain. Gain calibration counts the prescaled ring at the lowest and highest preset, which gives the band's Kvco, and picks the trim whose current puts Icp R Kvco/N on the plan's product. In slew mode the trim is chosen again from the same two counts at every N of the ramp, with no new count. The pump is centred so that every band and N at every corner needs codes 1 to 12 (`tools/trim_range.py` on the vco and pump runs), with room for the drawn ring's gain. Calibration clamps at the end codes and fails only when the clamped product is more than 15% off.
 
 ## Use
 

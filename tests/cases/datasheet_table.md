@@ -9,3 +9,6 @@
 | largest phase error | at most 100 | 50.3 | ps | typ | 50.3 | 50.3 | met on the schematic |
 | largest phase error | at most 100 | 50.3 | ps | typ | 27.6 | 50.3 | met on the schematic |
 | failed checks of the logic bench | at most 0 | 0 |  | typ | 0 | 0 | met |
+| slew overshoot | at most 1 | 0.35 | % | slow | 0.31 | 0.35 | met |
+| slew settling | at most 5 | 4.38 | us | slow | 4.16 | 4.38 | met |
+| warm relock | at most 2.5 | 1.42 | us | slow | 1 | 1.42 | met |
