@@ -161,16 +161,18 @@ REGISTERS = [
 
 PLOTS = [
     ("tuning.png", "Tuning curves",
-     "`tools/plots.py` (`make plots`) from the vco bench folders of the CI run of commit 4dc1f80, "
+     "`tools/plots.py` (`make plots`) from the vco bench folders of the CI run of commit 008185a, "
      "extracted ring"),
     ("lock.png", "Lock transient",
-     "`tools/plots.py` (`make plots`) from the loop bench folders of the CI run of commit 4dc1f80, "
+     "`tools/plots.py` (`make plots`) from the loop bench folders of the CI run of commit 008185a, "
      "extracted ring"),
     ("model_step.png", "Phase-step response, model against transistors",
-     "`tools/model_plots.py` from the model and loop bench folders at typ of the CI run of commit 4dc1f80, extracted ring"),
+     "`tools/model_plots.py` from the model and loop bench folders at typ of the CI run of commit 008185a, extracted ring"),
     ("phase_noise.png", "Phase noise by source at the slow corner",
-     "`tools/plot_noise.py` from the model bench folder at slow of the CI run of commit 4dc1f80, "
-     "extracted ring (8.91 ps, an estimate)"),
+     "`tools/plot_noise.py` from the model bench folder at slow of the CI run of commit 008185a, "
+     "extracted core (9.36 ps, an estimate)"),
+    ("slew.png", "Slew of N from 12 to 10 and back at typ, model with the RTL",
+     "`tools/slew_plot.py` from the model bench folder at typ of the CI run of commit 008185a"),
     ("layout.png", "Layout of the drawn blocks", "`tools/layout_png.py` (`make layout-png`)"),
 ]
 

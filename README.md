@@ -17,34 +17,36 @@ The leaf cells are xschem schematics in `xschem/`, netlisted by the build. The l
 
 The [datasheet](doc/datasheet.md) gives the ports, registers, operating conditions and the figures of every row at each corner. `make datasheet` builds it from the tables of a sign-off run, and its first lines name that run.
 
-Every figure below comes from one `signoff run` of each configuration in CI on a clean clone (`bash .ci/run`, commit 83aa877, 8 cores). The drawn blocks clorail_osc, clorail_regamp, clorail_cp and clorail_lf are simulated from their extracted netlists (capacitance only, fingers merged by `tools/merge_fingers.py`) and every other block from its schematic; "extracted core" in the table means that mix. The regulator bench runs the extracted amplifier and oscillator with the bias and level buffer from their schematics ("extracted regulated ring"). The rows marked model come from the phase-domain model, whose parameters the model bench measured on the same netlists at the same corner; jitter is an estimate from simulated sensitivities and device noise. The bench that made each figure is named in the first column. `signoff/clorail.toml` ended SIGNOFF OPEN: every built row was met at every corner, the four planted faults were caught, and only slew_overshoot, slew_settle and warm_relock, whose modes are not built, stand on `signoff/pending`. clorail_osc, clorail_cp and clorail_lf ended SIGNOFF PASS. clorail_regamp ended SIGNOFF OPEN: its two rows were met at all twelve points, and signoff holds them open only because the bench simulates clorail_bias and clorail_lvlbuf, which are not drawn yet.
+Every figure below comes from one `signoff run` of each configuration in CI on a clean clone (`bash .ci/run`, commit 008185a, 8 cores). The drawn blocks clorail_osc, clorail_regamp, clorail_cp and clorail_lf are simulated from their extracted netlists (capacitance only, fingers merged by `tools/merge_fingers.py`) and every other block from its schematic; "extracted core" in the table means that mix. The regulator bench runs the extracted amplifier and oscillator with the bias and level buffer from their schematics ("extracted regulated ring"). The rows marked model come from the phase-domain model, whose parameters the model bench measured on the same netlists at the same corner; jitter is an estimate from simulated sensitivities and device noise. The bench that made each figure is named in the first column. `signoff/clorail.toml` ended SIGNOFF OPEN: every built row was met at every corner, the four planted faults were caught, and only slew_overshoot, slew_settle and warm_relock, whose modes are not built, stand on `signoff/pending`. clorail_osc, clorail_cp and clorail_lf ended SIGNOFF PASS. clorail_regamp ended SIGNOFF OPEN: its two rows were met at all twelve points, and signoff holds them open only because the bench simulates clorail_bias and clorail_lvlbuf, which are not drawn yet.
 
 | Row (bench, source) | Limit | typ | slow | fast |
 |---|---|---|---|---|
-| range_low, MHz (vco, extracted core) | at most 300 | 179.5 | 134.5 | 264.1 |
-| range_high, MHz (vco, extracted core) | at least 600 | 1036 | 755.8 | 1423 |
-| band_overlap, % (vco, extracted core) | at least 3 | 76.9 | 64.6 | 75.5 |
+| range_low, MHz (vco, extracted core) | at most 300 | 179.6 | 134.8 | 264.1 |
+| range_high, MHz (vco, extracted core) | at least 600 | 1034 | 755.2 | 1419 |
+| band_overlap, % (vco, extracted core) | at least 3 | 76.7 | 64.6 | 75.2 |
 | osc_range_high, MHz, band 0 at the top of vreg, the block alone (osc, extracted) | at least 600 | 1034 | 751.5 | 1419 |
-| pushing_cancel, MHz/V, DC to 4 MHz at 600 MHz (psr_cancel, extracted core on the transistor filter) | at most 40 | 25.38 | 35.27 | 19.05 |
-| pushing_fallback, MHz/V (psr_fallback, extracted core on the transistor filter) | at most 120 | 47.95 | 58.40 | 37.86 |
-| pushing_cancel_mismatch, MHz/V, worst of ten samples (psr_mismatch, extracted core on the transistor filter) | at most 40 | 25.90 | 35.24 |
+| pushing_cancel, MHz/V, DC to 4 MHz at 600 MHz (psr_cancel, extracted core on the transistor filter) | at most 40 | 25.27 | 35.30 | 19.41 |
+| pushing_fallback, MHz/V (psr_fallback, extracted core on the transistor filter) | at most 120 | 47.72 | 58.42 | 37.85 |
+| pushing_cancel_mismatch, MHz/V, worst of ten samples (psr_mismatch, extracted core on the transistor filter) | at most 40 | 25.92 | 35.35 |
 | pump_match, up and down current mismatch at the lock voltage, %, worst of ten samples (pump, extracted core) | at most 10 | 1.74 |  |  |
-| reference_spur, dBc, stretch (pump, extracted core) | at most -35 | -63.33 | -67.10 | -64.72 |
+| reference_spur, dBc, stretch (pump, extracted core) | at most -35 | -63.34 | -67.12 | -64.73 |
 | mux_pulse, shortest pulse at clk_tile over the faster clock's period, %, the escape cases included (mux, extracted core) | at least 45 | 49.19 | 48.27 | 47.51 |
-| lock_typ and lock, largest phase error over the last 50 reference cycles, ps (loop, extracted core) | at most 100 | 45.69 | 38.89 | 23.65 |
+| lock_typ and lock, largest phase error over the last 50 reference cycles, ps (loop, extracted core) | at most 100 | 40.14 | 39.86 | 37.80 |
 | lock_start, phase error at the first reference edge, ps (loop, extracted core) | at least 1000 | 2629 | 2654 | 2612 |
 | power at 600 MHz, mW (loop, extracted core) | at most 14 | 4.24 |  |  |
-| model_match, largest difference of the phase-step responses, % of the step (loop, model against extracted core) | at most 20 | 9.24 | 10.03 | 4.29 |
-| jitter, 10 kHz to 25 MHz at 600 MHz, ps rms (model, estimate) | at most 14 |  | 9.38 |  |
-| bandwidth_low, MHz (model) | at least 2.5 | 3.13 | 3.77 | 3.04 |
-| bandwidth_high, MHz (model) | at most 5 | 3.40 | 4.26 | 3.37 |
-| peaking, dB (model) | at most 2 | 1.09 | 0.88 | 1.29 |
-| relock 300 to 600 MHz to 0.1%, us (model with the RTL) | at most 10 | 5.82 | 5.54 | 6.38 |
-| slew_overshoot, slew_settle and warm_relock (model with the RTL) | at most 1%; 5 us; 2.5 us | not built | | |
-| supply_tone_jitter, ps peak-to-peak, stretch (model) | at most 100 | 1.18 | 1.38 | 0.88 |
-| logic_bench, failed checks; logic_cases; logic_reset, unknown outputs (logic, RTL in Icarus with the model as plant) | 0; at least 6; 0 | 0; 30; 0 | | |
-| logic_setup and logic_hold, worst slack at the slow and fast Liberty with a 5% derate, ns; logic_route, violations (flow, routed logic) | at least 0; at least 0; 0 | 0.399; 0.093; 0 | | |
-| clk_duty, shorter pulse of clk_pll near 600 MHz, % (vco, extracted core, the project's own row) | at least 45 | 48.6 | 49.6 | 47.2 |
+| model_match, largest difference of the phase-step responses, % of the step (loop, model against extracted core) | at most 20 | 9.27 | 9.95 | 2.89 |
+| jitter, 10 kHz to 25 MHz at 600 MHz, ps rms (model, estimate) | at most 14 |  | 9.36 |  |
+| bandwidth_low, MHz, every calibrated and slewed state (model with the RTL's trims) | at least 2.5 | 3.08 | 3.43 | 2.95 |
+| bandwidth_high, MHz, the same states (model with the RTL's trims) | at most 5 | 4.13 | 4.24 | 3.37 |
+| peaking, dB, the same states (model with the RTL's trims) | at most 2 | 1.10 | 0.91 | 1.32 |
+| relock 300 to 600 MHz to 0.1%, us (model with the RTL) | at most 10 | 5.74 | 5.60 | 6.40 |
+| slew_overshoot, N 12 to 10 and back in the locked band, largest clk_pll of a reference cycle above 600 MHz, % (model with the RTL) | at most 1 | 0.32 | not given, open | 0.31 |
+| slew_settle, the same slews, write to within 0.1% with the tile on clk_pll, us (model with the RTL) | at most 5 | 4.32 | 4.38 down, open | 4.16 |
+| warm_relock, 600 to 300 and back to 600 MHz to 0.1% after both were calibrated, us (model with the RTL) | at most 2.5 | 1.00 | 1.42 | 1.38 |
+| supply_tone_jitter, ps peak-to-peak, stretch (model) | at most 100 | 1.18 | 1.37 | 0.87 |
+| logic_bench, failed checks; logic_cases; logic_reset, unknown outputs (logic, RTL in Icarus with the model as plant) | 0; at least 6; 0 | 0; 42; 0 | | |
+| logic_setup and logic_hold, worst slack at the slow and fast Liberty with a 5% derate, ns; logic_route, violations (flow, routed logic) | at least 0; at least 0; 0 | 0.415; 0.073; 0 | | |
+| clk_duty, shorter pulse of clk_pll near 600 MHz, % (vco, extracted core, the project's own row) | at least 45 | 48.4 | 49.5 | 47.0 |
 | regulator_step, overshoot of vreg on a 20 mV vc step, % (regstep, extracted core, the project's own row) | at most 10 | 5.43 | 4.29 | 6.06 |
 | filter_peaking, dB, the plan's loop through the filter as measured (lf, extracted filter, the project's own row) | at most 2 | 1.03 | 0.82 | 1.31 |
 | mux_cell_pulse, shortest pulse at clk_tile of the mux alone between two bench clocks, % (mux_cell, schematic, the project's own row) | at least 45 | 49.78 | 49.54 | 49.90 |
@@ -52,11 +54,11 @@ Every figure below comes from one `signoff run` of each configuration in CI on a
 | pump_window, worst up and down mismatch over vc 0.55 to 0.75 V at codes 1 to 12, % (pump_window, extracted pump with the schematic bias, the project's own row) | at most 5 | 2.15 | 1.44 | 3.42 |
 | div_retarget and div_stops, wrong counts and stopped runs of the divider over every change of n between neighbouring N (div, schematic, the project's own rows) | 0; 0 | 0; 0 | 0; 0 | 0; 0 |
 | regamp_margin, phase margin of the regulator loop through the pass device and the ring's average load, deg, least of vdd 1.14 and 1.26 V at -40 and 125 C with ib from clorail_bias at the worse passives (regamp, extracted regulated ring) | at least 60 | 64.44 | 64.08 | 64.48 |
-| regamp_dc_gain, DC loop gain of the same loop at the same points, the worse mode, dB (regamp, extracted regulated ring) | at least 40 | 53.30 | 55.34 | 50.68 |
+| regamp_dc_gain, DC loop gain of the same loop at the same points, the worse mode, dB (regamp, extracted regulated ring) | at least 40 | 53.31 | 55.34 | 50.70 |
 | cp_pair_charge, net charge of simultaneous 0.5 ns up and down pulses at code 8 over vc 0.55 to 0.75 V, % of one pulse (cp, the pump alone, extracted) | at most 10 | 3.67 | 3.31 | 5.09 |
 | lf_bandwidth, the planned loop through the filter with Icp R at the pump's product, MHz (lf, the filter alone, extracted) | 2.5 to 5 | 3.31 | 3.34 | 3.29 |
 
-The drawn blocks, as signoff's LVS reports their bounding boxes in the CI run of 83aa877 (clorail_osc, clorail_cp and clorail_lf SIGNOFF PASS and clorail_regamp SIGNOFF OPEN, each with no DRC violation, an LVS match and its planted fault caught):
+The drawn blocks, as signoff's LVS reports their bounding boxes in the CI run of 008185a (clorail_osc, clorail_cp and clorail_lf SIGNOFF PASS and clorail_regamp SIGNOFF OPEN, each with no DRC violation, an LVS match and its planted fault caught):
 
 | Block | Area, um2 | Extracted wiring, fF |
 |---|---|---|
@@ -65,8 +67,8 @@ The drawn blocks, as signoff's LVS reports their bounding boxes in the CI run of
 | clorail_cp | 11,715 | 729 |
 | clorail_lf | 63,897 | 433 |
 | drawn blocks in all | 147,692 | |
-| clorail_ctrl, standard cells placed by the flow bench | 61,510 | |
-| IP so far | 209,202 | |
+| clorail_ctrl, standard cells placed by the flow bench | 95,242 | |
+| IP so far | 242,934 | |
 
 The bias, phase detector, level buffer, divider and mux are not drawn yet and are not in the IP's figure. One instance holds 69,887 um2 of MIM (every cap_cmim of the cells that the loop bench simulates, extracted where drawn, from the datasheet), most of it the filter's C1 of 16 units of 57.7 um, so two instances fit under the kit's recommended 174,800 um2 of MIM a chip. The extracted ring runs about 1.08 times as fast as the schematic did with its estimated wire loads (osc bench). The band set was re-centred on it, so that the slowest band at fast and the fastest band at slow both clear 300 and 600 MHz by more than 10%.
 
@@ -82,15 +84,15 @@ The mux_cell bench runs clorail_mux alone between a 50 MHz reference with 100 ps
 
 The div bench runs clorail_div alone at 600 MHz, its clock from a source with 80 ps edges through a kit buffer and n from sources through kit buffers, with the loads of the loop. n moves between every pair of neighbouring N, up from 6 to 12 and back, at the falling edge of a reference-like clock whose rising edges sit on fb's, as clorail_ctrl moves it in lock, and every fb period must count the N that n held at its load. One run starts the LFSR in its lock-up state 1111 by `.ic`, and three move n across fb's period and a few hundred picoseconds before the load, where the count is upset; none of them may leave fb without an edge for longer than the longest count. In the table's CI run every count was right and no run stopped, at each corner, in 74 to 93 s a corner. On the cell before the lock-up state was decoded the run from 1111 showed no fb edge at all. `benches/blocks/div_fmax.sp` on the new cell (schematic, `python3 -m clorail.run` at commit 0dcf81b) counts every N at 1.52, 1.48 and 1.56 times 1.2 times the ring's highest frequency at typ, slow and fast, as before.
 
-The logic bench runs clorail_ctrl in Icarus with the phase-domain plant on its own time base and a reference that a case can stop, slow, speed up or jitter. Its 30 cases (`doc/ctrl.rst`) include 2 and 100 ps rms of reference jitter for 10 us in lock, the reference 5% above and below 50 MHz, a 1 us dropout in each calibration count, writes of N = 15, 3 and the N that is locked, a ring that never starts, a ring that stops on the tile and a divider that stops with the ring running. Every case passed in the table's CI run, and none is listed as a miss. Before the repairs the same cases gave 67 failed checks.
+The logic bench runs clorail_ctrl in Icarus with the phase-domain plant on its own time base and a reference that a case can stop, slow, speed up or jitter. Its 30 cases (`doc/ctrl.rst`) include 2 and 100 ps rms of reference jitter for 10 us in lock, the reference 5% above and below 50 MHz, a 1 us dropout in each calibration count, writes of N = 15, 3 and the N that is locked, a ring that never starts, a ring that stops on the tile and a divider that stops with the ring running. Twelve cases judge retargeting: slews up and down on the nominal, slow-like and fast-like plants, a target outside the band, a write, a loss of reference and a change of mode during a ramp, a warm relock, and a stale warm entry whose band no longer reaches the target. In the table's CI run 41 of the 42 cases passed. The slew up on the slow-like plant is a listed miss: N = 12 needs 0.83 of the span between the end taps there, and the logic slews only inside 0.212 to 0.686 of it, the part of the span inside the control window at every supply, so the write is taken as a relock. Before the repairs of the first 30 cases they gave 67 failed checks.
 
 The loop runs at N = 12 with every block as transistors and the ring extracted, in the band of the corner's operating point, for 105 reference cycles. It starts from the vc for 600 MHz that two tuning runs in that band give, with a reference edge about 2.5 ns after the divider's first edge. pfd_rst is held high through a kit buffer and released with the divider's reset, as clorail_ctrl does, and the bench fails if up or dn is high before the first edge of either input (both read 0 V there at every corner). It ran in band 1, 0 and 3 at typ, slow and fast, with trim codes 5, 10 and 3 chosen from the pump current it measures at each code. The model then runs the same start with the Kvco, Icp and regulator poles that the loop bench measured (2320, 1930 and 2374 MHz/V; poles at 68.9, 53.9 and 86.1 MHz), and the two phase-error traces are compared. Before the phase detector's reset was held, its up flip-flop came out of the operating point set at typ and the loop read 442.1 ps and model_match 328.67% (CI run of c14dd50, `doc/failures.rst`).
 
-The model bench measures at its own corner Kvco and f0 in every band, Icp at every trim code, the filter, the PFD's reset pulse and the regulator's poles, and writes the plant's parameters. The bandwidth and peaking rows are read from G/(1+G) for N = 6 to 12, each in the band and trim that the RTL's cold start picks on that plant. The relock row runs the RTL with the plant from 300 to 600 MHz. The noise runs are made at slow only, where the jitter row is judged. They find the regulator's pass device by its connections (a PMOS from vdd to vreg with its gate on the cell's gate port), so its noise is counted at vreg on the extracted ring as on the schematic. The phase detector's, divider's and level buffer's own jitter is estimated stage by stage along each edge that matters. Every input of a stage is held at the value that the transient gives where the stage's output sits at mid-supply, and the output noise there, integrated from 10 kHz to 100 GHz, is divided by the edge's slope. The estimate is pessimistic, because a stage passes through that point of highest gain in a few picoseconds. The phase detector counts the rising and falling edges of up and dn, the divider the rising edge of fb and the level buffer the rising edge of clk_pll through its osc side (its oscb side, which reaches clk_pll only through the cross-coupled stages, is not counted). The first two enter the model as white phase noise at the reference through N G/(1+G), and the level buffer as white phase noise at the output through 1/(1+G). The CI run's estimate at slow, 9.38 ps, is shared by the filter resistor (6.91 ps, 54%), the regulator (5.54 ps, 35%), the ring (2.09 ps), the pump (1.97 ps), the phase detector (0.99 ps), the divider (0.36 ps) and the level buffer (0.35 ps). The edges' own jitter was 2.21 ps a reference cycle in the phase detector, 0.80 ps in the divider and 1.11 ps in the level buffer. The regulator's share rose from 5.12 ps with the repaired amplifier's wider folding sources (8.91 ps in all in the CI run of c14dd50).
+The model bench measures at its own corner Kvco and f0 in every band, Icp at every trim code, the filter, the PFD's reset pulse and the regulator's poles, and writes the plant's parameters. The bandwidth and peaking rows are read from G/(1+G) for N = 6 to 12, each in the band and trim that the RTL's cold start picks on that plant, and for every slewed state: each N that a calibrated band reaches by slewing, with the trim that the RTL chooses there (20, 12 and 16 states at typ, slow and fast). The relock row runs the RTL with the plant from 300 to 600 MHz. The slew rows start the RTL cold at N = 12 and slew to 10 and back at the reset rate, and print the largest phase error of each ramp (3.72 ns at typ, 18.6% of the reference period). At slow the write of 12 is taken as a warm relock, because 600 MHz falls at 0.701 of the tap span in band 0, beyond the logic's bound of 0.684, so the slew rows give no figure there and are open on `signoff/pending`. The warm relock row calibrates 600 and 300 MHz and then relocks between them from the table. The noise runs are made at slow only, where the jitter row is judged. They find the regulator's pass device by its connections (a PMOS from vdd to vreg with its gate on the cell's gate port), so its noise is counted at vreg on the extracted ring as on the schematic. The phase detector's, divider's and level buffer's own jitter is estimated stage by stage along each edge that matters. Every input of a stage is held at the value that the transient gives where the stage's output sits at mid-supply, and the output noise there, integrated from 10 kHz to 100 GHz, is divided by the edge's slope. The estimate is pessimistic, because a stage passes through that point of highest gain in a few picoseconds. The phase detector counts the rising and falling edges of up and dn, the divider the rising edge of fb and the level buffer the rising edge of clk_pll through its osc side (its oscb side, which reaches clk_pll only through the cross-coupled stages, is not counted). The first two enter the model as white phase noise at the reference through N G/(1+G), and the level buffer as white phase noise at the output through 1/(1+G). The CI run's estimate at slow, 9.38 ps, is shared by the filter resistor (6.91 ps, 54%), the regulator (5.54 ps, 35%), the ring (2.09 ps), the pump (1.97 ps), the phase detector (0.99 ps), the divider (0.36 ps) and the level buffer (0.35 ps). The edges' own jitter was 2.21 ps a reference cycle in the phase detector, 0.80 ps in the divider and 1.11 ps in the level buffer. The regulator's share rose from 5.12 ps with the repaired amplifier's wider folding sources (8.91 ps in all in the CI run of c14dd50).
 
-The flow bench takes clorail_ctrl through the kit's OpenROAD flow (`flow/run`) to 4,912 cells on 61,510 um2 and times the routed layout at the slow and fast Liberty in one session, with clk_ref at 20 ns, clk_pre at 2.25 ns and fb at 3.38 ns, the periods of 1.2 times the ring's highest frequency at fast divided by 4 and by 6 (`doc/ctrl.rst`).
+The flow bench takes clorail_ctrl through the kit's OpenROAD flow (`flow/run`) to 7,495 cells on 95,242 um2 (the warm table's 175 flip-flops took it from 4,912 cells on 61,510 um2) and times the routed layout at the slow and fast Liberty in one session, with clk_ref at 20 ns, clk_pre at 2.25 ns and fb at 3.38 ns, the periods of 1.2 times the ring's highest frequency at fast divided by 4 and by 6 (`doc/ctrl.rst`).
 
-In the CI run of 83aa877 `make check` took 3425 s on 8 cores, 26,166 s of user and 197 s of system time (13,181 s on 2 cores if perfectly packed), over the 45 minutes that bound it. The spec check of `signoff/clorail.toml` took 3165 s and its faults 175 s, with the loop bench at 2172 to 2386 s a corner, where the CI run of c14dd50 had 1488 to 1639 s. The regulator's configuration now runs its bench at twelve points, 143 to 224 s each, beside the loop's, and the machine ran ten to twelve processes on its 8 cores for most of the check. The whole check took 2427 s at f45f3b8, before the analog core was drawn. The overrun is open on `signoff/pending` (ci_time). The loop's rows come first in the limits file, so signoff starts the loop bench at once; the loop bench, 105 reference cycles of the whole loop on transistors, sets the check's floor. Every bench's minutes are at least twice its longest measured time and `patience = 2` doubles the tools' own time-outs, so a slower machine is judged by CI's two hours and not by a bench's time-out. The four planted faults of `signoff/clorail.toml` were caught (the filter fault by the lf bench, the logic fault by the logic bench, the divider fault, whose terminal gate leaves the lock-up state undecoded, by the div bench, and the mux fault, whose last clk_pll synchroniser stage takes the rising edge, by the mux_cell bench), and the layout faults of the four drawn blocks by LVS (clorail_osc, clorail_regamp and clorail_lf) and by cp_pair_charge (clorail_cp). The configurations are signed off side by side. `.ci/run` prints the wall, user and system time of the check and the time of every bench run, and then builds the datasheet from the run.
+In the CI run of 008185a `make check` took 2407 s on 8 cores, 18,347 s of user and 152 s of system time (9,249 s on 2 cores if perfectly packed), within the 45 minutes that bound it. The spec check of `signoff/clorail.toml` took 2165 s and its faults 165 s, with the loop bench at 1866 to 2057 s a corner, the model bench 521 to 945 s, the flow bench 1182 s, a psr_mismatch sample 102 to 162 s and a point of the regulator's bench 81 to 111 s. The CI run of 83aa877 had taken 3425 s and 26,166 s of user time: every run of the regulated ring now takes ngspice's default reltol with 30 ps steps in place of 1e-4 and 20 ps, which halves those runs and moves their figures by under 0.5% (`doc/failures.rst`). The loop's rows come first in the limits file, so signoff starts the loop bench at once; the loop bench, 105 reference cycles of the whole loop on transistors, sets the check's floor. Every bench's minutes are at least twice its longest measured time and `patience = 2` doubles the tools' own time-outs, so a slower machine is judged by CI's two hours and not by a bench's time-out. The four planted faults of `signoff/clorail.toml` were caught (the filter fault by the lf bench, the logic fault by the logic bench, the divider fault, whose terminal gate leaves the lock-up state undecoded, by the div bench, and the mux fault, whose last clk_pll synchroniser stage takes the rising edge, by the mux_cell bench), and the layout faults of the four drawn blocks by LVS (clorail_osc, clorail_regamp and clorail_lf) and by cp_pair_charge (clorail_cp). The configurations are signed off side by side. `.ci/run` prints the wall, user and system time of the check and the time of every bench run, and then builds the datasheet from the run.
 
 ![tuning curves](doc/plots/tuning.png)
 
@@ -99,6 +101,8 @@ In the CI run of 83aa877 `make check` took 3425 s on 8 cores, 26,166 s of user a
 ![model against transistors](doc/plots/model_step.png)
 
 ![phase noise by source](doc/plots/phase_noise.png)
+
+![slew of N, model with the RTL](doc/plots/slew.png)
 
 ![layout of the drawn blocks](doc/plots/layout.png)
 
