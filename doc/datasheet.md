@@ -1,6 +1,6 @@
 # clorail datasheet
 
-Made by `tools/datasheet.py` from the last `signoff run` of `signoff/clorail.toml` (SIGNOFF OPEN) and of each drawn block's configuration (clorail_cp SIGNOFF PASS, clorail_lf SIGNOFF PASS, clorail_osc SIGNOFF PASS, clorail_regamp SIGNOFF OPEN), commit ab58f34, reports of 2026-12-23 22:59 UTC. Do not edit it by hand.
+Made by `tools/datasheet.py` from the last `signoff run` of `signoff/clorail.toml` (SIGNOFF OPEN) and of each drawn block's configuration (clorail_cp SIGNOFF PASS, clorail_lf SIGNOFF PASS, clorail_osc SIGNOFF PASS, clorail_regamp SIGNOFF OPEN), commit ba25b77, reports of 2026-12-24 03:06 UTC. Do not edit it by hand.
 
 clorail is a supply-regulated ring PLL that clocks one tile of a many-tile accelerator, on IHP SG13G2 at 1.2 V. It multiplies a 50 MHz reference by an integer N from 6 to 12 and gives 300 to 600 MHz. The ring oscillator runs from its own PMOS-pass regulator, whose reference is the loop filter voltage, and a feedforward path in the regulator cancels the supply ripple that would reach the ring. The control logic `clorail_ctrl` starts the loop, searches the band, trims the pump current and detects lock and loss of reference. A glitch-free clock mux serves the reference to the tile while the loop relocks and clk_pll once it is locked.
 
@@ -97,36 +97,36 @@ Each row holds at every corner it is judged at. A corner column is the worst fig
 
 | Row | Limit | typ | slow | fast | Least | Greatest | Unit | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| lock_typ | at most 100 | 45.69 |  |  | 45.69 | 45.69 | ps | loop | extracted core | met on the schematic |
-| lock | at most 100 | 45.69 | 38.89 | 23.65 | 23.65 | 45.69 | ps | loop | extracted core | met on the schematic |
+| lock_typ | at most 100 | 40.14 |  |  | 40.14 | 40.14 | ps | loop | extracted core | met on the schematic |
+| lock | at most 100 | 40.14 | 39.86 | 37.8 | 37.8 | 40.14 | ps | loop | extracted core | met on the schematic |
 | lock_start | at least 1000 | 2629 | 2654 | 2612 | 2612 | 2654 | ps | loop | extracted core | met on the schematic |
 | power | at most 14 | 4.24 |  |  | 4.24 | 4.24 | mW | loop | extracted core | met on the schematic |
-| model_match | at most 20 | 9.24 | 10.03 | 4.29 | 4.29 | 10.03 | % | loop | extracted core | met on the schematic |
-| jitter | at most 14 |  | 9.376 |  | 9.376 | 9.376 | ps | model | model | met on the schematic |
-| bandwidth_low | at least 2.5 | 3.128 | 3.771 | 3.041 | 3.041 | 3.771 | MHz | model | model | met on the schematic |
-| bandwidth_high | at most 5 | 3.403 | 4.26 | 3.373 | 3.373 | 4.26 | MHz | model | model | met on the schematic |
-| peaking | at most 2 | 1.093 | 0.876 | 1.293 | 0.876 | 1.293 | dB | model | model | met on the schematic |
-| relock | at most 10 | 5.82 | 5.54 | 6.38 | 5.54 | 6.38 | us | model | model | met on the schematic |
-| supply_tone_jitter (stretch) | at most 100 | 1.177 | 1.377 | 0.876 | 0.876 | 1.377 | ps | model | model | met on the schematic |
+| model_match | at most 20 | 9.27 | 9.95 | 2.89 | 2.89 | 9.95 | % | loop | extracted core | met on the schematic |
+| jitter | at most 14 |  | 9.363 |  | 9.363 | 9.363 | ps | model | model | met on the schematic |
+| bandwidth_low | at least 2.5 | 3.082 | 3.432 | 2.951 | 2.951 | 3.432 | MHz | model | model | met on the schematic |
+| bandwidth_high | at most 5 | 4.13 | 4.237 | 3.372 | 3.372 | 4.237 | MHz | model | model | met on the schematic |
+| peaking | at most 2 | 1.101 | 0.914 | 1.315 | 0.914 | 1.315 | dB | model | model | met on the schematic |
+| relock | at most 10 | 5.74 | 5.6 | 6.4 | 5.6 | 6.4 | us | model | model | met on the schematic |
+| supply_tone_jitter (stretch) | at most 100 | 1.176 | 1.371 | 0.874 | 0.874 | 1.371 | ps | model | model | met on the schematic |
 | slew_overshoot | at most 1 | not measured | not measured | not measured |  |  | % | model | model | not measured |
 | slew_settle | at most 5 | not measured | not measured | not measured |  |  | us | model | model | not measured |
-| warm_relock | at most 2.5 | not measured | not measured | not measured |  |  | us | model | model | not measured |
-| logic_setup | at least 0 | 0.3985 |  |  | 0.3985 | 0.3985 | ns | flow | routed logic | met |
-| logic_hold | at least 0 | 0.0934 |  |  | 0.0934 | 0.0934 | ns | flow | routed logic | met |
+| warm_relock | at most 2.5 | 1 | 1.421 | 1.38 | 1 | 1.421 | us | model | model | met on the schematic |
+| logic_setup | at least 0 | 0.4148 |  |  | 0.4148 | 0.4148 | ns | flow | routed logic | met |
+| logic_hold | at least 0 | 0.0726 |  |  | 0.0726 | 0.0726 | ns | flow | routed logic | met |
 | logic_route | at most 0 | 0 |  |  | 0 | 0 |  | flow | routed logic | met |
 | mux_pulse | at least 45 | 49.19 | 48.27 | 47.51 | 47.51 | 49.19 | % | mux | extracted core | met on the schematic |
-| range_low | at most 300 | 179.5 | 134.5 | 264.1 | 134.5 | 264.1 | MHz | vco | extracted core | met on the schematic |
-| range_high | at least 600 | 1036 | 755.8 | 1423 | 755.8 | 1423 | MHz | vco | extracted core | met on the schematic |
-| band_overlap | at least 3 | 76.85 | 64.63 | 75.54 | 64.63 | 76.85 | % | vco | extracted core | met on the schematic |
-| pushing_cancel | at most 40 | 25.38 | 35.27 | 19.05 | 19.05 | 35.27 | MHz/V | psr_cancel | extracted core | met on the schematic |
-| pushing_fallback | at most 120 | 47.95 | 58.4 | 37.86 | 37.86 | 58.4 | MHz/V | psr_fallback | extracted core | met on the schematic |
-| pushing_cancel_mismatch | at most 40 | 25.9 | 35.24 |  | 24.05 | 35.24 | MHz/V | psr_mismatch | extracted core | met on the schematic |
-| reference_spur (stretch) | at most -35 | -63.33 | -67.1 | -64.72 | -67.1 | -63.33 | dBc | pump | extracted core | met on the schematic |
+| range_low | at most 300 | 179.6 | 134.8 | 264.1 | 134.8 | 264.1 | MHz | vco | extracted core | met on the schematic |
+| range_high | at least 600 | 1034 | 755.2 | 1419 | 755.2 | 1419 | MHz | vco | extracted core | met on the schematic |
+| band_overlap | at least 3 | 76.69 | 64.57 | 75.22 | 64.57 | 76.69 | % | vco | extracted core | met on the schematic |
+| pushing_cancel | at most 40 | 25.27 | 35.3 | 19.41 | 19.41 | 35.3 | MHz/V | psr_cancel | extracted core | met on the schematic |
+| pushing_fallback | at most 120 | 47.72 | 58.42 | 37.85 | 37.85 | 58.42 | MHz/V | psr_fallback | extracted core | met on the schematic |
+| pushing_cancel_mismatch | at most 40 | 25.92 | 35.35 |  | 24.51 | 35.35 | MHz/V | psr_mismatch | extracted core | met on the schematic |
+| reference_spur (stretch) | at most -35 | -63.34 | -67.12 | -64.73 | -67.12 | -63.34 | dBc | pump | extracted core | met on the schematic |
 | pump_match | at most 10 | 1.74 |  |  | 0.399 | 1.74 | % | pump | extracted core | met on the schematic |
 | logic_bench | at most 0 | 0 |  |  | 0 | 0 |  | logic | RTL | met |
-| logic_cases | at least 6 | 30 |  |  | 30 | 30 |  | logic | RTL | met |
+| logic_cases | at least 6 | 42 |  |  | 42 | 42 |  | logic | RTL | met |
 | logic_reset | at most 0 | 0 |  |  | 0 | 0 |  | logic | RTL | met |
-| clk_duty | at least 45 | 48.6 | 49.6 | 47.2 | 47.2 | 49.6 | % | vco | extracted core | met on the schematic |
+| clk_duty | at least 45 | 48.44 | 49.48 | 47.01 | 47.01 | 49.48 | % | vco | extracted core | met on the schematic |
 | regulator_step | at most 10 | 5.43 | 4.29 | 6.06 | 4.29 | 6.06 | % | regstep | extracted core | met on the schematic |
 | filter_peaking | at most 2 | 1.031 | 0.816 | 1.314 | 0.816 | 1.314 | dB | lf | extracted layout | met |
 | mux_cell_pulse | at least 45 | 49.78 | 49.54 | 49.9 | 49.54 | 49.9 | % | mux_cell | schematic | met on the schematic |
@@ -137,8 +137,8 @@ Each row holds at every corner it is judged at. A corner column is the worst fig
 | cp_pair_charge | at most 10 | 3.667 | 3.308 | 5.092 | 3.308 | 5.092 | % | cp | extracted layout | met |
 | lf_bandwidth | at least 2.5, at most 5 | 3.307 | 3.344 | 3.295 | 3.295 | 3.344 | MHz | lf | extracted layout | met |
 | osc_range_high | at least 600 | 1034 | 751.5 | 1419 | 751.5 | 1419 | MHz | osc | extracted layout | met |
-| regamp_margin | at least 60 | 64.44 | 64.08 | 64.48 | 64.08 | 65.91 | deg | regamp | extracted regulated ring | met on the schematic |
-| regamp_dc_gain | at least 40 | 53.3 | 55.34 | 50.68 | 50.68 | 62.34 | dB | regamp | extracted regulated ring | met on the schematic |
+| regamp_margin | at least 60 | 64.44 | 64.08 | 64.48 | 64.08 | 65.9 | deg | regamp | extracted regulated ring | met on the schematic |
+| regamp_dc_gain | at least 40 | 53.31 | 55.34 | 50.7 | 50.7 | 62.27 | dB | regamp | extracted regulated ring | met on the schematic |
 
 Rows judged at fewer corners:
 
@@ -155,9 +155,8 @@ Rows judged at fewer corners:
 
 Rows not measured, each open on the pending list:
 
-- slew_overshoot: not built: the slew mode of clorail_ctrl (a first-order modulator on the reference clock that ramps N inside the locked band) and the model bench's slew run with the RTL.
-- slew_settle: not built: the same slew mode and model bench run.
-- warm_relock: not built: the stored calibration table of clorail_ctrl and the model bench's warm relock run with the RTL.
+- slew_overshoot: at slow the slew from 10 to 12 is refused and taken as a warm relock, so no figure is given there: the line through calibration's counts puts 600 MHz at 0.701 of the tap span in band 0, the only band that reaches 600 MHz at slow, beyond the 175/256 (0.684) that clorail_ctrl takes as the control window's high end at every supply from 1.14 to 1.26 V (vc 0.683 V at 1.14 V, inside the window). Met at typ 0.32% and fast 0.31% (model with the RTL, CI run of 008185a). Attempt 1: the window bound that holds at every supply; the next is a bound set from the counts' own spread, or band 0 placed faster at slow.
+- slew_settle: as slew_overshoot: no slew from 10 to 12 at slow; 4.38 us for the slew down at slow, and 4.32 us at typ and 4.16 us at fast, the worse of the two slews (model with the RTL, CI run of 008185a). Attempt 1 as slew_overshoot.
 
 Sources:
 
@@ -177,9 +176,17 @@ With ff_en = 1 (MODE bit 0, the reset value) the feedforward path cancels the su
 
 | Mode | Limit, MHz/V | typ, MHz/V | slow, MHz/V | fast, MHz/V |
 |---|---|---|---|---|
-| cancellation on | at most 40 | 25.38 | 35.27 | 19.05 |
-| cancellation on, mismatch samples | at most 40 | 25.9 | 35.24 |  |
-| fallback | at most 120 | 47.95 | 58.4 | 37.86 |
+| cancellation on | at most 40 | 25.27 | 35.3 | 19.41 |
+| cancellation on, mismatch samples | at most 40 | 25.92 | 35.35 |  |
+| fallback | at most 120 | 47.72 | 58.42 | 37.85 |
+
+With the slew bit set (MODE bit 4), a write of N that the locked band covers inside the control window ramps the divide ratio through a first-order modulator on the reference clock, with the trim chosen again at every N and the tile on clk_pll throughout. Each calibration that reaches lock is stored in a warm table, and a write of a stored N skips band search and calibration. The figures are from the model with the RTL (rows slew_overshoot, slew_settle and warm_relock).
+
+| Retarget | Limit | typ | slow | fast |
+|---|---|---|---|---|
+| slew of N 10 to 12 and back, overshoot, % | at most 1 | not measured | not measured | not measured |
+| the same slews, settling to 0.1%, us | at most 5 | not measured | not measured | not measured |
+| warm relock 600 to 300 to 600 MHz, us | at most 2.5 | 1 | 1.421 | 1.38 |
 
 ## Register map
 
@@ -187,14 +194,17 @@ Registers of `clorail_ctrl` are 16 bits wide and bits not listed read as zero. A
 
 | Address | Name | Reset | Contents |
 |---|---|---|---|
-| 0x00 | N | 12 | [3:0] divide ratio, 6 to 12. A write of a new ratio starts a relock, a write of the present ratio changes nothing except in the failure state, and a write outside 6 to 12 is refused with ERROR bit 5. |
-| 0x01 | MODE | 0x1 | [0] ff_en, [1] band override, [2] trim override, [3] acquire tap override |
+| 0x00 | N | 12 | [3:0] divide ratio, 6 to 12. A write of a new ratio starts a relock, a write of the present ratio changes nothing except in the failure state, and a write outside 6 to 12 is refused with ERROR bit 5. In slew mode a write that the locked band covers ramps n to the new ratio, and one it does not cover is a warm relock when the table holds that N, else a cold relock. |
+| 0x01 | MODE | 0x1 | [0] ff_en, [1] band override, [2] trim override, [3] acquire tap override, [4] slew |
 | 0x02 | OVERRIDE | 0x180 | [2:0] band, [7:4] trim, [9:8] acquire tap |
 | 0x03 | STATUS | read only | [0] lock, [1] sel, [2] hold, [3] mux_escape, [7:4] sequencer state, [10:8] band, [15:12] trim |
 | 0x04 | ERROR | 0 | [0] no band reaches the target, [1] gain off by more than 15%, [2] lock lost, [3] reference lost, [4] fb or clk_pll stopped, [5] N outside 6 to 12 refused. Write 1 to clear. Bits 0 and 1 also clear when a new calibration starts. |
 | 0x05 | COUNT_LOW | read only | [9:0] clk_pre count at tap 0 in the last calibration |
 | 0x06 | COUNT_HIGH | read only | [9:0] clk_pre count at tap 3 in the last calibration |
 | 0x07 | LAST_GOOD | 0x83, read only | [2:0] band, [7:4] trim of the last release |
+| 0x08 | SLEW_RATE | 255 | [7:0] ramp rate in 1/256 of one N a reference cycle, clamped in the logic to 1 to 4 by N |
+| 0x09 | WARM | 0 | [12:6] valid entry of the warm table for each N (bit N). Any write clears the table. |
+| 0x0a | RETARGET | read only | [0] ramping, [1] last relock warm, [2] last warm relock failed and its entry cleared, [6:4] how the last ramp ended (0 none, 1 done, 2 turned by a write, 3 relock, 4 reference lost, 5 MODE write, 6 fb or clk_pll stopped), [11:8] present n |
 | 0x10 to 0x1f | TRIM_TABLE | 30, 34, 38, 43, 47, 51, 55, 60, 64, 68, 73, 77, 81, 85, 89, 94 | 16 words, [7:0] pump current of trim code 0 to 15 in 1/64 of the code-8 current |
 
 ## Drawn blocks
@@ -210,8 +220,8 @@ Each drawn block's area is the bounding box that signoff's LVS reports. The IP s
 | clorail_osc | 50,514 |
 | clorail_regamp | 21,566 |
 | drawn blocks in all | 147,692 |
-| clorail_ctrl, standard cells placed by the flow bench | 61,510 |
-| IP so far | 209,202 |
+| clorail_ctrl, standard cells placed by the flow bench | 95,242 |
+| IP so far | 242,934 |
 
 ### clorail_cp
 
@@ -257,19 +267,23 @@ The block is 21,566 um2 and carries 693 fF of extracted wiring capacitance.
 
 ![Tuning curves](plots/tuning.png)
 
-Tuning curves, made by `tools/plots.py` (`make plots`) from the vco bench folders of the CI run of commit 4dc1f80, extracted ring.
+Tuning curves, made by `tools/plots.py` (`make plots`) from the vco bench folders of the CI run of commit 008185a, extracted ring.
 
 ![Lock transient](plots/lock.png)
 
-Lock transient, made by `tools/plots.py` (`make plots`) from the loop bench folders of the CI run of commit 4dc1f80, extracted ring.
+Lock transient, made by `tools/plots.py` (`make plots`) from the loop bench folders of the CI run of commit 008185a, extracted ring.
 
 ![Phase-step response, model against transistors](plots/model_step.png)
 
-Phase-step response, model against transistors, made by `tools/model_plots.py` from the model and loop bench folders at typ of the CI run of commit 4dc1f80, extracted ring.
+Phase-step response, model against transistors, made by `tools/model_plots.py` from the model and loop bench folders at typ of the CI run of commit 008185a, extracted ring.
 
 ![Phase noise by source at the slow corner](plots/phase_noise.png)
 
-Phase noise by source at the slow corner, made by `tools/plot_noise.py` from the model bench folder at slow of the CI run of commit 4dc1f80, extracted ring (8.91 ps, an estimate).
+Phase noise by source at the slow corner, made by `tools/plot_noise.py` from the model bench folder at slow of the CI run of commit 008185a, extracted core (9.36 ps, an estimate).
+
+![Slew of N from 12 to 10 and back at typ, model with the RTL](plots/slew.png)
+
+Slew of N from 12 to 10 and back at typ, model with the RTL, made by `tools/slew_plot.py` from the model bench folder at typ of the CI run of commit 008185a.
 
 ![Layout of the drawn blocks](plots/layout.png)
 
