@@ -291,17 +291,23 @@ plan's next steps (slew, warm relock and the rest of the analog core drawn) agai
      - fatal
      - At every N of a slew the trim is chosen from the band's Kvco that calibration's two counts
        give, and the bandwidth and peaking rows sweep the slewed states.
-     - Waits for the slew mode (rows slew_overshoot and slew_settle in ``signoff/pending``).
+     - Model bench: the bandwidth and peaking rows over every calibrated and slewed state, with
+       the RTL's trims (20, 12 and 16 states at typ, slow and fast in the CI run of 008185a);
+       logic bench cases slew_up and slew_down, which check the trim at each N. The slew rows
+       are open at slow (``signoff/pending``).
    * - 23. n changed at clk_ref's rising edge, which in lock is fb's, and the divider loads its seed
        from n one ring cycle after fb rises. A change that lands on the load can put the LFSR in
        its lock-up state, which was never decoded, and fb stops for good.
      - fatal
      - n moves only on clk_ref's falling edge, and clorail_div decodes its lock-up state as
-       terminal. The slew ramp's rate bound waits for the slew mode.
+       terminal. The slew ramp's rate is clamped for each N to keep the phase error under a
+       quarter reference period.
      - Divider bench ``div`` (rows div_retarget and div_stops, every corner), which changes n
        between every pair of neighbouring ratios at the falling edge of a reference-like clock
        and starts one case in the lock-up state; the falling-edge check of the logic bench's
-       ``retarget``, ``slow_relock`` and ``fast_relock`` cases.
+       ``retarget``, ``slow_relock`` and ``fast_relock`` cases and of every slew case; the largest
+       phase error of each ramp that the model bench prints (3.72 ns at typ, 18.6% of the
+       reference period, in the CI run of 008185a).
    * - 24. An escape keyed on fb would cut a pulse of a running clk_pll when only the divider
        has stopped.
      - serious
@@ -423,7 +429,7 @@ plan's section after the drawn core was then reviewed before the remaining block
      - Each new row is planned at about a minute a corner, with operating points from the table
        in ``clorail/ring.py``.
      - Open with the five blocks (``clorail_*_drawn`` in ``signoff/pending``); the time that
-       ``.ci/run`` prints.
+       ``.ci/run`` prints, 2407 s for the check in the CI run of 008185a with the four blocks drawn.
    * - 37. The phase detector's first row asked for linearity out to 2 ns.
      - serious
      - The locked row pfd_linearity is judged over offsets of 5 to 200 ps either way.
