@@ -50,6 +50,8 @@ SUITE = [
     ("slew_up", "plant_nominal.toml", {}),
     ("slew_down", "plant_nominal.toml", {}),
     ("slew_up_slow", "plant_slow.toml", {}),
+    ("slew_up_slow_supply", "plant_slow.toml", {}),
+    ("slew_supply_bound", "plant_slow.toml", {}),
     ("slew_down_slow", "plant_slow.toml", {}),
     ("slew_up_fast", "plant_fast.toml", {}),
     ("slew_down_fast", "plant_fast.toml", {}),
@@ -177,13 +179,14 @@ def calibrate(params_path, folder, n):
             "errors": figures["errors"]}
 
 
-def slew(params_path, folder, start, build_dir=None):
-    """Slews of N from 10 to 12 and back at the default rate after a cold start at start, on the RTL with this
-    plant: the case's figures, its checks and the file of clk_pll over each reference cycle."""
+def slew(params_path, folder, start, build_dir=None, supply=None):
+    """Slews of N from 10 to 12 and back at the default rate after a cold start at start, with SUPPLY written
+    before them when a code is given, on the RTL with this plant: the case's figures, its checks and the file
+    of clk_pll over each reference cycle."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     result = run_case(build_dir or build(folder), folder / "slew", "model_slew", params_path,
-                      {"start": start})
+                      {"start": start, "supply": supply})
     if not result.get("finished"):
         raise BenchError(f"slew run did not finish: {result.get('error')}")
     return {"figures": result["figures"], "checks": result["checks"], "trace": folder / "slew" / "slew_trace.csv"}
@@ -199,8 +202,9 @@ def warm_relock(params_path, folder, build_dir=None):
     return {"figures": result["figures"], "checks": result["checks"]}
 
 
-def slew_states(params_path, folder, plans, build_dir=None, jobs=3):
-    """Band and trim that the RTL holds at each N reached by slews, one run for each (start, targets) plan:
+def slew_states(params_path, folder, plans, build_dir=None, jobs=3, supply=None):
+    """Band and trim that the RTL holds at each N reached by slews, one run for each (start, targets) plan,
+    with SUPPLY written after the cold start when a code is given:
     (n, band, trim) rows, the checks of every run, the (band, N) at which a run was relocked, and the
     (n, band, trim, code) of states whose trim is not the code of least error for the band's counts."""
     folder = Path(folder)
@@ -209,7 +213,7 @@ def slew_states(params_path, folder, plans, build_dir=None, jobs=3):
 
     def one(plan):
         start, targets = plan
-        options = {"start": start, "targets": list(targets)}
+        options = {"start": start, "targets": list(targets), "supply": supply}
         return run_case(build_dir, folder / f"states_n{start}_to_n{targets[-1]}", "model_slew_states",
                         params_path, options)
 

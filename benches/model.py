@@ -30,6 +30,9 @@ TONE_V = 1e-3
 TONES = np.logspace(5, np.log10(20e6), 200)
 SLEW_LOW = 10
 SLEW_HIGH = 12
+# SUPPLY codes of clorail_ctrl: the lowest supply of each range and the highest of all
+SUPPLY_RANGES = ((1.14, 1), (1.18, 2), (1.22, 3))
+SUPPLY_TOP = 1.26
 
 RUN_SECONDS = []
 
@@ -394,6 +397,14 @@ def measure_noise(setting, band, vc, trim):
     return vc, noise_bench.measure(setting, band, vc, trim=trim), monotonic() - began
 
 
+def supply_code(vdd):
+    """SUPPLY code of the range that holds vdd; a supply outside 1.14 to 1.26 V is an error."""
+    volts = round(float(vdd), 6)
+    if not SUPPLY_RANGES[0][0] <= volts <= SUPPLY_TOP:
+        raise ValueError(f"vdd {vdd} V is outside the supply ranges of clorail_ctrl, 1.14 to 1.26 V")
+    return [code for lowest, code in SUPPLY_RANGES if volts >= lowest][-1]
+
+
 def reaches(tuning, band, n):
     """True when the band runs at N times the reference inside the control window."""
     low, high = ring.CONTROL_WINDOW
@@ -458,6 +469,11 @@ def main():
     setting = spice.Setting(args.corner, spice.ROOT / "build" / "runs" / f"model-{args.corner}" if args.corner else None)
     print(f"model bench at {setting.corner}: every figure below comes from the model on this corner's block runs, "
           f"{setting.source()}")
+    try:
+        supply = supply_code(setting.vdd)
+    except ValueError as error:
+        print(f"model bench cannot run: {error}", file=sys.stderr)
+        return 1
 
     # block runs
     bands = measure_bands(setting, jobs=args.jobs)
@@ -522,9 +538,10 @@ def main():
     retarget_pool = ThreadPoolExecutor(3)
     # seconds that the retarget runs add to the bench: the build, and any wait for them once the rest is done
     retarget_added = monotonic() - retarget_began
-    slew_run = retarget_pool.submit(logic.slew, params_path, logic_folder, start or SLEW_HIGH, build_dir)
+    slew_run = retarget_pool.submit(logic.slew, params_path, logic_folder, start or SLEW_HIGH, build_dir, supply)
     warm_run = retarget_pool.submit(logic.warm_relock, params_path, logic_folder, build_dir)
-    states_run = retarget_pool.submit(logic.slew_states, params_path, logic_folder, plans, build_dir, 2)
+    states_run = retarget_pool.submit(logic.slew_states, params_path, logic_folder, plans, build_dir, 2, supply)
+    print(f"slew_supply_code = {supply} (SUPPLY written before the slew and slewed-state runs, vdd {setting.vdd} V)")
 
     # pushing against frequency at 600 MHz, in the band and trim of N = 12
     top = loops[PLAN_RATIO]
@@ -575,7 +592,7 @@ def main():
     for n, band, trim, best in states["not_best"]:
         print(f"note: the RTL holds trim {trim} at N = {n} in band {band}, where the code of least error for the "
               f"band's counts is {best}")
-    missed = failed_checks(states["checks"], ("N = ",))
+    missed = failed_checks(states["checks"], ("N = ", "supply"))
     if missed:
         print(f"note: the slewed-state runs failed {len(missed)} checks, so bw_min_mhz, bw_max_mhz and peaking_db "
               f"are not given: {'; '.join(missed)}")
@@ -610,7 +627,7 @@ def main():
         if share is not None and share >= 0.25:
             print(f"note: the phase error of the slew {label} reaches a quarter reference period, where n may move "
                   "near the divider's load")
-    missed = failed_checks(result["checks"], ("slew", "band"))
+    missed = failed_checks(result["checks"], ("slew", "band", "supply"))
     prefix = ""
     if missed:
         print(f"note: the slew run failed {len(missed)} checks, so slew_overshoot_pct and slew_settle_us are not "

@@ -134,6 +134,7 @@ module clorail_ctrl
   logic [3:0] n_next;
   logic [MODE_BITS-1:0] mode;
   logic [7:0] slew_rate;
+  logic [SUPPLY_BITS-1:0] supply;
   logic [2:0] band_override;
   logic [3:0] trim_override;
   logic [1:0] tap_override;
@@ -165,6 +166,7 @@ module clorail_ctrl
       n_reg <= N_RESET;
       mode <= MODE_BITS'(1);
       slew_rate <= SLEW_RATE_RESET;
+      supply <= SUPPLY_RESET;
       band_override <= '0;
       trim_override <= TRIM_RESET;
       tap_override <= MIDDLE_TAP;
@@ -177,6 +179,7 @@ module clorail_ctrl
           REG_N: if (n_valid) n_reg <= wdata[3:0];
           REG_MODE: mode <= wdata[MODE_BITS-1:0];
           REG_SLEW_RATE: slew_rate <= wdata[7:0];
+          REG_SUPPLY: supply <= wdata[SUPPLY_BITS-1:0];
           REG_OVERRIDE: begin
             band_override <= wdata[2:0];
             trim_override <= wdata[7:4];
@@ -372,11 +375,36 @@ module clorail_ctrl
     && residue < (FRACTION_BITS + 2)'(1 << FRACTION_BITS) && !retrim;
 
   // the band covers a target whose count, on the line through the two calibration counts, falls
-  // inside the control window: 256 (8 N - low) between 55 and 175 times (high - low)
+  // inside the control window at the supply range written: 256 (8 N - low) between the range's
+  // bounds times (high - low). the bounds are read at the write alone.
 
+  logic [7:0] window_low;
+  logic [7:0] window_high;
   logic signed [COUNT_BITS+1:0] slew_offset;
   logic [COUNT_BITS+9:0] slew_scaled;
   logic covered;
+
+  always_comb begin
+    case (supply)
+      2'd1: begin
+        window_low = 8'(WINDOW_LOW_256_SUPPLY_1);
+        window_high = 8'(WINDOW_HIGH_256_SUPPLY_1);
+      end
+      2'd2: begin
+        window_low = 8'(WINDOW_LOW_256_SUPPLY_2);
+        window_high = 8'(WINDOW_HIGH_256_SUPPLY_2);
+      end
+      2'd3: begin
+        window_low = 8'(WINDOW_LOW_256_SUPPLY_3);
+        window_high = 8'(WINDOW_HIGH_256_SUPPLY_3);
+      end
+      default: begin
+        window_low = 8'(WINDOW_LOW_256);
+        window_high = 8'(WINDOW_HIGH_256);
+      end
+    endcase
+  end
+
   logic slew_ready;
   logic n_change;
   logic mode_clear;
@@ -384,8 +412,8 @@ module clorail_ctrl
   assign slew_offset = $signed({2'b00, COUNT_BITS'(TARGET_PER_N * wdata[3:0])}) - $signed({2'b00, count_low});
   assign slew_scaled = {slew_offset[COUNT_BITS:0], FRACTION_BITS'(0)};
   assign covered = count_high > count_low && slew_offset >= 0
-    && slew_scaled >= (COUNT_BITS + 10)'(WINDOW_LOW_256 * span)
-    && slew_scaled <= (COUNT_BITS + 10)'(WINDOW_HIGH_256 * span);
+    && slew_scaled >= (COUNT_BITS + 10)'(window_low) * (COUNT_BITS + 10)'(span)
+    && slew_scaled <= (COUNT_BITS + 10)'(window_high) * (COUNT_BITS + 10)'(span);
   // a write in the lock check after a ramp, with the tile still on clk_pll, slews too
   assign slew_ready = slew_on && (state == STATE_RUN || state == STATE_SLEW || (state == STATE_ACQUIRE && sel_reg));
   assign n_change = n_write && n_valid && !n_same;
@@ -976,6 +1004,7 @@ module clorail_ctrl
       REG_COUNT_HIGH: rdata[COUNT_BITS-1:0] = count_high;
       REG_LAST_GOOD: rdata[7:0] = {last_good_trim, 1'b0, last_good_band};
       REG_SLEW_RATE: rdata[7:0] = slew_rate;
+      REG_SUPPLY: rdata[SUPPLY_BITS-1:0] = supply;
       REG_WARM: rdata[N_MAX:N_MIN] = warm_valid;
       REG_RETARGET: rdata[11:0] = {n_out, 1'b0, ramp_end, 1'b0, warm_miss, warm_used, state == STATE_SLEW};
       default: if (addr >= REG_TRIM_TABLE) rdata[7:0] = table_read;

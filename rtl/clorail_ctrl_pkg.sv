@@ -68,10 +68,21 @@ package clorail_ctrl_pkg;
   localparam logic [7:0] SLEW_RATE_RESET = 8'd255;
 
   // a slew target must lie between these fractions of the span from tap 0 to tap 3 (0.432 to 0.670
-  // of vdd), which stay inside the control window of 0.55 to 0.75 V at every supply from 1.14 to
-  // 1.26 V. the window's low end is 0.212 of the span at 1.14 V and its high end 0.686 at 1.26 V.
+  // of vdd), rounded inwards, which stay inside the control window of 0.55 to 0.75 V at every supply
+  // of the range in SUPPLY. the low end is set by the range's lowest supply and the high end by its
+  // highest. code 0, unknown, takes the whole range of 1.14 to 1.26 V.
   localparam int WINDOW_LOW_256 = 55;
   localparam int WINDOW_HIGH_256 = 175;
+  localparam int WINDOW_LOW_256_SUPPLY_1 = 55;
+  localparam int WINDOW_HIGH_256_SUPPLY_1 = 218;
+  localparam int WINDOW_LOW_256_SUPPLY_2 = 37;
+  localparam int WINDOW_HIGH_256_SUPPLY_2 = 196;
+  localparam int WINDOW_LOW_256_SUPPLY_3 = 21;
+  localparam int WINDOW_HIGH_256_SUPPLY_3 = 175;
+
+  // supply range, 1 for 1.14 to 1.18 V, 2 for 1.18 to 1.22 V and 3 for 1.22 to 1.26 V
+  localparam int SUPPLY_BITS = 2;
+  localparam logic [SUPPLY_BITS-1:0] SUPPLY_RESET = 2'd0;
 
   // register map
   localparam logic [4:0] REG_N = 5'h00;
@@ -85,6 +96,7 @@ package clorail_ctrl_pkg;
   localparam logic [4:0] REG_SLEW_RATE = 5'h08;
   localparam logic [4:0] REG_WARM = 5'h09;
   localparam logic [4:0] REG_RETARGET = 5'h0A;
+  localparam logic [4:0] REG_SUPPLY = 5'h0B;
   localparam logic [4:0] REG_TRIM_TABLE = 5'h10;
 
   // error flags

@@ -129,6 +129,7 @@ def test_registers_from_the_package(run):
     assert "| 0x02 | OVERRIDE | 0x180 |" in text
     assert "| 0x03 | STATUS | read only |" in text
     assert "| 0x07 | LAST_GOOD | 0x83, read only |" in text
+    assert "| 0x0b | SUPPLY | 0 |" in text
     assert "| 0x10 to 0x1f | TRIM_TABLE | 30, 34, 38, 43, 47, 51, 55, 60, 64, 68, 73, 77, 81, 85, 89, 94 |" in text
 
 

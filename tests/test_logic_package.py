@@ -44,3 +44,21 @@ def test_slew_limits_garbled_fail(tmp_path):
                     "case (n_floor)\n4'd7: return 2;\ndefault: return 8'd1;\nendcase\nendfunction\n")
     with pytest.raises(ValueError):
         slew_limits(path)
+
+
+def test_slew_windows_are_the_span_inside_the_control_window():
+    import math
+
+    values = constants()
+
+    def bounds(lowest, highest):
+        low = max((0.55 - 0.432 * vdd) / (0.238 * vdd) for vdd in (lowest, highest))
+        high = min((0.75 - 0.432 * vdd) / (0.238 * vdd) for vdd in (lowest, highest))
+        return math.ceil(256 * low), math.floor(256 * high)
+
+    assert (values["WINDOW_LOW_256"], values["WINDOW_HIGH_256"]) == bounds(1.14, 1.26) == (55, 175)
+    ranges = {1: (1.14, 1.18), 2: (1.18, 1.22), 3: (1.22, 1.26)}
+    for code, (lowest, highest) in ranges.items():
+        found = (values[f"WINDOW_LOW_256_SUPPLY_{code}"], values[f"WINDOW_HIGH_256_SUPPLY_{code}"])
+        assert found == bounds(lowest, highest)
+    assert values["WINDOW_HIGH_256_SUPPLY_1"] == 218 and values["WINDOW_LOW_256_SUPPLY_3"] == 21

@@ -62,3 +62,23 @@ def test_failed_checks_keep_only_their_prefixes():
     assert bench.failed_checks(checks, ("slew",)) == ["slew up: tile kept on clk_pll (3e-06)"]
     assert len(bench.failed_checks(checks)) == 2
     assert bench.failed_checks(checks, ("N = ",)) == []
+
+
+def test_supply_code_of_each_corner():
+    assert bench.supply_code(1.14) == 1
+    assert bench.supply_code(1.2) == 2
+    assert bench.supply_code(1.26) == 3
+    assert [bench.supply_code(vdd) for vdd in (1.179, 1.18, 1.219, 1.22)] == [1, 2, 2, 3]
+
+
+@pytest.mark.parametrize("vdd", [1.139, 1.261, 0.0, 12.0, float("nan")])
+def test_supply_outside_the_ranges_fails(vdd):
+    with pytest.raises(ValueError):
+        bench.supply_code(vdd)
+
+
+def test_supply_that_is_no_number_fails():
+    with pytest.raises((TypeError, ValueError)):
+        bench.supply_code(None)
+    with pytest.raises(ValueError):
+        bench.supply_code("1.2 V")

@@ -155,6 +155,9 @@ REGISTERS = [
     ("REG_RETARGET", "RETARGET", "[0] ramping, [1] last relock warm, [2] last warm relock failed and "
      "its entry cleared, [6:4] how the last ramp ended (0 none, 1 done, 2 turned by a write, 3 relock, "
      "4 reference lost, 5 MODE write, 6 fb or clk_pll stopped), [11:8] present n"),
+    ("REG_SUPPLY", "SUPPLY", "[1:0] supply range, written by the tile's controller: 0 unknown, 1 for 1.14 to "
+     "1.18 V, 2 for 1.18 to 1.22 V, 3 for 1.22 to 1.26 V. It sets the part of the tap span that a slew "
+     "target may take, judged at each write of N."),
     ("REG_TRIM_TABLE", "TRIM_TABLE", "16 words, [7:0] pump current of trim code 0 to 15 in 1/64 of "
      "the code-8 current"),
 ]
@@ -443,6 +446,7 @@ def register_rows(path):
             "ERROR": "0",
             "SLEW_RATE": str(verilog_number(constants["SLEW_RATE_RESET"])),
             "WARM": "0",
+            "SUPPLY": str(verilog_number(constants["SUPPLY_RESET"])),
             "LAST_GOOD": f"0x{(trim << 4) | band:x}, read only",
             "TRIM_TABLE": ", ".join(str(value) for value in reversed(table)),
         }

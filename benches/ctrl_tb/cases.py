@@ -4,7 +4,7 @@ import math
 from benches.ctrl_tb.loop import (
     ERROR_BAND, ERROR_FEEDBACK, ERROR_GAIN, ERROR_LOCK, ERROR_N, ERROR_REFERENCE, RAMP_ENDS, REG_COUNT_HIGH,
     REG_COUNT_LOW, REG_ERROR, REG_LAST_GOOD, REG_MODE, REG_N, REG_OVERRIDE, REG_RETARGET, REG_SLEW_RATE, REG_STATUS,
-    REG_WARM, STATES, Loop,
+    REG_SUPPLY, REG_WARM, STATES, Loop,
 )
 from benches.ctrl_tb.measure import reference_offsets, step_faults
 from benches.ctrl_tb.package import constants, slew_limits
@@ -790,6 +790,26 @@ async def locked_with_slew(loop, record, n, label):
     return high - low
 
 
+def window_bounds(supply):
+    """The slew window's bounds in 1/256 of the tap span for a SUPPLY code, from the package."""
+    package = constants()
+    if supply == 0:
+        return package["WINDOW_LOW_256"], package["WINDOW_HIGH_256"]
+    return package[f"WINDOW_LOW_256_SUPPLY_{supply}"], package[f"WINDOW_HIGH_256_SUPPLY_{supply}"]
+
+
+async def write_supply(loop, record, supply, n):
+    """Write SUPPLY and read it back; the figure target_256 is N's place in the band's span of counts."""
+    await loop.write(REG_SUPPLY, supply)
+    record.check(f"supply: reads back {supply}", await loop.read(REG_SUPPLY) == supply)
+    low = await loop.read(REG_COUNT_LOW)
+    high = await loop.read(REG_COUNT_HIGH)
+    window = constants()["WINDOW_CYCLES"] // constants()["PRESCALE"]
+    record.figures["supply"] = supply
+    record.figures["target_256"] = round(256 * (window * n - low) / (high - low), 1)
+    record.figures["window_256"] = "{}..{}".format(*window_bounds(supply))
+
+
 async def wait_ramp(loop, after, limit_s):
     """Run until the sequencer, in the slew state at or after a time, leaves it; returns the time or None."""
     code = STATES_BY_NAME["slew"]
@@ -821,6 +841,8 @@ async def case_slew(dut, params, options):
     span = await locked_with_slew(loop, record, start, "locked")
     if span is None:
         return record
+    if options.get("supply") is not None:
+        await write_supply(loop, record, options["supply"], stop)
     await loop.run_for(0.3e-6)
     await loop.write(REG_N, stop)
     written = loop.n_written
@@ -876,6 +898,39 @@ async def case_slew(dut, params, options):
     record.check("slew: retarget register", status == {"ramping": 0, "warm": 0, "warm_miss": 0, "end": "done", "n": stop},
                  status)
     record.check("slew: N register", await loop.read(REG_N) == stop)
+    return record
+
+
+async def case_slew_supply(dut, params, options):
+    """The slew from 10 to 12 on the slow-like plant (1.14 V) with SUPPLY written as 1: N = 12 lies beyond the
+    bound of an unknown supply but inside that of 1.14 to 1.18 V, and the tile needs it slewed as in slew_up,
+    on clk_pll throughout, n moved by one at most at clk_ref's falling edge and lock judged again."""
+    return await case_slew(dut, params, options)
+
+
+async def case_slew_supply_bound(dut, params, options):
+    """With SUPPLY written as 3 (1.22 to 1.26 V), a slewed write of N = 12 on the slow-like plant, which lies
+    beyond that range's high bound, where vc could pass 0.75 V: the tile needs it taken as a cold relock, with
+    the tile moved to the reference, no ramp, band search made and lock at 12."""
+    record = Record()
+    loop = Loop(dut, params)
+    start, stop = options["start"], options["stop"]
+    if await locked_with_slew(loop, record, start, "locked") is None:
+        return record
+    await write_supply(loop, record, options["supply"], stop)
+    high = window_bounds(options["supply"])[1]
+    record.check(f"supply: N = {stop} beyond {high}/256 of the span", record.figures["target_256"] > high,
+                 record.figures["target_256"])
+    written = loop.time
+    await loop.write(REG_N, stop)
+    sel = await check_lock_after(loop, record, stop, "relock", written, errors=0)
+    record.check("relock: tile moved to the reference", loop.first_change("sel", 0, written) is not None)
+    record.check("relock: no ramp", not loop.state_entries("slew", written))
+    record.check("relock: band search made", bool(loop.state_entries("search_move", written)))
+    status = retarget_fields(await loop.read(REG_RETARGET))
+    record.check("relock: retarget register", status["ramping"] == 0 and status["end"] == "none", status)
+    if sel is not None:
+        record.figures["relock_us"] = round((sel - written) * 1e6, 3)
     return record
 
 
@@ -1140,6 +1195,8 @@ CASES = {
     "detector_slow": (case_detector_slow, {}),
     "slew_up": (case_slew, {"start": 10, "stop": 12}),
     "slew_down": (case_slew, {"start": 12, "stop": 10}),
+    "slew_up_slow_supply": (case_slew_supply, {"start": 10, "stop": 12, "supply": 1}),
+    "slew_supply_bound": (case_slew_supply_bound, {"start": 10, "stop": 12, "supply": 3}),
     "slew_outside": (case_slew_outside, {}),
     "slew_write": (case_slew_write, {}),
     "slew_reference": (case_slew_reference, {}),

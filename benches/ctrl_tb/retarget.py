@@ -6,7 +6,7 @@ from benches.ctrl_tb.cases import (
     retarget_fields, wait_for,
 )
 from benches.ctrl_tb.loop import (
-    REG_COUNT_HIGH, REG_COUNT_LOW, REG_MODE, REG_N, REG_RETARGET, REG_SLEW_RATE, STATES, Loop,
+    REG_COUNT_HIGH, REG_COUNT_LOW, REG_MODE, REG_N, REG_RETARGET, REG_SLEW_RATE, REG_SUPPLY, STATES, Loop,
 )
 from benches.ctrl_tb.measure import (
     MeasurementError, cycle_frequencies, cycle_settle_time, largest_phase_error, overshoot_pct,
@@ -106,6 +106,15 @@ def write_trace(loop, path, writes, start):
             table.writerow([f"{stop:.9e}", f"{frequency:.6f}", f"{error_at.get(stop, float('nan')):.6e}", n])
 
 
+async def write_supply(loop, record, supply):
+    """SUPPLY written and read back when a code is given."""
+    if supply is None:
+        return
+    await loop.write(REG_SUPPLY, supply)
+    record.check(f"supply: reads back {supply}", await loop.read(REG_SUPPLY) == supply)
+    record.figures["supply"] = supply
+
+
 async def case_slew(dut, params, options):
     """Slews of N between low and high and back inside the band of a cold start at start: the tile stays on
     clk_pll, n moves by one at clk_ref's falling edges, and clk_pll settles on each target."""
@@ -118,6 +127,7 @@ async def case_slew(dut, params, options):
     record.figures["band"] = band
     record.check(f"band {band} holds N = {low} and {high} inside the window",
                  reachable(params, band, low) and reachable(params, band, high), band)
+    await write_supply(loop, record, options.get("supply"))
     if options.get("rate") is not None:
         await loop.write(REG_SLEW_RATE, options["rate"])
     await loop.write(REG_MODE, MODE_FF | MODE_SLEW)
@@ -181,6 +191,7 @@ async def case_slew_states(dut, params, options):
     record.figures["span"] = span
     states = [[options["start"], band, loop.outputs["trim"], best_trim(span, options["start"])]]
     record.figures["refused"] = None
+    await write_supply(loop, record, options.get("supply"))
     await loop.write(REG_MODE, MODE_FF | MODE_SLEW)
     for n in options["targets"]:
         before = loop.outputs["n"]
