@@ -374,6 +374,12 @@ Registers are 16 bits wide. Bits not listed read as zero.
        entry was cleared and a cold relock followed, [6:4] how the last ramp ended (0 none, 1 done,
        2 turned by a write, 3 relock, 4 reference lost, 5 MODE write, 6 fb or clk_pll stopped),
        [11:8] the divider's present n
+   * - 0x0B
+     - SUPPLY
+     - 0
+     - [1:0] supply range, written by the tile's voltage and frequency controller: 0 unknown, 1 for
+       1.14 to 1.18 V, 2 for 1.18 to 1.22 V, 3 for 1.22 to 1.26 V. It sets the part of the tap span
+       that a slew target may take, and it is read at each write of N.
    * - 0x10 to 0x1F
      - TRIM_TABLE
      - see below
@@ -390,16 +396,55 @@ to the lock voltage, 9 acquire, 10 run, 11 return of the reference, 12 calibrati
 Retargeting
 -----------
 
-With MODE bit 4 set, a write of N whose frequency the locked band covers is a slew. The band covers
-the target when its count, 8N clk_pre edges a window, lies between 55/256 and 175/256 of the way
-from COUNT_LOW to COUNT_HIGH on the line through them. That part of the span from tap 0 to tap 3
-stays inside the control window of 0.55 to 0.75 V at every supply from 1.14 to 1.26 V. A fractional
+With MODE bit 4 set, a write of N whose frequency the locked band covers is a slew. A fractional
 N moves from the old ratio to the new one by the clamped rate each reference cycle, and a
 first-order modulator turns it into n, which moves by one at most and only on clk_ref's falling
 edge. At each new N the trim is chosen again from COUNT_LOW and COUNT_HIGH, so that Icp Kvco/N
 stays on the product. The mux stays on clk_pll, and the acquire detector judges lock again after
 the ramp. The clamp keeps the phase error under a quarter reference period on the slowest loop of
 the bench's plants.
+
+The band covers the target when its count, 8N clk_pre edges a window, lies between a low and a
+high bound on the line from COUNT_LOW to COUNT_HIGH. The bounds are the part of the span from tap
+0 to tap 3 (0.432 to 0.670 of vdd) that stays inside the control window of 0.55 to 0.75 V at every
+supply of the range in SUPPLY, rounded inwards. The lowest supply of the range sets the low bound
+and its highest supply the high bound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 34 25 25
+
+   * - SUPPLY
+     - Supply range
+     - Low bound
+     - High bound
+   * - 0 (reset)
+     - unknown, 1.14 to 1.26 V
+     - 55/256
+     - 175/256
+   * - 1
+     - 1.14 to 1.18 V
+     - 55/256
+     - 218/256
+   * - 2
+     - 1.18 to 1.22 V
+     - 37/256
+     - 196/256
+   * - 3
+     - 1.22 to 1.26 V
+     - 21/256
+     - 175/256
+
+The tile's voltage and frequency controller writes SUPPLY when it sets the supply. The bounds are
+read only at a write of N, so a write of SUPPLY during a ramp changes the test of the next write
+alone. With SUPPLY at 0 the slow corner's 600 MHz in band 0 lies beyond the high bound (0.701 of
+the span at 1.14 V in the model bench of the CI run of 008185a), and the slew from 10 to 12 is taken
+as a relock there. On the logic bench (``signoff sim signoff/clorail.toml logic --corner typ``, the
+RTL with the plant model, no transistor run) N = 12 lies at 211.6/256 of the slow-like plant's
+span in band 0. With SUPPLY at 1 the slew from 10 to 12 is made (case slew_up_slow_supply), and
+with SUPPLY at 3 it is taken as a cold relock (case slew_supply_bound), as it is with SUPPLY left
+at 0 (case slew_up_slow, a listed miss). The model bench writes the SUPPLY code of its corner's
+supply (1 at 1.14 V, 2 at 1.2 V, 3 at 1.26 V) before its slew and slewed-state runs.
 
 Every calibration that reaches lock stores its N's band, both counts and the predicted tap in the
 warm table. A write of a stored N that is not slewed skips band search and calibration. The
