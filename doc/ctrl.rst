@@ -444,7 +444,11 @@ RTL with the plant model, no transistor run) N = 12 lies at 211.6/256 of the slo
 span in band 0. With SUPPLY at 1 the slew from 10 to 12 is made (case slew_up_slow_supply), and
 with SUPPLY at 3 it is taken as a cold relock (case slew_supply_bound), as it is with SUPPLY left
 at 0 (case slew_up_slow, a listed miss). The model bench writes the SUPPLY code of its corner's
-supply (1 at 1.14 V, 2 at 1.2 V, 3 at 1.26 V) before its slew and slewed-state runs.
+supply (1 at 1.14 V, 2 at 1.2 V, 3 at 1.26 V) before its slew and slewed-state runs. In its runs at
+commit ada9060 (``signoff sim signoff/clorail.toml model`` at each corner, the RTL with the plant
+that the corner's block runs on the extracted core gave) the slew from 12 to 10 and back was made at
+slow as well, with 0.30% overshoot and 4.38 us to settle. The slewed-state runs read 19, 9 and 16
+slewed states at typ, slow and fast, where the same plants with SUPPLY at 0 gave 13, 5 and 9.
 
 Every calibration that reaches lock stores its N's band, both counts and the predicted tap in the
 warm table. A write of a stored N that is not slewed skips band search and calibration. The
