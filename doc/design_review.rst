@@ -292,9 +292,9 @@ plan's next steps (slew, warm relock and the rest of the analog core drawn) agai
      - At every N of a slew the trim is chosen from the band's Kvco that calibration's two counts
        give, and the bandwidth and peaking rows sweep the slewed states.
      - Model bench: the bandwidth and peaking rows over every calibrated and slewed state, with
-       the RTL's trims (20, 12 and 16 states at typ, slow and fast in the CI run of 008185a);
-       logic bench cases slew_up and slew_down, which check the trim at each N. The slew rows
-       are open at slow (``signoff/pending``).
+       the RTL's trims (13, 5 and 9 slewed states at typ, slow and fast in the CI run of
+       008185a, and 19, 9 and 16 with the corner's SUPPLY code in ``signoff sim`` runs at
+       ada9060); logic bench cases slew_up and slew_down, which check the trim at each N.
    * - 23. n changed at clk_ref's rising edge, which in lock is fb's, and the divider loads its seed
        from n one ring cycle after fb rises. A change that lands on the load can put the LFSR in
        its lock-up state, which was never decoded, and fb stops for good.

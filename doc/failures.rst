@@ -919,4 +919,8 @@ No slew from 10 to 12 at slow
    stays inside the control window of 0.55 to 0.75 V at every supply from 1.14 to 1.26 V, because
    the taps follow vdd and the window does not. At slow (1.14 V, band 0) the line through the
    counts puts 600 MHz at 0.701 of the span (0.683 V), so the write of 12 is taken as a warm relock
-   and the slew rows give no figure there. Open on ``signoff/pending``.
+   and the slew rows give no figure there (CI run of 008185a). The tile's controller now writes its
+   supply range into SUPPLY (0x0B), and each range has its own bounds (55 to 218/256 at 1.14 to
+   1.18 V). The model bench writes its corner's code, and the slow slews give 0.30% and 4.38 us
+   (model with the RTL, ``signoff sim`` at ada9060). With SUPPLY at 0 the logic keeps the bounds
+   that hold at every supply.

@@ -40,8 +40,8 @@ Every figure below comes from one `signoff run` of each configuration in CI on a
 | bandwidth_high, MHz, the same states (model with the RTL's trims) | at most 5 | 4.13 | 4.24 | 3.37 |
 | peaking, dB, the same states (model with the RTL's trims) | at most 2 | 1.10 | 0.91 | 1.32 |
 | relock 300 to 600 MHz to 0.1%, us (model with the RTL) | at most 10 | 5.74 | 5.60 | 6.40 |
-| slew_overshoot, N 12 to 10 and back in the locked band, largest clk_pll of a reference cycle above 600 MHz, % (model with the RTL) | at most 1 | 0.32 | not given, open | 0.31 |
-| slew_settle, the same slews, write to within 0.1% with the tile on clk_pll, us (model with the RTL) | at most 5 | 4.32 | 4.38 down, open | 4.16 |
+| slew_overshoot, N 12 to 10 and back in the locked band, largest clk_pll of a reference cycle above 600 MHz, % (model with the RTL; slow from `signoff sim` at ada9060) | at most 1 | 0.32 | 0.30 | 0.31 |
+| slew_settle, the same slews, write to within 0.1% with the tile on clk_pll, us (model with the RTL; slow from `signoff sim` at ada9060) | at most 5 | 4.32 | 4.38 | 4.16 |
 | warm_relock, 600 to 300 and back to 600 MHz to 0.1% after both were calibrated, us (model with the RTL) | at most 2.5 | 1.00 | 1.42 | 1.38 |
 | supply_tone_jitter, ps peak-to-peak, stretch (model) | at most 100 | 1.18 | 1.37 | 0.87 |
 | logic_bench, failed checks; logic_cases; logic_reset, unknown outputs (logic, RTL in Icarus with the model as plant) | 0; at least 6; 0 | 0; 42; 0 | | |
@@ -84,11 +84,11 @@ The mux_cell bench runs clorail_mux alone between a 50 MHz reference with 100 ps
 
 The div bench runs clorail_div alone at 600 MHz, its clock from a source with 80 ps edges through a kit buffer and n from sources through kit buffers, with the loads of the loop. n moves between every pair of neighbouring N, up from 6 to 12 and back, at the falling edge of a reference-like clock whose rising edges sit on fb's, as clorail_ctrl moves it in lock, and every fb period must count the N that n held at its load. One run starts the LFSR in its lock-up state 1111 by `.ic`, and three move n across fb's period and a few hundred picoseconds before the load, where the count is upset; none of them may leave fb without an edge for longer than the longest count. In the table's CI run every count was right and no run stopped, at each corner, in 74 to 93 s a corner. On the cell before the lock-up state was decoded the run from 1111 showed no fb edge at all. `benches/blocks/div_fmax.sp` on the new cell (schematic, `python3 -m clorail.run` at commit 0dcf81b) counts every N at 1.52, 1.48 and 1.56 times 1.2 times the ring's highest frequency at typ, slow and fast, as before.
 
-The logic bench runs clorail_ctrl in Icarus with the phase-domain plant on its own time base and a reference that a case can stop, slow, speed up or jitter. Its 30 cases (`doc/ctrl.rst`) include 2 and 100 ps rms of reference jitter for 10 us in lock, the reference 5% above and below 50 MHz, a 1 us dropout in each calibration count, writes of N = 15, 3 and the N that is locked, a ring that never starts, a ring that stops on the tile and a divider that stops with the ring running. Twelve cases judge retargeting: slews up and down on the nominal, slow-like and fast-like plants, a target outside the band, a write, a loss of reference and a change of mode during a ramp, a warm relock, and a stale warm entry whose band no longer reaches the target. In the table's CI run 41 of the 42 cases passed. The slew up on the slow-like plant is a listed miss: N = 12 needs 0.83 of the span between the end taps there, and the logic slews only inside 0.212 to 0.686 of it, the part of the span inside the control window at every supply, so the write is taken as a relock. Before the repairs of the first 30 cases they gave 67 failed checks.
+The logic bench runs clorail_ctrl in Icarus with the phase-domain plant on its own time base and a reference that a case can stop, slow, speed up or jitter. Its 30 cases (`doc/ctrl.rst`) include 2 and 100 ps rms of reference jitter for 10 us in lock, the reference 5% above and below 50 MHz, a 1 us dropout in each calibration count, writes of N = 15, 3 and the N that is locked, a ring that never starts, a ring that stops on the tile and a divider that stops with the ring running. Twelve cases judge retargeting: slews up and down on the nominal, slow-like and fast-like plants, a target outside the band, a write, a loss of reference and a change of mode during a ramp, a warm relock, and a stale warm entry whose band no longer reaches the target. In the table's CI run 41 of the 42 cases passed. The slew up on the slow-like plant with the supply unknown is a listed miss: N = 12 needs 0.83 of the span between the end taps there, and with SUPPLY at 0 the logic slews only inside 0.212 to 0.686 of it, the part of the span inside the control window at every supply, so the write is taken as a relock. Two cases added after that run write SUPPLY: the same slew with the range 1.14 to 1.18 V, which slews, and a target above the 1.22 to 1.26 V range's bound, which is taken as a relock; `signoff sim signoff/clorail.toml logic --corner typ` at ada9060 gave 0 failures in 44 cases with the same listed miss. Before the repairs of the first 30 cases they gave 67 failed checks.
 
 The loop runs at N = 12 with every block as transistors and the ring extracted, in the band of the corner's operating point, for 105 reference cycles. It starts from the vc for 600 MHz that two tuning runs in that band give, with a reference edge about 2.5 ns after the divider's first edge. pfd_rst is held high through a kit buffer and released with the divider's reset, as clorail_ctrl does, and the bench fails if up or dn is high before the first edge of either input (both read 0 V there at every corner). It ran in band 1, 0 and 3 at typ, slow and fast, with trim codes 5, 10 and 3 chosen from the pump current it measures at each code. The model then runs the same start with the Kvco, Icp and regulator poles that the loop bench measured (2320, 1930 and 2374 MHz/V; poles at 68.9, 53.9 and 86.1 MHz), and the two phase-error traces are compared. Before the phase detector's reset was held, its up flip-flop came out of the operating point set at typ and the loop read 442.1 ps and model_match 328.67% (CI run of c14dd50, `doc/failures.rst`).
 
-The model bench measures at its own corner Kvco and f0 in every band, Icp at every trim code, the filter, the PFD's reset pulse and the regulator's poles, and writes the plant's parameters. The bandwidth and peaking rows are read from G/(1+G) for N = 6 to 12, each in the band and trim that the RTL's cold start picks on that plant, and for every slewed state: each N that a calibrated band reaches by slewing, with the trim that the RTL chooses there (20, 12 and 16 states at typ, slow and fast). The relock row runs the RTL with the plant from 300 to 600 MHz. The slew rows start the RTL cold at N = 12 and slew to 10 and back at the reset rate, and print the largest phase error of each ramp (3.72 ns at typ, 18.6% of the reference period). At slow the write of 12 is taken as a warm relock, because 600 MHz falls at 0.701 of the tap span in band 0, beyond the logic's bound of 0.684, so the slew rows give no figure there and are open on `signoff/pending`. The warm relock row calibrates 600 and 300 MHz and then relocks between them from the table. The noise runs are made at slow only, where the jitter row is judged. They find the regulator's pass device by its connections (a PMOS from vdd to vreg with its gate on the cell's gate port), so its noise is counted at vreg on the extracted ring as on the schematic. The phase detector's, divider's and level buffer's own jitter is estimated stage by stage along each edge that matters. Every input of a stage is held at the value that the transient gives where the stage's output sits at mid-supply, and the output noise there, integrated from 10 kHz to 100 GHz, is divided by the edge's slope. The estimate is pessimistic, because a stage passes through that point of highest gain in a few picoseconds. The phase detector counts the rising and falling edges of up and dn, the divider the rising edge of fb and the level buffer the rising edge of clk_pll through its osc side (its oscb side, which reaches clk_pll only through the cross-coupled stages, is not counted). The first two enter the model as white phase noise at the reference through N G/(1+G), and the level buffer as white phase noise at the output through 1/(1+G). The CI run's estimate at slow, 9.38 ps, is shared by the filter resistor (6.91 ps, 54%), the regulator (5.54 ps, 35%), the ring (2.09 ps), the pump (1.97 ps), the phase detector (0.99 ps), the divider (0.36 ps) and the level buffer (0.35 ps). The edges' own jitter was 2.21 ps a reference cycle in the phase detector, 0.80 ps in the divider and 1.11 ps in the level buffer. The regulator's share rose from 5.12 ps with the repaired amplifier's wider folding sources (8.91 ps in all in the CI run of c14dd50).
+The model bench measures at its own corner Kvco and f0 in every band, Icp at every trim code, the filter, the PFD's reset pulse and the regulator's poles, and writes the plant's parameters. The bandwidth and peaking rows are read from G/(1+G) for N = 6 to 12, each in the band and trim that the RTL's cold start picks on that plant, and for every slewed state: each N that a calibrated band reaches by slewing, with the trim that the RTL chooses there (20, 12 and 16 states at typ, slow and fast). The relock row runs the RTL with the plant from 300 to 600 MHz. The slew rows start the RTL cold at N = 12 and slew to 10 and back at the reset rate, and print the largest phase error of each ramp (3.72 ns at typ, 18.6% of the reference period). Before the slews the bench writes SUPPLY with the corner's supply range (code 2 at typ, 1 at slow, 3 at fast), as the tile's controller does. In the CI run of 008185a, whose RTL had no SUPPLY register, the write of 12 at slow was taken as a warm relock, because 600 MHz falls at 0.701 of the tap span in band 0, beyond the bound of 0.684 that holds at every supply. With SUPPLY (`signoff sim signoff/clorail.toml model --corner slow` at ada9060) the slow slews give 0.30% and 4.38 us, with a largest phase error of 3.73 ns, and the slewed states swept are 19, 9 and 16 at typ, slow and fast (13, 5 and 9 in that CI run); bandwidth_high is then 4.29 MHz at slow and 3.61 MHz at fast, peaking 0.93 and 1.32 dB. The warm relock row calibrates 600 and 300 MHz and then relocks between them from the table. The noise runs are made at slow only, where the jitter row is judged. They find the regulator's pass device by its connections (a PMOS from vdd to vreg with its gate on the cell's gate port), so its noise is counted at vreg on the extracted ring as on the schematic. The phase detector's, divider's and level buffer's own jitter is estimated stage by stage along each edge that matters. Every input of a stage is held at the value that the transient gives where the stage's output sits at mid-supply, and the output noise there, integrated from 10 kHz to 100 GHz, is divided by the edge's slope. The estimate is pessimistic, because a stage passes through that point of highest gain in a few picoseconds. The phase detector counts the rising and falling edges of up and dn, the divider the rising edge of fb and the level buffer the rising edge of clk_pll through its osc side (its oscb side, which reaches clk_pll only through the cross-coupled stages, is not counted). The first two enter the model as white phase noise at the reference through N G/(1+G), and the level buffer as white phase noise at the output through 1/(1+G). The CI run's estimate at slow, 9.38 ps, is shared by the filter resistor (6.91 ps, 54%), the regulator (5.54 ps, 35%), the ring (2.09 ps), the pump (1.97 ps), the phase detector (0.99 ps), the divider (0.36 ps) and the level buffer (0.35 ps). The edges' own jitter was 2.21 ps a reference cycle in the phase detector, 0.80 ps in the divider and 1.11 ps in the level buffer. The regulator's share rose from 5.12 ps with the repaired amplifier's wider folding sources (8.91 ps in all in the CI run of c14dd50).
 
 The flow bench takes clorail_ctrl through the kit's OpenROAD flow (`flow/run`) to 7,495 cells on 95,242 um2 (the warm table's 175 flip-flops took it from 4,912 cells on 61,510 um2) and times the routed layout at the slow and fast Liberty in one session, with clk_ref at 20 ns, clk_pre at 2.25 ns and fb at 3.38 ns, the periods of 1.2 times the ring's highest frequency at fast divided by 4 and by 6 (`doc/ctrl.rst`).
 
@@ -122,7 +122,7 @@ The tuning curves and the lock transient are made by `tools/plots.py` (`make plo
 | clorail_div | 4-bit LFSR counter of kit cells with parallel load, N = 6 to 12, fb from its own flip-flop; the terminal gate leaves q3 out, so the lock-up state 1111 loads too and no load that n upsets can stop fb; rstb asserts at once and is released through a two-flop synchroniser on clk; a free-running two-flop Johnson counter gives clk_pre (clk/4) for the logic |
 | clorail_mux | glitch-free clock mux of kit cells: each side's request, gated by the other side's enable, passes two flip-flops of its own clock, the last on the falling edge, and the gated clocks are merged by NAND gates into a transistor output stage for the tile's 200 fF clock root; escape, raised by the logic when clk_pll has stopped, withdraws the clk_pll side's request and resets its flip-flops without its clock, so the reference side takes over on its own edges once sel is low |
 | clorail_top | the tile top (hand-written SPICE): clorail_pll, whose buffered reference and clk_pll feed clorail_mux, and clk_tile |
-| clorail_ctrl | SystemVerilog controller: start-up, band search, gain calibration, acquire from a preset dithered to the predicted lock voltage, lock detection on a running count difference, a loss-of-reference detector on fb that samples a count of the reference's falling edges and holds the pump, an escape that frees the clock mux when clk_pre stops, a slew mode that ramps N inside the locked band through a first-order modulator with the tile on clk_pll, a warm relock from a table of calibrations, and a register block that refuses N outside 6 to 12 |
+| clorail_ctrl | SystemVerilog controller: start-up, band search, gain calibration, acquire from a preset dithered to the predicted lock voltage, lock detection on a running count difference, a loss-of-reference detector on fb that samples a count of the reference's falling edges and holds the pump, an escape that frees the clock mux when clk_pre stops, a slew mode that ramps N inside the locked band through a first-order modulator with the tile on clk_pll, its window set by the supply range that the tile writes, a warm relock from a table of calibrations, and a register block that refuses N outside 6 to 12 |
 
 A band's tuning is nearly straight across the control window, so Kvco is nearly constant in a band (2.2 GHz/V at 600 MHz at typ) and Kvco/N falls as 1/N: a band that serves N = 6 and 12 needs twice the pump current at 12 to keep the same loop gain. Gain calibration counts the prescaled ring at the lowest and highest preset, which gives the band's Kvco, and picks the trim whose current puts Icp R Kvco/N on the plan's product. In slew mode the trim is chosen again from the same two counts at every N of the ramp, with no new count. The pump is centred so that every band and N at every corner needs codes 1 to 12 (`tools/trim_range.py` on the vco and pump runs), with room for the drawn ring's gain. Calibration clamps at the end codes and fails only when the clamped product is more than 15% off.
 
