@@ -92,7 +92,7 @@ The model bench measures at its own corner Kvco and f0 in every band, Icp at eve
 
 The flow bench takes clorail_ctrl through the kit's OpenROAD flow (`flow/run`) to 7,495 cells on 95,242 um2 (the warm table's 175 flip-flops took it from 4,912 cells on 61,510 um2) and times the routed layout at the slow and fast Liberty in one session, with clk_ref at 20 ns, clk_pre at 2.25 ns and fb at 3.38 ns, the periods of 1.2 times the ring's highest frequency at fast divided by 4 and by 6 (`doc/ctrl.rst`).
 
-In the CI run of 008185a `make check` took 2407 s on 8 cores, 18,347 s of user and 152 s of system time (9,249 s on 2 cores if perfectly packed), within the 45 minutes that bound it. The spec check of `signoff/clorail.toml` took 2165 s and its faults 165 s, with the loop bench at 1866 to 2057 s a corner, the model bench 521 to 945 s, the flow bench 1182 s, a psr_mismatch sample 102 to 162 s and a point of the regulator's bench 81 to 111 s. The CI run of 83aa877 had taken 3425 s and 26,166 s of user time: every run of the regulated ring now takes ngspice's default reltol with 30 ps steps in place of 1e-4 and 20 ps, which halves those runs and moves their figures by under 0.5% (`doc/failures.rst`). The loop's rows come first in the limits file, so signoff starts the loop bench at once; the loop bench, 105 reference cycles of the whole loop on transistors, sets the check's floor. Every bench's minutes are at least twice its longest measured time and `patience = 2` doubles the tools' own time-outs, so a slower machine is judged by CI's two hours and not by a bench's time-out. The four planted faults of `signoff/clorail.toml` were caught (the filter fault by the lf bench, the logic fault by the logic bench, the divider fault, whose terminal gate leaves the lock-up state undecoded, by the div bench, and the mux fault, whose last clk_pll synchroniser stage takes the rising edge, by the mux_cell bench), and the layout faults of the four drawn blocks by LVS (clorail_osc, clorail_regamp and clorail_lf) and by cp_pair_charge (clorail_cp). The configurations are signed off side by side. `.ci/run` prints the wall, user and system time of the check and the time of every bench run, and then builds the datasheet from the run.
+In the CI run of 008185a `make check` took 2407 s on 8 cores, 18,347 s of user and 152 s of system time (9,249 s on 2 cores if perfectly packed), within the 45 minutes that bound it. The spec check of `signoff/clorail.toml` took 2165 s and its faults 165 s, with the loop bench at 1866 to 2057 s a corner, the model bench 521 to 945 s, the flow bench 1182 s, a psr_mismatch sample 102 to 162 s and a point of the regulator's bench 81 to 111 s. The CI run of 204dae4, with the SUPPLY register and the model bench's larger sweep of slewed states, ended SIGNOFF PASS for `signoff/clorail.toml` and took 2707 s (20,678 s user), with every bench about 10% slower than in the run of 008185a (the loop bench 2089 to 2303 s a corner), 7 s over the 45 minutes; this is open on `signoff/pending` (ci_time). The CI run of 83aa877 had taken 3425 s and 26,166 s of user time: every run of the regulated ring now takes ngspice's default reltol with 30 ps steps in place of 1e-4 and 20 ps, which halves those runs and moves their figures by under 0.5% (`doc/failures.rst`). The loop's rows come first in the limits file, so signoff starts the loop bench at once; the loop bench, 105 reference cycles of the whole loop on transistors, sets the check's floor. Every bench's minutes are at least twice its longest measured time and `patience = 2` doubles the tools' own time-outs, so a slower machine is judged by CI's two hours and not by a bench's time-out. The four planted faults of `signoff/clorail.toml` were caught (the filter fault by the lf bench, the logic fault by the logic bench, the divider fault, whose terminal gate leaves the lock-up state undecoded, by the div bench, and the mux fault, whose last clk_pll synchroniser stage takes the rising edge, by the mux_cell bench), and the layout faults of the four drawn blocks by LVS (clorail_osc, clorail_regamp and clorail_lf) and by cp_pair_charge (clorail_cp). The configurations are signed off side by side. `.ci/run` prints the wall, user and system time of the check and the time of every bench run, and then builds the datasheet from the run.
 
 ![tuning curves](doc/plots/tuning.png)
 

@@ -1,6 +1,6 @@
 # clorail datasheet
 
-Made by `tools/datasheet.py` from the last `signoff run` of `signoff/clorail.toml` (SIGNOFF OPEN) and of each drawn block's configuration (clorail_cp SIGNOFF PASS, clorail_lf SIGNOFF PASS, clorail_osc SIGNOFF PASS, clorail_regamp SIGNOFF OPEN), commit ba25b77, reports of 2026-12-24 03:06 UTC. Do not edit it by hand.
+Made by `tools/datasheet.py` from the last `signoff run` of `signoff/clorail.toml` (SIGNOFF PASS) and of each drawn block's configuration (clorail_cp SIGNOFF PASS, clorail_lf SIGNOFF PASS, clorail_osc SIGNOFF PASS, clorail_regamp SIGNOFF OPEN), commit 204dae4, reports of 2026-12-24 04:53 UTC. Do not edit it by hand.
 
 clorail is a supply-regulated ring PLL that clocks one tile of a many-tile accelerator, on IHP SG13G2 at 1.2 V. It multiplies a 50 MHz reference by an integer N from 6 to 12 and gives 300 to 600 MHz. The ring oscillator runs from its own PMOS-pass regulator, whose reference is the loop filter voltage, and a feedforward path in the regulator cancels the supply ripple that would reach the ring. The control logic `clorail_ctrl` starts the loop, searches the band, trims the pump current and detects lock and loss of reference. A glitch-free clock mux serves the reference to the tile while the loop relocks and clk_pll once it is locked.
 
@@ -103,16 +103,16 @@ Each row holds at every corner it is judged at. A corner column is the worst fig
 | power | at most 14 | 4.24 |  |  | 4.24 | 4.24 | mW | loop | extracted core | met on the schematic |
 | model_match | at most 20 | 9.27 | 9.95 | 2.89 | 2.89 | 9.95 | % | loop | extracted core | met on the schematic |
 | jitter | at most 14 |  | 9.363 |  | 9.363 | 9.363 | ps | model | model | met on the schematic |
-| bandwidth_low | at least 2.5 | 3.082 | 3.432 | 2.951 | 2.951 | 3.432 | MHz | model | model | met on the schematic |
-| bandwidth_high | at most 5 | 4.13 | 4.237 | 3.372 | 3.372 | 4.237 | MHz | model | model | met on the schematic |
-| peaking | at most 2 | 1.101 | 0.914 | 1.315 | 0.914 | 1.315 | dB | model | model | met on the schematic |
+| bandwidth_low | at least 2.5 | 3.082 | 3.281 | 2.951 | 2.951 | 3.281 | MHz | model | model | met on the schematic |
+| bandwidth_high | at most 5 | 4.13 | 4.287 | 3.612 | 3.612 | 4.287 | MHz | model | model | met on the schematic |
+| peaking | at most 2 | 1.101 | 0.933 | 1.315 | 0.933 | 1.315 | dB | model | model | met on the schematic |
 | relock | at most 10 | 5.74 | 5.6 | 6.4 | 5.6 | 6.4 | us | model | model | met on the schematic |
 | supply_tone_jitter (stretch) | at most 100 | 1.176 | 1.371 | 0.874 | 0.874 | 1.371 | ps | model | model | met on the schematic |
-| slew_overshoot | at most 1 | not measured | not measured | not measured |  |  | % | model | model | not measured |
-| slew_settle | at most 5 | not measured | not measured | not measured |  |  | us | model | model | not measured |
+| slew_overshoot | at most 1 | 0.3188 | 0.3 | 0.3064 | 0.3 | 0.3188 | % | model | model | met on the schematic |
+| slew_settle | at most 5 | 4.32 | 4.38 | 4.16 | 4.16 | 4.38 | us | model | model | met on the schematic |
 | warm_relock | at most 2.5 | 1 | 1.421 | 1.38 | 1 | 1.421 | us | model | model | met on the schematic |
-| logic_setup | at least 0 | 0.4148 |  |  | 0.4148 | 0.4148 | ns | flow | routed logic | met |
-| logic_hold | at least 0 | 0.0726 |  |  | 0.0726 | 0.0726 | ns | flow | routed logic | met |
+| logic_setup | at least 0 | 0.3592 |  |  | 0.3592 | 0.3592 | ns | flow | routed logic | met |
+| logic_hold | at least 0 | 0.0889 |  |  | 0.0889 | 0.0889 | ns | flow | routed logic | met |
 | logic_route | at most 0 | 0 |  |  | 0 | 0 |  | flow | routed logic | met |
 | mux_pulse | at least 45 | 49.19 | 48.27 | 47.51 | 47.51 | 49.19 | % | mux | extracted core | met on the schematic |
 | range_low | at most 300 | 179.6 | 134.8 | 264.1 | 134.8 | 264.1 | MHz | vco | extracted core | met on the schematic |
@@ -124,7 +124,7 @@ Each row holds at every corner it is judged at. A corner column is the worst fig
 | reference_spur (stretch) | at most -35 | -63.34 | -67.12 | -64.73 | -67.12 | -63.34 | dBc | pump | extracted core | met on the schematic |
 | pump_match | at most 10 | 1.74 |  |  | 0.399 | 1.74 | % | pump | extracted core | met on the schematic |
 | logic_bench | at most 0 | 0 |  |  | 0 | 0 |  | logic | RTL | met |
-| logic_cases | at least 6 | 42 |  |  | 42 | 42 |  | logic | RTL | met |
+| logic_cases | at least 6 | 44 |  |  | 44 | 44 |  | logic | RTL | met |
 | logic_reset | at most 0 | 0 |  |  | 0 | 0 |  | logic | RTL | met |
 | clk_duty | at least 45 | 48.44 | 49.48 | 47.01 | 47.01 | 49.48 | % | vco | extracted core | met on the schematic |
 | regulator_step | at most 10 | 5.43 | 4.29 | 6.06 | 4.29 | 6.06 | % | regstep | extracted core | met on the schematic |
@@ -153,11 +153,6 @@ Rows judged at fewer corners:
 - logic_cases: the logic bench reads no transistor corner.
 - logic_reset: the reset test runs in Icarus and reads no transistor corner.
 
-Rows not measured, each open on the pending list:
-
-- slew_overshoot: at slow the slew from 10 to 12 is refused and taken as a warm relock, so no figure is given there: the line through calibration's counts puts 600 MHz at 0.701 of the tap span in band 0, the only band that reaches 600 MHz at slow, beyond the 175/256 (0.684) that clorail_ctrl takes as the control window's high end at every supply from 1.14 to 1.26 V (vc 0.683 V at 1.14 V, inside the window). Met at typ 0.32% and fast 0.31% (model with the RTL, CI run of 008185a). Attempt 1: the window bound that holds at every supply; the next is a bound set from the counts' own spread, or band 0 placed faster at slow.
-- slew_settle: as slew_overshoot: no slew from 10 to 12 at slow; 4.38 us for the slew down at slow, and 4.32 us at typ and 4.16 us at fast, the worse of the two slews (model with the RTL, CI run of 008185a). Attempt 1 as slew_overshoot.
-
 Sources:
 
 - extracted core: the drawn blocks (clorail_osc, clorail_regamp, clorail_cp and clorail_lf) from their extracted netlists (capacitance only), every other block from its schematic.
@@ -184,8 +179,8 @@ With the slew bit set (MODE bit 4), a write of N that the locked band covers ins
 
 | Retarget | Limit | typ | slow | fast |
 |---|---|---|---|---|
-| slew of N 10 to 12 and back, overshoot, % | at most 1 | not measured | not measured | not measured |
-| the same slews, settling to 0.1%, us | at most 5 | not measured | not measured | not measured |
+| slew of N 10 to 12 and back, overshoot, % | at most 1 | 0.3188 | 0.3 | 0.3064 |
+| the same slews, settling to 0.1%, us | at most 5 | 4.32 | 4.38 | 4.16 |
 | warm relock 600 to 300 to 600 MHz, us | at most 2.5 | 1 | 1.421 | 1.38 |
 
 ## Register map
@@ -205,6 +200,7 @@ Registers of `clorail_ctrl` are 16 bits wide and bits not listed read as zero. A
 | 0x08 | SLEW_RATE | 255 | [7:0] ramp rate in 1/256 of one N a reference cycle, clamped in the logic to 1 to 4 by N |
 | 0x09 | WARM | 0 | [12:6] valid entry of the warm table for each N (bit N). Any write clears the table. |
 | 0x0a | RETARGET | read only | [0] ramping, [1] last relock warm, [2] last warm relock failed and its entry cleared, [6:4] how the last ramp ended (0 none, 1 done, 2 turned by a write, 3 relock, 4 reference lost, 5 MODE write, 6 fb or clk_pll stopped), [11:8] present n |
+| 0x0b | SUPPLY | 0 | [1:0] supply range, written by the tile's controller: 0 unknown, 1 for 1.14 to 1.18 V, 2 for 1.18 to 1.22 V, 3 for 1.22 to 1.26 V. It sets the part of the tap span that a slew target may take, judged at each write of N. |
 | 0x10 to 0x1f | TRIM_TABLE | 30, 34, 38, 43, 47, 51, 55, 60, 64, 68, 73, 77, 81, 85, 89, 94 | 16 words, [7:0] pump current of trim code 0 to 15 in 1/64 of the code-8 current |
 
 ## Drawn blocks
@@ -220,8 +216,8 @@ Each drawn block's area is the bounding box that signoff's LVS reports. The IP s
 | clorail_osc | 50,514 |
 | clorail_regamp | 21,566 |
 | drawn blocks in all | 147,692 |
-| clorail_ctrl, standard cells placed by the flow bench | 95,242 |
-| IP so far | 242,934 |
+| clorail_ctrl, standard cells placed by the flow bench | 95,561 |
+| IP so far | 243,253 |
 
 ### clorail_cp
 
