@@ -9,6 +9,8 @@ SCHEMATICS := $(wildcard xschem/clorail_*.sch)
 NETLISTS := $(SCHEMATICS:xschem/%.sch=build/netlist/%.spice)
 # the drawn blocks: each has its script layout/CELL.py and its configuration signoff/CELL.toml
 DRAWN := $(sort $(basename $(notdir $(filter-out layout/draw.py,$(wildcard layout/clorail_*.py)))))
+# a fault's build draws and extracts only its own block: make pex CELLS=clorail_lf
+CELLS ?= $(DRAWN)
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: all netlist layout layout-png pex test check loop vco psr model mux mux-cell pump logic flow crossings signoff plots datasheet clean
@@ -30,11 +32,11 @@ build/netlist/%.spice: xschem/%.sch xschem/xschemrc tools/netlist
 
 layout:
 	mkdir -p build/layout
-	for cell in $(DRAWN); do KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/$$cell.py || exit 1; done
+	for cell in $(CELLS); do KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/$$cell.py || exit 1; done
 
 # Magic's netlist of each drawn block, then its fingers merged into the netlist that the benches simulate
 pex: netlist layout $(PACKAGES)
-	for cell in $(DRAWN); do \
+	for cell in $(CELLS); do \
 	  signoff extract signoff/$$cell.toml -D merged= --to build/extracted/magic $$cell && \
 	  $(PYTHON) tools/merge_fingers.py build/extracted/magic/$$cell.spice build/extracted/$$cell.merged.spice || exit 1; \
 	done
