@@ -1,0 +1,59 @@
+Benches
+=======
+
+Every figure of the specification comes from a bench in ``benches/`` that signoff runs at typ, slow and fast on the netlists that the configuration names: extracted for every drawn block, the schematic for the others. Each bench writes plain ngspice decks into its run folder under ``build/signoff/``, prints its figures as ``name = value``, and fails when a run fails, a node it sets or probes is missing, or a measurement can't be made. The methods below name the CI run that gave each figure they quote.
+
+Tuning and pushing (vco, psr_cancel, psr_fallback, psr_mismatch)
+----------------------------------------------------------------
+
+The vco bench judges range and overlap between the lowest and highest preset that the filter's ladder gives at each corner, clipped to the control window of 0.55 to 0.75 V. The presets bracket the window at every corner, so each band is run at its two ends, each point read over 60 ns from 100 ns after the ring starts, once vreg's decoupling has charged. The pushing benches hold the regulated ring as the loop holds it. vc sits on the filter clorail_lf with its preset off and starts at the corner's operating point from .ic on the filter's nodes, and band, en, ff_en and the filter's preset inputs are tied to one kit tiehi and one tielo cell on the supply behind 0.5 ohm and 1 nH, as the loop top's benches hold the logic's codes. They read frequency and phase from edge times of clk_pll under two 10 mV supply tones at 3 and 4 MHz in one run of 1 us, which holds whole periods of both (each tone's fit takes the other beside it, and no harmonic or second- or third-order product of either falls on the other), and from two supplies 40 mV apart at DC. They run at the band and vc of the corner's operating point in ``clorail/ring.py``, which ``tools/operating_points.py`` read by band search on the extracted ring, and they fail if the ring is more than 2% from 600 MHz there. A 1 MHz tone was run until the sign-off before the drawn ring and gave the lowest pushing of the three at every corner, and a 2 MHz tone in a run of its own until the CI run of 163821c. At 2 to 4 MHz vc sees the filter's 6.5 kOhm rather than C1, and the supply reaches it through the regulator's input pair and the filter's PMOS switches, so the pushing rises with the tone. In the table's CI run psr_cancel read 25.38, 35.27 and 19.05 MHz/V at typ, slow and fast and psr_fallback 47.95, 58.40 and 37.86, each set by the 4 MHz tone. The operating points of ``clorail/ring.py`` were read again on the ring with its redrawn band switches (band 1 at 0.643 V, band 0 at 0.670 V and band 3 at 0.634 V at typ, slow and fast), since the wider switches moved 600 MHz by more than the 2% that these benches allow. The CI run of ec8dfc3, with vc through 1 kOhm and 80 pF from a clean source and clean control inputs, had 5.14, 15.12 and 3.71 with cancellation and 24.60, 37.51 and 16.05 without. The mismatch bench takes ten fixed-seed samples at typ and slow, each one run from the corner's operating point: two periods of a 4 MHz tone, written point by point so that it ends at a zero crossing, then a 40 mV supply step, read over 150 ns from 100 ns after it. In the table's CI run the samples read 24.05 to 25.90 MHz/V at typ and 34.39 to 35.24 at slow (extracted ring), where the CI run of ec8dfc3 had 6.75 and 17.24 at worst. At slow the supply step puts charge on vc through the same paths, so in the CI run of f45f3b8 the step's DC term read 19.4 to 21.5 MHz/V against 9.64 from two separate supplies in psr_cancel. The 4 MHz tone still sets the figure. At slow its reading depends on the tone's phase at the start of the run (``doc/failures.rst``): the psr benches and the mismatch samples start it at zero phase.
+
+Pump (pump)
+-----------
+
+The pump bench drives the phase detector, pump and filter from ref and fb through kit buffers, with the pump's output at the corner's lock voltage and the trim code that calibration picks there. It reads the up and down currents from the charge of 1 and 4 ns pulses on each side, so the reset overlap and the buffers' delays cancel: 9.97 and 10.05 uA at typ, 11.98 and 12.22 uA at slow, 9.84 and 9.79 uA at fast (code 3 at fast, where the loop now locks in band 3). The phase detector is held in reset until 5 ns before the first reference edge, as the logic holds it before acquire. Icp times R at code 8 is 0.069 of vdd at every corner. Signoff samples the mismatch row at typ. For the spur the bench finds the phase offset of zero net charge, runs four locked reference cycles with the regulated ring on vc and takes the 50 MHz term of vc's ripple (688 uV peak to peak at typ on the compact pump) with the gain that it measures on the extracted ring (2317 MHz/V at typ). The estimate leaves out the regulator's fall at 50 MHz, so it reads high.
+
+Pump window (pump_window)
+-------------------------
+
+The pump window bench sweeps the pump's output over 0.55 to 0.75 V in 5 mV DC steps with up or down held on through the kit inverters that drive them in the phase detector, on the real bias with nominal devices, at every code that calibration uses (1 to 12), and judges the worst mismatch of the two currents. It read 2.15, 1.44 and 3.42% at typ, slow and fast in the table's CI run (extracted pump), each at code 1 and 0.55 V, where the down current is lowest, in 3 to 6 s a corner. At typ the codes that calibration uses run from 6.70 to 16.03 uA, and all 16 from 5.84 to 18.54 uA, 0.46 to 1.46 of code 8's 12.67 uA (``benches/blocks/cp_current.sp``, schematic).
+
+Clock mux in the tile top (mux)
+-------------------------------
+
+The mux bench runs the tile top ``clorail_top`` with the pump held and vc driven for 600 MHz from the corner's operating point, the divider at N = 12, the reference at 50 MHz with 100 ps edges and 200 fF on clk_tile. It switches sel 14 times in both directions, the second round of runs placing each sel edge 15 ps before or after an edge of the clock that samples it, at times taken from the first round. From 110 ns, while clk_tile carries the reference, the divider is held in reset, so each run's last switch to clk_pll and back is made with fb stopped, clk_pll running and escape low. A dead ring's level can't be chosen in the top, so the two cases with clk_pll stopped while selected, one high and one low, run the mux alone in the same bench: a bench clk_pll at 600 MHz that stops about 30 ns after it reached clk_tile, the reference as in the top, each from 50 ohm through a kit buffer, and 200 fF on clk_tile. escape rises at the twelfth reference edge after clk_pll's last edge, 0.3 ns after it as from the logic's flip-flops, and sel falls at that same edge in one case and eight edges earlier in the other. Every pulse of clk_tile in the six runs counts in mux_pulse, and escape_ns is the time from escape's rise at the mux to the end of the first whole reference pulse at clk_tile, the worse of the two cases. The mux itself moves a pulse by at most 3 ps, so the shortest pulse at clk_tile is clk_pll's own.
+
+Clock mux alone (mux_cell)
+--------------------------
+
+The mux_cell bench runs clorail_mux alone between a 50 MHz reference with 100 ps edges and a 600 MHz clk_pll with 50 ps edges, each from 50 ohm through a kit buffer on a supply of its own, with 200 fF on clk_tile. A 40 ns run reads each clock's and sel's delay from its source to the mux, and two runs then switch sel 8 times in both directions, each sel edge 15 ps before or after a rising or falling edge of the clock that samples it. It takes under a minute a corner, and the planted mux fault is aimed at it. The mux bench took 436 to 797 s a corner in the table's CI run and the mux_cell bench 72 to 85 s.
+
+Divider (div)
+-------------
+
+The div bench runs clorail_div alone at 600 MHz, its clock from a source with 80 ps edges through a kit buffer and n from sources through kit buffers, with the loads of the loop. n moves between every pair of neighbouring N, up from 6 to 12 and back, at the falling edge of a reference-like clock whose rising edges sit on fb's, as clorail_ctrl moves it in lock, and every fb period must count the N that n held at its load. One run starts the LFSR in its lock-up state 1111 by ``.ic``, and three move n across fb's period and a few hundred picoseconds before the load, where the count is upset; none of them may leave fb without an edge for longer than the longest count. In the table's CI run every count was right and no run stopped, at each corner, in 74 to 93 s a corner. On the cell before the lock-up state was decoded the run from 1111 showed no fb edge at all. ``benches/blocks/div_fmax.sp`` on the new cell (schematic, ``python3 -m clorail.run`` at commit 0dcf81b) counts every N at 1.52, 1.48 and 1.56 times 1.2 times the ring's highest frequency at typ, slow and fast, as before.
+
+Control logic (logic)
+---------------------
+
+The logic bench runs clorail_ctrl in Icarus with the phase-domain plant on its own time base and a reference that a case can stop, slow, speed up or jitter. Its 30 cases (``doc/ctrl.rst``) include 2 and 100 ps rms of reference jitter for 10 us in lock, the reference 5% above and below 50 MHz, a 1 us dropout in each calibration count, writes of N = 15, 3 and the N that is locked, a ring that never starts, a ring that stops on the tile and a divider that stops with the ring running. Twelve cases judge retargeting: slews up and down on the nominal, slow-like and fast-like plants, a target outside the band, a write, a loss of reference and a change of mode during a ramp, a warm relock, and a stale warm entry whose band no longer reaches the target. In the table's CI run 41 of the 42 cases passed. The slew up on the slow-like plant with the supply unknown is a listed miss: N = 12 needs 0.83 of the span between the end taps there, and with SUPPLY at 0 the logic slews only inside 0.212 to 0.686 of it, the part of the span inside the control window at every supply, so the write is taken as a relock. Two cases added after that run write SUPPLY: the same slew with the range 1.14 to 1.18 V, which slews, and a target above the 1.22 to 1.26 V range's bound, which is taken as a relock; ``signoff sim signoff/clorail.toml logic --corner typ`` at ada9060 gave 0 failures in 44 cases with the same listed miss. Before the repairs of the first 30 cases they gave 67 failed checks.
+
+Closed loop (loop)
+------------------
+
+The loop runs at N = 12 with every block as transistors and the ring extracted, in the band of the corner's operating point, for 105 reference cycles. It starts from the vc for 600 MHz that two tuning runs in that band give, with a reference edge about 2.5 ns after the divider's first edge. pfd_rst is held high through a kit buffer and released with the divider's reset, as clorail_ctrl does, and the bench fails if up or dn is high before the first edge of either input (both read 0 V there at every corner). It ran in band 1, 0 and 3 at typ, slow and fast, with trim codes 5, 10 and 3 chosen from the pump current it measures at each code. The model then runs the same start with the Kvco, Icp and regulator poles that the loop bench measured (2320, 1930 and 2374 MHz/V; poles at 68.9, 53.9 and 86.1 MHz), and the two phase-error traces are compared. Before the phase detector's reset was held, its up flip-flop came out of the operating point set at typ and the loop read 442.1 ps and model_match 328.67% (CI run of c14dd50, ``doc/failures.rst``).
+
+Model (model)
+-------------
+
+The model bench measures at its own corner Kvco and f0 in every band, Icp at every trim code, the filter, the PFD's reset pulse and the regulator's poles, and writes the plant's parameters. The bandwidth and peaking rows are read from G/(1+G) for N = 6 to 12, each in the band and trim that the RTL's cold start picks on that plant, and for every slewed state: each N that a calibrated band reaches by slewing, with the trim that the RTL chooses there (20, 12 and 16 states at typ, slow and fast). The relock row runs the RTL with the plant from 300 to 600 MHz. The slew rows start the RTL cold at N = 12 and slew to 10 and back at the reset rate, and print the largest phase error of each ramp (3.72 ns at typ, 18.6% of the reference period). Before the slews the bench writes SUPPLY with the corner's supply range (code 2 at typ, 1 at slow, 3 at fast), as the tile's controller does. In the CI run of 008185a, whose RTL had no SUPPLY register, the write of 12 at slow was taken as a warm relock, because 600 MHz falls at 0.701 of the tap span in band 0, beyond the bound of 0.684 that holds at every supply. With SUPPLY (``signoff sim signoff/clorail.toml model --corner slow`` at ada9060) the slow slews give 0.30% and 4.38 us, with a largest phase error of 3.73 ns, and the slewed states swept are 19, 9 and 16 at typ, slow and fast (13, 5 and 9 in that CI run); bandwidth_high is then 4.29 MHz at slow and 3.61 MHz at fast, peaking 0.93 and 1.32 dB. The warm relock row calibrates 600 and 300 MHz and then relocks between them from the table. The noise runs are made at slow only, where the jitter row is judged. They find the regulator's pass device by its connections (a PMOS from vdd to vreg with its gate on the cell's gate port), so its noise is counted at vreg on the extracted ring as on the schematic. The phase detector's, divider's and level buffer's own jitter is estimated stage by stage along each edge that matters. Every input of a stage is held at the value that the transient gives where the stage's output sits at mid-supply, and the output noise there, integrated from 10 kHz to 100 GHz, is divided by the edge's slope. The estimate is pessimistic, because a stage passes through that point of highest gain in a few picoseconds. The phase detector counts the rising and falling edges of up and dn, the divider the rising edge of fb and the level buffer the rising edge of clk_pll through its osc side (its oscb side, which reaches clk_pll only through the cross-coupled stages, is not counted). The first two enter the model as white phase noise at the reference through N G/(1+G), and the level buffer as white phase noise at the output through 1/(1+G). The CI run's estimate at slow, 9.38 ps, is shared by the filter resistor (6.91 ps, 54%), the regulator (5.54 ps, 35%), the ring (2.09 ps), the pump (1.97 ps), the phase detector (0.99 ps), the divider (0.36 ps) and the level buffer (0.35 ps). The edges' own jitter was 2.21 ps a reference cycle in the phase detector, 0.80 ps in the divider and 1.11 ps in the level buffer. The regulator's share rose from 5.12 ps with the repaired amplifier's wider folding sources (8.91 ps in all in the CI run of c14dd50).
+
+Implementation of the control logic (flow)
+------------------------------------------
+
+The flow bench takes clorail_ctrl through the kit's OpenROAD flow (``flow/run``) to 7,495 cells on 95,242 um2 (the warm table's 175 flip-flops took it from 4,912 cells on 61,510 um2) and times the routed layout at the slow and fast Liberty in one session, with clk_ref at 20 ns, clk_pre at 2.25 ns and fb at 3.38 ns, the periods of 1.2 times the ring's highest frequency at fast divided by 4 and by 6 (``doc/ctrl.rst``).
+
+Check time
+----------
+
+In the CI run of 008185a ``make check`` took 2407 s on 8 cores, 18,347 s of user and 152 s of system time (9,249 s on 2 cores if perfectly packed), within the 45 minutes that bound it. The spec check of ``signoff/clorail.toml`` took 2165 s and its faults 165 s, with the loop bench at 1866 to 2057 s a corner, the model bench 521 to 945 s, the flow bench 1182 s, a psr_mismatch sample 102 to 162 s and a point of the regulator's bench 81 to 111 s. The CI run of 204dae4, with the SUPPLY register and the model bench's larger sweep of slewed states, ended SIGNOFF PASS for ``signoff/clorail.toml`` and took 2707 s (20,678 s user), with every bench about 10% slower than in the run of 008185a (the loop bench 2089 to 2303 s a corner), 7 s over the 45 minutes; this is open on ``signoff/pending`` (ci_time). The CI run of 83aa877 had taken 3425 s and 26,166 s of user time: every run of the regulated ring now takes ngspice's default reltol with 30 ps steps in place of 1e-4 and 20 ps, which halves those runs and moves their figures by under 0.5% (``doc/failures.rst``). The loop's rows come first in the limits file, so signoff starts the loop bench at once; the loop bench, 105 reference cycles of the whole loop on transistors, sets the check's floor. Every bench's minutes are at least twice its longest measured time and ``patience = 2`` doubles the tools' own time-outs, so a slower machine is judged by CI's two hours and not by a bench's time-out. The four planted faults of ``signoff/clorail.toml`` were caught (the filter fault by the lf bench, the logic fault by the logic bench, the divider fault, whose terminal gate leaves the lock-up state undecoded, by the div bench, and the mux fault, whose last clk_pll synchroniser stage takes the rising edge, by the mux_cell bench), and the layout faults of the four drawn blocks by LVS (clorail_osc, clorail_regamp and clorail_lf) and by cp_pair_charge (clorail_cp). The configurations are signed off side by side. ``.ci/run`` prints the wall, user and system time of the check and the time of every bench run, and then builds the datasheet from the run.
