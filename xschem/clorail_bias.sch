@@ -10,13 +10,13 @@ C {ipin.sym} -400 60 0 0 {name=p3 lab=en}
 C {opin.sym} -400 90 0 0 {name=p4 lab=ib_cp}
 C {opin.sym} -400 120 0 0 {name=p5 lab=ib_reg}
 C {opin.sym} -400 150 0 0 {name=p6 lab=ib_buf}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP3 w=12u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-T {long l for mirror match} 30 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MP3 w=12u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {long l for mirror match; 3 um fingers, so the five devices of pbias sit in common centroid in one row} 30 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=pbias}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=nbias}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 0 0 0 {name=MP4 w=12u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 0 0 0 {name=MP4 w=12u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {same as mp3} 190 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 180 -30 0 0 {name=l5 lab=vdd}
 C {lab_pin.sym} 140 0 0 0 {name=l6 lab=pbias}
@@ -38,28 +38,28 @@ C {sg13g2_pr/rppd.sym} 640 0 0 0 {name=RS w=1e-6 l=37.5e-6 model=rppd body=vss s
 T {sets 10 uA at typ} 670 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 640 -30 0 0 {name=l17 lab=rsrc}
 C {lab_pin.sym} 640 30 0 0 {name=l18 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=MPO1 w=12u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=MPO1 w=12u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 T {copies of mp4, 10 uA each} 30 200 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 230 0 0 {name=l19 lab=vdd}
 C {lab_pin.sym} -20 260 0 0 {name=l20 lab=pbias}
 C {lab_pin.sym} 20 290 0 0 {name=l21 lab=ib_cp}
 C {lab_pin.sym} 20 260 0 0 {name=l22 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 160 260 0 0 {name=MPO2 w=12u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 260 0 0 {name=MPO2 w=12u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 180 230 0 0 {name=l23 lab=vdd}
 C {lab_pin.sym} 140 260 0 0 {name=l24 lab=pbias}
 C {lab_pin.sym} 180 290 0 0 {name=l25 lab=ib_reg}
 C {lab_pin.sym} 180 260 0 0 {name=l26 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 260 0 0 {name=MPO3 w=12u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 260 0 0 {name=MPO3 w=12u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 230 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 300 260 0 0 {name=l28 lab=pbias}
 C {lab_pin.sym} 340 290 0 0 {name=l29 lab=ib_buf}
 C {lab_pin.sym} 340 260 0 0 {name=l30 lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 480 260 0 0 {name=CP model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-T {pbias follows vdd} 510 200 0 0 0.2 0.2 {}
-C {lab_pin.sym} 480 230 0 0 {name=l31 lab=vdd}
-C {lab_pin.sym} 480 290 0 0 {name=l32 lab=pbias}
+T {pbias follows vdd; vdd on the bottom plate, which lies over the rows} 510 200 0 0 0.2 0.2 {}
+C {lab_pin.sym} 480 230 0 0 {name=l31 lab=pbias}
+C {lab_pin.sym} 480 290 0 0 {name=l32 lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 580 260 0 0 {name=CN model=cap_cmim w=20e-6 l=20e-6 m=1 spiceprefix=X}
-T {quiet nbias} 610 200 0 0 0.2 0.2 {}
+T {quiet nbias; vss on the bottom plate, which lies over the rows} 610 200 0 0 0.2 0.2 {}
 C {lab_pin.sym} 580 230 0 0 {name=l33 lab=nbias}
 C {lab_pin.sym} 580 290 0 0 {name=l34 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=MS1 w=0.3u l=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -68,8 +68,8 @@ C {lab_pin.sym} 20 490 0 0 {name=l35 lab=vdd}
 C {lab_pin.sym} -20 520 0 0 {name=l36 lab=enb}
 C {lab_pin.sym} 20 550 0 0 {name=l37 lab=kick}
 C {lab_pin.sym} 20 520 0 0 {name=l38 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 160 520 0 0 {name=MS2 w=4u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {clears kick once running} 190 460 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 520 0 0 {name=MS2 w=1u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clears kick once the core carries 8 times MS1's current: 1/8 of mn1, so the injector holds until the core is near its own current; at 4/2 it let go at 0.2 uA and the start took 0.53 us at slow (bias bench, schematic), 0.29 us at 1/4} 190 460 0 0 0.2 0.2 {}
 C {lab_pin.sym} 180 490 0 0 {name=l39 lab=kick}
 C {lab_pin.sym} 140 520 0 0 {name=l40 lab=nbias}
 C {lab_pin.sym} 180 550 0 0 {name=l41 lab=vss}
@@ -107,18 +107,3 @@ C {lab_pin.sym} 660 750 0 0 {name=l63 lab=kick}
 C {lab_pin.sym} 620 780 0 0 {name=l64 lab=enb}
 C {lab_pin.sym} 660 810 0 0 {name=l65 lab=vss}
 C {lab_pin.sym} 660 780 0 0 {name=l66 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 1040 0 0 {name=CW1 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 0 1010 0 0 {name=l67 lab=nbias}
-C {lab_pin.sym} 0 1070 0 0 {name=l68 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 80 1040 0 0 {name=CW2 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 80 1010 0 0 {name=l69 lab=pbias}
-C {lab_pin.sym} 80 1070 0 0 {name=l70 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 160 1040 0 0 {name=CW3 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 160 1010 0 0 {name=l71 lab=rsrc}
-C {lab_pin.sym} 160 1070 0 0 {name=l72 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 240 1040 0 0 {name=CW4 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 240 1010 0 0 {name=l73 lab=kick}
-C {lab_pin.sym} 240 1070 0 0 {name=l74 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 320 1040 0 0 {name=CW5 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 320 1010 0 0 {name=l75 lab=enb}
-C {lab_pin.sym} 320 1070 0 0 {name=l76 lab=vss}
