@@ -35,7 +35,7 @@ C {lab_pin.sym} 460 0 0 0 {name=l14 lab=nbias}
 C {lab_pin.sym} 500 30 0 0 {name=l15 lab=rsrc}
 C {lab_pin.sym} 500 0 0 0 {name=l16 lab=vss}
 C {sg13g2_pr/rppd.sym} 640 0 0 0 {name=RS w=1e-6 l=37.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-T {sets 10 uA at typ} 670 -60 0 0 0.2 0.2 {}
+T {sets 10 uA at typ; drawn, MN2's sources reach RS over about 37 ohm, most of it in single Via1 and Via2 cuts at 9 ohm each, 0.4% of RS, which the capacitance-only extraction leaves out and which would lower the outputs by about 0.8%} 670 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 640 -30 0 0 {name=l17 lab=rsrc}
 C {lab_pin.sym} 640 30 0 0 {name=l18 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=MPO1 w=12u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
