@@ -878,3 +878,153 @@ The planted fault ``tests/faults/steering_gates_at_edge.patch`` takes the gate n
 out switches to edge columns, on Metal3 tracks of 80 to 90 um. DRC and LVS still pass on it, and
 the cp bench on a patched copy (``make pex``, extracted layout) read 13.20% at typ (at 0.75 V)
 and 72.25% at slow. The faults check of the configuration itself was not run.
+
+clorail_bias
+------------
+
+``layout/clorail_bias.py`` draws the constant-gm reference and its start-up injector from the
+kit's PCells (sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim). It takes 2,037 um2, 93.0 by 21.9 um
+(signoff's figure clorail_bias.area_um2), with 800 um2 of MIM in its two capacitors.
+
+Floorplan
+~~~~~~~~~
+
+The NMOS row stands on the vss rail at the foot of the block and the PMOS row hangs from the vdd
+rail at its head, in one NWell. Between them runs a channel of nine Metal3 tracks, one a net, and
+every device turns its gate bar towards the channel and reaches its tracks by Metal2 risers. The
+tracks are ordered so that nets of the NMOS row lie low and nets of the PMOS row high (rsrc at the
+bottom, the three outputs at the top), and the script stops the drawing if two nets' risers meet.
+
+The five PMOS devices on pbias (MP3, MP4 and the outputs MPO1 to MPO3) are one PCell of 24 fingers
+of 3 by 2 um under one gate. Each drain column serves two fingers, so each device takes two
+columns, placed in common centroid about the middle of the row (MP4, MPO2, MP3, MPO3 and MPO1 from
+the middle outwards on both sides), with a dummy pair of fingers at each end. The dummies' gates
+have a bar of their own on the rail side, tied to vdd through the source strips that it crosses,
+so LVS drops them. The 1:4 pair of the core stands below the mirror: MN2 in two halves of two
+4 um fingers on either side of MN1, on one gate bar, between two dummies. Each half of MN2 takes
+its sources on a Metal1 bus under it to the rsrc track.
+
+The start-up devices follow in each row: the 20 um pull-up MS1, the enable inverter's PMOS and
+MD1 in the PMOS row, and MS2, MS3, MD2, MD3 and the enable inverter's NMOS in the NMOS row. The
+source resistor RS lies along the vss rail at the right end of the NMOS row as one rppd unit of
+1 by 37.5 um, as in the schematic. Its right head drops straight onto the rail and its left head
+rises to the rsrc track.
+
+The two MIM capacitors lie over the rows at the left end. Each has its supply on the bottom plate
+(vdd under pbias for CP, vss under nbias for CN), taken down to its rail by a stack inside the
+plate's own outline, so the plates shield the mirror and the pair below them. Each top plate runs
+out on TopMetal1 to a Metal5 island beside the capacitor and down to its track.
+
+Changes to the schematic
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Change
+     - Reason
+   * - MP3, MP4, MPO1 to MPO3
+     - 12/2 in 4 fingers in place of 2
+     - two drain columns each, for the common centroid
+   * - MS2
+     - 1/4 in place of 4/2
+     - at 4/2 it carried MN1's current and cleared kick once the core reached about 0.2 uA, and
+       the core took the rest of the start on its own: 0.53 us at slow on the schematic as it
+       stood, over the row's 0.5 us. At 1/8 of MN1 the injector holds until the core is near its
+       own current (0.29 us at slow), and kick still settles at 28 to 79 mV at the three corners
+       and at ff, 1.14 V, 125 C and ss, 1.26 V, -40 C (schematic), where MS3, whose source is
+       nbias at 0.36 to 0.44 V, is off; the outputs moved by 0.2% at most
+   * - CP
+     - plates exchanged, pbias on the top plate
+     - vdd on the bottom plate over the rows
+   * - CW1 to CW5
+     - removed
+     - the extraction gives the wiring
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Where
+   * - vdd, vss
+     - Metal1
+     - left ends of their rails
+   * - en, ib_cp, ib_reg, ib_buf
+     - Metal3
+     - left ends of their channel tracks
+
+kick, which ``benches/blocks/bias_startup.sp`` probes, is labelled at the right end of its track,
+so it keeps its name in Magic's flat netlist.
+
+Series resistance
+~~~~~~~~~~~~~~~~~
+
+The only wiring that carries the core's current into a low impedance is the path from MN2's
+sources to RS: the two Metal1 buses, one Via1 and one Via2 at each half, the rsrc track (29 and
+40 um of 0.4 um Metal3) and RS's riser with its Via2 and Via1. At the kit's typical figures (Metal1
+0.110 and Metal3 0.088 ohm a square, 9 ohm a Via1 or Via2 cut) it comes to about 37 ohm, most of
+it in the single cuts, 0.4% of RS. The outputs scale as the inverse square of RS, so it would
+lower them by about 0.8%. The schematic carries the figure beside RS, and no bench simulates it.
+
+Results
+~~~~~~~
+
+``signoff run signoff/clorail_bias.toml`` on the drawing of commit 7d4a6ba ended SIGNOFF PASS: no
+DRC violation, an LVS match with Magic's 39 fingers merged into 17 devices (the two NMOS dummies
+and the PMOS dummy pair among them), 139 fF of extracted wiring capacitance, bias_start met at
+every corner and the planted fault caught by LVS.
+
+The bias bench (``benches/bias.py``) runs the extracted bias alone in two decks a corner, a few
+seconds each. Each output drives, through an ammeter, the input diode of its user with the gates
+that the diode mirrors into (clorail_cp's MNB with MNTAIL and MNPB, clorail_regamp's MBIAS with
+MTAIL, MBN1 and MBN2, and clorail_lvlbuf's MNIB). The supply is a source behind 0.5 ohm. In the
+first deck the supply is steady and en, held low as the logic holds it, rises through a kit
+buffer with a 100 ps edge. In the second the supply ramps from 0 over 10 us with en on a kit
+tiehi cell. The final current is the mean of the last 0.5 us of each run, which must be flat to
+0.5% and lie between 5 and 30 uA, and the start time is the last time an output leaves the band of
+5% about it, after en's rise or the end of the ramp. The decks use Gear integration, since the
+trapezoidal rule rang on the ammeters' currents by 1.6% from sample to sample.
+
+The figures below are from that run (extracted bias). At the end of the ramp every output was
+already within 5% of its final value at every corner, so the ramp's start reads 0.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Start from en (us)
+     - Start from the ramp (us)
+     - ib_cp, ib_reg, ib_buf (uA)
+   * - typ
+     - 0.2215
+     - 0
+     - 10.15, 10.18, 10.15
+   * - slow
+     - 0.3147
+     - 0
+     - 12.32, 12.36, 12.32
+   * - fast
+     - 0.1489
+     - 0
+     - 9.46, 9.48, 9.46
+
+The schematic read 0.2076, 0.2906 and 0.1396 us in the same bench (``python3 -m benches.bias
+--corner CORNER``).
+
+With the extracted bias the other configurations read, at typ on the same drawing:
+``signoff sim signoff/clorail_regamp.toml regamp --corner typ`` gave regamp_margin 64.43 deg
+(least of its four points, at 1.26 V and 125 C, the others up to 65.90) and regamp_dc_gain
+53.29 dB (at the same point, the others up to 60.73), against 64.44 and 53.31 in the CI run of
+008185a with the schematic bias; ``signoff sim signoff/clorail.toml regstep --corner typ`` gave
+5.43% and ``signoff sim signoff/clorail.toml pump_window --corner typ`` 2.146%, against 5.43 and
+2.15 there.
+
+The planted fault ``tests/faults/startup_rail_open.patch`` leaves out the Metal1 strip from MS1's
+source to the vdd rail, so the injector has no supply. LVS refuses the drawing. On the schematic
+with MS1's source open the outputs stayed at tens of picoamperes 4 us after en at typ and fast,
+and only at slow did leakage start the bias.
