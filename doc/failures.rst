@@ -924,3 +924,21 @@ No slew from 10 to 12 at slow
    1.18 V). The model bench writes its corner's code, and the slow slews give 0.30% and 4.38 us
    (model with the RTL, ``signoff sim`` at ada9060). With SUPPLY at 0 the logic keeps the bounds
    that hold at every supply.
+
+Drawn bias
+----------
+
+Bias start-up over 0.5 us at slow
+   MS2 was the same size as MN1, so it cleared the start-up kick once the core carried about
+   0.2 uA, and the core then built up alone through about 1.5 pF a node: 0.53 us at slow on the
+   schematic. MS2 is now 1/4, an eighth of MN1, so the injector holds until the core is near its
+   own current: 0.31 us at slow on the extracted bias (``signoff run signoff/clorail_bias.toml``).
+
+Ringing on the bias bench's ammeter currents
+   With trapezoidal integration the ammeters' currents alternated by 1.6% from sample to sample,
+   and the check that the final current is flat failed. The bias decks use Gear integration.
+
+Mirror dummies kept by LVS
+   The end dummy fingers of the PMOS mirror had their gate on pbias with source and drain on vdd,
+   so LVS kept them and counted one PMOS too many. The dummy pairs now have their own poly bar on
+   the rail side, tied to vdd.
