@@ -1,6 +1,8 @@
-"""Glitch-free clock mux alone between bench clocks: the shortest pulse of clk_tile over switches at the worst phases of sel."""
+"""Glitch-free clock mux alone between bench clocks: the shortest pulse of clk_tile over switches at the worst phases
+of sel and over escapes with clk_pll stopped high and low."""
 import argparse
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from time import monotonic
 
 import numpy as np
@@ -51,6 +53,14 @@ def probe_prediction(vdd, path, stop, probe_stop=PROBE_STOP, sel_times=PROBE_SEL
                           pll_times[0::2] + delay["b_rise"], pll_times[1::2] + delay["b_fall"], sel_rise, sel_fall)
 
 
+def shortest(lanes, stopped):
+    """Shortest pulse, high and low pulse in % of the faster clock, over the lanes and the stopped-clk_pll runs."""
+    if not lanes or not stopped:
+        raise edges.MeasurementError(f"{len(lanes)} lanes and {len(stopped)} runs with clk_pll stopped")
+    results = list(lanes) + list(stopped)
+    return tuple(min(result[key] for result in results) for key in ("min", "high", "low"))
+
+
 def main():
     began = monotonic()
     parser = argparse.ArgumentParser()
@@ -63,22 +73,38 @@ def main():
 
     # the bench clocks are strictly periodic, so a short run's delays from each source to the mux
     # give every edge of the lanes, and sel lands 15 ps either side of the edges it aims at
-    mux.run_decks(setting.folder, [("probe", mux.cell_deck(setting, "probe", PROBE_STOP,
-                                                           mux.pll_crossings(PROBE_STOP), PROBE_SEL))])
-    prediction = probe_prediction(setting.vdd, setting.folder / "probe.txt", stop)
-    plans = mux.lane_plans([prediction] * len(mux.LANES), "aimed")
-    mux.run_decks(setting.folder, [(name, mux.cell_deck(setting, name, stop, pll_times, times))
-                                   for name, _, times, _ in plans])
+    # the runs with clk_pll stopped need no probe, so they start beside it and the lanes follow
+    stuck = [mux.Stuck(True), mux.Stuck(False)]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        probe = pool.submit(spice.run, mux.cell_deck(setting, "probe", PROBE_STOP, mux.pll_crossings(PROBE_STOP),
+                                                     PROBE_SEL), setting.folder, "probe")
+        escapes = [pool.submit(spice.run, case.deck(setting), setting.folder, case.name) for case in stuck]
+        probe.result()
+        prediction = probe_prediction(setting.vdd, setting.folder / "probe.txt", stop)
+        plans = mux.lane_plans([prediction] * len(mux.LANES), "aimed")
+        runs = [pool.submit(spice.run, mux.cell_deck(setting, name, stop, pll_times, times), setting.folder, name)
+                for name, _, times, _ in plans]
+        for run in escapes + runs:
+            run.result()
     results = [mux.measure(setting.vdd, setting.folder / f"{name}.txt", lane, times, aims, stop, True)
                for name, lane, times, aims in plans]
+    stopped = [mux.measure_stuck(setting.vdd, setting.folder / f"{case.name}.txt", case.sel_times, case.stop)
+               for case in stuck]
     mux.write_switches(setting.folder / "switches.txt", (("aimed", results),))
     worst_error = mux.aim_error(results)
+    escape_ns, _ = mux.stuck_figures(stopped)
+    pulse, high, low = shortest(results, stopped)
 
-    print(f"switches = {sum(result['switches'] for result in results)}")
+    print(f"switches = {sum(result['switches'] for result in results + stopped)}")
     print(f"aim_error_ps = {worst_error:.1f}")
-    print(f"min_high_pct = {min(result['high'] for result in results):.2f}")
-    print(f"min_low_pct = {min(result['low'] for result in results):.2f}")
-    print(f"min_pulse_pct = {min(result['min'] for result in results):.2f}")
+    print(f"lanes_min_pulse_pct = {min(result['min'] for result in results):.2f}")
+    print(f"stuck_min_pulse_pct = {min(result['min'] for result in stopped):.2f}")
+    print(f"min_high_pct = {high:.2f}")
+    print(f"min_low_pct = {low:.2f}")
+    print(f"min_pulse_pct = {pulse:.2f}")
+    for case, result in zip(stuck, stopped):
+        print(f"{case.name}_escape_ns = {result['escape'] * 1e9:.2f}")
+    print(f"escape_ns = {escape_ns * 1e9:.2f}")
     print(f"bench_s = {monotonic() - began:.0f}")
     return 0
 

@@ -487,3 +487,19 @@ def test_probe_prediction_refuses_a_lost_sel_edge(tmp_path):
     np.savetxt(tmp_path / "probe.txt", data)
     with pytest.raises(edges.MeasurementError):
         mux_cell.probe_prediction(VDD, tmp_path / "probe.txt", 227e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_shortest_takes_the_worst_of_lanes_and_escapes_in_either_order(order):
+    lanes = [{"min": 49.5, "high": 49.5, "low": 49.9}, {"min": 48.0, "high": 49.0, "low": 48.0}][::order]
+    stopped = [{"min": 49.7, "high": 49.7, "low": 49.8}, {"min": 46.0, "high": 46.0, "low": 49.6}][::order]
+    assert mux_cell.shortest(lanes, stopped) == (46.0, 46.0, 48.0)
+    stopped[0]["min"] = stopped[1]["min"] = 49.0
+    assert mux_cell.shortest(lanes, stopped)[0] == 48.0
+
+
+@pytest.mark.parametrize("missing", ["lanes", "stopped"])
+def test_shortest_refuses_a_missing_set_of_runs(missing):
+    runs = [{"min": 49.0, "high": 49.0, "low": 49.5}]
+    with pytest.raises(edges.MeasurementError):
+        mux_cell.shortest([] if missing == "lanes" else runs, [] if missing == "stopped" else runs)
