@@ -90,52 +90,14 @@ C {lab_pin.sym} 1520 130 0 0 {name=l42 lab=clk_out}
 C {lab_pin.sym} 1520 70 0 0 {name=l43 lab=vdd}
 C {lab_pin.sym} 1480 100 0 0 {name=l44 lab=drive_n}
 C {lab_pin.sym} 1520 100 0 0 {name=l45 lab=vdd}
-T {ratio set for equal rise and fall into 200 fF} 1540 40 0 0 0.2 0.2 {}
+T {ratio set for equal rise and fall into 200 fF; drawn, about 2 ohm of drain straps to clk_out, 0.4 ps with the 200 fF root} 1540 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 300 0 0 {name=MNout w=10u l=0.13u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 270 0 0 {name=l46 lab=clk_out}
 C {lab_pin.sym} 1520 330 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 1480 300 0 0 {name=l48 lab=drive_n}
 C {lab_pin.sym} 1520 300 0 0 {name=l49 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -200 900 0 0 {name=CW1 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} -200 870 0 0 {name=l50 lab=req_a}
-C {lab_pin.sym} -200 930 0 0 {name=l51 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -100 900 0 0 {name=CW2 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} -100 870 0 0 {name=l52 lab=req_b}
-C {lab_pin.sym} -100 930 0 0 {name=l53 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 900 0 0 {name=CW3 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 0 870 0 0 {name=l54 lab=sync_a}
-C {lab_pin.sym} 0 930 0 0 {name=l55 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 100 900 0 0 {name=CW4 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 100 870 0 0 {name=l56 lab=sync_b}
-C {lab_pin.sym} 100 930 0 0 {name=l57 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 900 0 0 {name=CW5 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 200 870 0 0 {name=l58 lab=en_a}
-C {lab_pin.sym} 200 930 0 0 {name=l59 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 900 0 0 {name=CW6 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 300 870 0 0 {name=l60 lab=en_b}
-C {lab_pin.sym} 300 930 0 0 {name=l61 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 900 0 0 {name=CW7 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 400 870 0 0 {name=l62 lab=clk_a_n}
-C {lab_pin.sym} 400 930 0 0 {name=l63 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 500 900 0 0 {name=CW8 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 500 870 0 0 {name=l64 lab=clk_b_n}
-C {lab_pin.sym} 500 930 0 0 {name=l65 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 600 900 0 0 {name=CW9 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 600 870 0 0 {name=l66 lab=gate_a_n}
-C {lab_pin.sym} 600 930 0 0 {name=l67 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 700 900 0 0 {name=CW10 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 700 870 0 0 {name=l68 lab=gate_b_n}
-C {lab_pin.sym} 700 930 0 0 {name=l69 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 900 0 0 {name=CW11 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 800 870 0 0 {name=l70 lab=merged}
-C {lab_pin.sym} 800 930 0 0 {name=l71 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 900 900 0 0 {name=CW12 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 900 870 0 0 {name=l72 lab=drive_n}
-C {lab_pin.sym} 900 930 0 0 {name=l73 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 900 0 0 {name=CW13 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1000 870 0 0 {name=l80 lab=pll_blocked}
-C {lab_pin.sym} 1000 930 0 0 {name=l81 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1100 900 0 0 {name=CW14 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1100 870 0 0 {name=l82 lab=rstb_pll}
-C {lab_pin.sym} 1100 930 0 0 {name=l83 lab=vss}
-T {en_a and en_b cross between the two sides} -200 820 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_decap_8.sym} 1800 0 0 0 {name=xdecap1 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_decap_8.sym} 1800 100 0 0 {name=xdecap2 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_decap_8.sym} 1800 200 0 0 {name=xdecap3 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_decap_4.sym} 1800 300 0 0 {name=xdecap4 VDD=vdd VSS=vss prefix=sg13g2_}
+T {decap cells close the rows beside the output stage, whose edges draw the most current} 1860 -60 0 0 0.2 0.2 {}
