@@ -90,12 +90,13 @@ C {lab_pin.sym} 1520 130 0 0 {name=l42 lab=clk_out}
 C {lab_pin.sym} 1520 70 0 0 {name=l43 lab=vdd}
 C {lab_pin.sym} 1480 100 0 0 {name=l44 lab=drive_n}
 C {lab_pin.sym} 1520 100 0 0 {name=l45 lab=vdd}
-T {ratio set for equal rise and fall into 200 fF; drawn, about 2 ohm of drain straps to clk_out, 0.4 ps with the 200 fF root} 1540 40 0 0 0.2 0.2 {}
+T {ratio set for equal rise and fall into 200 fF; drawn, about 2.3 ohm from its drains to clk_out (contacts, two Via1 cuts a drain, Metal2 straps), 0.5 ps with the 200 fF root} 1540 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 300 0 0 {name=MNout w=10u l=0.13u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 270 0 0 {name=l46 lab=clk_out}
 C {lab_pin.sym} 1520 330 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 1480 300 0 0 {name=l48 lab=drive_n}
 C {lab_pin.sym} 1520 300 0 0 {name=l49 lab=vss}
+T {drawn, about 3.0 ohm from its drains to clk_out, as for MPout, 0.6 ps with the 200 fF root} 1540 240 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_decap_8.sym} 1800 0 0 0 {name=xdecap1 VDD=vdd VSS=vss prefix=sg13g2_}
 C {sg13g2_stdcells/sg13g2_decap_8.sym} 1800 100 0 0 {name=xdecap2 VDD=vdd VSS=vss prefix=sg13g2_}
 C {sg13g2_stdcells/sg13g2_decap_8.sym} 1800 200 0 0 {name=xdecap3 VDD=vdd VSS=vss prefix=sg13g2_}
