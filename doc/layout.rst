@@ -878,3 +878,125 @@ The planted fault ``tests/faults/steering_gates_at_edge.patch`` takes the gate n
 out switches to edge columns, on Metal3 tracks of 80 to 90 um. DRC and LVS still pass on it, and
 the cp bench on a patched copy (``make pex``, extracted layout) read 13.20% at typ (at 0.75 V)
 and 72.25% at slow. The faults check of the configuration itself was not run.
+
+
+clorail_mux
+-----------
+
+``layout/clorail_mux.py`` draws the glitch-free clock mux from the kit's standard cells (dfrbp_1,
+inv_1, inv_4, nand2_1, nand2_2, nor2_1, nor2b_1, or2_1, with decap_8, decap_4, fill_2 and fill_1
+to close the rows) and its output stage from the kit's PCells (sg13_lv_nmos, sg13_lv_pmos). It
+takes 424.8 um2, two rows of 46.08 um with the output stage beside them.
+
+Floorplan
+~~~~~~~~~
+
+The clk_pll side is row 0, standing on the vss rail at the foot of the block, and the reference
+side is row 1, flipped onto the shared vdd rail, so the block has vss at its foot and head. The
+two vss rails are joined by a Metal2 strap at the left end. The first synchroniser flip-flop of
+each side stands over the other side's, and so do its clock inverter and last flip-flop, so each
+side reads from left to right in its own row. The escape logic (xrstpll and xpllblock) and the
+clk_pll side's request gate are at the left end of row 0, with a fill_2 between each, and the
+reference side's request gate at the same place in row 1 after two decap_8. The two clock gates
+stand at the right end, one over the other, next to the merge gate and the predriver in row 1.
+Row 0 ends in decap_8 and decap_4 under them, so the decap cells sit next to the output stage,
+whose edges draw the most current.
+
+Nets between neighbouring cells (the requests, the synchronisers' middle nets, the inverted
+clocks, gate_a_n and merged) run on Metal2 from pin to pin. The nets that run along the block take
+Metal4 tracks in three bands (below row 0's pins, between the rows and above row 1's pins),
+reached from every pin by a Metal3 riser: clk_b, escape and rstb_pll below, en_b, en_a and sel
+between, clk_a and rstb above. Where two pins of one cell lie one above the other (the or2's
+inputs, the nor2b's input and output), one of them first jogs sideways on Metal2 to a riser of its
+own. gate_b_n climbs from row 0 to the merge gate on Metal3. The rows hold no Metal2 to Metal4 of
+their own, so every wire is drawn at the coordinates the script states.
+
+The output stage stands beside the rows. MNout (10 um in five fingers) stands on the vss rail,
+whose substrate tap runs on from the cells' own, and MPout (16 um in eight fingers) hangs from a
+vdd rail of its own with well taps, in an NWell joined to row 1's, with one gate bar between them.
+The rows' vdd rail reaches it on Metal1 past the gate bar's left end. drive_n comes down from the
+inv_4 on Metal2 to the gate bar. Each device has two Metal2 straps across its drains, with one
+Via1 cut on each strap at every drain, and a 0.6 um Metal2 strap at the right joins the four and
+carries the clk_out port.
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Where
+   * - vdd
+     - Metal1
+     - left end of the shared rail between the rows
+   * - vss
+     - Metal1
+     - left end of the foot rail, joined to the head rail at the left end
+   * - clk_a, clk_b, sel, escape, rstb
+     - Metal4
+     - left ends of their tracks
+   * - clk_out
+     - Metal2
+     - the drain strap at the right end of the output stage
+
+No bench probes or sets an inner net of the mux (``benches/mux.py``, ``benches/mux_cell.py`` and
+``clorail/`` were searched), so only the ports are labelled.
+
+Series resistance
+~~~~~~~~~~~~~~~~~
+
+The output stage drives the tile's 200 fF clock root, so its drain path was estimated from the
+drawn geometry with the kit's typical values (contact 17 ohm, Via1 9 ohm a cut, Metal1 0.110 and
+Metal2 0.088 ohm a square), by a nodal solution of the drains, their six contacts each, the two
+Via1 cuts of every drain, the two Metal2 straps and the right-hand strap up to the port, with
+equal current from every drain. It comes to about 3.0 ohm from MNout's drains and 2.3 ohm from
+MPout's, most of it in the contacts and Via1 cuts, 0.5 to 0.6 ps with the 200 fF root. The
+schematic carries these figures beside MNout and MPout. The nets between the cells pass single
+cuts, and the longest, en_a and en_b from one end of the block to the other, come to about 70 ohm
+(six cuts and 34 um of Metal4), under 1 ps with their 10 fF or so of gates and wiring. The
+schematic carries that figure beside the synchronisers.
+
+Results
+~~~~~~~
+
+``signoff run signoff/clorail_mux.toml`` at the commit that added the block ended SIGNOFF PASS:
+no DRC violation, the layout matched the schematic, 424.8 um2 (clorail_mux.area_um2) and
+122.5 fF of extracted wiring capacitance (clorail_mux.wiring_fF). The planted fault
+``tests/faults/mux_request_riser_missing.patch`` (the riser from xreqa's B input to the en_b track
+left out) was caught by LVS.
+
+The mux_cell bench (``benches/mux_cell.py``) runs the extracted mux alone between a 50 MHz
+reference and a 600 MHz clk_pll, each from 50 ohm through a kit buffer, with 200 fF on clk_tile.
+Two lanes switch sel 15 ps either side of every edge that samples it, and two runs stop clk_pll
+high and low while it is selected and raise escape four reference edges after its last edge. The
+mux holds its state while clk_pll is stopped, so the logic's twelve edges would only lengthen
+these runs. The figures are from the run above (extracted layout), each corner in about 150 s
+with the three corners side by side, and in 91 s alone at typ.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - mux_alone_pulse, shortest pulse (%)
+     - Lanes, shortest (%)
+     - Stopped clk_pll, shortest (%)
+     - Escape to the first whole reference pulse (ns)
+   * - typ
+     - 49.63
+     - 49.63
+     - 49.69
+     - 49.93
+   * - slow
+     - 49.34
+     - 49.34
+     - 49.34
+     - 50.02
+   * - fast
+     - 49.87
+     - 49.87
+     - 49.90
+     - 49.86
+
+On the schematic with its estimated wire loads the same bench read 49.78% at typ.

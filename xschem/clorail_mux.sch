@@ -67,6 +67,7 @@ C {lab_pin.sym} 210 420 0 0 {name=l28 lab=rstb_pll}
 C {lab_pin.sym} 390 380 0 0 {name=l29 lab=en_b}
 C {lab_pin.sym} 390 400 0 0 {name=l30 lab=en_b_n}
 T {last stage on the falling edge, so en_b moves only while clk_b is low} 340 340 0 0 0.2 0.2 {}
+T {drawn: en_a and en_b cross the block through about 70 ohm of single cuts and metal4, the most of any net between cells} 340 320 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_nand2_1.sym} 600 0 0 0 {name=xgatea VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 540 -20 0 0 {name=l31 lab=clk_a}
 C {lab_pin.sym} 540 20 0 0 {name=l32 lab=en_a}
