@@ -961,7 +961,7 @@ schematic carries that figure beside the synchronisers.
 Results
 ~~~~~~~
 
-``signoff run signoff/clorail_mux.toml`` at the commit that added the block ended SIGNOFF PASS:
+``signoff run signoff/clorail_mux.toml`` at commit 3673208 ended SIGNOFF PASS:
 no DRC violation, the layout matched the schematic, 424.8 um2 (clorail_mux.area_um2) and
 122.5 fF of extracted wiring capacitance (clorail_mux.wiring_fF). The planted fault
 ``tests/faults/mux_request_riser_missing.patch`` (the riser from xreqa's B input to the en_b track
@@ -999,4 +999,5 @@ with the three corners side by side, and in 91 s alone at typ.
      - 49.90
      - 49.86
 
-On the schematic with its estimated wire loads the same bench read 49.78% at typ.
+On the schematic with its estimated wire loads, and the escape twelve reference edges after
+clk_pll's last, the bench read 49.78% at typ.
