@@ -62,7 +62,7 @@ model: pex
 mux: pex
 	signoff sim signoff/clorail.toml mux --corner $(CORNER)
 
-mux-cell: netlist $(PACKAGES)
+mux-cell: pex
 	signoff sim signoff/clorail.toml mux_cell --corner $(CORNER)
 
 logic: $(PACKAGES)
