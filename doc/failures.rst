@@ -942,3 +942,20 @@ Mirror dummies kept by LVS
    The end dummy fingers of the PMOS mirror had their gate on pbias with source and drain on vdd,
    so LVS kept them and counted one PMOS too many. The dummy pairs now have their own poly bar on
    the rail side, tied to vdd.
+
+Drawn clock mux
+---------------
+
+Off-grid vias on standard-cell pins
+   Via1 placed at the centres of the kit's LEF pins fell off the 5 nm grid (0.4275 um, for
+   example), and DRC reported off-grid Via1 and Metal2 and slivers under minimum width. Each pin's
+   access point is now rounded to the grid, inside the pin's Metal1.
+
+Metal2 notches
+   A 0.2 um Metal2 jog between two 0.37 um via pads left a notch narrower than 0.21 um (M2.b),
+   and the merged path's corner sat 0.18 um above its pad. Jogs are drawn as tall as the pads, and
+   that path's corner moved up to 6.9 um.
+
+Via1 end cap on the output stage's gate bar
+   The Via1 on the gate bar ended a 0.2 um Metal2 line with a 0.005 um end cap (M2.c1). A Metal2
+   pad now surrounds the via.
