@@ -97,39 +97,7 @@ C {lab_pin.sym} 700 780 0 0 {name=l44 lab=vdd}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 840 780 0 0 {name=xdn3 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 800 780 0 0 {name=l45 lab=dnpass}
 C {lab_pin.sym} 880 780 0 0 {name=l46 lab=dnb}
-C {sg13g2_pr/cap_cpara.sym} 0 1040 0 0 {name=CW1 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 0 1010 0 0 {name=l47 lab=high}
-C {lab_pin.sym} 0 1070 0 0 {name=l48 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 80 1040 0 0 {name=CW2 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 80 1010 0 0 {name=l49 lab=rstb}
-C {lab_pin.sym} 80 1070 0 0 {name=l50 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 160 1040 0 0 {name=CW3 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 160 1010 0 0 {name=l51 lab=rst0}
-C {lab_pin.sym} 160 1070 0 0 {name=l52 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 240 1040 0 0 {name=CW4 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 240 1010 0 0 {name=l53 lab=rst1}
-C {lab_pin.sym} 240 1070 0 0 {name=l54 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 320 1040 0 0 {name=CW5 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 320 1010 0 0 {name=l55 lab=qup}
-C {lab_pin.sym} 320 1070 0 0 {name=l56 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 1040 0 0 {name=CW6 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 400 1010 0 0 {name=l57 lab=qdn}
-C {lab_pin.sym} 400 1070 0 0 {name=l58 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 480 1040 0 0 {name=CW7 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 480 1010 0 0 {name=l59 lab=qupb}
-C {lab_pin.sym} 480 1070 0 0 {name=l60 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 560 1040 0 0 {name=CW8 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 560 1010 0 0 {name=l61 lab=qdnb}
-C {lab_pin.sym} 560 1070 0 0 {name=l62 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 640 1040 0 0 {name=CW9 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 640 1010 0 0 {name=l63 lab=upmid}
-C {lab_pin.sym} 640 1070 0 0 {name=l64 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 720 1040 0 0 {name=CW10 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 720 1010 0 0 {name=l65 lab=dnmid}
-C {lab_pin.sym} 720 1070 0 0 {name=l66 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 1040 0 0 {name=CW11 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 800 1010 0 0 {name=l67 lab=uppass}
-C {lab_pin.sym} 800 1070 0 0 {name=l68 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 880 1040 0 0 {name=CW12 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 880 1010 0 0 {name=l69 lab=dnpass}
-C {lab_pin.sym} 880 1070 0 0 {name=l70 lab=vss}
+
+C {sg13g2_stdcells/sg13g2_decap_4.sym} 0 1040 0 0 {name=xdecap1 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_decap_4.sym} 240 1040 0 0 {name=xdecap2 VDD=vdd VSS=vss prefix=sg13g2_}
+T {one decap at each end of the row closes it and holds the rails through each flip-flop's edge} -70 980 0 0 0.2 0.2 {}
