@@ -14,7 +14,7 @@ OUTPUT = "build/layout/clorail_pfd.gds"
 ROW_TOP = 3.78
 SITE = 0.48
 WIDTH = {"sg13g2_dfrbp_1": 13.92, "sg13g2_inv_1": 1.44, "sg13g2_nand2_1": 1.92, "sg13g2_nor2_1": 1.92,
-         "sg13g2_tiehi": 1.92, "sg13g2_decap_4": 1.92}
+         "sg13g2_tiehi": 1.92, "sg13g2_decap_4": 1.92, "sg13g2_fill_2": 0.96, "sg13g2_fill_1": 0.48}
 GATE_WIDTH = 2.88
 
 # pin points of the kit cells in their own frame, each where the pin's Metal1 encloses a Via1
@@ -163,10 +163,14 @@ x = kit_cell("xup3", "sg13g2_inv_1", x)
 x = kit_cell("xup2", "sg13g2_inv_1", x)
 x = kit_cell("xup1", "sg13g2_inv_1", x)
 x = kit_cell("xflopup", "sg13g2_dfrbp_1", x, flipped=True)
-x = kit_cell("xreset", "sg13g2_nand2_1", x, flipped=True)
-x = kit_cell("xdelay1", "sg13g2_inv_1", x)
-x = kit_cell("xdelay2", "sg13g2_nor2_1", x)
+
+# the reset nand on the row's axis, so that qup and qdn run the same length to it
 x = kit_cell("xtie", "sg13g2_tiehi", x)
+x = kit_cell("xdelay1", "sg13g2_inv_1", x)
+x = kit_cell("xreset", "sg13g2_nand2_1", x, flipped=True)
+x = kit_cell("xdelay2", "sg13g2_nor2_1", x)
+x = kit_cell("xfillmiddle", "sg13g2_fill_2", x)
+x = kit_cell("xfillaxis", "sg13g2_fill_1", x)
 x = kit_cell("xflopdn", "sg13g2_dfrbp_1", x)
 x = kit_cell("xdn1", "sg13g2_inv_1", x, flipped=True)
 x = kit_cell("xdn2", "sg13g2_inv_1", x, flipped=True)
@@ -197,7 +201,7 @@ track("high", [(*pin("xflopup", "D"), True), (*pin("xtie", "L_HI"), True), (*pin
 track("rstb", [(*pin("xflopup", "RESET_B"), True), (*pin("xdelay2", "Y"), True), (*pin("xflopdn", "RESET_B"), True)],
       TRACK["high"])
 
-# the reset delay on Metal2: rst0 over the nand's b input, rst1 under the nor's rst input
+# the reset delay on Metal2: rst0 back over the nand's a input, rst1 under the nand and the nor's rst input
 nand_y, nand_yy = pin("xreset", "Y")
 inv_a, inv_ay = pin("xdelay1", "A")
 via1(nand_y, nand_yy)
