@@ -101,3 +101,4 @@ C {lab_pin.sym} 880 780 0 0 {name=l46 lab=dnb}
 C {sg13g2_stdcells/sg13g2_decap_4.sym} 0 1040 0 0 {name=xdecap1 VDD=vdd VSS=vss prefix=sg13g2_}
 C {sg13g2_stdcells/sg13g2_decap_4.sym} 240 1040 0 0 {name=xdecap2 VDD=vdd VSS=vss prefix=sg13g2_}
 T {one decap at each end of the row closes it and holds the rails through each flip-flop's edge} -70 980 0 0 0.2 0.2 {}
+T {drawn: qup and qdn each run 24.4 um of 0.3 um Metal3 to the reset nand, with one Via1 and one Via2 cut at every pin, up to 45 ohm in series with their 6 fF; rstb runs 13.5 um, up to 45 ohm with its 10 fF. Each is under 0.5 ps, so no resistor stands for them} -400 260 0 0 0.2 0.2 {}
