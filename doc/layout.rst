@@ -878,3 +878,149 @@ The planted fault ``tests/faults/steering_gates_at_edge.patch`` takes the gate n
 out switches to edge columns, on Metal3 tracks of 80 to 90 um. DRC and LVS still pass on it, and
 the cp bench on a patched copy (``make pex``, extracted layout) read 13.20% at typ (at 0.75 V)
 and 72.25% at slow. The faults check of the configuration itself was not run.
+
+
+clorail_pfd
+-----------
+
+``layout/clorail_pfd.py`` draws the phase detector as one row of kit cells (dfrbp_1, nand2_1,
+inv_1, nor2_1, tiehi, and decap_4, fill_2 and fill_1 to close the row) with the two pass gates
+drawn from the kit's sg13_lv_nmos and sg13_lv_pmos PCells between the row's rails. It takes
+242.33 um2, 55.2 by 4.39 um (signoff's figure clorail_pfd.area_um2).
+
+Floorplan
+~~~~~~~~~
+
+The up side fills the left half of the row and the dn side is its mirror image in the right half,
+every cell of one side flipped left for right against its partner. The reset logic sits between
+the two flip-flops with the reset nand on the row's axis, so qup and qdn each run 24.4 um to it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - From the left
+     - Cells
+   * - end
+     - decap_4
+   * - pass gate of up
+     - MNup and MPup, 2.88 um wide
+   * - up outputs
+     - xup3 (upb), xup2 (up), xup1
+   * - up flip-flop
+     - xflopup, flipped so that its Q faces the outputs
+   * - reset
+     - xtie, xdelay1, xreset (on the axis), xdelay2, fill_2, fill_1
+   * - dn flip-flop and outputs
+     - xflopdn, xdn1, xdn2, xdn3, each the mirror of its up partner
+   * - pass gate of dn, end
+     - MNdn and MPdn, decap_4
+
+In the pass gate the nmos stands in the lower half of the row and the pmos in the upper half,
+in the row's NWell, side by side. Each gate is contacted towards the middle of the row, and a
+Metal1 column takes the nmos gate up to the vdd rail and the pmos gate down to the vss rail. q
+reaches the outer strip of each device and the pass node the inner one on Metal2.
+
+Every net between cells runs on a Metal3 track over the row at one of three heights (1.05, 1.95
+and 2.5 um), reached from each pin by a Metal2 riser with single Via1 and Via2 cuts: qup and qdn
+on the middle track, rstb on the upper one, and high, upmid, dnmid, uppass and dnpass on the lower
+one. rst0 and rst1 of the reset delay run on Metal2 alone. The kit cells hold only Metal1, so no
+track or riser meets a cell's wiring.
+
+The extraction bears the mirror out: qup and qdn carry 6.19 and 6.12 fF, and upmid and dnmid,
+uppass and dnpass, up and dn, and upb and dnb carry the same to 1 aF (1.35, 1.69, 0.60 and
+0.61 fF), from Magic's netlist of the drawing at commit 2dfeb15.
+
+Inner nets
+~~~~~~~~~~
+
+Magic's netlist is flat, so the noise bench follows the flip-flops' inner nets by their flat
+names. The drawing labels them in the top cell without a pin: clkneg, clkpos, db, net1, net2,
+net4, net5 and net6 of each flip-flop (``xflopup_net6`` and so on), each on a point of its Metal1
+in the kit cell, and high, qup, qdn, upmid, dnmid, uppass, dnpass, rst0, rst1 and rstb on their
+tracks.
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Where
+   * - vdd, vss
+     - Metal1
+     - left ends of the row's rails
+   * - ref, fb
+     - Metal2
+     - over the CLK pin of xflopup and xflopdn
+   * - rst
+     - Metal2
+     - over xdelay2's A pin
+   * - up, upb, dn, dnb
+     - Metal2
+     - over the Y pin of xup2, xup3, xdn2 and xdn3
+
+Wiring resistance
+~~~~~~~~~~~~~~~~~
+
+From the kit's typical values (Metal3 0.088 ohm a square, 9 ohm a Via1 or Via2 cut), qup and qdn
+see at most 45 ohm from their flip-flop to the reset nand, in series with their 6 fF, and rstb at
+most 45 ohm with its 10 fF. Each RC is under 0.5 ps, so no resistor stands for them in the
+schematic, where the estimate is written.
+
+Results
+~~~~~~~
+
+``signoff run signoff/clorail_pfd.toml`` at commit 2dfeb15 ended SIGNOFF PASS: no DRC violation,
+an LVS match with the decaps in the schematic, 59.3 fF of extracted wiring capacitance, the row
+met at every corner and the planted fault caught.
+
+The pfd bench (``benches/pfd.py``) drives ref and fb from 50 ohm sources with 100 ps edges through
+kit buf_2 cells, holds the detector's rst high until 5 ns before the first reference edge, and
+loads up, upb, dn and dnb each with one of the pump's switch inputs (a transmission gate with hold
+off, the steering switch's gate behind it and the off pull device, as in clorail_cp), the switches'
+drains at 0.65 V. One run of 16 reference cycles at 50 MHz steps the offset of fb each cycle
+through 0, 5, 10, 20, 50, 100, 150 and 200 ps either way. The offset is read at the detector's
+pins, and the first cycle after the release is not judged. pfd_linearity is the largest deviation
+of up's less dn's high time from the offset plus that difference at zero offset. The figures
+below are from that run (extracted layout), each corner in about 80 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - pfd_linearity (ps)
+     - At offset (ps)
+     - up less dn at zero offset (ps)
+     - up less dn less the offset at 5 and -5 ps (ps)
+     - Reset pulse (ps)
+   * - typ
+     - 2.934
+     - -200
+     - -0.741
+     - -0.563, -1.194
+     - 456.7
+   * - slow
+     - 4.212
+     - 200
+     - -0.810
+     - -0.331, -0.891
+     - 660.9
+   * - fast
+     - 3.048
+     - -200
+     - -0.834
+     - -0.014, -0.915
+     - 326.1
+
+No dead zone shows near zero offset. The deviation grows with the offset at every corner. At slow
+the flip-flops' clock-to-Q delays move by up to 2.2 ps between zero and 200 ps of offset, the later
+flip-flop's growing, so up less dn grows about 1.7% faster than the offset. The schematic without
+wire loads read 3.436 ps at typ (``python3 -m benches.pfd --corner typ``).
+The bench takes steps of at most 10 ps. A run at slow with steps of at most 3 ps read 0.09 ps
+less, on the drawing before the reset nand was moved to the row's axis (3.353 against 3.443 ps).
+
+The planted fault ``tests/faults/reset_delay_wrong_pin.patch`` swaps the nor's inputs, so the
+reset delay's rst1 lands on the pin that the schematic gives to rst. DRC passes on it and LVS
+fails on the nor's pmos stack.
