@@ -7,12 +7,11 @@ import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import draw  # noqa: E402
-from draw import Device, begin, box, label, stack, write  # noqa: E402
+from draw import Device, begin, box, label, write  # noqa: E402
 
 OUTPUT = "build/layout/clorail_pfd.gds"
 
 ROW_TOP = 3.78
-SITE = 0.48
 WIDTH = {"sg13g2_dfrbp_1": 13.92, "sg13g2_inv_1": 1.44, "sg13g2_nand2_1": 1.92, "sg13g2_nor2_1": 1.92,
          "sg13g2_tiehi": 1.92, "sg13g2_decap_4": 1.92, "sg13g2_fill_2": 0.96, "sg13g2_fill_1": 0.48}
 GATE_WIDTH = 2.88
@@ -116,8 +115,8 @@ def pass_gate(x0, flipped):
 
     # the PCells are symmetric, so a mirrored device is the same device moved
     n_left, p_left = 0.4, 1.6
-    mn = Device("nmos", 0.8, 0.13, 1, min(at(n_left), at(n_left + 0.81)), 0.45)
-    mp = Device("pmos", 1.2, 0.13, 1, min(at(p_left), at(p_left + 0.81)), 2.1)
+    Device("nmos", 0.8, 0.13, 1, min(at(n_left), at(n_left + 0.81)), 0.45)
+    Device("pmos", 1.2, 0.13, 1, min(at(p_left), at(p_left + 0.81)), 2.1)
 
     # nmos gate: poly up to a contact under the well, Metal1 on to the vdd rail
     gx = at(n_left + 0.405)
