@@ -928,7 +928,7 @@ track or riser meets a cell's wiring.
 
 The extraction bears the mirror out: qup and qdn carry 6.19 and 6.12 fF, and upmid and dnmid,
 uppass and dnpass, up and dn, and upb and dnb carry the same to 1 aF (1.35, 1.69, 0.60 and
-0.61 fF), from Magic's netlist of the drawing at commit 2dfeb15.
+0.61 fF), from Magic's netlist of the same drawing.
 
 Inner nets
 ~~~~~~~~~~
@@ -972,7 +972,7 @@ schematic, where the estimate is written.
 Results
 ~~~~~~~
 
-``signoff run signoff/clorail_pfd.toml`` at commit 2dfeb15 ended SIGNOFF PASS: no DRC violation,
+``signoff run signoff/clorail_pfd.toml -j 1`` at commit b851417 ended SIGNOFF PASS: no DRC violation,
 an LVS match with the decaps in the schematic, 59.3 fF of extracted wiring capacitance, the row
 met at every corner and the planted fault caught.
 
@@ -984,7 +984,7 @@ drains at 0.65 V. One run of 16 reference cycles at 50 MHz steps the offset of f
 through 0, 5, 10, 20, 50, 100, 150 and 200 ps either way. The offset is read at the detector's
 pins, and the first cycle after the release is not judged. pfd_linearity is the largest deviation
 of up's less dn's high time from the offset plus that difference at zero offset. The figures
-below are from that run (extracted layout), each corner in about 80 s.
+below are from that run (extracted layout), 42 to 49 s a corner.
 
 .. list-table::
    :header-rows: 1
@@ -997,7 +997,7 @@ below are from that run (extracted layout), each corner in about 80 s.
      - Reset pulse (ps)
    * - typ
      - 2.934
-     - -200
+     - 200
      - -0.741
      - -0.563, -1.194
      - 456.7
@@ -1009,7 +1009,7 @@ below are from that run (extracted layout), each corner in about 80 s.
      - 660.9
    * - fast
      - 3.048
-     - -200
+     - 200
      - -0.834
      - -0.014, -0.915
      - 326.1
