@@ -959,3 +959,26 @@ Metal2 notches
 Via1 end cap on the output stage's gate bar
    The Via1 on the gate bar ended a 0.2 um Metal2 line with a 0.005 um end cap (M2.c1). A Metal2
    pad now surrounds the via.
+
+Drawn phase detector
+--------------------
+
+Off-grid vias on kit pins
+   The kit cells' pin centres fall on a 2.5 nm grid, so vias placed there failed the 5 nm grid
+   and the Via1 and Via2 width checks. Every pin point is snapped to 5 nm before drawing.
+
+Metal2 notches at risers
+   Risers 0.2 um wide between 0.29 um via pads left notches under the 0.21 um spacing rule. The
+   risers are now as wide as their pads (0.3 um).
+
+Decap cells failed LVS
+   The decap_4 cells that close the row added devices that the schematic lacked. The decaps are
+   in the schematic, with their reason.
+
+Unequal qup and qdn
+   With the reset nand off the row's axis, qdn carried 6.7 fF against qup's 5.2 fF. Fill cells
+   put the nand on the axis, which gives 6.19 and 6.12 fF.
+
+Phase detector bench too slow
+   A largest step of 1 ps made the 16-cycle run take 9 minutes. Steps of at most 10 ps take 42 to
+   49 s a corner, and steps of 3 ps move the figure by 0.09 ps (slow, extracted).
