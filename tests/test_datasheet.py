@@ -72,7 +72,7 @@ def test_sheet_names_its_maker_and_run(run):
 def test_figures_by_corner(run):
     text = build(run)
     assert line_of(text, "range_high") == ("| range_high | at least 600 | 1073 | 777.7 | 1477 | 777.7 | 1477 | MHz "
-                                           "| vco | extracted core | met on the schematic |")
+                                           "| vco | extracted | met on the schematic |")
     assert line_of(text, "pushing_fallback").startswith("| pushing_fallback | at most 120 | 24.6 | 37.51 | 16.05 |")
 
 
@@ -305,7 +305,7 @@ def test_areas_of_the_drawn_blocks_and_the_logic(run):
     log.write_text("cells = 4912\narea_um2 = 61510.0\nbench_s = 798\n")
     text = build(run)
     assert "| clorail_ctrl, standard cells placed by the flow bench | 61,510 |" in text
-    assert "| IP so far | 231,611 |" in text
+    assert "| IP | 231,611 |" in text
 
 
 def test_flow_log_without_area_fails(run, capsys):

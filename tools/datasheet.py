@@ -32,34 +32,36 @@ WHERE = re.compile(r"(\w+)( sample \d+|(?: \w+=[-+0-9.eE]+)+)?")
 
 # what each bench simulates, as the figures of a run are described
 SOURCES = {
-    "vco": "extracted core",
-    "psr_cancel": "extracted core",
-    "psr_fallback": "extracted core",
-    "psr_mismatch": "extracted core",
-    "regstep": "extracted core",
-    "loop": "extracted core",
-    "mux": "extracted core",
-    "pump": "extracted core",
-    "pump_window": "extracted core",
+    "vco": "extracted",
+    "psr_cancel": "extracted",
+    "psr_fallback": "extracted",
+    "psr_mismatch": "extracted",
+    "regstep": "extracted",
+    "loop": "extracted",
+    "mux": "extracted",
+    "pump": "extracted",
+    "pump_window": "extracted",
     "osc": "extracted layout",
     "regamp": "extracted regulated ring",
     "cp": "extracted layout",
     "lf": "extracted layout",
     "model": "model",
-    "mux_cell": "schematic",
-    "div": "schematic",
+    "mux_cell": "extracted layout",
+    "div": "extracted layout",
+    "bias": "extracted layout",
+    "pfd": "extracted layout",
+    "lvlbuf": "extracted",
     "logic": "RTL",
     "flow": "routed logic",
 }
 
 SOURCE_NOTES = [
-    ("extracted core", "the drawn blocks (clorail_osc, clorail_regamp, clorail_cp and clorail_lf) from "
-     "their extracted netlists (capacitance only), every other block from its schematic"),
+    ("extracted", "every block from its extracted netlist (capacitance only, fingers merged)"),
     ("extracted layout", "the drawn block alone, from its extracted netlist"),
     ("extracted regulated ring", "the regulator's amplifier and the oscillator from their extracted "
-     "netlists, with the bias and level buffer from their schematics, at each supply and temperature point"),
+     "netlists with the bias and level buffer, extracted too, at each supply and temperature point"),
     ("model", "the phase-domain model, with the Kvco, Icp, filter and regulator poles that the "
-     "model bench measured on the extracted core at the same corner (jitter is an estimate from "
+     "model bench measured on the extracted blocks at the same corner (jitter is an estimate from "
      "simulated sensitivities and device noise)"),
     ("schematic", "the block's schematic"),
     ("RTL", "clorail_ctrl in Icarus with the phase-domain plant"),
@@ -68,9 +70,7 @@ SOURCE_NOTES = [
 
 # signoff calls a bench's figures "on the schematic" when any block of the bench has no layout
 STATUS_NOTE = ("A status that ends in \"on the schematic\" means that some block of the bench was "
-               "simulated from its schematic. The bias, phase detector, level buffer, divider and mux are not "
-               "drawn, so every transistor bench of the "
-               "tile reads that way.")
+               "simulated from its schematic.")
 
 # ports
 TOP_PORTS = [
@@ -625,9 +625,8 @@ def drawn_blocks(drawn, logic, mim=None):
         words = ["Each drawn block's area is the bounding box that signoff's LVS reports."]
         if logic is not None:
             rows += [["clorail_ctrl, standard cells placed by the flow bench", f"{logic:,.0f}"],
-                     ["IP so far", f"{total + logic:,.0f}"]]
-            words.append("The IP so far adds the logic's standard cells. The bias, phase detector, level "
-                         "buffer, divider and mux are not drawn yet and are not in it.")
+                     ["IP", f"{total + logic:,.0f}"]]
+            words.append("The IP adds the logic's standard cells.")
         else:
             words.append("The logic's area is not in this run (no flow bench log).")
         lines = [" ".join(words), "", *table_lines(["Block", "Area, um2"], rows), "", *lines]
