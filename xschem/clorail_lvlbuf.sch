@@ -16,6 +16,7 @@ C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CCA model=cap_cmim w=2e-6 l=2e-6 m=1 sp
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=couple_a}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=osc}
 T {6 fF keeps the osc load near 4 fF, bottom plate on the driven side} 40 -60 0 0 0.2 0.2 {}
+T {drawn: about 40 ohm of single via cuts and straps from the top plate to MP1A and MN1A, 0.3 ps with 6 fF} 40 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=MP1A w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 30 0 0 {name=l3 lab=first_a}
 C {lab_pin.sym} 180 0 0 0 {name=l4 lab=couple_a}
@@ -83,6 +84,7 @@ C {lab_pin.sym} 780 0 0 0 {name=l48 lab=third_a}
 C {lab_pin.sym} 820 -30 0 0 {name=l49 lab=vdd}
 C {lab_pin.sym} 820 0 0 0 {name=l50 lab=vdd}
 T {wide p evens the output edges} 840 -60 0 0 0.2 0.2 {}
+T {drawn: about 13 ohm from the drains to the clk_pll row (Metal2 riser, one Via2 cut), under 1 ps with 50 fF} 840 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 160 0 0 {name=MN4A w=4u l=0.13u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 130 0 0 {name=l51 lab=clk_pll}
 C {lab_pin.sym} 780 160 0 0 {name=l52 lab=third_a}
@@ -164,30 +166,3 @@ C {lab_pin.sym} 2980 0 0 0 {name=l110 lab=ib}
 C {lab_pin.sym} 3020 30 0 0 {name=l111 lab=vss}
 C {lab_pin.sym} 3020 0 0 0 {name=l112 lab=vss}
 T {sinks ib, no bias is used} 3040 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -200 800 0 0 {name=CW1 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} -200 770 0 0 {name=l113 lab=couple_a}
-C {lab_pin.sym} -200 830 0 0 {name=l114 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -80 800 0 0 {name=CW2 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} -80 770 0 0 {name=l115 lab=couple_b}
-C {lab_pin.sym} -80 830 0 0 {name=l116 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 40 800 0 0 {name=CW3 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 40 770 0 0 {name=l117 lab=first_a}
-C {lab_pin.sym} 40 830 0 0 {name=l118 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 160 800 0 0 {name=CW4 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 160 770 0 0 {name=l119 lab=first_b}
-C {lab_pin.sym} 160 830 0 0 {name=l120 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 280 800 0 0 {name=CW5 model=cparasitic C=1.5f spiceprefix=X}
-C {lab_pin.sym} 280 770 0 0 {name=l121 lab=second_a}
-C {lab_pin.sym} 280 830 0 0 {name=l122 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 800 0 0 {name=CW6 model=cparasitic C=1.5f spiceprefix=X}
-C {lab_pin.sym} 400 770 0 0 {name=l123 lab=second_b}
-C {lab_pin.sym} 400 830 0 0 {name=l124 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 520 800 0 0 {name=CW7 model=cparasitic C=1.5f spiceprefix=X}
-C {lab_pin.sym} 520 770 0 0 {name=l125 lab=third_a}
-C {lab_pin.sym} 520 830 0 0 {name=l126 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 640 800 0 0 {name=CW8 model=cparasitic C=1.5f spiceprefix=X}
-C {lab_pin.sym} 640 770 0 0 {name=l127 lab=third_b}
-C {lab_pin.sym} 640 830 0 0 {name=l128 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 760 800 0 0 {name=CW9 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 760 770 0 0 {name=l129 lab=spare}
-C {lab_pin.sym} 760 830 0 0 {name=l130 lab=vss}
