@@ -31,6 +31,16 @@ OPERATING_POINTS = {
     "fast": (3, 0.634),
 }
 
+# band and vc for 300 MHz at each corner, written by tools/operating_points.py from band
+# search on the netlists that signoff sim gave the lvlbuf bench of signoff/clorail_lvlbuf.toml at
+# each corner (drawing of f5e490c, extracted buffer, oscillator and regulator). At fast the slowest
+# band reaches 300 MHz below the tuning runs, and vc is read on its line through them
+OPERATING_POINTS_300 = {
+    "typ": (7, 0.662),
+    "slow": (4, 0.667),
+    "fast": (7, 0.575),
+}
+
 
 def average(time, wave):
     """Time average of a wave sampled at ngspice's uneven steps."""
@@ -183,11 +193,14 @@ def tune_in_bands(setting, target, bands, ff_en=1, name="search"):
     return pick_band(rows, target)
 
 
-def operating_point(corner):
-    """Band and vc that give 600 MHz at a corner, for benches that skip the band search."""
-    if corner not in OPERATING_POINTS:
+def operating_point(corner, target=600e6):
+    """Band and vc that give target (600 or 300 MHz) at a corner, for benches that skip the band search."""
+    tables = {600e6: OPERATING_POINTS, 300e6: OPERATING_POINTS_300}
+    if target not in tables:
+        raise edges.MeasurementError(f"no operating points for {target / 1e6:g} MHz")
+    if corner not in tables[target]:
         raise edges.MeasurementError(f"no operating point for corner {corner!r}")
-    return OPERATING_POINTS[corner]
+    return tables[target][corner]
 
 
 def curves(rows):

@@ -1,0 +1,149 @@
+"""Duty cycle of clk_pll from the level buffer, driven by the regulated ring at 300 and 600 MHz and
+loaded by the divider and the mux."""
+import argparse
+import sys
+from time import monotonic
+
+import numpy as np
+
+from clorail import edges, looptop, ring, spice
+
+# target frequency and the divider's N there, from the 50 MHz reference
+TARGETS = {300e6: 6, 600e6: 12}
+TOLERANCE = 0.02
+# both resets are released before the ring has settled
+RELEASE = 20e-9
+REFERENCE_PERIOD = 20e-9
+EDGE = 100e-12
+# clk_pll is within 0.1% of its final frequency from 70 ns, and its pulses within 0.05% of a period
+# (this bench at typ, extracted buffer, 160 ns runs). 40 ns holds 11 whole cycles at 300 MHz and 23 at 600 MHz
+SETTLE = 70e-9
+SPAN = SETTLE + 40e-9
+MINIMUM_CYCLES = 10
+
+RING_LOAD = "xload clk_pll nc_load vdd 0 sg13g2_buf_2\ncload clk_pll 0 15f\n"
+
+# the divider and the mux as the loop top and the tile top place them, with their wiring estimates;
+# the mux selects clk_pll, as in lock, and drives the tile's 200 fF clock root
+LOADS = """vn0 n0_src 0 0
+rn0 n0_src n0 1k
+vn1 n1_src 0 0
+rn1 n1_src n1 1k
+vn2 n2_src 0 0
+rn2 n2_src n2 1k
+vn3 n3_src 0 0
+rn3 n3_src n3 1k
+{reset}
+xmuxrstbuf mux_rstb rst_in vdd 0 sg13g2_buf_1
+xdiv vdd 0 clk_pll n0 n1 n2 n3 rstb fb clk_pre clorail_div
+vref ref_src 0 pulse(0 {vdd} {reference_delay} {edge} {edge} {reference_high:.6g} {reference_period:.6g})
+rref ref_src ref_in 50
+xrefbuf ref ref_in vdd 0 sg13g2_buf_2
+{ties}
+xmux vdd 0 ref clk_pll tie_hi tie_lo mux_rstb clk_tile clorail_mux
+xwclk clk_pll 0 cparasitic c=15f
+xwmuxb clk_pll 0 cparasitic c=10f
+xwmuxa ref 0 cparasitic c=5f
+xwfb fb 0 cparasitic c=10f
+xwpre clk_pre 0 cparasitic c=10f
+xwtile clk_tile 0 cparasitic c=10f
+xroot clk_tile 0 cparasitic c=200f
+"""
+
+
+def deck(setting, points, name):
+    """One transient a (target, band, vc) point, each written to NAME_INDEX.txt."""
+    vdd = setting.vdd
+    bench = ring.ring_bench(setting, ff_en=1, vc_cap="1p")
+    loads = LOADS.format(reset=looptop.reset_source(setting, RELEASE), vdd=vdd, reference_delay=RELEASE + 2e-9,
+                         edge=EDGE, reference_high=REFERENCE_PERIOD / 2 - EDGE, reference_period=REFERENCE_PERIOD,
+                         ties=looptop.TIES)
+    if bench.count(RING_LOAD) != 1:
+        raise spice.SimulationError("the ring bench's clk_pll load not found")
+    bench = bench.replace(RING_LOAD, loads)
+    runs = []
+    for index, (target, band, vc) in enumerate(points):
+        runs += [f"alter vb{position} dc={bit * vdd}" for position, bit in enumerate(ring.bits(band, 3))]
+        runs += [f"alter vn{position} dc={bit * vdd}" for position, bit in enumerate(ring.bits(TARGETS[target], 4))]
+        runs += [f"alter vctl dc={vc}",
+                 f"tran 20p {SPAN:.4g} 0 {ring.RING_STEP}",
+                 f"wrdata {name}_{index}.txt v(clk_pll) v(fb)"]
+    return f"""{name}: level buffer from the regulated ring, loaded by the divider and the mux
+{bench}
+{ring.RING_OPTIONS}
+* KLU takes a fifth off the time of the runs with the divider's and the mux's flip-flops
+.option klu
+.save v(clk_pll) v(fb)
+.control
+{chr(10).join(runs)}
+.endc
+.end
+"""
+
+
+def pulse_shares(time, clock, level, settle=SETTLE):
+    """Frequency and the shortest high and low pulse of clock after settle, each as a share of its cycle."""
+    time, clock = edges._waveform(time, clock, "clock")
+    keep = time >= settle
+    high, low = edges.duty_cycle(time[keep], clock[keep], level)
+    if high.size < MINIMUM_CYCLES:
+        raise edges.MeasurementError(f"{high.size} whole cycles after {settle:.3g} s, at least {MINIMUM_CYCLES} needed")
+    rising = edges.crossings(time[keep], clock[keep], level)
+    return edges.mean_frequency(rising), float(high.min()), float(low.min())
+
+
+def shortest_pulse(results, tolerance=TOLERANCE):
+    """The shortest pulse over every point, each first checked against its target frequency.
+
+    results maps a target in Hz to (measured frequency, shortest high share, shortest low share)."""
+    if not results:
+        raise edges.MeasurementError("no point was run")
+    worst = None
+    for target, (f_hz, high, low) in results.items():
+        f_hz = edges._number(f_hz, f"frequency at {target / 1e6:g} MHz")
+        if not abs(f_hz - target) <= tolerance * target:
+            raise edges.MeasurementError(f"clk_pll at {f_hz / 1e6:.1f} MHz, more than {100 * tolerance:g}% "
+                                         f"from {target / 1e6:g} MHz")
+        for share in (high, low):
+            share = edges._number(share, "pulse share")
+            if not 0 < share < 1:
+                raise edges.MeasurementError(f"pulse share {share} is not between 0 and 1")
+            if worst is None or share < worst[0]:
+                worst = (share, target)
+    return worst
+
+
+def main():
+    began = monotonic()
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", help="run outside signoff at this corner")
+    args = parser.parse_args()
+    setting = spice.Setting(args.corner, spice.ROOT / "build" / "runs" / f"lvlbuf-{args.corner}" if args.corner else None)
+    drawn = "* clorail_lvlbuf, extracted by" in setting.cells
+    print(f"lvlbuf bench at {setting.corner}: the level buffer {'as extracted' if drawn else 'from its schematic'}")
+
+    points = [(target, *ring.operating_point(setting.corner, target)) for target in TARGETS]
+    spice.run(deck(setting, points, "duty"), setting.folder, "duty")
+    results = {}
+    for index, (target, band, vc) in enumerate(points):
+        time, (clock, fb) = edges.read_waves(setting.folder / f"duty_{index}.txt", 2)
+        if edges.crossings(time, fb, setting.vdd / 2).size < 2:
+            raise edges.MeasurementError(f"fb does not run at {target / 1e6:g} MHz: the divider is not loading clk_pll as in the loop")
+        results[target] = pulse_shares(time, clock, setting.vdd / 2)
+        f_hz, high, low = results[target]
+        mhz = round(target / 1e6)
+        print(f"band_{mhz} = {band}")
+        print(f"vc_{mhz} = {vc:.4f}")
+        print(f"f_{mhz}_mhz = {f_hz / 1e6:.2f}")
+        print(f"high_{mhz}_pct = {100 * high:.2f}")
+        print(f"low_{mhz}_pct = {100 * low:.2f}")
+
+    share, target = shortest_pulse(results)
+    print(f"duty_at_mhz = {target / 1e6:.0f}")
+    print(f"duty_min_pct = {100 * share:.2f}")
+    print(f"bench_s = {monotonic() - began:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
