@@ -878,3 +878,143 @@ The planted fault ``tests/faults/steering_gates_at_edge.patch`` takes the gate n
 out switches to edge columns, on Metal3 tracks of 80 to 90 um. DRC and LVS still pass on it, and
 the cp bench on a patched copy (``make pex``, extracted layout) read 13.20% at typ (at 0.75 V)
 and 72.25% at slow. The faults check of the configuration itself was not run.
+
+clorail_lvlbuf
+--------------
+
+``layout/clorail_lvlbuf.py`` draws the level buffer from the kit's PCells (sg13_lv_nmos,
+sg13_lv_pmos, cap_cmim). The two differential halves set clk_pll's duty cycle, so one half is
+drawn once, as a cell of its own, and placed twice: half A as drawn left of the block's axis and
+half B mirrored about it. Every device, strap and row of one half has its twin at the mirrored
+place in the other. The block takes 1,226 um2, 65.9 by 18.6 um (signoff's figure
+clorail_lvlbuf.area_um2).
+
+Floorplan
+~~~~~~~~~
+
+Each half is one row of inverters between a vss rail at the foot and a vdd rail at the top. Every
+inverter's NMOS hangs below and its PMOS stands above one poly gate bar, whose contact lies left
+of the devices, as in the oscillator's chain. The inputs rise on Metal2 from the gate bars and the
+outputs from the NMOS drain strap, over the PMOS row and the vdd rail, to Metal3 rows above the
+rail. From the axis outwards a half holds the two cross inverters (MPYA and MNYA, then MPXA and
+MNXA), the output inverter MP4A and MN4A, the third, second and first stages, the bias resistor MRA
+(0.15 by 3 um, its gate bar tied to the vdd rail by a Metal1 strap) and the coupling capacitor at
+the outer end. The capacitor's bottom plate carries osc (oscb in half B) and lies over nothing of
+the block. Its top plate reaches couple_a through TopMetal1, a Metal5 island and a Metal4 drop.
+The sink MNIB of ib sits on the axis between the halves.
+
+The rows over the vdd rail are, from the bottom:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Contents
+   * - couple, first, second, third, out
+     - each half's own nets, half A's segment left of the axis and half B's mirrored to the right
+       (clk_pll in half A, spare in half B on the out row)
+   * - third_a, second_a, second_b, third_b
+     - the nets that cross the axis to the other half's cross inverters, one row each
+   * - ports
+     - ib on the axis and vreg at the left edge, after an empty row
+
+A net that crosses the axis can't have an exact mirror image, so the four crossing rows are
+drawn with equal spans and ordered so that second_a and second_b have the same neighbours and the
+third rows lie outside them. The extraction gives second_a and second_b 2.23 and 2.32 fF to their
+own half's third net. What is left unequal comes from the Metal2 risers that climb to the crossing
+rows, which for third_b are three rows longer: third_b has 10.52 fF of wiring against 9.93 fF on
+third_a, and second_b 9.75 fF against 9.64 fF (``build/extracted/clorail_lvlbuf.merged.spice``,
+drawing of c4d9278). couple, first, osc and oscb, and clk_pll and spare are equal to within 0.01 fF.
+
+vreg is a port of the cell that no device uses (osc and oscb are coupled through the capacitors),
+so it is drawn as a labelled Metal3 stub that the top level can join.
+
+Ports
+~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Where
+   * - vdd, vss
+     - Metal1
+     - left ends of the rails
+   * - osc, oscb
+     - Metal3
+     - stubs at the left and right edges, below the capacitors' bottom plates
+   * - clk_pll
+     - Metal3
+     - half A's out row
+   * - ib, vreg
+     - Metal3
+     - ports row, on the axis and at the left edge
+
+couple_a, first_a, second_a and third_a, which the noise bench follows, and their twins in half B
+and spare are named on Metal3 by text without a pin, so that they keep their names in Magic's flat
+netlist under a layout fault.
+
+Series resistance
+~~~~~~~~~~~~~~~~~
+
+The extraction gives capacitance only. From the drawn lengths (Metal2 to Metal5 0.103 ohm a square,
+9 ohm a Via1 to Via4 cut) the path from MP4A's and MN4A's drains to the clk_pll row is about 13 ohm,
+most of it the single Via2 cut, under 1 ps with the divider's and the mux's load. Between each
+capacitor's top plate and its first inverter's gates lie about 40 ohm of single via cuts and
+straps, 0.3 ps with the 6 fF capacitor. Both are noted beside the devices in the schematic and
+neither is simulated.
+
+Results
+~~~~~~~
+
+``signoff run signoff/clorail_lvlbuf.toml`` at commit c4d9278 found no DRC violation, matched the
+layout to the schematic (Magic's 39 fingers merged into the schematic's 27 transistors) and reported
+1,225.7 um2 and 53.8 fF of extracted wiring capacitance. The planted fault
+``tests/faults/lvlbuf_bias_gate_open.patch`` (the Metal1 strap from the bias resistors' gate bars
+to the vdd rail left out) was caught by LVS.
+
+The lvlbuf bench (``benches/lvlbuf.py``) runs the extracted buffer on the regulated ring as the vco
+bench builds it (extracted oscillator and regulator, schematic bias), at the band and vc of
+``clorail/ring.py`` for 300 and 600 MHz. clk_pll drives the divider at N = 6 and 12 and the mux,
+which selects it and drives the 200 fF clock root, with the loop top's and the tile top's wiring
+estimates. Both resets are held and released through kit buffers at 20 ns. Each point is read
+over 40 ns from 70 ns after the ring starts and fails if it is more than 2% from its frequency.
+The 300 MHz points were found by ``tools/operating_points.py --target 300`` on the netlists of
+this bench (band 7 at 0.662 V, band 4 at 0.667 V and band 7 at 0.575 V at typ, slow and fast). In
+that run the row read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - clk_pll at the 300 MHz point (MHz)
+     - high and low (%)
+     - clk_pll at the 600 MHz point (MHz)
+     - high and low (%)
+     - lvlbuf_duty (%)
+   * - typ
+     - 299.41
+     - 52.19, 47.76
+     - 597.38
+     - 49.26, 50.65
+     - 47.76
+   * - slow
+     - 299.08
+     - 50.00, 49.95
+     - 598.49
+     - 48.14, 51.79
+     - 48.14
+   * - fast
+     - 300.77
+     - 53.66, 46.22
+     - 598.84
+     - 51.65, 48.13
+     - 46.22
+
+The row is met at every corner, but signoff does not sign it off, since the bench simulates
+clorail_bias, clorail_div and clorail_mux, which are not drawn yet, and reports it as met on the
+schematic. The bench took 144 to 158 s a corner in that run, the three corners side by side, more
+than the minute a corner that the plan allows: the divider's ten and the mux's four flip-flops
+make each 110 ns run about five times as long as the ring with a buffer load alone (13 s against
+about 65 s at typ with KLU, one process).
