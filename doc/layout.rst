@@ -1017,10 +1017,10 @@ clorail_bias, clorail_div and clorail_mux, which are not drawn yet, and reports 
 schematic. The bench took 144 to 158 s a corner in that run, the three corners side by side, more
 than the minute a corner that the plan allows. The divider's ten and the mux's four flip-flops
 set the time: at typ a 160 ns run took 13 s with the ring bench's own load on clk_pll (a kit
-buffer and 15 fF), 34 s with the mux alone and 100 s with both (KLU, one process).
+buffer and 15 fF), and with KLU 34 s with the mux alone and 100 s with both (one process each).
 
 With the extracted buffer in ``signoff/clorail.toml``, ``signoff sim signoff/clorail.toml vco
---corner typ`` at b6a0e7b read range_low 179.8 MHz, range_high 1034.2 MHz, band_overlap 76.7% and
+--corner typ`` at 13fd313 read range_low 179.8 MHz, range_high 1034.2 MHz, band_overlap 76.7% and
 clk_duty 48.98%, and ``signoff sim signoff/clorail.toml regstep --corner typ`` 5.42%. ``signoff
 sim signoff/clorail_regamp.toml regamp --corner typ`` read regamp_margin 64.44 deg and
 regamp_dc_gain 53.31 dB, both least at 1.26 V and 125 C (65.91 deg and 60.73 dB at best of the
