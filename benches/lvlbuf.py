@@ -15,7 +15,7 @@ TOLERANCE = 0.02
 RELEASE = 20e-9
 REFERENCE_PERIOD = 20e-9
 EDGE = 100e-12
-# clk_pll is within 0.1% of its final frequency from 70 ns, and its pulses within 0.05% of a period
+# clk_pll is within 0.12% of its final frequency from 70 ns, and its pulses within 0.05% of a period
 # (this bench at typ, extracted buffer, 160 ns runs). 40 ns holds 11 whole cycles at 300 MHz and 23 at 600 MHz
 SETTLE = 70e-9
 SPAN = SETTLE + 40e-9
