@@ -982,3 +982,23 @@ Unequal qup and qdn
 Phase detector bench too slow
    A largest step of 1 ps made the 16-cycle run take 9 minutes. Steps of at most 10 ps take 42 to
    49 s a corner, and steps of 3 ps move the figure by 0.09 ps (slow, extracted).
+
+Drawn level buffer
+------------------
+
+No band for 300 MHz at fast
+   The band search tunes each band at 0.60 and 0.70 V alone. At fast the slowest band reaches
+   300 MHz at 0.575 V, inside the control window, so the search reported that no band reaches
+   300 MHz. ``tools/operating_points.py`` now follows the end band's line through its two tuning
+   runs into the control window (``ring.control_for``).
+
+Level buffer bench time
+   With the divider and the mux as clk_pll's load, each run took 5 to 8 times as long as the same
+   ring with a buffer load, because of the device count of their 14 flip-flops; holding the
+   divider in reset saved only 10%. The runs settle for 70 ns (the frequency is then within 0.12%
+   of its final value), read 40 ns and use KLU, which gives about 2.5 minutes a corner, over the
+   minute a corner that the plan allows.
+
+Read window too short at 300 MHz
+   A 35 ns window held only 9 whole cycles near 280 MHz, and the bench refused it. The window is
+   40 ns, 11 whole cycles at 300 MHz.
