@@ -153,99 +153,14 @@ C {lab_pin.sym} 1440 340 0 0 {name=l71 lab=q0}
 C {lab_pin.sym} 1560 300 0 0 {name=l72 lab=terminal}
 T {state 0111, one clock before the load, and the lock-up state 1111} 1540 220 0 0 0.2 0.2 {}
 T {q3 is left out so that the lock-up state, which the shift never leaves, is terminal too. A load that n upsets can give any state, and from every state the next load then comes within 16 clocks.} 1540 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} -200 700 0 0 {name=CW1 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} -200 670 0 0 {name=l73 lab=clk}
-C {lab_pin.sym} -200 730 0 0 {name=l74 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} -100 700 0 0 {name=CW2 model=cparasitic C=1.5f spiceprefix=X}
-C {lab_pin.sym} -100 670 0 0 {name=l75 lab=q0}
-C {lab_pin.sym} -100 730 0 0 {name=l76 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 700 0 0 {name=CW3 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 0 670 0 0 {name=l77 lab=q0_n}
-C {lab_pin.sym} 0 730 0 0 {name=l78 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 100 700 0 0 {name=CW4 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 100 670 0 0 {name=l79 lab=q1}
-C {lab_pin.sym} 100 730 0 0 {name=l80 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 200 700 0 0 {name=CW5 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 200 670 0 0 {name=l81 lab=q1_n}
-C {lab_pin.sym} 200 730 0 0 {name=l82 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 300 700 0 0 {name=CW6 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 300 670 0 0 {name=l83 lab=q2}
-C {lab_pin.sym} 300 730 0 0 {name=l84 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 400 700 0 0 {name=CW7 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 400 670 0 0 {name=l85 lab=q2_n}
-C {lab_pin.sym} 400 730 0 0 {name=l86 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 500 700 0 0 {name=CW8 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 500 670 0 0 {name=l87 lab=q3}
-C {lab_pin.sym} 500 730 0 0 {name=l88 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 700 700 0 0 {name=CW10 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 700 670 0 0 {name=l91 lab=load}
-C {lab_pin.sym} 700 730 0 0 {name=l92 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 800 700 0 0 {name=CW11 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 800 670 0 0 {name=l93 lab=load_n}
-C {lab_pin.sym} 800 730 0 0 {name=l94 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 900 700 0 0 {name=CW12 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 900 670 0 0 {name=l95 lab=terminal}
-C {lab_pin.sym} 900 730 0 0 {name=l96 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 700 0 0 {name=CW13 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1000 670 0 0 {name=l97 lab=feedback}
-C {lab_pin.sym} 1000 730 0 0 {name=l98 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1100 700 0 0 {name=CW14 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 1100 670 0 0 {name=l99 lab=d0}
-C {lab_pin.sym} 1100 730 0 0 {name=l100 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1200 700 0 0 {name=CW15 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 1200 670 0 0 {name=l101 lab=d1}
-C {lab_pin.sym} 1200 730 0 0 {name=l102 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1300 700 0 0 {name=CW16 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 1300 670 0 0 {name=l103 lab=d2}
-C {lab_pin.sym} 1300 730 0 0 {name=l104 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1400 700 0 0 {name=CW17 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 1400 670 0 0 {name=l105 lab=d3}
-C {lab_pin.sym} 1400 730 0 0 {name=l106 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1500 700 0 0 {name=CW18 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 1500 670 0 0 {name=l107 lab=fb_n}
-C {lab_pin.sym} 1500 730 0 0 {name=l108 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1600 700 0 0 {name=CW19 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 1600 670 0 0 {name=l109 lab=seed0_term}
-C {lab_pin.sym} 1600 730 0 0 {name=l110 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1700 700 0 0 {name=CW20 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1700 670 0 0 {name=l111 lab=seed0_n}
-C {lab_pin.sym} 1700 730 0 0 {name=l112 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1800 700 0 0 {name=CW21 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1800 670 0 0 {name=l113 lab=seed1}
-C {lab_pin.sym} 1800 730 0 0 {name=l114 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1900 700 0 0 {name=CW22 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1900 670 0 0 {name=l115 lab=seed2_n}
-C {lab_pin.sym} 1900 730 0 0 {name=l116 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2000 700 0 0 {name=CW23 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 2000 670 0 0 {name=l117 lab=seed3_term}
-C {lab_pin.sym} 2000 730 0 0 {name=l118 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2100 700 0 0 {name=CW24 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2100 670 0 0 {name=l119 lab=seed3_n}
-C {lab_pin.sym} 2100 730 0 0 {name=l120 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2200 700 0 0 {name=CW25 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 2200 670 0 0 {name=l144 lab=high}
-C {lab_pin.sym} 2200 730 0 0 {name=l145 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2300 700 0 0 {name=CW26 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 2300 670 0 0 {name=l146 lab=sync}
-C {lab_pin.sym} 2300 730 0 0 {name=l147 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2400 700 0 0 {name=CW27 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 2400 670 0 0 {name=l148 lab=sync_n}
-C {lab_pin.sym} 2400 730 0 0 {name=l149 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2500 700 0 0 {name=CW28 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2500 670 0 0 {name=l150 lab=release}
-C {lab_pin.sym} 2500 730 0 0 {name=l151 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2600 700 0 0 {name=CW29 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 2600 670 0 0 {name=l152 lab=release_n}
-C {lab_pin.sym} 2600 730 0 0 {name=l153 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2700 700 0 0 {name=CW30 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2700 670 0 0 {name=l154 lab=pre0}
-C {lab_pin.sym} 2700 730 0 0 {name=l155 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2800 700 0 0 {name=CW31 model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 2800 670 0 0 {name=l156 lab=pre0_n}
-C {lab_pin.sym} 2800 730 0 0 {name=l157 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2900 700 0 0 {name=CW32 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2900 670 0 0 {name=l158 lab=pre1}
-C {lab_pin.sym} 2900 730 0 0 {name=l159 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3000 700 0 0 {name=CW33 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 3000 670 0 0 {name=l160 lab=pre1_n}
-C {lab_pin.sym} 3000 730 0 0 {name=l161 lab=vss}
+T {supply decoupling in the empty left ends of five rows, two cells a row, as drawn} -200 640 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_decap_8.sym} -200 700 0 0 {name=xdecap0 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_decap_8.sym} 0 700 0 0 {name=xdecap1 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_decap_8.sym} 200 700 0 0 {name=xdecap2 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_decap_8.sym} 400 700 0 0 {name=xdecap3 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_decap_8.sym} 600 700 0 0 {name=xdecap4 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_decap_8.sym} 800 700 0 0 {name=xdecap5 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_decap_8.sym} 1000 700 0 0 {name=xdecap6 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_decap_8.sym} 1200 700 0 0 {name=xdecap7 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_decap_8.sym} 1400 700 0 0 {name=xdecap8 VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_decap_8.sym} 1600 700 0 0 {name=xdecap9 VDD=vdd VSS=vss prefix=sg13g2_}
