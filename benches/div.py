@@ -154,7 +154,8 @@ def deck(setting, runs):
     # the clock starts low, so each flop holds the level set on its slave latch, q1's inverted
     state = {"xstate0": "{q0}", "xstate1": "{q1n}", "xstate2": "{q2}", "xstate3": "{q3}",
              "xload": "0", "xout": "0", "xsync0": f"{vdd}", "xsync1": f"{vdd}"}
-    initial = " ".join(f"v(xdiv.{flop}.net5)={level}" for flop, level in state.items())
+    initial = " ".join(f"v({setting.inner('clorail_div', 'xdiv', flop + '.net5')})={level}"
+                       for flop, level in state.items())
 
     saved = " ".join(f"v({name})" for name in SAVED)
     step = PERIOD / 50

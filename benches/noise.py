@@ -449,7 +449,8 @@ vref ref 0 0
 xpfd vdd 0 ref fb pfd_rst up upb dn dnb clorail_pfd
 """
     devices = block_devices(setting, [("clorail_div", "xdiv", "vdd 0 clk n0 n1 n2 n3 rstb fb clk_pre")])
-    path = ["clk"] + [f"xdiv.xout.{net}" for net in ("clkneg", "clkpos", "net5", "net1")] + ["fb"]
+    path = ["clk"] + [setting.inner("clorail_div", "xdiv", f"xout.{net}")
+                      for net in ("clkneg", "clkpos", "net5", "net1")] + ["fb"]
     stop = RELEASE + (DIVIDER_RATIO + 2) * period
 
     def launch(waves):

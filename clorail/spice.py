@@ -99,12 +99,23 @@ class Setting:
         (self.folder / "header.spice").write_text(self.header)
         (self.folder / "cells.spice").write_text(self.cells)
 
+    def extracted(self):
+        """The drawn blocks whose extracted netlists this run's cells hold."""
+        return set(re.findall(r"(?m)^\* (clorail_\w+), extracted by", self.cells))
+
     def source(self):
         """What the cells of this run are: schematic, or with the drawn blocks extracted."""
-        drawn = re.findall(r"(?m)^\* (clorail_\w+), extracted by", self.cells)
+        drawn = Setting.extracted(self)
         if drawn:
             return f"drawn blocks extracted ({', '.join(sorted(set(drawn)))}), the other blocks schematic"
         return "schematic netlists"
+
+    def inner(self, cell, instance, path):
+        """An inner net of an instance of cell, as this run's netlist names it: Magic's extraction is
+        flat, so xout.clkneg of a drawn block is xout_clkneg, and a schematic keeps the hierarchy."""
+        if cell in Setting.extracted(self):
+            path = path.replace(".", "_")
+        return f"{instance}.{path}"
 
     def stand_in(self, names):
         """Swap the named cells for their behavioural stand-ins (closing the loop step by step)."""
