@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from benches import div
-from clorail import edges
+from clorail import edges, spice
 
 CASES = Path(__file__).parent / "cases"
 VDD = 1.2
@@ -218,12 +218,16 @@ def test_retarget_halves_change_between_every_pair_of_neighbouring_ratios():
 def test_deck_sets_every_slot_of_every_run():
     class Setting:
         vdd = VDD
+        cells = "* clorail_div, extracted by Magic\n"
+        inner = spice.Setting.inner
 
         def includes(self):
             return ""
 
     runs = div.cases()
     text = div.deck(Setting(), runs)
+    # the extracted divider is flat, so the slave latches are set by their flat names
+    assert "v(xdiv.xstate0_net5)={q0}" in text and "xstate0.net5" not in text
     assert text.count("tran ") == len(runs)
     assert text.count("wrdata ") == len(runs)
     for case in runs:
