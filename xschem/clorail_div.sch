@@ -85,6 +85,7 @@ T {drives the route to the logic, off the counter's own nodes} 1260 -870 0 0 0.2
 C {lab_pin.sym} 1260 -820 0 0 {name=l142 lab=pre1}
 C {lab_pin.sym} 1340 -820 0 0 {name=l143 lab=clk_pre}
 T {q1 is held inverted so that every shift is one aoi gate} 0 -120 0 0 0.2 0.2 {}
+T {series resistance from the drawing: clk reaches every CLK pin through 36 to 43 ohm (8 ohm of Metal4 feed, 18 ohm in single Via3 and Via2 cuts, up to 8 ohm of Metal2 spine, 9 ohm in one Via1 cut), so the rows differ by under 0.1 ps; terminal, the longest signal wire, has about 70 ohm to xout, mostly single cuts, under 3% of an and3 output} 0 -160 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_dfrbp_1.sym} 0 0 0 0 {name=xstate0 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} -90 -20 0 0 {name=l19 lab=clk}
 C {lab_pin.sym} -90 0 0 0 {name=l20 lab=d0}
