@@ -32,8 +32,9 @@ FIRST_FB_EDGE = RELEASE_EDGES + 12
 SCHEDULE = (6, 7, 8, 9, 10, 11, 12)
 # n moves half a count after each edge of fb, far from every load
 CHANGE_PHASE = 0.5
-# a clock edge's delay through the level buffer, to place n's edges only
-BUFFER_DELAY = 70e-12
+# a clock edge's delay through the level buffer (about 230 ps at typ and 300 ps at slow), to place
+# n's edges only
+BUFFER_DELAY = 250e-12
 # 25 steps a clock: every edge is still resolved by the step control, and the run takes half the
 # time of 50 steps with the same counts
 STEPS = 25
