@@ -878,3 +878,154 @@ The planted fault ``tests/faults/steering_gates_at_edge.patch`` takes the gate n
 out switches to edge columns, on Metal3 tracks of 80 to 90 um. DRC and LVS still pass on it, and
 the cp bench on a patched copy (``make pex``, extracted layout) read 13.20% at typ (at 0.75 V)
 and 72.25% at slow. The faults check of the configuration itself was not run.
+
+clorail_div
+-----------
+
+``layout/clorail_div.py`` places the divider's kit cells (ten sg13g2_dfrbp_1 and the gates of the
+schematic) in ten rows and wires them itself. The block takes 1,101 um2, 28.8 by 38.2 um with
+the rails' and wells' overhang (signoff's figure clorail_div.area_um2).
+
+Floorplan
+~~~~~~~~~
+
+The ten flip-flops stand in one column, one a row, and every odd row is mirrored so that
+neighbouring rows share a rail. From the bottom the rows hold xout, xload, xstate3, xstate2,
+xstate1, xstate0, xpre1, xpre0, xsync1 and xsync0. Each row's gates sit beside its flip-flop. The
+next-state gate and the seed gates that feed it are on the left, with the a21oi gates turned left
+to right so that their outputs face D. The terminal gate (xstate1's row), the feedback tap
+(xstate0's row) and clk_pre's buffer (xpre1's row) are on the right, next to the outputs that feed
+them. The tie cell is in xpre0's row. A fill_4 at each end of every row carries the supply
+straps, fill cells close the rows, and the five rows with nothing on the left hold two decap_8
+cells each. The schematic lists these ten decaps (xdecap0 to xdecap9), so that LVS compares them.
+
+All ten CLK pins lie at one x, so the clock is a single Metal2 spine through them. A Metal4
+column from the clk port at the block's foot joins it at its middle, between xstate1 and
+xstate0, so both halves are 17 um long. The RESET_B pins lie on a second spine at one x, cut in
+three parts: release for the counter's six flip-flops, high from the tie cell for the prescaler,
+and rstb for the synchroniser.
+
+Every other pin takes one Via1 cut on its own Metal1 and rises on Metal2 to its net's Metal3 track
+in its row. A row has seven tracks at a pitch of 0.54 um, and a net that spans rows has a Metal4
+column that joins its tracks. The tracks and columns of every net are tables at the head of the
+script (TRACKS and COLUMNS). Metal2 straps at both ends of the rows tie every rail to vdd or vss.
+
+Ports and inner nets
+~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Layer
+     - Where
+   * - vdd, vss
+     - Metal2
+     - foot of the left end's straps, which the right end's repeat
+   * - clk, n0 to n3
+     - Metal4
+     - foot of their columns
+   * - rstb
+     - Metal3
+     - left edge, xsync1's row
+   * - fb, clk_pre
+     - Metal3
+     - right edge, xout's and xpre1's rows
+
+Magic's netlist is flat, so the inner nets that the benches set or follow are labelled in the top
+cell by their flat names. The div bench sets each flip-flop's slave latch by ``.ic`` and saves the
+state, and the noise bench follows the clock through xout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Label
+     - Layer
+     - Used by
+   * - xstate0_net5 to xstate3_net5, xload_net5, xout_net5, xsync0_net5, xsync1_net5
+     - Metal1, inside the flip-flop's own net5
+     - div bench, ``.ic``
+   * - q0 to q3
+     - Metal2, at the flip-flops' output vias
+     - div bench, saved
+   * - xout_clkneg, xout_clkpos, xout_net5, xout_net1
+     - Metal1, inside xout's own nets
+     - noise bench, the divider's edge path
+
+``Setting.inner`` in ``clorail/spice.py`` gives a bench the name of such a net as the run's netlist
+has it: flat where the block is extracted, hierarchical on a schematic. ``clorail.spice.run`` fails a
+run whose log warns of an ``.ic`` on a non-existent node, and ``wrdata`` of a vector that does not
+exist is an error.
+
+Series resistance
+~~~~~~~~~~~~~~~~~
+
+The extraction gives capacitance only. From the drawing, with the kit's typical figures (Metal2 to
+Metal5 0.088 ohm a square, 9 ohm a Via1 to Via4 cut), clk reaches every CLK pin through 36 to
+43 ohm: 8 ohm of Metal4 feed, 18 ohm in the single Via3 and Via2 cuts at the spine's middle, up to
+8 ohm of spine and 9 ohm in the pin's Via1 cut. The rows differ by under 0.1 ps. terminal, the
+longest signal wire, has about 70 ohm from the and3 to xout, most of it in single cuts. The
+schematic carries these figures.
+
+Results
+~~~~~~~
+
+``signoff run signoff/clorail_div.toml`` at commit ae1a622 found no DRC violation, matched the
+layout to the schematic, and reported 1,101 um2 and 289 fF of extracted wiring capacitance. The
+row div_fmax was met at every corner, and signoff holds it open only because its bench simulates
+clorail_bias and clorail_lvlbuf, which have no layout yet. The planted fault
+``tests/faults/shift_from_inverted_output.patch`` (the q0 net taken from xstate0's Q_N) was caught
+by LVS.
+
+The div_fmax bench (``benches/div_fmax.py``) first runs the regulated ring (bias, extracted
+amplifier and oscillator, level buffer) in band 0 with vc at 0.75 V, the top of the control window,
+and reads its frequency over 60 ns from 100 ns after the start. It then clocks the extracted
+divider through the level buffer, whose osc and oscb inputs come from two trapezoid sources of the
+ring's vreg there, with a quarter period on each edge, through 500 ohm. The divider's outputs are
+loaded by a kit flip-flop and 10 fF each, and clk_pll by a kit buffer and 15 fF, as in the ring's
+own benches. rstb is held low and released after four clock edges through a kit buffer, and n
+steps from 6 to 12 through kit buffers, each change half a count after the edge of fb that starts
+the count before it. A clock is clean when fb's seven counts after its first edge are 6 to 12,
+each loaded with n steady, clk_pre rises every fourth clock edge, and fb rises within a period of
+its clock edge. The clock is searched by halves from 1.5 times the ring's frequency in steps of
+0.25 and 0.125, three runs, and the figure is the highest clean ratio tried. The runs use KLU and
+25 steps a clock.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Ring, band 0 at 0.75 V (MHz)
+     - Ratios tried, clean or not
+     - div_fmax (ratio and MHz)
+     - Bench time (s)
+   * - typ
+     - 1034.4
+     - 1.5 clean, 1.75 clean, 1.875 not
+     - 1.75, 1810
+     - 172
+   * - slow
+     - 755.2
+     - 1.5 clean, 1.75 not, 1.625 clean
+     - 1.625, 1227
+     - 163
+   * - fast
+     - 1418.6
+     - 1.5, 1.75 and 1.875 clean
+     - 1.875 (the search's top), 2660
+     - 180
+
+These are from the signoff run above (extracted divider, amplifier and oscillator, the bias and
+level buffer schematic), with three corners run side by side on a shared machine. At the first
+failing clock at typ and slow, N = 12 was counted as 6 and the first count after the release was
+short, while 6 to 11 were still right.
+
+In ``signoff/clorail.toml`` the divider is now extracted in every bench.
+``signoff sim signoff/clorail.toml div --corner typ`` read div_retarget 0 and div_stops 0 (0 and 0
+in the CI run of 008185a on the schematic), with the lock-up case started by ``.ic`` on the flat
+names. The lock-up fault ``tests/faults/div_lockup_undecoded.patch`` now patches the drawing with the
+schematic (an and4_1 in place of the and3_1 and its fill, with q3_n brought up from xstate3) and is
+rebuilt by ``make pex CELLS=clorail_div``. On a patched copy of the tree the drawing passed DRC and
+LVS, and the same bench read div_stops 1 against 0 unpatched. The noise bench's divider path
+(``benches/noise.py``, divider_jitter) ran on the extracted divider at typ outside signoff and gave
+0.45 ps rms for fb's rising edge.
