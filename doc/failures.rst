@@ -1002,3 +1002,32 @@ Level buffer bench time
 Read window too short at 300 MHz
    A 35 ns window held only 9 whole cycles near 280 MHz, and the bench refused it. The window is
    40 ns, 11 whole cycles at 300 MHz.
+
+Drawn divider
+-------------
+
+Inner nets lost on the extracted divider
+   Magic's netlist is flat, so ``.ic v(xdiv.xstate0.net5)`` named a node that no longer existed,
+   and ngspice only warned. The nets are labelled in the drawing by their flat names
+   (``xstate0_net5``), and the benches take each name from ``Setting.inner``, which gives the flat
+   name for an extracted block and the hierarchical one for a schematic.
+
+Extra devices on the supplies in LVS
+   The decap_8 cells in the rows hold devices that the schematic lacked. The ten decaps are in
+   the schematic, and fill cells close the rows elsewhere.
+
+First div_fmax bench took over 9 minutes a corner
+   Six clock ratios of 117 clocks each at 50 steps a clock, with the sparse solver, took about
+   17 ms a time point on the extracted divider. The bench uses KLU and 25 steps a clock, changes n
+   in the middle of each count so that every N takes exactly one count, and searches the clock by
+   halves in three runs: about 2.5 minutes a corner.
+
+n placed with a guessed level-buffer delay
+   n's edges were placed with a 70 ps guess of the level buffer's delay, which is about 230 ps at
+   typ and 300 ps at slow. 250 ps is used now; the counts are judged by n at each load, so the
+   guess only sets the margin.
+
+Noise bench's divider stage on the schematic
+   Without its wire loads the schematic divider's flip-flop nodes have no capacitance, and
+   ngspice's fallback operating point, a transient, fails to converge in the noise bench's stage
+   run at typ. No fix was made: sign-off simulates the extracted divider, which runs.
