@@ -5,6 +5,7 @@ import pytest
 
 from benches import div
 from clorail import edges, spice
+from waves import trapezoid
 
 CASES = Path(__file__).parent / "cases"
 VDD = 1.2
@@ -16,16 +17,7 @@ FB_DELAY = 250e-12
 
 
 def wave(time, crossings, start_high=False):
-    """Trapezoid through the given crossing times at half swing, alternating from its start level."""
-    points_t, points_v = [0.0], [VDD if start_high else 0.0]
-    high = start_high
-    for crossing in sorted(crossings):
-        high = not high
-        points_t += [crossing - SLEW / 2, crossing + SLEW / 2]
-        points_v += [0.0, VDD] if high else [VDD, 0.0]
-    points_t.append(time[-1] + 1.0)
-    points_v.append(points_v[-1])
-    return np.interp(time, points_t, points_v)
+    return trapezoid(time, crossings, SLEW, VDD, start_high)
 
 
 def clock_rises(stop):
