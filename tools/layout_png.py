@@ -53,12 +53,14 @@ def sheet(paths):
             raise ValueError(f"{path}: {cell.name} is empty")
         copy = layout.create_cell(cell.name)
         copy.copy_tree(cell)
-        top.insert(db.DCellInstArray(copy.cell_index(), db.DTrans(x - box.left, -box.bottom)))
         name = db.TextGenerator.default_generator().text(cell.name, layout.dbu, NAME_SIZE)
         width = name.bbox().width() * layout.dbu
-        top.shapes(names).insert(name.moved(db.DVector(x + (box.width() - width) / 2, -2.0 * NAME_SIZE)
+        # a block narrower than its name is centred over it, so that neighbouring names don't run together
+        slot = max(box.width(), width)
+        top.insert(db.DCellInstArray(copy.cell_index(), db.DTrans(x + (slot - box.width()) / 2 - box.left, -box.bottom)))
+        top.shapes(names).insert(name.moved(db.DVector(x + (slot - width) / 2, -2.0 * NAME_SIZE)
                                             .to_itype(layout.dbu)))
-        x += box.width() + GAP
+        x += slot + GAP
     return layout, top
 
 
