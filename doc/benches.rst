@@ -26,7 +26,7 @@ The mux bench runs the tile top ``clorail_top`` with the pump held and vc driven
 Clock mux alone (mux_cell)
 --------------------------
 
-The mux_cell bench runs clorail_mux alone between a 50 MHz reference with 100 ps edges and a 600 MHz clk_pll with 50 ps edges, each from 50 ohm through a kit buffer on a supply of its own, with 200 fF on clk_tile. A 40 ns run reads each clock's and sel's delay from its source to the mux, and two runs then switch sel 8 times in both directions, each sel edge 15 ps before or after a rising or falling edge of the clock that samples it. It takes under a minute a corner, and the planted mux fault is aimed at it. The mux bench took 436 to 797 s a corner in the table's CI run and the mux_cell bench 72 to 85 s.
+The mux_cell bench runs clorail_mux alone between a 50 MHz reference with 100 ps edges and a 600 MHz clk_pll with 50 ps edges, each from 50 ohm through a kit buffer on a supply of its own, with 200 fF on clk_tile. A 40 ns run reads each clock's and sel's delay from its source to the mux, and two runs then switch sel 8 times in both directions, each sel edge 15 ps before or after a rising or falling edge of the clock that samples it. Two more runs stop clk_pll high and low while it is selected and raise escape four reference edges later (the logic waits twelve; the mux holds its state while clk_pll is stopped, so the shorter wait only shortens the runs), and their pulses count in the same figure, which signoff/clorail_mux.toml judges as mux_alone_pulse on the extracted mux. The planted mux fault is aimed at it. The mux bench took 436 to 797 s a corner in the table's CI run and the mux_cell bench 72 to 85 s.
 
 Divider (div)
 -------------
@@ -57,3 +57,23 @@ Check time
 ----------
 
 In the CI run of 008185a ``make check`` took 2407 s on 8 cores, 18,347 s of user and 152 s of system time (9,249 s on 2 cores if perfectly packed), within the 45 minutes that bound it. The spec check of ``signoff/clorail.toml`` took 2165 s and its faults 165 s, with the loop bench at 1866 to 2057 s a corner, the model bench 521 to 945 s, the flow bench 1182 s, a psr_mismatch sample 102 to 162 s and a point of the regulator's bench 81 to 111 s. The CI run of 204dae4, with the SUPPLY register and the model bench's larger sweep of slewed states, ended SIGNOFF PASS for ``signoff/clorail.toml`` and took 2707 s (20,678 s user), with every bench about 10% slower than in the run of 008185a (the loop bench 2089 to 2303 s a corner), 7 s over the 45 minutes; this is open on ``signoff/pending`` (ci_time). The CI run of 83aa877 had taken 3425 s and 26,166 s of user time: every run of the regulated ring now takes ngspice's default reltol with 30 ps steps in place of 1e-4 and 20 ps, which halves those runs and moves their figures by under 0.5% (``doc/failures.rst``). The loop's rows come first in the limits file, so signoff starts the loop bench at once; the loop bench, 105 reference cycles of the whole loop on transistors, sets the check's floor. Every bench's minutes are at least twice its longest measured time and ``patience = 2`` doubles the tools' own time-outs, so a slower machine is judged by CI's two hours and not by a bench's time-out. The four planted faults of ``signoff/clorail.toml`` were caught (the filter fault by the lf bench, the logic fault by the logic bench, the divider fault, whose terminal gate leaves the lock-up state undecoded, by the div bench, and the mux fault, whose last clk_pll synchroniser stage takes the rising edge, by the mux_cell bench), and the layout faults of the four drawn blocks by LVS (clorail_osc, clorail_regamp and clorail_lf) and by cp_pair_charge (clorail_cp). The configurations are signed off side by side. ``.ci/run`` prints the wall, user and system time of the check and the time of every bench run, and then builds the datasheet from the run.
+
+Bias alone (bias)
+-----------------
+
+The bias bench runs clorail_bias alone as extracted, each of its three outputs through an ammeter into a copy of its user's input diode with the gates that the diode mirrors into, as drawn in clorail_cp, clorail_regamp and clorail_lvlbuf. One run holds en low with the supply steady and raises it through a kit buffer; the other ramps the supply over 10 us with en tied high. The final current of each output is the mean of the run's last 0.5 us, which must itself be flat to 0.5%, and the figure is the longest time from en's rise or the ramp's end until every output stays within 5% of it. The decks use Gear integration, because trapezoidal steps made the ammeters' currents alternate by 1.6%. ``signoff run signoff/clorail_bias.toml`` at e720b77 gave 0.22, 0.31 and 0.15 us at typ, slow and fast from en, in about 4 s a corner; after the ramp every output was already within 5%.
+
+Phase detector alone (pfd)
+--------------------------
+
+The pfd bench runs clorail_pfd alone as extracted in one run of 16 reference cycles at 50 MHz, with fb's offset against ref stepped each cycle through 0, 5, 10, 20, 50, 100, 150 and 200 ps either way. ref and fb come from 50 ohm through kit buffers, and the offset is read at the detector's pins. up, upb, dn and dnb each drive a copy of the pump's switch input as drawn in clorail_cp. The detector's reset is held and released 5 ns before the first edge, as the logic releases it. The figure is the largest deviation of up's high time less dn's from the offset plus that difference at zero offset. ``signoff run signoff/clorail_pfd.toml`` at b851417 gave 2.93, 4.21 and 3.05 ps at typ, slow and fast in 42 to 49 s a corner; the deviation is a gain about 1.7% above unity, from clock-to-Q delays that move by up to 2.2 ps between zero and 200 ps of offset, and there is no dead zone near zero.
+
+Level buffer on the ring (lvlbuf)
+---------------------------------
+
+The lvlbuf bench drives clorail_lvlbuf from the regulated ring, every block as extracted, at the band and vc for 300 and 600 MHz from the tables in ``clorail/ring.py`` (``tools/operating_points.py``, with ``--target 300`` for the lower table), and fails when either point is more than 2% off. clk_pll drives clorail_div at N = 6 and 12 and clorail_mux selecting clk_pll, as the loop top and the tile top place them, with both resets held and released through kit buffers. Each run settles for 70 ns and reads 40 ns, and the figure is clk_pll's shorter pulse as a share of its period. ``signoff run signoff/clorail_lvlbuf.toml`` at c4d9278, with the bias, divider and mux from their schematics, gave 47.76, 48.14 and 46.22% at typ, slow and fast, in 144 to 158 s a corner; the divider's and mux's 14 flip-flops take most of that time.
+
+Divider's highest clock (div, signoff/clorail_div.toml)
+--------------------------------------------------------
+
+The div_fmax bench measures the regulated ring's highest frequency, in its fastest band at the top of the control window, and then clocks clorail_div as extracted through the level buffer from two sources shaped as the ring's taps. n changes in the middle of each count, so that every N from 6 to 12 takes exactly one count, and clk_pre must divide by 4. The clock is searched by halves in three runs from 1.5 times the ring's highest frequency, in steps of 0.25, and the figure is the highest clock at which every count was right, over the ring's frequency. ``signoff run signoff/clorail_div.toml`` at ae1a622, with the bias and level buffer from their schematics, gave 1.75, 1.625 and 1.875 at typ, slow and fast (the last the top of the search), in 163 to 180 s a corner; at the first failing clock N = 12 was counted as 6.
