@@ -410,10 +410,13 @@ plan's section after the drawn core was then reviewed before the remaining block
    * - 33. Magic's netlist is flat, so a drawn kit-cell block loses the inner nets that the div
        and noise benches set or probe, and ngspice only warns of a missing node.
      - fatal
-     - A run whose log warns of an ``.ic`` on a node that does not exist fails. Labelling the
-       inner nets waits for the drawing of clorail_pfd and clorail_div.
-     - The missing-node test in ``tests/test_benches.py``; the rest is open as
-       ``clorail_pfd_drawn`` and ``clorail_div_drawn`` in ``signoff/pending``.
+     - A run whose log warns of an ``.ic`` on a node that does not exist fails. Every inner net
+       that a bench sets or probes is labelled in the drawing by its flat name, and the benches
+       take the name from ``Setting.inner``. The div and mux faults patch the schematic and the
+       drawing alike and are rebuilt by ``make pex CELLS=...``.
+     - The missing-node test in ``tests/test_benches.py``; the div bench's lock-up run on the
+       extracted divider (div_stops) and the noise runs on the extracted phase detector and divider
+       (jitter); the faults div_lockup_undecoded and mux_last_stage_rising.
    * - 34. Under ``at`` the regulator bench would read vc, the ring's load and ib by the corner's
        name and run at the wrong operating point.
      - fatal
@@ -426,14 +429,15 @@ plan's section after the drawn core was then reviewed before the remaining block
      - Row regamp_margin.
    * - 36. Five more drawn blocks would take the check past 45 minutes.
      - serious
-     - Each new row is planned at about a minute a corner, with operating points from the table
-       in ``clorail/ring.py``.
-     - Open with the five blocks (``clorail_*_drawn`` in ``signoff/pending``); the time that
-       ``.ci/run`` prints, 2407 s for the check in the CI run of 008185a with the four blocks drawn.
+     - Operating points come from the tables in ``clorail/ring.py``, checked in the run to within
+       2%, the phase detector's offsets run in one deck, and a fault's build draws and extracts
+       only its own block (``make pex CELLS=...``). The bias and phase detector benches take under
+       a minute a corner; the level buffer's, the divider's and the mux's take 1.5 to 3 minutes.
+     - The time that ``.ci/run`` prints; open as ci_time in ``signoff/pending``.
    * - 37. The phase detector's first row asked for linearity out to 2 ns.
      - serious
      - The locked row pfd_linearity is judged over offsets of 5 to 200 ps either way.
-     - Open with ``clorail_pfd_drawn`` in ``signoff/pending``.
+     - Row pfd_linearity of ``signoff/clorail_pfd.toml`` on the extracted phase detector.
    * - 38. On a machine about twice as slow, the loop, model, flow and mux benches passed their
        time-outs and the check ended SIGNOFF FAIL with rows that gave no value.
      - serious
