@@ -11,7 +11,7 @@ clorail is a supply-regulated ring PLL that clocks one tile of a many-tile accel
  bias (constant gm) feeds cp, regamp and lvlbuf
 ```
 
-The leaf cells are xschem schematics in `xschem/`, netlisted by the build. The loop top `spice/clorail_pll.spice` and the tile top `spice/clorail_top.spice` (the loop and the clock mux) are hand-written SPICE. The control logic `clorail_ctrl` (`rtl/`, SystemVerilog on the reference clock) starts the loop, searches the band, calibrates the pump trim from two counts, acquires, detects lock and loss of reference, and moves the tile's clock between the reference and clk_pll; `doc/ctrl.rst` gives its sequence, ports, registers and its implementation through the kit's OpenROAD flow (`flow/`). The phase-domain model (`clorail/model.py` for the loop's transfer, `clorail/plant.py` for the loop in time, `clorail/noise.py` for the jitter) takes its parameters from block runs at each corner. The analog core is drawn: the oscillator, the regulator's amplifier, the pump and the filter (clorail_osc, clorail_regamp, clorail_cp and clorail_lf) each by a short KLayout script in `layout/` (`doc/layout.rst`), and every bench simulates their extracted netlists. The bias, phase detector, level buffer, divider and mux are still schematics.
+The leaf cells are xschem schematics in `xschem/`, netlisted by the build. The loop top `spice/clorail_pll.spice` and the tile top `spice/clorail_top.spice` (the loop and the clock mux) are hand-written SPICE. The control logic `clorail_ctrl` (`rtl/`, SystemVerilog on the reference clock) starts the loop, searches the band, calibrates the pump trim from two counts, acquires, detects lock and loss of reference, and moves the tile's clock between the reference and clk_pll; `doc/ctrl.rst` gives its sequence, ports, registers and its implementation through the kit's OpenROAD flow (`flow/`). The phase-domain model (`clorail/model.py` for the loop's transfer, `clorail/plant.py` for the loop in time, `clorail/noise.py` for the jitter) takes its parameters from block runs at each corner. Every leaf cell is drawn, each by a short KLayout script in `layout/` (`doc/layout.rst`): the oscillator, the regulator's amplifier, the pump, the filter, the bias and the level buffer from the kit's PCells, and the phase detector, the divider and the mux from the kit's standard cells placed in rows. Every bench simulates their extracted netlists.
 
 ## Results
 
@@ -92,15 +92,15 @@ The tuning curves and the lock transient are made by `tools/plots.py` (`make plo
 
 | Cell | What it is |
 |---|---|
-| clorail_bias | constant-gm reference in rppd with a start-up injector, three 10 uA outputs |
-| clorail_pfd | tristate phase detector of kit flip-flops with a two-stage reset delay (reset pulse 0.46 ns at typ with its real loads); rst from the logic holds both flip-flops reset through a NOR in the last stage |
+| clorail_bias | drawn: constant-gm reference in rppd with a start-up injector, three 10 uA outputs |
+| clorail_pfd | drawn in one row of kit cells, up and dn mirror images about the reset nand: tristate phase detector of kit flip-flops with a two-stage reset delay (reset pulse 0.46 ns at typ with its real loads); rst from the logic holds both flip-flops reset through a NOR in the last stage |
 | clorail_cp | drawn compact on five shared rails: current-steering pump, 12.7 uA at trim code 8 and 0.46 to 1.46 of it over 16 codes; its reference is vdd/4 across rppd units matched to the filter resistor, so Icp times R tracks vdd alone |
 | clorail_lf | drawn: R 6.5 kOhm (rppd), C1 80 pF and C2 1.5 pF (cap_cmim), and a preset ladder at 0.432 to 0.670 of vdd that drives C1 and vc through about 370 ohm at typ while a preset is on; drawn, C1 as a 4 by 4 array of 57.7 um units |
 | clorail_regamp | drawn: folded-cascode error amplifier with NMOS inputs and a PMOS stack (folding sources 400/0.5, cascodes 80/0.5) that stays in saturation from 1.14 to 1.26 V and -40 to 125 C, vreg = vc/0.75 from an rppd divider, a triode PMOS lag resistor biased from the cascode bias pb2 with 9.6 pF in two MIM units of 56.55 um, a 3.7 pF lead capacitor across the divider's upper resistor, and the feedforward path: a 0.75 pF cap_cmim from a node that ff_en drives to vdd into the divider's lower tap; every capacitor has its low-impedance node on the bottom plate, and a vss tap ring encloses the input pair |
 | clorail_osc | drawn: 320 um PMOS pass device, vreg decoupling in nine thin-oxide nmos rows of 72 fingers of 11 by 3 um (231 to 280 pF over vreg 0.55 to 1.0 V across the three corners), no MIM above them, three-stage ring at 0.26 um length with a binary 3-bit band bank of 12.2 by 13.8 um cap_cmim units switched by 12, 24 and 48 um nmos on via arrays and a 12.6 by 28 um fixed capacitor on every ring node, complementary osc and oscb taps |
-| clorail_lvlbuf | AC-coupled self-biased inverters on osc and oscb, cross-coupled alignment stages, full-rail clk_pll |
-| clorail_div | 4-bit LFSR counter of kit cells with parallel load, N = 6 to 12, fb from its own flip-flop; the terminal gate leaves q3 out, so the lock-up state 1111 loads too and no load that n upsets can stop fb; rstb asserts at once and is released through a two-flop synchroniser on clk; a free-running two-flop Johnson counter gives clk_pre (clk/4) for the logic |
-| clorail_mux | glitch-free clock mux of kit cells: each side's request, gated by the other side's enable, passes two flip-flops of its own clock, the last on the falling edge, and the gated clocks are merged by NAND gates into a transistor output stage for the tile's 200 fF clock root; escape, raised by the logic when clk_pll has stopped, withdraws the clk_pll side's request and resets its flip-flops without its clock, so the reference side takes over on its own edges once sel is low |
+| clorail_lvlbuf | drawn as two mirrored halves: AC-coupled self-biased inverters on osc and oscb, cross-coupled alignment stages, full-rail clk_pll |
+| clorail_div | drawn as a column of ten kit flip-flops on one clock spine: 4-bit LFSR counter of kit cells with parallel load, N = 6 to 12, fb from its own flip-flop; the terminal gate leaves q3 out, so the lock-up state 1111 loads too and no load that n upsets can stop fb; rstb asserts at once and is released through a two-flop synchroniser on clk; a free-running two-flop Johnson counter gives clk_pre (clk/4) for the logic |
+| clorail_mux | drawn in two rows of kit cells with a PCell output stage: glitch-free clock mux of kit cells: each side's request, gated by the other side's enable, passes two flip-flops of its own clock, the last on the falling edge, and the gated clocks are merged by NAND gates into a transistor output stage for the tile's 200 fF clock root; escape, raised by the logic when clk_pll has stopped, withdraws the clk_pll side's request and resets its flip-flops without its clock, so the reference side takes over on its own edges once sel is low |
 | clorail_top | the tile top (hand-written SPICE): clorail_pll, whose buffered reference and clk_pll feed clorail_mux, and clk_tile |
 | clorail_ctrl | SystemVerilog controller: start-up, band search, gain calibration, acquire from a preset dithered to the predicted lock voltage, lock detection on a running count difference, a loss-of-reference detector on fb that samples a count of the reference's falling edges and holds the pump, an escape that frees the clock mux when clk_pre stops, a slew mode that ramps N inside the locked band through a first-order modulator with the tile on clk_pll, its window set by the supply range that the tile writes, a warm relock from a table of calibrations, and a register block that refuses N outside 6 to 12 |
 
@@ -110,7 +110,7 @@ A band's tuning is nearly straight across the control window, so Kvco is nearly 
 
 The project needs ngspice 45, xschem, KLayout (with its Python module in `$PYTHON_EXE` for the layout plot), the IHP SG13G2 kit under `$PDK_ROOT`, Python 3.11 with the packages of `requirements.txt`, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
-Every make target that runs Python first installs the packages of `requirements.txt` with pip (once, and again whenever the file changes), so on a fresh machine the two commands below need nothing run before them. Build the netlists, draw and extract the four drawn blocks, run the tests and every sign-off configuration (the test command):
+Every make target that runs Python first installs the packages of `requirements.txt` with pip (once, and again whenever the file changes), so on a fresh machine the two commands below need nothing run before them. Build the netlists, draw and extract every block, run the tests and every sign-off configuration (the test command):
 
     make check
 
