@@ -138,7 +138,7 @@ Set up and run the closed loop at one corner, or one of the block benches:
 | `spice/behavioural/` | stand-ins with the leaf cells' ports, used to close the loop before the transistor cells (never part of the IP) |
 | `rtl/` | the control logic and its package |
 | `flow/` | the control logic's configuration, constraints and run script for the kit's OpenROAD flow |
-| `benches/` | sign-off benches (`vco`, `psr`, `psr_mismatch`, `regstep`, `lf`, `pump`, `pump_window`, `mux`, `mux_cell`, `model`, `loop`, `logic`, `flow`, and `osc`, `regamp`, `cp` for the drawn blocks alone), the noise runs, the logic's cocotb bench in `benches/ctrl_tb/` and the blocks' own decks in `benches/blocks/` |
+| `benches/` | sign-off benches (`vco`, `psr`, `psr_mismatch`, `regstep`, `lf`, `pump`, `pump_window`, `mux`, `mux_cell`, `model`, `loop`, `logic`, `flow`, and `osc`, `regamp`, `cp`, `bias`, `pfd`, `lvlbuf`, `div_fmax` for the drawn blocks alone), the noise runs, the logic's cocotb bench in `benches/ctrl_tb/` and the blocks' own decks in `benches/blocks/` |
 | `clorail/` | edge-time measurement, ngspice runs, the loop top's ports, tie cells and trim as the benches instantiate it, the model, the plant and the jitter estimate |
 | `tests/` | tests of the measurement and model code; `tests/cases/` holds their inputs and the logic bench's plants, `tests/faults/` the planted faults |
 | `layout/` | the drawing script of each drawn block and `draw.py`, the kit's layers and the drawing primitives that they share |
