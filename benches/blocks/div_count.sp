@@ -25,7 +25,7 @@ Cwire fb 0 10f
 Xcounter counter_q counter_qn clk_pre counter_qn vdd_clock vdd_clock 0 sg13g2_dfrbp_1
 Cwire_pre clk_pre 0 10f
 
-.option method=trap
+.option method=trap klu
 .tran 20p 60n
 
 .control
