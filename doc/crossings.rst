@@ -138,19 +138,20 @@ table for the bench's run. The bench itself checks that the ring runs within 2% 
 Results
 -------
 
-The table is the one that ``tools/crossings.py`` writes, with every drawn block extracted
-(clorail_cp, clorail_lf, clorail_osc and clorail_regamp). Each line names its run folder, the
-commit of the cells it ran and the blocks it took from their extraction. The lines of the blocks
-that changed after the whole run of ``make crossings`` at fea0015 (the repaired regulator, the ring
-with its redrawn band switches, the compact pump, and psr) are from ``tools/crossings.py --block
-regulator ring range pump psr --jobs 3`` at 3932b27, 18 lines in 2,892 s. The bias, phase
-detector, filter, level buffer and divider lines are from the run at fea0015, whose cells of those
-blocks are the same. The seconds are wall time of each line with three decks at a time on a
-machine shared with other work (the run at 3932b27 shared it with a whole ``.ci/run``).
+The table is the one that ``tools/crossings.py`` writes, with every block extracted. Each line
+names its run folder, the commit of the cells and decks it ran and the blocks it took from their
+extraction. The bias, phase detector, level buffer and regulator lines are from ``tools/crossings.py
+--block bias pfd lvlbuf regulator --jobs 3`` at 785ca18, where the divider was not drawn yet and
+none of these decks simulates it (16 lines in 1,312 s). The pump, filter, ring, range and psr lines
+are from ``--block pump filter ring range psr --jobs 3`` at a64e070 (18 lines in 739 s), and the
+divider's from ``--block div --jobs 4`` at bed7ee0, whose deck runs on KLU (4 lines in 552 s). The
+runs at 785ca18 and a64e070 shared the machine with each other. The seconds are wall time of each
+line.
 
 Three of the regulator's lines miss the closed-loop bandwidth of at least 50 MHz in both modes:
-42.7 MHz at slow_cold, 47.4 MHz at fast_hot and 37.6 MHz at slow_bcs, against 57.9, 51.9 and 77.7
-MHz on the amplifier before its repair, which missed at fast_wcs instead (43.6 MHz, now 54.2).
+42.8 MHz at slow_cold, 47.5 MHz at fast_hot and 37.7 MHz at slow_bcs, within 0.1 MHz of the run
+with the bias and level buffer from their schematics (3932b27), against 57.9, 51.9 and 77.7 MHz on
+the amplifier before its repair, which missed at fast_wcs instead (43.6 MHz, now 54.2).
 Runs on the extracted amplifier at 3b031f0, with devices swapped in a scratch copy of its netlist
 and the deck completed by the script's own functions at each crossing's ring load, took the
 repair apart. Above the output pole (5.1 to 7.4 MHz) and the lag zero, the amplifier's gain is the
@@ -161,11 +162,13 @@ input pair's gm times MLAG's resistance, so the crossover follows MLAG (30/1 on 
 stack). The loop crosses about 1.6 times higher at fast_wcs than at slow_bcs, so MLAG's width
 alone can't give 50 MHz at slow_bcs and keep 60 degrees at fast_wcs. MLAG 21/1 with a 35 um lead
 capacitor gave 53.7 to 91.5 MHz at the four crossings, but the least regamp_margin fell to 61.56
-degrees and regulator_step at fast rose to 8.36%, and it was not taken. The miss is open on ``signoff/pending`` (``regulator_bandwidth``). Every phase margin is at least 64.7 degrees and every
-DC loop gain at least 51.4 dB, against 60 degrees and 40 dB, and psr_cancel reads 22.68 MHz/V at
-fast_hot and 31.45 MHz/V at slow_bcs against 40. The PLL's bandwidth and peaking rows take the
-regulator's poles as the model bench measures them at each corner, so they include this response.
-Every other line met its target.
+degrees and regulator_step at fast rose to 8.36%, and it was not taken. The miss is open on
+``signoff/pending`` (``regulator_bandwidth``). Every phase margin is at least 64.7 degrees and
+every DC loop gain at least 51.4 dB, against 60 degrees and 40 dB. psr_cancel reads 24.18 MHz/V at
+fast_hot and 35.13 MHz/V at slow_bcs against 40, up from 22.68 and 31.45 with the bias and level
+buffer from their schematics; at slow_bcs the 4 MHz tone sets the figure. The PLL's bandwidth and
+peaking rows take the regulator's poles as the model bench measures them at each corner, so they
+include this response. Every other line met its target.
 
 .. list-table::
    :header-rows: 1
@@ -180,269 +183,269 @@ Every other line met its target.
    * - clorail_bias
      - ``bias_startup``
      - slow_cold
-     - 5 uA at 1.19 us of a 1 us ramp, restart 0.37 us, ib_cp 6.47 uA
+     - 5 uA at 0.97 us of a 1 us ramp, restart 0.14 us, ib_cp 6.48 uA
      - pass
      - 2
-     - ``build/crossings/slow_cold/bias_startup`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
+     - ``build/crossings/slow_cold/bias_startup`` at 785ca18, extracted clorail_bias, clorail_cp, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_bias
      - ``bias_startup``
      - fast_hot
-     - 5 uA at 0.74 us of a 1 us ramp, restart 0.18 us, ib_cp 16.89 uA
+     - 5 uA at 0.67 us of a 1 us ramp, restart 0.04 us, ib_cp 16.93 uA
      - pass
      - 2
-     - ``build/crossings/fast_hot/bias_startup`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
+     - ``build/crossings/fast_hot/bias_startup`` at 785ca18, extracted clorail_bias, clorail_cp, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_bias
      - ``bias_startup``
      - slow_bcs
-     - 5 uA at 1.07 us of a 1 us ramp, restart 0.27 us, ib_cp 16.33 uA
+     - 5 uA at 0.82 us of a 1 us ramp, restart 0.09 us, ib_cp 16.36 uA
      - pass
      - 2
-     - ``build/crossings/slow_bcs/bias_startup`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
+     - ``build/crossings/slow_bcs/bias_startup`` at 785ca18, extracted clorail_bias, clorail_cp, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_bias
      - ``bias_startup``
      - fast_wcs
-     - 5 uA at 0.94 us of a 1 us ramp, restart 0.21 us, ib_cp 7.21 uA
+     - 5 uA at 0.77 us of a 1 us ramp, restart 0.04 us, ib_cp 7.22 uA
      - pass
      - 2
-     - ``build/crossings/fast_wcs/bias_startup`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
+     - ``build/crossings/fast_wcs/bias_startup`` at 785ca18, extracted clorail_bias, clorail_cp, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_pfd
      - ``pfd_timing``
      - slow_cold
-     - 1 ns lead gives 1007 ps up, 1 ns lag 1002 ps down, equal phase 636 and 635 ps
+     - 1 ns lead gives 1006 ps up, 1 ns lag 1001 ps down, equal phase 651 and 650 ps
      - pass
-     - 416
-     - ``build/crossings/slow_cold/pfd_timing`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
+     - 537
+     - ``build/crossings/slow_cold/pfd_timing`` at 785ca18, extracted clorail_bias, clorail_cp, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_pfd
      - ``pfd_timing``
      - fast_hot
-     - 1 ns lead gives 1005 ps up, 1 ns lag 1001 ps down, equal phase 423 and 422 ps
+     - 1 ns lead gives 1004 ps up, 1 ns lag 1001 ps down, equal phase 430 and 429 ps
      - pass
-     - 219
-     - ``build/crossings/fast_hot/pfd_timing`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
+     - 289
+     - ``build/crossings/fast_hot/pfd_timing`` at 785ca18, extracted clorail_bias, clorail_cp, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_pfd
      - ``pfd_timing``
      - slow_bcs
-     - 1 ns lead gives 1007 ps up, 1 ns lag 1001 ps down, equal phase 646 and 645 ps
+     - 1 ns lead gives 1006 ps up, 1 ns lag 1001 ps down, equal phase 672 and 672 ps
      - pass
-     - 221
-     - ``build/crossings/slow_bcs/pfd_timing`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
+     - 293
+     - ``build/crossings/slow_bcs/pfd_timing`` at 785ca18, extracted clorail_bias, clorail_cp, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_pfd
      - ``pfd_timing``
      - fast_wcs
-     - 1 ns lead gives 1004 ps up, 1 ns lag 1001 ps down, equal phase 334 and 334 ps
+     - 1 ns lead gives 1003 ps up, 1 ns lag 1001 ps down, equal phase 333 and 333 ps
      - pass
-     - 235
-     - ``build/crossings/fast_wcs/pfd_timing`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
+     - 324
+     - ``build/crossings/fast_wcs/pfd_timing`` at 785ca18, extracted clorail_bias, clorail_cp, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_cp
      - ``cp_current``
      - slow_cold
      - code 8 10.82 uA (code 0 4.97, code 15 15.85), worst mismatch 1.35%, worst change at 0.55 and 0.75 V 0.44%, Icp R/vdd 0.0672
      - pass
-     - 44
-     - ``build/crossings/slow_cold/cp_current`` at 3932b27, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
+     - 30
+     - ``build/crossings/slow_cold/cp_current`` at a64e070, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_cp
      - ``cp_current``
      - fast_hot
-     - code 8 13.38 uA (code 0 6.19, code 15 19.48), worst mismatch 2.46%, worst change at 0.55 and 0.75 V 1.22%, Icp R/vdd 0.0701
+     - code 8 13.38 uA (code 0 6.19, code 15 19.49), worst mismatch 2.46%, worst change at 0.55 and 0.75 V 1.22%, Icp R/vdd 0.0701
      - pass
-     - 53
-     - ``build/crossings/fast_hot/cp_current`` at 3932b27, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
+     - 26
+     - ``build/crossings/fast_hot/cp_current`` at a64e070, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_cp
      - ``cp_current``
      - slow_bcs
      - code 8 13.06 uA (code 0 6.03, code 15 18.79), worst mismatch 2.38%, worst change at 0.55 and 0.75 V 1.21%, Icp R/vdd 0.0685
      - pass
-     - 50
-     - ``build/crossings/slow_bcs/cp_current`` at 3932b27, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
+     - 24
+     - ``build/crossings/slow_bcs/cp_current`` at a64e070, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_cp
      - ``cp_current``
      - fast_wcs
      - code 8 12.43 uA (code 0 5.75, code 15 18.19), worst mismatch 4.17%, worst change at 0.55 and 0.75 V 1.24%, Icp R/vdd 0.0699
      - pass
-     - 40
-     - ``build/crossings/fast_wcs/cp_current`` at 3932b27, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
+     - 23
+     - ``build/crossings/fast_wcs/cp_current`` at a64e070, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_lf
      - ``lf_preset``
      - slow_cold
      - presets 491 to 761 mV, settling 217 ns up and 294 ns down
      - pass
-     - 65
-     - ``build/crossings/slow_cold/lf_preset`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
+     - 57
+     - ``build/crossings/slow_cold/lf_preset`` at a64e070, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_lf
      - ``lf_preset``
      - fast_hot
      - presets 501 to 768 mV, settling 117 ns up and 130 ns down
      - pass
-     - 44
-     - ``build/crossings/fast_hot/lf_preset`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
+     - 45
+     - ``build/crossings/fast_hot/lf_preset`` at a64e070, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_lf
      - ``lf_preset``
      - slow_bcs
      - presets 491 to 752 mV, settling 142 ns up and 158 ns down
      - pass
-     - 40
-     - ``build/crossings/slow_bcs/lf_preset`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
+     - 46
+     - ``build/crossings/slow_bcs/lf_preset`` at a64e070, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_lf
      - ``lf_preset``
      - fast_wcs
      - presets 550 to 855 mV, settling 160 ns up and 181 ns down
      - pass
-     - 43
-     - ``build/crossings/fast_wcs/lf_preset`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
+     - 46
+     - ``build/crossings/fast_wcs/lf_preset`` at a64e070, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_regamp
      - ``regamp_loop``
      - slow_cold
-     - cancel 68.8 degrees, DC loop gain 62.3 dB, closed loop 42.7 MHz, noise 10.8 nV/rtHz above 1 MHz; fallback 68.7 degrees, DC loop gain 62.3 dB, closed loop 42.9 MHz, noise 10.8 nV/rtHz above 1 MHz; ib 6.48 uA, band 0 at vc 0.651 V, load 119.7 Ohm to 0.648 V
+     - cancel 68.8 degrees, DC loop gain 62.2 dB, closed loop 42.8 MHz, noise 10.8 nV/rtHz above 1 MHz; fallback 68.7 degrees, DC loop gain 62.2 dB, closed loop 42.9 MHz, noise 10.8 nV/rtHz above 1 MHz; ib 6.49 uA, band 0 at vc 0.651 V, load 119.5 Ohm to 0.648 V
      - FAIL
-     - 379
-     - ``build/crossings/slow_cold/regamp_loop`` at 3932b27, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
+     - 132
+     - ``build/crossings/slow_cold/regamp_loop`` at 785ca18, extracted clorail_bias, clorail_cp, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_regamp
      - ``regamp_loop``
      - fast_hot
-     - cancel 65.9 degrees, DC loop gain 51.4 dB, closed loop 47.4 MHz, noise 13.7 nV/rtHz above 1 MHz; fallback 65.9 degrees, DC loop gain 51.4 dB, closed loop 47.4 MHz, noise 13.7 nV/rtHz above 1 MHz; ib 16.95 uA, band 3 at vc 0.666 V, load 114.2 Ohm to 0.564 V
+     - cancel 65.9 degrees, DC loop gain 51.4 dB, closed loop 47.5 MHz, noise 13.7 nV/rtHz above 1 MHz; fallback 65.9 degrees, DC loop gain 51.4 dB, closed loop 47.5 MHz, noise 13.7 nV/rtHz above 1 MHz; ib 16.99 uA, band 3 at vc 0.667 V, load 114.1 Ohm to 0.564 V
      - FAIL
-     - 494
-     - ``build/crossings/fast_hot/regamp_loop`` at 3932b27, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
+     - 172
+     - ``build/crossings/fast_hot/regamp_loop`` at 785ca18, extracted clorail_bias, clorail_cp, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_regamp
      - ``regamp_loop``
      - slow_bcs
-     - cancel 64.7 degrees, DC loop gain 55.3 dB, closed loop 37.6 MHz, noise 14.4 nV/rtHz above 1 MHz; fallback 64.7 degrees, DC loop gain 55.3 dB, closed loop 37.7 MHz, noise 14.4 nV/rtHz above 1 MHz; ib 16.40 uA, band 0 at vc 0.639 V, load 161.5 Ohm to 0.585 V
+     - cancel 64.7 degrees, DC loop gain 55.3 dB, closed loop 37.7 MHz, noise 14.4 nV/rtHz above 1 MHz; fallback 64.7 degrees, DC loop gain 55.3 dB, closed loop 37.7 MHz, noise 14.4 nV/rtHz above 1 MHz; ib 16.43 uA, band 0 at vc 0.639 V, load 161.1 Ohm to 0.586 V
      - FAIL
-     - 448
-     - ``build/crossings/slow_bcs/regamp_loop`` at 3932b27, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
+     - 177
+     - ``build/crossings/slow_bcs/regamp_loop`` at 785ca18, extracted clorail_bias, clorail_cp, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_regamp
      - ``regamp_loop``
      - fast_wcs
-     - cancel 67.1 degrees, DC loop gain 61.3 dB, closed loop 54.2 MHz, noise 10.3 nV/rtHz above 1 MHz; fallback 67.1 degrees, DC loop gain 61.3 dB, closed loop 54.2 MHz, noise 10.3 nV/rtHz above 1 MHz; ib 7.23 uA, band 2 at vc 0.633 V, load 94.3 Ohm to 0.596 V
+     - cancel 67.1 degrees, DC loop gain 61.3 dB, closed loop 54.2 MHz, noise 10.3 nV/rtHz above 1 MHz; fallback 67.1 degrees, DC loop gain 61.3 dB, closed loop 54.3 MHz, noise 10.3 nV/rtHz above 1 MHz; ib 7.24 uA, band 2 at vc 0.633 V, load 94.2 Ohm to 0.596 V
      - pass
-     - 526
-     - ``build/crossings/fast_wcs/regamp_loop`` at 3932b27, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
+     - 192
+     - ``build/crossings/fast_wcs/regamp_loop`` at 785ca18, extracted clorail_bias, clorail_cp, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_osc
      - ``osc_outputs``
      - slow_cold
      - 469.0 MHz in band 1 at vc 0.646 V, duty 49.2% and 49.0%
      - pass
-     - 37
-     - ``build/crossings/slow_cold/osc_outputs`` at 3932b27, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
+     - 26
+     - ``build/crossings/slow_cold/osc_outputs`` at a64e070, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_osc
      - ``osc_outputs``
      - fast_hot
      - 767.0 MHz in band 1 at vc 0.646 V, duty 50.0% and 48.4%
      - pass
-     - 38
-     - ``build/crossings/fast_hot/osc_outputs`` at 3932b27, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
+     - 23
+     - ``build/crossings/fast_hot/osc_outputs`` at a64e070, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_osc
      - ``osc_outputs``
      - slow_bcs
      - 505.2 MHz in band 1 at vc 0.646 V, duty 48.4% and 49.5%
      - pass
-     - 37
-     - ``build/crossings/slow_bcs/osc_outputs`` at 3932b27, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
+     - 24
+     - ``build/crossings/slow_bcs/osc_outputs`` at a64e070, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_osc
      - ``osc_outputs``
      - fast_wcs
      - 755.4 MHz in band 1 at vc 0.646 V, duty 51.4% and 46.9%
      - pass
-     - 38
-     - ``build/crossings/fast_wcs/osc_outputs`` at 3932b27, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
+     - 26
+     - ``build/crossings/fast_wcs/osc_outputs`` at a64e070, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_lvlbuf
      - ``lvlbuf_duty``
      - slow_cold
+     - shortest pulse 48.6% (duty_high_pct_vreg850_mhz600)
+     - pass
+     - 482
+     - ``build/crossings/slow_cold/lvlbuf_duty`` at 785ca18, extracted clorail_bias, clorail_cp, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
+   * - clorail_lvlbuf
+     - ``lvlbuf_duty``
+     - fast_hot
+     - shortest pulse 49.3% (duty_high_pct_vreg730_mhz820)
+     - pass
+     - 329
+     - ``build/crossings/fast_hot/lvlbuf_duty`` at 785ca18, extracted clorail_bias, clorail_cp, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
+   * - clorail_lvlbuf
+     - ``lvlbuf_duty``
+     - slow_bcs
      - shortest pulse 48.8% (duty_high_pct_vreg730_mhz600)
      - pass
-     - 451
-     - ``build/crossings/slow_cold/lvlbuf_duty`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
-   * - clorail_lvlbuf
-     - ``lvlbuf_duty``
-     - fast_hot
-     - shortest pulse 49.5% (duty_high_pct_vreg730_mhz820)
-     - pass
-     - 331
-     - ``build/crossings/fast_hot/lvlbuf_duty`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
-   * - clorail_lvlbuf
-     - ``lvlbuf_duty``
-     - slow_bcs
-     - shortest pulse 49.0% (duty_high_pct_vreg730_mhz600)
-     - pass
-     - 326
-     - ``build/crossings/slow_bcs/lvlbuf_duty`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
+     - 334
+     - ``build/crossings/slow_bcs/lvlbuf_duty`` at 785ca18, extracted clorail_bias, clorail_cp, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_lvlbuf
      - ``lvlbuf_duty``
      - fast_wcs
-     - shortest pulse 49.4% (duty_high_pct_vreg730_mhz820)
+     - shortest pulse 49.1% (duty_high_pct_vreg730_mhz820)
      - pass
      - 362
-     - ``build/crossings/fast_wcs/lvlbuf_duty`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
+     - ``build/crossings/fast_wcs/lvlbuf_duty`` at 785ca18, extracted clorail_bias, clorail_cp, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_div
      - ``div_count``
      - slow_cold
      - every N counts at 600 to 1200 MHz
      - pass
-     - 1044
-     - ``build/crossings/slow_cold/div_count`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
+     - 552
+     - ``build/crossings/slow_cold/div_count`` at bed7ee0, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_div
      - ``div_count``
      - fast_hot
      - every N counts at 600 to 1200 MHz
      - pass
-     - 652
-     - ``build/crossings/fast_hot/div_count`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
+     - 531
+     - ``build/crossings/fast_hot/div_count`` at bed7ee0, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_div
      - ``div_count``
      - slow_bcs
      - every N counts at 600 to 1200 MHz
      - pass
-     - 653
-     - ``build/crossings/slow_bcs/div_count`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
+     - 534
+     - ``build/crossings/slow_bcs/div_count`` at bed7ee0, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_div
      - ``div_count``
      - fast_wcs
      - every N counts at 600 to 1200 MHz
      - pass
-     - 641
-     - ``build/crossings/fast_wcs/div_count`` at fea0015, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
+     - 547
+     - ``build/crossings/fast_wcs/div_count`` at bed7ee0, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_osc
      - vco sweep
      - slow_cold
-     - 115.6 to 890.8 MHz, least overlap 121.6%, over vc 0.550 to 0.750 V
+     - 115.6 to 889.9 MHz, least overlap 121.5%, over vc 0.550 to 0.750 V
      - pass
-     - 892
-     - ``build/crossings/slow_cold/vco`` at 3932b27, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
+     - 253
+     - ``build/crossings/slow_cold/vco`` at a64e070, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_osc
      - vco sweep
      - fast_hot
-     - 274.7 to 1172.8 MHz, least overlap 42.2%, over vc 0.550 to 0.750 V
+     - 274.7 to 1169.5 MHz, least overlap 42.0%, over vc 0.550 to 0.750 V
      - pass
-     - 1033
-     - ``build/crossings/fast_hot/vco`` at 3932b27, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
+     - 306
+     - ``build/crossings/fast_hot/vco`` at a64e070, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_osc
      - vco sweep
      - slow_bcs
-     - 160.0 to 838.1 MHz, least overlap 67.2%, over vc 0.550 to 0.750 V
+     - 160.0 to 837.1 MHz, least overlap 67.1%, over vc 0.550 to 0.750 V
      - pass
-     - 782
-     - ``build/crossings/slow_bcs/vco`` at 3932b27, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
+     - 285
+     - ``build/crossings/slow_bcs/vco`` at a64e070, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_osc
      - vco sweep
      - fast_wcs
-     - 223.3 to 1290.4 MHz, least overlap 72.9%, over vc 0.550 to 0.750 V
+     - 223.3 to 1286.7 MHz, least overlap 72.6%, over vc 0.550 to 0.750 V
      - pass
-     - 1139
-     - ``build/crossings/fast_wcs/vco`` at 3932b27, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
+     - 316
+     - ``build/crossings/fast_wcs/vco`` at a64e070, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_regamp and clorail_osc
      - ``psr_cancel``
      - fast_hot
-     - worst 22.68 MHz/V (DC -4.34, 3 MHz 17.31, 4 MHz 22.68) at 600.1 MHz in band 3 at vc 0.666 V
+     - worst 24.18 MHz/V (DC -4.41, 3 MHz 18.41, 4 MHz 24.18) at 600.1 MHz in band 3 at vc 0.667 V
      - pass
-     - 1227
-     - ``build/crossings/fast_hot/psr_cancel`` at 3932b27, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
+     - 331
+     - ``build/crossings/fast_hot/psr_cancel`` at a64e070, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_regamp and clorail_osc
      - ``psr_cancel``
      - slow_bcs
-     - worst 31.45 MHz/V (DC 3.23, 3 MHz 24.38, 4 MHz 31.45) at 598.3 MHz in band 0 at vc 0.639 V
+     - worst 35.13 MHz/V (DC 3.81, 3 MHz 27.23, 4 MHz 35.13) at 598.3 MHz in band 0 at vc 0.639 V
      - pass
-     - 1123
-     - ``build/crossings/slow_bcs/psr_cancel`` at 3932b27, extracted clorail_cp, clorail_lf, clorail_osc, clorail_regamp
+     - 309
+     - ``build/crossings/slow_bcs/psr_cancel`` at a64e070, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
 
 Divider at band search's highest frequency
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -662,7 +665,7 @@ The regulator's lines run at the bias cell's current for the crossing, 6.47 uA a
 that broke the loop with an inductor, on the schematic regulator and a load chosen by the supply,
 read 89.9, 71.1 and 57.6 MHz. Its DC loop gain is 60.4 to 61.1 dB at the cold crossings, 45.5 dB
 at slow_bcs and 33.3 dB at fast_hot. The level buffer's shortest pulse did not move with its bias
-(48.8 to 49.5%).
+(48.6 to 49.3% on the extracted buffer at 785ca18).
 
 The band set's lowest frequency at fast_hot is 281.3 MHz on the extracted ring, 6% under the
 300 MHz row, where the schematic ring gave 292.5 MHz. The ring's oscb duty at fast_wcs is 46.9%
