@@ -84,6 +84,22 @@ Whole check over its 45 minutes with the drawn core
    search and block runs take the same settings, read lock 40.14 ps and model_match 9.27% (45.69 ps
    and 9.24% there) in 1623 s.
 
+Whole check 7 s over its 45 minutes with the slew modes
+   In CI on a clean clone of 204dae4 the check took 2707 s (20,678 s of user time), where the run
+   of 008185a had taken 2407 s, with every bench about 10% slower, the loop bench 2089 to 2303 s a
+   corner against 1866 to 2057 s on the same loop code. The check is slot-bound: its eight slots
+   held about 18,600 s of bench time, 6,600 s of it the loop bench's. Two cuts were tried and not
+   taken. The loop run's largest step at 50 ps in place of 30 ps (start and lock runs alike, the
+   loop bench at typ with ``signoff sim``) took 1406 s against 1584 s, but moved lock from 39.37
+   to 56.27 ps and model_match from 9.18 to 9.71%, and 70 ps was slower than 50 ps. One 4 MHz tone
+   period in a psr_mismatch sample would have shortened each sample by 28%, but the tone fit of
+   ``clorail/edges.py`` needs two whole periods to separate the tone from its drift terms. The CI
+   run of bed7ee0, with all nine blocks drawn and their nine configurations, took 2482 s (18,803 s
+   of user time) with the new blocks' benches added, within the 45 minutes by 218 s; the machine's
+   speed varies by a tenth or more from run to run. The two-run form of the loop bench that the specification
+   allows where a corner takes over 30 minutes (35 to 38 minutes a corner in that run) is the
+   next lever if the check grows.
+
 Tuning runs read the ring before it had settled
    The vco bench and the tuning runs of the loop and noise benches measured from 40 ns after the
    ring started, but the ring's frequency still rises there while vreg's decoupling charges. Band 4
@@ -1031,3 +1047,15 @@ Noise bench's divider stage on the schematic
    Without its wire loads the schematic divider's flip-flop nodes have no capacitance, and
    ngspice's fallback operating point, a transient, fails to converge in the noise bench's stage
    run at typ. No fix was made: sign-off simulates the extracted divider, which runs.
+
+Pushing rose with the extracted level buffer
+   In the CI run of bed7ee0 pushing_cancel at slow read 38.69 MHz/V and the worst mismatch sample
+   39.13 MHz/V, against 35.30 and 35.35 with the level buffer and bias from their schematics (CI run
+   of 008185a), both against 40. psr_cancel at slow with ``signoff sim`` at bed7ee0 read 34.32 MHz/V
+   with the level buffer alone from its schematic and 38.75 with the bias alone from its schematic,
+   so the rise is the extracted level buffer's. The pushing benches read clk_pll's edges, so a supply
+   tone reaches them through the buffer's delay as well as through the ring: 4 MHz/V at 4 MHz is
+   about 0.27 ps of delay per mV, which the extracted buffer, slower than the schematic with its
+   estimated wire loads, gives at slow. The rows are met, with 3% of margin at slow; a buffer whose
+   delay follows the supply less is the next change.
+

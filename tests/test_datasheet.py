@@ -77,6 +77,17 @@ def test_figures_by_corner(run):
 
 
 
+def test_sources_listed_are_the_ones_used(run):
+    text = build(run)
+    sources = text[text.index("Sources:"):]
+    assert "- extracted: every block" in sources
+    assert "- RTL:" in sources
+    assert "- schematic:" not in sources
+    # no regulator run in the case, so its source is left out
+    assert "- extracted regulated ring:" not in sources
+    assert "on the schematic\" means" in text
+
+
 def test_retarget_modes_by_corner(run):
     text = build(run)
     assert line_of(text, "slew of N 10 to 12 and back, overshoot, %") == "| slew of N 10 to 12 and back, overshoot, % | at most 1 | 0.32 | 0.35 | 0.31 |"

@@ -164,19 +164,19 @@ REGISTERS = [
 
 PLOTS = [
     ("tuning.png", "Tuning curves",
-     "`tools/plots.py` (`make plots`) from the vco bench folders of the CI run of commit 008185a, "
-     "extracted ring"),
+     "`tools/plots.py` (`make plots`) from the vco bench folders of the CI run of commit bed7ee0, "
+     "every block extracted"),
     ("lock.png", "Lock transient",
-     "`tools/plots.py` (`make plots`) from the loop bench folders of the CI run of commit 008185a, "
-     "extracted ring"),
+     "`tools/plots.py` (`make plots`) from the loop bench folders of the CI run of commit bed7ee0, "
+     "every block extracted"),
     ("model_step.png", "Phase-step response, model against transistors",
-     "`tools/model_plots.py` from the model and loop bench folders at typ of the CI run of commit 008185a, extracted ring"),
+     "`tools/model_plots.py` from the model and loop bench folders at typ of the CI run of commit bed7ee0, every block extracted"),
     ("phase_noise.png", "Phase noise by source at the slow corner",
-     "`tools/plot_noise.py` from the model bench folder at slow of the CI run of commit 008185a, "
-     "extracted core (9.36 ps, an estimate)"),
+     "`tools/plot_noise.py` from the model bench folder at slow of the CI run of commit bed7ee0, "
+     "every block extracted (9.36 ps, an estimate)"),
     ("slew.png", "Slew of N from 12 to 10 and back at typ, model with the RTL",
-     "`tools/slew_plot.py` from the model bench folder at typ of the CI run of commit 008185a"),
-    ("layout.png", "Layout of the drawn blocks", "`tools/layout_png.py` (`make layout-png`)"),
+     "`tools/slew_plot.py` from the model bench folder at typ of the CI run of commit bed7ee0"),
+    ("layout.png", "Layout of the nine drawn blocks", "`tools/layout_png.py` (`make layout-png`)"),
 ]
 
 
@@ -761,9 +761,11 @@ def render(origin, clorail, drawn, registers, top, ctrl, logic, mim=None):
         lines += ["Rows not measured, each open on the pending list:", ""]
         lines += [f"- {name}: {reason}." for name, reason in missing]
         lines += [""]
+    used = {entry["source"] for entry in entries}
     lines += ["Sources:", ""]
-    lines += [f"- {source}: {words}." for source, words in SOURCE_NOTES]
-    lines += ["", STATUS_NOTE]
+    lines += [f"- {source}: {words}." for source, words in SOURCE_NOTES if source in used]
+    if any("on the schematic" in entry["status"] for entry in entries):
+        lines += ["", STATUS_NOTE]
     lines += [
         "",
         "## Modes",

@@ -17,60 +17,72 @@ The leaf cells are xschem schematics in `xschem/`, netlisted by the build. The l
 
 The [datasheet](doc/datasheet.md) gives the ports, registers, operating conditions and the figures of every row at each corner. `make datasheet` builds it from the tables of a sign-off run, and its first lines name that run.
 
-Every figure below comes from one `signoff run` of each configuration in CI on a clean clone (`bash .ci/run`, commit 008185a, 8 cores). The drawn blocks clorail_osc, clorail_regamp, clorail_cp and clorail_lf are simulated from their extracted netlists (capacitance only, fingers merged by `tools/merge_fingers.py`) and every other block from its schematic; "extracted core" in the table means that mix. The regulator bench runs the extracted amplifier and oscillator with the bias and level buffer from their schematics ("extracted regulated ring"). The rows marked model come from the phase-domain model, whose parameters the model bench measured on the same netlists at the same corner; jitter is an estimate from simulated sensitivities and device noise. The bench that made each figure is named in the first column. `signoff/clorail.toml` ended SIGNOFF OPEN: every built row was met at every corner, the four planted faults were caught, and only slew_overshoot, slew_settle and warm_relock, whose modes are not built, stand on `signoff/pending`. clorail_osc, clorail_cp and clorail_lf ended SIGNOFF PASS. clorail_regamp ended SIGNOFF OPEN: its two rows were met at all twelve points, and signoff holds them open only because the bench simulates clorail_bias and clorail_lvlbuf, which are not drawn yet.
+Every figure below comes from one `signoff run` of each configuration in CI on a clean clone (`bash .ci/run`, commit bed7ee0, 8 cores). Every block is simulated from its extracted netlist (capacitance only, fingers merged by `tools/merge_fingers.py`), "extracted" in the table. The regulator bench runs the extracted amplifier, oscillator, bias and level buffer ("extracted regulated ring"). The rows marked model come from the phase-domain model, whose parameters the model bench measured on the same netlists at the same corner; jitter is an estimate from simulated sensitivities and device noise. The bench that made each figure is named in the first column. All ten configurations ended SIGNOFF PASS: every row was met at every corner, the four planted faults of `signoff/clorail.toml` and the layout fault of each of the nine drawn blocks were caught.
 
 | Row (bench, source) | Limit | typ | slow | fast |
 |---|---|---|---|---|
-| range_low, MHz (vco, extracted core) | at most 300 | 179.6 | 134.8 | 264.1 |
-| range_high, MHz (vco, extracted core) | at least 600 | 1034 | 755.2 | 1419 |
-| band_overlap, % (vco, extracted core) | at least 3 | 76.7 | 64.6 | 75.2 |
+| range_low, MHz (vco, extracted) | at most 300 | 179.8 | 134.6 | 264.1 |
+| range_high, MHz (vco, extracted) | at least 600 | 1034 | 755.2 | 1418 |
+| band_overlap, % (vco, extracted) | at least 3 | 76.7 | 64.6 | 75.3 |
 | osc_range_high, MHz, band 0 at the top of vreg, the block alone (osc, extracted) | at least 600 | 1034 | 751.5 | 1419 |
-| pushing_cancel, MHz/V, DC to 4 MHz at 600 MHz (psr_cancel, extracted core on the transistor filter) | at most 40 | 25.27 | 35.30 | 19.41 |
-| pushing_fallback, MHz/V (psr_fallback, extracted core on the transistor filter) | at most 120 | 47.72 | 58.42 | 37.85 |
-| pushing_cancel_mismatch, MHz/V, worst of ten samples (psr_mismatch, extracted core on the transistor filter) | at most 40 | 25.92 | 35.35 |
-| pump_match, up and down current mismatch at the lock voltage, %, worst of ten samples (pump, extracted core) | at most 10 | 1.74 |  |  |
-| reference_spur, dBc, stretch (pump, extracted core) | at most -35 | -63.34 | -67.12 | -64.73 |
-| mux_pulse, shortest pulse at clk_tile over the faster clock's period, %, the escape cases included (mux, extracted core) | at least 45 | 49.19 | 48.27 | 47.51 |
-| lock_typ and lock, largest phase error over the last 50 reference cycles, ps (loop, extracted core) | at most 100 | 40.14 | 39.86 | 37.80 |
-| lock_start, phase error at the first reference edge, ps (loop, extracted core) | at least 1000 | 2629 | 2654 | 2612 |
-| power at 600 MHz, mW (loop, extracted core) | at most 14 | 4.24 |  |  |
-| model_match, largest difference of the phase-step responses, % of the step (loop, model against extracted core) | at most 20 | 9.27 | 9.95 | 2.89 |
+| pushing_cancel, MHz/V, DC to 4 MHz at 600 MHz (psr_cancel, extracted, on the transistor filter) | at most 40 | 27.84 | 38.69 | 20.63 |
+| pushing_fallback, MHz/V (psr_fallback, extracted, on the transistor filter) | at most 120 | 50.28 | 61.94 | 39.56 |
+| pushing_cancel_mismatch, MHz/V, worst of ten samples (psr_mismatch, extracted, on the transistor filter) | at most 40 | 28.53 | 39.13 |
+| pump_match, up and down current mismatch at the lock voltage, %, worst of ten samples (pump, extracted) | at most 10 | 1.42 |  |  |
+| reference_spur, dBc, stretch (pump, extracted) | at most -35 | -62.94 | -65.91 | -64.27 |
+| mux_pulse, shortest pulse at clk_tile over the faster clock's period, %, the escape cases included (mux, extracted) | at least 45 | 48.96 | 47.88 | 47.67 |
+| lock_typ and lock, largest phase error over the last 50 reference cycles, ps (loop, extracted) | at most 100 | 39.16 | 39.35 | 36.02 |
+| lock_start, phase error at the first reference edge, ps (loop, extracted) | at least 1000 | 2628 | 2653 | 2611 |
+| power at 600 MHz, mW (loop, extracted) | at most 14 | 4.30 |  |  |
+| model_match, largest difference of the phase-step responses, % of the step (loop, model against extracted) | at most 20 | 8.79 | 9.51 | 2.99 |
 | jitter, 10 kHz to 25 MHz at 600 MHz, ps rms (model, estimate) | at most 14 |  | 9.36 |  |
-| bandwidth_low, MHz, every calibrated and slewed state (model with the RTL's trims) | at least 2.5 | 3.08 | 3.43 | 2.95 |
-| bandwidth_high, MHz, the same states (model with the RTL's trims) | at most 5 | 4.13 | 4.24 | 3.37 |
-| peaking, dB, the same states (model with the RTL's trims) | at most 2 | 1.10 | 0.91 | 1.32 |
-| relock 300 to 600 MHz to 0.1%, us (model with the RTL) | at most 10 | 5.74 | 5.60 | 6.40 |
-| slew_overshoot, N 12 to 10 and back in the locked band, largest clk_pll of a reference cycle above 600 MHz, % (model with the RTL; slow from `signoff sim` at ada9060) | at most 1 | 0.32 | 0.30 | 0.31 |
-| slew_settle, the same slews, write to within 0.1% with the tile on clk_pll, us (model with the RTL; slow from `signoff sim` at ada9060) | at most 5 | 4.32 | 4.38 | 4.16 |
-| warm_relock, 600 to 300 and back to 600 MHz to 0.1% after both were calibrated, us (model with the RTL) | at most 2.5 | 1.00 | 1.42 | 1.38 |
-| supply_tone_jitter, ps peak-to-peak, stretch (model) | at most 100 | 1.18 | 1.37 | 0.87 |
-| logic_bench, failed checks; logic_cases; logic_reset, unknown outputs (logic, RTL in Icarus with the model as plant) | 0; at least 6; 0 | 0; 42; 0 | | |
-| logic_setup and logic_hold, worst slack at the slow and fast Liberty with a 5% derate, ns; logic_route, violations (flow, routed logic) | at least 0; at least 0; 0 | 0.415; 0.073; 0 | | |
-| clk_duty, shorter pulse of clk_pll near 600 MHz, % (vco, extracted core, the project's own row) | at least 45 | 48.4 | 49.5 | 47.0 |
-| regulator_step, overshoot of vreg on a 20 mV vc step, % (regstep, extracted core, the project's own row) | at most 10 | 5.43 | 4.29 | 6.06 |
+| bandwidth_low, MHz, every calibrated and slewed state (model with the RTL's trims) | at least 2.5 | 3.08 | 3.16 | 2.95 |
+| bandwidth_high, MHz, the same states (model with the RTL's trims) | at most 5 | 4.14 | 4.24 | 3.62 |
+| peaking, dB, the same states (model with the RTL's trims) | at most 2 | 1.10 | 0.95 | 1.32 |
+| relock 300 to 600 MHz to 0.1%, us (model with the RTL) | at most 10 | 5.74 | 5.78 | 6.40 |
+| slew_overshoot, N 12 to 10 and back in the locked band, largest clk_pll of a reference cycle above 600 MHz, % (model with the RTL) | at most 1 | 0.32 | 0.30 | 0.31 |
+| slew_settle, the same slews, write to within 0.1% with the tile on clk_pll, us (model with the RTL) | at most 5 | 4.32 | 4.38 | 4.16 |
+| warm_relock, 600 to 300 and back to 600 MHz to 0.1% after both were calibrated, us (model with the RTL) | at most 2.5 | 0.72 | 1.48 | 1.38 |
+| supply_tone_jitter, ps peak-to-peak, stretch (model) | at most 100 | 1.16 | 1.39 | 0.86 |
+| logic_bench, failed checks; logic_cases; logic_reset, unknown outputs (logic, RTL in Icarus with the model as plant) | 0; at least 6; 0 | 0; 44; 0 | | |
+| logic_setup and logic_hold, worst slack at the slow and fast Liberty with a 5% derate, ns; logic_route, violations (flow, routed logic) | at least 0; at least 0; 0 | 0.359; 0.089; 0 | | |
+| clk_duty, shorter pulse of clk_pll near 600 MHz, % (vco, extracted, the project's own row) | at least 45 | 48.98 | 49.92 | 47.15 |
+| regulator_step, overshoot of vreg on a 20 mV vc step, % (regstep, extracted, the project's own row) | at most 10 | 5.42 | 4.28 | 6.05 |
 | filter_peaking, dB, the plan's loop through the filter as measured (lf, extracted filter, the project's own row) | at most 2 | 1.03 | 0.82 | 1.31 |
-| mux_cell_pulse, shortest pulse at clk_tile of the mux alone between two bench clocks, % (mux_cell, schematic, the project's own row) | at least 45 | 49.78 | 49.54 | 49.90 |
-| mux_escape, escape to the end of the first whole reference pulse at clk_tile with clk_pll stopped, ns (mux, schematic mux, the project's own row) | at most 100 | 49.96 | 50.07 | 49.89 |
-| pump_window, worst up and down mismatch over vc 0.55 to 0.75 V at codes 1 to 12, % (pump_window, extracted pump with the schematic bias, the project's own row) | at most 5 | 2.15 | 1.44 | 3.42 |
-| div_retarget and div_stops, wrong counts and stopped runs of the divider over every change of n between neighbouring N (div, schematic, the project's own rows) | 0; 0 | 0; 0 | 0; 0 | 0; 0 |
-| regamp_margin, phase margin of the regulator loop through the pass device and the ring's average load, deg, least of vdd 1.14 and 1.26 V at -40 and 125 C with ib from clorail_bias at the worse passives (regamp, extracted regulated ring) | at least 60 | 64.44 | 64.08 | 64.48 |
-| regamp_dc_gain, DC loop gain of the same loop at the same points, the worse mode, dB (regamp, extracted regulated ring) | at least 40 | 53.31 | 55.34 | 50.70 |
+| mux_cell_pulse, shortest pulse at clk_tile of the mux alone between two bench clocks, the escapes included, % (mux_cell, extracted mux, the project's own row) | at least 45 | 49.63 | 49.34 | 49.87 |
+| mux_escape, escape to the end of the first whole reference pulse at clk_tile with clk_pll stopped, ns (mux, extracted, the project's own row) | at most 100 | 49.93 | 50.02 | 49.86 |
+| pump_window, worst up and down mismatch over vc 0.55 to 0.75 V at codes 1 to 12, % (pump_window, extracted, the project's own row) | at most 5 | 2.15 | 1.44 | 3.42 |
+| div_retarget and div_stops, wrong counts and stopped runs of the divider over every change of n between neighbouring N (div, extracted divider, the project's own rows) | 0; 0 | 0; 0 | 0; 0 | 0; 0 |
+| regamp_margin, phase margin of the regulator loop through the pass device and the ring's average load, deg, least of vdd 1.14 and 1.26 V at -40 and 125 C with ib from clorail_bias at the worse passives (regamp, extracted regulated ring) | at least 60 | 64.44 | 64.09 | 64.47 |
+| regamp_dc_gain, DC loop gain of the same loop at the same points, the worse mode, dB (regamp, extracted regulated ring) | at least 40 | 53.29 | 55.33 | 50.68 |
 | cp_pair_charge, net charge of simultaneous 0.5 ns up and down pulses at code 8 over vc 0.55 to 0.75 V, % of one pulse (cp, the pump alone, extracted) | at most 10 | 3.67 | 3.31 | 5.09 |
-| lf_bandwidth, the planned loop through the filter with Icp R at the pump's product, MHz (lf, the filter alone, extracted) | 2.5 to 5 | 3.31 | 3.34 | 3.29 |
+| lf_bandwidth, the planned loop through the filter with Icp R at the pump's product, MHz (lf, the filter alone, extracted) | 2.5 to 5 | 3.31 | 3.34 | 3.30 |
+| bias_start, every output within 5% of its final current from en's rise and after a 10 us supply ramp, us (bias, the bias alone, extracted) | at most 0.5 | 0.22 | 0.31 | 0.15 |
+| lvlbuf_duty, clk_pll's shorter pulse at 300 and 600 MHz on the extracted ring, loaded by the divider and the mux, % (lvlbuf, extracted) | at least 45 | 47.75 | 48.17 | 46.21 |
+| pfd_linearity, deviation of up's less dn's high time from the offset, 5 to 200 ps either way, ps (pfd, the phase detector alone, extracted) | at most 5 | 2.93 | 4.21 | 3.05 |
+| div_fmax, highest clock that counts every N and divides clk_pre by 4, over the ring's highest frequency (div of signoff/clorail_div.toml, extracted) | at least 1.2 | 1.75 | 1.625 | 1.875 |
+| mux_alone_pulse, shortest pulse at clk_tile of the mux alone over switches and escapes, % (mux_cell, extracted mux) | at least 45 | 49.63 | 49.34 | 49.87 |
 
-The drawn blocks, as signoff's LVS reports their bounding boxes in the CI run of 008185a (clorail_osc, clorail_cp and clorail_lf SIGNOFF PASS and clorail_regamp SIGNOFF OPEN, each with no DRC violation, an LVS match and its planted fault caught):
+The thinnest margins are pushing at slow, 38.69 MHz/V for pushing_cancel and 39.13 MHz/V for the worst mismatch sample against 40, and lvlbuf_duty at fast, 46.21% against 45. Pushing at slow rose from 35.30 MHz/V when the level buffer was drawn: the benches read clk_pll's edges, and the extracted buffer's delay follows the supply more than the schematic's did (34.32 MHz/V with the buffer alone from its schematic, `signoff sim` at bed7ee0; `doc/failures.rst`). The regulator's closed-loop bandwidth misses the plan's 50 MHz at three crossings, which is open on `signoff/pending` (`doc/crossings.rst`).
+
+Every block is drawn. Areas are the bounding boxes that signoff's LVS reports in the same CI run, and the logic's is that of its standard cells as the flow bench placed them:
 
 | Block | Area, um2 | Extracted wiring, fF |
 |---|---|---|
 | clorail_osc | 50,514 | 4,660 |
+| clorail_lf | 63,897 | 433 |
 | clorail_regamp | 21,566 | 693 |
 | clorail_cp | 11,715 | 729 |
-| clorail_lf | 63,897 | 433 |
-| drawn blocks in all | 147,692 | |
-| clorail_ctrl, standard cells placed by the flow bench | 95,242 | |
-| IP so far | 242,934 | |
+| clorail_bias | 2,037 | 139 |
+| clorail_lvlbuf | 1,226 | 54 |
+| clorail_div | 1,101 | 289 |
+| clorail_mux | 425 | 122 |
+| clorail_pfd | 242 | 59 |
+| drawn blocks in all | 152,724 | |
+| clorail_ctrl, 7,577 standard cells placed by the flow bench | 95,561 | |
+| IP | 248,284 | |
 
-The bias, phase detector, level buffer, divider and mux are not drawn yet and are not in the IP's figure. One instance holds 69,887 um2 of MIM (every cap_cmim of the cells that the loop bench simulates, extracted where drawn, from the datasheet), most of it the filter's C1 of 16 units of 57.7 um, so two instances fit under the kit's recommended 174,800 um2 of MIM a chip. The extracted ring runs about 1.08 times as fast as the schematic did with its estimated wire loads (osc bench). The band set was re-centred on it, so that the slowest band at fast and the fastest band at slow both clear 300 and 600 MHz by more than 10%.
+The blocks are not yet assembled into one drawn top, so the IP's area is the sum of its parts. One instance holds 69,887 um2 of MIM (every cap_cmim of the cells that the loop bench simulates, extracted where drawn, from the datasheet), most of it the filter's C1 of 16 units of 57.7 um, so two instances fit under the kit's recommended 174,800 um2 of MIM a chip. The extracted ring runs about 1.08 times as fast as the schematic did with its estimated wire loads (osc bench). The band set was re-centred on it, so that the slowest band at fast and the fastest band at slow both clear 300 and 600 MHz by more than 10%.
 
 Each bench's method, with the figures of the runs it names, is in `doc/benches.rst`; the check's time is there too.
 
@@ -84,9 +96,9 @@ Each bench's method, with the figures of the runs it names, is in `doc/benches.r
 
 ![slew of N, model with the RTL](doc/plots/slew.png)
 
-![layout of the drawn blocks](doc/plots/layout.png)
+![layout of the nine drawn blocks](doc/plots/layout.png)
 
-The tuning curves and the lock transient are made by `tools/plots.py` (`make plots`), and the model's phase step by `tools/model_plots.py`, from the bench folders of the CI run above. The phase noise by source at the slow corner is made by `tools/plot_noise.py` from the file that the model bench wrote at slow in the same run (extracted core, 9.38 ps), and the plot's caption names it. The layout plot is made by `tools/layout_png.py` (`make layout-png`).
+The tuning curves and the lock transient are made by `tools/plots.py` (`make plots`), and the model's phase step by `tools/model_plots.py`, from the bench folders of the CI run above. The phase noise by source at the slow corner is made by `tools/plot_noise.py` from the file that the model bench wrote at slow in the same run (every block extracted, 9.36 ps), and the plot's caption names it. The slew is made by `tools/slew_plot.py` from the model bench folder at typ of the same run. The layout plot of the nine drawn blocks is made by `tools/layout_png.py` (`make layout-png`).
 
 ## Blocks
 

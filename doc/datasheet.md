@@ -1,6 +1,6 @@
 # clorail datasheet
 
-Made by `tools/datasheet.py` from the last `signoff run` of `signoff/clorail.toml` (SIGNOFF PASS) and of each drawn block's configuration (clorail_cp SIGNOFF PASS, clorail_lf SIGNOFF PASS, clorail_osc SIGNOFF PASS, clorail_regamp SIGNOFF OPEN), commit 204dae4, reports of 2026-12-24 04:53 UTC. Do not edit it by hand.
+Made by `tools/datasheet.py` from the last `signoff run` of `signoff/clorail.toml` (SIGNOFF PASS) and of each drawn block's configuration (clorail_bias SIGNOFF PASS, clorail_cp SIGNOFF PASS, clorail_div SIGNOFF PASS, clorail_lf SIGNOFF PASS, clorail_lvlbuf SIGNOFF PASS, clorail_mux SIGNOFF PASS, clorail_osc SIGNOFF PASS, clorail_pfd SIGNOFF PASS, clorail_regamp SIGNOFF PASS), commit bed7ee0, reports of 2026-12-24 08:18 UTC. Do not edit it by hand.
 
 clorail is a supply-regulated ring PLL that clocks one tile of a many-tile accelerator, on IHP SG13G2 at 1.2 V. It multiplies a 50 MHz reference by an integer N from 6 to 12 and gives 300 to 600 MHz. The ring oscillator runs from its own PMOS-pass regulator, whose reference is the loop filter voltage, and a feedforward path in the regulator cancels the supply ripple that would reach the ring. The control logic `clorail_ctrl` starts the loop, searches the band, trims the pump current and detects lock and loss of reference. A glitch-free clock mux serves the reference to the tile while the loop relocks and clk_pll once it is locked.
 
@@ -97,48 +97,53 @@ Each row holds at every corner it is judged at. A corner column is the worst fig
 
 | Row | Limit | typ | slow | fast | Least | Greatest | Unit | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| lock_typ | at most 100 | 40.14 |  |  | 40.14 | 40.14 | ps | loop | extracted core | met on the schematic |
-| lock | at most 100 | 40.14 | 39.86 | 37.8 | 37.8 | 40.14 | ps | loop | extracted core | met on the schematic |
-| lock_start | at least 1000 | 2629 | 2654 | 2612 | 2612 | 2654 | ps | loop | extracted core | met on the schematic |
-| power | at most 14 | 4.24 |  |  | 4.24 | 4.24 | mW | loop | extracted core | met on the schematic |
-| model_match | at most 20 | 9.27 | 9.95 | 2.89 | 2.89 | 9.95 | % | loop | extracted core | met on the schematic |
-| jitter | at most 14 |  | 9.363 |  | 9.363 | 9.363 | ps | model | model | met on the schematic |
-| bandwidth_low | at least 2.5 | 3.082 | 3.281 | 2.951 | 2.951 | 3.281 | MHz | model | model | met on the schematic |
-| bandwidth_high | at most 5 | 4.13 | 4.287 | 3.612 | 3.612 | 4.287 | MHz | model | model | met on the schematic |
-| peaking | at most 2 | 1.101 | 0.933 | 1.315 | 0.933 | 1.315 | dB | model | model | met on the schematic |
-| relock | at most 10 | 5.74 | 5.6 | 6.4 | 5.6 | 6.4 | us | model | model | met on the schematic |
-| supply_tone_jitter (stretch) | at most 100 | 1.176 | 1.371 | 0.874 | 0.874 | 1.371 | ps | model | model | met on the schematic |
-| slew_overshoot | at most 1 | 0.3188 | 0.3 | 0.3064 | 0.3 | 0.3188 | % | model | model | met on the schematic |
-| slew_settle | at most 5 | 4.32 | 4.38 | 4.16 | 4.16 | 4.38 | us | model | model | met on the schematic |
-| warm_relock | at most 2.5 | 1 | 1.421 | 1.38 | 1 | 1.421 | us | model | model | met on the schematic |
+| lock_typ | at most 100 | 39.16 |  |  | 39.16 | 39.16 | ps | loop | extracted | met |
+| lock | at most 100 | 39.16 | 39.35 | 36.02 | 36.02 | 39.35 | ps | loop | extracted | met |
+| lock_start | at least 1000 | 2628 | 2653 | 2611 | 2611 | 2653 | ps | loop | extracted | met |
+| power | at most 14 | 4.295 |  |  | 4.295 | 4.295 | mW | loop | extracted | met |
+| model_match | at most 20 | 8.79 | 9.51 | 2.99 | 2.99 | 9.51 | % | loop | extracted | met |
+| jitter | at most 14 |  | 9.364 |  | 9.364 | 9.364 | ps | model | model | met |
+| bandwidth_low | at least 2.5 | 3.077 | 3.161 | 2.949 | 2.949 | 3.161 | MHz | model | model | met |
+| bandwidth_high | at most 5 | 4.136 | 4.244 | 3.621 | 3.621 | 4.244 | MHz | model | model | met |
+| peaking | at most 2 | 1.102 | 0.949 | 1.315 | 0.949 | 1.315 | dB | model | model | met |
+| relock | at most 10 | 5.74 | 5.781 | 6.4 | 5.74 | 6.4 | us | model | model | met |
+| supply_tone_jitter (stretch) | at most 100 | 1.164 | 1.389 | 0.862 | 0.862 | 1.389 | ps | model | model | met |
+| slew_overshoot | at most 1 | 0.3191 | 0.2997 | 0.3063 | 0.2997 | 0.3191 | % | model | model | met |
+| slew_settle | at most 5 | 4.32 | 4.38 | 4.16 | 4.16 | 4.38 | us | model | model | met |
+| warm_relock | at most 2.5 | 0.72 | 1.481 | 1.38 | 0.72 | 1.481 | us | model | model | met |
 | logic_setup | at least 0 | 0.3592 |  |  | 0.3592 | 0.3592 | ns | flow | routed logic | met |
 | logic_hold | at least 0 | 0.0889 |  |  | 0.0889 | 0.0889 | ns | flow | routed logic | met |
 | logic_route | at most 0 | 0 |  |  | 0 | 0 |  | flow | routed logic | met |
-| mux_pulse | at least 45 | 49.19 | 48.27 | 47.51 | 47.51 | 49.19 | % | mux | extracted core | met on the schematic |
-| range_low | at most 300 | 179.6 | 134.8 | 264.1 | 134.8 | 264.1 | MHz | vco | extracted core | met on the schematic |
-| range_high | at least 600 | 1034 | 755.2 | 1419 | 755.2 | 1419 | MHz | vco | extracted core | met on the schematic |
-| band_overlap | at least 3 | 76.69 | 64.57 | 75.22 | 64.57 | 76.69 | % | vco | extracted core | met on the schematic |
-| pushing_cancel | at most 40 | 25.27 | 35.3 | 19.41 | 19.41 | 35.3 | MHz/V | psr_cancel | extracted core | met on the schematic |
-| pushing_fallback | at most 120 | 47.72 | 58.42 | 37.85 | 37.85 | 58.42 | MHz/V | psr_fallback | extracted core | met on the schematic |
-| pushing_cancel_mismatch | at most 40 | 25.92 | 35.35 |  | 24.51 | 35.35 | MHz/V | psr_mismatch | extracted core | met on the schematic |
-| reference_spur (stretch) | at most -35 | -63.34 | -67.12 | -64.73 | -67.12 | -63.34 | dBc | pump | extracted core | met on the schematic |
-| pump_match | at most 10 | 1.74 |  |  | 0.399 | 1.74 | % | pump | extracted core | met on the schematic |
+| mux_pulse | at least 45 | 48.96 | 47.88 | 47.67 | 47.67 | 48.96 | % | mux | extracted | met |
+| range_low | at most 300 | 179.8 | 134.6 | 264.1 | 134.6 | 264.1 | MHz | vco | extracted | met |
+| range_high | at least 600 | 1034 | 755.1 | 1418 | 755.1 | 1418 | MHz | vco | extracted | met |
+| band_overlap | at least 3 | 76.69 | 64.57 | 75.25 | 64.57 | 76.69 | % | vco | extracted | met |
+| pushing_cancel | at most 40 | 27.84 | 38.69 | 20.63 | 20.63 | 38.69 | MHz/V | psr_cancel | extracted | met |
+| pushing_fallback | at most 120 | 50.28 | 61.94 | 39.56 | 39.56 | 61.94 | MHz/V | psr_fallback | extracted | met |
+| pushing_cancel_mismatch | at most 40 | 28.53 | 39.13 |  | 26.82 | 39.13 | MHz/V | psr_mismatch | extracted | met |
+| reference_spur (stretch) | at most -35 | -62.94 | -65.91 | -64.27 | -65.91 | -62.94 | dBc | pump | extracted | met |
+| pump_match | at most 10 | 1.419 |  |  | 0.221 | 1.419 | % | pump | extracted | met |
 | logic_bench | at most 0 | 0 |  |  | 0 | 0 |  | logic | RTL | met |
 | logic_cases | at least 6 | 44 |  |  | 44 | 44 |  | logic | RTL | met |
 | logic_reset | at most 0 | 0 |  |  | 0 | 0 |  | logic | RTL | met |
-| clk_duty | at least 45 | 48.44 | 49.48 | 47.01 | 47.01 | 49.48 | % | vco | extracted core | met on the schematic |
-| regulator_step | at most 10 | 5.43 | 4.29 | 6.06 | 4.29 | 6.06 | % | regstep | extracted core | met on the schematic |
+| clk_duty | at least 45 | 48.98 | 49.92 | 47.15 | 47.15 | 49.92 | % | vco | extracted | met |
+| regulator_step | at most 10 | 5.42 | 4.28 | 6.05 | 4.28 | 6.05 | % | regstep | extracted | met |
 | filter_peaking | at most 2 | 1.031 | 0.816 | 1.314 | 0.816 | 1.314 | dB | lf | extracted layout | met |
-| mux_cell_pulse | at least 45 | 49.78 | 49.54 | 49.9 | 49.54 | 49.9 | % | mux_cell | schematic | met on the schematic |
-| mux_escape | at most 100 | 49.96 | 50.07 | 49.89 | 49.89 | 50.07 | ns | mux | extracted core | met on the schematic |
-| pump_window | at most 5 | 2.146 | 1.441 | 3.418 | 1.441 | 3.418 | % | pump_window | extracted core | met on the schematic |
-| div_retarget | at most 0 | 0 | 0 | 0 | 0 | 0 |  | div | schematic | met on the schematic |
-| div_stops | at most 0 | 0 | 0 | 0 | 0 | 0 |  | div | schematic | met on the schematic |
+| mux_cell_pulse | at least 45 | 49.63 | 49.34 | 49.87 | 49.34 | 49.87 | % | mux_cell | extracted layout | met |
+| mux_escape | at most 100 | 49.93 | 50.02 | 49.86 | 49.86 | 50.02 | ns | mux | extracted | met |
+| pump_window | at most 5 | 2.146 | 1.441 | 3.418 | 1.441 | 3.418 | % | pump_window | extracted | met |
+| div_retarget | at most 0 | 0 | 0 | 0 | 0 | 0 |  | div | extracted layout | met |
+| div_stops | at most 0 | 0 | 0 | 0 | 0 | 0 |  | div | extracted layout | met |
+| bias_start | at most 0.5 | 0.2215 | 0.3147 | 0.1489 | 0.1489 | 0.3147 | us | bias | extracted layout | met |
 | cp_pair_charge | at most 10 | 3.667 | 3.308 | 5.092 | 3.308 | 5.092 | % | cp | extracted layout | met |
+| div_fmax | at least 1.2 | 1.75 | 1.625 | 1.875 | 1.625 | 1.875 |  | div | extracted layout | met |
 | lf_bandwidth | at least 2.5, at most 5 | 3.307 | 3.344 | 3.295 | 3.295 | 3.344 | MHz | lf | extracted layout | met |
+| lvlbuf_duty | at least 45 | 47.75 | 48.17 | 46.21 | 46.21 | 48.17 | % | lvlbuf | extracted | met |
+| mux_alone_pulse | at least 45 | 49.63 | 49.34 | 49.87 | 49.34 | 49.87 | % | mux_cell | extracted layout | met |
 | osc_range_high | at least 600 | 1034 | 751.5 | 1419 | 751.5 | 1419 | MHz | osc | extracted layout | met |
-| regamp_margin | at least 60 | 64.44 | 64.08 | 64.48 | 64.08 | 65.9 | deg | regamp | extracted regulated ring | met on the schematic |
-| regamp_dc_gain | at least 40 | 53.31 | 55.34 | 50.7 | 50.7 | 62.27 | dB | regamp | extracted regulated ring | met on the schematic |
+| pfd_linearity | at most 5 | 2.934 | 4.212 | 3.048 | 2.934 | 4.212 | ps | pfd | extracted layout | met |
+| regamp_margin | at least 60 | 64.44 | 64.09 | 64.47 | 64.09 | 65.91 | deg | regamp | extracted regulated ring | met |
+| regamp_dc_gain | at least 40 | 53.29 | 55.33 | 50.68 | 50.68 | 62.32 | dB | regamp | extracted regulated ring | met |
 
 Rows judged at fewer corners:
 
@@ -155,15 +160,12 @@ Rows judged at fewer corners:
 
 Sources:
 
-- extracted core: the drawn blocks (clorail_osc, clorail_regamp, clorail_cp and clorail_lf) from their extracted netlists (capacitance only), every other block from its schematic.
+- extracted: every block from its extracted netlist (capacitance only, fingers merged).
 - extracted layout: the drawn block alone, from its extracted netlist.
-- extracted regulated ring: the regulator's amplifier and the oscillator from their extracted netlists, with the bias and level buffer from their schematics, at each supply and temperature point.
-- model: the phase-domain model, with the Kvco, Icp, filter and regulator poles that the model bench measured on the extracted core at the same corner (jitter is an estimate from simulated sensitivities and device noise).
-- schematic: the block's schematic.
+- extracted regulated ring: the regulator's amplifier and the oscillator from their extracted netlists with the bias and level buffer, extracted too, at each supply and temperature point.
+- model: the phase-domain model, with the Kvco, Icp, filter and regulator poles that the model bench measured on the extracted blocks at the same corner (jitter is an estimate from simulated sensitivities and device noise).
 - RTL: clorail_ctrl in Icarus with the phase-domain plant.
 - routed logic: clorail_ctrl after the OpenROAD flow of the kit.
-
-A status that ends in "on the schematic" means that some block of the bench was simulated from its schematic. The bias, phase detector, level buffer, divider and mux are not drawn, so every transistor bench of the tile reads that way.
 
 ## Modes
 
@@ -171,17 +173,17 @@ With ff_en = 1 (MODE bit 0, the reset value) the feedforward path cancels the su
 
 | Mode | Limit, MHz/V | typ, MHz/V | slow, MHz/V | fast, MHz/V |
 |---|---|---|---|---|
-| cancellation on | at most 40 | 25.27 | 35.3 | 19.41 |
-| cancellation on, mismatch samples | at most 40 | 25.92 | 35.35 |  |
-| fallback | at most 120 | 47.72 | 58.42 | 37.85 |
+| cancellation on | at most 40 | 27.84 | 38.69 | 20.63 |
+| cancellation on, mismatch samples | at most 40 | 28.53 | 39.13 |  |
+| fallback | at most 120 | 50.28 | 61.94 | 39.56 |
 
 With the slew bit set (MODE bit 4), a write of N that the locked band covers inside the control window ramps the divide ratio through a first-order modulator on the reference clock, with the trim chosen again at every N and the tile on clk_pll throughout. Each calibration that reaches lock is stored in a warm table, and a write of a stored N skips band search and calibration. The figures are from the model with the RTL (rows slew_overshoot, slew_settle and warm_relock).
 
 | Retarget | Limit | typ | slow | fast |
 |---|---|---|---|---|
-| slew of N 10 to 12 and back, overshoot, % | at most 1 | 0.3188 | 0.3 | 0.3064 |
+| slew of N 10 to 12 and back, overshoot, % | at most 1 | 0.3191 | 0.2997 | 0.3063 |
 | the same slews, settling to 0.1%, us | at most 5 | 4.32 | 4.38 | 4.16 |
-| warm relock 600 to 300 to 600 MHz, us | at most 2.5 | 1 | 1.421 | 1.38 |
+| warm relock 600 to 300 to 600 MHz, us | at most 2.5 | 0.72 | 1.481 | 1.38 |
 
 ## Register map
 
@@ -207,17 +209,32 @@ Registers of `clorail_ctrl` are 16 bits wide and bits not listed read as zero. A
 
 One instance holds 69,887 um2 of MIM (every cap_cmim of the cells that the loop bench simulated at typ, extracted where drawn), so 2 instances fit under the kit's recommended 174,800 um2 of MIM a chip.
 
-Each drawn block's area is the bounding box that signoff's LVS reports. The IP so far adds the logic's standard cells. The bias, phase detector, level buffer, divider and mux are not drawn yet and are not in it.
+Each drawn block's area is the bounding box that signoff's LVS reports. The IP adds the logic's standard cells.
 
 | Block | Area, um2 |
 |---|---|
+| clorail_bias | 2,037 |
 | clorail_cp | 11,715 |
+| clorail_div | 1,101 |
 | clorail_lf | 63,897 |
+| clorail_lvlbuf | 1,226 |
+| clorail_mux | 425 |
 | clorail_osc | 50,514 |
+| clorail_pfd | 242 |
 | clorail_regamp | 21,566 |
-| drawn blocks in all | 147,692 |
+| drawn blocks in all | 152,724 |
 | clorail_ctrl, standard cells placed by the flow bench | 95,561 |
-| IP so far | 243,253 |
+| IP | 248,284 |
+
+### clorail_bias
+
+| Check | Status | Result |
+|---|---|---|
+| DRC | pass | no violation |
+| LVS | pass | 18 devices and 6 ports match |
+| extraction | pass | 139.1 fF and 1 resistors of wiring in build/signoff/clorail_bias/netlists/clorail_bias.spice |
+
+The block is 2,037 um2 and carries 139 fF of extracted wiring capacitance.
 
 ### clorail_cp
 
@@ -229,6 +246,16 @@ Each drawn block's area is the bounding box that signoff's LVS reports. The IP s
 
 The block is 11,715 um2 and carries 729 fF of extracted wiring capacitance.
 
+### clorail_div
+
+| Check | Status | Result |
+|---|---|---|
+| DRC | pass | no violation |
+| LVS | pass | 446 devices and 10 ports match |
+| extraction | pass | 289.4 fF and 42 resistors of wiring in build/signoff/clorail_div/netlists/clorail_div.spice |
+
+The block is 1,101 um2 and carries 289 fF of extracted wiring capacitance.
+
 ### clorail_lf
 
 | Check | Status | Result |
@@ -239,6 +266,26 @@ The block is 11,715 um2 and carries 729 fF of extracted wiring capacitance.
 
 The block is 63,897 um2 and carries 433 fF of extracted wiring capacitance.
 
+### clorail_lvlbuf
+
+| Check | Status | Result |
+|---|---|---|
+| DRC | pass | no violation |
+| LVS | pass | 29 devices and 7 ports match |
+| extraction | pass | 53.78 fF and 0 resistors of wiring in build/signoff/clorail_lvlbuf/netlists/clorail_lvlbuf.spice |
+
+The block is 1,226 um2 and carries 54 fF of extracted wiring capacitance.
+
+### clorail_mux
+
+| Check | Status | Result |
+|---|---|---|
+| DRC | pass | no violation |
+| LVS | pass | 186 devices and 8 ports match |
+| extraction | pass | 122.5 fF and 4 resistors of wiring in build/signoff/clorail_mux/netlists/clorail_mux.spice |
+
+The block is 425 um2 and carries 122 fF of extracted wiring capacitance.
+
 ### clorail_osc
 
 | Check | Status | Result |
@@ -248,6 +295,16 @@ The block is 63,897 um2 and carries 433 fF of extracted wiring capacitance.
 | extraction | pass | 4660 fF and 0 resistors of wiring in build/signoff/clorail_osc/netlists/clorail_osc.spice |
 
 The block is 50,514 um2 and carries 4660 fF of extracted wiring capacitance.
+
+### clorail_pfd
+
+| Check | Status | Result |
+|---|---|---|
+| DRC | pass | no violation |
+| LVS | pass | 102 devices and 9 ports match |
+| extraction | pass | 59.25 fF and 2 resistors of wiring in build/signoff/clorail_pfd/netlists/clorail_pfd.spice |
+
+The block is 242 um2 and carries 59 fF of extracted wiring capacitance.
 
 ### clorail_regamp
 
@@ -263,25 +320,25 @@ The block is 21,566 um2 and carries 693 fF of extracted wiring capacitance.
 
 ![Tuning curves](plots/tuning.png)
 
-Tuning curves, made by `tools/plots.py` (`make plots`) from the vco bench folders of the CI run of commit 008185a, extracted ring.
+Tuning curves, made by `tools/plots.py` (`make plots`) from the vco bench folders of the CI run of commit bed7ee0, every block extracted.
 
 ![Lock transient](plots/lock.png)
 
-Lock transient, made by `tools/plots.py` (`make plots`) from the loop bench folders of the CI run of commit 008185a, extracted ring.
+Lock transient, made by `tools/plots.py` (`make plots`) from the loop bench folders of the CI run of commit bed7ee0, every block extracted.
 
 ![Phase-step response, model against transistors](plots/model_step.png)
 
-Phase-step response, model against transistors, made by `tools/model_plots.py` from the model and loop bench folders at typ of the CI run of commit 008185a, extracted ring.
+Phase-step response, model against transistors, made by `tools/model_plots.py` from the model and loop bench folders at typ of the CI run of commit bed7ee0, every block extracted.
 
 ![Phase noise by source at the slow corner](plots/phase_noise.png)
 
-Phase noise by source at the slow corner, made by `tools/plot_noise.py` from the model bench folder at slow of the CI run of commit 008185a, extracted core (9.36 ps, an estimate).
+Phase noise by source at the slow corner, made by `tools/plot_noise.py` from the model bench folder at slow of the CI run of commit bed7ee0, every block extracted (9.36 ps, an estimate).
 
 ![Slew of N from 12 to 10 and back at typ, model with the RTL](plots/slew.png)
 
-Slew of N from 12 to 10 and back at typ, model with the RTL, made by `tools/slew_plot.py` from the model bench folder at typ of the CI run of commit 008185a.
+Slew of N from 12 to 10 and back at typ, model with the RTL, made by `tools/slew_plot.py` from the model bench folder at typ of the CI run of commit bed7ee0.
 
-![Layout of the drawn blocks](plots/layout.png)
+![Layout of the nine drawn blocks](plots/layout.png)
 
-Layout of the drawn blocks, made by `tools/layout_png.py` (`make layout-png`).
+Layout of the nine drawn blocks, made by `tools/layout_png.py` (`make layout-png`).
 
