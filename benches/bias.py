@@ -160,7 +160,7 @@ def main():
     parser.add_argument("--corner", help="run outside signoff at this corner")
     args = parser.parse_args()
     setting = spice.Setting(args.corner, spice.ROOT / "build" / "runs" / f"bias-{args.corner}" if args.corner else None)
-    drawn = "* clorail_bias, extracted by" in setting.cells
+    drawn = "clorail_bias" in setting.extracted()
     print(f"bias bench at {setting.corner}, {setting.vdd:g} V, {setting.temp:g} C: "
           f"the bias {'as extracted' if drawn else 'from its schematic'}")
 

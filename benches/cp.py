@@ -130,7 +130,7 @@ def main():
     parser.add_argument("--corner", help="run outside signoff at this corner")
     args = parser.parse_args()
     setting = spice.Setting(args.corner, spice.ROOT / "build" / "runs" / f"cp-{args.corner}" if args.corner else None)
-    drawn = "* clorail_cp, extracted by" in setting.cells
+    drawn = "clorail_cp" in setting.extracted()
     print(f"cp bench at {setting.corner}: the pump {'as extracted' if drawn else 'from its schematic'}")
 
     spice.run(cp_deck(setting, VC), setting.folder, "cp")

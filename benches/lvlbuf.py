@@ -119,7 +119,7 @@ def main():
     parser.add_argument("--corner", help="run outside signoff at this corner")
     args = parser.parse_args()
     setting = spice.Setting(args.corner, spice.ROOT / "build" / "runs" / f"lvlbuf-{args.corner}" if args.corner else None)
-    drawn = "* clorail_lvlbuf, extracted by" in setting.cells
+    drawn = "clorail_lvlbuf" in setting.extracted()
     print(f"lvlbuf bench at {setting.corner}: the level buffer {'as extracted' if drawn else 'from its schematic'}")
 
     points = [(target, *ring.operating_point(setting.corner, target)) for target in TARGETS]

@@ -413,14 +413,16 @@ xwfb fb 0 cparasitic c=10f
     devices = block_devices(setting, [("sg13g2_buf_2", "xrefbuf", "ref ref_in vdd 0"),
                                       ("clorail_pfd", "xpfd", "vdd 0 ref fb pfd_rst up upb dn dnb")])
     flop = ["clkneg", "clkpos", "net5", "net1"]
+
+    def inner(side, net):
+        return setting.inner("clorail_pfd", "xpfd", f"xflop{side}.{net}")
+
     paths = {}
     for side in ("up", "dn"):
-        # the drawn detector's netlist is flat, so a flip-flop's inner net x/n is x_n there
-        cell = f"xpfd.xflop{side}_"
         tail = [f"xpfd.q{side}", f"xpfd.{side}mid", side]
         clock = ["ref_in", "xrefbuf.net1", "ref"] if side == "up" else ["fb"]
-        paths[f"{side}_rise"] = clock + [f"{cell}{net}" for net in flop] + tail
-        paths[f"{side}_fall"] = ["xpfd.rstb"] + [f"{cell}{net}" for net in ("net6", "net4", "net5", "net1")] + tail
+        paths[f"{side}_rise"] = clock + [inner(side, net) for net in flop] + tail
+        paths[f"{side}_fall"] = ["xpfd.rstb"] + [inner(side, net) for net in ("net6", "net4", "net5", "net1")] + tail
     # the second pair of rising edges, after the flip-flops have left their power-up state
     start = RESET_START + 0.9 * RESET_PERIOD
     found = path_jitter(setting, "noise_pfd_stage", body, devices, paths,

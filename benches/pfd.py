@@ -155,7 +155,7 @@ def main():
     parser.add_argument("--corner", help="run outside signoff at this corner")
     args = parser.parse_args()
     setting = spice.Setting(args.corner, spice.ROOT / "build" / "runs" / f"pfd-{args.corner}" if args.corner else None)
-    drawn = "* clorail_pfd, extracted by" in setting.cells
+    drawn = "clorail_pfd" in setting.extracted()
     print(f"pfd bench at {setting.corner}: the phase detector {'as extracted' if drawn else 'from its schematic'}")
 
     spice.run(pfd_deck(setting), setting.folder, "pfd")
