@@ -349,19 +349,19 @@ class Stuck:
 
     sel rises in the middle of a reference pulse, and clk_pll stops about 30 ns after it reached
     clk_tile. The logic's outputs follow a rising edge of the reference, and escape rises at the
-    ESCAPE_CYCLES-th edge after clk_pll's last one. sel falls at that same edge when clk_pll stops
-    high, and at the fourth edge, well before escape, when it stops low, as a logic that saw fb
+    escape_cycles-th edge after clk_pll's last one. sel falls at that same edge when clk_pll stops
+    high, and at the low_fall-th edge, before escape, when it stops low, as a logic that saw fb
     stop first would drop it."""
 
-    def __init__(self, high):
+    def __init__(self, high, escape_cycles=ESCAPE_CYCLES, low_fall=4):
         self.name = f"stuck_{'high' if high else 'low'}"
         halt = ref_edge(4) + 3e-9
         self.pll_times = pll_crossings(halt, halt, high)
         last = int((self.pll_times[-1] - ref_edge(0)) // PERIOD)
-        self.escape_time = ref_edge(last + ESCAPE_CYCLES) + LOGIC_DELAY
-        fall = ref_edge(last + ESCAPE_CYCLES) if high else ref_edge(last + 4)
+        self.escape_time = ref_edge(last + escape_cycles) + LOGIC_DELAY
+        fall = ref_edge(last + escape_cycles) if high else ref_edge(last + low_fall)
         self.sel_times = np.array([ref_edge(1) + PERIOD / 4, fall + LOGIC_DELAY])
-        self.stop = ref_edge(last + ESCAPE_CYCLES + 4) + 2e-9
+        self.stop = ref_edge(last + escape_cycles + 4) + 2e-9
 
     def deck(self, setting):
         return cell_deck(setting, self.name, self.stop, self.pll_times, self.sel_times, [self.escape_time], True)

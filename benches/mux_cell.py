@@ -28,13 +28,7 @@ class Stuck(mux.Stuck):
     clk_pll's last one; when clk_pll stops low, sel falls two edges before the escape."""
 
     def __init__(self, high):
-        super().__init__(high)
-        last = int((self.pll_times[-1] - mux.ref_edge(0)) // mux.PERIOD)
-        escape_edge = mux.ref_edge(last + ESCAPE_CYCLES)
-        self.escape_time = escape_edge + mux.LOGIC_DELAY
-        fall = escape_edge if high else mux.ref_edge(last + ESCAPE_CYCLES - 2)
-        self.sel_times = np.array([self.sel_times[0], fall + mux.LOGIC_DELAY])
-        self.stop = mux.ref_edge(last + ESCAPE_CYCLES + 4) + 2e-9
+        super().__init__(high, ESCAPE_CYCLES, ESCAPE_CYCLES - 2)
 
 
 def source_delay(measured, sources, name):
