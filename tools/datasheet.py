@@ -63,7 +63,6 @@ SOURCE_NOTES = [
     ("model", "the phase-domain model, with the Kvco, Icp, filter and regulator poles that the "
      "model bench measured on the extracted blocks at the same corner (jitter is an estimate from "
      "simulated sensitivities and device noise)"),
-    ("schematic", "the block's schematic"),
     ("RTL", "clorail_ctrl in Icarus with the phase-domain plant"),
     ("routed logic", "clorail_ctrl after the OpenROAD flow of the kit"),
 ]
