@@ -56,7 +56,7 @@ The flow bench takes clorail_ctrl through the kit's OpenROAD flow (``flow/run``)
 Check time
 ----------
 
-In the CI run of bed7ee0, with all nine blocks drawn and the ten configurations signed off side by side, ``make check`` took 2482 s on 8 cores, 18,803 s of user and 157 s of system time, within the 45 minutes that bound it. The spec check of ``signoff/clorail.toml`` took 2212 s and its faults 190 s, with the loop bench at 1893 to 2047 s a corner, the model bench 473 to 1076 s, the flow bench 1353 s, the mux bench 527 to 615 s, a psr_mismatch sample 95 to 124 s, and the nine block configurations 4 to 268 s of spec each. The drawn blocks' configurations run one after another beside the loop's. The CI run of 204dae4, before the five new blocks were drawn, had taken 2707 s (20,678 s of user time) with every bench about 10% slower than in the run of 008185a (2407 s); the machine's speed varies by that much from run to run (``doc/failures.rst``). The CI run of 83aa877 had taken 3425 s and 26,166 s of user time: every run of the regulated ring now takes ngspice's default reltol with 30 ps steps in place of 1e-4 and 20 ps, which halves those runs and moves their figures by under 0.5% (``doc/failures.rst``). The loop's rows come first in the limits file, so signoff starts the loop bench at once; the loop bench, 105 reference cycles of the whole loop on transistors, sets the check's floor. Every bench's minutes are at least twice its longest measured time and ``patience = 2`` doubles the tools' own time-outs, so a slower machine is judged by CI's two hours and not by a bench's time-out. The four planted faults of ``signoff/clorail.toml`` were caught (the filter fault by the lf bench, the logic fault by the logic bench, the divider fault, whose terminal gate leaves the lock-up state undecoded, by the div bench, and the mux fault, whose last clk_pll synchroniser stage takes the rising edge, by the mux_cell bench), and the layout faults of the nine drawn blocks by LVS, but clorail_cp's by cp_pair_charge. The divider and mux faults patch the schematic and the drawing alike, and each fault's build draws and extracts only its own block (``make pex CELLS=...``). The configurations are signed off side by side. ``.ci/run`` prints the wall, user and system time of the check and the time of every bench run, and then builds the datasheet from the run.
+In the CI run of bed7ee0, with all nine blocks drawn and the ten configurations signed off side by side, ``make check`` took 2482 s on 8 cores, 18,803 s of user and 157 s of system time, within the 45 minutes that bound it. The CI run of ebf5a98, whose code differs only by refactoring and which gave every figure the same, took 2835 s (21,560 s of user time, the loop bench 2133 to 2393 s a corner), over the 45 minutes, so the check sits within the machine's speed spread of its bound; this is open on ``signoff/pending`` (ci_time). The spec check of ``signoff/clorail.toml`` took 2212 s and its faults 190 s, with the loop bench at 1893 to 2047 s a corner, the model bench 473 to 1076 s, the flow bench 1353 s, the mux bench 527 to 615 s, a psr_mismatch sample 95 to 124 s, and the nine block configurations 4 to 268 s of spec each. The drawn blocks' configurations run one after another beside the loop's. The CI run of 204dae4, before the five new blocks were drawn, had taken 2707 s (20,678 s of user time) with every bench about 10% slower than in the run of 008185a (2407 s); the machine's speed varies by that much from run to run (``doc/failures.rst``). The CI run of 83aa877 had taken 3425 s and 26,166 s of user time: every run of the regulated ring now takes ngspice's default reltol with 30 ps steps in place of 1e-4 and 20 ps, which halves those runs and moves their figures by under 0.5% (``doc/failures.rst``). The loop's rows come first in the limits file, so signoff starts the loop bench at once; the loop bench, 105 reference cycles of the whole loop on transistors, sets the check's floor. Every bench's minutes are at least twice its longest measured time and ``patience = 2`` doubles the tools' own time-outs, so a slower machine is judged by CI's two hours and not by a bench's time-out. The four planted faults of ``signoff/clorail.toml`` were caught (the filter fault by the lf bench, the logic fault by the logic bench, the divider fault, whose terminal gate leaves the lock-up state undecoded, by the div bench, and the mux fault, whose last clk_pll synchroniser stage takes the rising edge, by the mux_cell bench), and the layout faults of the nine drawn blocks by LVS, but clorail_cp's by cp_pair_charge. The divider and mux faults patch the schematic and the drawing alike, and each fault's build draws and extracts only its own block (``make pex CELLS=...``). The configurations are signed off side by side. ``.ci/run`` prints the wall, user and system time of the check and the time of every bench run, and then builds the datasheet from the run.
 
 Bias alone (bias)
 -----------------

@@ -433,8 +433,8 @@ plan's section after the drawn core was then reviewed before the remaining block
        2%, the phase detector's offsets run in one deck, and a fault's build draws and extracts
        only its own block (``make pex CELLS=...``). The bias and phase detector benches take under
        a minute a corner; the level buffer's, the divider's and the mux's take 1.5 to 3 minutes.
-     - The time that ``.ci/run`` prints: 2482 s for the check in the CI run of bed7ee0, with the
-       nine blocks drawn and ten configurations.
+     - The time that ``.ci/run`` prints: 2482 s for the check in the CI run of bed7ee0 and 2835 s in
+       that of ebf5a98 with the same work; open as ci_time in ``signoff/pending``.
    * - 37. The phase detector's first row asked for linearity out to 2 ns.
      - serious
      - The locked row pfd_linearity is judged over offsets of 5 to 200 ps either way.

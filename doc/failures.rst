@@ -95,10 +95,12 @@ Whole check 7 s over its 45 minutes with the slew modes
    period in a psr_mismatch sample would have shortened each sample by 28%, but the tone fit of
    ``clorail/edges.py`` needs two whole periods to separate the tone from its drift terms. The CI
    run of bed7ee0, with all nine blocks drawn and their nine configurations, took 2482 s (18,803 s
-   of user time) with the new blocks' benches added, within the 45 minutes by 218 s; the machine's
-   speed varies by a tenth or more from run to run. The two-run form of the loop bench that the specification
+   of user time) with the new blocks' benches added, within the 45 minutes by 218 s, but the run of
+   ebf5a98, with the same work and every figure the same, took 2835 s (21,560 s of user time): the
+   machine's speed alone moved the check by 14%, so it is not within its bound on every run. The
+   two-run form of the loop bench that the specification
    allows where a corner takes over 30 minutes (35 to 38 minutes a corner in that run) is the
-   next lever if the check grows.
+   next lever; the check's time is open on ``signoff/pending`` (ci_time).
 
 Tuning runs read the ring before it had settled
    The vco bench and the tuning runs of the loop and noise benches measured from 40 ns after the
