@@ -58,16 +58,21 @@ def feedback_edges(setting, band, trim, vc, until=RELEASE, held=False):
     # a held run needs only the first edge after until, one fb period at most
     stop = until + 1.25 * N / TARGET + 5e-9 if held else max(RELEASE, until) + 3 * N / TARGET + 10e-9
     deck = loop_deck(setting, band, trim, vc, None, stop, "start", pfd_release=None if held else RELEASE)
-    spice.run(deck, setting.folder, "start")
-    time, (ref, fb, _, _, up, dn) = edges.read_waves(setting.folder / "start.txt", WAVES)
-    quiet_start(setting, time, ref, fb, up, dn, "start run")
-    if held and np.any(np.concatenate([up, dn]) > setting.vdd / 2):
+    found, pulses = start_edges(setting, deck, "start", "start run")
+    if held and np.any(pulses > setting.vdd / 2):
         raise edges.MeasurementError("start run: up or dn rose with the phase detector held in reset")
-    keep = time > RELEASE
-    found = edges.crossings(time[keep], fb[keep], setting.vdd / 2)
     if not np.any(found >= until):
         raise edges.MeasurementError(f"start run: no fb edge after {until * 1e9:.1f} ns")
     return found
+
+
+def start_edges(setting, deck, name, run):
+    """fb's rising edges after RELEASE in a run with the reference held low, and up and dn's samples."""
+    spice.run(deck, setting.folder, name)
+    time, (ref, fb, _, _, up, dn) = edges.read_waves(setting.folder / f"{name}.txt", WAVES)
+    quiet_start(setting, time, ref, fb, up, dn, run)
+    keep = time > RELEASE
+    return edges.crossings(time[keep], fb[keep], setting.vdd / 2), np.concatenate([up, dn])
 
 
 def quiet_start(setting, time, ref, fb, up, dn, run):
@@ -225,11 +230,11 @@ def fit_ring(setting, rows, vc):
 def fitted_feedback_edge(setting, band, trim, vc, fit):
     """fb's first rising edge after reset in the fitted loop, with the reference held low."""
     stop = RELEASE + 3 * N / TARGET + 10e-9
-    spice.run(fitted_deck(setting, band, trim, vc, fit, None, stop, "settle_start"), setting.folder, "settle_start")
-    time, (ref, fb, _, _, up, dn) = edges.read_waves(setting.folder / "settle_start.txt", WAVES)
-    quiet_start(setting, time, ref, fb, up, dn, "settle start run")
-    keep = time > RELEASE
-    return float(edges.crossings(time[keep], fb[keep], setting.vdd / 2)[0])
+    deck = fitted_deck(setting, band, trim, vc, fit, None, stop, "settle_start")
+    found, _ = start_edges(setting, deck, "settle_start", "settle start run")
+    if not found.size:
+        raise edges.MeasurementError("settle start run: no fb edge")
+    return float(found[0])
 
 
 def measure(setting, path, cycles=CYCLES, run="loop run"):

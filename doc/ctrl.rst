@@ -756,10 +756,11 @@ before the next rising edge, half a period away from the divider's load in lock.
 Results
 ~~~~~~~
 
-These figures come from the flow bench (``signoff sim signoff/clorail.toml flow --corner typ``)
-at commit 7cd74f7, on the routed layout with parasitics extracted by OpenRCX from the platform's
-one set of rules, applied at both Liberty corners. Later commits changed only the comments of the
-RTL. The slow corner is not timed with a maximum RC set here.
+These figures come from the flow bench in the clean-clone CI run of f534ade (``signoff run
+signoff/clorail.toml``, on 2 threads), on the routed layout with parasitics extracted by OpenRCX
+from the platform's one set of rules, applied at both Liberty corners. The flow stops after
+routing and global routing derates Metal2 to 0.8 (section Implementation above). The slow corner
+is not timed with a maximum RC set here.
 
 .. list-table::
    :header-rows: 1
@@ -769,22 +770,23 @@ RTL. The slow corner is not timed with a maximum RC set here.
      - slow
      - fast
    * - worst setup slack
-     - 0.399 ns
-     - 1.519 ns
+     - 0.363 ns
+     - 1.510 ns
    * - worst hold slack
-     - 0.229 ns
-     - 0.093 ns
+     - 0.212 ns
+     - 0.089 ns
    * - violations after detailed routing
      - 0
      -
    * - cells (fill and taps excluded), area
-     - 4912, 61,510 um2
+     - 7577, 95,561 um2
      -
    * - bench time on 2 threads
-     - 568 s
+     - 921 s
      -
 
-The worst setup path is the clk_pre counter's incrementer at slow (0.40 ns), ahead of the fb
-counter (1.72 ns) and the output ``n``, launched on the falling edge of clk_ref (5.39 ns). Hold is
-closest at the fast corner, on the reference domain's reset synchroniser. Of the flow's 568 s,
-detailed routing took 438 s, on a machine whose 8 cores were shared with other runs.
+Detailed routing took 664 s of the flow's 921 s (515.6 s user) on a machine whose 8 cores were
+shared with the other benches of the check. The paths were last read from the timing report at
+7cd74f7, before the SUPPLY register was added: the worst setup path was then the clk_pre counter's
+incrementer at slow, ahead of the fb counter and the output ``n``, launched on the falling edge of
+clk_ref, and hold was closest at the fast corner, on the reference domain's reset synchroniser.

@@ -108,9 +108,13 @@ Tuning runs read the ring before it had settled
    at 0.55 V read 235.6 MHz at 60 ns and 251.5 MHz from 120 ns on, so the 40 to 200 ns window read
    248.8 MHz, 1.1% low, and band 0 at 0.55 V read 501.4 against 503.1 MHz (vco bench at typ in
    CI at fa7de05, extracted ring). The noise bench had met the same drift and put its first kick at
-   80 ns. Every tuning run now measures from 100 ns, where the frequency is within 0.03% of its
-   final value, and the vco bench reads each point over the next 60 ns (10 to 64 cycles), so its
-   runs are a fifth shorter than the 200 ns runs before.
+   80 ns. Every tuning run now measures from 100 ns, and the vco bench reads each point over the
+   next 60 ns (10 to 64 cycles), so its runs are a fifth shorter than the 200 ns runs before. The
+   ring is not settled to the same degree in every band at 100 ns. In the vco runs of the CI run
+   of f534ade (extracted ring), the frequency over 130 to 160 ns differs from that over 100 to
+   130 ns by at most 0.02% at fast and 0.07% at typ, but by 0.16 to 0.93% at slow in bands 5 to 7
+   at 0.55 V (135 to 165 MHz), where vreg is lowest and its decoupling charges slowest. Those
+   points lie far below range_low's 300 MHz and set no figure.
 
 Three benches stopped after the tuning runs' settling moved
    The CI run of a3db94b ended SIGNOFF FAIL. The pump bench's two tuning runs had a span of 100 ns

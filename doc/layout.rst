@@ -1121,7 +1121,7 @@ The mux_cell bench (``benches/mux_cell.py``) runs the extracted mux alone betwee
 reference and a 600 MHz clk_pll, each from 50 ohm through a kit buffer, with 200 fF on clk_tile.
 Two lanes switch sel 15 ps either side of every edge that samples it, and two runs stop clk_pll
 high and low while it is selected and raise escape four reference edges after its last edge. The
-mux holds its state while clk_pll is stopped, so the logic's twelve edges would only lengthen
+mux holds its state while clk_pll is stopped, so the logic's eight edges would only lengthen
 these runs. The figures are from the run above (extracted layout), each corner in about 150 s
 with the three corners side by side, and in 91 s alone at typ.
 

@@ -188,6 +188,24 @@ def test_step_start_skips_fb_edges_before_release(tmp_path):
     assert fb_first == pytest.approx(29e-9, abs=1e-12)
 
 
+def test_start_edges_keep_fb_edges_after_release(tmp_path, monkeypatch):
+    # fb edges at 8, 29 and 50.5 ns; the one at 8 ns comes before the divider's release
+    errors = [-2e-9, -1e-9, 0.5e-9]
+    write_loop_trace(tmp_path / "start.txt", errors)
+    monkeypatch.setattr(loop.spice, "run", lambda deck, folder, name: None)
+    setting = type("Setting", (), {"vdd": 1.2, "folder": tmp_path})()
+    found, pulses = loop.start_edges(setting, "deck", "start", "start run")
+    assert found == pytest.approx([29e-9, 50.5e-9], abs=1e-12)
+    assert pulses.max() == 0.0
+
+
+def test_start_edges_refuse_a_run_that_wrote_nothing(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop.spice, "run", lambda deck, folder, name: None)
+    setting = type("Setting", (), {"vdd": 1.2, "folder": tmp_path})()
+    with pytest.raises(edges.MeasurementError):
+        loop.start_edges(setting, "deck", "start", "start run")
+
+
 def test_step_start_refuses_a_missing_file(tmp_path):
     setting = type("Setting", (), {"vdd": 1.2})()
     with pytest.raises(edges.MeasurementError):
