@@ -183,7 +183,7 @@ xwfb fb 0 cparasitic c=10f
 xcounter counter_q counter_qn clk_pre counter_qn vdd vdd 0 sg13g2_dfrbp_1
 xwpre clk_pre 0 cparasitic c=10f
 .ic {initial}
-.option method=trap
+.option method=trap klu
 .save {saved}
 .control
 {newline.join(control)}
