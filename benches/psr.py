@@ -17,8 +17,10 @@ TARGET = 600e6
 TONES_MHZ = (3.0, 4.0)
 TONE_V = 0.01
 DC_STEP = 0.02
-# the mean frequency over 100 cycles resolves the DC runs' difference (about 120 kHz at 600 MHz) to 0.1%
-DC_CYCLES = 100
+# each DC run is read over 60 cycles from SETTLE. The ring still creeps there by up to 0.02%, so
+# sliding a 100-cycle window by 5 to 10 ns moves the DC figure by up to 0.33 MHz/V, more than the
+# 60-cycle window does (0.22 at most, CI run of f534ade at the three corners)
+DC_CYCLES = 60
 SETTLE = 100e-9
 TONE_PERIODS = 2
 TOLERANCE = 0.02

@@ -23,7 +23,9 @@ WINDOW_END = psr.SETTLE + TONE_PERIODS / TONE_HZ
 TONE_END = np.ceil(WINDOW_END * 2 * TONE_HZ - 1e-9) / (2 * TONE_HZ)
 STEP_AT = TONE_END + 2 / TARGET
 STEP_EDGE = 1e-9
-STEP_SETTLE = 100e-9
+# the frequency is flat to 0.02% from 35 ns after the step at typ and slow (first two samples of the
+# CI run of f534ade)
+STEP_SETTLE = 50e-9
 # 30 cycles after the step. The step's term stays far below the tone's, which sets every sample's
 # figure and is read before the step, so the length of this window leaves the figure as it was
 AFTER = 50e-9
@@ -54,8 +56,8 @@ def window_frequency(time, rising, vdd, start, stop):
 def step_pushing(time, rising, vdd, window_end=WINDOW_END, step_at=STEP_AT):
     """Frequency over the tone's whole periods and after the supply step, and the pushing in Hz/V.
 
-    The amplifier's lag has not settled STEP_SETTLE after the step, so this reads above two separate
-    DC runs."""
+    The step puts charge on vc through the regulator's input pair and the filter's switches, so this
+    reads above two separate DC runs."""
     f_low, v_low = window_frequency(time, rising, vdd, psr.SETTLE, window_end)
     after = step_at + STEP_EDGE + STEP_SETTLE
     f_high, v_high = window_frequency(time, rising, vdd, after, after + AFTER)
