@@ -6,13 +6,17 @@ Every figure of the specification comes from a bench in ``benches/`` that signof
 Tuning and pushing (vco, psr_cancel, psr_fallback, psr_mismatch)
 ----------------------------------------------------------------
 
-The vco bench judges range and overlap between the lowest and highest preset that the filter's ladder gives at each corner, clipped to the control window of 0.55 to 0.75 V. The presets bracket the window at every corner, so each band is run at its two ends, each point read over 60 ns from 100 ns after the ring starts, once vreg's decoupling has charged. The pushing benches hold the regulated ring as the loop holds it. vc sits on the filter clorail_lf with its preset off and starts at the corner's operating point from .ic on the filter's nodes, and band, en, ff_en and the filter's preset inputs are tied to one kit tiehi and one tielo cell on the supply behind 0.5 ohm and 1 nH, as the loop top's benches hold the logic's codes. They read frequency and phase from edge times of clk_pll under two 10 mV supply tones at 3 and 4 MHz in one run of 1 us, which holds whole periods of both (each tone's fit takes the other beside it, and no harmonic or second- or third-order product of either falls on the other), and from two supplies 40 mV apart at DC. They run at the band and vc of the corner's operating point in ``clorail/ring.py``, which ``tools/operating_points.py`` read by band search on the extracted ring, and they fail if the ring is more than 2% from 600 MHz there. A 1 MHz tone was run until the sign-off before the drawn ring and gave the lowest pushing of the three at every corner, and a 2 MHz tone in a run of its own until the CI run of 163821c. At 2 to 4 MHz vc sees the filter's 6.5 kOhm rather than C1, and the supply reaches it through the regulator's input pair and the filter's PMOS switches, so the pushing rises with the tone. In the table's CI run psr_cancel read 25.38, 35.27 and 19.05 MHz/V at typ, slow and fast and psr_fallback 47.95, 58.40 and 37.86, each set by the 4 MHz tone. The operating points of ``clorail/ring.py`` were read again on the ring with its redrawn band switches (band 1 at 0.643 V, band 0 at 0.670 V and band 3 at 0.634 V at typ, slow and fast), since the wider switches moved 600 MHz by more than the 2% that these benches allow. The CI run of ec8dfc3, with vc through 1 kOhm and 80 pF from a clean source and clean control inputs, had 5.14, 15.12 and 3.71 with cancellation and 24.60, 37.51 and 16.05 without. The mismatch bench takes ten fixed-seed samples at typ and slow, each one run from the corner's operating point: two periods of a 4 MHz tone, written point by point so that it ends at a zero crossing, then a 40 mV supply step, read over 50 ns from 100 ns after it (150 ns at c30067b). In the table's CI run the samples read 24.05 to 25.90 MHz/V at typ and 34.39 to 35.24 at slow (extracted ring), where the CI run of ec8dfc3 had 6.75 and 17.24 at worst. At slow the supply step puts charge on vc through the same paths, so in the CI run of f45f3b8 the step's DC term read 19.4 to 21.5 MHz/V against 9.64 from two separate supplies in psr_cancel. The 4 MHz tone still sets the figure. At slow its reading depends on the tone's phase at the start of the run (``doc/failures.rst``): the psr benches and the mismatch samples start it at zero phase.
+The vco bench judges range and overlap between the lowest and highest preset that the filter's ladder gives at each corner, clipped to the control window of 0.55 to 0.75 V. The presets bracket the window at every corner, so each band is run at its two ends, each point read over 60 ns from 100 ns after the ring starts, once vreg's decoupling has charged. The pushing benches hold the regulated ring as the loop holds it. vc sits on the filter clorail_lf with its preset off and starts at the corner's operating point from .ic on the filter's nodes, and band, en, ff_en and the filter's preset inputs are tied to one kit tiehi and one tielo cell on the supply behind 0.5 ohm and 1 nH, as the loop top's benches hold the logic's codes. They read frequency and phase from edge times of clk_pll under two 10 mV supply tones at 3 and 4 MHz in one run of 1 us, which holds whole periods of both (each tone's fit takes the other beside it, and no harmonic or second- or third-order product of either falls on the other), and from two supplies 40 mV apart at DC, each run settled for 100 ns from its own operating point and read over 60 cycles. They run at the band and vc of the corner's operating point in ``clorail/ring.py``, which ``tools/operating_points.py`` read by band search on the extracted ring, and they fail if the ring is more than 2% from 600 MHz there. A 1 MHz tone was run until the sign-off before the drawn ring and gave the lowest pushing of the three at every corner, and a 2 MHz tone in a run of its own until the CI run of 163821c. At 2 to 4 MHz vc sees the filter's 6.5 kOhm rather than C1, and the supply reaches it through the regulator's input pair and the filter's PMOS switches, so the pushing rises with the tone. In the table's CI run psr_cancel read 25.38, 35.27 and 19.05 MHz/V at typ, slow and fast and psr_fallback 47.95, 58.40 and 37.86, each set by the 4 MHz tone. The operating points of ``clorail/ring.py`` were read again on the ring with its redrawn band switches (band 1 at 0.643 V, band 0 at 0.670 V and band 3 at 0.634 V at typ, slow and fast), since the wider switches moved 600 MHz by more than the 2% that these benches allow. The CI run of ec8dfc3, with vc through 1 kOhm and 80 pF from a clean source and clean control inputs, had 5.14, 15.12 and 3.71 with cancellation and 24.60, 37.51 and 16.05 without. The mismatch bench takes ten fixed-seed samples at typ and slow, each one run from the corner's operating point: two periods of a 4 MHz tone, written point by point so that it ends at a zero crossing, then a 40 mV supply step, read over 50 ns from 50 ns after it (over 150 ns from 100 ns after it at c30067b). In the table's CI run the samples read 24.05 to 25.90 MHz/V at typ and 34.39 to 35.24 at slow (extracted ring), where the CI run of ec8dfc3 had 6.75 and 17.24 at worst. At slow the supply step puts charge on vc through the same paths, so in the CI run of f45f3b8 the step's DC term read 19.4 to 21.5 MHz/V against 9.64 from two separate supplies in psr_cancel. The 4 MHz tone still sets the figure. At slow its reading depends on the tone's phase at the start of the run (``doc/failures.rst``): the psr benches and the mismatch samples start it at zero phase.
 
 Every run of the regulated ring takes trap at ngspice's default reltol, at most 30 ps a step and KLU (``RING_OPTIONS`` and ``RING_STEP`` in ``clorail/ring.py``). The PSP model's evaluation takes 88% of such a run and a deck's setup and operating point under 1 s, so a run's time follows its simulated span (``rusage all`` on 60 to 160 ns runs at typ). KLU halves the matrix factor time of a run on the filter (0.71 to 0.35 s of a pushing run's 10.4 s) and cuts it by 30% in a run of the ring alone (0.80 to 0.56 s of 13.7 s), which saves 2 to 4% of a run. The machine's load moves a whole bench's user time by up to 15%, so the gain does not show there: with ``signoff sim signoff/clorail.toml BENCH --corner typ`` at c30067b and 46c5265 side by side, psr_cancel took 246.2 and 245.9 s of user and system time, psr_fallback 245.4 and 226.6 s and the vco bench 212.3 and 196.6 s. KLU moves a reading by about as much as other settings that leave the method unchanged. On the first mismatch sample at typ it moves the 4 MHz reading from 26.82 to 27.03 MHz/V, where a pivot ratio ten times ngspice's default (``pivrel=1e-2``) reads 27.02 and a print step of 10 or 25 ps 26.85 and 26.81. In band 0 at 0.75 V at fast it moves the frequency from 1418.25 to 1417.78 MHz, where ``pivrel=1e-2`` reads 1418.09 and a 10 ps print step 1417.98. At 46c5265 psr_cancel read 27.81, 38.69 and 20.61 MHz/V at typ, slow and fast and psr_fallback 50.35, 61.94 and 39.45 (27.84, 38.69 and 20.63, and 50.28, 61.94 and 39.56 in the table's CI run). The vco bench read the table's figures at typ and slow, and at fast 264.13 and 1417.78 MHz, 75.22% overlap and 47.13% duty, where c30067b gave 264.12 and 1418.25 MHz, 75.25% and 47.15% beside it. ``RING_OPTIONS`` also reaches the tuning runs of the loop, model, pump and noise benches, the model bench's band staircase and supply check, and the band searches of ``tools/operating_points.py`` and ``tools/crossings.py``. Those were not run again at 46c5265.
 
 The mismatch samples read the frequency after the supply step over 50 ns (30 cycles), so a sample runs 783 ns in place of 883 ns. The 4 MHz tone is read before the step, so its reading does not depend on that window, and it sets every sample's figure. The step's term read 4.19 and 5.49 MHz/V at typ and 14.83 and 16.43 at slow over 150 ns on the first two samples at c30067b, and 3.87 and 5.61 and 13.99 and 15.07 over 50 ns of the same runs, against 26.82 to 38.18 for the tone. With ``signoff sim signoff/clorail.toml psr_mismatch --corner typ --samples 2 -j 1`` at c30067b and 46c5265 side by side, the two samples took 319.0 and 257.8 s of user and system time and read 26.82 and 27.52 against 27.03 and 27.68 MHz/V. The ten samples at 46c5265 (``-j 2``) took 1,192 s at typ and 1,149 s at slow and read 27.03 to 28.57 and 37.02 to 39.15 MHz/V (28.53 and 39.13 at worst in the table's CI run), with the step's term at 3.91 to 5.63 and 13.91 to 16.70.
 
-The two DC supplies of psr_cancel and psr_fallback can't share one settling run (``doc/failures.rst``), and reading them in the tone run's deck would save only two decks' setup, under 2 s of a bench's 250 s. The vco bench's sixteen points can't share one either.
+At 24c8fb3 the samples read the step 50 ns after it, so a sample runs 733 ns. The frequency after the step is flat from about 35 ns. On the first sample at typ in the CI run of f534ade, the frequency over 10 cycles read 595.79, 595.62 and 595.48 MHz at 17, 34 and 50 ns after the step and then stayed within 0.1 MHz of 595.5 MHz to the end, and the first sample at slow read 598.34, 598.13 and 597.95 MHz and then stayed within 0.1 MHz of 598.0 MHz. Read again from the twenty samples of that run, a window started at 75 ns in place of 100 ns moved the step's term by up to 1.10 MHz/V at typ and 1.21 at slow, which is the noise taken for it, and one started at 50 ns moved it by up to 0.97 and 1.34. The tone's reading is made before the step from a run that is the same up to it, so every sample's figure stays as it was. ``signoff sim signoff/clorail.toml psr_mismatch --corner typ --samples 2 -j 1`` at 5879813 and 24c8fb3 side by side took 220.1 and 207.4 s of user and system time (26,685 and 26,761 time points against 25,017 and 25,082), read the step's term at 4.85 and 3.91 against 5.54 and 3.83 MHz/V and every tone figure the same (27.03 and 27.68 MHz/V). The first two samples at slow (``--corner slow --samples 2 -j 1`` at 24c8fb3) read 37.87 and 38.10 MHz/V as in the CI run of f534ade, with the step's term at 15.17 and 13.63 against 14.82 and 13.91 MHz/V. The other sixteen samples were not run again. Their runs are the same as before up to the step, as the four samples that were run show.
+
+Every run of the regulated ring is held at its 30 ps largest step nearly throughout (36,903 time points in the 1,103 ns tone run of psr_cancel at typ), so its time follows its simulated span. A psr bench ran 1,637 ns a corner until 5879813: the tone run and two DC runs of 267 ns, each of those settled for 100 ns and read over 100 cycles. The DC runs now read 60 cycles, 200 ns a run. The ring still creeps after its settling, so the DC figure carries noise from where its window lies. In the dc_low run of psr_cancel at slow in the CI run of f534ade, the frequency over 20 cycles read 598.66 MHz at 81 ns, 598.87 MHz at 114 ns and 598.98 MHz at 214 ns. Read again from that run's waves, which a shorter run repeats up to its stop, a 100-cycle window started 5 or 10 ns earlier moved the DC figure by up to 0.33 MHz/V over both benches and the three corners, which is the noise taken for it, and 60 cycles moved it by 0.22 MHz/V at most and f0 by 0.045 MHz at most. The DC figure lies between 2.3 and 5.5 MHz/V in magnitude, and the 4 MHz tone sets both benches' figures from a run that is not changed. ``signoff sim signoff/clorail.toml psr_cancel --corner typ`` at 5879813 and at 24c8fb3, one after the other, took 243.6 and 236.0 s of user and system time (54,755 and 50,299 time points) and read the DC figure at -3.47 and -3.39 MHz/V, f0 at 597.52 and 597.50 MHz and every tone figure the same (pushing 27.81 MHz/V). psr_fallback at typ, the two commits side by side, took 222.1 and 206.8 s and read -3.22 and -3.38 MHz/V, 597.52 and 597.51 MHz, and pushing 50.35 MHz/V both. At 24c8fb3 psr_cancel read 38.69 and 20.61 MHz/V at slow and fast and psr_fallback 61.94 and 39.45, every tone figure as in the CI run of f534ade, with the DC figure at 2.80 and -5.38 against 2.78 and -5.24 MHz/V for psr_cancel and 2.28 and -5.54 against 2.31 and -5.32 for psr_fallback, and f0 at most 0.05 MHz lower.
+
+The setup and operating point of a psr deck take 1.1 s (the dc_low deck of psr_cancel at typ stopped at 0.1 ns), so the three runs of a psr bench in one deck, with the DC pair as further ``tran`` commands after ``alter``, would save about 2 s of a bench's 240 s, and that was not made. A single run that steps its supply between the DC levels, or resumes after ``alter``, reads the charge that the step puts on vc (``doc/failures.rst``). The tone run's settling can't be shortened either, and neither can the vco bench's points, each run alone from its operating point, nor their 60 ns reading (``doc/failures.rst``).
 
 Regulator (regstep, regamp)
 ---------------------------
@@ -304,6 +308,8 @@ In the CI run of bed7ee0, with all nine blocks drawn and the ten configurations 
 The levers of ``doc/benches.rst`` for the model and pump benches (sections Model and Pump) leave every figure as it was. They take about 95 s from the model bench at slow, about 1 s at typ and fast, about 120 s from the pump bench's ten samples and 14 to 23 s from each of its nominal runs, so about 270 s from the check's machine time.
 
 The regulated ring's benches were shortened at 96d9ee9 (Tuning and pushing, Regulator): KLU in every ring run, mismatch samples of 783 ns in place of 883 ns, and a regulator step run of 390 ns at 30 ps steps in place of 500 ns at 10 ps. Scaled from the side-by-side runs at typ, that takes about 500 s from the twenty mismatch samples (2,661 s in CI, 19% less), about 100 s from the three regstep runs (79 against 115 s at typ, each run alone) and 2 to 4% from the other ring runs, about 700 s of the check's machine time in all. No CI run of the whole check has been made at 96d9ee9, so the check's time there is not measured.
+
+The regulated ring's pushing benches were shortened again at 24c8fb3 (Tuning and pushing). The DC runs of psr_cancel and psr_fallback read 60 cycles in place of 100, which cut 8% of each bench's time points and took 7.6 s of user and system time from psr_cancel at typ (243.6 against 236.0 s, ``signoff sim signoff/clorail.toml psr_cancel --corner typ`` at 5879813 and 24c8fb3 one after the other) and 15.3 s from psr_fallback at typ (222.1 against 206.8 s, side by side). The psr_mismatch samples read the supply step 50 ns after it in place of 100 ns, which cut 6% of a sample's time points and took 12.7 s from two samples at typ (220.1 against 207.4 s, ``--samples 2 -j 1`` side by side). Scaled to the CI run of f534ade, that is about 200 s from the six psr bench runs and about 170 s from the twenty samples. No CI run of the whole check has been made at 24c8fb3.
 
 Bias alone (bias)
 -----------------

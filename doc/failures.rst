@@ -190,6 +190,16 @@ Chained tuning points read the ring's slow drift
    on the deck at typ, but read 600 MHz's high pulse at 49.25% against 49.30% and its low pulse
    at 50.54% against 50.60%. Neither was taken.
 
+Shorter settling and reading of the ring's runs moved their figures
+   Each change below was read again from the waves of the CI run of f534ade, which a shorter run
+   repeats up to its stop. The vco bench's points read over 100 to 140 ns in place of 100 to 160 ns
+   gave range_low 134.19 MHz at slow against 134.61, and read over 80 to 140 ns gave 132.80, because
+   band 7 at 0.55 V still rises there. At typ the same windows gave 179.78 and 178.31 MHz against
+   179.80. The psr benches' tone run read from 90 ns in place of 100 ns, and stopped 10 ns sooner,
+   gave the 4 MHz tone at 61.74 against 61.94 MHz/V for psr_fallback at slow and at 38.76 against
+   38.69 for psr_cancel at slow, and read from 80 ns it gave 61.76 and 38.54. The first would have
+   saved 10 ns of a bench's 1,637 ns. Neither change was taken.
+
 Measurement code
 ----------------
 
