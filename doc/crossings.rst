@@ -447,6 +447,11 @@ include this response. Every other line met its target.
      - 309
      - ``build/crossings/slow_bcs/psr_cancel`` at a64e070, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
 
+The two psr_cancel lines read each DC run over 100 cycles, as the bench did at a64e070. The bench
+now reads 60 cycles (``doc/benches.rst``, Tuning and pushing), which moved the DC figure by at most
+0.22 MHz/V in the CI waves of f534ade. The worst figure at both crossings is the 4 MHz tone's, whose
+reading did not change, and these two crossings were not run again.
+
 Divider at band search's highest frequency
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
