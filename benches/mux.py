@@ -51,6 +51,9 @@ LOGIC_DELAY = 0.3e-9
 # clk_pll is stopped, so a run that raises it four edges after clk_pll's last one reads the same escape
 ESCAPE_CYCLES = 4
 LOW_FALL = 2
+# the first whole reference pulse on clk_tile starts two reference edges after escape, and the
+# run ends just past the edge after it, the second that shows the reference
+ESCAPE_SHOWN = 3
 
 # sel's rise is first sampled by the reference side and its fall by the clk_pll side, so AB
 # switches (to clk_pll) aim at an edge of the reference (kind and index k of r_k or of the fall
@@ -351,7 +354,7 @@ def escape_delay(time, tile, level, escape_at, ref_period):
 class Stuck:
     """A run of the mux alone in which the bench's clk_pll stops high or low while it is selected.
 
-    sel rises in the middle of a reference pulse, and clk_pll stops about 30 ns after it reached
+    sel rises in the middle of a reference pulse, and clk_pll stops after five of its periods on
     clk_tile. The logic's outputs follow a rising edge of the reference, and escape rises at the
     ESCAPE_CYCLES-th edge after clk_pll's last one. sel falls at that same edge when clk_pll stops
     high, and at the LOW_FALL-th edge, before escape, when it stops low, as a logic that saw fb
@@ -359,13 +362,13 @@ class Stuck:
 
     def __init__(self, high):
         self.name = f"stuck_{'high' if high else 'low'}"
-        halt = ref_edge(4) + 3e-9
+        halt = ref_edge(3) + 3e-9
         self.pll_times = pll_crossings(halt, halt, high)
         last = int((self.pll_times[-1] - ref_edge(0)) // PERIOD)
         self.escape_time = ref_edge(last + ESCAPE_CYCLES) + LOGIC_DELAY
         fall = ref_edge(last + ESCAPE_CYCLES) if high else ref_edge(last + LOW_FALL)
         self.sel_times = np.array([ref_edge(1) + PERIOD / 4, fall + LOGIC_DELAY])
-        self.stop = ref_edge(last + ESCAPE_CYCLES + 4) + 2e-9
+        self.stop = ref_edge(last + ESCAPE_CYCLES + ESCAPE_SHOWN) + 2e-9
 
     def deck(self, setting):
         return cell_deck(setting, self.name, self.stop, self.pll_times, self.sel_times, [self.escape_time], True)

@@ -304,7 +304,7 @@ def test_stuck_cases_raise_escape_four_reference_edges_after_clk_pll_stops(high)
         assert case.sel_times[1] == pytest.approx(case.escape_time)
     else:
         assert case.sel_times[1] == pytest.approx(case.escape_time - 2 * mux.PERIOD)
-    assert case.stop == pytest.approx(case.escape_time - mux.LOGIC_DELAY + 4 * mux.PERIOD + 2e-9)
+    assert case.stop == pytest.approx(case.escape_time - mux.LOGIC_DELAY + 3 * mux.PERIOD + 2e-9)
 
 
 def divider_waves(time, stop_at, fb_runs_on=False, pre_stops=False):
