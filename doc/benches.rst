@@ -36,7 +36,7 @@ The pump window bench sweeps the pump's output over 0.55 to 0.75 V in 5 mV DC st
 Clock mux in the tile top (mux)
 -------------------------------
 
-The mux bench runs the tile top ``clorail_top`` with the pump held and vc driven for 600 MHz from the corner's operating point, the divider at N = 12, the reference at 50 MHz with 100 ps edges and 200 fF on clk_tile. Every tile run starts on the reference and switches sel four times, to clk_pll and back twice. clk_pll runs free, so a first run places sel from nominal edges and stops at 172 ns, past the last window that it predicts, and two lanes then place each sel edge 15 ps before or after an edge of the clock that samples it, at times taken from the edges and sel delays that the first run measured. The lanes differ only in sel, which moves clk_pll's edges by at most 8 ps, so one first run serves both. From 110 ns, while clk_tile carries the reference, the divider is held in reset, so each run's last switch to clk_pll and back is made with fb stopped, clk_pll running and escape low. A dead ring's level can't be chosen in the top, so the two cases with clk_pll stopped while selected, one high and one low, run the mux alone in the same bench: a bench clk_pll at 600 MHz that stops about 30 ns after it reached clk_tile, the reference as in the top, each from 50 ohm through a kit buffer, and 200 fF on clk_tile. escape rises at the fourth reference edge after clk_pll's last edge, 0.3 ns after it as from the logic's flip-flops, and sel falls at that same edge in one case and two edges earlier in the other. These are the mux_cell bench's two cases, which each bench runs for itself. Every pulse of clk_tile in the five runs counts in mux_pulse, and escape_ns is the time from escape's rise at the mux to the end of the first whole reference pulse at clk_tile, the worse of the two cases. The mux itself moves a pulse by at most 3 ps, so the shortest pulse at clk_tile is clk_pll's own.
+The mux bench runs the tile top ``clorail_top`` with the pump held and vc driven for 600 MHz from the corner's operating point, the divider at N = 12, the reference at 50 MHz with 100 ps edges and 200 fF on clk_tile. Every tile run starts on the reference and switches sel four times, to clk_pll and back twice. clk_pll runs free, so a first run places sel from nominal edges and stops at 172 ns, past the last window that it predicts, and two lanes then place each sel edge 15 ps before or after an edge of the clock that samples it, at times taken from the edges and sel delays that the first run measured. The lanes differ only in sel, which moves clk_pll's edges by at most 8 ps, so one first run serves both. From 110 ns, while clk_tile carries the reference, the divider is held in reset, so each run's last switch to clk_pll and back is made with fb stopped, clk_pll running and escape low. A dead ring's level can't be chosen in the top, so the two cases with clk_pll stopped while selected, one high and one low, run the mux alone in the same bench: a bench clk_pll at 600 MHz that stops after five of its periods on clk_tile, the reference as in the top, each from 50 ohm through a kit buffer, and 200 fF on clk_tile. escape rises at the fourth reference edge after clk_pll's last edge, 0.3 ns after it as from the logic's flip-flops, and sel falls at that same edge in one case and two edges earlier in the other. These are the mux_cell bench's two cases, which each bench runs for itself. Every pulse of clk_tile in the five runs counts in mux_pulse, and escape_ns is the time from escape's rise at the mux to the end of the first whole reference pulse at clk_tile, the worse of the two cases. The mux itself moves a pulse by at most 3 ps, so the shortest pulse at clk_tile is clk_pll's own.
 
 The tile runs take about 85% of the bench's time, and each deck's log gives ngspice's time points and Newton iterations. Their length is set by the mux. The last switch back to the reference shows its second reference edge at clk_tile at 225.4 ns at typ, so the lanes still end at 227 ns. Two changes cut the bench's work. Until c30067b the first round ran both lanes, and the stopped-clk_pll runs raised escape twelve reference edges after clk_pll's last one and dropped sel eight edges before it in the low case. The runs below are ``signoff sim signoff/clorail.toml mux --corner CORNER --out build/signoff/muxN`` on a shared 8-core machine outside CI. Their user and system time moved by a third with the machine's load between two runs of c30067b, so the table gives every run.
 
@@ -85,8 +85,40 @@ The tile runs take about 85% of the bench's time, and each deck's log gives ngsp
      - 683
      - 47.70
      - 49.86
+   * - 5879813
+     - typ
+     - 172, 227, 227
+     - 247, 247
+     - 591
+     - 49.09
+     - 49.93
+   * - f85511d
+     - typ
+     - 172, 227, 227
+     - 207, 207
+     - 603
+     - 49.09
+     - 49.93
+   * - f85511d
+     - slow
+     - 172, 227, 227
+     - 207, 207
+     - 557
+     - 47.88
+     - 50.02
+   * - f85511d
+     - fast
+     - 172, 227, 227
+     - 207, 207
+     - 617
+     - 47.70
+     - 49.86
 
 One first run (bb7e087) removes a fifth of the tile runs' time points at typ (18,342 to 14,382 accepted), and the second lane's sel edges, placed from the first lane's run, land within 2.8 ps of their aims against 2.4 ps from a run of its own. That moves mux_pulse at typ from 48.96 to 49.09%, which is noise: clk_pll's pulses at clk_tile scatter by 0.13 to 0.22% within a lane, and the shortest pulse of each of the four lanes of c30067b read 48.96 to 49.16%. At slow and fast the figure reads 47.88 and 47.70% against 47.88 and 47.67% in the table's CI run, with every sel edge within 4.8 and 2.7 ps of its aim. The shorter wait before escape (22ddf24) cuts the runs of the mux alone from 29,048 to 18,200 time points and from 69,732 to 46,941 iterations at typ. The logic raises escape after eight reference cycles without a clk_pre edge, and the mux holds its state while clk_pll is stopped, so escape_ns and the shortest pulse of these runs read 49.93 ns and 49.69% at typ with either wait. Over the three typ runs of 22ddf24 and the two of c30067b, the bench's user and system time fell by about 18%, and by 29% in the two runs made one after the other under the same heavy load (861 and 610 s). The tile runs' step and solver have no room left (``doc/failures.rst``).
+
+In ``signoff sim signoff/clorail.toml mux --corner typ`` at 5879813 on a shared machine, the bench took 588 s of user and 3 s of system time. ngspice spent 140 s in the first run, 182 and 178 s in the lanes and 32 and 30 s in the runs of the mux alone. A tile run writes about 460 points of its waves in every 20 ns from its start to its end, so only a shorter run saves time, and the mux sets every part of a lane's 227 ns. clk_tile carries the reference from the second reference edge after the mux's reset (25.4 ns at typ), and the first switch, at the fall of r_1, is the first edge after that which can sample sel. clk_pll reaches clk_tile at 57.9 ns, when the ring has settled (its period is within 0.3% of its final value at 60 ns, and at 40 ns with an ``.ic`` that starts the ring at 1.9 ns in place of about 12 ns), so a shorter settle would not move the first switch. A sel rise before the mux carries the reference puts the mux through its own start: in a run of the mux alone with sel rising at 10 ns, clk_tile carried clk_pll from 12.4 to 18.2 ns, the reference for two cycles and then clk_pll again. After the last switch, sel falls at 167.4 ns, clk_tile carries the reference from 205.4 ns, and it shows the second reference edge that the hand-over check needs at 225.4 ns. The first run has to reach the last window, which ends at 168.9 ns. In the waves of the CI run of f534ade, clk_pll edges extrapolated from the first run's last 20 ns before 110, 120, 130 and 140 ns land 8.1, 13.7, 2.4 and 3.4 ps from the first lane's edge near 167.5 ns and 9.2, 12.5, 1.3 and 4.5 ps from the second's, where the first run's own edges are within 2.7 and 3.8 ps, so a sel edge aimed 15 ps from its edge could land on the wrong side. The step has no room (``doc/failures.rst``, Coarser step and other settings in the tile runs): at 60 ps the bench at f85511d took 1 to 2% fewer Newton iterations in each tile run and read mux_pulse 48.72% against 49.09%.
+
+The runs with clk_pll stopped had room at both ends. Since f85511d clk_pll stops after five of its periods on clk_tile in place of about 17, escape and sel's fall come one reference cycle earlier with it, and the run ends 2 ns after the second reference edge that clk_tile shows after escape in place of the fourth, at 207 ns in place of 247 ns. At typ each of these runs takes 7,595 in place of 9,176 time points and 19,041 in place of 23,422 iterations, and the old and new decks run side by side in two rounds took 97.4 and 82.3 s of user and system time, 16% less. The bench read every figure as before and wrote the same tile waves. Its user and system time read 603 s against 591 s, because the machine was busier during the second run: the same tile decks took 4 to 6% longer in ngspice with the same time points. The mux_cell bench runs the same two decks and read every figure as before at each corner, in 115 s against 181 s at typ, again mostly from the machine's load (its lanes, unchanged, took 30 and 31 s against 43 and 48 s).
 
 Clock mux alone (mux_cell)
 --------------------------
@@ -304,6 +336,8 @@ In the CI run of bed7ee0, with all nine blocks drawn and the ten configurations 
 The levers of ``doc/benches.rst`` for the model and pump benches (sections Model and Pump) leave every figure as it was. They take about 95 s from the model bench at slow, about 1 s at typ and fast, about 120 s from the pump bench's ten samples and 14 to 23 s from each of its nominal runs, so about 270 s from the check's machine time.
 
 The regulated ring's benches were shortened at 96d9ee9 (Tuning and pushing, Regulator): KLU in every ring run, mismatch samples of 783 ns in place of 883 ns, and a regulator step run of 390 ns at 30 ps steps in place of 500 ns at 10 ps. Scaled from the side-by-side runs at typ, that takes about 500 s from the twenty mismatch samples (2,661 s in CI, 19% less), about 100 s from the three regstep runs (79 against 115 s at typ, each run alone) and 2 to 4% from the other ring runs, about 700 s of the check's machine time in all. No CI run of the whole check has been made at 96d9ee9, so the check's time there is not measured.
+
+The mux bench's two runs of the mux alone with clk_pll stopped, which the mux_cell benches of ``signoff/clorail.toml`` and ``signoff/clorail_mux.toml`` run as well, end at 207 ns in place of 247 ns since f85511d, 16% less of those runs' time (about 8 s a pair at typ on this machine) with every figure as before at typ, slow and fast, so an estimated 70 s of the check, not yet timed in CI (Clock mux in the tile top).
 
 Bias alone (bias)
 -----------------

@@ -580,7 +580,11 @@ Coarser step and other settings in the tile runs
    pulse from 48.95 to 48.56%, 40 ps took 4% more, gear took 55% more and moved clk_pll to
    595.5 MHz, and abstol at 1e-10 with vntol at 1e-5 took 2% fewer. Against a 20 ps step the 50 ps
    runs read clk_pll 0.9 MHz slow and its pulses 0.2 to 0.5% short, so any change of step moves the
-   figures. The tile runs keep trap with 50 ps steps.
+   figures. The tile runs keep trap with 50 ps steps. In the second pass, the whole bench at 60 ps
+   (``signoff sim signoff/clorail.toml mux --corner typ`` at f85511d) took 4,358, 5,772 and 5,747
+   time points in its tile runs against 4,585, 6,012 and 6,027, but 20,697, 27,330 and 27,248
+   iterations against 21,053, 27,669 and 27,720, and read mux_pulse 48.72% against 49.09%, clk_pll
+   at 596.42 against 596.90 MHz and the shortest low pulse 50.04% against 50.22%.
 
 
 PFD reset input, divider release and prescaler
@@ -685,6 +689,15 @@ Short bench in two rounds
 Coarser step in the runs with clk_pll stopped
    A 100 ps largest step halved the time of a stopped-clk_pll run, but read the shortest pulse at
    clk_tile as 49.70% against 49.79% with 30 ps (typ). The decks of the mux alone keep 30 ps.
+
+Runs with clk_pll stopped and sel a reference cycle earlier
+   The runs of the mux alone with clk_pll stopped were tried with sel rising at 10 ns in place of
+   30 ns, which would let clk_pll stop and the run end one reference cycle sooner. The mux took sel
+   before clk_tile carried the reference: clk_tile carried clk_pll from 12.4 to 18.2 ns, then the
+   reference for two cycles, then clk_pll again, and the runs' shortest low pulse read 50.20%
+   against 50.22% (typ, both decks run alone with clk_pll stopping at 68 ns as at f85511d).
+   clk_tile carries the reference from the second reference edge after the mux's reset, so sel
+   still rises at 30 ns, and the tile runs' first switch stays at the fall of r_1.
 
 Analog repairs
 --------------
