@@ -116,7 +116,7 @@ The tile runs take about 85% of the bench's time, and each deck's log gives ngsp
 
 One first run (bb7e087) removes a fifth of the tile runs' time points at typ (18,342 to 14,382 accepted), and the second lane's sel edges, placed from the first lane's run, land within 2.8 ps of their aims against 2.4 ps from a run of its own. That moves mux_pulse at typ from 48.96 to 49.09%, which is noise: clk_pll's pulses at clk_tile scatter by 0.13 to 0.22% within a lane, and the shortest pulse of each of the four lanes of c30067b read 48.96 to 49.16%. At slow and fast the figure reads 47.88 and 47.70% against 47.88 and 47.67% in the table's CI run, with every sel edge within 4.8 and 2.7 ps of its aim. The shorter wait before escape (22ddf24) cuts the runs of the mux alone from 29,048 to 18,200 time points and from 69,732 to 46,941 iterations at typ. The logic raises escape after eight reference cycles without a clk_pre edge, and the mux holds its state while clk_pll is stopped, so escape_ns and the shortest pulse of these runs read 49.93 ns and 49.69% at typ with either wait. Over the three typ runs of 22ddf24 and the two of c30067b, the bench's user and system time fell by about 18%, and by 29% in the two runs made one after the other under the same heavy load (861 and 610 s). The tile runs' step and solver have no room left (``doc/failures.rst``).
 
-In ``signoff sim signoff/clorail.toml mux --corner typ`` at 5879813 on a shared machine, the bench took 588 s of user and 3 s of system time. ngspice spent 140 s in the first run, 182 and 178 s in the lanes and 32 and 30 s in the runs of the mux alone. A tile run writes about 460 points of its waves in every 20 ns from its start to its end, so only a shorter run saves time, and the mux sets every part of a lane's 227 ns. clk_tile carries the reference from the second reference edge after the mux's reset (25.4 ns at typ), and the first switch, at the fall of r_1, is the first edge after that which can sample sel. clk_pll reaches clk_tile at 57.9 ns, when the ring has settled (its period is within 0.3% of its final value at 60 ns, and at 40 ns with an ``.ic`` that starts the ring at 1.9 ns in place of about 12 ns), so a shorter settle would not move the first switch. A sel rise before the mux carries the reference puts the mux through its own start: in a run of the mux alone with sel rising at 10 ns, clk_tile carried clk_pll from 12.4 to 18.2 ns, the reference for two cycles and then clk_pll again. After the last switch, sel falls at 167.4 ns, clk_tile carries the reference from 205.4 ns, and it shows the second reference edge that the hand-over check needs at 225.4 ns. The first run has to reach the last window, which ends at 168.9 ns. In the waves of the CI run of f534ade, clk_pll edges extrapolated from the first run's last 20 ns before 110, 120, 130 and 140 ns land 8.1, 13.7, 2.4 and 3.4 ps from the first lane's edge near 167.5 ns and 9.2, 12.5, 1.3 and 4.5 ps from the second's, where the first run's own edges are within 2.7 and 3.8 ps, so a sel edge aimed 15 ps from its edge could land on the wrong side. The step has no room (``doc/failures.rst``, Coarser step and other settings in the tile runs): at 60 ps the bench at f85511d took 1 to 2% fewer Newton iterations in each tile run and read mux_pulse 48.72% against 49.09%.
+In ``signoff sim signoff/clorail.toml mux --corner typ`` at 5879813 on a shared machine, the bench took 588 s of user and 3 s of system time. ngspice spent 140 s in the first run, 182 and 178 s in the lanes and 32 and 30 s in the runs of the mux alone. A tile run writes about 460 points of its waves in every 20 ns from its start to its end, so only a shorter run saves time, and the mux sets every part of a lane's 227 ns. clk_tile carries the reference from the second reference edge after the mux's reset (25.4 ns at typ), and the first switch, at the fall of r_1, is the first edge after that which can sample sel. clk_pll reaches clk_tile at 57.9 ns, when the ring has settled (its period is within 0.3% of its final value at 60 ns, and at 40 ns with an ``.ic`` that starts the ring at 1.9 ns in place of about 12 ns), so a shorter settle would not move the first switch. A sel rise before the mux carries the reference puts the mux through its own start: in a run of the mux alone with sel rising at 10 ns, clk_tile carried clk_pll from 12.4 to 18.2 ns, the reference for two cycles and then clk_pll again. After the last switch, sel falls at 167.4 ns, clk_tile carries the reference from 205.4 ns, and it shows the second reference edge that the hand-over check needs at 225.4 ns. The first run has to reach the last window, which ends at 168.9 ns. In the waves of the CI run of f534ade, clk_pll edges extrapolated from the first run's last 20 ns before 110, 120, 130 and 140 ns land 8.1, 13.7, 2.4 and 3.4 ps from the first lane's edge near 167.5 ns and 9.2, 12.5, 1.3 and 4.5 ps from the second's, where the first run's own edges are within 2.7 and 3.8 ps, so a sel edge aimed 15 ps from its edge could land on the wrong side. A lane that places its own sel edges while it runs would need no first run, but in a trial it placed one on the wrong side of its edge (``doc/failures.rst``, Lane that placed its own sel edges). The step has no room (``doc/failures.rst``, Coarser step and other settings in the tile runs): at 60 ps the bench at f85511d took 1 to 2% fewer Newton iterations in each tile run and read mux_pulse 48.72% against 49.09%.
 
 The runs with clk_pll stopped had room at both ends. Since f85511d clk_pll stops after five of its periods on clk_tile in place of about 17, escape and sel's fall come one reference cycle earlier with it, and the run ends 2 ns after the second reference edge that clk_tile shows after escape in place of the fourth, at 207 ns in place of 247 ns. At typ each of these runs takes 7,595 in place of 9,176 time points and 19,041 in place of 23,422 iterations, and the old and new decks run side by side in two rounds took 97.4 and 82.3 s of user and system time, 16% less. The planted mux fault's runt in these runs, the first clk_pll pulse on clk_tile at 59.3 ns at typ in the CI fault run of f534ade, comes before both cuts, and its shortest runts are in the lanes. The bench read every figure as before and wrote the same tile waves. Its user and system time read 603 s against 591 s, because the machine was busier during the second run: the same tile decks took 4 to 6% longer in ngspice with the same time points. The mux_cell bench runs the same two decks and read every figure as before at each corner, in 115 s against 181 s at typ, again mostly from the machine's load (its lanes, unchanged, took 30 and 31 s against 43 and 48 s).
 

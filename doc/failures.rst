@@ -586,6 +586,18 @@ Coarser step and other settings in the tile runs
    iterations against 21,053, 27,669 and 27,720, and read mux_pulse 48.72% against 49.09%, clk_pll
    at 596.42 against 596.90 MHz and the shortest low pulse 50.04% against 50.22%.
 
+Lane that placed its own sel edges
+   A lane can place sel from its own edges while it runs, with no first run: ngspice stops before
+   each switch, reads the edges so far, rewrites sel's PWL with ``alter`` and resumes. Lane 0's
+   deck at typ (f85511d) run this way, with the first run's sel delays for the first switch and its
+   own for the later ones, took 5,981 time points and 27,570 iterations, about as many as the
+   bench's lane (6,012 and 27,669), and would have saved the first run's 4,585 points and 21,053
+   iterations. Its second switch landed 0.7 ps after the clk_pll edge that it aimed 15 ps before,
+   because clk_pll's period, taken from the edges 52 to 60 ns, was still settling and 15 ps off
+   over four periods. The other switches landed 6.5, 3.9 and 4.2 ps from their aims against at most
+   1.9 ps in the bench, since the corners of an altered PWL are not breakpoints of the run and
+   sel's ramp falls between time points. The bench keeps its first run.
+
 
 PFD reset input, divider release and prescaler
 ----------------------------------------------
