@@ -594,7 +594,23 @@ Coarser step and other settings in the tile runs
    pulse from 48.95 to 48.56%, 40 ps took 4% more, gear took 55% more and moved clk_pll to
    595.5 MHz, and abstol at 1e-10 with vntol at 1e-5 took 2% fewer. Against a 20 ps step the 50 ps
    runs read clk_pll 0.9 MHz slow and its pulses 0.2 to 0.5% short, so any change of step moves the
-   figures. The tile runs keep trap with 50 ps steps.
+   figures. The tile runs keep trap with 50 ps steps. In the second pass, the whole bench at 60 ps
+   (``signoff sim signoff/clorail.toml mux --corner typ`` at f85511d) took 4,358, 5,772 and 5,747
+   time points in its tile runs against 4,585, 6,012 and 6,027, but 20,697, 27,330 and 27,248
+   iterations against 21,053, 27,669 and 27,720, and read mux_pulse 48.72% against 49.09%, clk_pll
+   at 596.42 against 596.90 MHz and the shortest low pulse 50.04% against 50.22%.
+
+Lane that placed its own sel edges
+   A lane can place sel from its own edges while it runs, with no first run: ngspice stops before
+   each switch, reads the edges so far, rewrites sel's PWL with ``alter`` and resumes. Lane 0's
+   deck at typ (f85511d) run this way, with the first run's sel delays for the first switch and its
+   own for the later ones, took 5,981 time points and 27,570 iterations, about as many as the
+   bench's lane (6,012 and 27,669), and would have saved the first run's 4,585 points and 21,053
+   iterations. Its second switch landed 0.7 ps after the clk_pll edge that it aimed 15 ps before,
+   because clk_pll's period, taken from the edges 52 to 60 ns, was still settling and 15 ps off
+   over four periods. The other switches landed 6.5, 3.9 and 4.2 ps from their aims against at most
+   1.9 ps in the bench, since the corners of an altered PWL are not breakpoints of the run and
+   sel's ramp falls between time points. The bench keeps its first run.
 
 
 PFD reset input, divider release and prescaler
@@ -699,6 +715,15 @@ Short bench in two rounds
 Coarser step in the runs with clk_pll stopped
    A 100 ps largest step halved the time of a stopped-clk_pll run, but read the shortest pulse at
    clk_tile as 49.70% against 49.79% with 30 ps (typ). The decks of the mux alone keep 30 ps.
+
+Runs with clk_pll stopped and sel a reference cycle earlier
+   The runs of the mux alone with clk_pll stopped were tried with sel rising at 10 ns in place of
+   30 ns, which would let clk_pll stop and the run end one reference cycle sooner. The mux took sel
+   before clk_tile carried the reference: clk_tile carried clk_pll from 12.4 to 18.2 ns, then the
+   reference for two cycles, then clk_pll again, and the runs' shortest low pulse read 50.20%
+   against 50.22% (typ, both decks run alone with clk_pll stopping at 68 ns as at f85511d).
+   clk_tile carries the reference from the second reference edge after the mux's reset, so sel
+   still rises at 30 ns, and the tile runs' first switch stays at the fall of r_1.
 
 Analog repairs
 --------------
