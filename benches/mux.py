@@ -209,7 +209,7 @@ xwref ref 0 cparasitic c=5f
 xwpll clk_pll 0 cparasitic c=10f
 xwtile clk_tile 0 cparasitic c=10f
 xroot clk_tile 0 cparasitic c={LOAD}
-.option method=trap
+.option method=trap klu
 .save {saved}
 .control
 tran 20p {stop:.6g} 0 {CELL_STEP}
