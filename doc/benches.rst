@@ -127,7 +127,7 @@ The runs with clk_pll stopped had room at both ends. Since f85511d clk_pll stops
 Clock mux alone (mux_cell)
 --------------------------
 
-The mux_cell bench runs clorail_mux alone between a 50 MHz reference with 100 ps edges and a 600 MHz clk_pll with 50 ps edges, each from 50 ohm through a kit buffer on a supply of its own, with 200 fF on clk_tile. A 40 ns run reads each clock's and sel's delay from its source to the mux, and two runs then switch sel 8 times in both directions, each sel edge 15 ps before or after a rising or falling edge of the clock that samples it. Two more runs stop clk_pll high and low while it is selected and raise escape four reference edges later (the logic waits eight; the mux holds its state while clk_pll is stopped, so the shorter wait only shortens the runs), the same cases as the mux bench's, and their pulses count in the same figure, which signoff/clorail_mux.toml judges as mux_alone_pulse on the extracted mux. The planted mux fault is aimed at it. The mux bench took 436 to 797 s a corner in the table's CI run and the mux_cell bench 72 to 85 s.
+The mux_cell bench runs clorail_mux alone between a 50 MHz reference with 100 ps edges and a 600 MHz clk_pll with 50 ps edges, each from 50 ohm through a kit buffer on a supply of its own, with 200 fF on clk_tile. A 40 ns run reads each clock's and sel's delay from its source to the mux, and two runs then switch sel 8 times in both directions, each sel edge 15 ps before or after a rising or falling edge of the clock that samples it. Two more runs stop clk_pll high and low while it is selected and raise escape four reference edges later (the logic waits eight; the mux holds its state while clk_pll is stopped, so the shorter wait only shortens the runs), the same cases as the mux bench's, and their pulses count in the same figure, which signoff/clorail_mux.toml judges as mux_alone_pulse on the extracted mux. The planted mux fault is aimed at it. The mux bench took 436 to 797 s a corner in the table's CI run and the mux_cell bench 72 to 85 s. The decks of the mux alone, in both benches, take KLU at c817a56: ``signoff sim signoff/clorail.toml mux_cell --corner typ`` took 103.7 s of machine time against 121.5 s before it, one run after the other, with every printed figure the same and each deck's waves equal to 0.1 nV.
 
 Divider (div)
 -------------
