@@ -35,6 +35,9 @@ RESISTOR = ("xlf.",)
 F_REF = 50e6
 RESET_START = 2e-9
 RESET_PERIOD = 10e-9
+# the reset and edge runs of the phase detector end here: at slow up and dn fall 1.3 ns after the second
+# reference edge, and the last stage's hold ends 20 ps later
+RESET_STOP = RESET_START + 1.2 * RESET_PERIOD
 REGULATOR_POLE = 50e6
 UNITS = {"ring": "rad2", "regulator": "v2", "pump": "a2", "resistor": "v2", "pfd": "refrad2",
          "divider": "refrad2", "lvlbuf": "rad2"}
@@ -260,13 +263,12 @@ xwdnb dnb 0 cparasitic c=3f"""
 def reset_pulse(setting, trim, vc):
     """Widths of up and dn when the reference and fb edges coincide, as at lock."""
     vdd = setting.vdd
-    stop = RESET_START + RESET_PERIOD + 0.3 * RESET_PERIOD
     deck = f"""noise_pfd: reset pulse at lock
 {pump_bench(setting, trim, vc)}
 {detector(setting)}
 .option method=trap
 .control
-tran 5p {stop:.6g} 0 5p
+tran 5p {RESET_STOP:.6g} 0 5p
 wrdata noise_pfd.txt v(up) v(dn)
 .endc
 .end
@@ -341,6 +343,8 @@ def stage_noise(setting, name, body, devices, path, times, holds, slopes, held=(
         _, inputs = noise.channel_stage(devices, output, primary)
         inputs += [net for net in held if net not in inputs]
         low, high = times[index - 1] - STAGE_BEFORE, times[index] + STAGE_AFTER
+        if high > holds["time"][-1]:
+            raise edges.MeasurementError(f"{name}: the edge run ends before the hold of {output}")
         points = np.linspace(low, high, STAGE_POINTS)
         sources = [f"vsweep sweep 0 dc {times[index] * 1e12:.4f} ac 1"]
         for count, net in enumerate(inputs):
@@ -349,10 +353,13 @@ def stage_noise(setting, name, body, devices, path, times, holds, slopes, held=(
             sources.append(f"bforce{count} {net} 0 v=pwl(v(sweep), {table})")
         deck_name = f"{name}_{index}"
         start = f"{low * 1e12:.4f}"
-        # both sweeps' plots are destroyed before the noise run, so that its spectrum is noise1 as before
+        # both sweeps' plots are destroyed before the noise run, so that its spectrum is noise1 as before.
+        # Newton from the start point never converges here, and every operating point goes on to gmin
+        # stepping, which starts again from zero, so the first attempt is cut from 100 iterations to 20
         deck = f"""{deck_name}: {output} held at its threshold
 {body}
 {chr(10).join(sources)}
+.option itl1=20
 .control
 set filetype=ascii
 dc vsweep {start} {high * 1e12:.4f} {STAGE_COARSE * 1e12:.4f}
@@ -437,8 +444,8 @@ xwfb fb 0 cparasitic c=10f
         paths[f"{side}_fall"] = ["xpfd.rstb"] + [inner(side, net) for net in ("net6", "net4", "net5", "net1")] + tail
     # the second pair of rising edges, after the flip-flops have left their power-up state
     start = RESET_START + 0.9 * RESET_PERIOD
-    found = path_jitter(setting, "noise_pfd_stage", body, devices, paths,
-                        RESET_START + 1.3 * RESET_PERIOD, lambda waves: dict.fromkeys(paths, start))
+    found = path_jitter(setting, "noise_pfd_stage", body, devices, paths, RESET_STOP,
+                        lambda waves: dict.fromkeys(paths, start))
     found["jitter"] = float(np.sqrt(sum(found[key] ** 2 for key in paths)))
     return found
 
@@ -466,7 +473,8 @@ xpfd vdd 0 ref fb pfd_rst up upb dn dnb clorail_pfd
     devices = block_devices(setting, [("clorail_div", "xdiv", "vdd 0 clk n0 n1 n2 n3 rstb fb clk_pre")])
     path = ["clk"] + [setting.inner("clorail_div", "xdiv", f"xout.{net}")
                       for net in ("clkneg", "clkpos", "net5", "net1")] + ["fb"]
-    stop = RELEASE + (DIVIDER_RATIO + 2) * period
+    # fb rises 11.6 clock periods after the release at slow
+    stop = RELEASE + (DIVIDER_RATIO + 1) * period
 
     def launch(waves):
         rises = edges.crossings(waves["time"], waves["fb"], vdd / 2)

@@ -1,8 +1,10 @@
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
+from benches import noise as noise_bench
 from clorail import loopgain, noise
 from clorail.edges import MeasurementError
 
@@ -403,6 +405,16 @@ def test_channel_stage_refuses_an_input_that_does_not_drive_the_output():
         noise.channel_stage(stage_devices(), "q", "clk")
     with pytest.raises(MeasurementError):
         noise.channel_stage(stage_devices(), "nowhere", "clk")
+
+
+def test_stage_noise_refuses_a_hold_past_the_edge_run(tmp_path):
+    setting = SimpleNamespace(vdd=1.2, folder=tmp_path)
+    time = np.linspace(0, 1e-9, 101)
+    holds = {"time": time, "clk": time, "q": time, "x1.clkb": time}
+    with pytest.raises(MeasurementError, match="ends before"):
+        noise_bench.stage_noise(setting, "short", "", stage_devices(), ["clk", "x1.store"], [0.5e-9, 0.99e-9],
+                                holds, [1e9, 1e9])
+    assert not list(tmp_path.iterdir())
 
 
 def ramp(time, at, slope, rising=True, vdd=1.2):
