@@ -151,20 +151,6 @@ def run_case(build_dir, folder, case, params_path, options=None):
     return _simulate(build_dir, folder, "run_case", env)
 
 
-def relock(params_path, folder, build_dir=None):
-    """Relock from 300 to 600 MHz on the RTL with this plant: relock_us, band and trim."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    result = run_case(build_dir or build(folder), folder / "relock", "relock", params_path)
-    if not result.get("finished"):
-        raise BenchError(f"relock run did not finish: {result.get('error')}")
-    figures = result["figures"]
-    if figures.get("relock_us") is None:
-        raise BenchError("the plant's frequency never stayed within 0.1% of 600 MHz")
-    return {"relock_us": figures["relock_us"], "band": figures["band"], "trim": figures["trim"],
-            "checks": result["checks"]}
-
-
 def calibrate(params_path, folder, n, build_dir=None):
     """Band, trim and error flags that a cold start at N picks on the RTL with this plant."""
     folder = Path(folder)

@@ -235,7 +235,7 @@ xspare2 spare2 spare2 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 vout out 0 0.65
 xcp vdd 0 up upb dn dnb 0 0 0 0 vdd ib out clorail_cp
 .option method=trap
-.tran 4p 30n
+.tran 4p 27n
 .meas tran reset_up trig v(up) val={vdd / 2} rise=2 targ v(up) val={vdd / 2} fall=2
 .meas tran reset_dn trig v(dn) val={vdd / 2} rise=2 targ v(dn) val={vdd / 2} fall=2
 .end
@@ -579,11 +579,13 @@ def main():
     print(f"dj_at_mhz = {TONES[np.argmax(jitter)] / 1e6:.2f}")
     print(f"dj_pp_ps = {jitter.max() * 1e12:.3f}")
 
-    # relock
-    result = logic.relock(params_path, setting.folder / "logic", build_dir)
-    print(f"relock_band = {result['band']}")
-    print(f"relock_trim = {result['trim']}")
-    print(f"relock_us = {result['relock_us']:.3f}")
+    # relock, from the warm relock run's cold relock from 300 to 600 MHz
+    relock = warm_run.result()["figures"]
+    if relock.get("relock_us") is None:
+        raise logic.BenchError("the cold relock from 300 to 600 MHz did not settle within 0.1%")
+    print(f"relock_band = {relock['relock_band']}")
+    print(f"relock_trim = {relock['relock_trim']}")
+    print(f"relock_us = {relock['relock_us']:.3f}")
 
     # slewed states
     waited = monotonic()

@@ -150,11 +150,19 @@ async def case_slew(dut, params, options):
 
 async def case_warm(dut, params, options):
     """Warm relocks from 600 to 300 MHz and back, once a cold start at 300 and a cold relock to 600 have
-    stored both: no band search and no calibration, the stored band, and clk_pll within 0.1% of each target."""
+    stored both: no band search and no calibration, the stored band, and clk_pll within 0.1% of each target.
+    The cold relock's time, band and trim are given too."""
     record = Record()
     loop = Loop(dut, params)
     if not await calibrate_both(loop, record):
         return record
+
+    # the cold relock to 600 MHz that stored 12 is the model's relock row, as a run of its own would give it
+    settled = loop.settled(12 * params.f_ref_hz, loop.n_written, TOLERANCE)
+    record.figures["relock_us"] = None if settled is None else round((settled - loop.n_written) * 1e6, 3)
+    record.figures["relock_band"] = loop.outputs["band"]
+    record.figures["relock_trim"] = loop.outputs["trim"]
+
     stored = {12: loop.outputs["band"]}
     stored[6] = [value for time, name, value in loop.changes if name == "band" and time < loop.n_written][-1]
     times = []
