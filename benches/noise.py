@@ -354,8 +354,8 @@ def stage_noise(setting, name, body, devices, path, times, holds, slopes, held=(
         deck_name = f"{name}_{index}"
         start = f"{low * 1e12:.4f}"
         # both sweeps' plots are destroyed before the noise run, so that its spectrum is noise1 as before.
-        # Newton from the start point never converges here, and every operating point goes on to gmin
-        # stepping, which starts again from zero, so the first attempt is cut from 100 iterations to 20
+        # Newton from the start point fails at nearly every operating point here, and gmin stepping then
+        # starts again from zero, so the first attempt is cut from 100 iterations to 20
         deck = f"""{deck_name}: {output} held at its threshold
 {body}
 {chr(10).join(sources)}
