@@ -167,13 +167,37 @@ The fitted loop overshoots less than the transistors (289 against 364 ps at typ,
 Model (model)
 -------------
 
-The model bench measures at its own corner Kvco and f0 in every band, Icp at every trim code, the filter, the PFD's reset pulse and the regulator's poles, and writes the plant's parameters. The bandwidth and peaking rows are read from G/(1+G) for N = 6 to 12, each in the band and trim that the RTL's cold start picks on that plant, and for every slewed state: each N that a calibrated band reaches by slewing, with the trim that the RTL chooses there (20, 12 and 16 states at typ, slow and fast). The relock row runs the RTL with the plant from 300 to 600 MHz. The slew rows start the RTL cold at N = 12 and slew to 10 and back at the reset rate, and print the largest phase error of each ramp (3.72 ns at typ, 18.6% of the reference period). Before the slews the bench writes SUPPLY with the corner's supply range (code 2 at typ, 1 at slow, 3 at fast), as the tile's controller does. In the CI run of 008185a, whose RTL had no SUPPLY register, the write of 12 at slow was taken as a warm relock, because 600 MHz falls at 0.701 of the tap span in band 0, beyond the bound of 0.684 that holds at every supply. With SUPPLY (``signoff sim signoff/clorail.toml model --corner slow`` at ada9060) the slow slews give 0.30% and 4.38 us, with a largest phase error of 3.73 ns, and the slewed states swept are 19, 9 and 16 at typ, slow and fast (13, 5 and 9 in that CI run); bandwidth_high is then 4.29 MHz at slow and 3.61 MHz at fast, peaking 0.93 and 1.32 dB. The warm relock row calibrates 600 and 300 MHz and then relocks between them from the table. The noise runs are made at slow only, where the jitter row is judged. They find the regulator's pass device by its connections (a PMOS from vdd to vreg with its gate on the cell's gate port), so its noise is counted at vreg on the extracted ring as on the schematic. The phase detector's, divider's and level buffer's own jitter is estimated stage by stage along each edge that matters. Every input of a stage is held at the value that the transient gives where the stage's output sits at mid-supply, and the output noise there, integrated from 10 kHz to 100 GHz, is divided by the edge's slope. The estimate is pessimistic, because a stage passes through that point of highest gain in a few picoseconds. The phase detector counts the rising and falling edges of up and dn, the divider the rising edge of fb and the level buffer the rising edge of clk_pll through its osc side (its oscb side, which reaches clk_pll only through the cross-coupled stages, is not counted). The first two enter the model as white phase noise at the reference through N G/(1+G), and the level buffer as white phase noise at the output through 1/(1+G). The CI run's estimate at slow, 9.38 ps, is shared by the filter resistor (6.91 ps, 54%), the regulator (5.54 ps, 35%), the ring (2.09 ps), the pump (1.97 ps), the phase detector (0.99 ps), the divider (0.36 ps) and the level buffer (0.35 ps). The edges' own jitter was 2.21 ps a reference cycle in the phase detector, 0.80 ps in the divider and 1.11 ps in the level buffer. The regulator's share rose from 5.12 ps with the repaired amplifier's wider folding sources (8.91 ps in all in the CI run of c14dd50).
+The model bench measures at its own corner Kvco and f0 in every band, Icp at every trim code, the filter, the PFD's reset pulse and the regulator's poles, and writes the plant's parameters. The bandwidth and peaking rows are read from G/(1+G) for N = 6 to 12, each in the band and trim that the RTL's cold start picks on that plant, and for every slewed state: each N that a calibrated band reaches by slewing, with the trim that the RTL chooses there (20, 12 and 16 states at typ, slow and fast). The relock row runs the RTL with the plant from 300 to 600 MHz: a cold start at 300 MHz, then N = 12, in the run that goes on to the warm relocks. The slew rows start the RTL cold at N = 12 and slew to 10 and back at the reset rate, and print the largest phase error of each ramp (3.72 ns at typ, 18.6% of the reference period). Before the slews the bench writes SUPPLY with the corner's supply range (code 2 at typ, 1 at slow, 3 at fast), as the tile's controller does. In the CI run of 008185a, whose RTL had no SUPPLY register, the write of 12 at slow was taken as a warm relock, because 600 MHz falls at 0.701 of the tap span in band 0, beyond the bound of 0.684 that holds at every supply. With SUPPLY (``signoff sim signoff/clorail.toml model --corner slow`` at ada9060) the slow slews give 0.30% and 4.38 us, with a largest phase error of 3.73 ns, and the slewed states swept are 19, 9 and 16 at typ, slow and fast (13, 5 and 9 in that CI run); bandwidth_high is then 4.29 MHz at slow and 3.61 MHz at fast, peaking 0.93 and 1.32 dB. The warm relock row calibrates 600 and 300 MHz and then relocks between them from the table. The noise runs are made at slow only, where the jitter row is judged. They find the regulator's pass device by its connections (a PMOS from vdd to vreg with its gate on the cell's gate port), so its noise is counted at vreg on the extracted ring as on the schematic. The phase detector's, divider's and level buffer's own jitter is estimated stage by stage along each edge that matters. Every input of a stage is held at the value that the transient gives where the stage's output sits at mid-supply, and the output noise there, integrated from 10 kHz to 100 GHz, is divided by the edge's slope. The estimate is pessimistic, because a stage passes through that point of highest gain in a few picoseconds. The phase detector counts the rising and falling edges of up and dn, the divider the rising edge of fb and the level buffer the rising edge of clk_pll through its osc side (its oscb side, which reaches clk_pll only through the cross-coupled stages, is not counted). The first two enter the model as white phase noise at the reference through N G/(1+G), and the level buffer as white phase noise at the output through 1/(1+G). The CI run's estimate at slow, 9.38 ps, is shared by the filter resistor (6.91 ps, 54%), the regulator (5.54 ps, 35%), the ring (2.09 ps), the pump (1.97 ps), the phase detector (0.99 ps), the divider (0.36 ps) and the level buffer (0.35 ps). The edges' own jitter was 2.21 ps a reference cycle in the phase detector, 0.80 ps in the divider and 1.11 ps in the level buffer. The regulator's share rose from 5.12 ps with the repaired amplifier's wider folding sources (8.91 ps in all in the CI run of c14dd50).
 
 At c30067b ``signoff sim signoff/clorail.toml model`` took 397 s of user and system time at typ and 857 s at slow. Slow takes twice typ because the noise runs are made there alone: run again one by one, its 55 noise decks took 483 s, of which the impulse-sensitivity run took 116 s, the divider's edge run 82 s, the 39 stage runs 206 s, three gain runs 25 s each, the phase detector's and level buffer's edge runs 22 and 16 s, the reset run 10 s and the .noise runs 6 s. The rest is alike at both corners: the band staircase 174 s at typ (eight runs of 265 ns at 30 ps steps in one deck), the phase detector's reset run 25 s, the pump's codes 14 s, the supply check 14 s, the filter 7 s, the regulator runs 1 s, and about 160 s of the RTL in Icarus through cocotb over 26 runs (a cold start 5 to 7 s, the relock 14 s, the slew 13 s, the warm relock 20 s, and nine slewed-state runs at typ). The block runs go one at a time, the noise runs go in a thread beside them from N = 12's calibration on, and the slew, warm relock and two slewed-state runs of the RTL go beside the pushing runs, so at slow two ngspice runs and up to four Icarus runs are busy at once.
 
 At 8dc2cd4 the noise runs take over the gain run that found 600 MHz, which they had run again (25 s). Each stage's threshold is found on a 2 ps sweep first and then swept at 0.25 ps only within 2 ps of it: the 39 stage runs at slow took 152 s against 206 s and gave the same noise in every one, with the threshold the same to 0.03 ps. The divider's edge run takes KLU, and its edge and stage runs took 119 s against 138 s with the divider's edge jitter the same (0.734 ps). On the level buffer's edge run KLU took 20.0 s against 12.8 s and on the phase detector's 21.7 s against 23.0 s, so those keep the default solver, which every .noise run needs. At 84b2d9b one Icarus build serves every RTL run, where the calibrations and the relock had each built their own (0.1 s of user time a build), and N = 12's regulator run is the lock point's when their band and vc agree, as at typ and slow (0.6 s). ``signoff sim signoff/clorail.toml model --corner slow`` at 7d51d07 printed every figure as at c30067b (jitter 9.364 ps, the noise sources to the last digit) in 879 s of user and system time, against 974 s for c30067b in the run just before it on the same machine. At typ, where only the last two levers act, it took 484 s against 488 s with every figure the same.
 
 The band staircase can't be shortened: in the run of c30067b at typ the 0.6 V window's frequency still rose 2.2 to 2.9% from its first half to its second in every band, with vreg 7.5 mV higher. On one band's run KLU took 29.0 s against 30.4 s and moved the edges, so the staircase keeps the default solver. The phase detector's reset run takes its 4 ps print step as its largest step; a longer step moved the reset pulse (``doc/failures.rst``).
+
+A second pass profiled ``signoff sim signoff/clorail.toml model --corner slow --out build/signoff/model0`` at 5879813 under ``/usr/bin/time`` on a quiet machine, with the user and system time of each ngspice and Icarus process read from ``/proc`` while it ran. The bench took 791 s of machine time (776 s user, 15 s system) and 648 s of wall time, and printed every figure as in the CI run of f534ade. Its runs took 741 s of it:
+
+=============================================  =====  =====
+Runs at slow                                   count      s
+=============================================  =====  =====
+band staircase                                     1    134
+phase detector's and divider's stage runs         35    150
+level buffer's stage runs                          4      6
+impulse-sensitivity run                            1    115
+divider's edge run                                 1     55
+tuning runs for 600 MHz                            2     48
+phase detector's edge run                          1     24
+level buffer's edge run                            1     15
+phase detector's reset runs (model, noise)         2     25
+supply check, pump, filter, regulator              4     36
+other .noise runs                                  4      5
+RTL: seven calibrations                            7     38
+RTL: slewed states, slew, warm relock, relock      8     91
+=============================================  =====  =====
+
+Four changes leave every figure as it was. The phase detector's reset and edge runs of the noise bench end at 14 ns in place of 15 ns, 0.7 ns after the last stage's hold at slow, and the divider's edge run 13 clock periods after the release in place of 14, 2.2 ns after its last hold. The model's own reset run ends at 27 ns in place of 30 ns, about 1 ns after the second reset pulse has ended at slow. Every row that these runs wrote before their new end is the same, and they lose 7% (noise) and 10% (model) of their time points, about 8 s at slow and 2 s at typ and fast. A stage run now fails when its hold would reach past the end of its edge run. At the four operating points of a stage run (the first point of each sweep, the op and the noise run's own) Newton from the start point failed at slow everywhere but at five of the level buffer's 16, and ngspice went on to gmin stepping, which starts again from zero. The stage decks stop that first attempt at 20 iterations in place of 100 (``itl1=20``), and all 39 stage runs wrote the same noise files byte for byte. Run side by side with the decks of 5879813, the divider's five stage runs took 40 s against 46 s, and the phase detector's 30 took 111 s in both. The warm relock run starts cold at 300 MHz and relocks cold to 600 MHz, which is what the relock run did, so the relock row is read there and the relock run (11 to 14 s of Icarus a corner) is no longer made. On the plants of the CI run of f534ade the warm run gave relock 5.74, 5.600 and 6.400 us at typ, slow and fast, with the band and trim of the relock run at each. ``signoff sim signoff/clorail.toml model --corner slow --out build/signoff/model1`` with the first three changes printed every figure as at 5879813 and wrote the same noise files, in 867 s of machine time on a machine so much busier that the unchanged band staircase took 186 s against 134 s. At 6e6c937, with all four, the same command (``--out build/signoff/model2``) printed every figure as at 5879813, wrote the same noise files and took 767 s of machine time (753 s user, 13 s system) and 630 s of wall time, against 791 s and 648 s, with the staircase at 138 s. At typ, ``signoff sim signoff/clorail.toml model --corner typ`` at 5879813 and 6e6c937 side by side took 445 and 429 s of machine time with every figure the same, the relock run having taken 14 s of the first.
+
+No change was found that keeps the staircase's waves and saves time. Its operating point takes 0.1 s of a band's 17 s, and saving only the three waves it reads (``.save``) gave the same waves in the same time (17.17 against 17.15 s for band 0). The impulse-sensitivity run is bound by its largest step, a 200th of a period over 415 ns, and the second run for 600 MHz at slow is made because the staircase's fit misses 600 MHz there by more than 0.5% (model_staircase), so both were kept. The noise bench's reset run and its phase detector edge run hold the same circuit but for 5 and 10 fF on ref and fb, so one run would move the reset pulse. This was not tried. The other RTL runs repeat a cold start too (the slew at N = 12, each slewed-state run at its start, two of them at the same N), but each goes on from its own start, and the calibrations must end before the slewed-state plans exist, so they stay. Two other ways to the operating points of the stage runs moved their noise (``doc/failures.rst``).
 
 Implementation of the control logic (flow)
 ------------------------------------------
@@ -302,6 +326,8 @@ In the clean-clone ``.ci/run`` of f534ade on 8 cores (empty HOME, a copy of the 
 In the CI run of bed7ee0, with all nine blocks drawn and the ten configurations signed off side by side, ``make check`` took 2482 s on 8 cores, 18,803 s of user and 157 s of system time, within the 45 minutes that bound it. The CI run of ebf5a98, whose code differs only by refactoring and which gave every figure the same, took 2835 s (21,560 s of user time, the loop bench 2133 to 2393 s a corner), over the 45 minutes, so the check sits within the machine's speed spread of its bound; this is open on ``signoff/pending`` (ci_time). The spec check of ``signoff/clorail.toml`` took 2212 s and its faults 190 s, with the loop bench at 1893 to 2047 s a corner, the model bench 473 to 1076 s, the flow bench 1353 s, the mux bench 527 to 615 s, a psr_mismatch sample 95 to 124 s, and the nine block configurations 4 to 268 s of spec each. The drawn blocks' configurations run one after another beside the loop's. At 22ddf24 the mux bench makes three tile runs in place of four and stops its runs of the mux alone at 247 ns in place of 407 ns, with the same figures within their noise. Its user and system time at typ read 600 to 648 s in three runs on this machine against 648 and 861 s for c30067b, about 18% less, and 555 and 683 s at slow and fast (Clock mux in the tile top, above); no CI run has timed it yet. The CI run of 204dae4, before the five new blocks were drawn, had taken 2707 s (20,678 s of user time) with every bench about 10% slower than in the run of 008185a (2407 s); the machine's speed varies by that much from run to run (``doc/failures.rst``). The CI run of 83aa877 had taken 3425 s and 26,166 s of user time: every run of the regulated ring now takes ngspice's default reltol with 30 ps steps in place of 1e-4 and 20 ps, which halves those runs and moves their figures by under 0.5% (``doc/failures.rst``). The loop's rows come first in the limits file, so signoff starts the loop bench at once; the loop bench, 105 reference cycles of the whole loop on transistors, sets the check's floor. Every bench's minutes are at least twice its longest measured time and ``patience = 2`` doubles the tools' own time-outs, so a slower machine is judged by CI's two hours and not by a bench's time-out. The four planted faults of ``signoff/clorail.toml`` were caught (the filter fault by the lf bench, the logic fault by the logic bench, the divider fault, whose terminal gate leaves the lock-up state undecoded, by the div bench, and the mux fault, whose last clk_pll synchroniser stage takes the rising edge, by the mux_cell bench), and the layout faults of the nine drawn blocks by LVS, but clorail_cp's by cp_pair_charge. The divider and mux faults patch the schematic and the drawing alike, and each fault's build draws and extracts only its own block (``make pex CELLS=...``). The configurations are signed off side by side. ``.ci/run`` prints the wall, user and system time of the check and the time of every bench run, and then builds the datasheet from the run.
 
 The levers of ``doc/benches.rst`` for the model and pump benches (sections Model and Pump) leave every figure as it was. They take about 95 s from the model bench at slow, about 1 s at typ and fast, about 120 s from the pump bench's ten samples and 14 to 23 s from each of its nominal runs, so about 270 s from the check's machine time.
+
+The model bench's second pass (section Model) leaves every figure as it was. Reading the relock row from the warm relock run drops one RTL run of 11 to 14 s at each corner (``signoff sim signoff/clorail.toml model --corner typ`` at 5879813 and 6e6c937 side by side, 445 against 429 s of machine time). Ending the phase detector's and divider's edge and reset runs after their last read takes 7 to 10% of those runs' time points, about 8 s at slow and 2 s at typ and fast (``signoff sim signoff/clorail.toml model --corner slow`` at 6e6c937, every row before the new ends as at 5879813). Cutting Newton's first attempt to 20 iterations in the stage runs takes about 6 s from the divider's stage runs at slow (their decks of 5879813 and of the change run side by side, 46 against 40 s). At slow the bench took 767 against 791 s (``signoff sim signoff/clorail.toml model --corner slow`` at 6e6c937 and 5879813, one after the other, with the unchanged band staircase at 138 and 134 s), so the pass takes about 55 s from the check's machine time.
 
 The regulated ring's benches were shortened at 96d9ee9 (Tuning and pushing, Regulator): KLU in every ring run, mismatch samples of 783 ns in place of 883 ns, and a regulator step run of 390 ns at 30 ps steps in place of 500 ns at 10 ps. Scaled from the side-by-side runs at typ, that takes about 500 s from the twenty mismatch samples (2,661 s in CI, 19% less), about 100 s from the three regstep runs (79 against 115 s at typ, each run alone) and 2 to 4% from the other ring runs, about 700 s of the check's machine time in all. No CI run of the whole check has been made at 96d9ee9, so the check's time there is not measured.
 

@@ -358,6 +358,18 @@ Reset run with longer steps moved the reset pulse
    against 464.3 ps (465.9 ps with 20 ps), on the deck of ``signoff sim`` at c30067b at typ, and
    the pulse enters the plant of every RTL run. The run keeps 4 ps.
 
+Stage runs' operating points by source or gmin stepping at once
+   Newton from the start point fails at every operating point of the phase detector's and divider's
+   stage runs at slow and at 11 of the level buffer's 16, and ngspice goes on to gmin stepping and,
+   in eight runs, to source stepping. Going to source stepping at once (``gminsteps=0``) took the
+   phase detector's second falling stage of up from 7.1 to 3.1 s of user time, but moved the jitter
+   of the phase detector's and divider's 35 stages by up to 0.24% (decks of ``signoff sim
+   signoff/clorail.toml model --corner slow`` at 5879813), and the level buffer's first stage ended
+   in NaN after 49 s. Going to gmin stepping at once (``noopiter``) let the sparse solver pick its
+   pivots on another matrix and moved a stage's noise by up to 2e-5 of itself, and the two runs
+   tried took 13.8 s against 10.7 s. Neither was taken. The stage runs stop Newton's first attempt
+   at 20 iterations, which leaves every noise file the same.
+
 Control logic
 -------------
 
