@@ -195,7 +195,7 @@ RTL: seven calibrations                            7     38
 RTL: slewed states, slew, warm relock, relock      8     91
 =============================================  =====  =====
 
-Four changes leave every figure as it was. The phase detector's reset and edge runs of the noise bench end at 14 ns in place of 15 ns, 0.7 ns after the last stage's hold at slow, and the divider's edge run 13 clock periods after the release in place of 14, 2.2 ns after its last hold. The model's own reset run ends at 27 ns in place of 30 ns, about 1 ns after the second reset pulse has ended at slow. Every row that these runs wrote before their new end is the same, and they lose 7% (noise) and 10% (model) of their time points, about 8 s at slow and 2 s at typ and fast. A stage run now fails when its hold would reach past the end of its edge run. At the four operating points of a stage run (the first point of each sweep, the op and the noise run's own) Newton from the start point failed at slow everywhere but at five of the level buffer's 16, and ngspice went on to gmin stepping, which starts again from zero. The stage decks stop that first attempt at 20 iterations in place of 100 (``itl1=20``), and all 39 stage runs wrote the same noise files byte for byte. Run side by side with the decks of 5879813, the divider's five stage runs took 40 s against 46 s, and the phase detector's 30 took 111 s in both. The warm relock run starts cold at 300 MHz and relocks cold to 600 MHz, which is what the relock run did, so the relock row is read there and the relock run (11 to 14 s of Icarus a corner) is no longer made. On the plants of the CI run of f534ade the warm run gave relock 5.74, 5.600 and 6.400 us at typ, slow and fast, with the band and trim of the relock run at each. ``signoff sim signoff/clorail.toml model --corner slow --out build/signoff/model1`` with the first three changes printed every figure as at 5879813 and wrote the same noise files, in 867 s of machine time on a machine so much busier that the unchanged band staircase took 186 s against 134 s. At 6e6c937, with all four, the same command (``--out build/signoff/model2``) printed every figure as at 5879813, wrote the same noise files and took 767 s of machine time (753 s user, 13 s system) and 630 s of wall time, against 791 s and 648 s, with the staircase at 138 s. At typ, ``signoff sim signoff/clorail.toml model --corner typ`` at 5879813 and 6e6c937 side by side took 445 and 429 s of machine time with every figure the same, the relock run having taken 14 s of the first.
+Four changes leave every figure as it was. The phase detector's reset and edge runs of the noise bench end at 14 ns in place of 15 ns, 0.7 ns after the last stage's hold at slow, and the divider's edge run 13 clock periods after the release in place of 14, 2.2 ns after its last hold. The model's own reset run ends at 27 ns in place of 30 ns, about 1 ns after the second reset pulse has ended at slow. Every row that these runs wrote before their new end is the same, and they lose 7% (noise) and 10% (model) of their time points, about 8 s at slow and 2 s at typ and fast. A stage run now fails when its hold would reach past the end of its edge run. At the four operating points of a stage run (the first point of each sweep, the op and the noise run's own) Newton from the start point failed at slow everywhere but at five of the level buffer's 16, and ngspice went on to gmin stepping, which starts again from zero. The stage decks stop that first attempt at 20 iterations in place of 100 (``itl1=20``), and all 39 stage runs wrote the same noise files byte for byte. Run side by side with the decks of 5879813, the divider's five stage runs took 40 s against 46 s, and the phase detector's 30 took 111 s in both. The warm relock run starts cold at 300 MHz and relocks cold to 600 MHz, which is what the relock run did, so the relock row is read there and the relock run (11 to 14 s of Icarus a corner) is no longer made. On the plants of the CI run of f534ade the warm run gave relock 5.74, 5.600 and 6.400 us at typ, slow and fast, with the band and trim of the relock run at each. ``signoff sim signoff/clorail.toml model --corner slow --out build/signoff/model1`` with the first three changes printed every figure as at 5879813 and wrote the same noise files, in 867 s of machine time on a machine so much busier that the unchanged band staircase took 186 s against 134 s. At 6e6c937, with all four, the same command (``--out build/signoff/model2``) printed every figure as at 5879813, wrote the same noise files and took 767 s of machine time (753 s user, 13 s system) and 630 s of wall time, against 791 s and 648 s, with the staircase at 138 s. At typ and fast, ``signoff sim signoff/clorail.toml model --corner C`` at 5879813 and 6e6c937 side by side took 445 and 429 s and 432 and 409 s of machine time with every figure the same, the relock run having taken 14 and 12 s of the first of each pair.
 
 No change was found that keeps the staircase's waves and saves time. Its operating point takes 0.1 s of a band's 17 s, and saving only the three waves it reads (``.save``) gave the same waves in the same time (17.17 against 17.15 s for band 0). The impulse-sensitivity run is bound by its largest step, a 200th of a period over 415 ns, and the second run for 600 MHz at slow is made because the staircase's fit misses 600 MHz there by more than 0.5% (model_staircase), so both were kept. The noise bench's reset run and its phase detector edge run hold the same circuit but for 5 and 10 fF on ref and fb, so one run would move the reset pulse. This was not tried. The other RTL runs repeat a cold start too (the slew at N = 12, each slewed-state run at its start, two of them at the same N), but each goes on from its own start, and the calibrations must end before the slewed-state plans exist, so they stay. Two other ways to the operating points of the stage runs moved their noise (``doc/failures.rst``).
 
@@ -327,7 +327,7 @@ In the CI run of bed7ee0, with all nine blocks drawn and the ten configurations 
 
 The levers of ``doc/benches.rst`` for the model and pump benches (sections Model and Pump) leave every figure as it was. They take about 95 s from the model bench at slow, about 1 s at typ and fast, about 120 s from the pump bench's ten samples and 14 to 23 s from each of its nominal runs, so about 270 s from the check's machine time.
 
-The model bench's second pass (section Model) leaves every figure as it was. Reading the relock row from the warm relock run drops one RTL run of 11 to 14 s at each corner (``signoff sim signoff/clorail.toml model --corner typ`` at 5879813 and 6e6c937 side by side, 445 against 429 s of machine time). Ending the phase detector's and divider's edge and reset runs after their last read takes 7 to 10% of those runs' time points, about 8 s at slow and 2 s at typ and fast (``signoff sim signoff/clorail.toml model --corner slow`` at 6e6c937, every row before the new ends as at 5879813). Cutting Newton's first attempt to 20 iterations in the stage runs takes about 6 s from the divider's stage runs at slow (their decks of 5879813 and of the change run side by side, 46 against 40 s). At slow the bench took 767 against 791 s (``signoff sim signoff/clorail.toml model --corner slow`` at 6e6c937 and 5879813, one after the other, with the unchanged band staircase at 138 and 134 s), so the pass takes about 55 s from the check's machine time.
+The model bench's second pass (section Model) leaves every figure as it was. Reading the relock row from the warm relock run drops one RTL run of 11 to 14 s at each corner (``signoff sim signoff/clorail.toml model --corner C`` at 5879813 and 6e6c937 side by side, 445 against 429 s of machine time at typ and 432 against 409 s at fast). Ending the phase detector's and divider's edge and reset runs after their last read takes 7 to 10% of those runs' time points, about 8 s at slow and 2 s at typ and fast (``signoff sim signoff/clorail.toml model --corner slow`` at 6e6c937, every row before the new ends as at 5879813). Cutting Newton's first attempt to 20 iterations in the stage runs takes about 6 s from the divider's stage runs at slow (their decks of 5879813 and of the change run side by side, 46 against 40 s). At slow the bench took 767 against 791 s (``signoff sim signoff/clorail.toml model --corner slow`` at 6e6c937 and 5879813, one after the other, with the unchanged band staircase at 138 and 134 s), so the pass takes about 55 s from the check's machine time.
 
 The regulated ring's benches were shortened at 96d9ee9 (Tuning and pushing, Regulator): KLU in every ring run, mismatch samples of 783 ns in place of 883 ns, and a regulator step run of 390 ns at 30 ps steps in place of 500 ns at 10 ps. Scaled from the side-by-side runs at typ, that takes about 500 s from the twenty mismatch samples (2,661 s in CI, 19% less), about 100 s from the three regstep runs (79 against 115 s at typ, each run alone) and 2 to 4% from the other ring runs, about 700 s of the check's machine time in all. No CI run of the whole check has been made at 96d9ee9, so the check's time there is not measured.
 
