@@ -50,7 +50,7 @@ def lock(run):
     top.plot(time, error, ".-", markersize=3)
     top.axhspan(-100, 100, color="0.9", zorder=0)
     top.set_ylabel("fb - ref at PFD (ps)")
-    top.set_title(f"Lock at N = 12, 600 MHz, typ, loop bench, {source}", fontsize=9)
+    top.set_title(f"Lock at N = 12, 600 MHz, typ, loop bench\n{source}", fontsize=9)
     bottom.plot(time, vc * 1e3, ".-", markersize=3)
     bottom.set_ylabel("vc (mV)")
     bottom.set_xlabel("time (us)")

@@ -17,38 +17,38 @@ The leaf cells are xschem schematics in `xschem/`, netlisted by the build. The l
 
 The [datasheet](doc/datasheet.md) gives the ports, registers, operating conditions and the figures of every row at each corner. `make datasheet` builds it from the tables of a sign-off run, and its first lines name that run.
 
-Every figure below comes from one `signoff run` of each configuration in CI on a clean clone (`bash .ci/run`, commit bed7ee0, 8 cores), but the loop rows and the flow row, which come from a clean-clone `.ci/run` of f534ade (8 cores, empty HOME) after the loop bench took the specification's two-run form (`doc/benches.rst`). In that run the ten configurations again ended SIGNOFF PASS and the tile top's, whose drawing is not made yet, SIGNOFF OPEN; the other rows of the table were not re-read from it, and the benches shortened there (mux, psr_mismatch, regstep, pump) read within their noise of the table in the runs that `doc/benches.rst` names. Every block is simulated from its extracted netlist (capacitance only, fingers merged by `tools/merge_fingers.py`), "extracted" in the table. The regulator bench runs the extracted amplifier, oscillator, bias and level buffer ("extracted regulated ring"). The rows marked model come from the phase-domain model, whose parameters the model bench measured on the same netlists at the same corner; jitter is an estimate from simulated sensitivities and device noise. The bench that made each figure is named in the first column. All ten configurations ended SIGNOFF PASS: every row was met at every corner, the four planted faults of `signoff/clorail.toml` and the layout fault of each of the nine drawn blocks were caught.
+Every figure below comes from one `signoff run` of each configuration in a clean-clone `.ci/run` of cfb6081 (8 cores, empty HOME), but the row of the whole loop on transistors, which comes from `make loop` (`doc/benches.rst`). That run printed every figure as the clean-clone run of f534ade had. The tile top's configuration, whose drawing is not made yet, ended SIGNOFF OPEN. Every block is simulated from its extracted netlist (capacitance only, fingers merged by `tools/merge_fingers.py`), "extracted" in the table. The regulator bench runs the extracted amplifier, oscillator, bias and level buffer ("extracted regulated ring"). The rows marked model come from the phase-domain model, whose parameters the model bench measured on the same netlists at the same corner; jitter is an estimate from simulated sensitivities and device noise. The bench that made each figure is named in the first column. All ten configurations ended SIGNOFF PASS: every row was met at every corner, the four planted faults of `signoff/clorail.toml` and the layout fault of each of the nine drawn blocks were caught.
 
 | Row (bench, source) | Limit | typ | slow | fast |
 |---|---|---|---|---|
 | range_low, MHz (vco, extracted) | at most 300 | 179.8 | 134.6 | 264.1 |
 | range_high, MHz (vco, extracted) | at least 600 | 1034 | 755.2 | 1418 |
-| band_overlap, % (vco, extracted) | at least 3 | 76.7 | 64.6 | 75.3 |
+| band_overlap, % (vco, extracted) | at least 3 | 76.7 | 64.6 | 75.2 |
 | osc_range_high, MHz, band 0 at the top of vreg, the block alone (osc, extracted) | at least 600 | 1034 | 751.5 | 1419 |
-| pushing_cancel, MHz/V, DC to 4 MHz at 600 MHz (psr_cancel, extracted, on the transistor filter) | at most 40 | 27.84 | 38.69 | 20.63 |
-| pushing_fallback, MHz/V (psr_fallback, extracted, on the transistor filter) | at most 120 | 50.28 | 61.94 | 39.56 |
-| pushing_cancel_mismatch, MHz/V, worst of ten samples (psr_mismatch, extracted, on the transistor filter) | at most 40 | 28.53 | 39.13 |
+| pushing_cancel, MHz/V, DC to 4 MHz at 600 MHz (psr_cancel, extracted, on the transistor filter) | at most 40 | 27.81 | 38.69 | 20.61 |
+| pushing_fallback, MHz/V (psr_fallback, extracted, on the transistor filter) | at most 120 | 50.35 | 61.94 | 39.45 |
+| pushing_cancel_mismatch, MHz/V, worst of ten samples (psr_mismatch, extracted, on the transistor filter) | at most 40 | 28.57 | 39.15 |
 | pump_match, up and down current mismatch at the lock voltage, %, worst of ten samples (pump, extracted) | at most 10 | 1.42 |  |  |
-| reference_spur, dBc, stretch (pump, extracted) | at most -35 | -62.94 | -65.91 | -64.27 |
-| mux_pulse, shortest pulse at clk_tile over the faster clock's period, %, the escape cases included (mux, extracted) | at least 45 | 48.96 | 47.88 | 47.67 |
+| reference_spur, dBc, stretch (pump, extracted) | at most -35 | -62.94 | -65.90 | -64.28 |
+| mux_pulse, shortest pulse at clk_tile over the faster clock's period, %, the escape cases included (mux, extracted) | at least 45 | 49.09 | 47.88 | 47.70 |
 | lock_typ and lock, largest phase error over the last 50 reference cycles, ps (loop, settling run with the oscillator, level buffer and divider fitted, the rest extracted) | at most 100 | 57.7 | 49.67 | 22.43 |
 | lock_start, phase error at the first reference edge, ps (loop, the same settling run) | at least 1000 | 2628 | 2651 | 2613 |
 | power at 600 MHz, mW (loop, ten reference cycles in lock, extracted) | at most 14 | 4.30 |  |  |
 | model_match, largest difference of the phase-step responses, % of the step (loop, model against a 40-cycle phase step, extracted) | at most 20 | 8.35 | 9.01 | 3.09 |
 | whole loop on transistors from its preset start (`make loop`, extracted, not a sign-off row): lock, ps | | 39.16 | 39.35 | 36.02 |
-| jitter, 10 kHz to 25 MHz at 600 MHz, ps rms (model, estimate) | at most 14 |  | 9.36 |  |
-| bandwidth_low, MHz, every calibrated and slewed state (model with the RTL's trims) | at least 2.5 | 3.08 | 3.16 | 2.95 |
-| bandwidth_high, MHz, the same states (model with the RTL's trims) | at most 5 | 4.14 | 4.24 | 3.62 |
-| peaking, dB, the same states (model with the RTL's trims) | at most 2 | 1.10 | 0.95 | 1.32 |
-| relock 300 to 600 MHz to 0.1%, us (model with the RTL) | at most 10 | 5.74 | 5.78 | 6.40 |
+| jitter, 10 kHz to 25 MHz at 600 MHz, ps rms (model, estimate) | at most 14 |  | 9.35 |  |
+| bandwidth_low, MHz, every calibrated and slewed state (model with the RTL's trims) | at least 2.5 | 3.08 | 3.28 | 2.95 |
+| bandwidth_high, MHz, the same states (model with the RTL's trims) | at most 5 | 4.14 | 4.19 | 3.62 |
+| peaking, dB, the same states (model with the RTL's trims) | at most 2 | 1.10 | 0.93 | 1.31 |
+| relock 300 to 600 MHz to 0.1%, us (model with the RTL) | at most 10 | 5.74 | 5.60 | 6.40 |
 | slew_overshoot, N 12 to 10 and back in the locked band, largest clk_pll of a reference cycle above 600 MHz, % (model with the RTL) | at most 1 | 0.32 | 0.30 | 0.31 |
 | slew_settle, the same slews, write to within 0.1% with the tile on clk_pll, us (model with the RTL) | at most 5 | 4.32 | 4.38 | 4.16 |
-| warm_relock, 600 to 300 and back to 600 MHz to 0.1% after both were calibrated, us (model with the RTL) | at most 2.5 | 0.72 | 1.48 | 1.38 |
-| supply_tone_jitter, ps peak-to-peak, stretch (model) | at most 100 | 1.16 | 1.39 | 0.86 |
+| warm_relock, 600 to 300 and back to 600 MHz to 0.1% after both were calibrated, us (model with the RTL) | at most 2.5 | 0.72 | 1.46 | 1.38 |
+| supply_tone_jitter, ps peak-to-peak, stretch (model) | at most 100 | 1.16 | 1.35 | 0.86 |
 | logic_bench, failed checks; logic_cases; logic_reset, unknown outputs (logic, RTL in Icarus with the model as plant) | 0; at least 6; 0 | 0; 44; 0 | | |
 | logic_setup and logic_hold, worst slack at the slow and fast Liberty with a 5% derate, ns; logic_route, violations (flow, routed logic) | at least 0; at least 0; 0 | 0.363; 0.089; 0 | | |
-| clk_duty, shorter pulse of clk_pll near 600 MHz, % (vco, extracted, the project's own row) | at least 45 | 48.98 | 49.92 | 47.15 |
-| regulator_step, overshoot of vreg on a 20 mV vc step, % (regstep, extracted, the project's own row) | at most 10 | 5.42 | 4.28 | 6.05 |
+| clk_duty, shorter pulse of clk_pll near 600 MHz, % (vco, extracted, the project's own row) | at least 45 | 48.98 | 49.92 | 47.13 |
+| regulator_step, overshoot of vreg on a 20 mV vc step, % (regstep, extracted, the project's own row) | at most 10 | 5.41 | 4.27 | 6.05 |
 | filter_peaking, dB, the plan's loop through the filter as measured (lf, extracted filter, the project's own row) | at most 2 | 1.03 | 0.82 | 1.31 |
 | mux_cell_pulse, shortest pulse at clk_tile of the mux alone between two bench clocks, the escapes included, % (mux_cell, extracted mux, the project's own row) | at least 45 | 49.63 | 49.34 | 49.87 |
 | mux_escape, escape to the end of the first whole reference pulse at clk_tile with clk_pll stopped, ns (mux, extracted, the project's own row) | at most 100 | 49.93 | 50.02 | 49.86 |
@@ -64,7 +64,7 @@ Every figure below comes from one `signoff run` of each configuration in CI on a
 | div_fmax, highest clock that counts every N and divides clk_pre by 4, over the ring's highest frequency (div of signoff/clorail_div.toml, extracted) | at least 1.2 | 1.75 | 1.625 | 1.875 |
 | mux_alone_pulse, shortest pulse at clk_tile of the mux alone over switches and escapes, % (mux_cell, extracted mux) | at least 45 | 49.63 | 49.34 | 49.87 |
 
-The thinnest margins are pushing at slow, 38.69 MHz/V for pushing_cancel and 39.13 MHz/V for the worst mismatch sample against 40, and lvlbuf_duty at fast, 46.21% against 45. Pushing at slow rose from 35.30 MHz/V when the level buffer was drawn: the benches read clk_pll's edges, and the extracted buffer's delay follows the supply more than the schematic's did (34.32 MHz/V with the buffer alone from its schematic, `signoff sim` at bed7ee0; `doc/failures.rst`). The regulator's closed-loop bandwidth misses the plan's 50 MHz at three crossings, which is open on `signoff/pending` (`doc/crossings.rst`).
+The thinnest margins are pushing at slow, 38.69 MHz/V for pushing_cancel and 39.15 MHz/V for the worst mismatch sample against 40, and lvlbuf_duty at fast, 46.21% against 45. Pushing at slow rose from 35.30 MHz/V when the level buffer was drawn: the benches read clk_pll's edges, and the extracted buffer's delay follows the supply more than the schematic's did (34.32 MHz/V with the buffer alone from its schematic, `signoff sim` at bed7ee0; `doc/failures.rst`). The regulator's closed-loop bandwidth misses the plan's 50 MHz at three crossings, which is open on `signoff/pending` (`doc/crossings.rst`).
 
 Every block is drawn. Areas are the bounding boxes that signoff's LVS reports in the same CI run, and the logic's is that of its standard cells as the flow bench placed them:
 
@@ -99,7 +99,7 @@ Each bench's method, with the figures of the runs it names, is in `doc/benches.r
 
 ![layout of the nine drawn blocks](doc/plots/layout.png)
 
-The tuning curves and the lock transient are made by `tools/plots.py` (`make plots`), and the model's phase step by `tools/model_plots.py`, from the bench folders of the CI run above. The phase noise by source at the slow corner is made by `tools/plot_noise.py` from the file that the model bench wrote at slow in the same run (every block extracted, 9.36 ps), and the plot's caption names it. The slew is made by `tools/slew_plot.py` from the model bench folder at typ of the same run. The layout plot of the nine drawn blocks is made by `tools/layout_png.py` (`make layout-png`).
+The tuning curves and the lock transient are made by `tools/plots.py` (`make plots`), and the model's phase step by `tools/model_plots.py`, from the bench folders of the CI run above. The phase noise by source at the slow corner is made by `tools/plot_noise.py` from the file that the model bench wrote at slow in the same run (every block extracted, 9.35 ps), and the plot's caption names it. The slew is made by `tools/slew_plot.py` from the model bench folder at typ of the same run. The layout plot of the nine drawn blocks is made by `tools/layout_png.py` (`make layout-png`).
 
 ## Blocks
 

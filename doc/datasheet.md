@@ -1,6 +1,6 @@
 # clorail datasheet
 
-Made by `tools/datasheet.py` from the last `signoff run` of `signoff/clorail.toml` (SIGNOFF PASS) and of each drawn block's configuration (clorail_bias SIGNOFF PASS, clorail_cp SIGNOFF PASS, clorail_div SIGNOFF PASS, clorail_lf SIGNOFF PASS, clorail_lvlbuf SIGNOFF PASS, clorail_mux SIGNOFF PASS, clorail_osc SIGNOFF PASS, clorail_pfd SIGNOFF PASS, clorail_regamp SIGNOFF PASS), commit bed7ee0, reports of 2026-12-24 08:18 UTC. Do not edit it by hand.
+Made by `tools/datasheet.py` from the last `signoff run` of `signoff/clorail.toml` (SIGNOFF PASS) and of each drawn block's configuration (clorail_bias SIGNOFF PASS, clorail_cp SIGNOFF PASS, clorail_div SIGNOFF PASS, clorail_lf SIGNOFF PASS, clorail_lvlbuf SIGNOFF PASS, clorail_mux SIGNOFF PASS, clorail_osc SIGNOFF PASS, clorail_pfd SIGNOFF PASS, clorail_regamp SIGNOFF PASS), commit cfb6081, reports of 2026-12-24 22:59 UTC. Do not edit it by hand.
 
 clorail is a supply-regulated ring PLL that clocks one tile of a many-tile accelerator, on IHP SG13G2 at 1.2 V. It multiplies a 50 MHz reference by an integer N from 6 to 12 and gives 300 to 600 MHz. The ring oscillator runs from its own PMOS-pass regulator, whose reference is the loop filter voltage, and a feedforward path in the regulator cancels the supply ripple that would reach the ring. The control logic `clorail_ctrl` starts the loop, searches the band, trims the pump current and detects lock and loss of reference. A glitch-free clock mux serves the reference to the tile while the loop relocks and clk_pll once it is locked.
 
@@ -97,37 +97,37 @@ Each row holds at every corner it is judged at. A corner column is the worst fig
 
 | Row | Limit | typ | slow | fast | Least | Greatest | Unit | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| lock_typ | at most 100 | 39.16 |  |  | 39.16 | 39.16 | ps | loop | extracted | met |
-| lock | at most 100 | 39.16 | 39.35 | 36.02 | 36.02 | 39.35 | ps | loop | extracted | met |
-| lock_start | at least 1000 | 2628 | 2653 | 2611 | 2611 | 2653 | ps | loop | extracted | met |
-| power | at most 14 | 4.295 |  |  | 4.295 | 4.295 | mW | loop | extracted | met |
-| model_match | at most 20 | 8.79 | 9.51 | 2.99 | 2.99 | 9.51 | % | loop | extracted | met |
-| jitter | at most 14 |  | 9.364 |  | 9.364 | 9.364 | ps | model | model | met |
-| bandwidth_low | at least 2.5 | 3.077 | 3.161 | 2.949 | 2.949 | 3.161 | MHz | model | model | met |
-| bandwidth_high | at most 5 | 4.136 | 4.244 | 3.621 | 3.621 | 4.244 | MHz | model | model | met |
-| peaking | at most 2 | 1.102 | 0.949 | 1.315 | 0.949 | 1.315 | dB | model | model | met |
-| relock | at most 10 | 5.74 | 5.781 | 6.4 | 5.74 | 6.4 | us | model | model | met |
-| supply_tone_jitter (stretch) | at most 100 | 1.164 | 1.389 | 0.862 | 0.862 | 1.389 | ps | model | model | met |
-| slew_overshoot | at most 1 | 0.3191 | 0.2997 | 0.3063 | 0.2997 | 0.3191 | % | model | model | met |
+| lock_typ | at most 100 | 57.7 |  |  | 57.7 | 57.7 | ps | loop | loop runs | met |
+| lock | at most 100 | 57.7 | 49.67 | 22.43 | 22.43 | 57.7 | ps | loop | loop runs | met |
+| lock_start | at least 1000 | 2628 | 2651 | 2613 | 2613 | 2651 | ps | loop | loop runs | met |
+| power | at most 14 | 4.298 |  |  | 4.298 | 4.298 | mW | loop | loop runs | met |
+| model_match | at most 20 | 8.35 | 9.01 | 3.09 | 3.09 | 9.01 | % | loop | loop runs | met |
+| jitter | at most 14 |  | 9.346 |  | 9.346 | 9.346 | ps | model | model | met |
+| bandwidth_low | at least 2.5 | 3.077 | 3.278 | 2.951 | 2.951 | 3.278 | MHz | model | model | met |
+| bandwidth_high | at most 5 | 4.135 | 4.187 | 3.623 | 3.623 | 4.187 | MHz | model | model | met |
+| peaking | at most 2 | 1.102 | 0.933 | 1.314 | 0.933 | 1.314 | dB | model | model | met |
+| relock | at most 10 | 5.74 | 5.6 | 6.4 | 5.6 | 6.4 | us | model | model | met |
+| supply_tone_jitter (stretch) | at most 100 | 1.164 | 1.351 | 0.862 | 0.862 | 1.351 | ps | model | model | met |
+| slew_overshoot | at most 1 | 0.3191 | 0.302 | 0.3065 | 0.302 | 0.3191 | % | model | model | met |
 | slew_settle | at most 5 | 4.32 | 4.38 | 4.16 | 4.16 | 4.38 | us | model | model | met |
-| warm_relock | at most 2.5 | 0.72 | 1.481 | 1.38 | 0.72 | 1.481 | us | model | model | met |
-| logic_setup | at least 0 | 0.3592 |  |  | 0.3592 | 0.3592 | ns | flow | routed logic | met |
-| logic_hold | at least 0 | 0.0889 |  |  | 0.0889 | 0.0889 | ns | flow | routed logic | met |
+| warm_relock | at most 2.5 | 0.72 | 1.461 | 1.38 | 0.72 | 1.461 | us | model | model | met |
+| logic_setup | at least 0 | 0.363 |  |  | 0.363 | 0.363 | ns | flow | routed logic | met |
+| logic_hold | at least 0 | 0.0894 |  |  | 0.0894 | 0.0894 | ns | flow | routed logic | met |
 | logic_route | at most 0 | 0 |  |  | 0 | 0 |  | flow | routed logic | met |
-| mux_pulse | at least 45 | 48.96 | 47.88 | 47.67 | 47.67 | 48.96 | % | mux | extracted | met |
+| mux_pulse | at least 45 | 49.09 | 47.88 | 47.7 | 47.7 | 49.09 | % | mux | extracted | met |
 | range_low | at most 300 | 179.8 | 134.6 | 264.1 | 134.6 | 264.1 | MHz | vco | extracted | met |
-| range_high | at least 600 | 1034 | 755.1 | 1418 | 755.1 | 1418 | MHz | vco | extracted | met |
-| band_overlap | at least 3 | 76.69 | 64.57 | 75.25 | 64.57 | 76.69 | % | vco | extracted | met |
-| pushing_cancel | at most 40 | 27.84 | 38.69 | 20.63 | 20.63 | 38.69 | MHz/V | psr_cancel | extracted | met |
-| pushing_fallback | at most 120 | 50.28 | 61.94 | 39.56 | 39.56 | 61.94 | MHz/V | psr_fallback | extracted | met |
-| pushing_cancel_mismatch | at most 40 | 28.53 | 39.13 |  | 26.82 | 39.13 | MHz/V | psr_mismatch | extracted | met |
-| reference_spur (stretch) | at most -35 | -62.94 | -65.91 | -64.27 | -65.91 | -62.94 | dBc | pump | extracted | met |
+| range_high | at least 600 | 1034 | 755.2 | 1418 | 755.2 | 1418 | MHz | vco | extracted | met |
+| band_overlap | at least 3 | 76.69 | 64.56 | 75.22 | 64.56 | 76.69 | % | vco | extracted | met |
+| pushing_cancel | at most 40 | 27.81 | 38.69 | 20.61 | 20.61 | 38.69 | MHz/V | psr_cancel | extracted | met |
+| pushing_fallback | at most 120 | 50.35 | 61.94 | 39.45 | 39.45 | 61.94 | MHz/V | psr_fallback | extracted | met |
+| pushing_cancel_mismatch | at most 40 | 28.57 | 39.15 |  | 27.03 | 39.15 | MHz/V | psr_mismatch | extracted | met |
+| reference_spur (stretch) | at most -35 | -62.94 | -65.9 | -64.28 | -65.9 | -62.94 | dBc | pump | extracted | met |
 | pump_match | at most 10 | 1.419 |  |  | 0.221 | 1.419 | % | pump | extracted | met |
 | logic_bench | at most 0 | 0 |  |  | 0 | 0 |  | logic | RTL | met |
 | logic_cases | at least 6 | 44 |  |  | 44 | 44 |  | logic | RTL | met |
 | logic_reset | at most 0 | 0 |  |  | 0 | 0 |  | logic | RTL | met |
-| clk_duty | at least 45 | 48.98 | 49.92 | 47.15 | 47.15 | 49.92 | % | vco | extracted | met |
-| regulator_step | at most 10 | 5.42 | 4.28 | 6.05 | 4.28 | 6.05 | % | regstep | extracted | met |
+| clk_duty | at least 45 | 48.98 | 49.92 | 47.13 | 47.13 | 49.92 | % | vco | extracted | met |
+| regulator_step | at most 10 | 5.41 | 4.27 | 6.05 | 4.27 | 6.05 | % | regstep | extracted | met |
 | filter_peaking | at most 2 | 1.031 | 0.816 | 1.314 | 0.816 | 1.314 | dB | lf | extracted layout | met |
 | mux_cell_pulse | at least 45 | 49.63 | 49.34 | 49.87 | 49.34 | 49.87 | % | mux_cell | extracted layout | met |
 | mux_escape | at most 100 | 49.93 | 50.02 | 49.86 | 49.86 | 50.02 | ns | mux | extracted | met |
@@ -143,7 +143,7 @@ Each row holds at every corner it is judged at. A corner column is the worst fig
 | osc_range_high | at least 600 | 1034 | 751.5 | 1419 | 751.5 | 1419 | MHz | osc | extracted layout | met |
 | pfd_linearity | at most 5 | 2.934 | 4.212 | 3.048 | 2.934 | 4.212 | ps | pfd | extracted layout | met |
 | regamp_margin | at least 60 | 64.44 | 64.09 | 64.47 | 64.09 | 65.91 | deg | regamp | extracted regulated ring | met |
-| regamp_dc_gain | at least 40 | 53.29 | 55.33 | 50.68 | 50.68 | 62.32 | dB | regamp | extracted regulated ring | met |
+| regamp_dc_gain | at least 40 | 53.29 | 55.33 | 50.68 | 50.68 | 62.33 | dB | regamp | extracted regulated ring | met |
 
 Rows judged at fewer corners:
 
@@ -162,6 +162,7 @@ Sources:
 
 - extracted: every block from its extracted netlist (capacitance only, fingers merged).
 - extracted layout: the drawn block alone, from its extracted netlist.
+- loop runs: lock and lock_start from the settling run of 105 reference cycles with the oscillator, level buffer and divider fitted to the corner's extracted band runs and every other block extracted; power from ten reference cycles on the extracted transistors started in lock; model_match from a phase step of 40 reference cycles on the extracted transistors against the model.
 - extracted regulated ring: the regulator's amplifier and the oscillator from their extracted netlists with the bias and level buffer, extracted too, at each supply and temperature point.
 - model: the phase-domain model, with the Kvco, Icp, filter and regulator poles that the model bench measured on the extracted blocks at the same corner (jitter is an estimate from simulated sensitivities and device noise).
 - RTL: clorail_ctrl in Icarus with the phase-domain plant.
@@ -173,17 +174,17 @@ With ff_en = 1 (MODE bit 0, the reset value) the feedforward path cancels the su
 
 | Mode | Limit, MHz/V | typ, MHz/V | slow, MHz/V | fast, MHz/V |
 |---|---|---|---|---|
-| cancellation on | at most 40 | 27.84 | 38.69 | 20.63 |
-| cancellation on, mismatch samples | at most 40 | 28.53 | 39.13 |  |
-| fallback | at most 120 | 50.28 | 61.94 | 39.56 |
+| cancellation on | at most 40 | 27.81 | 38.69 | 20.61 |
+| cancellation on, mismatch samples | at most 40 | 28.57 | 39.15 |  |
+| fallback | at most 120 | 50.35 | 61.94 | 39.45 |
 
 With the slew bit set (MODE bit 4), a write of N that the locked band covers inside the control window ramps the divide ratio through a first-order modulator on the reference clock, with the trim chosen again at every N and the tile on clk_pll throughout. Each calibration that reaches lock is stored in a warm table, and a write of a stored N skips band search and calibration. The figures are from the model with the RTL (rows slew_overshoot, slew_settle and warm_relock).
 
 | Retarget | Limit | typ | slow | fast |
 |---|---|---|---|---|
-| slew of N 10 to 12 and back, overshoot, % | at most 1 | 0.3191 | 0.2997 | 0.3063 |
+| slew of N 10 to 12 and back, overshoot, % | at most 1 | 0.3191 | 0.302 | 0.3065 |
 | the same slews, settling to 0.1%, us | at most 5 | 4.32 | 4.38 | 4.16 |
-| warm relock 600 to 300 to 600 MHz, us | at most 2.5 | 0.72 | 1.481 | 1.38 |
+| warm relock 600 to 300 to 600 MHz, us | at most 2.5 | 0.72 | 1.461 | 1.38 |
 
 ## Register map
 
