@@ -357,6 +357,12 @@ At 9ea7e2b, on 1 thread, the bench took 669 s of machine time (657 s user, 12 s 
 Check time
 ----------
 
+In the clean-clone ``.ci/run`` of cfb6081 on 8 cores (empty HOME, a copy of the lock beside it), ``make check`` took 2876 s of wall time and 21,810 s of machine time (21,611 s user, 199 s system), and every figure read as in the run of f534ade. Both targets, 12,000 s of machine time and 30 minutes of wall time, are missed, and ci_time stays on ``signoff/pending``. Bench times in that run, as wall time with up to 17 processes runnable on the 8 cores: loop 1851, 1755 and 1863 s at typ, slow and fast; model 620, 1426 and 687 s; mux 699, 788 and 970 s; psr_cancel 372, 364 and 327 s; psr_fallback 252, 201 and 213 s; vco 372, 435 and 403 s; a psr_mismatch sample 92 to 137 s; pump 133 to 168 s a corner and 42 to 91 s a sample; regstep 119 to 130 s; div 132 to 139 s; mux_cell 170 to 173 s; logic 238 s; flow 1465 s on one thread. In the drawn blocks' configurations: lvlbuf 370 to 391 s, div_fmax 275 to 351 s, a regamp point 65 to 109 s, mux_cell 212 to 221 s, pfd 91 to 100 s, osc 57 to 69 s, cp 55 to 63 s, lf 28 to 30 s and bias 4 to 6 s a corner.
+
+The levers taken between f534ade and cfb6081 were each measured alone at typ, in the sections above: KLU in the divider's decks (302.7 against 197.6 s of machine time for the div bench), KLU in the decks of the mux alone (121.5 against 103.7 s for mux_cell), the shorter runs with clk_pll stopped, the pushing benches' shorter DC and step readings and the model bench's second pass. Scaled to the check's runs (three corners, both mux_cell benches, the faults that run the same benches), they come to about 1,100 s, every figure unchanged. The check's machine time rose by 1,230 s against f534ade all the same, while the benches' wall times summed over the check fell from 26,797 to 25,593 s. The machine's speed moves by more than these levers: the loop bench's held start run at typ, run alone on the idle machine, took 105.5 s of machine time at 20:45 and 96.9 s at 23:05 on the same day, and CI runs of the same work have differed by 14% (``doc/failures.rst``). One run reads the check's machine time to about 10%.
+
+The rows as they are cannot reach 12,000 s. The machine time of the benches of ``signoff/clorail.toml``, each run alone at this commit or at the one its section names, sums to about 15,000 s: the loop bench about 1,520 s a corner (4,560 s), the twenty psr_mismatch samples 2,230 s, mux 1,780 s, model 1,600 s, psr_cancel and psr_fallback 1,360 s, pump 960 s, flow 670 s, vco 600 s, div 590 s, mux_cell 310 s, regstep 240 s and the logic, filter and pump window benches about 280 s. The nine block configurations (their spec runs, DRC, LVS and extraction) and the faults add about 4,000 s of run time (wall) in CI. Most of what is left is transistor time that the rows require: the loop's phase step of 40 reference cycles for model_match, its ten cycles in lock and its held start, the tile top's runs for mux_pulse (85% of the mux bench, no cut left), and twenty mismatch samples. The levers that remain change what a row simulates (fewer cycles of the phase step, fitted blocks in the tile runs, fewer samples), and each is excluded while every row keeps its corners, samples and runs.
+
 In the clean-clone ``.ci/run`` of f534ade on 8 cores (empty HOME, a copy of the lock beside it), ``make check`` took 3008 s of wall time and 20,580 s of machine time (20,394 s user, 186 s system), against 24,384 s of machine time and 3183 s at c30067b. Both targets, 12,000 s of machine time and 30 minutes of wall time, are missed, and ci_time stays on ``signoff/pending``. Other work ran on the machine during part of that run, so its wall time reads high. Bench times in that run: loop 1898, 1885 and 1947 s at typ, slow and fast; model 727, 1511 and 784 s; mux 795, 701 and 870 s; psr_cancel 550, 477 and 457 s; psr_fallback 392, 334 and 301 s; vco 390, 371 and 529 s; a psr_mismatch sample 98 to 166 s; pump 116 to 128 s a corner and 41 to 54 s a sample; flow 921 s. The levers, each measured alone at one corner in the runs that the sections above name: the loop's two-run form cut its transistor time points from about 78,000 to 45,000 a corner (1,828 against 1,521 s of user time at typ on a busier machine); the mux bench's single first-round run and shorter escape runs about 18%; KLU in the ring runs 2 to 4% of each and the shorter mismatch samples and regulator step about 600 s; the flow stopped after routing, with Metal2 derated in global routing, 55% of the flow bench; the model's and pump's dropped repeats about 270 s. Together they took 3,800 s from the check's machine time.
 
 In the CI run of bed7ee0, with all nine blocks drawn and the ten configurations signed off side by side, ``make check`` took 2482 s on 8 cores, 18,803 s of user and 157 s of system time, within the 45 minutes that bound it. The CI run of ebf5a98, whose code differs only by refactoring and which gave every figure the same, took 2835 s (21,560 s of user time, the loop bench 2133 to 2393 s a corner), over the 45 minutes, so the check sits within the machine's speed spread of its bound; this is open on ``signoff/pending`` (ci_time). The spec check of ``signoff/clorail.toml`` took 2212 s and its faults 190 s, with the loop bench at 1893 to 2047 s a corner, the model bench 473 to 1076 s, the flow bench 1353 s, the mux bench 527 to 615 s, a psr_mismatch sample 95 to 124 s, and the nine block configurations 4 to 268 s of spec each. The drawn blocks' configurations run one after another beside the loop's. At 22ddf24 the mux bench makes three tile runs in place of four and stops its runs of the mux alone at 247 ns in place of 407 ns, with the same figures within their noise. Its user and system time at typ read 600 to 648 s in three runs on this machine against 648 and 861 s for c30067b, about 18% less, and 555 and 683 s at slow and fast (Clock mux in the tile top, above); no CI run has timed it yet. The CI run of 204dae4, before the five new blocks were drawn, had taken 2707 s (20,678 s of user time) with every bench about 10% slower than in the run of 008185a (2407 s); the machine's speed varies by that much from run to run (``doc/failures.rst``). The CI run of 83aa877 had taken 3425 s and 26,166 s of user time: every run of the regulated ring now takes ngspice's default reltol with 30 ps steps in place of 1e-4 and 20 ps, which halves those runs and moves their figures by under 0.5% (``doc/failures.rst``). The loop's rows come first in the limits file, so signoff starts the loop bench at once; the loop bench, 105 reference cycles of the whole loop on transistors, sets the check's floor. Every bench's minutes are at least twice its longest measured time and ``patience = 2`` doubles the tools' own time-outs, so a slower machine is judged by CI's two hours and not by a bench's time-out. The four planted faults of ``signoff/clorail.toml`` were caught (the filter fault by the lf bench, the logic fault by the logic bench, the divider fault, whose terminal gate leaves the lock-up state undecoded, by the div bench, and the mux fault, whose last clk_pll synchroniser stage takes the rising edge, by the mux_cell bench), and the layout faults of the nine drawn blocks by LVS, but clorail_cp's by cp_pair_charge. The divider and mux faults patch the schematic and the drawing alike, and each fault's build draws and extracts only its own block (``make pex CELLS=...``). The configurations are signed off side by side. ``.ci/run`` prints the wall, user and system time of the check and the time of every bench run, and then builds the datasheet from the run.
