@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from benches.ctrl_tb.measure import MeasurementError, mean_frequency, settle_time
+from benches.ctrl_tb.measure import MeasurementError, elapsed_us, mean_frequency, settle_time
 
 N = 12
 TARGET = 600e6
@@ -204,3 +204,8 @@ def test_ramp_cycles_at_the_clamped_rate():
     assert ramp_cycles(12, 10) == 1 + 170
     assert ramp_cycles(6, 7) == 256
     assert ramp_cycles(7, 6) == 1 + 254
+
+
+def test_elapsed_us_rounds_to_the_nanosecond_and_keeps_none():
+    assert elapsed_us(3.2504e-6, 1e-6) == 2.25
+    assert elapsed_us(None, 1e-6) is None

@@ -6,7 +6,7 @@ from benches.ctrl_tb.loop import (
     REG_COUNT_LOW, REG_ERROR, REG_LAST_GOOD, REG_MODE, REG_N, REG_OVERRIDE, REG_RETARGET, REG_SLEW_RATE, REG_STATUS,
     REG_SUPPLY, REG_WARM, STATES, Loop,
 )
-from benches.ctrl_tb.measure import reference_offsets, step_faults
+from benches.ctrl_tb.measure import elapsed_us, reference_offsets, step_faults
 from benches.ctrl_tb.package import constants, slew_limits
 
 START_US = 1.0
@@ -190,7 +190,7 @@ async def retarget(loop, record, n, label):
     sel = await check_lock(loop, record, n, label)
     target = n * loop.params.f_ref_hz
     settled = loop.settled(target, written, TOLERANCE)
-    relock = None if settled is None else round((settled - written) * 1e6, 3)
+    relock = elapsed_us(settled, written)
     record.figures[f"{label}_relock_us"] = relock
     record.at_most(f"{label}: relock us", relock, RELOCK_US)
     if sel is not None:
@@ -261,7 +261,7 @@ async def case_release(dut, params, options):
         vc = [value for time, value in loop.vc_samples if abs(time - released) < 30e-9]
         record.figures["release_vc"] = round(vc[0], 4) if vc else None
         settled = loop.settled(12 * params.f_ref_hz, released, TOLERANCE)
-        record.figures["settle_us"] = None if settled is None else round((settled - released) * 1e6, 3)
+        record.figures["settle_us"] = elapsed_us(settled, released)
         if sel is not None:
             record.figures["lock_us"] = round((sel - released) * 1e6, 3)
     return record
@@ -888,7 +888,7 @@ async def case_slew(dut, params, options):
     highest = max((n / (later - earlier) for (earlier, _), (later, n) in zip(rises, rises[1:])), default=None)
     record.figures["overshoot_pct"] = None if highest is None else round((highest / (max(start, stop) * params.f_ref_hz) - 1) * 100, 3)
     settled = loop.settled(target, written, TOLERANCE)
-    record.figures["settle_us"] = None if settled is None else round((settled - written) * 1e6, 3)
+    record.figures["settle_us"] = elapsed_us(settled, written)
 
     frequency = loop.frequency(1.0e-6)
     record.at_most("slew: frequency error", abs(frequency / target - 1), TOLERANCE)
@@ -1092,7 +1092,7 @@ async def warm_relock(loop, record, n, label):
                  not loop.state_entries("search_move", before) and not loop.state_entries("low_move", before))
     record.check(f"{label}: tile moved to the reference", loop.first_change("sel", 0, before) is not None)
     settled = loop.settled(n * loop.params.f_ref_hz, written, TOLERANCE)
-    relock = None if settled is None else round((settled - written) * 1e6, 3)
+    relock = elapsed_us(settled, written)
     record.figures[f"{label}_relock_us"] = relock
     record.at_most(f"{label}: relock us", relock, WARM_RELOCK_US)
     acquire = loop.state_entries("tap_move", written)

@@ -24,6 +24,11 @@ def _rises(rises):
     return checked
 
 
+def elapsed_us(time, since):
+    """Microseconds from since to time, to the nanosecond, or None when time is None."""
+    return None if time is None else round((time - since) * 1e6, 3)
+
+
 def settle_time(rises, target_hz, after, tolerance, cycles=10):
     """End of the last fb cycle after `after` whose clk_pll frequency (n over the cycle) is off target by
     more than tolerance, or `after` if none is; None unless at least `cycles` good cycles follow it."""

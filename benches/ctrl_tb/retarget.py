@@ -9,7 +9,7 @@ from benches.ctrl_tb.loop import (
     REG_COUNT_HIGH, REG_COUNT_LOW, REG_MODE, REG_N, REG_RETARGET, REG_SLEW_RATE, REG_SUPPLY, STATES, Loop,
 )
 from benches.ctrl_tb.measure import (
-    MeasurementError, cycle_frequencies, cycle_settle_time, largest_phase_error, overshoot_pct,
+    MeasurementError, cycle_frequencies, cycle_settle_time, elapsed_us, largest_phase_error, overshoot_pct,
 )
 from clorail import edges
 from clorail.ring import CONTROL_WINDOW
@@ -68,7 +68,7 @@ async def slew(loop, record, n, label):
     figures["n_moves"] = len(moves)
 
     cycles = cycle_frequencies(loop.ref_rises)
-    figures["settle_us"] = None if settled is None else round((settled - written) * 1e6, 3)
+    figures["settle_us"] = elapsed_us(settled, written)
     record.check(f"{label}: settled within 0.1%", settled is not None, figures["settle_us"])
     overshoot, peak = overshoot_pct(cycles, max(before, n) * loop.params.f_ref_hz, written, loop.time)
     figures["overshoot_pct"] = round(overshoot, 4)
@@ -158,8 +158,8 @@ async def case_warm(dut, params, options):
         return record
 
     # the cold relock to 600 MHz that stored 12 is the model's relock row, as a run of its own would give it
-    settled = loop.settled(12 * params.f_ref_hz, loop.n_written, TOLERANCE)
-    record.figures["relock_us"] = None if settled is None else round((settled - loop.n_written) * 1e6, 3)
+    record.figures["relock_us"] = elapsed_us(loop.settled(12 * params.f_ref_hz, loop.n_written, TOLERANCE),
+                                             loop.n_written)
     record.figures["relock_band"] = loop.outputs["band"]
     record.figures["relock_trim"] = loop.outputs["trim"]
 
@@ -172,8 +172,7 @@ async def case_warm(dut, params, options):
         await check_lock(loop, record, n, label)
         status = retarget_fields(await loop.read(REG_RETARGET))
         record.check(f"{label}: warm relock reported", status["warm"] == 1 and status["warm_miss"] == 0, status)
-        settled = loop.settled(n * params.f_ref_hz, written, TOLERANCE)
-        relock = None if settled is None else round((settled - written) * 1e6, 3)
+        relock = elapsed_us(loop.settled(n * params.f_ref_hz, written, TOLERANCE), written)
         record.figures[f"{label}_warm_us"] = relock
         times.append(relock)
         record.check(f"{label}: settled within 0.1%", relock is not None, relock)
