@@ -1,0 +1,412 @@
+"""clorail_top drawn from the nine drawn blocks and the reference buffer, with a vdd and vss ring and the
+ports on its edge. Writes build/layout/clorail_top.gds (make layout, after the blocks)."""
+import os
+import sys
+
+import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import begin, box, label, stack, standard_cell, write  # noqa: E402
+import draw  # noqa: E402
+
+OUTPUT = "build/layout/clorail_top.gds"
+BLOCKS = "build/layout"
+WIDE = 0.3
+
+# die and ring: vdd outside on TopMetal1, vss inside
+WIDTH = 562.0
+HEIGHT = 421.5
+VDD_RING = (0.0, 6.0)
+VSS_RING = (8.0, 14.0)
+
+# block origins; pfd is turned over so that its up and down pins face the pump
+ORIGIN = {
+    "clorail_osc": (55.0, 294.91),
+    "clorail_lvlbuf": (65.95, 383.81),
+    "clorail_regamp": (380.1, 299.21),
+    "clorail_lf": (310.04, 20.6),
+    "clorail_bias": (28.3, 134.21),
+    "clorail_cp": (127.22, 79.45),
+    "clorail_pfd": (192.15, 164.27),
+    "clorail_mux": (32.0, 40.22),
+    "clorail_div": (90.24, 30.22),
+}
+TURNED = {"clorail_pfd"}
+REFBUF = (31.5, 30.0)
+
+# routing lanes on Metal2: the left channel between the ring and the blocks, and the gap between
+# the oscillator and the regulator's amplifier
+LANE = {"osc": 28.0, "oscb": 27.0, "vreg": 26.0, "ib_buf": 25.0, "clk_pll": 24.0, "ref": 23.0, "fb": 22.0,
+        "en": 21.0, "ib_cp": 20.0, "ib_reg": 19.0}
+GAP = {"gate": 281.0, "vc": 283.0, "en": 284.0, "ib_reg": 285.0, "ff_en": 286.0, "preset": 287.0,
+       "psel0": 288.0, "psel1": 289.0}
+VDD_TRUNK = (291.0, 297.0)
+VSS_TRUNK = (299.0, 305.0)
+
+begin("clorail_top")
+
+
+# blocks
+
+def block(name):
+    options = pya.LoadLayoutOptions()
+    options.cell_conflict_resolution = pya.LoadLayoutOptions.RenameCell
+    draw.layout.read(os.path.join(BLOCKS, name + ".gds"), options)
+    cell = draw.layout.cell(name)
+    x, y = ORIGIN[name]
+    turn = pya.DTrans.M0 if name in TURNED else pya.DTrans.R0
+    draw.top.insert(pya.DCellInstArray(cell.cell_index(), pya.DTrans(turn, x, y)))
+
+
+for name in ORIGIN:
+    block(name)
+standard_cell("sg13g2_buf_2", *REFBUF)
+
+
+def at(name, x, y):
+    """A point of a block, from its own frame."""
+    ox, oy = ORIGIN[name]
+    return ox + x, oy - y if name in TURNED else oy + y
+
+
+# wires and vias
+
+def wire(metal, points, width=WIDE):
+    half = width / 2
+    for (x1, y1), (x2, y2) in zip(points, points[1:]):
+        box(metal, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+
+
+def via(bottom, upper, x, y):
+    draw.via(bottom, upper, x, y)
+
+
+def port(metal, name, x, y, width=WIDE):
+    """A port's pin at the die's edge, on the end of its wire: x = 0 on the left edge, y = 0 on the bottom one."""
+    half = width / 2
+    if x == 0.0:
+        label(metal, name, 0.2, y, 0.0, y - half, 0.4, y + half)
+    elif y == 0.0:
+        label(metal, name, x, 0.2, x - half, 0.0, x + half, 0.4)
+    else:
+        label(metal, name, x, HEIGHT - 0.2, x - half, HEIGHT - 0.4, x + half, HEIGHT)
+
+
+# supply ring
+
+def ring(span):
+    low, high = span
+    box("tm1", low, low, WIDTH - low, high)
+    box("tm1", low, HEIGHT - high, WIDTH - low, HEIGHT - low)
+    box("tm1", low, low, high, HEIGHT - low)
+    box("tm1", WIDTH - high, low, WIDTH - low, HEIGHT - low)
+
+
+ring(VDD_RING)
+ring(VSS_RING)
+label("tm1", "vdd", 3.0, 240.0, 0.0, 238.0, 6.0, 242.0)
+# vss reaches the edge on Metal5, under the vdd ring
+stack("m5", "tm1", 8.5, 236.0, 13.5, 244.0)
+box("m5", 0.0, 238.0, 13.5, 242.0)
+label("m5", "vss", 0.5, 240.0, 0.0, 238.0, 1.0, 242.0)
+
+
+
+def to_ring(metal, span, x1, x2, y1, y2):
+    """A supply wire from a block to under a ring, and its stack up into the ring's TopMetal1."""
+    box(metal, x1, y1, x2, y2)
+    low, high = span
+    stack(metal, "tm1", low + 0.5, (y1 + y2) / 2 - 1.0, high - 0.5, (y1 + y2) / 2 + 1.0)
+
+
+def to_bottom(metal, span, x1, x2, y_top):
+    low, high = span
+    box(metal, x1, low + 0.5, x2, y_top)
+    stack(metal, "tm1", (x1 + x2) / 2 - 1.5, low + 0.5, (x1 + x2) / 2 + 1.5, high - 0.5)
+
+
+# block supplies: the oscillator's vss sheet, rails and straps on the left edge to the left ring
+box("m5", 8.5, 291.0, 29.5, 295.8)
+stack("m5", "tm1", 8.5, 291.0, 13.5, 295.8)
+to_ring("m1", VSS_RING, 8.5, 33.5, 383.81, 384.81)
+to_ring("m1", VDD_RING, 0.5, 33.5, 392.01, 393.01)
+to_ring("m1", VSS_RING, 8.5, 29.8, 134.5, 136.5)
+to_ring("m1", VDD_RING, 0.5, 30.3, 154.81, 155.81)
+
+# the pump's Metal4 rails, up and down out of the block
+box("m4", 128.02, 155.0, 128.42, 157.8)
+to_ring("m4", VDD_RING, 0.5, 128.42, 156.6, 157.8)
+box("m4", 128.92, 75.5, 129.32, 80.0)
+to_ring("m4", VSS_RING, 8.5, 129.32, 75.5, 76.7)
+
+# the phase detector's rails, turned over: vdd below, vss above
+to_ring("m1", VDD_RING, 0.5, 192.6, 159.7, 160.71)
+to_ring("m1", VSS_RING, 8.5, 192.6, 164.05, 165.05)
+
+# the mux and the reference buffer to the bottom ring
+to_bottom("m1", VSS_RING, 36.0, 37.0, 40.22)
+box("m1", 33.5, 29.78, 36.5, 30.22)
+box("m1", 29.5, 43.78, 32.5, 44.22)
+to_bottom("m1", VDD_RING, 29.5, 30.3, 44.22)
+box("m1", 29.5, 33.56, 31.6, 34.0)
+
+# the divider's Metal2 rails, down and aside to the bottom ring
+box("m2", 90.44, 21.5, 91.04, 30.5)
+box("m2", 86.5, 21.5, 91.04, 22.5)
+to_bottom("m2", VSS_RING, 86.5, 87.5, 22.5)
+box("m2", 91.36, 18.5, 91.96, 30.5)
+box("m2", 91.36, 18.5, 100.5, 19.5)
+to_bottom("m2", VDD_RING, 99.5, 100.5, 19.5)
+
+# gap trunks on TopMetal1 from the top ring; vdd passes under the vss ring on Metal5
+box("tm1", VSS_TRUNK[0], 258.0, VSS_TRUNK[1], HEIGHT - VSS_RING[0])
+box("tm1", VDD_TRUNK[0], 276.0, VDD_TRUNK[1], 405.5)
+stack("m5", "tm1", VDD_TRUNK[0] + 0.5, 401.5, VDD_TRUNK[1] - 0.5, 405.5)
+box("m5", VDD_TRUNK[0] + 0.5, 401.5, VDD_TRUNK[1] - 0.5, HEIGHT - 0.5)
+stack("m5", "tm1", VDD_TRUNK[0] + 0.5, HEIGHT - VDD_RING[1] + 0.5, VDD_TRUNK[1] - 0.5, HEIGHT - 0.5)
+
+# the oscillator's vdd strap and the amplifier's and filter's rails to the trunks
+box("m2", 277.5, 304.71, 280.3, 305.71)
+stack("m2", "m3", 279.5, 304.71, 280.3, 305.71)
+box("m3", 279.5, 304.71, 296.5, 305.21)
+stack("m3", "tm1", 291.5, 303.2, 296.5, 305.21)
+box("m1", 300.0, 299.21, 310.0, 300.21)
+stack("m1", "tm1", 300.0, 298.7, 304.5, 300.7)
+box("m1", 292.0, 341.21, 311.0, 342.21)
+stack("m1", "tm1", 292.0, 340.7, 296.0, 342.7)
+box("m4", 300.0, 262.2, 311.5, 263.2)
+stack("m4", "tm1", 300.0, 261.2, 304.5, 263.2)
+box("m1", 292.0, 280.1, 329.5, 281.1)
+stack("m1", "tm1", 292.0, 279.6, 296.0, 281.6)
+
+
+
+# signals: Metal2 lanes, Metal3 across them, Metal4 risers out of the pump
+
+def lane(x, y1, y2, width=WIDE):
+    wire("m2", [(x, y1), (x, y2)], width)
+
+
+def tap(x, y):
+    """A lane's end on a Metal3 wire."""
+    via("m2", "m3", x, y)
+
+
+# ring to buffer: osc and oscb up the left channel, oscb over the buffer to its far side
+wire("m3", [(29.6, 312.81), (LANE["osc"], 312.81)], 0.4)
+tap(LANE["osc"], 312.81)
+lane(LANE["osc"], 312.81, 396.01)
+tap(LANE["osc"], 396.01)
+wire("m3", [(LANE["osc"], 396.01), (33.6, 396.01)], 0.4)
+
+wire("m3", [(29.6, 317.41), (LANE["oscb"], 317.41)], 0.4)
+tap(LANE["oscb"], 317.41)
+lane(LANE["oscb"], 317.41, 404.5)
+tap(LANE["oscb"], 404.5)
+wire("m3", [(LANE["oscb"], 404.5), (100.0, 404.5), (100.0, 396.01), (98.3, 396.01)], 0.4)
+
+# vreg for the buffer from the oscillator's vreg bus
+via("m1", "m2", 29.3, 308.81)
+wire("m2", [(29.3, 308.81), (LANE["vreg"], 308.81)], 0.4)
+lane(LANE["vreg"], 308.81, 402.21, 0.4)
+tap(LANE["vreg"], 402.21)
+wire("m3", [(LANE["vreg"], 402.21), (33.5, 402.21)], 0.4)
+
+# bias currents and en from the bias block's pins
+wire("m3", [(29.6, 149.41), (LANE["ib_buf"], 149.41)], 0.4)
+tap(LANE["ib_buf"], 149.41)
+lane(LANE["ib_buf"], 149.41, 403.3)
+tap(LANE["ib_buf"], 403.3)
+wire("m3", [(LANE["ib_buf"], 403.3), (65.95, 403.3), (65.95, 402.3)], 0.4)
+
+wire("m3", [(0.0, 146.71), (29.6, 146.71)], 0.4)
+port("m3", "en", 0.0, 146.71, 0.4)
+tap(LANE["en"], 146.71)
+lane(LANE["en"], 146.71, 170.0)
+tap(LANE["en"], 170.0)
+wire("m3", [(LANE["en"], 170.0), (GAP["en"], 170.0)])
+tap(GAP["en"], 170.0)
+lane(GAP["en"], 170.0, 312.81)
+tap(GAP["en"], 312.81)
+wire("m3", [(GAP["en"], 312.81), (310.0, 312.81)], 0.4)
+
+wire("m3", [(29.6, 147.61), (LANE["ib_cp"], 147.61)], 0.4)
+tap(LANE["ib_cp"], 147.61)
+lane(LANE["ib_cp"], 147.61, 169.2)
+tap(LANE["ib_cp"], 169.2)
+wire("m3", [(LANE["ib_cp"], 169.2), (227.72, 169.2)])
+
+wire("m3", [(29.6, 148.51), (LANE["ib_reg"], 148.51)], 0.4)
+tap(LANE["ib_reg"], 148.51)
+lane(LANE["ib_reg"], 148.51, 170.8)
+tap(LANE["ib_reg"], 170.8)
+wire("m3", [(LANE["ib_reg"], 170.8), (GAP["ib_reg"], 170.8)])
+tap(GAP["ib_reg"], 170.8)
+lane(GAP["ib_reg"], 170.8, 310.11)
+tap(GAP["ib_reg"], 310.11)
+wire("m3", [(GAP["ib_reg"], 310.11), (310.0, 310.11)], 0.4)
+
+
+# pump risers: each pin's Metal3 track gets a Via3 and a Metal4 riser up through the block's top
+def riser(net, x, y_pin, y_top, track_from=None):
+    px, py = at("clorail_cp", x, y_pin)
+    if track_from is not None:
+        wire("m3", [at("clorail_cp", track_from, y_pin), (px, py)], 0.4)
+    via("m3", "m4", px, py)
+    wire("m4", [(px, py), (px, y_top)], 0.4)
+    return px
+
+
+TRIMS = [("trim0", 11.0, 28.66, 174.8), ("trim1", 14.5, 29.46, 174.0), ("trim2", 18.0, 30.26, 173.2),
+         ("trim3", 21.5, 31.06, 172.4), ("hold", 62.5, 34.26, 171.6)]
+for net, x, y, track in TRIMS:
+    px = riser(net, x, y, track)
+    via("m3", "m4", px, track)
+    wire("m3", [(0.0, track), (px, track)])
+    name = f"trim[{net[-1]}]" if net.startswith("trim") else net
+    port("m3", name, 0.0, track)
+
+# up and upb straight from their own Metal4 columns, dn and dnb from a new column beside the mound
+for x in (70.7, 74.7, 90.7):
+    wire("m4", [at("clorail_cp", x, 42.5), at("clorail_cp", x, 76.9)], 0.4)
+wire("m3", [at("clorail_cp", 86.7, 30.26), at("clorail_cp", 95.0, 30.26)], 0.4)
+x_dnb = riser("dnb", 95.0, 30.26, 157.3)
+
+# upb: the column lines up with the pin
+wire("m4", [(197.92, 156.0), (197.92, 158.5)], 0.4)
+via("m3", "m4", 197.92, 158.5)
+wire("m3", [(197.92, 158.5), (197.92, 161.67)])
+via("m2", "m3", 197.92, 161.67)
+# up
+wire("m4", [(201.92, 156.0), (201.92, 157.3)], 0.4)
+via("m3", "m4", 201.92, 157.3)
+wire("m3", [(201.92, 157.3), (199.36, 157.3), (199.36, 161.67)])
+via("m2", "m3", 199.36, 161.67)
+# dn
+wire("m4", [(217.92, 156.0), (217.92, 158.3)], 0.4)
+via("m3", "m4", 217.92, 158.3)
+wire("m3", [(217.92, 158.3), (239.66, 158.3), (239.66, 161.67)])
+via("m2", "m3", 239.66, 161.67)
+# dnb
+via("m3", "m4", x_dnb, 157.3)
+wire("m3", [(x_dnb, 157.3), (241.10, 157.3), (241.10, 161.67)])
+via("m2", "m3", 241.10, 161.67)
+
+# ib_cp: the track runs west out of the MIM's shadow to its riser
+x_ib = riser("ib", 100.5, 33.46, 169.2, track_from=118.9)
+via("m3", "m4", x_ib, 169.2)
+
+# vc: the pump's output up to its track, east to the gap, up to the filter and the amplifier
+x_vc = riser("out", 98.0, 35.06, 168.4)
+via("m3", "m4", x_vc, 168.4)
+wire("m3", [(x_vc, 168.4), (GAP["vc"], 168.4)])
+tap(GAP["vc"], 168.4)
+lane(GAP["vc"], 168.4, 313.71)
+via("m2", "m4", GAP["vc"], 260.6)
+wire("m4", [(GAP["vc"], 260.6), (348.3, 260.6)], 0.4)
+tap(GAP["vc"], 313.71)
+wire("m3", [(GAP["vc"], 313.71), (310.0, 313.71)], 0.4)
+
+# reference: the buffer's output up the left channel to the mux and the phase detector
+# the buffer's pins take a bare Via1, since a pad would crowd the cell's own Metal1
+draw.cut_array("v1", 32.51, 31.605, 32.70, 31.795)
+box("m2", 32.455, 31.5, 32.755, 31.9)
+via("m2", "m3", 32.605, 31.7)
+wire("m3", [(32.605, 31.7), (LANE["ref"], 31.7)])
+tap(LANE["ref"], 31.7)
+lane(LANE["ref"], 31.7, 166.0)
+tap(LANE["ref"], 46.77)
+wire("m3", [(LANE["ref"], 46.77), (30.75, 46.77)], 0.2)
+wire("m4", [(30.6, 46.77), (31.2, 46.77)], 0.2)
+draw.cut_array("v3", 30.605, 46.675, 30.795, 46.865)
+tap(LANE["ref"], 166.0)
+wire("m3", [(LANE["ref"], 166.0), (208.47, 166.0)])
+via("m2", "m3", 208.47, 166.0)
+wire("m2", [(208.47, 162.59), (208.47, 166.0)])
+
+draw.cut_array("v1", 33.355, 31.585, 33.545, 31.775)
+wire("m2", [(33.45, 0.0), (33.45, 31.83)])
+port("m2", "ref_in", 33.45, 0.0)
+
+# clk_pll from the buffer's output over its top and down the left channel to the mux, the divider and the edge
+via("m3", "m4", 56.94, 397.41)
+wire("m4", [(56.94, 397.41), (56.94, 405.5), (LANE["clk_pll"], 405.5)], 0.4)
+via("m2", "m4", LANE["clk_pll"], 405.5)
+lane(LANE["clk_pll"], 0.0, 405.5, 0.6)
+port("m2", "clk_pll", LANE["clk_pll"], 0.0, 0.6)
+tap(LANE["clk_pll"], 40.27)
+wire("m3", [(LANE["clk_pll"], 40.27), (30.75, 40.27)], 0.2)
+wire("m4", [(30.6, 40.27), (31.2, 40.27)], 0.2)
+draw.cut_array("v3", 30.605, 40.175, 30.795, 40.365)
+tap(LANE["clk_pll"], 24.0)
+wire("m3", [(LANE["clk_pll"], 24.0), (105.6, 24.0)])
+via("m3", "m4", 105.6, 24.0)
+wire("m4", [(105.6, 24.0), (105.6, 30.2)], 0.2)
+
+# mux controls to the left edge, clk_tile to the bottom one
+for name, y in (("mux_escape", 40.72), ("sel", 44.37), ("mux_rstb", 47.22)):
+    wire("m4", [(0.0, y), (31.2, y)], 0.2)
+    port("m4", name, 0.0, y, 0.2)
+box("m2", 83.5, 0.0, 84.1, 41.5)
+port("m2", "clk_tile", 83.8, 0.0, 0.6)
+
+# divider: ratio bits and its own clocks out of the bottom, its reset to the left edge
+for bit, x in enumerate((90.59, 91.09, 91.59, 92.09)):
+    wire("m4", [(x, 0.0), (x, 30.2)], 0.2)
+    port("m4", f"n[{bit}]", x, 0.0, 0.2)
+wire("m3", [(0.0, 62.35), (90.4, 62.35)], 0.2)
+port("m3", "div_rstb", 0.0, 62.35, 0.2)
+
+wire("m3", [(118.6, 32.65), (121.5, 32.65)], 0.2)
+via("m2", "m3", 121.5, 32.65)
+wire("m2", [(121.5, 0.0), (121.5, 32.65)])
+port("m2", "fb", 121.5, 0.0)
+tap(121.5, 26.0)
+wire("m3", [(121.5, 26.0), (LANE["fb"], 26.0)])
+tap(LANE["fb"], 26.0)
+lane(LANE["fb"], 26.0, 167.6)
+tap(LANE["fb"], 167.6)
+wire("m3", [(LANE["fb"], 167.6), (230.55, 167.6)])
+via("m2", "m3", 230.55, 167.6)
+wire("m2", [(230.55, 162.59), (230.55, 167.6)])
+
+wire("m3", [(118.6, 53.71), (124.0, 53.71)], 0.2)
+via("m2", "m3", 124.0, 53.71)
+wire("m2", [(124.0, 0.0), (124.0, 53.71)])
+port("m2", "clk_pre", 124.0, 0.0)
+
+# phase detector reset from the left edge; it leaves its pin away from the Metal2 around it, under the block
+wire("m3", [(0.0, 166.8), (188.0, 166.8)])
+port("m3", "pfd_rst", 0.0, 166.8)
+via("m2", "m3", 188.0, 166.8)
+wire("m2", [(188.0, 166.8), (188.0, 159.3), (220.985, 159.3), (220.985, 162.7)])
+
+# oscillator bands to the left edge
+for bit, y in enumerate((328.11, 329.51, 330.91)):
+    wire("m3", [(0.0, y), (52.0, y)], 0.6)
+    port("m3", f"band[{bit}]", 0.0, y, 0.6)
+
+# the amplifier: gate from the oscillator's pass device, vreg down from the Metal5 island
+box("m1", 278.9, 302.25, 281.3, 302.51)
+via("m1", "m2", 281.0, 302.38)
+lane(GAP["gate"], 302.38, 319.11)
+tap(GAP["gate"], 319.11)
+wire("m3", [(GAP["gate"], 319.11), (310.0, 319.11)], 0.4)
+
+box("m5", 277.5, 305.91, 308.0, 310.31)
+stack("m3", "m5", 306.0, 306.11, 308.0, 308.11)
+wire("m3", [(307.0, 307.5), (307.0, 309.21), (310.0, 309.21)], 0.4)
+
+wire("m3", [(GAP["ff_en"], 323.61), (310.0, 323.61)], 0.4)
+tap(GAP["ff_en"], 323.61)
+lane(GAP["ff_en"], 323.61, HEIGHT)
+port("m2", "ff_en", GAP["ff_en"], HEIGHT)
+
+# filter controls out of the gap to the top edge
+for net, y in (("preset", 263.9), ("psel0", 264.65), ("psel1", 265.4)):
+    wire("m4", [(GAP[net], y), (329.5, y)])
+    via("m2", "m4", GAP[net], y)
+    lane(GAP[net], y, HEIGHT)
+    port("m2", net if net == "preset" else f"psel[{net[-1]}]", GAP[net], HEIGHT)
+
+write(OUTPUT)
