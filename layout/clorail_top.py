@@ -72,9 +72,11 @@ def at(name, x, y):
 # wires and vias
 
 def wire(metal, points, width=WIDE):
+    """A Manhattan wire through its corners; it stops flush with the die's edge."""
     half = width / 2
     for (x1, y1), (x2, y2) in zip(points, points[1:]):
-        box(metal, min(x1, x2) - half, min(y1, y2) - half, max(x1, x2) + half, max(y1, y2) + half)
+        box(metal, max(0.0, min(x1, x2) - half), max(0.0, min(y1, y2) - half),
+            min(WIDTH, max(x1, x2) + half), min(HEIGHT, max(y1, y2) + half))
 
 
 def via(bottom, upper, x, y):
@@ -296,7 +298,9 @@ via("m2", "m3", 241.10, 161.67)
 x_ib = riser("ib", 100.5, 33.46, 169.2, track_from=118.9)
 via("m3", "m4", x_ib, 169.2)
 
-# vc: the pump's output up to its track, east to the gap, up to the filter and the amplifier
+# vc: the pump's output up to its track, east to the gap, up to the filter and the amplifier. About
+# 115 ohm from the pump to the filter (Metal4 riser 54 um at 0.4 um, Metal3 58 um and Metal2 92 um at
+# 0.3 um, Metal4 65 um at 0.4 um, five single cuts) and 63 ohm on from the filter to the amplifier
 x_vc = riser("out", 98.0, 35.06, 168.4)
 via("m3", "m4", x_vc, 168.4)
 wire("m3", [(x_vc, 168.4), (GAP["vc"], 168.4)])
@@ -324,11 +328,14 @@ wire("m3", [(LANE["ref"], 166.0), (208.47, 166.0)])
 via("m2", "m3", 208.47, 166.0)
 wire("m2", [(208.47, 162.59), (208.47, 166.0)])
 
+# ref_in: about 18 ohm, 32 um of Metal2 at 0.3 um and one Via1
 draw.cut_array("v1", 33.355, 31.585, 33.545, 31.775)
 wire("m2", [(33.45, 0.0), (33.45, 31.83)])
 port("m2", "ref_in", 33.45, 0.0)
 
-# clk_pll from the buffer's output over its top and down the left channel to the mux, the divider and the edge
+# clk_pll from the buffer's output over its top and down the left channel to the mux, the divider and the edge.
+# About 110 ohm to the mux and 137 ohm to the divider: Metal4 41 um at 0.4 um, the 0.6 um lane (365 and
+# 382 um of Metal2), Metal3 7 um at 0.2 um or 82 um at 0.3 um, 9 ohm a single cut; 96 ohm to the edge
 via("m3", "m4", 56.94, 397.41)
 wire("m4", [(56.94, 397.41), (56.94, 405.5), (LANE["clk_pll"], 405.5)], 0.4)
 via("m2", "m4", LANE["clk_pll"], 405.5)
@@ -347,6 +354,7 @@ wire("m4", [(105.6, 24.0), (105.6, 30.2)], 0.2)
 for name, y in (("mux_escape", 40.72), ("sel", 44.37), ("mux_rstb", 47.22)):
     wire("m4", [(0.0, y), (31.2, y)], 0.2)
     port("m4", name, 0.0, y, 0.2)
+# clk_tile: about 6 ohm, 41.5 um of Metal2 at 0.6 um
 box("m2", 83.5, 0.0, 84.1, 41.5)
 port("m2", "clk_tile", 83.8, 0.0, 0.6)
 
@@ -393,6 +401,7 @@ lane(GAP["gate"], 302.38, 319.11)
 tap(GAP["gate"], 319.11)
 wire("m3", [(GAP["gate"], 319.11), (310.0, 319.11)], 0.4)
 
+# vreg for the amplifier's sense: about 3 ohm, 30 um of Metal5 at 4.4 um, 16 cuts a via and 5 um of Metal3
 box("m5", 277.5, 305.91, 308.0, 310.31)
 stack("m3", "m5", 306.0, 306.11, 308.0, 308.11)
 wire("m3", [(307.0, 307.5), (307.0, 309.21), (310.0, 309.21)], 0.4)
