@@ -1194,3 +1194,19 @@ Pushing rose with the extracted level buffer
    estimated wire loads, gives at slow. The rows are met, with 3% of margin at slow; a buffer whose
    delay follows the supply less is the next change.
 
+
+Drawn tile top
+--------------
+
+Bias block left off vdd
+   The first drawing of ``clorail_top`` took the bias block's vdd from the Metal1 under its label
+   at the block's left edge, 1 um below the rail. That Metal1 belongs to the PMOS sources and
+   stops short of the rail, so LVS found the bias block's PMOS, n-well and MIM bottom plate on a
+   net of their own. The wire now meets the rail itself (20.6 to 21.6 um in the block's frame).
+
+Phase detector reset shorted to its inner rstb
+   The pfd_rst wire first left the phase detector's rst pin towards the pump, straight through a
+   Metal2 shape of the block's own rstb net that wraps around the pin, and LVS found rstb's driver
+   on pfd_rst. The wire now leaves the pin on the other side, where the block has no Metal2, and
+   comes round under the block to its track. ``signoff run signoff/clorail_top.toml --only
+   drc,lvs,pex`` at 38cd8b4 then passes its three checks.
