@@ -1199,14 +1199,16 @@ Drawn tile top
 --------------
 
 Bias block left off vdd
-   The first drawing of ``clorail_top`` took the bias block's vdd from the Metal1 under its label
-   at the block's left edge, 1 um below the rail. That Metal1 belongs to the PMOS sources and
-   stops short of the rail, so LVS found the bias block's PMOS, n-well and MIM bottom plate on a
-   net of their own. The wire now meets the rail itself (20.6 to 21.6 um in the block's frame).
+   The first drawing of ``clorail_top`` ran the bias block's vdd wire at 18.3 to 20.3 um in the
+   block's frame, under the rail (20.6 to 21.6 um) instead of on it. It was placed from the
+   bounding box of the block's Metal1 near the label, which takes in a strap below the rail, and it
+   met no Metal1 at all, so LVS found the bias block's PMOS, n-well and MIM bottom plate on a net of
+   their own. The wire now lands on the rail.
 
 Phase detector reset shorted to its inner rstb
    The pfd_rst wire first left the phase detector's rst pin towards the pump, straight through a
    Metal2 shape of the block's own rstb net that wraps around the pin, and LVS found rstb's driver
    on pfd_rst. The wire now leaves the pin on the other side, where the block has no Metal2, and
    comes round under the block to its track. ``signoff run signoff/clorail_top.toml --only
-   drc,lvs,pex`` at 38cd8b4 then passes its three checks.
+   drc,lvs,pex`` at 38cd8b4 then finds no error in the drawing, its LVS or its extraction; the run
+   fails only on the pending rows of those three checks, which no longer hold anything.
