@@ -1194,7 +1194,6 @@ Pushing rose with the extracted level buffer
    estimated wire loads, gives at slow. The rows are met, with 3% of margin at slow; a buffer whose
    delay follows the supply less is the next change.
 
-
 Drawn tile top
 --------------
 
@@ -1210,5 +1209,5 @@ Phase detector reset shorted to its inner rstb
    Metal2 shape of the block's own rstb net that wraps around the pin, and LVS found rstb's driver
    on pfd_rst. The wire now leaves the pin on the other side, where the block has no Metal2, and
    comes round under the block to its track. ``signoff run signoff/clorail_top.toml --only
-   drc,lvs,pex`` at 38cd8b4 then finds no error in the drawing, its LVS or its extraction; the run
+   drc,lvs,pex`` at 38cd8b4 then finds no error in the drawing, its LVS or its extraction. The run
    fails only on the pending rows of those three checks, which no longer hold anything.
