@@ -290,7 +290,8 @@ def test_a_drawn_block_without_its_extraction_fails(tmp_path):
 
 
 def test_the_drawn_blocks_are_the_layout_scripts():
-    assert crossings.DRAWN == sorted(path.stem for path in (crossings.ROOT / "layout").glob("clorail_*.py"))
+    scripts = sorted(path.stem for path in (crossings.ROOT / "layout").glob("clorail_*.py"))
+    assert crossings.DRAWN == [name for name in scripts if name != "clorail_top"]
     assert "draw" not in crossings.DRAWN and "clorail_osc" in crossings.DRAWN
 
 

@@ -34,7 +34,9 @@ ROOT = spice.ROOT
 OUT = ROOT / "build" / "crossings"
 DECKS = ROOT / "benches" / "blocks"
 EXTRACTED = ROOT / "build" / "extracted"
-DRAWN = sorted(path.stem for path in (ROOT / "layout").glob("clorail_*.py"))
+# the tile top holds the drawn blocks and is not one of them
+TILE_TOP = "clorail_top"
+DRAWN = sorted(path.stem for path in (ROOT / "layout").glob("clorail_*.py") if path.stem != TILE_TOP)
 SUBCKT = re.compile(r"(?ms)^\.subckt (\w+)\b.*?^\.ends\b[^\n]*\n?")
 INJECTION = re.compile(r"(?m)^\* double injection: (\w+)[ \t]*$")
 MISSING_NODE = re.compile(r"(?im)^.*on non-existent node.*$")
