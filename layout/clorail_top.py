@@ -28,16 +28,16 @@ ORIGIN = {
     "clorail_bias": (28.3, 134.21),
     "clorail_cp": (127.22, 79.45),
     "clorail_pfd": (192.15, 164.27),
-    "clorail_mux": (32.0, 40.22),
-    "clorail_div": (90.24, 30.22),
+    "clorail_mux": (32.0, 100.22),
+    "clorail_div": (96.0, 92.0),
 }
 TURNED = {"clorail_pfd"}
-REFBUF = (31.5, 30.0)
+REFBUF = (31.5, 90.0)
 
 # routing lanes on Metal2: the left channel between the ring and the blocks, and the gap between
 # the oscillator and the regulator's amplifier
-LANE = {"osc": 28.0, "oscb": 27.0, "vreg": 26.0, "ib_buf": 25.0, "clk_pll": 24.0, "ref": 23.0, "fb": 22.0,
-        "en": 21.0, "ib_cp": 20.0, "ib_reg": 19.0}
+LANE = {"osc": 28.0, "oscb": 27.0, "vreg": 26.0, "ib_buf": 25.0, "clk_pll": 24.0, "ref": 23.0, "en": 21.0,
+        "ib_cp": 20.0, "ib_reg": 19.0}
 GAP = {"gate": 281.0, "vc": 283.0, "en": 284.0, "ib_reg": 285.0, "ff_en": 286.0, "preset": 287.0,
        "psel0": 288.0, "psel1": 289.0}
 VDD_TRUNK = (291.0, 297.0)
@@ -138,27 +138,30 @@ to_ring("m1", VDD_RING, 0.5, 30.3, 154.81, 155.81)
 # the pump's Metal4 rails, up and down out of the block
 box("m4", 128.02, 155.0, 128.42, 157.8)
 to_ring("m4", VDD_RING, 0.5, 128.42, 156.6, 157.8)
-box("m4", 128.92, 75.5, 129.32, 80.0)
-to_ring("m4", VSS_RING, 8.5, 129.32, 75.5, 76.7)
+to_bottom("m4", VSS_RING, 128.92, 129.32, 80.0)
 
 # the phase detector's rails, turned over: vdd below, vss above
 to_ring("m1", VDD_RING, 0.5, 192.6, 159.7, 160.71)
 to_ring("m1", VSS_RING, 8.5, 192.6, 164.05, 165.05)
 
-# the mux and the reference buffer to the bottom ring
-to_bottom("m1", VSS_RING, 36.0, 37.0, 40.22)
-box("m1", 33.5, 29.78, 36.5, 30.22)
-box("m1", 29.5, 43.78, 32.5, 44.22)
-to_bottom("m1", VDD_RING, 29.5, 30.3, 44.22)
-box("m1", 29.5, 33.56, 31.6, 34.0)
+# the mux and the reference buffer to the left ring
+# vss crosses their vdd riser on Metal3, below the mux's control pins
+box("m1", 36.0, 89.78, 37.0, 100.22)
+box("m1", 33.5, 89.78, 36.5, 90.22)
+stack("m1", "m3", 36.0, 95.5, 37.0, 96.5)
+to_ring("m3", VSS_RING, 8.5, 37.0, 95.6, 96.4)
+box("m1", 29.5, 103.78, 32.5, 104.22)
+box("m1", 29.5, 93.56, 31.6, 94.0)
+box("m1", 29.5, 93.56, 30.3, 112.5)
+to_ring("m1", VDD_RING, 0.5, 30.3, 111.5, 112.5)
 
-# the divider's Metal2 rails, down and aside to the bottom ring
-box("m2", 90.44, 21.5, 91.04, 30.5)
-box("m2", 86.5, 21.5, 91.04, 22.5)
-to_bottom("m2", VSS_RING, 86.5, 87.5, 22.5)
-box("m2", 91.36, 18.5, 91.96, 30.5)
-box("m2", 91.36, 18.5, 100.5, 19.5)
-to_bottom("m2", VDD_RING, 99.5, 100.5, 19.5)
+# the divider's Metal2 rails, down and aside to the bottom ring, clear of its ratio bits on Metal4
+box("m2", 96.2, 86.0, 96.8, 92.2)
+box("m2", 89.5, 86.0, 96.8, 87.0)
+to_bottom("m2", VSS_RING, 89.5, 90.5, 87.0)
+box("m2", 97.12, 84.0, 97.72, 92.2)
+box("m2", 97.12, 84.0, 104.5, 85.0)
+to_bottom("m2", VDD_RING, 103.5, 104.5, 85.0)
 
 # gap trunks on TopMetal1 from the top ring; vdd passes under the vss ring on Metal5
 box("tm1", VSS_TRUNK[0], 258.0, VSS_TRUNK[1], HEIGHT - VSS_RING[0])
@@ -313,75 +316,79 @@ wire("m3", [(GAP["vc"], 313.71), (310.0, 313.71)], 0.4)
 
 # reference: the buffer's output up the left channel to the mux and the phase detector
 # the buffer's pins take a bare Via1, since a pad would crowd the cell's own Metal1
-draw.cut_array("v1", 32.51, 31.605, 32.70, 31.795)
-box("m2", 32.455, 31.5, 32.755, 31.9)
-via("m2", "m3", 32.605, 31.7)
-wire("m3", [(32.605, 31.7), (LANE["ref"], 31.7)])
-tap(LANE["ref"], 31.7)
-lane(LANE["ref"], 31.7, 166.0)
-tap(LANE["ref"], 46.77)
-wire("m3", [(LANE["ref"], 46.77), (30.75, 46.77)], 0.2)
-wire("m4", [(30.6, 46.77), (31.2, 46.77)], 0.2)
-draw.cut_array("v3", 30.605, 46.675, 30.795, 46.865)
+draw.cut_array("v1", 32.51, 91.605, 32.70, 91.795)
+box("m2", 32.455, 91.5, 32.755, 91.9)
+via("m2", "m3", 32.605, 91.7)
+wire("m3", [(32.605, 91.7), (LANE["ref"], 91.7)])
+tap(LANE["ref"], 91.7)
+lane(LANE["ref"], 91.7, 166.0)
+tap(LANE["ref"], 106.77)
+wire("m3", [(LANE["ref"], 106.77), (30.75, 106.77)], 0.2)
+wire("m4", [(30.6, 106.77), (31.2, 106.77)], 0.2)
+draw.cut_array("v3", 30.605, 106.675, 30.795, 106.865)
 tap(LANE["ref"], 166.0)
 wire("m3", [(LANE["ref"], 166.0), (208.47, 166.0)])
 via("m2", "m3", 208.47, 166.0)
 wire("m2", [(208.47, 162.59), (208.47, 166.0)])
 
-# ref_in: about 18 ohm, 32 um of Metal2 at 0.3 um and one Via1
-draw.cut_array("v1", 33.355, 31.585, 33.545, 31.775)
-wire("m2", [(33.45, 0.0), (33.45, 31.83)])
+# ref_in: about 36 ohm, 92 um of Metal2 at 0.3 um and one Via1
+draw.cut_array("v1", 33.355, 91.585, 33.545, 91.775)
+wire("m2", [(33.45, 0.0), (33.45, 91.83)])
 port("m2", "ref_in", 33.45, 0.0)
 
-# clk_pll from the buffer's output over its top and down the left channel to the mux, the divider and the edge.
-# About 110 ohm to the mux and 137 ohm to the divider: Metal4 41 um at 0.4 um, the 0.6 um lane (365 and
-# 382 um of Metal2), Metal3 7 um at 0.2 um or 82 um at 0.3 um, 9 ohm a single cut; 96 ohm to the edge
+# clk_pll from the buffer's output over its top to the left edge, and down the left channel to the mux and
+# the divider. About 23 ohm to the edge (Metal4 65 um at 0.4 um), 102 ohm to the mux and 128 ohm to the
+# divider: Metal4 41 um at 0.4 um, the 0.6 um lane (305 and 318 um of Metal2), Metal3 7 um at 0.2 um or
+# 87 um at 0.3 um, 9 ohm a single cut
 via("m3", "m4", 56.94, 397.41)
-wire("m4", [(56.94, 397.41), (56.94, 405.5), (LANE["clk_pll"], 405.5)], 0.4)
+wire("m4", [(56.94, 397.41), (56.94, 405.5), (0.0, 405.5)], 0.4)
+port("m4", "clk_pll", 0.0, 405.5, 0.4)
 via("m2", "m4", LANE["clk_pll"], 405.5)
-lane(LANE["clk_pll"], 0.0, 405.5, 0.6)
-port("m2", "clk_pll", LANE["clk_pll"], 0.0, 0.6)
-tap(LANE["clk_pll"], 40.27)
-wire("m3", [(LANE["clk_pll"], 40.27), (30.75, 40.27)], 0.2)
-wire("m4", [(30.6, 40.27), (31.2, 40.27)], 0.2)
-draw.cut_array("v3", 30.605, 40.175, 30.795, 40.365)
-tap(LANE["clk_pll"], 24.0)
-wire("m3", [(LANE["clk_pll"], 24.0), (105.6, 24.0)])
-via("m3", "m4", 105.6, 24.0)
-wire("m4", [(105.6, 24.0), (105.6, 30.2)], 0.2)
+lane(LANE["clk_pll"], 88.0, 405.5, 0.6)
+tap(LANE["clk_pll"], 100.27)
+wire("m3", [(LANE["clk_pll"], 100.27), (30.75, 100.27)], 0.2)
+wire("m4", [(30.6, 100.27), (31.2, 100.27)], 0.2)
+draw.cut_array("v3", 30.605, 100.175, 30.795, 100.365)
+tap(LANE["clk_pll"], 88.0)
+x_clk, y_clk = at("clorail_div", 15.36, 0.0)
+wire("m3", [(LANE["clk_pll"], 88.0), (x_clk, 88.0)])
+via("m3", "m4", x_clk, 88.0)
+wire("m4", [(x_clk, 88.0), (x_clk, y_clk)], 0.2)
 
 # mux controls to the left edge, clk_tile to the bottom one
-for name, y in (("mux_escape", 40.72), ("sel", 44.37), ("mux_rstb", 47.22)):
+for name, y in (("mux_escape", 100.72), ("sel", 104.37), ("mux_rstb", 107.22)):
     wire("m4", [(0.0, y), (31.2, y)], 0.2)
     port("m4", name, 0.0, y, 0.2)
-# clk_tile: about 6 ohm, 41.5 um of Metal2 at 0.6 um
-box("m2", 83.5, 0.0, 84.1, 41.5)
+# clk_tile: about 15 ohm, 101.5 um of Metal2 at 0.6 um
+box("m2", 83.5, 0.0, 84.1, 101.5)
 port("m2", "clk_tile", 83.8, 0.0, 0.6)
 
-# divider: ratio bits and its own clocks out of the bottom, its reset to the left edge
-for bit, x in enumerate((90.59, 91.09, 91.59, 92.09)):
-    wire("m4", [(x, 0.0), (x, 30.2)], 0.2)
+# divider: ratio bits out of the bottom, fb and clk_pre on lanes beside the pump, its reset to the left edge
+for bit in range(4):
+    x, y = at("clorail_div", 0.35 + 0.5 * bit, 0.0)
+    wire("m4", [(x, 0.0), (x, y)], 0.2)
     port("m4", f"n[{bit}]", x, 0.0, 0.2)
-wire("m3", [(0.0, 62.35), (90.4, 62.35)], 0.2)
-port("m3", "div_rstb", 0.0, 62.35, 0.2)
+x, y = at("clorail_div", 0.0, 32.13)
+wire("m3", [(0.0, y), (x + 0.4, y)], 0.2)
+port("m3", "div_rstb", 0.0, y, 0.2)
 
-wire("m3", [(118.6, 32.65), (121.5, 32.65)], 0.2)
-via("m2", "m3", 121.5, 32.65)
-wire("m2", [(121.5, 0.0), (121.5, 32.65)])
-port("m2", "fb", 121.5, 0.0)
-tap(121.5, 26.0)
-wire("m3", [(121.5, 26.0), (LANE["fb"], 26.0)])
-tap(LANE["fb"], 26.0)
-lane(LANE["fb"], 26.0, 167.6)
-tap(LANE["fb"], 167.6)
-wire("m3", [(LANE["fb"], 167.6), (230.55, 167.6)])
+FB_LANE = 126.0
+x, y = at("clorail_div", 28.3, 2.43)
+wire("m3", [(x, y), (FB_LANE, y)], 0.2)
+via("m2", "m3", FB_LANE, y)
+lane(FB_LANE, 0.0, 167.6)
+port("m2", "fb", FB_LANE, 0.0)
+tap(FB_LANE, 167.6)
+wire("m3", [(FB_LANE, 167.6), (230.55, 167.6)])
 via("m2", "m3", 230.55, 167.6)
 wire("m2", [(230.55, 162.59), (230.55, 167.6)])
 
-wire("m3", [(118.6, 53.71), (124.0, 53.71)], 0.2)
-via("m2", "m3", 124.0, 53.71)
-wire("m2", [(124.0, 0.0), (124.0, 53.71)])
-port("m2", "clk_pre", 124.0, 0.0)
+PRE_LANE = 127.0
+x, y = at("clorail_div", 28.3, 23.49)
+wire("m3", [(x, y), (PRE_LANE, y)], 0.2)
+via("m2", "m3", PRE_LANE, y)
+lane(PRE_LANE, 0.0, y)
+port("m2", "clk_pre", PRE_LANE, 0.0)
 
 # phase detector reset from the left edge; it leaves its pin away from the Metal2 around it, under the block
 wire("m3", [(0.0, 166.8), (188.0, 166.8)])

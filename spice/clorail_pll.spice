@@ -3,7 +3,7 @@
 .subckt clorail_pll vdd vss ref_in en ff_en band0 band1 band2 trim0 trim1 trim2 trim3 hold
 + n0 n1 n2 n3 rstb preset psel0 psel1 clk_pll fb vc vreg ref pfd_rst clk_pre
 
-* reference input; ref_in as drawn in clorail_top: about 18 ohm
+* reference input; ref_in as drawn in clorail_top: about 36 ohm
 xrefbuf ref ref_in vdd vss sg13g2_buf_2
 
 * bias
@@ -20,7 +20,7 @@ xreg vdd vss vc vreg gate ff_en en ib_reg clorail_regamp
 xosc vdd vss gate vreg band0 band1 band2 osc oscb clorail_osc
 xbuf vdd vss vreg osc oscb ib_buf clk_pll clorail_lvlbuf
 
-* feedback divider; clk_pll as drawn in clorail_top: about 137 ohm from the level buffer
+* feedback divider; clk_pll as drawn in clorail_top: about 128 ohm from the level buffer
 xdiv vdd vss clk_pll n0 n1 n2 n3 rstb fb clk_pre clorail_div
 
 * routing between blocks, estimated before layout

@@ -7,8 +7,8 @@
 xpll vdd vss ref_in en ff_en band[0] band[1] band[2] trim[0] trim[1] trim[2] trim[3] hold
 + n[0] n[1] n[2] n[3] div_rstb preset psel[0] psel[1] clk_pll fb vc vreg ref pfd_rst clk_pre clorail_pll
 
-* tile clock; as drawn, clk_pll reaches the mux through about 110 ohm and clk_tile the
-* edge through about 6 ohm
+* tile clock; as drawn, clk_pll reaches the mux through about 102 ohm and clk_tile the
+* edge through about 15 ohm
 xmux vdd vss ref clk_pll sel mux_escape mux_rstb clk_tile clorail_mux
 
 * routing to and from the mux, estimated before layout
