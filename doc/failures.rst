@@ -1211,3 +1211,11 @@ Phase detector reset shorted to its inner rstb
    comes round under the block to its track. ``signoff run signoff/clorail_top.toml --only
    drc,lvs,pex`` at 38cd8b4 then finds no error in the drawing, its LVS or its extraction. The run
    fails only on the pending rows of those three checks, which no longer hold anything.
+
+LVS netlist taken in with the benches' cells
+   The tile top's LVS netlist was first written as ``build/netlist/clorail_top.lvs.spice``, where
+   the benches' own runs outside signoff take every ``build/netlist/clorail_*.spice`` as their
+   cells. Its copy of ``clorail_pll``, without the wire loads, then came before the loop top that
+   the decks include, and ngspice kept the first definition with only a warning, so such a run
+   would have lost the 14 estimated wire loads. A 0.3 ns run of the mux bench's tile deck showed
+   the warnings. The netlist is now written to ``build/netlist/lvs/clorail_top.spice``.
