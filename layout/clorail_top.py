@@ -113,7 +113,6 @@ box("m5", 0.0, 238.0, 13.5, 242.0)
 label("m5", "vss", 0.5, 240.0, 0.0, 238.0, 1.0, 242.0)
 
 
-
 def to_ring(metal, span, x1, x2, y1, y2):
     """A supply wire from a block to under a ring, and its stack up into the ring's TopMetal1."""
     box(metal, x1, y1, x2, y2)
@@ -185,7 +184,6 @@ box("m1", 292.0, 280.1, 329.5, 281.1)
 stack("m1", "tm1", 292.0, 279.6, 296.0, 281.6)
 
 
-
 # signals: Metal2 lanes, Metal3 across them, Metal4 risers out of the pump
 
 def lane(x, y1, y2, width=WIDE):
@@ -253,7 +251,7 @@ wire("m3", [(GAP["ib_reg"], 310.11), (310.0, 310.11)], 0.4)
 
 
 # pump risers: each pin's Metal3 track gets a Via3 and a Metal4 riser up through the block's top
-def riser(net, x, y_pin, y_top, track_from=None):
+def riser(x, y_pin, y_top, track_from=None):
     px, py = at("clorail_cp", x, y_pin)
     if track_from is not None:
         wire("m3", [at("clorail_cp", track_from, y_pin), (px, py)], 0.4)
@@ -265,17 +263,18 @@ def riser(net, x, y_pin, y_top, track_from=None):
 TRIMS = [("trim0", 11.0, 28.66, 174.8), ("trim1", 14.5, 29.46, 174.0), ("trim2", 18.0, 30.26, 173.2),
          ("trim3", 21.5, 31.06, 172.4), ("hold", 62.5, 34.26, 171.6)]
 for net, x, y, track in TRIMS:
-    px = riser(net, x, y, track)
+    px = riser(x, y, track)
     via("m3", "m4", px, track)
     wire("m3", [(0.0, track), (px, track)])
     name = f"trim[{net[-1]}]" if net.startswith("trim") else net
     port("m3", name, 0.0, track)
 
-# up and upb straight from their own Metal4 columns, dn and dnb from a new column beside the mound
+# up, upb and dn go on up their own Metal4 columns; dnb gets a new column, since a Metal4 plate of the
+# pump lies over its own
 for x in (70.7, 74.7, 90.7):
     wire("m4", [at("clorail_cp", x, 42.5), at("clorail_cp", x, 76.9)], 0.4)
 wire("m3", [at("clorail_cp", 86.7, 30.26), at("clorail_cp", 95.0, 30.26)], 0.4)
-x_dnb = riser("dnb", 95.0, 30.26, 157.3)
+x_dnb = riser(95.0, 30.26, 157.3)
 
 # upb: the column lines up with the pin
 wire("m4", [(197.92, 156.0), (197.92, 158.5)], 0.4)
@@ -298,13 +297,13 @@ wire("m3", [(x_dnb, 157.3), (241.10, 157.3), (241.10, 161.67)])
 via("m2", "m3", 241.10, 161.67)
 
 # ib_cp: the track runs west out of the MIM's shadow to its riser
-x_ib = riser("ib", 100.5, 33.46, 169.2, track_from=118.9)
+x_ib = riser(100.5, 33.46, 169.2, track_from=118.9)
 via("m3", "m4", x_ib, 169.2)
 
 # vc: the pump's output up to its track, east to the gap, up to the filter and the amplifier. About
 # 115 ohm from the pump to the filter (Metal4 riser 54 um at 0.4 um, Metal3 58 um and Metal2 92 um at
 # 0.3 um, Metal4 65 um at 0.4 um, five single cuts) and 63 ohm on from the filter to the amplifier
-x_vc = riser("out", 98.0, 35.06, 168.4)
+x_vc = riser(98.0, 35.06, 168.4)
 via("m3", "m4", x_vc, 168.4)
 wire("m3", [(x_vc, 168.4), (GAP["vc"], 168.4)])
 tap(GAP["vc"], 168.4)
