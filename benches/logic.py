@@ -96,40 +96,53 @@ def _runner():
     return get_runner("icarus")
 
 
-def _build(runner, build_dir, always):
+class Design:
+    """Sources, toplevel and include folders of one Icarus build."""
+
+    def __init__(self, sources=SOURCES, toplevel=TOP, includes=()):
+        self.sources = list(sources)
+        self.toplevel = toplevel
+        self.includes = [str(folder) for folder in includes]
+
+
+LOGIC = Design()
+
+
+def _build(runner, build_dir, always, design=LOGIC):
     runner.build(
-        sources=SOURCES, hdl_toplevel=TOP, build_dir=build_dir, build_args=["-g2012"],
-        timescale=("1ns", "1ps"), always=always, log_file=Path(build_dir).parent / "build.log",
+        sources=design.sources, hdl_toplevel=design.toplevel, build_dir=build_dir, build_args=["-g2012"],
+        includes=design.includes, timescale=("1ns", "1ps"), always=always,
+        log_file=Path(build_dir).parent / "build.log",
     )
 
 
-def build(folder):
+def build(folder, design=LOGIC):
     build_dir = Path(folder) / "sim_build"
     try:
-        _build(_runner(), build_dir, True)
+        _build(_runner(), build_dir, True, design)
     except BenchError:
         raise
     except Exception as error:
-        raise BenchError(f"Icarus could not build {TOP}: {error}") from None
+        raise BenchError(f"Icarus could not build {design.toplevel}: {error}") from None
     if not (build_dir / "sim.vvp").exists():
         raise BenchError(f"Icarus left no sim.vvp in {build_dir}")
     return build_dir
 
 
-def _simulate(build_dir, folder, testcase, env):
+def _simulate(build_dir, folder, testcase, env, design=LOGIC):
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     runner = _runner()
     # each run has its own runner, told of the finished build, so that runs can go in parallel
-    _build(runner, build_dir, False)
+    _build(runner, build_dir, False, design)
     # the runner hands its own sys.path to the simulator as PYTHONPATH
     if str(ROOT) not in sys.path:
         sys.path.insert(0, str(ROOT))
     try:
         runner.test(
-            test_module=TESTS, hdl_toplevel=TOP, build_dir=build_dir, test_dir=folder, testcase=testcase,
+            test_module=TESTS, hdl_toplevel=design.toplevel, build_dir=build_dir, test_dir=folder, testcase=testcase,
             extra_env=env, results_xml=str(folder / "results.xml"), log_file=folder / "sim.log",
             timescale=("1ns", "1ps"),
         )
@@ -142,13 +155,14 @@ def _simulate(build_dir, folder, testcase, env):
     return {"finished": False, "error": f"no result in {folder} (see sim.log)"}
 
 
-def run_case(build_dir, folder, case, params_path, options=None):
+def run_case(build_dir, folder, case, params_path, options=None, design=LOGIC, extra=None):
     env = {
         "CLORAIL_CASE": ALIASES.get(case, case),
         "CLORAIL_PARAMS": str(Path(params_path).resolve()),
         "CLORAIL_OPTIONS": json.dumps(options or {}),
+        **(extra or {}),
     }
-    return _simulate(build_dir, folder, "run_case", env)
+    return _simulate(build_dir, folder, "run_case", env, design)
 
 
 def calibrate(params_path, folder, n, build_dir=None):

@@ -4,7 +4,7 @@ import math
 from benches.ctrl_tb.loop import (
     ERROR_BAND, ERROR_FEEDBACK, ERROR_GAIN, ERROR_LOCK, ERROR_N, ERROR_REFERENCE, RAMP_ENDS, REG_COUNT_HIGH,
     REG_COUNT_LOW, REG_ERROR, REG_LAST_GOOD, REG_MODE, REG_N, REG_OVERRIDE, REG_RETARGET, REG_SLEW_RATE, REG_STATUS,
-    REG_SUPPLY, REG_WARM, STATES, Loop,
+    REG_SUPPLY, REG_WARM, STATES, new_loop,
 )
 from benches.ctrl_tb.measure import elapsed_us, reference_offsets, step_faults
 from benches.ctrl_tb.package import constants, slew_limits
@@ -217,7 +217,7 @@ def check_mux_reset(loop, record):
 
 async def case_cold(dut, params, options):
     record = Record()
-    loop = Loop(dut, params)
+    loop = new_loop(dut, params)
     await cold_start(loop, record, options["n"])
     check_mux_reset(loop, record)
     return record
@@ -225,7 +225,7 @@ async def case_cold(dut, params, options):
 
 async def case_retarget(dut, params, options):
     record = Record()
-    loop = Loop(dut, params)
+    loop = new_loop(dut, params)
     if not await cold_start(loop, record, 6, "300"):
         return record
     relock = await retarget(loop, record, 12, "600")
@@ -242,7 +242,7 @@ async def case_retarget(dut, params, options):
 async def case_calibrate(dut, params, options):
     """Cold start at one N, reporting the band, trim and error flags it ends with."""
     record = Record()
-    loop = Loop(dut, params)
+    loop = new_loop(dut, params)
     n = options["n"]
     await loop.reset()
     if n != 12:
@@ -261,7 +261,7 @@ async def case_calibrate(dut, params, options):
 async def case_release(dut, params, options):
     """Release from an end preset forced by the tap override: lock must still be found."""
     record = Record()
-    loop = Loop(dut, params)
+    loop = new_loop(dut, params)
     tap = options["tap"]
     await loop.reset()
     await loop.write(REG_OVERRIDE, tap << 8)
@@ -283,7 +283,7 @@ async def case_release(dut, params, options):
 async def case_miss(dut, params, options):
     """Bands that reach 300 MHz but not 600 MHz: calibration at N = 12 fails and keeps the last good band."""
     record = Record()
-    loop = Loop(dut, params)
+    loop = new_loop(dut, params)
     if not await cold_start(loop, record, 6, "300", judge_times=False):
         return record
     good_band, good_trim = loop.outputs["band"], loop.outputs["trim"]
@@ -296,7 +296,7 @@ async def case_miss(dut, params, options):
 async def case_gain(dut, params, options):
     """A ring whose gain at N = 6 needs a trim more than 15% beyond code 0: calibration fails."""
     record = Record()
-    loop = Loop(dut, params)
+    loop = new_loop(dut, params)
     if not await cold_start(loop, record, 12, "600", judge_times=False):
         return record
     good_band, good_trim = loop.outputs["band"], loop.outputs["trim"]
@@ -331,7 +331,7 @@ async def expect_failure(loop, record, flag, good_band, good_trim):
 async def case_trim_end(dut, params, options):
     """A ring whose gain needs a trim just beyond its end code: clamped, within 15%, so it locks."""
     record = Record()
-    loop = Loop(dut, params)
+    loop = new_loop(dut, params)
     n = options["n"]
     if not await cold_start(loop, record, n, "end", judge_times=False):
         return record
@@ -345,7 +345,7 @@ async def case_trim_end(dut, params, options):
 async def case_reference_loss(dut, params, options):
     """The reference stops for a while in lock, then returns."""
     record = Record()
-    loop = Loop(dut, params)
+    loop = new_loop(dut, params)
     if not await cold_start(loop, record, 12, "600", judge_times=False):
         return record
     band = loop.outputs["band"]
@@ -400,7 +400,7 @@ async def check_lock_after(loop, record, n, label, after, errors=ERROR_REFERENCE
 async def case_feedback_stop(dut, params, options):
     """The reference stops, then the divider sticks: on the return the sequencer starts again."""
     record = Record()
-    loop = Loop(dut, params)
+    loop = new_loop(dut, params)
     if not await cold_start(loop, record, 12, "600", judge_times=False):
         return record
     await loop.run_for(0.37e-6)
@@ -430,7 +430,7 @@ async def case_feedback_stop(dut, params, options):
 async def case_small_error(dut, params, options):
     """Band and trim forced where the ring tops out under the target: the running total must catch it."""
     record = Record()
-    loop = Loop(dut, params)
+    loop = new_loop(dut, params)
     await loop.reset()
     await loop.write(REG_OVERRIDE, options["band"] | options["trim"] << 4 | 1 << 8)
     await loop.write(REG_MODE, MODE_FF | MODE_BAND | MODE_TRIM)
@@ -454,7 +454,7 @@ async def case_drift(dut, params, options):
     """In run, the locked band flattens 2% under the target above the lock voltage: the running total,
     which is not cleared in run, must flag it although no window differs by 2."""
     record = Record()
-    loop = Loop(dut, params)
+    loop = new_loop(dut, params)
     n = options["n"]
     if not await cold_start(loop, record, n, "locked", judge_times=False):
         return record
@@ -487,7 +487,7 @@ async def case_drift(dut, params, options):
 async def case_jitter(dut, params, options):
     """Reference jitter: the tile keeps clk_pll for 10 us in lock, with no hold and no relock."""
     record = Record()
-    loop = Loop(dut, params, jitter_s=options["jitter"], seed=options["seed"])
+    loop = new_loop(dut, params, jitter_s=options["jitter"], seed=options["seed"])
     if not await cold_start(loop, record, 12, "jitter", judge_times=False):
         return record
     await keeps_lock(loop, record, "jitter", 10e-6)
@@ -500,7 +500,7 @@ async def case_offset(dut, params, options):
     record = Record()
     params = copy.deepcopy(params)
     params.f_ref_hz *= options["scale"]
-    loop = Loop(dut, params)
+    loop = new_loop(dut, params)
     if not await cold_start(loop, record, 12, "offset", judge_times=False):
         return record
     await keeps_lock(loop, record, "offset", 5e-6)
@@ -534,7 +534,7 @@ async def case_dropout(dut, params, options):
     """A 1 us reference dropout inside one of calibration's two counts: the count is taken again, error[3]
     is set, and the loop locks as if nothing had happened, with no calibration failure."""
     record = Record()
-    loop = Loop(dut, params)
+    loop = new_loop(dut, params)
     step = options["step"]
     await loop.reset()
     entered = await wait_state(loop, step, 12e-6)
@@ -560,7 +560,7 @@ async def case_dropout(dut, params, options):
 async def case_n_range(dut, params, options):
     """Writes of N outside 6 to 12 are refused: N keeps its value, error[5] says why, and the loop stays locked."""
     record = Record()
-    loop = Loop(dut, params)
+    loop = new_loop(dut, params)
     if not await cold_start(loop, record, 12, "locked", judge_times=False):
         return record
     for value in (15, 3):
@@ -582,7 +582,7 @@ async def case_n_range(dut, params, options):
 async def case_same_n(dut, params, options):
     """A write of the N already locked changes nothing: no relock, and the tile stays on clk_pll."""
     record = Record()
-    loop = Loop(dut, params)
+    loop = new_loop(dut, params)
     if not await cold_start(loop, record, 12, "locked", judge_times=False):
         return record
     written = loop.time
@@ -600,7 +600,7 @@ async def case_dead_ring(dut, params, options):
     """A ring that never starts is reported as fb stopped (error[4]), never as a band miss (error[0]);
     once it runs, the loop locks."""
     record = Record()
-    loop = Loop(dut, params)
+    loop = new_loop(dut, params)
     loop.ring_stopped = True
     await loop.reset()
     await loop.run_for(10e-6)
@@ -624,7 +624,7 @@ async def case_ring_stop(dut, params, options):
     """clk_pll stops while the tile is on it: mux_escape follows clk_pre's last edge within 16 reference
     cycles, with sel low, and is released once clk_pll runs again; the loop then locks again."""
     record = Record()
-    loop = Loop(dut, params)
+    loop = new_loop(dut, params)
     if not await cold_start(loop, record, 12, "locked", judge_times=False):
         return record
     record.check("locked: escape never asserted", loop.first_change("mux_escape", 1) is None)
@@ -662,7 +662,7 @@ async def case_divider_stuck(dut, params, options):
     """fb stops while clk_pll runs: the escape stays low, and the normal handshake (sel falls) moves the
     tile to the reference; the sequencer starts again and locks."""
     record = Record()
-    loop = Loop(dut, params)
+    loop = new_loop(dut, params)
     if not await cold_start(loop, record, 12, "locked", judge_times=False):
         return record
     await loop.run_for(0.37e-6)
@@ -693,7 +693,7 @@ async def case_detector_fast(dut, params, options):
     """fb near 255 MHz in calibration and acquire (band 0 forced at N = 6 and tap 3 on the fast-like plant,
     with 100 ps of reference jitter): a present reference is never taken for lost."""
     record = Record()
-    loop = Loop(dut, params, jitter_s=100e-12, seed=7)
+    loop = new_loop(dut, params, jitter_s=100e-12, seed=7)
     await loop.reset()
     await loop.write(REG_OVERRIDE, 0 | 8 << 4 | 3 << 8)
     await loop.write(REG_MODE, MODE_FF | MODE_BAND | MODE_TRIM | MODE_TAP)
@@ -713,7 +713,7 @@ async def case_detector_slow(dut, params, options):
     """fb near 10 MHz in calibration (band 7 forced at N = 12 on the slow-like plant): no trip with the
     reference present, and a 1 us dropout in the count at tap 0 is still seen, so that count is taken again."""
     record = Record()
-    loop = Loop(dut, params)
+    loop = new_loop(dut, params)
     await loop.reset()
     await loop.write(REG_OVERRIDE, 7 | 8 << 4)
     await loop.write(REG_MODE, MODE_FF | MODE_BAND | MODE_TRIM)
@@ -849,7 +849,7 @@ async def case_slew(dut, params, options):
     only at clk_ref's falling edge, fb stays within a quarter reference period of the reference, the trim
     follows Kvco/N at every N of the ramp, and lock is asserted again within 2 us of the ramp's end."""
     record = Record()
-    loop = Loop(dut, params)
+    loop = new_loop(dut, params)
     start, stop = options["start"], options["stop"]
     span = await locked_with_slew(loop, record, start, "locked")
     if span is None:
@@ -926,7 +926,7 @@ async def case_slew_supply_bound(dut, params, options):
     beyond that range's high bound, where vc could pass 0.75 V: the tile needs it taken as a cold relock, with
     the tile moved to the reference, no ramp, band search made and lock at 12."""
     record = Record()
-    loop = Loop(dut, params)
+    loop = new_loop(dut, params)
     start, stop = options["start"], options["stop"]
     if await locked_with_slew(loop, record, start, "locked") is None:
         return record
@@ -951,7 +951,7 @@ async def case_slew_outside(dut, params, options):
     """A slewed write whose frequency the locked band does not cover: a cold relock when the table does not
     hold the N, a warm relock when it does, each with the tile moved to the reference."""
     record = Record()
-    loop = Loop(dut, params)
+    loop = new_loop(dut, params)
     if await locked_with_slew(loop, record, 12, "600") is None:
         return record
     for n, label, warm in ((6, "cold to 300", False), (12, "warm to 600", True)):
@@ -987,7 +987,7 @@ async def case_slew_write(dut, params, options):
     """A write of N during a ramp retargets it from the present n: no relock, the tile stays on clk_pll, n
     never jumps, and the ramp ends at the new N with lock."""
     record = Record()
-    loop = Loop(dut, params)
+    loop = new_loop(dut, params)
     written = await ramp_to_middle(loop, record, 10, 12)
     if written is None:
         return record
@@ -1020,7 +1020,7 @@ async def case_slew_reference(dut, params, options):
     present n, which N then reads, and the loop relocks there in the same band before the tile is given
     clk_pll again."""
     record = Record()
-    loop = Loop(dut, params)
+    loop = new_loop(dut, params)
     written = await ramp_to_middle(loop, record, 10, 12)
     if written is None:
         return record
@@ -1055,7 +1055,7 @@ async def case_slew_mode(dut, params, options):
     """The slew bit is cleared during a ramp: the ramp stops at the present n, which N then reads, the tile
     stays on clk_pll and lock is asserted again there."""
     record = Record()
-    loop = Loop(dut, params)
+    loop = new_loop(dut, params)
     written = await ramp_to_middle(loop, record, 10, 12)
     if written is None:
         return record
@@ -1123,7 +1123,7 @@ async def case_warm(dut, params, options):
     """Relocks to stored N, 300 to 600 MHz and back, skip band search and calibration and settle to 0.1%
     within 2.5 us; a write to the table's register clears it, and the next relock is cold."""
     record = Record()
-    loop = Loop(dut, params)
+    loop = new_loop(dut, params)
     if not await calibrate_both(loop, record):
         return record
     await warm_relock(loop, record, 6, "warm 300")
@@ -1142,7 +1142,7 @@ async def case_warm_stale(dut, params, options):
     can hold vc: the warm relock to it finds no lock within the acquire budget, its entry is cleared, and a
     cold relock follows in another band."""
     record = Record()
-    loop = Loop(dut, params)
+    loop = new_loop(dut, params)
     if not await calibrate_both(loop, record):
         return record
     band = loop.outputs["band"]

@@ -1,7 +1,9 @@
 import math
 import random
 
-from cocotb.triggers import ReadOnly, Timer
+import cocotb
+from cocotb.triggers import ReadOnly, RisingEdge, Timer
+from cocotb.utils import get_sim_time
 
 from benches.ctrl_tb.measure import MeasurementError, mean_frequency, settle_time
 from clorail.plant import Plant
@@ -43,6 +45,14 @@ OUTPUTS = (
 # the plant is advanced at least this often when it gives no edge (a stopped ring)
 IDLE_PS = 20_000
 VC_SAMPLE_S = 10e-9
+
+# toplevel of the logic with the clorail_top model as its plant
+MODEL_BENCH = "clorail_model_bench"
+# window ends of band search and calibration: states search_count, low_count and high_count
+COUNT_STATES = (3, 5, 7)
+
+# every loop of a run, so that its records can be written once the case has ended
+made = []
 
 
 def hold_in_reset(dut):
@@ -88,14 +98,19 @@ class Loop:
         self.reads = []
         self.read_values = []
         self.bus_busy = False
+        self.counts = []
+        made.append(self)
 
     @property
     def time(self):
         return self.now * 1e-12
 
+    def _hold_in_reset(self):
+        hold_in_reset(self.dut)
+
     async def reset(self, length_s=100e-9):
         dut = self.dut
-        hold_in_reset(dut)
+        self._hold_in_reset()
         await self.run_until(length_s)
         dut.rstb.value = 1
         self.reset_released = self.time
@@ -171,6 +186,7 @@ class Loop:
                 self.vc_samples.append((self.time, self.plant.vc))
             if rising:
                 self._window_end()
+                self._count_end()
                 dut.clk_ref.value = 1
                 self.vc_samples.append((self.time, self.plant.vc))
             if falling:
@@ -194,6 +210,15 @@ class Loop:
         if self.outputs.get("state") == 9 and str(dut.counting.value) != "1":
             return
         self.window_differences.append((self.time, int(dut.fb_difference.value.to_signed())))
+
+    def _count_end(self):
+        """clk_pre count of a band search or calibration window that ends at this reference edge."""
+        dut = self.dut
+        state = self.outputs.get("state")
+        if state not in COUNT_STATES or unknown(dut.timer.value) or int(dut.timer.value) != 0:
+            return
+        count = None if unknown(dut.window_count.value) else int(dut.window_count.value)
+        self.counts.append((self.time, STATES[state], self.outputs.get("band"), count))
 
     def _bus(self):
         dut = self.dut
@@ -252,6 +277,10 @@ class Loop:
         if values["preset"] == 0 and self.outputs.get("preset") == 1:
             self.releases.append((self.time, float(self.plant.state[0])))
         self.outputs = values
+        self._apply(values)
+
+    def _apply(self, values):
+        """The logic's outputs to the plant."""
         plant = self.plant
         if values["band"] is not None:
             plant.band = values["band"]
@@ -300,3 +329,111 @@ class Loop:
             return mean_frequency(self.fb_rises, end - span_s, end)
         except MeasurementError:
             return 0.0
+
+
+class ModelPlant:
+    """What the cases read of the plant, from the clorail_top model."""
+
+    def __init__(self, dut, params):
+        self.dut = dut
+        self.params = params
+
+    @property
+    def vc(self):
+        return float(self.dut.top.vc.value)
+
+    @property
+    def state(self):
+        return [float(self.dut.top.v1.value), self.vc]
+
+    @property
+    def phase(self):
+        return float(self.dut.top.phase.value)
+
+    @property
+    def n(self):
+        return int(self.dut.top.divide_ratio.value)
+
+
+class ModelLoop(Loop):
+    """The RTL with the clorail_top model in one simulation: the bench gives the reference, rstb and the bus,
+    and records fb's rising edges."""
+
+    def __init__(self, dut, params, vc=None, jitter_s=0.0, seed=1):
+        if vc is not None:
+            raise ValueError("the model starts from its own power-up state")
+        self._ring_dead = False
+        super().__init__(dut, params, None, jitter_s, seed)
+        self.plant = ModelPlant(dut, params)
+        cocotb.start_soon(self._watch_fb())
+
+    @property
+    def ring_stopped(self):
+        return self._ring_dead
+
+    @ring_stopped.setter
+    def ring_stopped(self, value):
+        self._ring_dead = bool(value)
+        self.dut.ring_dead.value = int(self._ring_dead)
+
+    @property
+    def fb_stuck(self):
+        return False
+
+    @fb_stuck.setter
+    def fb_stuck(self, value):
+        if value:
+            raise NotImplementedError("the model's divider cannot be stuck from the bench")
+
+    def _hold_in_reset(self):
+        for name in ("rstb", "clk_ref", "wr_en", "addr", "wdata"):
+            getattr(self.dut, name).value = 0
+
+    async def _watch_fb(self):
+        while True:
+            await RisingEdge(self.dut.fb)
+            self.fb_rises.append((get_sim_time("ps") * 1e-12, self.plant.n))
+
+    async def run_until(self, end_s):
+        end = round(end_s * 1e12)
+        dut = self.dut
+        while self.now < end:
+            ref_ps = self.next_ref if self.ref_running else math.inf
+            target = min(ref_ps, end, self.now + IDLE_PS)
+            if target <= self.now:
+                target = self.now + 1
+            await Timer(target - self.now, unit="ps")
+            self.now = target
+            rising = falling = False
+            if self.ref_running and target >= self.next_ref:
+                rising = self.ref_level == 0
+                falling = not rising
+                self.ref_level ^= 1
+                self._schedule_reference()
+            if rising:
+                self._window_end()
+                self._count_end()
+                dut.clk_ref.value = 1
+            if falling:
+                dut.clk_ref.value = 0
+                self._bus()
+            await ReadOnly()
+            if rising:
+                self.ref_rises.append((self.time, self.plant.phase))
+            if rising or not self.vc_samples or self.time - self.vc_samples[-1][0] > VC_SAMPLE_S:
+                self.vc_samples.append((self.time, self.plant.vc))
+            if falling and self.bus_busy == "read":
+                self.read_values.append(int(dut.rdata.value))
+                self.bus_busy = False
+            self._sample(falling)
+        await Timer(1, unit="ps")
+        self.now += 1
+
+    def _apply(self, values):
+        pass
+
+
+def new_loop(dut, params, **options):
+    """The loop of the bench's toplevel: the phase-domain plant, or the clorail_top model."""
+    kind = ModelLoop if dut._name == MODEL_BENCH else Loop
+    return kind(dut, params, **options)

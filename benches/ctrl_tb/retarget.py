@@ -6,7 +6,7 @@ from benches.ctrl_tb.cases import (
     retarget_fields, wait_for,
 )
 from benches.ctrl_tb.loop import (
-    REG_COUNT_HIGH, REG_COUNT_LOW, REG_MODE, REG_N, REG_RETARGET, REG_SLEW_RATE, REG_SUPPLY, STATES, Loop,
+    REG_COUNT_HIGH, REG_COUNT_LOW, REG_MODE, REG_N, REG_RETARGET, REG_SLEW_RATE, REG_SUPPLY, STATES, new_loop,
 )
 from benches.ctrl_tb.measure import (
     MeasurementError, cycle_frequencies, cycle_settle_time, elapsed_us, largest_phase_error, overshoot_pct,
@@ -119,7 +119,7 @@ async def case_slew(dut, params, options):
     """Slews of N between low and high and back inside the band of a cold start at start: the tile stays on
     clk_pll, n moves by one at clk_ref's falling edges, and clk_pll settles on each target."""
     record = Record()
-    loop = Loop(dut, params)
+    loop = new_loop(dut, params)
     start, low, high = options["start"], options["low"], options["high"]
     if not await cold_start(loop, record, start, "cold", judge_times=False):
         return record
@@ -153,7 +153,7 @@ async def case_warm(dut, params, options):
     stored both: no band search and no calibration, the stored band, and clk_pll within 0.1% of each target.
     The cold relock's time, band and trim are given too."""
     record = Record()
-    loop = Loop(dut, params)
+    loop = new_loop(dut, params)
     if not await calibrate_both(loop, record):
         return record
 
@@ -190,7 +190,7 @@ async def case_slew_states(dut, params, options):
     """Band and trim of clorail_ctrl at each N of a list, reached one N at a time by slews from a cold start at
     start and read once each ramp has ended; the run ends at the first N that the RTL relocks to instead."""
     record = Record()
-    loop = Loop(dut, params)
+    loop = new_loop(dut, params)
     if not await cold_start(loop, record, options["start"], "cold", judge_times=False):
         return record
     band = loop.outputs["band"]

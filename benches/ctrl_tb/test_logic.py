@@ -5,6 +5,7 @@ from pathlib import Path
 import cocotb
 
 from benches.ctrl_tb.cases import CASES
+from benches.ctrl_tb import loop
 from benches.ctrl_tb.loop import OUTPUTS, hold_in_reset, unknown
 from benches.ctrl_tb.retarget import CASES as RETARGET_CASES
 from clorail.plant import load_params
@@ -19,7 +20,19 @@ async def run_case(dut):
     function, defaults = {**CASES, **RETARGET_CASES}[name]
     record = await function(dut, params, {**defaults, **options})
     result = {"case": name, "checks": record.checks, "figures": record.figures, "finished": True}
+    if os.environ.get("CLORAIL_TRACE"):
+        Path("trace.json").write_text(json.dumps([trace(made) for made in loop.made]))
     Path("case.json").write_text(json.dumps(result, indent=1))
+
+
+# outputs that the model bench compares
+TRACED = ("sel", "lock", "errors", "band", "trim", "state")
+
+
+def trace(made):
+    """Changes of the traced outputs and the window counts of one loop."""
+    changes = [[time, name, value] for time, name, value in made.changes if name in TRACED]
+    return {"changes": changes, "counts": [list(entry) for entry in made.counts], "end": made.time}
 
 
 async def clock(signal, half_ps, cycles):
