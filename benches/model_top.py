@@ -141,7 +141,7 @@ def run(folder, cases, jobs):
 
 def report(outcomes, listed=LISTED):
     """Lines, the count of differences and whether every run finished."""
-    lines, total, finished = [], 0, True
+    lines, total, finished, shortest = [], 0, True, None
     for case, plant_result, plant_trace, model_result, model_trace in outcomes:
         broken = [(kind, result) for kind, result, trace in
                   (("plant", plant_result, plant_trace), ("model", model_result, model_trace)) if trace is None]
@@ -152,12 +152,20 @@ def report(outcomes, listed=LISTED):
             continue
         differences, allowed = compare(case, plant_trace, model_trace, listed)
         missed = sum(1 for check in model_result["checks"] if not check["ok"])
+        pulse = model_trace.get("tile_pulse_share")
+        if pulse is not None and pulse < 1e6:
+            shortest = pulse if shortest is None else min(shortest, pulse)
         lines.append(f"case {case}: {len(differences)} differences, {len(plant_trace['counts'])} windows, "
-                     f"{missed} of the case's {len(model_result['checks'])} checks missed with the model")
+                     f"{missed} of the case's {len(model_result['checks'])} checks missed with the model, "
+                     f"shortest clk_tile pulse {_percent(pulse)} of the faster clock's period")
         lines += [f"difference {line}" for line in differences]
         lines += [f"allowed {line}" for line in allowed]
         total += len(differences)
-    return lines, total, finished
+    return lines, total, finished, shortest
+
+
+def _percent(share):
+    return "none" if share is None or share >= 1e6 else f"{100 * share:.2f}%"
 
 
 def main():
@@ -176,7 +184,7 @@ def main():
     except (logic.BenchError, BenchError, OSError, ValueError) as error:
         print(f"model bench cannot run: {error}", file=sys.stderr)
         return 1
-    lines, total, finished = report(outcomes)
+    lines, total, finished, shortest = report(outcomes)
     for line in lines:
         print(line)
     print(f"bench_s = {time.time() - began:.0f}")
@@ -184,6 +192,10 @@ def main():
         print("model bench: a run did not finish, so the comparison is void", file=sys.stderr)
         return 1
     print(f"cases = {len(outcomes)}")
+    if shortest is None:
+        print("model bench: clk_tile never pulsed in a model run", file=sys.stderr)
+        return 1
+    print(f"tile_pulse_pct = {100 * shortest:.2f}")
     print(f"model_differences = {total}")
     return 0
 

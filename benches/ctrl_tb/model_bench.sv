@@ -54,6 +54,45 @@ module clorail_model_bench
     .psel, .pfd_rst, .sel, .mux_escape, .mux_rstb, .clk_tile, .clk_pll, .clk_pre, .fb
   );
 
+  // shortest pulse of clk_tile at a switch of the mux, as a share of the faster clock's last period
+  // a pulse is judged when either side's enable moved inside it, since every other pulse is a copy of
+  // one of the clocks, whose own width follows the ring's frequency
+  real shortest_share = 1.0e9;
+  real tile_moved_ns = -1.0;
+  real switched_ns = -1.0;
+  real ref_rose_ns = -1.0;
+  real ref_period_ns = 0.0;
+  real pll_rose_ns = -1.0;
+  real pll_period_ns = 0.0;
+
+  always @(posedge clk_ref) begin
+    if (ref_rose_ns >= 0.0) ref_period_ns = $realtime - ref_rose_ns;
+    ref_rose_ns = $realtime;
+  end
+
+  always @(posedge clk_pll) begin
+    if (pll_rose_ns >= 0.0) pll_period_ns = $realtime - pll_rose_ns;
+    pll_rose_ns = $realtime;
+  end
+
+  always @(top.enable_ref, top.enable_pll) switched_ns = $realtime;
+
+  always @(clk_tile) begin : tile_pulse
+    real faster;
+    real share;
+    if ($isunknown(clk_tile)) begin
+      tile_moved_ns = -1.0;
+    end else begin
+      faster = ref_period_ns;
+      if (pll_period_ns > 0.0 && (faster == 0.0 || pll_period_ns < faster)) faster = pll_period_ns;
+      if (tile_moved_ns >= 0.0 && switched_ns >= tile_moved_ns && faster > 0.0) begin
+        share = ($realtime - tile_moved_ns) / faster;
+        if (share < shortest_share) shortest_share = share;
+      end
+      tile_moved_ns = $realtime;
+    end
+  end
+
   assign state = ctrl.state;
   assign timer = ctrl.timer;
   assign counting = ctrl.counting;

@@ -32,7 +32,10 @@ TRACED = ("sel", "lock", "errors", "band", "trim", "state")
 def trace(made):
     """Changes of the traced outputs and the window counts of one loop."""
     changes = [[time, name, value] for time, name, value in made.changes if name in TRACED]
-    return {"changes": changes, "counts": [list(entry) for entry in made.counts], "end": made.time}
+    record = {"changes": changes, "counts": [list(entry) for entry in made.counts], "end": made.time}
+    if made.dut._name == loop.MODEL_BENCH:
+        record["tile_pulse_share"] = float(made.dut.shortest_share.value)
+    return record
 
 
 async def clock(signal, half_ps, cycles):
