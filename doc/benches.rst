@@ -396,3 +396,12 @@ Divider's highest clock (div, signoff/clorail_div.toml)
 --------------------------------------------------------
 
 The div_fmax bench measures the regulated ring's highest frequency, in its fastest band at the top of the control window, and then clocks clorail_div as extracted through the level buffer from two sources shaped as the ring's taps. n changes in the middle of each count, so that every N from 6 to 12 takes exactly one count, and clk_pre must divide by 4. The clock is searched by halves in three runs from 1.5 times the ring's highest frequency, in steps of 0.25, and the figure is the highest clock at which every count was right, over the ring's frequency. ``signoff run signoff/clorail_div.toml`` at ae1a622, with the bias and level buffer from their schematics, gave 1.75, 1.625 and 1.875 at typ, slow and fast (the last the top of the search), in 163 to 180 s a corner; at the first failing clock N = 12 was counted as 6. The ring's run takes KLU from ``RING_OPTIONS``. At 46c5265 it read 1034.2, 755.18 and 1417.8 MHz at typ, slow and fast, and the bench gave the same ratios; the three runs of the divider are its own, and each runs a different clock.
+
+Behavioural model of the tile top (model_top, signoff/clorail_top.toml)
+-----------------------------------------------------------------------
+
+``rtl/model/clorail_top_model.sv`` is the tile's behavioural view of clorail_top, a frequency plant that follows the logic bench's phase-domain plant (``clorail/plant.py``). Each band's frequency is read from the band table by linear interpolation in the regulator's output and extended linearly beyond the table's ends, never below zero. The preset taps drive both filter nodes through the preset resistor, so a move of the tap settles as in the plant. The pump's current is set by the trim code and fades out over its last 0.1 V of compliance, and hold replaces it with the leakage. The phase detector's up and down pulses end together a reset delay after both are high, and the filter, the preset and the regulator's poles are integrated by a fourth-order Runge-Kutta step of 0.25 ns between events. clk_pll's edges fall on the phase's half cycles to 1 ps, the divider loads n one ring cycle after fb rises, and clk_pre is clk_pll divided by 4. The clock mux is the schematic's: two synchroniser stages a side, the second on the falling edge, with the requests crossed and escape clearing the clk_pll side. The model starts from a discharged filter with the ring stopped. Synthesis tools, where ``SYNTHESIS`` is defined, read its ports alone. Its port list is ``rtl/model/clorail_top_ports.svh``, in the order of the ``.subckt`` line of ``spice/clorail_top.spice``, and its parameters are ``rtl/model/clorail_top_params.svh``, which ``python3 -m benches.ctrl_tb.model_params`` writes from ``tests/cases/plant_nominal.toml``. It compiles in Icarus, passes ``verilator --lint-only --timing`` and is read by Yosys's ``read_slang`` (tests/test_model_top.py).
+
+The model_top bench runs eight cases of the logic bench twice on the same sequence of writes and reference events: clorail_ctrl with the phase-domain plant, and clorail_ctrl with the model, whose parameters are written from the case's plant file into the run folder. The cases are cold starts at N = 12 and 6, the failed calibration on the half-speed plant (miss), a dead ring, a relock from 300 to 600 MHz (retarget without the relock back), the slew from 10 to 12, the warm relocks after both N were calibrated (model_warm) and a loss of reference in lock. The bench compares the sequences of values of sel, lock and the error flags, the time of each change, and every band search and calibration window's state, band and clk_pre count. Two changes within one lock window of 32 reference cycles, and two counts within 1, are the same, because the model and the plant start from different ring phases and lock is judged on whole windows. Each difference is printed, and model_differences counts them. The bench also prints tile_pulse_pct, the shortest clk_tile pulse of a model run that spans a move of either enable of the mux, as a share of the faster clock's last period. A run that does not finish fails the bench.
+
+``python3 -m benches.model_top`` at aa57344 (2 jobs) gave model_differences 0 over the eight cases and 103 windows, with every check of the cases met in the model runs as well, and tile_pulse_pct 49.97 (dead ring, at the escape). The planted slip ``tests/faults/model_bands_reversed.patch`` reads the band table in reverse: on the cold start at N = 12 alone the bench found 8 differences (sel and lock never rose, error[4] was set, and all five windows counted 5 to 69 fewer edges). In signoff/clorail_top.toml, an analog configuration, a command bench needs a cell, so the bench's entry names clorail_top, and it cannot run through ``signoff sim`` until the top's netlist holds clorail_pll. The bench has not run in CI yet.

@@ -493,7 +493,8 @@ it.
    * - cold_n12, cold_n6
      - nominal
      - lock, mux on clk_pll, no error, frequency within 0.1%, band brackets the target, Kvco from
-       the counts within 5% of the plant's, trim within a code of the best, each step in its time
+       the counts within 5% of the plant's, trim within a code of the best, each step in its time,
+       ``mux_rstb`` low through the reset and high from the second reference edge after it on
    * - slow_n12, slow_n6, fast_n12
      - slow-like, fast-like
      - as the cold starts
@@ -794,3 +795,10 @@ shared with the other benches of the check. The paths were last read from the ti
 7cd74f7, before the SUPPLY register was added: the worst setup path was then the clk_pre counter's
 incrementer at slow, ahead of the fb counter and the output ``n``, launched on the falling edge of
 clk_ref, and hold was closest at the fast corner, on the reference domain's reset synchroniser.
+
+With the ``mux_rstb`` output, ``signoff sim signoff/clorail.toml flow --corner typ`` at 1b810b6 gave
+a worst setup slack of 0.353 ns at slow and 1.505 ns at fast, a worst hold slack of 0.262 ns at
+slow and 0.110 ns at fast, no violation after detailed routing, and 7568 cells in 95,675 um2, in
+809 s of wall time and 760 s of machine time on 1 thread. ``signoff sim signoff/clorail.toml logic
+--corner typ`` at aa57344 (2 jobs) gave 0 failures in 44 cases, the same listed miss and no unknown
+output after reset, in 280 s of wall time and 513 s of machine time.

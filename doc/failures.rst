@@ -1194,3 +1194,23 @@ Pushing rose with the extracted level buffer
    estimated wire loads, gives at slow. The rows are met, with 3% of margin at slow; a buffer whose
    delay follows the supply less is the next change.
 
+
+Behavioural model of the tile top
+---------------------------------
+
+clk_tile's pulses judged against the ring's last period
+   A first form of the model bench's pulse figure judged every clk_tile pulse against the faster
+   clock's last period, and read 48.03% in the loss-of-reference case (``python3 -m
+   benches.model_top cold_n12 dead_ring reference_loss`` on the work before aa57344). The pulse was
+   a whole clk_pll pulse of 1.11 ns after a period of 2.31 ns: with the reference gone, dn stays on
+   until hold, and vc then recovers across R within a few ring cycles, so the ring's own period
+   moves by several percent a cycle. The figure now judges only pulses in which an enable of the
+   mux moves, since every other pulse is a copy of one clock, and reads 49.97%.
+
+Lock one window apart with the integration step
+   With a Runge-Kutta step of 0.1 ns the model's warm relock asserted lock one window of 32
+   reference cycles after the plant's (42.80 against 42.16 us), and with 0.4 ns its cold start at
+   N = 12 asserted it one window before (7.88 against 8.52 us), with every count within 1. A
+   window's fb count one edge apart moves the decision by a window, so the bench takes two changes
+   within one window as the same, and the model takes a step of 0.25 ns, which also cut its runs to
+   the plant's speed (6 to 17 s a case).
