@@ -404,4 +404,4 @@ Behavioural model of the tile top (model_top, signoff/clorail_top.toml)
 
 The model_top bench runs eight cases of the logic bench twice on the same sequence of writes and reference events: clorail_ctrl with the phase-domain plant, and clorail_ctrl with the model, whose parameters are written from the case's plant file into the run folder. The cases are cold starts at N = 12 and 6, the failed calibration on the half-speed plant (miss), a dead ring, a relock from 300 to 600 MHz (retarget without the relock back), the slew from 10 to 12, the warm relocks after both N were calibrated (model_warm) and a loss of reference in lock. The bench compares the sequences of values of sel, lock and the error flags, the time of each change, and every band search and calibration window's state, band and clk_pre count. Two changes within one lock window of 32 reference cycles, and two counts within 1, are the same, because the model and the plant start from different ring phases and lock is judged on whole windows. Each difference is printed, and model_differences counts them. The bench also prints tile_pulse_pct, the shortest clk_tile pulse of a model run that spans a move of either enable of the mux, as a share of the faster clock's last period. A run that does not finish fails the bench.
 
-``python3 -m benches.model_top`` at aa57344 (2 jobs) gave model_differences 0 over the eight cases and 103 windows, with every check of the cases met in the model runs as well, and tile_pulse_pct 49.97 (dead ring, at the escape). The planted slip ``tests/faults/model_bands_reversed.patch`` reads the band table in reverse: on the cold start at N = 12 alone the bench found 8 differences (sel and lock never rose, error[4] was set, and all five windows counted 5 to 69 fewer edges). In signoff/clorail_top.toml, an analog configuration, a command bench needs a cell, so the bench's entry names clorail_top, and it cannot run through ``signoff sim`` until the top's netlist holds clorail_pll. The bench has not run in CI yet.
+``python3 -m benches.model_top`` at 83ba565 (2 jobs) gave model_differences 0 over the eight cases and their 60 count windows, with every check of the cases met in the model runs as well, and tile_pulse_pct 50.00 (in the dead-ring case), in 88 s of wall time and 150 s of machine time. The planted slip ``tests/faults/model_bands_reversed.patch`` reads the band table in reverse: on the cold start at N = 12 alone the bench found 8 differences (sel and lock never rose, error[4] was set, and all five windows counted 5 to 69 fewer edges). In signoff/clorail_top.toml, an analog configuration, a command bench needs a cell, so the bench's entry names clorail_top, and it cannot run through ``signoff sim`` until the top's netlist holds clorail_pll. The bench has not run in CI yet.

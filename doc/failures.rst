@@ -1205,7 +1205,8 @@ clk_tile's pulses judged against the ring's last period
    a whole clk_pll pulse of 1.11 ns after a period of 2.31 ns: with the reference gone, dn stays on
    until hold, and vc then recovers across R within a few ring cycles, so the ring's own period
    moves by several percent a cycle. The figure now judges only pulses in which an enable of the
-   mux moves, since every other pulse is a copy of one clock, and reads 49.97%.
+   mux moves, since every other pulse is a copy of one clock, and reads 50.00% over the eight
+   cases (``python3 -m benches.model_top`` at 83ba565).
 
 Lock one window apart with the integration step
    With a Runge-Kutta step of 0.1 ns the model's warm relock asserted lock one window of 32
