@@ -87,6 +87,26 @@ signoff: pex
 	for name in $(CONFIGS); do cat build/signoff-$$name.log; done; \
 	test $$loop -eq 0 && test $$blocks -eq 0
 
+# the tile top's abstract and Liberty view, and the model's port list, from its .subckt line
+.PHONY: lef liberty
+VIEW_PORTS := rtl/model/clorail_top_ports.svh
+
+$(VIEW_PORTS): spice/clorail_top.spice tools/views.py
+	$(PYTHON) tools/views.py ports
+
+lef: layout $(VIEW_PORTS)
+	$(PYTHON) tools/views.py lef
+
+# the top bench at slow and fast on the drawn top extracted whole, and the logic's routed slacks from
+# flow/run's report, which is run first where it is missing
+liberty: netlist layout $(VIEW_PORTS) $(PACKAGES)
+	for corner in slow fast; do \
+	  signoff sim signoff/clorail_top.toml top --corner $$corner --out build/signoff/top-$$corner || exit 1; \
+	done
+	test -f build/flow/report.txt || flow/run
+	$(PYTHON) tools/views.py liberty --slow build/signoff/top-slow --fast build/signoff/top-fast \
+	  --flow-report build/flow/report.txt
+
 check: test signoff
 
 plots: $(PACKAGES)
