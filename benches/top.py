@@ -16,7 +16,11 @@ PERIOD = 20e-9
 EDGE = 100e-12
 REF_DELAY = 5e-9
 LOAD = "200f"
+# ngspice's truncation error at its default trtol left clk_tile's edges a few points each, which read
+# the slew 50% high at 100 ps steps; trtol=1 reads delay and slew within 2 ps of 5 ps steps
 STEP = "100p"
+CAP_STEP = "20p"
+OPTIONS = "method=trap klu trtol=1"
 SOURCE_OHMS = 50
 
 # the logic's outputs follow a rising edge of the reference by its flip-flops' clock to output
@@ -30,10 +34,10 @@ TOLERANCE = 0.02
 SLEW_LOW, SLEW_HIGH = 0.2, 0.8
 
 # each input port in turn leaves its held level and comes back, each move in a window of its own
-CAP_SLOT = 2.5e-9
+CAP_SLOT = 1.6e-9
 CAP_RAMP = 50e-12
-CAP_WINDOW = 1e-9
-CAP_RETURN = 1.2e-9
+CAP_WINDOW = 0.6e-9
+CAP_RETURN = 0.8e-9
 
 OUTPUTS = ("clk_tile", "clk_pll", "clk_pre", "fb")
 SUPPLIES = ("vdd", "vss")
@@ -85,6 +89,13 @@ def includes(setting):
     return text
 
 
+def source(setting):
+    """What the run's top is: the drawn top extracted whole, or the schematic tops on the run's cells."""
+    if SUBCKT.search(setting.cells):
+        return "the drawn top extracted whole" if "clorail_top" in setting.extracted() else "the top's own netlist"
+    return f"the schematic tops on {spice.Setting.source(setting)}"
+
+
 def ports_of(setting):
     return top_ports(setting.cells if SUBCKT.search(setting.cells) else spice.TILE_TOP.read_text())
 
@@ -119,7 +130,7 @@ xmuxrstbuf mux_rstb rst_in vdd 0 sg13g2_buf_1
 {ring.TIES}
 xtop {nets} clorail_top
 xroot clk_tile 0 cparasitic c={LOAD}
-.option method=trap klu
+.option {OPTIONS}
 .save v(ref_in) v(clk_tile) v(clk_pll) v(mux_rstb)
 .control
 tran 10p {stop:.6g} 0 {STEP}
@@ -162,9 +173,9 @@ rsup vdd_src vdd 0.5
 {sources}
 xtop {nets} clorail_top
 xroot clk_tile 0 cparasitic c={LOAD}
-.option method=trap klu
+.option {OPTIONS}
 .control
-tran 5p {stop:.6g} 0 {STEP}
+tran 5p {stop:.6g} 0 {CAP_STEP}
 wrdata {name}.txt {currents}
 rusage time tranpoints traniter
 .endc
@@ -310,7 +321,7 @@ def main():
     for port, value in caps.items():
         print(f"cap_{port}_ff = {value * 1e15:.3f}")
     (setting.folder / "top.json").write_text(json.dumps(
-        {"corner": setting.corner, "vdd": setting.vdd, "temp": setting.temp, "source": spice.Setting.source(setting),
+        {"corner": setting.corner, "vdd": setting.vdd, "temp": setting.temp, "source": source(setting),
          **figures, "caps_ff": {port: value * 1e15 for port, value in caps.items()}}, indent=1) + "\n")
     print(f"bench_s = {monotonic() - began:.0f}")
     return 0

@@ -257,7 +257,8 @@ def lef_text(pin_list, gds=GDS, cell=CELL):
         raise ViewError(f"{gds}: no labelled pin for {', '.join(missing)}")
     off_edge = [bit for bit in bits if not any(on_edge(box, bound) for _, box in found[bit])]
     if off_edge:
-        raise ViewError(f"{gds}: pins not on the outline's edge: {', '.join(off_edge)}")
+        extent = ", ".join(lef_number(value * layout.dbu) for value in (bound.left, bound.bottom, bound.right, bound.top))
+        raise ViewError(f"{gds}: pins not on the outline's edge: {', '.join(off_edge)} (the drawing spans {extent} um)")
 
     unit = layout.dbu
     left, bottom = bound.left, bound.bottom
