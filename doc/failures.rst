@@ -1194,3 +1194,16 @@ Pushing rose with the extracted level buffer
    estimated wire loads, gives at slow. The rows are met, with 3% of margin at slow; a buffer whose
    delay follows the supply less is the next change.
 
+
+Tile top's views
+----------------
+
+Top bench read clk_tile's slew 50% high
+   At 100 ps largest steps and ngspice's default trtol, the reference run took a few time points on
+   each edge of clk_tile, and the 20 to 80% slew, read between them on straight lines, came to 101.2
+   and 77.8 ps at typ against 66.5 and 52.1 ps at 5 ps steps, with both delays 15 to 20 ps long, on
+   the drawn top extracted whole (``signoff sim signoff/clorail_top.toml top --corner typ`` at
+   dbb236b). The capacitance run at the same steps read en at 135.0 fF and trim[2] at 42.4 fF
+   against 143.1 and 45.9 fF at 20 ps steps. The reference run now takes ``trtol=1``, which reads
+   the delays within 1.5 ps and the slews within 1.8 ps of 5 ps steps for 20% more time, and the
+   capacitance run 20 ps steps.
