@@ -162,7 +162,7 @@ def cap_source(index, level, vdd):
 def cap_deck(setting, ports, plan, name):
     vdd = setting.vdd
     stop = (len(plan) + 0.5) * CAP_SLOT
-    sources = "\n".join(f"vin_{port} {port} 0 {cap_source(index, level, vdd * 1.0)}"
+    sources = "\n".join(f"vin_{port} {port} 0 {cap_source(index, level, vdd)}"
                         for index, (port, level) in enumerate(plan))
     nets = " ".join(net(port) for port in ports)
     currents = " ".join(f"i(vin_{port})" for port, _ in plan)

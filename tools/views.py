@@ -1,10 +1,4 @@
-"""The tile top's views from its .subckt line: the model's port list, the abstract and the Liberty view.
-
-    python3 tools/views.py ports                       rtl/model/clorail_top_ports.svh
-    python3 tools/views.py lef                         views/clorail_top.lef from the drawn top
-    python3 tools/views.py liberty --slow DIR --fast DIR
-                                                       views/clorail_top_{slow,fast}.lib and views/clorail_top.sdc
-"""
+"""The tile top's views from its .subckt line: the model's port list, the abstract and the Liberty view."""
 import argparse
 import json
 import re
@@ -427,7 +421,7 @@ def liberty_text(pin_list, figures, corner, setup_ns, hold_ns, slacks, area_um2=
     """One Liberty library of clorail_top at one corner: pins, capacitance, the reference's arc to
     clk_tile and the logic's inputs checked against the reference."""
     caps = figures["caps_ff"]
-    process = {"tt": 1.0, "ss": 1.0, "ff": 1.0}[corner["process"]]
+    process = 1.0
     name = f"{CELL}_{corner['name']}"
     buses = sorted({pin.msb + 1 for pin in pin_list if pin.bus})
 
