@@ -1194,6 +1194,31 @@ Pushing rose with the extracted level buffer
    estimated wire loads, gives at slow. The rows are met, with 3% of margin at slow; a buffer whose
    delay follows the supply less is the next change.
 
+Drawn tile top
+--------------
+
+Bias block left off vdd
+   The first drawing of ``clorail_top`` ran the bias block's vdd wire at 18.3 to 20.3 um in the
+   block's frame, under the rail (20.6 to 21.6 um) instead of on it. It was placed from the
+   bounding box of the block's Metal1 near the label, which takes in a strap below the rail, and it
+   met no Metal1 at all, so LVS found the bias block's PMOS, n-well and MIM bottom plate on a net of
+   their own. The wire now lands on the rail.
+
+Phase detector reset shorted to its inner rstb
+   The pfd_rst wire first left the phase detector's rst pin towards the pump, straight through a
+   Metal2 shape of the block's own rstb net that wraps around the pin, and LVS found rstb's driver
+   on pfd_rst. The wire now leaves the pin on the other side, where the block has no Metal2, and
+   comes round under the block to its track. ``signoff run signoff/clorail_top.toml --only
+   drc,lvs,pex`` at 38cd8b4 then finds no error in the drawing, its LVS or its extraction. The run
+   fails only on the pending rows of those three checks, which no longer hold anything.
+
+LVS netlist taken in with the benches' cells
+   The tile top's LVS netlist was first written as ``build/netlist/clorail_top.lvs.spice``, where
+   the benches' own runs outside signoff take every ``build/netlist/clorail_*.spice`` as their
+   cells. Its copy of ``clorail_pll``, without the wire loads, then came before the loop top that
+   the decks include, and ngspice kept the first definition with only a warning, so such a run
+   would have lost the 14 estimated wire loads. A 0.3 ns run of the mux bench's tile deck showed
+   the warnings. The netlist is now written to ``build/netlist/lvs/clorail_top.spice``.
 
 Tile top's views
 ----------------

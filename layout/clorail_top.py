@@ -28,16 +28,16 @@ ORIGIN = {
     "clorail_bias": (28.3, 134.21),
     "clorail_cp": (127.22, 79.45),
     "clorail_pfd": (192.15, 164.27),
-    "clorail_mux": (32.0, 40.22),
-    "clorail_div": (90.24, 30.22),
+    "clorail_mux": (32.0, 100.22),
+    "clorail_div": (96.0, 92.0),
 }
 TURNED = {"clorail_pfd"}
-REFBUF = (31.5, 30.0)
+REFBUF = (31.5, 90.0)
 
 # routing lanes on Metal2: the left channel between the ring and the blocks, and the gap between
 # the oscillator and the regulator's amplifier
-LANE = {"osc": 28.0, "oscb": 27.0, "vreg": 26.0, "ib_buf": 25.0, "clk_pll": 24.0, "ref": 23.0, "fb": 22.0,
-        "en": 21.0, "ib_cp": 20.0, "ib_reg": 19.0}
+LANE = {"osc": 28.0, "oscb": 27.0, "vreg": 26.0, "ib_buf": 25.0, "clk_pll": 24.0, "ref": 23.0, "en": 21.0,
+        "ib_cp": 20.0, "ib_reg": 19.0}
 GAP = {"gate": 281.0, "vc": 283.0, "en": 284.0, "ib_reg": 285.0, "ff_en": 286.0, "preset": 287.0,
        "psel0": 288.0, "psel1": 289.0}
 VDD_TRUNK = (291.0, 297.0)
@@ -113,7 +113,6 @@ box("m5", 0.0, 238.0, 13.5, 242.0)
 label("m5", "vss", 0.5, 240.0, 0.0, 238.0, 1.0, 242.0)
 
 
-
 def to_ring(metal, span, x1, x2, y1, y2):
     """A supply wire from a block to under a ring, and its stack up into the ring's TopMetal1."""
     box(metal, x1, y1, x2, y2)
@@ -138,27 +137,30 @@ to_ring("m1", VDD_RING, 0.5, 30.3, 154.81, 155.81)
 # the pump's Metal4 rails, up and down out of the block
 box("m4", 128.02, 155.0, 128.42, 157.8)
 to_ring("m4", VDD_RING, 0.5, 128.42, 156.6, 157.8)
-box("m4", 128.92, 75.5, 129.32, 80.0)
-to_ring("m4", VSS_RING, 8.5, 129.32, 75.5, 76.7)
+to_bottom("m4", VSS_RING, 128.92, 129.32, 80.0)
 
 # the phase detector's rails, turned over: vdd below, vss above
 to_ring("m1", VDD_RING, 0.5, 192.6, 159.7, 160.71)
 to_ring("m1", VSS_RING, 8.5, 192.6, 164.05, 165.05)
 
-# the mux and the reference buffer to the bottom ring
-to_bottom("m1", VSS_RING, 36.0, 37.0, 40.22)
-box("m1", 33.5, 29.78, 36.5, 30.22)
-box("m1", 29.5, 43.78, 32.5, 44.22)
-to_bottom("m1", VDD_RING, 29.5, 30.3, 44.22)
-box("m1", 29.5, 33.56, 31.6, 34.0)
+# the mux and the reference buffer to the left ring
+# vss crosses their vdd riser on Metal3, below the mux's control pins
+box("m1", 36.0, 89.78, 37.0, 100.22)
+box("m1", 33.5, 89.78, 36.5, 90.22)
+stack("m1", "m3", 36.0, 95.5, 37.0, 96.5)
+to_ring("m3", VSS_RING, 8.5, 37.0, 95.6, 96.4)
+box("m1", 29.5, 103.78, 32.5, 104.22)
+box("m1", 29.5, 93.56, 31.6, 94.0)
+box("m1", 29.5, 93.56, 30.3, 112.5)
+to_ring("m1", VDD_RING, 0.5, 30.3, 111.5, 112.5)
 
-# the divider's Metal2 rails, down and aside to the bottom ring
-box("m2", 90.44, 21.5, 91.04, 30.5)
-box("m2", 86.5, 21.5, 91.04, 22.5)
-to_bottom("m2", VSS_RING, 86.5, 87.5, 22.5)
-box("m2", 91.36, 18.5, 91.96, 30.5)
-box("m2", 91.36, 18.5, 100.5, 19.5)
-to_bottom("m2", VDD_RING, 99.5, 100.5, 19.5)
+# the divider's Metal2 rails, down and aside to the bottom ring, clear of its ratio bits on Metal4
+box("m2", 96.2, 86.0, 96.8, 92.2)
+box("m2", 89.5, 86.0, 96.8, 87.0)
+to_bottom("m2", VSS_RING, 89.5, 90.5, 87.0)
+box("m2", 97.12, 84.0, 97.72, 92.2)
+box("m2", 97.12, 84.0, 104.5, 85.0)
+to_bottom("m2", VDD_RING, 103.5, 104.5, 85.0)
 
 # gap trunks on TopMetal1 from the top ring; vdd passes under the vss ring on Metal5
 box("tm1", VSS_TRUNK[0], 258.0, VSS_TRUNK[1], HEIGHT - VSS_RING[0])
@@ -180,7 +182,6 @@ box("m4", 300.0, 262.2, 311.5, 263.2)
 stack("m4", "tm1", 300.0, 261.2, 304.5, 263.2)
 box("m1", 292.0, 280.1, 329.5, 281.1)
 stack("m1", "tm1", 292.0, 279.6, 296.0, 281.6)
-
 
 
 # signals: Metal2 lanes, Metal3 across them, Metal4 risers out of the pump
@@ -250,7 +251,7 @@ wire("m3", [(GAP["ib_reg"], 310.11), (310.0, 310.11)], 0.4)
 
 
 # pump risers: each pin's Metal3 track gets a Via3 and a Metal4 riser up through the block's top
-def riser(net, x, y_pin, y_top, track_from=None):
+def riser(x, y_pin, y_top, track_from=None):
     px, py = at("clorail_cp", x, y_pin)
     if track_from is not None:
         wire("m3", [at("clorail_cp", track_from, y_pin), (px, py)], 0.4)
@@ -262,17 +263,18 @@ def riser(net, x, y_pin, y_top, track_from=None):
 TRIMS = [("trim0", 11.0, 28.66, 174.8), ("trim1", 14.5, 29.46, 174.0), ("trim2", 18.0, 30.26, 173.2),
          ("trim3", 21.5, 31.06, 172.4), ("hold", 62.5, 34.26, 171.6)]
 for net, x, y, track in TRIMS:
-    px = riser(net, x, y, track)
+    px = riser(x, y, track)
     via("m3", "m4", px, track)
     wire("m3", [(0.0, track), (px, track)])
     name = f"trim[{net[-1]}]" if net.startswith("trim") else net
     port("m3", name, 0.0, track)
 
-# up and upb straight from their own Metal4 columns, dn and dnb from a new column beside the mound
+# up, upb and dn go on up their own Metal4 columns; dnb gets a new column, since a Metal4 plate of the
+# pump lies over its own
 for x in (70.7, 74.7, 90.7):
     wire("m4", [at("clorail_cp", x, 42.5), at("clorail_cp", x, 76.9)], 0.4)
 wire("m3", [at("clorail_cp", 86.7, 30.26), at("clorail_cp", 95.0, 30.26)], 0.4)
-x_dnb = riser("dnb", 95.0, 30.26, 157.3)
+x_dnb = riser(95.0, 30.26, 157.3)
 
 # upb: the column lines up with the pin
 wire("m4", [(197.92, 156.0), (197.92, 158.5)], 0.4)
@@ -295,13 +297,13 @@ wire("m3", [(x_dnb, 157.3), (241.10, 157.3), (241.10, 161.67)])
 via("m2", "m3", 241.10, 161.67)
 
 # ib_cp: the track runs west out of the MIM's shadow to its riser
-x_ib = riser("ib", 100.5, 33.46, 169.2, track_from=118.9)
+x_ib = riser(100.5, 33.46, 169.2, track_from=118.9)
 via("m3", "m4", x_ib, 169.2)
 
 # vc: the pump's output up to its track, east to the gap, up to the filter and the amplifier. About
 # 115 ohm from the pump to the filter (Metal4 riser 54 um at 0.4 um, Metal3 58 um and Metal2 92 um at
 # 0.3 um, Metal4 65 um at 0.4 um, five single cuts) and 63 ohm on from the filter to the amplifier
-x_vc = riser("out", 98.0, 35.06, 168.4)
+x_vc = riser(98.0, 35.06, 168.4)
 via("m3", "m4", x_vc, 168.4)
 wire("m3", [(x_vc, 168.4), (GAP["vc"], 168.4)])
 tap(GAP["vc"], 168.4)
@@ -313,75 +315,79 @@ wire("m3", [(GAP["vc"], 313.71), (310.0, 313.71)], 0.4)
 
 # reference: the buffer's output up the left channel to the mux and the phase detector
 # the buffer's pins take a bare Via1, since a pad would crowd the cell's own Metal1
-draw.cut_array("v1", 32.51, 31.605, 32.70, 31.795)
-box("m2", 32.455, 31.5, 32.755, 31.9)
-via("m2", "m3", 32.605, 31.7)
-wire("m3", [(32.605, 31.7), (LANE["ref"], 31.7)])
-tap(LANE["ref"], 31.7)
-lane(LANE["ref"], 31.7, 166.0)
-tap(LANE["ref"], 46.77)
-wire("m3", [(LANE["ref"], 46.77), (30.75, 46.77)], 0.2)
-wire("m4", [(30.6, 46.77), (31.2, 46.77)], 0.2)
-draw.cut_array("v3", 30.605, 46.675, 30.795, 46.865)
+draw.cut_array("v1", 32.51, 91.605, 32.70, 91.795)
+box("m2", 32.455, 91.5, 32.755, 91.9)
+via("m2", "m3", 32.605, 91.7)
+wire("m3", [(32.605, 91.7), (LANE["ref"], 91.7)])
+tap(LANE["ref"], 91.7)
+lane(LANE["ref"], 91.7, 166.0)
+tap(LANE["ref"], 106.77)
+wire("m3", [(LANE["ref"], 106.77), (30.75, 106.77)], 0.2)
+wire("m4", [(30.6, 106.77), (31.2, 106.77)], 0.2)
+draw.cut_array("v3", 30.605, 106.675, 30.795, 106.865)
 tap(LANE["ref"], 166.0)
 wire("m3", [(LANE["ref"], 166.0), (208.47, 166.0)])
 via("m2", "m3", 208.47, 166.0)
 wire("m2", [(208.47, 162.59), (208.47, 166.0)])
 
-# ref_in: about 18 ohm, 32 um of Metal2 at 0.3 um and one Via1
-draw.cut_array("v1", 33.355, 31.585, 33.545, 31.775)
-wire("m2", [(33.45, 0.0), (33.45, 31.83)])
+# ref_in: about 36 ohm, 92 um of Metal2 at 0.3 um and one Via1
+draw.cut_array("v1", 33.355, 91.585, 33.545, 91.775)
+wire("m2", [(33.45, 0.0), (33.45, 91.83)])
 port("m2", "ref_in", 33.45, 0.0)
 
-# clk_pll from the buffer's output over its top and down the left channel to the mux, the divider and the edge.
-# About 110 ohm to the mux and 137 ohm to the divider: Metal4 41 um at 0.4 um, the 0.6 um lane (365 and
-# 382 um of Metal2), Metal3 7 um at 0.2 um or 82 um at 0.3 um, 9 ohm a single cut; 96 ohm to the edge
+# clk_pll from the buffer's output over its top to the left edge, and down the left channel to the mux and
+# the divider. About 23 ohm to the edge (Metal4 65 um at 0.4 um), 102 ohm to the mux and 128 ohm to the
+# divider: Metal4 41 um at 0.4 um, the 0.6 um lane (305 and 318 um of Metal2), Metal3 7 um at 0.2 um or
+# 87 um at 0.3 um, 9 ohm a single cut
 via("m3", "m4", 56.94, 397.41)
-wire("m4", [(56.94, 397.41), (56.94, 405.5), (LANE["clk_pll"], 405.5)], 0.4)
+wire("m4", [(56.94, 397.41), (56.94, 405.5), (0.0, 405.5)], 0.4)
+port("m4", "clk_pll", 0.0, 405.5, 0.4)
 via("m2", "m4", LANE["clk_pll"], 405.5)
-lane(LANE["clk_pll"], 0.0, 405.5, 0.6)
-port("m2", "clk_pll", LANE["clk_pll"], 0.0, 0.6)
-tap(LANE["clk_pll"], 40.27)
-wire("m3", [(LANE["clk_pll"], 40.27), (30.75, 40.27)], 0.2)
-wire("m4", [(30.6, 40.27), (31.2, 40.27)], 0.2)
-draw.cut_array("v3", 30.605, 40.175, 30.795, 40.365)
-tap(LANE["clk_pll"], 24.0)
-wire("m3", [(LANE["clk_pll"], 24.0), (105.6, 24.0)])
-via("m3", "m4", 105.6, 24.0)
-wire("m4", [(105.6, 24.0), (105.6, 30.2)], 0.2)
+lane(LANE["clk_pll"], 88.0, 405.5, 0.6)
+tap(LANE["clk_pll"], 100.27)
+wire("m3", [(LANE["clk_pll"], 100.27), (30.75, 100.27)], 0.2)
+wire("m4", [(30.6, 100.27), (31.2, 100.27)], 0.2)
+draw.cut_array("v3", 30.605, 100.175, 30.795, 100.365)
+tap(LANE["clk_pll"], 88.0)
+x_clk, y_clk = at("clorail_div", 15.36, 0.0)
+wire("m3", [(LANE["clk_pll"], 88.0), (x_clk, 88.0)])
+via("m3", "m4", x_clk, 88.0)
+wire("m4", [(x_clk, 88.0), (x_clk, y_clk)], 0.2)
 
 # mux controls to the left edge, clk_tile to the bottom one
-for name, y in (("mux_escape", 40.72), ("sel", 44.37), ("mux_rstb", 47.22)):
+for name, y in (("mux_escape", 100.72), ("sel", 104.37), ("mux_rstb", 107.22)):
     wire("m4", [(0.0, y), (31.2, y)], 0.2)
     port("m4", name, 0.0, y, 0.2)
-# clk_tile: about 6 ohm, 41.5 um of Metal2 at 0.6 um
-box("m2", 83.5, 0.0, 84.1, 41.5)
+# clk_tile: about 15 ohm, 101.5 um of Metal2 at 0.6 um
+box("m2", 83.5, 0.0, 84.1, 101.5)
 port("m2", "clk_tile", 83.8, 0.0, 0.6)
 
-# divider: ratio bits and its own clocks out of the bottom, its reset to the left edge
-for bit, x in enumerate((90.59, 91.09, 91.59, 92.09)):
-    wire("m4", [(x, 0.0), (x, 30.2)], 0.2)
+# divider: ratio bits out of the bottom, fb and clk_pre on lanes beside the pump, its reset to the left edge
+for bit in range(4):
+    x, y = at("clorail_div", 0.35 + 0.5 * bit, 0.0)
+    wire("m4", [(x, 0.0), (x, y)], 0.2)
     port("m4", f"n[{bit}]", x, 0.0, 0.2)
-wire("m3", [(0.0, 62.35), (90.4, 62.35)], 0.2)
-port("m3", "div_rstb", 0.0, 62.35, 0.2)
+x, y = at("clorail_div", 0.0, 32.13)
+wire("m3", [(0.0, y), (x + 0.4, y)], 0.2)
+port("m3", "div_rstb", 0.0, y, 0.2)
 
-wire("m3", [(118.6, 32.65), (121.5, 32.65)], 0.2)
-via("m2", "m3", 121.5, 32.65)
-wire("m2", [(121.5, 0.0), (121.5, 32.65)])
-port("m2", "fb", 121.5, 0.0)
-tap(121.5, 26.0)
-wire("m3", [(121.5, 26.0), (LANE["fb"], 26.0)])
-tap(LANE["fb"], 26.0)
-lane(LANE["fb"], 26.0, 167.6)
-tap(LANE["fb"], 167.6)
-wire("m3", [(LANE["fb"], 167.6), (230.55, 167.6)])
+FB_LANE = 126.0
+x, y = at("clorail_div", 28.3, 2.43)
+wire("m3", [(x, y), (FB_LANE, y)], 0.2)
+via("m2", "m3", FB_LANE, y)
+lane(FB_LANE, 0.0, 167.6)
+port("m2", "fb", FB_LANE, 0.0)
+tap(FB_LANE, 167.6)
+wire("m3", [(FB_LANE, 167.6), (230.55, 167.6)])
 via("m2", "m3", 230.55, 167.6)
 wire("m2", [(230.55, 162.59), (230.55, 167.6)])
 
-wire("m3", [(118.6, 53.71), (124.0, 53.71)], 0.2)
-via("m2", "m3", 124.0, 53.71)
-wire("m2", [(124.0, 0.0), (124.0, 53.71)])
-port("m2", "clk_pre", 124.0, 0.0)
+PRE_LANE = 127.0
+x, y = at("clorail_div", 28.3, 23.49)
+wire("m3", [(x, y), (PRE_LANE, y)], 0.2)
+via("m2", "m3", PRE_LANE, y)
+lane(PRE_LANE, 0.0, y)
+port("m2", "clk_pre", PRE_LANE, 0.0)
 
 # phase detector reset from the left edge; it leaves its pin away from the Metal2 around it, under the block
 wire("m3", [(0.0, 166.8), (188.0, 166.8)])
