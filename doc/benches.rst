@@ -402,7 +402,7 @@ Tile top (top, signoff/clorail_top.toml)
 
 The top bench runs the drawn top extracted whole with the loop held off, as clorail_ctrl holds it in reset: en and preset low, hold and pfd_rst high, the divider in reset, sel and mux_escape low, and band 3, trim 8, N = 12 and tap 1 from the reset values of ``rtl/clorail_ctrl_pkg.sv``, each tied to a kit tie cell. mux_rstb is released through a kit buffer 0.3 ns after the second reference edge, where the reference domain's reset synchroniser lets go. A 50 MHz reference of 50% duty with 100 ps edges drives ref_in from 50 ohm, and clk_tile carries 200 fF. The run ends 2 ns after the seventh reference edge. Every pulse of clk_tile after mux_rstb's release is judged, and the bench fails if clk_tile's period is more than 2% from the reference's, if clk_pll moves after the release or if a wave is missing or garbled. The delay is read from ref_in to clk_tile at half swing and the slew from 20 to 80%, as the kit's Liberty reads them. A second run, beside the first, moves each input in turn from its held level and back with 50 ps ramps, the reference first and sel and mux_rstb last, and takes each input's capacitance as the larger charge of its two moves over 0.6 ns, over the swing.
 
-``signoff sim signoff/clorail_top.toml top --corner C`` at 1897314 printed:
+``signoff sim signoff/clorail_top.toml top --corner C`` at 34bdd40 printed:
 
 .. list-table::
    :header-rows: 1
@@ -413,26 +413,26 @@ The top bench runs the drawn top extracted whole with the loop held off, as clor
      - slow
      - fast
    * - ref_pulse_pct, %
+     - 49.90
      - 49.87
-     - 49.84
-     - 49.92
+     - 49.94
    * - delay_rise_ns and delay_fall_ns
-     - 0.398, 0.373
-     - 0.558, 0.528
-     - 0.285, 0.271
+     - 0.375, 0.355
+     - 0.528, 0.502
+     - 0.271, 0.259
    * - slew_rise_ps and slew_fall_ps
-     - 68.4, 53.0
-     - 105.1, 82.4
-     - 43.8, 36.7
+     - 69.7, 53.8
+     - 107.8, 83.9
+     - 44.3, 37.3
    * - input capacitance, fF
-     - 6.0 (ref_in) to 170.4 (band[2])
-     - 5.8 to 162.3
-     - 6.1 to 179.4
+     - 9.5 (sel) to 170.5 (band[2])
+     - 9.3 to 162.2
+     - 9.7 to 180.1
    * - machine time, s
-     - 104.5
-     - 119.6
-     - 129.3
+     - 117.4
+     - 111.3
+     - 116.6
 
-The same decks, run once before on a less loaded machine, took 100.0, 96.4 and 101.2 s. The reference run takes ``trtol=1`` at 100 ps largest steps and the capacitance run 20 ps steps (``doc/failures.rst``). The inputs that reach the ring's band switches and the bias (band, en) carry the most, and the logic's other inputs 10 to 62 fF, most of it their wires across the drawn top.
+The same decks on the first drawing (1897314) took 100.0 to 129.3 s a corner as the machine's load varied, so the bench adds about 350 s to the check's machine time. The reference run takes ``trtol=1`` at 100 ps largest steps and the capacitance run 20 ps steps (``doc/failures.rst``). The inputs that reach the ring's band switches and the bias (band, en) carry the most, and the logic's other inputs 9 to 62 fF, most of it their wires across the drawn top.
 
-``make liberty`` writes ``views/clorail_top_slow.lib`` and ``views/clorail_top_fast.lib`` from the slow and fast runs with ``tools/views.py``, and ``views/clorail_top.sdc`` beside them. The logic's inputs are checked against ref_in at the logic's own port budget of ``flow/clorail_ctrl.sdc`` (4.0 ns setup, 0.0 ns hold), which the routed logic meets in the flow's report (``flow/run`` on the logic of 742b929, in 666 s of machine time on one thread: 0.363 and 1.510 ns of setup and 0.212 and 0.089 ns of hold slack at slow and fast). The committed views were written by ``tools/views.py liberty`` and ``tools/views.py lef`` from the runs above, the steps of ``make liberty`` and ``make lef`` after their simulations and drawing. The SDC makes clk_pll, clk_pre and fb clocks of their own at the periods that ``flow/clorail_ctrl.sdc`` times them at, and clk_tile two physically exclusive clocks: the reference through the measured arc, and clk_pll at 600 MHz with 115 ps of setup uncertainty, 1% of its period for slew_overshoot and seven times the jitter row's 14 ps. ``tests/test_views.py`` reads both libraries with the SDC in OpenSTA on a one-instance netlist and fails on any warning or error. ``make lef`` writes ``views/clorail_top.lef`` from the drawing, and ``signoff run signoff/clorail_top.toml --only lef`` at 1897314 passed its three items (size 562 by 421.5 um, 29 pins, no metal outside a PIN or OBS).
+``make liberty`` writes ``views/clorail_top_slow.lib`` and ``views/clorail_top_fast.lib`` from the slow and fast runs with ``tools/views.py``, and ``views/clorail_top.sdc`` beside them. The logic's inputs are checked against ref_in at the logic's own port budget of ``flow/clorail_ctrl.sdc`` (4.0 ns setup, 0.0 ns hold), which the routed logic meets in the flow's report (``flow/run`` on the logic of 742b929, in 666 s of machine time on one thread: 0.363 and 1.510 ns of setup and 0.212 and 0.089 ns of hold slack at slow and fast). The committed views were written by ``tools/views.py liberty`` and ``tools/views.py lef`` from the runs above, the steps of ``make liberty`` and ``make lef`` after their simulations and drawing. The SDC makes clk_pll, clk_pre and fb clocks of their own at the periods that ``flow/clorail_ctrl.sdc`` times them at, and clk_tile two physically exclusive clocks: the reference through the measured arc, and clk_pll at 600 MHz with 115 ps of setup uncertainty, 1% of its period for slew_overshoot and seven times the jitter row's 14 ps. ``tests/test_views.py`` reads both libraries with the SDC in OpenSTA on a one-instance netlist and fails on any warning or error. ``make lef`` writes ``views/clorail_top.lef`` from the drawing, and ``signoff run signoff/clorail_top.toml --only lef`` at 34bdd40 passed its three items (size 562 by 421.5 um, 29 pins, no metal outside a PIN or OBS).

@@ -233,6 +233,18 @@ def test_committed_lef_matches_the_subckt_line():
     assert shape(views.read_lef_pins(views.LEF.read_text())) == shape(subckt_pins())
 
 
+def test_committed_lef_pins_lie_on_its_edge():
+    text = views.LEF.read_text()
+    width, height = (float(value) for value in re.search(r"SIZE (\S+) BY (\S+) ;", text).groups())
+    shapes = lef_geometry(text)
+    for pin in subckt_pins():
+        for bit in pin.bits:
+            rects = [rect for (owner, _), found in shapes.items() if owner == bit for rect in found]
+            assert rects, bit
+            assert any(rect[0] == 0 or rect[1] == 0 or rect[2] == round(width * 1000) or rect[3] == round(height * 1000)
+                       for rect in rects), bit
+
+
 # Liberty view
 
 def test_committed_liberty_matches_the_subckt_line():
