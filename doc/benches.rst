@@ -444,4 +444,4 @@ The top bench runs the drawn top extracted whole with the loop held off, as clor
 
 The same decks on the first drawing (1897314) took 100.0 to 129.3 s a corner as the machine's load varied, so the bench adds about 350 s to the check's machine time. The reference run takes ``trtol=1`` at 100 ps largest steps and the capacitance run 20 ps steps (``doc/failures.rst``). The inputs that reach the ring's band switches and the bias (band, en) carry the most, and the logic's other inputs 9 to 62 fF, most of it their wires across the drawn top.
 
-``make liberty`` writes ``views/clorail_top_slow.lib`` and ``views/clorail_top_fast.lib`` from the slow and fast runs with ``tools/views.py``, and ``views/clorail_top.sdc`` beside them. The logic's inputs are checked against ref_in at the logic's own port budget of ``flow/clorail_ctrl.sdc`` (4.0 ns setup, 0.0 ns hold), which the routed logic meets in the flow's report (``flow/run`` on the logic of 742b929, in 666 s of machine time on one thread: 0.363 and 1.510 ns of setup and 0.212 and 0.089 ns of hold slack at slow and fast). The committed views were written by ``tools/views.py liberty`` and ``tools/views.py lef`` from the runs above, the steps of ``make liberty`` and ``make lef`` after their simulations and drawing. The SDC makes clk_pll, clk_pre and fb clocks of their own at the periods that ``flow/clorail_ctrl.sdc`` times them at, and clk_tile two physically exclusive clocks: the reference through the measured arc, and clk_pll at 600 MHz with 115 ps of setup uncertainty, 1% of its period for slew_overshoot and seven times the jitter row's 14 ps. ``tests/test_views.py`` reads both libraries with the SDC in OpenSTA on a one-instance netlist and fails on any warning or error. ``make lef`` writes ``views/clorail_top.lef`` from the drawing, and ``signoff run signoff/clorail_top.toml --only lef`` at 34bdd40 passed its three items (size 562 by 421.5 um, 29 pins, no metal outside a PIN or OBS).
+``make liberty`` writes ``views/clorail_top_slow.lib`` and ``views/clorail_top_fast.lib`` from the slow and fast runs with ``tools/views.py``, and ``views/clorail_top.sdc`` beside them. The logic's inputs are checked against ref_in at the logic's own port budget of ``flow/clorail_ctrl.sdc`` (4.0 ns setup, 0.0 ns hold), which the routed logic meets in the flow's report (the flow bench at typ on the logic of 1b810b6, which drives mux_rstb: 0.353 and 1.505 ns of setup and 0.262 and 0.110 ns of hold slack at slow and fast). The committed views were written by ``tools/views.py liberty`` and ``tools/views.py lef`` from the runs above, the steps of ``make liberty`` and ``make lef`` after their simulations and drawing. The SDC makes clk_pll, clk_pre and fb clocks of their own at the periods that ``flow/clorail_ctrl.sdc`` times them at, and clk_tile two physically exclusive clocks: the reference through the measured arc, and clk_pll at 600 MHz with 115 ps of setup uncertainty, 1% of its period for slew_overshoot and seven times the jitter row's 14 ps. ``tests/test_views.py`` reads both libraries with the SDC in OpenSTA on a one-instance netlist and fails on any warning or error. ``make lef`` writes ``views/clorail_top.lef`` from the drawing, and ``signoff run signoff/clorail_top.toml --only lef`` at 34bdd40 passed its three items (size 562 by 421.5 um, 29 pins, no metal outside a PIN or OBS).
