@@ -1,4 +1,4 @@
-"""Picture of every drawn block for the documentation, side by side at one scale, from the built GDS."""
+"""Pictures of the drawn blocks side by side at one scale, and of the drawn tile top, from the built GDS."""
 import os
 import struct
 import sys
@@ -10,9 +10,11 @@ import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
 FOLDER = ROOT / "build" / "layout"
-PNG = ROOT / "doc" / "plots" / "layout.png"
+PLOTS = ROOT / "doc" / "plots"
+TOP = "clorail_top"
 LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
 WIDTH = 1400
+TOP_WIDTH = 1000
 GAP = 30.0
 NAME_SIZE = 12.0
 # a layer that the kit does not use, so that the block names are drawn in black alone
@@ -34,6 +36,21 @@ def with_text(png, key, text):
     return png[:end] + chunk + png[end:]
 
 
+def only_top(path):
+    source = db.Layout()
+    source.read(str(path))
+    tops = source.top_cells()
+    if len(tops) != 1:
+        raise ValueError(f"{path}: {len(tops)} top cells, one expected")
+    if tops[0].dbbox().empty():
+        raise ValueError(f"{path}: {tops[0].name} is empty")
+    return source, tops[0]
+
+
+def name_shape(layout, text, size):
+    return db.TextGenerator.default_generator().text(text, layout.dbu, size)
+
+
 def sheet(paths):
     """One layout with each block's top cell in a row, bottoms aligned, its name under it."""
     layout = db.Layout()
@@ -42,18 +59,11 @@ def sheet(paths):
     names = layout.layer(*NAME_LAYER)
     x = 0.0
     for path in paths:
-        source = db.Layout()
-        source.read(str(path))
-        tops = source.top_cells()
-        if len(tops) != 1:
-            raise ValueError(f"{path}: {len(tops)} top cells, one expected")
-        cell = tops[0]
+        _, cell = only_top(path)
         box = cell.dbbox()
-        if box.empty():
-            raise ValueError(f"{path}: {cell.name} is empty")
         copy = layout.create_cell(cell.name)
         copy.copy_tree(cell)
-        name = db.TextGenerator.default_generator().text(cell.name, layout.dbu, NAME_SIZE)
+        name = name_shape(layout, cell.name, NAME_SIZE)
         width = name.bbox().width() * layout.dbu
         # a block narrower than its name is centred over it, so that neighbouring names don't run together
         slot = max(box.width(), width)
@@ -64,15 +74,30 @@ def sheet(paths):
     return layout, top
 
 
-def main():
-    paths = sorted(FOLDER.glob("clorail_*.gds"))
-    if not paths:
-        sys.exit(f"no drawn block in {FOLDER}; run make layout")
-    try:
-        layout, top = sheet(paths)
-    except (RuntimeError, ValueError) as error:
-        sys.exit(str(error))
+def tile(path):
+    """The drawn top as it is, each block named over its placement without the prefix, the top's name under it."""
+    layout, top = only_top(path)
+    names = layout.layer(*NAME_LAYER)
+    for instance in top.each_inst():
+        if not instance.cell.name.startswith("clorail_"):
+            continue
+        box = instance.dbbox()
+        text = instance.cell.name.removeprefix("clorail_")
+        # the names of the small blocks would cover their neighbours, so they shrink with the block
+        size = min(NAME_SIZE, 1.6 * box.width() / len(text), 2.0 * box.height())
+        name = name_shape(layout, text, size)
+        middle = name.bbox().center()
+        top.shapes(names).insert(name.moved(db.DVector(box.center().x, box.center().y).to_itype(layout.dbu)
+                                            - db.Vector(middle.x, middle.y)))
+    outline = top.dbbox()
+    name = name_shape(layout, top.name, NAME_SIZE)
+    width = name.bbox().width() * layout.dbu
+    top.shapes(names).insert(name.moved(db.DVector(outline.center().x - width / 2, outline.bottom - 2.0 * NAME_SIZE)
+                                        .to_itype(layout.dbu)))
+    return layout, top
 
+
+def save(layout, top, width, png, names):
     view = lay.LayoutView()
     index = view.show_layout(layout, False)
     view.active_cellview_index = index
@@ -89,12 +114,28 @@ def main():
     view.set_config("apply-text-trans", "true")
 
     box = top.dbbox().enlarged(5.0, 5.0)
-    height = int(WIDTH * box.height() / box.width())
-    view.resize(WIDTH, height)
+    height = int(width * box.height() / box.width())
+    view.resize(width, height)
     view.zoom_box(box)
-    view.save_image(str(PNG), WIDTH, height)
-    PNG.write_bytes(with_text(PNG.read_bytes(), "Description", stamp(path.stem for path in paths)))
-    print(f"wrote {PNG} ({PNG.stat().st_size} bytes) with {', '.join(path.stem for path in paths)}")
+    view.save_image(str(png), width, height)
+    png.write_bytes(with_text(png.read_bytes(), "Description", stamp(names)))
+    print(f"wrote {png} ({png.stat().st_size} bytes) with {', '.join(names)}")
+
+
+def main():
+    paths = sorted(path for path in FOLDER.glob("clorail_*.gds") if path.stem != TOP)
+    if not paths:
+        sys.exit(f"no drawn block in {FOLDER}; run make layout")
+    if not (FOLDER / f"{TOP}.gds").exists():
+        sys.exit(f"no {TOP}.gds in {FOLDER}; run make layout")
+    try:
+        blocks = sheet(paths)
+        whole = tile(FOLDER / f"{TOP}.gds")
+    except (RuntimeError, ValueError) as error:
+        sys.exit(str(error))
+
+    save(*blocks, WIDTH, PLOTS / "layout.png", [path.stem for path in paths])
+    save(*whole, TOP_WIDTH, PLOTS / "layout_top.png", [TOP])
 
 
 if __name__ == "__main__":
