@@ -22,19 +22,27 @@ x1 vdd vss something
 @pytest.fixture
 def run(tmp_path):
     """A run folder laid out as signoff leaves it, from the cases."""
-    for config, prefix in (("clorail", "datasheet_"), ("clorail_osc", "datasheet_osc_")):
+    for config, prefix in (("clorail", "datasheet_"), ("clorail_osc", "datasheet_osc_"),
+                           ("clorail_top", "datasheet_top_")):
         spec = tmp_path / "signoff" / config / "spec"
         spec.mkdir(parents=True)
         shutil.copy(CASES / f"{prefix}table.md", spec / "table.md")
         shutil.copy(CASES / f"{prefix}values.csv", spec / "values.csv")
         shutil.copy(CASES / f"{prefix}report.json", spec.parent / "report.json")
+    netlists = tmp_path / "signoff" / "clorail_top" / "netlists"
+    netlists.mkdir()
+    shutil.copy(CASES / "datasheet_top_extracted.spice", netlists / "clorail_top.spice")
     shutil.copy(CASES / "datasheet_pending", tmp_path / "pending")
+    (tmp_path / "clorail_top.spice").write_text(TOP)
+    # the committed abstract, so that its pins are checked against the datasheet's too
+    shutil.copy(ROOT / "views" / "clorail_top.lef", tmp_path / "clorail_top.lef")
     return tmp_path
 
 
 def arguments(run, *more):
     return ["--run", str(run / "signoff"), "--out", str(run / "datasheet.md"),
             "--config", str(CASES / "datasheet_clorail.toml"), "--drawn", f"clorail_osc={CASES / 'datasheet_osc.toml'}",
+            "--top-config", str(CASES / "datasheet_top.toml"), "--lef", str(run / "clorail_top.lef"),
             "--pending", str(run / "pending"), "--top", str(run / "clorail_top.spice"), *more]
 
 
@@ -144,11 +152,13 @@ def test_registers_from_the_package(run):
     assert "| 0x10 to 0x1f | TRIM_TABLE | 30, 34, 38, 43, 47, 51, 55, 60, 64, 68, 73, 77, 81, 85, 89, 94 |" in text
 
 
-def test_top_ports_from_its_netlist(run):
-    (run / "clorail_top.spice").write_text(TOP)
+def test_top_ports_from_its_netlist_and_abstract(run):
     text = build(run)
     assert "order of the `.subckt` line" in text
-    assert "| `clk_tile` | out |" in text
+    assert "| `clk_tile` | out | Metal2, bottom edge, x 83.8 um | tile clock" in text
+    assert "| `vdd` | supply | TopMetal1, left edge, y 240 um |" in text
+    ports = text[text.index("### clorail_top"):text.index("### clorail_ctrl")]
+    assert ports.index("`div_rstb`") < ports.index("`preset`") < ports.index("`mux_rstb`") < ports.index("`clk_tile`")
 
 
 def test_top_with_other_ports_fails(run, capsys):
@@ -156,9 +166,79 @@ def test_top_with_other_ports_fails(run, capsys):
     fails(run, capsys, "differ from the datasheet's")
 
 
-def test_top_missing_and_not_pending_fails(run, capsys):
-    edit(run / "pending", "clorail_top ", "clorail_mux ")
-    fails(run, capsys, "clorail_top is not pending")
+def test_top_netlist_missing_fails(run, capsys):
+    (run / "clorail_top.spice").unlink()
+    fails(run, capsys, "No such file")
+
+
+def test_abstract_with_another_direction_fails(run, capsys):
+    edit(run / "clorail_top.lef", "PIN mux_rstb\n    DIRECTION INPUT ;", "PIN mux_rstb\n    DIRECTION OUTPUT ;")
+    fails(run, capsys, "mux_rstb is out in the abstract and in in the datasheet")
+
+
+def test_abstract_without_a_pin_fails(run, capsys):
+    edit(run / "clorail_top.lef", "PIN fb\n", "PIN fb_out\n")
+    edit(run / "clorail_top.lef", "END fb\n", "END fb_out\n")
+    fails(run, capsys, "the abstract's pins")
+
+
+def test_abstract_pin_off_the_edge_fails(run, capsys):
+    edit(run / "clorail_top.lef", "RECT 0 238 1 242 ;", "RECT 0.5 238 1 242 ;")
+    fails(run, capsys, "pin vss is not on the macro's edge")
+
+
+def test_abstract_of_another_size_fails(run, capsys):
+    edit(run / "clorail_top.lef", "SIZE 562 BY 421.5 ;", "SIZE 570 BY 421.5 ;")
+    fails(run, capsys, "the abstract is 570 by 421.5 um, and the drawn top 236,883 um2")
+
+
+def test_tile_top_section(run):
+    text = build(run)
+    top = text[text.index("## Tile top"):text.index("## Drawn blocks")]
+    assert "Its outline is 562 by 421.5 um" in top
+    assert "| abstract | pass | 0 pieces of metal under no PIN or OBS; 29 pins; 562 by 421.5 um |" in top
+    assert "The tile top is 236,883 um2 and carries 8,106 fF" in top
+    assert "One instance holds 54,113 um2 of MIM" in top and "so 3 instances fit under" in top
+    assert "| Liberty, slow and fast | `views/clorail_top_slow.lib`, `views/clorail_top_fast.lib` |" in top
+    assert line_of(text, "top_ref_pulse").startswith("| top_ref_pulse | at least 45 | 49.9 | 49.87 | 49.94 |")
+    assert "- extracted top: the drawn clorail_top extracted whole" in text
+    assert "clorail_top SIGNOFF PASS" in text.splitlines()[2]
+
+
+def test_top_is_no_drawn_block():
+    assert "clorail_top" not in [cell for cell, _ in datasheet.drawn_blocks_of(None)]
+
+
+def test_top_with_one_instance_under_the_kit(run):
+    extracted = run / "signoff" / "clorail_top" / "netlists" / "clorail_top.spice"
+    edit(extracted, "l=57.7u w=57.7u m=16", "l=57.7u w=57.7u m=40")
+    assert "so 1 instance fits under" in build(run)
+
+
+def test_top_with_more_mim_than_the_kit_fails(run, capsys):
+    extracted = run / "signoff" / "clorail_top" / "netlists" / "clorail_top.spice"
+    edit(extracted, "l=57.7u w=57.7u m=16", "l=57.7u w=57.7u m=60")
+    fails(run, capsys, "more than the kit's 174,800 um2 a chip")
+
+
+def test_top_extraction_missing_fails(run, capsys):
+    (run / "signoff" / "clorail_top" / "netlists" / "clorail_top.spice").unlink()
+    fails(run, capsys, "no extracted netlist of the drawn top")
+
+
+def test_top_report_missing_fails(run, capsys):
+    (run / "signoff" / "clorail_top" / "report.json").unlink()
+    fails(run, capsys, "No such file")
+
+
+def test_top_without_the_abstract_check_fails(run, capsys):
+    edit(run / "signoff" / "clorail_top" / "report.json", '"lef":', '"lef_old":')
+    fails(run, capsys, "no check lef")
+
+
+def test_missing_view_fails(run, capsys, monkeypatch):
+    monkeypatch.setattr(datasheet, "VIEWS", [*datasheet.VIEWS, ("Timing", ["views/clorail_top_typ.lib"], "nothing")])
+    fails(run, capsys, "views/clorail_top_typ.lib, a view of the tile top, is missing")
 
 
 def test_missing_table_fails(run, capsys):
@@ -316,7 +396,9 @@ def test_areas_of_the_drawn_blocks_and_the_logic(run):
     log.write_text("cells = 4912\narea_um2 = 61510.0\nbench_s = 798\n")
     text = build(run)
     assert "| clorail_ctrl, standard cells placed by the flow bench | 61,510 |" in text
-    assert "| IP | 231,611 |" in text
+    assert "| IP, the drawn top and the logic | 298,393 |" in text
+    # the top's area counts once, beside the blocks that it holds
+    assert "| drawn blocks in all | 170,101 |\n| clorail_top, drawn | 236,883 |" in text
 
 
 def test_flow_log_without_area_fails(run, capsys):
@@ -344,8 +426,10 @@ def test_mim_area_refuses_a_garbled_or_empty_netlist(netlist):
         datasheet.mim_area(netlist)
 
 
-def test_mim_words_without_the_loop_run(tmp_path):
-    assert "not in this run" in datasheet.mim_words(tmp_path)
+def test_mim_words_without_the_top_run(tmp_path):
+    assert "not in this run" in datasheet.mim_words(tmp_path, partial=True)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.mim_words(tmp_path)
 
 
 def test_values_at_supply_and_temperature_points(tmp_path):

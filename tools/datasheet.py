@@ -2,10 +2,11 @@
 
 python3 tools/datasheet.py [--run build/signoff] [--out doc/datasheet.md] [--partial]
 
-Reads spec/table.md, spec/values.csv and report.json of build/signoff/clorail and of each drawn
-block's run, build/signoff/CELL for every layout/CELL.py (--drawn CELL=CONFIG names others). With
---partial the folders may be those of `signoff sim` (--clorail names the loop's), rows that the run
-did not reach are printed as not in the run, and the sheet says so in its first lines.
+Reads spec/table.md, spec/values.csv and report.json of build/signoff/clorail, of each drawn
+block's run, build/signoff/CELL for every layout/CELL.py but the tile top's (--drawn CELL=CONFIG names
+others), and of the tile top's, build/signoff/clorail_top with its extracted netlist. With --partial
+the folders may be those of `signoff sim` (--clorail names the loop's), rows that the run did not
+reach are printed as not in the run, and the sheet says so in its first lines.
 """
 import argparse
 import csv
@@ -53,6 +54,8 @@ SOURCES = {
     "lvlbuf": "extracted",
     "logic": "RTL",
     "flow": "routed logic",
+    "model_top": "behavioural model",
+    "top": "extracted top",
 }
 
 SOURCE_NOTES = [
@@ -69,6 +72,10 @@ SOURCE_NOTES = [
      "simulated sensitivities and device noise)"),
     ("RTL", "clorail_ctrl in Icarus with the phase-domain plant"),
     ("routed logic", "clorail_ctrl after the OpenROAD flow of the kit"),
+    ("behavioural model", "clorail_ctrl in Icarus closed once by the phase-domain plant and once by the "
+     "behavioural model `rtl/model/clorail_top_model.sv`, on the same writes and reference events"),
+    ("extracted top", "the drawn clorail_top extracted whole (capacitance only, fingers merged), with the "
+     "loop held off as clorail_ctrl holds it in reset"),
 ]
 
 # signoff calls a bench's figures "on the schematic" when any block of the bench has no layout
@@ -76,10 +83,11 @@ STATUS_NOTE = ("A status that ends in \"on the schematic\" means that some block
                "simulated from its schematic.")
 
 # ports
+TOP = "clorail_top"
 TOP_PORTS = [
     ("vdd", "supply", "1.2 V supply"),
     ("vss", "supply", "ground"),
-    ("ref_in", "in", "50 MHz reference, through a kit buffer"),
+    ("ref_in", "in", "50 MHz reference, through a kit buffer to the phase detector and the clock mux"),
     ("en", "in", "bias and regulator enable"),
     ("ff_en", "in", "feedforward enable of the regulator, 1 for cancellation on, 0 for fallback"),
     ("band[0]", "in", "oscillator band, bit 0 (band 0 is the fastest)"),
@@ -94,14 +102,17 @@ TOP_PORTS = [
     ("n[1]", "in", "divide ratio, bit 1"),
     ("n[2]", "in", "divide ratio, bit 2"),
     ("n[3]", "in", "divide ratio, bit 3"),
-    ("div_rstb", "in", "divider reset, active low"),
+    ("div_rstb", "in", "divider reset, active low, asserted at once and released through a two-flop "
+     "synchroniser on clk_pll; low in the start step and while the preset moves to the lock voltage"),
     ("preset", "in", "preset ladder on, driving C1 and vc"),
     ("psel[0]", "in", "preset tap, bit 0"),
     ("psel[1]", "in", "preset tap, bit 1"),
-    ("pfd_rst", "in", "phase detector reset, active high"),
+    ("pfd_rst", "in", "phase detector reset, active high, high while the sequencer holds the pump"),
     ("sel", "in", "clock mux select, 1 for clk_pll, 0 for the reference"),
-    ("mux_escape", "in", "clock mux escape, active high: clears the clk_pll side"),
-    ("mux_rstb", "in", "clock mux reset, active low"),
+    ("mux_escape", "in", "clock mux escape, active high, clears the clk_pll side of the mux when clk_pre "
+     "has stopped, so that clk_tile carries the reference"),
+    ("mux_rstb", "in", "clock mux reset, active low, released at the second rising edge of the reference "
+     "after the logic's reset, with the reference domain"),
     ("clk_tile", "out", "tile clock from the glitch-free mux, drives the 200 fF clock root"),
     ("clk_pll", "out", "full-rail PLL clock, 300 to 600 MHz"),
     ("clk_pre", "out", "clk_pll divided by 4, counted by clorail_ctrl"),
@@ -179,6 +190,23 @@ PLOTS = [
     ("slew.png", "Slew of N from 12 to 10 and back at typ, model with the RTL",
      "`tools/slew_plot.py` from the model bench folder at typ of the CI run of commit bed7ee0"),
     ("layout.png", "Layout of the nine drawn blocks", "`tools/layout_png.py` (`make layout-png`)"),
+    ("layout_top.png", "Layout of the drawn tile top", "`tools/layout_png.py` (`make layout-png`)"),
+]
+
+# the views of the tile top that the project commits, and what writes each
+VIEWS = [
+    ("SPICE netlist", ["spice/clorail_top.spice"], "hand-written, the LVS reference with the leaf cells"),
+    ("Abstract (LEF)", ["views/clorail_top.lef"], "`make lef`, from the drawing"),
+    ("Liberty, slow and fast", ["views/clorail_top_slow.lib", "views/clorail_top_fast.lib"],
+     "`make liberty`, from the top bench on the drawn top extracted whole"),
+    ("Clocks (SDC, read with the Liberty)", ["views/clorail_top.sdc"], "`make liberty`"),
+    ("Behavioural model (SystemVerilog)", ["rtl/model/clorail_top_model.sv"], "hand-written"),
+    ("Its ports and parameters", ["rtl/model/clorail_top_ports.svh", "rtl/model/clorail_top_params.svh"],
+     "`tools/views.py ports` and `python3 -m benches.ctrl_tb.model_params`"),
+]
+BUILT_VIEWS = [
+    ("Layout (GDS)", "build/layout/clorail_top.gds", "`make layout`, from `layout/clorail_top.py`"),
+    ("Extracted netlist", "build/extracted/clorail_top.merged.spice", "`make pex`"),
 ]
 
 
@@ -557,7 +585,7 @@ def drawn_blocks_of(named):
             cell, _, config = text.partition("=")
             pairs.append((cell, Path(config) if config else ROOT / "signoff" / f"{cell}.toml"))
         return pairs
-    scripts = sorted((ROOT / "layout").glob("clorail_*.py"))
+    scripts = sorted(script for script in (ROOT / "layout").glob("clorail_*.py") if script.stem != TOP)
     if not scripts:
         raise SystemExit("datasheet: no layout/clorail_*.py, so no drawn block")
     return [(script.stem, ROOT / "signoff" / f"{script.stem}.toml") for script in scripts]
@@ -603,18 +631,23 @@ def mim_area(netlist):
     return total
 
 
-def mim_words(folder):
-    """The MIM of one instance, from the cells that the loop bench simulated at typ in the run."""
-    path = Path(folder) / "spec" / "loop" / "typ" / "cells.spice"
+def mim_words(folder, partial=False):
+    """The MIM of one instance, from the drawn top's netlist as the run extracted it."""
+    path = Path(folder) / "netlists" / f"{TOP}.spice"
     if not path.exists():
-        return "The MIM area of one instance is not in this run (no cells of the loop bench at typ)."
+        if partial:
+            return "The MIM area of one instance is not in this run (no extracted netlist of the drawn top)."
+        raise DatasheetError(f"{path}: no extracted netlist of the drawn top, so no MIM area")
     area = mim_area(path.read_text())
-    return (f"One instance holds {area:,.0f} um2 of MIM (every cap_cmim of the cells that the loop bench "
-            f"simulated at typ, extracted where drawn), so {int(KIT_MIM_UM2 // area)} instances fit under the "
-            f"kit's recommended {KIT_MIM_UM2:,} um2 of MIM a chip.")
+    count = int(KIT_MIM_UM2 // area)
+    if count < 1:
+        raise DatasheetError(f"{path}: {area:,.0f} um2 of MIM, more than the kit's {KIT_MIM_UM2:,} um2 a chip")
+    return (f"One instance holds {area:,.0f} um2 of MIM (every cap_cmim of the drawn top as the run extracted "
+            f"it), so {count} instance{'s' if count > 1 else ''} fit{'' if count > 1 else 's'} under the kit's "
+            f"recommended {KIT_MIM_UM2:,} um2 of MIM a chip.")
 
 
-def drawn_blocks(drawn, logic, mim=None):
+def drawn_blocks(drawn, logic, top_area=None):
     lines = []
     areas = []
     for cell, part in drawn.items():
@@ -624,26 +657,33 @@ def drawn_blocks(drawn, logic, mim=None):
     if areas and len(areas) == len(drawn):
         total = sum(area for _, area in areas)
         rows = [[cell, f"{area:,.0f}"] for cell, area in areas] + [["drawn blocks in all", f"{total:,.0f}"]]
-        words = ["Each drawn block's area is the bounding box that signoff's LVS reports."]
+        words = ["Each drawn block's area is the bounding box that signoff's LVS reports, and so is the tile "
+                 "top's, which holds the nine blocks with their wiring and supply ring."]
+        if top_area is not None:
+            rows.append([f"{TOP}, drawn", f"{top_area:,.0f}"])
+        else:
+            words.append("The tile top's area is not in this run (no report of its configuration).")
         if logic is not None:
-            rows += [["clorail_ctrl, standard cells placed by the flow bench", f"{logic:,.0f}"],
-                     ["IP", f"{total + logic:,.0f}"]]
-            words.append("The IP adds the logic's standard cells.")
+            rows.append(["clorail_ctrl, standard cells placed by the flow bench", f"{logic:,.0f}"])
+            words.append("The logic is not part of the drawn top, and its area is that of its standard cells.")
+            if top_area is not None:
+                rows.append(["IP, the drawn top and the logic", f"{top_area + logic:,.0f}"])
         else:
             words.append("The logic's area is not in this run (no flow bench log).")
         lines = [" ".join(words), "", *table_lines(["Block", "Area, um2"], rows), "", *lines]
-    if mim:
-        lines = [mim, "", *lines]
     return lines[:-1] if lines and lines[-1] == "" else lines
 
 
-def drawn_block(report, cell):
+CHECK_NAMES = {"drc": "DRC", "lvs": "LVS", "pex": "extraction", "lef": "abstract"}
+
+
+def drawn_block(report, cell, checks_run=("drc", "lvs", "pex")):
     if report is None:
         return ["The drawn block's checks are not in this run (no report.json)."]
     checks = report["checks"]
     lines = []
     rows = []
-    for check in ("drc", "lvs", "pex"):
+    for check in checks_run:
         if check not in checks or "status" not in checks[check]:
             raise DatasheetError(f"report of {cell}: no check {check}")
         items = [item for item in checks[check].get("items", [])
@@ -651,36 +691,99 @@ def drawn_block(report, cell):
         if not items or not all(item.get("status") and item.get("text") for item in items):
             raise DatasheetError(f"report of {cell}: check {check} has no item for {cell}")
         missed = [item for item in items if item["status"] != "pass"]
-        text = "; ".join(f"{item['name']}: {item['text']}" for item in missed[:3]) if missed else \
-            "; ".join(item["text"] for item in items if item["name"] == cell)
-        rows.append([check.upper() if check != "pex" else "extraction", checks[check]["status"], text])
+        own = [item["text"] for item in items if item["name"] == cell] or [item["text"] for item in items]
+        text = "; ".join(f"{item['name']}: {item['text']}" for item in missed[:3]) if missed else "; ".join(own)
+        rows.append([CHECK_NAMES[check], checks[check]["status"], text])
     lines += table_lines(["Check", "Status", "Result"], rows)
     figures = report["figures"]
     for figure in (f"{cell}.area_um2", f"{cell}.wiring_fF"):
         if not isinstance(figures.get(figure), (int, float)):
             raise DatasheetError(f"report of {cell}: no figure {figure}")
-    lines += ["", f"The block is {figures[f'{cell}.area_um2']:,.0f} um2 and carries "
-              f"{figures[f'{cell}.wiring_fF']:.0f} fF of extracted wiring capacitance."]
+    lines += ["", f"The {'tile top' if cell == TOP else 'block'} is {figures[f'{cell}.area_um2']:,.0f} um2 and carries "
+              f"{figures[f'{cell}.wiring_fF']:,.0f} fF of extracted wiring capacitance."]
     return lines
 
 
-def top_ports(pending, top_netlist):
-    known = [port for port, _, _ in TOP_PORTS]
-    if Path(top_netlist).exists():
-        drawn = subckt_ports(top_netlist, "clorail_top")
-        if sorted(drawn) != sorted(known):
-            raise DatasheetError(f"{top_netlist}: ports {' '.join(drawn)} differ from the datasheet's")
-        order = {port: index for index, port in enumerate(drawn)}
-        note = "The ports are in the order of the `.subckt` line of `spice/clorail_top.spice`."
-    elif "clorail_top" in pending:
-        order = {port: index for index, port in enumerate(known)}
-        note = ("`spice/clorail_top.spice` is not built yet, so these are the planned ports. It is open on the "
-                f"pending list: {pending['clorail_top']}.")
+LEF_DIRECTIONS = {"INPUT": "in", "OUTPUT": "out", "INOUT": "supply"}
+
+
+def lef_macro(path, name):
+    """Size and {pin: (direction, layer, where)} of a macro of a LEF file, each pin's place on the edge."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise DatasheetError(f"{path}: {error}") from error
+    macro = re.search(rf"^MACRO {name}\n(.*?)^END {name}$", text, re.S | re.M)
+    size = macro and re.search(r"^\s*SIZE ([0-9.]+) BY ([0-9.]+) ;", macro.group(1), re.M)
+    if not size:
+        raise DatasheetError(f"{path}: no macro {name} with a SIZE")
+    width, height = float(size.group(1)), float(size.group(2))
+    pins = {}
+    for pin, body in re.findall(r"^\s*PIN (\S+)\n(.*?)^\s*END \1$", macro.group(1), re.S | re.M):
+        direction = re.search(r"DIRECTION (\w+) ;", body)
+        layer = re.search(r"LAYER (\w+) ;", body)
+        rect = re.search(r"RECT ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ([-0-9.]+) ;", body)
+        if not (direction and layer and rect) or direction.group(1) not in LEF_DIRECTIONS:
+            raise DatasheetError(f"{path}: pin {pin} without a direction, layer or shape")
+        left, bottom, right, top = (float(value) for value in rect.groups())
+        if left == 0:
+            where = f"left edge, y {(bottom + top) / 2:g} um"
+        elif bottom == 0:
+            where = f"bottom edge, x {(left + right) / 2:g} um"
+        elif top == height:
+            where = f"top edge, x {(left + right) / 2:g} um"
+        elif right == width:
+            where = f"right edge, y {(bottom + top) / 2:g} um"
+        else:
+            raise DatasheetError(f"{path}: pin {pin} is not on the macro's edge")
+        pins[pin] = (LEF_DIRECTIONS[direction.group(1)], layer.group(1), where)
+    return {"width": width, "height": height, "pins": pins}
+
+
+def tile_top(part, lef, mim):
+    """The tile top's checks, size, MIM and views."""
+    report = part["report"]
+    if report is None:
+        lines = ["The tile top's checks are not in this run (no report.json)."]
     else:
-        raise DatasheetError(f"{top_netlist} is missing and clorail_top is not pending")
+        lines = drawn_block(report, TOP, ("drc", "lvs", "pex", "lef"))
+        area = report["figures"][f"{TOP}.area_um2"]
+        if abs(lef["width"] * lef["height"] - area) > 1.0:
+            raise DatasheetError(f"the abstract is {lef['width']:g} by {lef['height']:g} um, and the drawn top "
+                                 f"{area:,.0f} um2")
+    lines = [f"clorail_top holds clorail_pll and clorail_mux, drawn from the nine drawn blocks and a kit buffer "
+             f"for the reference inside a vdd and vss ring, with every port on its edge (`doc/layout.rst`). Its "
+             f"outline is {lef['width']:g} by {lef['height']:g} um with the origin at its lower left corner, as "
+             f"the abstract gives it.", "", *lines, "", mim, "", "The views of the tile top:", ""]
+    rows = []
+    for view, files, made in VIEWS:
+        for file in files:
+            if not (ROOT / file).is_file():
+                raise DatasheetError(f"{file}, a view of the tile top, is missing")
+        rows.append([view, ", ".join(f"`{file}`" for file in files), made])
+    rows += [[view, f"`{file}`", made] for view, file, made in BUILT_VIEWS]
+    return lines + table_lines(["View", "File", "Made by"], rows)
+
+
+def top_ports(top_netlist, lef):
+    known = [port for port, _, _ in TOP_PORTS]
+    try:
+        drawn = subckt_ports(top_netlist, TOP)
+    except OSError as error:
+        raise DatasheetError(f"{top_netlist}: {error}") from error
+    if sorted(drawn) != sorted(known):
+        raise DatasheetError(f"{top_netlist}: ports {' '.join(drawn)} differ from the datasheet's")
+    if sorted(lef["pins"]) != sorted(known):
+        raise DatasheetError(f"the abstract's pins {' '.join(sorted(lef['pins']))} differ from the datasheet's")
+    for port, way, _ in TOP_PORTS:
+        if lef["pins"][port][0] != way:
+            raise DatasheetError(f"{port} is {lef['pins'][port][0]} in the abstract and {way} in the datasheet")
+    order = {port: index for index, port in enumerate(drawn)}
     rows = sorted(TOP_PORTS, key=lambda port: order[port[0]])
-    return table_lines(["Port", "Direction", "Function"], [[f"`{port}`", way, what] for port, way, what in rows]) \
-        + ["", note]
+    return table_lines(["Port", "Direction", "Pin", "Function"],
+                       [[f"`{port}`", way, ", ".join(lef["pins"][port][1:]), what] for port, way, what in rows]) \
+        + ["", "The ports are in the order of the `.subckt` line of `spice/clorail_top.spice`, and each pin's "
+           "layer and place are those of `views/clorail_top.lef`."]
 
 
 def ctrl_ports(rtl):
@@ -698,9 +801,10 @@ def shown(path):
     return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
 
 
-def render(origin, clorail, drawn, registers, top, ctrl, logic, mim=None):
+def render(origin, clorail, drawn, registers, top, ctrl, logic, tile):
     corners = [corner["name"] for corner in clorail["corners"]]
-    entries = clorail["entries"] + [entry for part in drawn.values() for entry in part["entries"]]
+    entries = clorail["entries"] + [entry for part in drawn.values() for entry in part["entries"]] \
+        + tile["part"]["entries"]
     lines = [
         "# clorail datasheet",
         "",
@@ -806,9 +910,13 @@ def render(origin, clorail, drawn, registers, top, ctrl, logic, mim=None):
         "",
         *table_lines(["Address", "Name", "Reset", "Contents"], registers),
         "",
+        "## Tile top",
+        "",
+        *tile["lines"],
+        "",
         "## Drawn blocks",
         "",
-        *drawn_blocks(drawn, logic, mim),
+        *drawn_blocks(drawn, logic, tile["area"]),
         "",
         "## Plots",
         "",
@@ -853,16 +961,18 @@ def build(arguments):
     clorail = read_run(arguments.clorail, arguments.config, "clorail", pending, arguments.partial)
     drawn = {cell: read_run(arguments.run / cell, config, cell, pending, arguments.partial)
              for cell, config in arguments.drawn}
+    top_part = read_run(arguments.run / TOP, arguments.top_config, TOP, pending, arguments.partial)
+    parts = {**drawn, TOP: top_part}
     inputs = {}
-    for part in (clorail, *drawn.values()):
+    for part in (clorail, *parts.values()):
         if part["report"] is not None:
             inputs |= part["report"].get("inputs", {})
     commit = git_commit(inputs) if inputs else None
-    when = max(part["date"] for part in (clorail, *drawn.values())).strftime("%Y-%m-%d %H:%M UTC")
-    configs = ", ".join(f"`{shown(config)}`" for _, config in arguments.drawn)
+    when = max(part["date"] for part in (clorail, *parts.values())).strftime("%Y-%m-%d %H:%M UTC")
+    configs = ", ".join(f"`{shown(config)}`" for _, config in [*arguments.drawn, (TOP, arguments.top_config)])
     if arguments.partial:
         folders = ", ".join(f"`{shown(folder)}`" for folder in
-                            (arguments.clorail, *(arguments.run / cell for cell in drawn)))
+                            (arguments.clorail, *(arguments.run / cell for cell in parts)))
         origin = (f"Made by `tools/datasheet.py` from the `signoff sim` folders {folders} of "
                   f"`signoff/clorail.toml` and {configs}, tables of {when}. "
                   "This is not a sign-off run: a sim folder has no verdict and records no inputs, so the "
@@ -871,14 +981,17 @@ def build(arguments):
         source = f"commit {commit}" if commit else \
             "commit not known, because the run's inputs differ from the tree or git is missing"
         origin = (f"Made by `tools/datasheet.py` from the last `signoff run` of `signoff/clorail.toml` "
-                  f"(SIGNOFF {clorail['report']['verdict']}) and of each drawn block's configuration ("
-                  + ", ".join(f"{cell} SIGNOFF {part['report']['verdict']}" for cell, part in drawn.items())
+                  f"(SIGNOFF {clorail['report']['verdict']}), of each drawn block's configuration and of the "
+                  "tile top's ("
+                  + ", ".join(f"{cell} SIGNOFF {part['report']['verdict']}" for cell, part in parts.items())
                   + f"), {source}, reports of {when}.")
-    top = top_ports(pending, arguments.top)
+    lef = lef_macro(arguments.lef, TOP)
+    top = top_ports(arguments.top, lef)
     ctrl = ctrl_ports(arguments.rtl)
     registers = register_rows(arguments.package)
-    return render(origin, clorail, drawn, registers, top, ctrl, logic_area(arguments.clorail),
-                  mim_words(arguments.clorail)) + "\n"
+    tile = {"part": top_part, "lines": tile_top(top_part, lef, mim_words(arguments.run / TOP, arguments.partial)),
+            "area": top_part["report"]["figures"][f"{TOP}.area_um2"] if top_part["report"] else None}
+    return render(origin, clorail, drawn, registers, top, ctrl, logic_area(arguments.clorail), tile) + "\n"
 
 
 def main(argv=None):
@@ -892,6 +1005,8 @@ def main(argv=None):
     parser.add_argument("--config", default=ROOT / "signoff" / "clorail.toml", type=Path)
     parser.add_argument("--pending", default=ROOT / "signoff" / "pending", type=Path)
     parser.add_argument("--top", default=ROOT / "spice" / "clorail_top.spice", type=Path)
+    parser.add_argument("--top-config", default=ROOT / "signoff" / "clorail_top.toml", type=Path)
+    parser.add_argument("--lef", default=ROOT / "views" / "clorail_top.lef", type=Path)
     parser.add_argument("--rtl", default=ROOT / "rtl" / "clorail_ctrl.sv", type=Path)
     parser.add_argument("--package", default=ROOT / "rtl" / "clorail_ctrl_pkg.sv", type=Path)
     arguments = parser.parse_args(argv)
