@@ -3,21 +3,33 @@
 clorail is a supply-regulated ring PLL that clocks one tile of a many-tile accelerator, on IHP SG13G2 at 1.2 V. It multiplies a 50 MHz reference by an integer N from 6 to 12 and gives 300 to 600 MHz. The ring oscillator runs from its own PMOS-pass regulator, whose reference is the loop-filter voltage, so the regulator sits inside the loop. A feedforward path in the regulator cancels the supply ripple that would reach the ring. With that path off (fallback mode) the IP is a plain regulated ring.
 
 ```
- ref_in ─▶ kit buffer ─┬─▶ pfd ─▶ cp ─▶ lf ──vc──▶ regamp ──gate──▶ osc (pass device, ring, bands) ─▶ lvlbuf ─▶ clk_pll ─┐
-                       │    ▲      ▲ trim, hold     ▲ preset   ▲ ff_en        ▲ band                                      │
-                       │    └──── fb ◀──── div (N = 6 to 12, clk_pre = clk_pll/4) ◀─────────────────────────────────────────┤
-                       └──────────────────────────────────────────▶ mux (glitch-free) ◀───────────────────────────────────────┘
-                                                                      └─▶ clk_tile (200 fF clock root)
- bias (constant gm) feeds cp, regamp and lvlbuf
+┌─ clorail_top, drawn by layout/clorail_top.py, 562 by 421.5 um ───────────────────────────────────────────────────────────────────
+│ ref_in ─▶ kit buffer ─┬─▶ pfd ─▶ cp ─▶ lf ──vc──▶ regamp ──gate──▶ osc (pass device, ring, bands) ─▶ lvlbuf ─▶ clk_pll ─┐
+│                       │    ▲      ▲ trim, hold     ▲ preset   ▲ ff_en        ▲ band                                      │
+│                       │    └──── fb ◀──── div (N = 6 to 12, clk_pre = clk_pll/4) ◀─────────────────────────────────────────┤
+│                       └──────────────────────────────────────────▶ mux (glitch-free) ◀───────────────────────────────────────┘
+│                                                                      └─▶ clk_tile (200 fF clock root)
+│ bias (constant gm) feeds cp, regamp and lvlbuf
+└──────────────────────────────────────────────────────────────────────────────────────────────────────────────────────────────────
+   ▲ en, ff_en, band, trim, hold, n, div_rstb, preset, psel, pfd_rst, sel, mux_escape, mux_rstb         │ fb, clk_pre
+   │                                                                                                    ▼
+ clorail_ctrl (rtl/, SystemVerilog on the reference clock, standard cells outside the drawn top)
+
+ views of clorail_top
+ layout/clorail_top.py ─make layout─▶ build/layout/clorail_top.gds ─┬─make lef─▶ views/clorail_top.lef
+                                                                    └─make pex─▶ extracted top ─top bench at slow and fast─make liberty─▶ views/clorail_top_slow.lib, _fast.lib, .sdc
+ rtl/model/clorail_top_model.sv ─▶ model_top bench: clorail_ctrl closed by the model and by the logic bench's phase-domain plant
 ```
 
 The leaf cells are xschem schematics in `xschem/`, netlisted by the build. The loop top `spice/clorail_pll.spice` and the tile top `spice/clorail_top.spice` (the loop and the clock mux) are hand-written SPICE. The control logic `clorail_ctrl` (`rtl/`, SystemVerilog on the reference clock) starts the loop, searches the band, calibrates the pump trim from two counts, acquires, detects lock and loss of reference, and moves the tile's clock between the reference and clk_pll; `doc/ctrl.rst` gives its sequence, ports, registers and its implementation through the kit's OpenROAD flow (`flow/`). The phase-domain model (`clorail/model.py` for the loop's transfer, `clorail/plant.py` for the loop in time, `clorail/noise.py` for the jitter) takes its parameters from block runs at each corner. Every leaf cell is drawn, each by a short KLayout script in `layout/` (`doc/layout.rst`): the oscillator, the regulator's amplifier, the pump, the filter, the bias and the level buffer from the kit's PCells, and the phase detector, the divider and the mux from the kit's standard cells placed in rows. Every bench simulates their extracted netlists.
+
+`layout/clorail_top.py` assembles the nine blocks and a kit buffer for the reference into the drawn tile top inside a vdd and vss ring, with every port on its edge, and `signoff/clorail_top.toml` signs it off as a whole (DRC, LVS, extraction, the abstract, the top bench on the top extracted whole and a layout fault). A tile takes it as a macro with its views: the abstract `views/clorail_top.lef` (`make lef`), Liberty views at slow and fast with their clocks in `views/clorail_top.sdc` (`make liberty`, from the top bench), and the behavioural model `rtl/model/clorail_top_model.sv`, which the model_top bench compares with the logic bench's phase-domain plant. The datasheet gives the macro's pins, outline and views. The loop's benches still take the 14 wire loads estimated in the SPICE tops, and the file of the drawn top's loads between blocks is open as top_views on `signoff/pending`.
 
 ## Results
 
 The [datasheet](doc/datasheet.md) gives the ports, registers, operating conditions and the figures of every row at each corner. `make datasheet` builds it from the tables of a sign-off run, and its first lines name that run.
 
-Every figure below comes from one `signoff run` of each configuration in a clean-clone `.ci/run` of cfb6081 (8 cores, empty HOME), but the row of the whole loop on transistors, which comes from `make loop` (`doc/benches.rst`). That run printed every figure as the clean-clone run of f534ade had. The tile top's configuration, whose drawing is not made yet, ended SIGNOFF OPEN. Every block is simulated from its extracted netlist (capacitance only, fingers merged by `tools/merge_fingers.py`), "extracted" in the table. The regulator bench runs the extracted amplifier, oscillator, bias and level buffer ("extracted regulated ring"). The rows marked model come from the phase-domain model, whose parameters the model bench measured on the same netlists at the same corner; jitter is an estimate from simulated sensitivities and device noise. The bench that made each figure is named in the first column. All ten configurations ended SIGNOFF PASS: every row was met at every corner, the four planted faults of `signoff/clorail.toml` and the layout fault of each of the nine drawn blocks were caught.
+Every figure below comes from one `signoff run` of each configuration in a clean-clone `.ci/run` of cfb6081 (8 cores, empty HOME), but the row of the whole loop on transistors, which comes from `make loop` (`doc/benches.rst`). That run printed every figure as the clean-clone run of f534ade had. The tile top was not drawn then, and its configuration ended SIGNOFF OPEN; the two rows of the tile's views come from the runs named in them. Every block is simulated from its extracted netlist (capacitance only, fingers merged by `tools/merge_fingers.py`), "extracted" in the table. The regulator bench runs the extracted amplifier, oscillator, bias and level buffer ("extracted regulated ring"). The rows marked model come from the phase-domain model, whose parameters the model bench measured on the same netlists at the same corner; jitter is an estimate from simulated sensitivities and device noise. The bench that made each figure is named in the first column. The loop's configuration and the nine drawn blocks' ended SIGNOFF PASS: every row was met at every corner, the four planted faults of `signoff/clorail.toml` and the layout fault of each of the nine drawn blocks were caught. `signoff run signoff/clorail_top.toml` on 20a1286 ended SIGNOFF PASS: no DRC violation, 1059 devices and 29 ports matched, the abstract's three items passed, top_ref_pulse was met at every corner and the layout fault top_filter_vc_short was caught by LVS.
 
 | Row (bench, source) | Limit | typ | slow | fast |
 |---|---|---|---|---|
@@ -63,10 +75,12 @@ Every figure below comes from one `signoff run` of each configuration in a clean
 | pfd_linearity, deviation of up's less dn's high time from the offset, 5 to 200 ps either way, ps (pfd, the phase detector alone, extracted) | at most 5 | 2.93 | 4.21 | 3.05 |
 | div_fmax, highest clock that counts every N and divides clk_pre by 4, over the ring's highest frequency (div of signoff/clorail_div.toml, extracted) | at least 1.2 | 1.75 | 1.625 | 1.875 |
 | mux_alone_pulse, shortest pulse at clk_tile of the mux alone over switches and escapes, % (mux_cell, extracted mux) | at least 45 | 49.63 | 49.34 | 49.87 |
+| top_ref_pulse, shorter pulse of clk_tile on the reference with the loop held off, % (top, the drawn top extracted whole; `signoff run signoff/clorail_top.toml` on 20a1286) | at least 45 | 49.90 | 49.87 | 49.94 |
+| model_differences, differences of sel, lock, the error flags and the counts between the logic closed by the plant and by the behavioural model, eight cases (model_top, RTL in Icarus; `python3 -m benches.model_top` at 83ba565) | at most 0 | 0 | | |
 
 The thinnest margins are pushing at slow, 38.69 MHz/V for pushing_cancel and 39.15 MHz/V for the worst mismatch sample against 40, and lvlbuf_duty at fast, 46.21% against 45. Pushing at slow rose from 35.30 MHz/V when the level buffer was drawn: the benches read clk_pll's edges, and the extracted buffer's delay follows the supply more than the schematic's did (34.32 MHz/V with the buffer alone from its schematic, `signoff sim` at bed7ee0; `doc/failures.rst`). The regulator's closed-loop bandwidth misses the plan's 50 MHz at three crossings, which is open on `signoff/pending` (`doc/crossings.rst`).
 
-Every block is drawn. Areas are the bounding boxes that signoff's LVS reports in the same CI run, and the logic's is that of its standard cells as the flow bench placed them:
+Every block is drawn. The blocks' areas are the bounding boxes that signoff's LVS reports in the same CI run, the tile top's is that of `signoff run signoff/clorail_top.toml` on 20a1286, and the logic's is that of its standard cells as the flow bench placed them. The top holds the nine blocks, so their areas are not added to it, and the logic is not part of the drawn top:
 
 | Block | Area, um2 | Extracted wiring, fF |
 |---|---|---|
@@ -80,10 +94,11 @@ Every block is drawn. Areas are the bounding boxes that signoff's LVS reports in
 | clorail_mux | 425 | 122 |
 | clorail_pfd | 242 | 59 |
 | drawn blocks in all | 152,724 | |
+| clorail_top, drawn, 562 by 421.5 um | 236,883 | 8,106 |
 | clorail_ctrl, 7,577 standard cells placed by the flow bench | 95,561 | |
-| IP | 248,284 | |
+| IP, the drawn top and the logic | 332,444 | |
 
-The blocks are not yet assembled into one drawn top, so the IP's area is the sum of its parts; the top, its abstract, Liberty and behavioural model are open on `signoff/pending`. One instance holds 69,887 um2 of MIM (every cap_cmim of the cells that the loop bench simulates, extracted where drawn, from the datasheet), most of it the filter's C1 of 16 units of 57.7 um, so two instances fit under the kit's recommended 174,800 um2 of MIM a chip. The extracted ring runs about 1.08 times as fast as the schematic did with its estimated wire loads (osc bench). The band set was re-centred on it, so that the slowest band at fast and the fastest band at slow both clear 300 and 600 MHz by more than 10%.
+One instance holds 69,887 um2 of MIM, every cap_cmim of the drawn top as the same run of `signoff/clorail_top.toml` extracted it (counted by `tools/datasheet.py`), most of it the filter's C1 of 16 units of 57.7 um, so two instances fit under the kit's recommended 174,800 um2 of MIM a chip. The drawn top's outline, pins and views are in the datasheet, and its drawing in `doc/layout.rst`. The extracted ring runs about 1.08 times as fast as the schematic did with its estimated wire loads (osc bench). The band set was re-centred on it, so that the slowest band at fast and the fastest band at slow both clear 300 and 600 MHz by more than 10%.
 
 Each bench's method, with the figures of the runs it names, is in `doc/benches.rst`; the check's time is there too.
 
@@ -99,7 +114,9 @@ Each bench's method, with the figures of the runs it names, is in `doc/benches.r
 
 ![layout of the nine drawn blocks](doc/plots/layout.png)
 
-The tuning curves and the lock transient are made by `tools/plots.py` (`make plots`), and the model's phase step by `tools/model_plots.py`, from the bench folders of the CI run above. The phase noise by source at the slow corner is made by `tools/plot_noise.py` from the file that the model bench wrote at slow in the same run (every block extracted, 9.35 ps), and the plot's caption names it. The slew is made by `tools/slew_plot.py` from the model bench folder at typ of the same run. The layout plot of the nine drawn blocks is made by `tools/layout_png.py` (`make layout-png`).
+![layout of the drawn tile top](doc/plots/layout_top.png)
+
+The tuning curves and the lock transient are made by `tools/plots.py` (`make plots`), and the model's phase step by `tools/model_plots.py`, from the bench folders of the CI run above. The phase noise by source at the slow corner is made by `tools/plot_noise.py` from the file that the model bench wrote at slow in the same run (every block extracted, 9.35 ps), and the plot's caption names it. The slew is made by `tools/slew_plot.py` from the model bench folder at typ of the same run. The layout plots of the nine drawn blocks and of the drawn tile top are made by `tools/layout_png.py` (`make layout-png`) from the GDS that `make layout` writes.
 
 ## Blocks
 
@@ -114,7 +131,7 @@ The tuning curves and the lock transient are made by `tools/plots.py` (`make plo
 | clorail_lvlbuf | drawn as two mirrored halves: AC-coupled self-biased inverters on osc and oscb, cross-coupled alignment stages, full-rail clk_pll |
 | clorail_div | drawn as a column of ten kit flip-flops on one clock spine: 4-bit LFSR counter of kit cells with parallel load, N = 6 to 12, fb from its own flip-flop; the terminal gate leaves q3 out, so the lock-up state 1111 loads too and no load that n upsets can stop fb; rstb asserts at once and is released through a two-flop synchroniser on clk; a free-running two-flop Johnson counter gives clk_pre (clk/4) for the logic |
 | clorail_mux | drawn in two rows of kit cells with a PCell output stage: glitch-free clock mux of kit cells: each side's request, gated by the other side's enable, passes two flip-flops of its own clock, the last on the falling edge, and the gated clocks are merged by NAND gates into a transistor output stage for the tile's 200 fF clock root; escape, raised by the logic when clk_pll has stopped, withdraws the clk_pll side's request and resets its flip-flops without its clock, so the reference side takes over on its own edges once sel is low |
-| clorail_top | the tile top (hand-written SPICE): clorail_pll, whose buffered reference and clk_pll feed clorail_mux, and clk_tile |
+| clorail_top | the tile top (hand-written SPICE): clorail_pll, whose buffered reference and clk_pll feed clorail_mux, and clk_tile; drawn from the nine blocks and a kit buffer inside a vdd and vss ring on TopMetal1, every port on its edge, with the abstract, Liberty at slow and fast with their SDC, and the behavioural model as its views |
 | clorail_ctrl | SystemVerilog controller: start-up, band search, gain calibration, acquire from a preset dithered to the predicted lock voltage, lock detection on a running count difference, a loss-of-reference detector on fb that samples a count of the reference's falling edges and holds the pump, an escape that frees the clock mux when clk_pre stops, a slew mode that ramps N inside the locked band through a first-order modulator with the tile on clk_pll, its window set by the supply range that the tile writes, a warm relock from a table of calibrations, and a register block that refuses N outside 6 to 12 |
 
 A band's tuning is nearly straight across the control window, so Kvco is nearly constant in a band (2.2 GHz/V at 600 MHz at typ) and Kvco/N falls as 1/N: a band that serves N = 6 and 12 needs twice the pump current at 12 to keep the same loop gain. Gain calibration counts the prescaled ring at the lowest and highest preset, which gives the band's Kvco, and picks the trim whose current puts Icp R Kvco/N on the plan's product. In slew mode the trim is chosen again from the same two counts at every N of the ramp, with no new count. The pump is centred so that every band and N at every corner needs codes 1 to 12 (`tools/trim_range.py` on the vco and pump runs), with room for the drawn ring's gain. Calibration clamps at the end codes and fails only when the clamped product is more than 15% off.
@@ -137,10 +154,11 @@ Set up and run the closed loop at one corner, or one of the block benches:
     make logic
     make crossings
     make layout pex
+    make lef liberty
 
-`make datasheet` writes `doc/datasheet.md` from the tables that the last `signoff run` of each configuration left in `build/signoff/` (`clorail` and one folder for each drawn block), and fails without writing when a table, row or report is missing or garbled.
+`make datasheet` writes `doc/datasheet.md` from the tables that the last `signoff run` of each configuration left in `build/signoff/` (`clorail`, one folder for each drawn block and `clorail_top`), and fails without writing when a table, row or report is missing or garbled.
 
-`make layout` runs every script `layout/CELL.py` with KLayout into `build/layout/CELL.gds`, and `make pex` extracts each drawn block with signoff (capacitance only) and merges its fingers into `build/extracted/CELL.merged.spice`, the netlist that every configuration simulates; the benches' make targets run both first. `make signoff` runs each drawn block's configuration `signoff/CELL.toml` beside the loop's. `make logic` runs the logic's cocotb bench on Icarus. `make flow` runs the flow bench through signoff (`signoff sim signoff/clorail.toml flow --corner typ`), which takes clorail_ctrl through the kit's OpenROAD flow with `flow/run` and times the routed layout at the slow and fast Liberty. `make crossings` runs each block's shortest deck at the crossings of process, supply, temperature and passives that the specification's ranges allow (recorded in `doc/crossings.rst`). `python3 -m clorail.run benches/blocks/NAME.sp --corner typ` runs a block's own deck outside sign-off, and `python3 -m clorail.loopgain` gives the closed-loop bandwidth, peaking and phase margin of the phase-domain loop for a given Kvco, Icp and filter.
+`make layout` runs every script `layout/CELL.py` with KLayout into `build/layout/CELL.gds`, and `make pex` extracts each drawn block with signoff (capacitance only) and merges its fingers into `build/extracted/CELL.merged.spice`, the netlist that every configuration simulates; the benches' make targets run both first. The tile top's script comes last in the order of the names, and it reads the blocks' GDS. `make signoff` runs each drawn block's configuration `signoff/CELL.toml` and the tile top's beside the loop's. `make lef` writes the top's abstract from its drawing, and `make liberty` runs the top bench at slow and fast on the top extracted whole and writes the Liberty views and their SDC from those runs and the logic's routed slacks (`tools/views.py`). `make layout-png` draws the layout plots. `make logic` runs the logic's cocotb bench on Icarus. `make flow` runs the flow bench through signoff (`signoff sim signoff/clorail.toml flow --corner typ`), which takes clorail_ctrl through the kit's OpenROAD flow with `flow/run` and times the routed layout at the slow and fast Liberty. `make crossings` runs each block's shortest deck at the crossings of process, supply, temperature and passives that the specification's ranges allow (recorded in `doc/crossings.rst`). `python3 -m clorail.run benches/blocks/NAME.sp --corner typ` runs a block's own deck outside sign-off, and `python3 -m clorail.loopgain` gives the closed-loop bandwidth, peaking and phase margin of the phase-domain loop for a given Kvco, Icp and filter.
 
 ## Files
 
@@ -150,11 +168,13 @@ Set up and run the closed loop at one corner, or one of the block benches:
 | `spice/clorail_pll.spice`, `spice/clorail_top.spice` | the loop top and the tile top (loop and clock mux) |
 | `spice/behavioural/` | stand-ins with the leaf cells' ports, used to close the loop before the transistor cells (never part of the IP) |
 | `rtl/` | the control logic and its package |
+| `rtl/model/` | the behavioural model of clorail_top, its port list (written by `tools/views.py ports`) and its parameters (written by `python3 -m benches.ctrl_tb.model_params`) |
+| `views/` | the tile top's abstract, its Liberty views at slow and fast and their SDC, written by `make lef` and `make liberty` |
 | `flow/` | the control logic's configuration, constraints and run script for the kit's OpenROAD flow |
-| `benches/` | sign-off benches (`vco`, `psr`, `psr_mismatch`, `regstep`, `lf`, `pump`, `pump_window`, `mux`, `mux_cell`, `model`, `loop`, `logic`, `flow`, and `osc`, `regamp`, `cp`, `bias`, `pfd`, `lvlbuf`, `div_fmax` for the drawn blocks alone), the noise runs, the logic's cocotb bench in `benches/ctrl_tb/` and the blocks' own decks in `benches/blocks/` |
+| `benches/` | sign-off benches (`vco`, `psr`, `psr_mismatch`, `regstep`, `lf`, `pump`, `pump_window`, `mux`, `mux_cell`, `model`, `loop`, `logic`, `flow`, `model_top`, and `osc`, `regamp`, `cp`, `bias`, `pfd`, `lvlbuf`, `div_fmax` for the drawn blocks alone, and `top` for the drawn tile top), the noise runs, the logic's cocotb bench in `benches/ctrl_tb/` and the blocks' own decks in `benches/blocks/` |
 | `clorail/` | edge-time measurement, ngspice runs, the loop top's ports, tie cells and trim as the benches instantiate it, the model, the plant and the jitter estimate |
 | `tests/` | tests of the measurement and model code; `tests/cases/` holds their inputs and the logic bench's plants, `tests/faults/` the planted faults |
-| `layout/` | the drawing script of each drawn block and `draw.py`, the kit's layers and the drawing primitives that they share |
-| `tools/` | netlisting, the datasheet, plots, the layout plot, the finger merge of the extracted netlist, the trim range analysis, the crossings and the operating-point table |
-| `signoff/` | the loop's configuration, one configuration for each drawn block, the specification's limits and the pending list |
+| `layout/` | the drawing script of each drawn block, `clorail_top.py`, which assembles them into the tile top, and `draw.py`, the kit's layers and the drawing primitives that they share |
+| `tools/` | netlisting, the datasheet, plots, the layout plots, the tile top's views, the finger merge of the extracted netlist, the trim range analysis, the crossings and the operating-point table |
+| `signoff/` | the loop's configuration, one configuration for each drawn block and one for the tile top, the specification's limits and the pending list |
 | `doc/` | datasheet, bench methods, design review, failure notes, control logic reference, crossings, layout, plots |
