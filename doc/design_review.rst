@@ -454,10 +454,36 @@ plan's section after the drawn core was then reviewed before the remaining block
        model and pump benches drop repeated or unread work.
      - The machine time that ``.ci/run`` prints: 20,580 s in the clean-clone run of f534ade,
        still over 12,000 s, open as ci_time in ``signoff/pending``.
-   * - 40 to 43. The tile's views: clocks of their own for clk_pll, clk_pre and fb, a behavioural
-       model that is a frequency plant, the top's pins in the logic's names, and the drawn top's
-       wire loads in the loop's benches.
+   * - 40. The tile's timing view needs clk_pll, clk_pre and fb as clocks of their own, since
+       they hold a ratio to the reference only in steady lock.
      - serious
-     - As the plan states for the tile's views.
-     - Not built yet: the rows clorail_top:drc, clorail_top:lvs, clorail_top:pex,
-       clorail_top:spec:top_ref_pulse, top_layout_fault and top_views of ``signoff/pending``.
+     - ``views/clorail_top.sdc`` creates clk_pll, clk_pre and fb as clocks at the periods that
+       ``flow/clorail_ctrl.sdc`` times them at, and clk_tile as two physically exclusive clocks,
+       the reference through the measured arc and clk_pll at 600 MHz. It is read with
+       ``views/clorail_top_slow.lib`` and ``views/clorail_top_fast.lib`` (``make liberty``).
+     - ``tests/test_views.py``: both libraries read with the SDC in OpenSTA on a one-instance
+       netlist without a warning or error, no generated clock among clk_pll, clk_pre and fb, the
+       SDC's periods those of the logic's flow, and a broken SDC seen.
+   * - 41. The tile's behavioural model must be a frequency plant that follows the logic bench's
+       phase-domain plant.
+     - serious
+     - ``rtl/model/clorail_top_model.sv`` reads each band's frequency from the plant's band table,
+       integrates the filter, preset and regulator poles between events, and takes its parameters
+       from the plant file.
+     - Row model_differences of ``signoff/clorail.toml`` (model_top bench, eight logic bench cases
+       closed by the plant and by the model), and the planted slip model_bands_reversed, which
+       reads the band table in reverse.
+   * - 42. The top's pins must carry the logic's names, with the mux's reset driven by the logic.
+     - serious
+     - The ``.subckt`` line of ``spice/clorail_top.spice`` names div_rstb, mux_escape and mux_rstb
+       as clorail_ctrl does, vc and vreg are inner nets, and clorail_ctrl gained the output
+       mux_rstb.
+     - The pin tests of ``tests/test_views.py`` (the ``.subckt`` line, the model's port list, the
+       abstract and the Liberty); the logic bench's cold starts, which drive the renamed ports and
+       check mux_rstb low through the reset and high from the second reference edge after it.
+   * - 43. The loop's benches must take the drawn top's wire loads between blocks.
+     - serious
+     - Not built yet: a wire-load file with every net between blocks at its capacitance from the
+       drawn top's extraction, included by the loop's benches.
+     - Open as top_views in ``signoff/pending``: the benches still take the 14 estimated loads of
+       the SPICE tops.
