@@ -6,7 +6,8 @@ kit's PCells and draws every wire at coordinates that it states, with the primit
 ``layout/draw.py``. ``make layout`` writes ``build/layout/CELL.gds`` for every script, and
 ``make pex`` extracts each block with capacitance only and merges its fingers into
 ``build/extracted/CELL.merged.spice``, the netlist that the benches simulate. Each block has its
-own configuration ``signoff/CELL.toml``, whose lvs check reports the block's area.
+own configuration ``signoff/CELL.toml``, whose lvs check reports the block's area. The tile top
+``clorail_top`` is drawn in the same way from the nine blocks' GDS (last section).
 
 .. image:: plots/layout.png
 
@@ -1596,3 +1597,157 @@ rebuilt by ``make pex CELLS=clorail_div``. On a patched copy of the tree the dra
 LVS, and the same bench read div_stops 1 against 0 unpatched. The noise bench's divider path
 (``benches/noise.py``, divider_jitter) ran on the extracted divider at typ outside signoff and gave
 0.45 ps rms for fb's rising edge.
+
+clorail_top
+-----------
+
+``layout/clorail_top.py`` places the nine drawn blocks and a kit buffer (sg13g2_buf_2) for the
+reference inside a supply ring, and draws every wire between them and out to the ports. It reads
+the blocks' GDS from ``build/layout``, which ``make layout`` writes first, since clorail_top comes
+last in the order of the names. The top is 562 by
+421.5 um, 236,883 um2 (signoff's figure clorail_top.area_um2), and the blocks take 152,724 um2 of
+it.
+
+.. image:: plots/layout_top.png
+
+Floorplan
+~~~~~~~~~
+
+The oscillator fills the upper left, with the level buffer above its left end, close to the
+osc and oscb taps. The regulator's amplifier stands in the upper right and the filter, most of it
+C1's 4 by 4 array of MIM, in the lower right. A channel about 30 um wide between the oscillator
+and the amplifier carries the supply trunks and the nets that pass between the two halves. The
+bias and the mux sit by the left edge in the lower left, with the reference buffer under the mux
+and the divider right of it. The pump lies right of the divider, and the phase detector is
+placed turned over above the pump, so that its up and down pins face the pump.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Bounding box in the top (um)
+   * - clorail_osc
+     - 29 to 279.4 by 176.1 to 377.8
+   * - clorail_lvlbuf
+     - 33 to 98.9 by 383.8 to 402.4
+   * - clorail_regamp
+     - 309.4 to 514.5 by 299.2 to 404.4
+   * - clorail_lf
+     - 309.4 to 545 by 20 to 291.2
+   * - clorail_bias
+     - 29 to 122 by 134.2 to 156.1
+   * - clorail_cp
+     - 128 to 280.8 by 79.5 to 156.1
+   * - clorail_pfd
+     - 191.9 to 247.1 by 160.1 to 164.5, turned over
+   * - clorail_mux
+     - 31 to 84.1 by 100 to 108
+   * - clorail_div
+     - 95.8 to 124.6 by 91.8 to 130
+   * - sg13g2_buf_2, the reference buffer
+     - 31.3 to 34.1 by 89.8 to 94.2
+
+Supplies
+~~~~~~~~
+
+Two rings on TopMetal1 run round the die: vdd outside, 0 to 6 um from the edge, and vss inside,
+8 to 14 um. Each block's rails or straps reach a ring on their own metal and climb to TopMetal1
+through a via stack under it. The oscillator's Metal5 vss sheet and the Metal1 rails of the
+level buffer, the bias and the phase detector go to the left rings, and so do the mux's and the
+reference buffer's, whose vss crosses their vdd riser on Metal3. The pump's Metal4 rails leave
+the block upwards for vdd, to the left ring, and downwards for vss, to the bottom ring, and the
+divider's Metal2 rails go down to the bottom rings. Two TopMetal1 trunks come down from the top
+rings into the channel (vdd at x 291 to 297 um and vss at 299 to 305 um) and carry the supplies
+of the amplifier, the filter and the oscillator's vdd strap. The vdd trunk passes under the vss
+ring on Metal5. vss leaves the die on Metal5 under the vdd ring, beside vdd's own pin.
+
+Wiring
+~~~~~~
+
+Signals run on Metal2 lanes along the left channel, between the rings and the blocks (x 19 to
+28 um), and along the channel between the oscillator and the amplifier (x 281 to 289 um), with
+Metal3 across. The pump's pins rise out of the block's top on Metal4. The oscillator's osc and oscb and the level buffer's vreg and ib climb the left
+channel. clk_pll leaves the buffer over its top to the left edge and runs down the left channel
+on a lane of 0.6 um to the mux and the divider.
+
+The extraction gives capacitance only, so the series resistance of the long wires is estimated
+from the drawn lengths (9 ohm a single cut) in the drawing script. The figures on the loop's and
+the mux's paths are repeated beside the instances in ``spice/clorail_pll.spice`` and
+``spice/clorail_top.spice``. No bench simulates them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Path
+     - Series resistance (ohm)
+   * - vc
+     - pump to filter: Metal4 riser 54 um at 0.4 um, Metal3 58 um and Metal2 92 um at 0.3 um,
+       Metal4 65 um at 0.4 um and five single cuts; filter to amplifier
+     - 115; 63
+   * - clk_pll
+     - level buffer to the edge (Metal4 65 um at 0.4 um); to the mux and to the divider (Metal4
+       41 um at 0.4 um, the 0.6 um lane, Metal3 and single cuts)
+     - 23; 102 and 128
+   * - ref_in
+     - edge to the reference buffer, Metal2 92 um at 0.3 um and one Via1
+     - 36
+   * - clk_tile
+     - mux to the edge, Metal2 101.5 um at 0.6 um
+     - 15
+   * - vreg, the amplifier's sense
+     - Metal5 30 um at 4.4 um, 16 cuts a via and Metal3 5 um
+     - 3
+
+Ports
+~~~~~
+
+Every port is a pin at the die's edge on the end of its wire, as ``views/clorail_top.lef`` gives
+them. The datasheet lists each pin's place.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge
+     - Layer
+     - Ports
+   * - left
+     - TopMetal1, Metal5
+     - vdd, vss (both at y 240 um)
+   * - left
+     - Metal3
+     - en, band[2:0], trim[3:0], hold, div_rstb, pfd_rst
+   * - left
+     - Metal4
+     - sel, mux_escape, mux_rstb, clk_pll
+   * - bottom
+     - Metal2
+     - ref_in, clk_tile, fb, clk_pre
+   * - bottom
+     - Metal4
+     - n[3:0], at the foot of the divider's columns
+   * - top
+     - Metal2
+     - ff_en, preset, psel[1:0]
+
+vc and vreg are not ports. They stay labelled inner nets of the drawing.
+
+MIM
+~~~
+
+The top holds 69,887 um2 of MIM, every cap_cmim of its extraction in the run below, of which C1's
+16 units of 57.7 um take 53,269 um2. Two instances fit under the kit's recommended 174,800 um2 of MIM a chip.
+``tools/datasheet.py`` counts it from the extracted netlist of each sign-off run.
+
+Results
+~~~~~~~
+
+``signoff run signoff/clorail_top.toml`` on 20a1286 found no DRC violation, matched 1059
+devices and 29 ports, reported 236,883 um2 and 8,106 fF of extracted wiring capacitance, passed
+the abstract's three items (size 562 by 421.5 um, 29 pins, no metal outside a PIN or OBS), and
+met top_ref_pulse at every corner (49.90, 49.87 and 49.94% at typ, slow and fast). The planted
+fault ``tests/faults/top_filter_vc_short.patch`` stops the Metal4 wire that carries vc into the
+filter 8 um short of the filter's pad, and LVS caught it on vc split in two. The top bench and
+the views that it feeds are described in ``doc/benches.rst``, and the drawing's first failures
+(the bias block left off vdd, pfd_rst shorted to the phase detector's inner rstb) in
+``doc/failures.rst``.
