@@ -201,7 +201,7 @@ VIEWS = [
      "`make liberty`, from the top bench on the drawn top extracted whole"),
     ("Clocks (SDC, read with the Liberty)", ["views/clorail_top.sdc"], "`make liberty`"),
     ("Behavioural model (SystemVerilog)", ["rtl/model/clorail_top_model.sv"], "hand-written"),
-    ("Its ports and parameters", ["rtl/model/clorail_top_ports.svh", "rtl/model/clorail_top_params.svh"],
+    ("Model's ports and parameters", ["rtl/model/clorail_top_ports.svh", "rtl/model/clorail_top_params.svh"],
      "`tools/views.py ports` and `python3 -m benches.ctrl_tb.model_params`"),
 ]
 BUILT_VIEWS = [

@@ -156,7 +156,7 @@ Set up and run the closed loop at one corner, or one of the block benches:
     make layout pex
     make lef liberty
 
-`make datasheet` writes `doc/datasheet.md` from the tables that the last `signoff run` of each configuration left in `build/signoff/` (`clorail`, one folder for each drawn block and `clorail_top`), and fails without writing when a table, row or report is missing or garbled.
+`make datasheet` writes `doc/datasheet.md` from the tables that the last `signoff run` of each configuration left in `build/signoff/` (`clorail`, one folder for each drawn block and `clorail_top`), and fails without writing when a table, row or report is missing or garbled, when a committed view of the tile top is missing, or when the abstract's pins or size disagree with the `.subckt` line and the drawn top.
 
 `make layout` runs every script `layout/CELL.py` with KLayout into `build/layout/CELL.gds`, and `make pex` extracts each drawn block with signoff (capacitance only) and merges its fingers into `build/extracted/CELL.merged.spice`, the netlist that every configuration simulates; the benches' make targets run both first. The tile top's script comes last in the order of the names, and it reads the blocks' GDS. `make signoff` runs each drawn block's configuration `signoff/CELL.toml` and the tile top's beside the loop's. `make lef` writes the top's abstract from its drawing, and `make liberty` runs the top bench at slow and fast on the top extracted whole and writes the Liberty views and their SDC from those runs and the logic's routed slacks (`tools/views.py`). `make layout-png` draws the layout plots. `make logic` runs the logic's cocotb bench on Icarus. `make flow` runs the flow bench through signoff (`signoff sim signoff/clorail.toml flow --corner typ`), which takes clorail_ctrl through the kit's OpenROAD flow with `flow/run` and times the routed layout at the slow and fast Liberty. `make crossings` runs each block's shortest deck at the crossings of process, supply, temperature and passives that the specification's ranges allow (recorded in `doc/crossings.rst`). `python3 -m clorail.run benches/blocks/NAME.sp --corner typ` runs a block's own deck outside sign-off, and `python3 -m clorail.loopgain` gives the closed-loop bandwidth, peaking and phase margin of the phase-domain loop for a given Kvco, Icp and filter.
 
