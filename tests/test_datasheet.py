@@ -447,3 +447,10 @@ def test_values_at_a_garbled_point_fail(tmp_path, where):
     path.write_text(f"row,where,value,unit,netlist\nmargin,{where},63.78,deg,schematic\n")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.read_values(path, ["typ", "slow", "fast"])
+
+
+def test_row_of_a_bench_without_corners_is_read_at_typ(run):
+    text = build(run)
+    assert line_of(text, "model_differences").startswith("| model_differences | at most 0 | 0 |  |  | 0 | 0 |  | model_top | behavioural model |")
+    assert "- model_differences: the logic and the model run in Icarus, so no transistor corner bears on them." in text
+    assert "- behavioural model: clorail_ctrl in Icarus closed once by the phase-domain plant" in text

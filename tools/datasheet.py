@@ -223,17 +223,19 @@ def load_config(path):
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise DatasheetError(f"{path}: {error}") from error
     included = data.get("include", [])
-    rows, corners = [], []
+    rows, corners, benches = [], [], {}
     for other in [included] if isinstance(included, str) else included:
         part = load_config(ROOT / other if not Path(other).is_absolute() else other)
         rows += part["rows"]
         corners += part["corners"]
+        benches |= part["benches"]
     corners += data.get("corner", [])
     rows += data.get("spec", [])
+    benches |= {bench["name"]: bench for bench in data.get("bench", []) if "name" in bench}
     for row in rows:
         if "name" not in row or "figure" not in row or "." not in row["figure"]:
             raise DatasheetError(f"{path}: a [[spec]] row without name or BENCH.NAME figure")
-    return {"rows": rows, "corners": corners}
+    return {"rows": rows, "corners": corners, "benches": benches}
 
 
 def read_pending(path):
@@ -939,11 +941,15 @@ def read_run(folder, config_path, name, pending, partial):
     folder = Path(folder)
     config = load_config(config_path)
     corners = [corner["name"] for corner in config["corners"]]
-    # a sampled row with no corners of its own is sampled at the typical corner alone
+    # a sampled row with no corners of its own is sampled at the typical corner alone, and so is a
+    # row of a bench that no corner bears on, which gives the bench's reason
     typical = [corner["name"] for corner in config["corners"] if corner.get("process") == "tt"]
     for row in config["rows"]:
-        if "samples" in row and "corners" not in row:
+        bench = config["benches"].get(row["figure"].split(".")[0], {})
+        if "corners" not in row and ("samples" in row or "no_corners" in bench):
             row["corners"] = typical
+            if "no_corners" in bench:
+                row.setdefault("reason", bench["no_corners"])
     table = read_table(folder / "spec" / "table.md")
     values = read_values(folder / "spec" / "values.csv", corners)
     report_path = folder / "report.json"

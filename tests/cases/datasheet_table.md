@@ -12,3 +12,4 @@
 | slew overshoot | at most 1 | 0.35 | % | slow | 0.31 | 0.35 | met |
 | slew settling | at most 5 | 4.38 | us | slow | 4.16 | 4.38 | met |
 | warm relock | at most 2.5 | 1.42 | us | slow | 1 | 1.42 | met |
+| differences between the logic closed by the plant and by the model | at most 0 | 0 |  | typ | 0 | 0 | met |
