@@ -97,13 +97,13 @@ TOP_PORTS = [
     ("trim[1]", "in", "pump current trim, bit 1"),
     ("trim[2]", "in", "pump current trim, bit 2"),
     ("trim[3]", "in", "pump current trim, bit 3"),
-    ("hold", "in", "pump hold"),
+    ("hold", "in", "pump hold, active high, from the sequencer or the loss-of-reference detector"),
     ("n[0]", "in", "divide ratio, bit 0 (N = 6 to 12)"),
     ("n[1]", "in", "divide ratio, bit 1"),
     ("n[2]", "in", "divide ratio, bit 2"),
     ("n[3]", "in", "divide ratio, bit 3"),
-    ("div_rstb", "in", "divider reset, active low, asserted at once and released through a two-flop "
-     "synchroniser on clk_pll; low in the start step and while the preset moves to the lock voltage"),
+    ("div_rstb", "in", "divider reset, active low, low in the start step and while the preset moves to the "
+     "lock voltage. It asserts at once and is released through a two-flop synchroniser on clk_pll."),
     ("preset", "in", "preset ladder on, driving C1 and vc"),
     ("psel[0]", "in", "preset tap, bit 0"),
     ("psel[1]", "in", "preset tap, bit 1"),
