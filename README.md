@@ -29,7 +29,7 @@ The leaf cells are xschem schematics in `xschem/`, netlisted by the build. The l
 
 The [datasheet](doc/datasheet.md) gives the ports, registers, operating conditions and the figures of every row at each corner. `make datasheet` builds it from the tables of a sign-off run, and its first lines name that run.
 
-Every figure below comes from one `signoff run` of each configuration in a clean-clone `.ci/run` of cfb6081 (8 cores, empty HOME), but the row of the whole loop on transistors, which comes from `make loop` (`doc/benches.rst`). That run printed every figure as the clean-clone run of f534ade had. The tile top was not drawn then, and its configuration ended SIGNOFF OPEN; the two rows of the tile's views come from the runs named in them. Every block is simulated from its extracted netlist (capacitance only, fingers merged by `tools/merge_fingers.py`), "extracted" in the table. The regulator bench runs the extracted amplifier, oscillator, bias and level buffer ("extracted regulated ring"). The rows marked model come from the phase-domain model, whose parameters the model bench measured on the same netlists at the same corner; jitter is an estimate from simulated sensitivities and device noise. The bench that made each figure is named in the first column. The loop's configuration and the nine drawn blocks' ended SIGNOFF PASS: every row was met at every corner, the four planted faults of `signoff/clorail.toml` and the layout fault of each of the nine drawn blocks were caught. `signoff run signoff/clorail_top.toml` on 20a1286 ended SIGNOFF PASS: no DRC violation, 1059 devices and 29 ports matched, the abstract's three items passed, top_ref_pulse was met at every corner and the layout fault top_filter_vc_short was caught by LVS.
+Every figure below comes from one `signoff run` of each configuration in a clean-clone `.ci/run` of cfb6081 (8 cores, empty HOME), but the row of the whole loop on transistors, which comes from `make loop` (`doc/benches.rst`). That run printed every figure as the clean-clone run of f534ade had. The tile top was not drawn then, and its configuration ended SIGNOFF OPEN. The two rows of the tile's views come from the runs named in them. Every block is simulated from its extracted netlist (capacitance only, fingers merged by `tools/merge_fingers.py`), "extracted" in the table. The regulator bench runs the extracted amplifier, oscillator, bias and level buffer ("extracted regulated ring"). The rows marked model come from the phase-domain model, whose parameters the model bench measured on the same netlists at the same corner; jitter is an estimate from simulated sensitivities and device noise. The bench that made each figure is named in the first column. The loop's configuration and the nine drawn blocks' ended SIGNOFF PASS: every row was met at every corner, the four planted faults of `signoff/clorail.toml` and the layout fault of each of the nine drawn blocks were caught. `signoff run signoff/clorail_top.toml` on 20a1286 ended SIGNOFF PASS: no DRC violation, 1059 devices and 29 ports matched, the abstract's three items passed, top_ref_pulse was met at every corner and the layout fault top_filter_vc_short was caught by LVS.
 
 | Row (bench, source) | Limit | typ | slow | fast |
 |---|---|---|---|---|
