@@ -297,6 +297,10 @@ Ports
    * - mux_escape
      - out
      - clears the clk_pll side of the clock mux (its input ``escape``) when ``clk_pre`` has stopped
+   * - mux_rstb
+     - out
+     - clock mux reset, active low (its input ``rstb``), released at the second rising edge of clk_ref
+       after ``rstb``, with the reference domain
    * - errors[5:0]
      - out
      - the ERROR register

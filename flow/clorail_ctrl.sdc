@@ -29,6 +29,9 @@ set_input_delay {*}$outside -min 0.1 $data_inputs
 set_output_delay {*}$outside -max 4.0 [all_outputs]
 set_output_delay {*}$outside -min 0.0 [all_outputs]
 
+# mux_rstb is the output of the reference domain's reset synchroniser, so its release is timed as
+# every other output. it falls with rstb through the flops' clear, which is not timed.
+
 # n is launched on the falling edge of clk_ref, so the same budget makes it settle 4 ns before the
 # next rising edge, near which the divider loads it in lock. the reference count that fb samples is
 # launched on the falling edge too, and crosses to fb under the bound below.

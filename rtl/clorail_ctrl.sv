@@ -26,6 +26,7 @@ module clorail_ctrl
   output logic                  sel,
   output logic                  lock,
   output logic                  mux_escape,
+  output logic                  mux_rstb,
   output logic [ERROR_BITS-1:0] errors
 );
 
@@ -982,6 +983,8 @@ module clorail_ctrl
   assign sel = sel_reg;
   assign lock = lock_reg;
   assign mux_escape = escape_reg;
+  // the mux leaves reset with the reference domain, so clk_tile carries the reference from the start step
+  assign mux_rstb = ref_rstb;
   assign errors = error_reg;
 
   // the bus is read on clk_ref, so STATUS takes the synchronised copy of the fb-domain flag

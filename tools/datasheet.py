@@ -132,6 +132,7 @@ CTRL_PORTS = [
     ("sel", "out", 1, "clock mux select, 1 for clk_pll"),
     ("lock", "out", 1, "lock detected"),
     ("mux_escape", "out", 1, "clears the clk_pll side of the clock mux when clk_pre has stopped"),
+    ("mux_rstb", "out", 1, "clock mux reset, active low, released with the reference domain's reset"),
     ("errors", "out", 6, "the ERROR register"),
 ]
 

@@ -201,12 +201,25 @@ async def retarget(loop, record, n, label):
     return relock
 
 
+def check_mux_reset(loop, record):
+    """mux_rstb low through the reset, high from the reference domain's release on."""
+    during = [value for time, name, value in loop.changes if name == "mux_rstb" and time < loop.reset_released]
+    record.check("mux reset: low in reset", during == [0], during)
+    released = loop.first_change("mux_rstb", 1, loop.reset_released)
+    cycles = None if released is None else round((released - loop.reset_released) * loop.params.f_ref_hz, 2)
+    record.figures["mux_release_cycles"] = cycles
+    record.at_most("mux reset: released within two reference cycles", cycles, 2)
+    dropped = None if released is None else loop.first_change("mux_rstb", 0, released)
+    record.check("mux reset: held high after the release", released is not None and dropped is None, dropped)
+
+
 # cases
 
 async def case_cold(dut, params, options):
     record = Record()
     loop = Loop(dut, params)
     await cold_start(loop, record, options["n"])
+    check_mux_reset(loop, record)
     return record
 
 

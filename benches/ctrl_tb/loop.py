@@ -37,6 +37,7 @@ RAMP_ENDS = {0: "none", 1: "done", 2: "retarget", 3: "relock", 4: "reference", 5
 
 OUTPUTS = (
     "band", "trim", "n", "hold", "preset", "psel", "sel", "lock", "errors", "div_rstb", "pfd_rst", "en", "mux_escape",
+    "mux_rstb",
 )
 
 # the plant is advanced at least this often when it gives no edge (a stopped ring)
