@@ -1,5 +1,6 @@
 """Glitch-free clock mux: every pulse of clk_tile over switches at the worst phases of sel, a stuck divider and a stopped clk_pll."""
 import argparse
+import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from time import monotonic
@@ -29,8 +30,10 @@ LATENCY = 1e-9
 B_PERIODS = 3
 WINDOW = 1.8e-9
 
-TOP_PORTS = ("vdd 0 ref_in en ff_en band0 band1 band2 trim0 trim1 trim2 trim3 hold "
-             "n0 n1 n2 n3 rstb preset psel0 psel1 pfd_rst sel escape mux_rstb clk_tile clk_pll clk_pre fb vc vreg")
+# the tile decks drive vc from outside, so they take the top with vc added as its last port
+TOP_PORTS = ("vdd 0 ref_in en ff_en band[0] band[1] band[2] trim[0] trim[1] trim[2] trim[3] hold "
+             "n[0] n[1] n[2] n[3] div_rstb preset psel[0] psel[1] pfd_rst sel mux_escape mux_rstb "
+             "clk_tile clk_pll clk_pre fb vc")
 MUX_PORTS = "vdd 0 ref clk_pll sel escape mux_rstb clk_tile"
 
 # bench clk_pll of the decks of the mux alone
@@ -138,14 +141,33 @@ def pll_crossings(stop, halt=None, high=True):
     return crossings
 
 
+def observed_top():
+    """clorail_top as clorail_top_vc, with the inner net vc as one more port."""
+    top = spice.TILE_TOP.read_text()
+    top, count = re.subn(r"(?m)^(\.subckt clorail_top\b(?:.*\n\+)*.*?)[ \t]*$",
+                         lambda match: match.group(1).replace("clorail_top", "clorail_top_vc", 1) + " vc", top, 1)
+    if count != 1:
+        raise spice.SimulationError("clorail_top not found in the tile top")
+    top, count = re.subn(r"(?m)^\.ends clorail_top\b.*$", ".ends clorail_top_vc", top)
+    if count != 1:
+        raise spice.SimulationError("the tile top's .ends not found")
+    return top
+
+
+def bus_ties(ties):
+    """Ties keyed by the top's bus names: band0 becomes band[0]."""
+    return {re.sub(r"(\D)(\d)$", r"\1[\2]", net): tie for net, tie in ties.items()}
+
+
 def deck(setting, band, vc, sel_times, stop, name):
     """Tile top with the divider reset at DIVIDER_STOP and escape held low."""
     vdd = setting.vdd
-    ties = looptop.codes(band, TRIM)
+    ties = bus_ties(looptop.codes(band, TRIM))
     ties["hold"] = "tie_hi"
-    ties["escape"] = "tie_lo"
+    ties["mux_escape"] = "tie_lo"
     return f"""{name}: clock mux of the tile top
-{setting.includes(tile=True)}
+{setting.includes(top=True)}
+{observed_top()}
 vsup vdd_src 0 {vdd}
 rsup vdd_src vdd 0.5
 vref ref_src 0 pulse(0 {vdd} {REF_DELAY} {EDGE} {EDGE} {PERIOD / 2 - EDGE:.6g} {PERIOD:.6g})
@@ -155,14 +177,14 @@ rrst rst_src rst_in 50
 xmuxrstbuf mux_rstb rst_in vdd 0 sg13g2_buf_1
 vdivrst div_src 0 pwl(0 0 {RELEASE} 0 {RELEASE + EDGE} {vdd} {DIVIDER_STOP - EDGE / 2:.6e} {vdd} {DIVIDER_STOP + EDGE / 2:.6e} 0)
 rdivrst div_src div_in 50
-xrstbuf rstb div_in vdd 0 sg13g2_buf_1
+xrstbuf div_rstb div_in vdd 0 sg13g2_buf_1
 vsel sel_src 0 {sel_source(sel_times, vdd)}
 rsel sel_src sel_in 50
 xselbuf sel sel_in vdd 0 sg13g2_buf_2
 vctl vc_src 0 {vc}
 rctl vc_src vc 1k
 {looptop.TIES}
-xtop {looptop.connect(TOP_PORTS, ties)} clorail_top
+xtop {looptop.connect(TOP_PORTS, ties)} clorail_top_vc
 xroot clk_tile 0 cparasitic c={LOAD}
 .ic v(vc)={vc} v(xtop.xpll.xlf.mid)={vc}
 .option method=trap klu

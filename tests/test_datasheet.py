@@ -12,8 +12,8 @@ datasheet = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(datasheet)
 
 TOP = """* test top
-.subckt clorail_top vdd vss ref_in en ff_en band0 band1 band2 trim0 trim1 trim2 trim3 hold
-+ n0 n1 n2 n3 rstb preset psel0 psel1 pfd_rst sel escape mux_rstb clk_tile clk_pll clk_pre fb vc vreg
+.subckt clorail_top vdd vss ref_in en ff_en band[0] band[1] band[2] trim[0] trim[1] trim[2] trim[3] hold
++ n[0] n[1] n[2] n[3] div_rstb preset psel[0] psel[1] pfd_rst sel mux_escape mux_rstb clk_tile clk_pll clk_pre fb
 x1 vdd vss something
 .ends clorail_top
 """

@@ -251,27 +251,42 @@ def test_measure_refuses_an_empty_garbled_or_missing_file(name):
         mux.measure(VDD, CASES / name, lane, np.array([60e-9, 110e-9]), np.array([60e-9, 110e-9]), 200e-9, True)
 
 
-def test_tile_deck_follows_the_top_and_holds_escape_low():
-    lines = (Path(__file__).parent.parent / "spice" / "clorail_top.spice").read_text().splitlines()
-    first = next(index for index, text in enumerate(lines) if text.startswith(".subckt clorail_top "))
+def subckt_ports(text, name):
+    lines = text.splitlines()
+    first = next(index for index, line in enumerate(lines) if line.startswith(f".subckt {name} "))
     ports = lines[first].split()[2:]
-    for text in lines[first + 1:]:
-        if not text.startswith("+"):
+    for line in lines[first + 1:]:
+        if not line.startswith("+"):
             break
-        ports += text[1:].split()
-    assert ["0" if port == "vss" else port for port in ports] == mux.TOP_PORTS.split()
-    assert ports[ports.index("sel") + 1] == "escape"
+        ports += line[1:].split()
+    return ports
+
+
+def test_tile_deck_follows_the_top_and_holds_escape_low():
+    ports = subckt_ports((Path(__file__).parent.parent / "spice" / "clorail_top.spice").read_text(), "clorail_top")
+    assert ["0" if port == "vss" else port for port in ports] + ["vc"] == mux.TOP_PORTS.split()
+    assert ports[ports.index("sel") + 1] == "mux_escape"
 
     class Setting:
         vdd = VDD
 
-        def includes(self, tile=False):
+        def includes(self, top=False):
             return ""
 
     deck = mux.deck(Setting(), 1, 0.63, [40e-9, 90e-9], 200e-9, "run")
+    assert ".subckt clorail_top_vc " in deck
     top = next(text for text in deck.splitlines() if text.startswith("xtop ")).split()[1:-1]
-    assert top[mux.TOP_PORTS.split().index("escape")] == "tie_lo"
-    assert top[mux.TOP_PORTS.split().index("rstb")] == "rstb"
+    assert top[mux.TOP_PORTS.split().index("mux_escape")] == "tie_lo"
+    assert top[mux.TOP_PORTS.split().index("div_rstb")] == "div_rstb"
+    assert top[-1] == "vc"
+    assert not any(port[0].isalpha() and "[" in port for port in top)
+
+
+def test_observed_top_adds_vc_as_its_last_port():
+    text = mux.observed_top()
+    ports = subckt_ports(text, "clorail_top_vc")
+    assert ports[-2:] == ["fb", "vc"]
+    assert ".ends clorail_top_vc" in text
 
 
 @pytest.mark.parametrize("high", [True, False])
