@@ -15,7 +15,7 @@ CELLS ?= $(DRAWN)
 CONFIGS := $(filter-out clorail,$(sort $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))))
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all netlist layout layout-png pex test check loop vco psr model mux mux-cell pump logic flow crossings signoff plots datasheet clean
+.PHONY: all netlist layout layout-png pex test check loop cosim vco psr model mux mux-cell pump logic flow crossings signoff plots datasheet clean
 
 all: netlist
 
@@ -49,6 +49,11 @@ test: netlist $(PACKAGES)
 # the whole loop on transistors from its preset start; sign-off takes the two-run form
 loop: pex
 	CLORAIL_LOOP=whole signoff sim signoff/clorail.toml loop --corner $(CORNER) --out build/signoff/loop-whole-$(CORNER)
+
+# a cold start of the tile top on transistors with clorail_ctrl co-simulated in Icarus; hours of one
+# ngspice thread, so it is no row and not part of check
+cosim: pex
+	$(PYTHON) -m benches.cosim --corner $(CORNER)
 
 vco: pex
 	signoff sim signoff/clorail.toml vco --corner $(CORNER)
