@@ -349,7 +349,7 @@ def main():
     try:
         setting.cells = extracted_cells()
         (setting.folder / "cells.spice").write_text(setting.cells)
-        print(f"source = {setting.source()}, the logic RTL in Icarus")
+        print(f"source = every block extracted ({', '.join(sorted(setting.extracted()))}), the logic's RTL in Icarus")
         print(f"cycles = {args.cycles}")
         if not args.saved:
             run(setting, args.cycles)

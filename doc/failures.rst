@@ -1194,3 +1194,20 @@ Pushing rose with the extracted level buffer
    estimated wire loads, gives at slow. The rows are met, with 3% of margin at slow; a buffer whose
    delay follows the supply less is the next change.
 
+
+Co-simulated logic
+------------------
+
+Logic outputs on their neighbours' nets in the co-simulation
+   The wrapper's output vector was declared one bit wider than the 21 bridges of the first deck.
+   d_cosim only warns when the widths differ, and it maps the vector most significant bit first, so
+   the spare top bit took the first bridge and every other bridge carried the output listed before
+   its own: en never rose and band 3 read as band 5 in a 3 us check of the wrapper between ideal
+   sources. The bench now fails when ngspice's log holds that warning, and a test reads the
+   wrapper's concatenation and widths against the bench's list of outputs.
+
+Logic input edges a nanosecond late
+   XSPICE's analog-to-digital bridge delays each edge by 1 ns unless told otherwise, which moved the
+   logic's view of the reference, fb and clk_pre by 1 ns in the same check (the reset's crossing at
+   100.05 ns reached the logic at 101.07 ns). The bridges now take 1 ps, as the fitted ring of the
+   loop bench does.
