@@ -205,15 +205,15 @@ Cold start of the tile top with the logic (cosim)
 
 ``make cosim CORNER=typ`` runs the tile top ``clorail_top`` on transistors, every block extracted, from the logic's reset through band search, gain calibration, the move to the lock voltage and acquire until the tile runs on clk_pll, with ``clorail_ctrl`` co-simulated in Icarus. It is no sign-off row and is not part of ``make check``. Icarus compiles the logic with the wrapper ``rtl/cosim/clorail_ctrl_cosim.sv`` into the run folder (``build/cosim/CORNER/ctrl.vvp``), and ngspice's d_cosim code model runs it through ngspice's Icarus library (``simulation="ivlng"``). d_cosim takes the ports of the top module as one input and one output vector, most significant bit first, so the wrapper carries the reference, the logic's reset, fb and clk_pre in its input and the 22 outputs that drive the top in its output. The bench and a test of ``tests/test_cosim.py`` take both orders from the same list, and the bench fails when ngspice's log holds d_cosim's warning that the widths differ (``doc/failures.rst``).
 
-The reference is 50 MHz with 100 ps edges from 50 ohm, the supply is behind 0.5 ohm and clk_tile carries 200 fF. The logic senses its inputs at half the supply. Its outputs leave 0.3 ns after the edge that sets them (d_cosim's delay, as from the logic's flip-flops) through bridges with 50 ps edges. div_rstb, pfd_rst, mux_rstb, sel and mux_escape reach the top through kit buffers (``sg13g2_buf_1``), as the loop and mux benches drive them, and the codes go straight to the top's ports. The logic's reset is held low for five reference cycles and released at 110 ns, between two edges. The wrapper holds a write of N = 12 on the register bus from the falling edge after the fourth reference edge that follows the release, which leaves N as reset sets it, as in the logic bench's cold_n12 case. The filter (vc and its middle node) and vreg's decoupling start at 0 V by ``.ic``, as at power-up. d_cosim holds every output of the logic low at the operating point, and the outputs take their reset values 0.3 ns into the run, with en low, so the bias and the ring are off until the start step raises en. Every run takes the loop bench's integration (trap, KLU, at most 30 ps a step).
+The reference is 50 MHz with 100 ps edges from 50 ohm, the supply is behind 0.5 ohm and clk_tile carries 200 fF. The logic senses its inputs at half the supply. Its outputs leave 0.3 ns after the edge that sets them (d_cosim's delay, as from the logic's flip-flops) through bridges with 50 ps edges. div_rstb, pfd_rst, mux_rstb, sel and mux_escape reach the top through kit buffers (``sg13g2_buf_1``), as the loop and mux benches drive them, and the codes go straight to the top's ports. The logic's reset is held low for five reference cycles and released at 110 ns, between two edges. The wrapper holds a write of N = 12 on the register bus from the falling edge after the fourth reference edge that follows the release, which leaves N as reset sets it, as in the logic bench's cold_n12 case. The filter (vc and its middle node) and vreg's decoupling start at 0 V by ``.ic``, as at power-up. d_cosim holds every output of the logic low at the operating point, and the outputs take their reset values 0.3 ns into the run, with en low, so the bias and the ring are off until the start step raises en. The deck takes the loop bench's integration (trap, KLU, at most 30 ps a step).
 
 The run stops after a count of reference cycles taken from the logic's package (``cold_start_cycles`` in ``benches/cosim.py``): 5 of reset, 2 for the reset synchroniser, 48 for the start step, 50 for each of the three band search steps and the two calibration counts (the logic bench's cold_n12 case reads 3.0 and 2.0 us for search and calibration), 21 for the move to the lock voltage, 4 of fill and six lock windows of 32 up to sel, two spare windows for an acquire whose first windows do not clear the running total, and one window on clk_pll. That is 618 cycles, 12.365 us from the start. The wrapper writes one line to ``ctrl_events.txt`` in the run folder at every change of the sequencer's state or of an output, and the bench reads the steps from it. It prints the band, trim, tap, the two calibration counts, the lock flag, sel and the error bits at the end, each step's length (start from the release to band search, search, calibration, the move to the lock voltage, and acquire until the tile moves to clk_pll), sel's time from the release, the settling time from acquire's start until clk_pll stays within 0.1% of 600 MHz over fb's periods (ten at least), clk_pll's and clk_tile's frequency over the last window, vc and vreg at the end, and ngspice's wall and machine time with the simulated microseconds per wall hour. It fails unless the logic ends with lock and sel high and no error bit, every step was reached and clk_pll is within 0.1% of 600 MHz. ``figures.txt`` in the run folder repeats what it printed.
 
-The speed was measured on a short run of 100 reference cycles, ``python3 -m benches.cosim --cycles 100 --out build/cosim/typ-short`` at typ with the deck and wrapper of 596beaf, on the shared 8-core machine with a load average near 20. It simulated 2.005 us in 2447 s of wall time and 2346 s of ngspice's machine time (2347 s of user and system time for the whole bench), 2.95 us per wall hour. It wrote 81,717 time points, 24.5 ps a step on average with the step at its 30 ps cap for most of the run, so the time follows the simulated span, about 1,170 s of machine time a simulated microsecond against about 1,000 s for the whole loop on transistors in CI. The run showed the start step as the logic makes it. en rose at 165 ns and the divider's reset was released at 245 ns. C1 charged from 0 V to the middle tap (0.613 V) by 300 ns, vreg rose between 300 and 400 ns, and clk_pll's first edge came at 334.7 ns, 170 ns after en. clk_tile carried the reference from 185.4 ns. Band search began at 1105 ns, 0.995 us after the release, and the first trial, band 3 at the middle tap, ran at 382.82 MHz. The run ended in the first search count with no error bit, and the bench failed it because it ended before lock.
+The speed was measured on a short run of 100 reference cycles, ``python3 -m benches.cosim --cycles 100 --out build/cosim/typ-short`` at typ with the deck and wrapper of 596beaf, on the shared 8-core machine with a load average near 20. It simulated 2.005 us in 2447 s of wall time and 2346 s of ngspice's machine time (2347 s of user and system time for the whole bench), 2.95 us per wall hour. It wrote 81,717 time points, 24.5 ps a step on average with the step at its 30 ps cap for most of the run, so the time follows the simulated span, about 1,170 s of machine time a simulated microsecond against about 1,000 s for the whole loop on transistors in CI. The run showed the start step as the logic makes it. en rose at 165 ns and the divider's reset was released at 245 ns. vc rose from 0 V to within 5 mV of the middle tap (0.613 V) by 300 ns, vreg rose between 300 and 400 ns, and clk_pll's first edge came at 334.7 ns, 170 ns after en. clk_tile carried the reference from 185.4 ns. Band search began at 1105 ns, 0.995 us after the release, and the first trial, band 3 at the middle tap, ran at 382.82 MHz. The run ended in the first search count with no error bit, and the bench failed it because it ended before lock.
 
-The logic raised mux_escape at 305 ns, eight reference cycles after its reset synchroniser let go, because clk_pre had no edge yet, and dropped it at 425 ns once clk_pre moved. sel was low throughout and clk_tile carried the reference without a break, so the pulse did no harm. It comes in every cold start on transistors, where the ring starts about 170 ns after en, and the logic bench never shows it, because its plant starts the ring with en.
+The logic raised mux_escape at 305 ns, eight reference cycles after its reset synchroniser let go, because clk_pre had no edge yet, and dropped it at 425 ns once clk_pre moved. sel was low throughout and clk_tile carried the reference without a break, so the pulse did no harm. It is to be expected in every cold start on transistors, where the ring started 170 ns after en at typ, and the logic bench never shows it, because its plant starts the ring with en.
 
-The whole cold start, ``python3 -m benches.cosim --corner typ`` at 596beaf (``make cosim`` without its pex step, on the extracted netlists of the CI run's build), was started at 01:59 UTC on one ngspice thread and writes to ``build/cosim/typ``. It reached the second band search step at 1465 ns after 1684 s of machine time, as the short run had. At the short run's speed its 12.365 us take about 14,500 s of machine time, about four hours of wall time. The run had not ended at the commit that adds this section, so its figures are not yet given here: the band, trim, lock flag, sel, error bits, the length of each step, the settling time and clk_pll's frequency at the end are to be taken from its ``figures.txt``.
+The whole cold start, ``python3 -m benches.cosim --corner typ`` at 596beaf (``make cosim`` without its pex step, on the extracted netlists of a clean CI run's build), was started at 01:59 UTC on one ngspice thread and writes to ``build/cosim/typ``. It reached the second band search step at 1465 ns after 1684 s of machine time, as the short run had. At the short run's speed its 12.365 us take about 14,500 s of machine time, about four hours of wall time. The run had not ended at the commit that adds this section, so its figures are not yet given here: the band, trim, lock flag, sel, error bits, the length of each step, the settling time and clk_pll's frequency at the end are to be taken from its ``figures.txt``.
 
 Model (model)
 -------------
