@@ -161,7 +161,7 @@ def build(folder):
     if shutil.which("iverilog") is None:
         raise BenchError("iverilog is missing: the co-simulation needs Icarus Verilog on the PATH")
     target = Path(folder) / "ctrl.vvp"
-    command = ["iverilog", "-g2012", "-s", TOP, "-o", str(target), *map(str, SOURCES), str(WRAPPER)]
+    command = ["iverilog", "-g2012", "-s", TOP, f"-P{TOP}.N={N}", "-o", str(target), *map(str, SOURCES), str(WRAPPER)]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0 or not target.exists():
         raise BenchError(f"Icarus could not build {TOP}: {(result.stdout + result.stderr).strip()[:500]}")

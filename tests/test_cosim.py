@@ -213,6 +213,15 @@ def test_measure_fails_without_lock(tmp_path):
     assert "a step of the cold start was not reached" in failed
 
 
+def test_wrapper_builds_for_vvp(tmp_path):
+    target = cosim.build(tmp_path)
+    assert target == tmp_path / "ctrl.vvp"
+    text = target.read_text(errors="replace")
+    assert '.scope module, "clorail_ctrl_cosim"' in text
+    value = re.search(r'\.param/l "N" .*C4<([01]+)>', text).group(1)
+    assert int(value, 2) == cosim.N
+
+
 def test_missing_extracted_netlist_fails(tmp_path):
     with pytest.raises(cosim.BenchError):
         cosim.extracted_cells(folder=tmp_path)
