@@ -6,7 +6,7 @@ from time import monotonic
 
 import numpy as np
 
-from clorail import edges, looptop, ring, spice
+from clorail import edges, looptop, ring, spice, wires
 
 # target frequency and the divider's N there, from the 50 MHz reference
 TARGETS = {300e6: 6, 600e6: 12}
@@ -23,7 +23,7 @@ MINIMUM_CYCLES = 10
 
 RING_LOAD = "xload clk_pll nc_load vdd 0 sg13g2_buf_2\ncload clk_pll 0 15f\n"
 
-# the divider and the mux as the loop top and the tile top place them, with their wiring estimates;
+# the divider and the mux as the loop top and the tile top place them, with the drawn wiring;
 # the mux selects clk_pll, as in lock, and drives the tile's 200 fF clock root
 LOADS = """vn0 n0_src 0 0
 rn0 n0_src n0 1k
@@ -41,14 +41,11 @@ rref ref_src ref_in 50
 xrefbuf ref ref_in vdd 0 sg13g2_buf_2
 {ties}
 xmux vdd 0 ref clk_pll tie_hi tie_lo mux_rstb clk_tile clorail_mux
-xwclk clk_pll 0 cparasitic c=15f
-xwmuxb clk_pll 0 cparasitic c=10f
-xwmuxa ref 0 cparasitic c=5f
-xwfb fb 0 cparasitic c=10f
-xwpre clk_pre 0 cparasitic c=10f
-xwtile clk_tile 0 cparasitic c=10f
+{wires}
 xroot clk_tile 0 cparasitic c=200f
 """
+
+WIRED = ("clk_pll", "ref", "fb", "clk_pre", "clk_tile")
 
 
 def deck(setting, points, name):
@@ -57,7 +54,7 @@ def deck(setting, points, name):
     bench = ring.ring_bench(setting, ff_en=1, vc_cap="1p")
     loads = LOADS.format(reset=looptop.reset_source(setting, RELEASE), vdd=vdd, reference_delay=RELEASE + 2e-9,
                          edge=EDGE, reference_high=REFERENCE_PERIOD / 2 - EDGE, reference_period=REFERENCE_PERIOD,
-                         ties=looptop.TIES)
+                         ties=looptop.TIES, wires=wires.loads(*WIRED))
     if bench.count(RING_LOAD) != 1:
         raise spice.SimulationError("the ring bench's clk_pll load not found")
     bench = bench.replace(RING_LOAD, loads)

@@ -15,6 +15,7 @@ LIMITS = ROOT / "signoff" / "clorail.limits.toml"
 NETLISTS = ROOT / "build" / "netlist"
 LOOP_TOP = ROOT / "spice" / "clorail_pll.spice"
 TILE_TOP = ROOT / "spice" / "clorail_top.spice"
+WIRES = ROOT / "spice" / "clorail_wires.spice"
 
 PROCESS_LIB = {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"}
 DIODE_LIB = {"tt": "dio_tt", "ss": "dio_ss", "ff": "dio_ff", "sf": "dio_tt", "fs": "dio_tt"}
@@ -133,6 +134,7 @@ class Setting:
             f".include {self.folder / 'cells.spice'}",
         ]
         if top or tile:
+            lines.append(f".include {WIRES}")
             lines.append(f".include {LOOP_TOP}")
         if tile:
             lines.append(f".include {TILE_TOP}")

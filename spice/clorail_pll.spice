@@ -23,16 +23,8 @@ xbuf vdd vss vreg osc oscb ib_buf clk_pll clorail_lvlbuf
 * feedback divider; clk_pll as drawn in clorail_top: about 128 ohm from the level buffer
 xdiv vdd vss clk_pll n0 n1 n2 n3 rstb fb clk_pre clorail_div
 
-* routing between blocks, estimated before layout
-xwref ref vss cparasitic c=5f
-xwfb fb vss cparasitic c=10f
-xwup up vss cparasitic c=3f
-xwupb upb vss cparasitic c=3f
-xwdn dn vss cparasitic c=3f
-xwdnb dnb vss cparasitic c=3f
-xwvc vc vss cparasitic c=10f
-xwgate gate vss cparasitic c=10f
-xwclk clk_pll vss cparasitic c=15f
-xwpre clk_pre vss cparasitic c=10f
-xwpfdrst pfd_rst vss cparasitic c=5f
+* routing between blocks as drawn in clorail_top, from spice/clorail_wires.spice
+xwires vss ref ref_in en ib_cp ib_reg ib_buf fb pfd_rst up upb dn dnb hold trim0 trim1 trim2 trim3
++ vc preset psel0 psel1 vreg gate ff_en band0 band1 band2 osc oscb clk_pll n0 n1 n2 n3 rstb clk_pre
++ clorail_pll_wires
 .ends clorail_pll

@@ -11,8 +11,6 @@ xpll vdd vss ref_in en ff_en band[0] band[1] band[2] trim[0] trim[1] trim[2] tri
 * edge through about 15 ohm
 xmux vdd vss ref clk_pll sel mux_escape mux_rstb clk_tile clorail_mux
 
-* routing to and from the mux, estimated before layout
-xwmuxa ref vss cparasitic c=5f
-xwmuxb clk_pll vss cparasitic c=10f
-xwtile clk_tile vss cparasitic c=10f
+* the mux's control and output wiring as drawn (ref and clk_pll are loaded whole in clorail_pll)
+xwires vss sel mux_escape mux_rstb clk_tile clorail_top_wires
 .ends clorail_top
