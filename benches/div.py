@@ -6,7 +6,7 @@ from time import monotonic
 
 import numpy as np
 
-from clorail import edges, looptop, ring, spice
+from clorail import edges, looptop, ring, spice, wires
 
 F_PLL = 600e6
 PERIOD = 1 / F_PLL
@@ -127,7 +127,7 @@ def n_sources():
         lines.append(f"vn{bit} n{bit}_src 0 pwl({' '.join(points)})")
         lines.append(f"rn{bit} n{bit}_src n{bit}_in 50")
         lines.append(f"xnbuf{bit} n{bit} n{bit}_in vdd 0 sg13g2_buf_1")
-        lines.append(f"xwn{bit} n{bit} 0 cparasitic c=10f")
+        lines.append(wires.load(f"n{bit}"))
     return "\n".join(lines)
 
 
@@ -174,14 +174,14 @@ def deck(setting, runs):
 vsup vdd 0 {vdd}
 vclk clk_src 0 pulse(0 {vdd} {PERIOD / 2:.9g} {CLOCK_EDGE} {CLOCK_EDGE} {PERIOD / 2 - CLOCK_EDGE:.9g} {PERIOD:.9g})
 xclkbuf clk_pll clk_src vdd 0 sg13g2_buf_4
-xwclk clk_pll 0 cparasitic c=15f
+{wires.load("clk_pll")}
 {n_sources()}
 xtie rstb vdd 0 sg13g2_tiehi
 xdiv {looptop.DIVIDER_PORTS} clorail_div
 xdetector detector_q detector_qn fb vdd vdd vdd 0 sg13g2_dfrbp_1
-xwfb fb 0 cparasitic c=10f
+{wires.load("fb")}
 xcounter counter_q counter_qn clk_pre counter_qn vdd vdd 0 sg13g2_dfrbp_1
-xwpre clk_pre 0 cparasitic c=10f
+{wires.load("clk_pre")}
 .ic {initial}
 .option method=trap klu
 .save {saved}

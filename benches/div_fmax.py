@@ -8,7 +8,7 @@ from time import monotonic
 import numpy as np
 
 from benches import div
-from clorail import edges, looptop, ring, spice
+from clorail import edges, looptop, ring, spice, wires
 
 FASTEST_BAND = 0
 
@@ -87,16 +87,16 @@ iib vdd ib_buf {IB_BUF:g}
 rib vdd ib_buf {IB_OHM:g}
 xbuf vdd 0 vreg osc oscb ib_buf clk_pll clorail_lvlbuf
 xload clk_pll nc_load vdd 0 sg13g2_buf_2
-xwclk clk_pll 0 cparasitic c=15f
+{wires.load("clk_pll")}
 vrst rst_src 0 pwl(0 0 {{release}} 0 {{released}} {vdd})
 rrst rst_src rst_in 50
 xrstbuf rstb rst_in vdd 0 sg13g2_buf_1
 {div.n_sources()}
 xdiv {looptop.DIVIDER_PORTS} clorail_div
 xdetector detector_q detector_qn fb vdd vdd vdd 0 sg13g2_dfrbp_1
-xwfb fb 0 cparasitic c=10f
+{wires.load("fb")}
 xcounter counter_q counter_qn clk_pre counter_qn vdd vdd 0 sg13g2_dfrbp_1
-xwpre clk_pre 0 cparasitic c=10f
+{wires.load("clk_pre")}
 .option method=trap klu
 .save {saved}
 .control

@@ -155,10 +155,17 @@ def fitted_cells(setting, fit):
     top, count = re.subn(r"(?m)^\.subckt clorail_pll\b", ".subckt clorail_pll_fitted", top)
     if count != 1:
         raise spice.SimulationError("clorail_pll not found in the loop top")
-    for instance in ("xosc", "xbuf", "xdiv", "xwclk", "xwpre"):
+    for instance in ("xosc", "xbuf", "xdiv"):
         top, count = re.subn(rf"(?m)^{instance}\b.*\n", "", top)
         if count != 1:
             raise spice.SimulationError(f"{instance} not found once in the loop top")
+
+    # the fitted ring has no osc, oscb, clk_pll or clk_pre edges, so their wire loads are shorted to vss
+    def unwired(match):
+        return re.sub(r"(?<=\s)(osc|oscb|clk_pll|clk_pre)(?=\s)", "vss", match.group(0))
+    top, count = re.subn(r"(?m)^xwires\b(?:.*\n\+)*.*\n", unwired, top)
+    if count != 1:
+        raise spice.SimulationError("xwires not found once in the loop top")
     top, count = re.subn(r"(?m)^\.ends clorail_pll\b.*$",
                          "xring vdd vss gate vreg rstb fb fitted_ring\n"
                          "rclk clk_pll vss 1meg\nrpre clk_pre vss 1meg\n.ends clorail_pll_fitted", top)

@@ -7,7 +7,7 @@ from time import monotonic
 
 import numpy as np
 
-from clorail import edges, looptop, ring, spice
+from clorail import edges, looptop, ring, spice, wires
 
 N = 12
 F_REF = 50e6
@@ -227,9 +227,7 @@ vesc esc_src 0 {escape}
 resc esc_src esc_in 50
 xescbuf escape esc_in vdd_bench 0 sg13g2_buf_2
 xmux {MUX_PORTS} clorail_mux
-xwref ref 0 cparasitic c=5f
-xwpll clk_pll 0 cparasitic c=10f
-xwtile clk_tile 0 cparasitic c=10f
+{wires.loads("ref", "clk_pll", "clk_tile")}
 xroot clk_tile 0 cparasitic c={LOAD}
 .option method=trap klu
 .save {saved}

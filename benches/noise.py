@@ -5,7 +5,7 @@ import time
 
 import numpy as np
 
-from clorail import edges, looptop, loopgain, noise, ring, spice
+from clorail import edges, looptop, loopgain, noise, ring, spice, wires
 
 TARGET = 600e6
 GAIN_STEP = 0.02
@@ -208,7 +208,7 @@ xbias vdd 0 en ib_cp ib_reg ib_buf clorail_bias
 xreg_load ib_reg ib_reg 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 xbuf_load ib_buf ib_buf 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1
 xcp vdd 0 up upb dn dnb hold trim0 trim1 trim2 trim3 ib_cp vc clorail_cp
-xwvc vc 0 cparasitic c=10f
+{wires.load("vc")}
 vout vc 0 dc {vc:.6f} ac 1
 hsense sense 0 vout 1
 """
@@ -254,10 +254,7 @@ def detector(setting):
     return f"""{chr(10).join(clocks)}
 {looptop.pfd_reset_source(setting, RESET_START / 2, low_at_zero=True)}
 xpfd vdd 0 ref fb pfd_rst up upb dn dnb clorail_pfd
-xwup up 0 cparasitic c=3f
-xwupb upb 0 cparasitic c=3f
-xwdn dn 0 cparasitic c=3f
-xwdnb dnb 0 cparasitic c=3f"""
+{wires.loads("up", "upb", "dn", "dnb")}"""
 
 
 def reset_pulse(setting, trim, vc):
@@ -297,7 +294,7 @@ vpre preset 0 0
 vs0 psel0 0 0
 vs1 psel1 0 0
 xlf vdd 0 vc preset psel0 psel1 clorail_lf
-xwvc vc 0 cparasitic c=10f
+{wires.load("vc")}
 vset set 0 dc {vc:.6f} ac 1
 rset set vc 1e12 noisy=0
 """
@@ -426,8 +423,7 @@ def pfd_jitter(setting, trim, vc):
     """Rising and falling edges of up and dn, from the reference input and fb and from the reset."""
     body = f"""{pump_bench(setting, trim, vc)}
 {detector(setting)}
-xwref ref 0 cparasitic c=5f
-xwfb fb 0 cparasitic c=10f
+{wires.loads("ref", "fb")}
 """
     devices = block_devices(setting, [("sg13g2_buf_2", "xrefbuf", "ref ref_in vdd 0"),
                                       ("clorail_pfd", "xpfd", "vdd 0 ref fb pfd_rst up upb dn dnb")])
@@ -460,12 +456,12 @@ vsup vdd 0 {vdd}
 {ties}
 vclk clk_src 0 pulse(0 {vdd} {RELEASE + period / 2:.6g} 40p 40p {period / 2 - 40e-12:.6g} {period:.6g})
 rclk clk_src clk 100
-xwclk clk 0 cparasitic c=15f
+{wires.load("clk_pll", "clk")}
 vrst rst_src 0 pwl(0 0 {RELEASE} 0 {RELEASE + 100e-12} {vdd})
 rrst rst_src rst_in 50
 xrstbuf rstb rst_in vdd 0 sg13g2_buf_1
 xdiv vdd 0 clk n0 n1 n2 n3 rstb fb clk_pre clorail_div
-xwfb fb 0 cparasitic c=10f
+{wires.load("fb")}
 vref ref 0 0
 {looptop.pfd_reset_source(setting, RELEASE, low_at_zero=True)}
 xpfd vdd 0 ref fb pfd_rst up upb dn dnb clorail_pfd

@@ -8,7 +8,7 @@ import numpy as np
 
 from benches import model as blocks
 from benches import psr
-from clorail import edges, looptop, ring, spice
+from clorail import edges, looptop, ring, spice, wires
 
 F_REF = 50e6
 PERIOD = 1 / F_REF
@@ -70,8 +70,7 @@ xosc vdd 0 gate vreg {b0} {b1} {b2} osc oscb clorail_osc
 xbuf vdd 0 vreg osc oscb ib_buf clk_pll clorail_lvlbuf
 xclk_load clk_pll nc_load vdd 0 sg13g2_buf_2
 cclk_load clk_pll 0 15f
-xwgate gate 0 cparasitic c=10f
-xwclk clk_pll 0 cparasitic c=15f"""
+{wires.loads("gate", "clk_pll")}"""
 
 
 def pump_deck(setting, vc, codes, offsets, name, band=None, klu=False):
@@ -114,14 +113,8 @@ vmeter out vc 0
 xlf vdd 0 vc tie_lo tie_lo tie_lo clorail_lf
 {ring_lines(band) if band is not None else BIAS_LOADS}
 
-* routing as in the loop top
-xwref ref 0 cparasitic c=5f
-xwfb fb 0 cparasitic c=10f
-xwup up 0 cparasitic c=3f
-xwupb upb 0 cparasitic c=3f
-xwdn dn 0 cparasitic c=3f
-xwdnb dnb 0 cparasitic c=3f
-xwvc vc 0 cparasitic c=10f
+* routing as drawn in the tile top
+{wires.loads("ref", "fb", "up", "upb", "dn", "dnb", "vc")}
 
 .ic v(vc)={vc} v(xlf.mid)={vc}
 * reltol 1e-4 and 50 ps steps read the pulse charges within 0.1% and the ripple's 50 MHz term

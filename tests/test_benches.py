@@ -1,3 +1,5 @@
+import re
+
 import numpy as np
 import pytest
 
@@ -314,8 +316,10 @@ def test_fitted_cells_replace_the_ring_and_divider():
     setting = type("Setting", (), {"vdd": 1.2, "cells": cells})()
     text = loop.fitted_cells(setting, loop.fit_ring(setting, staircase_rows(), 0.65))
     top = text.split(".subckt fitted_ring")[0]
-    for instance in ("xosc", "xbuf", "xdiv", "xwclk", "xwpre"):
+    for instance in ("xosc", "xbuf", "xdiv"):
         assert f"\n{instance} " not in top
+    wired = re.search(r"(?m)^xwires\b(?:.*\n\+)*.*", top).group(0).split()
+    assert not {"osc", "oscb", "clk_pll", "clk_pre"} & set(wired) and {"gate", "vc", "fb"} <= set(wired)
     assert "xpfd " in top and "xring vdd vss gate vreg rstb fb fitted_ring" in top
     assert "X14 vreg gate vdd vdd" in text and "X2 osc" not in text
     assert f"div_factor={loop.N}" in text
