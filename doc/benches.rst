@@ -3,6 +3,32 @@ Benches
 
 Every figure of the specification comes from a bench in ``benches/`` that signoff runs at typ, slow and fast on the netlists that the configuration names: extracted for every drawn block, the schematic for the others. Each bench writes plain ngspice decks into its run folder under ``build/signoff/``, prints its figures as ``name = value``, and fails when a run fails, a node it sets or probes is missing, or a measurement can't be made. The methods below name the CI run that gave each figure they quote.
 
+Wiring between blocks
+---------------------
+
+Every net between blocks carries the capacitance of its wiring in the drawn top. ``tools/wireload.py`` (``make wireload``) writes ``spice/clorail_wires.spice`` from the extractions in ``build/extracted``, and the file is committed with the drawing that it was written from. A net's load is its capacitance in the extracted clorail_top less the capacitance of the same net in the extraction of every drawn block that it reaches. Every capacitor on the net counts, so coupling to another signal is taken as if to ground, and the kit's parasitic capacitor carries the load, so the capacitor corner scales it. The extraction gives one capacitance for a whole net, so a load is placed whole at one node, and a bench that holds only some of a net's blocks still sees its whole route (clk_pll's route to the mux in the loop bench, for one). The nets are read from the instance lines of the two SPICE tops, and ``tests/test_wires.py`` fails when one of them has no load. clorail_pll loads every one of its nets through one instance of ``clorail_pll_wires``, and clorail_top loads the mux's control and output nets through ``clorail_top_wires``. The rule that writes the top's LVS netlist leaves out both instances and every ``cparasitic`` line. The benches that place blocks on their own (lvlbuf, mux, mux_cell, pump, div, div_fmax and the noise runs) take the load of each net that they join from the same file through ``clorail/wires.py``, where they had their own estimates before. Loads that stand for a user outside the bench stay the bench's own: the tile's 200 fF clock root on clk_tile, the kit buffer and 15 fF for the divider on the ring benches' clk_pll, and the kit buffer and 10 fF for the mux's input in the loop bench.
+
+The nets that carried estimates before the top was drawn read as follows in the extraction of the tile top at ad58ffb. ref and clk_pll had an estimate in each SPICE top, given as a sum.
+
+========  ============  ==========
+Net       Estimate, fF  Drawn, fF
+========  ============  ==========
+ref       5 + 5         35.07
+fb        10            29.20
+up        3             3.41
+upb       3             2.93
+dn        3             5.26
+dnb       3             6.81
+vc        10            33.82
+gate      10            4.83
+clk_pll   15 + 10       57.21
+clk_pre   10            13.25
+pfd_rst   5             29.01
+clk_tile  10            8.31
+========  ============  ==========
+
+The nets inside clorail_pll that had no estimate read 72.56 fF (en), 63.26 fF (ib_reg), 40.86 fF (ib_buf), 37.04 fF (ib_cp), 25.58 fF (vreg), 20.19 fF (oscb) and 9.60 fF (osc), and the logic's inputs 2.1 to 34.5 fF. Among the coupling capacitances between these nets, the largest pair with an edge on it is clk_pll to ib_buf (20.20 fF), where clk_pll's route runs beside the level buffer's bias line. The others above 10 fF join static nets (en to ib_reg, ib_cp and vc, the filter's and trim's codes, n's bits), apart from ref to pfd_rst (13.61 fF), which a kit buffer holds low in lock.
+
 Tuning and pushing (vco, psr_cancel, psr_fallback, psr_mismatch)
 ----------------------------------------------------------------
 
@@ -233,7 +259,7 @@ RTL: slewed states, slew, warm relock, relock      8     91
 
 Four changes leave every figure as it was. The phase detector's reset and edge runs of the noise bench end at 14 ns in place of 15 ns, 0.7 ns after the last stage's hold at slow, and the divider's edge run 13 clock periods after the release in place of 14, 2.2 ns after its last hold. The model's own reset run ends at 27 ns in place of 30 ns, about 1 ns after the second reset pulse has ended at slow. Every row that these runs wrote before their new end is the same, and they lose 7% (noise) and 10% (model) of their time points, about 8 s at slow and 2 s at typ and fast. A stage run now fails when its hold would reach past the end of its edge run. At the four operating points of a stage run (the first point of each sweep, the op and the noise run's own) Newton from the start point failed at slow everywhere but at five of the level buffer's 16, and ngspice went on to gmin stepping, which starts again from zero. The stage decks stop that first attempt at 20 iterations in place of 100 (``itl1=20``), and all 39 stage runs wrote the same noise files byte for byte. Run side by side with the decks of 5879813, the divider's five stage runs took 40 s against 46 s, and the phase detector's 30 took 111 s in both. The warm relock run starts cold at 300 MHz and relocks cold to 600 MHz, which is what the relock run did, so the relock row is read there and the relock run (11 to 14 s of Icarus a corner) is no longer made. On the plants of the CI run of f534ade the warm run gave relock 5.74, 5.600 and 6.400 us at typ, slow and fast, with the band and trim of the relock run at each. ``signoff sim signoff/clorail.toml model --corner slow --out build/signoff/model1`` with the first three changes printed every figure as at 5879813 and wrote the same noise files, in 867 s of machine time on a machine so much busier that the unchanged band staircase took 186 s against 134 s. At 6e6c937, with all four, the same command (``--out build/signoff/model2``) printed every figure as at 5879813, wrote the same noise files and took 767 s of machine time (753 s user, 13 s system) and 630 s of wall time, against 791 s and 648 s, with the staircase at 138 s. At typ and fast, ``signoff sim signoff/clorail.toml model --corner C`` at 5879813 and 6e6c937 side by side took 445 and 429 s and 432 and 409 s of machine time with every figure the same, the relock run having taken 14 and 12 s of the first of each pair.
 
-No change was found that keeps the staircase's waves and saves time. Its operating point takes 0.1 s of a band's 17 s, and saving only the three waves it reads (``.save``) gave the same waves in the same time (17.17 against 17.15 s for band 0). The impulse-sensitivity run is bound by its largest step, a 200th of a period over 415 ns, and the second run for 600 MHz at slow is made because the staircase's fit misses 600 MHz there by more than 0.5% (model_staircase), so both were kept. The noise bench's reset run and its phase detector edge run hold the same circuit but for 5 and 10 fF on ref and fb, so one run would move the reset pulse. This was not tried. The other RTL runs repeat a cold start too (the slew at N = 12, each slewed-state run at its start, two of them at the same N), but each goes on from its own start, and the calibrations must end before the slewed-state plans exist, so they stay. Two other ways to the operating points of the stage runs moved their noise (``doc/failures.rst``).
+No change was found that keeps the staircase's waves and saves time. Its operating point takes 0.1 s of a band's 17 s, and saving only the three waves it reads (``.save``) gave the same waves in the same time (17.17 against 17.15 s for band 0). The impulse-sensitivity run is bound by its largest step, a 200th of a period over 415 ns, and the second run for 600 MHz at slow is made because the staircase's fit misses 600 MHz there by more than 0.5% (model_staircase), so both were kept. The noise bench's reset run and its phase detector edge run hold the same circuit but for the loads of ref and fb (35.07 and 29.20 fF), so one run would move the reset pulse. This was not tried. The other RTL runs repeat a cold start too (the slew at N = 12, each slewed-state run at its start, two of them at the same N), but each goes on from its own start, and the calibrations must end before the slewed-state plans exist, so they stay. Two other ways to the operating points of the stage runs moved their noise (``doc/failures.rst``).
 
 Implementation of the control logic (flow)
 ------------------------------------------

@@ -63,14 +63,14 @@ def wiring(folder, loop_text, tile_text):
     top that does not pass through the loop top, in farads."""
     loop_ports = ports(loop_text, "clorail_pll")
     tile_ports = ports(tile_text, "clorail_top")
-    loop_blocks = [item for item in instances(loop_text, "clorail_pll")]
-    tile_blocks = [item for item in instances(tile_text, "clorail_top")]
+    loop_blocks = instances(loop_text, "clorail_pll")
+    tile_blocks = instances(tile_text, "clorail_top")
 
     # the loop top's ports by the tile's nets
-    [(_, loop_pins)] = [(cell, pins) for cell, pins in tile_blocks if cell == "clorail_pll"]
-    outer = dict(zip(loop_ports, loop_pins))
+    [loop_pins] = [pins for cell, pins in tile_blocks if cell == "clorail_pll"]
     if len(loop_pins) != len(loop_ports):
         raise WireError(f"clorail_pll has {len(loop_ports)} ports and the tile top joins {len(loop_pins)}")
+    outer = dict(zip(loop_ports, loop_pins))
 
     # each net as the top's extraction names it, with the block pins it reaches
     reached = defaultdict(list)

@@ -148,6 +148,7 @@ Set up and run the closed loop at one corner, or one of the block benches:
 |---|---|
 | `xschem/` | leaf cells, one a file |
 | `spice/clorail_pll.spice`, `spice/clorail_top.spice` | the loop top and the tile top (loop and clock mux) |
+| `spice/clorail_wires.spice` | the wire load of every net between blocks in the drawn top, written by `tools/wireload.py` (`make wireload`) |
 | `spice/behavioural/` | stand-ins with the leaf cells' ports, used to close the loop before the transistor cells (never part of the IP) |
 | `rtl/` | the control logic and its package |
 | `flow/` | the control logic's configuration, constraints and run script for the kit's OpenROAD flow |
