@@ -173,7 +173,8 @@ def fitted_cells(setting, fit):
         raise spice.SimulationError("the loop top's .ends not found")
     vreg, frequency = fit["vreg"], fit["f_hz"]
     level = setting.vdd / 2
-    return f"""{top}
+    return f""".include {spice.WIRES}
+{top}
 .subckt fitted_ring vdd vss gate vreg rstb fb
 {chr(10).join(blocks.pass_lines(setting.cells))}
 rload vreg load {fit["load_ohm"]:.6g}

@@ -316,6 +316,7 @@ def test_fitted_cells_replace_the_ring_and_divider():
     setting = type("Setting", (), {"vdd": 1.2, "cells": cells})()
     text = loop.fitted_cells(setting, loop.fit_ring(setting, staircase_rows(), 0.65))
     top = text.split(".subckt fitted_ring")[0]
+    assert f".include {spice.WIRES}" in top
     for instance in ("xosc", "xbuf", "xdiv"):
         assert f"\n{instance} " not in top
     wired = re.search(r"(?m)^xwires\b(?:.*\n\+)*.*", top).group(0).split()
