@@ -1219,3 +1219,11 @@ LVS netlist taken in with the benches' cells
    the decks include, and ngspice kept the first definition with only a warning, so such a run
    would have lost the 14 estimated wire loads. A 0.3 ns run of the mux bench's tile deck showed
    the warnings. The netlist is now written to ``build/netlist/lvs/clorail_top.spice``.
+
+Fitted loop without the wire loads
+   The loop bench's settling run takes the loop top's text and swaps in the fitted ring, and its
+   deck included the cells alone. Once the loop top placed its wiring through
+   ``clorail_pll_wires``, ngspice found no such subcircuit, and ``signoff sim
+   signoff/clorail.toml loop --corner typ`` at 0933770 failed at the first fitted deck after
+   836 s of machine time, every row of the loop bench without a value. The fitted loop top now
+   includes ``spice/clorail_wires.spice`` itself, and its test checks that it does.
