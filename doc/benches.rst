@@ -29,7 +29,7 @@ clk_tile  10            8.31
 
 The nets inside clorail_pll that had no estimate read 72.56 fF (en), 63.26 fF (ib_reg), 40.86 fF (ib_buf), 37.04 fF (ib_cp), 25.58 fF (vreg), 20.19 fF (oscb) and 9.60 fF (osc), and the logic's inputs 2.1 to 34.5 fF. Among the coupling capacitances between these nets, the largest pair with an edge on it is clk_pll to ib_buf (20.20 fF), where clk_pll's route runs beside the level buffer's bias line. The others above 10 fF join static nets (en to ib_reg, ib_cp and vc, the filter's and trim's codes, n's bits), apart from ref to pfd_rst (13.61 fF), which a kit buffer holds low in lock.
 
-The benches whose decks took the drawn loads were run with ``signoff sim signoff/CONFIGURATION.toml BENCH --corner CORNER`` at 0933770 (the loop at 1636ace), one bench at a time, against the CI run of 742b929, where every deck still held the estimates. Machine time is the user and system time of the whole command.
+The benches whose decks took the drawn loads were run with ``signoff sim signoff/CONFIGURATION.toml BENCH --corner CORNER`` at 0933770 (the loop at 1636ace and 0f6aa6f, whose benches are the same), one bench at a time, against the CI run of 742b929, where every deck still held the estimates. Machine time is the user and system time of the whole command.
 
 ===============  ========  ======  =============================  =========  ======  =====
 Configuration    Bench     Corner  Figure                         Estimates  Drawn   s
@@ -49,11 +49,15 @@ clorail          loop      typ     lock, ps                       57.7       83.
 clorail          loop      typ     lock_start, ps                 2628       2672
 clorail          loop      typ     power, mW                      4.298      4.369
 clorail          loop      typ     model_match, %                 8.35       7.82
+clorail          loop      slow    lock, ps                       49.67      82.68   1217
+clorail          loop      slow    lock_start, ps                 2651       2719
+clorail          loop      slow    power, mW                      3.825      3.886
+clorail          loop      slow    model_match, %                 9.01       8.34
 ===============  ========  ======  =============================  =========  ======  =====
 
 lvlbuf_duty at fast is set by clk_pll's low pulse at 300 MHz, which moved from 46.21 to 46.18%, so the drawn clk_pll (57.21 fF in place of 25 fF) costs the level buffer 0.03 points there. In the mux bench's tile runs the shortest pulse is clk_pll's own, from the level buffer, and it rose at fast (47.70 to 48.35%) and fell at typ (49.09 to 48.40%). The mux alone (mux_cell, and the mux bench's two runs with clk_pll stopped) has clk_pll from a kit buffer, which now drives the whole drawn route, so its pulses show that buffer's own rise and fall on 57 fF (48.41% at typ against 49.63%). With ref at 35.07 fF and fb at 29.20 fF, ref is now the later of the two at the phase detector, so the pump bench's offset of zero charge changed sign (12.8 ps against -12.68 ps) and the spur read 0.58 dB lower.
 
-The lock row moved most. It is read on the settling run, whose fb comes from the fitted divider's ideal output bridge, which no load slows, while ref's kit buffer now drives 35.07 fF in place of 5 fF. The mean error over the last 50 cycles of that run rose from 27.15 to 52.42 ps. The ten cycles in lock on transistors, where the divider drives fb's 29.20 fF, read 125.1 and 113.4 ps at their first and last cycle against 168.5 and 117.9 ps, so the transistor loop's offset did not grow. The row is met with 16 ps to spare at typ.
+The lock row moved most. It is read on the settling run, whose fb comes from the fitted divider's ideal output bridge, which no load slows, while ref's kit buffer now drives 35.07 fF in place of 5 fF. The mean error over the last 50 cycles of that run rose from 27.15 to 52.42 ps at typ and from 23.09 to 61.41 ps at slow. The ten cycles in lock on transistors, where the divider drives fb's 29.20 fF, read 125.1 and 113.4 ps at their first and last cycle at typ against 168.5 and 117.9 ps, and 80.7 and 26.3 ps at slow against 145.0 and 34.1 ps, so the transistor loop's offset did not grow. The row is met with 16 ps to spare at typ and 17 ps at slow.
 
 Coupling was tried on the level buffer's bench at fast, in a copy of its deck at 0933770 that is not kept. With every net of the ring between blocks loaded as well (osc, oscb, gate, vreg, ib_buf, ib_reg, en), lvlbuf_duty read 46.22% (157 s), and with clk_pll's 20.20 fF to ib_buf placed between the two nets in place of to ground, 46.25% (174 s), against 46.18% with the committed loads, so coupling is left out.
 
