@@ -53,11 +53,15 @@ clorail          loop      slow    lock, ps                       49.67      82.
 clorail          loop      slow    lock_start, ps                 2651       2719
 clorail          loop      slow    power, mW                      3.825      3.886
 clorail          loop      slow    model_match, %                 9.01       8.34
+clorail          loop      fast    lock, ps                       22.43      34.04   1258
+clorail          loop      fast    lock_start, ps                 2613       2641
+clorail          loop      fast    power, mW                      5.343      5.411
+clorail          loop      fast    model_match, %                 3.09       2.75
 ===============  ========  ======  =============================  =========  ======  =====
 
 lvlbuf_duty at fast is set by clk_pll's low pulse at 300 MHz, which moved from 46.21 to 46.18%, so the drawn clk_pll (57.21 fF in place of 25 fF) costs the level buffer 0.03 points there. In the mux bench's tile runs the shortest pulse is clk_pll's own, from the level buffer, and it rose at fast (47.70 to 48.35%) and fell at typ (49.09 to 48.40%). The mux alone (mux_cell, and the mux bench's two runs with clk_pll stopped) has clk_pll from a kit buffer, which now drives the whole drawn route, so its pulses show that buffer's own rise and fall on 57 fF (48.41% at typ against 49.63%). With ref at 35.07 fF and fb at 29.20 fF, ref is now the later of the two at the phase detector, so the pump bench's offset of zero charge changed sign (12.8 ps against -12.68 ps) and the spur read 0.58 dB lower.
 
-The lock row moved most. It is read on the settling run, whose fb comes from the fitted divider's ideal output bridge, which no load slows, while ref's kit buffer now drives 35.07 fF in place of 5 fF. The mean error over the last 50 cycles of that run rose from 27.15 to 52.42 ps at typ and from 23.09 to 61.41 ps at slow. The ten cycles in lock on transistors, where the divider drives fb's 29.20 fF, read 125.1 and 113.4 ps at their first and last cycle at typ against 168.5 and 117.9 ps, and 80.7 and 26.3 ps at slow against 145.0 and 34.1 ps, so the transistor loop's offset did not grow. The row is met with 16 ps to spare at typ and 17 ps at slow.
+The lock row moved most. It is read on the settling run, whose fb comes from the fitted divider's ideal output bridge, which no load slows, while ref's kit buffer now drives 35.07 fF in place of 5 fF. The mean error over the last 50 cycles of that run rose from 27.15 to 52.42 ps at typ, from 23.09 to 61.41 ps at slow and from -10.86 to 5.93 ps at fast. The ten cycles in lock on transistors, where the divider drives fb's 29.20 fF, read 125.1 and 113.4 ps at their first and last cycle at typ against 168.5 and 117.9 ps, 80.7 and 26.3 ps at slow against 145.0 and 34.1 ps, and 158.4 and 83.4 ps at fast against 182.4 and 87.3 ps, so the transistor loop's offset did not grow. The row is met with 16 ps to spare at typ, 17 ps at slow and 66 ps at fast.
 
 Coupling was tried on the level buffer's bench at fast, in a copy of its deck at 0933770 that is not kept. With every net of the ring between blocks loaded as well (osc, oscb, gate, vreg, ib_buf, ib_reg, en), lvlbuf_duty read 46.22% (157 s), and with clk_pll's 20.20 fF to ib_buf placed between the two nets in place of to ground, 46.25% (174 s), against 46.18% with the committed loads, so coupling is left out.
 
