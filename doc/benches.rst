@@ -3,6 +3,70 @@ Benches
 
 Every figure of the specification comes from a bench in ``benches/`` that signoff runs at typ, slow and fast on the netlists that the configuration names: extracted for every drawn block, the schematic for the others. Each bench writes plain ngspice decks into its run folder under ``build/signoff/``, prints its figures as ``name = value``, and fails when a run fails, a node it sets or probes is missing, or a measurement can't be made. The methods below name the CI run that gave each figure they quote.
 
+Wiring between blocks
+---------------------
+
+Every net between blocks carries the capacitance of its wiring in the drawn top. ``tools/wireload.py`` (``make wireload``) writes ``spice/clorail_wires.spice`` from the extractions in ``build/extracted``, and the file is committed with the drawing that it was written from. A net's load is its capacitance in the extracted clorail_top less the capacitance of the same net in the extraction of every drawn block that it reaches. Every capacitor on the net counts, so coupling to another signal is taken as if to ground, and the kit's parasitic capacitor carries the load, so the capacitor corner scales it. The extraction gives one capacitance for a whole net, so a load is placed whole at one node, and a bench that holds only some of a net's blocks still sees its whole route (clk_pll's route to the mux in the loop bench, for one). The nets are read from the instance lines of the two SPICE tops, and ``tests/test_wires.py`` fails when one of them has no load. clorail_pll loads every one of its nets through one instance of ``clorail_pll_wires``, and clorail_top loads the mux's control and output nets through ``clorail_top_wires``. The rule that writes the top's LVS netlist leaves out both instances and every ``cparasitic`` line. The benches that place blocks on their own (lvlbuf, mux, mux_cell, pump, div, div_fmax and the noise runs) take the load of each net that they join from the same file through ``clorail/wires.py``, where they had their own estimates before. Loads that stand for a user outside the bench stay the bench's own: the tile's 200 fF clock root on clk_tile, the kit buffer and 15 fF for the divider on the ring benches' clk_pll, and the kit buffer and 10 fF for the mux's input in the loop bench.
+
+The nets that carried estimates before the top was drawn read as follows in the extraction of the tile top at ad58ffb. ref and clk_pll had an estimate in each SPICE top, given as a sum.
+
+========  ============  ==========
+Net       Estimate, fF  Drawn, fF
+========  ============  ==========
+ref       5 + 5         35.07
+fb        10            29.20
+up        3             3.41
+upb       3             2.93
+dn        3             5.26
+dnb       3             6.81
+vc        10            33.82
+gate      10            4.83
+clk_pll   15 + 10       57.21
+clk_pre   10            13.25
+pfd_rst   5             29.01
+clk_tile  10            8.31
+========  ============  ==========
+
+The nets inside clorail_pll that had no estimate read 72.56 fF (en), 63.26 fF (ib_reg), 40.86 fF (ib_buf), 37.04 fF (ib_cp), 25.58 fF (vreg), 20.19 fF (oscb) and 9.60 fF (osc), and the logic's inputs 2.1 to 34.5 fF. Among the coupling capacitances between these nets, the largest pair with an edge on it is clk_pll to ib_buf (20.20 fF), where clk_pll's route runs beside the level buffer's bias line. The others above 10 fF join static nets (en to ib_reg, ib_cp and vc, the filter's and trim's codes, n's bits), apart from ref to pfd_rst (13.61 fF), which a kit buffer holds low in lock.
+
+The benches whose decks took the drawn loads were run with ``signoff sim signoff/CONFIGURATION.toml BENCH --corner CORNER`` at 0933770 (the loop at 1636ace and 0f6aa6f, whose benches are the same), one bench at a time, against the CI run of 742b929, where every deck still held the estimates. Machine time is the user and system time of the whole command.
+
+===============  ========  ======  =============================  =========  ======  =====
+Configuration    Bench     Corner  Figure                         Estimates  Drawn   s
+===============  ========  ======  =============================  =========  ======  =====
+clorail_lvlbuf   lvlbuf    fast    lvlbuf_duty, %                 46.21      46.18   187
+clorail_lvlbuf   lvlbuf    typ     lvlbuf_duty, %                 47.75      47.66   162
+clorail_div      div       typ     div_fmax                       1.75       1.75    167
+clorail          div       typ     div_retarget, div_stops        0, 0       0, 0    197
+clorail          pump      typ     reference_spur, dBc            -62.94     -63.52  622
+clorail          pump      typ     pump_match, % (worst of 10)    1.419      1.437
+clorail          mux_cell  typ     mux_cell_pulse, %              49.63      48.41   121
+clorail          mux       typ     mux_pulse, %                   49.09      48.40   609
+clorail          mux       typ     mux_escape, ns                 49.93      49.98
+clorail          mux       fast    mux_pulse, %                   47.70      48.35   566
+clorail          mux       fast    mux_escape, ns                 49.86      49.90
+clorail          loop      typ     lock, ps                       57.7       83.63   1212
+clorail          loop      typ     lock_start, ps                 2628       2672
+clorail          loop      typ     power, mW                      4.298      4.369
+clorail          loop      typ     model_match, %                 8.35       7.82
+clorail          loop      slow    lock, ps                       49.67      82.68   1217
+clorail          loop      slow    lock_start, ps                 2651       2719
+clorail          loop      slow    power, mW                      3.825      3.886
+clorail          loop      slow    model_match, %                 9.01       8.34
+clorail          loop      fast    lock, ps                       22.43      34.04   1258
+clorail          loop      fast    lock_start, ps                 2613       2641
+clorail          loop      fast    power, mW                      5.343      5.411
+clorail          loop      fast    model_match, %                 3.09       2.75
+===============  ========  ======  =============================  =========  ======  =====
+
+lvlbuf_duty at fast is set by clk_pll's low pulse at 300 MHz, which moved from 46.21 to 46.18%, so the drawn clk_pll (57.21 fF in place of 25 fF) costs the level buffer 0.03 points there. In the mux bench's tile runs the shortest pulse is clk_pll's own, from the level buffer, and it rose at fast (47.70 to 48.35%) and fell at typ (49.09 to 48.40%). The mux alone (mux_cell, and the mux bench's two runs with clk_pll stopped) has clk_pll from a kit buffer, which now drives the whole drawn route, so its pulses show that buffer's own rise and fall on 57 fF (48.41% at typ against 49.63%). With ref at 35.07 fF and fb at 29.20 fF, ref is now the later of the two at the phase detector, so the pump bench's offset of zero charge changed sign (12.8 ps against -12.68 ps) and the spur read 0.58 dB lower.
+
+The lock row moved most. It is read on the settling run, whose fb comes from the fitted divider's ideal output bridge, which no load slows, while ref's kit buffer now drives 35.07 fF in place of 5 fF. The mean error over the last 50 cycles of that run rose from 27.15 to 52.42 ps at typ, from 23.09 to 61.41 ps at slow and from -10.86 to 5.93 ps at fast. The ten cycles in lock on transistors, where the divider drives fb's 29.20 fF, read 125.1 and 113.4 ps at their first and last cycle at typ against 168.5 and 117.9 ps, 80.7 and 26.3 ps at slow against 145.0 and 34.1 ps, and 158.4 and 83.4 ps at fast against 182.4 and 87.3 ps, so the transistor loop's offset did not grow. The row is met with 16 ps to spare at typ, 17 ps at slow and 66 ps at fast.
+
+Coupling was tried on the level buffer's bench at fast, in a copy of its deck at 0933770 that is not kept. With every net of the ring between blocks loaded as well (osc, oscb, gate, vreg, ib_buf, ib_reg, en), lvlbuf_duty read 46.22% (157 s), and with clk_pll's 20.20 fF to ib_buf placed between the two nets in place of to ground, 46.25% (174 s), against 46.18% with the committed loads, so coupling is left out.
+
+The decks of vco, psr_cancel, psr_fallback, psr_mismatch, regstep, lf and pump_window did not change, and neither did the model bench's at typ and fast, so they were not run again. At slow the model bench's noise runs take the drawn loads of vc, up, upb, dn, dnb, ref, fb and clk_pll, and the jitter row was not run again. The ring's own benches place no load on osc, oscb, gate, vreg or ib_buf, so the drawn wiring of those nets (9.60, 20.19, 4.83, 25.58 and 40.86 fF) is not yet in their figures.
+
 Tuning and pushing (vco, psr_cancel, psr_fallback, psr_mismatch)
 ----------------------------------------------------------------
 
@@ -248,7 +312,7 @@ RTL: slewed states, slew, warm relock, relock      8     91
 
 Four changes leave every figure as it was. The phase detector's reset and edge runs of the noise bench end at 14 ns in place of 15 ns, 0.7 ns after the last stage's hold at slow, and the divider's edge run 13 clock periods after the release in place of 14, 2.2 ns after its last hold. The model's own reset run ends at 27 ns in place of 30 ns, about 1 ns after the second reset pulse has ended at slow. Every row that these runs wrote before their new end is the same, and they lose 7% (noise) and 10% (model) of their time points, about 8 s at slow and 2 s at typ and fast. A stage run now fails when its hold would reach past the end of its edge run. At the four operating points of a stage run (the first point of each sweep, the op and the noise run's own) Newton from the start point failed at slow everywhere but at five of the level buffer's 16, and ngspice went on to gmin stepping, which starts again from zero. The stage decks stop that first attempt at 20 iterations in place of 100 (``itl1=20``), and all 39 stage runs wrote the same noise files byte for byte. Run side by side with the decks of 5879813, the divider's five stage runs took 40 s against 46 s, and the phase detector's 30 took 111 s in both. The warm relock run starts cold at 300 MHz and relocks cold to 600 MHz, which is what the relock run did, so the relock row is read there and the relock run (11 to 14 s of Icarus a corner) is no longer made. On the plants of the CI run of f534ade the warm run gave relock 5.74, 5.600 and 6.400 us at typ, slow and fast, with the band and trim of the relock run at each. ``signoff sim signoff/clorail.toml model --corner slow --out build/signoff/model1`` with the first three changes printed every figure as at 5879813 and wrote the same noise files, in 867 s of machine time on a machine so much busier that the unchanged band staircase took 186 s against 134 s. At 6e6c937, with all four, the same command (``--out build/signoff/model2``) printed every figure as at 5879813, wrote the same noise files and took 767 s of machine time (753 s user, 13 s system) and 630 s of wall time, against 791 s and 648 s, with the staircase at 138 s. At typ and fast, ``signoff sim signoff/clorail.toml model --corner C`` at 5879813 and 6e6c937 side by side took 445 and 429 s and 432 and 409 s of machine time with every figure the same, the relock run having taken 14 and 12 s of the first of each pair.
 
-No change was found that keeps the staircase's waves and saves time. Its operating point takes 0.1 s of a band's 17 s, and saving only the three waves it reads (``.save``) gave the same waves in the same time (17.17 against 17.15 s for band 0). The impulse-sensitivity run is bound by its largest step, a 200th of a period over 415 ns, and the second run for 600 MHz at slow is made because the staircase's fit misses 600 MHz there by more than 0.5% (model_staircase), so both were kept. The noise bench's reset run and its phase detector edge run hold the same circuit but for 5 and 10 fF on ref and fb, so one run would move the reset pulse. This was not tried. The other RTL runs repeat a cold start too (the slew at N = 12, each slewed-state run at its start, two of them at the same N), but each goes on from its own start, and the calibrations must end before the slewed-state plans exist, so they stay. Two other ways to the operating points of the stage runs moved their noise (``doc/failures.rst``).
+No change was found that keeps the staircase's waves and saves time. Its operating point takes 0.1 s of a band's 17 s, and saving only the three waves it reads (``.save``) gave the same waves in the same time (17.17 against 17.15 s for band 0). The impulse-sensitivity run is bound by its largest step, a 200th of a period over 415 ns, and the second run for 600 MHz at slow is made because the staircase's fit misses 600 MHz there by more than 0.5% (model_staircase), so both were kept. The noise bench's reset run and its phase detector edge run hold the same circuit but for the loads of ref and fb (35.07 and 29.20 fF), so one run would move the reset pulse. This was not tried. The other RTL runs repeat a cold start too (the slew at N = 12, each slewed-state run at its start, two of them at the same N), but each goes on from its own start, and the calibrations must end before the slewed-state plans exist, so they stay. Two other ways to the operating points of the stage runs moved their noise (``doc/failures.rst``).
 
 Implementation of the control logic (flow)
 ------------------------------------------

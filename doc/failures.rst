@@ -1272,3 +1272,11 @@ Logic input edges a nanosecond late
    logic's view of the reference, fb and clk_pre by 1 ns in the same check (the reset's crossing at
    100.05 ns reached the logic at 101.07 ns). The bridges now take 1 ps, as the fitted ring of the
    loop bench does.
+
+Fitted loop without the wire loads
+   The loop bench's settling run takes the loop top's text and swaps in the fitted ring, and its
+   deck included the cells alone. Once the loop top placed its wiring through
+   ``clorail_pll_wires``, ngspice found no such subcircuit, and ``signoff sim
+   signoff/clorail.toml loop --corner typ`` at 0933770 failed at the first fitted deck after
+   836 s of machine time, every row of the loop bench without a value. The fitted loop top now
+   includes ``spice/clorail_wires.spice`` itself, and its test checks that it does.
