@@ -277,7 +277,7 @@ The speed was measured on a short run of 100 reference cycles, ``python3 -m benc
 
 The logic raised mux_escape at 305 ns, eight reference cycles after its reset synchroniser let go, because clk_pre had no edge yet, and dropped it at 425 ns once clk_pre moved. sel was low throughout and clk_tile carried the reference without a break, so the pulse did no harm. It is to be expected in every cold start on transistors, where the ring started 170 ns after en at typ, and the logic bench never shows it, because its plant starts the ring with en.
 
-The whole cold start, ``python3 -m benches.cosim --corner typ`` at 596beaf (``make cosim`` without its pex step, on the extracted netlists of a clean CI run's build), was started at 01:59 UTC on one ngspice thread and writes to ``build/cosim/typ``. It reached the second band search step at 1465 ns after 1684 s of machine time, as the short run had. Band search tried band 3, 1 and 0 at the middle tap and chose band 1, the band of the typ operating point in ``clorail/ring.py``, at 4105 ns, 3.000 us after it began, as long as in the logic bench's cold_n12 case, after 5861 s of machine time. Calibration then began at the low tap. The speed fell from about 1,200 to about 1,770 s of machine time a simulated microsecond as the trials moved to faster bands, so the whole run is expected to take about 19,000 to 20,000 s of machine time and to end near 07:30 UTC. The run had not ended at the commit that adds this section, so its figures are not yet given here: the band, trim, lock flag, sel, error bits, the length of each step, the settling time and clk_pll's frequency at the end are to be taken from its ``figures.txt``.
+The whole cold start, ``python3 -m benches.cosim --corner typ`` at 596beaf (``make cosim`` without its pex step, on the extracted netlists of a clean CI run's build), was started at 01:59 UTC on one ngspice thread and writes to ``build/cosim/typ``. It reached the second band search step at 1465 ns after 1684 s of machine time, as the short run had. Band search tried band 3, 1 and 0 at the middle tap and chose band 1, the band of the typ operating point in ``clorail/ring.py``, at 4105 ns, 3.000 us after it began, as long as in the logic bench's cold_n12 case, after 5861 s of machine time. Calibration then began at the low tap. The speed fell from about 1,200 to about 1,770 s of machine time a simulated microsecond as the trials moved to faster bands, so the whole run needs about 19,000 to 20,000 s of machine time, more than the whole check. The run did not end. Its last line in ``ctrl_events.txt`` is the start of calibration at 4105 ns, after 5861 s of machine time and about 1 h 40 min of wall time, and the ngspice process was gone by 04:15 UTC with no ``figures.txt``: it was started from a shell whose processes ended with it. Calibration, the move to the lock voltage and acquire have therefore not been run on transistors with the logic, and no band, trim, lock flag, settling time or final frequency is given here. A run to the end needs about six hours of wall time on one thread, started with ``nohup`` from a shell that stays up that long.
 
 Model (model)
 -------------

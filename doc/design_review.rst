@@ -483,7 +483,9 @@ plan's section after the drawn core was then reviewed before the remaining block
        check mux_rstb low through the reset and high from the second reference edge after it.
    * - 43. The loop's benches must take the drawn top's wire loads between blocks.
      - serious
-     - Not built yet: a wire-load file with every net between blocks at its capacitance from the
-       drawn top's extraction, included by the loop's benches.
-     - Open as top_views in ``signoff/pending``: the benches still take the 14 estimated loads of
-       the SPICE tops.
+     - ``tools/wireload.py`` (``make wireload``) writes ``spice/clorail_wires.spice`` from the drawn
+       top's extraction less the blocks' own, every net of both SPICE tops at its drawn wiring; the
+       SPICE tops and the loop's benches include it, and the top's LVS netlist leaves it out.
+     - ``tests/test_wires.py`` (a net with no figure fails) and the loop, pump, div, mux, mux_cell,
+       lvlbuf and noise runs on the drawn loads. The regulated ring's own benches do not take them
+       yet, open as ring_wire_loads in ``signoff/pending``.

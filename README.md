@@ -23,7 +23,7 @@ clorail is a supply-regulated ring PLL that clocks one tile of a many-tile accel
 
 The leaf cells are xschem schematics in `xschem/`, netlisted by the build. The loop top `spice/clorail_pll.spice` and the tile top `spice/clorail_top.spice` (the loop and the clock mux) are hand-written SPICE. The control logic `clorail_ctrl` (`rtl/`, SystemVerilog on the reference clock) starts the loop, searches the band, calibrates the pump trim from two counts, acquires, detects lock and loss of reference, and moves the tile's clock between the reference and clk_pll; `doc/ctrl.rst` gives its sequence, ports, registers and its implementation through the kit's OpenROAD flow (`flow/`). The phase-domain model (`clorail/model.py` for the loop's transfer, `clorail/plant.py` for the loop in time, `clorail/noise.py` for the jitter) takes its parameters from block runs at each corner. Every leaf cell is drawn, each by a short KLayout script in `layout/` (`doc/layout.rst`): the oscillator, the regulator's amplifier, the pump, the filter, the bias and the level buffer from the kit's PCells, and the phase detector, the divider and the mux from the kit's standard cells placed in rows. Every bench simulates their extracted netlists.
 
-`layout/clorail_top.py` assembles the nine blocks and a kit buffer for the reference into the drawn tile top inside a vdd and vss ring, with every port on its edge, and `signoff/clorail_top.toml` signs it off as a whole (DRC, LVS, extraction, the abstract, the top bench on the top extracted whole and a layout fault). A tile takes it as a macro with its views: the abstract `views/clorail_top.lef` (`make lef`), Liberty views at slow and fast with their clocks in `views/clorail_top.sdc` (`make liberty`, from the top bench), and the behavioural model `rtl/model/clorail_top_model.sv`, which the model_top bench compares with the logic bench's phase-domain plant. The datasheet gives the macro's pins, outline and views. The loop's benches still take the 14 wire loads estimated in the SPICE tops, and the file of the drawn top's loads between blocks is open as top_views on `signoff/pending`.
+`layout/clorail_top.py` assembles the nine blocks and a kit buffer for the reference into the drawn tile top inside a vdd and vss ring, with every port on its edge, and `signoff/clorail_top.toml` signs it off as a whole (DRC, LVS, extraction, the abstract, the top bench on the top extracted whole and a layout fault). A tile takes it as a macro with its views: the abstract `views/clorail_top.lef` (`make lef`), Liberty views at slow and fast with their clocks in `views/clorail_top.sdc` (`make liberty`, from the top bench), and the behavioural model `rtl/model/clorail_top_model.sv`, which the model_top bench compares with the logic bench's phase-domain plant. The datasheet gives the macro's pins, outline and views. The loop's benches take every net between blocks at its wiring in the drawn top from `spice/clorail_wires.spice` (`make wireload`); the regulated ring's own benches do not take it yet, open as ring_wire_loads on `signoff/pending`.
 
 ## Results
 
