@@ -438,6 +438,8 @@ Check time
 
 In the clean-clone ``.ci/run`` of cfb6081 on 8 cores (empty HOME, a copy of the lock beside it), ``make check`` took 2876 s of wall time and 21,810 s of machine time (21,611 s user, 199 s system), and every figure read as in the run of f534ade. Both targets, 12,000 s of machine time and 30 minutes of wall time, are missed, and ci_time stays on ``signoff/pending``. Bench times in that run, as wall time with up to 17 processes runnable on the 8 cores: loop 1851, 1755 and 1863 s at typ, slow and fast; model 620, 1426 and 687 s; mux 699, 788 and 970 s; psr_cancel 372, 364 and 327 s; psr_fallback 252, 201 and 213 s; vco 372, 435 and 403 s; a psr_mismatch sample 92 to 137 s; pump 133 to 168 s a corner and 42 to 91 s a sample; regstep 119 to 130 s; div 132 to 139 s; mux_cell 170 to 173 s; logic 238 s; flow 1465 s on one thread. In the drawn blocks' configurations: lvlbuf 370 to 391 s, div_fmax 275 to 351 s, a regamp point 65 to 109 s, mux_cell 212 to 221 s, pfd 91 to 100 s, osc 57 to 69 s, cp 55 to 63 s, lf 28 to 30 s and bias 4 to 6 s a corner.
 
+In the clean-clone ``.ci/run`` of 816247e on 8 cores, with the tile top drawn and signed off in its own configuration, the model_top bench and its fault in the loop's and the drawn wire loads in the loop's benches, ``make check`` took 2895 s of wall time and 18,614 s of machine time (18,441 s user, 173 s system), while ``make crossings`` ran beside it on two threads for most of the run. All eleven configurations ended SIGNOFF PASS. The tile top's configuration adds its DRC, LVS, extraction and abstract, the top bench (97, 93 and 101 s at typ, slow and fast) and its layout fault, and the loop's adds model_top (120 s) and the fault that runs it again. Bench times: loop 1656, 1582 and 1689 s at typ, slow and fast; model 582, 1278 and 605 s; mux 696, 670 and 789 s; psr_cancel 372, 354 and 352 s; psr_fallback 325, 273 and 272 s; vco 419, 343 and 371 s; a psr_mismatch sample 106 to 141 s; pump 145 to 183 s a corner and 50 to 83 s a sample; regstep 119 to 157 s; div 120 to 130 s; mux_cell 169 to 171 s; logic 238 s; flow 1386 s. The machine time is 1,000 s under that of 742b929's clean-clone run (19,905 s), within the machine's own spread, and both targets are still missed.
+
 The levers taken between f534ade and cfb6081 were each measured alone at typ, in the sections above: KLU in the divider's decks (302.7 against 197.6 s of machine time for the div bench), KLU in the decks of the mux alone (121.5 against 103.7 s for mux_cell), the shorter runs with clk_pll stopped, the pushing benches' shorter DC and step readings and the model bench's second pass. Scaled to the check's runs (three corners, both mux_cell benches, the faults that run the same benches), they come to about 1,100 s, every figure unchanged. The check's machine time rose by 1,230 s against f534ade all the same, while the benches' wall times summed over the check fell from 26,797 to 25,593 s. The machine's speed moves by more than these levers: the loop bench's held start run at typ, run alone on the idle machine, took 105.5 s of machine time at 20:45 and 96.9 s at 23:05 on the same day, and CI runs of the same work have differed by 14% (``doc/failures.rst``). One run reads the check's machine time to about 10%. The clean-clone ``.ci/run`` of 519d24f, whose code is that of cfb6081 with only documents changed, ran the same work right after it and took 2603 s of wall time and 19,652 s of machine time (19,476 s user, 176 s system), 10% less, with every figure the same.
 
 The rows as they are cannot reach 12,000 s. The machine time of the benches of ``signoff/clorail.toml``, each run alone at this commit or at the one its section names, sums to about 15,000 s: the loop bench about 1,520 s a corner (4,560 s), the twenty psr_mismatch samples 2,230 s, mux 1,780 s, model 1,600 s, psr_cancel and psr_fallback 1,360 s, pump 960 s, flow 670 s, vco 600 s, div 590 s, mux_cell 310 s, regstep 240 s and the logic, filter and pump window benches about 280 s. The nine block configurations (their spec runs, DRC, LVS and extraction) and the faults add about 4,000 s of run time (wall) in CI. Most of what is left is transistor time that the rows require: the loop's phase step of 40 reference cycles for model_match, its ten cycles in lock and its held start, the tile top's runs for mux_pulse (85% of the mux bench, no cut left), and twenty mismatch samples. The levers that remain change what a row simulates (fewer cycles of the phase step, fitted blocks in the tile runs, fewer samples), and each is excluded while every row keeps its corners, samples and runs.

@@ -29,7 +29,7 @@ The leaf cells are xschem schematics in `xschem/`, netlisted by the build. The l
 
 The [datasheet](doc/datasheet.md) gives the ports, registers, operating conditions and the figures of every row at each corner. `make datasheet` builds it from the tables of a sign-off run, and its first lines name that run.
 
-Every figure below comes from one `signoff run` of each configuration in a clean-clone `.ci/run` of cfb6081 (8 cores, empty HOME), but the row of the whole loop on transistors, which comes from `make loop` (`doc/benches.rst`). That run printed every figure as the clean-clone run of f534ade had. The tile top was not drawn then, and its configuration ended SIGNOFF OPEN. The two rows of the tile's views come from the runs named in them. Every block is simulated from its extracted netlist (capacitance only, fingers merged by `tools/merge_fingers.py`), "extracted" in the table. The regulator bench runs the extracted amplifier, oscillator, bias and level buffer ("extracted regulated ring"). The rows marked model come from the phase-domain model, whose parameters the model bench measured on the same netlists at the same corner; jitter is an estimate from simulated sensitivities and device noise. The bench that made each figure is named in the first column. The loop's configuration and the nine drawn blocks' ended SIGNOFF PASS: every row was met at every corner, the four planted faults of `signoff/clorail.toml` and the layout fault of each of the nine drawn blocks were caught. `signoff run signoff/clorail_top.toml` on 20a1286 ended SIGNOFF PASS: no DRC violation, 1059 devices and 29 ports matched, the abstract's three items passed, top_ref_pulse was met at every corner and the layout fault top_filter_vc_short was caught by LVS.
+Every figure below comes from one `signoff run` of each configuration in a clean-clone `.ci/run` of 816247e (8 cores, empty HOME), but the row of the whole loop on transistors, which comes from `make loop` (`doc/benches.rst`). In that run the loop's benches took every net between blocks at its wiring in the drawn top (`spice/clorail_wires.spice`), where the earlier runs took estimates: lock rose from 57.7 to 83.63 ps at typ (`doc/benches.rst`, Wiring between blocks), and the other figures moved by little. Every block is simulated from its extracted netlist (capacitance only, fingers merged by `tools/merge_fingers.py`), "extracted" in the table. The regulator bench runs the extracted amplifier, oscillator, bias and level buffer ("extracted regulated ring"). The rows marked model come from the phase-domain model, whose parameters the model bench measured on the same netlists at the same corner; jitter is an estimate from simulated sensitivities and device noise. The bench that made each figure is named in the first column. All eleven configurations ended SIGNOFF PASS: every row was met at every corner, and the five planted faults of `signoff/clorail.toml` (the model slip among them) and the layout fault of each of the nine drawn blocks were caught. The tile top's configuration ended SIGNOFF PASS as well: no DRC violation, 1059 devices and 29 ports matched, the abstract's three items passed, top_ref_pulse was met at every corner and the layout fault top_filter_vc_short was caught by LVS.
 
 | Row (bench, source) | Limit | typ | slow | fast |
 |---|---|---|---|---|
@@ -40,15 +40,15 @@ Every figure below comes from one `signoff run` of each configuration in a clean
 | pushing_cancel, MHz/V, DC to 4 MHz at 600 MHz (psr_cancel, extracted, on the transistor filter) | at most 40 | 27.81 | 38.69 | 20.61 |
 | pushing_fallback, MHz/V (psr_fallback, extracted, on the transistor filter) | at most 120 | 50.35 | 61.94 | 39.45 |
 | pushing_cancel_mismatch, MHz/V, worst of ten samples (psr_mismatch, extracted, on the transistor filter) | at most 40 | 28.57 | 39.15 |
-| pump_match, up and down current mismatch at the lock voltage, %, worst of ten samples (pump, extracted) | at most 10 | 1.42 |  |  |
-| reference_spur, dBc, stretch (pump, extracted) | at most -35 | -62.94 | -65.90 | -64.28 |
-| mux_pulse, shortest pulse at clk_tile over the faster clock's period, %, the escape cases included (mux, extracted) | at least 45 | 49.09 | 47.88 | 47.70 |
-| lock_typ and lock, largest phase error over the last 50 reference cycles, ps (loop, settling run with the oscillator, level buffer and divider fitted, the rest extracted) | at most 100 | 57.7 | 49.67 | 22.43 |
-| lock_start, phase error at the first reference edge, ps (loop, the same settling run) | at least 1000 | 2628 | 2651 | 2613 |
-| power at 600 MHz, mW (loop, ten reference cycles in lock, extracted) | at most 14 | 4.30 |  |  |
-| model_match, largest difference of the phase-step responses, % of the step (loop, model against a 40-cycle phase step, extracted) | at most 20 | 8.35 | 9.01 | 3.09 |
+| pump_match, up and down current mismatch at the lock voltage, %, worst of ten samples (pump, extracted) | at most 10 | 1.44 |  |  |
+| reference_spur, dBc, stretch (pump, extracted) | at most -35 | -63.52 | -67.57 | -64.76 |
+| mux_pulse, shortest pulse at clk_tile over the faster clock's period, %, the escape cases included (mux, extracted) | at least 45 | 48.40 | 47.84 | 48.35 |
+| lock_typ and lock, largest phase error over the last 50 reference cycles, ps (loop, settling run with the oscillator, level buffer and divider fitted, the rest extracted) | at most 100 | 83.63 | 82.68 | 34.04 |
+| lock_start, phase error at the first reference edge, ps (loop, the same settling run) | at least 1000 | 2672 | 2719 | 2641 |
+| power at 600 MHz, mW (loop, ten reference cycles in lock, extracted) | at most 14 | 4.37 |  |  |
+| model_match, largest difference of the phase-step responses, % of the step (loop, model against a 40-cycle phase step, extracted) | at most 20 | 7.82 | 8.34 | 2.75 |
 | whole loop on transistors from its preset start (`make loop`, extracted, not a sign-off row): lock, ps | | 39.16 | 39.35 | 36.02 |
-| jitter, 10 kHz to 25 MHz at 600 MHz, ps rms (model, estimate) | at most 14 |  | 9.35 |  |
+| jitter, 10 kHz to 25 MHz at 600 MHz, ps rms (model, estimate) | at most 14 |  | 9.34 |  |
 | bandwidth_low, MHz, every calibrated and slewed state (model with the RTL's trims) | at least 2.5 | 3.08 | 3.28 | 2.95 |
 | bandwidth_high, MHz, the same states (model with the RTL's trims) | at most 5 | 4.14 | 4.19 | 3.62 |
 | peaking, dB, the same states (model with the RTL's trims) | at most 2 | 1.10 | 0.93 | 1.31 |
@@ -58,12 +58,12 @@ Every figure below comes from one `signoff run` of each configuration in a clean
 | warm_relock, 600 to 300 and back to 600 MHz to 0.1% after both were calibrated, us (model with the RTL) | at most 2.5 | 0.72 | 1.46 | 1.38 |
 | supply_tone_jitter, ps peak-to-peak, stretch (model) | at most 100 | 1.16 | 1.35 | 0.86 |
 | logic_bench, failed checks; logic_cases; logic_reset, unknown outputs (logic, RTL in Icarus with the model as plant) | 0; at least 6; 0 | 0; 44; 0 | | |
-| logic_setup and logic_hold, worst slack at the slow and fast Liberty with a 5% derate, ns; logic_route, violations (flow, routed logic) | at least 0; at least 0; 0 | 0.363; 0.089; 0 | | |
+| logic_setup and logic_hold, worst slack at the slow and fast Liberty with a 5% derate, ns; logic_route, violations (flow, routed logic) | at least 0; at least 0; 0 | 0.353; 0.110; 0 | | |
 | clk_duty, shorter pulse of clk_pll near 600 MHz, % (vco, extracted, the project's own row) | at least 45 | 48.98 | 49.92 | 47.13 |
 | regulator_step, overshoot of vreg on a 20 mV vc step, % (regstep, extracted, the project's own row) | at most 10 | 5.41 | 4.27 | 6.05 |
 | filter_peaking, dB, the plan's loop through the filter as measured (lf, extracted filter, the project's own row) | at most 2 | 1.03 | 0.82 | 1.31 |
-| mux_cell_pulse, shortest pulse at clk_tile of the mux alone between two bench clocks, the escapes included, % (mux_cell, extracted mux, the project's own row) | at least 45 | 49.63 | 49.34 | 49.87 |
-| mux_escape, escape to the end of the first whole reference pulse at clk_tile with clk_pll stopped, ns (mux, extracted, the project's own row) | at most 100 | 49.93 | 50.02 | 49.86 |
+| mux_cell_pulse, shortest pulse at clk_tile of the mux alone between two bench clocks, the escapes included, % (mux_cell, extracted mux, the project's own row) | at least 45 | 48.41 | 47.83 | 49.10 |
+| mux_escape, escape to the end of the first whole reference pulse at clk_tile with clk_pll stopped, ns (mux, extracted, the project's own row) | at most 100 | 49.98 | 50.11 | 49.90 |
 | pump_window, worst up and down mismatch over vc 0.55 to 0.75 V at codes 1 to 12, % (pump_window, extracted, the project's own row) | at most 5 | 2.15 | 1.44 | 3.42 |
 | div_retarget and div_stops, wrong counts and stopped runs of the divider over every change of n between neighbouring N (div, extracted divider, the project's own rows) | 0; 0 | 0; 0 | 0; 0 | 0; 0 |
 | regamp_margin, phase margin of the regulator loop through the pass device and the ring's average load, deg, least of vdd 1.14 and 1.26 V at -40 and 125 C with ib from clorail_bias at the worse passives (regamp, extracted regulated ring) | at least 60 | 64.44 | 64.09 | 64.47 |
@@ -71,16 +71,16 @@ Every figure below comes from one `signoff run` of each configuration in a clean
 | cp_pair_charge, net charge of simultaneous 0.5 ns up and down pulses at code 8 over vc 0.55 to 0.75 V, % of one pulse (cp, the pump alone, extracted) | at most 10 | 3.67 | 3.31 | 5.09 |
 | lf_bandwidth, the planned loop through the filter with Icp R at the pump's product, MHz (lf, the filter alone, extracted) | 2.5 to 5 | 3.31 | 3.34 | 3.30 |
 | bias_start, every output within 5% of its final current from en's rise and after a 10 us supply ramp, us (bias, the bias alone, extracted) | at most 0.5 | 0.22 | 0.31 | 0.15 |
-| lvlbuf_duty, clk_pll's shorter pulse at 300 and 600 MHz on the extracted ring, loaded by the divider and the mux, % (lvlbuf, extracted) | at least 45 | 47.75 | 48.17 | 46.21 |
+| lvlbuf_duty, clk_pll's shorter pulse at 300 and 600 MHz on the extracted ring, loaded by the divider and the mux, % (lvlbuf, extracted) | at least 45 | 47.66 | 48.45 | 46.18 |
 | pfd_linearity, deviation of up's less dn's high time from the offset, 5 to 200 ps either way, ps (pfd, the phase detector alone, extracted) | at most 5 | 2.93 | 4.21 | 3.05 |
 | div_fmax, highest clock that counts every N and divides clk_pre by 4, over the ring's highest frequency (div of signoff/clorail_div.toml, extracted) | at least 1.2 | 1.75 | 1.625 | 1.875 |
-| mux_alone_pulse, shortest pulse at clk_tile of the mux alone over switches and escapes, % (mux_cell, extracted mux) | at least 45 | 49.63 | 49.34 | 49.87 |
-| top_ref_pulse, shorter pulse of clk_tile on the reference with the loop held off, % (top, the drawn top extracted whole; `signoff run signoff/clorail_top.toml` on 20a1286) | at least 45 | 49.90 | 49.87 | 49.94 |
-| model_differences, differences of sel, lock, the error flags and the counts between the logic closed by the plant and by the behavioural model, eight cases (model_top, RTL in Icarus; `python3 -m benches.model_top` at 83ba565) | at most 0 | 0 | | |
+| mux_alone_pulse, shortest pulse at clk_tile of the mux alone over switches and escapes, % (mux_cell, extracted mux) | at least 45 | 48.41 | 47.83 | 49.10 |
+| top_ref_pulse, shorter pulse of clk_tile on the reference with the loop held off, % (top, the drawn top extracted whole; ) | at least 45 | 49.90 | 49.87 | 49.94 |
+| model_differences, differences of sel, lock, the error flags and the counts between the logic closed by the plant and by the behavioural model, eight cases (model_top, RTL in Icarus) | at most 0 | 0 | | |
 
-The thinnest margins are pushing at slow, 38.69 MHz/V for pushing_cancel and 39.15 MHz/V for the worst mismatch sample against 40, and lvlbuf_duty at fast, 46.21% against 45. Pushing at slow rose from 35.30 MHz/V when the level buffer was drawn: the benches read clk_pll's edges, and the extracted buffer's delay follows the supply more than the schematic's did (34.32 MHz/V with the buffer alone from its schematic, `signoff sim` at bed7ee0; `doc/failures.rst`). The regulator's closed-loop bandwidth misses the plan's 50 MHz at three crossings, which is open on `signoff/pending` (`doc/crossings.rst`).
+The thinnest margins are pushing at slow, 38.69 MHz/V for pushing_cancel and 39.15 MHz/V for the worst mismatch sample against 40, lvlbuf_duty at fast, 46.18% against 45, and lock at typ and slow, 83.63 and 82.68 ps against 100. Pushing at slow rose from 35.30 MHz/V when the level buffer was drawn: the benches read clk_pll's edges, and the extracted buffer's delay follows the supply more than the schematic's did (34.32 MHz/V with the buffer alone from its schematic, `signoff sim` at bed7ee0; `doc/failures.rst`). The regulator's closed-loop bandwidth misses the plan's 50 MHz at three crossings, which is open on `signoff/pending` (`doc/crossings.rst`).
 
-Every block is drawn. The blocks' areas are the bounding boxes that signoff's LVS reports in the same CI run, the tile top's is that of `signoff run signoff/clorail_top.toml` on 20a1286, and the logic's is that of its standard cells as the flow bench placed them. The top holds the nine blocks, so their areas are not added to it, and the logic is not part of the drawn top:
+Every block is drawn. The blocks' areas are the bounding boxes that signoff's LVS reports in the same CI run, the tile top's is that of its own configuration in the same run, and the logic's is that of its standard cells as the flow bench placed them. The top holds the nine blocks, so their areas are not added to it, and the logic is not part of the drawn top:
 
 | Block | Area, um2 | Extracted wiring, fF |
 |---|---|---|

@@ -1,6 +1,6 @@
 # clorail datasheet
 
-Made by `tools/datasheet.py` from the last `signoff run` of `signoff/clorail.toml` (SIGNOFF PASS) and of each drawn block's configuration (clorail_bias SIGNOFF PASS, clorail_cp SIGNOFF PASS, clorail_div SIGNOFF PASS, clorail_lf SIGNOFF PASS, clorail_lvlbuf SIGNOFF PASS, clorail_mux SIGNOFF PASS, clorail_osc SIGNOFF PASS, clorail_pfd SIGNOFF PASS, clorail_regamp SIGNOFF PASS), commit 519d24f, reports of 2026-12-24 23:53 UTC. Do not edit it by hand.
+Made by `tools/datasheet.py` from the last `signoff run` of `signoff/clorail.toml` (SIGNOFF PASS), of each drawn block's configuration and of the tile top's (clorail_bias SIGNOFF PASS, clorail_cp SIGNOFF PASS, clorail_div SIGNOFF PASS, clorail_lf SIGNOFF PASS, clorail_lvlbuf SIGNOFF PASS, clorail_mux SIGNOFF PASS, clorail_osc SIGNOFF PASS, clorail_pfd SIGNOFF PASS, clorail_regamp SIGNOFF PASS, clorail_top SIGNOFF PASS), commit 816247e, reports of 2026-12-25 05:02 UTC. Do not edit it by hand.
 
 clorail is a supply-regulated ring PLL that clocks one tile of a many-tile accelerator, on IHP SG13G2 at 1.2 V. It multiplies a 50 MHz reference by an integer N from 6 to 12 and gives 300 to 600 MHz. The ring oscillator runs from its own PMOS-pass regulator, whose reference is the loop filter voltage, and a feedforward path in the regulator cancels the supply ripple that would reach the ring. The control logic `clorail_ctrl` starts the loop, searches the band, trims the pump current and detects lock and loss of reference. A glitch-free clock mux serves the reference to the tile while the loop relocks and clk_pll once it is locked.
 
@@ -26,41 +26,39 @@ Every figure is judged at the three sign-off corners below. Passives are the kit
 
 ### clorail_top
 
-| Port | Direction | Function |
-|---|---|---|
-| `vdd` | supply | 1.2 V supply |
-| `vss` | supply | ground |
-| `ref_in` | in | 50 MHz reference, through a kit buffer |
-| `en` | in | bias and regulator enable |
-| `ff_en` | in | feedforward enable of the regulator, 1 for cancellation on, 0 for fallback |
-| `band0` | in | oscillator band, bit 0 (band 0 is the fastest) |
-| `band1` | in | oscillator band, bit 1 |
-| `band2` | in | oscillator band, bit 2 |
-| `trim0` | in | pump current trim, bit 0 |
-| `trim1` | in | pump current trim, bit 1 |
-| `trim2` | in | pump current trim, bit 2 |
-| `trim3` | in | pump current trim, bit 3 |
-| `hold` | in | pump hold |
-| `n0` | in | divide ratio, bit 0 (N = 6 to 12) |
-| `n1` | in | divide ratio, bit 1 |
-| `n2` | in | divide ratio, bit 2 |
-| `n3` | in | divide ratio, bit 3 |
-| `rstb` | in | divider reset, active low (div_rstb of clorail_ctrl) |
-| `preset` | in | preset ladder on, driving C1 and vc |
-| `psel0` | in | preset tap, bit 0 |
-| `psel1` | in | preset tap, bit 1 |
-| `pfd_rst` | in | phase detector reset, active high |
-| `sel` | in | clock mux select, 1 for clk_pll, 0 for the reference |
-| `escape` | in | clock mux escape, active high: clears the clk_pll side (mux_escape of clorail_ctrl) |
-| `mux_rstb` | in | clock mux reset, active low |
-| `clk_tile` | out | tile clock from the glitch-free mux, drives the 200 fF clock root |
-| `clk_pll` | out | full-rail PLL clock, 300 to 600 MHz |
-| `clk_pre` | out | clk_pll divided by 4, counted by clorail_ctrl |
-| `fb` | out | divider output, to the phase detector and clorail_ctrl |
-| `vc` | analog | control voltage on the loop filter, for observation only |
-| `vreg` | analog | regulated supply of the ring, for observation only |
+| Port | Direction | Pin | Function |
+|---|---|---|---|
+| `vdd` | supply | TopMetal1, left edge, y 240 um | 1.2 V supply |
+| `vss` | supply | Metal5, left edge, y 240 um | ground |
+| `ref_in` | in | Metal2, bottom edge, x 33.45 um | 50 MHz reference, through a kit buffer to the phase detector and the clock mux |
+| `en` | in | Metal3, left edge, y 146.71 um | bias and regulator enable |
+| `ff_en` | in | Metal2, top edge, x 286 um | feedforward enable of the regulator, 1 for cancellation on, 0 for fallback |
+| `band[0]` | in | Metal3, left edge, y 328.11 um | oscillator band, bit 0 (band 0 is the fastest) |
+| `band[1]` | in | Metal3, left edge, y 329.51 um | oscillator band, bit 1 |
+| `band[2]` | in | Metal3, left edge, y 330.91 um | oscillator band, bit 2 |
+| `trim[0]` | in | Metal3, left edge, y 174.8 um | pump current trim, bit 0 |
+| `trim[1]` | in | Metal3, left edge, y 174 um | pump current trim, bit 1 |
+| `trim[2]` | in | Metal3, left edge, y 173.2 um | pump current trim, bit 2 |
+| `trim[3]` | in | Metal3, left edge, y 172.4 um | pump current trim, bit 3 |
+| `hold` | in | Metal3, left edge, y 171.6 um | pump hold, active high, from the sequencer or the loss-of-reference detector |
+| `n[0]` | in | Metal4, bottom edge, x 96.35 um | divide ratio, bit 0 (N = 6 to 12) |
+| `n[1]` | in | Metal4, bottom edge, x 96.85 um | divide ratio, bit 1 |
+| `n[2]` | in | Metal4, bottom edge, x 97.35 um | divide ratio, bit 2 |
+| `n[3]` | in | Metal4, bottom edge, x 97.85 um | divide ratio, bit 3 |
+| `div_rstb` | in | Metal3, left edge, y 124.13 um | divider reset, active low, low in the start step and while the preset moves to the lock voltage. It asserts at once and is released through a two-flop synchroniser on clk_pll. |
+| `preset` | in | Metal2, top edge, x 287 um | preset ladder on, driving C1 and vc |
+| `psel[0]` | in | Metal2, top edge, x 288 um | preset tap, bit 0 |
+| `psel[1]` | in | Metal2, top edge, x 289 um | preset tap, bit 1 |
+| `pfd_rst` | in | Metal3, left edge, y 166.8 um | phase detector reset, active high, high while the sequencer holds the pump |
+| `sel` | in | Metal4, left edge, y 104.37 um | clock mux select, 1 for clk_pll, 0 for the reference |
+| `mux_escape` | in | Metal4, left edge, y 100.72 um | clock mux escape, active high, clears the clk_pll side of the mux when clk_pre has stopped, so that clk_tile carries the reference |
+| `mux_rstb` | in | Metal4, left edge, y 107.22 um | clock mux reset, active low, released at the second rising edge of the reference after the logic's reset, with the reference domain |
+| `clk_tile` | out | Metal2, bottom edge, x 83.8 um | tile clock from the glitch-free mux, drives the 200 fF clock root |
+| `clk_pll` | out | Metal4, left edge, y 405.5 um | full-rail PLL clock, 300 to 600 MHz |
+| `clk_pre` | out | Metal2, bottom edge, x 127 um | clk_pll divided by 4, counted by clorail_ctrl |
+| `fb` | out | Metal2, bottom edge, x 126 um | divider output, to the phase detector and clorail_ctrl |
 
-The ports are in the order of the `.subckt` line of `spice/clorail_top.spice`.
+The ports are in the order of the `.subckt` line of `spice/clorail_top.spice`, and each pin's layer and place are those of `views/clorail_top.lef`.
 
 ### clorail_ctrl
 
@@ -89,6 +87,7 @@ The logic runs on the reference clock (`rtl/clorail_ctrl.sv`).
 | `sel` | out | clock mux select, 1 for clk_pll |
 | `lock` | out | lock detected |
 | `mux_escape` | out | clears the clk_pll side of the clock mux when clk_pre has stopped |
+| `mux_rstb` | out | clock mux reset, active low, released with the reference domain's reset |
 | `errors[5:0]` | out | the ERROR register |
 
 ## Electrical characteristics
@@ -97,12 +96,12 @@ Each row holds at every corner it is judged at. A corner column is the worst fig
 
 | Row | Limit | typ | slow | fast | Least | Greatest | Unit | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| lock_typ | at most 100 | 57.7 |  |  | 57.7 | 57.7 | ps | loop | loop runs | met |
-| lock | at most 100 | 57.7 | 49.67 | 22.43 | 22.43 | 57.7 | ps | loop | loop runs | met |
-| lock_start | at least 1000 | 2628 | 2651 | 2613 | 2613 | 2651 | ps | loop | loop runs | met |
-| power | at most 14 | 4.298 |  |  | 4.298 | 4.298 | mW | loop | loop runs | met |
-| model_match | at most 20 | 8.35 | 9.01 | 3.09 | 3.09 | 9.01 | % | loop | loop runs | met |
-| jitter | at most 14 |  | 9.346 |  | 9.346 | 9.346 | ps | model | model | met |
+| lock_typ | at most 100 | 83.63 |  |  | 83.63 | 83.63 | ps | loop | loop runs | met |
+| lock | at most 100 | 83.63 | 82.68 | 34.04 | 34.04 | 83.63 | ps | loop | loop runs | met |
+| lock_start | at least 1000 | 2672 | 2719 | 2641 | 2641 | 2719 | ps | loop | loop runs | met |
+| power | at most 14 | 4.369 |  |  | 4.369 | 4.369 | mW | loop | loop runs | met |
+| model_match | at most 20 | 7.82 | 8.34 | 2.75 | 2.75 | 8.34 | % | loop | loop runs | met |
+| jitter | at most 14 |  | 9.344 |  | 9.344 | 9.344 | ps | model | model | met |
 | bandwidth_low | at least 2.5 | 3.077 | 3.278 | 2.951 | 2.951 | 3.278 | MHz | model | model | met |
 | bandwidth_high | at most 5 | 4.135 | 4.187 | 3.623 | 3.623 | 4.187 | MHz | model | model | met |
 | peaking | at most 2 | 1.102 | 0.933 | 1.314 | 0.933 | 1.314 | dB | model | model | met |
@@ -111,39 +110,41 @@ Each row holds at every corner it is judged at. A corner column is the worst fig
 | slew_overshoot | at most 1 | 0.3191 | 0.302 | 0.3065 | 0.302 | 0.3191 | % | model | model | met |
 | slew_settle | at most 5 | 4.32 | 4.38 | 4.16 | 4.16 | 4.38 | us | model | model | met |
 | warm_relock | at most 2.5 | 0.72 | 1.461 | 1.38 | 0.72 | 1.461 | us | model | model | met |
-| logic_setup | at least 0 | 0.363 |  |  | 0.363 | 0.363 | ns | flow | routed logic | met |
-| logic_hold | at least 0 | 0.0894 |  |  | 0.0894 | 0.0894 | ns | flow | routed logic | met |
+| logic_setup | at least 0 | 0.3532 |  |  | 0.3532 | 0.3532 | ns | flow | routed logic | met |
+| logic_hold | at least 0 | 0.11 |  |  | 0.11 | 0.11 | ns | flow | routed logic | met |
 | logic_route | at most 0 | 0 |  |  | 0 | 0 |  | flow | routed logic | met |
-| mux_pulse | at least 45 | 49.09 | 47.88 | 47.7 | 47.7 | 49.09 | % | mux | extracted | met |
+| mux_pulse | at least 45 | 48.4 | 47.84 | 48.35 | 47.84 | 48.4 | % | mux | extracted | met |
 | range_low | at most 300 | 179.8 | 134.6 | 264.1 | 134.6 | 264.1 | MHz | vco | extracted | met |
 | range_high | at least 600 | 1034 | 755.2 | 1418 | 755.2 | 1418 | MHz | vco | extracted | met |
 | band_overlap | at least 3 | 76.69 | 64.56 | 75.22 | 64.56 | 76.69 | % | vco | extracted | met |
 | pushing_cancel | at most 40 | 27.81 | 38.69 | 20.61 | 20.61 | 38.69 | MHz/V | psr_cancel | extracted | met |
 | pushing_fallback | at most 120 | 50.35 | 61.94 | 39.45 | 39.45 | 61.94 | MHz/V | psr_fallback | extracted | met |
 | pushing_cancel_mismatch | at most 40 | 28.57 | 39.15 |  | 27.03 | 39.15 | MHz/V | psr_mismatch | extracted | met |
-| reference_spur (stretch) | at most -35 | -62.94 | -65.9 | -64.28 | -65.9 | -62.94 | dBc | pump | extracted | met |
-| pump_match | at most 10 | 1.419 |  |  | 0.221 | 1.419 | % | pump | extracted | met |
+| reference_spur (stretch) | at most -35 | -63.52 | -67.57 | -64.76 | -67.57 | -63.52 | dBc | pump | extracted | met |
+| pump_match | at most 10 | 1.437 |  |  | 0.229 | 1.437 | % | pump | extracted | met |
 | logic_bench | at most 0 | 0 |  |  | 0 | 0 |  | logic | RTL | met |
 | logic_cases | at least 6 | 44 |  |  | 44 | 44 |  | logic | RTL | met |
 | logic_reset | at most 0 | 0 |  |  | 0 | 0 |  | logic | RTL | met |
 | clk_duty | at least 45 | 48.98 | 49.92 | 47.13 | 47.13 | 49.92 | % | vco | extracted | met |
 | regulator_step | at most 10 | 5.41 | 4.27 | 6.05 | 4.27 | 6.05 | % | regstep | extracted | met |
 | filter_peaking | at most 2 | 1.031 | 0.816 | 1.314 | 0.816 | 1.314 | dB | lf | extracted layout | met |
-| mux_cell_pulse | at least 45 | 49.63 | 49.34 | 49.87 | 49.34 | 49.87 | % | mux_cell | extracted layout | met |
-| mux_escape | at most 100 | 49.93 | 50.02 | 49.86 | 49.86 | 50.02 | ns | mux | extracted | met |
+| mux_cell_pulse | at least 45 | 48.41 | 47.83 | 49.1 | 47.83 | 49.1 | % | mux_cell | extracted layout | met |
+| mux_escape | at most 100 | 49.98 | 50.11 | 49.9 | 49.9 | 50.11 | ns | mux | extracted | met |
 | pump_window | at most 5 | 2.146 | 1.441 | 3.418 | 1.441 | 3.418 | % | pump_window | extracted | met |
 | div_retarget | at most 0 | 0 | 0 | 0 | 0 | 0 |  | div | extracted layout | met |
 | div_stops | at most 0 | 0 | 0 | 0 | 0 | 0 |  | div | extracted layout | met |
+| model_differences | at most 0 | 0 |  |  | 0 | 0 |  | model_top | behavioural model | met |
 | bias_start | at most 0.5 | 0.2215 | 0.3147 | 0.1489 | 0.1489 | 0.3147 | us | bias | extracted layout | met |
 | cp_pair_charge | at most 10 | 3.667 | 3.308 | 5.092 | 3.308 | 5.092 | % | cp | extracted layout | met |
 | div_fmax | at least 1.2 | 1.75 | 1.625 | 1.875 | 1.625 | 1.875 |  | div | extracted layout | met |
 | lf_bandwidth | at least 2.5, at most 5 | 3.307 | 3.344 | 3.295 | 3.295 | 3.344 | MHz | lf | extracted layout | met |
-| lvlbuf_duty | at least 45 | 47.75 | 48.17 | 46.21 | 46.21 | 48.17 | % | lvlbuf | extracted | met |
-| mux_alone_pulse | at least 45 | 49.63 | 49.34 | 49.87 | 49.34 | 49.87 | % | mux_cell | extracted layout | met |
+| lvlbuf_duty | at least 45 | 47.66 | 48.45 | 46.18 | 46.18 | 48.45 | % | lvlbuf | extracted | met |
+| mux_alone_pulse | at least 45 | 48.41 | 47.83 | 49.1 | 47.83 | 49.1 | % | mux_cell | extracted layout | met |
 | osc_range_high | at least 600 | 1034 | 751.5 | 1419 | 751.5 | 1419 | MHz | osc | extracted layout | met |
 | pfd_linearity | at most 5 | 2.934 | 4.212 | 3.048 | 2.934 | 4.212 | ps | pfd | extracted layout | met |
 | regamp_margin | at least 60 | 64.44 | 64.09 | 64.47 | 64.09 | 65.91 | deg | regamp | extracted regulated ring | met |
 | regamp_dc_gain | at least 40 | 53.29 | 55.33 | 50.68 | 50.68 | 62.33 | dB | regamp | extracted regulated ring | met |
+| top_ref_pulse | at least 45 | 49.9 | 49.87 | 49.94 | 49.87 | 49.94 | % | top | extracted top | met |
 
 Rows judged at fewer corners:
 
@@ -157,6 +158,7 @@ Rows judged at fewer corners:
 - logic_bench: the logic bench reads no transistor corner.
 - logic_cases: the logic bench reads no transistor corner.
 - logic_reset: the reset test runs in Icarus and reads no transistor corner.
+- model_differences: the logic and the behavioural model run in Icarus, so they read no transistor corner.
 
 Sources:
 
@@ -167,6 +169,8 @@ Sources:
 - model: the phase-domain model, with the Kvco, Icp, filter and regulator poles that the model bench measured on the extracted blocks at the same corner (jitter is an estimate from simulated sensitivities and device noise).
 - RTL: clorail_ctrl in Icarus with the phase-domain plant.
 - routed logic: clorail_ctrl after the OpenROAD flow of the kit.
+- behavioural model: clorail_ctrl in Icarus closed once by the phase-domain plant and once by the behavioural model `rtl/model/clorail_top_model.sv`, on the same writes and reference events.
+- extracted top: the drawn clorail_top extracted whole (capacitance only, fingers merged), with the loop held off as clorail_ctrl holds it in reset.
 
 ## Modes
 
@@ -206,11 +210,37 @@ Registers of `clorail_ctrl` are 16 bits wide and bits not listed read as zero. A
 | 0x0b | SUPPLY | 0 | [1:0] supply range, written by the tile's controller: 0 unknown, 1 for 1.14 to 1.18 V, 2 for 1.18 to 1.22 V, 3 for 1.22 to 1.26 V. It sets the part of the tap span that a slew target may take, judged at each write of N. |
 | 0x10 to 0x1f | TRIM_TABLE | 30, 34, 38, 43, 47, 51, 55, 60, 64, 68, 73, 77, 81, 85, 89, 94 | 16 words, [7:0] pump current of trim code 0 to 15 in 1/64 of the code-8 current |
 
+## Tile top
+
+clorail_top holds clorail_pll and clorail_mux, drawn from the nine drawn blocks and a kit buffer for the reference inside a vdd and vss ring, with every port on its edge (`doc/layout.rst`). Its outline is 562 by 421.5 um with the origin at its lower left corner, as the abstract gives it.
+
+| Check | Status | Result |
+|---|---|---|
+| DRC | pass | no violation |
+| LVS | pass | 1059 devices and 29 ports match |
+| extraction | pass | 8106 fF and 78 resistors of wiring in build/signoff/clorail_top/netlists/clorail_top.spice |
+| abstract | pass | 0 pieces of metal under no PIN or OBS; 29 pins; 562 by 421.5 um |
+
+The tile top is 236,883 um2 and carries 8,106 fF of extracted wiring capacitance.
+
+One instance holds 69,887 um2 of MIM (every cap_cmim of the drawn top as the run extracted it), so 2 instances fit under the kit's recommended 174,800 um2 of MIM a chip.
+
+The views of the tile top:
+
+| View | File | Made by |
+|---|---|---|
+| SPICE netlist | `spice/clorail_top.spice` | hand-written, the LVS reference with the leaf cells |
+| Abstract (LEF) | `views/clorail_top.lef` | `make lef`, from the drawing |
+| Liberty, slow and fast | `views/clorail_top_slow.lib`, `views/clorail_top_fast.lib` | `make liberty`, from the top bench on the drawn top extracted whole |
+| Clocks (SDC, read with the Liberty) | `views/clorail_top.sdc` | `make liberty` |
+| Behavioural model (SystemVerilog) | `rtl/model/clorail_top_model.sv` | hand-written |
+| Model's ports and parameters | `rtl/model/clorail_top_ports.svh`, `rtl/model/clorail_top_params.svh` | `tools/views.py ports` and `python3 -m benches.ctrl_tb.model_params` |
+| Layout (GDS) | `build/layout/clorail_top.gds` | `make layout`, from `layout/clorail_top.py` |
+| Extracted netlist | `build/extracted/clorail_top.merged.spice` | `make pex` |
+
 ## Drawn blocks
 
-One instance holds 69,887 um2 of MIM (every cap_cmim of the cells that the loop bench simulated at typ, extracted where drawn), so 2 instances fit under the kit's recommended 174,800 um2 of MIM a chip.
-
-Each drawn block's area is the bounding box that signoff's LVS reports. The IP adds the logic's standard cells.
+Each drawn block's area is the bounding box that signoff's LVS reports, and so is the tile top's, which holds the nine blocks with their wiring and supply ring. The logic is not part of the drawn top, and its area is that of its standard cells.
 
 | Block | Area, um2 |
 |---|---|
@@ -224,8 +254,9 @@ Each drawn block's area is the bounding box that signoff's LVS reports. The IP a
 | clorail_pfd | 242 |
 | clorail_regamp | 21,566 |
 | drawn blocks in all | 152,724 |
-| clorail_ctrl, standard cells placed by the flow bench | 95,561 |
-| IP | 248,284 |
+| clorail_top, drawn | 236,883 |
+| clorail_ctrl, standard cells placed by the flow bench | 95,675 |
+| IP, the drawn top and the logic | 332,558 |
 
 ### clorail_bias
 
@@ -295,7 +326,7 @@ The block is 425 um2 and carries 122 fF of extracted wiring capacitance.
 | LVS | pass | 67 devices and 9 ports match |
 | extraction | pass | 4660 fF and 0 resistors of wiring in build/signoff/clorail_osc/netlists/clorail_osc.spice |
 
-The block is 50,514 um2 and carries 4660 fF of extracted wiring capacitance.
+The block is 50,514 um2 and carries 4,660 fF of extracted wiring capacitance.
 
 ### clorail_pfd
 
@@ -342,4 +373,8 @@ Slew of N from 12 to 10 and back at typ, model with the RTL, made by `tools/slew
 ![Layout of the nine drawn blocks](plots/layout.png)
 
 Layout of the nine drawn blocks, made by `tools/layout_png.py` (`make layout-png`).
+
+![Layout of the drawn tile top](plots/layout_top.png)
+
+Layout of the drawn tile top, made by `tools/layout_png.py` (`make layout-png`).
 
