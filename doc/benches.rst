@@ -264,6 +264,8 @@ Sign-off takes the specification's two-run form, because the whole loop on trans
 
 The fitted loop overshoots less than the transistors (289 against 364 ps at typ, cycle 16 and 15) and decays more slowly through the filter's R C1 tail, so its error at the judged window's start is larger at typ and slow (58.06 against 39.16 ps at typ). At fast the transistor loop ends 20 ps behind its mean and the fitted loop 11 ps, which sets its smaller figure. The model matches the fitted loop better than the transistors, since both take the same band staircase and load line. The mean error over the last 50 cycles was 1.50, -22.20 and -20.31 ps in the whole runs and 27.03, 31.01 and -10.84 ps in the settling runs. The typ whole run is that of c30067b, whose deck the whole form keeps. Before the phase detector's reset was held, its up flip-flop came out of the operating point set at typ and the loop read 442.1 ps and model_match 328.67% (CI run of c14dd50, ``doc/failures.rst``).
 
+With the drawn wire loads (``spice/clorail_wires.spice``), ``make loop`` at 816247e, the three corners side by side, read lock 35.70, 45.05 and 29.71 ps at typ, slow and fast, lock_start 2672, 2719 and 2639 ps, power 4.367, 3.884 and 5.409 mW and model_match 7.82, 8.34 and 2.75%, in 1,973, 1,860 and 2,062 s of user time. The two-run form in the CI run of the same commit read lock 83.63, 82.68 and 34.04 ps. Its settling run takes fb from an ideal output bridge that no wire slows, while the reference's kit buffer now drives 35 fF of drawn wiring in place of the estimated 5 fF, so the fitted loop settles to a larger static error than the transistors (Wiring between blocks). A fitted fb with a real driver is the next change to this bench.
+
 Cold start of the tile top with the logic (cosim)
 -------------------------------------------------
 

@@ -47,7 +47,7 @@ Every figure below comes from one `signoff run` of each configuration in a clean
 | lock_start, phase error at the first reference edge, ps (loop, the same settling run) | at least 1000 | 2672 | 2719 | 2641 |
 | power at 600 MHz, mW (loop, ten reference cycles in lock, extracted) | at most 14 | 4.37 |  |  |
 | model_match, largest difference of the phase-step responses, % of the step (loop, model against a 40-cycle phase step, extracted) | at most 20 | 7.82 | 8.34 | 2.75 |
-| whole loop on transistors from its preset start (`make loop`, extracted, not a sign-off row): lock, ps | | 39.16 | 39.35 | 36.02 |
+| whole loop on transistors from its preset start (`make loop` at 816247e, extracted, drawn wire loads, not a sign-off row): lock, ps | | 35.70 | 45.05 | 29.71 |
 | jitter, 10 kHz to 25 MHz at 600 MHz, ps rms (model, estimate) | at most 14 |  | 9.34 |  |
 | bandwidth_low, MHz, every calibrated and slewed state (model with the RTL's trims) | at least 2.5 | 3.08 | 3.28 | 2.95 |
 | bandwidth_high, MHz, the same states (model with the RTL's trims) | at most 5 | 4.14 | 4.19 | 3.62 |
