@@ -148,6 +148,8 @@ divider's from ``--block div --jobs 4`` at bed7ee0, whose deck runs on KLU (4 li
 runs at 785ca18 and a64e070 shared the machine with each other. The seconds are wall time of each
 line.
 
+``make crossings`` (``--jobs 2``) was run again at 816247e, with the drawn tile top and the wire-load file, beside a clean-clone CI run, and stopped after 17 of its lines: psr at slow_bcs and fast_hot, div, range and pfd at all four crossings, and lvlbuf at fast_hot, slow_bcs and slow_cold. None of these decks changed since the table's runs, and every line passed with the table's result, but for lvlbuf at slow_cold (48.7% against 48.6%) and the psr lines, whose DC runs now read 60 cycles: at slow_bcs the DC term read 3.64 against 3.81 MHz/V and the worst pushing stayed 35.13 MHz/V, and at fast_hot the DC term read -4.13 against -4.41 and the worst pushing 24.09 against 24.18 MHz/V. The bias, regulator, pump, filter, ring and oscillator lines, psr at slow_cold and fast_wcs and lvlbuf at fast_wcs were not rerun. No block was redrawn; the tile top is not a block of these decks.
+
 Three of the regulator's lines miss the closed-loop bandwidth of at least 50 MHz in both modes:
 42.8 MHz at slow_cold, 47.5 MHz at fast_hot and 37.7 MHz at slow_bcs, within 0.1 MHz of the run
 with the bias and level buffer from their schematics (3932b27), against 57.9, 51.9 and 77.7 MHz on
