@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from benches import mux, mux_cell
-from clorail import edges
+from clorail import edges, wires
 
 CASES = Path(__file__).parent / "cases"
 VDD = 1.2
@@ -251,19 +251,8 @@ def test_measure_refuses_an_empty_garbled_or_missing_file(name):
         mux.measure(VDD, CASES / name, lane, np.array([60e-9, 110e-9]), np.array([60e-9, 110e-9]), 200e-9, True)
 
 
-def subckt_ports(text, name):
-    lines = text.splitlines()
-    first = next(index for index, line in enumerate(lines) if line.startswith(f".subckt {name} "))
-    ports = lines[first].split()[2:]
-    for line in lines[first + 1:]:
-        if not line.startswith("+"):
-            break
-        ports += line[1:].split()
-    return ports
-
-
 def test_tile_deck_follows_the_top_and_holds_escape_low():
-    ports = subckt_ports((Path(__file__).parent.parent / "spice" / "clorail_top.spice").read_text(), "clorail_top")
+    ports = wires.ports((Path(__file__).parent.parent / "spice" / "clorail_top.spice").read_text(), "clorail_top")
     assert ["0" if port == "vss" else port for port in ports] + ["vc"] == mux.TOP_PORTS.split()
     assert ports[ports.index("sel") + 1] == "mux_escape"
 
@@ -284,7 +273,7 @@ def test_tile_deck_follows_the_top_and_holds_escape_low():
 
 def test_observed_top_adds_vc_as_its_last_port():
     text = mux.observed_top()
-    ports = subckt_ports(text, "clorail_top_vc")
+    ports = wires.ports(text, "clorail_top_vc")
     assert ports[-2:] == ["fb", "vc"]
     assert ".ends clorail_top_vc" in text
 
