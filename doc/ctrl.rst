@@ -231,7 +231,9 @@ Calibration fails when the target count is not between the two counts (``error[0
 reaches the target) or when the gain check fails (``error[1]``). The logic then restores the last
 good band and trim, parks vc at tap 1 with the pump held, and leaves the mux on the reference until
 N is written again, with the same ratio or another. The band and trim are recorded as good at each
-release. A change of MODE or OVERRIDE takes effect at the next calibration.
+release. MODE bits 1 to 3 and OVERRIDE take effect at the next calibration. Bit 0 drives ``ff_en``
+at once, also in run, where the switch briefly moves clk_pll's frequency, and bit 4 acts as
+Retargeting describes.
 
 Ports
 -----
@@ -330,9 +332,9 @@ Registers are 16 bits wide. Bits not listed read as zero.
    * - 0x01
      - MODE
      - 0x1
-     - [0] ff_en, [1] band override, [2] trim override, [3] acquire tap override, [4] slew. A write
-       that clears bit 4 during a ramp stops the ramp at the present n, with the tile on clk_pll,
-       and lock is judged again.
+     - [0] ff_en, [1] band override, [2] trim override, [3] acquire tap override, [4] slew. Bit 0
+       acts at once, bits 1 to 3 at the next calibration. A write that clears bit 4 during a ramp
+       stops the ramp at the present n, with the tile on clk_pll, and lock is judged again.
    * - 0x02
      - OVERRIDE
      - 0x180

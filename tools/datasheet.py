@@ -151,7 +151,7 @@ REGISTERS = [
      "present ratio changes nothing except in the failure state, and a write outside 6 to 12 is refused "
      "with ERROR bit 5. In slew mode a write that the locked band covers ramps n to the new ratio, and "
      "one it does not cover is a warm relock when the table holds that N, else a cold relock."),
-    ("REG_MODE", "MODE", "[0] ff_en, [1] band override, [2] trim override, [3] acquire tap override, [4] slew"),
+    ("REG_MODE", "MODE", "[0] ff_en, at once, [1] band override, [2] trim override, [3] acquire tap override, bits 1 to 3 at the next calibration, [4] slew"),
     ("REG_OVERRIDE", "OVERRIDE", "[2:0] band, [7:4] trim, [9:8] acquire tap"),
     ("REG_STATUS", "STATUS", "[0] lock, [1] sel, [2] hold, [3] mux_escape, [7:4] sequencer state, "
      "[10:8] band, [15:12] trim"),

@@ -197,7 +197,7 @@ Registers of `clorail_ctrl` are 16 bits wide and bits not listed read as zero. A
 | Address | Name | Reset | Contents |
 |---|---|---|---|
 | 0x00 | N | 12 | [3:0] divide ratio, 6 to 12. A write of a new ratio starts a relock, a write of the present ratio changes nothing except in the failure state, and a write outside 6 to 12 is refused with ERROR bit 5. In slew mode a write that the locked band covers ramps n to the new ratio, and one it does not cover is a warm relock when the table holds that N, else a cold relock. |
-| 0x01 | MODE | 0x1 | [0] ff_en, [1] band override, [2] trim override, [3] acquire tap override, [4] slew |
+| 0x01 | MODE | 0x1 | [0] ff_en, at once, [1] band override, [2] trim override, [3] acquire tap override, bits 1 to 3 at the next calibration, [4] slew |
 | 0x02 | OVERRIDE | 0x180 | [2:0] band, [7:4] trim, [9:8] acquire tap |
 | 0x03 | STATUS | read only | [0] lock, [1] sel, [2] hold, [3] mux_escape, [7:4] sequencer state, [10:8] band, [15:12] trim |
 | 0x04 | ERROR | 0 | [0] no band reaches the target, [1] gain off by more than 15%, [2] lock lost, [3] reference lost, [4] fb or clk_pll stopped, [5] N outside 6 to 12 refused. Write 1 to clear. Bits 0 and 1 also clear when a new calibration starts. |
