@@ -6,55 +6,27 @@ from time import monotonic
 
 import numpy as np
 
-from clorail import edges, looptop, ring, spice, wires
+from clorail import edges, looptop, ring, spice
 
 # target frequency and the divider's N there, from the 50 MHz reference
 TARGETS = {300e6: 6, 600e6: 12}
 TOLERANCE = 0.02
 # both resets are released before the ring has settled
 RELEASE = 20e-9
-REFERENCE_PERIOD = 20e-9
-EDGE = 100e-12
 # clk_pll is within 0.12% of its final frequency from 70 ns, and its pulses within 0.05% of a period
 # (this bench at typ, extracted buffer, 160 ns runs). 40 ns holds 11 whole cycles at 300 MHz and 23 at 600 MHz
 SETTLE = 70e-9
 SPAN = SETTLE + 40e-9
 MINIMUM_CYCLES = 10
 
-RING_LOAD = "xload clk_pll nc_load vdd 0 sg13g2_buf_2\ncload clk_pll 0 15f\n"
-
-# the divider and the mux as the loop top and the tile top place them, with the drawn wiring;
-# the mux selects clk_pll, as in lock, and drives the tile's 200 fF clock root
-LOADS = """vn0 n0_src 0 0
-rn0 n0_src n0 1k
-vn1 n1_src 0 0
-rn1 n1_src n1 1k
-vn2 n2_src 0 0
-rn2 n2_src n2 1k
-vn3 n3_src 0 0
-rn3 n3_src n3 1k
-{reset}
-xmuxrstbuf mux_rstb rst_in vdd 0 sg13g2_buf_1
-xdiv vdd 0 clk_pll n0 n1 n2 n3 rstb fb clk_pre clorail_div
-vref ref_src 0 pulse(0 {vdd} {reference_delay} {edge} {edge} {reference_high:.6g} {reference_period:.6g})
-rref ref_src ref_in 50
-xrefbuf ref ref_in vdd 0 sg13g2_buf_2
-{ties}
-xmux vdd 0 ref clk_pll tie_hi tie_lo mux_rstb clk_tile clorail_mux
-{wires}
-xroot clk_tile 0 cparasitic c=200f
-"""
-
-WIRED = ("clk_pll", "ref", "fb", "clk_pre", "clk_tile")
+RING_LOAD = ring.RING_LOAD
 
 
 def deck(setting, points, name):
     """One transient a (target, band, vc) point, each written to NAME_INDEX.txt."""
     vdd = setting.vdd
     bench = ring.ring_bench(setting, ff_en=1, vc_cap="1p")
-    loads = LOADS.format(reset=looptop.reset_source(setting, RELEASE), vdd=vdd, reference_delay=RELEASE + 2e-9,
-                         edge=EDGE, reference_high=REFERENCE_PERIOD / 2 - EDGE, reference_period=REFERENCE_PERIOD,
-                         ties=looptop.TIES, wires=wires.loads(*WIRED))
+    loads = ring.next_stage_lines(setting, RELEASE, ties=looptop.TIES)
     if bench.count(RING_LOAD) != 1:
         raise spice.SimulationError("the ring bench's clk_pll load not found")
     bench = bench.replace(RING_LOAD, loads)

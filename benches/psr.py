@@ -21,7 +21,11 @@ DC_STEP = 0.02
 # sliding a 100-cycle window by 5 to 10 ns moves the DC figure by up to 0.33 MHz/V, more than the
 # 60-cycle window does (0.22 at most, CI run of f534ade at the three corners)
 DC_CYCLES = 60
-SETTLE = 100e-9
+# with the divider and the mux on clk_pll the ring dips while the mux takes clk_pll, and is within
+# 0.03% of its frequency from 120 ns (slow_cold, extracted blocks). The tones start at zero phase at
+# SETTLE and are read from TONE_LEAD after it
+SETTLE = 150e-9
+TONE_LEAD = 50e-9
 TONE_PERIODS = 2
 TOLERANCE = 0.02
 
@@ -40,10 +44,12 @@ def tone_window(tones_hz, periods=TONE_PERIODS):
     return math.ceil(periods * common_hz / min(tones_hz) - 1e-9) / common_hz
 
 
-def tone_run(setting, mode, band, vc, supply, stop, name, tones_hz=()):
+def tone_run(setting, mode, band, vc, supply, stop, name, tones_hz=(), tone_start=0.0, start=SETTLE,
+             next_stages=True):
+    """clk_pll and the supply from start to stop of one run of filter_ring_bench."""
     deck = f"""{name}: ring under a supply tone
 {ring.filter_ring_bench(setting, ff_en=int(mode == "cancel"), supply=supply, band=band, vc=vc,
-                        tones_hz=tones_hz, tone_v=TONE_V)}
+                        tones_hz=tones_hz, tone_v=TONE_V, tone_start=tone_start, next_stages=next_stages)}
 {ring.RING_OPTIONS}
 .save v(clk_pll) v(vdd)
 .control
@@ -54,7 +60,7 @@ wrdata {name}.txt v(clk_pll) v(vdd)
 """
     spice.run(deck, setting.folder, name)
     time, (clock, vdd) = edges.read_waves(setting.folder / f"{name}.txt", 2)
-    keep = time >= SETTLE
+    keep = time >= start
     return time[keep], clock[keep], vdd[keep]
 
 
@@ -90,8 +96,10 @@ def main():
 
     # tones, all in one run
     tones_hz = [tone * 1e6 for tone in tones]
-    stop = SETTLE + tone_window(tones_hz) + 2 / TARGET
-    time, clock, vdd = tone_run(setting, args.mode, band, vc, f"{setting.vdd}", stop, "tones", tones_hz)
+    read_from = SETTLE + TONE_LEAD
+    stop = read_from + tone_window(tones_hz) + 2 / TARGET
+    time, clock, vdd = tone_run(setting, args.mode, band, vc, f"{setting.vdd}", stop, "tones", tones_hz,
+                                tone_start=SETTLE, start=read_from)
     rising = edges.crossings(time, clock, level)
     worst = abs(dc)
     tone_table = []

@@ -17,9 +17,11 @@ TONE_PERIODS = 2
 # follows, and the frequency after it is read over AFTER once the step has settled for STEP_SETTLE
 TONE_POINTS = 64
 STEP_V = 0.04
-# the tone starts at zero phase at time zero, as the psr benches' does, and the fit reads its two whole
-# periods from SETTLE; it ends at the next zero crossing
-WINDOW_END = psr.SETTLE + TONE_PERIODS / TONE_HZ
+# the tone starts at zero phase at time zero, and the fit reads its two whole periods from SETTLE; it
+# ends at the next zero crossing. clk_pll drives the kit buffer and 15 fF of the ring's other benches
+# with its drawn wiring, in place of the divider and the mux, which take about 4.7 times as long a run
+SETTLE = 100e-9
+WINDOW_END = SETTLE + TONE_PERIODS / TONE_HZ
 TONE_END = np.ceil(WINDOW_END * 2 * TONE_HZ - 1e-9) / (2 * TONE_HZ)
 STEP_AT = TONE_END + 2 / TARGET
 STEP_EDGE = 1e-9
@@ -58,7 +60,7 @@ def step_pushing(time, rising, vdd, window_end=WINDOW_END, step_at=STEP_AT):
 
     The step puts charge on vc through the regulator's input pair and the filter's switches, so this
     reads above two separate DC runs."""
-    f_low, v_low = window_frequency(time, rising, vdd, psr.SETTLE, window_end)
+    f_low, v_low = window_frequency(time, rising, vdd, SETTLE, window_end)
     after = step_at + STEP_EDGE + STEP_SETTLE
     f_high, v_high = window_frequency(time, rising, vdd, after, after + AFTER)
     if abs(v_high - v_low) < MIN_STEP_V:
@@ -81,7 +83,8 @@ def main():
     level = setting.vdd / 2
 
     # the 4 MHz tone over two periods, then the supply step
-    time, clock, vdd = psr.tone_run(setting, "cancel", band, vc, tone_then_step(setting.vdd), STOP, "tone_step")
+    time, clock, vdd = psr.tone_run(setting, "cancel", band, vc, tone_then_step(setting.vdd), STOP, "tone_step",
+                                    start=SETTLE, next_stages=False)
     rising = edges.crossings(time, clock, level)
     f_low, f_high, dc = step_pushing(time, rising, vdd)
     f0 = 0.5 * (f_low + f_high)

@@ -28,12 +28,7 @@ def connect(ports, ties):
     return " ".join(ties.get(port, port) for port in ports.split())
 
 
-def reset_source(setting, release):
-    """rstb released at release through a kit buffer, as the logic's reset synchroniser drives it."""
-    vdd = setting.vdd
-    return (f"vrst rst_src 0 pwl(0 0 {release} 0 {release + 100e-12} {vdd})\n"
-            f"rrst rst_src rst_in 50\n"
-            f"xrstbuf rstb rst_in vdd 0 sg13g2_buf_1")
+reset_source = ring.reset_source
 
 
 def pfd_reset_source(setting, release, low_at_zero=False):

@@ -3,7 +3,7 @@ import re
 
 import numpy as np
 
-from clorail import edges, spice
+from clorail import edges, spice, wires
 
 # the ring's frequency still rises by up to 1% from 40 to 80 ns after it starts, while vreg's
 # decoupling charges, and is within 0.03% of its final value from 100 ns (vco runs at typ, extracted ring)
@@ -62,23 +62,70 @@ lsup vdd_l vdd 1n
 TIES = "xtiehi tie_hi vdd 0 sg13g2_tiehi\nxtielo tie_lo vdd 0 sg13g2_tielo"
 
 
-def toned_supply(dc, tones_hz=(), amplitude=0.0):
-    """The lines of SUPPLY, with a sine of amplitude at each tone in series with the DC source."""
+def toned_supply(dc, tones_hz=(), amplitude=0.0, start=0.0):
+    """The lines of SUPPLY, with a sine of amplitude at each tone in series with the DC source, each
+    starting at zero phase at start."""
     nodes = [f"vdd_tone{index}" for index in range(len(tones_hz))] + ["0"]
+    delay = f" {start:.6g}" if start else ""
     lines = [f"vsup vdd_src {nodes[0]} {dc}"]
     for index, tone in enumerate(tones_hz):
-        lines.append(f"vtone{index} {nodes[index]} {nodes[index + 1]} sin(0 {amplitude} {tone:.6g})")
+        lines.append(f"vtone{index} {nodes[index]} {nodes[index + 1]} sin(0 {amplitude} {tone:.6g}{delay})")
     return "\n".join(lines) + "\n" + SUPPLY.split("\n", 1)[1]
 
 
-RING = """xbias vdd 0 en ib_cp ib_reg ib_buf clorail_bias
+RING_LOAD = "xload clk_pll nc_load vdd 0 sg13g2_buf_2\ncload clk_pll 0 15f\n"
+PUMP_LOAD = "xcp_load ib_cp ib_cp 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1\n"
+RING = f"""xbias vdd 0 en ib_cp ib_reg ib_buf clorail_bias
 xreg vdd 0 vc vreg gate ff_en en ib_reg clorail_regamp
 xosc vdd 0 gate vreg band0 band1 band2 osc oscb clorail_osc
 xbuf vdd 0 vreg osc oscb ib_buf clk_pll clorail_lvlbuf
-xload clk_pll nc_load vdd 0 sg13g2_buf_2
-cload clk_pll 0 15f
-xcp_load ib_cp ib_cp 0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1
+{RING_LOAD}{PUMP_LOAD}"""
+
+# the divider and the mux as the loop top and the tile top place them, with the drawn wiring; both
+# resets are released at release through kit buffers, and the mux selects clk_pll, as in lock, and
+# drives the tile's 200 fF clock root
+NEXT_STAGES = """vn0 n0_src 0 {n0}
+rn0 n0_src n0 1k
+vn1 n1_src 0 {n1}
+rn1 n1_src n1 1k
+vn2 n2_src 0 {n2}
+rn2 n2_src n2 1k
+vn3 n3_src 0 {n3}
+rn3 n3_src n3 1k
+{reset}
+xmuxrstbuf mux_rstb rst_in vdd 0 sg13g2_buf_1
+xdiv vdd 0 clk_pll n0 n1 n2 n3 rstb fb clk_pre clorail_div
+vref ref_src 0 pulse(0 {vdd} {reference_delay:.6g} {edge:.6g} {edge:.6g} {reference_high:.6g} {reference_period:.6g})
+rref ref_src ref_in 50
+xrefbuf ref ref_in vdd 0 sg13g2_buf_2
+{ties}xmux vdd 0 ref clk_pll tie_hi tie_lo mux_rstb clk_tile clorail_mux
+{wires}
+xroot clk_tile 0 cparasitic c=200f
 """
+NEXT_WIRED = ("clk_pll", "ref", "fb", "clk_pre", "clk_tile")
+REFERENCE_PERIOD = 20e-9
+REFERENCE_EDGE = 100e-12
+
+
+def reset_source(setting, release):
+    """rstb released at release through a kit buffer, as the logic's reset synchroniser drives it."""
+    vdd = setting.vdd
+    return (f"vrst rst_src 0 pwl(0 0 {release} 0 {release + 100e-12} {vdd})\n"
+            f"rrst rst_src rst_in 50\n"
+            f"xrstbuf rstb rst_in vdd 0 sg13g2_buf_1")
+
+
+def next_stage_lines(setting, release, n=12, ties=""):
+    """clk_pll's loads in the loop: the divider at N = n and the mux, with their drawn wiring.
+
+    ties holds the tie cells' lines where the bench has none of its own."""
+    vdd = setting.vdd
+    levels = {f"n{index}": bit * vdd for index, bit in enumerate(bits(n, 4))}
+    return NEXT_STAGES.format(**levels, vdd=vdd, reset=reset_source(setting, release),
+                              reference_delay=release + 2e-9, edge=REFERENCE_EDGE,
+                              reference_high=REFERENCE_PERIOD / 2 - REFERENCE_EDGE,
+                              reference_period=REFERENCE_PERIOD, ties=ties + "\n" if ties else "",
+                              wires=wires.loads(*NEXT_WIRED))
 
 
 def ring_bench(setting, ff_en=1, supply=None, band=0, vc=0.65, vc_cap="80p"):
@@ -105,22 +152,48 @@ cctl vc 0 {vc_cap}
 {RING}"""
 
 
-def filter_ring_bench(setting, ff_en=1, supply=None, band=0, vc=0.65, tones_hz=(), tone_v=0.0):
+# the pump in lock between the detector's pulses: up and dn off, not held, at its centre code
+PUMP_CODE = 8
+# the divider's and the mux's resets are released while the ring starts
+NEXT_RELEASE = 20e-9
+# the ring's nets whose drawn wiring the supply benches take, besides clk_pll's loads
+RING_WIRED = ("vc", "vreg", "gate", "osc", "oscb", "ib_cp", "ib_reg", "ib_buf")
+DIVIDER_WIRED = ("n0", "n1", "n2", "n3")
+
+
+def filter_ring_bench(setting, ff_en=1, supply=None, band=0, vc=0.65, tones_hz=(), tone_v=0.0, tone_start=0.0,
+                      next_stages=True):
     """Netlist of the regulated ring as the loop holds it, for the supply benches.
 
-    vc sits on clorail_lf with its preset off and starts at vc from .ic on the filter's nodes.
-    band, en and ff_en and the filter's preset inputs are tied to the kit tie cells of TIES on the
-    supply behind 0.5 ohm and 1 nH, as the logic's outputs are held in the loop top's benches.
-    tones_hz puts a sine of tone_v at each of those frequencies in series with the supply."""
-    levels = dict(zip(("band0", "band1", "band2"), bits(band, 3)), en=1, ff_en=ff_en)
-    ring = RING
+    vc sits on clorail_lf with its preset off, and on clorail_cp idle, and starts at vc from .ic on
+    the filter's nodes. band, en, ff_en, the pump's and the filter's inputs are tied to the kit tie
+    cells of TIES on the supply behind 0.5 ohm and 1 nH, as the logic's outputs are held in the loop
+    top's benches. clk_pll drives the divider at N = 12 and the mux (with next_stages, else the kit
+    buffer and 15 fF of RING_LOAD), and every net takes its drawn wiring (spice/clorail_wires.spice),
+    the wiring of the tied inputs summed on their tie cell.
+    tones_hz puts a sine of tone_v at each of those frequencies in series with the supply, from
+    tone_start at zero phase."""
+    levels = {**dict(zip(("band0", "band1", "band2"), bits(band, 3))), "en": 1, "ff_en": ff_en,
+              "up": 0, "upb": 1, "dn": 0, "dnb": 1, "hold": 0,
+              **{f"trim{index}": bit for index, bit in enumerate(bits(PUMP_CODE, 4))},
+              "preset": 0, "psel0": 0, "psel1": 0}
+    pump = "xcp vdd 0 up upb dn dnb hold trim0 trim1 trim2 trim3 ib_cp vc clorail_cp\n"
+    loads = next_stage_lines(setting, NEXT_RELEASE) if next_stages else RING_LOAD + wires.load("clk_pll") + "\n"
+    ring = RING.replace(RING_LOAD, loads).replace(PUMP_LOAD, pump)
+    ring += "xlf vdd 0 vc preset psel0 psel1 clorail_lf\n"
     for node, level in levels.items():
         ring = re.sub(rf"\b{node}\b", "tie_hi" if level else "tie_lo", ring)
+    table = wires.figures()
+    tied = {"tie_hi": 0.0, "tie_lo": 0.0}
+    for net, level in levels.items():
+        tied["tie_hi" if level else "tie_lo"] += table[net]
+    tie_loads = "\n".join(f"xw{node} {node} 0 cparasitic c={load * 1e15:.2f}f" for node, load in tied.items())
     return f"""{setting.includes()}
-{toned_supply(supply or setting.vdd, tones_hz, tone_v)}{TIES}
-xlf vdd 0 vc tie_lo tie_lo tie_lo clorail_lf
+{toned_supply(supply or setting.vdd, tones_hz, tone_v, tone_start)}{TIES}
 .ic v(vc)={vc} v(xlf.mid)={vc}
-{ring}"""
+{ring}{wires.loads(*RING_WIRED, *(DIVIDER_WIRED if next_stages else ()))}
+{tie_loads}
+"""
 
 
 def point_runs(setting, points, name, span, waves):

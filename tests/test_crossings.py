@@ -368,11 +368,11 @@ def test_a_garbled_count_of_workers_fails(text):
         crossings.workers(text)
 
 
-def test_psr_runs_at_its_two_crossings_and_first():
+def test_psr_runs_at_every_crossing_first_and_slow_cold_first():
     asked = crossings.pairs(["bias", "psr"], list(crossings.CROSSINGS))
-    assert asked[:2] == [("psr", "fast_hot"), ("psr", "slow_bcs")]
-    assert len(asked) == 6
-    assert crossings.pairs(["psr"], ["slow_cold", "fast_wcs"]) == []
+    assert asked[:4] == [("psr", "slow_cold"), ("psr", "fast_hot"), ("psr", "slow_bcs"), ("psr", "fast_wcs")]
+    assert len(asked) == 8
+    assert crossings.pairs(["psr"], ["fast_wcs", "slow_cold"]) == [("psr", "fast_wcs"), ("psr", "slow_cold")]
 
 
 class Plain:

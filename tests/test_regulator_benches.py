@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from benches import psr, psr_mismatch, regstep
-from clorail import edges, ring
+from clorail import edges, ring, wires
 
 
 def second_order(time, overshoot):
@@ -192,6 +192,60 @@ def test_filter_ring_bench_starts_vc_on_the_filter():
     assert not any(line[0][0] in "vrc" and "vc" in line[1:3] for line in lines)
 
 
+def test_filter_ring_bench_starts_the_tones_at_zero_phase_at_tone_start():
+    lines = deck_lines(ring.filter_ring_bench(Setting(), band=1, vc=0.635, tones_hz=(3e6, 4e6), tone_v=0.01,
+                                              tone_start=150e-9))
+    assert ["vtone0", "vdd_tone0", "vdd_tone1", "sin(0", "0.01", "3e+06", "1.5e-07)"] in lines
+    assert ["vtone1", "vdd_tone1", "0", "sin(0", "0.01", "4e+06", "1.5e-07)"] in lines
+
+
+def test_filter_ring_bench_loads_clk_pll_with_the_divider_at_12_and_the_mux():
+    lines = deck_lines(ring.filter_ring_bench(Setting(), band=1, vc=0.635))
+    assert ports(lines, "xdiv") == ["vdd", "0", "clk_pll", "n0", "n1", "n2", "n3", "rstb", "fb", "clk_pre", "clorail_div"]
+    levels = [float(ports(lines, f"vn{bit}")[2]) for bit in range(4)]
+    assert levels == [0.0, 0.0, 1.2, 1.2]
+    # the mux selects clk_pll, its escape low, and drives the tile's clock root
+    assert ports(lines, "xmux") == ["vdd", "0", "ref", "clk_pll", "tie_hi", "tie_lo", "mux_rstb", "clk_tile", "clorail_mux"]
+    assert ["xroot", "clk_tile", "0", "cparasitic", "c=200f"] in lines
+    assert not any(line[0] in ("xload", "cload") for line in lines)
+    # rstb and mux_rstb are released in the run through kit buffers, not set by the operating point
+    assert ports(lines, "xrstbuf")[:2] == ["rstb", "rst_in"] and ports(lines, "xmuxrstbuf")[:2] == ["mux_rstb", "rst_in"]
+    assert ports(lines, "vrst")[2].startswith("pwl(0")
+
+
+def test_filter_ring_bench_puts_the_idle_pump_on_vc():
+    lines = deck_lines(ring.filter_ring_bench(Setting(), band=1, vc=0.635))
+    code = [("tie_hi" if (ring.PUMP_CODE >> bit) & 1 else "tie_lo") for bit in range(4)]
+    assert ports(lines, "xcp") == ["vdd", "0", "tie_lo", "tie_hi", "tie_lo", "tie_hi", "tie_lo", *code, "ib_cp", "vc",
+                                   "clorail_cp"]
+    assert not any(line[0] == "xcp_load" for line in lines)
+
+
+@pytest.mark.parametrize("next_stages", [True, False])
+def test_filter_ring_bench_takes_every_net_at_its_drawn_wiring(next_stages):
+    lines = deck_lines(ring.filter_ring_bench(Setting(), band=5, vc=0.635, next_stages=next_stages))
+    table = wires.figures()
+    loads = {line[1]: float(line[4][2:-1]) for line in lines if line[-1].startswith("c=") and line[0].startswith("xw")}
+    nets = ["vc", "vreg", "gate", "osc", "oscb", "ib_cp", "ib_reg", "ib_buf", "clk_pll"]
+    nets += ["n0", "n1", "n2", "n3", "ref", "fb", "clk_pre", "clk_tile"] if next_stages else []
+    for net in nets:
+        assert loads[net] == pytest.approx(table[net] * 1e15, abs=0.006)
+    if not next_stages:
+        assert not any(line[0] in ("xdiv", "xmux") for line in lines)
+        assert ["cload", "clk_pll", "0", "15f"] in lines and "n0" not in loads
+
+
+@pytest.mark.parametrize("ff_en", [1, 0])
+def test_filter_ring_bench_sums_the_wiring_of_the_tied_inputs_on_their_cell(ff_en):
+    lines = deck_lines(ring.filter_ring_bench(Setting(), ff_en=ff_en, band=5, vc=0.635))
+    table = wires.figures()
+    high = ["en", "band0", "band2", "upb", "dnb", "trim3"] + (["ff_en"] if ff_en else [])
+    low = ["band1", "up", "dn", "hold", "trim0", "trim1", "trim2", "preset", "psel0", "psel1"] + ([] if ff_en else ["ff_en"])
+    loads = {line[1]: float(line[4][2:-1]) for line in lines if line[0] in ("xwtie_hi", "xwtie_lo")}
+    assert loads["tie_hi"] == pytest.approx(sum(table[net] for net in high) * 1e15, abs=0.006)
+    assert loads["tie_lo"] == pytest.approx(sum(table[net] for net in low) * 1e15, abs=0.006)
+
+
 @pytest.mark.parametrize("tones, window", [((3e6, 4e6), 1e-6), ((2e6, 4e6), 1e-6), ((4e6,), 0.5e-6), ((1e6, 4e6), 2e-6)])
 def test_tone_window_holds_whole_periods_of_every_tone(tones, window):
     assert psr.tone_window(tones) == pytest.approx(window, rel=1e-9)
@@ -230,11 +284,11 @@ def test_mismatch_supply_ends_the_tone_at_a_zero_crossing_before_the_step():
     time, level = pwl_points(psr_mismatch.tone_then_step(1.2))
     assert np.all(np.diff(time) > 0)
     tone = time <= psr_mismatch.TONE_END
-    # the tone starts at zero phase, as the psr benches' does, and the fit's window holds two whole periods
+    # the tone starts at zero phase at time zero, and the fit's window holds two whole periods
     assert level[0] == 1.2
     expected = 1.2 + psr.TONE_V * np.sin(2 * np.pi * psr_mismatch.TONE_HZ * time[tone])
     assert np.allclose(level[tone], expected, atol=2e-5)
-    periods = (psr_mismatch.WINDOW_END - psr.SETTLE) * psr_mismatch.TONE_HZ
+    periods = (psr_mismatch.WINDOW_END - psr_mismatch.SETTLE) * psr_mismatch.TONE_HZ
     assert periods == pytest.approx(psr_mismatch.TONE_PERIODS)
     assert psr_mismatch.WINDOW_END <= psr_mismatch.TONE_END < psr_mismatch.WINDOW_END + 0.5 / psr_mismatch.TONE_HZ
     assert level[tone][-1] == 1.2

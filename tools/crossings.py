@@ -363,15 +363,12 @@ BLOCKS = {
     "psr": ("psr_cancel", judge_psr),
 }
 RUNNERS = {"vco": tuning_figures, "regamp_loop": regulator_figures, "psr_cancel": psr_figures}
-# psr_cancel runs only where the regulator's headroom and margin run short, about 10 minutes each
-ONLY_AT = {"psr": ("fast_hot", "slow_bcs")}
 # the longest first, so that the last worker is not left with a long run
 LONGEST = ("psr", "div", "range", "pfd", "lvlbuf", "regulator", "filter", "ring", "pump", "bias")
 
 
 def pairs(blocks_asked, crossings_asked):
-    found = [(block, crossing) for block in blocks_asked for crossing in crossings_asked
-             if crossing in ONLY_AT.get(block, CROSSINGS)]
+    found = [(block, crossing) for block in blocks_asked for crossing in crossings_asked]
     return sorted(found, key=lambda pair: LONGEST.index(pair[0]))
 
 
@@ -524,8 +521,6 @@ def main():
     absent = []
     for block in BLOCKS:
         for crossing in CROSSINGS:
-            if crossing not in ONLY_AT.get(block, CROSSINGS):
-                continue
             path = OUT / crossing / BLOCKS[block][0] / "result.json"
             if path.is_file():
                 stored.append(json.loads(path.read_text()))
