@@ -36,6 +36,7 @@ DIVIDER_Y = 11.2
 LAG_SIDE = 56.55
 LEAD_SIDE = 50.0
 FEEDFORWARD_SIDE = 22.4
+UPPER_FEEDFORWARD_SIDE = 16.4
 MIM_Y = 48.0
 MIM_GAP = 3.0
 
@@ -227,13 +228,17 @@ box("m5", lag_x + LAG_SIDE, MIM_Y + 30.0, second_x, MIM_Y + 40.0)
 lead_x = second_x + LAG_SIDE + MIM_GAP
 # the low-impedance plate of each capacitor is its bottom plate, over the substrate
 capacitor(lead_x, LEAD_SIDE, "vfb", "vreg", 2.0, 24.0)
-capacitor(lead_x + LEAD_SIDE + MIM_GAP, FEEDFORWARD_SIDE, "div2", "ffdrive", 6.0, 10.0)
+feedforward_x = lead_x + LEAD_SIDE + MIM_GAP
+capacitor(feedforward_x, FEEDFORWARD_SIDE, "div2", "ffdrive", 6.0, 10.0)
+upper_x = feedforward_x + FEEDFORWARD_SIDE + MIM_GAP
+# its tabs drop between the divider's units
+capacitor(upper_x, UPPER_FEEDFORWARD_SIDE, "vfb", "ffdrive", 6.7, 10.7)
 
 
 # rails, wells and tracks
 
 left = lag_x - 1.0
-right = max(lead_x + LEAD_SIDE + MIM_GAP + FEEDFORWARD_SIDE, units[3] + DIVIDER_WIDTH) + 1.0
+right = max(upper_x + UPPER_FEEDFORWARD_SIDE, units[3] + DIVIDER_WIDTH) + 1.0
 box("m1", left, VSS_RAIL[0], right, VSS_RAIL[1])
 taps("p", left + 0.3, right - 0.3, VSS_RAIL[0] + 0.2, VSS_RAIL[1] - 0.2)
 label("m1", "vss", left + 0.5, 0.5, left, VSS_RAIL[0], left + 1.0, VSS_RAIL[1])

@@ -176,3 +176,7 @@ C {sg13g2_pr/cap_cmim.sym} 1820 780 0 0 {name=CFF1 model=cap_cmim w=22.4u l=22.4
 T {0.75 pF couples the supply into the divider's lower tap, to cancel ripple where the amplifier's gain falls; ffdrive on its bottom plate, about 15 ohm of wiring from MFFP2 and 49 ohm from MFFN2} 1860 710 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1820 750 0 0 {name=l121 lab=div2}
 C {lab_pin.sym} 1820 810 0 0 {name=l122 lab=ffdrive}
+C {sg13g2_pr/cap_cmim.sym} 2340 780 0 0 {name=CFF2 model=cap_cmim w=16.4u l=16.4u m=1 spiceprefix=X}
+T {0.4 pF couples the supply into the upper tap to cancel what reaches vc through the input pair's drains, the filter's pmos switches and the pump; ffdrive on its bottom plate} 2380 710 0 0 0.2 0.2 {}
+C {lab_pin.sym} 2340 750 0 0 {name=l157 lab=vfb}
+C {lab_pin.sym} 2340 810 0 0 {name=l158 lab=ffdrive}
