@@ -34,7 +34,7 @@ DIVIDER_Y = 11.2
 
 # capacitors, every one within the kit's largest MIM (MIM.g)
 LAG_SIDE = 56.55
-LEAD_SIDE = 50.0
+LEAD_WIDTH = 63.7
 FEEDFORWARD_SIDE = 22.4
 UPPER_FEEDFORWARD_SIDE = 16.4
 MIM_Y = 48.0
@@ -201,8 +201,8 @@ box("m1", units[3] + 0.6, VSS_RAIL[1] - 0.1, units[3] + 1.4, bottom)
 
 # capacitors above the PMOS row
 
-def capacitor(x, side, top_net=None, bottom_net=None, top_at=0.0, bottom_at=0.0):
-    place("cmim", {"w": f"{side:g}u", "l": f"{side:g}u"}, x, MIM_Y)
+def capacitor(x, side, top_net=None, bottom_net=None, top_at=0.0, bottom_at=0.0, height=None):
+    place("cmim", {"w": f"{side:g}u", "l": f"{height or side:g}u"}, x, MIM_Y)
     if top_net is None:
         return
     top_x, bottom_x = x + top_at, x + bottom_at
@@ -227,12 +227,12 @@ box("m5", lag_x + LAG_SIDE, MIM_Y + 30.0, second_x, MIM_Y + 40.0)
 
 lead_x = second_x + LAG_SIDE + MIM_GAP
 # the low-impedance plate of each capacitor is its bottom plate, over the substrate
-capacitor(lead_x, LEAD_SIDE, "vfb", "vreg", 2.0, 24.0)
-feedforward_x = lead_x + LEAD_SIDE + MIM_GAP
-capacitor(feedforward_x, FEEDFORWARD_SIDE, "div2", "ffdrive", 6.0, 10.0)
-upper_x = feedforward_x + FEEDFORWARD_SIDE + MIM_GAP
+capacitor(lead_x, LEAD_WIDTH, "vfb", "vreg", 2.0, 24.0, height=LAG_SIDE)
+feedforward_x = lead_x + LEAD_WIDTH + MIM_GAP
 # its tabs drop between the divider's units
-capacitor(upper_x, UPPER_FEEDFORWARD_SIDE, "vfb", "ffdrive", 6.7, 10.7)
+capacitor(feedforward_x, FEEDFORWARD_SIDE, "div2", "ffdrive", 6.7, 10.7)
+upper_x = feedforward_x + FEEDFORWARD_SIDE + MIM_GAP
+capacitor(upper_x, UPPER_FEEDFORWARD_SIDE, "vfb", "ffdrive", 6.0, 10.0)
 
 
 # rails, wells and tracks

@@ -161,8 +161,8 @@ C {lab_pin.sym} 780 810 0 0 {name=l114 lab=div2}
 C {sg13g2_pr/rppd.sym} 1040 780 0 0 {name=RFB4 w=2u l=15u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1040 750 0 0 {name=l115 lab=div2}
 C {lab_pin.sym} 1040 810 0 0 {name=l116 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1300 780 0 0 {name=CLEAD model=cap_cmim w=50u l=50u m=1 spiceprefix=X}
-T {3.7 pF lead: the nmos decoupling carries up to 280 pF at fast and pulls the crossover down to it; vreg on its bottom plate, about 43 ohm of Metal3 and Metal4 from the vreg port} 1340 710 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 780 0 0 {name=CLEAD model=cap_cmim w=63.7u l=56.55u m=1 spiceprefix=X}
+T {5.3 pF lead: the nmos decoupling carries up to 280 pF at fast and pulls the crossover down to it, and the upper feedforward capacitor loads vfb; as tall as the lag units; vreg on its bottom plate, about 43 ohm of Metal3 and Metal4 from the vreg port} 1340 710 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1300 750 0 0 {name=l117 lab=vfb}
 C {lab_pin.sym} 1300 810 0 0 {name=l118 lab=vreg}
 C {sg13g2_pr/cap_cmim.sym} 1560 780 0 0 {name=CLAG1 model=cap_cmim w=56.55u l=56.55u m=1 spiceprefix=X}
