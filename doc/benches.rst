@@ -6,7 +6,7 @@ Every figure of the specification comes from a bench in ``benches/`` that signof
 Wiring between blocks
 ---------------------
 
-Every net between blocks carries the capacitance of its wiring in the drawn top. ``tools/wireload.py`` (``make wireload``) writes ``spice/clorail_wires.spice`` from the extractions in ``build/extracted``, and the file is committed with the drawing that it was written from. A net's load is its capacitance in the extracted clorail_top less the capacitance of the same net in the extraction of every drawn block that it reaches. Every capacitor on the net counts, so coupling to another signal is taken as if to ground, and the kit's parasitic capacitor carries the load, so the capacitor corner scales it. The extraction gives one capacitance for a whole net, so a load is placed whole at one node, and a bench that holds only some of a net's blocks still sees its whole route (clk_pll's route to the mux in the loop bench, for one). The nets are read from the instance lines of the two SPICE tops, and ``tests/test_wires.py`` fails when one of them has no load. clorail_pll loads every one of its nets through one instance of ``clorail_pll_wires``, and clorail_top loads the mux's control and output nets through ``clorail_top_wires``. The rule that writes the top's LVS netlist leaves out both instances and every ``cparasitic`` line. The benches that place blocks on their own (lvlbuf, mux, mux_cell, pump, div, div_fmax and the noise runs) take the load of each net that they join from the same file through ``clorail/wires.py``, where they had their own estimates before. Loads that stand for a user outside the bench stay the bench's own: the tile's 200 fF clock root on clk_tile, the kit buffer and 15 fF for the divider on the ring benches' clk_pll, and the kit buffer and 10 fF for the mux's input in the loop bench.
+Every net between blocks carries the capacitance of its wiring in the drawn top. ``tools/wireload.py`` (``make wireload``) writes ``spice/clorail_wires.spice`` from the extractions in ``build/extracted``, and the file is committed with the drawing that it was written from. A net's load is its capacitance in the extracted clorail_top less the capacitance of the same net in the extraction of every drawn block that it reaches. Every capacitor on the net counts, so coupling to another signal is taken as if to ground, and the kit's parasitic capacitor carries the load, so the capacitor corner scales it. The extraction gives one capacitance for a whole net, so a load is placed whole at one node, and a bench that holds only some of a net's blocks still sees its whole route (clk_pll's route to the mux in the loop bench, for one). The nets are read from the instance lines of the two SPICE tops, and ``tests/test_wires.py`` fails when one of them has no load. clorail_pll loads every one of its nets through one instance of ``clorail_pll_wires``, and clorail_top loads the mux's control and output nets through ``clorail_top_wires``. The rule that writes the top's LVS netlist leaves out both instances and every ``cparasitic`` line. The benches that place blocks on their own (lvlbuf, mux, mux_cell, pump, div, div_fmax, the pushing benches and the noise runs) take the load of each net that they join from the same file through ``clorail/wires.py``, where they had their own estimates before. Loads that stand for a user outside the bench stay the bench's own: the tile's 200 fF clock root on clk_tile, the kit buffer and 15 fF for the divider on clk_pll in the vco, regstep and psr_mismatch benches and the model bench's ring runs, and the kit buffer and 10 fF for the mux's input in the loop bench.
 
 The nets that carried estimates before the top was drawn read as follows in the extraction of the tile top at ad58ffb. ref and clk_pll had an estimate in each SPICE top, given as a sum.
 

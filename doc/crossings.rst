@@ -6,10 +6,9 @@ transistors: slow process at 1.14 V and 125 C with high resistors and capacitors
 process at 1.26 V and -40 C with low ones (bcs). The specification's ranges of supply, temperature
 and process also allow the crossings below, and each block's shortest deck is run once at every
 one of them by ``make crossings`` (``tools/crossings.py``). Every deck takes each drawn block
-(each ``layout/clorail_*.py``: clorail_cp, clorail_lf, clorail_osc and clorail_regamp) from its
+(each ``layout/clorail_*.py`` but the tile top's, which is no block of these decks) from its
 extracted netlist (``build/extracted/CELL.merged.spice``, made by ``make pex``) in place of its
-schematic, and the other blocks from their schematics. The script fails when an extracted netlist
-is missing, and a run fails on ngspice's warning of an ``.ic`` or ``.nodeset`` on a node that does
+schematic. The script fails when an extracted netlist is missing, and a run fails on ngspice's warning of an ``.ic`` or ``.nodeset`` on a node that does
 not exist.
 
 .. list-table::
@@ -88,8 +87,7 @@ row that the block serves.
        1 MHz
    * - clorail_regamp and clorail_osc
      - ``psr_cancel``
-     - supply pushing at 600 MHz at most 40 MHz/V from DC to 4 MHz with cancellation on, at
-       fast_hot and slow_bcs only
+     - supply pushing at 600 MHz at most 40 MHz/V from DC to 4 MHz with cancellation on
    * - clorail_osc
      - ``osc_outputs``
      - osc and oscb run, each with a duty cycle of 45 to 55%

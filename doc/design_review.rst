@@ -487,5 +487,10 @@ plan's section after the drawn core was then reviewed before the remaining block
        top's extraction less the blocks' own, every net of both SPICE tops at its drawn wiring; the
        SPICE tops and the loop's benches include it, and the top's LVS netlist leaves it out.
      - ``tests/test_wires.py`` (a net with no figure fails) and the loop, pump, div, mux, mux_cell,
-       lvlbuf and noise runs on the drawn loads. The regulated ring's own benches do not take them
-       yet, open as ring_wire_loads in ``signoff/pending``.
+       lvlbuf, noise and pushing runs on the drawn loads. The vco and regstep benches do not take
+       them yet, open as ring_wire_loads in ``signoff/pending``.
+   * - 44. Pushing at slow and cold was never run, and its benches lacked the drawn loads.
+     - serious
+     - A 0.4 pF feedforward capacitor into the divider's upper tap and a 5.3 pF lead capacitor.
+     - The psr line of ``tools/crossings.py`` at every crossing, and the pushing benches on the
+       drawn loads.

@@ -1280,3 +1280,33 @@ Fitted loop without the wire loads
    signoff/clorail.toml loop --corner typ`` at 0933770 failed at the first fitted deck after
    836 s of machine time, every row of the loop bench without a value. The fitted loop top now
    includes ``spice/clorail_wires.spice`` itself, and its test checks that it does.
+
+Supply pushing at the crossings
+-------------------------------
+
+Pushing over the limit at slow and cold
+   psr_cancel had run at typ, slow and fast and at fast_hot and slow_bcs alone, and its bench
+   loaded clk_pll with one kit buffer and 15 fF and left out the drawn wiring and the pump. Run at
+   slow_cold (ss, 1.14 V, -40 C, wcs passives) with the drawn wiring, the idle pump on vc and
+   clk_pll on the divider and the mux, it read 55.66 MHz/V at 4 MHz and 42.92 at 3 MHz against 40
+   (the bench at 798c0ec on the regulator before 1b4fd00, band 0 at vc 0.651 V, extracted blocks).
+   The supply reached vc at about 1.2% at 4 MHz, leading by 60 degrees, and vreg followed vc into
+   band 0's 2.9 GHz/V. Scratch tone runs on copies of the extracted netlists cut the paths one at a
+   time: without the filter's PMOS switches on vc the 4 MHz figure fell from 49.9 to 41.6 MHz/V,
+   with the amplifier's input behind an ideal buffer to 35.2, with both to 27.8, and the idle pump
+   added 5.5 MHz/V. The input pair's drains follow vdd through the PMOS cascodes, so the input
+   device's gate-drain capacitance couples the supply into vc's 6.5 kOhm, and the switches' wells
+   and gates and the pump's output devices do the same. The fix is a second feedforward capacitor,
+   0.4 pF from ffdrive into the divider's upper tap, whose rppd tracks the filter's, so that in
+   cancel mode the amplifier sees the supply on both inputs. Cutting the paths themselves would
+   take a cascoded input pair and a filter without its vc switches, and leaves 27.8 MHz/V before
+   the pump's share in the scratch runs, so it was not drawn.
+
+Regulator step with the upper feedforward capacitor
+   With the upper feedforward capacitor alone, regulator_step at fast rose from 6.11 to 9.95%
+   against 10, and the least regamp_margin at slow fell from 64.09 to 61.79 degrees. The step on vc
+   moves the ring's current, the supply dips behind its 1 nH, and the feedforward path puts the dip
+   on vfb, while the bench's stiff vc source has no path of its own that the capacitor would
+   cancel. A lead capacitor of 5.3 pF in place of 3.7 pF brought the step to 5.57% at fast and the
+   margin to 62.64 degrees at slow. It is drawn 63.7 by 56.55 um, as tall as the lag units, so that
+   the block keeps its height in the tile top.

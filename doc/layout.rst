@@ -625,19 +625,24 @@ same direction, joined in series by Metal1 at alternate ends, so that no riser o
 passes over them. vreg enters at the foot of the first unit and the last unit's foot drops
 straight onto the vss rail. The capacitors are in one row above the PMOS row with nothing beneath
 them: the two lag units, whose top plates are joined on TopMetal1 and bottom plates on Metal5
-across the 3 um gap between them, then the lead and the feedforward capacitors. Each capacitor
-has its low-impedance node on the bottom plate, over the substrate: lag (held at vdd by MLAG) under
-gate, vreg under vfb, and ffdrive under div2. Each capacitor's plates come down on Metal4 to their
-tracks, and the script stops the drawing if a drop would cross a divider unit.
+across the 3 um gap between them, then the lead capacitor and the two feedforward capacitors, into
+div2 and into vfb. Each capacitor has its low-impedance node on the bottom plate, over the
+substrate: lag (held at vdd by MLAG) under gate, vreg under vfb, and ffdrive under div2 and under
+vfb. Each capacitor's plates come down on Metal4 to their tracks, and the script stops the drawing
+if a drop would cross a divider unit. The lead capacitor is drawn 63.7 by 56.55 um, as tall as the
+lag units, so that the row keeps its height in the tile top. The first feedforward capacitor stands
+above the divider and drops its tabs between the units, and the upper one stands beyond them.
 
 Every device's fingers are at most 10 um, so that no finger's far end is more than 20 um from the
 well or substrate tie on its rail (the kit's rule LU.a).
 
-The block takes 21,566 um2 (signoff's figure clorail_regamp.area_um2 from ``signoff run
-signoff/clorail_regamp.toml --only drc,lvs``), 205.1 by 105.2 um, of which the capacitor row is
-61 um in height. It took 20,662 um2 before the folding sources and the tail source were widened
-for headroom, and 18,769 um2 with the first drawing's 32 um lead capacitor. The MIM is 9,398 um2:
-6,396 in the lag units, 2,500 in the lead and 502 in the feedforward capacitor.
+The block takes 24,142 um2 (the bounding box of ``build/layout/clorail_regamp.gds`` at 0c78e91,
+where ``signoff run signoff/clorail_regamp.toml --only drc,lvs`` passed), 229.6 by 105.2 um, of
+which the capacitor row is 61 um in height. It took 21,566 um2 before the upper feedforward
+capacitor and the wider lead capacitor, 20,662 um2 before the folding sources and the tail source
+were widened for headroom, and 18,769 um2 with the first drawing's 32 um lead capacitor. The MIM
+is 10,769 um2: 6,396 in the lag units, 3,602 in the lead and 502 and 269 in the feedforward
+capacitors.
 
 Extraction gives 15.8 fF from gate and 18.9 fF from vfb to the substrate (vss), against 59.9 and
 34.4 fF with gate and vfb on the bottom plates. vfb's share is now the divider's units, its
@@ -706,6 +711,13 @@ The regulator step was run with ``signoff sim signoff/clorail.toml regstep --cor
 drawing: 5.82, 4.80 and 4.52% at typ, slow and fast (4.43, 0.93 and 7.62% before). psr_cancel read
 24.34 and 33.41 MHz/V at typ and slow (21.48 and 32.40 before), each set by the 4 MHz tone,
 and psr_fallback 57.16 MHz/V at slow (54.82 before).
+
+The drawing of 0c78e91 adds the upper feedforward capacitor (0.4 pF from ffdrive into vfb) and
+widens the lead capacitor to 5.3 pF. ``signoff run signoff/clorail_regamp.toml --only drc,lvs``
+found no DRC violation and an LVS match on it, and so did the same run of
+``signoff/clorail_top.toml``. With ``signoff sim`` on this drawing the regamp bench read a least
+phase margin of 62.96, 62.64 and 63.01 deg at typ, slow and fast, each at 125 C and 1.26 V, and a
+least DC loop gain of 53.29, 55.33 and 50.68 dB, and the regstep bench 4.62, 3.30 and 5.57%.
 
 clorail_cp
 ----------

@@ -23,7 +23,7 @@ clorail is a supply-regulated ring PLL that clocks one tile of a many-tile accel
 
 The leaf cells are xschem schematics in `xschem/`, netlisted by the build. The loop top `spice/clorail_pll.spice` and the tile top `spice/clorail_top.spice` (the loop and the clock mux) are hand-written SPICE. The control logic `clorail_ctrl` (`rtl/`, SystemVerilog on the reference clock) starts the loop, searches the band, calibrates the pump trim from two counts, acquires, detects lock and loss of reference, and moves the tile's clock between the reference and clk_pll; `doc/ctrl.rst` gives its sequence, ports, registers and its implementation through the kit's OpenROAD flow (`flow/`). The phase-domain model (`clorail/model.py` for the loop's transfer, `clorail/plant.py` for the loop in time, `clorail/noise.py` for the jitter) takes its parameters from block runs at each corner. Every leaf cell is drawn, each by a short KLayout script in `layout/` (`doc/layout.rst`): the oscillator, the regulator's amplifier, the pump, the filter, the bias and the level buffer from the kit's PCells, and the phase detector, the divider and the mux from the kit's standard cells placed in rows. Every bench simulates their extracted netlists.
 
-`layout/clorail_top.py` assembles the nine blocks and a kit buffer for the reference into the drawn tile top inside a vdd and vss ring, with every port on its edge, and `signoff/clorail_top.toml` signs it off as a whole (DRC, LVS, extraction, the abstract, the top bench on the top extracted whole and a layout fault). A tile takes it as a macro with its views: the abstract `views/clorail_top.lef` (`make lef`), Liberty views at slow and fast with their clocks in `views/clorail_top.sdc` (`make liberty`, from the top bench), and the behavioural model `rtl/model/clorail_top_model.sv`, which the model_top bench compares with the logic bench's phase-domain plant. The datasheet gives the macro's pins, outline and views. The loop's benches take every net between blocks at its wiring in the drawn top from `spice/clorail_wires.spice` (`make wireload`); the regulated ring's own benches do not take it yet, open as ring_wire_loads on `signoff/pending`.
+`layout/clorail_top.py` assembles the nine blocks and a kit buffer for the reference into the drawn tile top inside a vdd and vss ring, with every port on its edge, and `signoff/clorail_top.toml` signs it off as a whole (DRC, LVS, extraction, the abstract, the top bench on the top extracted whole and a layout fault). A tile takes it as a macro with its views: the abstract `views/clorail_top.lef` (`make lef`), Liberty views at slow and fast with their clocks in `views/clorail_top.sdc` (`make liberty`, from the top bench), and the behavioural model `rtl/model/clorail_top_model.sv`, which the model_top bench compares with the logic bench's phase-domain plant. The datasheet gives the macro's pins, outline and views. The loop's benches and the pushing benches take every net between blocks at its wiring in the drawn top from `spice/clorail_wires.spice` (`make wireload`). The vco and regstep benches do not take it yet, open as ring_wire_loads on `signoff/pending`.
 
 ## Results
 
@@ -126,7 +126,7 @@ The tuning curves and the lock transient are made by `tools/plots.py` (`make plo
 | clorail_pfd | drawn in one row of kit cells, up and dn mirror images about the reset nand: tristate phase detector of kit flip-flops with a two-stage reset delay (reset pulse 0.46 ns at typ with its real loads); rst from the logic holds both flip-flops reset through a NOR in the last stage |
 | clorail_cp | drawn compact on five shared rails: current-steering pump, 12.7 uA at trim code 8 and 0.46 to 1.46 of it over 16 codes; its reference is vdd/4 across rppd units matched to the filter resistor, so Icp times R tracks vdd alone |
 | clorail_lf | drawn: R 6.5 kOhm (rppd), C1 80 pF and C2 1.5 pF (cap_cmim), and a preset ladder at 0.432 to 0.670 of vdd that drives C1 and vc through about 370 ohm at typ while a preset is on; drawn, C1 as a 4 by 4 array of 57.7 um units |
-| clorail_regamp | drawn: folded-cascode error amplifier with NMOS inputs and a PMOS stack (folding sources 400/0.5, cascodes 80/0.5) that stays in saturation from 1.14 to 1.26 V and -40 to 125 C, vreg = vc/0.75 from an rppd divider, a triode PMOS lag resistor biased from the cascode bias pb2 with 9.6 pF in two MIM units of 56.55 um, a 3.7 pF lead capacitor across the divider's upper resistor, and the feedforward path: a 0.75 pF cap_cmim from a node that ff_en drives to vdd into the divider's lower tap; every capacitor has its low-impedance node on the bottom plate, and a vss tap ring encloses the input pair |
+| clorail_regamp | drawn: folded-cascode error amplifier with NMOS inputs and a PMOS stack (folding sources 400/0.5, cascodes 80/0.5) that stays in saturation from 1.14 to 1.26 V and -40 to 125 C, vreg = vc/0.75 from an rppd divider, a triode PMOS lag resistor biased from the cascode bias pb2 with 9.6 pF in two MIM units of 56.55 um, a 5.3 pF lead capacitor across the divider's upper resistor, and the feedforward path: cap_cmim from a node that ff_en drives to vdd, 0.75 pF into the divider's lower tap against the pass device's path and 0.4 pF into its upper tap against the supply's path into vc (the input pair's drains, the filter's switches and the pump); every capacitor has its low-impedance node on the bottom plate, and a vss tap ring encloses the input pair |
 | clorail_osc | drawn: 320 um PMOS pass device, vreg decoupling in nine thin-oxide nmos rows of 72 fingers of 11 by 3 um (231 to 280 pF over vreg 0.55 to 1.0 V across the three corners), no MIM above them, three-stage ring at 0.26 um length with a binary 3-bit band bank of 12.2 by 13.8 um cap_cmim units switched by 12, 24 and 48 um nmos on via arrays and a 12.6 by 28 um fixed capacitor on every ring node, complementary osc and oscb taps |
 | clorail_lvlbuf | drawn as two mirrored halves: AC-coupled self-biased inverters on osc and oscb, cross-coupled alignment stages, full-rail clk_pll |
 | clorail_div | drawn as a column of ten kit flip-flops on one clock spine: 4-bit LFSR counter of kit cells with parallel load, N = 6 to 12, fb from its own flip-flop; the terminal gate leaves q3 out, so the lock-up state 1111 loads too and no load that n upsets can stop fb; rstb asserts at once and is released through a two-flop synchroniser on clk; a free-running two-flop Johnson counter gives clk_pre (clk/4) for the logic |
