@@ -70,7 +70,13 @@ The decks of vco, psr_cancel, psr_fallback, psr_mismatch, regstep, lf and pump_w
 Tuning and pushing (vco, psr_cancel, psr_fallback, psr_mismatch)
 ----------------------------------------------------------------
 
-The vco bench judges range and overlap between the lowest and highest preset that the filter's ladder gives at each corner, clipped to the control window of 0.55 to 0.75 V. The presets bracket the window at every corner, so each band is run at its two ends, each point read over 60 ns from 100 ns after the ring starts, once vreg's decoupling has charged. The pushing benches hold the regulated ring as the loop holds it. vc sits on the filter clorail_lf with its preset off and starts at the corner's operating point from .ic on the filter's nodes, and band, en, ff_en and the filter's preset inputs are tied to one kit tiehi and one tielo cell on the supply behind 0.5 ohm and 1 nH, as the loop top's benches hold the logic's codes. They read frequency and phase from edge times of clk_pll under two 10 mV supply tones at 3 and 4 MHz in one run of 1 us, which holds whole periods of both (each tone's fit takes the other beside it, and no harmonic or second- or third-order product of either falls on the other), and from two supplies 40 mV apart at DC, each run settled for 100 ns from its own operating point and read over 60 cycles. They run at the band and vc of the corner's operating point in ``clorail/ring.py``, which ``tools/operating_points.py`` read by band search on the extracted ring, and they fail if the ring is more than 2% from 600 MHz there. A 1 MHz tone was run until the sign-off before the drawn ring and gave the lowest pushing of the three at every corner, and a 2 MHz tone in a run of its own until the CI run of 163821c. At 2 to 4 MHz vc sees the filter's 6.5 kOhm rather than C1, and the supply reaches it through the regulator's input pair and the filter's PMOS switches, so the pushing rises with the tone. In the table's CI run psr_cancel read 25.38, 35.27 and 19.05 MHz/V at typ, slow and fast and psr_fallback 47.95, 58.40 and 37.86, each set by the 4 MHz tone. The operating points of ``clorail/ring.py`` were read again on the ring with its redrawn band switches (band 1 at 0.643 V, band 0 at 0.670 V and band 3 at 0.634 V at typ, slow and fast), since the wider switches moved 600 MHz by more than the 2% that these benches allow. The CI run of ec8dfc3, with vc through 1 kOhm and 80 pF from a clean source and clean control inputs, had 5.14, 15.12 and 3.71 with cancellation and 24.60, 37.51 and 16.05 without. The mismatch bench takes ten fixed-seed samples at typ and slow, each one run from the corner's operating point: two periods of a 4 MHz tone, written point by point so that it ends at a zero crossing, then a 40 mV supply step, read over 50 ns from 50 ns after it (over 150 ns from 100 ns after it at c30067b). In the table's CI run the samples read 24.05 to 25.90 MHz/V at typ and 34.39 to 35.24 at slow (extracted ring), where the CI run of ec8dfc3 had 6.75 and 17.24 at worst. At slow the supply step puts charge on vc through the same paths, so in the CI run of f45f3b8 the step's DC term read 19.4 to 21.5 MHz/V against 9.64 from two separate supplies in psr_cancel. The 4 MHz tone still sets the figure. At slow its reading depends on the tone's phase at the start of the run (``doc/failures.rst``): the psr benches and the mismatch samples start it at zero phase.
+The vco bench judges range and overlap between the lowest and highest preset that the filter's ladder gives at each corner, clipped to the control window of 0.55 to 0.75 V. The presets bracket the window at every corner, so each band is run at its two ends, each point read over 60 ns from 100 ns after the ring starts, once vreg's decoupling has charged.
+
+The pushing benches hold the regulated ring as the loop and the tile top place it. vc sits on the filter clorail_lf with its preset off and on the pump clorail_cp with up and dn off, not held, at trim code 8, as between the phase detector's pulses in lock, and starts at the corner's operating point from .ic on the filter's nodes. band, en, ff_en and the pump's and filter's inputs are tied to one kit tiehi and one tielo cell on the supply behind 0.5 ohm and 1 nH, as the loop top's benches hold the logic's codes. In psr_cancel and psr_fallback clk_pll drives the divider at N = 12 and the mux, which selects clk_pll as in lock and drives the tile's 200 fF clock root, with a 50 MHz reference through a kit buffer and both resets released through kit buffers 20 ns into the run. Every net takes its drawn wiring from ``spice/clorail_wires.spice``, and the wiring of the tied inputs is summed on their tie cell. The ring dips as the mux takes clk_pll, about 40 ns into the run, and is within 0.03% of its frequency from 120 ns. So the two DC runs, at supplies 40 mV apart, each read 60 cycles from 150 ns, and the two 10 mV tones at 3 and 4 MHz start at zero phase at 150 ns and are read over 1 us from 200 ns, which holds whole periods of both (each tone's fit takes the other beside it, and no harmonic or second- or third-order product of either falls on the other). The benches run at the band and vc of the corner's operating point in ``clorail/ring.py``, which ``tools/operating_points.py`` read by band search on the extracted ring, and they fail if the ring is more than 2% from 600 MHz there. At 2 to 4 MHz vc sees the filter's 6.5 kOhm rather than C1, and the supply reaches it through the regulator's input pair, the filter's PMOS switches and the pump, so without cancellation of that path the pushing rises with the tone. In cancel mode the regulator's upper feedforward capacitor cancels it (``doc/failures.rst``, Supply pushing at the crossings).
+
+The mismatch bench takes ten fixed-seed samples at typ and slow, each one run from the corner's operating point: two periods of a 4 MHz tone from time zero, written point by point so that it ends at a zero crossing and read from 100 ns, then a 40 mV supply step, read over 50 ns from 50 ns after it. Its ring takes the same filter, pump, tie cells and wiring, but clk_pll drives the kit buffer and 15 fF of the ring's other benches with its drawn wiring in place of the divider and the mux, which make a run of the regulated ring about 4.7 times as long (scratch tone runs at slow_cold: 15.9 against 3.4 minutes of one thread a simulated microsecond); this is open on ``signoff/pending`` (psr_mismatch_next_stages). The supply step puts charge on vc through the same paths as the tones, so its DC term reads above two separate DC runs. The 4 MHz tone sets the figure.
+
+In the clean-clone CI run of 407554a (extracted blocks) psr_cancel read 4.46, 10.12 and 6.30 MHz/V at typ, slow and fast, and psr_fallback 55.18, 67.20 and 44.14, each set by the 4 MHz tone but psr_cancel at fast, set by its DC term (-6.30 MHz/V). The mismatch samples read 4.60 to 6.79 MHz/V at typ and 12.71 to 15.66 at slow. At the four crossings the psr line read 8.93 to 17.37 MHz/V (``doc/crossings.rst``). A psr bench took 2,079 to 2,828 s and a mismatch sample 161 to 258 s in that run, which shared the machine with ``make crossings``.
 
 Every run of the regulated ring takes trap at ngspice's default reltol, at most 30 ps a step and KLU (``RING_OPTIONS`` and ``RING_STEP`` in ``clorail/ring.py``). The PSP model's evaluation takes 88% of such a run and a deck's setup and operating point under 1 s, so a run's time follows its simulated span (``rusage all`` on 60 to 160 ns runs at typ). KLU halves the matrix factor time of a run on the filter (0.71 to 0.35 s of a pushing run's 10.4 s) and cuts it by 30% in a run of the ring alone (0.80 to 0.56 s of 13.7 s), which saves 2 to 4% of a run. The machine's load moves a whole bench's user time by up to 15%, so the gain does not show there: with ``signoff sim signoff/clorail.toml BENCH --corner typ`` at c30067b and 46c5265 side by side, psr_cancel took 246.2 and 245.9 s of user and system time, psr_fallback 245.4 and 226.6 s and the vco bench 212.3 and 196.6 s. KLU moves a reading by about as much as other settings that leave the method unchanged. On the first mismatch sample at typ it moves the 4 MHz reading from 26.82 to 27.03 MHz/V, where a pivot ratio ten times ngspice's default (``pivrel=1e-2``) reads 27.02 and a print step of 10 or 25 ps 26.85 and 26.81. In band 0 at 0.75 V at fast it moves the frequency from 1418.25 to 1417.78 MHz, where ``pivrel=1e-2`` reads 1418.09 and a 10 ps print step 1417.98. At 46c5265 psr_cancel read 27.81, 38.69 and 20.61 MHz/V at typ, slow and fast and psr_fallback 50.35, 61.94 and 39.45 (27.84, 38.69 and 20.63, and 50.28, 61.94 and 39.56 in the table's CI run). The vco bench read the table's figures at typ and slow, and at fast 264.13 and 1417.78 MHz, 75.22% overlap and 47.13% duty, where c30067b gave 264.12 and 1418.25 MHz, 75.25% and 47.15% beside it. ``RING_OPTIONS`` also reaches the tuning runs of the loop, model, pump and noise benches, the model bench's band staircase and supply check, and the band searches of ``tools/operating_points.py`` and ``tools/crossings.py``. Those were not run again at 46c5265.
 
@@ -437,6 +443,8 @@ At 9ea7e2b, on 1 thread, the bench took 669 s of machine time (657 s user, 12 s 
 
 Check time
 ----------
+
+In the clean-clone ``.ci/run`` of 407554a on 8 cores (empty HOME, a copy of the lock beside it), with ``make crossings`` running beside it on up to 7 threads for most of the run, ``make check`` took 7233 s of wall time and 40,226 s of machine time (39,929 s user, 297 s system), and all eleven configurations ended SIGNOFF PASS. psr_cancel and psr_fallback now drive the divider and the mux from clk_pll, which makes a run of the regulated ring about 4.7 times as long: they took 2,079 to 2,828 s a bench against 201 to 372 s at 816247e, and they were the last benches of ``signoff/clorail.toml`` to end. The loop bench took 3,928 to 4,072 s a corner and the model bench 1,860 to 3,347 s in the same run, against 1,582 to 1,689 and 582 to 1,278 s at 816247e, so the machine shared with the crossings slowed every bench by about 2.4 times, and the run's wall time does not stand for the check alone. Both targets, 12,000 s of machine time and 30 minutes of wall time, are missed, and ci_time stays on ``signoff/pending``.
 
 In the clean-clone ``.ci/run`` of cfb6081 on 8 cores (empty HOME, a copy of the lock beside it), ``make check`` took 2876 s of wall time and 21,810 s of machine time (21,611 s user, 199 s system), and every figure read as in the run of f534ade. Both targets, 12,000 s of machine time and 30 minutes of wall time, are missed, and ci_time stays on ``signoff/pending``. Bench times in that run, as wall time with up to 17 processes runnable on the 8 cores: loop 1851, 1755 and 1863 s at typ, slow and fast; model 620, 1426 and 687 s; mux 699, 788 and 970 s; psr_cancel 372, 364 and 327 s; psr_fallback 252, 201 and 213 s; vco 372, 435 and 403 s; a psr_mismatch sample 92 to 137 s; pump 133 to 168 s a corner and 42 to 91 s a sample; regstep 119 to 130 s; div 132 to 139 s; mux_cell 170 to 173 s; logic 238 s; flow 1465 s on one thread. In the drawn blocks' configurations: lvlbuf 370 to 391 s, div_fmax 275 to 351 s, a regamp point 65 to 109 s, mux_cell 212 to 221 s, pfd 91 to 100 s, osc 57 to 69 s, cp 55 to 63 s, lf 28 to 30 s and bias 4 to 6 s a corner.
 

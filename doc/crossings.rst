@@ -138,37 +138,35 @@ Results
 
 The table is the one that ``tools/crossings.py`` writes, with every block extracted. Each line
 names its run folder, the commit of the cells and decks it ran and the blocks it took from their
-extraction. The bias, phase detector, level buffer and regulator lines are from ``tools/crossings.py
---block bias pfd lvlbuf regulator --jobs 3`` at 785ca18, where the divider was not drawn yet and
-none of these decks simulates it (16 lines in 1,312 s). The pump, filter, ring, range and psr lines
-are from ``--block pump filter ring range psr --jobs 3`` at a64e070 (18 lines in 739 s), and the
-divider's from ``--block div --jobs 4`` at bed7ee0, whose deck runs on KLU (4 lines in 552 s). The
-runs at 785ca18 and a64e070 shared the machine with each other. The seconds are wall time of each
-line.
-
-``make crossings`` (``--jobs 2``) was run again at 816247e, with the drawn tile top and the wire-load file, beside a clean-clone CI run, and stopped after 17 of its lines: psr at slow_bcs and fast_hot, div, range and pfd at all four crossings, and lvlbuf at fast_hot, slow_bcs and slow_cold. None of these decks changed since the table's runs, and every line passed with the table's result, but for lvlbuf at slow_cold (48.7% against 48.6%) and the psr lines, whose DC runs now read 60 cycles: at slow_bcs the DC term read 3.64 against 3.81 MHz/V and the worst pushing stayed 35.13 MHz/V, and at fast_hot the DC term read -4.13 against -4.41 and the worst pushing 24.09 against 24.18 MHz/V. The bias, regulator, pump, filter, ring and oscillator lines, psr at slow_cold and fast_wcs and lvlbuf at fast_wcs were not rerun. No block was redrawn; the tile top is not a block of these decks.
+extraction. Every line is from ``tools/crossings.py --jobs 7`` at 0c78e91 (40 lines), which ran
+beside a clean-clone CI run. For part of that time the lines other than psr were paused or ran at
+a lower share of the machine, so the seconds are wall time with the pauses and the sharing in
+them, not a deck's own time.
 
 Three of the regulator's lines miss the closed-loop bandwidth of at least 50 MHz in both modes:
-42.8 MHz at slow_cold, 47.5 MHz at fast_hot and 37.7 MHz at slow_bcs, within 0.1 MHz of the run
-with the bias and level buffer from their schematics (3932b27), against 57.9, 51.9 and 77.7 MHz on
-the amplifier before its repair, which missed at fast_wcs instead (43.6 MHz, now 54.2).
+45.4 MHz at slow_cold, 49.4 MHz at fast_hot and 38.6 MHz at slow_bcs (58.0 MHz at fast_wcs), with
+the upper feedforward capacitor and the 5.3 pF lead capacitor, against 42.8, 47.5 and 37.7 MHz
+before them (785ca18) and 57.9, 51.9 and 77.7 MHz on the amplifier before its repair, which missed
+at fast_wcs instead (43.6 MHz).
 Runs on the extracted amplifier at 3b031f0, with devices swapped in a scratch copy of its netlist
 and the deck completed by the script's own functions at each crossing's ring load, took the
 repair apart. Above the output pole (5.1 to 7.4 MHz) and the lag zero, the amplifier's gain is the
 input pair's gm times MLAG's resistance, so the crossover follows MLAG (30/1 on pb2, 1.12 to
-1.31 kOhm). With the old PMOS stack and the present MLAG the closed loop reads 40.5, 42.2, 35.6 and
+1.31 kOhm). With the old PMOS stack and the present MLAG the closed loop read 40.5, 42.2, 35.6 and
 50.3 MHz at slow_cold, fast_hot, slow_bcs and fast_wcs, and with the old MLAG alone 54.1, 57.2,
 73.2 and 40.2 MHz. The PMOS stack changed the DC loop gain only (33.8 dB at fast_hot with the old
 stack). The loop crosses about 1.6 times higher at fast_wcs than at slow_bcs, so MLAG's width
 alone can't give 50 MHz at slow_bcs and keep 60 degrees at fast_wcs. MLAG 21/1 with a 35 um lead
 capacitor gave 53.7 to 91.5 MHz at the four crossings, but the least regamp_margin fell to 61.56
 degrees and regulator_step at fast rose to 8.36%, and it was not taken. The miss is open on
-``signoff/pending`` (``regulator_bandwidth``). Every phase margin is at least 64.7 degrees and
-every DC loop gain at least 51.4 dB, against 60 degrees and 40 dB. psr_cancel reads 24.18 MHz/V at
-fast_hot and 35.13 MHz/V at slow_bcs against 40, up from 22.68 and 31.45 with the bias and level
-buffer from their schematics; at slow_bcs the 4 MHz tone sets the figure. The PLL's bandwidth and
-peaking rows take the regulator's poles as the model bench measures them at each corner, so they
-include this response. Every other line met its target.
+``signoff/pending`` (``regulator_bandwidth``). Every phase margin is at least 63.4 degrees and
+every DC loop gain at least 51.4 dB, against 60 degrees and 40 dB. psr_cancel reads 14.66 MHz/V
+at slow_cold, 8.93 at fast_hot, 13.00 at slow_bcs and 17.37 at fast_wcs against 40, each set by
+the 4 MHz tone, with the drawn wiring, the idle pump and clk_pll on the divider and the mux. The
+same bench on the regulator without the upper feedforward capacitor read 55.66 MHz/V at slow_cold
+(``doc/failures.rst``, Supply pushing at the crossings). The PLL's bandwidth and peaking rows take
+the regulator's poles as the model bench measures them at each corner, so they include this
+response. Every other line met its target.
 
 .. list-table::
    :header-rows: 1
@@ -446,11 +444,6 @@ include this response. Every other line met its target.
      - pass
      - 309
      - ``build/crossings/slow_bcs/psr_cancel`` at a64e070, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
-
-The two psr_cancel lines read each DC run over 100 cycles, as the bench did at a64e070. The bench
-now reads 60 cycles (``doc/benches.rst``, Tuning and pushing), which moved the DC figure by at most
-0.22 MHz/V in the CI waves of f534ade. The worst figure at both crossings is the 4 MHz tone's, whose
-reading did not change, and these two crossings were not run again.
 
 Divider at band search's highest frequency
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -1300,7 +1300,10 @@ Pushing over the limit at slow and cold
    0.4 pF from ffdrive into the divider's upper tap, whose rppd tracks the filter's, so that in
    cancel mode the amplifier sees the supply on both inputs. Cutting the paths themselves would
    take a cascoded input pair and a filter without its vc switches, and leaves 27.8 MHz/V before
-   the pump's share in the scratch runs, so it was not drawn.
+   the pump's share in the scratch runs, so it was not drawn. With the capacitor and the lead
+   capacitor of the next entry, ``tools/crossings.py --jobs 7`` at 0c78e91 read 14.66 MHz/V at
+   slow_cold, 8.93 at fast_hot, 13.00 at slow_bcs and 17.37 at fast_wcs, each set by the 4 MHz
+   tone.
 
 Regulator step with the upper feedforward capacitor
    With the upper feedforward capacitor alone, regulator_step at fast rose from 6.11 to 9.95%

@@ -29,56 +29,56 @@ The leaf cells are xschem schematics in `xschem/`, netlisted by the build. The l
 
 The [datasheet](doc/datasheet.md) gives the ports, registers, operating conditions and the figures of every row at each corner. `make datasheet` builds it from the tables of a sign-off run, and its first lines name that run.
 
-Every figure below comes from one `signoff run` of each configuration in a clean-clone `.ci/run` of 816247e (8 cores, empty HOME), but the row of the whole loop on transistors, which comes from `make loop` (`doc/benches.rst`). In that run the loop's benches took every net between blocks at its wiring in the drawn top (`spice/clorail_wires.spice`), where the earlier runs took estimates: lock rose from 57.7 to 83.63 ps at typ (`doc/benches.rst`, Wiring between blocks), and the other figures moved by little. Every block is simulated from its extracted netlist (capacitance only, fingers merged by `tools/merge_fingers.py`), "extracted" in the table. The regulator bench runs the extracted amplifier, oscillator, bias and level buffer ("extracted regulated ring"). The rows marked model come from the phase-domain model, whose parameters the model bench measured on the same netlists at the same corner; jitter is an estimate from simulated sensitivities and device noise. The bench that made each figure is named in the first column. All eleven configurations ended SIGNOFF PASS: every row was met at every corner, and the five planted faults of `signoff/clorail.toml` (the model slip among them) and the layout fault of each of the nine drawn blocks were caught. The tile top's configuration ended SIGNOFF PASS as well: no DRC violation, 1059 devices and 29 ports matched, the abstract's three items passed, top_ref_pulse was met at every corner and the layout fault top_filter_vc_short was caught by LVS.
+Every figure below comes from one `signoff run` of each configuration in a clean-clone `.ci/run` of 407554a (8 cores, empty HOME, `make crossings` running beside it), but the row of the whole loop on transistors, which comes from `make loop` at 816247e (`doc/benches.rst`). The loop's benches and the pushing benches take every net between blocks at its wiring in the drawn top (`spice/clorail_wires.spice`). Every block is simulated from its extracted netlist (capacitance only, fingers merged by `tools/merge_fingers.py`), "extracted" in the table. The regulator bench runs the extracted amplifier, oscillator, bias and level buffer ("extracted regulated ring"). The rows marked model come from the phase-domain model, whose parameters the model bench measured on the same netlists at the same corner; jitter is an estimate from simulated sensitivities and device noise. The bench that made each figure is named in the first column. All eleven configurations ended SIGNOFF PASS: every row was met at every corner, and the five planted faults of `signoff/clorail.toml` (the model slip among them) and the layout fault of each of the nine drawn blocks were caught. The tile top's configuration ended SIGNOFF PASS as well: no DRC violation, 1060 devices and 29 ports matched, the abstract's three items passed, top_ref_pulse was met at every corner and the layout fault top_filter_vc_short was caught by LVS.
 
 | Row (bench, source) | Limit | typ | slow | fast |
 |---|---|---|---|---|
 | range_low, MHz (vco, extracted) | at most 300 | 179.8 | 134.6 | 264.1 |
-| range_high, MHz (vco, extracted) | at least 600 | 1034 | 755.2 | 1418 |
+| range_high, MHz (vco, extracted) | at least 600 | 1034 | 755.1 | 1418 |
 | band_overlap, % (vco, extracted) | at least 3 | 76.7 | 64.6 | 75.2 |
 | osc_range_high, MHz, band 0 at the top of vreg, the block alone (osc, extracted) | at least 600 | 1034 | 751.5 | 1419 |
-| pushing_cancel, MHz/V, DC to 4 MHz at 600 MHz (psr_cancel, extracted, on the transistor filter) | at most 40 | 27.81 | 38.69 | 20.61 |
-| pushing_fallback, MHz/V (psr_fallback, extracted, on the transistor filter) | at most 120 | 50.35 | 61.94 | 39.45 |
-| pushing_cancel_mismatch, MHz/V, worst of ten samples (psr_mismatch, extracted, on the transistor filter) | at most 40 | 28.57 | 39.15 |
+| pushing_cancel, MHz/V, DC to 4 MHz at 600 MHz (psr_cancel, extracted, vc on the filter and the idle pump, clk_pll on the divider and the mux, drawn wiring) | at most 40 | 4.46 | 10.12 | 6.30 |
+| pushing_fallback, MHz/V (psr_fallback, extracted, the same loads) | at most 120 | 55.18 | 67.20 | 44.14 |
+| pushing_cancel_mismatch, MHz/V, worst of ten samples (psr_mismatch, extracted, vc on the filter and the idle pump, clk_pll on a kit buffer and 15 fF, drawn wiring) | at most 40 | 6.79 | 15.66 |
 | pump_match, up and down current mismatch at the lock voltage, %, worst of ten samples (pump, extracted) | at most 10 | 1.44 |  |  |
-| reference_spur, dBc, stretch (pump, extracted) | at most -35 | -63.52 | -67.57 | -64.76 |
-| mux_pulse, shortest pulse at clk_tile over the faster clock's period, %, the escape cases included (mux, extracted) | at least 45 | 48.40 | 47.84 | 48.35 |
-| lock_typ and lock, largest phase error over the last 50 reference cycles, ps (loop, settling run with the oscillator, level buffer and divider fitted, the rest extracted) | at most 100 | 83.63 | 82.68 | 34.04 |
+| reference_spur, dBc, stretch (pump, extracted) | at most -35 | -63.41 | -66.38 | -64.72 |
+| mux_pulse, shortest pulse at clk_tile over the faster clock's period, %, the escape cases included (mux, extracted) | at least 45 | 48.31 | 47.84 | 48.29 |
+| lock_typ and lock, largest phase error over the last 50 reference cycles, ps (loop, settling run with the oscillator, level buffer and divider fitted, the rest extracted) | at most 100 | 85.26 | 89.19 | 34.38 |
 | lock_start, phase error at the first reference edge, ps (loop, the same settling run) | at least 1000 | 2672 | 2719 | 2641 |
 | power at 600 MHz, mW (loop, ten reference cycles in lock, extracted) | at most 14 | 4.37 |  |  |
-| model_match, largest difference of the phase-step responses, % of the step (loop, model against a 40-cycle phase step, extracted) | at most 20 | 7.82 | 8.34 | 2.75 |
-| whole loop on transistors from its preset start (`make loop` at 816247e, extracted, drawn wire loads, not a sign-off row): lock, ps | | 35.70 | 45.05 | 29.71 |
-| jitter, 10 kHz to 25 MHz at 600 MHz, ps rms (model, estimate) | at most 14 |  | 9.34 |  |
-| bandwidth_low, MHz, every calibrated and slewed state (model with the RTL's trims) | at least 2.5 | 3.08 | 3.28 | 2.95 |
-| bandwidth_high, MHz, the same states (model with the RTL's trims) | at most 5 | 4.14 | 4.19 | 3.62 |
-| peaking, dB, the same states (model with the RTL's trims) | at most 2 | 1.10 | 0.93 | 1.31 |
-| relock 300 to 600 MHz to 0.1%, us (model with the RTL) | at most 10 | 5.74 | 5.60 | 6.40 |
+| model_match, largest difference of the phase-step responses, % of the step (loop, model against a 40-cycle phase step, extracted) | at most 20 | 7.76 | 7.75 | 3.00 |
+| whole loop on transistors from its preset start (`make loop` at 816247e, before the regulator's upper feedforward capacitor and wider lead capacitor, extracted, drawn wire loads, not a sign-off row, not run again): lock, ps | | 35.70 | 45.05 | 29.71 |
+| jitter, 10 kHz to 25 MHz at 600 MHz, ps rms (model, estimate) | at most 14 |  | 9.31 |  |
+| bandwidth_low, MHz, every calibrated and slewed state (model with the RTL's trims) | at least 2.5 | 3.08 | 3.29 | 3.04 |
+| bandwidth_high, MHz, the same states (model with the RTL's trims) | at most 5 | 4.05 | 4.18 | 3.58 |
+| peaking, dB, the same states (model with the RTL's trims) | at most 2 | 1.10 | 0.93 | 1.29 |
+| relock 300 to 600 MHz to 0.1%, us (model with the RTL) | at most 10 | 5.86 | 5.54 | 6.42 |
 | slew_overshoot, N 12 to 10 and back in the locked band, largest clk_pll of a reference cycle above 600 MHz, % (model with the RTL) | at most 1 | 0.32 | 0.30 | 0.31 |
 | slew_settle, the same slews, write to within 0.1% with the tile on clk_pll, us (model with the RTL) | at most 5 | 4.32 | 4.38 | 4.16 |
-| warm_relock, 600 to 300 and back to 600 MHz to 0.1% after both were calibrated, us (model with the RTL) | at most 2.5 | 0.72 | 1.46 | 1.38 |
-| supply_tone_jitter, ps peak-to-peak, stretch (model) | at most 100 | 1.16 | 1.35 | 0.86 |
+| warm_relock, 600 to 300 and back to 600 MHz to 0.1% after both were calibrated, us (model with the RTL) | at most 2.5 | 0.90 | 1.48 | 1.42 |
+| supply_tone_jitter, ps peak-to-peak, stretch (model) | at most 100 | 6.46 | 4.86 | 4.77 |
 | logic_bench, failed checks; logic_cases; logic_reset, unknown outputs (logic, RTL in Icarus with the model as plant) | 0; at least 6; 0 | 0; 44; 0 | | |
 | logic_setup and logic_hold, worst slack at the slow and fast Liberty with a 5% derate, ns; logic_route, violations (flow, routed logic) | at least 0; at least 0; 0 | 0.353; 0.110; 0 | | |
-| clk_duty, shorter pulse of clk_pll near 600 MHz, % (vco, extracted, the project's own row) | at least 45 | 48.98 | 49.92 | 47.13 |
-| regulator_step, overshoot of vreg on a 20 mV vc step, % (regstep, extracted, the project's own row) | at most 10 | 5.41 | 4.27 | 6.05 |
+| clk_duty, shorter pulse of clk_pll near 600 MHz, % (vco, extracted, the project's own row) | at least 45 | 48.99 | 49.92 | 47.17 |
+| regulator_step, overshoot of vreg on a 20 mV vc step, % (regstep, extracted, the project's own row) | at most 10 | 4.62 | 3.30 | 5.57 |
 | filter_peaking, dB, the plan's loop through the filter as measured (lf, extracted filter, the project's own row) | at most 2 | 1.03 | 0.82 | 1.31 |
 | mux_cell_pulse, shortest pulse at clk_tile of the mux alone between two bench clocks, the escapes included, % (mux_cell, extracted mux, the project's own row) | at least 45 | 48.41 | 47.83 | 49.10 |
 | mux_escape, escape to the end of the first whole reference pulse at clk_tile with clk_pll stopped, ns (mux, extracted, the project's own row) | at most 100 | 49.98 | 50.11 | 49.90 |
 | pump_window, worst up and down mismatch over vc 0.55 to 0.75 V at codes 1 to 12, % (pump_window, extracted, the project's own row) | at most 5 | 2.15 | 1.44 | 3.42 |
 | div_retarget and div_stops, wrong counts and stopped runs of the divider over every change of n between neighbouring N (div, extracted divider, the project's own rows) | 0; 0 | 0; 0 | 0; 0 | 0; 0 |
-| regamp_margin, phase margin of the regulator loop through the pass device and the ring's average load, deg, least of vdd 1.14 and 1.26 V at -40 and 125 C with ib from clorail_bias at the worse passives (regamp, extracted regulated ring) | at least 60 | 64.44 | 64.09 | 64.47 |
+| regamp_margin, phase margin of the regulator loop through the pass device and the ring's average load, deg, least of vdd 1.14 and 1.26 V at -40 and 125 C with ib from clorail_bias at the worse passives (regamp, extracted regulated ring) | at least 60 | 62.96 | 62.64 | 63.01 |
 | regamp_dc_gain, DC loop gain of the same loop at the same points, the worse mode, dB (regamp, extracted regulated ring) | at least 40 | 53.29 | 55.33 | 50.68 |
 | cp_pair_charge, net charge of simultaneous 0.5 ns up and down pulses at code 8 over vc 0.55 to 0.75 V, % of one pulse (cp, the pump alone, extracted) | at most 10 | 3.67 | 3.31 | 5.09 |
 | lf_bandwidth, the planned loop through the filter with Icp R at the pump's product, MHz (lf, the filter alone, extracted) | 2.5 to 5 | 3.31 | 3.34 | 3.30 |
 | bias_start, every output within 5% of its final current from en's rise and after a 10 us supply ramp, us (bias, the bias alone, extracted) | at most 0.5 | 0.22 | 0.31 | 0.15 |
-| lvlbuf_duty, clk_pll's shorter pulse at 300 and 600 MHz on the extracted ring, loaded by the divider and the mux, % (lvlbuf, extracted) | at least 45 | 47.66 | 48.45 | 46.18 |
+| lvlbuf_duty, clk_pll's shorter pulse at 300 and 600 MHz on the extracted ring, loaded by the divider and the mux, % (lvlbuf, extracted) | at least 45 | 47.66 | 48.42 | 46.16 |
 | pfd_linearity, deviation of up's less dn's high time from the offset, 5 to 200 ps either way, ps (pfd, the phase detector alone, extracted) | at most 5 | 2.93 | 4.21 | 3.05 |
 | div_fmax, highest clock that counts every N and divides clk_pre by 4, over the ring's highest frequency (div of signoff/clorail_div.toml, extracted) | at least 1.2 | 1.75 | 1.625 | 1.875 |
 | mux_alone_pulse, shortest pulse at clk_tile of the mux alone over switches and escapes, % (mux_cell, extracted mux) | at least 45 | 48.41 | 47.83 | 49.10 |
 | top_ref_pulse, shorter pulse of clk_tile on the reference with the loop held off, % (top, the drawn top extracted whole; ) | at least 45 | 49.90 | 49.87 | 49.94 |
 | model_differences, differences of sel, lock, the error flags and the counts between the logic closed by the plant and by the behavioural model, eight cases (model_top, RTL in Icarus) | at most 0 | 0 | | |
 
-The thinnest margins are pushing at slow, 38.69 MHz/V for pushing_cancel and 39.15 MHz/V for the worst mismatch sample against 40, lvlbuf_duty at fast, 46.18% against 45, and lock at typ and slow, 83.63 and 82.68 ps against 100. Pushing at slow rose from 35.30 MHz/V when the level buffer was drawn: the benches read clk_pll's edges, and the extracted buffer's delay follows the supply more than the schematic's did (34.32 MHz/V with the buffer alone from its schematic, `signoff sim` at bed7ee0; `doc/failures.rst`). The regulator's closed-loop bandwidth misses the plan's 50 MHz at three crossings, which is open on `signoff/pending` (`doc/crossings.rst`).
+The thinnest margins are lvlbuf_duty at fast, 46.16% against 45, lock at slow, 89.19 ps against 100, and regamp_margin, 62.64 degrees at slow against 60. Pushing with cancellation on reads 10.12 MHz/V at slow and 15.66 MHz/V for the worst mismatch sample, and at the four crossings `make crossings` at 0c78e91 read 8.93 to 17.37 MHz/V, against 40. The regulator's second feedforward capacitor, 0.4 pF into the divider's upper tap, cancels the supply's path into vc through the input pair, the filter's switches and the pump, which took pushing at slow and cold to 55.66 MHz/V before it (`doc/failures.rst`). The regulator's closed-loop bandwidth misses the plan's 50 MHz at three crossings, which is open on `signoff/pending` (`doc/crossings.rst`).
 
 Every block is drawn. The blocks' areas are the bounding boxes that signoff's LVS reports in the same CI run, the tile top's is that of its own configuration in the same run, and the logic's is that of its standard cells as the flow bench placed them. The top holds the nine blocks, so their areas are not added to it, and the logic is not part of the drawn top:
 
@@ -86,19 +86,19 @@ Every block is drawn. The blocks' areas are the bounding boxes that signoff's LV
 |---|---|---|
 | clorail_osc | 50,514 | 4,660 |
 | clorail_lf | 63,897 | 433 |
-| clorail_regamp | 21,566 | 693 |
+| clorail_regamp | 24,142 | 718 |
 | clorail_cp | 11,715 | 729 |
 | clorail_bias | 2,037 | 139 |
 | clorail_lvlbuf | 1,226 | 54 |
 | clorail_div | 1,101 | 289 |
 | clorail_mux | 425 | 122 |
 | clorail_pfd | 242 | 59 |
-| drawn blocks in all | 152,724 | |
-| clorail_top, drawn, 562 by 421.5 um | 236,883 | 8,106 |
+| drawn blocks in all | 155,300 | |
+| clorail_top, drawn, 562 by 421.5 um | 236,883 | 8,132 |
 | clorail_ctrl, 7,577 standard cells placed by the flow bench | 95,561 | |
 | IP, the drawn top and the logic | 332,444 | |
 
-One instance holds 69,887 um2 of MIM, every cap_cmim of the drawn top as the same run of `signoff/clorail_top.toml` extracted it (counted by `tools/datasheet.py`), most of it the filter's C1 of 16 units of 57.7 um, so two instances fit under the kit's recommended 174,800 um2 of MIM a chip. The drawn top's outline, pins and views are in the datasheet, and its drawing in `doc/layout.rst`. The extracted ring runs about 1.08 times as fast as the schematic did with its estimated wire loads (osc bench). The band set was re-centred on it, so that the slowest band at fast and the fastest band at slow both clear 300 and 600 MHz by more than 10%.
+One instance holds 71,258 um2 of MIM, every cap_cmim of the drawn top as the same run of `signoff/clorail_top.toml` extracted it (counted by `tools/datasheet.py`), most of it the filter's C1 of 16 units of 57.7 um, so two instances fit under the kit's recommended 174,800 um2 of MIM a chip. The drawn top's outline, pins and views are in the datasheet, and its drawing in `doc/layout.rst`. The extracted ring runs about 1.08 times as fast as the schematic did with its estimated wire loads (osc bench). The band set was re-centred on it, so that the slowest band at fast and the fastest band at slow both clear 300 and 600 MHz by more than 10%.
 
 Each bench's method, with the figures of the runs it names, is in `doc/benches.rst`; the check's time is there too.
 

@@ -1,6 +1,6 @@
 # clorail datasheet
 
-Made by `tools/datasheet.py` from the last `signoff run` of `signoff/clorail.toml` (SIGNOFF PASS), of each drawn block's configuration and of the tile top's (clorail_bias SIGNOFF PASS, clorail_cp SIGNOFF PASS, clorail_div SIGNOFF PASS, clorail_lf SIGNOFF PASS, clorail_lvlbuf SIGNOFF PASS, clorail_mux SIGNOFF PASS, clorail_osc SIGNOFF PASS, clorail_pfd SIGNOFF PASS, clorail_regamp SIGNOFF PASS, clorail_top SIGNOFF PASS), commit 816247e, reports of 2026-12-25 05:02 UTC. Do not edit it by hand.
+Made by `tools/datasheet.py` from the last `signoff run` of `signoff/clorail.toml` (SIGNOFF PASS), of each drawn block's configuration and of the tile top's (clorail_bias SIGNOFF PASS, clorail_cp SIGNOFF PASS, clorail_div SIGNOFF PASS, clorail_lf SIGNOFF PASS, clorail_lvlbuf SIGNOFF PASS, clorail_mux SIGNOFF PASS, clorail_osc SIGNOFF PASS, clorail_pfd SIGNOFF PASS, clorail_regamp SIGNOFF PASS, clorail_top SIGNOFF PASS), commit 407554a, reports of 2026-12-25 18:42 UTC. Do not edit it by hand.
 
 clorail is a supply-regulated ring PLL that clocks one tile of a many-tile accelerator, on IHP SG13G2 at 1.2 V. It multiplies a 50 MHz reference by an integer N from 6 to 12 and gives 300 to 600 MHz. The ring oscillator runs from its own PMOS-pass regulator, whose reference is the loop filter voltage, and a feedforward path in the regulator cancels the supply ripple that would reach the ring. The control logic `clorail_ctrl` starts the loop, searches the band, trims the pump current and detects lock and loss of reference. A glitch-free clock mux serves the reference to the tile while the loop relocks and clk_pll once it is locked.
 
@@ -96,37 +96,37 @@ Each row holds at every corner it is judged at. A corner column is the worst fig
 
 | Row | Limit | typ | slow | fast | Least | Greatest | Unit | Bench | Source | Status |
 |---|---|---|---|---|---|---|---|---|---|---|
-| lock_typ | at most 100 | 83.63 |  |  | 83.63 | 83.63 | ps | loop | loop runs | met |
-| lock | at most 100 | 83.63 | 82.68 | 34.04 | 34.04 | 83.63 | ps | loop | loop runs | met |
+| lock_typ | at most 100 | 85.26 |  |  | 85.26 | 85.26 | ps | loop | loop runs | met |
+| lock | at most 100 | 85.26 | 89.19 | 34.38 | 34.38 | 89.19 | ps | loop | loop runs | met |
 | lock_start | at least 1000 | 2672 | 2719 | 2641 | 2641 | 2719 | ps | loop | loop runs | met |
 | power | at most 14 | 4.369 |  |  | 4.369 | 4.369 | mW | loop | loop runs | met |
-| model_match | at most 20 | 7.82 | 8.34 | 2.75 | 2.75 | 8.34 | % | loop | loop runs | met |
-| jitter | at most 14 |  | 9.344 |  | 9.344 | 9.344 | ps | model | model | met |
-| bandwidth_low | at least 2.5 | 3.077 | 3.278 | 2.951 | 2.951 | 3.278 | MHz | model | model | met |
-| bandwidth_high | at most 5 | 4.135 | 4.187 | 3.623 | 3.623 | 4.187 | MHz | model | model | met |
-| peaking | at most 2 | 1.102 | 0.933 | 1.314 | 0.933 | 1.314 | dB | model | model | met |
-| relock | at most 10 | 5.74 | 5.6 | 6.4 | 5.6 | 6.4 | us | model | model | met |
-| supply_tone_jitter (stretch) | at most 100 | 1.164 | 1.351 | 0.862 | 0.862 | 1.351 | ps | model | model | met |
-| slew_overshoot | at most 1 | 0.3191 | 0.302 | 0.3065 | 0.302 | 0.3191 | % | model | model | met |
+| model_match | at most 20 | 7.76 | 7.75 | 3 | 3 | 7.76 | % | loop | loop runs | met |
+| jitter | at most 14 |  | 9.307 |  | 9.307 | 9.307 | ps | model | model | met |
+| bandwidth_low | at least 2.5 | 3.083 | 3.293 | 3.035 | 3.035 | 3.293 | MHz | model | model | met |
+| bandwidth_high | at most 5 | 4.05 | 4.176 | 3.58 | 3.58 | 4.176 | MHz | model | model | met |
+| peaking | at most 2 | 1.098 | 0.929 | 1.291 | 0.929 | 1.291 | dB | model | model | met |
+| relock | at most 10 | 5.86 | 5.54 | 6.42 | 5.54 | 6.42 | us | model | model | met |
+| supply_tone_jitter (stretch) | at most 100 | 6.459 | 4.856 | 4.773 | 4.773 | 6.459 | ps | model | model | met |
+| slew_overshoot | at most 1 | 0.3181 | 0.3015 | 0.306 | 0.3015 | 0.3181 | % | model | model | met |
 | slew_settle | at most 5 | 4.32 | 4.38 | 4.16 | 4.16 | 4.38 | us | model | model | met |
-| warm_relock | at most 2.5 | 0.72 | 1.461 | 1.38 | 0.72 | 1.461 | us | model | model | met |
+| warm_relock | at most 2.5 | 0.9 | 1.481 | 1.42 | 0.9 | 1.481 | us | model | model | met |
 | logic_setup | at least 0 | 0.3532 |  |  | 0.3532 | 0.3532 | ns | flow | routed logic | met |
 | logic_hold | at least 0 | 0.11 |  |  | 0.11 | 0.11 | ns | flow | routed logic | met |
 | logic_route | at most 0 | 0 |  |  | 0 | 0 |  | flow | routed logic | met |
-| mux_pulse | at least 45 | 48.4 | 47.84 | 48.35 | 47.84 | 48.4 | % | mux | extracted | met |
+| mux_pulse | at least 45 | 48.31 | 47.84 | 48.29 | 47.84 | 48.31 | % | mux | extracted | met |
 | range_low | at most 300 | 179.8 | 134.6 | 264.1 | 134.6 | 264.1 | MHz | vco | extracted | met |
-| range_high | at least 600 | 1034 | 755.2 | 1418 | 755.2 | 1418 | MHz | vco | extracted | met |
-| band_overlap | at least 3 | 76.69 | 64.56 | 75.22 | 64.56 | 76.69 | % | vco | extracted | met |
-| pushing_cancel | at most 40 | 27.81 | 38.69 | 20.61 | 20.61 | 38.69 | MHz/V | psr_cancel | extracted | met |
-| pushing_fallback | at most 120 | 50.35 | 61.94 | 39.45 | 39.45 | 61.94 | MHz/V | psr_fallback | extracted | met |
-| pushing_cancel_mismatch | at most 40 | 28.57 | 39.15 |  | 27.03 | 39.15 | MHz/V | psr_mismatch | extracted | met |
-| reference_spur (stretch) | at most -35 | -63.52 | -67.57 | -64.76 | -67.57 | -63.52 | dBc | pump | extracted | met |
+| range_high | at least 600 | 1034 | 755.1 | 1418 | 755.1 | 1418 | MHz | vco | extracted | met |
+| band_overlap | at least 3 | 76.69 | 64.57 | 75.22 | 64.57 | 76.69 | % | vco | extracted | met |
+| pushing_cancel | at most 40 | 4.46 | 10.12 | 6.3 | 4.46 | 10.12 | MHz/V | psr_cancel | extracted | met |
+| pushing_fallback | at most 120 | 55.18 | 67.2 | 44.14 | 44.14 | 67.2 | MHz/V | psr_fallback | extracted | met |
+| pushing_cancel_mismatch | at most 40 | 6.79 | 15.66 |  | 4.6 | 15.66 | MHz/V | psr_mismatch | extracted | met |
+| reference_spur (stretch) | at most -35 | -63.41 | -66.38 | -64.72 | -66.38 | -63.41 | dBc | pump | extracted | met |
 | pump_match | at most 10 | 1.437 |  |  | 0.229 | 1.437 | % | pump | extracted | met |
 | logic_bench | at most 0 | 0 |  |  | 0 | 0 |  | logic | RTL | met |
 | logic_cases | at least 6 | 44 |  |  | 44 | 44 |  | logic | RTL | met |
 | logic_reset | at most 0 | 0 |  |  | 0 | 0 |  | logic | RTL | met |
-| clk_duty | at least 45 | 48.98 | 49.92 | 47.13 | 47.13 | 49.92 | % | vco | extracted | met |
-| regulator_step | at most 10 | 5.41 | 4.27 | 6.05 | 4.27 | 6.05 | % | regstep | extracted | met |
+| clk_duty | at least 45 | 48.99 | 49.92 | 47.17 | 47.17 | 49.92 | % | vco | extracted | met |
+| regulator_step | at most 10 | 4.62 | 3.3 | 5.57 | 3.3 | 5.57 | % | regstep | extracted | met |
 | filter_peaking | at most 2 | 1.031 | 0.816 | 1.314 | 0.816 | 1.314 | dB | lf | extracted layout | met |
 | mux_cell_pulse | at least 45 | 48.41 | 47.83 | 49.1 | 47.83 | 49.1 | % | mux_cell | extracted layout | met |
 | mux_escape | at most 100 | 49.98 | 50.11 | 49.9 | 49.9 | 50.11 | ns | mux | extracted | met |
@@ -138,12 +138,12 @@ Each row holds at every corner it is judged at. A corner column is the worst fig
 | cp_pair_charge | at most 10 | 3.667 | 3.308 | 5.092 | 3.308 | 5.092 | % | cp | extracted layout | met |
 | div_fmax | at least 1.2 | 1.75 | 1.625 | 1.875 | 1.625 | 1.875 |  | div | extracted layout | met |
 | lf_bandwidth | at least 2.5, at most 5 | 3.307 | 3.344 | 3.295 | 3.295 | 3.344 | MHz | lf | extracted layout | met |
-| lvlbuf_duty | at least 45 | 47.66 | 48.45 | 46.18 | 46.18 | 48.45 | % | lvlbuf | extracted | met |
+| lvlbuf_duty | at least 45 | 47.66 | 48.42 | 46.16 | 46.16 | 48.42 | % | lvlbuf | extracted | met |
 | mux_alone_pulse | at least 45 | 48.41 | 47.83 | 49.1 | 47.83 | 49.1 | % | mux_cell | extracted layout | met |
 | osc_range_high | at least 600 | 1034 | 751.5 | 1419 | 751.5 | 1419 | MHz | osc | extracted layout | met |
 | pfd_linearity | at most 5 | 2.934 | 4.212 | 3.048 | 2.934 | 4.212 | ps | pfd | extracted layout | met |
-| regamp_margin | at least 60 | 64.44 | 64.09 | 64.47 | 64.09 | 65.91 | deg | regamp | extracted regulated ring | met |
-| regamp_dc_gain | at least 40 | 53.29 | 55.33 | 50.68 | 50.68 | 62.33 | dB | regamp | extracted regulated ring | met |
+| regamp_margin | at least 60 | 62.96 | 62.64 | 63.01 | 62.64 | 64.38 | deg | regamp | extracted regulated ring | met |
+| regamp_dc_gain | at least 40 | 53.29 | 55.33 | 50.68 | 50.68 | 62.25 | dB | regamp | extracted regulated ring | met |
 | top_ref_pulse | at least 45 | 49.9 | 49.87 | 49.94 | 49.87 | 49.94 | % | top | extracted top | met |
 
 Rows judged at fewer corners:
@@ -178,17 +178,17 @@ With ff_en = 1 (MODE bit 0, the reset value) the feedforward path cancels the su
 
 | Mode | Limit, MHz/V | typ, MHz/V | slow, MHz/V | fast, MHz/V |
 |---|---|---|---|---|
-| cancellation on | at most 40 | 27.81 | 38.69 | 20.61 |
-| cancellation on, mismatch samples | at most 40 | 28.57 | 39.15 |  |
-| fallback | at most 120 | 50.35 | 61.94 | 39.45 |
+| cancellation on | at most 40 | 4.46 | 10.12 | 6.3 |
+| cancellation on, mismatch samples | at most 40 | 6.79 | 15.66 |  |
+| fallback | at most 120 | 55.18 | 67.2 | 44.14 |
 
 With the slew bit set (MODE bit 4), a write of N that the locked band covers inside the control window ramps the divide ratio through a first-order modulator on the reference clock, with the trim chosen again at every N and the tile on clk_pll throughout. Each calibration that reaches lock is stored in a warm table, and a write of a stored N skips band search and calibration. The figures are from the model with the RTL (rows slew_overshoot, slew_settle and warm_relock).
 
 | Retarget | Limit | typ | slow | fast |
 |---|---|---|---|---|
-| slew of N 10 to 12 and back, overshoot, % | at most 1 | 0.3191 | 0.302 | 0.3065 |
+| slew of N 10 to 12 and back, overshoot, % | at most 1 | 0.3181 | 0.3015 | 0.306 |
 | the same slews, settling to 0.1%, us | at most 5 | 4.32 | 4.38 | 4.16 |
-| warm relock 600 to 300 to 600 MHz, us | at most 2.5 | 0.72 | 1.461 | 1.38 |
+| warm relock 600 to 300 to 600 MHz, us | at most 2.5 | 0.9 | 1.481 | 1.42 |
 
 ## Register map
 
@@ -217,13 +217,13 @@ clorail_top holds clorail_pll and clorail_mux, drawn from the nine drawn blocks 
 | Check | Status | Result |
 |---|---|---|
 | DRC | pass | no violation |
-| LVS | pass | 1059 devices and 29 ports match |
-| extraction | pass | 8106 fF and 78 resistors of wiring in build/signoff/clorail_top/netlists/clorail_top.spice |
+| LVS | pass | 1060 devices and 29 ports match |
+| extraction | pass | 8132 fF and 78 resistors of wiring in build/signoff/clorail_top/netlists/clorail_top.spice |
 | abstract | pass | 0 pieces of metal under no PIN or OBS; 29 pins; 562 by 421.5 um |
 
-The tile top is 236,883 um2 and carries 8,106 fF of extracted wiring capacitance.
+The tile top is 236,883 um2 and carries 8,132 fF of extracted wiring capacitance.
 
-One instance holds 69,887 um2 of MIM (every cap_cmim of the drawn top as the run extracted it), so 2 instances fit under the kit's recommended 174,800 um2 of MIM a chip.
+One instance holds 71,258 um2 of MIM (every cap_cmim of the drawn top as the run extracted it), so 2 instances fit under the kit's recommended 174,800 um2 of MIM a chip.
 
 The views of the tile top:
 
@@ -252,8 +252,8 @@ Each drawn block's area is the bounding box that signoff's LVS reports, and so i
 | clorail_mux | 425 |
 | clorail_osc | 50,514 |
 | clorail_pfd | 242 |
-| clorail_regamp | 21,566 |
-| drawn blocks in all | 152,724 |
+| clorail_regamp | 24,142 |
+| drawn blocks in all | 155,300 |
 | clorail_top, drawn | 236,883 |
 | clorail_ctrl, standard cells placed by the flow bench | 95,675 |
 | IP, the drawn top and the logic | 332,558 |
@@ -343,10 +343,10 @@ The block is 242 um2 and carries 59 fF of extracted wiring capacitance.
 | Check | Status | Result |
 |---|---|---|
 | DRC | pass | no violation |
-| LVS | pass | 32 devices and 8 ports match |
-| extraction | pass | 693.4 fF and 4 resistors of wiring in build/signoff/clorail_regamp/netlists/clorail_regamp.spice |
+| LVS | pass | 33 devices and 8 ports match |
+| extraction | pass | 718.4 fF and 4 resistors of wiring in build/signoff/clorail_regamp/netlists/clorail_regamp.spice |
 
-The block is 21,566 um2 and carries 693 fF of extracted wiring capacitance.
+The block is 24,142 um2 and carries 718 fF of extracted wiring capacitance.
 
 ## Plots
 
