@@ -138,7 +138,7 @@ Results
 
 The table is the one that ``tools/crossings.py`` writes, with every block extracted. Each line
 names its run folder, the commit of the cells and decks it ran and the blocks it took from their
-extraction. Every line is from ``tools/crossings.py --jobs 7`` at 0c78e91 (40 lines), which ran
+extraction. Every line is from ``tools/crossings.py --jobs 7`` at 0c78e91 (40 lines in 9,088 s), which ran
 beside a clean-clone CI run. For part of that time the lines other than psr were paused or ran at
 a lower share of the machine, so the seconds are wall time with the pauses and the sharing in
 them, not a deck's own time.
@@ -184,266 +184,280 @@ response. Every other line met its target.
      - 5 uA at 0.97 us of a 1 us ramp, restart 0.14 us, ib_cp 6.48 uA
      - pass
      - 2
-     - ``build/crossings/slow_cold/bias_startup`` at 785ca18, extracted clorail_bias, clorail_cp, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
+     - ``build/crossings/slow_cold/bias_startup`` at 0c78e91, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_bias
      - ``bias_startup``
      - fast_hot
      - 5 uA at 0.67 us of a 1 us ramp, restart 0.04 us, ib_cp 16.93 uA
      - pass
-     - 2
-     - ``build/crossings/fast_hot/bias_startup`` at 785ca18, extracted clorail_bias, clorail_cp, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
+     - 3
+     - ``build/crossings/fast_hot/bias_startup`` at 0c78e91, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_bias
      - ``bias_startup``
      - slow_bcs
      - 5 uA at 0.82 us of a 1 us ramp, restart 0.09 us, ib_cp 16.36 uA
      - pass
      - 2
-     - ``build/crossings/slow_bcs/bias_startup`` at 785ca18, extracted clorail_bias, clorail_cp, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
+     - ``build/crossings/slow_bcs/bias_startup`` at 0c78e91, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_bias
      - ``bias_startup``
      - fast_wcs
      - 5 uA at 0.77 us of a 1 us ramp, restart 0.04 us, ib_cp 7.22 uA
      - pass
      - 2
-     - ``build/crossings/fast_wcs/bias_startup`` at 785ca18, extracted clorail_bias, clorail_cp, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
+     - ``build/crossings/fast_wcs/bias_startup`` at 0c78e91, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_pfd
      - ``pfd_timing``
      - slow_cold
      - 1 ns lead gives 1006 ps up, 1 ns lag 1001 ps down, equal phase 651 and 650 ps
      - pass
-     - 537
-     - ``build/crossings/slow_cold/pfd_timing`` at 785ca18, extracted clorail_bias, clorail_cp, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
+     - 4686
+     - ``build/crossings/slow_cold/pfd_timing`` at 0c78e91, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_pfd
      - ``pfd_timing``
      - fast_hot
      - 1 ns lead gives 1004 ps up, 1 ns lag 1001 ps down, equal phase 430 and 429 ps
      - pass
-     - 289
-     - ``build/crossings/fast_hot/pfd_timing`` at 785ca18, extracted clorail_bias, clorail_cp, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
+     - 4011
+     - ``build/crossings/fast_hot/pfd_timing`` at 0c78e91, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_pfd
      - ``pfd_timing``
      - slow_bcs
      - 1 ns lead gives 1006 ps up, 1 ns lag 1001 ps down, equal phase 672 and 672 ps
      - pass
-     - 293
-     - ``build/crossings/slow_bcs/pfd_timing`` at 785ca18, extracted clorail_bias, clorail_cp, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
+     - 3900
+     - ``build/crossings/slow_bcs/pfd_timing`` at 0c78e91, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_pfd
      - ``pfd_timing``
      - fast_wcs
      - 1 ns lead gives 1003 ps up, 1 ns lag 1001 ps down, equal phase 333 and 333 ps
      - pass
-     - 324
-     - ``build/crossings/fast_wcs/pfd_timing`` at 785ca18, extracted clorail_bias, clorail_cp, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
+     - 3510
+     - ``build/crossings/fast_wcs/pfd_timing`` at 0c78e91, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_cp
      - ``cp_current``
      - slow_cold
      - code 8 10.82 uA (code 0 4.97, code 15 15.85), worst mismatch 1.35%, worst change at 0.55 and 0.75 V 0.44%, Icp R/vdd 0.0672
      - pass
-     - 30
-     - ``build/crossings/slow_cold/cp_current`` at a64e070, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
+     - 38
+     - ``build/crossings/slow_cold/cp_current`` at 0c78e91, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_cp
      - ``cp_current``
      - fast_hot
      - code 8 13.38 uA (code 0 6.19, code 15 19.49), worst mismatch 2.46%, worst change at 0.55 and 0.75 V 1.22%, Icp R/vdd 0.0701
      - pass
-     - 26
-     - ``build/crossings/fast_hot/cp_current`` at a64e070, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
+     - 32
+     - ``build/crossings/fast_hot/cp_current`` at 0c78e91, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_cp
      - ``cp_current``
      - slow_bcs
      - code 8 13.06 uA (code 0 6.03, code 15 18.79), worst mismatch 2.38%, worst change at 0.55 and 0.75 V 1.21%, Icp R/vdd 0.0685
      - pass
-     - 24
-     - ``build/crossings/slow_bcs/cp_current`` at a64e070, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
+     - 26
+     - ``build/crossings/slow_bcs/cp_current`` at 0c78e91, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_cp
      - ``cp_current``
      - fast_wcs
      - code 8 12.43 uA (code 0 5.75, code 15 18.19), worst mismatch 4.17%, worst change at 0.55 and 0.75 V 1.24%, Icp R/vdd 0.0699
      - pass
-     - 23
-     - ``build/crossings/fast_wcs/cp_current`` at a64e070, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
+     - 33
+     - ``build/crossings/fast_wcs/cp_current`` at 0c78e91, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_lf
      - ``lf_preset``
      - slow_cold
      - presets 491 to 761 mV, settling 217 ns up and 294 ns down
      - pass
-     - 57
-     - ``build/crossings/slow_cold/lf_preset`` at a64e070, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
+     - 95
+     - ``build/crossings/slow_cold/lf_preset`` at 0c78e91, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_lf
      - ``lf_preset``
      - fast_hot
      - presets 501 to 768 mV, settling 117 ns up and 130 ns down
      - pass
-     - 45
-     - ``build/crossings/fast_hot/lf_preset`` at a64e070, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
+     - 55
+     - ``build/crossings/fast_hot/lf_preset`` at 0c78e91, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_lf
      - ``lf_preset``
      - slow_bcs
      - presets 491 to 752 mV, settling 142 ns up and 158 ns down
      - pass
-     - 46
-     - ``build/crossings/slow_bcs/lf_preset`` at a64e070, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
+     - 57
+     - ``build/crossings/slow_bcs/lf_preset`` at 0c78e91, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_lf
      - ``lf_preset``
      - fast_wcs
      - presets 550 to 855 mV, settling 160 ns up and 181 ns down
      - pass
-     - 46
-     - ``build/crossings/fast_wcs/lf_preset`` at a64e070, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
+     - 59
+     - ``build/crossings/fast_wcs/lf_preset`` at 0c78e91, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_regamp
      - ``regamp_loop``
      - slow_cold
-     - cancel 68.8 degrees, DC loop gain 62.2 dB, closed loop 42.8 MHz, noise 10.8 nV/rtHz above 1 MHz; fallback 68.7 degrees, DC loop gain 62.2 dB, closed loop 42.9 MHz, noise 10.8 nV/rtHz above 1 MHz; ib 6.49 uA, band 0 at vc 0.651 V, load 119.5 Ohm to 0.648 V
+     - cancel 67.7 degrees, DC loop gain 62.2 dB, closed loop 45.4 MHz, noise 10.8 nV/rtHz above 1 MHz; fallback 67.4 degrees, DC loop gain 62.2 dB, closed loop 45.9 MHz, noise 10.8 nV/rtHz above 1 MHz; ib 6.49 uA, band 0 at vc 0.651 V, load 119.5 Ohm to 0.648 V
      - FAIL
-     - 132
-     - ``build/crossings/slow_cold/regamp_loop`` at 785ca18, extracted clorail_bias, clorail_cp, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
+     - 170
+     - ``build/crossings/slow_cold/regamp_loop`` at 0c78e91, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_regamp
      - ``regamp_loop``
      - fast_hot
-     - cancel 65.9 degrees, DC loop gain 51.4 dB, closed loop 47.5 MHz, noise 13.7 nV/rtHz above 1 MHz; fallback 65.9 degrees, DC loop gain 51.4 dB, closed loop 47.5 MHz, noise 13.7 nV/rtHz above 1 MHz; ib 16.99 uA, band 3 at vc 0.667 V, load 114.1 Ohm to 0.564 V
+     - cancel 64.5 degrees, DC loop gain 51.4 dB, closed loop 49.4 MHz, noise 13.7 nV/rtHz above 1 MHz; fallback 64.5 degrees, DC loop gain 51.4 dB, closed loop 49.4 MHz, noise 13.7 nV/rtHz above 1 MHz; ib 16.99 uA, band 3 at vc 0.667 V, load 114.1 Ohm to 0.564 V
      - FAIL
-     - 172
-     - ``build/crossings/fast_hot/regamp_loop`` at 785ca18, extracted clorail_bias, clorail_cp, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
+     - 318
+     - ``build/crossings/fast_hot/regamp_loop`` at 0c78e91, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_regamp
      - ``regamp_loop``
      - slow_bcs
-     - cancel 64.7 degrees, DC loop gain 55.3 dB, closed loop 37.7 MHz, noise 14.4 nV/rtHz above 1 MHz; fallback 64.7 degrees, DC loop gain 55.3 dB, closed loop 37.7 MHz, noise 14.4 nV/rtHz above 1 MHz; ib 16.43 uA, band 0 at vc 0.639 V, load 161.1 Ohm to 0.586 V
+     - cancel 63.6 degrees, DC loop gain 55.3 dB, closed loop 38.6 MHz, noise 14.4 nV/rtHz above 1 MHz; fallback 63.4 degrees, DC loop gain 55.3 dB, closed loop 38.8 MHz, noise 14.4 nV/rtHz above 1 MHz; ib 16.43 uA, band 0 at vc 0.639 V, load 161.1 Ohm to 0.586 V
      - FAIL
-     - 177
-     - ``build/crossings/slow_bcs/regamp_loop`` at 785ca18, extracted clorail_bias, clorail_cp, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
+     - 336
+     - ``build/crossings/slow_bcs/regamp_loop`` at 0c78e91, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_regamp
      - ``regamp_loop``
      - fast_wcs
-     - cancel 67.1 degrees, DC loop gain 61.3 dB, closed loop 54.2 MHz, noise 10.3 nV/rtHz above 1 MHz; fallback 67.1 degrees, DC loop gain 61.3 dB, closed loop 54.3 MHz, noise 10.3 nV/rtHz above 1 MHz; ib 7.24 uA, band 2 at vc 0.633 V, load 94.2 Ohm to 0.596 V
+     - cancel 66.1 degrees, DC loop gain 61.3 dB, closed loop 58.0 MHz, noise 10.3 nV/rtHz above 1 MHz; fallback 66.0 degrees, DC loop gain 61.3 dB, closed loop 58.2 MHz, noise 10.3 nV/rtHz above 1 MHz; ib 7.24 uA, band 2 at vc 0.633 V, load 94.2 Ohm to 0.596 V
      - pass
-     - 192
-     - ``build/crossings/fast_wcs/regamp_loop`` at 785ca18, extracted clorail_bias, clorail_cp, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
+     - 254
+     - ``build/crossings/fast_wcs/regamp_loop`` at 0c78e91, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_osc
      - ``osc_outputs``
      - slow_cold
      - 469.0 MHz in band 1 at vc 0.646 V, duty 49.2% and 49.0%
      - pass
-     - 26
-     - ``build/crossings/slow_cold/osc_outputs`` at a64e070, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
+     - 29
+     - ``build/crossings/slow_cold/osc_outputs`` at 0c78e91, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_osc
      - ``osc_outputs``
      - fast_hot
      - 767.0 MHz in band 1 at vc 0.646 V, duty 50.0% and 48.4%
      - pass
-     - 23
-     - ``build/crossings/fast_hot/osc_outputs`` at a64e070, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
+     - 26
+     - ``build/crossings/fast_hot/osc_outputs`` at 0c78e91, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_osc
      - ``osc_outputs``
      - slow_bcs
      - 505.2 MHz in band 1 at vc 0.646 V, duty 48.4% and 49.5%
      - pass
-     - 24
-     - ``build/crossings/slow_bcs/osc_outputs`` at a64e070, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
+     - 30
+     - ``build/crossings/slow_bcs/osc_outputs`` at 0c78e91, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_osc
      - ``osc_outputs``
      - fast_wcs
      - 755.4 MHz in band 1 at vc 0.646 V, duty 51.4% and 46.9%
      - pass
-     - 26
-     - ``build/crossings/fast_wcs/osc_outputs`` at a64e070, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
+     - 29
+     - ``build/crossings/fast_wcs/osc_outputs`` at 0c78e91, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_lvlbuf
      - ``lvlbuf_duty``
      - slow_cold
-     - shortest pulse 48.6% (duty_high_pct_vreg850_mhz600)
+     - shortest pulse 48.7% (duty_high_pct_vreg850_mhz600)
      - pass
-     - 482
-     - ``build/crossings/slow_cold/lvlbuf_duty`` at 785ca18, extracted clorail_bias, clorail_cp, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
+     - 2308
+     - ``build/crossings/slow_cold/lvlbuf_duty`` at 0c78e91, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_lvlbuf
      - ``lvlbuf_duty``
      - fast_hot
      - shortest pulse 49.3% (duty_high_pct_vreg730_mhz820)
      - pass
-     - 329
-     - ``build/crossings/fast_hot/lvlbuf_duty`` at 785ca18, extracted clorail_bias, clorail_cp, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
+     - 712
+     - ``build/crossings/fast_hot/lvlbuf_duty`` at 0c78e91, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_lvlbuf
      - ``lvlbuf_duty``
      - slow_bcs
      - shortest pulse 48.8% (duty_high_pct_vreg730_mhz600)
      - pass
-     - 334
-     - ``build/crossings/slow_bcs/lvlbuf_duty`` at 785ca18, extracted clorail_bias, clorail_cp, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
+     - 704
+     - ``build/crossings/slow_bcs/lvlbuf_duty`` at 0c78e91, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_lvlbuf
      - ``lvlbuf_duty``
      - fast_wcs
      - shortest pulse 49.1% (duty_high_pct_vreg730_mhz820)
      - pass
-     - 362
-     - ``build/crossings/fast_wcs/lvlbuf_duty`` at 785ca18, extracted clorail_bias, clorail_cp, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
+     - 722
+     - ``build/crossings/fast_wcs/lvlbuf_duty`` at 0c78e91, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_div
      - ``div_count``
      - slow_cold
      - every N counts at 600 to 1200 MHz
      - pass
-     - 552
-     - ``build/crossings/slow_cold/div_count`` at bed7ee0, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
+     - 1522
+     - ``build/crossings/slow_cold/div_count`` at 0c78e91, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_div
      - ``div_count``
      - fast_hot
      - every N counts at 600 to 1200 MHz
      - pass
-     - 531
-     - ``build/crossings/fast_hot/div_count`` at bed7ee0, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
+     - 1436
+     - ``build/crossings/fast_hot/div_count`` at 0c78e91, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_div
      - ``div_count``
      - slow_bcs
      - every N counts at 600 to 1200 MHz
      - pass
-     - 534
-     - ``build/crossings/slow_bcs/div_count`` at bed7ee0, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
+     - 1486
+     - ``build/crossings/slow_bcs/div_count`` at 0c78e91, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_div
      - ``div_count``
      - fast_wcs
      - every N counts at 600 to 1200 MHz
      - pass
-     - 547
-     - ``build/crossings/fast_wcs/div_count`` at bed7ee0, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
+     - 6131
+     - ``build/crossings/fast_wcs/div_count`` at 0c78e91, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_osc
      - vco sweep
      - slow_cold
      - 115.6 to 889.9 MHz, least overlap 121.5%, over vc 0.550 to 0.750 V
      - pass
-     - 253
-     - ``build/crossings/slow_cold/vco`` at a64e070, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
+     - 833
+     - ``build/crossings/slow_cold/vco`` at 0c78e91, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_osc
      - vco sweep
      - fast_hot
      - 274.7 to 1169.5 MHz, least overlap 42.0%, over vc 0.550 to 0.750 V
      - pass
-     - 306
-     - ``build/crossings/fast_hot/vco`` at a64e070, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
+     - 2597
+     - ``build/crossings/fast_hot/vco`` at 0c78e91, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_osc
      - vco sweep
      - slow_bcs
      - 160.0 to 837.1 MHz, least overlap 67.1%, over vc 0.550 to 0.750 V
      - pass
-     - 285
-     - ``build/crossings/slow_bcs/vco`` at a64e070, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
+     - 4461
+     - ``build/crossings/slow_bcs/vco`` at 0c78e91, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_osc
      - vco sweep
      - fast_wcs
-     - 223.3 to 1286.7 MHz, least overlap 72.6%, over vc 0.550 to 0.750 V
+     - 223.3 to 1286.4 MHz, least overlap 72.6%, over vc 0.550 to 0.750 V
      - pass
-     - 316
-     - ``build/crossings/fast_wcs/vco`` at a64e070, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
+     - 4236
+     - ``build/crossings/fast_wcs/vco`` at 0c78e91, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
+   * - clorail_regamp and clorail_osc
+     - ``psr_cancel``
+     - slow_cold
+     - worst 14.66 MHz/V (DC -7.37, 3 MHz 9.13, 4 MHz 14.66) at 596.0 MHz in band 0 at vc 0.651 V
+     - pass
+     - 3325
+     - ``build/crossings/slow_cold/psr_cancel`` at 0c78e91, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_regamp and clorail_osc
      - ``psr_cancel``
      - fast_hot
-     - worst 24.18 MHz/V (DC -4.41, 3 MHz 18.41, 4 MHz 24.18) at 600.1 MHz in band 3 at vc 0.667 V
+     - worst 8.93 MHz/V (DC -4.22, 3 MHz 6.74, 4 MHz 8.93) at 600.2 MHz in band 3 at vc 0.667 V
      - pass
-     - 331
-     - ``build/crossings/fast_hot/psr_cancel`` at a64e070, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
+     - 3536
+     - ``build/crossings/fast_hot/psr_cancel`` at 0c78e91, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
    * - clorail_regamp and clorail_osc
      - ``psr_cancel``
      - slow_bcs
-     - worst 35.13 MHz/V (DC 3.81, 3 MHz 27.23, 4 MHz 35.13) at 598.3 MHz in band 0 at vc 0.639 V
+     - worst 13.00 MHz/V (DC 3.77, 3 MHz 11.21, 4 MHz 13.00) at 598.5 MHz in band 0 at vc 0.639 V
      - pass
-     - 309
-     - ``build/crossings/slow_bcs/psr_cancel`` at a64e070, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
+     - 3279
+     - ``build/crossings/slow_bcs/psr_cancel`` at 0c78e91, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
+   * - clorail_regamp and clorail_osc
+     - ``psr_cancel``
+     - fast_wcs
+     - worst 17.37 MHz/V (DC -5.84, 3 MHz 12.41, 4 MHz 17.37) at 598.6 MHz in band 2 at vc 0.633 V
+     - pass
+     - 3665
+     - ``build/crossings/fast_wcs/psr_cancel`` at 0c78e91, extracted clorail_bias, clorail_cp, clorail_div, clorail_lf, clorail_lvlbuf, clorail_mux, clorail_osc, clorail_pfd, clorail_regamp
 
 Divider at band search's highest frequency
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
